@@ -1,0 +1,53 @@
+"""One-off helper that writes a first xschem schematic from a device table.
+
+The .sch it writes is the source of the cell from then on: edit it in xschem, do not
+regenerate it.  Devices are placed on a grid and connected by net labels (lab_pin).
+Usage: python tools/new_sch.py <cell> (table in the CELLS dict below)."""
+import sys
+
+NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
+
+
+def sch(devices, ports):
+    out = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    for i, (name, kind, d, g, s, w) in enumerate(devices):
+        x, y = 200 * (i % 6), 200 * (i // 6)
+        pins = NMOS_PINS if kind == "n" else PMOS_PINS
+        b = "VSS" if kind == "n" else "VDD"
+        sym = "sg13g2_pr/sg13_lv_nmos.sym" if kind == "n" else "sg13g2_pr/sg13_lv_pmos.sym"
+        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+        out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name}\nl=0.13u\nw={w}u\nng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
+        for pin, net in zip("DGSB", (d, g, s, b)):
+            px, py = pins[pin]
+            out.append(f"C {{lab_pin.sym}} {x+px} {y+py} 0 {1 if pin == 'G' else 0} {{name=l_{name}_{pin} lab={net}}}")
+    for j, (lab, kind) in enumerate(ports):
+        sym = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
+        out.append(f"C {{{sym}}} -200 {60*j} 0 0 {{name=p{j} lab={lab}}}")
+    return "\n".join(out) + "\n"
+
+
+CELLS = {
+    # TSPC positive-edge D flip-flop with QB fed back to D (divide-by-two) and an output inverter.
+    "cedar_tspc_div2": dict(
+        devices=[
+            # name kind  drain gate source width(um)
+            ("MP1", "p", "n1", "QB", "VDD", 1.12),   # stage 1 (p-latch): D=QB
+            ("MP2", "p", "X", "CLK", "n1", 1.12),
+            ("MN1", "n", "X", "QB", "VSS", 0.84),
+            ("MP3", "p", "Y", "CLK", "VDD", 1.12),   # stage 2 (pre-charged n-stage)
+            ("MN2", "n", "Y", "X", "n2", 0.84),
+            ("MN3", "n", "n2", "CLK", "VSS", 0.84),
+            ("MP4", "p", "QB", "Y", "VDD", 1.12),    # stage 3 (n-latch)
+            ("MN4", "n", "QB", "CLK", "n3", 0.84),
+            ("MN5", "n", "n3", "Y", "VSS", 0.84),
+            ("MPO", "p", "Q", "QB", "VDD", 1.12),    # output inverter
+            ("MNO", "n", "Q", "QB", "VSS", 0.84),
+        ],
+        ports=[("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")],
+    ),
+}
+
+if __name__ == "__main__":
+    cell = sys.argv[1]
+    open(f"cells/{cell}/{cell}.sch", "w").write(sch(**CELLS[cell]))
