@@ -1,0 +1,86 @@
+# CEDAR: custom cells for IHP SG13G2 -- build, sign-off and characterisation.
+#   make          cells -> drc -> lvs -> pex -> char -> report   (make -j works)
+#   make test     pytest (rebuilds the cells from source, DRC/LVS, damaged-copy checks)
+# Adding a cell: a folder cells/<cell>/ (<cell>.sch, <cell>.sym, layout.py) + its name in CELLS.
+
+CELLS ?= cedar_tspc_div2
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHONPATH := $(CURDIR)
+export PDK_ROOT PDK KLAYOUT_PATH PYTHON_EXE PYTHONPATH
+
+PYTHON3 ?= python3
+PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV := .venv
+VENV_PEX := .venv-pex
+PY := $(VENV)/bin/python
+VENV_OK := $(VENV)/.ok
+VENV_PEX_OK := $(VENV_PEX)/.ok
+# only what the project imports; klayout pip = the version of the kit tools' Python
+PIP_PKGS := numpy matplotlib pytest klayout==0.30.12
+KPEX_PKGS := klayout-pex==0.6.12
+
+FLOW_SRC := $(wildcard cedar/flow/*.py)
+GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py)
+
+.PHONY: all test cells drc lvs pex char report clean venv
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: cells drc lvs pex char report
+
+venv: $(VENV_OK) $(VENV_PEX_OK)
+
+$(VENV_OK):
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(PIP_PKGS)
+	touch $@
+
+$(VENV_PEX_OK):
+	$(PY312) -m venv $(VENV_PEX)
+	$(VENV_PEX)/bin/pip install -q $(KPEX_PKGS)
+	touch $@
+
+# ---- per-cell steps (stamp files build/<cell>/<step>.ok; logs build/<cell>/<step>.log) ----
+cells: $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok)
+drc:   $(CELLS:%=build/%/drc.ok)
+lvs:   $(CELLS:%=build/%/lvs.ok)
+pex:   $(CELLS:%=build/%/pex.ok)
+
+build/%/gds.ok: cells/%/layout.py $(GEN_SRC) | $(VENV_OK)
+	@mkdir -p build/$*
+	$(PY) cells/$*/layout.py build/$*/$*.gds
+	@test -s build/$*/$*.gds
+	@touch $@
+
+build/%/netlist.ok: cells/$$*/$$*.sch cedar/flow/netlist.py cedar/flow/common.py | $(VENV_OK)
+	$(PY) -m cedar.flow.netlist $*
+	@touch $@
+
+build/%/drc.ok: build/%/gds.ok $(FLOW_SRC) | $(VENV_OK)
+	$(PY) -m cedar.flow.drc $*
+	@touch $@
+
+build/%/lvs.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK)
+	$(PY) -m cedar.flow.lvs $*
+	@touch $@
+
+build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VENV_PEX_OK)
+	$(PY) -m cedar.flow.pex $*
+	@touch $@
+
+# ---- characterisation and report (cedar.char / cedar.report) ----
+char: cells pex | $(VENV_OK)
+	$(PY) -m cedar.char.run
+
+report: char | $(VENV_OK)
+	$(PY) -m cedar.report
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build .pytest_cache

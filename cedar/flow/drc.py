@@ -1,0 +1,89 @@
+"""DRC with the kit's KLayout deck (run_drc.py --no_density --run_mode=deep).
+
+Pass = the .lyrdb holds no items AND the log has no 'Violated rules' line AND it says
+'DRC Check Passed'.  Exit status alone is not trusted.  Nothing is waived.
+`python -m cedar.flow.drc <cell>` checks build/<cell>/<cell>.gds and its abutment arrays.
+"""
+from __future__ import annotations
+
+import ast
+import re
+import shutil
+import xml.etree.ElementTree as ET
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import arrays
+from .common import RUN_DRC, Step, cell_arg, cell_build, kit_python
+from .common import run as run_cmd
+
+
+def lyrdb_counts(run_dir: Path) -> Counter:
+    """Violation count per rule over all .lyrdb files in run_dir."""
+    counts: Counter = Counter()
+    for f in sorted(run_dir.glob("*.lyrdb")):
+        root = ET.parse(f).getroot()
+        for item in root.iter("item"):
+            cat = (item.findtext("category") or "?").strip().strip("'\"")
+            counts[cat] += int(item.findtext("multiplicity") or 1)
+    return counts
+
+
+def run(gds: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
+    """Run DRC; return (ok, {rule: count}). Problems of the run itself appear as '<run>' keys."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    rc, text = run_cmd([kit_python(), RUN_DRC, f"--path={gds}", f"--topcell={topcell}",
+                    f"--run_dir={run_dir}", "--no_density", "--run_mode=deep"],
+                   run_dir / "run_drc.log", cwd=run_dir)
+    viol = dict(lyrdb_counts(run_dir))
+    m = re.search(r"Violated rules are\s*:\s*(\{.*\})", text)
+    if m:
+        try:
+            rules = ast.literal_eval(m.group(1))
+        except (ValueError, SyntaxError):
+            rules = {m.group(1)}
+        for r in rules:
+            viol.setdefault(str(r), 1)
+    if not list(run_dir.glob("*.lyrdb")):
+        viol["<run: no lyrdb written>"] = 1
+    if "DRC Check Passed" not in text and not viol:
+        viol[f"<run: no pass message, rc={rc}>"] = 1
+    if rc != 0 and not viol:
+        viol[f"<run: rc={rc}>"] = 1
+    return not viol, viol
+
+
+def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
+               jobs: int = 4) -> tuple[bool, dict[str, dict]]:
+    """DRC on the cell and its abutment arrays, in parallel. Returns (ok, {layout: violations})."""
+    out_dir = out_dir or cell_build(cell) / "drc"
+    gds = gds or cell_build(cell) / f"{cell}.gds"
+    targets = {cell: (gds, cell)}
+    for name, path in arrays.build(gds, cell, out_dir / "arrays").items():
+        targets[f"{cell}_{name}"] = (path, f"{cell}_{name}")
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = {k: ex.submit(run, g, top, out_dir / k) for k, (g, top) in targets.items()}
+        res = {k: f.result()[1] for k, f in futs.items()}
+    return all(not v for v in res.values()), res
+
+
+def main(argv=None) -> int:
+    cell = cell_arg(argv)
+    step = Step(cell, "drc")
+    gds = cell_build(cell) / f"{cell}.gds"
+    if not gds.exists():
+        step.note(f"missing {gds}")
+        return step.finish(False)
+    ok, res = check_cell(cell, gds)
+    for k, v in res.items():
+        step.note(f"{k}: " + ("clean" if not v else ", ".join(f"{r}={n}" for r, n in sorted(v.items()))))
+    step.note(f"run dirs: {cell_build(cell) / 'drc'}")
+    return step.finish(ok)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

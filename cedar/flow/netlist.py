@@ -1,0 +1,71 @@
+"""Schematic netlists from xschem.
+
+build/<cell>/<cell>.cdl   : LVS netlist (lvs_netlist=1, top_is_subckt=1, M-prefixed devices)
+build/<cell>/<cell>.spice : simulation netlist (top_is_subckt=1, X-prefixed kit subckt devices)
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .common import CELLS_DIR, XSCHEMRC, Step, cell_arg, cell_build, run
+
+MODES = {".cdl": "set lvs_netlist 1; set top_is_subckt 1", ".spice": "set top_is_subckt 1"}
+
+
+def xschem(sch: Path, out: Path, tcl: str, log: Path) -> tuple[bool, str]:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    libs = " ".join(f"{{{d}}}" for d in sorted(CELLS_DIR.iterdir()) if d.is_dir())
+    tcl = f"{tcl}; append XSCHEM_LIBRARY_PATH :[join [list {libs}] :]"
+    rc, text = run(["xschem", "--rcfile", XSCHEMRC, "-n", "-s", "-q", "-x", "-o", out.parent,
+                    "-N", out.name, "--tcl", tcl, sch], log)
+    if rc != 0 or not out.exists():
+        return False, f"xschem rc={rc}, no {out.name}"
+    if re.search(r"^\s*(error|warning:.*not found)", text, re.I | re.M):
+        return False, "xschem reported errors, see " + str(log)
+    return True, ""
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port list of `.subckt cell ...` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"no .subckt {cell} in {netlist}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def build(cell: str, out_dir: Path | None = None) -> tuple[bool, list[str]]:
+    out_dir = out_dir or cell_build(cell)
+    sch = CELLS_DIR / cell / f"{cell}.sch"
+    msgs, ok = [], True
+    for ext, tcl in MODES.items():
+        out = out_dir / f"{cell}{ext}"
+        good, why = xschem(sch, out, tcl, out_dir / f"xschem{ext}.log")
+        if good:
+            text = out.read_text()
+            if not re.search(rf"^\.subckt {re.escape(cell)} ", text, re.I | re.M):
+                good, why = False, f"{out.name}: no .subckt {cell} line"
+            elif ext == ".cdl" and not re.search(r"^M", text, re.M):
+                good, why = False, f"{out.name}: no M-prefixed devices"
+        if good:
+            msgs.append(f"{out}: ports {' '.join(subckt_ports(out, cell))}")
+        else:
+            msgs.append(why)
+        ok &= good
+    return ok, msgs
+
+
+def main(argv=None) -> int:
+    cell = cell_arg(argv)
+    step = Step(cell, "netlist")
+    ok, msgs = build(cell)
+    for m in msgs:
+        step.note(m)
+    return step.finish(ok)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
