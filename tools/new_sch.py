@@ -32,17 +32,17 @@ CELLS = {
     "cedar_tspc_div2": dict(
         devices=[
             # name kind  drain gate source width(um)
-            ("MP1", "p", "n1", "QB", "VDD", 1.12),   # stage 1 (p-latch): D=QB
-            ("MP2", "p", "X", "CLK", "n1", 1.12),
-            ("MN1", "n", "X", "QB", "VSS", 0.84),
-            ("MP3", "p", "Y", "CLK", "VDD", 1.12),   # stage 2 (pre-charged n-stage)
-            ("MN2", "n", "Y", "X", "n2", 0.84),
-            ("MN3", "n", "n2", "CLK", "VSS", 0.84),
-            ("MP4", "p", "QB", "Y", "VDD", 1.12),    # stage 3 (n-latch)
-            ("MN4", "n", "QB", "CLK", "n3", 0.84),
-            ("MN5", "n", "n3", "Y", "VSS", 0.84),
-            ("MPO", "p", "Q", "QB", "VDD", 1.12),    # output inverter
-            ("MNO", "n", "Q", "QB", "VSS", 0.84),
+            ("MP1", "p", "n1", "QB", "VDD", 1.0),   # stage 1 (p-latch): D=QB
+            ("MP2", "p", "X", "CLK", "n1", 1.0),
+            ("MN1", "n", "X", "QB", "VSS", 0.8),
+            ("MP3", "p", "Y", "CLK", "VDD", 1.0),   # stage 2 (pre-charged n-stage)
+            ("MN2", "n", "Y", "X", "n2", 0.8),
+            ("MN3", "n", "n2", "CLK", "VSS", 0.8),
+            ("MP4", "p", "QB", "Y", "VDD", 1.0),    # stage 3 (n-latch)
+            ("MN4", "n", "QB", "CLK", "n3", 0.8),
+            ("MN5", "n", "n3", "Y", "VSS", 0.8),
+            ("MPO", "p", "Q", "QB", "VDD", 1.0),    # output inverter
+            ("MNO", "n", "Q", "QB", "VSS", 0.8),
         ],
         ports=[("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")],
     ),

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=0.13u
-w=1.12u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MP1_S lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l_MP1_B lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2
 l=0.13u
-w=1.12u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l_MP2_S lab=n1}
 C {lab_pin.sym} 220 0 0 0 {name=l_MP2_B lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -42,7 +42,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l_MN1_S lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l_MN1_B lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3
 l=0.13u
-w=1.12u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l_MP3_S lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l_MP3_B lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -66,7 +66,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l_MN2_S lab=n2}
 C {lab_pin.sym} 820 0 0 0 {name=l_MN2_B lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN3
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l_MN3_S lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l_MN3_B lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP4
 l=0.13u
-w=1.12u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l_MP4_S lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l_MP4_B lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN4
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -102,7 +102,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l_MN4_S lab=n3}
 C {lab_pin.sym} 220 200 0 0 {name=l_MN4_B lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN5
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -114,7 +114,7 @@ C {lab_pin.sym} 420 230 0 0 {name=l_MN5_S lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l_MN5_B lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPO
 l=0.13u
-w=1.12u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -126,7 +126,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l_MPO_S lab=VDD}
 C {lab_pin.sym} 620 200 0 0 {name=l_MPO_B lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNO
 l=0.13u
-w=0.84u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
