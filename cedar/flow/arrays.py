@@ -13,9 +13,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .common import KIT_GDS
+from .common import KIT_GDS, kit_layer
 
-PR_BOUNDARY = (189, 4)
+PR_BOUNDARY = kit_layer("prBoundary.boundary")  # (189, 4)
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_fill_2")
 
 

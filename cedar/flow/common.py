@@ -88,3 +88,25 @@ def cell_arg(argv=None) -> str:
     if len(argv) != 1:
         sys.exit(f"usage: python -m {sys.modules['__main__'].__spec__.name} <cell>")
     return argv[0]
+
+
+_LAYERS: dict[str, tuple[int, int]] = {}
+
+
+def kit_layer(name: str) -> tuple[int, int]:
+    """(layer, datatype) of a kit layer from the kit's .lyp: 'Metal1' -> Metal1.drawing -> (8, 0)."""
+    if not _LAYERS:
+        import xml.etree.ElementTree as ET
+        root = ET.parse(KLAYOUT_PATH / "tech" / "sg13g2.lyp").getroot()
+        for p in root.iter("properties"):
+            n, src = p.findtext("name"), p.findtext("source")
+            if n and src and "/" in src:
+                ld = src.split("@")[0].strip().split("/")
+                try:
+                    _LAYERS[n.strip()] = (int(ld[0]), int(ld[1]))
+                except ValueError:
+                    pass
+    key = name if "." in name else name + ".drawing"
+    if key not in _LAYERS:
+        raise KeyError(f"layer {name} not in the kit .lyp")
+    return _LAYERS[key]

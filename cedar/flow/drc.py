@@ -30,6 +30,21 @@ def lyrdb_counts(run_dir: Path) -> Counter:
     return counts
 
 
+def markers(run_dir: Path, rule: str) -> list[tuple[float, float, float, float]]:
+    """Bounding boxes (um: x1, y1, x2, y2) of the markers of one rule in the run's .lyrdb files."""
+    out = []
+    for f in sorted(Path(run_dir).glob("*.lyrdb")):
+        for item in ET.parse(f).getroot().iter("item"):
+            if (item.findtext("category") or "").strip().strip("'\"") != rule:
+                continue
+            for v in item.iter("value"):
+                nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", v.text or "")]
+                xs, ys = nums[0::2], nums[1::2]
+                if xs and ys:
+                    out.append((min(xs), min(ys), max(xs), max(ys)))
+    return out
+
+
 def run(gds: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
     """Run DRC; return (ok, {rule: count}). Problems of the run itself appear as '<run>' keys."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()

@@ -1,0 +1,93 @@
+"""Sign-off of every cell from source: DRC clean (cell and abutment arrays), LVS match, PEX netlist
+usable in ngspice -- and damaged copies that DRC/LVS must catch."""
+from __future__ import annotations
+
+import re
+
+import klayout.db as db
+import pytest
+
+from cedar.flow import arrays, common, netlist
+
+from conftest import CELLS
+
+
+
+def test_cells_found():
+    assert "cedar_tspc_div2" in CELLS
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlists(cell, signoffs):
+    s = signoffs(cell)
+    cdl, spice = s.files["cdl"].read_text(), s.files["spice"].read_text()
+    assert re.search(rf"^\.subckt {cell} ", cdl, re.M) and re.search(r"^M", cdl, re.M)
+    assert re.search(rf"^\.subckt {cell} ", spice, re.M)
+    assert not re.search(r"^M", spice, re.M) and re.search(r"^X.*sg13_lv_", spice, re.M)
+    assert netlist.subckt_ports(s.files["cdl"], cell) == netlist.subckt_ports(s.files["spice"], cell)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_arrays_abut(cell, signoffs, tmp_path):
+    gds = signoffs(cell).files["gds"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    w = arrays.pr_box(ly, ly.cell(cell)).width()
+    kit = db.Layout()
+    kit.read(str(common.KIT_GDS))
+    kw = {n: arrays.pr_box(kit, kit.cell(n)).width() for n in arrays.KIT_NEIGHBOURS}
+    expect = {"array": 4 * w, "mirror": 4 * w, "kit": 2 * w + 2 * kw["sg13g2_inv_1"] + kw["sg13g2_fill_2"]}
+    for name, path in arrays.build(gds, cell, tmp_path, n=4).items():
+        a = db.Layout()
+        a.read(str(path))
+        top = a.cell(f"{cell}_{name}")
+        box = arrays.pr_box(a, top)
+        assert box.width() == expect[name] and box.bottom == 0, (name, box)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(cell, signoffs):
+    ok, res = signoffs(cell).result("drc")
+    dirty = {k: v for k, v in res.items() if v}
+    assert ok and not dirty, f"DRC violations: {dirty}"
+    assert set(res) == {cell, f"{cell}_array", f"{cell}_mirror", f"{cell}_kit"}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_match(cell, signoffs):
+    ok, info = signoffs(cell).result("lvs")
+    assert ok, info
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pex_netlist(cell, signoffs):
+    s = signoffs(cell)
+    ok, notes = s.result("pex")
+    assert ok, notes
+    out = s.files["dir"] / "pex" / f"{cell}.pex.spice"
+    assert netlist.subckt_ports(out, cell) == netlist.subckt_ports(s.files["spice"], cell)
+    text = out.read_text()
+    devs = re.findall(r"^(X\S+) .* (sg13_lv_[np]mos) ", text, re.M)
+    sch = re.findall(r"^(X\S+) .* (sg13_lv_[np]mos) ", s.files["spice"].read_text(), re.M)
+    assert sorted(devs) == sorted(sch), "extracted devices differ from the schematic"
+    assert re.search(r"^C\S+ \S+ \S+ [0-9.e+-]+f?$", text, re.M), "no parasitic capacitors"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_catches_m1_spacing(cell, signoffs):
+    from cedar.flow import drc
+    s = signoffs(cell)
+    ok, viol = s.result("m1_space")
+    _, box = s.notes["m1_space"]
+    assert not ok and "M1.b" in viol, viol
+    near = [m for m in drc.markers(s.files["dir"] / "mutants" / "drc_m1_space", "M1.b")
+            if m[0] <= box.right + 0.01 and m[2] >= box.left - 0.01
+            and m[1] <= box.top + 0.01 and m[3] >= box.bottom - 0.01]
+    assert near, "no M1.b marker at the added shape"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide"])
+def test_lvs_catches_damage(cell, mutant, signoffs):
+    ok, info = signoffs(cell).result(mutant)
+    assert not ok and any(v != "Match" for v in info["status"].values()), info

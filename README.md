@@ -1,0 +1,90 @@
+# CEDAR: custom cells for IHP SG13G2
+
+Hand-made standard cells for the open IHP SG13G2 130 nm kit (`$PDK_ROOT/ihp-sg13g2`), drawn by a
+Python layout generator, signed off with the kit's own KLayout DRC and LVS decks, extracted with
+klayout-pex and characterised in ngspice. First cell: `cedar_tspc_div2`, a TSPC divide-by-two.
+
+## Two commands
+
+```sh
+make          # cells -> drc -> lvs -> pex -> char -> report   (make -j8 works)
+make test     # pytest: rebuild every cell from source, DRC/LVS/PEX, damaged copies must be caught
+```
+
+`make` sets and exports `PDK_ROOT?=/opt/pdk`, `PDK=ihp-sg13g2` (the login shell says `sky130A`;
+it is overridden) and `KLAYOUT_PATH`. It creates two virtual environments on first use:
+
+* `.venv` (python3 = 3.11): numpy, matplotlib, pytest, klayout (pip, 0.30.12 = the kit tools' Python);
+* `.venv-pex` (pyenv 3.12.1): klayout-pex 0.6.12 (`kpex`), which needs Python 3.12.
+
+Other targets: `cells drc lvs pex char report venv clean`. One step for one cell:
+`python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
+`[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
+CI: `.ci/run` (`make venv` then `make test`).
+
+## Tools found on this machine
+
+| tool | version | used for |
+|---|---|---|
+| KLayout | 0.30.8 (binary), 0.30.12 (pip, kit `$PYTHON_EXE`) | layout, kit DRC/LVS decks |
+| xschem | 3.4.7 | schematics, netlists |
+| klayout-pex | 0.6.12 (2.5D engine) | parasitic extraction |
+| ngspice | 45 | simulation (kit PSP models via OSDI) |
+| magic | 8.3.629 | not used (see below) |
+| netgen | 1.5.321 | not used (KLayout LVS is the sign-off) |
+| OpenROAD / OpenSTA | 26Q2 / 3.1.0 | block-level trials only |
+| yosys / iverilog | 0.69+post / 13.0 | block-level trials only |
+
+## Sign-off flow
+
+* **Netlists** (`cedar/flow/netlist.py`): xschem with the kit's `xschemrc`.
+  `build/<cell>/<cell>.cdl` for LVS (`lvs_netlist=1`, `top_is_subckt=1`, M devices),
+  `build/<cell>/<cell>.spice` for simulation (`top_is_subckt=1`, X instances of the kit's model subckts).
+* **DRC** (`cedar/flow/drc.py`): kit `run_drc.py --no_density --run_mode=deep` on the cell and on three
+  abutment layouts (`cedar/flow/arrays.py`): 4 copies side by side, 4 copies alternating R0/mirrored,
+  and `sg13g2_inv_1 | cell | sg13g2_fill_2 | cell | sg13g2_inv_1` (kit cells read from the kit GDS at
+  run time), all abutting on the prBoundary (189/4) at y=0. Pass needs an empty `.lyrdb`, no
+  "Violated rules" line and the deck's pass message; nothing is waived.
+* **LVS** (`cedar/flow/lvs.py`): kit `run_lvs.py --run_mode=deep` against the xschem CDL. The script
+  exits 0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference.
+* **PEX** (`cedar/flow/pex.py`): `kpex extract --2.5D` (caps: ground, coupling, fringe). Its netlist
+  is rewritten to `build/<cell>/pex/<cell>.pex.spice`: same subckt name and port order as the xschem
+  `.spice`, device and net names mapped back to the schematic through kpex's LVS cross-reference
+  (`XMP1`, node `X` ...), devices as `X` instances of `sg13_lv_nmos/pmos` with extracted `as/ad/ps/pd`.
+  A benchmark swaps it in for the schematic netlist; the step checks that it solves an operating point
+  in ngspice with the kit models.
+
+### Why klayout-pex 2.5D and not Magic
+
+Magic here is 8.3.629. klayout-pex refuses to drive Magic older than 8.3.679 because older Magic
+double-counts sidewall capacitance, and Magic's own `extract` with non-default options gave caps 100x
+too large. The klayout-pex 2.5D engine uses the same KLayout LVS connectivity as sign-off, needs no
+extra tool, and takes about 10 s per cell. Resistance is not extracted (short intra-cell wires).
+
+## Tests (`make test`)
+
+`tests/test_signoff.py` rebuilds each cell (every `cells/<cell>/<cell>.sch`) from source into a
+temporary directory, then: netlists well formed; abutment layouts sized right; DRC clean on the
+cell and its arrays; LVS match; PEX netlist ports/devices match the schematic. Damaged copies
+(`cedar/flow/mutants.py`) must be caught:
+(a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC M1.b at that place;
+(b) the only contact of node X's gate removed -> LVS mismatch;
+(c) the Metal1 joining pieces of the first-stage dynamic node X cut by a 0.3 um gap -> LVS mismatch;
+(d) one schematic transistor 0.2 um wider -> LVS mismatch.
+The points for (b)/(c) come from the generator's sidecar `<cell>.marks.json` (`X_cont`, `X_m1`, um).
+
+## Repository
+
+```
+Makefile, pyproject.toml, .ci/run
+cells/<cell>/         <cell>.sch (xschem source), <cell>.sym, layout.py (writes the GDS + marks.json)
+cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
+cedar/flow/           netlist, drc, lvs, pex, arrays (abutment layouts), mutants, common
+cedar/char/           ngspice characterisation;  cedar/report: report
+tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
+tools/new_sch.py      one-off schematic starter
+build/<cell>/         outputs (not committed): .gds .cdl .spice drc/ lvs/ pex/<cell>.pex.spice *.log
+```
+
+Adding a cell: a folder `cells/<cell>/` with `<cell>.sch`, `<cell>.sym`, `layout.py`, and its name in
+`CELLS` in the Makefile.
