@@ -84,3 +84,6 @@ test: venv
 
 clean:
 	rm -rf build .pytest_cache
+
+# library views, kit-cell XOR, OpenROAD block (separate file, separate owner)
+include views.mk

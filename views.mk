@@ -1,0 +1,22 @@
+# ---- library views, kit-cell XOR and the OpenROAD block (owner: views/block) ----
+# Included from the end of Makefile; uses its CELLS, PY, VENV_OK and exported kit variables.
+.PHONY: views lef verilog xor block block-signoff
+
+views: lef verilog
+
+# views/lef/<cell>.lef + views/lef/cedar.lef from build/<cell>/<cell>.gds and the schematic
+lef: cells | $(VENV_OK)
+	$(PY) -m cedar.views.lef $(CELLS)
+
+# views/verilog/<cell>.v; the specify delays need views/lib/<cell>_tt.lib (fails loudly without)
+verilog: | $(VENV_OK)
+	$(PY) -m cedar.views.verilog $(CELLS)
+
+# Activ/GatPoly/Metal1 XOR of every cell against every kit sg13g2_stdcell cell
+xor: cells | $(VENV_OK)
+	$(PY) -m cedar.flow.xor $(CELLS)
+
+# ORFS run of blocks/<BLOCK> into build/block/, then kit DRC + LVS on the merged GDS
+BLOCK ?= div_chain
+block: cells lef | $(VENV_OK)
+	$(PY) -m cedar.flow.block $(BLOCK)
