@@ -124,3 +124,53 @@ def test_openroad_warning_check_bites(tmp_path):
     tcl.write_text(f"read_lef {kit / 'sg13g2_tech.lef'}\nread_lef {kit / 'sg13g2_stdcell.lef'}\nread_lef {bad}\nexit\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     assert re.search(r"WARNING|ERROR", p.stdout + p.stderr)
+
+
+# ------------------------------------------------------------------ kit-cell XOR
+from cedar.flow import xor  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    return xor.load(tech.STDCELL_GDS)
+
+
+def test_xor_no_cell_equals_a_kit_cell(gds_from_source, kit_cells):
+    ours = {}
+    for c, g in gds_from_source.items():
+        ours.update(xor.load(g, [c]))
+    res = xor.compare(ours, kit_cells)
+    print(xor.report(res, len(ours), len(kit_cells)))
+    assert len(kit_cells) > 50
+    assert res["equal"] == []
+
+
+def _kit_copy(tmp_path, kit_name, new_name, offset=(10.0, 5.0), nudge_m1=False):
+    """A kit cell copied into a GDS of our library under our name, placed at an offset origin."""
+    src = kdb.Layout()
+    src.read(str(tech.STDCELL_GDS))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(new_name)
+    inner = ly.create_cell(kit_name + "_copy")
+    inner.copy_tree(src.cell(kit_name))
+    top.insert(kdb.DCellInstArray(inner.cell_index(), kdb.DTrans(*offset)))
+    if nudge_m1:  # one Metal1 square added: no longer equal
+        li = ly.layer(*tech.layer("Metal1"))
+        top.shapes(li).insert(kdb.DBox(offset[0] + 0.1, offset[1] + 1.5, offset[0] + 0.4, offset[1] + 1.8))
+    path = tmp_path / f"{new_name}.gds"
+    ly.write(str(path))
+    return path
+
+
+def test_damaged_kit_copy_is_caught(tmp_path, kit_cells):
+    g = _kit_copy(tmp_path, "sg13g2_dfrbp_1", "cedar_fake_div2")
+    ours = xor.load(g, ["cedar_fake_div2"])
+    res = xor.compare(ours, kit_cells)
+    assert ("cedar_fake_div2", "sg13g2_dfrbp_1") in res["equal"], xor.report(res, 1, len(kit_cells))
+
+
+def test_xor_sees_a_small_difference(tmp_path, kit_cells):
+    g = _kit_copy(tmp_path, "sg13g2_inv_1", "cedar_fake_inv", nudge_m1=True)
+    res = xor.compare(xor.load(g, ["cedar_fake_inv"]), kit_cells)
+    assert res["equal"] == [] and res["compared"] > 0
