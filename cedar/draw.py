@@ -148,13 +148,17 @@ class Slice:
         self.rect("Metal2", *box)
         self.label("Metal2", pin_name, x_to / 2, y, box)
 
-    def write(self, path):
-        for li in self._li.values():   # merge touching shapes per layer for a clean abstract
-            if li in (self._li.get("Metal1.text"), self._li.get("Metal2.text"), self._li.get("Metal3.text")):
+    def merge(self):
+        """Merge touching shapes per drawn layer (texts untouched) for a clean abstract."""
+        for name, li in self._li.items():
+            if name.endswith(".text"):
                 continue
             region = db.Region(self.cell.shapes(li)).merged()
             self.cell.shapes(li).clear()
             self.cell.shapes(li).insert(region)
+
+    def write(self, path):
+        self.merge()
         self.layout.write(str(path))
         with open(str(path).rsplit(".", 1)[0] + ".marks.json", "w") as f:
             json.dump(self.marks, f, indent=1, sort_keys=True)
