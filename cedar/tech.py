@@ -100,8 +100,9 @@ SPINE_PITCH = 0.48
 SPINE_W = 0.20
 SPINE_NAMES = ("PHI0", "PHI1", "PHI2", "PHI3")  # TSPC uses PHI0 as its clock input (pin CLK)
 # Data abutment points: Metal2 stubs reaching the cell edge, data in on the left edge (x = 0)
-# and data out on the right edge (x = width), both centred at DATA_Y.
-DATA_Y = 2.02
+# and data out on the right edge (x = width), both centred at DATA_Y (over the PMOS row, above
+# the gate-contact band, so that the Metal2 tracks of the band stay free inside a slice).
+DATA_Y = 3.00
 DATA_W = 0.20
 
 

@@ -47,6 +47,9 @@ CELLS = {
         ports=[("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")],
     ),
 }
+# TSPC D flip-flop: the same devices, stage 1 driven from pin D instead of QB.
+_dff = [(n, k, d, "D" if n in ("MP1", "MN1") else g, src, w) for n, k, d, g, src, w in CELLS["cedar_tspc_div2"]["devices"]]
+CELLS["cedar_tspc_dff"] = dict(devices=_dff, ports=[("D", "in"), ("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")])
 
 if __name__ == "__main__":
     cell = sys.argv[1]

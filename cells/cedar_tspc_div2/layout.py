@@ -29,12 +29,14 @@ WIDTH = 13 * tech.SITE_W   # 6.24 um
 # gate columns
 C = {1: 0.68, 2: 1.44, 3: 2.20, 4: 3.47, 5: 4.74, 6: 5.50}
 # Metal2 tracks (y) for the horizontal nets
-T = {"Y": 0.86, "CLK": 1.50, "X": tech.DATA_Y, "QB": 2.52}
+T = {"Y": 0.86, "CLK": 1.50, "X": 2.02, "QB": 2.52}
 PAD_LO, PAD_HI = 1.50, 2.02   # poly-contact centres (band between the device rows)
 
 
-def build():
-    s = Slice(NAME, WIDTH)
+def build(name=NAME, data_input=False):
+    """data_input=False: divide-by-two (stage 1 fed from QB).  True: the D flip-flop cedar_tspc_dff
+    (stage 1 fed from pin D on the template's data-in point)."""
+    s = Slice(name, WIDTH)
     s.rails_and_taps()
     ny0, ny1 = tech.NMOS_Y0, tech.NMOS_Y0 + WN
     py0, py1 = tech.PMOS_Y1 - WP, tech.PMOS_Y1
@@ -86,7 +88,7 @@ def build():
     nets = {
         "Y": [(C[1] - SD, "n"), (C[4] + SD, "p"), (C[5], "g")],
         "X": [(C[1], "g"), (C[2] - SD, "p"), (C[3] + SD, "n")],
-        "QB": [(C[3], "g"), (C[4] - SD, "n"), (C[5] - SD, "p"), (C[6], "g")],
+        "QB": [(C[4] - SD, "n"), (C[5] - SD, "p"), (C[6], "g")] + ([] if data_input else [(C[3], "g")]),
         "CLK": [(C[2], "g"), (C[4], "g")],
     }
     for net, pts in nets.items():
@@ -106,6 +108,10 @@ def build():
         s.m2h(y, min(xs) - 0.145, max(xs) + 0.145)
     # X: the pad of c1 and the P strip next to it share the track; fill between their landings
     s.rect("Metal1", C[1] - 0.105, T["X"] - 0.145, C[2] - SD + 0.105, T["X"] + 0.145)
+    if data_input:   # D: data-in stub at DATA_Y, Via1 at c3, Metal1 down to c3's gate contact
+        s.data_in("D", C[3] + 0.145)
+        s.via1(C[3], tech.DATA_Y)
+        s.m1v(C[3], pads[3] - 0.13, tech.DATA_Y)
     # clock from the spine
     xs = s.spine(0, "CLK")
     s.via2(xs, T["CLK"])
@@ -122,5 +128,5 @@ def build():
 if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/{NAME}/{NAME}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    build().write(out)
+    build().write(out)  # noqa
     print(f"[{NAME}] layout: wrote {out}")

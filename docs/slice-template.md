@@ -22,8 +22,8 @@ layer properties (`python -m cedar.render build/cedar_tspc_div2/cedar_tspc_div2.
 | PMOS row | Activ up to y = 3.26 (pSD.i: 0.30 gate enclosure by pSD) | |
 | gate contacts | in the band between the rows, contact centres y = 1.50 or 2.02 | Cnt.e / Gat.d to both rows |
 | clock spine | vertical Metal3, 0.20 um wide, full height; phase k at x = 0.96 + 0.48 k (PHI0 0.96, PHI1 1.44, PHI2 1.92, PHI3 2.40), pitch 0.48 (the Metal3 track pitch of the ihp-sg13g2 ORFS platform) | slices stacked in rows, and the three-phase generator, share the phases by abutment in y |
-| data in | Metal2 stub 0.20 um wide centred at y = 2.02 reaching the left edge x = 0 | a chain of slices connects by abutment |
-| data out | Metal2 stub 0.20 um wide centred at y = 2.02 reaching the right edge x = width | |
+| data in | Metal2 stub 0.20 um wide centred at y = 3.00 (over the PMOS row, clear of the gate-contact band whose Metal2 tracks stay free inside a slice) reaching the left edge x = 0 | a chain of slices connects by abutment |
+| data out | Metal2 stub 0.20 um wide centred at y = 3.00 reaching the right edge x = width | |
 
 Notes
 - Metal3 is the horizontal routing layer and Metal2 the vertical one in the kit's tech LEF; the spine
