@@ -14,7 +14,8 @@ devices = [
     ("MM", "n", "X", "VDD", "XB", WN),       # always-on middle transistor between X and XB
     ("MD", "n", "X", "LB", "Y", WN),         # DPDN true branch: D = QB (divide-by-two)
     ("MDB", "n", "XB", "L", "Y", WN),        # DPDN false branch: DB = Q (rail swap)
-    ("MCK", "n", "Y", "CLK", "VSS", WN),     # clocked foot
+    ("MCK1", "n", "Y", "CLK", "VSS", WN),    # clocked foot, split in two mirrored halves
+    ("MCK2", "n", "Y", "CLK", "VSS", WN),    # (one beside each pull-down branch: symmetric layout)
     # static NAND SR latch on S/SB (active low set/reset)
     ("MLP1", "p", "L", "S", "VDD", WP),
     ("MLP2", "p", "L", "LB", "VDD", WP),
