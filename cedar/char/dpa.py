@@ -1,0 +1,268 @@
+"""Supply-charge (DPA) bench for dual-rail pre-charge cells driven by cedar_clkgen3.
+
+A data sequence that holds every previous/next pair (00 01 10 11) many times drives a dual-rail
+cell; the charge drawn from the cell's own supply is integrated over each input cycle (window
+from one CLK rise to the next) and reported per pair, with NED = (max-min)/max and
+NSD = sigma/mean over all cycles.  Every cycle's logic value is checked as well (a flat charge is
+no evidence of function): Y and Y_B are sampled in evaluation, away from the clock edges.
+
+    python -m cedar.char.dpa <cell> [--corner tt|ss] [--mode schematic|extracted] [--cy 5f --cyb 5f]
+
+Netlists: build/<cell>/<cell>.spice (schematic) or build/<cell>/pex/<cell>.pex.spice (extracted),
+for the DUT and for cedar_clkgen3 alike; never a fallback from one to the other.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import random
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"
+BUILD = REPO / "build"
+KIT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+GEN = "cedar_clkgen3"
+
+CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
+# how each dual-rail cell takes the generator's phases (its port order from its .subckt line)
+DUT_PINS = {
+    "cedar_tdpl_inv": {"A": "a", "A_B": "a_b", "PRE_B": "pre_b", "EVAL": "eval", "DIS": "dis",
+                       "Y": "y", "Y_B": "y_b", "VDD": "vdd_dut", "VSS": "vss"},
+    "cedar_crtdpl_inv": {"A": "a", "A_B": "a_b", "EQ_B": "dis_b", "EVAL": "eval",
+                         "Y": "y", "Y_B": "y_b", "VDD": "vdd_dut", "VSS": "vss"},
+}
+FREQ = 250e6          # bench clock (inside the generator's valid range at tt and ss)
+NBITS = 80            # data cycles after the warm-up
+WARMUP = 3            # cycles ignored at the start
+SEED = 5              # fixed data sequence (reproducible)
+TON, TOFF = 0.04, 0.70   # data window in fractions of the period (see tests/cases/dpa_bench.cir)
+SAMPLE = 0.45         # logic sampled at this fraction of the period (inside evaluation)
+CPHI = "20f"          # extra load on each phase line
+LOW, HIGH = 0.2, 0.8  # valid logic levels, fraction of VDD
+
+
+def netlist(cell, mode):
+    p = BUILD / cell / (f"{cell}.spice" if mode == "schematic" else f"pex/{cell}.pex.spice")
+    if not p.is_file():
+        raise FileNotFoundError(f"{mode} netlist of {cell} missing: {p} (no fallback)")
+    return p
+
+
+def ports(path, cell):
+    import re
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"no .subckt {cell} in {path}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def sequence(n=NBITS, seed=SEED):
+    rng = random.Random(seed)
+    return [rng.randint(0, 1) for _ in range(n + WARMUP)]
+
+
+def pwl(bits, active, T, vdd, tr):
+    """Source that drives a kit inverter: low (input high) in the data window when bit == active."""
+    pts = [(0.0, vdd)]
+    for k, b in enumerate(bits):
+        if b == active:
+            t0, t1 = (k + TON) * T, (k + TOFF) * T
+            pts += [(t0, vdd), (t0 + tr, 0.0), (t1, 0.0), (t1 + tr, vdd)]
+    return " ".join(f"{t:.4e} {v:g}" for t, v in pts)
+
+
+def render(cell, corner, mode, cy, cyb, bits, out, gen_netlist=None, dut_netlist=None):
+    moslib, vdd, temp = CORNERS[corner]
+    T = 1 / FREQ
+    tr = 0.02 * T
+    gen_nl = gen_netlist or netlist(GEN, mode)
+    dut_nl = dut_netlist or netlist(cell, mode)
+    pins = DUT_PINS[cell]
+    inst = "XDUT " + " ".join(pins[p] for p in ports(dut_nl, cell)) + " " + cell
+    subs = {"@DUT@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}",
+            "@TEMP@": f"{temp:g}", "@NETKIND@": mode, "@TRF@": f"{tr:.4e}", "@CPHI@": CPHI,
+            "@TON@": f"{TON}T", "@TOFF@": f"{TOFF}T", "@GEN_NETLIST@": str(gen_nl),
+            "@DUT_NETLIST@": str(dut_nl), "@THALF@": f"{T/2 - tr:.4e}", "@TPER@": f"{T:.4e}",
+            "@PWL_A@": pwl(bits, 1, T, vdd, tr), "@PWL_AB@": pwl(bits, 0, T, vdd, tr),
+            "@DUT_INST@": inst, "@CY@": cy, "@CYB@": cyb, "@TSTEP@": f"{T/400:.4e}",
+            "@TSTOP@": f"{len(bits) * T:.4e}", "@OUT@": str(out)}
+    t = (CASES / "dpa_bench.cir").read_text()
+    for k, v in subs.items():
+        t = t.replace(k, v)
+    if "@" in "".join(l for l in t.splitlines() if not l.startswith("*")):
+        raise RuntimeError("unreplaced placeholder")
+    return t
+
+
+def simulate(deck_text, workdir):
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, wd / ".spiceinit")
+    (wd / "bench.cir").write_text(deck_text)
+    env = dict(__import__("os").environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True,
+                       timeout=3000, env=env)
+    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed ({p.returncode}), see {wd/'ngspice.log'}")
+
+
+def load(path):
+    d = np.loadtxt(path, skiprows=1)
+    names = Path(path).read_text().splitlines()[0].split()
+    return {n: d[:, i] for i, n in enumerate(names)}
+
+
+def integ(t, y):
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def analyse(w, bits, vdd, dut_has_discharge):
+    T = 1 / FREQ
+    t = w["time"]
+    rows = []
+    for k in range(WARMUP, len(bits)):
+        m = (t >= k * T) & (t <= (k + 1) * T)
+        q = -integ(t[m], w["i(vdut)"][m])
+        qd = -integ(t[m], w["i(vdrv)"][m])
+        qg = -integ(t[m], w["i(vgen)"][m])
+        ts = (k + SAMPLE) * T
+        y, yb = (float(np.interp(ts, t, w[n])) for n in ("v(y)", "v(y_b)"))
+        exp_y = 1 - bits[k]          # inverter: Y = not A
+        hi, lo = (y, yb) if exp_y else (yb, y)
+        ok = hi > HIGH * vdd and lo < LOW * vdd
+        rows.append(dict(k=k, pair=f"{bits[k-1]}{bits[k]}", q=q, q_drv=qd, q_gen=qg, y=y, yb=yb, ok=bool(ok)))
+    qs = np.array([r["q"] for r in rows])
+    per_pair = {}
+    for p in ("00", "01", "10", "11"):
+        v = [r["q"] for r in rows if r["pair"] == p]
+        per_pair[p] = dict(n=len(v), mean=float(np.mean(v)) if v else float("nan"))
+    return dict(rows=rows, per_pair=per_pair, q_mean=float(qs.mean()),
+                NED=float((qs.max() - qs.min()) / qs.max()), NSD=float(qs.std() / qs.mean()),
+                func_fail=sum(not r["ok"] for r in rows), ncycles=len(rows),
+                q_drv=float(np.mean([r["q_drv"] for r in rows])),
+                q_gen=float(np.mean([r["q_gen"] for r in rows])))
+
+
+def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
+        gen_netlist=None, dut_netlist=None, keep=False):
+    bits = sequence()
+    vdd = CORNERS[corner][1]
+    wd = Path(workdir or tempfile.mkdtemp(prefix=f"dpa_{cell}_{corner}_", dir=BUILD if BUILD.is_dir() else None))
+    wd = wd.resolve()
+    out = wd / "w.dat"
+    simulate(render(cell, corner, mode, cy, cyb, bits, out, gen_netlist, dut_netlist), wd)
+    res = analyse(load(out), bits, vdd, "DIS" in DUT_PINS[cell])
+    res.update(cell=cell, corner=corner, mode=mode, cy=cy, cyb=cyb, vdd=vdd, freq=FREQ,
+               energy_fJ=res["q_mean"] * vdd * 1e15)
+    if not keep:
+        out.unlink(missing_ok=True)
+    return res
+
+
+def summary(res):
+    pp = " ".join(f"{p}:{v['mean']*1e15:.2f}fC(n={v['n']})" for p, v in res["per_pair"].items())
+    return (f"{res['cell']} {res['corner']} {res['mode']} CY={res['cy']} CYB={res['cyb']}: "
+            f"Q/cycle {res['q_mean']*1e15:.3f} fC ({res['energy_fJ']:.2f} fJ) | {pp} | "
+            f"NED {res['NED']*100:.3f}% NSD {res['NSD']*100:.4f}% | func fails {res['func_fail']}/{res['ncycles']}"
+            f" | driver {res['q_drv']*1e15:.2f} fC, generator {res['q_gen']*1e15:.2f} fC")
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--mode", default="schematic")
+    ap.add_argument("--cy", default="5f")
+    ap.add_argument("--cyb", default="5f")
+    ap.add_argument("--json")
+    ap.add_argument("--keep", action="store_true")
+    ap.add_argument("--workdir")
+    a = ap.parse_args()
+    r = run(a.cell, a.corner, a.mode, a.cy, a.cyb, a.workdir, keep=a.keep)
+    print(summary(r))
+    if a.json:
+        r2 = dict(r)
+        r2.pop("rows")
+        Path(a.json).write_text(json.dumps(r2, indent=1))
+    sys.exit(1 if r["func_fail"] else 0)
+
+
+# ---------------------------------------------------------------- phase-order check (generator)
+def intervals(t, on):
+    """(start, end) times of the runs where the boolean array is true (edges by interpolation-free sample)."""
+    d = np.diff(on.astype(int))
+    starts = list(t[1:][d == 1])
+    ends = list(t[1:][d == -1])
+    if on[0]:
+        starts = [t[0]] + starts
+    if on[-1]:
+        ends = ends + [t[-1]]
+    return list(zip(starts, ends))
+
+
+ON, FULL = 0.1, 0.9    # a phase is 'on' past 10 % of the swing, 'full' past 90 %
+
+
+def phases(w, vdd):
+    """Active intervals of each phase (PRE_B and DIS_B active low), and whether each run reached full level."""
+    t = w["time"]
+    out = {}
+    for name, col, low in (("PRE", "v(pre_b)", True), ("EVAL", "v(eval)", False),
+                           ("DIS", "v(dis)", False), ("DIS_B", "v(dis_b)", True)):
+        v = w[col] / vdd
+        act = 1 - v if low else v
+        runs = []
+        for s, e in intervals(t, act > ON):
+            m = (t >= s) & (t <= e)
+            runs.append((s, e, bool(act[m].max() > FULL)))
+        out[name] = runs
+    return out
+
+
+def phase_check(w, vdd, T, skip=2):
+    """Per input cycle (from the CLK rise): order PRE -> EVAL -> DIS -> next PRE, with no overlap
+    (gaps measured between 10 % points), each phase full swing, and DIS_B (the CRTDPL equaliser)
+    clear of EVAL.  Returns (ok, rows)."""
+    ph = phases(w, vdd)
+    t_end = w["time"][-1]
+    rows, ok = [], True
+    pre = [r for r in ph["PRE"] if r[0] > skip * T]
+
+    def first_after(name, t0):
+        c = [r for r in ph[name] if r[0] > t0]
+        return c[0] if c else None
+
+    for i, p in enumerate(pre[:-1]):
+        if p[1] >= t_end:
+            break
+        e = first_after("EVAL", p[0])
+        d = first_after("DIS", p[0])
+        b = first_after("DIS_B", p[0])
+        nxt = pre[i + 1]
+        if not (e and d and b):
+            rows.append(dict(ok=False, why="missing phase"))
+            ok = False
+            continue
+        ne = first_after("EVAL", nxt[0] - 1e-15)
+        r = dict(pre_w=p[1] - p[0], eval_w=e[1] - e[0], dis_w=d[1] - d[0],
+                 gap_pre_eval=e[0] - p[1], gap_eval_dis=d[0] - e[1], gap_dis_pre=nxt[0] - d[1],
+                 gap_eval_disb=b[0] - e[1], gap_disb_eval=(ne[0] - b[1]) if ne else float("nan"),
+                 full=p[2] and e[2] and d[2] and b[2])
+        r["ok"] = bool(r["full"] and min(r["gap_pre_eval"], r["gap_eval_dis"], r["gap_dis_pre"],
+                                         r["gap_eval_disb"]) > 0 and (not ne or r["gap_disb_eval"] > 0)
+                       and nxt[0] - p[0] < 1.5 * T and nxt[0] - p[0] > 0.5 * T)
+        ok &= r["ok"]
+        rows.append(r)
+    if len(rows) < 2:
+        ok = False
+    return ok, rows
