@@ -43,11 +43,12 @@ def tdpl_inv():
     d = [
         ("MP1", "p", "Y", "PRE_B", "VDD", 1.0),    # pre-charge Y
         ("MP2", "p", "Y_B", "PRE_B", "VDD", 1.0),  # pre-charge Y_B
-        ("MN1", "n", "Y", "A", "n1", 0.8),         # evaluate: A pulls Y low
-        ("MN2", "n", "Y_B", "A_B", "n1", 0.8),     # evaluate: A_B pulls Y_B low
-        ("MN3", "n", "n1", "EVAL", "VSS", 0.8),    # evaluate foot
-        ("MN4", "n", "Y", "DIS", "VSS", 0.5),      # discharge Y
-        ("MN5", "n", "Y_B", "DIS", "VSS", 0.5),    # discharge Y_B
+        ("MN1", "n", "Y", "A", "nA", 0.8),         # evaluate: A pulls Y low
+        ("MN2", "n", "Y_B", "A_B", "nB", 0.8),     # evaluate: A_B pulls Y_B low
+        ("MN3A", "n", "nA", "EVAL", "VSS", 0.8),   # evaluate foot, one per rail (mirror-symmetric)
+        ("MN3B", "n", "nB", "EVAL", "VSS", 0.8),
+        ("MN4", "n", "Y", "DIS", "VSS", 0.8),      # discharge Y
+        ("MN5", "n", "Y_B", "DIS", "VSS", 0.8),    # discharge Y_B
     ]
     ports = [("A", "in"), ("A_B", "in"), ("PRE_B", "in"), ("EVAL", "in"), ("DIS", "in"),
              ("Y", "out"), ("Y_B", "out"), ("VDD", "io"), ("VSS", "io")]
@@ -59,9 +60,10 @@ def crtdpl_inv():
         ("MPR", "p", "Y", "EQ_B", "Y_B", 1.0),     # recycling PMOS between the outputs
         ("MPK1", "p", "Y", "Y_B", "VDD", 0.5),     # cross-coupled restore of the high level
         ("MPK2", "p", "Y_B", "Y", "VDD", 0.5),
-        ("MN1", "n", "Y", "A", "n1", 0.8),
-        ("MN2", "n", "Y_B", "A_B", "n1", 0.8),
-        ("MN3", "n", "n1", "EVAL", "VSS", 0.8),
+        ("MN1", "n", "Y", "A", "nA", 0.8),
+        ("MN2", "n", "Y_B", "A_B", "nB", 0.8),
+        ("MN3A", "n", "nA", "EVAL", "VSS", 0.8),
+        ("MN3B", "n", "nB", "EVAL", "VSS", 0.8),
     ]
     ports = [("A", "in"), ("A_B", "in"), ("EQ_B", "in"), ("EVAL", "in"),
              ("Y", "out"), ("Y_B", "out"), ("VDD", "io"), ("VSS", "io")]
