@@ -154,8 +154,8 @@ def analyse(w, bits, vdd, dut_has_discharge):
 
 
 def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
-        gen_netlist=None, dut_netlist=None, keep=False):
-    bits = sequence()
+        gen_netlist=None, dut_netlist=None, keep=False, nbits=NBITS):
+    bits = sequence(nbits)
     vdd = CORNERS[corner][1]
     wd = Path(workdir or tempfile.mkdtemp(prefix=f"dpa_{cell}_{corner}_", dir=BUILD if BUILD.is_dir() else None))
     wd = wd.resolve()
@@ -166,7 +166,19 @@ def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
                energy_fJ=res["q_mean"] * vdd * 1e15)
     if not keep:
         out.unlink(missing_ok=True)
+    else:
+        res["wave"] = str(out)
     return res
+
+
+def mutate(netlist_path, cell, out_path, edit):
+    """Copy of a netlist with edit(lines_of_the_subckt_body) applied to cell's body (damaged copies)."""
+    lines = Path(netlist_path).read_text().splitlines()
+    i0 = next(i for i, l in enumerate(lines) if l.lower().split()[:2] == [".subckt", cell.lower()])
+    i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+    body = edit(lines[i0 + 1:i1])
+    Path(out_path).write_text("\n".join(lines[:i0 + 1] + body + lines[i1:]) + "\n")
+    return Path(out_path)
 
 
 def summary(res):

@@ -50,7 +50,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 -30 0 0 {name=l_MN1_D lab=Y}
 C {lab_pin.sym} 580 0 0 1 {name=l_MN1_G lab=A}
-C {lab_pin.sym} 620 30 0 0 {name=l_MN1_S lab=n1}
+C {lab_pin.sym} 620 30 0 0 {name=l_MN1_S lab=nA}
 C {lab_pin.sym} 620 0 0 0 {name=l_MN1_B lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2
 l=0.13u
@@ -62,9 +62,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 0 0 {name=l_MN2_D lab=Y_B}
 C {lab_pin.sym} 780 0 0 1 {name=l_MN2_G lab=A_B}
-C {lab_pin.sym} 820 30 0 0 {name=l_MN2_S lab=n1}
+C {lab_pin.sym} 820 30 0 0 {name=l_MN2_S lab=nB}
 C {lab_pin.sym} 820 0 0 0 {name=l_MN2_B lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN3A
 l=0.13u
 w=0.8u
 ng=1
@@ -72,10 +72,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 0 {name=l_MN3_D lab=n1}
-C {lab_pin.sym} 980 0 0 1 {name=l_MN3_G lab=EVAL}
-C {lab_pin.sym} 1020 30 0 0 {name=l_MN3_S lab=VSS}
-C {lab_pin.sym} 1020 0 0 0 {name=l_MN3_B lab=VSS}
+C {lab_pin.sym} 1020 -30 0 0 {name=l_MN3A_D lab=nA}
+C {lab_pin.sym} 980 0 0 1 {name=l_MN3A_G lab=EVAL}
+C {lab_pin.sym} 1020 30 0 0 {name=l_MN3A_S lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l_MN3A_B lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN3B
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 0 {name=l_MN3B_D lab=nB}
+C {lab_pin.sym} -20 200 0 1 {name=l_MN3B_G lab=EVAL}
+C {lab_pin.sym} 20 230 0 0 {name=l_MN3B_S lab=VSS}
+C {lab_pin.sym} 20 200 0 0 {name=l_MN3B_B lab=VSS}
 C {ipin.sym} -200 0 0 0 {name=p0 lab=A}
 C {ipin.sym} -200 60 0 0 {name=p1 lab=A_B}
 C {ipin.sym} -200 120 0 0 {name=p2 lab=EQ_B}
