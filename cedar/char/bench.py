@@ -1,0 +1,88 @@
+"""Render the sweep bench (tests/cases/div2_sweep.cir) for one cell and corner, and run it in one ngspice session."""
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import config as C
+
+
+class NetlistMissing(RuntimeError):
+    pass
+
+
+def netlist_for(cell, mode):
+    """Netlist of the cell under test. Extracted mode never falls back to the schematic netlist."""
+    if cell == C.REF:
+        return None, "kit netlist sg13g2_stdcell.spice (pre-layout)"
+    if mode == "extracted":
+        p = C.BUILD / cell / "pex" / f"{cell}.pex.spice"
+        kind = "extracted (klayout-pex 2.5D)"
+    elif mode == "schematic":
+        p = C.BUILD / cell / f"{cell}.spice"
+        kind = "schematic (xschem)"
+    else:
+        raise ValueError(f"mode must be extracted or schematic, not {mode!r}")
+    if not p.is_file():
+        raise NetlistMissing(f"{mode} netlist of {cell} not found: {p} (build it first; no fallback)")
+    txt = p.read_text()
+    if not any(l.lower().split()[:2] == [".subckt", cell.lower()] for l in txt.splitlines() if l.strip()):
+        raise NetlistMissing(f"{p} has no '.subckt {cell}' line")
+    return p, kind
+
+
+def freq_token(f):
+    return str(int(round(f)))
+
+
+def render(cell, corner, netlist, netkind, freqs, outdir):
+    moslib, vdd, temp = C.CORNERS[corner]
+    dut = (C.CASES / f"dut_{cell}.cir").read_text()
+    if netlist is not None:
+        dut = dut.replace("@NETLIST@", str(Path(netlist).resolve()))
+    t = (C.CASES / "div2_sweep.cir").read_text()
+    subs = {
+        "@DUT@": dut.rstrip("\n"),
+        "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
+        "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind,
+        "@CLOAD@": C.CLOAD, "@NCYC@": str(C.SIM_CYCLES),
+        "@PTS_PER_CYCLE@": str(C.PTS_PER_CYCLE),
+        "@FREQS@": " ".join(freq_token(f) for f in freqs),
+        "@OUTDIR@": str(outdir),
+    }
+    for k, v in subs.items():
+        t = t.replace(k, v)
+    if "@" in "".join(l for l in t.splitlines() if not l.startswith("*")):
+        raise RuntimeError("unreplaced placeholder in bench")
+    return t
+
+
+def run(cell, corner, netlist, netkind, freqs, outdir, log=print):
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    for old in outdir.glob("sweep_*.dat"):
+        old.unlink()
+    deck = outdir / "sweep.cir"
+    deck.write_text(render(cell, corner, netlist, netkind, freqs, outdir))
+    shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
+    t0 = time.time()
+    log(f"[{cell} {corner}] ngspice: {len(freqs)} frequencies in one session ({deck})")
+    with open(outdir / "ngspice.log", "w") as lf:
+        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=outdir, env=env,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in p.stdout:
+            lf.write(line)
+            if line.startswith("PROGRESS"):
+                parts = line.split()
+                log(f"[{cell} {corner}] {parts[3]} {parts[4]}/{len(freqs)} {parts[5]} ({time.time()-t0:.0f} s)")
+        rc = p.wait()
+    if rc != 0:
+        raise RuntimeError(f"ngspice failed (rc={rc}), see {outdir/'ngspice.log'}")
+    missing = [f for f in freqs if not (outdir / f"sweep_{freq_token(f)}.dat").is_file()]
+    if missing:
+        raise RuntimeError(f"ngspice wrote no data for {len(missing)} frequencies, see {outdir/'ngspice.log'}")
+    log(f"[{cell} {corner}] ngspice done in {time.time()-t0:.0f} s")
+    return {f: outdir / f"sweep_{freq_token(f)}.dat" for f in freqs}

@@ -1,0 +1,44 @@
+"""Cells, corners and bench settings of the divide-by-two characterisation."""
+import math
+import os
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"
+BUILD = REPO / "build"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"
+KIT = PDK_ROOT / PDK
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+STDCELL_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+# corner name -> (MOS corner lib section, supply V, temperature C)
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 27.0),
+    "ss": ("mos_ss", 1.08, 125.0),
+}
+
+TSPC = "cedar_tspc_div2"
+REF = "sg13g2_dfrbp_1"
+
+WARMUP_CYCLES = 8        # input cycles ignored at the start
+CHECK_CYCLES = 64        # consecutive input cycles that must divide correctly
+SIM_CYCLES = WARMUP_CYCLES + CHECK_CYCLES + 3
+PTS_PER_CYCLE = 50      # max time step = period / this
+CLOAD = "2f"             # fixed cap on Q besides the inv_1 input
+ENERGY_FREQ = 1e9        # stated frequency for energy and clock-to-Q
+LOW_FRAC, HIGH_FRAC = 0.2, 0.8   # valid logic level at the sample point (fraction of VDD)
+SAMPLE_FRAC = 0.9        # Q sampled at rising CLK edge + SAMPLE_FRAC * period (just before the next edge)
+CLK_LOW_FRAC, CLK_HIGH_FRAC = 0.1, 0.9   # clock at the cell pin must swing past these every cycle
+
+
+def geometric(f_lo, f_hi, ratio):
+    n = int(math.floor(math.log(f_hi / f_lo) / math.log(ratio) + 1e-9))
+    return [f_lo * ratio ** i for i in range(n + 1)]
+
+
+# frequency list per cell: geometric 5 % steps (resolves max toggle rate to 5 %), always containing ENERGY_FREQ
+FREQS = {
+    TSPC: geometric(1e9, 12e9, 1.05),
+    REF: geometric(1e9, 6e9, 1.05),
+}
