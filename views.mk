@@ -19,4 +19,4 @@ xor: cells | $(VENV_OK)
 # ORFS run of blocks/<BLOCK> into build/block/, then kit DRC + LVS on the merged GDS
 BLOCK ?= div_chain
 block: cells lef | $(VENV_OK)
-	$(PY) -m cedar.flow.block $(BLOCK)
+	$(PY) blocks/run_block.py $(BLOCK)
