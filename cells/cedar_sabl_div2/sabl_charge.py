@@ -17,6 +17,10 @@ integral of the supply current from the rising clock of evaluation k to the risi
 evaluation k+1 (evaluation k and the pre-charge that follows it).  Pair (prev, next) = (bit k-1,
 bit k).  NED = (max - min) / max and NSD = sigma / mean over the four pair means.
 
+Memory effect: the same cycle charge grouped by the 3-bit history (bit k-2, k-1, k); "memory" is
+the largest relative difference between histories that differ only in bit k-2 (the remnant of
+older data on floating internal nodes, which the always-on middle transistor is there to remove).
+
 Logic is checked too (a flat charge is no evidence of function): Q sampled before each evaluation
 must equal the bit evaluated in the previous cycle, and at the end of each evaluation exactly one
 of S/SB must be low (< LOW_FRAC VDD) and the other high (> HIGH_FRAC VDD).
@@ -172,11 +176,14 @@ def analyse_run(cell, path, corner):
     if cell != SABL:
         supplies["sa"] = np.zeros_like(t)
     per = {k: {} for k in supplies}
+    ctx = {k: {} for k in supplies}     # by 3-bit history (bit k-2, bit k-1, bit k)
     errors = []
     for k in range(WARMUP, len(b) - 1):
         pair = f"{b[k - 1]}{b[k]}"
         for name, i in supplies.items():
-            per[name].setdefault(pair, []).append(analyse.integrate(t, i, edges[k], edges[k + 1]))
+            qk = analyse.integrate(t, i, edges[k], edges[k + 1])
+            per[name].setdefault(pair, []).append(qk)
+            ctx[name].setdefault(f"{b[k - 2]}{pair}", []).append(qk)
         # logic: Q before the next evaluation equals bit k
         q = np.interp(edges[k + 1] - 0.1 * T, t, d["v(q)"])
         want = b[k]
@@ -196,6 +203,11 @@ def analyse_run(cell, path, corner):
                      "NED": float((m.max() - m.min()) / m.max()) if m.max() > 0 else None,
                      "NSD": float(m.std() / m.mean()) if m.mean() > 0 else None,
                      "spread_within_pair": float(max(np.ptp(v) for v in per[name].values()) / m.max()) if m.max() > 0 else None}
+        # memory effect: charge difference caused by the bit two cycles back, for the same (prev, next)
+        c3 = {h: float(np.mean(v)) for h, v in ctx[name].items()}
+        if m.max() > 0 and all(f"{o}{p}" in c3 for o in "01" for p in means):
+            out[name]["memory"] = float(max(abs(c3["0" + p] - c3["1" + p]) / max(c3["0" + p], c3["1" + p]) for p in means))
+            out[name]["spread_within_history"] = float(max(np.ptp(v) for v in ctx[name].values()) / m.max())
     # stage + latch together (the whole flip-flop, without the data driver)
     tot = {p: out["cell"]["charge_C"][p] + out["sa"]["charge_C"][p] for p in out["cell"]["charge_C"]}
     m = np.array(list(tot.values()))
@@ -234,7 +246,7 @@ def main(argv=None):
         results[tag] = r
         print(f"{tag:40s} SA NED {r['sa']['NED'] if r['sa']['NED'] is not None else float('nan'):.4f} "
               f"NSD {r['sa']['NSD'] if r['sa']['NSD'] is not None else float('nan'):.4f} | FF NED {r['ff']['NED']:.4f} "
-              f"NSD {r['ff']['NSD']:.4f} | logic errors {len(r['logic_errors'])} | "
+              f"NSD {r['ff']['NSD']:.4f} | SA memory {r['sa'].get('memory', float('nan')):.4f} | logic errors {len(r['logic_errors'])} | "
               + " ".join(f"{p}:{q * 1e15:.2f}" for p, q in r["ff"]["charge_C"].items()) + " fC", flush=True)
     (base / "results.json").write_text(json.dumps(results, indent=1))
     return results

@@ -1,0 +1,60 @@
+"""Leakage of cedar_sabl_div2 (extracted netlist) at a corner: tests/cases/sabl_leak.cir.
+
+Usage: python cells/cedar_sabl_div2/sabl_char.py [tt|ss]  -> build/char/cedar_sabl_div2/leak_<corner>.json
+"""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO))
+from cedar.char import analyse, config as C  # noqa: E402
+
+CELL = "cedar_sabl_div2"
+WINDOWS = [("CLK high, state A", 16e-9, 21e-9), ("CLK low, state A", 36e-9, 41e-9),
+           ("CLK high, state B", 56e-9, 61e-9), ("CLK low, state B", 76e-9, 81e-9)]
+
+
+def leakage(corner, netlist=None, outdir=None):
+    moslib, vdd, temp = C.CORNERS[corner]
+    netlist = Path(netlist or C.BUILD / CELL / "pex" / f"{CELL}.pex.spice").resolve()
+    if not netlist.is_file():
+        raise FileNotFoundError(netlist)
+    outdir = Path(outdir or C.BUILD / "char" / CELL / f"leak_{corner}").resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    t = (C.CASES / "sabl_leak.cir").read_text()
+    for k, v in {"@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}",
+                 "@NETLIST@": str(netlist), "@OUT@": str(outdir / "leak.dat")}.items():
+        t = t.replace(k, v)
+    (outdir / "leak.cir").write_text(t)
+    shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
+    p = subprocess.run(["ngspice", "-b", "leak.cir"], cwd=outdir, capture_output=True, text=True,
+                       env=dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK))
+    (outdir / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed: {outdir / 'ngspice.log'}")
+    d = analyse.load(outdir / "leak.dat")
+    res = {"corner": corner, "netlist": str(netlist), "windows": {}}
+    qs = []
+    for name, a, b in WINDOWS:
+        i = -analyse.integrate(d["time"], d["i(vdut)"], a, b) / (b - a)
+        q = float(np.interp(b, d["time"], d["v(q)"]))
+        qs.append(q > 0.5 * vdd)
+        res["windows"][name] = {"P_W": vdd * i, "Q_V": q}
+    if qs[0] == qs[2] or qs[0] != qs[1] or qs[2] != qs[3]:
+        raise RuntimeError(f"output did not toggle once between the windows: {qs}")
+    res["P_mean_W"] = float(np.mean([w["P_W"] for w in res["windows"].values()]))
+    res["P_max_W"] = float(max(w["P_W"] for w in res["windows"].values()))
+    return res
+
+
+if __name__ == "__main__":
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    r = leakage(corner)
+    (C.BUILD / "char" / CELL / f"leak_{corner}.json").write_text(json.dumps(r, indent=1))
+    print(json.dumps(r, indent=1))

@@ -1,0 +1,107 @@
+"""SABL divide-by-two: damaged copies must be caught.
+
+Layout: the always-on middle transistor MM, or one pull-down branch MDB, removed (its gate poly
+deleted at the generator's marks) -> LVS against the xschem netlist must fail.
+Extracted netlist, charge bench (cells/cedar_sabl_div2/sabl_charge.py): the same devices removed
+-> the bench must show it: without MDB the flip-flop no longer evaluates a 0 (logic errors) and
+the sense-amplifier stage's charge per data pair loses its balance; without MM the NED of the
+stage's charge keeps a trace of older data: the memory effect (charge difference caused by the
+bit two cycles back, same (previous, next) pair) must at least double and clear the scatter
+between repeats of the same history.  (The pair NED itself moves by less than the older-bit
+effect without MM, so it is not the discriminating figure for a one-level pull-down.)
+"""
+from __future__ import annotations
+
+import importlib.util
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cedar.flow import common, lvs
+
+CELL = "cedar_sabl_div2"
+REPO = Path(__file__).resolve().parents[1]
+
+
+def _charge_module():
+    spec = importlib.util.spec_from_file_location("sabl_charge", REPO / "cells" / CELL / "sabl_charge.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def remove_gate(gds: Path, out: Path, point) -> str:
+    """Delete the GatPoly column (gate and its pad) through `point`: the transistor is gone."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(CELL)
+    li = ly.layer(*common.kit_layer("GatPoly"))
+    poly = db.Region(top.shapes(li)).merged()
+    p = db.Point(round(point[0] / ly.dbu), round(point[1] / ly.dbu))
+    hit = [q for q in poly.each() if q.inside(p)]
+    if len(hit) != 1:
+        raise RuntimeError(f"expected one GatPoly polygon at {point}, found {len(hit)}")
+    new = poly - db.Region(hit[0])
+    top.shapes(li).clear()
+    top.shapes(li).insert(new)
+    ly.write(str(out))
+    return f"removed GatPoly {hit[0].bbox().to_dtype(ly.dbu)}"
+
+
+@pytest.mark.parametrize("mark", ["MM_gate", "MDB_gate"])
+def test_lvs_catches_removed_device(mark, signoffs, tmp_path):
+    s = signoffs(CELL)
+    ok, _ = s.futures["lvs"].result()
+    assert ok, "intact layout must match first"
+    marks = json.loads(s.files["gds"].with_suffix(".marks.json").read_text())
+    bad = tmp_path / f"{mark}.gds"
+    remove_gate(s.files["gds"], bad, marks[mark])
+    ok, info = lvs.run(bad, s.files["cdl"], CELL, tmp_path / "lvs")
+    assert not ok, f"LVS did not catch the layout without {mark}: {info}"
+
+
+@pytest.fixture(scope="module")
+def charge(signoffs, tmp_path_factory):
+    s = signoffs(CELL)
+    ok, notes = s.futures["pex"].result()
+    assert ok, notes
+    net = s.files["dir"] / "pex" / f"{CELL}.pex.spice"
+    assert net.is_file(), f"no extracted netlist {net}"
+    m = _charge_module()
+    base = tmp_path_factory.mktemp("sabl_charge")
+    res = {}
+    for tag, load, rm in (("intact_bal", "balanced", ()), ("intact_unbal", "unbalanced", ()),
+                          ("noMM_bal", "balanced", ("XMM",)), ("noMM_unbal", "unbalanced", ("XMM",)),
+                          ("noMDB_bal", "balanced", ("XMDB",))):
+        d = base / tag
+        d.mkdir()
+        nl = m.data_ff(net, CELL, d / "dff.spice", remove=rm)
+        res[tag] = m.run_bench(CELL, nl, "tt", load, d)
+    return res
+
+
+def test_charge_bench_intact_is_correct(charge):
+    for tag in ("intact_bal", "intact_unbal"):
+        assert not charge[tag]["logic_errors"], charge[tag]["logic_errors"][:3]
+        assert set(charge[tag]["sa"]["charge_C"]) == {"00", "01", "10", "11"}
+
+
+def test_charge_bench_catches_missing_branch(charge):
+    r, ok = charge["noMDB_bal"], charge["intact_bal"]
+    assert r["logic_errors"], "flip-flop without MDB still evaluated every bit"
+    assert r["sa"]["NED"] > ok["sa"]["NED"] + 3 * ok["sa"]["spread_within_pair"]
+
+
+MEMORY_RATIO = 2.0   # criterion: without MM the memory effect at least doubles
+
+
+@pytest.mark.parametrize("load", ["bal", "unbal"])
+def test_charge_bench_catches_missing_middle_transistor(charge, load):
+    """Without MM the node of the branch that did not evaluate floats, so the cycle charge keeps
+    a trace of older data: the memory effect (difference by the bit two cycles back, same
+    (prev, next) pair) must grow by MEMORY_RATIO, and clear the repeat-to-repeat scatter."""
+    r, ok = charge[f"noMM_{load}"]["sa"], charge[f"intact_{load}"]["sa"]
+    assert r["memory"] > MEMORY_RATIO * ok["memory"], (r, ok)
+    assert r["memory"] > 3 * max(r["spread_within_history"], ok["spread_within_history"]), (r, ok)
