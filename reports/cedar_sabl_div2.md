@@ -126,7 +126,9 @@ Reading the tables (the figures are the tt ones; ss behaves the same):
   - Without MM the mean charge also drops by about 13 % (XB is no longer discharged each cycle).
 - The generic sign-off tests in `tests/test_signoff.py` pick this cell up too (its .sch is in `cells/`). I
   wrote the marks they need (X_cont = the MD gate's only contact; X_m1 = the Metal1 joining the S rail's N
-  and P strips) but did not run that suite in this session (CPU shared).
+  and P strips). `pytest tests/test_signoff.py -k sabl` gives 9 passed: netlists, abutment arrays, DRC,
+  LVS, PEX, the M1-spacing mutant caught by DRC, and the no-contact / M1-cut / wide-device mutants caught
+  by LVS.
 
 ## Not done / open
 - Symmetric (SABL-style) latch to make the whole flip-flop's charge data-independent. The static NAND latch
