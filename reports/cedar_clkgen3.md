@@ -35,4 +35,4 @@ Energy: generator supply 220-260 fC per input cycle with 4 x 20 fF spine load (s
   tests/cases/clkgen_sweep.cir; it loads the spine with one TDPL and one CRTDPL inverter) — not run.
 - Layout, DRC/LVS, pex; extracted valid-frequency range.
 - Damaged copy (PRE and DIS swapped at the output): test written on the netlist
-  (tests/test_dualrail.py::test_swapped_generator_is_caught); result at the end of reports/dpa_inverters.md.
+  (tests/test_dualrail.py::test_swapped_generator_is_caught); caught (phase check fails, TDPL logic wrong 24/24); see reports/dpa_inverters.md.

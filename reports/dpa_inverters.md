@@ -79,3 +79,10 @@ slices on the spine).
 - Netlist without MPR: the test asserts the **charge signature** changes: with no equaliser the
   outputs stay latched, so charge appears only when the data change (pairs 01/10 > 2 x pairs
   00/11) and NED rises above 10 x the intact value. Result: see the end of this file.
+
+## Damaged-copy results (tests/test_dualrail.py: 4 passed in this session; tt, schematic netlists, 24 data cycles)
+- Generator with PRE and DIS swapped at its outputs (netlist copy): phase-order check fails;
+  the TDPL inverter driven by it gives wrong logic in 24/24 cycles (charge 15.0 fC against 20.8 fC intact).
+- CRTDPL without MPR (netlist copy): logic still correct (0/24 fails: the restore pair latches and
+  evaluation overwrites it), but the **charge signature** changes: 00/11 draw 0.02 fC, 01/10 draw
+  34.8 fC, NED 99.9 % (intact 0.05 %). This is the asserted effect. Layout copy without MPR: LVS fails.
