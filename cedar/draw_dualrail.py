@@ -78,3 +78,175 @@ if __name__ == "__main__":
     cell = sys.argv[2]
     devs, ports = CELLS[cell]()
     Path(f"cells/{cell}/{cell}.sch").write_text(sch(devs, ports))
+
+
+# ---------------------------------------------------------------------------------------------
+# Row compiler: static CMOS gates on the CEDAR template, one device row each for NMOS and PMOS.
+# A group is one diffusion island (both rows): columns alternate strip / gate / strip ...
+# strip = (n_net, p_net) (None: uncontacted), gate = net (poly runs through both rows, one poly
+# contact at PAD_Y in the band).  Groups are 0.76 apart (one empty column).  Every net that spans
+# more than one column gets a horizontal Metal2 track (left-edge assignment over TRACKS); a column
+# reaches its track with a vertical Metal1 line (gate columns: anywhere; strip columns: inside
+# the part of the column its own row owns).  Spine pins land on the track with a Via2.
+PITCH = 0.38
+PAD_Y = 1.76
+TRACKS = (0.60, 1.01, 1.42, 1.83, 2.24, 2.65, 3.06)
+M1_LO, M1_HI = 0.40, 3.38            # 0.18 clear of the rails
+N_RANGE, P_RANGE = (0.545, 1.45), (2.06, 3.235)
+FULL_RANGE = (0.545, 3.235)
+LAND = 0.145                          # half the via landing along the track/column
+M1_MIN_LEN = 0.60                     # M1.d area 0.09 with a 0.16 line
+M2_MIN_LEN = 0.75                     # M2.d area 0.144 with a 0.20 line
+
+
+def _g(v, d):
+    """Snap outward to the 5 nm grid (d = -1 down, +1 up)."""
+    import math
+    return (math.floor(v / 0.005 + 1e-6) if d < 0 else math.ceil(v / 0.005 - 1e-6)) * 0.005
+
+
+def inv_pair(ia, oa, ib, ob, wn, wp):
+    return dict(wn=wn, wp=wp, cols=[(oa, oa), ia, ("VSS", "VDD"), ib, (ob, ob)])
+
+
+def inv_single(i, o, wn, wp):
+    return dict(wn=wn, wp=wp, cols=[("VSS", "VDD"), i, (o, o)])
+
+
+def inv_2f(i, o, wn, wp):
+    """Inverter of total width wn/wp drawn as two fingers."""
+    return dict(wn=wn / 2, wp=wp / 2, cols=[(o, o), i, ("VSS", "VDD"), i, (o, o)])
+
+
+def nand2_g(a, b, y, wn, wp):
+    """a next to the output in the NMOS stack (drain y), b next to VSS."""
+    return dict(wn=wn, wp=wp, cols=[(y, y), a, (None, "VDD"), b, ("VSS", y)])
+
+
+def nor2_2f(a, b, y, x, wn, wp):
+    """NOR2, PMOS a from VDD to x, b from x to y; two fingers (each wn/2, wp/2); x joined on a track."""
+    return dict(wn=wn / 2, wp=wp / 2, cols=[(y, "VDD"), a, ("VSS", x), b, (y, y), b, ("VSS", x), a, (y, "VDD")])
+
+
+class RowCompiler:
+    def __init__(self, slice_, groups, x0=0.40, spine=None, labels=None):
+        """spine: {net: k} phase k on the Metal3 spine; labels: {net: text} Metal2 pins."""
+        self.s, self.groups, self.x0 = slice_, groups, x0
+        self.spine = spine or {}
+        self.labels = labels or {}
+
+    @staticmethod
+    def extent(groups, x0=0.40):
+        x = x0
+        for g in groups:
+            x += PITCH * (len(g["cols"]) - 1) + 2 * PITCH
+        return x - 2 * PITCH
+
+    def draw(self):
+        from cedar import tech
+        from cedar.draw import GATE_EXT
+        s, H = self.s, tech.ROW_H
+        L = 0.13
+        pins = {}                      # net -> list of (x, range, kind)
+        cols = []                      # (x, kind, data, group)
+        x = self.x0
+        for g in self.groups:
+            ny0, ny1 = tech.NMOS_Y0, tech.NMOS_Y0 + g["wn"]
+            py0, py1 = tech.PMOS_Y1 - g["wp"], tech.PMOS_Y1
+            assert ny1 <= 1.28 + 1e-9 and py0 >= 2.26 - 1e-9, "device too wide for the template rows"
+            xa = x
+            for c in g["cols"]:
+                cols.append((x, c, (ny0, ny1, py0, py1)))
+                x += PITCH
+            xb = x - PITCH
+            s.rect("Activ", xa - 0.15, ny0, xb + 0.15, ny1)
+            s.rect("Activ", xb + 0.15, py0, xa - 0.15, py1)
+            x = xb + 2 * PITCH
+        self.width_needed = x - 2 * PITCH + 0.40
+        m1 = {}                        # column x -> list of [y0, y1, net] vertical M1 pieces
+        for x, c, (ny0, ny1, py0, py1) in cols:
+            if isinstance(c, tuple):
+                nn, pn = c
+                pieces = []
+                if nn is not None:
+                    a, b = s.contact_strip(x, ny0, ny1)
+                    pieces.append([a, b, nn, "n"])
+                if pn is not None:
+                    a, b = s.contact_strip(x, py0 + (0.12 if pn == "VDD" else 0.0), py1)
+                    pieces.append([a, b, pn, "p"])
+                if nn is not None and nn == pn and nn not in ("VDD", "VSS"):
+                    pieces = [[pieces[0][0], pieces[1][1], nn, "f"]]
+                for p in pieces:
+                    if p[2] == "VSS":
+                        p[0] = 0.0
+                    if p[2] == "VDD":
+                        p[1] = H
+                    if p[2] not in ("VDD", "VSS"):
+                        rng = {"n": N_RANGE, "p": P_RANGE, "f": FULL_RANGE}[p[3]]
+                        pins.setdefault(p[2], []).append((x, rng))
+                m1[x] = pieces
+            else:
+                s.rect("GatPoly", x - L / 2, ny0 - GATE_EXT, x + L / 2, py1 + GATE_EXT)
+                s.poly_contact(x, PAD_Y)
+                m1[x] = [[PAD_Y - 0.13, PAD_Y + 0.13, c, "g"]]
+                pins.setdefault(c, []).append((x, FULL_RANGE))
+        for net, k in self.spine.items():
+            pins.setdefault(net, []).append((tech.spine_x(k), FULL_RANGE, "spine"))
+        for net in self.labels:
+            pins.setdefault(net, [])
+        # ---- track assignment (left edge)
+        nets = []
+        for net, pl in pins.items():
+            xs_ = sorted({p[0] for p in pl})
+            if len(xs_) < 2 and net not in self.labels and net not in self.spine:
+                continue
+            lo = max(p[1][0] for p in pl)
+            hi = min(p[1][1] for p in pl)
+            a, b = min(xs_) - LAND, max(xs_) + LAND
+            if b - a < M2_MIN_LEN:                   # M2.d area
+                c = (a + b) / 2
+                a, b = _g(c - M2_MIN_LEN / 2, -1), _g(c + M2_MIN_LEN / 2, 1)
+            nets.append((a, b, net, lo, hi, pl))
+        nets.sort()
+        used = {t: [] for t in TRACKS}
+        self.track = {}
+        self.pin_x = {net: pl[0][0] for net, pl in pins.items() if pl}
+        for a, b, net, lo, hi, pl in nets:
+            xs_ = sorted(p[0] for p in pl if len(p) == 2)
+            for u, v in zip(xs_, xs_[1:]):
+                assert v - u > PITCH + 1e-6 or v == u, f"{net}: pins on adjacent columns {u} {v}"
+            ok = [t for t in TRACKS if lo - 1e-9 <= t <= hi + 1e-9
+                  and all(b + 0.21 <= c or d + 0.21 <= a for c, d in used[t])]
+            if not ok:
+                raise RuntimeError(f"no Metal2 track for {net} ({a:.2f}..{b:.2f}, y {lo}..{hi})")
+            t = ok[0]
+            used[t].append((a, b))
+            self.track[net] = t
+            s.m2h(t, a, b)
+            for p in pl:
+                if len(p) == 3:
+                    s.via2(p[0], t)
+                else:
+                    s.via1(p[0], t)
+                    for piece in m1[p[0]]:
+                        if piece[2] == net:
+                            piece[0] = min(piece[0], t - LAND)
+                            piece[1] = max(piece[1], t + LAND)
+        # ---- vertical Metal1 (minimum length for M1.d), checked against the column's other pieces
+        for x, pieces in m1.items():
+            for p in pieces:
+                if p[1] - p[0] < M1_MIN_LEN:
+                    grow = M1_MIN_LEN - (p[1] - p[0])
+                    if p[3] == "n":
+                        p[0] = max(M1_LO, p[0] - grow)
+                        p[1] = p[0] + M1_MIN_LEN
+                    elif p[3] == "p":
+                        p[1] = min(M1_HI, p[1] + grow)
+                        p[0] = p[1] - M1_MIN_LEN
+                    else:
+                        p[0] -= grow / 2
+                        p[1] += grow / 2
+                s.m1v(x, _g(p[0], -1), _g(p[1], 1))
+            if len(pieces) == 2:
+                assert pieces[1][0] - pieces[0][1] >= 0.18 - 1e-9, f"M1 pieces collide at x={x}"
+        return self
