@@ -3,6 +3,7 @@ sign-off runs (kit DRC/LVS, kpex) started together in a thread pool so the tests
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,9 +16,19 @@ sys.path.insert(0, str(REPO))
 
 from cedar.flow import common, drc, lvs, mutants, netlist, pex  # noqa: E402
 
-# every cell with a schematic is signed off (a cell without layout.py fails, it is not skipped)
-CELLS = sorted(p.parent.name for p in (REPO / "cells").glob("*/*.sch")
-               if p.stem == p.parent.name)
+
+
+def _cells() -> list[str]:
+    """The Makefile's CELLS (or $CELLS): the cells that are signed off. Not skipped if missing."""
+    if os.environ.get("CELLS"):
+        return os.environ["CELLS"].split()
+    text = (REPO / "Makefile").read_text()
+    m = re.search(r"^CELLS\s*\??=\s*(.*)$", text, re.M)
+    assert m, "no CELLS line in the Makefile"
+    return m.group(1).split()
+
+
+CELLS = _cells()
 
 
 def build_cell(cell: str, out: Path) -> dict:
@@ -56,18 +67,20 @@ class Signoff:
                                                    mdir / "drc_m1_space")
         except Exception as e:  # noqa: BLE001 - reported by the test
             self.notes["m1_space"] = e
+        # (b) the only contact of a node removed -> LVS; (c) the Metal1 joining a node cut -> LVS.
+        # Node X of the TSPC stage 1 from the generator's marks, else a gate's only contact.
         try:
-            marks = mutants.marks_for(gds)
-        except FileNotFoundError as e:
-            marks, self.notes["marks"] = {}, e
-        # (b) the only contact of a node of X removed -> LVS
-        # (c) Metal1 joining X's pieces cut -> LVS
-        for name, fn, key in (("no_cont", mutants.remove_cont, "X_cont"),
-                              ("x_cut", mutants.cut_m1, "X_m1")):
+            pts = mutants.node_points(gds, cell)
+            self.notes["node"] = pts["source"]
+        except Exception as e:  # noqa: BLE001
+            pts = {}
+            self.notes["no_cont"] = self.notes["x_cut"] = e
+        for name, fn, key in (("no_cont", mutants.remove_cont, "cont"),
+                              ("x_cut", mutants.cut_m1, "m1")):
+            if key not in pts:
+                continue
             try:
-                if key not in marks:
-                    raise KeyError(f"mark {key} missing from {gds.with_suffix('.marks.json')}")
-                self.notes[name] = fn(gds, cell, mdir / f"{name}.gds", marks[key])
+                self.notes[name] = fn(gds, cell, mdir / f"{name}.gds", pts[key])
                 self.futures[name] = pool.submit(lvs.run, mdir / f"{name}.gds", cdl, cell,
                                                  mdir / f"lvs_{name}")
             except Exception as e:  # noqa: BLE001
@@ -75,7 +88,6 @@ class Signoff:
         # (d) schematic with one transistor width changed -> LVS (device parameters compared)
         text = cdl.read_text().splitlines()
         i = next(i for i, l in enumerate(text) if l.startswith("M"))
-        import re
         text[i] = re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.2:.2f}u", text[i])
         (mdir / "wide.cdl").write_text("\n".join(text) + "\n")
         self.futures["wide"] = pool.submit(lvs.run, gds, mdir / "wide.cdl", cell, mdir / "lvs_wide")

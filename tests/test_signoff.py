@@ -89,5 +89,6 @@ def test_drc_catches_m1_spacing(cell, signoffs):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide"])
 def test_lvs_catches_damage(cell, mutant, signoffs):
-    ok, info = signoffs(cell).result(mutant)
-    assert not ok and any(v != "Match" for v in info["status"].values()), info
+    s = signoffs(cell)
+    ok, info = s.result(mutant)
+    assert not ok and info["messages"], f"{s.notes.get(mutant)} ({s.notes.get('node')}): {info}"

@@ -83,15 +83,11 @@ def remove_cont(gds: Path, cell: str, out: Path, point) -> str:
     return f"removed {len(victims)} Cont at {point}"
 
 
-def cut_m1(gds: Path, cell: str, out: Path, point, gap: float = 0.30) -> str:
-    """Slice a `gap` um wide cut through the Metal1 run containing `point`, across its width."""
-    ly, top = _open(gds, cell)
-    li = ly.layer(*kit_layer("Metal1"))
-    m1 = db.Region(top.shapes(li)).merged()
-    p = _pt(ly, point)
+def _cut_box(m1: db.Region, p: db.Point, gap_dbu: int) -> db.Box:
+    """A gap across the width of the Metal1 run of `m1` at p (None if no Metal1 there)."""
     hit = [poly for poly in m1.each() if poly.inside(p)]
     if not hit:
-        raise RuntimeError(f"no Metal1 at {point}")
+        return None
     piece = db.Region(hit[0])
     big = hit[0].bbox().enlarged(10, 10)
 
@@ -104,14 +100,110 @@ def cut_m1(gds: Path, cell: str, out: Path, point, gap: float = 0.30) -> str:
         return db.Box(p, p)
 
     hb, vb = run_along(True), run_along(False)
-    g = round(gap / ly.dbu) // 2
+    g = gap_dbu // 2
     if hb.width() <= vb.height():   # locally a vertical run: cut horizontally across its width
-        cut = db.Box(hb.left - 5, p.y - g, hb.right + 5, p.y + g)
-    else:
-        cut = db.Box(p.x - g, vb.bottom - 5, p.x + g, vb.top + 5)
-    before = len(list(m1.each()))
+        return db.Box(hb.left - 5, p.y - g, hb.right + 5, p.y + g)
+    return db.Box(p.x - g, vb.bottom - 5, p.x + g, vb.top + 5)
+
+
+def cut_m1(gds: Path, cell: str, out: Path, point, gap: float = 0.30) -> str:
+    """Slice a `gap` um wide cut through the Metal1 run containing `point`, across its width."""
+    ly, top = _open(gds, cell)
+    li = ly.layer(*kit_layer("Metal1"))
+    m1 = db.Region(top.shapes(li)).merged()
+    cut = _cut_box(m1, _pt(ly, point), round(gap / ly.dbu))
+    if cut is None:
+        raise RuntimeError(f"no Metal1 at {point}")
+    before = m1.count()
     new = m1 - db.Region(cut)
     top.shapes(li).clear()
     top.shapes(li).insert(new)
     ly.write(str(out))
     return f"cut Metal1 {cut.to_dtype(ly.dbu)} at {point}: {before} -> {new.count()} Metal1 polygons"
+
+
+def _net_count(ly: db.Layout, top: db.Cell, m1: db.Region) -> int:
+    """Number of connected conductor clusters (diffusion split by the gates, poly, contacts,
+    Metal1 = `m1`, Via1..Metal3), i.e. electrical nodes without device extraction."""
+    def reg(name):
+        return db.Region(top.shapes(ly.layer(*kit_layer(name))))
+    poly = reg("GatPoly")
+    layers = [reg("Activ") - poly, poly, reg("Cont"), m1, reg("Via1"), reg("Metal2"), reg("Via2"),
+              reg("Metal3")]
+    chain = [(0, 2), (1, 2), (2, 3), (3, 4), (4, 5), (5, 6), (6, 7)]
+    # union-find over merged polygons of all layers
+    polys = [list(r.merged().each()) for r in layers]
+    parent = {}
+
+    def find(k):
+        while parent.setdefault(k, k) != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+    for li, ps in enumerate(polys):
+        for i in range(len(ps)):
+            find((li, i))
+    for a, b in chain:
+        for i, pa in enumerate(polys[a]):
+            ra = db.Region(pa)
+            for j, pb in enumerate(polys[b]):
+                if pa.bbox().overlaps(pb.bbox()) and not (ra & db.Region(pb)).is_empty():
+                    parent[find((a, i))] = find((b, j))
+    return len({find(k) for k in parent if k[0] != 2 and k[0] != 4 and k[0] != 6})
+
+
+def wire_cut_point(gds: Path, cell: str, gap: float = 0.30) -> tuple[float, float]:
+    """A point where a `gap` cut across a Metal1 wire splits an electrical node in two (checked by
+    counting conductor clusters before and after, so diffusion or Metal2 detours do not count).  Wires with the fewest connections first (a rail,
+    reached from both ends, is the last choice)."""
+    ly, top = _open(gds, cell)
+    m1 = db.Region(top.shapes(ly.layer(*kit_layer("Metal1")))).merged()
+    conns = db.Region(top.shapes(ly.layer(*kit_layer("Cont"))))
+    conns += db.Region(top.shapes(ly.layer(*kit_layer("Via1"))))
+    g = round(gap / ly.dbu)
+    base = _net_count(ly, top, m1)
+    wires = []
+    for poly in m1.each():
+        inside = [c.bbox() for c in (conns & db.Region(poly)).merged().each()]
+        if len(inside) >= 2:
+            wires.append((len(inside), poly, inside))
+    for _, poly, inside in sorted(wires, key=lambda w: (w[0], w[1].bbox().left, w[1].bbox().bottom)):
+        for i, a in enumerate(inside):
+            for b in inside[i + 1:]:
+                ca, cb = a.center(), b.center()
+                for f in (0.5, 0.35, 0.65):
+                    p = db.Point(round(ca.x + f * (cb.x - ca.x)), round(ca.y + f * (cb.y - ca.y)))
+                    cut = _cut_box(db.Region(poly), p, g)
+                    if cut is None or cut.overlaps(a) or cut.overlaps(b):
+                        continue
+                    if _net_count(ly, top, m1 - db.Region(cut)) > base:
+                        return (round(p.x * ly.dbu, 4), round(p.y * ly.dbu, 4))
+    raise RuntimeError("no Metal1 wire that a single cut splits between two connections")
+
+
+def single_gate_contact(gds: Path, cell: str) -> tuple[float, float]:
+    """Centre (um) of a Cont that is the only contact of its GatPoly polygon (a gate's only
+    connection: removing it, or cutting the Metal1 next to it, leaves that gate floating)."""
+    ly, top = _open(gds, cell)
+    cont = db.Region(top.shapes(ly.layer(*kit_layer("Cont"))))
+    poly = db.Region(top.shapes(ly.layer(*kit_layer("GatPoly")))).merged()
+    for g in sorted(poly.each(), key=lambda q: (q.bbox().left, q.bbox().bottom)):
+        on = cont & db.Region(g)
+        if on.count() == 1:
+            c = on.bbox().center()
+            return (round(c.x * ly.dbu, 4), round(c.y * ly.dbu, 4))
+    raise RuntimeError("no GatPoly polygon with exactly one Cont")
+
+
+def node_points(gds: Path, cell: str) -> dict:
+    """Where to damage a node: the generator's marks X_cont / X_m1 (TSPC first-stage node X) if
+    present, else a gate's only contact found by geometry and the Metal1 right beside it."""
+    try:
+        marks = marks_for(gds)
+    except FileNotFoundError:
+        marks = {}
+    if "X_cont" in marks and "X_m1" in marks:
+        return {"cont": marks["X_cont"], "m1": marks["X_m1"], "source": "marks X_cont/X_m1"}
+    c, w = single_gate_contact(gds, cell), wire_cut_point(gds, cell)
+    return {"cont": c, "m1": w,
+            "source": f"no X marks: gate's only contact at {c}, Metal1 wire cut at {w}"}
