@@ -14,7 +14,11 @@ from conftest import CELLS
 
 
 def test_cells_found():
-    assert "cedar_tspc_div2" in CELLS
+    assert CELLS, "no cells to sign off"
+    for cell in CELLS:
+        d = common.CELLS_DIR / cell
+        for f in (f"{cell}.sch", f"{cell}.sym", "layout.py"):
+            assert (d / f).is_file(), f"missing {d / f}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -59,6 +63,26 @@ def test_lvs_match(cell, signoffs):
     assert ok, info
 
 
+_SI = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+
+
+def _num(v: str) -> float:
+    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]?)", v)
+    return float(m.group(1)) * _SI.get(m.group(2).lower(), 1.0)
+
+
+def _width_sums(text: str) -> dict:
+    sums: dict = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        m = re.match(r"^X\S+ (?:\S+ ){4}(sg13_lv_[np]mos)\s+(.*)$", line)
+        if not m:
+            continue
+        par = dict(re.findall(r"(\w+)=(\S+)", m.group(2)))
+        key = (m.group(1), round(_num(par["l"]) * 1e9))
+        sums[key] = sums.get(key, 0.0) + _num(par["w"]) * 1e6 * float(par.get("m", 1))
+    return sums
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_pex_netlist(cell, signoffs):
     s = signoffs(cell)
@@ -67,9 +91,10 @@ def test_pex_netlist(cell, signoffs):
     out = s.files["dir"] / "pex" / f"{cell}.pex.spice"
     assert netlist.subckt_ports(out, cell) == netlist.subckt_ports(s.files["spice"], cell)
     text = out.read_text()
-    devs = re.findall(r"^(X\S+) .* (sg13_lv_[np]mos) ", text, re.M)
-    sch = re.findall(r"^(X\S+) .* (sg13_lv_[np]mos) ", s.files["spice"].read_text(), re.M)
-    assert sorted(devs) == sorted(sch), "extracted devices differ from the schematic"
+    # same transistors: total W*m per (model, L); the layout may draw one schematic device as
+    # several fingers, so names need not map one to one
+    assert _width_sums(text) == pytest.approx(_width_sums(s.files["spice"].read_text()), rel=1e-3)
+    assert all(l.split()[0].startswith("X") for l in text.splitlines() if " sg13_lv_" in l)
     assert re.search(r"^C\S+ \S+ \S+ [0-9.e+-]+f?$", text, re.M), "no parasitic capacitors"
 
 

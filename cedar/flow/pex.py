@@ -89,7 +89,7 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
             return cdl_nets[raw_name.upper()]
         return "kpex_" + re.sub(r"[^A-Za-z0-9_]", "", raw_name)
 
-    body, sub_ports = [], None
+    body, sub_ports, used = [], None, set()
     for line in _logical_lines(raw.read_text()):
         t = line.split()
         if not t or t[0].startswith("*"):
@@ -109,7 +109,12 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
                 sch = x_devs[int(m.group(1))]
                 name = "X" + cdl_devs.get(sch.upper(), sch)
             else:
-                name = "X" + re.sub(r"[^A-Za-z0-9_]", "_", t[0][1:])
+                name = "Xkpex" + re.sub(r"[^A-Za-z0-9_]", "_", t[0][1:])
+            base, k = name, 1
+            while name.upper() in used:    # one schematic device drawn as several (fingers)
+                k += 1
+                name = f"{base}_f{k}"
+            used.add(name.upper())
             model_i = next(i for i, s in enumerate(t) if i > 0 and s.startswith("sg13"))
             body.append(" ".join([name, *(net(n) for n in t[1:model_i]), *t[model_i:]]))
         elif key.startswith("C") or key.startswith("R"):
