@@ -2,7 +2,8 @@
 
 Hand-made standard cells for the open IHP SG13G2 130 nm kit (`$PDK_ROOT/ihp-sg13g2`), drawn by a
 Python layout generator, signed off with the kit's own KLayout DRC and LVS decks, extracted with
-klayout-pex and characterised in ngspice. First cell: `cedar_tspc_div2`, a TSPC divide-by-two.
+klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` list of the Makefile
+(first cell: `cedar_tspc_div2`, a TSPC divide-by-two).
 
 ## Two commands
 
@@ -46,7 +47,8 @@ CI: `.ci/run` (`make venv` then `make test`).
   run time), all abutting on the prBoundary (189/4) at y=0. Pass needs an empty `.lyrdb`, no
   "Violated rules" line and the deck's pass message; nothing is waived.
 * **LVS** (`cedar/flow/lvs.py`): kit `run_lvs.py --run_mode=deep` against the xschem CDL. The script
-  exits 0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference.
+  exits 0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference,
+  and the layout's top-level pins must be exactly the schematic's ports (by name).
 * **PEX** (`cedar/flow/pex.py`): `kpex extract --2.5D` (caps: ground, coupling, fringe). Its netlist
   is rewritten to `build/<cell>/pex/<cell>.pex.spice`: same subckt name and port order as the xschem
   `.spice`, device and net names mapped back to the schematic through kpex's LVS cross-reference
@@ -63,15 +65,26 @@ extra tool, and takes about 10 s per cell. Resistance is not extracted (short in
 
 ## Tests (`make test`)
 
-`tests/test_signoff.py` rebuilds each cell (every `cells/<cell>/<cell>.sch`) from source into a
-temporary directory, then: netlists well formed; abutment layouts sized right; DRC clean on the
-cell and its arrays; LVS match; PEX netlist ports/devices match the schematic. Damaged copies
-(`cedar/flow/mutants.py`) must be caught:
-(a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC M1.b at that place;
-(b) the only contact of node X's gate removed -> LVS mismatch;
-(c) the Metal1 joining pieces of the first-stage dynamic node X cut by a 0.3 um gap -> LVS mismatch;
-(d) one schematic transistor 0.2 um wider -> LVS mismatch.
-The points for (b)/(c) come from the generator's sidecar `<cell>.marks.json` (`X_cont`, `X_m1`, um).
+`tests/test_signoff.py` rebuilds each cell of the Makefile's `CELLS` (override: `CELLS="a b" make test`)
+from source into a temporary directory, then checks: netlists well formed; abutment layouts sized
+right; DRC clean on the cell and its arrays; LVS match; PEX netlist with the xschem port order, the
+same total transistor width per model/L as the schematic, and solving in ngspice. Damaged copies
+(`cedar/flow/mutants.py`, on a flattened copy of the GDS) must be caught:
+
+* (a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC fails with an M1.b marker at that place;
+* (b) the only contact of a node removed -> LVS fails;
+* (c) the Metal1 joining the pieces of a node cut by a 0.3 um gap -> LVS fails;
+* (d) one schematic transistor 0.2 um wider -> LVS fails.
+
+For (b)/(c) the TSPC cells' generator writes `<gds stem>.marks.json` beside the GDS with the points
+`X_cont` and `X_m1` (um) on the first-stage dynamic node X. A cell without them gets points found by
+geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 cut that a
+conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
+a node in two.
+
+Measured here (8 cores, other jobs running): `make test` signoff part for 5 cells ~3.5 min;
+per cell DRC (cell + 3 arrays, in parallel) 25-55 s, LVS 5-8 s, PEX 8-17 s; `.ci/run` from a fresh
+clone with one cell 1.6 min including the two venvs.
 
 ## Repository
 
@@ -80,7 +93,9 @@ Makefile, pyproject.toml, .ci/run
 cells/<cell>/         <cell>.sch (xschem source), <cell>.sym, layout.py (writes the GDS + marks.json)
 cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
 cedar/flow/           netlist, drc, lvs, pex, arrays (abutment layouts), mutants, common
-cedar/char/           ngspice characterisation;  cedar/report: report
+cedar/char/           ngspice characterisation; cedar/report.py: reports/*.md
+cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block trials
+reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
 tools/new_sch.py      one-off schematic starter
 build/<cell>/         outputs (not committed): .gds .cdl .spice drc/ lvs/ pex/<cell>.pex.spice *.log
