@@ -79,7 +79,8 @@ char: cells pex | $(VENV_OK)
 report: char | $(VENV_OK)
 	$(PY) -m cedar.report
 
-test: venv
+# test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
+test: venv cells pex
 	$(PY) -m pytest -q tests
 
 clean:
