@@ -73,12 +73,16 @@ class Slice:
         else:
             self.rect("Metal2", xc - M2_W / 2, yc - h - V1_M2_END, xc + M2_W / 2, yc + h + V1_M2_END)
 
-    def via2(self, xc, yc):
+    def via2(self, xc, yc, m3_horizontal=False):
         h = V2 / 2
         e = tech.rule("V2.c1")
         self.rect("Via2", xc - h, yc - h, xc + h, yc + h)
         self.rect("Metal2", xc - h - e, yc - M2_W / 2, xc + h + e, yc + M2_W / 2)
-        self.rect("Metal3", xc - tech.SPINE_W / 2, yc - h - tech.rule("M3.c1"), xc + tech.SPINE_W / 2, yc + h + tech.rule("M3.c1"))
+        e3, w3 = tech.rule("M3.c1"), tech.SPINE_W / 2
+        if m3_horizontal:
+            self.rect("Metal3", xc - h - e3, yc - w3, xc + h + e3, yc + w3)
+        else:
+            self.rect("Metal3", xc - w3, yc - h - e3, xc + w3, yc + h + e3)
 
     def contact_strip(self, xc, y0, y1):
         """Diffusion contacts in a column from y0 to y1 (Activ must enclose them), Metal1 over them.

@@ -51,6 +51,34 @@ CELLS = {
 _dff = [(n, k, d, "D" if n in ("MP1", "MN1") else g, src, w) for n, k, d, g, src, w in CELLS["cedar_tspc_div2"]["devices"]]
 CELLS["cedar_tspc_dff"] = dict(devices=_dff, ports=[("D", "in"), ("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")])
 
+# 2/3 prescaler control slice: an SABL dual-rail AND/NAND gate (symmetric, fully connected pull-down
+# network as seed 001 describes, always-on middle transistor) clocked by CKB (evaluates while CLK is
+# low, when the TSPC stage 1 it feeds is transparent), static inverters making the complements, and
+# the NOR that forms D of the second flip-flop: DB = NOR(B, A.MC).
+CELLS["cedar_presc23_ctl"] = dict(
+    devices=[
+        ("MPCK", "p", "CKB", "CLK", "VDD", 1.0), ("MNCK", "n", "CKB", "CLK", "VSS", 0.8),    # CKB = !CLK
+        ("MPMC", "p", "MCB", "MC", "VDD", 1.0), ("MNMC", "n", "MCB", "MC", "VSS", 0.8),      # MCB = !MC
+        ("MPA", "p", "AB", "A", "VDD", 1.0), ("MNA", "n", "AB", "A", "VSS", 0.8),            # AB = !A
+        # SABL sense amplifier: pre-charge, cross-coupled pair, always-on middle device, foot
+        ("MPP1", "p", "OUT", "CKB", "VDD", 1.0), ("MPP2", "p", "OUTB", "CKB", "VDD", 1.0),
+        ("MPX1", "p", "OUT", "OUTB", "VDD", 1.0), ("MPX2", "p", "OUTB", "OUT", "VDD", 1.0),
+        ("MNX1", "n", "OUT", "OUTB", "S1", 0.8), ("MNX2", "n", "OUTB", "OUT", "S2", 0.8),
+        ("MNM", "n", "S1", "VDD", "S2", 0.3),
+        ("MNF", "n", "M", "CKB", "VSS", 0.8),
+        # fully connected DPDN: S1 low when A.MC (AND), S2 low when AB + MCB (NAND)
+        ("MNA1", "n", "S1", "A", "N1", 0.8), ("MNB1", "n", "N1", "MC", "M", 0.8),
+        ("MNA2", "n", "S2", "AB", "N1", 0.8), ("MNB2", "n", "S2", "MCB", "M", 0.8),
+        # output inverters (do not load the sense nodes with more than one gate each)
+        ("MPY", "p", "Y", "OUT", "VDD", 1.0), ("MNY", "n", "Y", "OUT", "VSS", 0.8),          # Y = A.MC
+        ("MPYB", "p", "YB", "OUTB", "VDD", 1.0), ("MNYB", "n", "YB", "OUTB", "VSS", 0.8),    # YB = !(A.MC)
+        # DB = NOR(B, Y)
+        ("MPN1", "p", "NP", "B", "VDD", 1.0), ("MPN2", "p", "DB", "Y", "NP", 1.0),
+        ("MNN1", "n", "DB", "B", "VSS", 0.8), ("MNN2", "n", "DB", "Y", "VSS", 0.8),
+    ],
+    ports=[("CLK", "in"), ("MC", "in"), ("A", "in"), ("B", "in"), ("DB", "out"), ("YB", "out"), ("VDD", "io"), ("VSS", "io")],
+)
+
 if __name__ == "__main__":
     cell = sys.argv[1]
     open(f"cells/{cell}/{cell}.sch", "w").write(sch(**CELLS[cell]))
