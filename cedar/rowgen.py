@@ -291,5 +291,13 @@ def build(name, columns, ports, width=None, vdd_strip_raise=()):
             if (i, "n") in m1 and (i, "p") in m1:
                 s.m1v(xs[i], m1[(i, "n")][0], m1[(i, "p")][1])
     s.track_of = {n: TRACKS[t] for n, t in assign.items()}
+    # a free x on each port's track, away from its vias, for connections from above
+    s.pin_x = {}
+    for net, pt in ports.items():
+        if net in routed and pt[0] == "pin":
+            a0, a1 = interval(net)
+            vias = [xs[i] for i, _ in routed[net]]
+            cands = [a0 + 0.15 + 0.01 * k for k in range(int((a1 - a0 - 0.3) / 0.01) + 1)]
+            s.pin_x[net] = max(cands, key=lambda x: min(abs(x - v) for v in vias))
     s.xs = xs
     return s
