@@ -17,6 +17,6 @@ xor: cells | $(VENV_OK)
 	$(PY) -m cedar.flow.xor $(CELLS)
 
 # ORFS run of blocks/<BLOCK> into build/block/, then kit DRC + LVS on the merged GDS
-BLOCK ?= div_chain
+BLOCK ?= cedar_lib
 block: cells lef | $(VENV_OK)
 	$(PY) blocks/run_block.py $(BLOCK)

@@ -80,7 +80,8 @@ def stage_flow(name: str, cells: list[str], p: dict) -> dict:
     drt = (p["logs"] / "5_2_route.log").read_text()
     m = re.findall(r"Number of violations = (\d+)", drt)
     viol = int(m[-1]) if m else -1
-    no_lib = sorted(set(re.findall(r"LEF master (\S+) has no liberty cell", (p["logs"] / "2_1_floorplan.log").read_text())))
+    no_lib = sorted({m for log in p["logs"].glob("*.log")
+                     for m in re.findall(r"LEF master (\S+) has no liberty cell", log.read_text())})
     placed = re.findall(r"- (\S+) (cedar_\S+) \+ PLACED \( (\d+) (\d+) \) (\S+)", (p["results"] / "6_final.def").read_text())
     return {"ok": viol == 0, "msg": f"detailed-route violations {viol}", "route_violations": viol,
             "cells_without_liberty": no_lib, "cedar_instances": len(placed),
@@ -146,7 +147,16 @@ def stage_sta(name: str, cells: list[str], p: dict) -> dict:
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    name = argv[0] if argv else "div_chain"
+    name = argv[0] if argv else "cedar_lib"
+    # one run of a block at a time: `make test` of several engineers shares build/block/<name>
+    import fcntl
+    lock_path = REPO / "build" / "block" / f"{name}.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    lock = open(lock_path, "w")
+    t_wait = time.monotonic()
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    if time.monotonic() - t_wait > 1:
+        print(f"[{name}] waited {time.monotonic() - t_wait:.0f} s for another run of this block", flush=True)
     cells = all_cells()
     p = paths(name)
     summary: dict = {"block": name, "cells": cells, "stages": {}}

@@ -174,3 +174,95 @@ def test_xor_sees_a_small_difference(tmp_path, kit_cells):
     g = _kit_copy(tmp_path, "sg13g2_inv_1", "cedar_fake_inv", nudge_m1=True)
     res = xor.compare(xor.load(g, ["cedar_fake_inv"]), kit_cells)
     assert res["equal"] == [] and res["compared"] > 0
+
+
+# ------------------------------------------------------------------ Liberty reader, Verilog models
+from cedar.views import liberty, verilog  # noqa: E402
+
+KIT_TT = tech.STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+@pytest.fixture(scope="module")
+def kit_lib():
+    return liberty.read(KIT_TT)
+
+
+def test_liberty_lookup_at_grid_point_and_between(kit_lib):
+    t = [x for x in kit_lib.cell("sg13g2_dfrbp_1").one("pin", "Q").sub("timing")
+         if x.get("related_pin") == "CLK"][0].one("cell_rise")
+    tmpl = kit_lib.one("lu_table_template", t.args[0])
+    assert tmpl.get("variable_1") == "input_net_transition"
+    i1 = liberty._floats(t.attrs["index_1"][0][0])
+    i2 = liberty._floats(t.attrs["index_2"][0][0])
+    vals = [liberty._floats(r) for r in t.attrs["values"][0]]
+    d = liberty.arc_delay(kit_lib, "sg13g2_dfrbp_1", "Q", "CLK", i1[1], i2[2])
+    assert d["rise"] == pytest.approx(vals[1][2])
+    mid = liberty.arc_delay(kit_lib, "sg13g2_dfrbp_1", "Q", "CLK", (i1[1] + i1[2]) / 2, i2[2])
+    assert mid["rise"] == pytest.approx((vals[1][2] + vals[2][2]) / 2)
+    with pytest.raises(ValueError):   # no extrapolation
+        liberty.arc_delay(kit_lib, "sg13g2_dfrbp_1", "Q", "CLK", i1[-1] * 2, i2[2])
+
+
+def test_verilog_generator_refuses_without_liberty(tmp_path):
+    """No Liberty -> a loud error naming the file, never invented delays."""
+    with pytest.raises(verilog.NoLiberty, match=r"_tt\.lib"):
+        verilog.model(CELLS[0], tmp_path / f"{CELLS[0]}_tt.lib")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_verilog_specify_delays_simulate(tmp_path):
+    """The generator on a kit flop (kit Liberty): Icarus applies the specify delays from the table."""
+    pins = {"CLK": "INPUT", "D": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
+    text = verilog.model("sg13g2_dfrbp_1", KIT_TT, pins=pins)
+    d = liberty.arc_delay(liberty.read(KIT_TT), "sg13g2_dfrbp_1", "Q", "CLK", verilog.SLEW_NS, verilog.LOAD_PF)
+    (tmp_path / "m.v").write_text(text)
+    (tmp_path / "tb.v").write_text("""`timescale 1ps/1ps
+module tb; reg clk=0, d=1, rb=0; wire q, qn;
+sg13g2_dfrbp_1 u(.Q(q),.Q_N(qn),.CLK(clk),.D(d),.RESET_B(rb));
+initial begin #500 rb=1; #500 clk=1; #2000 $finish; end
+always @(q) $display("Q %0t %b", $time, q);
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-o", tmp_path / "sim", tmp_path / "tb.v", tmp_path / "m.v"], check=True)
+    out = subprocess.run(["vvp", "-n", tmp_path / "sim"], capture_output=True, text=True, check=True).stdout
+    rise = [int(l.split()[1]) for l in out.splitlines() if l.startswith("Q ") and l.endswith(" 1")]
+    assert rise == [1000 + round(d["rise"] * 1000)], out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_model_from_typical_liberty(cell):
+    """Expected to pass once the characterisation has written views/lib/<cell>_tt.lib."""
+    lib = verilog.liberty_path(cell)
+    assert lib.exists(), f"{lib.relative_to(REPO)} missing: Verilog specify delays cannot be generated yet"
+    committed = verilog.V_DIR / f"{cell}.v"
+    assert committed.exists() and committed.read_text() == verilog.model(cell), "run `make verilog`"
+
+
+DIV2 = [c for c in CELLS if c.endswith("_div2")]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+@pytest.mark.parametrize("cell", DIV2)
+def test_div2_model_toggles_on_rising_clk(cell, tmp_path):
+    """Q toggles once per rising CLK edge, after the Liberty clock-to-Q delay (needs the Liberty)."""
+    text = verilog.model(cell)
+    lib = liberty.read(verilog.liberty_path(cell))
+    d = liberty.arc_delay(lib, cell, "Q", "CLK", verilog.SLEW_NS, verilog.LOAD_PF)
+    (tmp_path / "m.v").write_text(text)
+    (tmp_path / "tb.v").write_text(f"""`timescale 1ps/1ps
+`define CEDAR_INIT0
+module tb; reg clk=0; wire q;
+{cell} u(.CLK(clk), .Q(q));
+always #2000 clk = ~clk;
+initial #20000 $finish;
+always @(q) $display("Q %0t %b", $time, q);
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-DCEDAR_INIT0", "-o", tmp_path / "sim", tmp_path / "tb.v", tmp_path / "m.v"], check=True)
+    out = subprocess.run(["vvp", "-n", tmp_path / "sim"], capture_output=True, text=True, check=True).stdout
+    ev = [(int(l.split()[1]), l.split()[2]) for l in out.splitlines() if l.startswith("Q ")]
+    ev = [e for e in ev if e[1] in "01" and e[0] > 0]
+    # rising CLK edges at 2000, 6000, 10000, ... -> Q toggles at each, after the rise/fall delay
+    want = [(2000 + 4000 * k + round(d["rise" if k % 2 == 0 else "fall"] * 1000), "1" if k % 2 == 0 else "0")
+            for k in range(5)]
+    assert ev[:5] == want, out

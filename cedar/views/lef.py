@@ -6,10 +6,12 @@
 Rules (issue 3):
 - SIZE from the top cell's prBoundary; CLASS CORE, SITE CoreSite, SYMMETRY X Y.
 - A pin is a shape on a metal's pin layer (Metal1.pin, Metal2.pin, Metal3.pin) carrying a text on
-  that metal's text layer; its PORT holds exactly those pin-layer shapes.
+  that metal's text layer; its PORT holds those pin-layer shapes and the drawn polygons of the same
+  metal that touch them (the same conductor: left in OBS they would wall the pin in, and the router
+  found no access point to a short pin label on a longer wire).
 - VDD / VSS are USE POWER / GROUND (SHAPE ABUTMENT: the rails); every other pin is USE SIGNAL with
   the direction of the schematic's ipin / opin / iopin.
-- Every Metal1..Metal3 drawing shape not covered by a pin shape goes to OBS.
+- Every other Metal1..Metal3 drawing shape goes to OBS.
 Layer numbers come from cedar.tech (the kit's .lyp), never retyped.
 """
 from __future__ import annotations
@@ -97,6 +99,9 @@ def abstract(cell: str, gds: Path | None = None, cells_dir: Path | None = None) 
     for metal in METALS:
         pin_reg = kdb.Region(top.begin_shapes_rec(_li(ly, f"{metal}.pin"))).merged()
         texts = kdb.Texts(top.begin_shapes_rec(_li(ly, f"{metal}.text")))
+        draw = kdb.Region(top.begin_shapes_rec(_li(ly, metal))).merged()
+        owner: dict[int, str] = {}   # index of a drawn polygon -> the pin whose pin shape it carries
+        draw_polys = list(draw.each())
         for poly in pin_reg.each():
             names = {t.string for t in texts.each() if _on(poly, t)}
             if len(names) != 1:
@@ -105,12 +110,20 @@ def abstract(cell: str, gds: Path | None = None, cells_dir: Path | None = None) 
             if name not in dirs:
                 raise ViewError(f"{cell}: layout pin {name} is not a schematic pin {sorted(dirs)}")
             p = pins.setdefault(name, {"direction": dirs[name], "use": POWER.get(name, "SIGNAL"), "ports": {}})
-            p["ports"].setdefault(metal, kdb.Region()).insert(poly)
+            port = p["ports"].setdefault(metal, kdb.Region())
+            port.insert(poly)
+            # the drawn metal carrying this pin shape is the same conductor: it joins the PORT
+            pr = kdb.Region(poly)
+            for i, dp in enumerate(draw_polys):
+                if kdb.Region(dp).interacting(pr).count():
+                    if owner.setdefault(i, name) != name:
+                        raise ViewError(f"{cell}: {metal} shape {dp.bbox()} carries pins {owner[i]} and {name}")
+                    port.insert(dp)
         for t in texts.each():
             if not any(_on(poly, t) for poly in pin_reg.each()):
                 raise ViewError(f"{cell}: label {t.string} on {metal}.text is not on a {metal}.pin shape")
-        draw = kdb.Region(top.begin_shapes_rec(_li(ly, metal))).merged()
-        rest = draw - pin_reg
+        ported = kdb.Region([dp for i, dp in enumerate(draw_polys) if i in owner])
+        rest = draw - ported - pin_reg
         if rest.count():
             obs[metal] = _boxes(rest)
     missing = set(dirs) - set(pins)
