@@ -171,6 +171,60 @@ def smoke_sim(netlist: Path, cell: str, ports: list[str], work: Path) -> tuple[b
     return ok, f"ngspice op rc={rc}" + (f", '{bad.group(0)}' in log" if bad else "")
 
 
+def flatten_cdl(text: str, top: str) -> str:
+    """Expand the subckt instances (x...) of `top` recursively into devices, names prefixed with
+    the instance path (x1_MP1, x1_X): the flat schematic of a hierarchical cell for kpex."""
+    subs, cur = {}, None
+    for line in _logical_lines(text):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = t[1]
+            subs[cur] = ([p for p in t[2:] if "=" not in p], [])
+        elif t[0].lower().startswith(".ends"):
+            cur = None
+        elif cur:
+            subs[cur][1].append(t)
+
+    def expand(name, conn, prefix):
+        ports, body = subs[name]
+        m = dict(zip(ports, conn))
+        out = []
+        for t in body:
+            if t[0][0] in "xX" and t[-1] in subs:
+                nets = [m.get(n, prefix + n) for n in t[1:-1]]
+                out += expand(t[-1], nets, prefix + t[0] + "_")
+            else:
+                nn = [m.get(n, prefix + n) for n in t[1:5]]
+                out.append(" ".join([t[0][0] + prefix + t[0][1:], *nn, *t[5:]]))
+        return out
+
+    ports = subs[top][0]
+    return "\n".join([f".subckt {top} {' '.join(ports)}", *expand(top, ports, ""), ".ends", ""])
+
+
+def flatten_for_pex(gds: Path, cdl: Path, cell: str, work: Path) -> tuple[Path, Path]:
+    """A hierarchical cell is extracted flat: flattened GDS and flattened CDL in `work`."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top.child_cells() == 0:
+        return gds, cdl
+    work.mkdir(parents=True, exist_ok=True)
+    # the children's port labels would become top-level ports once flat: keep only the top's
+    for ci in top.called_cells():
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype == 25 or (ly.get_info(li).layer, ly.get_info(li).datatype) == (63, 0):
+                ly.cell(ci).shapes(li).clear()
+    top.flatten(-1, True)
+    fg, fc = work / f"{cell}.gds", work / f"{cell}.cdl"
+    ly.write(str(fg))
+    fc.write_text(flatten_cdl(Path(cdl).read_text(), cell))
+    return fg, fc
+
+
 def run(gds: Path, cdl: Path, spice: Path, cell: str, out_dir: Path) -> tuple[bool, list[str]]:
     out_dir = Path(out_dir).resolve()
     kdir = out_dir / "kpex"
@@ -178,6 +232,7 @@ def run(gds: Path, cdl: Path, spice: Path, cell: str, out_dir: Path) -> tuple[bo
         shutil.rmtree(kdir)
     kdir.mkdir(parents=True)
     notes = []
+    gds, cdl = flatten_for_pex(Path(gds), Path(cdl), cell, out_dir / "flat")
     rc, _ = run_cmd([kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", Path(gds).resolve(),
                      "--cell", cell, "--schematic", Path(cdl).resolve(), "--2.5D",
                      "--out-dir", kdir], out_dir / "kpex.log", cwd=out_dir)

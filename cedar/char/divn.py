@@ -1,0 +1,187 @@
+"""Divide-by-N characterisation: cedar_tspc_div16 and the 2/3 prescaler cedar_presc23.
+
+One ngspice session per corner sweeps the input frequency (tests/cases/divn_sweep.cir, same clock
+driver and Q load as the divide-by-two bench).  Q is sampled once per input cycle (rising CLK at
+the cell pin + 0.9 period) and must follow the ideal sequence of the divider, sample by sample,
+with valid logic levels (< 0.2 VDD or > 0.8 VDD), for 64 output cycles in each checked segment:
+  div16  : one segment, 64 x 16 input cycles, Q = 8 ones then 8 zeros (any phase);
+  presc23: MC high (64 x 3 cycles, Q one cycle high in three), then MC low (64 x 2, alternate),
+           then MC high again (64 x 3): this also checks switching both ways.  After each MC
+           change SETTLE input cycles are allowed for the new modulus to take over.
+Max input frequency = highest swept frequency of the unbroken run of passes from the lowest.
+Energy per input cycle = cell supply charge x VDD over the checked cycles / cycles, at 1 GHz.
+
+Usage: python -m cedar.char.divn [--cells ...] [--corners tt ss] [--mode extracted|schematic]
+"""
+import argparse
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench as B
+from . import config as C
+from .analyse import crossings, integrate, load
+
+WARM = 16
+SETTLE = 6
+OUT_CYCLES = 64
+
+
+def geometric(f_lo, f_hi, ratio):
+    n = int(math.floor(math.log(f_hi / f_lo) / math.log(ratio) + 1e-9))
+    return [f_lo * ratio ** i for i in range(n + 1)]
+
+
+# cell -> segments [(modulus, mc_level, n_input_cycles_checked)], frequencies per corner
+CELLS = {
+    "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)],
+                             freqs={"tt": [1e9] + geometric(3e9, 6.6e9, 1.1), "ss": [1e9] + geometric(1.8e9, 4.2e9, 1.1)}),
+    "cedar_presc23": dict(segments=[(3, 1, OUT_CYCLES * 3), (2, 0, OUT_CYCLES * 2), (3, 1, OUT_CYCLES * 3)],
+                          freqs={"tt": geometric(0.5e9, 3.2e9, 1.15), "ss": geometric(0.3e9, 2.2e9, 1.15)}),
+}
+
+
+def plan(cell):
+    """Input-cycle windows: list of (modulus, first_cycle, last_cycle_exclusive) checked, total cycles, MC edges."""
+    segs, cyc, windows, mc_edges = CELLS[cell]["segments"], WARM, [], []
+    prev_mc = None
+    for mod, mc, n in segs:
+        if prev_mc is not None and mc != prev_mc:
+            mc_edges.append((cyc, mc))
+            cyc += SETTLE
+        elif prev_mc is None:
+            mc_edges.append((0, mc))
+        windows.append((mod, cyc, cyc + n))
+        cyc += n
+        prev_mc = mc
+    return windows, cyc + 2, mc_edges
+
+
+def mc_pwl(cell, vdd, f):
+    """PWL of the MC inverter's input (MC = its complement), switching half a cycle after a rising edge."""
+    _, _, edges = plan(cell)
+    T = 1.0 / f
+    pts, level = [], None
+    for cyc, mc in edges:
+        v_in = 0.0 if mc else vdd
+        t = (cyc + 0.75) * T         # input clock edge k rises at (k + 0.5) T: switch while CLK is high
+        if level is None:
+            pts.append((0.0, v_in))
+        else:
+            pts += [(t, level), (t + 0.05 * T, v_in)]
+        level = v_in
+    return pts
+
+
+def render(cell, corner, netlist, netkind, freqs, outdir):
+    moslib, vdd, temp = C.CORNERS[corner]
+    dut = (C.CASES / f"dut_{cell}.cir").read_text().replace("@NETLIST@", str(Path(netlist).resolve()))
+    _, ncyc, _ = plan(cell)
+    # MC timing scales with the period: one PWL written per frequency is not possible in one session,
+    # so the PWL is given in units of the period through the parameter fclk
+    pw = []
+    for t, v in mc_pwl(cell, vdd, 1.0):
+        pw.append(f"{{{t:.4f}/fclk}} {v:g}")
+    t = (C.CASES / "divn_sweep.cir").read_text()
+    subs = {"@DUT@": dut.rstrip("\n"), "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
+            "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind, "@CLOAD@": C.CLOAD,
+            "@NCYC@": str(ncyc), "@PTS_PER_CYCLE@": "30", "@MCPWL@": " ".join(pw),
+            "@FREQS@": " ".join(B.freq_token(f) for f in freqs), "@OUTDIR@": str(outdir)}
+    for k, v in subs.items():
+        t = t.replace(k, v)
+    return t
+
+
+def expected(mod, n):
+    """Ideal Q samples of a divide-by-mod over n cycles for each phase: divide-by-16 is 8/8, the
+    prescaler's B is high one cycle in mod."""
+    base = [1] * (mod // 2) + [0] * (mod - mod // 2) if mod == 16 else [1] + [0] * (mod - 1)
+    return [[base[(k + ph) % mod] for k in range(n)] for ph in range(mod)]
+
+
+def analyse(cell, path, f, vdd):
+    d = load(path)
+    t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
+    idd = -d["i(vdut)"]
+    T = 1.0 / f
+    windows, ncyc, _ = plan(cell)
+    edges = crossings(t, clk, 0.5 * vdd, True)
+    r = {"f": f, "pass": False, "reason": ""}
+    if len(edges) < windows[-1][2] + 1:
+        r["reason"] = f"only {len(edges)} clock edges"
+        return r
+    samp = np.interp(edges + 0.9 * T, t, q)
+    bits = np.where(samp < 0.2 * vdd, 0, np.where(samp > 0.8 * vdd, 1, -1))
+    for mod, a, b in windows:
+        seg = list(bits[a:b])
+        if -1 in seg:
+            r["reason"] = f"invalid level at cycle {a + seg.index(-1)} (divide-by-{mod} segment)"
+            return r
+        if not any(seg == e for e in expected(mod, b - a)):
+            r["reason"] = f"divide-by-{mod} segment cycles {a}..{b} does not follow the ideal sequence"
+            return r
+    a, b = windows[0][1], windows[-1][2]
+    q_c = integrate(t, idd, edges[a], edges[b])
+    r.update(pass_=True)
+    r["pass"] = True
+    r["energy_fJ"] = q_c * vdd / (b - a) * 1e15
+    return r
+
+
+def run(cells, corners, mode, log=print):
+    for cell in cells:
+        netlist, kind = B.netlist_for(cell, mode)
+        for corner in corners:
+            vdd = C.CORNERS[corner][1]
+            freqs = CELLS[cell]["freqs"][corner]
+            outdir = C.BUILD / "char" / cell / corner
+            outdir.mkdir(parents=True, exist_ok=True)
+            for old in outdir.glob("sweep_*.dat"):
+                old.unlink()
+            deck = outdir / "sweep.cir"
+            deck.write_text(render(cell, corner, netlist, kind, freqs, outdir))
+            import shutil, subprocess, os
+            shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
+            env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
+            t0 = time.time()
+            log(f"[{cell} {corner}] ngspice: {len(freqs)} frequencies in one session")
+            with open(outdir / "ngspice.log", "w") as lf:
+                p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=outdir, env=env,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                for line in p.stdout:
+                    lf.write(line)
+                    if line.startswith("PROGRESS"):
+                        log(f"[{cell} {corner}] {line.split()[3]} {line.split()[4]}/{len(freqs)} ({time.time()-t0:.0f} s)")
+                if p.wait() != 0:
+                    raise RuntimeError(f"ngspice failed, see {outdir/'ngspice.log'}")
+            pts = []
+            for f in freqs:
+                pts.append(analyse(cell, outdir / f"sweep_{B.freq_token(f)}.dat", f, vdd))
+                log(f"[{cell} {corner}] {f/1e9:.3f} GHz: {'pass' if pts[-1]['pass'] else 'FAIL ' + pts[-1]['reason']}")
+            fmax = None
+            for p_ in pts:
+                if not p_["pass"]:
+                    break
+                fmax = p_["f"]
+            e1 = next((p_.get("energy_fJ") for p_ in pts if abs(p_["f"] - 1e9) < 1 and p_["pass"]), None)
+            res = {"cell": cell, "corner": corner, "netlist": kind, "points": pts, "fmax_hz": fmax,
+                   "energy_fJ_per_input_cycle_at_1GHz": e1, "seconds": time.time() - t0,
+                   "segments": CELLS[cell]["segments"], "settle_cycles": SETTLE}
+            (C.BUILD / "char" / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
+            log(f"[{cell} {corner}] max input frequency {fmax and fmax/1e9:.3} GHz, {time.time()-t0:.0f} s")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cells", nargs="*", default=list(CELLS))
+    ap.add_argument("--corners", nargs="*", default=list(C.CORNERS))
+    ap.add_argument("--mode", default="extracted")
+    a = ap.parse_args()
+    run(a.cells, a.corners, a.mode)
+
+
+if __name__ == "__main__":
+    main()
