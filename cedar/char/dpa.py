@@ -44,7 +44,8 @@ NBITS = 80            # data cycles after the warm-up
 WARMUP = 3            # cycles ignored at the start
 SEED = 5              # fixed data sequence (reproducible)
 TON, TOFF = 0.04, 0.70   # data window in fractions of the period (see tests/cases/dpa_bench.cir)
-SAMPLE = 0.45         # logic sampled at this fraction of the period (inside evaluation)
+SAMPLE = 0.8          # logic sampled at this fraction of each cycle's EVAL phase (50 % points of
+                      # the EVAL pin seen at the cell), i.e. late in evaluation, away from its edges
 CPHI = "20f"          # extra load on each phase line
 LOW, HIGH = 0.2, 0.8  # valid logic levels, fraction of VDD
 
@@ -135,11 +136,12 @@ def analyse(w, bits, vdd, dut_has_discharge):
         q = -integ(t[m], w["i(vdut)"][m])
         qd = -integ(t[m], w["i(vdrv)"][m])
         qg = -integ(t[m], w["i(vgen)"][m])
-        ts = (k + SAMPLE) * T
+        ev = [(s, e) for s, e in intervals(t, w["v(eval)"] > 0.5 * vdd) if k * T <= s < (k + 1) * T]
+        ts = ev[0][0] + SAMPLE * (ev[0][1] - ev[0][0]) if ev else (k + 0.5) * T
         y, yb = (float(np.interp(ts, t, w[n])) for n in ("v(y)", "v(y_b)"))
         exp_y = 1 - bits[k]          # inverter: Y = not A
         hi, lo = (y, yb) if exp_y else (yb, y)
-        ok = hi > HIGH * vdd and lo < LOW * vdd
+        ok = bool(ev) and hi > HIGH * vdd and lo < LOW * vdd
         rows.append(dict(k=k, pair=f"{bits[k-1]}{bits[k]}", q=q, q_drv=qd, q_gen=qg, y=y, yb=yb, ok=bool(ok)))
     qs = np.array([r["q"] for r in rows])
     per_pair = {}

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from cedar.char import dpa  # noqa: E402
 
-FREQS = [100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 800e6, 900e6, 1000e6, 1200e6]
+FREQS = [50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 800e6, 900e6, 1000e6, 1100e6, 1200e6, 1400e6, 1600e6]
 NCYC = 8
 DUT_NODES = {"A": "vss", "A_B": "vss", "Y": "yt", "Y_B": "ytb", "VDD": "vdd_dut", "VSS": "vss",
              "PRE_B": "pre_b", "EVAL": "eval", "DIS": "dis", "EQ_B": "dis_b"}
@@ -64,17 +64,28 @@ def point(corner, mode, f, wd, gen_nl=None):
     return res
 
 
+def valid_max(rows):
+    """Highest swept frequency below which (inclusive) every swept point passed the phase check."""
+    best = None
+    for r in sorted(rows, key=lambda r: r["freq"]):
+        if not r["ok"]:
+            break
+        best = r["freq"]
+    return best
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--mode", default="schematic")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     ap.add_argument("--out", default="build/cedar_clkgen3/char")
+    ap.add_argument("--freqs", nargs="+", type=float, default=FREQS, help="input clock frequencies (Hz)")
     a = ap.parse_args()
     outd = Path(a.out)
     outd.mkdir(parents=True, exist_ok=True)
     for c in a.corners:
         rows = []
-        for f in FREQS:
+        for f in a.freqs:
             r = point(c, a.mode, f, outd / f"run_{c}")
             rows.append(r)
             print(f"{c} {f/1e6:6.0f} MHz ok={r['ok']} PRE {r['pre_w']*1e12:6.0f} EVAL {r['eval_w']*1e12:6.0f} "
@@ -82,6 +93,8 @@ def main():
                   f"{r['gap_eval_dis']*1e12:5.0f} dis>pre {r['gap_dis_pre']*1e12:5.0f} eval>dis_b "
                   f"{r['gap_eval_disb']*1e12:5.0f} ps | E {r['e_cycle']*1e15:6.1f} fJ/cycle", flush=True)
         (outd / f"phases_{c}_{a.mode}.json").write_text(json.dumps(rows, indent=1))
+        fmax = valid_max(rows)
+        print(f"{c}: phases valid at every swept frequency up to {fmax/1e6:.0f} MHz" if fmax else f"{c}: no valid point")
     try:
         import matplotlib
         matplotlib.use("Agg")
