@@ -36,6 +36,13 @@ _kit (nothing waived), LVS "Netlists match" (parallel fingers combined by the ki
 The generator has no dual-rail data rails (Metal2 y 2.52 / 3.00 at its edges); its Metal2 stays
 >= 0.25 um inside its edges, so a dual-rail slice's data stubs abutting it do not touch it.
 
+Generator + dual-rail slices by abutment on the spine (one-off check, layout built with klayout.db
+from the three generated GDS, not committed): cedar_tdpl_inv on the row above (mirrored, sharing VDD)
+and cedar_crtdpl_inv beside it at x 6.24, cedar_crtdpl_inv on the row below (mirrored, sharing VSS):
+kit DRC (run_drc.py --no_density --run_mode=deep) **0 violations**, empty .lyrdb; the merged Metal3
+shows PRE_B, EVAL and DIS continuous from the generator into the TDPL row, EVAL and DIS_B into the
+CRTDPL row. (Not yet a pytest with a damaged copy.)
+
 ## Extracted phase timing vs input frequency (cells/cedar_clkgen3/char.py --mode extracted)
 Bench tests/cases/clkgen_sweep.cir: ideal CLK (20 ps edges), extracted generator, spine loaded by one
 extracted cedar_tdpl_inv and one extracted cedar_crtdpl_inv (their phase pins) + 20 fF per phase
