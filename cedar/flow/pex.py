@@ -129,6 +129,12 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
     ncap = [b for b in body if b.startswith("C")]
     total_c = sum(_val(b.split()[3]) for b in ncap)
     notes.append(f"{ndev} devices, {len(ncap)} capacitors, total {total_c * 1e15:.3f} fF")
+    unnamed = sorted({n for b in body for n in b.split() if n.startswith("kpex_")})
+    if unnamed:
+        # kpex runs LVS without device combination; a cell drawn with split devices then does
+        # not pair every net with the schematic (kit LVS, with combination, is the sign-off)
+        notes.append(f"note: {len(unnamed)} nets without a schematic name (kpex LVS does not "
+                     f"combine devices): {' '.join(unnamed)}")
     hdr = [f"* {cell}: klayout-pex 2.5D extraction (caps only), rewritten by cedar.flow.pex",
            f"* source: {raw.name}; ports in xschem order; names from the schematic",
            f".subckt {cell} {' '.join(ports)}"]
