@@ -3,7 +3,7 @@
 #   make test     pytest (rebuilds the cells from source, DRC/LVS, damaged-copy checks)
 # Adding a cell: a folder cells/<cell>/ (<cell>.sch, <cell>.sym, layout.py) + its name in CELLS.
 
-CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3
+CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3 cedar_tspc_dff cedar_tspc_div16 cedar_presc23_ctl cedar_presc23
 
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
@@ -24,7 +24,7 @@ PIP_PKGS := numpy matplotlib pytest klayout==0.30.12
 KPEX_PKGS := klayout-pex==0.6.12
 
 FLOW_SRC := $(wildcard cedar/flow/*.py)
-GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py)
+GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py cedar/rowgen.py cedar/draw_dualrail.py cells/*/layout.py)
 
 .PHONY: all test cells drc lvs pex char report clean venv
 .DELETE_ON_ERROR:
@@ -75,6 +75,7 @@ build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VEN
 # ---- characterisation and report (cedar.char / cedar.report) ----
 char: cells pex | $(VENV_OK)
 	$(PY) -m cedar.char.run
+	$(PY) -m cedar.char.divn
 
 report: char | $(VENV_OK)
 	$(PY) -m cedar.report
