@@ -93,7 +93,9 @@ def test_pex_netlist(cell, signoffs):
     text = out.read_text()
     # same transistors: total W*m per (model, L); the layout may draw one schematic device as
     # several fingers, so names need not map one to one
-    assert _width_sums(text) == pytest.approx(_width_sums(s.files["spice"].read_text()), rel=1e-3)
+    from cedar.flow.pex import flatten_cdl   # hierarchical cells: compare with the flat schematic
+    flat = flatten_cdl(s.files["spice"].read_text(), cell)
+    assert _width_sums(text) == pytest.approx(_width_sums(flat), rel=1e-3)
     assert all(l.split()[0].startswith("X") for l in text.splitlines() if " sg13_lv_" in l)
     assert re.search(r"^C\S+ \S+ \S+ [0-9.e+-]+f?$", text, re.M), "no parasitic capacitors"
 
