@@ -83,7 +83,15 @@ def stage_flow(name: str, cells: list[str], p: dict) -> dict:
     no_lib = sorted({m for log in p["logs"].glob("*.log")
                      for m in re.findall(r"LEF master (\S+) has no liberty cell", log.read_text())})
     placed = re.findall(r"- (\S+) (cedar_\S+) \+ PLACED \( (\d+) (\d+) \) (\S+)", (p["results"] / "6_final.def").read_text())
-    return {"ok": viol == 0, "msg": f"detailed-route violations {viol}", "route_violations": viol,
+    rpt = p["work"] / "reports" / PLATFORM / name / "base" / "6_finish.rpt"
+    rtxt = rpt.read_text() if rpt.exists() else ""
+    wns = re.search(r"worst slack max (\S+)", rtxt)
+    pmin = re.search(r"period_min = (\S+)", rtxt)
+    return {"ok": viol == 0, "msg": f"detailed-route violations {viol}; ORFS final STA (RCX parasitics, "
+            f"kit arcs only while cells lack Liberty): worst setup slack {wns.group(1) if wns else '?'} ns, "
+            f"min period {pmin.group(1) if pmin else '?'} ns",
+            "orfs_wns_max": float(wns.group(1)) if wns else None,
+            "route_violations": viol,
             "cells_without_liberty": no_lib, "cedar_instances": len(placed),
             "cedar_masters": sorted({m for _, m, *_ in placed})}
 
