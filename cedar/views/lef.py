@@ -87,6 +87,15 @@ def abstract(cell: str, gds: Path | None = None, cells_dir: Path | None = None) 
     top = ly.cell(cell)
     if top is None:
         raise ViewError(f"{gds}: no cell {cell}")
+    if top.child_cells():
+        # hierarchical cell: its ports are the top cell's own labels and pin shapes; the children's
+        # labels, pin shapes and boundaries are internal, drop them before flattening
+        for ci in top.called_cells():
+            for li in ly.layer_indexes():
+                info = ly.get_info(li)
+                if info.datatype in (2, 25) or (info.layer, info.datatype) in ((63, 0), (189, 4)):
+                    ly.cell(ci).shapes(li).clear()
+        top.flatten(-1, True)
     bnd = kdb.Region(top.begin_shapes_rec(_li(ly, "prBoundary.boundary")))
     if bnd.count() != 1 or not bnd.is_box():
         raise ViewError(f"{cell}: expected one prBoundary box, got {bnd.count()}")

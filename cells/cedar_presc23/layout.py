@@ -93,6 +93,14 @@ def build():
     text("Metal2", "MC", ctl.pin_x["MC"], ctl.track_of["MC"][1])
     text("Metal1", "VDD", (wc + 2 * wf) / 2, tech.ROW_H)
     text("Metal1", "VSS", (wc + 2 * wf) / 2, 0)
+    # top-level pin shapes under the labels (the LEF takes its ports from these)
+    r, wt = tech.RAIL_W / 2, wc + 2 * wf
+    box("Metal3.pin", spines[0] - tech.SPINE_W / 2, 0, spines[0] + tech.SPINE_W / 2, tech.ROW_H)
+    box("Metal2.pin", wc + wf - 0.3, tech.DATA_Y - 0.1, wc + wf + 0.3, tech.DATA_Y + 0.1)
+    ymc = ctl.track_of["MC"][1]
+    box("Metal2.pin", ctl.pin_x["MC"] - 0.1, ymc - 0.1, ctl.pin_x["MC"] + 0.1, ymc + 0.1)
+    box("Metal1.pin", 0, tech.ROW_H - r, wt, tech.ROW_H + r)
+    box("Metal1.pin", 0, -r, wt, r)
     box("prBoundary.boundary", 0, 0, wc + 2 * wf, tech.ROW_H)
     return ly, top
 

@@ -53,6 +53,12 @@ def build():
     text("Metal2", "Q", STAGES * w - 0.2, y)
     text("Metal1", "VDD", STAGES * w / 2, tech.ROW_H)
     text("Metal1", "VSS", STAGES * w / 2, 0)
+    # top-level pin shapes under the labels (the LEF takes its ports from these)
+    r = tech.RAIL_W / 2
+    box("Metal3.pin", tech.spine_x(0) - tech.SPINE_W / 2, 0, tech.spine_x(0) + tech.SPINE_W / 2, tech.ROW_H)
+    box("Metal2.pin", STAGES * w - 0.3, y - tech.DATA_W / 2, STAGES * w, y + tech.DATA_W / 2)
+    box("Metal1.pin", 0, tech.ROW_H - r, STAGES * w, tech.ROW_H + r)
+    box("Metal1.pin", 0, -r, STAGES * w, r)
     box("prBoundary.boundary", 0, 0, STAGES * w, tech.ROW_H)
     return ly, top
 
