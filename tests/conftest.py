@@ -115,3 +115,38 @@ def signoffs(tmp_path_factory, pool):
             cache[cell] = Signoff(cell, files, pool)
         return cache[cell]
     return get
+
+
+# ---- damaged-copy ledger: every test that plants a mutant and asserts it is caught is recorded
+# with its outcome in reports/mutants.md at the end of a run (a passing test = mutant caught).
+_MUTANT_RE = re.compile(r"(catch|damag|swapped|removed|without|bites|does_not|fails_lvs|halved|mutant|moved)", re.I)
+_LEDGER: list = []
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" and _MUTANT_RE.search(report.nodeid.split("::")[-1]):
+        _LEDGER.append((report.nodeid, report.outcome))
+
+
+def pytest_collection_modifyitems(session, config, items):
+    global _DOCS
+    _DOCS = {it.nodeid: ((it.function.__doc__ or "").strip().splitlines() or [""])[0] for it in items
+             if hasattr(it, "function")}
+
+
+_DOCS: dict = {}
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not _LEDGER:
+        return
+    rows = ["# Damaged copies tried and caught", "",
+            "Written by `tests/conftest.py` at the end of the last `make test` run: every test that plants a",
+            "damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.", "",
+            "| test | what is damaged / which check | result |", "|---|---|---|"]
+    for nodeid, outcome in _LEDGER:
+        rows.append(f"| `{nodeid}` | {_DOCS.get(nodeid, '')} | {'caught' if outcome == 'passed' else 'NOT CAUGHT (' + outcome + ')'} |")
+    n_ok = sum(1 for _, o in _LEDGER if o == "passed")
+    rows += ["", f"{n_ok} of {len(_LEDGER)} damaged copies caught."]
+    (REPO / "reports").mkdir(exist_ok=True)
+    (REPO / "reports" / "mutants.md").write_text("\n".join(rows) + "\n")
