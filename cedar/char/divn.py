@@ -4,7 +4,10 @@ One ngspice session per corner sweeps the input frequency (tests/cases/divn_swee
 driver and Q load as the divide-by-two bench).  Q is sampled once per input cycle (rising CLK at
 the cell pin + 0.9 period) and must follow the ideal sequence of the divider, sample by sample,
 with valid logic levels (< 0.2 VDD or > 0.8 VDD), for 64 output cycles in each checked segment:
-  div16  : one segment, 64 x 16 input cycles, Q = 8 ones then 8 zeros (any phase);
+  div16  : a ripple counter, whose output delay spans several input cycles at high frequency, so
+           it is checked on its own edges instead: 64 consecutive output periods (rising 50 %
+           crossings of Q) must each last 16 input periods (within a quarter period) and Q must
+           swing below 0.2 VDD and above 0.8 VDD within every half period;
   presc23: MC high (64 x 3 cycles, Q one cycle high in three), then MC low (64 x 2, alternate),
            then MC high again (64 x 3): this also checks switching both ways.  After each MC
            change SETTLE input cycles are allowed for the new modulus to take over.
@@ -38,9 +41,10 @@ def geometric(f_lo, f_hi, ratio):
 # cell -> segments [(modulus, mc_level, n_input_cycles_checked)], frequencies per corner
 CELLS = {
     "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)],
-                             freqs={"tt": [1e9] + geometric(3e9, 6.6e9, 1.1), "ss": [1e9] + geometric(1.8e9, 4.2e9, 1.1)}),
+                             freqs={"tt": [1e9, 3e9, 3.6e9, 4.2e9, 4.8e9, 5.1e9, 5.4e9, 5.7e9],
+                                    "ss": [1e9, 2e9, 2.4e9, 2.8e9, 3.1e9, 3.4e9, 3.7e9]}),
     "cedar_presc23": dict(segments=[(3, 1, OUT_CYCLES * 3), (2, 0, OUT_CYCLES * 2), (3, 1, OUT_CYCLES * 3)],
-                          freqs={"tt": geometric(0.5e9, 3.2e9, 1.15), "ss": geometric(0.3e9, 2.2e9, 1.15)}),
+                          freqs={"tt": [0.5e9, 1e9, 1.15e9, 1.3e9, 1.45e9, 1.6e9, 1.8e9], "ss": [0.5e9, 0.7e9, 0.8e9, 0.9e9, 1e9, 1.1e9, 1.25e9]}),
 }
 
 
@@ -88,7 +92,7 @@ def render(cell, corner, netlist, netkind, freqs, outdir):
     t = (C.CASES / "divn_sweep.cir").read_text()
     subs = {"@DUT@": dut.rstrip("\n"), "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
             "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind, "@CLOAD@": C.CLOAD,
-            "@NCYC@": str(ncyc), "@PTS_PER_CYCLE@": "30", "@MCPWL@": " ".join(pw),
+            "@NCYC@": str(ncyc), "@PTS_PER_CYCLE@": "20", "@MCPWL@": " ".join(pw),
             "@FREQS@": " ".join(B.freq_token(f) for f in freqs), "@OUTDIR@": str(outdir)}
     for k, v in subs.items():
         t = t.replace(k, v)
@@ -113,6 +117,28 @@ def analyse(cell, path, f, vdd):
     if len(edges) < windows[-1][2] + 1:
         r["reason"] = f"only {len(edges)} clock edges"
         return r
+    if cell == "cedar_tspc_div16":
+        a_t, b_t = edges[windows[0][1]], edges[windows[0][2]]
+        qr = crossings(t, q, 0.5 * vdd, True)
+        qr = qr[(qr >= a_t) & (qr <= b_t + 16 * T)]
+        if len(qr) < OUT_CYCLES + 1:
+            r["reason"] = f"only {len(qr)} output rising edges in the checked window (need {OUT_CYCLES + 1})"
+            return r
+        per = np.diff(qr[:OUT_CYCLES + 1]) / T
+        bad = np.nonzero(np.abs(per - 16) > 0.25)[0]
+        if len(bad):
+            r["reason"] = f"output period {per[bad[0]]:.2f} input periods at output cycle {bad[0]}"
+            return r
+        for k in range(OUT_CYCLES):
+            for h0, h1, want in ((qr[k], qr[k] + 8 * T, "hi"), (qr[k] + 8 * T, qr[k + 1], "lo")):
+                m = (t >= h0) & (t <= h1)
+                if want == "hi" and q[m].max() < 0.8 * vdd or want == "lo" and q[m].min() > 0.2 * vdd:
+                    r["reason"] = f"Q not at a valid {want} level in output cycle {k}"
+                    return r
+        q_c = integrate(t, idd, qr[0], qr[OUT_CYCLES])
+        r["pass"] = True
+        r["energy_fJ"] = q_c * vdd / (16 * OUT_CYCLES) * 1e15
+        return r
     samp = np.interp(edges + 0.9 * T, t, q)
     bits = np.where(samp < 0.2 * vdd, 0, np.where(samp > 0.8 * vdd, 1, -1))
     for mod, a, b in windows:
@@ -125,7 +151,6 @@ def analyse(cell, path, f, vdd):
             return r
     a, b = windows[0][1], windows[-1][2]
     q_c = integrate(t, idd, edges[a], edges[b])
-    r.update(pass_=True)
     r["pass"] = True
     r["energy_fJ"] = q_c * vdd / (b - a) * 1e15
     return r
