@@ -30,7 +30,7 @@ GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py cedar/rowgen.py cedar/draw_dua
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells drc lvs pex char report
+all: cells drc lvs pex char liberty report
 
 venv: $(VENV_OK) $(VENV_PEX_OK)
 
@@ -73,12 +73,10 @@ build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VEN
 	@touch $@
 
 # ---- characterisation and report (cedar.char / cedar.report) ----
-char: cells pex | $(VENV_OK)
-	$(PY) -m cedar.char.run
-	$(PY) -m cedar.char.divn
 
 report: char | $(VENV_OK)
 	$(PY) -m cedar.report
+	$(PY) -m cedar.study
 
 # test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
 test: venv cells pex
@@ -89,3 +87,4 @@ clean:
 
 # library views, kit-cell XOR, OpenROAD block (separate file, separate owner)
 include views.mk
+include char.mk

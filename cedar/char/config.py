@@ -41,4 +41,5 @@ def geometric(f_lo, f_hi, ratio):
 FREQS = {
     TSPC: geometric(1e9, 12e9, 1.05),
     REF: geometric(1e9, 6e9, 1.05),
+    "cedar_sabl_div2": geometric(1e9, 3.5e9, 1.05),
 }

@@ -1,0 +1,42 @@
+# ---- characterisation runs behind the reports (extracted netlists, both corners) ----
+# Included from Makefile.  Each run is a stamp in build/char/ so `make -j` runs them side by side;
+# each prints progress (cell, corner, point).  `make char` = all of them; `make report` writes reports/.
+CHAR_STAMPS := build/char/div2.ok build/char/divn.ok build/char/sabl_charge.ok build/char/sabl_leak.ok \
+               build/char/dpa_inv.ok build/char/clkgen.ok
+
+char: $(CHAR_STAMPS)
+
+# divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference (pre-layout), one session per corner
+build/char/div2.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok | $(VENV_OK)
+	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 --jobs 2
+	@touch $@
+
+# divide-by-16 and the 2/3 prescaler (both moduli and switching)
+build/char/divn.ok: build/cedar_tspc_div16/pex.ok build/cedar_presc23/pex.ok | $(VENV_OK)
+	$(PY) -m cedar.char.divn
+	@touch $@
+
+# supply charge per previous/next data pair: SABL flip-flop and the TSPC static baseline
+build/char/sabl_charge.ok: build/cedar_sabl_div2/pex.ok build/cedar_tspc_div2/pex.ok | $(VENV_OK)
+	$(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner tt
+	$(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner ss
+	@touch $@
+
+build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok | $(VENV_OK)
+	$(PY) cells/cedar_sabl_div2/sabl_char.py tt
+	$(PY) cells/cedar_sabl_div2/sabl_char.py ss
+	@touch $@
+
+# supply charge per data pair of the TDPL / CRTDPL inverters, balanced (5f/5f) and unbalanced (5f/10f)
+DPA_RUNS := $(foreach c,cedar_tdpl_inv cedar_crtdpl_inv,$(foreach k,tt ss,$(foreach l,5f 10f,$(c)_$(k)_$(l))))
+build/char/dpa_inv.ok: build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok build/cedar_clkgen3/pex.ok | $(VENV_OK)
+	@mkdir -p build/char/dpa
+	for r in $(DPA_RUNS); do set -- $$(echo $$r | sed 's/_\(tt\|ss\)_/ \1 /'); \
+	  echo "[dpa] $$1 corner $$2 loads Y=5f Y_B=$$3"; \
+	  $(PY) -m cedar.char.dpa $$1 --corner $$2 --mode extracted --cy 5f --cyb $$3 --json build/char/dpa/$$r.json || exit 1; done
+	@touch $@
+
+# three-phase generator: phase widths and gaps vs frequency
+build/char/clkgen.ok: build/cedar_clkgen3/pex.ok | $(VENV_OK)
+	$(PY) cells/cedar_clkgen3/char.py --mode extracted
+	@touch $@
