@@ -1,0 +1,192 @@
+"""Characterisation of the TDPL / CRTDPL divide-by-two slices (issue 6), clocked by cedar_clkgen3.
+
+    python -m cedar.char.dualrail_ff <cell> --corner tt|ss [--mode extracted|schematic]
+        [--freqs 1e8,2e8,...] [--dut-netlist PATH] [--json PATH]
+
+One ngspice session sweeps the input frequency (tests/cases/dualrail_ff_sweep.cir).  Per point:
+WARMUP input cycles skipped, then CHECK (64) consecutive cycles checked edge by edge: in every
+input cycle window (from one CLK fall to the next) Q crosses VDD/2 exactly once, Q_B too, and at
+the end of the window Q and Q_B are valid (< 0.2 / > 0.8 VDD), complementary and opposite to the
+previous window's value.  fmax = highest swept frequency such that it and every lower swept
+frequency pass.  Energy per input cycle: the slice's own supply (VDUT) and the generator's (VGEN,
+which also drives CPHI per phase) stated apart.  Clock-to-Q: CLK fall (generator input, 50 %) to
+Q 50 %, and EVAL fall at the cell pin to Q 50 %.
+Netlists: build/<cell>/pex/<cell>.pex.spice and build/cedar_clkgen3/pex/... (extracted), or the
+xschem .spice (schematic); never a fallback.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cedar.char.dpa import ports, CORNERS
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"
+BUILD = REPO / "build"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+GEN = "cedar_clkgen3"
+WARMUP, CHECK = 8, 64
+NCYC = WARMUP + CHECK + 2
+PTS = 200                       # time step = period / PTS
+CPHI = "20f"
+CLOAD = "2f"
+LOW, HIGH = 0.2, 0.8
+PINS = {"PRE_B": "pre_b", "EVAL": "eval", "DIS": "dis", "DIS_B": "dis_b", "Q": "q", "Q_B": "q_b",
+        "VDD": "vdd_dut", "VSS": "vss", "D": "d"}
+FREQS = {"tt": [1e8, 2e8, 3e8, 4e8, 4.25e8, 4.5e8],
+         "ss": [1e8, 1.5e8, 2e8, 2.5e8, 2.75e8]}
+
+
+def netlist(cell, mode):
+    p = BUILD / cell / (f"pex/{cell}.pex.spice" if mode == "extracted" else f"{cell}.spice")
+    if not p.is_file():
+        raise FileNotFoundError(f"{mode} netlist of {cell} missing: {p} (no fallback)")
+    return p
+
+
+def tok(f):
+    return str(int(round(f)))
+
+
+def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None):
+    moslib, vdd, temp = CORNERS[corner]
+    dn = Path(dut_netlist or netlist(cell, mode)).resolve()
+    inst = "XDUT " + " ".join(PINS[p] for p in ports(dn, cell)) + " " + cell
+    subs = {"@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}",
+            "@TEMP@": f"{temp:g}", "@NETKIND@": mode, "@GEN_NETLIST@": str(netlist(GEN, mode).resolve()),
+            "@DUT_NETLIST@": str(dn), "@DUT_INST@": inst, "@CPHI@": CPHI, "@CLOAD@": CLOAD,
+            "@CLOADB@": cloadb or CLOAD, "@NCYC@": str(NCYC), "@PTS@": str(PTS),
+            "@FREQS@": " ".join(tok(f) for f in freqs), "@OUTDIR@": str(outdir)}
+    t = (CASES / "dualrail_ff_sweep.cir").read_text()
+    for k, v in subs.items():
+        t = t.replace(k, v)
+    if "@" in "".join(l for l in t.splitlines() if not l.startswith("*")):
+        raise RuntimeError("unreplaced placeholder")
+    return t
+
+
+def simulate(deck, wd):
+    wd.mkdir(parents=True, exist_ok=True)
+    for old in wd.glob("sweep_*.dat"):
+        old.unlink()
+    shutil.copy(SPICEINIT, wd / ".spiceinit")
+    (wd / "sweep.cir").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, capture_output=True, text=True, env=env)
+    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed, see {wd/'ngspice.log'}")
+
+
+def load(path):
+    d = np.loadtxt(path, skiprows=1)
+    names = Path(path).read_text().splitlines()[0].split()
+    return {n: d[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, direction=0):
+    s = v - level
+    idx = np.where(np.sign(s[:-1]) != np.sign(s[1:]))[0]
+    out = []
+    for i in idx:
+        if s[i] == s[i + 1]:
+            continue
+        d = 1 if s[i + 1] > s[i] else -1
+        if direction and d != direction:
+            continue
+        out.append(t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i]))
+    return np.array(out)
+
+
+def integ(t, y):
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def analyse(w, f, vdd):
+    """Edge-by-edge check of CHECK cycles after WARMUP; energy, clock-to-Q."""
+    T = 1 / f
+    t = w["time"]
+    q, qb = w["v(q)"], w["v(q_b)"]
+    clk_fall = crossings(t, w["v(clk)"], vdd / 2, -1)
+    ev_fall = crossings(t, w["v(eval)"], vdd / 2, -1)
+    qx = crossings(t, q, vdd / 2)
+    qbx = crossings(t, qb, vdd / 2)
+    fails, prev, tcq, tcq_ev = [], None, [], []
+    qd, qg = [], []
+    for k in range(WARMUP, WARMUP + CHECK):
+        if k + 1 >= len(clk_fall):
+            fails.append((k, "simulation too short"))
+            continue
+        a, b = clk_fall[k], clk_fall[k + 1]
+        nq = int(np.sum((qx >= a) & (qx < b)))
+        nqb = int(np.sum((qbx >= a) & (qbx < b)))
+        te = b - 0.02 * T
+        vq, vqb = float(np.interp(te, t, q)), float(np.interp(te, t, qb))
+        val = 1 if (vq > HIGH * vdd and vqb < LOW * vdd) else 0 if (vq < LOW * vdd and vqb > HIGH * vdd) else None
+        ok = nq == 1 and nqb == 1 and val is not None and (prev is None or val != prev)
+        if not ok:
+            fails.append((k, f"Q crossings {nq}, Q_B crossings {nqb}, Q {vq:.2f} Q_B {vqb:.2f}"))
+        prev = val
+        if nq >= 1:
+            tq = qx[(qx >= a) & (qx < b)][0]
+            tcq.append(tq - a)
+            e = ev_fall[(ev_fall >= a - 0.25 * T) & (ev_fall < tq)]
+            if len(e):
+                tcq_ev.append(tq - e[-1])
+        m = (t >= k * T) & (t <= (k + 1) * T)
+        qd.append(-integ(t[m], w["i(vdut)"][m]))
+        qg.append(-integ(t[m], w["i(vgen)"][m]))
+    return dict(freq=f, ok=not fails, fails=len(fails), first_fail=fails[0] if fails else None,
+                E_ff_fJ=float(np.mean(qd)) * vdd * 1e15, E_gen_fJ=float(np.mean(qg)) * vdd * 1e15,
+                clk_to_q_ps=float(np.mean(tcq)) * 1e12 if tcq else None,
+                clk_to_q_max_ps=float(np.max(tcq)) * 1e12 if tcq else None,
+                eval_to_q_ps=float(np.mean(tcq_ev)) * 1e12 if tcq_ev else None)
+
+
+def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=None, keep=False):
+    freqs = freqs or FREQS[corner]
+    vdd = CORNERS[corner][1]
+    wd = Path(workdir or BUILD / "char" / cell / f"sweep_{corner}_{mode}").resolve()
+    t0 = time.time()
+    simulate(render(cell, corner, mode, freqs, wd, dut_netlist), wd)
+    rows = []
+    for f in freqs:
+        p = wd / f"sweep_{tok(f)}.dat"
+        rows.append(analyse(load(p), f, vdd))
+        if not keep:
+            p.unlink()
+    fmax = None
+    for r in rows:
+        if not r["ok"]:
+            break
+        fmax = r["freq"]
+    return dict(cell=cell, corner=corner, mode=mode, rows=rows, fmax_hz=fmax, seconds=time.time() - t0)
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--mode", default="extracted")
+    ap.add_argument("--freqs")
+    ap.add_argument("--json")
+    a = ap.parse_args()
+    fr = [float(x) for x in a.freqs.split(",")] if a.freqs else None
+    r = sweep(a.cell, a.corner, a.mode, fr)
+    for row in r["rows"]:
+        print(f"{row['freq']/1e6:7.1f} MHz {'pass' if row['ok'] else 'FAIL'} fails={row['fails']} "
+              f"E_ff={row['E_ff_fJ']:.1f} fJ E_gen={row['E_gen_fJ']:.1f} fJ "
+              f"tcq={row['clk_to_q_ps']} evq={row['eval_to_q_ps']} {row['first_fail'] or ''}")
+    print(f"fmax {r['fmax_hz']} ({r['seconds']:.0f} s)")
+    if a.json:
+        Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.json).write_text(json.dumps(r, indent=1))
