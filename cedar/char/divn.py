@@ -61,7 +61,8 @@ def plan(cell):
         windows.append((mod, cyc, cyc + n))
         cyc += n
         prev_mc = mc
-    return windows, cyc + 2, mc_edges
+    # the ripple divider's last output edges lag by several input cycles: simulate 2 output periods more
+    return windows, cyc + (2 * 16 + 8 if cell == "cedar_tspc_div16" else 2), mc_edges
 
 
 def mc_pwl(cell, vdd, f):
@@ -120,7 +121,7 @@ def analyse(cell, path, f, vdd):
     if cell == "cedar_tspc_div16":
         a_t, b_t = edges[windows[0][1]], edges[windows[0][2]]
         qr = crossings(t, q, 0.5 * vdd, True)
-        qr = qr[(qr >= a_t) & (qr <= b_t + 16 * T)]
+        qr = qr[qr >= a_t]
         if len(qr) < OUT_CYCLES + 1:
             r["reason"] = f"only {len(qr)} output rising edges in the checked window (need {OUT_CYCLES + 1})"
             return r
