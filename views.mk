@@ -20,3 +20,8 @@ xor: cells | $(VENV_OK)
 BLOCK ?= cedar_lib
 block: cells lef | $(VENV_OK)
 	$(PY) blocks/run_block.py $(BLOCK)
+
+# views/lib/<cell>_{tt,ss}.lib from ngspice on the extracted netlists (cedar/views/liberty.py, ~2 jobs)
+.PHONY: liberty
+liberty: pex char | $(VENV_OK)
+	$(PY) -m cedar.views.liberty --cells-from "$(CELLS)"

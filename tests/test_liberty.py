@@ -1,0 +1,168 @@
+"""Liberty views (views/lib/<cell>_<corner>.lib, made by cedar/views/liberty.py from extracted-netlist
+ngspice runs): OpenSTA reads them and reports every arc; the Liberty min_period agrees with the
+measured max toggle rate (build/char/<cell>/<corner>.json, independent bench: kit inverter clock
+driver, inv_1 + 2 fF load) within 10 %; one arc per cell re-simulated lies within 10 % of its table
+value, and a damaged copy (one delay table halved) is caught by the same comparison."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cedar.views import liberty as L
+from cedar.views.lef import all_cells
+
+REPO = Path(__file__).resolve().parents[1]
+CELLS = [c for c in all_cells() if c in L.SPECS]
+CORNERS = list(L.CORNERS)
+TOL = 0.10
+# one arc per cell: the middle table point
+SLEW, LOAD = L.SLEWS[1], L.LOADS[1]
+
+pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
+                                reason="needs OpenSTA and ngspice")
+
+
+def lib_path(cell, corner):
+    p = L.LIB_DIR / f"{cell}_{corner}.lib"
+    assert p.exists(), f"{p.relative_to(REPO)} missing: make liberty"
+    return p
+
+
+def timing_groups(lib, cell):
+    c = lib.cell(cell)
+    return [(pin.args[0], t) for pin in c.sub("pin") for t in pin.sub("timing")]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
+    p = lib_path(cell, corner)
+    lib = L.read(p)
+    r = L.sta_check(cell, p, workdir=tmp_path)
+    assert r["ok"], r["errors"] or r["out"][-2000:]
+    for pin, t in timing_groups(lib, cell):
+        rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
+        kind = {"rising_edge": "Reg Clk to Q", "min_pulse_width": "width"}.get(tt, "combinational")
+        got = [a for a in r["arcs"] if a[0] == rel and a[1] == pin and a[2] == kind]
+        assert got, f"OpenSTA does not report {rel} -> {pin} ({tt}): {r['arcs']}"
+        if tt != "min_pulse_width":
+            d = r["paths"].get(pin.lower())
+            assert d and d > 0, f"no timed path to {pin}: {r['out'][-1500:]}"
+
+
+def measured_fmax(cell, corner):
+    f = REPO / "build" / "char" / cell / f"{corner}.json"
+    assert f.exists(), f"{f.relative_to(REPO)} missing: make char"
+    return json.loads(f.read_text())["fmax_hz"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] == "div2"])
+def test_sta_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
+    """OpenSTA's clock period check (Liberty min_period) within 10 % of 1 / measured max toggle rate.
+    report_clock_min_period is printed too: for one cell alone it has no register-to-register path
+    (the divider's feedback is inside the cell), so it reports 0 and cannot be the comparison."""
+    p = lib_path(cell, corner)
+    t_meas = 1e9 / measured_fmax(cell, corner)
+    r = L.sta_check(cell, p, period_ns=t_meas, workdir=tmp_path)
+    assert r["ok"], r["errors"]
+    print(f"{cell} {corner}: report_clock_min_period {r['clock_min_period']} ns; "
+          f"Liberty min_period check {r['min_period_check']} ns; measured 1/fmax {t_meas:.4f} ns")
+    assert r["min_period_check"] is not None, r["out"][-1500:]
+    assert abs(r["min_period_check"] - t_meas) <= TOL * t_meas
+
+
+def _damaged(src, dst, cell):
+    """Copy of the Liberty with the first cell_rise table of `cell` halved."""
+    text = src.read_text()
+    i = text.index("cell_rise (")
+    j = text.index("}", i)
+    block = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e-?\d+)?)(?![\w.])",
+                   lambda m: f"{float(m.group(1)) / 2:.5g}", text[text.index("values", i):j])
+    dst.write_text(text[:text.index("values", i)] + block + text[j:])
+    return dst
+
+
+def check_arc(cell, corner, lib_file, measured):
+    """Failures of the Liberty at (SLEW, LOAD) against the re-simulated values (within TOL)."""
+    lib = L.read(lib_file)
+    clk = [g.args[0] for g in lib.cell(cell).sub("pin") if g.get("clock") == "true"][0]
+    outs = [pin for pin, t in timing_groups(lib, cell) if t.get("related_pin") == clk
+            and t.get("timing_type") == "rising_edge"]
+    d = L.arc_delay(lib, cell, outs[0], clk, SLEW, LOAD)
+    bad = []
+    for k, key in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        if abs(d[k] - measured[key]) > TOL * measured[key]:
+            bad.append(f"{key}: Liberty {d[k]:.4f} ns, re-simulated {measured[key]:.4f} ns")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def resim(tmp_path_factory):
+    cache = {}
+
+    def get(cell, corner):
+        if (cell, corner) not in cache:
+            cache[(cell, corner)] = L.resimulate_arc(cell, corner, SLEW, LOAD,
+                                                     workdir=tmp_path_factory.mktemp(f"{cell}_{corner}"))
+        return cache[(cell, corner)]
+    return get
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in ("div2",)])
+def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim, tmp_path):
+    p = lib_path(cell, corner)
+    m = resim(cell, corner)
+    assert check_arc(cell, corner, p, m) == []
+    bad = _damaged(p, tmp_path / p.name, cell)
+    assert L.read(bad)   # still a valid Liberty
+    assert check_arc(cell, corner, bad, m), "a Liberty with cell_rise halved was not caught"
+
+
+def _scaled_min_period(src, dst, factor):
+    text = re.sub(r"(min_period : )([\d.eE+-]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.5g}",
+                  src.read_text())
+    dst.write_text(text)
+    return dst
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] == "div2"])
+def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
+    p = lib_path(cell, "tt")
+    t_meas = 1e9 / measured_fmax(cell, "tt")
+    r = L.sta_check(cell, _scaled_min_period(p, tmp_path / "half.lib", 0.5), period_ns=t_meas, workdir=tmp_path / "a")
+    assert r["ok"] and abs(r["min_period_check"] - t_meas) > TOL * t_meas, "halved min_period not caught"
+    broken = tmp_path / "broken.lib"
+    broken.write_text(p.read_text().replace('related_pin : "CLK";', 'related_pin : "CLKX";', 1))
+    assert not L.sta_check(cell, broken, workdir=tmp_path / "b")["ok"], "a Liberty arc on a missing pin not caught"
+
+
+def _numbers(text):
+    """All numbers of a Liberty except the comment header (it holds the run date)."""
+    body = text.split("*/", 1)[1]
+    return [float(x) for x in re.findall(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])", body)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_liberty_equals_regenerated(cell, corner, tmp_path):
+    """Full regeneration into tmp_path.  ngspice here is deterministic run to run (same deck, one
+    thread), so the numbers must be identical as written (5 significant digits); only the date in
+    the header comment may differ, and the header is compared without it."""
+    p = lib_path(cell, corner)
+    new, _ = L.generate(cell, corner, out_dir=tmp_path, workdir=tmp_path / "work")
+    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
+    assert strip(new.read_text()) == strip(p.read_text())
+    assert _numbers(new.read_text()) == _numbers(p.read_text())
+
+
+def test_regeneration_check_catches_a_damaged_copy(tmp_path):
+    cell = CELLS[0]
+    p = lib_path(cell, "tt")
+    bad = _damaged(p, tmp_path / p.name, cell)
+    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
+    assert strip(bad.read_text()) != strip(p.read_text())
+    assert _numbers(bad.read_text()) != _numbers(p.read_text())
