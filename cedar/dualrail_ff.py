@@ -75,7 +75,7 @@ def devices(style, div2=False, same_polarity=False):
     d += [("MN6", "n", "Z", g2, "n2a", WN_DR), ("MN7", "n", "Z_B", g2b, "n2b", WN_DR),
           ("MN8A", "n", "n2a", ev2, "VSS", WN_DR), ("MN8B", "n", "n2b", ev2, "VSS", WN_DR)]
     d += _inv("ZI", "Z", "ZN") + _inv("ZBI", "Z_B", "ZBN")
-    d += _nand3("S", "Z", "ZBN", ev2, "S_B") + _nand3("R", "Z_B", "ZN", ev2, "R_B")
+    d += _nand3("S", "Z", "ZBN", "EVB", "S_B") + _nand3("R", "Z_B", "ZN", "EVB", "R_B")
     d += _nand2("L1", "S_B", "Q_B", "Q") + _nand2("L2", "R_B", "Q", "Q_B")
     return d
 
@@ -146,8 +146,8 @@ def columns(style, div2=False, same_polarity=False, order=None):
     g = WN_G
     B["nand"] = [("s", "S_B", "S_B"), ("g", _n("Z", "MNSa", g), _n("Z", "MPSa", g)), ("s", "~", "VDD"),
           ("g", _n("ZBN", "MNSb", g), _n("ZBN", "MPSb", g)), ("s", "~", "S_B"),
-          ("g", _n(ev2, "MNSc", g), _n(ev2, "MPSc", g)), ("s", "VSS", "VDD"),
-          ("g", _n(ev2, "MNRc", g), _n(ev2, "MPRc", g)), ("s", "~", "R_B"),
+          ("g", _n("EVB", "MNSc", g), _n("EVB", "MPSc", g)), ("s", "VSS", "VDD"),
+          ("g", _n("EVB", "MNRc", g), _n("EVB", "MPRc", g)), ("s", "~", "R_B"),
           ("g", _n("ZN", "MNRb", g), _n("ZN", "MPRb", g)), ("s", "~", "VDD"),
           ("g", _n("Z_B", "MNRa", g), _n("Z_B", "MPRa", g)), ("s", "R_B", "R_B")]
     # SR latch: Q = NAND(S_B, Q_B) | Q_B = NAND(R_B, Q)

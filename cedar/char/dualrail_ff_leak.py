@@ -1,0 +1,83 @@
+"""Leakage of the dual-rail divide-by-two slices (tests/cases/dualrail_ff_leak.cir), extracted.
+
+    python -m cedar.char.dualrail_ff_leak <cell> --corner tt|ss
+Windows A/B: CLK stopped low (generator in its discharge phase), Q = either value; C: CLK high."""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from cedar.char.dpa import CORNERS, ports
+from cedar.char.dualrail_ff import netlist, load, GEN, BUILD, CASES, SPICEINIT, KIT, PINS
+
+T = 5e-9
+HOLD = 40e-9
+
+
+def clk_pwl(vdd):
+    tr, pts, t = 20e-12, [(0.0, 0.0)], 0.0
+
+    def cycles(n):
+        nonlocal t
+        for _ in range(n):
+            pts.extend([(t + tr, vdd), (t + T / 2, vdd), (t + T / 2 + tr, 0.0), (t + T, 0.0)])
+            t += T
+    cycles(4)
+    a = (t, t + HOLD)
+    t += HOLD
+    pts.append((t, 0.0))
+    cycles(1)
+    b = (t, t + HOLD)
+    t += HOLD
+    pts.extend([(t, 0.0), (t + tr, vdd)])
+    c = (t, t + HOLD)
+    t += HOLD
+    pts.append((t, vdd))
+    return " ".join(f"{x:.4e} {v:g}" for x, v in pts), [a, b, c], t
+
+
+def run(cell, corner, mode="extracted"):
+    moslib, vdd, temp = CORNERS[corner]
+    dn = netlist(cell, mode).resolve()
+    pwl, wins, tstop = clk_pwl(vdd)
+    wd = (BUILD / "char" / cell / f"leak_{corner}").resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    out = wd / "w.dat"
+    subs = {"@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}",
+            "@NETKIND@": mode, "@GEN_NETLIST@": str(netlist(GEN, mode).resolve()), "@DUT_NETLIST@": str(dn),
+            "@DUT_INST@": "XDUT " + " ".join(PINS[p] for p in ports(dn, cell)) + " " + cell,
+            "@CLKPWL@": pwl, "@TSTOP@": f"{tstop:.4e}", "@OUT@": str(out)}
+    t = (CASES / "dualrail_ff_leak.cir").read_text()
+    for k, v in subs.items():
+        t = t.replace(k, v)
+    shutil.copy(SPICEINIT, wd / ".spiceinit")
+    (wd / "bench.cir").write_text(t)
+    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True, env=env)
+    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice failed, see {wd/'ngspice.log'}")
+    w = load(out)
+    out.unlink()
+    res = {}
+    for name, (a, b) in zip("ABC", wins):
+        m = (w["time"] >= b - 10e-9) & (w["time"] <= b - 0.1e-9)
+        res[name] = dict(leak_nW=float(-np.mean(w["i(vdut)"][m]) * vdd * 1e9), q=float(np.mean(w["v(q)"][m])))
+    res["leakage_nW"] = float(np.mean([res[k]["leak_nW"] for k in "ABC"]))
+    return dict(cell=cell, corner=corner, mode=mode, **res)
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--json")
+    a = ap.parse_args()
+    r = run(a.cell, a.corner)
+    print(json.dumps(r))
+    if a.json:
+        Path(a.json).write_text(json.dumps(r, indent=1))

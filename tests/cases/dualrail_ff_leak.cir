@@ -1,0 +1,29 @@
+* CEDAR leakage of a dual-rail divide-by-two slice (rendered by cedar.char.dualrail_ff_leak)
+* cell: @CELL@  corner: @CORNER@ (@MOSLIB@, VDD=@VDD@ V, T=@TEMP@ C)  netlists: @NETKIND@
+* CLK (200 MHz) runs 4 cycles, stops low 40 ns (window A), runs 1 cycle (Q flips), stops low 40 ns
+* (window B), then goes high and stays (window C, EVAL high).  Leakage = mean I(VDUT) over the
+* last 10 ns of each window.
+.lib cornerMOSlv.lib @MOSLIB@
+.include sg13g2_stdcell.spice
+.include @GEN_NETLIST@
+.include @DUT_NETLIST@
+.temp @TEMP@
+.option method=gear reltol=1e-4
+VGEN vdd_gen 0 @VDD@
+VDUT vdd_dut 0 @VDD@
+VAUX vdd_aux 0 @VDD@
+VSS  vss 0 0
+VCLK clk 0 PWL(@CLKPWL@)
+XGEN clk pre_b eval dis dis_b vdd_gen vss cedar_clkgen3
+@DUT_INST@
+XLQ  lq q vdd_aux vss sg13g2_inv_1
+XLQB lqb q_b vdd_aux vss sg13g2_inv_1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p @TSTOP@
+linearize q i(vdut)
+wrdata @OUT@ v(q) i(vdut)
+quit
+.endc
+.end

@@ -1,0 +1,59 @@
+"""TDPL / CRTDPL divide-by-two slices (issue 6), extracted, clocked by the extracted cedar_clkgen3.
+
+Damaged copy: the evaluate clocks of the two dual-rail inverters given the same polarity (the second
+inverter's evaluate foot and pre-charge / equaliser gate on EVAL instead of the local EVB = not EVAL).
+Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge) and the damaged
+extracted copy does not; the damaged layout (drawn with same_polarity=True) fails LVS.
+Needs `make CELLS="cedar_clkgen3 cedar_tdpl_div2 cedar_crtdpl_div2" pex`; no schematic fallback."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from cedar.char import dualrail_ff as ff  # noqa: E402
+from cedar.char import dpa  # noqa: E402
+
+F = 2e8          # inside the generator's valid range at tt
+I2_CLOCKED = {"cedar_tdpl_div2": ("XMN8A", "XMN8B", "XMP6", "XMP7"),
+              "cedar_crtdpl_div2": ("XMN8A", "XMN8B", "XMPR2")}
+
+
+def _same_polarity(names):
+    def edit(body):
+        out = []
+        for l in body:
+            t = l.split()
+            if t and t[0] in names:
+                assert t[2] == "EVB", l
+                t[2] = "EVAL"
+                l = " ".join(t)
+            out.append(l)
+        return out
+    return edit
+
+
+@pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
+def test_divides_intact_and_not_damaged(cell, tmp_path):
+    ok = ff.sweep(cell, "tt", "extracted", [F], workdir=tmp_path / "ok")["rows"][0]
+    assert ok["ok"], ok["first_fail"]
+    src = ff.netlist(cell, "extracted")
+    bad_nl = dpa.mutate(src, cell, tmp_path / f"{cell}_same_pol.pex.spice", _same_polarity(I2_CLOCKED[cell]))
+    assert bad_nl.read_text().count(" EVB ") < src.read_text().count(" EVB ")
+    bad = ff.sweep(cell, "tt", "extracted", [F], workdir=tmp_path / "bad", dut_netlist=bad_nl)["rows"][0]
+    assert not bad["ok"], "damaged copy (both inverters on EVAL) still divides by two"
+
+
+@pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
+def test_same_polarity_layout_fails_lvs(cell, tmp_path):
+    spec = importlib.util.spec_from_file_location("lay", REPO / "cells" / cell / "layout.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    m.build(same_polarity=True).write(tmp_path / f"{cell}.gds")
+    from cedar.flow import lvs
+    cdl = REPO / "build" / cell / f"{cell}.cdl"
+    assert cdl.is_file()
+    ok, _ = lvs.run(tmp_path / f"{cell}.gds", cdl, cell, tmp_path / "lvs")
+    assert not ok
