@@ -261,7 +261,9 @@ endmodule
     subprocess.run(["iverilog", "-gspecify", "-DCEDAR_INIT0", "-o", tmp_path / "sim", tmp_path / "tb.v", tmp_path / "m.v"], check=True)
     out = subprocess.run(["vvp", "-n", tmp_path / "sim"], capture_output=True, text=True, check=True).stdout
     ev = [(int(l.split()[1]), l.split()[2]) for l in out.splitlines() if l.startswith("Q ")]
-    ev = [e for e in ev if e[1] in "01" and e[0] > 0]
+    # the power-up X -> 0 of CEDAR_INIT0 reaches Q through the specify path before any clock edge:
+    # only changes after the first rising edge (2000 ps) are clock-to-Q events
+    ev = [e for e in ev if e[1] in "01" and e[0] > 2000]
     # rising CLK edges at 2000, 6000, 10000, ... -> Q toggles at each, after the rise/fall delay
     want = [(2000 + 4000 * k + round(d["rise" if k % 2 == 0 else "fall"] * 1000), "1" if k % 2 == 0 else "0")
             for k in range(5)]
