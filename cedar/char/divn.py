@@ -41,7 +41,7 @@ def geometric(f_lo, f_hi, ratio):
 # cell -> segments [(modulus, mc_level, n_input_cycles_checked)], frequencies per corner
 CELLS = {
     "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)],
-                             freqs={"tt": [1e9, 3e9, 3.6e9, 4.2e9, 4.8e9, 5.1e9, 5.4e9, 5.7e9],
+                             freqs={"tt": [1e9, 3.6e9, 4.8e9, 5.4e9, 5.7e9, 6.0e9, 6.3e9, 6.6e9, 7.0e9],
                                     "ss": [1e9, 2e9, 2.4e9, 2.8e9, 3.1e9, 3.4e9, 3.7e9]}),
     "cedar_presc23": dict(segments=[(3, 1, OUT_CYCLES * 3), (2, 0, OUT_CYCLES * 2), (3, 1, OUT_CYCLES * 3)],
                           freqs={"tt": [0.5e9, 1e9, 1.15e9, 1.3e9, 1.45e9, 1.6e9, 1.8e9], "ss": [0.5e9, 0.7e9, 0.8e9, 0.9e9, 1e9, 1.1e9, 1.25e9]}),
