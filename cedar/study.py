@@ -121,7 +121,7 @@ def main():
                 f["ned"], f["nsd"] = ch.get("cedar_sabl_div2_balanced", (None, None))
                 f["ned_unbal"], f["nsd_unbal"] = ch.get("cedar_sabl_div2_unbalanced", (None, None))
             rows[topo] = dict(f, area=a, leak=leak, cell=cell)
-            ef = f["ef"] if isinstance(f["ef"], str) else f"{f['ef'] / 1e9:g} GHz"
+            ef = f["ef"] if isinstance(f["ef"], str) or f["ef"] is None else f"{f['ef'] / 1e9:g} GHz"
             md.append(f"| {topo} | `{cell}` | {fmt(f['fmax'] and f['fmax'] / 1e9)} | {fmt(f['e'], '{:.1f}')} @ {ef} | "
                       f"{fmt(f['tcq'], '{:.0f}')} | {fmt(a, '{:.1f}')} | {fmt(leak, '{:.2f}')} | {fmt(f.get('ned'), '{:.3f}')} | "
                       f"{fmt(f.get('nsd'), '{:.3f}')} | {fmt(f.get('ned_unbal'), '{:.3f}')} / {fmt(f.get('nsd_unbal'), '{:.3f}')} |")
@@ -156,6 +156,19 @@ def main():
                       f"and runs at {d['fmax'] / t['fmax']:.2f}x its toggle rate"
                       + (f", leakage {d['leak'] / t['leak']:.2f}x." if d.get('leak') and t.get('leak') else "."))
     # demonstrators
+    tt = summary.get("tt", {})
+    ours = {k: v for k, v in tt.items() if k != "kit ref" and v.get("fmax") and v.get("e")}
+    if ours:
+        fast = max(ours, key=lambda k: ours[k]["fmax"])
+        cheap = min(ours, key=lambda k: ours[k]["e"])
+        md += ["", "## Choice of slice for the divide-by-16",
+               f"At tt the fastest slice is {fast} ({ours[fast]['fmax'] / 1e9:.2f} GHz) and the lowest energy per cycle is "
+               f"{cheap} ({ours[cheap]['e']:.1f} fJ).  A divider chain carries the clock, not the secret data: its supply",
+               "current depends only on the input clock, so the dual-rail styles' constant-charge property buys",
+               "nothing there and their cost (energy, area, the three-phase generator) is pure loss.  The divide-by-16",
+               "is therefore built from the TSPC slice" + ("" if fast == "TSPC" == cheap else
+               " (note: by the figures above TSPC is not both the fastest and the cheapest at tt; see the table)") + ".",
+               "The prescaler's modulus control (MC) may follow data, so its control gate is dual-rail (SABL style)."]
     md += ["", "## Demonstrators", "", "| cell | corner | max input frequency (GHz) | energy / input cycle @ 1 GHz (fJ) | area (um2) | check |", "|---|---|---|---|---|---|"]
     for cell, check in (("cedar_tspc_div16", "64 output periods of 16 input periods each"),
                         ("cedar_presc23", "64 output cycles /3, then /2, then /3 (MC switched)")):
