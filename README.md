@@ -86,14 +86,43 @@ Measured here (8 cores, other jobs running): `make test` signoff part for 5 cell
 per cell DRC (cell + 3 arrays, in parallel) 25-55 s, LVS 5-8 s, PEX 8-17 s; `.ci/run` from a fresh
 clone with one cell 1.6 min including the two venvs.
 
+## Cells (all in `CELLS`; each: xschem source, generated layout, kit DRC/LVS, extraction, LEF, Liberty, Verilog)
+
+| cell | what | report |
+|---|---|---|
+| `cedar_tspc_div2` | TSPC flip-flop closed as a divide-by-two slice | `reports/cedar_tspc_div2.md`, `reports/comparison.md` |
+| `cedar_tspc_dff` | the same TSPC flip-flop with a data input (static DPA baseline, prescaler stages) | |
+| `cedar_sabl_div2` | SABL flip-flop (+ NAND latch) divide-by-two | `reports/cedar_sabl_div2.md` |
+| `cedar_clkgen3` | three-phase clock generator (pre-charge, evaluate, discharge on the Metal3 spine) | `reports/cedar_clkgen3.md` |
+| `cedar_tdpl_inv`, `cedar_crtdpl_inv` | TDPL / charge-recycling TDPL inverters | `reports/dpa_inverters.md` |
+| `cedar_tdpl_dff`, `cedar_crtdpl_dff`, `cedar_tdpl_div2`, `cedar_crtdpl_div2` | TDPL / CRTDPL flip-flops and divide-by-two slices | `reports/*dpl*` |
+| `cedar_tspc_div16` | four TSPC slices abutted, ripple divide-by-16 | `reports/study.md` |
+| `cedar_presc23_ctl`, `cedar_presc23` | 2/3 prescaler: SABL dual-rail AND/NAND control slice + two TSPC flip-flops | `reports/study.md` |
+
+`reports/study.md` (`python -m cedar.study`, run by `make report`) compares the four topologies at
+both corners from the JSON the benches of `make char` (`char.mk`) leave in `build/char/`; it refuses
+to write a study with missing inputs. `reports/mutants.md` is the ledger of damaged copies tried and
+caught, written by the last `make test`.
+
+CI (`.ci/run`) runs `make test`. The long characterisation sweeps behind the reports (`make char`,
+about 30-40 min of ngspice on 8 cores) are not repeated in CI; the tests re-run the figures they
+check (division at a stated frequency at tt and ss, Liberty arc re-simulation, min period against
+the measured toggle rate, model-vs-netlist equivalence) on the extracted netlists.
+
+Packages: every Python package named in the brief (numpy, matplotlib, pytest, klayout, klayout-pex)
+was served by PyPI; nothing was substituted.
+
 ## Repository
 
 ```
 Makefile, pyproject.toml, .ci/run
 cells/<cell>/         <cell>.sch (xschem source), <cell>.sym, layout.py (writes the GDS + marks.json)
 cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
+cedar/rowgen.py       column-list slice generator with a Metal2/Metal3 track router (prescaler, dual-rail FFs)
+cedar/draw_dualrail.py  placer/router of static gates (clock generator)
 cedar/flow/           netlist, drc, lvs, pex, arrays (abutment layouts), mutants, common
-cedar/char/           ngspice characterisation; cedar/report.py: reports/*.md
+cedar/char/           ngspice characterisation (run: div2 sweeps, divn: div16/prescaler, dpa: supply charge);
+                      cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
 cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block trials
 reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
