@@ -58,6 +58,24 @@ def orfs_env(cells: list[str]) -> dict:
     return env
 
 
+def unique_subckts(texts: list[str]) -> str:
+    """Concatenate CDL files keeping the first definition of each subckt: a hierarchical cell's CDL
+    carries its children's definitions, which the children's own CDLs define again."""
+    seen, out = set(), []
+    for text in texts:
+        keep = True
+        for line in text.splitlines():
+            t = line.split()
+            if t and t[0].lower() == ".subckt":
+                keep = t[1].lower() not in seen
+                seen.add(t[1].lower())
+            if keep:
+                out.append(line)
+            if t and t[0].lower().startswith(".ends"):
+                keep = True
+    return "\n".join(out) + "\n"
+
+
 def stage_flow(name: str, cells: list[str], p: dict) -> dict:
     for c in cells:
         for f in (REPO / "build" / c / f"{c}.gds", REPO / "build" / c / f"{c}.cdl"):
@@ -67,8 +85,8 @@ def stage_flow(name: str, cells: list[str], p: dict) -> dict:
         shutil.rmtree(p["work"])
     p["work"].mkdir(parents=True)
     cells_cdl = p["work"] / "cells.cdl"
-    cells_cdl.write_text(tech.STDCELL_CDL.read_text() + "\n" + "".join(
-        (REPO / "build" / c / f"{c}.cdl").read_text() + "\n" for c in cells))
+    cells_cdl.write_text(tech.STDCELL_CDL.read_text() + "\n" + unique_subckts(
+        [(REPO / "build" / c / f"{c}.cdl").read_text() for c in cells]))
     make = ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={REPO / 'blocks' / name / 'config.mk'}",
             f"WORK_HOME={p['work']}", f"FLOW_HOME={FLOW_HOME}", "NUM_CORES=2", f"CDL_FILE={cells_cdl}"]
     rc, out = _run(make, p["work"] / "flow.log", env=orfs_env(cells))
