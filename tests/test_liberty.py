@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from cedar.views import liberty as L
+from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
 
 REPO = Path(__file__).resolve().parents[1]
@@ -44,10 +45,11 @@ def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
     assert r["ok"], r["errors"] or r["out"][-2000:]
     for pin, t in timing_groups(lib, cell):
         rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
-        kind = {"rising_edge": "Reg Clk to Q", "min_pulse_width": "width"}.get(tt, "combinational")
+        kind = {"rising_edge": "Reg Clk to Q", "min_pulse_width": "width", "setup_rising": "setup",
+                "hold_rising": "hold"}.get(tt, "combinational")
         got = [a for a in r["arcs"] if a[0] == rel and a[1] == pin and a[2] == kind]
         assert got, f"OpenSTA does not report {rel} -> {pin} ({tt}): {r['arcs']}"
-        if tt != "min_pulse_width":
+        if tt not in ("min_pulse_width", "setup_rising", "hold_rising"):
             d = r["paths"].get(pin.lower())
             assert d and d > 0, f"no timed path to {pin}: {r['out'][-1500:]}"
 
@@ -58,8 +60,18 @@ def measured_fmax(cell, corner):
     return json.loads(f.read_text())["fmax_hz"]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] == "div2"])
+MEASURED_KINDS = ("div2", "tspc_divn")   # cells whose max toggle rate cedar.char measures
+
+
+def _measured(cell, corner):
+    return (REPO / "build" / "char" / cell / f"{corner}.json").exists()
+
+
+# div2 cells: both corners must be measured (fails if missing); tspc_divn cells: every corner that
+# cedar.char.divn has measured (the dff and the ctl slice have no toggle-rate measurement)
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in CELLS for k in CORNERS
+                                         if L.SPECS[c]["kind"] == "div2"
+                                         or (L.SPECS[c]["kind"] in MEASURED_KINDS and _measured(c, k))])
 def test_sta_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
     """OpenSTA's clock period check (Liberty min_period) within 10 % of 1 / measured max toggle rate.
     report_clock_min_period is printed too: for one cell alone it has no register-to-register path
@@ -88,10 +100,14 @@ def _damaged(src, dst, cell):
 def check_arc(cell, corner, lib_file, measured):
     """Failures of the Liberty at (SLEW, LOAD) against the re-simulated values (within TOL)."""
     lib = L.read(lib_file)
-    clk = [g.args[0] for g in lib.cell(cell).sub("pin") if g.get("clock") == "true"][0]
-    outs = [pin for pin, t in timing_groups(lib, cell) if t.get("related_pin") == clk
-            and t.get("timing_type") == "rising_edge"]
-    d = L.arc_delay(lib, cell, outs[0], clk, SLEW, LOAD)
+    clks = [g.args[0] for g in lib.cell(cell).sub("pin") if g.get("clock") == "true"]
+    if clks:
+        clk = clks[0]
+        outs = [pin for pin, t in timing_groups(lib, cell) if t.get("related_pin") == clk
+                and t.get("timing_type") == "rising_edge"]
+        d = L.arc_delay(lib, cell, outs[0], clk, SLEW, LOAD)
+    else:   # combinational cell (cedar_presc23_ctl): the arc liberty_tspc.resimulate_arc re-runs, A -> DB
+        d = L.arc_delay(lib, cell, "DB", "A", SLEW, LOAD, timing_types=("combinational",))
     bad = []
     for k, key in (("rise", "cell_rise"), ("fall", "cell_fall")):
         if abs(d[k] - measured[key]) > TOL * measured[key]:
@@ -105,14 +121,15 @@ def resim(tmp_path_factory):
 
     def get(cell, corner):
         if (cell, corner) not in cache:
-            cache[(cell, corner)] = L.resimulate_arc(cell, corner, SLEW, LOAD,
+            fn = LT.resimulate_arc if cell in LT.SPECS else L.resimulate_arc
+            cache[(cell, corner)] = fn(cell, corner, SLEW, LOAD,
                                                      workdir=tmp_path_factory.mktemp(f"{cell}_{corner}"))
         return cache[(cell, corner)]
     return get
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in ("div2",)])
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in ("div2",) or c in LT.SPECS])
 def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim, tmp_path):
     p = lib_path(cell, corner)
     m = resim(cell, corner)
@@ -129,7 +146,7 @@ def _scaled_min_period(src, dst, factor):
     return dst
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] == "div2"])
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in MEASURED_KINDS and _measured(c, "tt")])
 def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
     p = lib_path(cell, "tt")
     t_meas = 1e9 / measured_fmax(cell, "tt")

@@ -636,6 +636,7 @@ def _ngspice_version():
 
 def generate(cell, corner, out_dir=LIB_DIR, log=print, workdir=None):
     t0 = _time.time()
+    if cell.startswith(("cedar_clkgen3", "cedar_tdpl_", "cedar_crtdpl_")): from cedar.views.liberty_dualrail import generate as g; return g(cell, corner, out_dir, log, workdir)  # dual-rail family
     spec = SPECS[cell]
     b = Bench(cell, corner, log=log, workdir=workdir)
     log(f"[{b.tag}] start ({spec['kind']})")
@@ -657,6 +658,7 @@ def generate(cell, corner, out_dir=LIB_DIR, log=print, workdir=None):
 
 
 KIND_FN = {}
+__import__("importlib").import_module("cedar.views.liberty_tspc").register(_sys.modules[__name__])  # TSPC dff/div16/presc23/ctl recipes
 
 
 def main(argv=None):

@@ -1,0 +1,555 @@
+"""Liberty recipes for the TSPC family: cedar_tspc_dff (D flip-flop), cedar_tspc_div16 and
+cedar_presc23 (clocked dividers, timing only: their Verilog is structural), cedar_presc23_ctl
+(combinational control slice, outputs valid while CLK is low).
+
+Registered into cedar/views/liberty.py (one line after its KIND_FN) by `register(module)`; the
+generator, the Liberty writer and the OpenSTA check are liberty.py's.  Every number is simulated
+by ngspice on build/<cell>/pex/<cell>.pex.spice with the bench tests/cases/lib_tspc.cir.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+L = None   # cedar.views.liberty (or __main__ when run as the generator): set by register()
+
+TEMPLATE = "lib_tspc.cir"
+SETUP_RES_NS = 0.002       # setup / hold bisection resolution (linear; the constraint may be negative)
+CONSTR_RANGE_NS = 1.5      # setup / hold search: passes at +this, must fail at -this
+COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (evaluate phase)
+
+SPECS = {
+    "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
+    "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, ncyc=22, mc=None),
+    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, ncyc=9, mc=1),
+}
+# cedar_presc23_ctl NOT registered: its extracted netlist is not combinational in the evaluate phase
+# (YB is pulled low while CLK is high and, once evaluated after CLK falls, does not follow A rising
+# with MC=1, B=0: see build/lib/cedar_presc23_ctl/tt/comb_A_1_0).  The arcs need a CLK-falling
+# evaluate model (CLK->DB/YB arcs, setup of A/B/MC to CLK fall); char_ctl below is the unfinished recipe.
+SPECS_PENDING = {"cedar_presc23_ctl": dict(kind="tspc_comb")}
+
+
+# ---------------------------------------------------------------- sources
+def _src(name, node, init, changes, slew_ns, vdd):
+    """PWL of a data input: starts at `init` (0/1), linear edges of 20-80 % slew slew_ns centred
+    (50 %) on the change times (ns) of `changes` [(t_ns, value)]."""
+    tr = slew_ns / (L.SLEW_HI - L.SLEW_LO)
+    v, pts = init, [(0.0, init * vdd)]
+    for t, nv in sorted(changes):
+        if nv == v:
+            continue
+        pts += [(t - tr / 2, v * vdd), (t + tr / 2, nv * vdd)]
+        v = nv
+    return f"V{name} {node} 0 PWL(" + " ".join(f"{a * 1e-9 if a else 0:.9g} {b:g}" for a, b in pts) + ")"
+
+
+def _edges(d, vdd, rising=True):
+    return L._cross(d["time"], d["v(clk)"], 0.5 * vdd, rising)
+
+
+def _sample(d, node, ts, vdd):
+    q = np.interp(ts, d["time"], d[node])
+    return np.where(q < 0.2 * vdd, 0, np.where(q > 0.8 * vdd, 1, -1))
+
+
+def _leak_states(d, pins, windows, vdd):
+    """Supply power in quiet windows [(t0, t1) s], keyed by the logic state of `pins` (nodes)."""
+    idd = -d["i(vdut)"]
+    acc = {}
+    for t0, t1 in windows:
+        st = tuple(int(_sample(d, f"v({p.lower()})", [t1], vdd)[0]) for p in pins)
+        if -1 in st:
+            continue
+        acc.setdefault(st, []).append(vdd * L._integ(d["time"], idd, t0, t1) / (t1 - t0))
+    return {k: float(np.mean(v)) for k, v in acc.items()}
+
+
+def _when(pins, st):
+    return "&".join(("" if v else "!") + p for p, v in zip(pins, st))
+
+
+def _pin_cap(d, src, vdd, windows):
+    """Charge delivered by input source `src` over each edge window / VDD (pF), rise and fall."""
+    i = -d[f"i(v{src})"]
+    r, f = [], []
+    for t0, t1, rising in windows:
+        q = L._integ(d["time"], i, t0, t1) / vdd
+        (r if rising else f).append(q if rising else -q)
+    return float(np.mean(r)) * 1e12, float(np.mean(f)) * 1e12
+
+
+def _in_pin(name, cr, cf, extra=()):
+    return [f"    pin ({name}) {{", "      direction : input;",
+            f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
+            f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};",
+            *extra, "    }"]
+
+
+def _arc(related, ttype, tab, ind="      "):
+    L_ = [f"{ind}timing () {{", f'{ind}  related_pin : "{related}";', f"{ind}  timing_type : {ttype};"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L_ += L._table(k, "cedar_delay_3x3", tab[k], ind=ind + "  ")
+    return L_ + [f"{ind}}}"]
+
+
+# ---------------------------------------------------------------- clocked CLK -> Q tables
+def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pins=("CLK", "Q")):
+    """CLK->Q tables of a rising-edge cell: every Q 50 % crossing after the first rising CLK edge
+    is timed from the last rising CLK edge before it (it must lie within one period)."""
+    vdd, half = b.vdd, b.spec["half_ns"]
+    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    T = 2 * half
+    runs = [L._edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
+                        L.TMAX_TABLE_NS) for i, s in enumerate(slews) for j, c in enumerate(loads)]
+    data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"] + outs_pins, sub="table",
+                 extra=extra_fn(T))
+    shape = (len(slews), len(loads))
+    tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "e_rise", "e_fall")}
+    caps_r, caps_f, leak = [], [], {}
+    for i, s in enumerate(slews):
+        tr = s / (L.SLEW_HI - L.SLEW_LO)
+        for j, c in enumerate(loads):
+            d = data[f"tab_{i}_{j}"]
+            t, q, idd = d["time"], d["v(q)"], -d["i(vdut)"]
+            er = _edges(d, vdd)
+            got = {}
+            for rising in (True, False):
+                for tq in L._cross(t, q, 0.5 * vdd, rising):
+                    if tq < er[0] + 0.5 * T * 1e-9 or tq > er[-1] + T * 1e-9:
+                        continue
+                    e = er[er < tq][-1]
+                    if tq - e > T * 1e-9:
+                        raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s more than a period after CLK")
+                    w0, w1 = e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9
+                    got.setdefault("rise" if rising else "fall",
+                                   (tq - e, L._transition(t, q, tq, vdd, rising), vdd * L._integ(t, idd, w0, w1)))
+            if set(got) != {"rise", "fall"}:
+                raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c}); {b.wd}/table")
+            tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
+            tab["cell_fall"][i, j], tab["fall_transition"][i, j], tab["e_fall"][i, j] = got["fall"]
+            if i == 0 and j == 0:
+                iclk = -d["i(vclk)"]
+                ef = _edges(d, vdd, False)
+                for e in er[1:]:
+                    caps_r.append(L._integ(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
+                for e in ef[1:]:
+                    if e + (half - 0.5 * tr) * 1e-9 < t[-1]:
+                        caps_f.append(-L._integ(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
+                wins = [(e + (0.9 * half - 0.5 * tr) * 1e-9, e + (half - 0.5 * tr) * 1e-9)
+                        for e in list(er) + list(ef) if e + half * 1e-9 < t[-1]]
+                leak = _leak_states(d, list(leak_pins), wins, vdd)
+    for k in ("cell_rise", "cell_fall"):
+        tab[k] *= 1e9
+    lk = float(np.mean(list(leak.values())))
+    cl = np.array(loads)[None, :] * 1e-12
+    win = half * 1e-9
+    ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
+    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk,
+                cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
+
+
+def _one(b, run, extra, outs, sub):
+    return b.run(TEMPLATE, [run], ["v(clk)", "v(q)"] + outs, sub=sub, extra=extra)[run["name"]]
+
+
+def _bisect_geo(b, what, good, bad, mk, check):
+    n = 0
+    while good / bad > L.BISECT_RATIO:
+        mid = (good * bad) ** 0.5
+        n += 1
+        run, extra = mk(mid, f"{what} step {n}: {mid:.4f} ns")
+        ok = check(_one(b, run, extra, [], f"bisect_{what}"), mid)
+        good, bad = (mid, bad) if ok else (good, mid)
+        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if ok else 'fail'}")
+    return good, bad, n
+
+
+def _q_load(cl_node="q"):
+    return f"CL{cl_node} {cl_node} 0 {{cl}}"
+
+
+# ---------------------------------------------------------------- D flip-flop
+def _d_pattern(T, th, ncyc, first_edge, offset, bits):
+    """D changes at rising edge k + offset (ns) to bits[k+1] (captured at edge k+1)."""
+    return [(first_edge + k * T + offset, bits[k + 1]) for k in range(min(ncyc, len(bits) - 1))]
+
+
+def char_dff(b):
+    vdd, half = b.vdd, b.spec["half_ns"]
+    T = 2 * half
+    s0 = L.SLEWS[0]
+    e0 = lambda slew: L.TD_NS + 0.5 * slew / (L.SLEW_HI - L.SLEW_LO)   # first rising CLK edge, 50 %
+    ncyc = 5
+    bits = [0, 1, 0, 1, 0, 1]
+    # tables: D changes mid low phase (1.5 half periods after each rising edge); D slew SLEWS[0]
+    extra_tab = lambda T_: "\n".join([
+        _src("d", "d", 0, _d_pattern(T_, half, ncyc, L.TD_NS, 1.5 * half, bits), s0, vdd), _q_load()])
+    r = _clock_tables(b, extra_tab, ncyc, ["v(d)", "i(vd)"], leak_pins=("CLK", "D", "Q"))
+    # D pin capacitance from the table run at the first slew / load (D edges away from CLK edges)
+    d = b.run(TEMPLATE, [L._edge_run("dcap", "D capacitance", s0, half, half, L.LOADS[0], ncyc, L.TMAX_TABLE_NS)],
+              ["v(clk)", "v(q)", "i(vd)"], sub="dcap", extra=extra_tab(T))["dcap"]
+    tr = s0 / (L.SLEW_HI - L.SLEW_LO)
+    wins = [(L.TD_NS + k * T + 1.5 * half - tr, L.TD_NS + k * T + 1.5 * half + 0.4 * half, bits[k + 1] == 1)
+            for k in range(ncyc - 1) if bits[k + 1] != bits[k]]
+    r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
+
+    # setup / hold: 9 edges E0..E8 (T = 2 half), four tests in one run, each bisected on its own
+    #  E1: D 0->1 at E1 - s_r, Q must be 1 at E1 + 0.9 T     (setup, D rising)
+    #  E3: D 1->0 at E3 - s_f, Q must be 0 at E3 + 0.9 T     (setup, D falling)
+    #  E5: D 0->1 at E5 + h_r, Q must be 0 at E5 + 0.9 T     (hold, D rising: the old value is kept)
+    #  E7: D 1->0 at E7 + h_f, Q must be 1 at E7 + 0.9 T     (hold, D falling)
+    E = lambda k: e0(s0) + k * T
+    names = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+    tests = {"setup_rise": (1, -1, 1, 1), "setup_fall": (3, -1, 0, 0),
+             "hold_rise": (5, +1, 1, 0), "hold_fall": (7, +1, 0, 1)}   # edge, sign, new D, expected Q
+
+    def run_constr(x, label):
+        ch = [(E(k) + sgn * x[n], v) for n, (k, sgn, v, _) in tests.items()]
+        extra = "\n".join([_src("d", "d", 0, ch, s0, vdd), _q_load()])
+        run = L._edge_run("c", label, s0, half, half, L.MINPER_LOAD_PF, 9, min(L.TMAX_TABLE_NS, SETUP_RES_NS / 2))
+        d = _one(b, run, extra, ["v(d)"], "constraints")
+        er = _edges(d, vdd)
+        return {n: bool(_sample(d, "v(q)", [er[k] + 0.9 * T * 1e-9], vdd)[0] == want)
+                for n, (k, _, _, want) in tests.items()}
+
+    good = {n: CONSTR_RANGE_NS for n in names}
+    bad = {n: -CONSTR_RANGE_NS for n in names}
+    ok = run_constr(bad, "setup/hold lower end")
+    if any(ok.values()):
+        raise RuntimeError(f"{b.tag}: setup/hold search: {[n for n in names if ok[n]]} pass at -{CONSTR_RANGE_NS} ns")
+    ok = run_constr(good, "setup/hold upper end")
+    if not all(ok.values()):
+        raise RuntimeError(f"{b.tag}: setup/hold search: {[n for n in names if not ok[n]]} fail at +{CONSTR_RANGE_NS} ns")
+    n = 0
+    while max(good[k] - bad[k] for k in names) > SETUP_RES_NS:
+        n += 1
+        mid = {k: 0.5 * (good[k] + bad[k]) for k in names}
+        ok = run_constr(mid, f"setup/hold step {n}")
+        for k in names:
+            if good[k] - bad[k] > SETUP_RES_NS:
+                (good if ok[k] else bad)[k] = mid[k]
+        b.log(f"[{b.tag}] setup/hold step {n}: " + ", ".join(f"{k} {good[k]:.4f}" for k in names))
+    r["constr"], r["constr_fail"] = dict(good), dict(bad)
+
+    # min period / pulse widths: D alternates, changing `off` after each rising edge; Q must alternate
+    def mk(th, tl, off, what):
+        def f(x, label):
+            a, c = th(x), tl(x)
+            nck = L.CHECK_WARM + L.CHECK_CYC + 1
+            chg = [(e0(s0) + k * (a + c) + off(a, c), (k + 1) % 2) for k in range(nck)]
+            extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
+            return L._edge_run("chk", f"{what} {label}", s0, a, c, L.MINPER_LOAD_PF, nck, min(a, c) / 50), extra
+        return f
+
+    floor = s0 / (L.SLEW_HI - L.SLEW_LO)
+    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk(lambda P: P / 2, lambda P: P / 2,
+                                  lambda a, c: a / 2, "min_period"), lambda d, P: L.div_check(d, P, P / 2, vdd))
+    wh, wh_bad, _ = _bisect_geo(b, "min_pulse_width_high", half, floor, mk(lambda W: W, lambda W: half,
+                                lambda a, c: a + c / 2, "mpw_high"), lambda d, W: L.div_check(d, W + half, W, vdd))
+    wl, wl_bad, _ = _bisect_geo(b, "min_pulse_width_low", half, floor, mk(lambda W: half, lambda W: W,
+                                lambda a, c: a / 2, "mpw_low"), lambda d, W: L.div_check(d, W + half, half, vdd))
+    for what, bad_ in (("min_period", per_bad / 2), ("min_pulse_width_high", wh_bad), ("min_pulse_width_low", wl_bad)):
+        if bad_ <= floor * (1 + 1e-9):
+            raise RuntimeError(f"{b.tag}: {what} search never failed")
+    r.update(min_period=per, min_period_fail=per_bad, mpw_high=wh, mpw_low=wl, kind="tspc_dff")
+    pins = ("CLK", "D", "Q")
+    r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
+    r["body"] = body_dff(r)
+    return r, desc_dff(b, r)
+
+
+def _clk_pin(r, extra=()):
+    L_ = ["    pin (CLK) {", "      direction : input;", "      clock : true;",
+          f"      capacitance : {L._fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
+          f"      rise_capacitance : {L._fmt(r['cap_rise'])};", f"      fall_capacitance : {L._fmt(r['cap_fall'])};"]
+    if "min_period" in r:
+        L_ += [f"      min_period : {L._fmt(r['min_period'])};"]
+    if "mpw_high" in r:
+        L_ += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
+               "        rise_constraint (scalar) {", f'          values ("{L._fmt(r["mpw_high"])}");', "        }",
+               "        fall_constraint (scalar) {", f'          values ("{L._fmt(r["mpw_low"])}");', "        }",
+               "      }"]
+    return L_ + list(extra) + ["    }"]
+
+
+def _q_pin(r, function):
+    L_ = ["    pin (Q) {", "      direction : output;", f'      function : "{function}";' if function else None,
+          f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+    L_ = [x for x in L_ if x]
+    L_ += _arc("CLK", "rising_edge", r["tables"])
+    L_ += ["      internal_power () {", '        related_pin : "CLK";']
+    L_ += L._table("rise_power", "cedar_power_3x3", r["ipow"]["rise"])
+    L_ += L._table("fall_power", "cedar_power_3x3", r["ipow"]["fall"])
+    return L_ + ["      }", "    }"]
+
+
+def body_dff(r):
+    c = r["constr"]
+    B = ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
+    B += _clk_pin(r)
+    cons = []
+    for tt, rk, fk in (("setup_rising", "setup_rise", "setup_fall"), ("hold_rising", "hold_rise", "hold_fall")):
+        cons += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {tt};",
+                 "        rise_constraint (scalar) {", f'          values ("{L._fmt(c[rk])}");', "        }",
+                 "        fall_constraint (scalar) {", f'          values ("{L._fmt(c[fk])}");', "        }", "      }"]
+    B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], cons)
+    B += _q_pin(r, "IQ")
+    return B
+
+
+def desc_dff(b, r):
+    c, cf = r["constr"], r["constr_fail"]
+    half = b.spec["half_ns"]
+    return [f"Bench tests/cases/lib_tspc.cir: CLK and D from ideal PWL sources (linear edges, 20-80 % slew;",
+            f"CLK slew = index_1, D slew {L.SLEWS[0]} ns), Q loaded by an ideal capacitor (index_2).",
+            f"Tables: half period {half:g} ns, D alternating (changes 1.5 half periods after each rising",
+            "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
+            "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
+            "CLK / D capacitance: charge from the source over each edge window / VDD.  Leakage: supply power",
+            "in the last 10 % of each half period, per state (CLK, D, Q), mean of the states seen.",
+            f"setup/hold (scalar, CLK and D slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF): linear bisection",
+            f"to {SETUP_RES_NS * 1e3:g} ps between +-{CONSTR_RANGE_NS} ns (both ends checked); criterion: Q sampled 0.9",
+            "period after the tested rising CLK edge is the valid level of the value that edge must",
+            "capture (setup: the new D; hold: the old D).  Passing values written; failing values:",
+            f"  setup rise {c['setup_rise']:.4f} (fail {cf['setup_rise']:.4f}), setup fall {c['setup_fall']:.4f} "
+            f"(fail {cf['setup_fall']:.4f}), hold rise {c['hold_rise']:.4f} (fail {cf['hold_rise']:.4f}), "
+            f"hold fall {c['hold_fall']:.4f} (fail {cf['hold_fall']:.4f}) ns.",
+            f"min_period / min_pulse_width: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns,",
+            f"load {L.MINPER_LOAD_PF} pF, D alternating (ideal source, changing half of the high phase after each",
+            "rising CLK; for the high pulse width, half of the low phase); pass = Q sampled 0.9 period after",
+            f"each rising CLK valid and alternating for {L.CHECK_CYC} cycles after {L.CHECK_WARM}.  Search: min_period",
+            f"passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
+            "Not modelled: setup/hold tables over slews (scalar only); no reset; the storage nodes are",
+            "dynamic (no limit on a stopped clock is stated)."]
+
+
+# ---------------------------------------------------------------- dividers (div16, presc23)
+def divn_check(d, T_ns, vdd, mod, warm=6):
+    """Q sampled 0.9 period after each rising CLK: valid levels; the sequence after `warm` samples is
+    periodic in `mod` over three periods with Q high (for 16: 8 samples, for 3: 1 sample) per period
+    and two level changes per period (the ideal divide-by-mod sequence, up to its phase)."""
+    e = L._cross(d["time"], d["v(clk)"], 0.5 * vdd, True)
+    n = 3 * mod + 1
+    if len(e) < warm + n:
+        return False
+    bits = _sample(d, "v(q)", e[warm:warm + n] + 0.9 * T_ns * 1e-9, vdd)
+    if (bits < 0).any():
+        return False
+    high = mod // 2 if mod % 2 == 0 else 1
+    per = [bits[k:k + mod] for k in range(0, 3 * mod, mod)]
+    return all(int(p.sum()) == high for p in per) and (bits[mod:] == bits[:-mod]).all() \
+        and int((np.diff(bits[:mod + 1]) != 0).sum()) == 2
+
+
+def char_divn(b):
+    vdd, half, mod = b.vdd, b.spec["half_ns"], b.spec["mod"]
+    mc = b.spec["mc"]
+    s0 = L.SLEWS[0]
+    T = 2 * half
+    mc_src = lambda: _src("mc", "mc", mc, [], s0, vdd) if mc is not None else ""
+    extra = lambda T_: "\n".join([mc_src(), _q_load()])
+    r = _clock_tables(b, extra, b.spec["ncyc"], ["i(vmc)"] if mc is not None else [])
+    if mc is not None:
+        # MC capacitance: MC toggled mid low phase with CLK running (dividing by 3 / 2); window 0.4 half
+        tr = s0 / (L.SLEW_HI - L.SLEW_LO)
+        tm = [L.TD_NS + k * T + 1.5 * half for k in (3, 6, 9, 12)]
+        ch = [(t, (mc + 1 + i) % 2) for i, t in enumerate(tm)]
+        ex = "\n".join([_src("mc", "mc", mc, ch, s0, vdd), _q_load()])
+        d = b.run(TEMPLATE, [L._edge_run("mccap", "MC capacitance", s0, half, half, L.LOADS[0], 14, L.TMAX_TABLE_NS)],
+                  ["v(clk)", "v(q)", "i(vmc)"], sub="mccap", extra=ex)["mccap"]
+        r["mccap_rise"], r["mccap_fall"] = _pin_cap(
+            d, "mc", vdd, [((t - tr) * 1e-9, (t + 0.4 * half) * 1e-9, v == 1) for t, v in ch])
+    warm = 6
+    nck = warm + 3 * mod + 2
+
+    def mk(P, label):
+        return L._edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, L.MINPER_LOAD_PF, nck, P / 100), extra(P)
+
+    floor = s0 / (L.SLEW_HI - L.SLEW_LO)
+    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, lambda d, P: divn_check(d, P, vdd, mod, warm))
+    if per_bad <= 2 * floor * (1 + 1e-9):
+        raise RuntimeError(f"{b.tag}: min_period search never failed")
+    r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn")
+    pins = ("CLK", "Q")
+    r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
+    B = _clk_pin(r)
+    if mc is not None:
+        B += _in_pin("MC", r["mccap_rise"], r["mccap_fall"])
+    B += _q_pin(r, None)
+    r["body"] = B
+    cell = b.cell
+    desc = [f"Bench tests/cases/lib_tspc.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew =",
+            "index_1), Q loaded by an ideal capacitor (index_2)" + (f", MC held at {mc} (divide by {mod})." if mc is not None else "."),
+            f"Tables: half period {half:g} ns, {b.spec['ncyc']} rising edges; each Q edge timed (50 % -> 50 %)",
+            "from the last rising CLK edge before it (within one period), transitions 20-80 %.",
+            "Internal energy: VDD x supply charge in the half period after that edge - leakage - (Q rising) C VDD^2.",
+            "CLK capacitance: CLK source charge over the half period after each edge / VDD"
+            + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
+            "Leakage: supply power in the last 10 % of each half period, per state (CLK, Q) seen, mean.",
+            f"min_period: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF;",
+            f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
+            f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for 3 output periods after {warm} input cycles.",
+            f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",
+            "No ff group: the cell's Verilog is structural (child cells carry the state).",
+            "Not modelled: " + ("MC setup/hold to CLK (MC is a static mode input here; " 
+                                "its timing is not characterised), " if mc is not None else "")
+            + "no reset (the power-up state is unknown); internal nodes are dynamic."]
+    return r, desc
+
+
+# ---------------------------------------------------------------- ctl slice (combinational)
+COMB_ARCS = {  # input: (other inputs held, outputs that follow it)
+    "A": ({"B": 0, "MC": 1}, ("DB", "YB")),
+    "MC": ({"B": 0, "A": 1}, ("DB", "YB")),
+    "B": ({"A": 0, "MC": 0}, ("DB",)),
+}
+COMB_OUTS = ("DB", "YB")
+COMB_INS = ("A", "B", "MC")
+
+
+def _comb_runs(b, slews, loads):
+    """One run per (input, direction, slew, load): CLK high (pre-charge) 1 ns then low; the
+    tested input switches COMB_T_IN_NS after CLK has fallen (evaluate phase), others held."""
+    vdd = b.vdd
+    out = {}
+    for x, (held, outs) in COMB_ARCS.items():
+        for rise in (1, 0):
+            runs = []
+            for i, s in enumerate(slews):
+                for j, c in enumerate(loads):
+                    run = L._edge_run(f"{x}_{rise}_{i}_{j}", f"{x} {'rise' if rise else 'fall'} slew {s} load {c}",
+                                      L.SLEWS[0], 1.0, 5.0, c, 1, L.TMAX_TABLE_NS)
+                    run["params"]["tin"] = s
+                    runs.append(run)
+            # input slew differs per run: one session per (input, direction) with the source written
+            # from a parameter-free PWL per run is not possible, so the slews go in separate sessions
+            for i, s in enumerate(slews):
+                t_in = L.TD_NS + L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO) + 1.0 + COMB_T_IN_NS
+                srcs = [_src(p.lower(), p.lower(), held.get(p, 1 - rise) if p != x else 1 - rise,
+                             [(t_in, rise)] if p == x else [], s if p == x else L.SLEWS[0], vdd) for p in COMB_INS]
+                extra = "\n".join(srcs + [f"CL{o} {o.lower()} 0 {{cl}}" for o in COMB_OUTS])
+                sub = [r for r in runs if r["name"].startswith(f"{x}_{rise}_{i}_")]
+                for r in sub:
+                    r["tstop"] = (t_in + 3.0) * 1e-9
+                d = b.run(TEMPLATE, sub, ["v(clk)", "v(db)", "v(yb)", "v(a)", "v(b)", "v(mc)", "i(vdut)",
+                                          f"i(v{x.lower()})"], sub=f"comb_{x}_{rise}_{i}", extra=extra)
+                for r in sub:
+                    out[r["name"]] = (d[r["name"]], t_in)
+    return out
+
+
+def char_comb(b, slews=None, loads=None):
+    vdd = b.vdd
+    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    data = _comb_runs(b, slews, loads)
+    shape = (len(slews), len(loads))
+    tabs = {}
+    caps = {}
+    leak = {}
+    for x, (held, outs) in COMB_ARCS.items():
+        for o in outs:
+            tabs[(x, o)] = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for rise in (1, 0):
+            for i, s in enumerate(slews):
+                for j, c in enumerate(loads):
+                    d, t_in = data[f"{x}_{rise}_{i}_{j}"]
+                    t = d["time"]
+                    tx = L._cross(t, d[f"v({x.lower()})"], 0.5 * vdd, bool(rise))
+                    tx = tx[tx > (t_in - 1) * 1e-9][0]
+                    for o in outs:
+                        orise = not rise         # both outputs invert their inputs
+                        to = L._cross(t, d[f"v({o.lower()})"], 0.5 * vdd, orise)
+                        to = to[to > tx]
+                        if not len(to) or to[0] - tx > 2e-9:
+                            raise RuntimeError(f"{b.tag}: {o} did not {'rise' if orise else 'fall'} after {x} "
+                                               f"{'rose' if rise else 'fell'} (slew {s}, load {c}); {b.wd}")
+                        k = "rise" if orise else "fall"
+                        tabs[(x, o)][f"cell_{k}"][i, j] = (to[0] - tx) * 1e9
+                        tabs[(x, o)][f"{k}_transition"][i, j] = L._transition(t, d[f"v({o.lower()})"], to[0], vdd, orise)
+                    if i == 0 and j == 0:
+                        tr = s / (L.SLEW_HI - L.SLEW_LO)
+                        q = L._integ(t, -d[f"i(v{x.lower()})"], tx - tr * 1e-9, tx + 1.0e-9) / vdd
+                        caps.setdefault(x, {})[rise] = (q if rise else -q) * 1e12
+                        # quiet windows: before the input edge and at the end (CLK low, evaluate)
+                        for t0, t1 in ((tx - 0.4e-9, tx - 0.2e-9), (t[-1] - 0.4e-9, t[-1] - 0.2e-9)):
+                            st = tuple(int(_sample(d, f"v({p.lower()})", [t1], vdd)[0]) for p in COMB_INS)
+                            leak.setdefault(st, []).append(vdd * L._integ(t, -d["i(vdut)"], t0, t1) / (t1 - t0))
+    leak = {k: float(np.mean(v)) for k, v in leak.items()}
+    return dict(tabs=tabs, caps=caps, leak_states=leak, leak=float(np.mean(list(leak.values()))))
+
+
+def char_ctl(b):
+    r = char_comb(b)
+    # CLK pin capacitance: CLK source charge over its edges in the first A run
+    r["kind"] = "tspc_comb"
+    r["leak_when"] = [("!CLK&" + _when(COMB_INS, st), p) for st, p in sorted(r["leak_states"].items())]
+    B = ["    pin (CLK) {", "      direction : input;", "    }"]
+    for p in COMB_INS:
+        B += _in_pin(p, r["caps"][p][1], r["caps"][p][0])
+    fn = {"DB": "!(B | (A & MC))", "YB": "!(A & MC)"}
+    for o in COMB_OUTS:
+        B += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn[o]}";',
+              f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+        for (x, oo), tab in r["tabs"].items():
+            if oo == o:
+                B += _arc(x, "combinational", tab)[:3] + ["        timing_sense : negative_unate;"] + _arc(x, "combinational", tab)[3:]
+        B += ["    }"]
+    r["body"] = B
+    desc = ["OUTPUTS VALID ONLY WHILE CLK IS LOW: the A&MC term is a SABL dynamic AND that evaluates while",
+            "CLK is low and pre-charges while CLK is high; this Liberty describes the evaluate phase only",
+            "(CLK is listed as an input without arcs, its capacitance is not characterised).",
+            "Bench tests/cases/lib_tspc.cir: CLK high 1 ns (pre-charge) then low; the tested input",
+            f"(ideal PWL, 20-80 % slew = index_1) switches {COMB_T_IN_NS:g} ns after CLK has fallen, the other",
+            "inputs held at the sensitising values (A: B=0 MC=1; MC: B=0 A=1; B: A=0 MC=0); DB and YB",
+            "each loaded by an ideal capacitor (index_2).  Delays 50 % -> 50 %, transitions 20-80 %.",
+            "Pin capacitance: input source charge over its edge (edge start to 1 ns after) / VDD.",
+            "Leakage: supply power in quiet windows with CLK low, per input state seen, mean.",
+            "Not modelled: internal power; CLK arcs; behaviour while CLK is high."]
+    return r, desc
+
+
+# ---------------------------------------------------------------- re-simulation of one arc
+def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
+    """The recipe's own bench at one (slew, load) point: {'cell_rise', 'cell_fall', ...} (ns) of the
+    arc that tests/test_liberty.py checks (CLK->Q for clocked cells, A->DB for the ctl slice)."""
+    b = L.Bench(cell, corner, log=log, workdir=workdir)
+    kind = SPECS[cell]["kind"]
+    if kind == "tspc_comb":
+        r = char_comb(b, [slew_ns], [load_pf])
+        tab = r["tabs"][("A", "DB")]
+    else:
+        half, mc, s0 = b.spec["half_ns"], b.spec.get("mc"), L.SLEWS[0]
+        if kind == "tspc_dff":
+            bits = [0, 1, 0, 1, 0, 1]
+            ex = lambda T_: "\n".join([_src("d", "d", 0, _d_pattern(T_, half, 5, L.TD_NS, 1.5 * half, bits), s0, b.vdd),
+                                       _q_load()])
+            tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf])["tables"]
+        else:
+            ex = lambda T_: "\n".join([_src("mc", "mc", mc, [], s0, b.vdd) if mc is not None else "", _q_load()])
+            tab = _clock_tables(b, ex, b.spec["ncyc"], [], [slew_ns], [load_pf])["tables"]
+    return {k: float(tab[k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+HEADER_MODEL = {
+    "tspc_dff": ("Modelled: ff (IQ, IQN) next_state D clocked on rising CLK; CLK->Q rising_edge NLDM arc and "
+                 "internal power; CLK and D capacitance; setup_rising / hold_rising on D; CLK min_period "
+                 "and min_pulse_width; leakage per state.",),
+    "tspc_divn": ("Modelled: timing only (CLK->Q rising_edge NLDM arc, internal power, pin capacitances, "
+                  "leakage, CLK min_period); no ff group and no Q function (structural Verilog).",),
+    "tspc_comb": ("Modelled: combinational DB = !(B | (A & MC)), YB = !(A & MC) with NLDM arcs from A, B, MC "
+                  "(evaluate phase, CLK low), pin capacitances of A, B, MC, leakage per state.",),
+}
+
+
+def register(m):
+    """Add the recipes to cedar.views.liberty (module `m`): SPECS, KIND_FN, HEADER_MODEL."""
+    global L
+    L = m
+    m.SPECS.update(SPECS)
+    m.KIND_FN.update({"tspc_dff": char_dff, "tspc_divn": char_divn, "tspc_comb": char_ctl})
+    m.HEADER_MODEL.update(HEADER_MODEL)
+
+
+if L is None:                      # imported on its own: liberty.py registers this module
+    import cedar.views.liberty     # noqa: E402,F401
