@@ -6,11 +6,11 @@ views: lef verilog
 
 # views/lef/<cell>.lef + views/lef/cedar.lef from build/<cell>/<cell>.gds and the schematic
 lef: cells | $(VENV_OK)
-	$(PY) -m cedar.views.lef $(CELLS)
+	$(PY) -m cedar.views.lef $(LIB_CELLS)
 
 # views/verilog/<cell>.v; the specify delays need views/lib/<cell>_tt.lib (fails loudly without)
 verilog: | $(VENV_OK)
-	$(PY) -m cedar.views.verilog $(CELLS)
+	$(PY) -m cedar.views.verilog $(LIB_CELLS)
 
 # Activ/GatPoly/Metal1 XOR of every cell against every kit sg13g2_stdcell cell
 xor: cells | $(VENV_OK)
@@ -24,4 +24,4 @@ block: cells lef | $(VENV_OK)
 # views/lib/<cell>_{tt,ss}.lib from ngspice on the extracted netlists (cedar/views/liberty.py, ~2 jobs)
 .PHONY: liberty
 liberty: pex char | $(VENV_OK)
-	$(PY) -m cedar.views.liberty --cells-from "$(CELLS)"
+	$(PY) -m cedar.views.liberty --cells-from "$(LIB_CELLS)"

@@ -269,8 +269,9 @@ def check_lef_vs_layout(lef_text: str, cell: str, gds: Path | None = None) -> li
 
 
 def all_cells() -> list[str]:
-    """CELLS from the Makefile (the single list of the library's cells)."""
-    m = re.search(r"^CELLS\s*\?=\s*(.*)$", (REPO / "Makefile").read_text(), re.M)
+    """LIB_CELLS from the Makefile: the library's cells (all views; placed in the block).  CELLS,
+    a superset, are the cells signed off (DRC/LVS/PEX) whether or not their views are complete."""
+    m = re.search(r"^LIB_CELLS\s*\?=\s*(.*)$", (REPO / "Makefile").read_text(), re.M)
     return m.group(1).split()
 
 
