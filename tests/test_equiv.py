@@ -92,8 +92,18 @@ def compare(sp, vq, mod, skip):
     return None, list(range(n)), n
 
 
+from cedar.views.lef import all_cells  # noqa: E402
+
+# the library's cells (LIB_CELLS: all views) that are clocked dividers with a Verilog model to compare
+EQUIV_CELLS = [c for c in all_cells() if c in DIV2 or c in DIVN]
+
+
+def test_every_library_divider_is_compared():
+    assert "cedar_tspc_div2" in EQUIV_CELLS and "cedar_sabl_div2" in EQUIV_CELLS, EQUIV_CELLS
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("cell", list(DIV2) + list(DIVN))
+@pytest.mark.parametrize("cell", EQUIV_CELLS)
 def test_model_agrees_with_extracted(cell, corner, tmp_path):
     f = DIV2.get(cell) or DIVN[cell]
     d, vdd = spice_run(cell, corner, f, tmp_path / "spice")

@@ -1,0 +1,46 @@
+"""Demonstrators (issue 8) on their extracted netlists at tt and ss: the divide-by-16 divides by 16
+for 64 output periods, the 2/3 prescaler divides by 3 (MC high) then by 2 (MC low) then by 3 again,
+64 output cycles each (cedar.char.divn's checks); and a damaged prescaler is caught."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from cedar.char import analyse, bench, divn
+from cedar.char import config as C
+
+FREQ = {"cedar_tspc_div16": 1e9, "cedar_presc23": 0.5e9}
+
+
+def run(cell, corner, netlist, wd):
+    vdd = C.CORNERS[corner][1]
+    wd.mkdir(parents=True, exist_ok=True)
+    f = FREQ[cell]
+    (wd / "sweep.cir").write_text(divn.render(cell, corner, netlist, "extracted", [f], wd))
+    shutil.copy(C.SPICEINIT, wd / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
+    subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, env=env, check=True, capture_output=True)
+    return divn.analyse(cell, wd / f"sweep_{bench.freq_token(f)}.dat", f, vdd)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", list(FREQ))
+def test_demonstrator_divides(cell, corner, tmp_path):
+    netlist, _ = bench.netlist_for(cell, "extracted")
+    r = run(cell, corner, netlist, tmp_path)
+    assert r["pass"], r["reason"]
+
+
+def test_prescaler_without_its_and_branch_is_caught(tmp_path):
+    """Damaged copy: the DPDN transistor gated by A removed from the extracted prescaler -> the
+    AND never fires, the prescaler can no longer divide by 3, the modulus check fails."""
+    netlist, _ = bench.netlist_for("cedar_presc23", "extracted")
+    text = netlist.read_text()
+    bad = [l for l in text.splitlines() if re.match(r"^Xxctl_MNA1\b", l, re.I)]
+    assert len(bad) == 1, "device xctl/MNA1 not found by name in the extracted netlist"
+    damaged = tmp_path / "presc_damaged.spice"
+    damaged.write_text("\n".join(l for l in text.splitlines() if l not in bad) + "\n")
+    r = run("cedar_presc23", "tt", damaged, tmp_path / "sim")
+    assert not r["pass"] and "divide-by-3" in r["reason"], r
