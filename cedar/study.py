@@ -177,6 +177,26 @@ def main():
             if d:
                 md.append(f"| `{cell}` | {corner} | {fmt(d['fmax_hz'] and d['fmax_hz'] / 1e9)} | "
                           f"{fmt(d['energy_fJ_per_input_cycle_at_1GHz'], '{:.1f}')} | {fmt(area(cell), '{:.1f}')} | {check} |")
+    # dual-rail inverters on the supply-charge bench (issue 5)
+    md += ["", "## TDPL vs CRTDPL inverters (supply-charge bench, extracted, driven by the extracted generator)", "",
+           "| cell | corner | loads Y / Y_B | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | logic fails |",
+           "|---|---|---|---|---|---|---|---|"]
+    inv_e = {}
+    for cell in ("cedar_tdpl_inv", "cedar_crtdpl_inv"):
+        for corner in CORNERS:
+            for cyb in ("5f", "10f"):
+                d = jload(f"char/dpa/{cell}_{corner}_{cyb}.json")
+                if not d:
+                    continue
+                pp = " / ".join(f"{d['per_pair'][p]['mean'] * 1e15:.2f}" for p in ("00", "01", "10", "11") if p in d["per_pair"])
+                md.append(f"| `{cell}` | {corner} | 5f / {cyb} | {d['energy_fJ']:.2f} | {pp} | {d['NED']:.4f} | {d['NSD']:.4f} | "
+                          f"{d['func_fail']}/{d['ncycles']} |")
+                if cyb == "5f":
+                    inv_e[(cell, corner)] = d["energy_fJ"]
+    for corner in CORNERS:
+        a, b = inv_e.get(("cedar_tdpl_inv", corner)), inv_e.get(("cedar_crtdpl_inv", corner))
+        if a and b:
+            md.append(f"\n{corner}: CRTDPL inverter energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; the seed claims 60 % at 45 nm).")
     md += ["", "## Context (not SG13G2 figures)", "",
            "The client's papers report, at 45 nm, about 60 % energy saved by the charge-recycling TDPL inverter",
            "and about 50 % by its flip-flop over TDPL, and SABL-style gates with constant charge per cycle.  The",
