@@ -157,6 +157,9 @@ def model(cell: str, lib_path: Path | None = None, slew_ns: float = SLEW_NS, loa
                 d = liberty.arc_delay(lib, cell, o, rel, slew_ns, load_pf, (tt,))
                 e = "posedge" if tt == "rising_edge" else "negedge"
                 S.append(f"    ({rel} => {o}) = ({_ps(d['rise'])}, {_ps(d['fall'])});  // {tt}")
+            elif tt in ("combinational_rise", "combinational_fall"):   # one output edge only (dual-rail evaluate arc)
+                d = liberty.table_lookup(lib, t.one("cell_" + tt.split("_")[1]), slew_ns, load_pf)
+                S.append(f"    ({rel} => {o}) = ({_ps(d)}, {_ps(d)});  // {tt}: the Liberty has this edge only")
             elif tt == "combinational":
                 d = liberty.arc_delay(lib, cell, o, rel, slew_ns, load_pf, (tt,))
                 S.append(f"    ({rel} => {o}) = ({_ps(d['rise'])}, {_ps(d['fall'])});")

@@ -1,0 +1,596 @@
+"""Liberty recipes for the dual-rail family: cedar_clkgen3 (CLK -> phases), the dual-rail inverters
+cedar_tdpl_inv / cedar_crtdpl_inv, the flip-flops cedar_tdpl_dff / cedar_crtdpl_dff and the dividers
+cedar_tdpl_div2 / cedar_crtdpl_div2.
+
+    python -m cedar.views.liberty_dualrail [--corners tt ss] [cell ...]
+
+Every number comes from ngspice on the EXTRACTED netlists (build/<cell>/pex/<cell>.pex.spice), bench
+tests/cases/lib_dualrail.cir.  A dual-rail cell is always driven by the extracted cedar_clkgen3 from an
+ideal CLK (the phases' slews are those of the generator, so the phase-related tables are 1 x 3 over the
+output load); cedar_clkgen3 itself gets 3 x 3 tables over CLK slew x load.  Helpers (ngspice runner,
+crossings, Liberty text, writer) come from cedar.views.liberty; cedar.views.liberty.generate dispatches
+these cells here.
+"""
+from __future__ import annotations
+
+import datetime as _dt
+import sys as _sys
+import time as _time
+from pathlib import Path
+
+from cedar.views import liberty as L
+
+GEN = "cedar_clkgen3"
+PHASES = ["PRE_B", "EVAL", "DIS", "DIS_B"]
+GEN_PHASE_LOAD_PF = 0.020      # extra per phase on the generator (as in reports/cedar_clkgen3.md)
+T_TAB_NS = 10.0                # CLK period of the table runs (100 MHz: inside both corners' valid range)
+NCYC_TAB = 5                   # cycles per table run (first skipped)
+DATA_SLEW_NS = L.SLEWS[0]      # data inputs' and (for dual-rail DUTs) CLK's 20-80 % slew: fixed
+TMAX_NS = 0.004
+PER_HI_NS, PER_LO_NS = 10.0, 1.0   # min_period bisection bracket (checked: hi passes, lo fails)
+CHECK_WARM, CHECK_CYC = 4, 12
+
+# kind, inputs (data), outputs, phase pins of the cell (its ports in xschem order are read from the pex)
+SPECS = {
+    "cedar_clkgen3": dict(kind="clkgen"),
+    "cedar_tdpl_inv": dict(kind="inv", data=["A", "A_B"], outs=["Y", "Y_B"]),
+    "cedar_crtdpl_inv": dict(kind="inv", data=["A", "A_B"], outs=["Y", "Y_B"]),
+    "cedar_tdpl_dff": dict(kind="ff", data=["D"], outs=["Q", "Q_B"]),
+    "cedar_crtdpl_dff": dict(kind="ff", data=["D"], outs=["Q", "Q_B"]),
+    "cedar_tdpl_div2": dict(kind="ff", data=[], outs=["Q", "Q_B"]),
+    "cedar_crtdpl_div2": dict(kind="ff", data=[], outs=["Q", "Q_B"]),
+}
+# phase pin of the cell -> generator phase that drives it (CRTDPL inverter: EQ_B is the DIS_B track)
+PIN_PHASE = {"PRE_B": "PRE_B", "EVAL": "EVAL", "DIS": "DIS", "DIS_B": "DIS_B", "EQ_B": "DIS_B"}
+
+
+def _np():
+    import numpy as np
+    return np
+
+
+class DBench:
+    def __init__(self, cell, corner, log=print, workdir=None):
+        self.cell, self.corner, self.log = cell, corner, log
+        self.spec = SPECS[cell]
+        self.moslib, self.vdd, self.temp = L.CORNERS[corner]
+        self.netlist = L._pex(cell)
+        self.ports = L._subckt_ports(self.netlist, cell)
+        self.gen_ports = L._subckt_ports(L._pex(GEN), GEN)
+        self.wd = Path(workdir or L.WORK / cell / corner).resolve()
+        self.tag = f"{cell} {corner}"
+
+    def pins(self):
+        return [p for p in self.ports if p not in ("VDD", "VSS")]
+
+    def phase_pins(self):
+        return [p for p in self.pins() if p in PIN_PHASE]
+
+    def circuit(self, clk_pwl, data_pwl, cl_pf):
+        t = (L.CASES / "lib_dualrail.cir").read_text()
+        inc = [f".include {L._pex(GEN)}"]
+        body = []
+        if self.cell == GEN:
+            body.append(f"XDUT {' '.join({'VDD': 'vdd_dut', 'VSS': 'vss'}.get(p, p.lower()) for p in self.ports)} {GEN}")
+            body += [f"CL_{p} {p.lower()} 0 {{cl}}" for p in PHASES]
+        else:
+            inc.append(f".include {self.netlist}")
+            gconn = {"VDD": "vdd_gen", "VSS": "vss", "CLK": "clk"}
+            body.append(f"XGEN {' '.join(gconn.get(p, 'g_' + p.lower()) for p in self.gen_ports)} {GEN}")
+            body += [f"CP_{p} g_{p.lower()} 0 {GEN_PHASE_LOAD_PF * 1e-12:g}" for p in PHASES]
+            for p in self.phase_pins():
+                body.append(f"VM_{p} g_{PIN_PHASE[p].lower()} {p.lower()} 0")
+            for p, pwl in data_pwl.items():
+                body.append(f"V_{p} {p.lower()} 0 PWL({pwl})")
+            body.append(f"XDUT {' '.join({'VDD': 'vdd_dut', 'VSS': 'vss'}.get(p, p.lower()) for p in self.ports)} {self.cell}")
+            body += [f"CL_{p} {p.lower()} 0 {{cl}}" for p in self.spec["outs"]]
+        subs = {"@CELL@": self.cell, "@CORNER@": self.corner, "@MOSLIB@": self.moslib, "@VDD@": f"{self.vdd:g}",
+                "@TEMP@": f"{self.temp:g}", "@INCLUDES@": "\n".join(inc), "@BODY@": "\n".join(body),
+                "@CLK_PWL@": clk_pwl}
+        for k, v in subs.items():
+            t = t.replace(k, v)
+        return t.replace(" cl=1f", f" cl={cl_pf * 1e-12:g}", 1)
+
+    def vectors(self):
+        if self.cell == GEN:
+            return ["v(clk)", "i(vclk)", "i(vdut)"] + [f"v({p.lower()})" for p in PHASES]
+        v = ["v(clk)", "i(vdut)"] + [f"v({p.lower()})" for p in self.pins()]
+        v += [f"i(vm_{p.lower()})" for p in self.phase_pins()] + [f"i(v_{p.lower()})" for p in self.spec["data"]]
+        return v
+
+    def run(self, runs, sub):
+        """runs: list of dict(name, label, clk_slew, period, ncyc, cl, bits, tmax); one ngspice session."""
+        wd = self.wd / sub
+        wd.mkdir(parents=True, exist_ok=True)
+        for f in wd.glob("*.dat"):
+            f.unlink()
+        lines = [f"* master deck of {self.cell} {self.corner} ({sub})", ".control", "set wr_singlescale",
+                 "set wr_vecnames", "option numdgt=7"]
+        for r in runs:
+            P, tr = r["period"], r["clk_slew"] / (L.SLEW_HI - L.SLEW_LO)
+            tstop = (L.TD_NS + (r["ncyc"] - 0.05) * P) * 1e-9
+            clk = L._pwl(dict(tr=tr * 1e-9, th=P / 2 * 1e-9, tl=P / 2 * 1e-9), tstop, self.vdd)
+            data = {}
+            if self.spec.get("data"):
+                bits = r["bits"]
+                trd = DATA_SLEW_NS / (L.SLEW_HI - L.SLEW_LO) * 1e-9
+                for p in self.spec["data"]:
+                    inv = p.endswith("_B")
+                    lv = lambda b: self.vdd * (b ^ inv)
+                    pts = [(0.0, lv(bits[0]))]
+                    for k in range(1, len(bits)):
+                        tc = (L.TD_NS + (k - 0.25) * P) * 1e-9     # 0.75 T after rise k-1: discharge phase
+                        if bits[k] != bits[k - 1]:
+                            pts += [(tc, lv(bits[k - 1])), (tc + trd, lv(bits[k]))]
+                    data[p] = " ".join(f"{a:.9g} {b:g}" for a, b in pts)
+            (wd / f"run_{r['name']}.cir").write_text(self.circuit(clk, data, r["cl"]))
+            tm = r["tmax"] * L.TMAX_DETUNE * 1e-9
+            lines += [f"source run_{r['name']}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}",
+                      f"wrdata {r['name']}.dat {' '.join(self.vectors())}",
+                      f"echo \"PROGRESS {r['label']}\"", "remcirc", "destroy all"]
+        lines += ["quit", ".endc", ".end"]
+        L._ngspice("\n".join(lines) + "\n", wd, self.tag, self.log)
+        return {r["name"]: L._load(wd / f"{r['name']}.dat") for r in runs}
+
+
+def _bits(n):
+    return [(k + 1) % 2 for k in range(n)]      # 1, 0, 1, 0 ...
+
+
+def _edges(d, name, vdd, rising):
+    return L._cross(d["time"], d[name], 0.5 * vdd, rising)
+
+
+def _pin_caps(d, v, i, vdd, t_from, sign=-1):
+    """Charge into an input pin per rising / falling edge / VDD: window between the mid-points of the
+    neighbouring opposite edges (after t_from).  Returns (rise pF, fall pF) as means over the edges."""
+    np = _np()
+    t = d["time"]
+    er, ef = _edges(d, v, vdd, True), _edges(d, v, vdd, False)
+    allv = sorted([(x, 1) for x in er] + [(x, 0) for x in ef])
+    cr, cf = [], []
+    for k in range(1, len(allv) - 1):
+        te, r = allv[k]
+        if te < t_from:
+            continue
+        w0, w1 = 0.5 * (allv[k - 1][0] + te), 0.5 * (te + allv[k + 1][0])
+        q = sign * L._integ(t, d[i], w0, w1)   # ideal source: into pin = -branch current; VM_ ammeter: +
+        (cr if r else cf).append(q / vdd if r else -q / vdd)
+    if not cr or not cf:
+        raise RuntimeError(f"pin {v}: no complete edge pairs for the capacitance")
+    return float(np.mean(cr)) * 1e12, float(np.mean(cf)) * 1e12
+
+
+def _leak(d, vdd, t0, t1):
+    return vdd * L._integ(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
+
+
+def _first_after(d, name, vdd, t0, t1, rising):
+    """First 50 % crossing of `name` in direction `rising` in (t0, t1), or None."""
+    c = _edges(d, name, vdd, rising)
+    c = c[(c > t0) & (c < t1)]
+    return float(c[0]) if len(c) else None
+
+
+# ------------------------------------------------------------------------------- clkgen3
+# arcs: (phase, edge of CLK, edge of phase) -> the phase edge that follows the CLK edge
+GEN_ARCS = {
+    "EVAL": dict(sense="positive_unate", function="CLK", rise="r", fall="f"),
+    "DIS_B": dict(sense="positive_unate", function="CLK", rise="r", fall="f"),
+    "DIS": dict(sense="negative_unate", function="!CLK", rise="f", fall="r"),
+    # PRE_B is a low pulse started AND ended by the rising CLK edge: both its edges follow CLK rise
+    "PRE_B": dict(sense="non_unate", function="!CLK", rise="r", fall="r"),
+}
+
+
+def characterise_clkgen(b: DBench, slews=L.SLEWS, loads=L.LOADS):
+    np = _np()
+    vdd, P = b.vdd, T_TAB_NS
+    runs = [dict(name=f"tab_{i}_{j}", label=f"CLK->phases slew {s} ns load {c} pF", clk_slew=s, period=P,
+                 ncyc=NCYC_TAB, cl=c, tmax=TMAX_NS) for i, s in enumerate(slews) for j, c in enumerate(loads)]
+    data = b.run(runs, "table")
+    shape = (len(slews), len(loads))
+    tab = {p: {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+           for p in PHASES}
+    caps, leak_hi, leak_lo = [], [], []
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            d = data[f"tab_{i}_{j}"]
+            t = d["time"]
+            er, ef = _edges(d, "v(clk)", vdd, True), _edges(d, "v(clk)", vdd, False)
+            if len(er) != NCYC_TAB or len(ef) < NCYC_TAB - 1:
+                raise RuntimeError(f"{b.tag}: CLK edges {len(er)}/{len(ef)}")
+            for p, a in GEN_ARCS.items():
+                v = f"v({p.lower()})"
+                for out_edge, key in ((True, "rise"), (False, "fall")):
+                    vals, trs = [], []
+                    for k in range(1, NCYC_TAB - 1):
+                        tin = er[k] if a[key] == "r" else ef[k]
+                        tq = _first_after(d, v, vdd, tin, tin + P / 2 * 1e-9 if p != "PRE_B" else tin + P * 1e-9,
+                                          out_edge)
+                        if tq is None:
+                            raise RuntimeError(f"{b.tag}: {p} {key} missing after CLK edge {k} (slew {s}, load {c})")
+                        vals.append((tq - tin) * 1e9)
+                        trs.append(L._transition(t, d[v], tq, vdd, out_edge))
+                    tab[p][f"cell_{key}"][i, j] = np.mean(vals)
+                    tab[p][f"{key}_transition"][i, j] = np.mean(trs)
+            if j == 0:
+                caps.append(_pin_caps(d, "v(clk)", "i(vclk)", vdd, er[1] - 0.1e-9))
+            if i == 0 and j == 0:
+                for k in range(1, NCYC_TAB - 1):
+                    w = 0.1 * P / 2 * 1e-9
+                    leak_hi.append(_leak(d, vdd, ef[k] - w, ef[k]))        # end of CLK high
+                    leak_lo.append(_leak(d, vdd, er[k + 1] - w, er[k + 1]))  # end of CLK low
+    cr = float(np.mean([c[0] for c in caps]))
+    cf = float(np.mean([c[1] for c in caps]))
+    lh, ll = float(np.mean(leak_hi)), float(np.mean(leak_lo))
+    return dict(kind="clkgen", tab=tab, caps={"CLK": (cr, cf)}, leak_when=[("CLK", lh), ("!CLK", ll)],
+                leak=0.5 * (lh + ll), slews=list(slews), loads=list(loads))
+
+
+def body_clkgen(r):
+    cr, cf = r["caps"]["CLK"]
+    Lx = ["    pin (CLK) {", "      direction : input;", f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
+          f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};", "    }"]
+    for p in PHASES:
+        a = GEN_ARCS[p]
+        Lx += [f"    pin ({p}) {{", "      direction : output;", f'      function : "{a["function"]}";',
+               f"      max_capacitance : {L._fmt(L.LOADS[-1])};",
+               "      timing () {", '        related_pin : "CLK";', f"        timing_sense : {a['sense']};"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            Lx += L._table(k, "cedar_delay_3x3", r["tab"][p][k])
+        Lx += ["      }", "    }"]
+    return Lx
+
+
+def desc_clkgen(r):
+    return ["Bench tests/cases/lib_dualrail.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew = index_1),",
+            f"period {T_TAB_NS:g} ns (50 % duty), {NCYC_TAB} cycles, first and last skipped; every phase output loaded",
+            "by an ideal capacitor (index_2) at once.  Delays 50 % CLK -> 50 % phase, transitions 20-80 %.",
+            "Arcs: EVAL and DIS_B follow CLK (rise after the rising CLK through the delay chain, fall after the",
+            "falling CLK), DIS follows !CLK.  PRE_B is a LOW PULSE made from CLK and a delayed CLK",
+            "(NAND of two delay-chain taps): both its edges follow the RISING CLK, which no Liberty function",
+            "of CLK can express (a function has no delay).  It is modelled as function !CLK (pre-charge",
+            "requested in the first part of the CLK-high half) with a non_unate arc whose cell_fall is CLK",
+            "rise -> PRE_B fall (pulse start) and cell_rise CLK rise -> PRE_B rise (pulse end); a timing tool",
+            "or the Verilog model therefore sees PRE_B only approximately (its width = cell_rise - cell_fall).",
+            "Likewise EVAL's rise is CLK + the chain delay: the function CLK holds outside that delay.",
+            "CLK capacitance: charge from the CLK source between the mid-points around each edge / VDD.",
+            "Leakage: supply power in the last 10 % of each CLK half (states CLK, !CLK).",
+            "Not modelled: internal power, the generator's valid frequency range (tt 50-425 MHz, ss",
+            "50-250 MHz in reports/cedar_clkgen3.md; no min_period is stated here), phase-to-phase gaps",
+            "(they are not Liberty arcs)."]
+
+
+# ------------------------------------------------------------------------------- dual-rail cells
+def _dut_runs(b, loads, ncyc, P=T_TAB_NS, tag="table"):
+    return [dict(name=f"{tag}_{j}", label=f"{tag} load {c} pF", clk_slew=DATA_SLEW_NS, period=P, ncyc=ncyc,
+                 cl=c, tmax=TMAX_NS, bits=_bits(ncyc + 1)) for j, c in enumerate(loads)]
+
+
+def _inv_arcs(b, d, out, ev_r, ev_f, P):
+    """EVAL rise -> output edge within the evaluation window of each cycle k>=1: {rise: [], fall: []}
+    of (delay ns, transition ns, cycle)."""
+    vdd, t = b.vdd, d["time"]
+    got = {"rise": [], "fall": []}
+    v = f"v({out.lower()})"
+    for k in range(1, len(ev_r) - 1):
+        fall_end = ev_f[ev_f > ev_r[k]]
+        t1 = fall_end[0] if len(fall_end) else ev_r[k] + P / 2 * 1e-9
+        for rising, key in ((True, "rise"), (False, "fall")):
+            tq = _first_after(d, v, vdd, ev_r[k], t1, rising)
+            if tq is not None:
+                got[key].append(((tq - ev_r[k]) * 1e9, L._transition(t, d[v], tq, vdd, rising), k))
+    return got
+
+
+def characterise_inv(b: DBench, loads=L.LOADS):
+    np = _np()
+    vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
+    data = b.run(_dut_runs(b, loads, ncyc), "table")
+    outs = b.spec["outs"]
+    tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+           for o in outs}
+    caps, lk_e, lk_p = {}, [], []
+    for j, c in enumerate(loads):
+        d = data[f"table_{j}"]
+        ev_r, ev_f = _edges(d, "v(eval)", vdd, True), _edges(d, "v(eval)", vdd, False)
+        for o in outs:
+            got = _inv_arcs(b, d, o, ev_r, ev_f, P)
+            for key in ("rise", "fall"):
+                if not got[key]:
+                    if key == "rise":
+                        continue        # outputs only fall through 50 % in evaluation (see header)
+                    raise RuntimeError(f"{b.tag}: no {o} {key} in evaluation (load {c})")
+                tab[o][f"cell_{key}"][0, j] = np.mean([g[0] for g in got[key]])
+                tab[o][f"{key}_transition"][0, j] = np.mean([g[1] for g in got[key]])
+            # function check: in evaluation the output is !A (Y) / A (Y_B): sampled at the EVAL fall
+            for k in range(1, len(ev_r) - 1):
+                a = _bits(ncyc + 1)[k]
+                want = (1 - a) if o == "Y" else a
+                vf = ev_f[ev_f > ev_r[k]][0]
+                val = float(np.interp(vf - 0.02e-9, d["time"], d[f"v({o.lower()})"]))
+                if not ((want and val > 0.8 * vdd) or (not want and val < 0.2 * vdd)):
+                    raise RuntimeError(f"{b.tag}: {o} = {val:.3f} V at the end of evaluation {k}, A={a}")
+        if j == 0:
+            t_from = ev_r[1] - 1e-9
+            for p in b.phase_pins():
+                caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
+            for p in b.spec["data"]:
+                caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
+            er = _edges(d, "v(clk)", vdd, True)
+            for k in range(1, len(ev_r) - 1):
+                w = 0.1 * (ev_f[ev_f > ev_r[k]][0] - ev_r[k])
+                vf = ev_f[ev_f > ev_r[k]][0]
+                lk_e.append(_leak(d, vdd, vf - w - 0.05e-9, vf - 0.05e-9))       # end of evaluation
+                nr = er[er > vf][0]
+                lk_p.append(_leak(d, vdd, nr - 0.1 * P / 2 * 1e-9, nr))          # end of CLK low (discharge / equalise)
+    le, lp = float(np.mean(lk_e)), float(np.mean(lk_p))
+    return dict(kind="inv", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
+                loads=list(loads))
+
+
+def _ff_check(b, d, P, outs=("q", "q_b")):
+    """Pass if Q / Q_B sampled just before each CLK fall (cycles warm.. ) are valid, complementary and
+    alternate (the divider's toggle; the flip-flop's D alternates every cycle)."""
+    np = _np()
+    vdd, t = b.vdd, d["time"]
+    ef = _edges(d, "v(clk)", vdd, False)
+    if len(ef) < CHECK_WARM + CHECK_CYC + 1:
+        return False
+    ts = ef[CHECK_WARM:CHECK_WARM + CHECK_CYC + 1] - 0.01e-9
+    q, qb = np.interp(ts, t, d["v(q)"]), np.interp(ts, t, d["v(q_b)"])
+    bit = lambda x: np.where(x < 0.2 * vdd, 0, np.where(x > 0.8 * vdd, 1, -1))
+    bq, bqb = bit(q), bit(qb)
+    return bool((bq >= 0).all() and (bqb >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
+
+
+def characterise_ff(b: DBench, loads=L.LOADS, search=True):
+    np = _np()
+    vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
+    data = b.run(_dut_runs(b, loads, ncyc), "table")
+    outs = b.spec["outs"]
+    tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+           for o in outs}
+    caps, lk_e, lk_p = {}, [], []
+    for j, c in enumerate(loads):
+        d = data[f"table_{j}"]
+        t = d["time"]
+        if not _ff_check_tab(b, d):
+            raise RuntimeError(f"{b.tag}: Q does not follow D / toggle in the table run (load {c}); {b.wd}")
+        ev_r, ev_f = _edges(d, "v(eval)", vdd, True), _edges(d, "v(eval)", vdd, False)
+        for o in outs:
+            v = f"v({o.lower()})"
+            got = {"rise": [], "fall": []}
+            for k in range(1, len(ev_f) - 1):
+                tq, rising = L._next_cross(t, d[v], 0.5 * vdd, ev_f[k])
+                if tq is None or tq > ev_f[k] + P * 1e-9:
+                    raise RuntimeError(f"{b.tag}: {o} did not switch within a period after EVAL fall {k} (load {c})")
+                got["rise" if rising else "fall"].append(((tq - ev_f[k]) * 1e9, L._transition(t, d[v], tq, vdd, rising)))
+            for key in ("rise", "fall"):
+                if not got[key]:
+                    raise RuntimeError(f"{b.tag}: {o} never {key}s (load {c})")
+                tab[o][f"cell_{key}"][0, j] = np.mean([g[0] for g in got[key]])
+                tab[o][f"{key}_transition"][0, j] = np.mean([g[1] for g in got[key]])
+        if j == 0:
+            t_from = ev_r[1] - 1e-9
+            for p in b.phase_pins():
+                caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
+            for p in b.spec["data"]:
+                caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
+            er = _edges(d, "v(clk)", vdd, True)
+            for k in range(1, len(ev_r) - 1):
+                vf = ev_f[ev_f > ev_r[k]][0]
+                w = 0.1 * (vf - ev_r[k])
+                lk_e.append(_leak(d, vdd, vf - w - 0.05e-9, vf - 0.05e-9))
+                nr = er[er > vf][0]
+                lk_p.append(_leak(d, vdd, nr - 0.1 * P / 2 * 1e-9, nr))
+    le, lp = float(np.mean(lk_e)), float(np.mean(lk_p))
+    res = dict(kind="ff", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
+               loads=list(loads))
+    if not search:
+        return res
+
+    def run_at(Pn, label):
+        n = CHECK_WARM + CHECK_CYC + 2
+        r = dict(name="chk", label=label, clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n, cl=L.MINPER_LOAD_PF,
+                 tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
+        return _ff_check(b, b.run([r], "bisect")["chk"], Pn)
+
+    if not run_at(PER_HI_NS, f"min_period check {PER_HI_NS} ns (must pass)"):
+        raise RuntimeError(f"{b.tag}: fails at {PER_HI_NS} ns")
+    if run_at(PER_LO_NS, f"min_period check {PER_LO_NS} ns (must fail)"):
+        raise RuntimeError(f"{b.tag}: search never fails ({PER_LO_NS} ns passes)")
+    good, bad, n = PER_HI_NS, PER_LO_NS, 0
+    while good / bad > L.BISECT_RATIO:
+        mid = (good * bad) ** 0.5
+        n += 1
+        ok = run_at(mid, f"min_period step {n}: {mid:.4f} ns")
+        good, bad = (mid, bad) if ok else (good, mid)
+        b.log(f"[{b.tag}] min_period {mid:.4f} ns {'pass' if ok else 'fail'}")
+    res.update(min_period=good, min_period_fail=bad, bisect_steps=n)
+    return res
+
+
+def _ff_check_tab(b, d):
+    return _ff_check(b, d, T_TAB_NS) if False else _ff_valid_all(b, d)
+
+
+def _ff_valid_all(b, d):
+    """Table run: Q alternates every cycle after the first (D = 1,0,1,... or the divider's toggle)."""
+    np = _np()
+    vdd, t = b.vdd, d["time"]
+    ef = _edges(d, "v(clk)", vdd, False)
+    ts = ef[1:] - 0.01e-9
+    q, qb = np.interp(ts, t, d["v(q)"]), np.interp(ts, t, d["v(q_b)"])
+    bq = np.where(q < 0.2 * vdd, 0, np.where(q > 0.8 * vdd, 1, -1))
+    bqb = np.where(qb < 0.2 * vdd, 0, np.where(qb > 0.8 * vdd, 1, -1))
+    return bool(len(ts) >= 3 and (bq >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
+
+
+def _pins_in(r, clock=None, min_period=None):
+    Lx = []
+    for p, (cr, cf) in sorted(r["caps"].items()):
+        Lx += [f"    pin ({p}) {{", "      direction : input;"]
+        if p == clock:
+            Lx.append("      clock : true;")
+        Lx += [f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
+               f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};"]
+        if p == clock and min_period is not None:
+            Lx.append(f"      min_period : {L._fmt(min_period)};")
+        Lx.append("    }")
+    return Lx
+
+
+def _arc(r, o, related, ttype=None, sense=None, only=None):
+    Lx = ["      timing () {", f'        related_pin : "{related}";']
+    if ttype:
+        Lx.append(f"        timing_type : {ttype};")
+    if sense:
+        Lx.append(f"        timing_sense : {sense};")
+    keys = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    for k in keys:
+        if only and not k.startswith(only) and not k.startswith("cell_" + only):
+            continue
+        Lx += L._table(k, "cedar_delay_1x3", r["tab"][o][k])
+    return Lx + ["      }"]
+
+
+def body_inv(cell, r):
+    Lx = _pins_in(r)
+    tdpl = cell == "cedar_tdpl_inv"
+    for o in ("Y", "Y_B"):
+        f = "!A" if o == "Y" else "A"
+        Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{f}";',
+               f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+        Lx += _arc(r, o, "EVAL", "combinational_fall", "negative_unate", only="fall")
+        Lx.append("    }")
+    return Lx
+
+
+def body_ff(cell, r):
+    div = "div2" in cell
+    Lx = ["    ff (IQ, IQN) {", '      clocked_on : "!EVAL";', f'      next_state : "{"IQN" if div else "D"}";', "    }"]
+    Lx += _pins_in(r, clock="EVAL", min_period=r["min_period"])
+    for o in ("Q", "Q_B"):
+        Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{"IQ" if o == "Q" else "IQN"}";',
+               f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+        Lx += _arc(r, o, "EVAL", "falling_edge")
+        Lx.append("    }")
+    return Lx
+
+
+def desc_dut(cell, r):
+    sp = SPECS[cell]
+    d = ["Bench tests/cases/lib_dualrail.cir: ideal CLK (period %g ns, 20-80 %% slew %g ns) -> EXTRACTED"
+         % (T_TAB_NS, DATA_SLEW_NS),
+         f"cedar_clkgen3 (own supply, {GEN_PHASE_LOAD_PF * 1e3:g} fF extra per phase) -> this cell's phase pins through 0 V",
+         "sources (pin charge).  The phase slews are therefore those of the generator, not a free variable:",
+         "the tables are 1 x 3 over the output load (ideal capacitor on every output at once).",
+         "Data inputs: ideal PWL sources, 1,0,1,... per cycle, changed 0.75 T after the CLK rise (discharge",
+         f"phase), 20-80 % slew {DATA_SLEW_NS} ns.  Delays 50 % phase pin -> 50 % output, transitions 20-80 %,",
+         "means over the cycles after the first.  Pin capacitance (data AND phase pins): charge into the pin",
+         "between the mid-points around each edge / VDD (rise / fall).  Leakage: DUT supply power in the last",
+         "10 % of the evaluation phase (when EVAL) and of the CLK-low half (when !EVAL, discharge/equalise)."]
+    if sp["kind"] == "inv":
+        d += ["Modelled: EVAL -> Y / Y_B arc (EVAL rise to the output edge in the evaluation phase); functions",
+              "Y = !A, Y_B = A are VALID DURING EVALUATION ONLY (checked in every simulated cycle at the end of",
+              "the evaluation); outside it the outputs are pre-charged / discharged / equalised, which no",
+              "Liberty function expresses."]
+        if cell == "cedar_tdpl_inv":
+            d += ["TDPL: in evaluation an output can only FALL (pre-charged high, the rail of the true value",
+                  "discharges); its rise comes from the pre-charge (PRE_B) and the other fall from the discharge",
+                  "(DIS), both data-independent: the arc is combinational_fall only (no cell_rise)."]
+        else:
+            d += ["CRTDPL: outputs start equalised ABOVE VDD/2 (about 0.7 VDD in these runs) and in evaluation the",
+                  "false rail falls to 0 while the true one rises from there to VDD without crossing 50 %; the 50 %",
+                  "rise of an output happens in the equalise phase (EQ_B), data-independent.  So, as for TDPL, the",
+                  "evaluate arc is combinational_fall only (no cell_rise)."]
+        d += ["Not modelled: internal power, PRE_B/DIS/EQ_B arcs (data-independent pre-charge/discharge), data",
+              "setup to EVAL (data must be stable before EVAL rises; the bench changes it in the discharge phase)."]
+    else:
+        div = "div2" in cell
+        d += ["Modelled: the evaluate clock EVAL as clocked_on \"!EVAL\": the cell triggers on the FALLING EVAL",
+              "edge (I1 samples while EVAL is high, I2 and the latch take it when EVAL falls; seen in every",
+              "cycle).  ff next_state " + ("IQN (divide by two)" if div else "D") + "; EVAL(fall) -> Q / Q_B arcs (1 x 3), pin",
+              "caps of all inputs, leakage, EVAL min_period.",
+              "min_period: geometric bisection of the CLK period of the SAME chain (generator + this cell) to",
+              f"{(L.BISECT_RATIO - 1) * 100:g} %, {L.MINPER_LOAD_PF} pF on Q and Q_B; pass = Q, Q_B sampled 10 ps before each CLK fall valid",
+              f"(<20 % / >80 % VDD), complementary and alternating for {CHECK_CYC} cycles after {CHECK_WARM}"
+              + ("" if div else " (D = 1,0,1,...)") + ".",
+              "The EVAL period equals the CLK period, so this is the cell's period AS CLOCKED BY cedar_clkgen3;",
+              "it may be set by the generator (its phases fail first), not the flip-flop.",
+              f"Search: passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
+              "Not modelled: internal power; setup/hold of D (D is sampled by a dynamic stage during the whole",
+              "EVAL-high phase: D must be stable from before EVAL rises to after EVAL falls; not bisected);",
+              "min_pulse_width of EVAL (its width is fixed by the generator); reset (none; initial state unknown)."]
+    return d
+
+
+# ------------------------------------------------------------------------------- writer / entry
+def generate(cell, corner, out_dir=L.LIB_DIR, log=print, workdir=None):
+    t0 = _time.time()
+    b = DBench(cell, corner, log=log, workdir=workdir)
+    kind = SPECS[cell]["kind"]
+    log(f"[{b.tag}] start ({kind}, dual-rail recipe)")
+    if kind == "clkgen":
+        r = characterise_clkgen(b)
+        r["body"], desc = body_clkgen(r), desc_clkgen(r)
+        hdr = ["Modelled: CLK -> PRE_B/EVAL/DIS/DIS_B arcs (3 x 3 NLDM), CLK pin capacitance, leakage (CLK high,",
+               "low, mean).  Functions of CLK alone (see above for why and what they miss)."]
+    elif kind == "inv":
+        r = characterise_inv(b)
+        r["body"], desc, hdr = body_inv(cell, r), desc_dut(cell, r), []
+    else:
+        r = characterise_ff(b)
+        r["body"], desc, hdr = body_ff(cell, r), desc_dut(cell, r), []
+    r["area"] = L._area(cell)
+    r["ngspice"] = L._ngspice_version()
+    r["date"] = _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
+    path = Path(out_dir) / f"{cell}_{corner}.lib"
+    key = f"dualrail_{cell}"
+    L.HEADER_MODEL[key] = tuple(hdr)
+    r["kind"] = key
+    L.write_liberty(cell, corner, r, desc, path)
+    text = path.read_text()
+    # 1 x 3 template (load only: the phase slew is fixed by the generator)
+    tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
+            f"    index_1 ({L._row(L.LOADS)});", "  }"]
+    text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)
+    text = text.replace("python -m cedar.views.liberty " + cell, "python -m cedar.views.liberty_dualrail " + cell)
+    path.write_text(text)
+    log(f"[{b.tag}] wrote {path} ({_time.time() - t0:.0f} s)")
+    return path, r
+
+
+def resimulate_arc(cell, corner, load_pf, slew_ns=L.SLEWS[1], workdir=None, log=print):
+    """Re-run the bench at one load (and, for the generator, one CLK slew): {pin: {cell_rise, cell_fall}}."""
+    b = DBench(cell, corner, log=log, workdir=workdir)
+    kind = SPECS[cell]["kind"]
+    if kind == "clkgen":
+        r = characterise_clkgen(b, [slew_ns], [load_pf])
+    elif kind == "inv":
+        r = characterise_inv(b, [load_pf])
+    else:
+        r = characterise_ff(b, [load_pf], search=False)
+    return {o: {k: float(v[k][0, 0]) for k in v} for o, v in r["tab"].items()}
+
+
+def main(argv=None):
+    import argparse
+    from concurrent.futures import ThreadPoolExecutor
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*", default=list(SPECS))
+    ap.add_argument("--corners", nargs="+", default=list(L.CORNERS), choices=list(L.CORNERS))
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    jobs = [(c, k) for c in (a.cells or list(SPECS)) for k in a.corners]
+    t0 = _time.time()
+    with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
+        list(ex.map(lambda j: L.generate(*j, log=lambda s: print(s, flush=True)), jobs))
+    print(f"liberty_dualrail: {len(jobs)} views in {_time.time() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    _sys.exit(main())
