@@ -95,3 +95,47 @@ TDPL vs CRTDPL energy (divider slices, tt, 200 MHz): CRTDPL 120.5 fJ vs TDPL 133
 (5-18 % over 100-425 MHz). The seed claims ~50 % at 45 nm for the flip-flop. In these cells the dual-rail
 inverters are a minor part of the energy: the static part (EVAL inverter, Z inverters, two NAND3, the SR
 latch, and for CRTDPL two more inverters) dominates and is the same in both styles.
+
+### Divide-by-two sweep, ss (extracted; build/char/<cell>/sweep_ss.json)
+
+| f (MHz) | TDPL div2 | E slice (fJ) | E generator (fJ) | CLK->Q (ps) | EVAL->Q (ps) | CRTDPL div2 | E slice (fJ) | E generator (fJ) | CLK->Q (ps) | EVAL->Q (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 100 | pass | 106.5 | 344.6 | 1239 | 825 | pass | 96.3 | 335.2 | 1228 | 815 |
+| 150 | pass | 106.7 | 344.8 | 1244 | 821 | pass | 91.4 | 335.0 | 1230 | 808 |
+| 200 | pass | 106.6 | 346.0 | 1243 | 817 | pass | 87.3 | 336.0 | 1232 | 807 |
+| 250 | pass | 103.6 | 343.0 | 1204 | 786 | pass | 85.1 | 333.4 | 1240 | 824 |
+| 275 | FAIL (64/64) | — | 319.9 | — | — | FAIL (64/64) | — | 310.0 | — | — |
+
+**fmax (ss) = 250 MHz for both, again the generator's limit** (its phases fail from 275 MHz).
+TDPL vs CRTDPL at ss 200 MHz: 106.6 vs 87.3 fJ, **18 % less** for CRTDPL.
+
+### Summary JSON (read by the study): build/char/<cell>/<corner>.json, cell = cedar_tdpl_div2 / cedar_crtdpl_div2
+Written by `python -m cedar.char.dualrail_ff_summary` from the bench JSON files. Keys: `fmax_hz`,
+`first_failing_hz`, `swept_hz`, `fmax_limited_by` (the label compares fmax with the generator's valid range
+measured in reports/cedar_clkgen3.md, 425 / 250 MHz, held in the script as GEN_LIMIT),
+`energy_fJ_per_input_cycle_at_200MHz` (slice only), `generator_energy_fJ_per_input_cycle_at_200MHz`,
+`clk_to_q_ps`, `clk_to_q_max_ps`, `eval_to_q_ps`, `area_um2`, `dff_area_um2`, `leakage_nW`, `ned`, `nsd`,
+`ned_unbalanced`, `nsd_unbalanced` (null where the bench has not run, see below).
+
+## Damaged copy: the two inverters' evaluate clocks given the same polarity (tests/test_dualrail_ff.py)
+- Extracted netlist copy of each divider with I2's evaluate feet and its pre-charge (TDPL: MN8A MN8B MP6 MP7)
+  or equaliser (CRTDPL: MN8A MN8B MPR2) gates moved from EVB to EVAL, clocked by the extracted generator at
+  tt 200 MHz: the intact slice passes the 64-cycle edge-by-edge check, the damaged one fails it (it no longer
+  divides). `test_divides_intact_and_not_damaged[cedar_tdpl_div2]` and `[cedar_crtdpl_div2]`: **passed** in
+  this session (3.3 min each).
+- Layout drawn with `build(same_polarity=True)`: LVS against the intact schematic fails
+  (`test_same_polarity_layout_fails_lvs`, both cells: passed).
+
+## Not done in this session
+- Supply-charge bench on the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) beside the TSPC baseline
+  (cedar_tspc_dff), both corners, balanced (Q = Q_B = 2 fF) and unbalanced (Q 8 fF, Q_B 2 fF): the bench is
+  written (`python -m cedar.char.dualrail_ff_charge <cell> --corner tt|ss --loads balanced|unbalanced
+  --json build/char/<cell>/charge_<corner>_<loads>.json`, tests/cases/dualrail_ff_charge.cir) but has
+  **never been run**; so `ned`/`nsd` in the summary JSON are null. It has not been shown to catch a damaged copy either.
+- Leakage: bench written (`python -m cedar.char.dualrail_ff_leak <cell> --corner tt|ss --json
+  build/char/<cell>/leak_<corner>.json`), **not run**; `leakage_nW` is null.
+- The data flip-flops (dff) were not simulated at all (only DRC/LVS/pex); the divider slices were simulated.
+- The flip-flops' own speed limit: both slices pass up to the generator's limit; with ideal phases it was not measured.
+- TDPL vs CRTDPL energy was compared on the divider slices (figures above), not on the data flip-flops.
+- Views (LEF/Liberty) for the four cells: not made. The stack check is a script, not a pytest with a damaged copy.
+- `make test` (tests/test_signoff.py with the new cells in CELLS: node mutants etc.) was not run.
