@@ -191,26 +191,6 @@ def summary(res):
             f" | driver {res['q_drv']*1e15:.2f} fC, generator {res['q_gen']*1e15:.2f} fC")
 
 
-if __name__ == "__main__":
-    ap = argparse.ArgumentParser()
-    ap.add_argument("cell")
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--mode", default="schematic")
-    ap.add_argument("--cy", default="5f")
-    ap.add_argument("--cyb", default="5f")
-    ap.add_argument("--json")
-    ap.add_argument("--keep", action="store_true")
-    ap.add_argument("--workdir")
-    a = ap.parse_args()
-    r = run(a.cell, a.corner, a.mode, a.cy, a.cyb, a.workdir, keep=a.keep)
-    print(summary(r))
-    if a.json:
-        r2 = dict(r)
-        r2.pop("rows")
-        Path(a.json).write_text(json.dumps(r2, indent=1))
-    sys.exit(1 if r["func_fail"] else 0)
-
-
 # ---------------------------------------------------------------- phase-order check (generator)
 def intervals(t, on):
     """(start, end) times of the runs where the boolean array is true (edges by interpolation-free sample)."""
@@ -280,3 +260,23 @@ def phase_check(w, vdd, T, skip=2):
     if len(rows) < 2:
         ok = False
     return ok, rows
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--mode", default="schematic")
+    ap.add_argument("--cy", default="5f")
+    ap.add_argument("--cyb", default="5f")
+    ap.add_argument("--json")
+    ap.add_argument("--keep", action="store_true")
+    ap.add_argument("--workdir")
+    a = ap.parse_args()
+    r = run(a.cell, a.corner, a.mode, a.cy, a.cyb, a.workdir, keep=a.keep)
+    print(summary(r))
+    if a.json:
+        r2 = dict(r)
+        r2.pop("rows")
+        Path(a.json).write_text(json.dumps(r2, indent=1))
+    sys.exit(1 if r["func_fail"] else 0)
