@@ -16,8 +16,22 @@ import klayout.db as db
 
 BUILD = Path(__file__).resolve().parents[2] / "build"
 ENERGY_F = 2e8
-GEN_LIMIT = {"tt": 4.25e8, "ss": 2.5e8}   # see reports/cedar_clkgen3.md (first failure 450 / 275 MHz)
+
 PAIRS = {"cedar_tdpl_div2": "cedar_tdpl_dff", "cedar_crtdpl_div2": "cedar_crtdpl_dff"}
+
+
+def gen_limit(corner):
+    """Highest frequency of the unbroken run of valid phases of the extracted generator sweep
+    (build/cedar_clkgen3/char/phases_<corner>_extracted.json, written by cells/cedar_clkgen3/char.py)."""
+    rows = _j(BUILD / "cedar_clkgen3" / "char" / f"phases_{corner}_extracted.json")
+    if not rows:
+        raise SystemExit(f"generator sweep for {corner} missing: run cells/cedar_clkgen3/char.py --mode extracted")
+    top = None
+    for r in sorted(rows, key=lambda r: r["freq"]):
+        if not r["ok"]:
+            break
+        top = r["freq"]
+    return top
 
 
 def _j(p):
@@ -45,8 +59,8 @@ def main():
                 fmax = sw["fmax_hz"]
                 first_fail = next((x["freq"] for x in sw["rows"] if not x["ok"]), None)
                 r.update(fmax_hz=fmax, first_failing_hz=first_fail, swept_hz=[x["freq"] for x in sw["rows"]],
-                         fmax_limited_by=("clock generator (phases invalid above %g MHz)" % (GEN_LIMIT[corner] / 1e6)
-                                          if fmax is not None and fmax >= GEN_LIMIT[corner] else "flip-flop"))
+                         fmax_limited_by=("clock generator (phases valid up to %g MHz)" % (gen_limit(corner) / 1e6)
+                                          if fmax is not None and fmax >= gen_limit(corner) else "flip-flop"))
                 if row:
                     r[f"energy_fJ_per_input_cycle_at_{key}"] = row["E_ff_fJ"]
                     r[f"generator_energy_fJ_per_input_cycle_at_{key}"] = row["E_gen_fJ"]
