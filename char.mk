@@ -2,7 +2,7 @@
 # Included from Makefile.  Each run is a stamp in build/char/ so `make -j` runs them side by side;
 # each prints progress (cell, corner, point).  `make char` = all of them; `make report` writes reports/.
 CHAR_STAMPS := build/char/div2.ok build/char/divn.ok build/char/sabl_charge.ok build/char/sabl_leak.ok \
-               build/char/dpa_inv.ok build/char/clkgen.ok
+               build/char/dpa_inv.ok build/char/clkgen.ok build/char/dualrail_ff.ok
 
 char: $(CHAR_STAMPS)
 
@@ -39,4 +39,11 @@ build/char/dpa_inv.ok: build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok
 # three-phase generator: phase widths and gaps vs frequency
 build/char/clkgen.ok: build/cedar_clkgen3/pex.ok | $(VENV_OK)
 	$(PY) cells/cedar_clkgen3/char.py --mode extracted
+	@touch $@
+
+# TDPL / CRTDPL divide-by-two slices clocked by the extracted generator, then their summary JSON
+build/char/dualrail_ff.ok: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/char/clkgen.ok | $(VENV_OK)
+	for c in cedar_tdpl_div2 cedar_crtdpl_div2; do for k in tt ss; do \
+	  $(PY) -m cedar.char.dualrail_ff $$c --corner $$k || exit 1; done; done
+	$(PY) -m cedar.char.dualrail_ff_summary
 	@touch $@
