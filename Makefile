@@ -83,7 +83,8 @@ report: char | $(VENV_OK)
 	$(PY) -m cedar.study
 
 # test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
-test: venv cells pex
+# the tests compare Liberty min_period with the measured toggle rates: the divide-by-two sweeps run first
+test: venv cells pex build/char/div2.ok
 	$(PY) -m pytest -q tests
 
 clean:
