@@ -311,7 +311,7 @@ class Bench:
                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
         for r in runs:
             p = r["params"]
-            c = circ.replace("@CLK_PWL@", _pwl(p, r["tstop"], self.vdd))
+            c = circ.replace("@CLK_PWL@", r.get("pwl") or _pwl(p, r["tstop"], self.vdd))   # explicit clock PWL if given
             c = c.replace("\n.param ", "\n.param " + " ".join(f"{k}={v:.6g}" for k, v in p.items()) + " ", 1)
             (self.wd / f"run_{r['name']}.cir").write_text(c)
             # max step made incommensurate with the clock breakpoints: a step grid landing on a

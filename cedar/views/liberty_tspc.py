@@ -19,8 +19,8 @@ COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (eva
 
 SPECS = {
     "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
-    "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, ncyc=22, mc=None),
-    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, ncyc=9, mc=1),
+    "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True),
+    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002),
 }
 # cedar_presc23_ctl NOT registered: its extracted netlist is not combinational in the evaluate phase
 # (YB is pulled low while CLK is high and, once evaluated after CLK falls, does not follow A rising
@@ -324,22 +324,183 @@ def desc_dff(b, r):
             "dynamic (no limit on a stopped clock is stated)."]
 
 
+
+# ---------------------------------------------------------------- dividers: fast CLK->Q tables
+DIVN_FAST_NS = 0.5     # clock period of the counting edges (ideal clock, slew SLEWS[0])
+DIVN_SLOW_NS = 2.0     # the timed edges: low DIVN_SLOW_NS before, high and low DIVN_SLOW_NS after
+DIVN_CHECK_WARM, DIVN_CHECK_PER = 6, 3   # min_period: input cycles ignored, output periods checked
+DIVN_PRE_NS = 2.0      # pre-run clock period (longer than the CLK->Q delay: edges attributed without doubt)
+DIVN_PRE_TMAX_NS = 0.01  # pre-run max step (only the edge indices are used)
+
+
+def _divn_clock(cycles, tstop_pad, vdd):
+    """Clock PWL from cycles [(high_ns, low_ns, tr_ns)] (high/low 50 %-to-50 %, linear edges of
+    0-100 % length tr) starting at TD_NS.  Returns (pwl, tstop_s, [(rise50, fall50, high, low, tr)] ns)."""
+    pts, t, info = [(0.0, 0.0)], L.TD_NS, []
+    for th, tl, tr in cycles:
+        pts += [(t, 0.0), (t + tr, vdd), (t + th, vdd), (t + th + tr, 0.0)]
+        info.append((t + tr / 2, t + th + tr / 2, th, tl, tr))
+        t += th + tl
+    tstop = t + tstop_pad
+    pts.append((tstop + 1.0, 0.0))
+    return " ".join(f"{a * 1e-9:.9g} {b:g}" for a, b in pts), tstop * 1e-9, info
+
+
+def _divn_cycles(n, slow, tr_slow):
+    """n cycles, fast (DIVN_FAST_NS, slew SLEWS[0]) except those in `slow` (slew tr_slow, high and low
+    DIVN_SLOW_NS, and the low phase before them DIVN_SLOW_NS)."""
+    trf = L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO)
+    cyc = []
+    for k in range(n):
+        if k in slow:
+            cyc.append((DIVN_SLOW_NS, DIVN_SLOW_NS, tr_slow))
+        else:
+            cyc.append((DIVN_FAST_NS / 2, DIVN_SLOW_NS if k + 1 in slow else DIVN_FAST_NS / 2, trf))
+    return cyc
+
+
+def _divn_run(name, label, cycles, cl_pf, tmax_ns, vdd, pad_ns=0.05):
+    pwl, tstop, info = _divn_clock(cycles, pad_ns, vdd)
+    return dict(name=name, label=label, tmax=tmax_ns * 1e-9, tstop=tstop, pwl=pwl,
+                params=dict(cl=cl_pf * 1e-12)), info
+
+
+def _q_toggle_edges(d, vdd):
+    """Indices of the rising CLK edges after which Q changes (the last rising edge before each Q
+    50 % crossing), with the direction of the Q change."""
+    er = _edges(d, vdd)
+    out = []
+    for rising in (True, False):
+        for tq in L._cross(d["time"], d["v(q)"], 0.5 * vdd, rising):
+            k = int(np.searchsorted(er, tq)) - 1
+            if k >= 0:
+                out.append((k, rising))
+    return sorted(out)
+
+
+def _divn_tables(b, extra, slews=None, loads=None):
+    """CLK->Q tables of a divider.  A pre-run (cycles of DIVN_PRE_NS, SLEWS[0], LOADS[0]) gives the
+    first two rising CLK edges (index >= 2) after which Q changes (one rise, one fall) from the
+    power-up state.  Each table run then clocks fast up to them and makes those two edges slow
+    (table slew, DIVN_SLOW_NS phases, DIVN_SLOW_NS low before), so the counter state before the
+    timed edge is the same as in the uniform-clock bench, and Q is timed from those edges only."""
+    vdd = b.vdd
+    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    tmax = b.spec["tmax_ns"]
+    trf = L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO)
+    npre = 2 + 2 * b.spec["mod"] + 2      # the first two Q changes from edge 2 on lie within this
+    run, _ = _divn_run("pre", "divider pre-run (edges at which Q changes)",
+                       [(DIVN_PRE_NS / 2, DIVN_PRE_NS / 2, trf)] * npre, L.LOADS[0], DIVN_PRE_TMAX_NS, vdd,
+                       pad_ns=DIVN_PRE_NS / 2)
+    d = b.run(TEMPLATE, [run], ["v(clk)", "v(q)"], sub="pre", extra=extra)["pre"]
+    tog = [(k, r) for k, r in _q_toggle_edges(d, vdd) if k >= 2]
+    if len(tog) < 2 or tog[0][1] == tog[1][1]:
+        raise RuntimeError(f"{b.tag}: pre-run: Q did not rise and fall after edge 2 ({tog}); {b.wd}/pre")
+    k1, k2 = tog[0][0], tog[1][0]
+    b.log(f"[{b.tag}] Q changes after rising CLK edges {k1} and {k2} (pre-run)")
+    runs, infos = [], {}
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            r, info = _divn_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF",
+                                _divn_cycles(k2 + 1, (k1, k2), s / (L.SLEW_HI - L.SLEW_LO)), c, tmax, vdd,
+                                pad_ns=-0.05)
+            runs.append(r)
+            infos[r["name"]] = info
+    data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"], sub="table", extra=extra)
+    shape = (len(slews), len(loads))
+    tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "e_rise", "e_fall")}
+    caps_r, caps_f, leak = [], [], {}
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            d, info = data[f"tab_{i}_{j}"], infos[f"tab_{i}_{j}"]
+            t, q, idd = d["time"], d["v(q)"], -d["i(vdut)"]
+            er = _edges(d, vdd)
+            tg = _q_toggle_edges(d, vdd)
+            tg = [(k, r_) for k, r_ in tg if k >= k1]   # earlier ones settle in the low phase before k1
+            if [k for k, _ in tg] != [k1, k2]:
+                raise RuntimeError(f"{b.tag}: Q changed after edges {tg}, expected {k1}, {k2} "
+                                   f"(slew {s}, load {c}); {b.wd}/table")
+            got = {}
+            for k, rising in tg:
+                e = er[k]
+                tq = L._cross(t, q, 0.5 * vdd, rising)
+                tq = tq[tq > e][0]
+                _, _, th, _, tr = info[k]
+                if tq - e > th * 1e-9:
+                    raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s later than the high phase after CLK")
+                w0, w1 = e - 0.5 * tr * 1e-9, e + (th - 0.5 * tr) * 1e-9
+                got["rise" if rising else "fall"] = (tq - e, L._transition(t, q, tq, vdd, rising),
+                                                     vdd * L._integ(t, idd, w0, w1))
+            tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
+            tab["cell_fall"][i, j], tab["fall_transition"][i, j], tab["e_fall"][i, j] = got["fall"]
+            if i == 0 and j == 0:
+                iclk = -d["i(vclk)"]
+                ef = _edges(d, vdd, False)
+                wins = []
+                for k, (r50, f50, th, tl, tr) in enumerate(info):
+                    er_k = er[np.argmin(abs(er - r50 * 1e-9))]
+                    ef_k = ef[np.argmin(abs(ef - f50 * 1e-9))]
+                    caps_r.append(L._integ(t, iclk, er_k - 0.5 * tr * 1e-9, er_k + (th - 0.5 * tr) * 1e-9) / vdd)
+                    if ef_k + (tl - 0.5 * tr) * 1e-9 < t[-1]:
+                        caps_f.append(-L._integ(t, iclk, ef_k - 0.5 * tr * 1e-9, ef_k + (tl - 0.5 * tr) * 1e-9) / vdd)
+                    for e, ph in ((er_k, th), (ef_k, tl)):
+                        if ph >= DIVN_SLOW_NS and e + ph * 1e-9 < t[-1]:   # settled phases only
+                            wins.append((e + (0.9 * ph - 0.5 * tr) * 1e-9, e + (ph - 0.5 * tr) * 1e-9))
+                leak = _leak_states(d, ["CLK", "Q"], wins, vdd)
+    for k in ("cell_rise", "cell_fall"):
+        tab[k] *= 1e9
+    lk = float(np.mean(list(leak.values())))
+    cl = np.array(loads)[None, :] * 1e-12
+    win = DIVN_SLOW_NS * 1e-9
+    ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
+    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk, edges=(k1, k2),
+                cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
+
 # ---------------------------------------------------------------- dividers (div16, presc23)
-def divn_check(d, T_ns, vdd, mod, warm=6):
+def divn_check(d, T_ns, vdd, mod, warm=6, nper=3):
     """Q sampled 0.9 period after each rising CLK: valid levels; the sequence after `warm` samples is
-    periodic in `mod` over three periods with Q high (for 16: 8 samples, for 3: 1 sample) per period
+    periodic in `mod` over `nper` periods with Q high (for 16: 8 samples, for 3: 1 sample) per period
     and two level changes per period (the ideal divide-by-mod sequence, up to its phase)."""
     e = L._cross(d["time"], d["v(clk)"], 0.5 * vdd, True)
-    n = 3 * mod + 1
+    n = nper * mod + 1
     if len(e) < warm + n:
         return False
     bits = _sample(d, "v(q)", e[warm:warm + n] + 0.9 * T_ns * 1e-9, vdd)
     if (bits < 0).any():
         return False
     high = mod // 2 if mod % 2 == 0 else 1
-    per = [bits[k:k + mod] for k in range(0, 3 * mod, mod)]
+    per = [bits[k:k + mod] for k in range(0, nper * mod, mod)]
     return all(int(p.sum()) == high for p in per) and (bits[mod:] == bits[:-mod]).all() \
         and int((np.diff(bits[:mod + 1]) != 0).sum()) == 2
+
+
+RIPPLE_WARM, RIPPLE_PER = 16, 3   # ripple divider min_period: input cycles ignored, output periods checked
+
+
+def ripple_check(d, T_ns, vdd, mod, warm=RIPPLE_WARM, nper=RIPPLE_PER):
+    """Ripple divide-by-`mod` (Q delay spans several input periods at high rate, so Q is checked on
+    its own edges, the criterion of cedar.char.divn with fewer output periods): after `warm` rising
+    CLK edges, `nper` consecutive output periods (rising 50 % crossings of Q) each last `mod` input
+    periods within a quarter period, and Q swings above 0.8 VDD within the first half and below
+    0.2 VDD within the second half of each output period."""
+    t, q = d["time"], d["v(q)"]
+    e = L._cross(t, d["v(clk)"], 0.5 * vdd, True)
+    if len(e) <= warm:
+        return False
+    qr = L._cross(t, q, 0.5 * vdd, True)
+    qr = qr[qr >= e[warm]]
+    if len(qr) < nper + 1:
+        return False
+    T = T_ns * 1e-9
+    if (np.abs(np.diff(qr[:nper + 1]) / T - mod) > 0.25).any():
+        return False
+    for k in range(nper):
+        hi = (t >= qr[k]) & (t <= qr[k] + mod / 2 * T)
+        lo = (t >= qr[k] + mod / 2 * T) & (t <= qr[k + 1])
+        if q[hi].max() < 0.8 * vdd or q[lo].min() > 0.2 * vdd:
+            return False
+    return True
 
 
 def char_divn(b):
@@ -349,7 +510,7 @@ def char_divn(b):
     T = 2 * half
     mc_src = lambda: _src("mc", "mc", mc, [], s0, vdd) if mc is not None else ""
     extra = lambda T_: "\n".join([mc_src(), _q_load()])
-    r = _clock_tables(b, extra, b.spec["ncyc"], ["i(vmc)"] if mc is not None else [])
+    r = _divn_tables(b, extra(T))
     if mc is not None:
         # MC capacitance: MC toggled mid low phase with CLK running (dividing by 3 / 2); window 0.4 half
         tr = s0 / (L.SLEW_HI - L.SLEW_LO)
@@ -360,14 +521,18 @@ def char_divn(b):
                   ["v(clk)", "v(q)", "i(vmc)"], sub="mccap", extra=ex)["mccap"]
         r["mccap_rise"], r["mccap_fall"] = _pin_cap(
             d, "mc", vdd, [((t - tr) * 1e-9, (t + 0.4 * half) * 1e-9, v == 1) for t, v in ch])
-    warm = 6
-    nck = warm + 3 * mod + 2
+    ripple = b.spec.get("ripple", False)
+    warm, nper = (RIPPLE_WARM, RIPPLE_PER) if ripple else (DIVN_CHECK_WARM, DIVN_CHECK_PER)
+    # ripple: one more output period for the output delay (several input periods at high rate)
+    nck = warm + (nper + 1) * mod + 2 if ripple else warm + nper * mod + 2
+    check = (lambda d, P: ripple_check(d, P, vdd, mod, warm, nper)) if ripple else \
+        (lambda d, P: divn_check(d, P, vdd, mod, warm, nper))
 
     def mk(P, label):
         return L._edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, L.MINPER_LOAD_PF, nck, P / 100), extra(P)
 
     floor = s0 / (L.SLEW_HI - L.SLEW_LO)
-    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, lambda d, P: divn_check(d, P, vdd, mod, warm))
+    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, check)
     if per_bad <= 2 * floor * (1 + 1e-9):
         raise RuntimeError(f"{b.tag}: min_period search never failed")
     r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn")
@@ -381,15 +546,23 @@ def char_divn(b):
     cell = b.cell
     desc = [f"Bench tests/cases/lib_tspc.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew =",
             "index_1), Q loaded by an ideal capacitor (index_2)" + (f", MC held at {mc} (divide by {mod})." if mc is not None else "."),
-            f"Tables: half period {half:g} ns, {b.spec['ncyc']} rising edges; each Q edge timed (50 % -> 50 %)",
-            "from the last rising CLK edge before it (within one period), transitions 20-80 %.",
-            "Internal energy: VDD x supply charge in the half period after that edge - leakage - (Q rising) C VDD^2.",
-            "CLK capacitance: CLK source charge over the half period after each edge / VDD"
+            f"Tables: a pre-run (cycles of {DIVN_PRE_NS:g} ns, slew {L.SLEWS[0]} ns, load {L.LOADS[0]} pF) gives the",
+            f"first two rising CLK edges (from the 3rd) after which Q changes, here edges {r['edges'][0]} and {r['edges'][1]} (one Q rise, one",
+            f"Q fall).  Table runs clock the counter with {DIVN_FAST_NS:g} ns cycles (slew {L.SLEWS[0]} ns) and make those two edges slow:",
+            f"the table slew, low {DIVN_SLOW_NS:g} ns before, high {DIVN_SLOW_NS:g} ns and low {DIVN_SLOW_NS:g} ns after; Q must change",
+            "after exactly these edges.  Each Q edge timed (50 % -> 50 %) from its CLK edge, transitions 20-80 %;",
+            f"max step {b.spec['tmax_ns'] * 1e3:g} ps.",
+            f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after that edge - leakage - (Q rising) C VDD^2.",
+            "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
-            "Leakage: supply power in the last 10 % of each half period, per state (CLK, Q) seen, mean.",
-            f"min_period: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF;",
-            f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
-            f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for 3 output periods after {warm} input cycles.",
+            f"Leakage: supply power in the last 10 % of each {DIVN_SLOW_NS:g} ns phase, per state (CLK, Q) seen, mean.",
+            f"min_period: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
+            *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
+               f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
+               "within a quarter period, Q above 0.8 VDD in the first and below 0.2 VDD in the second half of each."]
+              if ripple else
+              [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
+               f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
             f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",
             "No ff group: the cell's Verilog is structural (child cells carry the state).",
             "Not modelled: " + ("MC setup/hold to CLK (MC is a static mode input here; " 
@@ -527,7 +700,7 @@ def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
             tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf])["tables"]
         else:
             ex = lambda T_: "\n".join([_src("mc", "mc", mc, [], s0, b.vdd) if mc is not None else "", _q_load()])
-            tab = _clock_tables(b, ex, b.spec["ncyc"], [], [slew_ns], [load_pf])["tables"]
+            tab = _divn_tables(b, ex(2 * half), [slew_ns], [load_pf])["tables"]
     return {k: float(tab[k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
