@@ -284,7 +284,13 @@ def _inv_arcs(b, d, out, ev_r, ev_f, P):
     return got
 
 
-def characterise_inv(b: DBench, loads=L.LOADS):
+# inverter load axis: up to the library's middle load.  At the largest (L.LOADS[-1] = 64.8 fF) the
+# generator-timed pre-charge (PRE_B low pulse, its width fixed by cedar_clkgen3) charges an output only to
+# about 0.57 V (tt) / 0.535 V (ss) before the evaluation: no valid output, so that load is out of range.
+INV_LOADS = [L.LOADS[0], round(0.5 * (L.LOADS[0] + L.LOADS[1]), 5), L.LOADS[1]]
+
+
+def characterise_inv(b: DBench, loads=INV_LOADS):
     np = _np()
     vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
     data = b.run(_dut_runs(b, loads, ncyc), "table")
@@ -397,19 +403,53 @@ def characterise_ff(b: DBench, loads=L.LOADS, search=True):
                  tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
         return _ff_check(b, b.run([r], "bisect")["chk"], Pn)
 
-    if not run_at(PER_HI_NS, f"min_period check {PER_HI_NS} ns (must pass)"):
-        raise RuntimeError(f"{b.tag}: fails at {PER_HI_NS} ns")
-    if run_at(PER_LO_NS, f"min_period check {PER_LO_NS} ns (must fail)"):
-        raise RuntimeError(f"{b.tag}: search never fails ({PER_LO_NS} ns passes)")
-    good, bad, n = PER_HI_NS, PER_LO_NS, 0
+    def run_pair(hi, lo):
+        """Both bracket ends in ONE ngspice session: (hi passes, lo passes)."""
+        n = CHECK_WARM + CHECK_CYC + 2
+        rr = [dict(name=nm, label=f"min_period bracket {Pn:.4f} ns", clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n,
+                   cl=L.MINPER_LOAD_PF, tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
+              for nm, Pn in (("hi", hi), ("lo", lo))]
+        dd = b.run(rr, "bracket")
+        return _ff_check(b, dd["hi"], hi), _ff_check(b, dd["lo"], lo)
+
+    # bracket: around 1 / the measured toggle rate of the family's divider (build/char), checked
+    # (hi must pass, lo must fail); if not, the wide bracket PER_HI_NS / PER_LO_NS
+    hi, lo, src = PER_HI_NS, PER_LO_NS, "wide"
+    t_meas = measured_period_ns(b.cell, b.corner)
+    if t_meas:
+        ok_hi, ok_lo = run_pair(BRACKET_HI * t_meas, BRACKET_LO * t_meas)
+        if ok_hi and not ok_lo:
+            hi, lo, src = BRACKET_HI * t_meas, BRACKET_LO * t_meas, "measured"
+        b.log(f"[{b.tag}] bracket {BRACKET_HI * t_meas:.4f}/{BRACKET_LO * t_meas:.4f} ns: {ok_hi}/{ok_lo}")
+    if src == "wide":
+        ok_hi, ok_lo = run_pair(hi, lo)
+        if not ok_hi:
+            raise RuntimeError(f"{b.tag}: fails at {hi} ns")
+        if ok_lo:
+            raise RuntimeError(f"{b.tag}: search never fails ({lo} ns passes)")
+    good, bad, n = hi, lo, 0
     while good / bad > L.BISECT_RATIO:
         mid = (good * bad) ** 0.5
         n += 1
         ok = run_at(mid, f"min_period step {n}: {mid:.4f} ns")
         good, bad = (mid, bad) if ok else (good, mid)
         b.log(f"[{b.tag}] min_period {mid:.4f} ns {'pass' if ok else 'fail'}")
-    res.update(min_period=good, min_period_fail=bad, bisect_steps=n)
+    res.update(min_period=good, min_period_fail=bad, bisect_steps=n, bracket=(hi, lo, src))
     return res
+
+
+BRACKET_HI, BRACKET_LO = 1.2, 0.8    # min_period bracket around the measured 1/fmax (checked before use)
+
+
+def measured_period_ns(cell, corner):
+    """1 / measured max toggle rate (ns) of the cell's divider (the dff: the same family's div2), from
+    build/char/<div2>/<corner>.json; None if not measured."""
+    import json
+    f = L.REPO / "build" / "char" / cell.replace("_dff", "_div2") / f"{corner}.json"
+    if not f.exists():
+        return None
+    fmax = json.loads(f.read_text()).get("fmax_hz")
+    return 1e9 / fmax if fmax else None
 
 
 def _ff_check_tab(b, d):
@@ -462,7 +502,7 @@ def body_inv(cell, r):
     for o in ("Y", "Y_B"):
         f = "!A" if o == "Y" else "A"
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{f}";',
-               f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+               f"      max_capacitance : {L._fmt(r['loads'][-1])};"]
         Lx += _arc(r, o, "EVAL", "combinational_fall", "negative_unate", only="fall")
         Lx.append("    }")
     return Lx
@@ -506,7 +546,9 @@ def desc_dut(cell, r):
                   "false rail falls to 0 while the true one rises from there to VDD without crossing 50 %; the 50 %",
                   "rise of an output happens in the equalise phase (EQ_B), data-independent.  So, as for TDPL, the",
                   "evaluate arc is combinational_fall only (no cell_rise)."]
-        d += ["Not modelled: internal power, PRE_B/DIS/EQ_B arcs (data-independent pre-charge/discharge), data",
+        d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {L.LOADS[-1]} pF the pre-charge pulse (width",
+              "fixed by the generator) leaves the outputs near VDD/2 before evaluation (simulated, tt and ss).",
+              "Not modelled: internal power, PRE_B/DIS/EQ_B arcs (data-independent pre-charge/discharge), data",
               "setup to EVAL (data must be stable before EVAL rises; the bench changes it in the discharge phase)."]
     else:
         div = "div2" in cell
@@ -520,7 +562,10 @@ def desc_dut(cell, r):
               + ("" if div else " (D = 1,0,1,...)") + ".",
               "The EVAL period equals the CLK period, so this is the cell's period AS CLOCKED BY cedar_clkgen3;",
               "it may be set by the generator (its phases fail first), not the flip-flop.",
-              f"Search: passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
+              f"Search: passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns (bracket "
+              f"{r['bracket'][0]:.4g} ns pass / {r['bracket'][1]:.4g} ns fail, "
+              + ("around 1/fmax measured by cedar.char on the family's div2" if r['bracket'][2] == "measured" else "wide")
+              + ").",
               "Not modelled: internal power; setup/hold of D (D is sampled by a dynamic stage during the whole",
               "EVAL-high phase: D must be stable from before EVAL rises to after EVAL falls; not bisected);",
               "min_pulse_width of EVAL (its width is fixed by the generator); reset (none; initial state unknown)."]
@@ -555,7 +600,7 @@ def generate(cell, corner, out_dir=L.LIB_DIR, log=print, workdir=None):
     text = path.read_text()
     # 1 x 3 template (load only: the phase slew is fixed by the generator)
     tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
-            f"    index_1 ({L._row(L.LOADS)});", "  }"]
+            f"    index_1 ({L._row(r['loads'])});", "  }"]
     text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)
     text = text.replace("python -m cedar.views.liberty " + cell, "python -m cedar.views.liberty_dualrail " + cell)
     path.write_text(text)

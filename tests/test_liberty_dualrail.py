@@ -1,0 +1,152 @@
+"""Liberty views of the dual-rail family (views/lib/<cell>_<corner>.lib, made by
+cedar/views/liberty_dualrail.py from extracted-netlist ngspice runs, the dual-rail cells driven by the
+extracted cedar_clkgen3): OpenSTA reads each file and reports every arc; one arc per cell and corner
+(the first timing group, middle table point) re-simulated lies within 10 % of its table value, and a
+copy with that arc's cell_fall halved is caught by the same comparison; the dividers' min_period agrees
+with the measured max toggle rate (build/char/<cell>/<corner>.json, generator-limited) within 10 %, and
+a copy with min_period halved is caught."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cedar.views import liberty as L
+from cedar.views import liberty_dualrail as D
+
+REPO = Path(__file__).resolve().parents[1]
+CORNERS = list(L.CORNERS)
+TOL = 0.10
+SLEW, LOAD = L.SLEWS[1], L.LOADS[1]
+# cells of the family whose Liberty has been generated at every corner
+CELLS = [c for c in D.SPECS if all((L.LIB_DIR / f"{c}_{k}.lib").exists() for k in CORNERS)]
+
+pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
+                                reason="needs OpenSTA and ngspice")
+
+# OpenSTA report_lib_cell arc role per Liberty timing_type
+STA_KIND = {"combinational": "combinational", "combinational_fall": "combinational",
+            "combinational_rise": "combinational", "falling_edge": "Reg Clk to Q", "rising_edge": "Reg Clk to Q"}
+
+
+def lib_path(cell, corner):
+    p = L.LIB_DIR / f"{cell}_{corner}.lib"
+    assert p.exists(), f"{p.relative_to(REPO)} missing: python -m cedar.views.liberty_dualrail {cell}"
+    return p
+
+
+def timing_groups(lib, cell):
+    return [(pin.args[0], t) for pin in lib.cell(cell).sub("pin") for t in pin.sub("timing")]
+
+
+def test_family_has_views():
+    assert CELLS, "no dual-rail Liberty generated"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
+    p = lib_path(cell, corner)
+    lib = L.read(p)
+    r = L.sta_check(cell, p, workdir=tmp_path)
+    assert r["ok"], r["errors"] or r["out"][-2000:]
+    tg = timing_groups(lib, cell)
+    assert tg, "no timing arcs"
+    for pin, t in tg:
+        rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
+        got = [a for a in r["arcs"] if a[0] == rel and a[1] == pin and a[2] == STA_KIND[tt]]
+        assert got, f"OpenSTA does not report {rel} -> {pin} ({tt}): {r['arcs']}"
+        d = r["paths"].get(pin.lower())
+        assert d and d > 0, f"no timed path to {pin}: {r['out'][-1500:]}"
+
+
+def test_sta_check_catches_arc_on_missing_pin(tmp_path):
+    cell = CELLS[0]
+    p = lib_path(cell, "tt")
+    rel = timing_groups(L.read(p), cell)[0][1].get("related_pin")
+    bad = tmp_path / p.name
+    bad.write_text(p.read_text().replace(f'related_pin : "{rel}";', f'related_pin : "{rel}X";', 1))
+    assert not L.sta_check(cell, bad, workdir=tmp_path / "b")["ok"], "an arc on a missing pin was not caught"
+
+
+def first_arc(lib, cell):
+    pin, t = timing_groups(lib, cell)[0]
+    return pin, {k: L.table_lookup(lib, t.one(k), SLEW, LOAD) for k in ("cell_rise", "cell_fall")
+                 if t.sub("cell_rise" if k == "cell_rise" else "cell_fall")}
+
+
+def check_arc(cell, lib_file, measured):
+    lib = L.read(lib_file)
+    pin, tab = first_arc(lib, cell)
+    assert "cell_fall" in tab
+    bad = []
+    for k, v in tab.items():
+        m = measured[pin][k]
+        if abs(v - m) > TOL * m:
+            bad.append(f"{pin} {k}: Liberty {v:.4f} ns, re-simulated {m:.4f} ns")
+    return bad
+
+
+def _damaged(src, dst):
+    """Copy with the values of the first cell_fall table (the first timing group's) halved."""
+    text = src.read_text()
+    i = text.index("cell_fall (")
+    a, j = text.index("values", i), text.index("}", i)
+    block = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e-?\d+)?)(?![\w.])", lambda m: f"{float(m.group(1)) / 2:.5g}", text[a:j])
+    dst.write_text(text[:a] + block + text[j:])
+    return dst
+
+
+@pytest.fixture(scope="module")
+def resim(tmp_path_factory):
+    cache = {}
+
+    def get(cell, corner):
+        if (cell, corner) not in cache:
+            cache[(cell, corner)] = D.resimulate_arc(cell, corner, LOAD, slew_ns=SLEW,
+                                                     workdir=tmp_path_factory.mktemp(f"{cell}_{corner}"))
+        return cache[(cell, corner)]
+    return get
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim, tmp_path):
+    p = lib_path(cell, corner)
+    m = resim(cell, corner)
+    assert check_arc(cell, p, m) == []
+    bad = _damaged(p, tmp_path / p.name)
+    assert L.read(bad)
+    assert check_arc(cell, bad, m), "a Liberty with cell_fall halved was not caught"
+
+
+def measured_period_ns(cell, corner):
+    f = REPO / "build" / "char" / cell / f"{corner}.json"
+    assert f.exists(), f"{f.relative_to(REPO)} missing: make char"
+    return 1e9 / json.loads(f.read_text())["fmax_hz"]
+
+
+DIVS = [c for c in CELLS if "div2" in c]
+
+
+def _scaled_min_period(src, dst, factor):
+    dst.write_text(re.sub(r"(min_period : )([\d.eE+-]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.5g}",
+                          src.read_text()))
+    return dst
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", DIVS)
+def test_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
+    """OpenSTA's min-period check (Liberty min_period of EVAL) within 10 % of 1 / measured fmax.  Both
+    are limited by the clock generator (build/char json: fmax_limited_by), not by the divider."""
+    p = lib_path(cell, corner)
+    t = measured_period_ns(cell, corner)
+    r = L.sta_check(cell, p, period_ns=t, workdir=tmp_path / "a")
+    assert r["ok"], r["errors"]
+    print(f"{cell} {corner}: Liberty min_period check {r['min_period_check']} ns; measured 1/fmax {t:.4f} ns")
+    assert r["min_period_check"] is not None, r["out"][-1500:]
+    assert abs(r["min_period_check"] - t) <= TOL * t
+    h = L.sta_check(cell, _scaled_min_period(p, tmp_path / "half.lib", 0.5), period_ns=t, workdir=tmp_path / "b")
+    assert h["ok"] and abs(h["min_period_check"] - t) > TOL * t, "halved min_period not caught"
