@@ -244,15 +244,20 @@ DIV2 = [c for c in CELLS if c.endswith("_div2")]
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 @pytest.mark.parametrize("cell", DIV2)
 def test_div2_model_toggles_on_rising_clk(cell, tmp_path):
-    """Q toggles once per rising CLK edge, after the Liberty clock-to-Q delay (needs the Liberty)."""
+    """Q toggles once per active clock edge (the Liberty ff's clocked_on: rising CLK, or falling EVAL
+    for the dual-rail dividers), after the Liberty clock-to-Q delay (needs the Liberty)."""
     text = verilog.model(cell)
     lib = liberty.read(verilog.liberty_path(cell))
-    d = liberty.arc_delay(lib, cell, "Q", "CLK", verilog.SLEW_NS, verilog.LOAD_PF)
+    clocked_on = lib.cell(cell).sub("ff")[0].get("clocked_on").strip().strip('"')
+    falling = clocked_on.startswith("!")
+    pin = clocked_on.lstrip("!").strip()
+    tt = ("falling_edge",) if falling else ("rising_edge",)
+    d = liberty.arc_delay(lib, cell, "Q", pin, verilog.SLEW_NS, verilog.LOAD_PF, tt)
     (tmp_path / "m.v").write_text(text)
     (tmp_path / "tb.v").write_text(f"""`timescale 1ps/1ps
 `define CEDAR_INIT0
 module tb; reg clk=0; wire q;
-{cell} u(.CLK(clk), .Q(q));
+{cell} u(.{pin}(clk), .Q(q));
 always #2000 clk = ~clk;
 initial #20000 $finish;
 always @(q) $display("Q %0t %b", $time, q);
@@ -261,10 +266,15 @@ endmodule
     subprocess.run(["iverilog", "-gspecify", "-DCEDAR_INIT0", "-o", tmp_path / "sim", tmp_path / "tb.v", tmp_path / "m.v"], check=True)
     out = subprocess.run(["vvp", "-n", tmp_path / "sim"], capture_output=True, text=True, check=True).stdout
     ev = [(int(l.split()[1]), l.split()[2]) for l in out.splitlines() if l.startswith("Q ")]
-    # the power-up X -> 0 of CEDAR_INIT0 reaches Q through the specify path before any clock edge:
-    # only changes after the first rising edge (2000 ps) are clock-to-Q events
-    ev = [e for e in ev if e[1] in "01" and e[0] > 2000]
-    # rising CLK edges at 2000, 6000, 10000, ... -> Q toggles at each, after the rise/fall delay
-    want = [(2000 + 4000 * k + round(d["rise" if k % 2 == 0 else "fall"] * 1000), "1" if k % 2 == 0 else "0")
-            for k in range(5)]
-    assert ev[:5] == want, out
+    # active edges: rising at 2000, 6000, ... or falling at 4000, 8000, ...; the power-up X -> 0 of
+    # CEDAR_INIT0 reaches Q before the first active edge and is not a clock-to-Q event
+    t0 = 4000 if falling else 2000
+    before = [e for e in ev if e[1] in "01" and e[0] <= t0]
+    q0 = before[-1][1] if before else "0"        # Q at power-up (Q = IQ or IQN, per the Liberty)
+    ev = [e for e in ev if e[1] in "01" and e[0] > t0]
+    want = []
+    for k in range(4):
+        v = "1" if (q0 == "0") == (k % 2 == 0) else "0"
+        want.append((t0 + 4000 * k + round(d["rise" if v == "1" else "fall"] * 1000), v))
+    ev = ev[:4]
+    assert ev == want, out
