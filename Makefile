@@ -84,7 +84,7 @@ report: char | $(VENV_OK)
 
 # test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
 # the tests compare Liberty min_period with the measured toggle rates: the divide-by-two sweeps run first
-test: venv cells pex build/char/div2.ok
+test: venv cells pex build/char/div2_lib.ok
 	$(PY) -m pytest -q tests
 
 clean:

@@ -11,6 +11,11 @@ build/char/div2.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok | 
 	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 --jobs 2
 	@touch $@
 
+# the same sweeps for the library's single-clock dividers only: what `make test` compares Liberty with
+build/char/div2_lib.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok | $(VENV_OK)
+	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 --jobs 2
+	@touch $@
+
 # divide-by-16 and the 2/3 prescaler (both moduli and switching)
 build/char/divn.ok: build/cedar_tspc_div16/pex.ok build/cedar_presc23/pex.ok | $(VENV_OK)
 	$(PY) -m cedar.char.divn

@@ -11,7 +11,8 @@ import pytest
 from cedar.char import analyse, bench, divn
 from cedar.char import config as C
 
-FREQ = {"cedar_tspc_div16": 1e9, "cedar_presc23": 0.5e9}
+# the divide-by-16 is checked cycle by cycle against its model at tt and ss in test_equiv.py
+FREQ = {"cedar_presc23": 0.5e9}
 
 
 def run(cell, corner, netlist, wd):

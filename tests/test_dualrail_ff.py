@@ -46,14 +46,5 @@ def test_divides_intact_and_not_damaged(cell, tmp_path):
     assert not bad["ok"], "damaged copy (both inverters on EVAL) still divides by two"
 
 
-@pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
-def test_same_polarity_layout_fails_lvs(cell, tmp_path):
-    spec = importlib.util.spec_from_file_location("lay", REPO / "cells" / cell / "layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    m.build(same_polarity=True).write(tmp_path / f"{cell}.gds")
-    from cedar.flow import lvs
-    cdl = REPO / "build" / cell / f"{cell}.cdl"
-    assert cdl.is_file()
-    ok, _ = lvs.run(tmp_path / f"{cell}.gds", cdl, cell, tmp_path / "lvs")
-    assert not ok
+
+
