@@ -1,6 +1,8 @@
-# cedar_lib: 400 MHz on the kit flops around the CEDAR cells (the xor chain collecting every CEDAR
-# output is ~1.65 ns of kit gates: 1 GHz gave -0.65 ns on kit-only paths); I/O at 20 % of the period.
-set clk_period 2.5
+# cedar_lib: 200 MHz on the kit flops around the CEDAR cells.  The block holds the dual-rail cells,
+# whose three-phase generator is valid up to 425 MHz (tt) / 250 MHz (ss) and whose clock-to-output
+# arcs are 0.8-1.2 ns; a path from a kit flop through the generator and the kit xor chain needed
+# 3.46 ns at tt (ORFS final STA with 2.5 ns: -0.96 ns).  I/O at 20 % of the period.
+set clk_period 5.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports {rst_n din}]
 set_output_delay [expr 0.2 * $clk_period] -clock clk [get_ports dout]
