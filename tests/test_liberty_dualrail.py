@@ -19,8 +19,11 @@ REPO = Path(__file__).resolve().parents[1]
 CORNERS = list(L.CORNERS)
 TOL = 0.10
 SLEW, LOAD = L.SLEWS[1], L.LOADS[1]
-# cells of the family whose Liberty has been generated at every corner
-CELLS = [c for c in D.SPECS if all((L.LIB_DIR / f"{c}_{k}.lib").exists() for k in CORNERS)]
+
+from cedar.views.lef import all_cells  # noqa: E402
+
+# the library's dual-rail cells (LIB_CELLS); every one must have both corners' Liberty
+CELLS = [c for c in D.SPECS if c in all_cells()]
 
 pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
                                 reason="needs OpenSTA and ngspice")
