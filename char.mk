@@ -46,8 +46,22 @@ build/char/clkgen.ok: build/cedar_clkgen3/pex.ok | $(VENV_OK)
 	$(PY) cells/cedar_clkgen3/char.py --mode extracted
 	@touch $@
 
+# supply charge per previous/next data pair of the data flip-flops (TDPL, CRTDPL; TSPC baseline),
+# balanced (Q = Q_B = 2 fF) and unbalanced (Q 8 fF, Q_B 2 fF) loads, both corners: one run per file
+FF_CHARGE := $(foreach c,cedar_tdpl_dff cedar_crtdpl_dff cedar_tspc_dff,$(foreach k,tt ss,$(foreach l,balanced unbalanced,build/char/$(c)/charge_$(k)_$(l).json)))
+$(FF_CHARGE): build/char/%.json: build/cedar_tdpl_dff/pex.ok build/cedar_crtdpl_dff/pex.ok build/cedar_tspc_dff/pex.ok build/cedar_clkgen3/pex.ok | $(VENV_OK)
+	@cell=$$(echo $* | cut -d/ -f1); \
+	  k=$$(echo $* | sed 's|.*/charge_||' | cut -d_ -f1); l=$$(echo $* | sed 's|.*_||'); \
+	  echo "[ff charge] $$cell corner $$k loads $$l"; \
+	  $(PY) -m cedar.char.dualrail_ff_charge $$cell --corner $$k --loads $$l --json $@ > /dev/null
+# leakage of the dual-rail divide-by-two slices (CLK stopped low in two states, and high)
+FF_LEAK := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/leak_$(k).json))
+$(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok | $(VENV_OK)
+	@cell=$$(echo $* | cut -d/ -f1); k=$$(echo $* | sed 's|.*leak_||'); echo "[ff leak] $$cell corner $$k"; \
+	  $(PY) -m cedar.char.dualrail_ff_leak $$cell --corner $$k --json $@ > /dev/null
+
 # TDPL / CRTDPL divide-by-two slices clocked by the extracted generator, then their summary JSON
-build/char/dualrail_ff.ok: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/char/clkgen.ok | $(VENV_OK)
+build/char/dualrail_ff.ok: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/char/clkgen.ok $(FF_CHARGE) $(FF_LEAK) | $(VENV_OK)
 	for c in cedar_tdpl_div2 cedar_crtdpl_div2; do for k in tt ss; do \
 	  $(PY) -m cedar.char.dualrail_ff $$c --corner $$k || exit 1; done; done
 	$(PY) -m cedar.char.dualrail_ff_summary

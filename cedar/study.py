@@ -197,6 +197,31 @@ def main():
         a, b = inv_e.get(("cedar_tdpl_inv", corner)), inv_e.get(("cedar_crtdpl_inv", corner))
         if a and b:
             md.append(f"\n{corner}: CRTDPL inverter energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; the seed claims 60 % at 45 nm).")
+    # data flip-flops on the supply-charge bench (issue 6): dual-rail beside the TSPC baseline
+    md += ["", "## Data flip-flops on the supply-charge bench (extracted, 200 MHz, generator-driven dual-rail)", "",
+           "Charge of cycle k: the flip-flop's own supply from CLK rise k to CLK rise k+1; pair = (bit k-1, bit k);",
+           "the three-phase generator's charge is stated apart.  Loads: balanced Q = Q_B = 2 fF, unbalanced Q 8 fF,",
+           "Q_B 2 fF (TSPC: Q only).", "",
+           "| cell | corner | loads | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | generator (fC) | logic fails |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    ff_e = {}
+    for cell in ("cedar_tdpl_dff", "cedar_crtdpl_dff", "cedar_tspc_dff"):
+        for corner in CORNERS:
+            for loads in ("balanced", "unbalanced"):
+                d = jload(f"char/{cell}/charge_{corner}_{loads}.json")
+                if not d:
+                    continue
+                pp = " / ".join(f"{d['per_pair'][p]['mean_fC']:.2f}" for p in ("00", "01", "10", "11"))
+                gen = f"{d['q_gen_fC']:.1f}" if "tspc" not in cell else "–"
+                md.append(f"| `{cell}` | {corner} | {loads} | {d['energy_fJ']:.2f} | {pp} | {d['ned']:.3f} | {d['nsd']:.3f} | "
+                          f"{gen} | {d['func_fail']}/{d['ncycles']} |")
+                if loads == "balanced":
+                    ff_e[(cell, corner)] = d["energy_fJ"]
+    for corner in CORNERS:
+        a, b = ff_e.get(("cedar_tdpl_dff", corner)), ff_e.get(("cedar_crtdpl_dff", corner))
+        if a and b:
+            md.append(f"\n{corner}: CRTDPL flip-flop energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; "
+                      "the seed claims about 50 % at 45 nm).")
     md += ["", "## Context (not SG13G2 figures)", "",
            "The client's papers report, at 45 nm, about 60 % energy saved by the charge-recycling TDPL inverter",
            "and about 50 % by its flip-flop over TDPL, and SABL-style gates with constant charge per cycle.  The",

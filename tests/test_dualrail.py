@@ -76,13 +76,16 @@ def _drop_recycler(body):
     return kept
 
 
-def test_crtdpl_without_recycler_is_caught(tmp_path):
-    good = dpa.run("cedar_crtdpl_inv", "tt", workdir=tmp_path / "good", nbits=NB)
+@pytest.mark.parametrize("mode", ["schematic", "extracted"])
+def test_crtdpl_without_recycler_is_caught(mode, tmp_path):
+    """mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR
+    removed, driven by the extracted generator (build/<cell>/pex, make pex)."""
+    good = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "good", nbits=NB)
     _pairs_present(good)
     assert good["func_fail"] == 0
-    dut = dpa.mutate(dpa.netlist("cedar_crtdpl_inv", "schematic"), "cedar_crtdpl_inv",
+    dut = dpa.mutate(dpa.netlist("cedar_crtdpl_inv", mode), "cedar_crtdpl_inv",
                      tmp_path / "crtdpl_nompr.spice", _drop_recycler)
-    bad = dpa.run("cedar_crtdpl_inv", "tt", workdir=tmp_path / "bad", dut_netlist=dut, nbits=NB)
+    bad = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "bad", dut_netlist=dut, nbits=NB)
     # asserted effect: without the equaliser the outputs stay latched from the previous cycle, so the
     # charge depends on whether the data changed (pairs 01/10 against 00/11): NED jumps
     same = [bad["per_pair"][p]["mean"] for p in ("00", "11")]

@@ -20,7 +20,8 @@ COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (eva
 SPECS = {
     "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
     "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True),
-    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002),
+    # fast_ns: period of the counting edges of the table runs; the prescaler's min_period is ~0.8 ns (tt)
+    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002, fast_ns=2.0),
 }
 # cedar_presc23_ctl NOT registered: its extracted netlist is not combinational in the evaluate phase
 # (YB is pulled low while CLK is high and, once evaluated after CLK falls, does not follow A rising
@@ -346,8 +347,8 @@ def _divn_clock(cycles, tstop_pad, vdd):
     return " ".join(f"{a * 1e-9:.9g} {b:g}" for a, b in pts), tstop * 1e-9, info
 
 
-def _divn_cycles(n, slow, tr_slow):
-    """n cycles, fast (DIVN_FAST_NS, slew SLEWS[0]) except those in `slow` (slew tr_slow, high and low
+def _divn_cycles(n, slow, tr_slow, fast_ns=DIVN_FAST_NS):
+    """n cycles, fast (fast_ns, slew SLEWS[0]) except those in `slow` (slew tr_slow, high and low
     DIVN_SLOW_NS, and the low phase before them DIVN_SLOW_NS)."""
     trf = L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO)
     cyc = []
@@ -355,7 +356,7 @@ def _divn_cycles(n, slow, tr_slow):
         if k in slow:
             cyc.append((DIVN_SLOW_NS, DIVN_SLOW_NS, tr_slow))
         else:
-            cyc.append((DIVN_FAST_NS / 2, DIVN_SLOW_NS if k + 1 in slow else DIVN_FAST_NS / 2, trf))
+            cyc.append((fast_ns / 2, DIVN_SLOW_NS if k + 1 in slow else fast_ns / 2, trf))
     return cyc
 
 
@@ -402,7 +403,8 @@ def _divn_tables(b, extra, slews=None, loads=None):
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             r, info = _divn_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF",
-                                _divn_cycles(k2 + 1, (k1, k2), s / (L.SLEW_HI - L.SLEW_LO)), c, tmax, vdd,
+                                _divn_cycles(k2 + 1, (k1, k2), s / (L.SLEW_HI - L.SLEW_LO),
+                                             b.spec.get("fast_ns", DIVN_FAST_NS)), c, tmax, vdd,
                                 pad_ns=-0.05)
             runs.append(r)
             infos[r["name"]] = info
@@ -548,7 +550,7 @@ def char_divn(b):
             "index_1), Q loaded by an ideal capacitor (index_2)" + (f", MC held at {mc} (divide by {mod})." if mc is not None else "."),
             f"Tables: a pre-run (cycles of {DIVN_PRE_NS:g} ns, slew {L.SLEWS[0]} ns, load {L.LOADS[0]} pF) gives the",
             f"first two rising CLK edges (from the 3rd) after which Q changes, here edges {r['edges'][0]} and {r['edges'][1]} (one Q rise, one",
-            f"Q fall).  Table runs clock the counter with {DIVN_FAST_NS:g} ns cycles (slew {L.SLEWS[0]} ns) and make those two edges slow:",
+            f"Q fall).  Table runs clock the counter with {b.spec.get('fast_ns', DIVN_FAST_NS):g} ns cycles (slew {L.SLEWS[0]} ns) and make those two edges slow:",
             f"the table slew, low {DIVN_SLOW_NS:g} ns before, high {DIVN_SLOW_NS:g} ns and low {DIVN_SLOW_NS:g} ns after; Q must change",
             "after exactly these edges.  Each Q edge timed (50 % -> 50 %) from its CLK edge, transitions 20-80 %;",
             f"max step {b.spec['tmax_ns'] * 1e3:g} ps.",

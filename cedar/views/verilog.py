@@ -90,10 +90,25 @@ def structural(cell: str, kids) -> str:
     return "\n".join(L) + "\n"
 
 
+# Hierarchical cells whose Verilog is behavioural (state of each child written out) because a child
+# has no model of its own.  cedar_presc23 = xfb (TSPC DFF, D = DB, Q = Q) + xfa (TSPC DFF, D = Q,
+# Q = A) + xctl (cedar_presc23_ctl: a SABL dynamic AND of A and MC that evaluates when CLK falls and
+# holds its result until CLK rises, YB = !(A & MC); static DB = !(B | !YB) with B = Q).
+# The ctl's evaluate-once behaviour is not expressible in Liberty as characterised, so it has no
+# library view of its own; its state here is `yb`, taken at the falling CLK edge.
+BEHAVIOUR = {
+    "cedar_presc23": ["  reg iq, ia, yb;  // xfb.Q, xfa.Q, xctl evaluated YB",
+                      "`ifdef CEDAR_INIT0", "  initial begin iq = 1'b0; ia = 1'b0; yb = 1'b1; end", "`endif",
+                      "  always @(negedge CLK) yb <= ~(ia & MC);",
+                      "  always @(posedge CLK) begin iq <= ~iq & yb; ia <= iq; end",
+                      "  assign Q = iq;"],
+}
+
+
 def model(cell: str, lib_path: Path | None = None, slew_ns: float = SLEW_NS, load_pf: float = LOAD_PF,
           pins: dict[str, str] | None = None) -> str:
     """Verilog of `cell`; pins (name -> INPUT/OUTPUT) default to the schematic's."""
-    if lib_path is None and pins is None:
+    if lib_path is None and pins is None and cell not in BEHAVIOUR:
         kids = children(cell)
         if kids:
             return structural(cell, kids)
@@ -143,7 +158,9 @@ def model(cell: str, lib_path: Path | None = None, slew_ns: float = SLEW_NS, loa
             sens.append("posedge clr")
             body = f"if (clr) iq <= 1'b0; else {body}"
         L.append(f"  always @({' or '.join(sens)}) {body}")
-    for o in outs:
+    if cell in BEHAVIOUR:
+        L += BEHAVIOUR[cell]
+    for o in outs if cell not in BEHAVIOUR else []:
         f = c.one("pin", o).get("function")
         if not f:
             raise RuntimeError(f"{cell}: output {o} has no function in {lib_path.name}")
