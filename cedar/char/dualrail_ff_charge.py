@@ -10,7 +10,7 @@ cycle k = integral of the cell's own supply current from CLK rise k to CLK rise 
 cells: evaluation of bit k, latch update, discharge, pre-charge); pair = (bit k-1, bit k).
 NED = (max - min) / max and NSD = sigma / mean over all checked cycles.  Logic: Q at the end of
 each cycle window must equal the bit taken in it (dual-rail: bit k; TSPC: bit k+1 taken at the
-rise that ends... see sample()).  Loads: balanced Q = Q_B = 2 fF; unbalanced Q 8 fF, Q_B 2 fF
+rise that opens the window).  Loads: balanced Q = Q_B = 2 fF; unbalanced Q 8 fF, Q_B 2 fF
 (TSPC has no Q_B: Q 2 / 8 fF).
 """
 from __future__ import annotations
@@ -92,8 +92,9 @@ def run(cell, corner, mode="extracted", loads="balanced", workdir=None):
         qd = -integ(tt_[m], w["i(vdrv)"][m])
         qg = -integ(tt_[m], w["i(vgen)"][m])
         # dual-rail: bit k taken at the CLK fall (k + 0.5) T -> Q at the end of the window
-        # TSPC: bit k is D during the rising edge at (k + 1) T -> Q late in the next window
-        ts = a1 - 0.02 * T if not tspc else a1 + 0.45 * T
+        # TSPC: bit k (valid at D from (k - 1/4) T to (k + 3/4) T) is taken at the rising edge k T that
+        # opens the window -> Q sampled 0.45 T into the window
+        ts = a1 - 0.02 * T if not tspc else a0 + 0.45 * T
         vq = float(np.interp(ts, tt_, w["v(q)"]))
         ok = (vq > HIGH * vdd) if b[k] else (vq < LOW * vdd)
         rows.append(dict(k=k, pair=f"{b[k-1]}{b[k]}", q=q, q_drv=qd, q_gen=qg, ok=bool(ok)))

@@ -506,6 +506,7 @@ def ripple_check(d, T_ns, vdd, mod, warm=RIPPLE_WARM, nper=RIPPLE_PER):
 
 
 def char_divn(b):
+    from cedar.views.verilog import BEHAVIOUR
     vdd, half, mod = b.vdd, b.spec["half_ns"], b.spec["mod"]
     mc = b.spec["mc"]
     s0 = L.SLEWS[0]
@@ -566,7 +567,9 @@ def char_divn(b):
               [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
                f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
             f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",
-            "No ff group: the cell's Verilog is structural (child cells carry the state).",
+            ("No ff group: the cell's Verilog is behavioural (cedar/views/verilog.py BEHAVIOUR: the state of"
+             if cell in BEHAVIOUR else "No ff group: the cell's Verilog is structural (child cells carry the state)."),
+            *(["each child written out; the control gate has no view of its own)."] if cell in BEHAVIOUR else []),
             "Not modelled: " + ("MC setup/hold to CLK (MC is a static mode input here; " 
                                 "its timing is not characterised), " if mc is not None else "")
             + "no reset (the power-up state is unknown); internal nodes are dynamic."]
@@ -711,7 +714,7 @@ HEADER_MODEL = {
                  "internal power; CLK and D capacitance; setup_rising / hold_rising on D; CLK min_period "
                  "and min_pulse_width; leakage per state.",),
     "tspc_divn": ("Modelled: timing only (CLK->Q rising_edge NLDM arc, internal power, pin capacitances, "
-                  "leakage, CLK min_period); no ff group and no Q function (structural Verilog).",),
+                  "leakage, CLK min_period); no ff group and no Q function (the Verilog model carries the state).",),
     "tspc_comb": ("Modelled: combinational DB = !(B | (A & MC)), YB = !(A & MC) with NLDM arcs from A, B, MC "
                   "(evaluate phase, CLK low), pin capacitances of A, B, MC, leakage per state.",),
 }
