@@ -81,6 +81,7 @@ build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VEN
 report: char | $(VENV_OK)
 	$(PY) -m cedar.report
 	$(PY) -m cedar.study
+	$(PY) -m cedar.datasheet
 
 # test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
 # the tests compare Liberty min_period with the measured toggle rates: the divide-by-two sweeps run first

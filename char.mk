@@ -63,6 +63,6 @@ $(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_d
 # TDPL / CRTDPL divide-by-two slices clocked by the extracted generator, then their summary JSON
 build/char/dualrail_ff.ok: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/char/clkgen.ok $(FF_CHARGE) $(FF_LEAK) | $(VENV_OK)
 	for c in cedar_tdpl_div2 cedar_crtdpl_div2; do for k in tt ss; do \
-	  $(PY) -m cedar.char.dualrail_ff $$c --corner $$k || exit 1; done; done
+	  $(PY) -m cedar.char.dualrail_ff $$c --corner $$k --json build/char/$$c/sweep_$$k.json || exit 1; done; done
 	$(PY) -m cedar.char.dualrail_ff_summary
 	@touch $@

@@ -1,0 +1,126 @@
+"""Datasheet per library cell that has no report of its own: reports/<cell>.md.
+
+    python -m cedar.datasheet [cell ...]      (default: the library cells listed in DATASHEET_CELLS)
+
+Every figure is read, never typed: area from the GDS prBoundary (build/<cell>/<cell>.gds), timing arcs,
+min_period, pin capacitances and leakage from the committed Liberty (views/lib/<cell>_<corner>.lib, made
+from extracted-netlist runs), measured toggle rate and energy per input cycle from the runs of
+`make char` (build/char/...).  A figure whose source is missing is printed as "not run" and the
+program exits 1 (so `make report` fails instead of writing a partial sheet silently).
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from cedar.report import area_of
+from cedar.views import liberty as L
+
+REPO = Path(__file__).resolve().parents[1]
+BUILD = REPO / "build"
+REPORTS = REPO / "reports"
+CORNERS = {"tt": "mos_tt, 1.20 V, 27 C", "ss": "mos_ss, 1.08 V, 125 C"}
+SLEW, LOAD = L.SLEWS[1], L.LOADS[1]     # the Liberty's middle table point
+
+# cells with a report of their own elsewhere: cedar_tspc_div2 (cedar.report), sabl_div2 and clkgen3
+# (their benches), the dual-rail flip-flops (reports/dualrail_ff.md)
+DATASHEET_CELLS = ["cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23", "cedar_tdpl_inv", "cedar_crtdpl_inv"]
+MEASURED = {   # cell -> (json under build/char, what it measured)
+    "cedar_tspc_div16": ("char/cedar_tspc_div16/{corner}.json",
+                         "max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn)"),
+    "cedar_presc23": ("char/cedar_presc23/{corner}.json",
+                      "max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn)"),
+}
+DPA = "char/dpa/{cell}_{corner}_5f.json"
+
+
+def _j(rel):
+    p = BUILD / rel
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def liberty_rows(cell, corner):
+    p = L.LIB_DIR / f"{cell}_{corner}.lib"
+    if not p.is_file():
+        return None
+    lib = L.read(p)
+    c = lib.cell(cell)
+    tu = L.time_unit_ns(lib) * 1e3
+    rows = []
+    for pin in c.sub("pin"):
+        for t in pin.sub("timing"):
+            rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
+            vals = []
+            for k in ("cell_rise", "cell_fall"):
+                tabs = t.sub(k)
+                vals.append(f"{L.table_lookup(lib, tabs[0], SLEW, LOAD) * tu:.0f}" if tabs else "–")
+            rows.append(f"| {rel} -> {pin.args[0]} | {tt} | {vals[0]} | {vals[1]} |")
+    caps = [f"{pin.args[0]} {float(pin.get('capacitance')) * 1e3:.2f} fF" for pin in c.sub("pin")
+            if pin.get("capacitance") is not None]
+    minp = [f"{g.get('min_period')} ns" for pin in c.sub("pin") for g in pin.sub("minimum_period")
+            if g.get("min_period") is not None]
+    if not minp:
+        import re
+        m = re.search(r"min_period : ([\d.eE+-]+)", p.read_text())
+        minp = [f"{float(m.group(1)):.3f} ns"] if m else []
+    return dict(rows=rows, caps=caps, leak=c.get("cell_leakage_power"), min_period=minp)
+
+
+def sheet(cell):
+    missing = []
+    b, src = area_of(cell)
+    if b is None:
+        missing.append(src)
+    md = [f"# {cell} datasheet", "",
+          f"Written by `make report` (`python -m cedar.datasheet`); sources: {src}, views/lib/{cell}_<corner>.lib,",
+          "build/char (extracted netlists, klayout-pex 2.5D).", ""]
+    if b:
+        md += [f"Size {b[0]:.2f} x {b[1]:.2f} um = **{b[0] * b[1]:.1f} um2**.", ""]
+    for corner, desc in CORNERS.items():
+        md += [f"## {corner} ({desc})", ""]
+        lr = liberty_rows(cell, corner)
+        if lr is None:
+            missing.append(f"views/lib/{cell}_{corner}.lib")
+            md += ["Liberty: not made.", ""]
+        else:
+            md += [f"Liberty arcs at input transition {SLEW} ns, load {LOAD} pF:", "",
+                   "| arc | type | rise (ps) | fall (ps) |", "|---|---|---|---|", *lr["rows"], "",
+                   f"- pin capacitance: {', '.join(lr['caps']) or '–'}",
+                   f"- leakage (Liberty, mean over states): {lr['leak']} nW",
+                   f"- min_period (Liberty): {', '.join(lr['min_period']) or '–'}", ""]
+        if cell in MEASURED:
+            rel, what = MEASURED[cell]
+            d = _j(rel.format(corner=corner))
+            if d is None:
+                missing.append("build/" + rel.format(corner=corner))
+                md += ["Measured: not run (make char).", ""]
+            else:
+                e = d.get("energy_fJ_per_input_cycle_at_1GHz")
+                md += [f"- measured {what}: **{d['fmax_hz'] / 1e9:.2f} GHz**",
+                       f"- energy per input cycle at 1 GHz (cell supply): {e:.1f} fJ" if e is not None else "", ""]
+        if cell in ("cedar_tdpl_inv", "cedar_crtdpl_inv"):
+            d = _j(DPA.format(cell=cell, corner=corner))
+            if d is None:
+                missing.append("build/" + DPA.format(cell=cell, corner=corner))
+            else:
+                md += [f"- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy "
+                       f"{d['energy_fJ']:.2f} fJ per cycle, NED {d['NED']:.4f}, NSD {d['NSD']:.4f}, "
+                       f"logic fails {d['func_fail']}/{d['ncycles']} (details: reports/study.md)", ""]
+    return "\n".join(md) + "\n", missing
+
+
+def main(argv=None):
+    cells = list(argv if argv is not None else sys.argv[1:]) or DATASHEET_CELLS
+    bad = []
+    for cell in cells:
+        text, missing = sheet(cell)
+        out = REPORTS / f"{cell}.md"
+        out.write_text(text)
+        print(f"[{cell}] datasheet: wrote {out.relative_to(REPO)}" + (f"; MISSING {missing}" if missing else ""))
+        bad += missing
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
