@@ -126,6 +126,12 @@ def main():
                       f"{fmt(f['tcq'], '{:.0f}')} | {fmt(a, '{:.1f}')} | {fmt(leak, '{:.2f}')} | {fmt(f.get('ned'), '{:.3f}')} | "
                       f"{fmt(f.get('nsd'), '{:.3f}')} | {fmt(f.get('ned_unbal'), '{:.3f}')} / {fmt(f.get('nsd_unbal'), '{:.3f}')} |")
         summary[corner] = rows
+        tb = jload(f"char/cedar_tspc_dff/charge_{corner}_balanced.json")
+        md += ["", "NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py"
+               " (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops"
+               " (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline"
+               f" (cedar_tspc_dff) gives NED {fmt(tb and tb['ned'], '{:.3f}')}, NSD {fmt(tb and tb['nsd'], '{:.3f}')}"
+               " (table below)."]
         st = ch.get("cedar_sabl_div2_balanced_stage")
         if st:
             su = ch.get("cedar_sabl_div2_unbalanced_stage", (None, None))

@@ -17,12 +17,12 @@ sweeping the input frequency in geometric 5 % steps (so the max toggle rate is r
 | corner | tt (mos_tt, 1.2 V, 27 C) | ss (mos_ss, 1.08 V, 125 C) |
 | netlist | extracted (klayout-pex 2.5D) | extracted (klayout-pex 2.5D) |
 | max toggle rate (input) | 5.25 GHz | 3.23 GHz |
-| first failing frequency | 5.52 GHz: invalid level at cycle 1 (Q=0.347 V) | 3.39 GHz: invalid level at cycle 1 (Q=0.266 V) |
+| first failing frequency | 5.52 GHz: invalid level at cycle 1 (Q=0.346 V) | 3.39 GHz: invalid level at cycle 1 (Q=0.265 V) |
 | clock full swing at cell pin up to | 11.47 GHz | 8.99 GHz |
-| energy / input cycle, cell, @ 1.00 GHz | 26.0 fJ | 20.5 fJ |
+| energy / input cycle, cell, @ 1.00 GHz | 25.9 fJ | 20.5 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 67.5 fJ | 55.3 fJ |
 | energy / input cycle, cell, @ max rate | 23.1 fJ | 18.6 fJ |
-| clock-to-Q @ 1.00 GHz (50 %): Q rise / Q fall / mean | 100.1 ps / 145.5 ps / 122.8 ps | 154.3 ps / 225.7 ps / 190.0 ps |
+| clock-to-Q @ 1.00 GHz (50 %): Q rise / Q fall / mean | 100.0 ps / 145.4 ps / 122.7 ps | 154.1 ps / 225.6 ps / 189.8 ps |
 | CLK 10-90 % rise at cell pin @ 1.00 GHz | 26.2 ps | 33.9 ps |
 
 Area: 6.24 x 3.78 um = 23.5872 um2 (build/cedar_tspc_div2/cedar_tspc_div2.gds prBoundary (189/4))
@@ -51,7 +51,7 @@ Area: 13.92 x 3.78 um = 52.6176 um2 (kit GDS prBoundary (189/4))
 | goal | corner | TSPC | dfrbp_1 | ratio | met? |
 |---|---|---|---|---|---|
 | toggle rate >= 2.5x | tt | 5.25 GHz | 3.56 GHz | 1.48x | no |
-| less energy / cycle (cell) @ 1.00 GHz | tt | 26.0 fJ | 54.0 fJ | 0.48x | yes |
+| less energy / cycle (cell) @ 1.00 GHz | tt | 25.9 fJ | 54.0 fJ | 0.48x | yes |
 | (info) cell + clock driver @ 1.00 GHz | tt | 93.4 fJ | 117.0 fJ | 0.80x | yes |
 | toggle rate >= 2.5x | ss | 3.23 GHz | 2.18 GHz | 1.48x | no |
 | less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 42.7 fJ | 0.48x | yes |

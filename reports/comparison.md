@@ -15,7 +15,7 @@ sweeping the input frequency in geometric 5 % steps (so the max toggle rate is r
 | goal | corner | TSPC | dfrbp_1 | ratio | met? |
 |---|---|---|---|---|---|
 | toggle rate >= 2.5x | tt | 5.25 GHz | 3.56 GHz | 1.48x | no |
-| less energy / cycle (cell) @ 1.00 GHz | tt | 26.0 fJ | 54.0 fJ | 0.48x | yes |
+| less energy / cycle (cell) @ 1.00 GHz | tt | 25.9 fJ | 54.0 fJ | 0.48x | yes |
 | (info) cell + clock driver @ 1.00 GHz | tt | 93.4 fJ | 117.0 fJ | 0.80x | yes |
 | toggle rate >= 2.5x | ss | 3.23 GHz | 2.18 GHz | 1.48x | no |
 | less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 42.7 fJ | 0.48x | yes |

@@ -1,0 +1,37 @@
+# cedar_crtdpl_inv datasheet
+
+Written by `make report` (`python -m cedar.datasheet`); sources: build/cedar_crtdpl_inv/cedar_crtdpl_inv.gds prBoundary (189/4), views/lib/cedar_crtdpl_inv_<corner>.lib,
+build/char (extracted netlists, klayout-pex 2.5D).
+
+Size 6.24 x 3.78 um = **23.6 um2**.
+
+## tt (mos_tt, 1.20 V, 27 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| EVAL -> Y | combinational_fall | – | 86 |
+| EVAL -> Y_B | combinational_fall | – | 89 |
+
+- pin capacitance: A 2.84 fF, A_B 3.15 fF, EQ_B 1.99 fF, EVAL 4.12 fF
+- leakage (Liberty, mean over states): 118.25 nW
+- min_period (Liberty): –
+
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.45 fJ per cycle, NED 0.0620, NSD 0.0220, logic fails 0/80 (details: reports/study.md)
+
+## ss (mos_ss, 1.08 V, 125 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| EVAL -> Y | combinational_fall | – | 132 |
+| EVAL -> Y_B | combinational_fall | – | 136 |
+
+- pin capacitance: A 2.75 fF, A_B 3.05 fF, EQ_B 1.89 fF, EVAL 3.92 fF
+- leakage (Liberty, mean over states): 176.35 nW
+- min_period (Liberty): –
+
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0402, NSD 0.0186, logic fails 0/80 (details: reports/study.md)
+

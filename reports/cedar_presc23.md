@@ -1,0 +1,37 @@
+# cedar_presc23 datasheet
+
+Written by `make report` (`python -m cedar.datasheet`); sources: build/cedar_presc23/cedar_presc23.gds prBoundary (189/4), views/lib/cedar_presc23_<corner>.lib,
+build/char (extracted netlists, klayout-pex 2.5D).
+
+Size 29.28 x 3.78 um = **110.7 um2**.
+
+## tt (mos_tt, 1.20 V, 27 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> Q | rising_edge | 196 | 215 |
+
+- pin capacitance: CLK 20.76 fF, MC 6.75 fF
+- leakage (Liberty, mean over states): 187.35 nW
+- min_period (Liberty): 0.701 ns
+
+- measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.38 GHz**
+- energy per input cycle at 1 GHz (cell supply): 114.8 fJ
+
+## ss (mos_ss, 1.08 V, 125 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> Q | rising_edge | 287 | 327 |
+
+- pin capacitance: CLK 20.04 fF, MC 6.48 fF
+- leakage (Liberty, mean over states): 217.57 nW
+- min_period (Liberty): 1.124 ns
+
+- measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **0.85 GHz**
+
+

@@ -1,0 +1,37 @@
+# cedar_tdpl_inv datasheet
+
+Written by `make report` (`python -m cedar.datasheet`); sources: build/cedar_tdpl_inv/cedar_tdpl_inv.gds prBoundary (189/4), views/lib/cedar_tdpl_inv_<corner>.lib,
+build/char (extracted netlists, klayout-pex 2.5D).
+
+Size 6.24 x 3.78 um = **23.6 um2**.
+
+## tt (mos_tt, 1.20 V, 27 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| EVAL -> Y | combinational_fall | – | 136 |
+| EVAL -> Y_B | combinational_fall | – | 135 |
+
+- pin capacitance: A 2.99 fF, A_B 2.94 fF, DIS 4.69 fF, EVAL 4.44 fF, PRE_B 4.79 fF
+- leakage (Liberty, mean over states): 16.148 nW
+- min_period (Liberty): –
+
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 27.97 fJ per cycle, NED 0.0014, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
+
+## ss (mos_ss, 1.08 V, 125 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| EVAL -> Y | combinational_fall | – | 232 |
+| EVAL -> Y_B | combinational_fall | – | 230 |
+
+- pin capacitance: A 2.90 fF, A_B 2.85 fF, DIS 4.50 fF, EVAL 4.27 fF, PRE_B 4.60 fF
+- leakage (Liberty, mean over states): 56.618 nW
+- min_period (Liberty): –
+
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 22.79 fJ per cycle, NED 0.0016, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
+

@@ -1,0 +1,37 @@
+# cedar_tspc_dff datasheet
+
+Written by `make report` (`python -m cedar.datasheet`); sources: build/cedar_tspc_dff/cedar_tspc_dff.gds prBoundary (189/4), views/lib/cedar_tspc_dff_<corner>.lib,
+build/char (extracted netlists, klayout-pex 2.5D).
+
+Size 6.24 x 3.78 um = **23.6 um2**.
+
+## tt (mos_tt, 1.20 V, 27 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> CLK | min_pulse_width | – | – |
+| CLK -> D | setup_rising | – | – |
+| CLK -> D | hold_rising | – | – |
+| CLK -> Q | rising_edge | 170 | 198 |
+
+- pin capacitance: CLK 6.98 fF, D 4.32 fF
+- leakage (Liberty, mean over states): 27.6 nW
+- min_period (Liberty): 0.173 ns
+
+## ss (mos_ss, 1.08 V, 125 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> CLK | min_pulse_width | – | – |
+| CLK -> D | setup_rising | – | – |
+| CLK -> D | hold_rising | – | – |
+| CLK -> Q | rising_edge | 249 | 300 |
+
+- pin capacitance: CLK 6.67 fF, D 4.13 fF
+- leakage (Liberty, mean over states): 33.023 nW
+- min_period (Liberty): 0.273 ns
+

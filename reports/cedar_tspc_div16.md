@@ -1,0 +1,37 @@
+# cedar_tspc_div16 datasheet
+
+Written by `make report` (`python -m cedar.datasheet`); sources: build/cedar_tspc_div16/cedar_tspc_div16.gds prBoundary (189/4), views/lib/cedar_tspc_div16_<corner>.lib,
+build/char (extracted netlists, klayout-pex 2.5D).
+
+Size 24.96 x 3.78 um = **94.3 um2**.
+
+## tt (mos_tt, 1.20 V, 27 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> Q | rising_edge | 552 | 584 |
+
+- pin capacitance: CLK 6.93 fF
+- leakage (Liberty, mean over states): 46.142 nW
+- min_period (Liberty): 0.179 ns
+
+- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.70 GHz**
+- energy per input cycle at 1 GHz (cell supply): 50.1 fJ
+
+## ss (mos_ss, 1.08 V, 125 C)
+
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+
+| arc | type | rise (ps) | fall (ps) |
+|---|---|---|---|
+| CLK -> Q | rising_edge | 849 | 903 |
+
+- pin capacitance: CLK 6.69 fF
+- leakage (Liberty, mean over states): 59.233 nW
+- min_period (Liberty): 0.286 ns
+
+- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.40 GHz**
+- energy per input cycle at 1 GHz (cell supply): 39.7 fJ
+
