@@ -86,26 +86,33 @@ Measured here (8 cores, other jobs running): `make test` signoff part for 5 cell
 per cell DRC (cell + 3 arrays, in parallel) 25-55 s, LVS 5-8 s, PEX 8-17 s; `.ci/run` from a fresh
 clone with one cell 1.6 min including the two venvs.
 
-## Cells (all in `CELLS`; each: xschem source, generated layout, kit DRC/LVS, extraction, LEF, Liberty, Verilog)
+## Cells (all in `CELLS`: xschem source, generated layout, kit DRC/LVS, extraction)
+
+The library proper is `LIB_CELLS` in the Makefile: cells that also ship LEF, tt/ss Liberty and Verilog
+checked in CI and are routed in the OpenROAD block (tspc_div2, sabl_div2, tspc_dff, tspc_div16, clkgen3,
+tdpl_inv, crtdpl_inv, presc23).  The four TDPL/CRTDPL flip-flop cells have generated views committed but
+are not library cells yet (their min_period check needs the generator-driven sweep); cedar_presc23_ctl
+has no views of its own (it is covered by cedar_presc23's).
 
 | cell | what | report |
 |---|---|---|
 | `cedar_tspc_div2` | TSPC flip-flop closed as a divide-by-two slice | `reports/cedar_tspc_div2.md`, `reports/comparison.md` |
-| `cedar_tspc_dff` | the same TSPC flip-flop with a data input (static DPA baseline, prescaler stages) | |
+| `cedar_tspc_dff` | the same TSPC flip-flop with a data input (static DPA baseline, prescaler stages) | `reports/cedar_tspc_dff.md` |
 | `cedar_sabl_div2` | SABL flip-flop (+ NAND latch) divide-by-two | `reports/cedar_sabl_div2.md` |
 | `cedar_clkgen3` | three-phase clock generator (pre-charge, evaluate, discharge on the Metal3 spine) | `reports/cedar_clkgen3.md` |
-| `cedar_tdpl_inv`, `cedar_crtdpl_inv` | TDPL / charge-recycling TDPL inverters | `reports/dpa_inverters.md` |
+| `cedar_tdpl_inv`, `cedar_crtdpl_inv` | TDPL / charge-recycling TDPL inverters | `reports/dpa_inverters.md`, `reports/cedar_*dpl_inv.md` |
 | `cedar_tdpl_dff`, `cedar_crtdpl_dff`, `cedar_tdpl_div2`, `cedar_crtdpl_div2` | TDPL / CRTDPL flip-flops and divide-by-two slices | `reports/*dpl*` |
-| `cedar_tspc_div16` | four TSPC slices abutted, ripple divide-by-16 | `reports/study.md` |
-| `cedar_presc23_ctl`, `cedar_presc23` | 2/3 prescaler: SABL dual-rail AND/NAND control slice + two TSPC flip-flops | `reports/study.md` |
+| `cedar_tspc_div16` | four TSPC slices abutted, ripple divide-by-16 | `reports/cedar_tspc_div16.md`, `reports/study.md` |
+| `cedar_presc23_ctl`, `cedar_presc23` | 2/3 prescaler: SABL dual-rail AND/NAND control slice + two TSPC flip-flops | `reports/cedar_presc23.md`, `reports/study.md` |
 
 `reports/study.md` (`python -m cedar.study`, run by `make report`) compares the four topologies at
 both corners from the JSON the benches of `make char` (`char.mk`) leave in `build/char/`; it refuses
-to write a study with missing inputs. `reports/mutants.md` is the ledger of damaged copies tried and
+to write a study with missing inputs; `python -m cedar.datasheet` (also `make report`) writes the
+datasheets of the library cells without a report of their own. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
-CI (`.ci/run`) runs `make test`. The long characterisation sweeps behind the reports (`make char`,
-about 30-40 min of ngspice on 8 cores) are not repeated in CI; the tests re-run the figures they
+CI (`.ci/run`) runs `make test`. The long characterisation sweeps behind the reports (`make char`;
+a whole `make` from a clean clone took 66 min here on 8 loaded cores) are not repeated in CI; the tests re-run the figures they
 check (division at a stated frequency at tt and ss, Liberty arc re-simulation, min period against
 the measured toggle rate, model-vs-netlist equivalence) on the extracted netlists.
 
