@@ -151,8 +151,12 @@ per-pair charges is regenerated in reports/study.md.  Data: de Bruijn 00010111 x
 ## Leakage (divide-by-two slices, extracted; `python -m cedar.char.dualrail_ff_leak`, session 2)
 CLK stopped 40 ns low (generator in its discharge phase) with Q = 0 and Q = 1, then 40 ns high; supply
 power over the last 10 ns of each window, mean: TDPL div2 1.4 nW tt / 3.7 nW ss; CRTDPL div2 101.6 nW tt /
-98.6 nW ss (85.7 / 87.5 nW with CLK low, 131.6 nW with CLK high at tt).  The CRTDPL figure points to a
-partly-on path in the CRTDPL slice (a node resting between the rails); not found in this session.  The
+98.6 nW ss (85.7 / 87.5 nW with CLK low, 131.6 nW with CLK high at tt).  Cause of the CRTDPL figure (found
+by saving every internal node of the extracted slice at the end of window A): I1's outputs X and X_B,
+equalised through the recycling PMOS and then floating, rest at 0.94 V, so the two static inverters
+that read them for I2 (XN, XBN) both sit with their input 0.26 V below VDD and conduct; the TDPL slice
+has no such inverters and its rails rest at a full level.  A fix (e.g. a keeper or gating those
+inverters) was not tried.  The
 Liberty files give much more (256 / 1424 nW tt): they sample dynamic nodes shortly after an edge; the two
 are not reconciled.
 
