@@ -3,10 +3,14 @@
 #   make test     pytest (rebuilds the cells from source, DRC/LVS, damaged-copy checks)
 # Adding a cell: a folder cells/<cell>/ (<cell>.sch, <cell>.sym, layout.py) + its name in CELLS.
 
-# CELLS: every cell signed off (layout from source, kit DRC incl. abutment arrays, LVS, extraction).
+# ngspice parallelises device evaluation with OpenMP over every core by default; our runs are
+# parallel at the job level (make -j, --jobs), so each ngspice gets one thread (no oversubscription)
+export OMP_NUM_THREADS := 1
+
 # LIB_CELLS: the library's cells, i.e. those that also have all views (LEF, tt/ss Liberty, Verilog)
 # and are placed and routed in the OpenROAD block; a cell joins it when its views are complete.
 LIB_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_clkgen3 cedar_tdpl_inv cedar_crtdpl_inv cedar_presc23
+# CELLS: every cell signed off (layout from source, kit DRC incl. abutment arrays, LVS, extraction).
 CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3 cedar_tspc_dff cedar_tspc_div16 cedar_presc23_ctl cedar_presc23 cedar_tdpl_dff cedar_crtdpl_dff cedar_tdpl_div2 cedar_crtdpl_div2
 
 PDK_ROOT ?= /opt/pdk
