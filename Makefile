@@ -3,9 +3,11 @@
 #   make test     pytest (rebuilds the cells from source, DRC/LVS, damaged-copy checks)
 # Adding a cell: a folder cells/<cell>/ (<cell>.sch, <cell>.sym, layout.py) + its name in CELLS.
 
-# ngspice parallelises device evaluation with OpenMP over every core by default; our runs are
-# parallel at the job level (make -j, --jobs), so each ngspice gets one thread (no oversubscription)
+# ngspice's OpenMP threads spin while they wait: two ngspice runs on a 2-core machine then crawl
+# (measured: 0 sweep points in 30 s pinned to 2 cores; 16-17 with a passive wait policy).  Our runs
+# are parallel per job (make -j, --jobs), so one thread each, and waiting threads sleep.
 export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := PASSIVE
 
 # LIB_CELLS: the library's cells, i.e. those that also have all views (LEF, tt/ss Liberty, Verilog)
 # and are placed and routed in the OpenROAD block; a cell joins it when its views are complete.
