@@ -87,6 +87,17 @@ def charge_figures(corner):
     return out
 
 
+def savings(energy, what, tdpl, crtdpl, claim):
+    """Lines 'CRTDPL <what> energy is x TDPL's' per corner where both energies (fJ) were measured."""
+    out = []
+    for corner in CORNERS:
+        a, b = energy.get((tdpl, corner)), energy.get((crtdpl, corner))
+        if a and b:
+            out.append(f"\n{corner}: CRTDPL {what} energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; "
+                       f"the seed claims {claim}).")
+    return out
+
+
 def fmt(v, f="{:.2f}", none="–"):
     return none if v is None else f.format(v)
 
@@ -199,10 +210,7 @@ def main():
                           f"{d['func_fail']}/{d['ncycles']} |")
                 if cyb == "5f":
                     inv_e[(cell, corner)] = d["energy_fJ"]
-    for corner in CORNERS:
-        a, b = inv_e.get(("cedar_tdpl_inv", corner)), inv_e.get(("cedar_crtdpl_inv", corner))
-        if a and b:
-            md.append(f"\n{corner}: CRTDPL inverter energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; the seed claims 60 % at 45 nm).")
+    md += savings(inv_e, "inverter", "cedar_tdpl_inv", "cedar_crtdpl_inv", "60 % at 45 nm")
     # data flip-flops on the supply-charge bench (issue 6): dual-rail beside the TSPC baseline
     md += ["", "## Data flip-flops on the supply-charge bench (extracted, 200 MHz, generator-driven dual-rail)", "",
            "Charge of cycle k: the flip-flop's own supply from CLK rise k to CLK rise k+1; pair = (bit k-1, bit k);",
@@ -223,11 +231,7 @@ def main():
                           f"{gen} | {d['func_fail']}/{d['ncycles']} |")
                 if loads == "balanced":
                     ff_e[(cell, corner)] = d["energy_fJ"]
-    for corner in CORNERS:
-        a, b = ff_e.get(("cedar_tdpl_dff", corner)), ff_e.get(("cedar_crtdpl_dff", corner))
-        if a and b:
-            md.append(f"\n{corner}: CRTDPL flip-flop energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; "
-                      "the seed claims about 50 % at 45 nm).")
+    md += savings(ff_e, "flip-flop", "cedar_tdpl_dff", "cedar_crtdpl_dff", "about 50 % at 45 nm")
     md += ["", "## Context (not SG13G2 figures)", "",
            "The client's papers report, at 45 nm, about 60 % energy saved by the charge-recycling TDPL inverter",
            "and about 50 % by its flip-flop over TDPL, and SABL-style gates with constant charge per cycle.  The",
