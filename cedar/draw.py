@@ -132,25 +132,34 @@ class Slice:
         self.rect("prBoundary.boundary", 0, 0, w, H)
 
     def spine(self, k, pin_name):
-        """Clock phase k on the Metal3 spine, full height, labelled as a pin."""
+        """Clock phase k on the Metal3 spine between the rail bands (tech.UPPER_Y), labelled as a pin."""
         x = tech.spine_x(k)
-        box = (x - tech.SPINE_W / 2, 0, x + tech.SPINE_W / 2, self.height)
+        y0, y1 = tech.UPPER_Y
+        box = (x - tech.SPINE_W / 2, y0, x + tech.SPINE_W / 2, y1)
         self.rect("Metal3", *box)
         self.label("Metal3", pin_name, x, self.height / 2, box)
         return x
 
+    def x_lo(self, layer="Metal2"):
+        """Leftmost x a shape on an upper metal may reach (tech.EDGE_GAP inside the edge)."""
+        return tech.EDGE_GAP[layer]
+
+    def x_hi(self, layer="Metal2"):
+        return self.width - tech.EDGE_GAP[layer]
+
     def data_out(self, pin_name, x_from):
-        """Data-out abutment point: Metal2 stub at DATA_Y from x_from to the right edge."""
+        """Data-out point: Metal2 stub at DATA_Y from x_from to EDGE_GAP inside the right edge."""
         y = tech.DATA_Y
-        box = (x_from, y - tech.DATA_W / 2, self.width, y + tech.DATA_W / 2)
+        box = (min(x_from, self.x_hi() - tech.M2_MIN_LEN), y - tech.DATA_W / 2, self.x_hi(), y + tech.DATA_W / 2)
         self.rect("Metal2", *box)
-        self.label("Metal2", pin_name, (x_from + self.width) / 2, y, box)
+        self.label("Metal2", pin_name, (box[0] + box[2]) / 2, y, box)
 
     def data_in(self, pin_name, x_to):
+        """Data-in point: Metal2 stub at DATA_Y from EDGE_GAP inside the left edge to x_to."""
         y = tech.DATA_Y
-        box = (0, y - tech.DATA_W / 2, x_to, y + tech.DATA_W / 2)
+        box = (self.x_lo(), y - tech.DATA_W / 2, max(x_to, self.x_lo() + tech.M2_MIN_LEN), y + tech.DATA_W / 2)
         self.rect("Metal2", *box)
-        self.label("Metal2", pin_name, x_to / 2, y, box)
+        self.label("Metal2", pin_name, (box[0] + box[2]) / 2, y, box)
 
     def merge(self):
         """Merge touching shapes per drawn layer (texts untouched) for a clean abstract."""
@@ -163,6 +172,42 @@ class Slice:
 
     def write(self, path):
         self.merge()
+        check_template(self.layout, self.cell)
         self.layout.write(str(path))
         with open(str(path).rsplit(".", 1)[0] + ".marks.json", "w") as f:
             json.dump(self.marks, f, indent=1, sort_keys=True)
+
+
+class TemplateError(Exception):
+    pass
+
+
+def template_violations(layout, cell):
+    """Shapes of `cell` (flattened) on Metal2 and above that break the placement-safe template:
+    closer than tech.EDGE_GAP to the left/right edge of the prBoundary, or inside a rail band
+    (tech.RAIL_GAP about y = 0 and y = ROW_H).  Returns a list of strings, empty when safe."""
+    bl = layout.find_layer(*tech.layer("prBoundary.boundary"))
+    if bl is None or cell.bbox_per_layer(bl).empty():
+        return [f"{cell.name}: no prBoundary"]
+    b = cell.dbbox_per_layer(bl)
+    bad = []
+    for m in tech.UPPER_METALS:
+        li = layout.find_layer(*tech.layer(m))
+        if li is None:
+            continue
+        g, r = tech.EDGE_GAP[m], tech.RAIL_GAP[m]
+        region = db.Region(cell.begin_shapes_rec(li)).merged()
+        for poly in region.each():
+            bx = poly.bbox().to_dtype(layout.dbu)
+            if bx.left < b.left + g - 1e-6 or bx.right > b.right - g + 1e-6:
+                bad.append(f"{cell.name}: {m} {bx} within {g} um of the left/right cell edge")
+            if bx.bottom < b.bottom + r - 1e-6 or bx.top > b.top - r + 1e-6:
+                bad.append(f"{cell.name}: {m} {bx} inside a rail band ({r} um about y = 0 / {tech.ROW_H})")
+    return bad
+
+
+def check_template(layout, cell):
+    """Raise TemplateError naming the cell, layer and shape when the layout is not placement-safe."""
+    bad = template_violations(layout, cell)
+    if bad:
+        raise TemplateError("not placement-safe:\n  " + "\n  ".join(bad))

@@ -150,9 +150,9 @@ def build(name, columns, ports, width=None, vdd_strip_raise=()):
         if pt and pt[0] == "spine":
             x.append(tech.spine_x(pt[1]))
         if pt and pt[0] == "in":
-            x.append(0.0)
+            x.append(tech.EDGE_GAP["Metal2"] + HV)
         if pt and pt[0] == "out":
-            x.append(w)
+            x.append(w - tech.EDGE_GAP["Metal2"] - HV)
         a0, a1 = min(x) - HV, max(x) + HV
         if a1 - a0 < 0.74:           # Metal2/Metal3 minimum area (0.144 um2 at 0.20 um width)
             c = (a0 + a1) / 2
@@ -267,9 +267,9 @@ def build(name, columns, ports, width=None, vdd_strip_raise=()):
         x0, x1 = interval(net)
         pt = ports.get(net)
         if pt and pt[0] == "in":
-            x0 = 0.0
+            x0 = s.x_lo()
         if pt and pt[0] == "out":
-            x1 = w
+            x1 = s.x_hi()
         if layer == "Metal2":
             s.m2h(y, x0, x1)
         else:

@@ -93,14 +93,34 @@ TAP_H = 0.30                                   # tap Activ strip under each rail
 # Device rows
 NMOS_Y0 = 0.48                                 # NMOS Activ bottom (pSD.j: 0.30 from the ptap pSD); top = NMOS_Y0 + w
 PMOS_Y1 = 3.26                                 # PMOS Activ top; bottom = PMOS_Y1 - w
-# Clock spine: vertical Metal3 tracks running the full slice height, so slices stacked in
-# rows (and the three-phase generator) share them.  Phase k sits at SPINE_X0 + k * SPINE_PITCH.
+# Placement safety (docs/slice-template.md): a shape on Metal2 or above stays at least half the
+# layer's minimum spacing inside the cell's left/right edge, so two cells abutting in any
+# orientation keep the full spacing; and at least the layer's full minimum spacing off the rail
+# bands (RAIL_W wide about y = 0 and y = ROW_H), where the kit's power grid (ORFS pdn.tcl) drops
+# its Via1..TopVia1 stacks on the Metal1 rails.
+def _snap_up(v, grid=0.005):
+    import math
+    return round(math.ceil(v / grid - 1e-6) * grid, 3)
+
+
+UPPER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+EDGE_GAP = {m: _snap_up(rule(r) / 2) for m, r in
+            (("Metal2", "M2.b"), ("Metal3", "M3.b"), ("Metal4", "M4.b"), ("Metal5", "M5.b"),
+             ("TopMetal1", "TM1.b"), ("TopMetal2", "TM2.b"))}
+RAIL_GAP = {m: _snap_up(RAIL_W / 2 + 2 * g) for m, g in EDGE_GAP.items()}
+UPPER_Y = (RAIL_GAP["Metal2"], round(ROW_H - RAIL_GAP["Metal2"], 3))   # 0.43 .. 3.35 for Metal2/3
+M2_MIN_LEN = _snap_up(rule("M2.d") / rule("M2.a"))                      # 0.72: M2.d area at M2.a width
+
+# Clock spine: vertical Metal3 tracks between the rail bands (UPPER_Y); slices that share phases
+# (stacks, the three-phase generator and its slices) are joined by a composer that draws the
+# bridges.  Phase k sits at SPINE_X0 + k * SPINE_PITCH.
 SPINE_X0 = 0.96
 SPINE_PITCH = 0.48
 SPINE_W = 0.20
 SPINE_NAMES = ("PHI0", "PHI1", "PHI2", "PHI3")  # TSPC uses PHI0 as its clock input (pin CLK)
-# Data abutment points: Metal2 stubs reaching the cell edge, data in on the left edge (x = 0)
-# and data out on the right edge (x = width), both centred at DATA_Y (over the PMOS row, above
+# Data points: Metal2 stubs ending EDGE_GAP["Metal2"] inside the cell edge, data in near the left
+# edge and data out near the right edge (a composer bridges the gap between abutted slices), both
+# centred at DATA_Y (over the PMOS row, above
 # the gate-contact band, so that the Metal2 tracks of the band stay free inside a slice).
 DATA_Y = 3.00
 DATA_W = 0.20

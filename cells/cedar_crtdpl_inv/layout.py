@@ -88,18 +88,18 @@ def build(drop=()):
     s.m1v(xs(3), PAD_N - 0.145, tech.DATA_Y + 0.145)
     s.rect("Metal1", xa - 0.105, tech.DATA_Y - 0.145, xs(3) + 0.08, tech.DATA_Y + 0.145)
     s.via1(xa, tech.DATA_Y)
-    box = (0, tech.DATA_Y - 0.10, xa + 0.145, tech.DATA_Y + 0.10)
+    box = (s.x_lo(), tech.DATA_Y - 0.10, xa + 0.145, tech.DATA_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "A", 0.3, tech.DATA_Y, box)
     # A_B: pad up to rail 2
     s.m1v(xs(9), PAD_N - 0.145, RAIL2_Y + 0.145)
     s.via1(xs(9), RAIL2_Y)
-    box = (0, RAIL2_Y - 0.10, xs(9) + 0.145, RAIL2_Y + 0.10)
+    box = (s.x_lo(), RAIL2_Y - 0.10, xs(9) + 0.145, RAIL2_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "A_B", 0.3, RAIL2_Y, box)
     # Y on rail 1 from its restore strip (and the MPR strip) to the right edge
     s.via1(xs(4), tech.DATA_Y)
-    box = (xs(4) - 0.145, tech.DATA_Y - 0.10, WIDTH, tech.DATA_Y + 0.10)
+    box = (xs(4) - 0.145, tech.DATA_Y - 0.10, s.x_hi(), tech.DATA_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "Y", WIDTH - 0.3, tech.DATA_Y, box)
     # Y_B: N strip -> T1 -> output column x 5.72 -> rail 2
@@ -109,7 +109,7 @@ def build(drop=()):
     s.m1v(xyb, T1 - 0.145, RAIL2_Y + 0.145)
     s.via1(xyb, T1)
     s.via1(xyb, RAIL2_Y)
-    box = (xyb - 0.25, RAIL2_Y - 0.10, WIDTH, RAIL2_Y + 0.10)
+    box = (min(xyb - 0.25, s.x_hi() - tech.M2_MIN_LEN), RAIL2_Y - 0.10, s.x_hi(), RAIL2_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "Y_B", WIDTH - 0.3, RAIL2_Y, box)
     if "MPR" not in drop:

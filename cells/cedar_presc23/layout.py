@@ -17,7 +17,7 @@ import klayout.db as db
 HERE = Path(__file__).resolve()
 sys.path.insert(0, str(HERE.parents[2]))
 from cedar import tech  # noqa: E402
-from cedar.draw import _snap  # noqa: E402
+from cedar.draw import _snap, check_template  # noqa: E402
 
 sys.path.insert(0, str(HERE.parents[1] / "cedar_tspc_div2"))
 import layout as tspc  # noqa: E402
@@ -57,6 +57,11 @@ def build():
         box(lower, x - hw, y - hv - e, x + hw, y + hv + e)
         box(upper, x - hv - e, y - hw, x + hv + e, y + hw)
 
+    # data bridges across the two abutments (ctl DB -> FF_B.D, FF_B.Q -> FF_A.D): the template keeps
+    # each slice's Metal2 stub EDGE_GAP inside its edge; the composer joins them on purpose
+    g = tech.EDGE_GAP["Metal2"]
+    for xj in (wc, wc + wf):
+        box("Metal2", xj - g - 0.1, tech.DATA_Y - tech.DATA_W / 2, xj + g + 0.1, tech.DATA_Y + tech.DATA_W / 2)
     # clock: Metal4 across the three spines
     spines = [tech.spine_x(0), wc + tech.spine_x(0), wc + wf + tech.spine_x(0)]
     for x in spines:
@@ -95,7 +100,7 @@ def build():
     text("Metal1", "VSS", (wc + 2 * wf) / 2, 0)
     # top-level pin shapes under the labels (the LEF takes its ports from these)
     r, wt = tech.RAIL_W / 2, wc + 2 * wf
-    box("Metal3.pin", spines[0] - tech.SPINE_W / 2, 0, spines[0] + tech.SPINE_W / 2, tech.ROW_H)
+    box("Metal3.pin", spines[0] - tech.SPINE_W / 2, tech.UPPER_Y[0], spines[0] + tech.SPINE_W / 2, tech.UPPER_Y[1])
     box("Metal2.pin", wc + wf - 0.3, tech.DATA_Y - 0.1, wc + wf + 0.3, tech.DATA_Y + 0.1)
     ymc = ctl.track_of["MC"][1]
     box("Metal2.pin", ctl.pin_x["MC"] - 0.1, ymc - 0.1, ctl.pin_x["MC"] + 0.1, ymc + 0.1)
@@ -109,5 +114,6 @@ if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/{NAME}/{NAME}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     ly, top = build()
+    check_template(ly, top)
     ly.write(str(out))
     print(f"[{NAME}] layout: wrote {out}")

@@ -105,12 +105,12 @@ def build(drop=()):
     s.m2h(T3, x_pre - 0.145, xpre + 0.145)
     # A: pad (1.92) up to rail 1, in from the left edge
     pad_to(xs(3), PAD_N, tech.DATA_Y)
-    box = (0, tech.DATA_Y - 0.10, xs(3) + 0.145, tech.DATA_Y + 0.10)
+    box = (s.x_lo(), tech.DATA_Y - 0.10, xs(3) + 0.145, tech.DATA_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "A", 0.3, tech.DATA_Y, box)
     # A_B: pad (4.20) up to rail 2, in from the left edge
     pad_to(xs(9), PAD_N, RAIL2_Y)
-    box = (0, RAIL2_Y - 0.10, xs(9) + 0.145, RAIL2_Y + 0.10)
+    box = (s.x_lo(), RAIL2_Y - 0.10, xs(9) + 0.145, RAIL2_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "A_B", 0.3, RAIL2_Y, box)
     # Y: from its strip on T3 to the output column x 5.30, up to rail 1, out at the right edge
@@ -120,7 +120,7 @@ def build(drop=()):
     s.m1v(xy, T3 - 0.145, tech.DATA_Y + 0.145)
     s.via1(xy, T3)
     s.via1(xy, tech.DATA_Y)
-    box = (xy - 0.145, tech.DATA_Y - 0.10, WIDTH, tech.DATA_Y + 0.10)
+    box = (xy - 0.145, tech.DATA_Y - 0.10, s.x_hi(), tech.DATA_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "Y", WIDTH - 0.3, tech.DATA_Y, box)
     # Y_B: from its N strip on T1 to the output column x 5.72, up to rail 2, out at the right edge
@@ -129,7 +129,7 @@ def build(drop=()):
     s.m1v(xyb, T1 - 0.145, RAIL2_Y + 0.145)
     s.via1(xyb, T1)
     s.via1(xyb, RAIL2_Y)
-    box = (xyb - 0.25, RAIL2_Y - 0.10, WIDTH, RAIL2_Y + 0.10)   # M2.d
+    box = (min(xyb - 0.25, s.x_hi() - tech.M2_MIN_LEN), RAIL2_Y - 0.10, s.x_hi(), RAIL2_Y + 0.10)   # M2.d
     s.rect("Metal2", *box)
     s.label("Metal2", "Y_B", WIDTH - 0.3, RAIL2_Y, box)
     s.mark("Y_out", xy, tech.DATA_Y)

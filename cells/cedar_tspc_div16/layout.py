@@ -14,7 +14,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from cedar import tech  # noqa: E402
-from cedar.draw import _snap  # noqa: E402
+from cedar.draw import _snap, check_template  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cedar_tspc_div2"))
 import layout as div2  # noqa: E402
@@ -55,8 +55,9 @@ def build():
     text("Metal1", "VSS", STAGES * w / 2, 0)
     # top-level pin shapes under the labels (the LEF takes its ports from these)
     r = tech.RAIL_W / 2
-    box("Metal3.pin", tech.spine_x(0) - tech.SPINE_W / 2, 0, tech.spine_x(0) + tech.SPINE_W / 2, tech.ROW_H)
-    box("Metal2.pin", STAGES * w - 0.3, y - tech.DATA_W / 2, STAGES * w, y + tech.DATA_W / 2)
+    box("Metal3.pin", tech.spine_x(0) - tech.SPINE_W / 2, tech.UPPER_Y[0], tech.spine_x(0) + tech.SPINE_W / 2, tech.UPPER_Y[1])
+    xe = STAGES * w - tech.EDGE_GAP["Metal2"]
+    box("Metal2.pin", xe - 0.3, y - tech.DATA_W / 2, xe, y + tech.DATA_W / 2)
     box("Metal1.pin", 0, tech.ROW_H - r, STAGES * w, tech.ROW_H + r)
     box("Metal1.pin", 0, -r, STAGES * w, r)
     box("prBoundary.boundary", 0, 0, STAGES * w, tech.ROW_H)
@@ -67,5 +68,6 @@ if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/{NAME}/{NAME}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     ly, top = build()
+    check_template(ly, top)
     ly.write(str(out))
     print(f"[{NAME}] layout: wrote {out}")
