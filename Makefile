@@ -36,7 +36,7 @@ KPEX_PKGS := klayout-pex==0.6.12
 FLOW_SRC := $(wildcard cedar/flow/*.py)
 GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py cedar/rowgen.py cedar/draw_dualrail.py cells/*/layout.py)
 
-.PHONY: all test cells drc lvs pex char report clean venv
+.PHONY: all test cells drc lvs pex char report clean venv release
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -96,6 +96,13 @@ test: venv cells pex build/char/div2_lib.ok
 
 clean:
 	rm -rf build .pytest_cache
+
+# a release is tagged only when reports/unmet.md holds no row (make release VERSION=x.y)
+release:
+	@rows=$$(grep -c '^| ' reports/unmet.md); rows=$$((rows - 1)); \
+	if [ $$rows -gt 0 ]; then echo "release refused: reports/unmet.md holds $$rows unmet figure(s)"; exit 1; fi; \
+	test -n "$(VERSION)" || { echo "release: set VERSION=x.y"; exit 1; }; \
+	git tag -a "v$(VERSION)" -m "CEDAR $(VERSION)"
 
 # library views, kit-cell XOR, OpenROAD block (separate file, separate owner)
 include views.mk

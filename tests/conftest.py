@@ -150,3 +150,14 @@ def pytest_sessionfinish(session, exitstatus):
     rows += ["", f"{n_ok} of {len(_LEDGER)} damaged copies caught."]
     (REPO / "reports").mkdir(exist_ok=True)
     (REPO / "reports" / "mutants.md").write_text("\n".join(rows) + "\n")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """No test is ever skipped or expected to fail here: a skip (a missing tool, an empty set, an
+    explicit pytest.skip) or an xfail is reported as a failure."""
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.skipped or hasattr(rep, "wasxfail"):
+        rep.outcome = "failed"
+        rep.longrepr = f"skipped/xfail is a failure in CEDAR (brief): {rep.longrepr}"

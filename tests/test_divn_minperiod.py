@@ -24,7 +24,7 @@ from cedar.views.liberty import LIB_DIR
 CELLS = [c for c in ("cedar_tspc_div16", "cedar_presc23") if c in all_cells()]
 TOL = 0.10
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+assert shutil.which("ngspice"), "ngspice not on PATH: a missing tool is a failure"
 
 
 def min_period_ns(lib_text):

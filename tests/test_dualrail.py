@@ -96,8 +96,7 @@ def test_crtdpl_without_recycler_is_caught(mode, tmp_path):
 
 def test_crtdpl_layout_without_recycler_fails_lvs(tmp_path):
     lay = REPO / "cells" / "cedar_crtdpl_inv" / "layout.py"
-    if not lay.exists():
-        pytest.skip("cedar_crtdpl_inv layout generator not written yet (see reports/dpa_inverters.md)")
+    assert lay.exists(), "cedar_crtdpl_inv layout generator missing"
     src = lay.read_text()
     assert "drop=" in src, "layout.build() must accept drop=('MPR',) for the damaged copy"
     r = subprocess.run([sys.executable, "-c", (

@@ -21,8 +21,7 @@ TOL = 0.10
 # one arc per cell: the middle table point
 SLEW, LOAD = L.SLEWS[1], L.LOADS[1]
 
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
-                                reason="needs OpenSTA and ngspice")
+assert shutil.which("sta") and shutil.which("ngspice"), "OpenSTA and ngspice must be on PATH: a missing tool is a failure"
 
 
 def lib_path(cell, corner):

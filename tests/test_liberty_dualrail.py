@@ -25,8 +25,7 @@ from cedar.views.lef import all_cells  # noqa: E402
 # the library's dual-rail cells (LIB_CELLS); every one must have both corners' Liberty
 CELLS = [c for c in D.SPECS if c in all_cells()]
 
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
-                                reason="needs OpenSTA and ngspice")
+assert shutil.which("sta") and shutil.which("ngspice"), "OpenSTA and ngspice must be on PATH: a missing tool is a failure"
 
 # OpenSTA report_lib_cell arc role per Liberty timing_type
 STA_KIND = {"combinational": "combinational", "combinational_fall": "combinational",
@@ -124,32 +123,5 @@ def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim,
     assert check_arc(cell, bad, m), "a Liberty with cell_fall halved was not caught"
 
 
-def measured_period_ns(cell, corner):
-    f = REPO / "build" / "char" / cell / f"{corner}.json"
-    assert f.exists(), f"{f.relative_to(REPO)} missing: make char"
-    return 1e9 / json.loads(f.read_text())["fmax_hz"]
-
-
-DIVS = [c for c in CELLS if "div2" in c]
-
-
-def _scaled_min_period(src, dst, factor):
-    dst.write_text(re.sub(r"(min_period : )([\d.eE+-]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.5g}",
-                          src.read_text()))
-    return dst
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", DIVS)
-def test_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
-    """OpenSTA's min-period check (Liberty min_period of EVAL) within 10 % of 1 / measured fmax.  Both
-    are limited by the clock generator (build/char json: fmax_limited_by), not by the divider."""
-    p = lib_path(cell, corner)
-    t = measured_period_ns(cell, corner)
-    r = L.sta_check(cell, p, period_ns=t, workdir=tmp_path / "a")
-    assert r["ok"], r["errors"]
-    print(f"{cell} {corner}: Liberty min_period check {r['min_period_check']} ns; measured 1/fmax {t:.4f} ns")
-    assert r["min_period_check"] is not None, r["out"][-1500:]
-    assert abs(r["min_period_check"] - t) <= TOL * t
-    h = L.sta_check(cell, _scaled_min_period(p, tmp_path / "half.lib", 0.5), period_ns=t, workdir=tmp_path / "b")
-    assert h["ok"] and abs(h["min_period_check"] - t) > TOL * t, "halved min_period not caught"
+# The min_period check of the dual-rail dividers waits for them to join LIB_CELLS (issue 16);
+# until then it is a row of reports/unmet.md, not an empty (skipped) parameter set.

@@ -104,8 +104,8 @@ def _openroad_read(lefs: list[Path], tmp_path: Path) -> str:
     return p.stdout + p.stderr
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
 def test_openroad_reads_library_lef_without_warning(tmp_path):
+    assert shutil.which("openroad"), "openroad not on PATH: a missing tool is a failure"
     out = _openroad_read([lef.LEF_DIR / "cedar.lef"], tmp_path)
     assert not re.search(r"WARNING|ERROR", out), out
     masters = dict((l.split()[1], l.split()[2:]) for l in out.splitlines() if l.startswith("MASTER "))
@@ -114,8 +114,8 @@ def test_openroad_reads_library_lef_without_warning(tmp_path):
         assert site == "CoreSite" and int(h) == round(tech.ROW_H * 1000)
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
 def test_openroad_warning_check_bites(tmp_path):
+    assert shutil.which("openroad"), "openroad not on PATH: a missing tool is a failure"
     """The no-warning check above can fail: a LEF with an unknown layer gives a warning/error."""
     bad = tmp_path / "bad.lef"
     bad.write_text((lef.LEF_DIR / "cedar.lef").read_text().replace("LAYER Metal2 ;", "LAYER Metal9 ;"))
@@ -209,8 +209,8 @@ def test_verilog_generator_refuses_without_liberty(tmp_path):
         verilog.model(CELLS[0], tmp_path / f"{CELLS[0]}_tt.lib")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_verilog_specify_delays_simulate(tmp_path):
+    assert shutil.which("iverilog"), "iverilog not on PATH: a missing tool is a failure"
     """The generator on a kit flop (kit Liberty): Icarus applies the specify delays from the table."""
     pins = {"CLK": "INPUT", "D": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT", "Q_N": "OUTPUT"}
     text = verilog.model("sg13g2_dfrbp_1", KIT_TT, pins=pins)
@@ -241,9 +241,9 @@ def test_verilog_model_from_typical_liberty(cell):
 DIV2 = [c for c in CELLS if c.endswith("_div2")]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 @pytest.mark.parametrize("cell", DIV2)
 def test_div2_model_toggles_on_rising_clk(cell, tmp_path):
+    assert shutil.which("iverilog"), "iverilog not on PATH: a missing tool is a failure"
     """Q toggles once per active clock edge (the Liberty ff's clocked_on: rising CLK, or falling EVAL
     for the dual-rail dividers), after the Liberty clock-to-Q delay (needs the Liberty)."""
     text = verilog.model(cell)
