@@ -149,16 +149,17 @@ def cell_table(res):
 
 
 def bench_text(res):
-    b = next(iter(res.values()))["bench"]
+    r0 = next(iter(res.values()))
+    b = r0["bench"]
     return "\n".join([
-        "Bench `tests/cases/div2_sweep.cir` (cell fragment `tests/cases/dut_<cell>.cir`), one ngspice session per corner",
-        "sweeping the input frequency in geometric 5 % steps (so the max toggle rate is resolved to 5 %):",
+        "Bench `tests/cases/div2_sweep.cir` (cell fragment `tests/cases/dut_<cell>.cir`), one ngspice session per corner;",
+        f"input frequency by {r0.get('fmax_method', 'a fixed grid')}:",
         f"- clock: {b['clock']}; the cell's own supply VDUT is measured alone;",
         f"- load on Q: {b['load']};",
         f"- pass/fail, edge by edge: after {b['warmup_cycles']} warm-up input cycles, {b['sample']}; "
         f"{b['check_cycles']} consecutive input cycles must each flip Q (valid level at every sample);",
         f"- clock quality check: {b['clock_full_swing']} (a failure without it is the driver's, not the cell's);",
-        "- max toggle rate: highest swept frequency of the unbroken passing run starting at the lowest frequency;",
+        "- max toggle rate: highest simulated frequency of the unbroken passing run starting at the lowest frequency;",
         f"- energy: {b['energy_includes']}; integrated over the {b['check_cycles']} checked cycles (edge to edge) / cycles;",
         "- clock-to-Q: rising CLK 50 % at the cell pin to Q 50 %, averaged over the checked cycles.",
     ])

@@ -1,30 +1,9 @@
 """Edge-by-edge analysis of one divide-by-two transient (numpy only)."""
 import numpy as np
 
+from cedar.sim.wave import crossings, integrate, load  # noqa: F401 (re-exported for the benches)
+
 from . import config as C
-
-
-def load(path):
-    with open(path) as fh:
-        names = fh.readline().split()
-    d = np.loadtxt(path, skiprows=1)
-    return {n: d[:, i] for i, n in enumerate(names)}
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation), rising or falling."""
-    a, b = v[:-1], v[1:]
-    idx = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
-    frac = (level - a[idx]) / (b[idx] - a[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
-def integrate(t, y, t0, t1):
-    """Trapezoid integral of y over [t0, t1] (own sum; interpolated end points)."""
-    m = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[m], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
 def analyse(path, f, vdd):

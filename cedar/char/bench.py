@@ -1,10 +1,8 @@
 """Render the sweep bench (tests/cases/div2_sweep.cir) for one cell and corner, and run it in one ngspice session."""
-import os
-import shutil
-import subprocess
-import sys
 import time
 from pathlib import Path
+
+from cedar.sim import ngspice
 
 from . import config as C
 
@@ -60,29 +58,15 @@ def render(cell, corner, netlist, netkind, freqs, outdir):
 
 
 def run(cell, corner, netlist, netkind, freqs, outdir, log=print):
+    """The fixed-list sweep (a few stated points, e.g. a test frequency): one batch session."""
     outdir = Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
-    for old in outdir.glob("sweep_*.dat"):
-        old.unlink()
-    deck = outdir / "sweep.cir"
-    deck.write_text(render(cell, corner, netlist, netkind, freqs, outdir))
-    shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
+    deck = render(cell, corner, netlist, netkind, freqs, outdir)
     t0 = time.time()
-    log(f"[{cell} {corner}] ngspice: {len(freqs)} frequencies in one session ({deck})")
-    with open(outdir / "ngspice.log", "w") as lf:
-        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=outdir, env=env,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in p.stdout:
-            lf.write(line)
-            if line.startswith("PROGRESS"):
-                parts = line.split()
-                log(f"[{cell} {corner}] {parts[3]} {parts[4]}/{len(freqs)} {parts[5]} ({time.time()-t0:.0f} s)")
-        rc = p.wait()
-    if rc != 0:
-        raise RuntimeError(f"ngspice failed (rc={rc}), see {outdir/'ngspice.log'}")
+    log(f"[{cell} {corner}] ngspice: {len(freqs)} frequencies in one session ({outdir / 'sweep.cir'})")
+    ngspice.run(deck, outdir, f"{cell} {corner}", name="sweep.cir", log=log, clean_glob="sweep_*.dat")
     missing = [f for f in freqs if not (outdir / f"sweep_{freq_token(f)}.dat").is_file()]
     if missing:
-        raise RuntimeError(f"ngspice wrote no data for {len(missing)} frequencies, see {outdir/'ngspice.log'}")
-    log(f"[{cell} {corner}] ngspice done in {time.time()-t0:.0f} s")
+        raise ngspice.SimError(f"[{cell} {corner}] ngspice wrote no data for {len(missing)} frequencies, "
+                               f"see {outdir / 'ngspice.log'}")
+    log(f"[{cell} {corner}] ngspice done in {time.time() - t0:.0f} s")
     return {f: outdir / f"sweep_{freq_token(f)}.dat" for f in freqs}

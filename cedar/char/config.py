@@ -1,5 +1,4 @@
 """Cells, corners and bench settings of the divide-by-two characterisation."""
-import math
 import os
 from pathlib import Path
 
@@ -32,14 +31,5 @@ SAMPLE_FRAC = 0.9        # Q sampled at rising CLK edge + SAMPLE_FRAC * period (
 CLK_LOW_FRAC, CLK_HIGH_FRAC = 0.1, 0.9   # clock at the cell pin must swing past these every cycle
 
 
-def geometric(f_lo, f_hi, ratio):
-    n = int(math.floor(math.log(f_hi / f_lo) / math.log(ratio) + 1e-9))
-    return [f_lo * ratio ** i for i in range(n + 1)]
-
-
-# frequency list per cell: geometric 5 % steps (resolves max toggle rate to 5 %), always containing ENERGY_FREQ
-FREQS = {
-    TSPC: geometric(1e9, 12e9, 1.05),
-    REF: geometric(1e9, 6e9, 1.05),
-    "cedar_sabl_div2": geometric(1e9, 3.5e9, 1.05),
-}
+# toggle-rate search per cell: (lowest frequency = ENERGY_FREQ, cap the search must fail below)
+SEARCH = {TSPC: (ENERGY_FREQ, 12e9), REF: (ENERGY_FREQ, 6e9), "cedar_sabl_div2": (ENERGY_FREQ, 3.5e9)}

@@ -8,27 +8,47 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import analyse, bench
+from pathlib import Path
+
+from . import analyse, bench, search
 from . import config as C
 
 
 def characterise(cell, corner, mode, freqs=None, netlist=None, outdir=None, log=print):
-    """Run the sweep for one cell/corner and return the result dict (also written as JSON unless outdir given)."""
+    """Max toggle rate (search, cedar.char.search) and the figures at ENERGY_FREQ for one cell and
+    corner; with `freqs`, only those stated points (no search).  Returns the result dict (also
+    written as build/char/<cell>/<corner>.json unless outdir is given)."""
     moslib, vdd, temp = C.CORNERS[corner]
     if netlist is None:
         netlist, netkind = bench.netlist_for(cell, mode)
     else:
         netkind = f"given netlist {netlist}"
-    freqs = sorted(freqs or C.FREQS[cell])
     default_out = outdir is None
-    outdir = outdir or (C.BUILD / "char" / cell / corner)
-    files = bench.run(cell, corner, netlist, netkind, freqs, outdir, log=log)
-    pts = []
-    for f in freqs:
-        r = analyse.analyse(files[f], f, vdd)
+    outdir = Path(outdir or (C.BUILD / "char" / cell / corner)).resolve()
+    tag = f"{cell} {corner}"
+
+    def point(dat, f):
+        r = analyse.analyse(dat, f, vdd)
         r.pop("samples", None) if r["pass"] else None
-        pts.append(r)
-        log(f"[{cell} {corner}] f={f/1e9:7.3f} GHz  {'PASS' if r['pass'] else 'FAIL'}"
+        return r
+
+    if freqs:
+        freqs = sorted(freqs)
+        files = bench.run(cell, corner, netlist, netkind, freqs, outdir, log=log)
+        pts = [point(files[f], f) for f in freqs]
+        method = f"stated points {[f / 1e9 for f in freqs]} GHz"
+    else:
+        lo, cap = C.SEARCH[cell]
+        deck = bench.render(cell, corner, netlist, netkind, [lo], outdir)
+        t0 = time.time()
+        log(f"[{tag}] toggle-rate search from {lo / 1e9:g} GHz (one ngspice session)")
+        _, pts = search.run_search(deck, outdir, tag, point, lo, cap, extra_points=[C.ENERGY_FREQ], log=log)
+        log(f"[{tag}] search done: {len(pts)} points in {time.time() - t0:.0f} s")
+        freqs = [p["f"] for p in pts]
+        method = (f"search: coarse x{search.COARSE} steps from {lo / 1e9:g} GHz, then bisection to "
+                  f"{search.RESOLUTION * 100:g} % resolution, one ngspice session")
+    for r in pts:
+        log(f"[{tag}] f={r['f']/1e9:7.3f} GHz  {'PASS' if r['pass'] else 'FAIL'}"
             f"{'' if r.get('clock_ok') else ' (clock not full swing at cell pin)'} {r['reason']}")
     fmax, fmax_any = analyse.max_rate(pts)
     at = {p["f"]: p for p in pts}
@@ -47,6 +67,7 @@ def characterise(cell, corner, mode, freqs=None, netlist=None, outdir=None, log=
             "clock_full_swing": f"CLK at cell pin below {C.CLK_LOW_FRAC} VDD and above {C.CLK_HIGH_FRAC} VDD every checked cycle",
         },
         "freqs": freqs,
+        "fmax_method": method,
         "fmax_hz": fmax,
         "fmax_any_pass_hz": fmax_any,
         "first_fail": ({"f": first_fail["f"], "reason": first_fail["reason"],
@@ -92,6 +113,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except bench.NetlistMissing as e:
+    except (bench.NetlistMissing, search.ngspice.SimError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         sys.exit(2)

@@ -1,0 +1,124 @@
+"""ngspice runs with the kit's models: a deck in a work folder beside a copy of the kit's .spiceinit,
+PDK/PDK_ROOT set for it, one OpenMP thread (runs are parallel per make job).  Two ways to run:
+
+    run(deck_text, workdir, tag)          batch (`ngspice -b`), PROGRESS lines forwarded to the log
+    Session(deck_text, workdir, tag)      interactive (`ngspice -p`): one session, many analyses,
+                                          the caller decides the next point from the last result
+
+A failure raises SimError naming the tag (cell, corner) and the deck, never returns silently."""
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"
+SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def env():
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
+
+
+def prepare(deck_text, workdir, name="bench.cir", clean_glob=None):
+    """Write the deck and the kit's .spiceinit into workdir; return the deck path."""
+    wd = Path(workdir).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    if clean_glob:
+        for old in wd.glob(clean_glob):
+            old.unlink()
+    if not SPICEINIT.is_file():
+        raise SimError(f"kit .spiceinit not found: {SPICEINIT} (PDK_ROOT={PDK_ROOT})")
+    shutil.copy(SPICEINIT, wd / ".spiceinit")
+    deck = wd / name
+    deck.write_text(deck_text)
+    return deck
+
+
+def run(deck_text, workdir, tag, name="bench.cir", log=print, timeout=7200, clean_glob=None):
+    """Batch run; returns ngspice's output.  Lines 'PROGRESS ...' are logged with the tag."""
+    deck = prepare(deck_text, workdir, name, clean_glob)
+    if shutil.which("ngspice") is None:
+        raise SimError(f"[{tag}] ngspice not on PATH")
+    t0, out = time.time(), []
+    p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env(),
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        for line in p.stdout:
+            out.append(line)
+            if line.startswith("PROGRESS"):
+                log(f"[{tag}] {line.split(None, 1)[1].strip()} ({time.time() - t0:.0f} s)")
+        rc = p.wait(timeout=timeout)
+    finally:
+        (deck.parent / "ngspice.log").write_text("".join(out))
+    text = "".join(out)
+    if rc != 0:
+        raise SimError(f"[{tag}] ngspice failed (rc={rc}) on {deck}, see {deck.parent / 'ngspice.log'}")
+    if "no convergence" in text.lower() or "timestep too small" in text.lower():
+        raise SimError(f"[{tag}] ngspice did not converge on {deck}, see {deck.parent / 'ngspice.log'}")
+    return text
+
+
+class Session:
+    """One interactive ngspice session on a deck (ngspice -p); `do(commands)` sends control commands
+    and waits until they are done.  Used for searches that pick the next point from the last."""
+
+    _MARK = "CEDAR_DONE"
+
+    def __init__(self, deck_text, workdir, tag, name="bench.cir"):
+        if shutil.which("ngspice") is None:
+            raise SimError(f"[{tag}] ngspice not on PATH")
+        self.deck = prepare(deck_text, workdir, name)
+        self.tag, self.n = tag, 0
+        self.logf = open(self.deck.parent / "ngspice.log", "w")
+        self.p = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=env(),
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True, bufsize=1)
+
+    def do(self, commands):
+        """Send control-language commands; return what ngspice printed for them."""
+        self.n += 1
+        mark = f"{self._MARK}_{self.n}"
+        self.p.stdin.write("\n".join(commands) + f"\necho {mark}\n")
+        self.p.stdin.flush()
+        out = []
+        for line in self.p.stdout:
+            self.logf.write(line)
+            if line.strip() == mark:
+                break
+            out.append(line)
+        else:
+            self.close()
+            raise SimError(f"[{self.tag}] ngspice ended during {commands!r} on {self.deck}, "
+                           f"see {self.deck.parent / 'ngspice.log'}")
+        self.logf.flush()
+        text = "".join(out)
+        low = text.lower()
+        if "timestep too small" in low or "no convergence" in low or "simulation(s) aborted" in low:
+            raise SimError(f"[{self.tag}] ngspice did not converge during {commands!r} on {self.deck}, "
+                           f"see {self.deck.parent / 'ngspice.log'}")
+        return text
+
+    def close(self):
+        if self.p.poll() is None:
+            try:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.p.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.p.kill()
+        self.logf.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
