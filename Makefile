@@ -37,6 +37,7 @@ FLOW_SRC := $(wildcard cedar/flow/*.py)
 GEN_SRC := $(wildcard cedar/tech.py cedar/draw.py cedar/rowgen.py cedar/draw_dualrail.py cells/*/layout.py)
 
 .PHONY: all test cells drc lvs pex char report clean venv release
+.PHONY: placement
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -81,6 +82,11 @@ build/%/lvs.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK)
 build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VENV_PEX_OK)
 	$(PY) -m cedar.flow.pex $*
 	@touch $@
+
+# placement safety of the library: every pair of LIB_CELLS (and with kit inv_1 / dfrbp_1) abutted
+# in a row and in adjacent rows, all orientations: one kit DRC + net extraction (build/placement/)
+placement: $(LIB_CELLS:%=build/%/gds.ok) | $(VENV_OK)
+	$(PY) -m cedar.flow.placement $(LIB_CELLS)
 
 # ---- characterisation and report (cedar.char / cedar.report) ----
 

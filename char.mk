@@ -16,9 +16,12 @@ build/char/div2_lib.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.o
 	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 --jobs 2
 	@touch $@
 
-# divide-by-16 and the 2/3 prescaler (both moduli and switching)
-build/char/divn.ok: build/cedar_tspc_div16/pex.ok build/cedar_presc23/pex.ok | $(VENV_OK)
-	$(PY) -m cedar.char.divn
+# divide-by-16 and the 2/3 prescaler (both moduli and switching): one search per cell and corner
+DIVN_JSON := $(foreach c,cedar_tspc_div16 cedar_presc23,$(foreach k,tt ss,build/char/$(c)/$(k).json))
+$(DIVN_JSON): build/char/%.json: build/$$(firstword $$(subst /, ,$$*))/pex.ok cedar/char/divn.py cedar/char/search.py | $(VENV_OK)
+	$(PY) -m cedar.char.divn --cells $(firstword $(subst /, ,$*)) --corners $(lastword $(subst /, ,$*))
+
+build/char/divn.ok: $(DIVN_JSON)
 	@touch $@
 
 # supply charge per previous/next data pair: SABL flip-flop and the TSPC static baseline

@@ -1,10 +1,7 @@
 """Demonstrators (issue 8) on their extracted netlists at tt and ss: the divide-by-16 divides by 16
 for 64 output periods, the 2/3 prescaler divides by 3 (MC high) then by 2 (MC low) then by 3 again,
 64 output cycles each (cedar.char.divn's checks); and a damaged prescaler is caught."""
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
@@ -17,13 +14,8 @@ FREQ = {"cedar_presc23": 0.5e9}
 
 def run(cell, corner, netlist, wd):
     vdd = C.CORNERS[corner][1]
-    wd.mkdir(parents=True, exist_ok=True)
     f = FREQ[cell]
-    (wd / "sweep.cir").write_text(divn.render(cell, corner, netlist, "extracted", [f], wd))
-    shutil.copy(C.SPICEINIT, wd / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
-    subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, env=env, check=True, capture_output=True)
-    return divn.analyse(cell, wd / f"sweep_{bench.freq_token(f)}.dat", f, vdd)
+    return divn.analyse(cell, divn.run_points(cell, corner, netlist, "extracted", [f], wd)[f], f, vdd)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

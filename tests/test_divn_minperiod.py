@@ -8,10 +8,8 @@ the cell must work at 0.9 / min_period and must fail at 1.1 / min_period.  Both 
 measured max toggle rate lies within 10 % of the Liberty's 1 / min_period.
 Damaged copy: the Liberty's min_period halved.  The same check on it needs a pass at 0.9 x 2 / min_period
 (simulated as the third point of the session): it must not pass, so the halved copy is caught."""
-import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -35,13 +33,9 @@ def min_period_ns(lib_text):
 
 def run_points(cell, corner, freqs, wd):
     netlist, kind = B.netlist_for(cell, "extracted")
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / "sweep.cir").write_text(divn.render(cell, corner, netlist, kind, freqs, wd))
-    shutil.copy(C.SPICEINIT, wd / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
-    subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, env=env, check=True, capture_output=True)
+    files = divn.run_points(cell, corner, netlist, kind, freqs, wd)
     vdd = C.CORNERS[corner][1]
-    return [divn.analyse(cell, wd / f"sweep_{B.freq_token(f)}.dat", f, vdd)["pass"] for f in freqs]
+    return [divn.analyse(cell, files[f], f, vdd)["pass"] for f in freqs]
 
 
 def agrees(f_lib, passed_at):

@@ -31,14 +31,7 @@ def spice_run(cell, corner, f, wd):
         files = bench.run(cell, corner, netlist, kind, [f], wd)
         d = analyse.load(files[f])
     else:
-        wd.mkdir(parents=True, exist_ok=True)
-        (wd / "sweep.cir").write_text(divn.render(cell, corner, netlist, kind, [f], wd))
-        import os
-        import shutil
-        shutil.copy(C.SPICEINIT, wd / ".spiceinit")
-        env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
-        subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, env=env, check=True, capture_output=True)
-        d = analyse.load(wd / f"sweep_{bench.freq_token(f)}.dat")
+        d = analyse.load(divn.run_points(cell, corner, netlist, kind, [f], wd)[f])
     return d, vdd
 
 

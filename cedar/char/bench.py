@@ -2,33 +2,18 @@
 import time
 from pathlib import Path
 
-from cedar.sim import ngspice
+from cedar.sim import netlists, ngspice
+from cedar.sim.netlists import NetlistMissing  # noqa: F401 (raised by netlist_for)
 
 from . import config as C
 
 
-class NetlistMissing(RuntimeError):
-    pass
-
-
 def netlist_for(cell, mode):
-    """Netlist of the cell under test. Extracted mode never falls back to the schematic netlist."""
+    """(netlist path or None, kind) of the cell under test; the kit reference uses the kit's netlist."""
     if cell == C.REF:
         return None, "kit netlist sg13g2_stdcell.spice (pre-layout)"
-    if mode == "extracted":
-        p = C.BUILD / cell / "pex" / f"{cell}.pex.spice"
-        kind = "extracted (klayout-pex 2.5D)"
-    elif mode == "schematic":
-        p = C.BUILD / cell / f"{cell}.spice"
-        kind = "schematic (xschem)"
-    else:
-        raise ValueError(f"mode must be extracted or schematic, not {mode!r}")
-    if not p.is_file():
-        raise NetlistMissing(f"{mode} netlist of {cell} not found: {p} (build it first; no fallback)")
-    txt = p.read_text()
-    if not any(l.lower().split()[:2] == [".subckt", cell.lower()] for l in txt.splitlines() if l.strip()):
-        raise NetlistMissing(f"{p} has no '.subckt {cell}' line")
-    return p, kind
+    kind = {"extracted": "extracted (klayout-pex 2.5D)", "schematic": "schematic (xschem)"}.get(mode)
+    return netlists.netlist(cell, mode, C.BUILD), kind
 
 
 def freq_token(f):

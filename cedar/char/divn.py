@@ -11,20 +11,21 @@ with valid logic levels (< 0.2 VDD or > 0.8 VDD), for 64 output cycles in each c
   presc23: MC high (64 x 3 cycles, Q one cycle high in three), then MC low (64 x 2, alternate),
            then MC high again (64 x 3): this also checks switching both ways.  After each MC
            change SETTLE input cycles are allowed for the new modulus to take over.
-Max input frequency = highest swept frequency of the unbroken run of passes from the lowest.
+Max input frequency: cedar.char.search (coarse steps, then bisection to 1 %, one ngspice session).
 Energy per input cycle = cell supply charge x VDD over the checked cycles / cycles, at 1 GHz.
 
 Usage: python -m cedar.char.divn [--cells ...] [--corners tt ss] [--mode extracted|schematic]
 """
 import argparse
 import json
-import math
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import bench as B
+from . import search
+from cedar.sim import ngspice
 from . import config as C
 from .analyse import crossings, integrate, load
 
@@ -33,19 +34,11 @@ SETTLE = 6
 OUT_CYCLES = 64
 
 
-def geometric(f_lo, f_hi, ratio):
-    n = int(math.floor(math.log(f_hi / f_lo) / math.log(ratio) + 1e-9))
-    return [f_lo * ratio ** i for i in range(n + 1)]
-
-
-# cell -> segments [(modulus, mc_level, n_input_cycles_checked)], frequencies per corner
+# cell -> segments [(modulus, mc_level, n_input_cycles_checked)], search (lowest frequency, cap)
 CELLS = {
-    "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)],
-                             freqs={"tt": [1e9, 3.6e9, 4.8e9, 5.4e9, 5.7e9, 6.0e9, 6.3e9, 6.6e9, 7.0e9],
-                                    "ss": [1e9, 2e9, 2.4e9, 2.8e9, 3.1e9, 3.4e9, 3.7e9]}),
+    "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)], search=(1e9, 12e9)),
     "cedar_presc23": dict(segments=[(3, 1, OUT_CYCLES * 3), (2, 0, OUT_CYCLES * 2), (3, 1, OUT_CYCLES * 3)],
-                          freqs={"tt": [0.5e9, 1e9, 1.15e9, 1.3e9, 1.375e9, 1.45e9, 1.6e9, 1.8e9],
-                                 "ss": [0.5e9, 0.7e9, 0.8e9, 0.85e9, 0.9e9, 1e9, 1.1e9, 1.25e9]}),
+                          search=(0.5e9, 6e9)),
 }
 
 
@@ -158,47 +151,36 @@ def analyse(cell, path, f, vdd):
     return r
 
 
-def run(cells, corners, mode, log=print):
-    for cell in cells:
-        netlist, kind = B.netlist_for(cell, mode)
-        for corner in corners:
-            vdd = C.CORNERS[corner][1]
-            freqs = CELLS[cell]["freqs"][corner]
-            outdir = C.BUILD / "char" / cell / corner
-            outdir.mkdir(parents=True, exist_ok=True)
-            for old in outdir.glob("sweep_*.dat"):
-                old.unlink()
-            deck = outdir / "sweep.cir"
-            deck.write_text(render(cell, corner, netlist, kind, freqs, outdir))
-            import shutil, subprocess, os
-            shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
-            env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
-            t0 = time.time()
-            log(f"[{cell} {corner}] ngspice: {len(freqs)} frequencies in one session")
-            with open(outdir / "ngspice.log", "w") as lf:
-                p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=outdir, env=env,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-                for line in p.stdout:
-                    lf.write(line)
-                    if line.startswith("PROGRESS"):
-                        log(f"[{cell} {corner}] {line.split()[3]} {line.split()[4]}/{len(freqs)} ({time.time()-t0:.0f} s)")
-                if p.wait() != 0:
-                    raise RuntimeError(f"ngspice failed, see {outdir/'ngspice.log'}")
-            pts = []
-            for f in freqs:
-                pts.append(analyse(cell, outdir / f"sweep_{B.freq_token(f)}.dat", f, vdd))
-                log(f"[{cell} {corner}] {f/1e9:.3f} GHz: {'pass' if pts[-1]['pass'] else 'FAIL ' + pts[-1]['reason']}")
-            fmax = None
-            for p_ in pts:
-                if not p_["pass"]:
-                    break
-                fmax = p_["f"]
-            e1 = next((p_.get("energy_fJ") for p_ in pts if abs(p_["f"] - 1e9) < 1 and p_["pass"]), None)
-            res = {"cell": cell, "corner": corner, "netlist": kind, "points": pts, "fmax_hz": fmax,
-                   "energy_fJ_per_input_cycle_at_1GHz": e1, "seconds": time.time() - t0,
-                   "segments": CELLS[cell]["segments"], "settle_cycles": SETTLE}
-            (C.BUILD / "char" / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
-            log(f"[{cell} {corner}] max input frequency {fmax and fmax/1e9:.3} GHz, {time.time()-t0:.0f} s")
+def run_points(cell, corner, netlist, kind, freqs, workdir, log=print):
+    """Stated points only (one batch session): {f: wrdata file}."""
+    wd = Path(workdir).resolve()
+    ngspice.run(render(cell, corner, netlist, kind, freqs, wd), wd, f"{cell} {corner}", name="sweep.cir",
+                log=log, clean_glob="sweep_*.dat")
+    return {f: wd / f"sweep_{B.freq_token(f)}.dat" for f in freqs}
+
+
+def characterise(cell, corner, mode, log=print):
+    """Max input frequency by search (cedar.char.search, one ngspice session) and the energy at
+    1 GHz; writes build/char/<cell>/<corner>.json."""
+    netlist, kind = B.netlist_for(cell, mode)
+    vdd = C.CORNERS[corner][1]
+    lo, cap = CELLS[cell]["search"]
+    outdir = (C.BUILD / "char" / cell / corner).resolve()
+    tag = f"{cell} {corner}"
+    t0 = time.time()
+    log(f"[{tag}] max input frequency search from {lo / 1e9:g} GHz (one ngspice session)")
+    fmax, pts = search.run_search(render(cell, corner, netlist, kind, [lo], outdir), outdir, tag,
+                                  lambda dat, f: analyse(cell, dat, f, vdd), lo, cap,
+                                  extra_points=[C.ENERGY_FREQ], log=log)
+    e1 = next((p_.get("energy_fJ") for p_ in pts if abs(p_["f"] - C.ENERGY_FREQ) < 1 and p_["pass"]), None)
+    res = {"cell": cell, "corner": corner, "netlist": kind, "points": pts, "fmax_hz": fmax,
+           "fmax_method": (f"search: coarse x{search.COARSE} steps from {lo / 1e9:g} GHz, then bisection to "
+                           f"{search.RESOLUTION * 100:g} % resolution, one ngspice session"),
+           "energy_fJ_per_input_cycle_at_1GHz": e1, "seconds": time.time() - t0,
+           "segments": CELLS[cell]["segments"], "settle_cycles": SETTLE}
+    (C.BUILD / "char" / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
+    log(f"[{tag}] max input frequency {fmax and fmax / 1e9:.4} GHz ({len(pts)} points), {time.time() - t0:.0f} s")
+    return res
 
 
 def main():
@@ -207,7 +189,13 @@ def main():
     ap.add_argument("--corners", nargs="*", default=list(C.CORNERS))
     ap.add_argument("--mode", default="extracted")
     a = ap.parse_args()
-    run(a.cells, a.corners, a.mode)
+    for cell in a.cells:
+        if cell not in CELLS:
+            raise SystemExit(f"unknown cell {cell!r}: divn characterises {', '.join(CELLS)}")
+        for corner in a.corners:
+            if corner not in C.CORNERS:
+                raise SystemExit(f"unknown corner {corner!r}: {', '.join(C.CORNERS)}")
+            characterise(cell, corner, a.mode)
 
 
 if __name__ == "__main__":

@@ -16,11 +16,11 @@ from __future__ import annotations
 import argparse
 import json
 import random
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from cedar.sim import netlists, ngspice, wave
 
 import numpy as np
 
@@ -51,10 +51,7 @@ LOW, HIGH = 0.2, 0.8  # valid logic levels, fraction of VDD
 
 
 def netlist(cell, mode):
-    p = BUILD / cell / (f"{cell}.spice" if mode == "schematic" else f"pex/{cell}.pex.spice")
-    if not p.is_file():
-        raise FileNotFoundError(f"{mode} netlist of {cell} missing: {p} (no fallback)")
-    return p
+    return netlists.netlist(cell, mode, BUILD)
 
 
 def ports(path, cell):
@@ -104,38 +101,15 @@ def render(cell, corner, mode, cy, cyb, bits, out, gen_netlist=None, dut_netlist
     return t
 
 
-def simulate(deck_text, workdir):
-    wd = Path(workdir)
-    wd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, wd / ".spiceinit")
-    (wd / "bench.cir").write_text(deck_text)
-    env = dict(__import__("os").environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True,
-                       timeout=3000, env=env)
-    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed ({p.returncode}), see {wd/'ngspice.log'}")
-
-
-def load(path):
-    d = np.loadtxt(path, skiprows=1)
-    names = Path(path).read_text().splitlines()[0].split()
-    return {n: d[:, i] for i, n in enumerate(names)}
-
-
-def integ(t, y):
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
-
-
 def analyse(w, bits, vdd, dut_has_discharge):
     T = 1 / FREQ
     t = w["time"]
     rows = []
     for k in range(WARMUP, len(bits)):
         m = (t >= k * T) & (t <= (k + 1) * T)
-        q = -integ(t[m], w["i(vdut)"][m])
-        qd = -integ(t[m], w["i(vdrv)"][m])
-        qg = -integ(t[m], w["i(vgen)"][m])
+        q = -wave.integrate(t[m], w["i(vdut)"][m])
+        qd = -wave.integrate(t[m], w["i(vdrv)"][m])
+        qg = -wave.integrate(t[m], w["i(vgen)"][m])
         ev = [(s, e) for s, e in intervals(t, w["v(eval)"] > 0.5 * vdd) if k * T <= s < (k + 1) * T]
         ts = ev[0][0] + SAMPLE * (ev[0][1] - ev[0][0]) if ev else (k + 0.5) * T
         y, yb = (float(np.interp(ts, t, w[n])) for n in ("v(y)", "v(y_b)"))
@@ -162,8 +136,8 @@ def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
     wd = Path(workdir or tempfile.mkdtemp(prefix=f"dpa_{cell}_{corner}_", dir=BUILD if BUILD.is_dir() else None))
     wd = wd.resolve()
     out = wd / "w.dat"
-    simulate(render(cell, corner, mode, cy, cyb, bits, out, gen_netlist, dut_netlist), wd)
-    res = analyse(load(out), bits, vdd, "DIS" in DUT_PINS[cell])
+    ngspice.run(render(cell, corner, mode, cy, cyb, bits, out, gen_netlist, dut_netlist), wd, f"{cell} {corner}")
+    res = analyse(wave.load(out), bits, vdd, "DIS" in DUT_PINS[cell])
     res.update(cell=cell, corner=corner, mode=mode, cy=cy, cyb=cyb, vdd=vdd, freq=FREQ,
                energy_fJ=res["q_mean"] * vdd * 1e15)
     if not keep:

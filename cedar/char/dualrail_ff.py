@@ -19,10 +19,10 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import shutil
-import subprocess
 import time
 from pathlib import Path
+
+from cedar.sim import netlists, ngspice, wave
 
 import numpy as np
 
@@ -32,7 +32,6 @@ REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases"
 BUILD = REPO / "build"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 GEN = "cedar_clkgen3"
 WARMUP, CHECK = 8, 64
 NCYC = WARMUP + CHECK + 2
@@ -47,10 +46,7 @@ FREQS = {"tt": [1e8, 2e8, 3e8, 4e8, 4.25e8, 4.5e8],
 
 
 def netlist(cell, mode):
-    p = BUILD / cell / (f"pex/{cell}.pex.spice" if mode == "extracted" else f"{cell}.spice")
-    if not p.is_file():
-        raise FileNotFoundError(f"{mode} netlist of {cell} missing: {p} (no fallback)")
-    return p
+    return netlists.netlist(cell, mode, BUILD)
 
 
 def tok(f):
@@ -74,52 +70,15 @@ def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None):
     return t
 
 
-def simulate(deck, wd):
-    wd.mkdir(parents=True, exist_ok=True)
-    for old in wd.glob("sweep_*.dat"):
-        old.unlink()
-    shutil.copy(SPICEINIT, wd / ".spiceinit")
-    (wd / "sweep.cir").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    p = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=wd, capture_output=True, text=True, env=env)
-    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed, see {wd/'ngspice.log'}")
-
-
-def load(path):
-    d = np.loadtxt(path, skiprows=1)
-    names = Path(path).read_text().splitlines()[0].split()
-    return {n: d[:, i] for i, n in enumerate(names)}
-
-
-def crossings(t, v, level, direction=0):
-    s = v - level
-    idx = np.where(np.sign(s[:-1]) != np.sign(s[1:]))[0]
-    out = []
-    for i in idx:
-        if s[i] == s[i + 1]:
-            continue
-        d = 1 if s[i + 1] > s[i] else -1
-        if direction and d != direction:
-            continue
-        out.append(t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i]))
-    return np.array(out)
-
-
-def integ(t, y):
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
-
-
 def analyse(w, f, vdd):
     """Edge-by-edge check of CHECK cycles after WARMUP; energy, clock-to-Q."""
     T = 1 / f
     t = w["time"]
     q, qb = w["v(q)"], w["v(q_b)"]
-    clk_fall = crossings(t, w["v(clk)"], vdd / 2, -1)
-    ev_fall = crossings(t, w["v(eval)"], vdd / 2, -1)
-    qx = crossings(t, q, vdd / 2)
-    qbx = crossings(t, qb, vdd / 2)
+    clk_fall = wave.crossings(t, w["v(clk)"], vdd / 2, -1)
+    ev_fall = wave.crossings(t, w["v(eval)"], vdd / 2, -1)
+    qx = wave.crossings(t, q, vdd / 2, 0)
+    qbx = wave.crossings(t, qb, vdd / 2, 0)
     fails, prev, tcq, tcq_ev = [], None, [], []
     qd, qg = [], []
     for k in range(WARMUP, WARMUP + CHECK):
@@ -143,8 +102,8 @@ def analyse(w, f, vdd):
             if len(e):
                 tcq_ev.append(tq - e[-1])
         m = (t >= k * T) & (t <= (k + 1) * T)
-        qd.append(-integ(t[m], w["i(vdut)"][m]))
-        qg.append(-integ(t[m], w["i(vgen)"][m]))
+        qd.append(-wave.integrate(t[m], w["i(vdut)"][m]))
+        qg.append(-wave.integrate(t[m], w["i(vgen)"][m]))
     return dict(freq=f, ok=not fails, fails=len(fails), first_fail=fails[0] if fails else None,
                 E_ff_fJ=float(np.mean(qd)) * vdd * 1e15, E_gen_fJ=float(np.mean(qg)) * vdd * 1e15,
                 clk_to_q_ps=float(np.mean(tcq)) * 1e12 if tcq else None,
@@ -157,11 +116,12 @@ def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=
     vdd = CORNERS[corner][1]
     wd = Path(workdir or BUILD / "char" / cell / f"sweep_{corner}_{mode}").resolve()
     t0 = time.time()
-    simulate(render(cell, corner, mode, freqs, wd, dut_netlist), wd)
+    ngspice.run(render(cell, corner, mode, freqs, wd, dut_netlist), wd, f"{cell} {corner}", name="sweep.cir",
+                clean_glob="sweep_*.dat")
     rows = []
     for f in freqs:
         p = wd / f"sweep_{tok(f)}.dat"
-        rows.append(analyse(load(p), f, vdd))
+        rows.append(analyse(wave.load(p), f, vdd))
         if not keep:
             p.unlink()
     fmax = None

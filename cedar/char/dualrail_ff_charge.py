@@ -17,15 +17,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from cedar.sim import ngspice, wave
 from cedar.char.dpa import CORNERS, ports
-from cedar.char.dualrail_ff import netlist, load, crossings, integ, GEN, BUILD, CASES, SPICEINIT, KIT
+from cedar.char.dualrail_ff import netlist, GEN, BUILD, CASES
 
 DEBRUIJN = [0, 0, 0, 1, 0, 1, 1, 1]
 REPEATS = 8
@@ -73,14 +71,8 @@ def run(cell, corner, mode="extracted", loads="balanced", workdir=None):
     t = (CASES / "dualrail_ff_charge.cir").read_text()
     for k, v in subs.items():
         t = t.replace(k, v)
-    shutil.copy(SPICEINIT, wd / ".spiceinit")
-    (wd / "bench.cir").write_text(t)
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True, env=env)
-    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed, see {wd/'ngspice.log'}")
-    w = load(out)
+    ngspice.run(t, wd, f"{cell} {corner}")
+    w = wave.load(out)
     out.unlink()
     tt_ = w["time"]
     rows = []
@@ -88,9 +80,9 @@ def run(cell, corner, mode="extracted", loads="balanced", workdir=None):
     for k in range(WARMUP, len(b)):
         a0, a1 = k * T, (k + 1) * T
         m = (tt_ >= a0) & (tt_ <= a1)
-        q = -integ(tt_[m], w["i(vdut)"][m])
-        qd = -integ(tt_[m], w["i(vdrv)"][m])
-        qg = -integ(tt_[m], w["i(vgen)"][m])
+        q = -wave.integrate(tt_[m], w["i(vdut)"][m])
+        qd = -wave.integrate(tt_[m], w["i(vdrv)"][m])
+        qg = -wave.integrate(tt_[m], w["i(vgen)"][m])
         # dual-rail: bit k taken at the CLK fall (k + 0.5) T -> Q at the end of the window
         # TSPC: bit k (valid at D from (k - 1/4) T to (k + 3/4) T) is taken at the rising edge k T that
         # opens the window -> Q sampled 0.45 T into the window

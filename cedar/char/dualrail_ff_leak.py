@@ -4,15 +4,13 @@
 Windows A/B: CLK stopped low (generator in its discharge phase), Q = either value; C: CLK high."""
 import argparse
 import json
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from cedar.sim import ngspice, wave
 from cedar.char.dpa import CORNERS, ports
-from cedar.char.dualrail_ff import netlist, load, GEN, BUILD, CASES, SPICEINIT, KIT, PINS
+from cedar.char.dualrail_ff import netlist, GEN, BUILD, CASES, PINS
 
 T = 5e-9
 HOLD = 40e-9
@@ -54,14 +52,8 @@ def run(cell, corner, mode="extracted"):
     t = (CASES / "dualrail_ff_leak.cir").read_text()
     for k, v in subs.items():
         t = t.replace(k, v)
-    shutil.copy(SPICEINIT, wd / ".spiceinit")
-    (wd / "bench.cir").write_text(t)
-    env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
-    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True, env=env)
-    (wd / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed, see {wd/'ngspice.log'}")
-    w = load(out)
+    ngspice.run(t, wd, f"{cell} {corner}")
+    w = wave.load(out)
     out.unlink()
     res = {}
     for name, (a, b) in zip("ABC", wins):

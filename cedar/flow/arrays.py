@@ -27,16 +27,21 @@ def pr_box(ly: db.Layout, cell: db.Cell) -> db.Box:
     return cell.bbox_per_layer(li)
 
 
-def _load(into: db.Layout, gds: Path, name: str) -> db.Cell:
+def copy_cell_into(into: db.Cell, gds: Path, name: str) -> None:
+    """Copy cell `name` of `gds` (with its subcells, which get unique names) into the cell `into`."""
     src = db.Layout()
     src.read(str(gds))
     c = src.cell(name)
     if c is None:
         raise ValueError(f"{gds}: no cell {name}")
-    if abs(src.dbu - into.dbu) > 1e-12:
-        raise ValueError("dbu mismatch")
+    if abs(src.dbu - into.layout().dbu) > 1e-12:
+        raise ValueError(f"{gds}: dbu {src.dbu} != {into.layout().dbu}")
+    into.copy_tree(c)
+
+
+def _load(into: db.Layout, gds: Path, name: str) -> db.Cell:
     new = into.create_cell(name)
-    new.copy_tree(c)
+    copy_cell_into(new, gds, name)
     return new
 
 

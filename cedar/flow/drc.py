@@ -45,14 +45,15 @@ def markers(run_dir: Path, rule: str) -> list[tuple[float, float, float, float]]
     return out
 
 
-def run(gds: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
-    """Run DRC; return (ok, {rule: count}). Problems of the run itself appear as '<run>' keys."""
+def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool, dict]:
+    """Run DRC; return (ok, {rule: count}). Problems of the run itself appear as '<run>' keys.
+    extra: more run_drc.py options (e.g. '--mp=8' for a big layout)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     rc, text = run_cmd([kit_python(), RUN_DRC, f"--path={gds}", f"--topcell={topcell}",
-                    f"--run_dir={run_dir}", "--no_density", "--run_mode=deep"],
+                    f"--run_dir={run_dir}", "--no_density", "--run_mode=deep", *extra],
                    run_dir / "run_drc.log", cwd=run_dir)
     viol = dict(lyrdb_counts(run_dir))
     m = re.search(r"Violated rules are\s*:\s*(\{.*\})", text)

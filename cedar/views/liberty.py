@@ -190,8 +190,9 @@ def arc_delay(lib: Group, cell: str, out_pin: str, related: str, slew_ns: float,
 # =====================================================================================
 import datetime as _dt
 import os as _os
-import shutil as _shutil
 import subprocess as _sp
+
+from cedar.sim import ngspice, wave
 import sys as _sys
 import time as _time
 
@@ -238,48 +239,6 @@ def _pex(cell: str) -> Path:
     if not p.is_file():
         raise FileNotFoundError(f"{p} missing: run `make pex` (the Liberty is made from the extracted netlist only)")
     return p
-
-
-def _ngspice(deck: str, wd: Path, tag: str, log=print) -> str:
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / "bench.cir").write_text(deck)
-    _shutil.copy(SPICEINIT, wd / ".spiceinit")
-    # one thread per ngspice: two sessions with default threading took 2.2x longer than with this
-    env = dict(_os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    out = []
-    p = _sp.Popen(["ngspice", "-b", "bench.cir"], cwd=wd, env=env, stdout=_sp.PIPE, stderr=_sp.STDOUT, text=True)
-    for line in p.stdout:
-        out.append(line)
-        if line.startswith("PROGRESS"):
-            log(f"[{tag}] {line.split(None, 1)[1].strip()}")
-    rc = p.wait()
-    (wd / "ngspice.log").write_text("".join(out))
-    if rc != 0:
-        raise RuntimeError(f"ngspice failed rc={rc}: {wd/'ngspice.log'}")
-    return "".join(out)
-
-
-def _load(path):
-    import numpy as np
-    with open(path) as fh:
-        names = fh.readline().split()
-    d = np.loadtxt(path, skiprows=1)
-    return {n: d[:, i] for i, n in enumerate(names)}
-
-
-def _cross(t, v, level, rising):
-    import numpy as np
-    a, b = v[:-1], v[1:]
-    idx = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) / (b[idx] - a[idx]) * (t[idx + 1] - t[idx])
-
-
-def _integ(t, y, t0, t1):
-    import numpy as np
-    m = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[m], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
 class Bench:
@@ -331,8 +290,8 @@ class Bench:
             wd.mkdir(parents=True, exist_ok=True)
             for f in wd.glob("*.dat"):
                 f.unlink()
-            _ngspice(self.deck(template, runs, outs, **kw), wd, self.tag, self.log)
-            return {r["name"]: _load(wd / f"{r['name']}.dat") for r in runs}
+            ngspice.run(self.deck(template, runs, outs, **kw), wd, self.tag, log=self.log)
+            return {r["name"]: wave.load(wd / f"{r['name']}.dat") for r in runs}
         finally:
             self.wd = old
 
@@ -357,8 +316,8 @@ def _edge_run(name, label, slew_ns, th_ns, tl_ns, cl_pf, ncyc, tmax_ns):
 def _transition(t, v, t50, vdd, rising):
     """20-80 % transition time of the edge of v through 50 % at t50 (ns)."""
     import numpy as np
-    lo = _cross(t, v, SLEW_LO * vdd, rising)
-    hi = _cross(t, v, SLEW_HI * vdd, rising)
+    lo = wave.crossings(t, v, SLEW_LO * vdd, rising)
+    hi = wave.crossings(t, v, SLEW_HI * vdd, rising)
     a = lo[np.argmin(abs(lo - t50))] if rising else hi[np.argmin(abs(hi - t50))]
     b = hi[np.argmin(abs(hi - t50))] if rising else lo[np.argmin(abs(lo - t50))]
     return (b - a) * 1e9
@@ -367,7 +326,7 @@ def _transition(t, v, t50, vdd, rising):
 def _next_cross(t, v, level, after, rising=None):
     cs = []
     for r in ((True, False) if rising is None else (rising,)):
-        c = _cross(t, v, level, r)
+        c = wave.crossings(t, v, level, r)
         c = c[c > after]
         if len(c):
             cs.append((c[0], r))
@@ -382,7 +341,7 @@ def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):
     VDD) that alternates, for ncyc cycles after warm cycles (the criterion of cedar.char)."""
     import numpy as np
     t, clk, q = d["time"], d["v(clk)"], d[out]
-    e = _cross(t, clk, 0.5 * vdd, True)
+    e = wave.crossings(t, clk, 0.5 * vdd, True)
     if len(e) < warm + ncyc + 1:
         return False
     ts = e[warm:warm + ncyc + 1] + 0.9 * T_ns * 1e-9
@@ -429,8 +388,8 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
             d = data[f"tab_{i}_{j}"]
             t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
             idd, iclk = -d["i(vdut)"], -d["i(vclk)"]
-            er = _cross(t, clk, 0.5 * vdd, True)
-            ef = _cross(t, clk, 0.5 * vdd, False)
+            er = wave.crossings(t, clk, 0.5 * vdd, True)
+            ef = wave.crossings(t, clk, 0.5 * vdd, False)
             if len(er) != ncyc:
                 raise RuntimeError(f"{b.tag}: {len(er)} rising clock edges, expected {ncyc}")
             got = {}
@@ -443,15 +402,15 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
                 w0, w1 = er[k] - 0.5 * tr * 1e-9, er[k] + (half - 0.5 * tr) * 1e-9
                 wf0, wf1 = w1, w1 + half * 1e-9
                 got.setdefault(key, (tq - er[k], _transition(t, q, tq, vdd, rising),
-                                     vdd * _integ(t, idd, w0, w1), vdd * _integ(t, idd, wf0, min(wf1, t[-1]))))
+                                     vdd * wave.integrate(t, idd, w0, w1), vdd * wave.integrate(t, idd, wf0, min(wf1, t[-1]))))
                 if i == 0 and j == 0:
-                    caps_r.append(_integ(t, iclk, w0, w1) / vdd)
-                    caps_f.append(-_integ(t, iclk, wf0, min(wf1, t[-1])) / vdd)
+                    caps_r.append(wave.integrate(t, iclk, w0, w1) / vdd)
+                    caps_f.append(-wave.integrate(t, iclk, wf0, min(wf1, t[-1])) / vdd)
                     # quiet windows: last 10 % of each half period -> leakage per state (CLK, Q)
                     qv = 1 if rising else 0
-                    leak_states[(1, qv)] = vdd * _integ(t, idd, w1 - 0.1 * half * 1e-9, w1) / (0.1 * half * 1e-9)
+                    leak_states[(1, qv)] = vdd * wave.integrate(t, idd, w1 - 0.1 * half * 1e-9, w1) / (0.1 * half * 1e-9)
                     if wf1 <= t[-1]:
-                        leak_states[(0, qv)] = vdd * _integ(t, idd, wf1 - 0.1 * half * 1e-9, wf1) / (0.1 * half * 1e-9)
+                        leak_states[(0, qv)] = vdd * wave.integrate(t, idd, wf1 - 0.1 * half * 1e-9, wf1) / (0.1 * half * 1e-9)
             if set(got) != {"rise", "fall"}:
                 raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c})")
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j], ef_r = got["rise"]

@@ -18,6 +18,7 @@ import sys as _sys
 import time as _time
 from pathlib import Path
 
+from cedar.sim import ngspice, wave
 from cedar.views import liberty as L
 
 GEN = "cedar_clkgen3"
@@ -129,8 +130,8 @@ class DBench:
                       f"wrdata {r['name']}.dat {' '.join(self.vectors())}",
                       f"echo \"PROGRESS {r['label']}\"", "remcirc", "destroy all"]
         lines += ["quit", ".endc", ".end"]
-        L._ngspice("\n".join(lines) + "\n", wd, self.tag, self.log)
-        return {r["name"]: L._load(wd / f"{r['name']}.dat") for r in runs}
+        ngspice.run("\n".join(lines) + "\n", wd, self.tag, log=self.log)
+        return {r["name"]: wave.load(wd / f"{r['name']}.dat") for r in runs}
 
 
 def _bits(n):
@@ -138,7 +139,7 @@ def _bits(n):
 
 
 def _edges(d, name, vdd, rising):
-    return L._cross(d["time"], d[name], 0.5 * vdd, rising)
+    return wave.crossings(d["time"], d[name], 0.5 * vdd, rising)
 
 
 def _pin_caps(d, v, i, vdd, t_from, sign=-1):
@@ -154,7 +155,7 @@ def _pin_caps(d, v, i, vdd, t_from, sign=-1):
         if te < t_from:
             continue
         w0, w1 = 0.5 * (allv[k - 1][0] + te), 0.5 * (te + allv[k + 1][0])
-        q = sign * L._integ(t, d[i], w0, w1)   # ideal source: into pin = -branch current; VM_ ammeter: +
+        q = sign * wave.integrate(t, d[i], w0, w1)   # ideal source: into pin = -branch current; VM_ ammeter: +
         (cr if r else cf).append(q / vdd if r else -q / vdd)
     if not cr or not cf:
         raise RuntimeError(f"pin {v}: no complete edge pairs for the capacitance")
@@ -162,7 +163,7 @@ def _pin_caps(d, v, i, vdd, t_from, sign=-1):
 
 
 def _leak(d, vdd, t0, t1):
-    return vdd * L._integ(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
+    return vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
 
 
 def _first_after(d, name, vdd, t0, t1, rising):

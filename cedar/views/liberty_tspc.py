@@ -10,6 +10,8 @@ from __future__ import annotations
 
 import numpy as np
 
+from cedar.sim import wave
+
 L = None   # cedar.views.liberty (or __main__ when run as the generator): set by register()
 
 TEMPLATE = "lib_tspc.cir"
@@ -45,7 +47,7 @@ def _src(name, node, init, changes, slew_ns, vdd):
 
 
 def _edges(d, vdd, rising=True):
-    return L._cross(d["time"], d["v(clk)"], 0.5 * vdd, rising)
+    return wave.crossings(d["time"], d["v(clk)"], 0.5 * vdd, rising)
 
 
 def _sample(d, node, ts, vdd):
@@ -61,7 +63,7 @@ def _leak_states(d, pins, windows, vdd):
         st = tuple(int(_sample(d, f"v({p.lower()})", [t1], vdd)[0]) for p in pins)
         if -1 in st:
             continue
-        acc.setdefault(st, []).append(vdd * L._integ(d["time"], idd, t0, t1) / (t1 - t0))
+        acc.setdefault(st, []).append(vdd * wave.integrate(d["time"], idd, t0, t1) / (t1 - t0))
     return {k: float(np.mean(v)) for k, v in acc.items()}
 
 
@@ -74,7 +76,7 @@ def _pin_cap(d, src, vdd, windows):
     i = -d[f"i(v{src})"]
     r, f = [], []
     for t0, t1, rising in windows:
-        q = L._integ(d["time"], i, t0, t1) / vdd
+        q = wave.integrate(d["time"], i, t0, t1) / vdd
         (r if rising else f).append(q if rising else -q)
     return float(np.mean(r)) * 1e12, float(np.mean(f)) * 1e12
 
@@ -116,7 +118,7 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
             er = _edges(d, vdd)
             got = {}
             for rising in (True, False):
-                for tq in L._cross(t, q, 0.5 * vdd, rising):
+                for tq in wave.crossings(t, q, 0.5 * vdd, rising):
                     if tq < er[0] + 0.5 * T * 1e-9 or tq > er[-1] + T * 1e-9:
                         continue
                     e = er[er < tq][-1]
@@ -124,7 +126,7 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
                         raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s more than a period after CLK")
                     w0, w1 = e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9
                     got.setdefault("rise" if rising else "fall",
-                                   (tq - e, L._transition(t, q, tq, vdd, rising), vdd * L._integ(t, idd, w0, w1)))
+                                   (tq - e, L._transition(t, q, tq, vdd, rising), vdd * wave.integrate(t, idd, w0, w1)))
             if set(got) != {"rise", "fall"}:
                 raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c}); {b.wd}/table")
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
@@ -133,10 +135,10 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
                 iclk = -d["i(vclk)"]
                 ef = _edges(d, vdd, False)
                 for e in er[1:]:
-                    caps_r.append(L._integ(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
+                    caps_r.append(wave.integrate(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
                 for e in ef[1:]:
                     if e + (half - 0.5 * tr) * 1e-9 < t[-1]:
-                        caps_f.append(-L._integ(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
+                        caps_f.append(-wave.integrate(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
                 wins = [(e + (0.9 * half - 0.5 * tr) * 1e-9, e + (half - 0.5 * tr) * 1e-9)
                         for e in list(er) + list(ef) if e + half * 1e-9 < t[-1]]
                 leak = _leak_states(d, list(leak_pins), wins, vdd)
@@ -372,7 +374,7 @@ def _q_toggle_edges(d, vdd):
     er = _edges(d, vdd)
     out = []
     for rising in (True, False):
-        for tq in L._cross(d["time"], d["v(q)"], 0.5 * vdd, rising):
+        for tq in wave.crossings(d["time"], d["v(q)"], 0.5 * vdd, rising):
             k = int(np.searchsorted(er, tq)) - 1
             if k >= 0:
                 out.append((k, rising))
@@ -426,14 +428,14 @@ def _divn_tables(b, extra, slews=None, loads=None):
             got = {}
             for k, rising in tg:
                 e = er[k]
-                tq = L._cross(t, q, 0.5 * vdd, rising)
+                tq = wave.crossings(t, q, 0.5 * vdd, rising)
                 tq = tq[tq > e][0]
                 _, _, th, _, tr = info[k]
                 if tq - e > th * 1e-9:
                     raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s later than the high phase after CLK")
                 w0, w1 = e - 0.5 * tr * 1e-9, e + (th - 0.5 * tr) * 1e-9
                 got["rise" if rising else "fall"] = (tq - e, L._transition(t, q, tq, vdd, rising),
-                                                     vdd * L._integ(t, idd, w0, w1))
+                                                     vdd * wave.integrate(t, idd, w0, w1))
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
             tab["cell_fall"][i, j], tab["fall_transition"][i, j], tab["e_fall"][i, j] = got["fall"]
             if i == 0 and j == 0:
@@ -443,9 +445,9 @@ def _divn_tables(b, extra, slews=None, loads=None):
                 for k, (r50, f50, th, tl, tr) in enumerate(info):
                     er_k = er[np.argmin(abs(er - r50 * 1e-9))]
                     ef_k = ef[np.argmin(abs(ef - f50 * 1e-9))]
-                    caps_r.append(L._integ(t, iclk, er_k - 0.5 * tr * 1e-9, er_k + (th - 0.5 * tr) * 1e-9) / vdd)
+                    caps_r.append(wave.integrate(t, iclk, er_k - 0.5 * tr * 1e-9, er_k + (th - 0.5 * tr) * 1e-9) / vdd)
                     if ef_k + (tl - 0.5 * tr) * 1e-9 < t[-1]:
-                        caps_f.append(-L._integ(t, iclk, ef_k - 0.5 * tr * 1e-9, ef_k + (tl - 0.5 * tr) * 1e-9) / vdd)
+                        caps_f.append(-wave.integrate(t, iclk, ef_k - 0.5 * tr * 1e-9, ef_k + (tl - 0.5 * tr) * 1e-9) / vdd)
                     for e, ph in ((er_k, th), (ef_k, tl)):
                         if ph >= DIVN_SLOW_NS and e + ph * 1e-9 < t[-1]:   # settled phases only
                             wins.append((e + (0.9 * ph - 0.5 * tr) * 1e-9, e + (ph - 0.5 * tr) * 1e-9))
@@ -464,7 +466,7 @@ def divn_check(d, T_ns, vdd, mod, warm=6, nper=3):
     """Q sampled 0.9 period after each rising CLK: valid levels; the sequence after `warm` samples is
     periodic in `mod` over `nper` periods with Q high (for 16: 8 samples, for 3: 1 sample) per period
     and two level changes per period (the ideal divide-by-mod sequence, up to its phase)."""
-    e = L._cross(d["time"], d["v(clk)"], 0.5 * vdd, True)
+    e = wave.crossings(d["time"], d["v(clk)"], 0.5 * vdd, True)
     n = nper * mod + 1
     if len(e) < warm + n:
         return False
@@ -487,10 +489,10 @@ def ripple_check(d, T_ns, vdd, mod, warm=RIPPLE_WARM, nper=RIPPLE_PER):
     periods within a quarter period, and Q swings above 0.8 VDD within the first half and below
     0.2 VDD within the second half of each output period."""
     t, q = d["time"], d["v(q)"]
-    e = L._cross(t, d["v(clk)"], 0.5 * vdd, True)
+    e = wave.crossings(t, d["v(clk)"], 0.5 * vdd, True)
     if len(e) <= warm:
         return False
-    qr = L._cross(t, q, 0.5 * vdd, True)
+    qr = wave.crossings(t, q, 0.5 * vdd, True)
     qr = qr[qr >= e[warm]]
     if len(qr) < nper + 1:
         return False
@@ -633,11 +635,11 @@ def char_comb(b, slews=None, loads=None):
                 for j, c in enumerate(loads):
                     d, t_in = data[f"{x}_{rise}_{i}_{j}"]
                     t = d["time"]
-                    tx = L._cross(t, d[f"v({x.lower()})"], 0.5 * vdd, bool(rise))
+                    tx = wave.crossings(t, d[f"v({x.lower()})"], 0.5 * vdd, bool(rise))
                     tx = tx[tx > (t_in - 1) * 1e-9][0]
                     for o in outs:
                         orise = not rise         # both outputs invert their inputs
-                        to = L._cross(t, d[f"v({o.lower()})"], 0.5 * vdd, orise)
+                        to = wave.crossings(t, d[f"v({o.lower()})"], 0.5 * vdd, orise)
                         to = to[to > tx]
                         if not len(to) or to[0] - tx > 2e-9:
                             raise RuntimeError(f"{b.tag}: {o} did not {'rise' if orise else 'fall'} after {x} "
@@ -647,12 +649,12 @@ def char_comb(b, slews=None, loads=None):
                         tabs[(x, o)][f"{k}_transition"][i, j] = L._transition(t, d[f"v({o.lower()})"], to[0], vdd, orise)
                     if i == 0 and j == 0:
                         tr = s / (L.SLEW_HI - L.SLEW_LO)
-                        q = L._integ(t, -d[f"i(v{x.lower()})"], tx - tr * 1e-9, tx + 1.0e-9) / vdd
+                        q = wave.integrate(t, -d[f"i(v{x.lower()})"], tx - tr * 1e-9, tx + 1.0e-9) / vdd
                         caps.setdefault(x, {})[rise] = (q if rise else -q) * 1e12
                         # quiet windows: before the input edge and at the end (CLK low, evaluate)
                         for t0, t1 in ((tx - 0.4e-9, tx - 0.2e-9), (t[-1] - 0.4e-9, t[-1] - 0.2e-9)):
                             st = tuple(int(_sample(d, f"v({p.lower()})", [t1], vdd)[0]) for p in COMB_INS)
-                            leak.setdefault(st, []).append(vdd * L._integ(t, -d["i(vdut)"], t0, t1) / (t1 - t0))
+                            leak.setdefault(st, []).append(vdd * wave.integrate(t, -d["i(vdut)"], t0, t1) / (t1 - t0))
     leak = {k: float(np.mean(v)) for k, v in leak.items()}
     return dict(tabs=tabs, caps=caps, leak_states=leak, leak=float(np.mean(list(leak.values()))))
 

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from cedar.char import dpa  # noqa: E402
+from cedar.sim import ngspice, wave  # noqa: E402
 
 FREQS = [50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 800e6, 900e6, 1000e6, 1100e6, 1200e6, 1400e6, 1600e6]
 NCYC = 8
@@ -48,8 +49,8 @@ def deck(corner, mode, f, out, gen_nl=None):
 def point(corner, mode, f, wd, gen_nl=None):
     wd = Path(wd).resolve()
     out = wd / "w.dat"
-    dpa.simulate(deck(corner, mode, f, out, gen_nl), wd)
-    w = dpa.load(out)
+    ngspice.run(deck(corner, mode, f, out, gen_nl), wd, f"cedar_clkgen3 {corner} {f / 1e6:g} MHz")
+    w = wave.load(out)
     vdd = dpa.CORNERS[corner][1]
     ok, rows = dpa.phase_check(w, vdd, 1 / f)
     good = [r for r in rows if "pre_w" in r]
@@ -58,7 +59,7 @@ def point(corner, mode, f, wd, gen_nl=None):
     t = w["time"]
     T = 1 / f
     m = t >= 2 * T
-    q = -dpa.integ(t[m], w["i(vgen)"][m]) / ((t[-1] - 2 * T) / T)
+    q = -wave.integrate(t[m], w["i(vgen)"][m]) / ((t[-1] - 2 * T) / T)
     res.update(freq=f, ok=bool(ok), q_cycle=q, e_cycle=q * vdd, ncycles=len(rows))
     out.unlink(missing_ok=True)
     return res

@@ -34,3 +34,50 @@ Notes
 - Devices are drawn with shared diffusion (not the SG13_dev PCells, whose single-device layout
   cannot share source/drain between series devices); LVS extracts them by layers exactly as it
   does PCell devices.
+
+## Placement-safety check
+
+`make placement` (= `python -m cedar.flow.placement [cells...]`, default the Makefile's `LIB_CELLS`;
+module `cedar/flow/placement.py`, tests `tests/test_placement.py`) checks that library cells can be
+placed next to each other and next to kit cells the way OpenROAD places them, separately from the
+per-cell DRC and its abutment arrays.
+
+* **Pairs**: every ordered pair of library cells (a cell with itself too), and each library cell with
+  the kit's `sg13g2_inv_1` and `sg13g2_dfrbp_1` on either side (read from the kit GDS,
+  `tech.STDCELL_GDS`, at run time).
+* **Placements**, all abutting on the prBoundary (189/4): (a) side by side in one row, both cells in
+  an R0 row (each R0 or MY) or both in an MX row (each MX or R180) -- 8 per pair; (b) in adjacent rows
+  sharing VDD (lower cell R0/MY at y = 0, upper cell MX/R180 at y = 3.78, as OpenROAD alternates
+  R0 / MX rows) or sharing VSS (lower MX/R180, upper R0/MY), the upper cell shifted by 0..3 sites
+  (0.48 um; 0 = same x) -- 32 per pair.  Cells of one row never mix R0 with MX (that puts VDD against
+  VSS by construction; a placer cannot do it).  8 library cells: 96 pairs, 3840 placements.
+* **One layout, one DRC**: every placement sits in its own slot 20 um from the next in one GDS
+  (`build/placement/placement_check.gds`), each cell a cell of that layout placed as instances.  The
+  kit DRC runs once on it (`cedar.flow.drc.run`: `run_drc.py --no_density --run_mode=deep`, plus
+  `--mp`); each marker is mapped back to the placement whose slot holds it.
+* **Connectivity**: klayout.db `LayoutToNetlist`, hierarchical, on the same layout.  Conductors:
+  diffusion (Activ minus GatPoly, so a transistor does not short its own source and drain), GatPoly,
+  Cont, Metal1..Metal5, TopMetal1/2 with Via1..Via4, TopVia1/2, and the `.text`/`.pin` labels of each
+  metal so that nets carry the cells' pin names.  The front end is included so that a neighbour
+  touching a cell's poly or diffusion is seen too; NWell and substrate are not conductors (all NWell is
+  VDD, all substrate VSS, and abutting wells are intended).  Each placed cell is a subcircuit; a
+  top-level net that connects two subcircuit pins is a join between cells -- allowed only for
+  VDD with VDD and VSS with VSS.  Anything else (pin to pin, pin to another cell's internal net,
+  VDD to VSS) is reported with both cells, orientations, offset and net names.  As a self-check, every
+  side-by-side placement must share both rails and every row pair the rail it was built to share
+  (else the placement did not abut as meant).
+* Output: `placement: PASS|FAIL (...; t s)`, findings in `build/placement/placement.log`, non-zero
+  exit on any finding.
+
+Measured here (8 cores, other jobs running): the full library, 3840 placements, 475 s; extraction
+< 1 s, layout < 1 s, the rest is the DRC, almost all of it the deck's `sg13g2_maximal` latch-up rules
+(LU.a enlarges the ties 20 um inside NWell in 0.1 um steps), 463 s.  Current cells: DRC clean, no
+joined nets.
+
+Damaged copies (`tests/test_placement.py`, made from `build/cedar_tspc_dff/cedar_tspc_dff.gds` in a
+temporary directory, one layout with the intact cell and the kit cells, one DRC, ~1.3 min):
+
+| damage | connectivity | kit DRC |
+|---|---|---|
+| data-out Metal2 stub (Q) extended to the right cell edge | caught: Q joined to Q when the cell abuts a mirrored copy (R0 \| MY, MX \| R180) | partly: M2.b only where the stub ends 0.105 um short of the next copy's data-in stub (same orientation, 4 markers); the merged short of the mirrored pair has no marker |
+| Metal3 clock spine extended to y = 0..3.78 | caught: CLK joined to CLK with the copy in the row above/below at the same x (VDD and VSS sharing, offset 0) | not seen (touching spines are legal geometry) |
