@@ -21,9 +21,11 @@ layer properties (`python -m cedar.render build/cedar_tspc_div2/cedar_tspc_div2.
 | NMOS row | Activ from y = 0.48 upward (pSD.j: 0.30 from the ptap pSD) | |
 | PMOS row | Activ up to y = 3.26 (pSD.i: 0.30 gate enclosure by pSD) | |
 | gate contacts | in the band between the rows, contact centres y = 1.50 or 2.02 | Cnt.e / Gat.d to both rows |
-| clock spine | vertical Metal3, 0.20 um wide, full height; phase k at x = 0.96 + 0.48 k (PHI0 0.96, PHI1 1.44, PHI2 1.92, PHI3 2.40), pitch 0.48 (the Metal3 track pitch of the ihp-sg13g2 ORFS platform) | slices stacked in rows, and the three-phase generator, share the phases by abutment in y |
-| data in | Metal2 stub 0.20 um wide centred at y = 3.00 (over the PMOS row, clear of the gate-contact band whose Metal2 tracks stay free inside a slice) reaching the left edge x = 0 | a chain of slices connects by abutment |
-| data out | Metal2 stub 0.20 um wide centred at y = 3.00 reaching the right edge x = width | |
+| clock spine | vertical Metal3, 0.20 um wide, from y = 0.43 to 3.35 (`tech.UPPER_Y`: the rail half-width 0.22 plus the full Metal3 spacing 0.21 clear of each rail band); phase k at x = 0.96 + 0.48 k (PHI0 0.96, PHI1 1.44, PHI2 1.92, PHI3 2.40), pitch 0.48 (the Metal3 track pitch of the ihp-sg13g2 ORFS platform) | the kit's power grid drops Via1..TopVia1 stacks on the Metal1 rails under its stripes, so no Metal2+ shape of ours may cross a rail band; two cells in adjacent rows never join their spines. Slices that share phases are joined by a composer that draws the bridge on purpose |
+| data in | Metal2 stub 0.20 um wide centred at y = 3.00 (over the PMOS row, clear of the gate-contact band whose Metal2 tracks stay free inside a slice), from x = 0.105 (`tech.EDGE_GAP["Metal2"]`, half of M2.b) inward, at least 0.72 um long (M2.d area) | a neighbour's stub is at least the full M2.b spacing away in any orientation; a chain (divide-by-16, prescaler) is joined by a Metal2 bridge the composer draws across the abutment |
+| data out | Metal2 stub 0.20 um wide centred at y = 3.00 ending 0.105 um inside the right edge | as data in |
+
+| every Metal2+ shape | at least `tech.EDGE_GAP[layer]` (half the layer's minimum spacing, read from the deck) inside the left/right prBoundary edge, and outside `tech.RAIL_GAP[layer]` of y = 0 and y = 3.78 | `Slice.write` and the composers call `cedar.draw.check_template`, which refuses (TemplateError, no GDS written) a layout that breaks either rule, naming the cell, layer and shape |
 
 Notes
 - Metal3 is the horizontal routing layer and Metal2 the vertical one in the kit's tech LEF; the spine
