@@ -18,7 +18,9 @@ it is overridden) and `KLAYOUT_PATH`. It creates two virtual environments on fir
 * `.venv` (python3 = 3.11): numpy, matplotlib, pytest, klayout (pip, 0.30.12 = the kit tools' Python);
 * `.venv-pex` (pyenv 3.12.1): klayout-pex 0.6.12 (`kpex`), which needs Python 3.12.
 
-Other targets: `cells drc lvs pex char report venv clean`. One step for one cell:
+Other targets: `cells drc lvs pex char report venv clean`, `placement` (placement-safety check of the
+library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `release VERSION=x.y` (refused
+while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
 CI: `.ci/run` (`make venv` then `make test`).
@@ -62,6 +64,25 @@ Magic here is 8.3.629. klayout-pex refuses to drive Magic older than 8.3.679 bec
 double-counts sidewall capacitance, and Magic's own `extract` with non-default options gave caps 100x
 too large. The klayout-pex 2.5D engine uses the same KLayout LVS connectivity as sign-off, needs no
 extra tool, and takes about 10 s per cell. Resistance is not extracted (short intra-cell wires).
+
+## Placement safety
+
+Every Metal2+ shape of a cell stays half the layer's minimum spacing inside the cell's left/right
+edge and out of the rail bands where the kit's power grid drops its via stacks
+(`docs/slice-template.md`); `Slice.write` and the composers refuse a layout that breaks this.
+`make placement` (`cedar/flow/placement.py`) abuts every pair of library cells (and each with the kit's
+sg13g2_inv_1 and sg13g2_dfrbp_1) in R0/MY/MX/R180, side by side and in rail-sharing rows at 0..3 site
+offsets, in one layout: one kit DRC and one hierarchical net extraction, which must find no net joining
+two cells.  `tests/test_placement.py` runs the extraction on all pairs and shows that a damaged copy
+(a stub moved back to the edge, a full-height spine) is caught.
+
+## Toggle rate
+
+The maximum toggle rate of a divider is found by search in one ngspice session per cell and corner
+(`cedar/char/search.py`): steps of x1.4 up from the lowest frequency until the first failure, then
+bisection to 1 % resolution; each point is checked edge by edge over 64 cycles (divide-by-two) or 64
+output cycles (divide-by-16, prescaler).  A failing hole between two passing coarse points would not
+be seen; the coarse step bounds that.
 
 ## Tests (`make test`)
 
@@ -111,7 +132,8 @@ to write a study with missing inputs; `python -m cedar.datasheet` (also `make re
 datasheets of the library cells without a report of their own. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
-CI (`.ci/run`) runs `make test`. The long characterisation sweeps behind the reports (`make char`;
+CI (`.ci/run`) runs `make test`, prints each stage's time, a table of stage times and, at its end,
+`reports/unmet.md`: the one list of figures the project has not yet met. The long characterisation sweeps behind the reports (`make char`;
 a whole `make` from a clean clone took 66 min here on 8 loaded cores) are not repeated in CI; the tests re-run the figures they
 check (division at a stated frequency at tt and ss, Liberty arc re-simulation, min period against
 the measured toggle rate, model-vs-netlist equivalence) on the extracted netlists.
@@ -128,7 +150,10 @@ cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
 cedar/rowgen.py       column-list slice generator with a Metal2/Metal3 track router (prescaler, dual-rail FFs)
 cedar/draw_dualrail.py  placer/router of static gates (clock generator)
 cedar/flow/           netlist, drc, lvs, pex, arrays (abutment layouts), mutants, common
-cedar/char/           ngspice characterisation (run: div2 sweeps, divn: div16/prescaler, dpa: supply charge);
+cedar/sim/            the one simulation core: ngspice batch runs and interactive sessions with the kit's
+                      .spiceinit (ngspice.py), wrdata vectors, crossings, integrals (wave.py), netlists.py
+cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
+                      toggle-rate search, dpa: supply charge);
                       cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
 cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block trials
 reports/              characterisation results (markdown)
