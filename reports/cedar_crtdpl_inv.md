@@ -18,7 +18,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 118.25 nW
 - min_period (Liberty): –
 
-- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.45 fJ per cycle, NED 0.0620, NSD 0.0220, logic fails 0/80 (details: reports/study.md)
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.44 fJ per cycle, NED 0.0627, NSD 0.0222, logic fails 0/80 (details: reports/study.md)
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
@@ -33,5 +33,5 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 176.35 nW
 - min_period (Liberty): –
 
-- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0402, NSD 0.0186, logic fails 0/80 (details: reports/study.md)
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0408, NSD 0.0189, logic fails 0/80 (details: reports/study.md)
 

@@ -17,7 +17,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 187.35 nW
 - min_period (Liberty): 0.701 ns
 
-- measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.38 GHz**
+- measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.37 GHz**
 - energy per input cycle at 1 GHz (cell supply): 114.8 fJ
 
 ## ss (mos_ss, 1.08 V, 125 C)

@@ -18,7 +18,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 16.148 nW
 - min_period (Liberty): –
 
-- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 27.97 fJ per cycle, NED 0.0014, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 27.96 fJ per cycle, NED 0.0014, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
@@ -33,5 +33,5 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 56.618 nW
 - min_period (Liberty): –
 
-- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 22.79 fJ per cycle, NED 0.0016, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
+- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 22.78 fJ per cycle, NED 0.0016, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
 

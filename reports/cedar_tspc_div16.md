@@ -17,8 +17,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 46.142 nW
 - min_period (Liberty): 0.179 ns
 
-- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.70 GHz**
-- energy per input cycle at 1 GHz (cell supply): 50.1 fJ
+- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.76 GHz**
+- energy per input cycle at 1 GHz (cell supply): 50.0 fJ
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
@@ -32,6 +32,6 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 - leakage (Liberty, mean over states): 59.233 nW
 - min_period (Liberty): 0.286 ns
 
-- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.40 GHz**
-- energy per input cycle at 1 GHz (cell supply): 39.7 fJ
+- measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.55 GHz**
+- energy per input cycle at 1 GHz (cell supply): 39.6 fJ
 

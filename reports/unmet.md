@@ -6,8 +6,8 @@ is missing here.
 
 | what | target | measured | where measured |
 |---|---|---|---|
-| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (tt) | >= 2.5x | 1.48x | reports/comparison.md, reports/cedar_tspc_div2.md |
-| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (ss) | >= 2.5x | 1.48x | reports/comparison.md, reports/cedar_tspc_div2.md |
+| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (tt) | >= 2.5x | 1.46x (5.27 vs 3.61 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
+| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (ss) | >= 2.5x | 1.49x (3.30 vs 2.21 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_tspc_div2 area vs sg13g2_dfrbp_1 | <= 0.25x | 0.448x | reports/comparison.md, reports/cedar_tspc_div2.md |
 | dual-rail dividers (cedar_tdpl_div2, cedar_crtdpl_div2) in LIB_CELLS with Liberty min_period checked against the generator-driven toggle rate | in the library, checked in CI | not in LIB_CELLS (issue 16) | Makefile LIB_CELLS, tests/test_liberty_dualrail.py |
 | CI regenerates reports/study.md, reports/comparison.md and the datasheets from its own runs | regenerated and compared in CI | committed from `make char` runs, not regenerated in CI (issue 14) | .ci/run |
