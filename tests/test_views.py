@@ -278,3 +278,22 @@ endmodule
         want.append((t0 + 4000 * k + round(d["rise" if v == "1" else "fall"] * 1000), v))
     ev = ev[:4]
     assert ev == want, out
+
+
+def test_lef_obs_covers_every_metal_of_the_layout(gds_from_source):
+    """The abstract must show the router every metal the cell draws (cedar_presc23 has Metal4 straps:
+    a LEF without them let the router short them in a block).  A LEF with the Metal4 OBS removed is caught."""
+    import klayout.db as kdb
+    cell = "cedar_presc23"
+    ly = kdb.Layout()
+    ly.read(str(gds_from_source[cell]))
+    drawn = {m for m in ("Metal1",) + tech.UPPER_METALS
+             if ly.find_layer(*tech.layer(m)) is not None
+             and not ly.top_cell().bbox_per_layer(ly.find_layer(*tech.layer(m))).empty()}
+    assert "Metal4" in drawn and drawn <= set(lef.METALS), drawn
+    text = (lef.LEF_DIR / f"{cell}.lef").read_text()
+    assert "LAYER Metal4 ;" in text
+    damaged = re.sub(r"    LAYER Metal4 ;\n(      RECT [^\n]*\n)+", "", text)
+    assert damaged != text
+    errs = lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell])
+    assert any("Metal4" in e for e in errs), errs

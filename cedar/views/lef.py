@@ -11,7 +11,7 @@ Rules (issue 3):
   found no access point to a short pin label on a longer wire).
 - VDD / VSS are USE POWER / GROUND (SHAPE ABUTMENT: the rails); every other pin is USE SIGNAL with
   the direction of the schematic's ipin / opin / iopin.
-- Every other Metal1..Metal3 drawing shape goes to OBS.
+- Every other drawing shape on a routing metal (Metal1..TopMetal2) goes to OBS.
 Layer numbers come from cedar.tech (the kit's .lyp), never retyped.
 """
 from __future__ import annotations
@@ -27,7 +27,8 @@ from cedar import tech
 REPO = Path(__file__).resolve().parents[2]
 LEF_DIR = REPO / "views" / "lef"
 LIB_NAME = "cedar"
-METALS = ("Metal1", "Metal2", "Metal3")
+# every routing metal of the kit: a shape on any of them is a pin or an obstruction to the router
+METALS = ("Metal1",) + tech.UPPER_METALS
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIR_OF = {"ipin": "INPUT", "opin": "OUTPUT", "iopin": "INOUT"}
 SYM_DIR = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}

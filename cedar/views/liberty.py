@@ -209,6 +209,7 @@ CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
 SLEWS = [0.0186, 0.0966, 0.3294]
 LOADS = [0.001, 0.0234, 0.0648]
 SLEW_LO, SLEW_HI = 0.2, 0.8
+EDGE_MIN_SLOPE = 0.02e9   # 2 % of VDD per ns: slower than this, an output is holding its level
 TD_NS = 0.2             # first clock edge
 TMAX_TABLE_NS = 0.002   # max time step of the table runs
 TMAX_DETUNE = 1.0068    # see Bench.deck
@@ -314,13 +315,31 @@ def _edge_run(name, label, slew_ns, th_ns, tl_ns, cl_pf, ncyc, tmax_ns):
 
 
 def _transition(t, v, t50, vdd, rising):
-    """20-80 % transition time of the edge of v through 50 % at t50 (ns)."""
+    """20-80 % transition time (ns) of the edge of v through 50 % at t50.  The edge starts at the last
+    turning point of v before t50.  An edge that starts inside the 20-80 band (a CRTDPL output leaves
+    its equalised level, about 0.6-0.7 VDD) has no 80 % (20 %) crossing of its own: its transition is
+    the time from its start to the far threshold, scaled linearly to the 20-80 % swing."""
     import numpy as np
-    lo = wave.crossings(t, v, SLEW_LO * vdd, rising)
-    hi = wave.crossings(t, v, SLEW_HI * vdd, rising)
-    a = lo[np.argmin(abs(lo - t50))] if rising else hi[np.argmin(abs(hi - t50))]
-    b = hi[np.argmin(abs(hi - t50))] if rising else lo[np.argmin(abs(lo - t50))]
-    return (b - a) * 1e9
+    t, v = np.asarray(t), np.asarray(v)
+    i = int(np.searchsorted(t, t50))
+    s = min(max(i - 1, 0), len(v) - 1)
+    # back from t50 while v still moves towards the edge's direction faster than EDGE_MIN_SLOPE: the
+    # edge starts where v was flat (a held or equalised level) or turned
+    sgn = 1.0 if rising else -1.0
+    while s > 0 and sgn * (v[s] - v[s - 1]) > EDGE_MIN_SLOPE * vdd * (t[s] - t[s - 1]):
+        s -= 1
+    near, far = (SLEW_LO, SLEW_HI) if rising else (SLEW_HI, SLEW_LO)
+    c_far = wave.crossings(t, v, far * vdd, rising)
+    c_far = c_far[c_far > t50]
+    if not len(c_far):
+        raise ValueError(f"edge at {t50:.4e} s never reaches {far * 100:.0f} % VDD")
+    t_far = c_far[0]
+    c_near = wave.crossings(t[s:i + 1], v[s:i + 1], near * vdd, rising)
+    if len(c_near):
+        return (t_far - c_near[-1]) * 1e9
+    v0 = v[s]
+    swing = abs(far - near) * vdd
+    return (t_far - t[s]) * swing / abs(far * vdd - v0) * 1e9
 
 
 def _next_cross(t, v, level, after, rising=None):

@@ -1,0 +1,48 @@
+"""Unit tests of the simulation core's measurements (no kit tools, seconds): crossings, integrals,
+the 20-80 % transition of an edge that starts inside the band, and the toggle-rate search."""
+import numpy as np
+import pytest
+
+from cedar.char import search
+from cedar.sim import wave
+from cedar.views import liberty as L
+
+T = np.linspace(0, 10e-9, 10001)
+
+
+def ramp(t0, v0, v1, slope):
+    """v0 until t0, then a linear edge towards v1 at `slope` V/s, then v1."""
+    d = np.sign(v1 - v0) * slope * np.clip(T - t0, 0, None)
+    return np.where(np.abs(d) < abs(v1 - v0), v0 + d, v1)
+
+
+def test_crossings_and_integral():
+    v = ramp(4e-9, 0.0, 1.2, 1.2e9)
+    assert wave.crossings(T, v, 0.6, +1) == pytest.approx([4.5e-9])
+    assert len(wave.crossings(T, v, 0.6, -1)) == 0
+    assert len(wave.crossings(T, v, 0.6, 0)) == 1
+    assert wave.integrate(T, np.ones_like(T), 1e-9, 3e-9) == pytest.approx(2e-9)
+
+
+def test_transition_of_a_full_edge():
+    assert L._transition(T, ramp(4e-9, 1.2, 0.0, 1.2e9), 4.5e-9, 1.2, False) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_transition_of_an_edge_from_an_equalised_level():
+    """A CRTDPL output: high, equalised down to 0.8 V, held, then evaluated low at 1.2 V/ns.  Its
+    20-80 % transition is 0.6 ns; the nearest-80 %-crossing rule gave the equalisation's time instead."""
+    v = ramp(4.3333e-9, 0.8, 0.0, 1.2e9)
+    v = np.where(T < 3e-9, ramp(2e-9, 1.2, 0.8, 0.4e9), v)
+    assert L._transition(T, v, 4.5e-9, 1.2, False) == pytest.approx(0.6, rel=0.01)
+
+
+def test_search_finds_the_limit_to_its_resolution():
+    f_true = 3.3e9
+    fmax, pts = search.search(lambda f: {"pass": f <= f_true, "f": f}, 1e9, 12e9, log=lambda m: None)
+    assert f_true / (1 + search.RESOLUTION) <= fmax <= f_true
+    assert len(pts) <= 14
+
+
+def test_search_refuses_a_cap_that_is_never_failed():
+    with pytest.raises(RuntimeError, match="cap"):
+        search.search(lambda f: {"pass": True, "f": f}, 1e9, 4e9, log=lambda m: None)
