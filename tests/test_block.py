@@ -1,9 +1,13 @@
-"""The OpenROAD block blocks/cedar_lib: every row cell of the library placed and routed among kit
-cells (ORFS ihp-sg13g2), kit DRC on the merged GDS, LVS against the block netlist, STA with the
-routed parasitics.  One run of blocks/run_block.py (~4-5 min on 2 cores) shared by the tests."""
+"""The OpenROAD block blocks/cedar_lib: four instances of every library cell placed freely among kit
+cells under the platform's own PDN (ORFS ihp-sg13g2), routed with zero violations, kit DRC on the
+merged GDS, LVS against the block netlist, STA with the routed parasitics at tt and ss; for every
+variant of the block (base and dense, run side by side).  One run of blocks/run_block.py shared by
+the tests (about 19 min on 2 loaded cores for both variants, see blocks/README.md).  A missing tool or
+a failing stage is a test failure."""
 from __future__ import annotations
 
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -17,72 +21,124 @@ sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "blocks"))
 
 import gen_block  # noqa: E402
+import run_block  # noqa: E402
 from cedar.views.lef import all_cells  # noqa: E402
 
 BLOCK = "cedar_lib"
-pytestmark = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
+VARIANTS = run_block.variants(BLOCK)
+STAGES = ("flow", "drc", "lvs", "sta_tt", "sta_ss")
+MIN_COPIES = 4
+MIN_DENSITY = 0.6
+
+
+def test_block_tools_present():
+    """The block needs these; without them the block tests fail (no skip)."""
+    for tool in ("openroad", "yosys", "sta", "klayout", "make"):
+        assert shutil.which(tool), f"{tool} not on PATH: the block cannot be run"
+    assert (run_block.FLOW_HOME / "Makefile").exists(), f"ORFS not found at FLOW_HOME={run_block.FLOW_HOME}"
+    assert (run_block.FLOW_HOME / "platforms" / run_block.PLATFORM / "pdn.tcl").exists()
 
 
 def test_block_verilog_is_current_and_has_every_cell():
     text = (REPO / "blocks" / BLOCK / f"{BLOCK}.v").read_text()
     assert text == gen_block.verilog(all_cells()), "blocks/cedar_lib/cedar_lib.v stale: run blocks/gen_block.py"
+    counts = run_block.block_counts(text)
     for c in all_cells():
-        assert re.search(rf"^\s*{c} u_", text, re.M), f"{c} not instantiated in the block"
+        assert counts.get(c, 0) >= MIN_COPIES, f"{c}: {counts.get(c, 0)} instances in the block, want >= {MIN_COPIES}"
+
+
+def test_block_config_uses_platform_pdn_and_free_placement():
+    """No PDN_TCL of our own, no placement constraints for our cells, PLACE_DENSITY >= 0.6 in every variant."""
+    cfg = (REPO / "blocks" / BLOCK / "config.mk").read_text()
+    code = "\n".join(l.split("#", 1)[0] for l in cfg.splitlines())
+    assert not re.search(r"\bPDN_TCL\b", code), "the block must use the platform's pdn.tcl"
+    for var in ("MACRO_PLACEMENT", "MACRO_PLACEMENT_TCL", "FLOORPLAN_DEF", "PRE_GLOBAL_PLACE_TCL",
+                "POST_FLOORPLAN_TCL", "IO_CONSTRAINTS", "FOOTPRINT"):
+        assert not re.search(rf"\b{var}\b", code), f"{var} set: placement of our cells must be free"
+    assert not list((REPO / "blocks" / BLOCK).glob("*.tcl")), "no placement/PDN scripts of our own in the block"
+    dens = [float(x) for x in re.findall(r"PLACE_DENSITY\s*=\s*(\S+)", code)]
+    assert dens and min(dens) >= MIN_DENSITY, dens
 
 
 @pytest.fixture(scope="module")
 def block_run():
-    """Rebuild the cells from source (make cells), then run the whole block flow."""
-    p = subprocess.run(["make", "cells"], cwd=REPO, capture_output=True, text=True, timeout=600)
+    """Rebuild the cells from source (make cells), then run the whole block flow, every variant."""
+    p = subprocess.run(["make", "cells"], cwd=REPO, capture_output=True, text=True, timeout=900)
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    summary_path = REPO / "build" / "block" / BLOCK / "summary.json"
+    if summary_path.exists():
+        summary_path.unlink()
     p = subprocess.run([sys.executable, str(REPO / "blocks" / "run_block.py"), BLOCK], cwd=REPO,
-                       capture_output=True, text=True, timeout=1800)
-    print(p.stdout)
-    summary = json.loads((REPO / "build" / "block" / BLOCK / "summary.json").read_text())
-    return summary, p.stdout
+                       capture_output=True, text=True, timeout=3000, env=dict(os.environ))
+    print(p.stdout, p.stderr[-3000:])
+    assert summary_path.exists(), p.stdout[-3000:] + p.stderr[-3000:]
+    summary = json.loads(summary_path.read_text())
+    assert sorted(summary["variants"]) == sorted(VARIANTS), summary["variants"].keys()
+    return summary, p
 
 
-def test_block_flow_routes_every_cell(block_run):
-    s, out = block_run
-    f = s["stages"]["flow"]
-    assert f["ok"], out
-    assert f["route_violations"] == 0
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("stage", STAGES)
+def test_block_stage_passes(block_run, variant, stage):
+    s, p = block_run
+    r = s["variants"][variant]["stages"][stage]
+    assert r["ok"], f"{variant}/{stage}: {r['msg']}"
+
+
+def test_block_exit_status(block_run):
+    s, p = block_run
+    assert p.returncode == 0 and s["ok"], p.stdout[-3000:]
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_block_flow_figures(block_run, variant):
+    """Every library cell placed >= 4 times, nothing fixed, density >= 0.6 as run, the platform PDN
+    (TopMetal1/2 stripes in the routed DEF), zero route violations, a meaningful utilisation."""
+    s, p = block_run
+    f = s["variants"][variant]["stages"]["flow"]
+    assert f["route_violations"] == 0, f["msg"]
     assert f["cedar_masters"] == sorted(all_cells()), f
+    for c, n in f["cedar_per_master"].items():
+        assert n >= MIN_COPIES, f"{c}: {n} placed"
+    assert f["place_density"] is not None and f["place_density"] >= MIN_DENSITY, f["place_density"]
+    assert f["pdn_tcl"] == str(run_block.FLOW_HOME / "platforms" / run_block.PLATFORM / "pdn.tcl"), f["pdn_tcl"]
+    assert f["utilisation_pct"] is not None and f["utilisation_pct"] >= 50, f["msg"]
+    assert min(f["core_um"]) >= 80, f["core_um"]      # the kit pdn.tcl's ~100 um core
+    deftext = run_block.paths(BLOCK, variant)["def"].read_text()
+    special = deftext.split("SPECIALNETS", 1)[1]
+    assert "TopMetal1" in special and "TopMetal2" in special, "no TopMetal stripes: not the platform PDN"
+    assert f["cells_without_liberty"] == []
 
 
-def test_block_drc_clean(block_run):
-    s, out = block_run
-    assert s["stages"]["drc"]["ok"], s["stages"]["drc"]
-
-
-def test_block_lvs_match(block_run):
-    s, out = block_run
-    assert s["stages"]["lvs"]["ok"], s["stages"]["lvs"]
-    assert s["stages"]["lvs"]["circuits"].get(f"{BLOCK}/{BLOCK.upper()}") == "Match"
-
-
-def test_block_sta_with_parasitics(block_run):
-    """Needs views/lib/<cell>_tt.lib for every cell (characterisation): fails until then."""
-    s, out = block_run
-    assert s["stages"]["sta"]["ok"], s["stages"]["sta"]["msg"]
-    assert s["stages"]["flow"]["cells_without_liberty"] == []
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_block_sta_times_every_cedar_output(block_run, variant, corner):
+    s, p = block_run
+    r = s["variants"][variant]["stages"][f"sta_{corner}"]
+    assert r["cedar_outputs_untimed"] == [] and r["cedar_outputs_timed"] >= MIN_COPIES * len(all_cells()), r["msg"]
+    assert sorted(r["cedar_worst_setup_slack_per_master"]) == sorted(all_cells()), r
+    assert r["wns_max"] >= 0 and r["wns_min"] >= 0 and not r["check_violations"], r["msg"]
 
 
 def test_block_lvs_catches_a_swapped_connection(block_run, tmp_path):
     """Damaged copy: the block netlist with the inputs of two CEDAR instances exchanged must not match."""
     from cedar.flow import lvs
-    s, out = block_run
-    work = REPO / "build" / "block" / BLOCK
-    res = work / "results" / "ihp-sg13g2" / BLOCK / "base"
-    text = re.sub(r"\n\+", " ", (res / "6_final.cdl").read_text())   # join continuation lines
+    s, p = block_run
+    assert s["variants"]["base"]["stages"]["lvs"]["ok"], \
+        "the undamaged block does not match: a mismatch of the damaged copy would prove nothing"
+    bp = run_block.paths(BLOCK, "base")
+    assert bp["cdl"].exists() and bp["gds"].exists(), s["variants"]["base"]["stages"]["flow"]["msg"]
+    text = re.sub(r"\n\+", " ", bp["cdl"].read_text())   # join continuation lines
     lines = text.splitlines()
     idx = [i for i, l in enumerate(lines) if re.match(r"^X\S*\s", l) and re.search(r"\scedar_\S+\s*$", l)]
-    assert len(idx) >= 2
-    a, b = lines[idx[0]].split(), lines[idx[1]].split()
-    a[1], b[1] = b[1], a[1]          # first pin of each (an input) exchanged
-    assert a[1] != b[1]
-    lines[idx[0]], lines[idx[1]] = " ".join(a), " ".join(b)
+    # two CEDAR instances whose first pins are on different nets (many first pins are clk now)
+    pair = next(((i, j) for i in idx for j in idx if lines[i].split()[1] != lines[j].split()[1]), None)
+    assert pair, "no two CEDAR instances with different first-pin nets"
+    i, j = pair
+    a, b = lines[i].split(), lines[j].split()
+    a[1], b[1] = b[1], a[1]          # first pin of each exchanged
+    lines[i], lines[j] = " ".join(a), " ".join(b)
     cdl = tmp_path / "swapped.cdl"
-    cdl.write_text("\n".join(lines) + "\n" + (work / "cells.cdl").read_text())
-    ok, info = lvs.run(res / "6_final.gds", cdl, BLOCK, tmp_path / "lvs")
+    cdl.write_text("\n".join(lines) + "\n" + (bp["work"] / "cells.cdl").read_text())
+    ok, info = lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs")
     assert not ok, info

@@ -35,8 +35,8 @@ CI: `.ci/run` (`make venv` then `make test`).
 | ngspice | 45 | simulation (kit PSP models via OSDI) |
 | magic | 8.3.629 | not used (see below) |
 | netgen | 1.5.321 | not used (KLayout LVS is the sign-off) |
-| OpenROAD / OpenSTA | 26Q2 / 3.1.0 | block-level trials only |
-| yosys / iverilog | 0.69+post / 13.0 | block-level trials only |
+| OpenROAD / OpenSTA | 26Q2 / 3.1.0 | the OpenROAD block (`blocks/`: ORFS, platform PDN, STA tt/ss) |
+| yosys / iverilog | 0.69+post / 13.0 | the OpenROAD block (structural netlist, no synthesis) / not used |
 
 ## Sign-off flow
 
@@ -155,7 +155,7 @@ cedar/sim/            the one simulation core: ngspice batch runs and interactiv
 cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
                       toggle-rate search, dpa: supply charge);
                       cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
-cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block trials
+cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
 tools/new_sch.py      one-off schematic starter
