@@ -4,7 +4,7 @@ Usage: python cells/cedar_clkgen3/layout.py OUT.gds
 
 One row (3.78 um), drawn by cedar.draw_dualrail.RowCompiler: static gates as diffusion islands,
 every multi-column net on a Metal2 track, the four phases on the Metal3 spine
-(PHI0 = PRE_B x 0.96, PHI1 = EVAL 1.44, PHI2 = DIS 1.92, PHI3 = DIS_B 2.40).  CLK is a Metal2 pin.
+(PHI0 = PRE_B x 0.96, PHI1 = EVAL 1.44, PHI2 = DIS 1.92, PHI3 = DIS_B 2.40).  CLK is a Metal3 pin (pad over a Via2 on its Metal2 track).
 Order left to right: output drivers (next to the spine), the three decoding gates, the input
 inverters, the delay chain d1..d15.  Wide devices (drivers, NOR PMOS) are two fingers.
 """
@@ -48,10 +48,14 @@ def build(name=NAME, swap_pre_dis=False):
     rc = RowCompiler(s, gs, spine=SPINE, labels={"CLK": "CLK"}).draw()
     for net, k in SPINE.items():
         s.spine(k, net)
-    # CLK pin: on its Metal2 track at the input inverter's gate
+    # CLK pin: a Metal3 pad over the input inverter's gate (Via2 onto its Metal2 track), so the router
+    # reaches it from above instead of squeezing a landing between the Metal2 tracks around it
     t = rc.track["CLK"]
     x = rc.pin_x["CLK"]
-    s.label("Metal2", "CLK", x, t, (x - 0.145, t - 0.10, x + 0.145, t + 0.10))
+    s.via2(x, t, m3_horizontal=True)
+    pad = (x - tech.M2_MIN_LEN / 2, t - tech.SPINE_W / 2, x + tech.M2_MIN_LEN / 2, t + tech.SPINE_W / 2)
+    s.rect("Metal3", *pad)
+    s.label("Metal3", "CLK", x, t, pad)
     s.mark("CLK", rc.pin_x["CLK"], t)
     return s
 
