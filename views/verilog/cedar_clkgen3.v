@@ -11,9 +11,9 @@ module cedar_clkgen3 (DIS, DIS_B, EVAL, PRE_B, CLK);
   assign EVAL = CLK;
   assign PRE_B = ~CLK;
   specify
-    (CLK => DIS) = (582, 332);
+    (CLK => DIS) = (581, 331);
     (CLK => DIS_B) = (284, 535);
-    (CLK => EVAL) = (1208, 239);
+    (CLK => EVAL) = (1207, 238);
     (CLK => PRE_B) = (987, 715);
   endspecify
 endmodule

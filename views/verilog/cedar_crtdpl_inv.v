@@ -10,7 +10,7 @@ module cedar_crtdpl_inv (Y, Y_B, A, A_B, EQ_B, EVAL);
   assign Y_B = A;
   specify
     (EVAL => Y) = (61, 61);  // combinational_fall: the Liberty has this edge only
-    (EVAL => Y_B) = (64, 64);  // combinational_fall: the Liberty has this edge only
+    (EVAL => Y_B) = (63, 63);  // combinational_fall: the Liberty has this edge only
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module cedar_tdpl_inv (Y, Y_B, A, A_B, DIS, EVAL, PRE_B);
   assign Y_B = A;
   specify
     (EVAL => Y) = (81, 81);  // combinational_fall: the Liberty has this edge only
-    (EVAL => Y_B) = (79, 79);  // combinational_fall: the Liberty has this edge only
+    (EVAL => Y_B) = (78, 78);  // combinational_fall: the Liberty has this edge only
   endspecify
 endmodule
 `endcelldefine

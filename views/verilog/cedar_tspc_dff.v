@@ -13,7 +13,7 @@ module cedar_tspc_dff (Q, CLK, D);
   always @(posedge CLK) iq <= D;
   assign Q = iq;
   specify
-    (CLK => Q) = (90, 136);  // rising_edge
+    (CLK => Q) = (90, 135);  // rising_edge
   endspecify
 endmodule
 `endcelldefine
