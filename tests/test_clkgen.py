@@ -13,6 +13,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
+from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
 
 NB = 24
@@ -40,7 +41,7 @@ def _swap_pre_dis(body):
 
 def _run(tmp, gen=None, corner="tt"):
     r = dpa.run("cedar_tdpl_inv", corner, mode="extracted", workdir=tmp, gen_netlist=gen, keep=True, nbits=NB)
-    r["phase_ok"], r["phase_rows"] = dpa.phase_check(dpa.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
+    r["phase_ok"], r["phase_rows"] = dpa.phase_check(wave.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
     return r
 
 

@@ -11,6 +11,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
+from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
 
 CELLS = ("cedar_clkgen3", "cedar_tdpl_inv", "cedar_crtdpl_inv")
@@ -33,7 +34,7 @@ def _pairs_present(res):
 def intact_tdpl(tmp_path_factory):
     wd = tmp_path_factory.mktemp("tdpl")
     r = dpa.run("cedar_tdpl_inv", "tt", workdir=wd, keep=True, nbits=NB)
-    r["phase_ok"], r["phase_rows"] = dpa.phase_check(dpa.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
+    r["phase_ok"], r["phase_rows"] = dpa.phase_check(wave.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
     return r
 
 
@@ -63,7 +64,7 @@ def test_swapped_generator_is_caught(intact_tdpl, tmp_path):
     gen = dpa.mutate(dpa.netlist(dpa.GEN, "schematic"), dpa.GEN, tmp_path / "gen_swapped.spice", _swap_pre_dis)
     assert gen.read_text() != dpa.netlist(dpa.GEN, "schematic").read_text()
     r = dpa.run("cedar_tdpl_inv", "tt", workdir=tmp_path / "run", gen_netlist=gen, keep=True, nbits=NB)
-    ok, rows = dpa.phase_check(dpa.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
+    ok, rows = dpa.phase_check(wave.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
     assert not ok, "phase-order check passed a generator with PRE and DIS swapped"
     # the dual-rail cell driven by it: logic wrong in evaluation, or its charge per cycle changed
     assert r["func_fail"] > 0 or abs(r["q_mean"] - intact_tdpl["q_mean"]) > 0.2 * intact_tdpl["q_mean"]
