@@ -13,7 +13,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 |---|---|---|---|
 | CLK -> Q | rising_edge | 196 | 215 |
 
-- pin capacitance: CLK 20.76 fF, MC 6.75 fF
+- pin capacitance: CLK 20.57 fF, MC 6.75 fF
 - leakage (Liberty, mean over states): 187.35 nW
 - min_period (Liberty): 0.701 ns
 
@@ -28,7 +28,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 |---|---|---|---|
 | CLK -> Q | rising_edge | 287 | 327 |
 
-- pin capacitance: CLK 20.04 fF, MC 6.48 fF
+- pin capacitance: CLK 19.84 fF, MC 6.48 fF
 - leakage (Liberty, mean over states): 217.57 nW
 - min_period (Liberty): 1.124 ns
 

@@ -14,9 +14,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> CLK | min_pulse_width | – | – |
 | CLK -> D | setup_rising | – | – |
 | CLK -> D | hold_rising | – | – |
-| CLK -> Q | rising_edge | 170 | 198 |
+| CLK -> Q | rising_edge | 170 | 197 |
 
-- pin capacitance: CLK 6.98 fF, D 4.32 fF
+- pin capacitance: CLK 6.91 fF, D 4.30 fF
 - leakage (Liberty, mean over states): 27.6 nW
 - min_period (Liberty): 0.173 ns
 
@@ -31,7 +31,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> D | hold_rising | – | – |
 | CLK -> Q | rising_edge | 249 | 300 |
 
-- pin capacitance: CLK 6.67 fF, D 4.13 fF
+- pin capacitance: CLK 6.60 fF, D 4.11 fF
 - leakage (Liberty, mean over states): 33.023 nW
 - min_period (Liberty): 0.273 ns
 

@@ -11,10 +11,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> Q | rising_edge | 552 | 584 |
+| CLK -> Q | rising_edge | 551 | 583 |
 
-- pin capacitance: CLK 6.93 fF
-- leakage (Liberty, mean over states): 46.142 nW
+- pin capacitance: CLK 6.87 fF
+- leakage (Liberty, mean over states): 46.153 nW
 - min_period (Liberty): 0.179 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.76 GHz**
@@ -26,10 +26,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> Q | rising_edge | 849 | 903 |
+| CLK -> Q | rising_edge | 847 | 901 |
 
-- pin capacitance: CLK 6.69 fF
-- leakage (Liberty, mean over states): 59.233 nW
+- pin capacitance: CLK 6.62 fF
+- leakage (Liberty, mean over states): 59.221 nW
 - min_period (Liberty): 0.286 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.55 GHz**

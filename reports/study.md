@@ -13,9 +13,9 @@ input is the static baseline.  Leakage is the Liberty `cell_leakage_power` (mean
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
 | TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 22.36 | 0.859 | 0.474 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 1.44 | 0.237 | 0.092 | 0.282 / 0.111 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 101.61 | 0.275 | 0.105 | 0.322 / 0.128 |
-| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 82.68 | 0.559 | 0.363 | 0.583 / 0.353 |
+| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 1.41 | 0.235 | 0.092 | 0.283 / 0.112 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 101.61 | 0.272 | 0.104 | 0.320 / 0.127 |
+| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 82.65 | 0.559 | 0.363 | 0.583 / 0.353 |
 | kit ref | `sg13g2_dfrbp_1` | 3.61 | 54.0 @ 1 GHz | 185 | 52.6 | – | – | – | – / – |
 
 NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.984, NSD 0.493 (table below).
@@ -28,18 +28,18 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.04
 |---|---|---|---|---|---|---|---|---|---|
 | TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 26.57 | 0.851 | 0.468 | – / – |
 | TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.70 | 0.227 | 0.090 | 0.275 / 0.109 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1230 | 103.4 | 98.62 | 0.316 | 0.126 | 0.366 / 0.150 |
-| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 96.76 | 0.558 | 0.362 | 0.580 / 0.351 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 98.62 | 0.316 | 0.126 | 0.366 / 0.151 |
+| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 96.72 | 0.558 | 0.362 | 0.580 / 0.351 |
 | kit ref | `sg13g2_dfrbp_1` | 2.21 | 42.7 @ 1 GHz | 291 | 52.6 | – | – | – | – / – |
 
-NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.497 (table below).
+NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.496 (table below).
 
 SABL sense-amplifier stage alone (without its static latch): NED 0.097, NSD 0.042 balanced; 0.203 / 0.086 with unbalanced loads.
 
 ## What the figures say
 
 - tt: highest toggle rate **TSPC** 5.27 GHz; 1.46x the kit dfrbp_1 toggle (3.61 GHz).
-- tt: least data-dependent supply charge **TDPL**: NED 0.237 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 0.06x.
+- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 0.06x.
 - ss: highest toggle rate **TSPC** 3.30 GHz; 1.49x the kit dfrbp_1 toggle (2.21 GHz).
 - ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 0.14x.
 
@@ -70,7 +70,7 @@ The prescaler's modulus control (MC) may follow data, so its control gate is dua
 | `cedar_crtdpl_inv` | tt | 5f / 5f | 13.44 | 11.27 / 11.14 / 11.53 / 10.81 | 0.0627 | 0.0222 | 0/80 |
 | `cedar_crtdpl_inv` | tt | 5f / 10f | 15.89 | 15.06 / 11.47 / 15.05 / 10.78 | 0.2845 | 0.1486 | 0/80 |
 | `cedar_crtdpl_inv` | ss | 5f / 5f | 10.02 | 9.46 / 9.08 / 9.40 / 9.09 | 0.0408 | 0.0189 | 0/80 |
-| `cedar_crtdpl_inv` | ss | 5f / 10f | 11.96 | 12.48 / 10.34 / 11.75 / 9.27 | 0.2581 | 0.1130 | 0/80 |
+| `cedar_crtdpl_inv` | ss | 5f / 10f | 11.96 | 12.48 / 10.34 / 11.75 / 9.27 | 0.2580 | 0.1130 | 0/80 |
 
 tt: CRTDPL inverter energy is 0.48x TDPL's (52 % saved; the seed claims 60 % at 45 nm).
 
@@ -84,18 +84,18 @@ Q_B 2 fF (TSPC: Q only).
 
 | cell | corner | loads | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | generator (fC) | logic fails |
 |---|---|---|---|---|---|---|---|---|
-| `cedar_tdpl_dff` | tt | balanced | 115.02 | 86.91 / 104.39 / 102.88 / 89.06 | 0.237 | 0.092 | 358.8 | 0/60 |
-| `cedar_tdpl_dff` | tt | unbalanced | 117.20 | 86.94 / 111.53 / 102.96 / 89.07 | 0.282 | 0.111 | 358.7 | 0/60 |
-| `cedar_tdpl_dff` | ss | balanced | 92.35 | 77.85 / 92.72 / 92.07 / 79.30 | 0.227 | 0.090 | 319.6 | 0/60 |
-| `cedar_tdpl_dff` | ss | unbalanced | 94.13 | 77.85 / 99.26 / 92.12 / 79.31 | 0.275 | 0.109 | 319.6 | 0/60 |
-| `cedar_crtdpl_dff` | tt | balanced | 106.94 | 79.39 / 99.67 / 94.34 / 82.83 | 0.275 | 0.105 | 349.2 | 0/60 |
-| `cedar_crtdpl_dff` | tt | unbalanced | 109.13 | 79.38 / 106.88 / 94.41 / 82.85 | 0.322 | 0.128 | 349.2 | 0/60 |
-| `cedar_crtdpl_dff` | ss | balanced | 75.06 | 59.39 / 78.75 / 75.81 / 63.77 | 0.316 | 0.126 | 311.2 | 0/60 |
-| `cedar_crtdpl_dff` | ss | unbalanced | 76.83 | 59.37 / 85.26 / 75.86 / 63.76 | 0.366 | 0.150 | 311.2 | 0/60 |
-| `cedar_tspc_dff` | tt | balanced | 17.02 | 16.42 / 17.33 / 19.95 / 3.86 | 0.984 | 0.493 | – | 0/60 |
-| `cedar_tspc_dff` | tt | unbalanced | 19.28 | 16.49 / 24.81 / 19.97 / 3.86 | 0.988 | 0.525 | – | 0/60 |
-| `cedar_tspc_dff` | ss | balanced | 13.62 | 14.75 / 15.23 / 17.98 / 3.26 | 0.986 | 0.497 | – | 0/60 |
-| `cedar_tspc_dff` | ss | unbalanced | 15.43 | 14.75 / 21.88 / 18.03 / 3.26 | 0.990 | 0.525 | – | 0/60 |
+| `cedar_tdpl_dff` | tt | balanced | 114.98 | 86.77 / 104.34 / 102.94 / 89.07 | 0.235 | 0.092 | 358.8 | 0/60 |
+| `cedar_tdpl_dff` | tt | unbalanced | 117.20 | 86.75 / 111.69 / 102.98 / 89.08 | 0.283 | 0.112 | 358.8 | 0/60 |
+| `cedar_tdpl_dff` | ss | balanced | 92.37 | 77.86 / 92.78 / 92.07 / 79.29 | 0.227 | 0.090 | 319.6 | 0/60 |
+| `cedar_tdpl_dff` | ss | unbalanced | 94.14 | 77.85 / 99.27 / 92.15 / 79.30 | 0.275 | 0.109 | 319.6 | 0/60 |
+| `cedar_crtdpl_dff` | tt | balanced | 106.98 | 79.69 / 99.67 / 94.28 / 82.75 | 0.272 | 0.104 | 349.3 | 0/60 |
+| `cedar_crtdpl_dff` | tt | unbalanced | 109.15 | 79.62 / 106.88 / 94.37 / 82.75 | 0.320 | 0.127 | 349.3 | 0/60 |
+| `cedar_crtdpl_dff` | ss | balanced | 75.05 | 59.36 / 78.74 / 75.80 / 63.77 | 0.316 | 0.126 | 311.2 | 0/60 |
+| `cedar_crtdpl_dff` | ss | unbalanced | 76.82 | 59.35 / 85.27 / 75.86 / 63.77 | 0.366 | 0.151 | 311.2 | 0/60 |
+| `cedar_tspc_dff` | tt | balanced | 17.02 | 16.43 / 17.33 / 19.95 / 3.87 | 0.984 | 0.493 | – | 0/60 |
+| `cedar_tspc_dff` | tt | unbalanced | 19.28 | 16.48 / 24.81 / 19.96 / 3.86 | 0.988 | 0.525 | – | 0/60 |
+| `cedar_tspc_dff` | ss | balanced | 13.63 | 14.74 / 15.23 / 18.00 / 3.28 | 0.986 | 0.496 | – | 0/60 |
+| `cedar_tspc_dff` | ss | unbalanced | 15.45 | 14.74 / 21.91 / 18.05 / 3.27 | 0.990 | 0.526 | – | 0/60 |
 
 tt: CRTDPL flip-flop energy is 0.93x TDPL's (7 % saved; the seed claims about 50 % at 45 nm).
 
