@@ -128,8 +128,29 @@ def pytest_runtest_logreport(report):
         _LEDGER.append((report.nodeid, report.outcome))
 
 
+# The OpenROAD block (tests/test_block.py) is one long subprocess: it is started as soon as the tests
+# are collected and runs beside the other tests; its tests go last and wait for it.
+BLOCK_RUN: dict = {}
+
+
+def pytest_collection_finish(session):
+    if not any("test_block.py::test_block_stage_passes" in it.nodeid for it in session.items):
+        return
+    if hasattr(session.config, "workerinput") or session.config.option.collectonly:
+        return
+    log = REPO / "build" / "block" / "pytest_block_run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    summary = REPO / "build" / "block" / "cedar_lib" / "summary.json"
+    summary.unlink(missing_ok=True)
+    fh = open(log, "w")
+    cmd = f"make cells && {sys.executable} blocks/run_block.py cedar_lib"
+    BLOCK_RUN["proc"] = subprocess.Popen(["bash", "-c", cmd], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
+    BLOCK_RUN["log"], BLOCK_RUN["fh"] = log, fh
+
+
 def pytest_collection_modifyitems(session, config, items):
     global _DOCS
+    items.sort(key=lambda it: "test_block.py" in it.nodeid)   # stable: the block's tests last
     _DOCS = {it.nodeid: ((it.function.__doc__ or "").strip().splitlines() or [""])[0] for it in items
              if hasattr(it, "function")}
 

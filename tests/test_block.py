@@ -62,19 +62,20 @@ def test_block_config_uses_platform_pdn_and_free_placement():
 
 @pytest.fixture(scope="module")
 def block_run():
-    """Rebuild the cells from source (make cells), then run the whole block flow, every variant."""
-    p = subprocess.run(["make", "cells"], cwd=REPO, capture_output=True, text=True, timeout=900)
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    """The block flow, every variant, on cells rebuilt from source (`make cells`): started by
+    tests/conftest.py when the tests were collected (it runs beside the other tests); waited for here."""
+    import conftest
+    run = conftest.BLOCK_RUN
+    assert "proc" in run, "the block run was not started at collection (tests/conftest.py)"
+    rc = run["proc"].wait(timeout=3600)
+    run["fh"].close()
+    out = run["log"].read_text()
+    print(out[-3000:])
     summary_path = REPO / "build" / "block" / BLOCK / "summary.json"
-    if summary_path.exists():
-        summary_path.unlink()
-    p = subprocess.run([sys.executable, str(REPO / "blocks" / "run_block.py"), BLOCK], cwd=REPO,
-                       capture_output=True, text=True, timeout=3000, env=dict(os.environ))
-    print(p.stdout, p.stderr[-3000:])
-    assert summary_path.exists(), p.stdout[-3000:] + p.stderr[-3000:]
+    assert summary_path.exists(), out[-3000:]
     summary = json.loads(summary_path.read_text())
     assert sorted(summary["variants"]) == sorted(VARIANTS), summary["variants"].keys()
-    return summary, p
+    return summary, subprocess.CompletedProcess(run["proc"].args, rc, out, "")
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
