@@ -162,14 +162,28 @@ def _numbers(text):
     return [float(x) for x in re.findall(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])", body)]
 
 
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    """Every (cell, corner) Liberty regenerated into a temporary folder, the views side by side (one
+    ngspice per job, as many jobs as this process may use cores)."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    out = tmp_path_factory.mktemp("lib_regen")
+    jobs = [(c, k) for c in CELLS for k in CORNERS]
+    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
+        futs = {j: ex.submit(L.generate, j[0], j[1], out_dir=out, workdir=out / "work" / f"{j[0]}_{j[1]}",
+                             log=lambda m: None) for j in jobs}
+    return {j: f.result()[0] for j, f in futs.items()}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_liberty_equals_regenerated(cell, corner, tmp_path):
-    """Full regeneration into tmp_path.  ngspice here is deterministic run to run (same deck, one
+def test_committed_liberty_equals_regenerated(cell, corner, regenerated):
+    """Full regeneration (fixture above).  ngspice here is deterministic run to run (same deck, one
     thread), so the numbers must be identical as written (5 significant digits); only the date in
     the header comment may differ, and the header is compared without it."""
     p = lib_path(cell, corner)
-    new, _ = L.generate(cell, corner, out_dir=tmp_path, workdir=tmp_path / "work")
+    new = regenerated[(cell, corner)]
     strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
     assert strip(new.read_text()) == strip(p.read_text())
     assert _numbers(new.read_text()) == _numbers(p.read_text())
