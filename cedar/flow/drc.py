@@ -53,7 +53,11 @@ def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     rc, text = run_cmd([kit_python(), RUN_DRC, f"--path={gds}", f"--topcell={topcell}",
-                    f"--run_dir={run_dir}", "--no_density", "--run_mode=deep", *extra],
+                    f"--run_dir={run_dir}", "--no_density", "--run_mode=deep",
+                    # one KLayout thread per run (the deck's default is one per core): runs are already
+                    # parallel per cell, and a latch-up table once spun 16 min on a 0.02 um2-of-metal
+                    # array with 8 threads on a busy machine (it passes in seconds otherwise)
+                    "--density_thr=1", *extra],
                    run_dir / "run_drc.log", cwd=run_dir)
     viol = dict(lyrdb_counts(run_dir))
     m = re.search(r"Violated rules are\s*:\s*(\{.*\})", text)
