@@ -19,7 +19,7 @@ from cedar.flow import common, drc, lvs, mutants, netlist, pex  # noqa: E402
 
 
 def _cells() -> list[str]:
-    """The Makefile's CELLS (or $CELLS): the cells that are signed off. Not skipped if missing."""
+    """The Makefile's CELLS (or $CELLS): the cells that are signed off. A missing cell fails."""
     if os.environ.get("CELLS"):
         return os.environ["CELLS"].split()
     text = (REPO / "Makefile").read_text()
