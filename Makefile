@@ -30,7 +30,7 @@ PY := $(VENV)/bin/python
 VENV_OK := $(VENV)/.ok
 VENV_PEX_OK := $(VENV_PEX)/.ok
 # only what the project imports; klayout pip = the version of the kit tools' Python
-PIP_PKGS := numpy matplotlib pytest klayout==0.30.12
+PIP_PKGS := numpy matplotlib pytest pytest-xdist klayout==0.30.12
 KPEX_PKGS := klayout-pex==0.6.12
 
 FLOW_SRC := $(wildcard cedar/flow/*.py)
@@ -95,10 +95,13 @@ report: char | $(VENV_OK)
 	$(PY) -m cedar.study
 	$(PY) -m cedar.datasheet
 
-# test_signoff rebuilds every cell from source itself; other tests read build/<cell>/ (netlists, pex)
-# the tests compare Liberty min_period with the measured toggle rates: the divide-by-two sweeps run first
-test: venv cells pex build/char/div2_lib.ok
-	$(PY) -m pytest -q tests
+# `make test` first makes every run the tests read (each a stamp, side by side under make -j): the
+# characterisation behind the reports (char.mk) and the OpenROAD block (views.mk); then pytest runs
+# its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
+# repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
+TEST_JOBS ?= $(shell nproc)
+test: venv cells pex char block
+	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 clean:
 	rm -rf build .pytest_cache

@@ -35,13 +35,18 @@ build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok | $(VENV_OK)
 	$(PY) cells/cedar_sabl_div2/sabl_char.py ss
 	@touch $@
 
-# supply charge per data pair of the TDPL / CRTDPL inverters, balanced (5f/5f) and unbalanced (5f/10f)
-DPA_RUNS := $(foreach c,cedar_tdpl_inv cedar_crtdpl_inv,$(foreach k,tt ss,$(foreach l,5f 10f,$(c)_$(k)_$(l))))
-build/char/dpa_inv.ok: build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok build/cedar_clkgen3/pex.ok | $(VENV_OK)
-	@mkdir -p build/char/dpa
-	for r in $(DPA_RUNS); do set -- $$(echo $$r | sed 's/_\(tt\|ss\)_/ \1 /'); \
-	  echo "[dpa] $$1 corner $$2 loads Y=5f Y_B=$$3"; \
-	  $(PY) -m cedar.char.dpa $$1 --corner $$2 --mode extracted --cy 5f --cyb $$3 --json build/char/dpa/$$r.json || exit 1; done
+# supply charge per data pair of the TDPL / CRTDPL inverters, balanced (5f/5f) and unbalanced (5f/10f):
+# one stamp (JSON) per cell, corner and load, so `make -j` runs them side by side
+DPA_JSON := $(foreach c,cedar_tdpl_inv cedar_crtdpl_inv,$(foreach k,tt ss,$(foreach l,5f 10f,build/char/dpa/$(c)_$(k)_$(l).json)))
+dpa_cell = $(word 1,$(subst _tt_, ,$(subst _ss_, ,$(notdir $(1)))))
+dpa_corner = $(if $(findstring _tt_,$(notdir $(1))),tt,ss)
+dpa_load = $(patsubst %.json,%,$(lastword $(subst _, ,$(notdir $(1)))))
+$(DPA_JSON): build/char/dpa/%.json: build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dpa.py | $(VENV_OK)
+	@mkdir -p $(@D)
+	@echo "[dpa] $(call dpa_cell,$@) corner $(call dpa_corner,$@) loads Y=5f Y_B=$(call dpa_load,$@)"
+	$(PY) -m cedar.char.dpa $(call dpa_cell,$@) --corner $(call dpa_corner,$@) --mode extracted --cy 5f \
+	  --cyb $(call dpa_load,$@) --json $@
+build/char/dpa_inv.ok: $(DPA_JSON)
 	@touch $@
 
 # three-phase generator: phase widths and gaps vs frequency
@@ -63,9 +68,12 @@ $(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_d
 	@cell=$$(echo $* | cut -d/ -f1); k=$$(echo $* | sed 's|.*leak_||'); echo "[ff leak] $$cell corner $$k"; \
 	  $(PY) -m cedar.char.dualrail_ff_leak $$cell --corner $$k --json $@ > /dev/null
 
-# TDPL / CRTDPL divide-by-two slices clocked by the extracted generator, then their summary JSON
-build/char/dualrail_ff.ok: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/char/clkgen.ok $(FF_CHARGE) $(FF_LEAK) | $(VENV_OK)
-	for c in cedar_tdpl_div2 cedar_crtdpl_div2; do for k in tt ss; do \
-	  $(PY) -m cedar.char.dualrail_ff $$c --corner $$k --json build/char/$$c/sweep_$$k.json || exit 1; done; done
+# TDPL / CRTDPL divide-by-two slices clocked by the extracted generator (one stamp per cell and
+# corner), then their summary JSON
+FF_SWEEP := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/sweep_$(k).json))
+$(FF_SWEEP): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dualrail_ff.py | $(VENV_OK)
+	$(PY) -m cedar.char.dualrail_ff $(firstword $(subst /, ,$*)) --corner $(subst sweep_,,$(lastword $(subst /, ,$*))) --json $@
+
+build/char/dualrail_ff.ok: build/char/clkgen.ok $(FF_SWEEP) $(FF_CHARGE) $(FF_LEAK) | $(VENV_OK)
 	$(PY) -m cedar.char.dualrail_ff_summary
 	@touch $@

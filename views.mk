@@ -16,10 +16,18 @@ verilog: | $(VENV_OK)
 xor: cells | $(VENV_OK)
 	$(PY) -m cedar.flow.xor $(CELLS)
 
-# ORFS run of blocks/<BLOCK> into build/block/, then kit DRC + LVS on the merged GDS
+# ORFS run of blocks/<BLOCK> into build/block/, then kit DRC + LVS + STA on the merged GDS; the stamp
+# is its summary, written whether stages pass or not: tests/test_block.py reads it and fails on a
+# failed stage.  Rerun when a cell, a view or the block changes.
 BLOCK ?= cedar_lib
-block: cells lef | $(VENV_OK)
-	$(PY) blocks/run_block.py $(BLOCK)
+BLOCK_SUMMARY := build/block/$(BLOCK)/summary.json
+block: $(BLOCK_SUMMARY)
+$(BLOCK_SUMMARY): $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok) $(wildcard views/lef/*.lef views/lib/*.lib blocks/*.py blocks/$(BLOCK)/*) | $(VENV_OK)
+	@mkdir -p build/block; rm -f $@
+	@echo "[block $(BLOCK)] ORFS flow, DRC, LVS, STA (log build/block/$(BLOCK).log)"
+	-$(PY) blocks/run_block.py $(BLOCK) > build/block/$(BLOCK).log 2>&1
+	@tail -12 build/block/$(BLOCK).log
+	@test -s $@ || { echo "[block $(BLOCK)] no summary written"; exit 1; }
 
 # views/lib/<cell>_{tt,ss}.lib from ngspice on the extracted netlists (cedar/views/liberty.py, ~2 jobs)
 .PHONY: liberty

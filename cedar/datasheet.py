@@ -23,9 +23,15 @@ REPORTS = REPO / "reports"
 CORNERS = {"tt": "mos_tt, 1.20 V, 27 C", "ss": "mos_ss, 1.08 V, 125 C"}
 SLEW, LOAD = L.SLEWS[1], L.LOADS[1]     # the Liberty's middle table point
 
-# cells with a report of their own elsewhere: cedar_tspc_div2 (cedar.report), sabl_div2 and clkgen3
-# (their benches), the dual-rail flip-flops (reports/dualrail_ff.md)
-DATASHEET_CELLS = ["cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23", "cedar_tdpl_inv", "cedar_crtdpl_inv"]
+# cedar_tspc_div2 has its datasheet from cedar.report (with the kit comparison); the dual-rail flip-flops
+# are not library cells yet (their figures: reports/study.md)
+DATASHEET_CELLS = ["cedar_sabl_div2", "cedar_clkgen3", "cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23",
+                   "cedar_tdpl_inv", "cedar_crtdpl_inv"]
+# divide-by-two cells measured by cedar.char.run (toggle-rate search, energy and clk->Q at 1 GHz),
+# with their leakage bench and supply-charge bench
+DIV2 = {"cedar_sabl_div2": dict(run="char/cedar_sabl_div2/{corner}.json", leak="char/cedar_sabl_div2/leak_{corner}.json",
+                                charge="sabl_charge/extracted_{corner}/results.json")}
+CLKGEN = {"cedar_clkgen3": "cedar_clkgen3/char/phases_{corner}_extracted.json"}
 MEASURED = {   # cell -> (json under build/char, what it measured)
     "cedar_tspc_div16": ("char/cedar_tspc_div16/{corner}.json",
                          "max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn)"),
@@ -67,6 +73,60 @@ def liberty_rows(cell, corner):
     return dict(rows=rows, caps=caps, leak=c.get("cell_leakage_power"), min_period=minp)
 
 
+def _need(rel, missing):
+    d = _j(rel)
+    if d is None:
+        missing.append("build/" + rel)
+    return d
+
+
+def div2_lines(cell, corner, missing):
+    """Toggle rate, energy and clk->Q (cedar.char.run), leakage bench, NED/NSD (supply-charge bench)."""
+    src = DIV2[cell]
+    r = _need(src["run"].format(corner=corner), missing)
+    lk = _need(src["leak"].format(corner=corner), missing)
+    ch = _need(src["charge"].format(corner=corner), missing)
+    if not (r and lk and ch):
+        return ["Measured: not run (make char).", ""]
+    e = r["at_energy_freq"]
+    out = [f"- measured max toggle rate (64 cycles checked edge by edge, {r['fmax_method']}): "
+           f"**{r['fmax_hz'] / 1e9:.2f} GHz**",
+           f"- at {e['f'] / 1e9:g} GHz: energy per input cycle {e['energy_cell_J'] * 1e15:.1f} fJ (cell supply; clock "
+           f"driver {e['energy_clkdrv_J'] * 1e15:.1f} fJ apart), CLK->Q {e['tcq_s'] * 1e12:.0f} ps",
+           f"- leakage bench (CLK stopped high and low, both states): mean {lk['P_mean_W'] * 1e9:.2f} nW, "
+           f"max {lk['P_max_W'] * 1e9:.2f} nW"]
+    for tag, what in (("balanced", "balanced loads"), ("unbalanced", "unbalanced loads")):
+        k = f"{cell}_{tag}"
+        if k in ch:
+            out.append(f"- supply charge per previous/next data pair, flip-flop with data input, {what}: "
+                       f"NED {ch[k]['ff']['NED']:.3f}, NSD {ch[k]['ff']['NSD']:.3f}; sense stage alone NED "
+                       f"{ch[k]['sa']['NED']:.3f}, NSD {ch[k]['sa']['NSD']:.3f}")
+    return out + [""]
+
+
+def clkgen_lines(cell, corner, missing):
+    """Phase widths and gaps against the input frequency (extracted generator, dual-rail loads)."""
+    rows = _need(CLKGEN[cell].format(corner=corner), missing)
+    if not rows:
+        return ["Measured: not run (make char).", ""]
+    rows = sorted(rows, key=lambda r: r["freq"])
+    top = None
+    for r in rows:
+        if not r["ok"]:
+            break
+        top = r["freq"]
+    ps = lambda v: "–" if v != v else f"{v * 1e12:.0f}"
+    out = [f"Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid "
+           f"from {rows[0]['freq'] / 1e6:g} MHz up to **{top / 1e6:g} MHz**" if top else "Phases: never valid.", "",
+           "| f (MHz) | valid | PRE (ps) | EVAL (ps) | DIS (ps) | gap PRE->EVAL | EVAL->DIS | DIS->PRE | energy / cycle (fJ) |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r['freq'] / 1e6:g} | {'yes' if r['ok'] else 'no'} | {ps(r['pre_w'])} | {ps(r['eval_w'])} | "
+                   f"{ps(r['dis_w'])} | {ps(r['gap_pre_eval'])} | {ps(r['gap_eval_dis'])} | {ps(r['gap_dis_pre'])} | "
+                   f"{r['e_cycle'] * 1e15:.1f} |")
+    return out + [""]
+
+
 def sheet(cell):
     missing = []
     b, src = area_of(cell)
@@ -99,6 +159,10 @@ def sheet(cell):
                 e = d.get("energy_fJ_per_input_cycle_at_1GHz")
                 md += [f"- measured {what}: **{d['fmax_hz'] / 1e9:.2f} GHz**",
                        f"- energy per input cycle at 1 GHz (cell supply): {e:.1f} fJ" if e is not None else "", ""]
+        if cell in DIV2:
+            md += div2_lines(cell, corner, missing)
+        if cell in CLKGEN:
+            md += clkgen_lines(cell, corner, missing)
         if cell in ("cedar_tdpl_inv", "cedar_crtdpl_inv"):
             d = _j(DPA.format(cell=cell, corner=corner))
             if d is None:
@@ -111,15 +175,30 @@ def sheet(cell):
 
 
 def main(argv=None):
-    cells = list(argv if argv is not None else sys.argv[1:]) or DATASHEET_CELLS
-    bad = []
+    args = list(argv if argv is not None else sys.argv[1:])
+    out_dir = REPORTS
+    if "--out" in args:
+        i = args.index("--out")
+        out_dir = Path(args[i + 1])
+        del args[i:i + 2]
+    cells = args or DATASHEET_CELLS
+    unknown = [c for c in cells if c not in DATASHEET_CELLS]
+    if unknown:
+        print(f"ERROR: datasheet: unknown cell(s) {unknown}; known: {DATASHEET_CELLS}", file=sys.stderr)
+        return 2
+    sheets, bad = {}, []
     for cell in cells:
-        text, missing = sheet(cell)
-        out = REPORTS / f"{cell}.md"
-        out.write_text(text)
-        print(f"[{cell}] datasheet: wrote {out.relative_to(REPO)}" + (f"; MISSING {missing}" if missing else ""))
+        sheets[cell], missing = sheet(cell)
+        if missing:
+            print(f"[{cell}] datasheet: MISSING {missing}", file=sys.stderr)
         bad += missing
-    return 1 if bad else 0
+    if bad:       # no sheet is written when any source is missing: no half-written output
+        return 1
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for cell, text in sheets.items():
+        (out_dir / f"{cell}.md").write_text(text)
+        print(f"[{cell}] datasheet: wrote {out_dir / (cell + '.md')}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -74,11 +74,13 @@ def area_of(cell):
 
 # ---------------------------------------------------------------- helpers
 def load(cell):
+    """{corner: JSON of cedar.char.run}; a missing corner is an error naming the file."""
     out = {}
     for k in C.CORNERS:
         p = C.BUILD / "char" / cell / f"{k}.json"
-        if p.is_file():
-            out[k] = json.loads(p.read_text())
+        if not p.is_file():
+            sys.exit(f"ERROR: report: {p.relative_to(C.REPO)} missing (run make char)")
+        out[k] = json.loads(p.read_text())
     return out
 
 
@@ -212,24 +214,25 @@ def goal_table(t, r):
     return "\n".join(lines)
 
 
-def main():
-    REPORTS.mkdir(exist_ok=True)
-    done = []
-    for cell in (C.TSPC, C.REF):
-        res = load(cell)
-        if res:
-            done.append(write_cell(cell, res))
+def main(argv=None):
+    global REPORTS
+    args = list(sys.argv[1:] if argv is None else argv)
+    if args[:1] == ["--out"] and len(args) == 2:
+        REPORTS = Path(args[1])
+    elif args:
+        sys.exit("usage: python -m cedar.report [--out DIR]")
     t, r = load(C.TSPC), load(C.REF)
-    if not (t and r):
-        print("ERROR: need JSONs of both cells (run python -m cedar.char.run)", file=sys.stderr)
-        sys.exit(1)
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    done = []
+    for cell, res in ((C.TSPC, t), (C.REF, r)):
+        done.append(write_cell(cell, res))
     md = ["# TSPC divide-by-two vs sg13g2_dfrbp_1 toggle", "",
           f"TSPC netlist: {next(iter(t.values()))['netlist_kind']}; reference: {next(iter(r.values()))['netlist_kind']}.", "",
           bench_text(t), "", goal_table(t, r), ""]
     (REPORTS / "comparison.md").write_text("\n".join(md))
     done.append(REPORTS / "comparison.md")
     for p in done:
-        print(f"wrote {p.relative_to(C.REPO)}")
+        print(f"wrote {p}")
 
 
 if __name__ == "__main__":

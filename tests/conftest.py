@@ -118,7 +118,9 @@ def signoffs(tmp_path_factory, pool):
 
 
 # ---- damaged-copy ledger: every test that plants a mutant and asserts it is caught is recorded
-# with its outcome in reports/mutants.md at the end of a run (a passing test = mutant caught).
+# with its outcome in reports/mutants.md at the end of a whole run (a passing test = mutant caught).
+# Under pytest-xdist the reports reach the controlling process, which alone writes the ledger; a run
+# of a selection (-k, node ids) does not overwrite it.
 _MUTANT_RE = re.compile(r"(catch|damag|swapped|removed|without|bites|does_not|fails_lvs|halved|mutant|moved)", re.I)
 _LEDGER: list = []
 
@@ -128,45 +130,35 @@ def pytest_runtest_logreport(report):
         _LEDGER.append((report.nodeid, report.outcome))
 
 
-# The OpenROAD block (tests/test_block.py) is one long subprocess: it is started as soon as the tests
-# are collected and runs beside the other tests; its tests go last and wait for it.
-BLOCK_RUN: dict = {}
+def _first_doc_line(nodeid: str) -> str:
+    """First docstring line of the test function of a node id, read from its file (no import)."""
+    import ast
+    path, _, rest = nodeid.partition("::")
+    name = rest.split("[")[0].split("::")[-1]
+    try:
+        tree = ast.parse((REPO / path).read_text())
+    except (OSError, SyntaxError):
+        return ""
+    for node in ast.walk(tree):
+        if isinstance(node, ast.FunctionDef) and node.name == name:
+            return ((ast.get_docstring(node) or "").strip().splitlines() or [""])[0]
+    return ""
 
 
-def pytest_collection_finish(session):
-    if not any("test_block.py::test_block_stage_passes" in it.nodeid for it in session.items):
-        return
-    if hasattr(session.config, "workerinput") or session.config.option.collectonly:
-        return
-    log = REPO / "build" / "block" / "pytest_block_run.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    summary = REPO / "build" / "block" / "cedar_lib" / "summary.json"
-    summary.unlink(missing_ok=True)
-    fh = open(log, "w")
-    cmd = f"make cells && {sys.executable} blocks/run_block.py cedar_lib"
-    BLOCK_RUN["proc"] = subprocess.Popen(["bash", "-c", cmd], cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
-    BLOCK_RUN["log"], BLOCK_RUN["fh"] = log, fh
-
-
-def pytest_collection_modifyitems(session, config, items):
-    global _DOCS
-    items.sort(key=lambda it: "test_block.py" in it.nodeid)   # stable: the block's tests last
-    _DOCS = {it.nodeid: ((it.function.__doc__ or "").strip().splitlines() or [""])[0] for it in items
-             if hasattr(it, "function")}
-
-
-_DOCS: dict = {}
+def _whole_run(config) -> bool:
+    return (not config.option.keyword and not config.option.markexpr
+            and all("::" not in a and not a.endswith(".py") for a in config.args))
 
 
 def pytest_sessionfinish(session, exitstatus):
-    if not _LEDGER:
+    if not _LEDGER or hasattr(session.config, "workerinput") or not _whole_run(session.config):
         return
     rows = ["# Damaged copies tried and caught", "",
-            "Written by `tests/conftest.py` at the end of the last `make test` run: every test that plants a",
+            "Written by `tests/conftest.py` at the end of the last whole `make test` run: every test that plants a",
             "damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.", "",
             "| test | what is damaged / which check | result |", "|---|---|---|"]
-    for nodeid, outcome in _LEDGER:
-        rows.append(f"| `{nodeid}` | {_DOCS.get(nodeid, '')} | {'caught' if outcome == 'passed' else 'NOT CAUGHT (' + outcome + ')'} |")
+    for nodeid, outcome in sorted(_LEDGER):
+        rows.append(f"| `{nodeid}` | {_first_doc_line(nodeid)} | {'caught' if outcome == 'passed' else 'NOT CAUGHT (' + outcome + ')'} |")
     n_ok = sum(1 for _, o in _LEDGER if o == "passed")
     rows += ["", f"{n_ok} of {len(_LEDGER)} damaged copies caught."]
     (REPO / "reports").mkdir(exist_ok=True)

@@ -1,8 +1,9 @@
 """The OpenROAD block blocks/cedar_lib: four instances of every library cell placed freely among kit
 cells under the platform's own PDN (ORFS ihp-sg13g2), routed with zero violations, kit DRC on the
 merged GDS, LVS against the block netlist, STA with the routed parasitics at tt and ss; for every
-variant of the block (base and dense, run side by side).  One run of blocks/run_block.py shared by
-the tests (about 19 min on 2 loaded cores for both variants, see blocks/README.md).  A missing tool or
+variant of the block (base and dense, run side by side).  One run of blocks/run_block.py (`make block`,
+before the tests; about 19 min on 2 loaded cores for both variants, see blocks/README.md) is read by
+the tests.  A missing tool or
 a failing stage is a test failure."""
 from __future__ import annotations
 
@@ -62,20 +63,16 @@ def test_block_config_uses_platform_pdn_and_free_placement():
 
 @pytest.fixture(scope="module")
 def block_run():
-    """The block flow, every variant, on cells rebuilt from source (`make cells`): started by
-    tests/conftest.py when the tests were collected (it runs beside the other tests); waited for here."""
-    import conftest
-    run = conftest.BLOCK_RUN
-    assert "proc" in run, "the block run was not started at collection (tests/conftest.py)"
-    rc = run["proc"].wait(timeout=3600)
-    run["fh"].close()
-    out = run["log"].read_text()
-    print(out[-3000:])
+    """The block flow, every variant, as `make block` ran it before the tests (`make test` depends on
+    it; its stamp is the summary, written whether the stages passed or not)."""
     summary_path = REPO / "build" / "block" / BLOCK / "summary.json"
-    assert summary_path.exists(), out[-3000:]
+    log = REPO / "build" / "block" / f"{BLOCK}.log"
+    out = log.read_text() if log.exists() else ""
+    assert summary_path.exists(), f"{summary_path.relative_to(REPO)} missing: run `make block`\n{out[-3000:]}"
+    print(out[-3000:])
     summary = json.loads(summary_path.read_text())
     assert sorted(summary["variants"]) == sorted(VARIANTS), summary["variants"].keys()
-    return summary, subprocess.CompletedProcess(run["proc"].args, rc, out, "")
+    return summary, subprocess.CompletedProcess(["make", "block"], 0 if summary["ok"] else 1, out, "")
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

@@ -1,8 +1,13 @@
 """Characterisation checks on the EXTRACTED netlist of cedar_tspc_div2 (no fallback: missing -> FAIL).
 
-- the extracted cell divides by two, edge by edge for 64 cycles after warm-up, at TEST_FREQ at tt and ss;
-- a damaged copy (first-stage dynamic node X cut at the gate of MN2) must no longer divide.
+- the extracted cell divides by two, edge by edge for 64 cycles after warm-up, at TEST_FREQ at tt and
+  ss: read from the toggle-rate search of `make char` (build/char/<cell>/<corner>.json, this run's),
+  which passed TEST_FREQ on its way up; the test does not simulate it again;
+- a damaged copy (first-stage dynamic node X cut at the gate of MN2) must no longer divide at TEST_FREQ.
 """
+import json
+from pathlib import Path
+
 import pytest
 
 from cedar.char import bench, damage, run
@@ -25,11 +30,16 @@ def test_extracted_netlist_present():
 
 @pytest.mark.parametrize("corner", list(C.CORNERS))
 def test_extracted_divides(corner):
-    r = run.characterise(CELL, corner, "extracted", freqs=[TEST_FREQ], netlist=extracted(),
-                         outdir=OUT / f"good_{corner}")
-    p = r["points"][0]
-    assert p["clock_ok"], p
-    assert p["pass"], p["reason"]
+    f = C.BUILD / "char" / CELL / f"{corner}.json"
+    assert f.is_file(), f"{f} missing: make char"
+    d = json.loads(f.read_text())
+    assert d["netlist_kind"].startswith("extracted"), d["netlist_kind"]
+    assert Path(d["netlist"]).resolve() == extracted().resolve(), d["netlist"]
+    # every point of the search at or below TEST_FREQ passed with a full-swing clock, and the search
+    # went above TEST_FREQ (so the cell divides at TEST_FREQ on the search's own 64-cycle check)
+    low = [p for p in d["points"] if p["f"] <= TEST_FREQ]
+    assert low and all(p["pass"] and p["clock_ok"] for p in low), low
+    assert d["fmax_hz"] >= TEST_FREQ, d["fmax_hz"]
 
 
 @pytest.mark.parametrize("corner", list(C.CORNERS))

@@ -1,6 +1,8 @@
 """Demonstrators (issue 8) on their extracted netlists at tt and ss: the divide-by-16 divides by 16
 for 64 output periods, the 2/3 prescaler divides by 3 (MC high) then by 2 (MC low) then by 3 again,
-64 output cycles each (cedar.char.divn's checks); and a damaged prescaler is caught."""
+64 output cycles each (cedar.char.divn's checks): read from the max-frequency searches of `make char`
+(this run's JSON), which pass FREQ on their way up; and a damaged prescaler is caught (simulated here)."""
+import json
 import re
 
 import pytest
@@ -9,7 +11,7 @@ from cedar.char import analyse, bench, divn
 from cedar.char import config as C
 
 # the divide-by-16 is checked cycle by cycle against its model at tt and ss in test_equiv.py
-FREQ = {"cedar_presc23": 0.5e9}
+FREQ = {"cedar_presc23": 0.5e9, "cedar_tspc_div16": 1e9}
 
 
 def run(cell, corner, netlist, wd):
@@ -20,10 +22,15 @@ def run(cell, corner, netlist, wd):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("cell", list(FREQ))
-def test_demonstrator_divides(cell, corner, tmp_path):
-    netlist, _ = bench.netlist_for(cell, "extracted")
-    r = run(cell, corner, netlist, tmp_path)
-    assert r["pass"], r["reason"]
+def test_demonstrator_divides(cell, corner):
+    bench.netlist_for(cell, "extracted")     # the extracted netlist exists (else NetlistMissing)
+    f = C.BUILD / "char" / cell / f"{corner}.json"
+    assert f.is_file(), f"{f} missing: make char"
+    d = json.loads(f.read_text())
+    assert d["netlist"].startswith("extracted"), d["netlist"]
+    low = [p for p in d["points"] if p["f"] <= FREQ[cell]]
+    assert low and all(p["pass"] for p in low), low
+    assert d["fmax_hz"] >= FREQ[cell], d["fmax_hz"]
 
 
 def test_prescaler_without_its_and_branch_is_caught(tmp_path):

@@ -62,15 +62,10 @@ def measured_fmax(cell, corner):
 MEASURED_KINDS = ("div2", "tspc_divn")   # cells whose max toggle rate cedar.char measures
 
 
-def _measured(cell, corner):
-    return (REPO / "build" / "char" / cell / f"{corner}.json").exists()
-
-
-# div2 cells: both corners must be measured (fails if missing); tspc_divn cells: every corner that
-# cedar.char.divn has measured (the dff and the ctl slice have no toggle-rate measurement)
+# div2 and tspc_divn cells: both corners must be measured by `make char` in the same run (the test
+# fails when the JSON is missing); the dff and the ctl slice have no toggle-rate measurement
 @pytest.mark.parametrize("cell,corner", [(c, k) for c in CELLS for k in CORNERS
-                                         if L.SPECS[c]["kind"] == "div2"
-                                         or (L.SPECS[c]["kind"] in MEASURED_KINDS and _measured(c, k))])
+                                         if L.SPECS[c]["kind"] in MEASURED_KINDS])
 def test_sta_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
     """OpenSTA's clock period check (Liberty min_period) within 10 % of 1 / measured max toggle rate.
     report_clock_min_period is printed too: for one cell alone it has no register-to-register path
@@ -145,7 +140,7 @@ def _scaled_min_period(src, dst, factor):
     return dst
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in MEASURED_KINDS and _measured(c, "tt")])
+@pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in MEASURED_KINDS])
 def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
     p = lib_path(cell, "tt")
     t_meas = 1e9 / measured_fmax(cell, "tt")

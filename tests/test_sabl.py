@@ -50,30 +50,43 @@ def remove_gate(gds: Path, out: Path, point) -> str:
     return f"removed GatPoly {hit[0].bbox().to_dtype(ly.dbu)}"
 
 
+BUILT = {"gds": REPO / "build" / CELL / f"{CELL}.gds", "cdl": REPO / "build" / CELL / f"{CELL}.cdl",
+         "pex": REPO / "build" / CELL / "pex" / f"{CELL}.pex.spice"}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The cell as `make cells pex` built it (make test depends on them; test_signoff rebuilds and
+    signs off every cell from source on its own): the intact layout must match before a damaged one
+    can prove anything."""
+    for k, f in BUILT.items():
+        assert f.is_file(), f"{f.relative_to(REPO)} missing: make cells pex"
+    ok, info = lvs.run(BUILT["gds"], BUILT["cdl"], CELL, tmp_path_factory.mktemp("lvs_intact"))
+    assert ok, f"intact layout does not match: {info}"
+    return BUILT
+
+
 @pytest.mark.parametrize("mark", ["MM_gate", "MDB_gate"])
-def test_lvs_catches_removed_device(mark, signoffs, tmp_path):
-    s = signoffs(CELL)
-    ok, _ = s.futures["lvs"].result()
-    assert ok, "intact layout must match first"
-    marks = json.loads(s.files["gds"].with_suffix(".marks.json").read_text())
+def test_lvs_catches_removed_device(mark, built, tmp_path):
+    marks = json.loads(built["gds"].with_suffix(".marks.json").read_text())
     bad = tmp_path / f"{mark}.gds"
-    remove_gate(s.files["gds"], bad, marks[mark])
-    ok, info = lvs.run(bad, s.files["cdl"], CELL, tmp_path / "lvs")
+    remove_gate(built["gds"], bad, marks[mark])
+    ok, info = lvs.run(bad, built["cdl"], CELL, tmp_path / "lvs")
     assert not ok, f"LVS did not catch the layout without {mark}: {info}"
 
 
 @pytest.fixture(scope="module")
-def charge(signoffs, tmp_path_factory):
-    s = signoffs(CELL)
-    ok, notes = s.futures["pex"].result()
-    assert ok, notes
-    net = s.files["dir"] / "pex" / f"{CELL}.pex.spice"
-    assert net.is_file(), f"no extracted netlist {net}"
+def charge(built, tmp_path_factory):
+    """The intact flip-flop's figures from this run's `make char` (build/sabl_charge/extracted_tt/
+    results.json: the same bench, netlist and corner, not simulated again); the damaged copies here."""
+    res_file = REPO / "build" / "sabl_charge" / "extracted_tt" / "results.json"
+    assert res_file.is_file(), f"{res_file.relative_to(REPO)} missing: make char"
+    intact = json.loads(res_file.read_text())
+    res = {"intact_bal": intact[f"{CELL}_balanced"], "intact_unbal": intact[f"{CELL}_unbalanced"]}
+    net = built["pex"]
     m = _charge_module()
     base = tmp_path_factory.mktemp("sabl_charge")
-    res = {}
-    for tag, load, rm in (("intact_bal", "balanced", ()), ("intact_unbal", "unbalanced", ()),
-                          ("noMM_bal", "balanced", ("XMM",)), ("noMM_unbal", "unbalanced", ("XMM",)),
+    for tag, load, rm in (("noMM_bal", "balanced", ("XMM",)), ("noMM_unbal", "unbalanced", ("XMM",)),
                           ("noMDB_bal", "balanced", ("XMDB",))):
         d = base / tag
         d.mkdir()

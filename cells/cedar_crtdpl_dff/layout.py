@@ -1,5 +1,5 @@
 """Layout generator for cedar_crtdpl_dff (issue 6): drawn and routed by cedar.rowgen from the column list in
-cedar.dualrail_ff (device structure and phases documented there and in reports/dualrail_ff.md).
+cedar.dualrail_ff (device structure and phases documented there and in docs/design/dualrail_ff.md).
 
 Usage: python cells/cedar_crtdpl_dff/layout.py OUT.gds [--same-polarity]   (damaged copy: I2 on EVAL)
 """

@@ -9,7 +9,8 @@ klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` l
 
 ```sh
 make          # cells -> drc -> lvs -> pex -> char -> report   (make -j8 works)
-make test     # pytest: rebuild every cell from source, DRC/LVS/PEX, damaged copies must be caught
+make test     # char + block runs, then pytest (parallel): sign-off from source, reports regenerated and
+              # compared, damaged copies must be caught
 ```
 
 `make` sets and exports `PDK_ROOT?=/opt/pdk`, `PDK=ihp-sg13g2` (the login shell says `sky130A`;
@@ -23,7 +24,7 @@ library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `relea
 while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
-CI: `.ci/run` (`make venv` then `make test`).
+CI: `.ci/run` (`make -j venv cells pex`, `make -j char block`, then `make test`).
 
 ## Tools found on this machine
 
@@ -119,10 +120,10 @@ has no views of its own (it is covered by cedar_presc23's).
 |---|---|---|
 | `cedar_tspc_div2` | TSPC flip-flop closed as a divide-by-two slice | `reports/cedar_tspc_div2.md`, `reports/comparison.md` |
 | `cedar_tspc_dff` | the same TSPC flip-flop with a data input (static DPA baseline, prescaler stages) | `reports/cedar_tspc_dff.md` |
-| `cedar_sabl_div2` | SABL flip-flop (+ NAND latch) divide-by-two | `reports/cedar_sabl_div2.md` |
-| `cedar_clkgen3` | three-phase clock generator (pre-charge, evaluate, discharge on the Metal3 spine) | `reports/cedar_clkgen3.md` |
-| `cedar_tdpl_inv`, `cedar_crtdpl_inv` | TDPL / charge-recycling TDPL inverters | `reports/dpa_inverters.md`, `reports/cedar_*dpl_inv.md` |
-| `cedar_tdpl_dff`, `cedar_crtdpl_dff`, `cedar_tdpl_div2`, `cedar_crtdpl_div2` | TDPL / CRTDPL flip-flops and divide-by-two slices | `reports/*dpl*` |
+| `cedar_sabl_div2` | SABL flip-flop (+ NAND latch) divide-by-two | `reports/cedar_sabl_div2.md` (datasheet), `docs/design/cedar_sabl_div2.md` |
+| `cedar_clkgen3` | three-phase clock generator (pre-charge, evaluate, discharge on the Metal3 spine) | `reports/cedar_clkgen3.md` (datasheet), `docs/design/cedar_clkgen3.md` |
+| `cedar_tdpl_inv`, `cedar_crtdpl_inv` | TDPL / charge-recycling TDPL inverters | `reports/cedar_*dpl_inv.md`, `docs/design/dpa_inverters.md` |
+| `cedar_tdpl_dff`, `cedar_crtdpl_dff`, `cedar_tdpl_div2`, `cedar_crtdpl_div2` | TDPL / CRTDPL flip-flops and divide-by-two slices | `reports/study.md`, `docs/design/dualrail_ff.md` |
 | `cedar_tspc_div16` | four TSPC slices abutted, ripple divide-by-16 | `reports/cedar_tspc_div16.md`, `reports/study.md` |
 | `cedar_presc23_ctl`, `cedar_presc23` | 2/3 prescaler: SABL dual-rail AND/NAND control slice + two TSPC flip-flops | `reports/cedar_presc23.md`, `reports/study.md` |
 
@@ -132,14 +133,19 @@ to write a study with missing inputs; `python -m cedar.datasheet` (also `make re
 datasheets of the library cells without a report of their own. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
-CI (`.ci/run`) runs `make test`, prints each stage's time, a table of stage times and, at its end,
-`reports/unmet.md`: the one list of figures the project has not yet met. The long characterisation sweeps behind the reports (`make char`;
-a whole `make` from a clean clone took 66 min here on 8 loaded cores) are not repeated in CI; the tests re-run the figures they
-check (division at a stated frequency at tt and ss, Liberty arc re-simulation, min period against
-the measured toggle rate, model-vs-netlist equivalence) on the extracted netlists.
-
-Packages: every Python package named in the brief (numpy, matplotlib, pytest, klayout, klayout-pex)
-was served by PyPI; nothing was substituted.
+CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
+reports (`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
+then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
+worker).  No test repeats a run of `make char`: they read its JSON (division at a stated frequency,
+min_period against the measured toggle rate, the intact SABL charge bench); what they simulate is
+damaged copies, the Verilog-vs-extracted equivalence, one re-simulated Liberty arc per cell and corner
+and the regeneration of every Liberty file.  `tests/test_reports.py` regenerates `reports/study.md`,
+`reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md` and every datasheet
+from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
+one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each
+stage's time, a table of stage times and, at its end, `reports/unmet.md`: the one list of figures the
+project has not yet met.  Hand-written design notes (circuit, layout, bench descriptions) are in
+`docs/design/`; their figures are history, the regenerated ones are in `reports/`.
 
 ## Repository
 

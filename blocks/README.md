@@ -4,7 +4,8 @@
 with OpenROAD-flow-scripts (platform ihp-sg13g2, the platform's **own** `pdn.tcl`) and signs it off.
 Everything goes under `build/block/cedar_lib/` (nothing routed is committed); the summary, with the
 time of every stage and of every ORFS step, is `build/block/cedar_lib/summary.json`.
-`tests/test_block.py` (part of `make test`) runs it and fails on any failing stage.
+`make test` depends on `make block` (its stamp is the summary, written whether the stages pass or not);
+`tests/test_block.py` reads the summary and fails on any failing stage.
 
 ## The block
 
@@ -55,60 +56,46 @@ which also moves every instance: 12 N / 20 FS CEDAR instances in base, 14 / 18 i
 `--lef PATH` runs the block with another library LEF (results in `build/block/cedar_lib-<stem>/`),
 for trying a candidate view before it is committed.
 
-## Results (16 Dec 2026, views as committed, `taskset -c 0,1`)
+## Results (16 Dec 2026, views as committed, 8 cores, the block beside the rest of CI)
 
 | stage | base | dense |
 |---|---|---|
 | flow (route violations) | 0 | 0 |
-| drc | **FAIL**: 1 x M4.b in u_cedar_presc23_1 at cell (22.567, 1.080) | **FAIL**: 1 x M4.b in u_cedar_presc23_2 at cell (24.172, 2.600) |
-| lvs | **FAIL**: cedar_presc23 NoMatch (short, below) | **FAIL**: same |
-| sta_tt setup / hold | +2.650 / +0.214 ns | +2.649 / +0.214 ns, **max slew** |
-| sta_ss setup / hold | +1.211 / +0.344 ns | +1.210 / +0.344 ns, **max slew** |
+| utilisation after routing (at global placement) | 64 % (57 %) | 78 % (67 %) |
+| CEDAR instances (N / FS) | 32 (16 / 16) | 32 (12 / 20) |
+| kit cells / fill | 191 / 1020 | 192 / 529 |
+| drc (kit run_drc.py --no_density, merged GDS) | clean | clean |
+| lvs | Netlists match | Netlists match |
+| sta_tt setup / hold | +2.647 / +0.206 ns | +2.665 / +0.210 ns |
+| sta_ss setup / hold | +1.201 / +0.329 ns | +1.228 / +0.336 ns |
 
-Worst setup path at both corners: kit flop -> inv -> cedar_clkgen3 CLK -> PRE_B/EVAL -> xor tree
-(min period 2.35 ns tt, 3.79 ns ss). Worst setup slack through each cell's outputs (ss, base):
-clkgen3 1.21, crtdpl_inv 2.68, tspc_div16 2.77, sabl_div2 2.96, tdpl_inv 2.97, tspc_div2 3.31,
-tspc_dff 3.38, presc23 3.55 ns.
+Every stage passes in both variants; 52 CEDAR outputs timed at each corner, no min-period,
+pulse-width, max-slew or max-capacitance violation.  Worst setup path at both corners: kit flop ->
+inv -> cedar_clkgen3 CLK -> PRE_B/EVAL -> xor tree (min period 2.35 ns tt, 3.80 ns ss, base).
 
-What each failure is (cells and views not changed here; their owners fix them):
+What an earlier run of this block found, and how each was fixed (kept for the record):
 
-* **cedar_presc23 draws Metal4 and Via3, its LEF does not** (`cedar/views/lef.py`: `METALS =
-  Metal1..Metal3`, so neither PIN nor OBS carries Metal4). The cell has three Metal4 straps, cell
-  coordinates (14.775, 0.98)-(22.495, 1.18), (4.97, 1.82)-(28.735, 2.02), (0.815, 2.5)-(24.145, 2.7),
-  and 7 Via3. The router, not knowing them, runs block nets on Metal4 over the cell: in base the
-  xor-tree net `x38` goes vertically at x = 109.62 um (cell x = 22.74) over u_cedar_presc23_1, 0.145 um
-  from the end of the first strap (M4.b, 0.21) and straight across the other two (a short of x38 with
-  two internal presc23 nets: LVS NoMatch for cedar_presc23, the top is then skipped). The same
-  happens at another instance in dense. With a LEF that adds these shapes as Metal4/Via3 OBS (made
-  from the GDS under `build/block/diag/`, `--lef`), both variants are **DRC clean and LVS match**,
-  route violations 0, STA unchanged (base: +2.654 / +0.214 ns tt, +1.214 / +0.344 ns ss).
-* **cedar_crtdpl_inv Liberty: fall_transition of Y and Y_B = 0.044 / 5.70 / 5.72 ns (tt;
-  0.073 / 6.15 / 6.17 ns ss) at 1 / 12.2 / 23.4 fF**, against a cell_fall of 0.055-0.088 ns. Between
-  1 and 12 fF the interpolated slew passes the kit cells' max_transition (2.507 ns): in dense,
-  u_cedar_crtdpl_inv_2/Y and u_cedar_crtdpl_inv_1/Y drive ORFS repair buffers `wire15`/`wire16`
-  with 2.57 / 2.56 ns (tt) and 2.71 / 2.69 ns (ss): max-slew violations. base passes only because its
-  loads are smaller. A 5.7 ns 20-80 % fall next to a 73 ps delay looks like a measurement artefact
-  (the output starts equalised at ~0.7 VDD, below the 80 % level the transition is measured from).
-* Not a failure, but most of the run time: **cedar_clkgen3's CLK pin** (Metal2, cell (21.685, 2.14)-
-  (22.435, 2.34)) sits between Metal2 OBS bars at exactly minimum spacing (y 1.73-1.93 and 2.55-2.75)
-  with another bar on its own track ending at x 21.065. The detailed router first leaves Metal2
-  Metal-Spacing violations next to it (cell x ~22.9-23.4, y ~1.9-2.6) on all four clkgen3 instances
-  and clears them only in its "stubborn tiles" iterations (3-4 of them, ~2 min each on one thread):
-  ~70 % of detailed-route time. Pin access itself (run twice: global and detailed route) is ~1-2
-  min per call on one thread, mostly kit cells (148 unique kit instance patterns).
+* cedar_presc23's Metal4 straps were missing from its LEF; the router ran a block net over them (M4.b
+  and an LVS short).  Fixed: the LEF abstracts carry every routing metal Metal1..TopMetal2
+  (`cedar/views/lef.py`); a LEF without them is caught by `tests/test_views.py`.
+* cedar_crtdpl_inv's Liberty fall_transition of 5.7 ns at 12 fF (an artefact: the edge starts from
+  the equalised level inside the 20-80 % band) failed max-slew in the dense variant.  Fixed in the
+  measurement (the edge measured from its start, scaled to the swing): 0.13 ns.
+* cedar_clkgen3's CLK pin sat between Metal2 OBS bars at minimum spacing, which cost ~70 % of
+  detailed-route time.  Fixed: CLK on a Metal3 pad over a Via2; detailed route now 61-64 s per variant.
 
 The placement-safe cells hold under the kit PDN: no DRC marker or LVS short at a TopMetal via stack
-or a rail in either variant (presc23's Metal4 is the only layout problem), and cells stacked in
-adjacent rows (N and FS mixed) did not join anything.
+or a rail in either variant, and cells stacked in adjacent rows (N and FS mixed) did not join anything.
 
-## Time (2 cores, `taskset -c 0,1`, both variants side by side, one core each)
+## Time
+
+8 cores, both variants side by side (4 threads each), while the CI's other tests ran:
 
 | | base | dense |
 |---|---|---|
-| ORFS flow | 628 s (grt 121 s, detailed route 445 s, rest ~25 s) | 647 s (grt 125 s, route 460 s) |
-| DRC / LVS / STA tt + ss | 88 / 12 / 0.4 s | 82 / 11 / 0.4 s |
-| variant total | 728 s | 740 s |
+| ORFS flow | 156 s (grt 42 s, detailed route 61 s) | 159 s (grt 41 s, route 64 s) |
+| DRC / LVS / STA tt + ss | 129 / 21 / 0.7 s | 122 / 20 / 0.8 s |
+| variant total | 306 s | 303 s |
 
-Whole run **12.3 min** wall (machine otherwise idle at the end; 19 min with a load of ~15 on the
-other 6 cores; `tests/test_block.py` in full: 19.2 min then). One variant alone (`--variant base`)
-with both cores: ~8-10 min. Detailed routing dominates, see clkgen3 CLK above.
+Whole run **5.1 min** wall.  The earlier 2-core figure (`taskset -c 0,1`, before the clkgen3 CLK pin
+fix) was 12.3 min; detailed routing then dominated.

@@ -1,5 +1,9 @@
 # TDPL and CRTDPL inverters: supply charge (DPA) and energy — issue 5
 
+> Design notes written by hand in earlier sessions (circuit, layout, how the benches work). The figures
+> quoted here were measured then and are not regenerated; the current figures are in the reports CI
+> regenerates: `reports/study.md`.
+
 Status: schematics (xschem) and layout generators for both cells; kit DRC zero (cell, arrays,
 mirror, kit abutment: `python -m cedar.flow.drc`), LVS match (`python -m cedar.flow.lvs`), both
 6.24 x 3.78 um (13 sites). All figures below are **pre-layout** (xschem netlists, kit models);

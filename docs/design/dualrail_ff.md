@@ -1,5 +1,9 @@
 # TDPL and CRTDPL flip-flops and divide-by-two slices — issue 6
 
+> Design notes written by hand in earlier sessions (circuit, layout, how the benches work). The figures
+> quoted here were measured then and are not regenerated; the current figures are in the reports CI
+> regenerates: `reports/study.md`.
+
 Status (this session): schematics, layout generators, kit DRC zero (cell, the three abutment
 layouts, and generator + slices stacked on the spine), LVS match, klayout-pex extraction for all four
 cells; extracted divide-by-two sweep bench, charge bench, leakage bench and the damaged-copy test
