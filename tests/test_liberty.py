@@ -11,11 +11,14 @@ from pathlib import Path
 import pytest
 
 from cedar.views import liberty as L
+from cedar.views import liberty_dualrail as D
 from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = [c for c in all_cells() if c in L.SPECS]
+# every library cell's Liberty is regenerated and compared, the dual-rail family's too
+REGEN_CELLS = [c for c in all_cells() if c in L.SPECS or c in D.SPECS]
 CORNERS = list(L.CORNERS)
 TOL = 0.10
 # one arc per cell: the middle table point
@@ -164,7 +167,7 @@ def regenerated(tmp_path_factory):
     import os
     from concurrent.futures import ThreadPoolExecutor
     out = tmp_path_factory.mktemp("lib_regen")
-    jobs = [(c, k) for c in CELLS for k in CORNERS]
+    jobs = [(c, k) for c in REGEN_CELLS for k in CORNERS]
     with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
         futs = {j: ex.submit(L.generate, j[0], j[1], out_dir=out, workdir=out / "work" / f"{j[0]}_{j[1]}",
                              log=lambda m: None) for j in jobs}
@@ -172,7 +175,7 @@ def regenerated(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", REGEN_CELLS)
 def test_committed_liberty_equals_regenerated(cell, corner, regenerated):
     """Full regeneration (fixture above).  ngspice here is deterministic run to run (same deck, one
     thread), so the numbers must be identical as written (5 significant digits); only the date in

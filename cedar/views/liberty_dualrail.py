@@ -8,8 +8,8 @@ Every number comes from ngspice on the EXTRACTED netlists (build/<cell>/pex/<cel
 tests/cases/lib_dualrail.cir.  A dual-rail cell is always driven by the extracted cedar_clkgen3 from an
 ideal CLK (the phases' slews are those of the generator, so the phase-related tables are 1 x 3 over the
 output load); cedar_clkgen3 itself gets 3 x 3 tables over CLK slew x load.  Helpers (ngspice runner,
-crossings, Liberty text, writer) come from cedar.views.liberty; cedar.views.liberty.generate dispatches
-these cells here.
+crossings) come from cedar.views.libbench, the Liberty writer from cedar.views.libfile; the recipe table
+of cedar.views.liberty dispatches these cells here.
 """
 from __future__ import annotations
 
@@ -19,14 +19,15 @@ import time as _time
 from pathlib import Path
 
 from cedar.sim import ngspice, wave
-from cedar.views import liberty as L
+from cedar.views import libbench as LB
+from cedar.views import libfile as LF
 
 GEN = "cedar_clkgen3"
 PHASES = ["PRE_B", "EVAL", "DIS", "DIS_B"]
 GEN_PHASE_LOAD_PF = 0.020      # extra per phase on the generator (as in reports/cedar_clkgen3.md)
 T_TAB_NS = 10.0                # CLK period of the table runs (100 MHz: inside both corners' valid range)
 NCYC_TAB = 5                   # cycles per table run (first skipped)
-DATA_SLEW_NS = L.SLEWS[0]      # data inputs' and (for dual-rail DUTs) CLK's 20-80 % slew: fixed
+DATA_SLEW_NS = LB.SLEWS[0]      # data inputs' and (for dual-rail DUTs) CLK's 20-80 % slew: fixed
 TMAX_NS = 0.004
 PER_HI_NS, PER_LO_NS = 10.0, 1.0   # min_period bisection bracket (checked: hi passes, lo fails)
 CHECK_WARM, CHECK_CYC = 4, 12
@@ -54,11 +55,11 @@ class DBench:
     def __init__(self, cell, corner, log=print, workdir=None):
         self.cell, self.corner, self.log = cell, corner, log
         self.spec = SPECS[cell]
-        self.moslib, self.vdd, self.temp = L.CORNERS[corner]
-        self.netlist = L._pex(cell)
-        self.ports = L._subckt_ports(self.netlist, cell)
-        self.gen_ports = L._subckt_ports(L._pex(GEN), GEN)
-        self.wd = Path(workdir or L.WORK / cell / corner).resolve()
+        self.moslib, self.vdd, self.temp = LB.CORNERS[corner]
+        self.netlist = LB._pex(cell)
+        self.ports = LB._subckt_ports(self.netlist, cell)
+        self.gen_ports = LB._subckt_ports(LB._pex(GEN), GEN)
+        self.wd = Path(workdir or LB.WORK / cell / corner).resolve()
         self.tag = f"{cell} {corner}"
 
     def pins(self):
@@ -68,8 +69,8 @@ class DBench:
         return [p for p in self.pins() if p in PIN_PHASE]
 
     def circuit(self, clk_pwl, data_pwl, cl_pf):
-        t = (L.CASES / "lib_dualrail.cir").read_text()
-        inc = [f".include {L._pex(GEN)}"]
+        t = (LB.CASES / "lib_dualrail.cir").read_text()
+        inc = [f".include {LB._pex(GEN)}"]
         body = []
         if self.cell == GEN:
             body.append(f"XDUT {' '.join({'VDD': 'vdd_dut', 'VSS': 'vss'}.get(p, p.lower()) for p in self.ports)} {GEN}")
@@ -108,24 +109,24 @@ class DBench:
         lines = [f"* master deck of {self.cell} {self.corner} ({sub})", ".control", "set wr_singlescale",
                  "set wr_vecnames", "option numdgt=7"]
         for r in runs:
-            P, tr = r["period"], r["clk_slew"] / (L.SLEW_HI - L.SLEW_LO)
-            tstop = (L.TD_NS + (r["ncyc"] - 0.05) * P) * 1e-9
-            clk = L._pwl(dict(tr=tr * 1e-9, th=P / 2 * 1e-9, tl=P / 2 * 1e-9), tstop, self.vdd)
+            P, tr = r["period"], r["clk_slew"] / (LB.SLEW_HI - LB.SLEW_LO)
+            tstop = (LB.TD_NS + (r["ncyc"] - 0.05) * P) * 1e-9
+            clk = LB._pwl(dict(tr=tr * 1e-9, th=P / 2 * 1e-9, tl=P / 2 * 1e-9), tstop, self.vdd)
             data = {}
             if self.spec.get("data"):
                 bits = r["bits"]
-                trd = DATA_SLEW_NS / (L.SLEW_HI - L.SLEW_LO) * 1e-9
+                trd = DATA_SLEW_NS / (LB.SLEW_HI - LB.SLEW_LO) * 1e-9
                 for p in self.spec["data"]:
                     inv = p.endswith("_B")
                     lv = lambda b: self.vdd * (b ^ inv)
                     pts = [(0.0, lv(bits[0]))]
                     for k in range(1, len(bits)):
-                        tc = (L.TD_NS + (k - 0.25) * P) * 1e-9     # 0.75 T after rise k-1: discharge phase
+                        tc = (LB.TD_NS + (k - 0.25) * P) * 1e-9     # 0.75 T after rise k-1: discharge phase
                         if bits[k] != bits[k - 1]:
                             pts += [(tc, lv(bits[k - 1])), (tc + trd, lv(bits[k]))]
                     data[p] = " ".join(f"{a:.9g} {b:g}" for a, b in pts)
             (wd / f"run_{r['name']}.cir").write_text(self.circuit(clk, data, r["cl"]))
-            tm = r["tmax"] * L.TMAX_DETUNE * 1e-9
+            tm = r["tmax"] * LB.TMAX_DETUNE * 1e-9
             lines += [f"source run_{r['name']}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}",
                       f"wrdata {r['name']}.dat {' '.join(self.vectors())}",
                       f"echo \"PROGRESS {r['label']}\"", "remcirc", "destroy all"]
@@ -184,7 +185,7 @@ GEN_ARCS = {
 }
 
 
-def characterise_clkgen(b: DBench, slews=L.SLEWS, loads=L.LOADS):
+def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=LB.LOADS):
     np = _np()
     vdd, P = b.vdd, T_TAB_NS
     runs = [dict(name=f"tab_{i}_{j}", label=f"CLK->phases slew {s} ns load {c} pF", clk_slew=s, period=P,
@@ -212,7 +213,7 @@ def characterise_clkgen(b: DBench, slews=L.SLEWS, loads=L.LOADS):
                         if tq is None:
                             raise RuntimeError(f"{b.tag}: {p} {key} missing after CLK edge {k} (slew {s}, load {c})")
                         vals.append((tq - tin) * 1e9)
-                        trs.append(L._transition(t, d[v], tq, vdd, out_edge))
+                        trs.append(LB._transition(t, d[v], tq, vdd, out_edge))
                     tab[p][f"cell_{key}"][i, j] = np.mean(vals)
                     tab[p][f"{key}_transition"][i, j] = np.mean(trs)
             if j == 0:
@@ -231,15 +232,15 @@ def characterise_clkgen(b: DBench, slews=L.SLEWS, loads=L.LOADS):
 
 def body_clkgen(r):
     cr, cf = r["caps"]["CLK"]
-    Lx = ["    pin (CLK) {", "      direction : input;", f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
-          f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};", "    }"]
+    Lx = ["    pin (CLK) {", "      direction : input;", f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
+          f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};", "    }"]
     for p in PHASES:
         a = GEN_ARCS[p]
         Lx += [f"    pin ({p}) {{", "      direction : output;", f'      function : "{a["function"]}";',
-               f"      max_capacitance : {L._fmt(L.LOADS[-1])};",
+               f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};",
                "      timing () {", '        related_pin : "CLK";', f"        timing_sense : {a['sense']};"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            Lx += L._table(k, "cedar_delay_3x3", r["tab"][p][k])
+            Lx += LF._table(k, "cedar_delay_3x3", r["tab"][p][k])
         Lx += ["      }", "    }"]
     return Lx
 
@@ -281,14 +282,14 @@ def _inv_arcs(b, d, out, ev_r, ev_f, P):
         for rising, key in ((True, "rise"), (False, "fall")):
             tq = _first_after(d, v, vdd, ev_r[k], t1, rising)
             if tq is not None:
-                got[key].append(((tq - ev_r[k]) * 1e9, L._transition(t, d[v], tq, vdd, rising), k))
+                got[key].append(((tq - ev_r[k]) * 1e9, LB._transition(t, d[v], tq, vdd, rising), k))
     return got
 
 
-# inverter load axis: up to the library's middle load.  At the largest (L.LOADS[-1] = 64.8 fF) the
+# inverter load axis: up to the library's middle load.  At the largest (LB.LOADS[-1] = 64.8 fF) the
 # generator-timed pre-charge (PRE_B low pulse, its width fixed by cedar_clkgen3) charges an output only to
 # about 0.57 V (tt) / 0.535 V (ss) before the evaluation: no valid output, so that load is out of range.
-INV_LOADS = [L.LOADS[0], round(0.5 * (L.LOADS[0] + L.LOADS[1]), 5), L.LOADS[1]]
+INV_LOADS = [LB.LOADS[0], round(0.5 * (LB.LOADS[0] + LB.LOADS[1]), 5), LB.LOADS[1]]
 
 
 def characterise_inv(b: DBench, loads=INV_LOADS):
@@ -352,7 +353,7 @@ def _ff_check(b, d, P, outs=("q", "q_b")):
     return bool((bq >= 0).all() and (bqb >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
 
 
-def characterise_ff(b: DBench, loads=L.LOADS, search=True):
+def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
     np = _np()
     vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
     data = b.run(_dut_runs(b, loads, ncyc), "table")
@@ -370,10 +371,10 @@ def characterise_ff(b: DBench, loads=L.LOADS, search=True):
             v = f"v({o.lower()})"
             got = {"rise": [], "fall": []}
             for k in range(1, len(ev_f) - 1):
-                tq, rising = L._next_cross(t, d[v], 0.5 * vdd, ev_f[k])
+                tq, rising = LB._next_cross(t, d[v], 0.5 * vdd, ev_f[k])
                 if tq is None or tq > ev_f[k] + P * 1e-9:
                     raise RuntimeError(f"{b.tag}: {o} did not switch within a period after EVAL fall {k} (load {c})")
-                got["rise" if rising else "fall"].append(((tq - ev_f[k]) * 1e9, L._transition(t, d[v], tq, vdd, rising)))
+                got["rise" if rising else "fall"].append(((tq - ev_f[k]) * 1e9, LB._transition(t, d[v], tq, vdd, rising)))
             for key in ("rise", "fall"):
                 if not got[key]:
                     raise RuntimeError(f"{b.tag}: {o} never {key}s (load {c})")
@@ -400,7 +401,7 @@ def characterise_ff(b: DBench, loads=L.LOADS, search=True):
 
     def run_at(Pn, label):
         n = CHECK_WARM + CHECK_CYC + 2
-        r = dict(name="chk", label=label, clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n, cl=L.MINPER_LOAD_PF,
+        r = dict(name="chk", label=label, clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n, cl=LB.MINPER_LOAD_PF,
                  tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
         return _ff_check(b, b.run([r], "bisect")["chk"], Pn)
 
@@ -408,7 +409,7 @@ def characterise_ff(b: DBench, loads=L.LOADS, search=True):
         """Both bracket ends in ONE ngspice session: (hi passes, lo passes)."""
         n = CHECK_WARM + CHECK_CYC + 2
         rr = [dict(name=nm, label=f"min_period bracket {Pn:.4f} ns", clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n,
-                   cl=L.MINPER_LOAD_PF, tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
+                   cl=LB.MINPER_LOAD_PF, tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
               for nm, Pn in (("hi", hi), ("lo", lo))]
         dd = b.run(rr, "bracket")
         return _ff_check(b, dd["hi"], hi), _ff_check(b, dd["lo"], lo)
@@ -429,7 +430,7 @@ def characterise_ff(b: DBench, loads=L.LOADS, search=True):
         if ok_lo:
             raise RuntimeError(f"{b.tag}: search never fails ({lo} ns passes)")
     good, bad, n = hi, lo, 0
-    while good / bad > L.BISECT_RATIO:
+    while good / bad > LB.BISECT_RATIO:
         mid = (good * bad) ** 0.5
         n += 1
         ok = run_at(mid, f"min_period step {n}: {mid:.4f} ns")
@@ -446,7 +447,7 @@ def measured_period_ns(cell, corner):
     """1 / measured max toggle rate (ns) of the cell's divider (the dff: the same family's div2), from
     build/char/<div2>/<corner>.json; None if not measured."""
     import json
-    f = L.REPO / "build" / "char" / cell.replace("_dff", "_div2") / f"{corner}.json"
+    f = LB.REPO / "build" / "char" / cell.replace("_dff", "_div2") / f"{corner}.json"
     if not f.exists():
         return None
     fmax = json.loads(f.read_text()).get("fmax_hz")
@@ -475,10 +476,10 @@ def _pins_in(r, clock=None, min_period=None):
         Lx += [f"    pin ({p}) {{", "      direction : input;"]
         if p == clock:
             Lx.append("      clock : true;")
-        Lx += [f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
-               f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};"]
+        Lx += [f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
+               f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};"]
         if p == clock and min_period is not None:
-            Lx.append(f"      min_period : {L._fmt(min_period)};")
+            Lx.append(f"      min_period : {LF._fmt(min_period)};")
         Lx.append("    }")
     return Lx
 
@@ -493,7 +494,7 @@ def _arc(r, o, related, ttype=None, sense=None, only=None):
     for k in keys:
         if only and not k.startswith(only) and not k.startswith("cell_" + only):
             continue
-        Lx += L._table(k, "cedar_delay_1x3", r["tab"][o][k])
+        Lx += LF._table(k, "cedar_delay_1x3", r["tab"][o][k])
     return Lx + ["      }"]
 
 
@@ -503,7 +504,7 @@ def body_inv(cell, r):
     for o in ("Y", "Y_B"):
         f = "!A" if o == "Y" else "A"
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{f}";',
-               f"      max_capacitance : {L._fmt(r['loads'][-1])};"]
+               f"      max_capacitance : {LF._fmt(r['loads'][-1])};"]
         Lx += _arc(r, o, "EVAL", "combinational_fall", "negative_unate", only="fall")
         Lx.append("    }")
     return Lx
@@ -515,7 +516,7 @@ def body_ff(cell, r):
     Lx += _pins_in(r, clock="EVAL", min_period=r["min_period"])
     for o in ("Q", "Q_B"):
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{"IQ" if o == "Q" else "IQN"}";',
-               f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+               f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]
         Lx += _arc(r, o, "EVAL", "falling_edge")
         Lx.append("    }")
     return Lx
@@ -547,7 +548,7 @@ def desc_dut(cell, r):
                   "false rail falls to 0 while the true one rises from there to VDD without crossing 50 %; the 50 %",
                   "rise of an output happens in the equalise phase (EQ_B), data-independent.  So, as for TDPL, the",
                   "evaluate arc is combinational_fall only (no cell_rise)."]
-        d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {L.LOADS[-1]} pF the pre-charge pulse (width",
+        d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF the pre-charge pulse (width",
               "fixed by the generator) leaves the outputs near VDD/2 before evaluation (simulated, tt and ss).",
               "Not modelled: internal power, PRE_B/DIS/EQ_B arcs (data-independent pre-charge/discharge), data",
               "setup to EVAL (data must be stable before EVAL rises; the bench changes it in the discharge phase)."]
@@ -558,7 +559,7 @@ def desc_dut(cell, r):
               "cycle).  ff next_state " + ("IQN (divide by two)" if div else "D") + "; EVAL(fall) -> Q / Q_B arcs (1 x 3), pin",
               "caps of all inputs, leakage, EVAL min_period.",
               "min_period: geometric bisection of the CLK period of the SAME chain (generator + this cell) to",
-              f"{(L.BISECT_RATIO - 1) * 100:g} %, {L.MINPER_LOAD_PF} pF on Q and Q_B; pass = Q, Q_B sampled 10 ps before each CLK fall valid",
+              f"{(LB.BISECT_RATIO - 1) * 100:g} %, {LB.MINPER_LOAD_PF} pF on Q and Q_B; pass = Q, Q_B sampled 10 ps before each CLK fall valid",
               f"(<20 % / >80 % VDD), complementary and alternating for {CHECK_CYC} cycles after {CHECK_WARM}"
               + ("" if div else " (D = 1,0,1,...)") + ".",
               "The EVAL period equals the CLK period, so this is the cell's period AS CLOCKED BY cedar_clkgen3;",
@@ -574,7 +575,7 @@ def desc_dut(cell, r):
 
 
 # ------------------------------------------------------------------------------- writer / entry
-def generate(cell, corner, out_dir=L.LIB_DIR, log=print, workdir=None):
+def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     t0 = _time.time()
     b = DBench(cell, corner, log=log, workdir=workdir)
     kind = SPECS[cell]["kind"]
@@ -590,18 +591,16 @@ def generate(cell, corner, out_dir=L.LIB_DIR, log=print, workdir=None):
     else:
         r = characterise_ff(b)
         r["body"], desc, hdr = body_ff(cell, r), desc_dut(cell, r), []
-    r["area"] = L._area(cell)
-    r["ngspice"] = L._ngspice_version()
+    r["area"] = LB._area(cell)
+    r["ngspice"] = LB._ngspice_version()
     r["date"] = _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
     path = Path(out_dir) / f"{cell}_{corner}.lib"
-    key = f"dualrail_{cell}"
-    L.HEADER_MODEL[key] = tuple(hdr)
-    r["kind"] = key
-    L.write_liberty(cell, corner, r, desc, path)
+    r["kind"] = f"dualrail_{cell}"
+    LF.write_liberty(cell, corner, r, desc, path, model=tuple(hdr))
     text = path.read_text()
     # 1 x 3 template (load only: the phase slew is fixed by the generator)
     tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
-            f"    index_1 ({L._row(r['loads'])});", "  }"]
+            f"    index_1 ({LF._row(r['loads'])});", "  }"]
     text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)
     text = text.replace("python -m cedar.views.liberty " + cell, "python -m cedar.views.liberty_dualrail " + cell)
     path.write_text(text)
@@ -609,7 +608,7 @@ def generate(cell, corner, out_dir=L.LIB_DIR, log=print, workdir=None):
     return path, r
 
 
-def resimulate_arc(cell, corner, load_pf, slew_ns=L.SLEWS[1], workdir=None, log=print):
+def resimulate_arc(cell, corner, load_pf, slew_ns=LB.SLEWS[1], workdir=None, log=print):
     """Re-run the bench at one load (and, for the generator, one CLK slew): {pin: {cell_rise, cell_fall}}."""
     b = DBench(cell, corner, log=log, workdir=workdir)
     kind = SPECS[cell]["kind"]
@@ -627,13 +626,13 @@ def main(argv=None):
     from concurrent.futures import ThreadPoolExecutor
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*", default=list(SPECS))
-    ap.add_argument("--corners", nargs="+", default=list(L.CORNERS), choices=list(L.CORNERS))
+    ap.add_argument("--corners", nargs="+", default=list(LB.CORNERS), choices=list(LB.CORNERS))
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     jobs = [(c, k) for c in (a.cells or list(SPECS)) for k in a.corners]
     t0 = _time.time()
     with ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
-        list(ex.map(lambda j: L.generate(*j, log=lambda s: print(s, flush=True)), jobs))
+        list(ex.map(lambda j: generate(*j, log=lambda s: print(s, flush=True)), jobs))
     print(f"liberty_dualrail: {len(jobs)} views in {_time.time() - t0:.0f} s")
     return 0
 

@@ -2,8 +2,8 @@
 cedar_presc23 (clocked dividers, timing only: their Verilog is structural), cedar_presc23_ctl
 (combinational control slice, outputs valid while CLK is low).
 
-Registered into cedar/views/liberty.py (one line after its KIND_FN) by `register(module)`; the
-generator, the Liberty writer and the OpenSTA check are liberty.py's.  Every number is simulated
+RECIPES (kind -> characterise) and MODEL (kind -> header lines) are rows of the recipe table of
+cedar/views/liberty.py; the bench is cedar.views.libbench's, the writer cedar.views.libfile's.  Every number is simulated
 by ngspice on build/<cell>/pex/<cell>.pex.spice with the bench tests/cases/lib_tspc.cir.
 """
 from __future__ import annotations
@@ -12,7 +12,8 @@ import numpy as np
 
 from cedar.sim import wave
 
-L = None   # cedar.views.liberty (or __main__ when run as the generator): set by register()
+from cedar.views import libbench as LB
+from cedar.views import libfile as LF
 
 TEMPLATE = "lib_tspc.cir"
 SETUP_RES_NS = 0.002       # setup / hold bisection resolution (linear; the constraint may be negative)
@@ -36,7 +37,7 @@ SPECS_PENDING = {"cedar_presc23_ctl": dict(kind="tspc_comb")}
 def _src(name, node, init, changes, slew_ns, vdd):
     """PWL of a data input: starts at `init` (0/1), linear edges of 20-80 % slew slew_ns centred
     (50 %) on the change times (ns) of `changes` [(t_ns, value)]."""
-    tr = slew_ns / (L.SLEW_HI - L.SLEW_LO)
+    tr = slew_ns / (LB.SLEW_HI - LB.SLEW_LO)
     v, pts = init, [(0.0, init * vdd)]
     for t, nv in sorted(changes):
         if nv == v:
@@ -83,15 +84,15 @@ def _pin_cap(d, src, vdd, windows):
 
 def _in_pin(name, cr, cf, extra=()):
     return [f"    pin ({name}) {{", "      direction : input;",
-            f"      capacitance : {L._fmt(0.5 * (cr + cf))};",
-            f"      rise_capacitance : {L._fmt(cr)};", f"      fall_capacitance : {L._fmt(cf)};",
+            f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
+            f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};",
             *extra, "    }"]
 
 
 def _arc(related, ttype, tab, ind="      "):
     L_ = [f"{ind}timing () {{", f'{ind}  related_pin : "{related}";', f"{ind}  timing_type : {ttype};"]
     for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L_ += L._table(k, "cedar_delay_3x3", tab[k], ind=ind + "  ")
+        L_ += LF._table(k, "cedar_delay_3x3", tab[k], ind=ind + "  ")
     return L_ + [f"{ind}}}"]
 
 
@@ -100,10 +101,10 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
     """CLK->Q tables of a rising-edge cell: every Q 50 % crossing after the first rising CLK edge
     is timed from the last rising CLK edge before it (it must lie within one period)."""
     vdd, half = b.vdd, b.spec["half_ns"]
-    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    slews, loads = slews or LB.SLEWS, loads or LB.LOADS
     T = 2 * half
-    runs = [L._edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
-                        L.TMAX_TABLE_NS) for i, s in enumerate(slews) for j, c in enumerate(loads)]
+    runs = [LB._edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
+                        LB.TMAX_TABLE_NS) for i, s in enumerate(slews) for j, c in enumerate(loads)]
     data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"] + outs_pins, sub="table",
                  extra=extra_fn(T))
     shape = (len(slews), len(loads))
@@ -111,7 +112,7 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
                                          "e_rise", "e_fall")}
     caps_r, caps_f, leak = [], [], {}
     for i, s in enumerate(slews):
-        tr = s / (L.SLEW_HI - L.SLEW_LO)
+        tr = s / (LB.SLEW_HI - LB.SLEW_LO)
         for j, c in enumerate(loads):
             d = data[f"tab_{i}_{j}"]
             t, q, idd = d["time"], d["v(q)"], -d["i(vdut)"]
@@ -126,7 +127,7 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
                         raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s more than a period after CLK")
                     w0, w1 = e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9
                     got.setdefault("rise" if rising else "fall",
-                                   (tq - e, L._transition(t, q, tq, vdd, rising), vdd * wave.integrate(t, idd, w0, w1)))
+                                   (tq - e, LB._transition(t, q, tq, vdd, rising), vdd * wave.integrate(t, idd, w0, w1)))
             if set(got) != {"rise", "fall"}:
                 raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c}); {b.wd}/table")
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
@@ -158,7 +159,7 @@ def _one(b, run, extra, outs, sub):
 
 def _bisect_geo(b, what, good, bad, mk, check):
     n = 0
-    while good / bad > L.BISECT_RATIO:
+    while good / bad > LB.BISECT_RATIO:
         mid = (good * bad) ** 0.5
         n += 1
         run, extra = mk(mid, f"{what} step {n}: {mid:.4f} ns")
@@ -181,19 +182,19 @@ def _d_pattern(T, th, ncyc, first_edge, offset, bits):
 def char_dff(b):
     vdd, half = b.vdd, b.spec["half_ns"]
     T = 2 * half
-    s0 = L.SLEWS[0]
-    e0 = lambda slew: L.TD_NS + 0.5 * slew / (L.SLEW_HI - L.SLEW_LO)   # first rising CLK edge, 50 %
+    s0 = LB.SLEWS[0]
+    e0 = lambda slew: LB.TD_NS + 0.5 * slew / (LB.SLEW_HI - LB.SLEW_LO)   # first rising CLK edge, 50 %
     ncyc = 5
     bits = [0, 1, 0, 1, 0, 1]
     # tables: D changes mid low phase (1.5 half periods after each rising edge); D slew SLEWS[0]
     extra_tab = lambda T_: "\n".join([
-        _src("d", "d", 0, _d_pattern(T_, half, ncyc, L.TD_NS, 1.5 * half, bits), s0, vdd), _q_load()])
+        _src("d", "d", 0, _d_pattern(T_, half, ncyc, LB.TD_NS, 1.5 * half, bits), s0, vdd), _q_load()])
     r = _clock_tables(b, extra_tab, ncyc, ["v(d)", "i(vd)"], leak_pins=("CLK", "D", "Q"))
     # D pin capacitance from the table run at the first slew / load (D edges away from CLK edges)
-    d = b.run(TEMPLATE, [L._edge_run("dcap", "D capacitance", s0, half, half, L.LOADS[0], ncyc, L.TMAX_TABLE_NS)],
+    d = b.run(TEMPLATE, [LB._edge_run("dcap", "D capacitance", s0, half, half, LB.LOADS[0], ncyc, LB.TMAX_TABLE_NS)],
               ["v(clk)", "v(q)", "i(vd)"], sub="dcap", extra=extra_tab(T))["dcap"]
-    tr = s0 / (L.SLEW_HI - L.SLEW_LO)
-    wins = [(L.TD_NS + k * T + 1.5 * half - tr, L.TD_NS + k * T + 1.5 * half + 0.4 * half, bits[k + 1] == 1)
+    tr = s0 / (LB.SLEW_HI - LB.SLEW_LO)
+    wins = [(LB.TD_NS + k * T + 1.5 * half - tr, LB.TD_NS + k * T + 1.5 * half + 0.4 * half, bits[k + 1] == 1)
             for k in range(ncyc - 1) if bits[k + 1] != bits[k]]
     r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
 
@@ -210,7 +211,7 @@ def char_dff(b):
     def run_constr(x, label):
         ch = [(E(k) + sgn * x[n], v) for n, (k, sgn, v, _) in tests.items()]
         extra = "\n".join([_src("d", "d", 0, ch, s0, vdd), _q_load()])
-        run = L._edge_run("c", label, s0, half, half, L.MINPER_LOAD_PF, 9, min(L.TMAX_TABLE_NS, SETUP_RES_NS / 2))
+        run = LB._edge_run("c", label, s0, half, half, LB.MINPER_LOAD_PF, 9, min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2))
         d = _one(b, run, extra, ["v(d)"], "constraints")
         er = _edges(d, vdd)
         return {n: bool(_sample(d, "v(q)", [er[k] + 0.9 * T * 1e-9], vdd)[0] == want)
@@ -239,19 +240,19 @@ def char_dff(b):
     def mk(th, tl, off, what):
         def f(x, label):
             a, c = th(x), tl(x)
-            nck = L.CHECK_WARM + L.CHECK_CYC + 1
+            nck = LB.CHECK_WARM + LB.CHECK_CYC + 1
             chg = [(e0(s0) + k * (a + c) + off(a, c), (k + 1) % 2) for k in range(nck)]
             extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
-            return L._edge_run("chk", f"{what} {label}", s0, a, c, L.MINPER_LOAD_PF, nck, min(a, c) / 50), extra
+            return LB._edge_run("chk", f"{what} {label}", s0, a, c, LB.MINPER_LOAD_PF, nck, min(a, c) / 50), extra
         return f
 
-    floor = s0 / (L.SLEW_HI - L.SLEW_LO)
+    floor = s0 / (LB.SLEW_HI - LB.SLEW_LO)
     per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk(lambda P: P / 2, lambda P: P / 2,
-                                  lambda a, c: a / 2, "min_period"), lambda d, P: L.div_check(d, P, P / 2, vdd))
+                                  lambda a, c: a / 2, "min_period"), lambda d, P: LB.div_check(d, P, P / 2, vdd))
     wh, wh_bad, _ = _bisect_geo(b, "min_pulse_width_high", half, floor, mk(lambda W: W, lambda W: half,
-                                lambda a, c: a + c / 2, "mpw_high"), lambda d, W: L.div_check(d, W + half, W, vdd))
+                                lambda a, c: a + c / 2, "mpw_high"), lambda d, W: LB.div_check(d, W + half, W, vdd))
     wl, wl_bad, _ = _bisect_geo(b, "min_pulse_width_low", half, floor, mk(lambda W: half, lambda W: W,
-                                lambda a, c: a / 2, "mpw_low"), lambda d, W: L.div_check(d, W + half, half, vdd))
+                                lambda a, c: a / 2, "mpw_low"), lambda d, W: LB.div_check(d, W + half, half, vdd))
     for what, bad_ in (("min_period", per_bad / 2), ("min_pulse_width_high", wh_bad), ("min_pulse_width_low", wl_bad)):
         if bad_ <= floor * (1 + 1e-9):
             raise RuntimeError(f"{b.tag}: {what} search never failed")
@@ -264,26 +265,26 @@ def char_dff(b):
 
 def _clk_pin(r, extra=()):
     L_ = ["    pin (CLK) {", "      direction : input;", "      clock : true;",
-          f"      capacitance : {L._fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
-          f"      rise_capacitance : {L._fmt(r['cap_rise'])};", f"      fall_capacitance : {L._fmt(r['cap_fall'])};"]
+          f"      capacitance : {LF._fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
+          f"      rise_capacitance : {LF._fmt(r['cap_rise'])};", f"      fall_capacitance : {LF._fmt(r['cap_fall'])};"]
     if "min_period" in r:
-        L_ += [f"      min_period : {L._fmt(r['min_period'])};"]
+        L_ += [f"      min_period : {LF._fmt(r['min_period'])};"]
     if "mpw_high" in r:
         L_ += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
-               "        rise_constraint (scalar) {", f'          values ("{L._fmt(r["mpw_high"])}");', "        }",
-               "        fall_constraint (scalar) {", f'          values ("{L._fmt(r["mpw_low"])}");', "        }",
+               "        rise_constraint (scalar) {", f'          values ("{LF._fmt(r["mpw_high"])}");', "        }",
+               "        fall_constraint (scalar) {", f'          values ("{LF._fmt(r["mpw_low"])}");', "        }",
                "      }"]
     return L_ + list(extra) + ["    }"]
 
 
 def _q_pin(r, function):
     L_ = ["    pin (Q) {", "      direction : output;", f'      function : "{function}";' if function else None,
-          f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+          f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]
     L_ = [x for x in L_ if x]
     L_ += _arc("CLK", "rising_edge", r["tables"])
     L_ += ["      internal_power () {", '        related_pin : "CLK";']
-    L_ += L._table("rise_power", "cedar_power_3x3", r["ipow"]["rise"])
-    L_ += L._table("fall_power", "cedar_power_3x3", r["ipow"]["fall"])
+    L_ += LF._table("rise_power", "cedar_power_3x3", r["ipow"]["rise"])
+    L_ += LF._table("fall_power", "cedar_power_3x3", r["ipow"]["fall"])
     return L_ + ["      }", "    }"]
 
 
@@ -294,8 +295,8 @@ def body_dff(r):
     cons = []
     for tt, rk, fk in (("setup_rising", "setup_rise", "setup_fall"), ("hold_rising", "hold_rise", "hold_fall")):
         cons += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {tt};",
-                 "        rise_constraint (scalar) {", f'          values ("{L._fmt(c[rk])}");', "        }",
-                 "        fall_constraint (scalar) {", f'          values ("{L._fmt(c[fk])}");', "        }", "      }"]
+                 "        rise_constraint (scalar) {", f'          values ("{LF._fmt(c[rk])}");', "        }",
+                 "        fall_constraint (scalar) {", f'          values ("{LF._fmt(c[fk])}");', "        }", "      }"]
     B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], cons)
     B += _q_pin(r, "IQ")
     return B
@@ -305,23 +306,23 @@ def desc_dff(b, r):
     c, cf = r["constr"], r["constr_fail"]
     half = b.spec["half_ns"]
     return [f"Bench tests/cases/lib_tspc.cir: CLK and D from ideal PWL sources (linear edges, 20-80 % slew;",
-            f"CLK slew = index_1, D slew {L.SLEWS[0]} ns), Q loaded by an ideal capacitor (index_2).",
+            f"CLK slew = index_1, D slew {LB.SLEWS[0]} ns), Q loaded by an ideal capacitor (index_2).",
             f"Tables: half period {half:g} ns, D alternating (changes 1.5 half periods after each rising",
             "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
             "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
             "CLK / D capacitance: charge from the source over each edge window / VDD.  Leakage: supply power",
             "in the last 10 % of each half period, per state (CLK, D, Q), mean of the states seen.",
-            f"setup/hold (scalar, CLK and D slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF): linear bisection",
+            f"setup/hold (scalar, CLK and D slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF): linear bisection",
             f"to {SETUP_RES_NS * 1e3:g} ps between +-{CONSTR_RANGE_NS} ns (both ends checked); criterion: Q sampled 0.9",
             "period after the tested rising CLK edge is the valid level of the value that edge must",
             "capture (setup: the new D; hold: the old D).  Passing values written; failing values:",
             f"  setup rise {c['setup_rise']:.4f} (fail {cf['setup_rise']:.4f}), setup fall {c['setup_fall']:.4f} "
             f"(fail {cf['setup_fall']:.4f}), hold rise {c['hold_rise']:.4f} (fail {cf['hold_rise']:.4f}), "
             f"hold fall {c['hold_fall']:.4f} (fail {cf['hold_fall']:.4f}) ns.",
-            f"min_period / min_pulse_width: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns,",
-            f"load {L.MINPER_LOAD_PF} pF, D alternating (ideal source, changing half of the high phase after each",
+            f"min_period / min_pulse_width: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns,",
+            f"load {LB.MINPER_LOAD_PF} pF, D alternating (ideal source, changing half of the high phase after each",
             "rising CLK; for the high pulse width, half of the low phase); pass = Q sampled 0.9 period after",
-            f"each rising CLK valid and alternating for {L.CHECK_CYC} cycles after {L.CHECK_WARM}.  Search: min_period",
+            f"each rising CLK valid and alternating for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Search: min_period",
             f"passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
             "Not modelled: setup/hold tables over slews (scalar only); no reset; the storage nodes are",
             "dynamic (no limit on a stopped clock is stated)."]
@@ -339,7 +340,7 @@ DIVN_PRE_TMAX_NS = 0.01  # pre-run max step (only the edge indices are used)
 def _divn_clock(cycles, tstop_pad, vdd):
     """Clock PWL from cycles [(high_ns, low_ns, tr_ns)] (high/low 50 %-to-50 %, linear edges of
     0-100 % length tr) starting at TD_NS.  Returns (pwl, tstop_s, [(rise50, fall50, high, low, tr)] ns)."""
-    pts, t, info = [(0.0, 0.0)], L.TD_NS, []
+    pts, t, info = [(0.0, 0.0)], LB.TD_NS, []
     for th, tl, tr in cycles:
         pts += [(t, 0.0), (t + tr, vdd), (t + th, vdd), (t + th + tr, 0.0)]
         info.append((t + tr / 2, t + th + tr / 2, th, tl, tr))
@@ -352,7 +353,7 @@ def _divn_clock(cycles, tstop_pad, vdd):
 def _divn_cycles(n, slow, tr_slow, fast_ns=DIVN_FAST_NS):
     """n cycles, fast (fast_ns, slew SLEWS[0]) except those in `slow` (slew tr_slow, high and low
     DIVN_SLOW_NS, and the low phase before them DIVN_SLOW_NS)."""
-    trf = L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO)
+    trf = LB.SLEWS[0] / (LB.SLEW_HI - LB.SLEW_LO)
     cyc = []
     for k in range(n):
         if k in slow:
@@ -388,12 +389,12 @@ def _divn_tables(b, extra, slews=None, loads=None):
     (table slew, DIVN_SLOW_NS phases, DIVN_SLOW_NS low before), so the counter state before the
     timed edge is the same as in the uniform-clock bench, and Q is timed from those edges only."""
     vdd = b.vdd
-    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    slews, loads = slews or LB.SLEWS, loads or LB.LOADS
     tmax = b.spec["tmax_ns"]
-    trf = L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO)
+    trf = LB.SLEWS[0] / (LB.SLEW_HI - LB.SLEW_LO)
     npre = 2 + 2 * b.spec["mod"] + 2      # the first two Q changes from edge 2 on lie within this
     run, _ = _divn_run("pre", "divider pre-run (edges at which Q changes)",
-                       [(DIVN_PRE_NS / 2, DIVN_PRE_NS / 2, trf)] * npre, L.LOADS[0], DIVN_PRE_TMAX_NS, vdd,
+                       [(DIVN_PRE_NS / 2, DIVN_PRE_NS / 2, trf)] * npre, LB.LOADS[0], DIVN_PRE_TMAX_NS, vdd,
                        pad_ns=DIVN_PRE_NS / 2)
     d = b.run(TEMPLATE, [run], ["v(clk)", "v(q)"], sub="pre", extra=extra)["pre"]
     tog = [(k, r) for k, r in _q_toggle_edges(d, vdd) if k >= 2]
@@ -405,7 +406,7 @@ def _divn_tables(b, extra, slews=None, loads=None):
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             r, info = _divn_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF",
-                                _divn_cycles(k2 + 1, (k1, k2), s / (L.SLEW_HI - L.SLEW_LO),
+                                _divn_cycles(k2 + 1, (k1, k2), s / (LB.SLEW_HI - LB.SLEW_LO),
                                              b.spec.get("fast_ns", DIVN_FAST_NS)), c, tmax, vdd,
                                 pad_ns=-0.05)
             runs.append(r)
@@ -434,7 +435,7 @@ def _divn_tables(b, extra, slews=None, loads=None):
                 if tq - e > th * 1e-9:
                     raise RuntimeError(f"{b.tag}: Q edge {tq:.4g} s later than the high phase after CLK")
                 w0, w1 = e - 0.5 * tr * 1e-9, e + (th - 0.5 * tr) * 1e-9
-                got["rise" if rising else "fall"] = (tq - e, L._transition(t, q, tq, vdd, rising),
+                got["rise" if rising else "fall"] = (tq - e, LB._transition(t, q, tq, vdd, rising),
                                                      vdd * wave.integrate(t, idd, w0, w1))
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j] = got["rise"]
             tab["cell_fall"][i, j], tab["fall_transition"][i, j], tab["e_fall"][i, j] = got["fall"]
@@ -511,18 +512,18 @@ def char_divn(b):
     from cedar.views.verilog import BEHAVIOUR
     vdd, half, mod = b.vdd, b.spec["half_ns"], b.spec["mod"]
     mc = b.spec["mc"]
-    s0 = L.SLEWS[0]
+    s0 = LB.SLEWS[0]
     T = 2 * half
     mc_src = lambda: _src("mc", "mc", mc, [], s0, vdd) if mc is not None else ""
     extra = lambda T_: "\n".join([mc_src(), _q_load()])
     r = _divn_tables(b, extra(T))
     if mc is not None:
         # MC capacitance: MC toggled mid low phase with CLK running (dividing by 3 / 2); window 0.4 half
-        tr = s0 / (L.SLEW_HI - L.SLEW_LO)
-        tm = [L.TD_NS + k * T + 1.5 * half for k in (3, 6, 9, 12)]
+        tr = s0 / (LB.SLEW_HI - LB.SLEW_LO)
+        tm = [LB.TD_NS + k * T + 1.5 * half for k in (3, 6, 9, 12)]
         ch = [(t, (mc + 1 + i) % 2) for i, t in enumerate(tm)]
         ex = "\n".join([_src("mc", "mc", mc, ch, s0, vdd), _q_load()])
-        d = b.run(TEMPLATE, [L._edge_run("mccap", "MC capacitance", s0, half, half, L.LOADS[0], 14, L.TMAX_TABLE_NS)],
+        d = b.run(TEMPLATE, [LB._edge_run("mccap", "MC capacitance", s0, half, half, LB.LOADS[0], 14, LB.TMAX_TABLE_NS)],
                   ["v(clk)", "v(q)", "i(vmc)"], sub="mccap", extra=ex)["mccap"]
         r["mccap_rise"], r["mccap_fall"] = _pin_cap(
             d, "mc", vdd, [((t - tr) * 1e-9, (t + 0.4 * half) * 1e-9, v == 1) for t, v in ch])
@@ -534,9 +535,9 @@ def char_divn(b):
         (lambda d, P: divn_check(d, P, vdd, mod, warm, nper))
 
     def mk(P, label):
-        return L._edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, L.MINPER_LOAD_PF, nck, P / 100), extra(P)
+        return LB._edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, LB.MINPER_LOAD_PF, nck, P / 100), extra(P)
 
-    floor = s0 / (L.SLEW_HI - L.SLEW_LO)
+    floor = s0 / (LB.SLEW_HI - LB.SLEW_LO)
     per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, check)
     if per_bad <= 2 * floor * (1 + 1e-9):
         raise RuntimeError(f"{b.tag}: min_period search never failed")
@@ -551,9 +552,9 @@ def char_divn(b):
     cell = b.cell
     desc = [f"Bench tests/cases/lib_tspc.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew =",
             "index_1), Q loaded by an ideal capacitor (index_2)" + (f", MC held at {mc} (divide by {mod})." if mc is not None else "."),
-            f"Tables: a pre-run (cycles of {DIVN_PRE_NS:g} ns, slew {L.SLEWS[0]} ns, load {L.LOADS[0]} pF) gives the",
+            f"Tables: a pre-run (cycles of {DIVN_PRE_NS:g} ns, slew {LB.SLEWS[0]} ns, load {LB.LOADS[0]} pF) gives the",
             f"first two rising CLK edges (from the 3rd) after which Q changes, here edges {r['edges'][0]} and {r['edges'][1]} (one Q rise, one",
-            f"Q fall).  Table runs clock the counter with {b.spec.get('fast_ns', DIVN_FAST_NS):g} ns cycles (slew {L.SLEWS[0]} ns) and make those two edges slow:",
+            f"Q fall).  Table runs clock the counter with {b.spec.get('fast_ns', DIVN_FAST_NS):g} ns cycles (slew {LB.SLEWS[0]} ns) and make those two edges slow:",
             f"the table slew, low {DIVN_SLOW_NS:g} ns before, high {DIVN_SLOW_NS:g} ns and low {DIVN_SLOW_NS:g} ns after; Q must change",
             "after exactly these edges.  Each Q edge timed (50 % -> 50 %) from its CLK edge, transitions 20-80 %;",
             f"max step {b.spec['tmax_ns'] * 1e3:g} ps.",
@@ -561,7 +562,7 @@ def char_divn(b):
             "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
             f"Leakage: supply power in the last 10 % of each {DIVN_SLOW_NS:g} ns phase, per state (CLK, Q) seen, mean.",
-            f"min_period: geometric bisection to {(L.BISECT_RATIO - 1) * 100:g} %, CLK slew {L.SLEWS[0]} ns, load {L.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
+            f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
             *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
                "within a quarter period, Q above 0.8 VDD in the first and below 0.2 VDD in the second half of each."]
@@ -598,16 +599,16 @@ def _comb_runs(b, slews, loads):
             runs = []
             for i, s in enumerate(slews):
                 for j, c in enumerate(loads):
-                    run = L._edge_run(f"{x}_{rise}_{i}_{j}", f"{x} {'rise' if rise else 'fall'} slew {s} load {c}",
-                                      L.SLEWS[0], 1.0, 5.0, c, 1, L.TMAX_TABLE_NS)
+                    run = LB._edge_run(f"{x}_{rise}_{i}_{j}", f"{x} {'rise' if rise else 'fall'} slew {s} load {c}",
+                                      LB.SLEWS[0], 1.0, 5.0, c, 1, LB.TMAX_TABLE_NS)
                     run["params"]["tin"] = s
                     runs.append(run)
             # input slew differs per run: one session per (input, direction) with the source written
             # from a parameter-free PWL per run is not possible, so the slews go in separate sessions
             for i, s in enumerate(slews):
-                t_in = L.TD_NS + L.SLEWS[0] / (L.SLEW_HI - L.SLEW_LO) + 1.0 + COMB_T_IN_NS
+                t_in = LB.TD_NS + LB.SLEWS[0] / (LB.SLEW_HI - LB.SLEW_LO) + 1.0 + COMB_T_IN_NS
                 srcs = [_src(p.lower(), p.lower(), held.get(p, 1 - rise) if p != x else 1 - rise,
-                             [(t_in, rise)] if p == x else [], s if p == x else L.SLEWS[0], vdd) for p in COMB_INS]
+                             [(t_in, rise)] if p == x else [], s if p == x else LB.SLEWS[0], vdd) for p in COMB_INS]
                 extra = "\n".join(srcs + [f"CL{o} {o.lower()} 0 {{cl}}" for o in COMB_OUTS])
                 sub = [r for r in runs if r["name"].startswith(f"{x}_{rise}_{i}_")]
                 for r in sub:
@@ -621,7 +622,7 @@ def _comb_runs(b, slews, loads):
 
 def char_comb(b, slews=None, loads=None):
     vdd = b.vdd
-    slews, loads = slews or L.SLEWS, loads or L.LOADS
+    slews, loads = slews or LB.SLEWS, loads or LB.LOADS
     data = _comb_runs(b, slews, loads)
     shape = (len(slews), len(loads))
     tabs = {}
@@ -646,9 +647,9 @@ def char_comb(b, slews=None, loads=None):
                                                f"{'rose' if rise else 'fell'} (slew {s}, load {c}); {b.wd}")
                         k = "rise" if orise else "fall"
                         tabs[(x, o)][f"cell_{k}"][i, j] = (to[0] - tx) * 1e9
-                        tabs[(x, o)][f"{k}_transition"][i, j] = L._transition(t, d[f"v({o.lower()})"], to[0], vdd, orise)
+                        tabs[(x, o)][f"{k}_transition"][i, j] = LB._transition(t, d[f"v({o.lower()})"], to[0], vdd, orise)
                     if i == 0 and j == 0:
-                        tr = s / (L.SLEW_HI - L.SLEW_LO)
+                        tr = s / (LB.SLEW_HI - LB.SLEW_LO)
                         q = wave.integrate(t, -d[f"i(v{x.lower()})"], tx - tr * 1e-9, tx + 1.0e-9) / vdd
                         caps.setdefault(x, {})[rise] = (q if rise else -q) * 1e12
                         # quiet windows: before the input edge and at the end (CLK low, evaluate)
@@ -670,7 +671,7 @@ def char_ctl(b):
     fn = {"DB": "!(B | (A & MC))", "YB": "!(A & MC)"}
     for o in COMB_OUTS:
         B += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn[o]}";',
-              f"      max_capacitance : {L._fmt(L.LOADS[-1])};"]
+              f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]
         for (x, oo), tab in r["tabs"].items():
             if oo == o:
                 B += _arc(x, "combinational", tab)[:3] + ["        timing_sense : negative_unate;"] + _arc(x, "combinational", tab)[3:]
@@ -693,16 +694,16 @@ def char_ctl(b):
 def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
     """The recipe's own bench at one (slew, load) point: {'cell_rise', 'cell_fall', ...} (ns) of the
     arc that tests/test_liberty.py checks (CLK->Q for clocked cells, A->DB for the ctl slice)."""
-    b = L.Bench(cell, corner, log=log, workdir=workdir)
+    b = LB.Bench(cell, corner, SPECS[cell], log=log, workdir=workdir)
     kind = SPECS[cell]["kind"]
     if kind == "tspc_comb":
         r = char_comb(b, [slew_ns], [load_pf])
         tab = r["tabs"][("A", "DB")]
     else:
-        half, mc, s0 = b.spec["half_ns"], b.spec.get("mc"), L.SLEWS[0]
+        half, mc, s0 = b.spec["half_ns"], b.spec.get("mc"), LB.SLEWS[0]
         if kind == "tspc_dff":
             bits = [0, 1, 0, 1, 0, 1]
-            ex = lambda T_: "\n".join([_src("d", "d", 0, _d_pattern(T_, half, 5, L.TD_NS, 1.5 * half, bits), s0, b.vdd),
+            ex = lambda T_: "\n".join([_src("d", "d", 0, _d_pattern(T_, half, 5, LB.TD_NS, 1.5 * half, bits), s0, b.vdd),
                                        _q_load()])
             tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf])["tables"]
         else:
@@ -711,7 +712,7 @@ def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
     return {k: float(tab[k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-HEADER_MODEL = {
+MODEL = {
     "tspc_dff": ("Modelled: ff (IQ, IQN) next_state D clocked on rising CLK; CLK->Q rising_edge NLDM arc and "
                  "internal power; CLK and D capacitance; setup_rising / hold_rising on D; CLK min_period "
                  "and min_pulse_width; leakage per state.",),
@@ -722,14 +723,5 @@ HEADER_MODEL = {
 }
 
 
-def register(m):
-    """Add the recipes to cedar.views.liberty (module `m`): SPECS, KIND_FN, HEADER_MODEL."""
-    global L
-    L = m
-    m.SPECS.update(SPECS)
-    m.KIND_FN.update({"tspc_dff": char_dff, "tspc_divn": char_divn, "tspc_comb": char_ctl})
-    m.HEADER_MODEL.update(HEADER_MODEL)
-
-
-if L is None:                      # imported on its own: liberty.py registers this module
-    import cedar.views.liberty     # noqa: E402,F401
+# kind -> characterise(bench) -> (result, bench description): read by cedar.views.liberty's table
+RECIPES = {"tspc_dff": char_dff, "tspc_divn": char_divn, "tspc_comb": char_ctl}

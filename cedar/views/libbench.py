@@ -1,0 +1,187 @@
+"""The bench every Liberty recipe shares: corners and table axes (bench settings), one ngspice
+session per list of runs (tests/cases/lib_<kind>.cir rendered per run), clock PWL, edge and
+transition measurements, the divide check, the cell's area and the OpenSTA check of a written file.
+"""
+from __future__ import annotations
+
+import os as _os
+import re
+import subprocess as _sp
+from pathlib import Path
+
+from cedar.sim import ngspice, wave
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"
+LIB_DIR = REPO / "views" / "lib"
+WORK = REPO / "build" / "lib"
+PDK_ROOT = Path(_os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
+
+# NLDM axes (bench settings, not results): three points each taken from the kit's
+# TIMING_DELAY_7x7ds1 axes (input transition 20-80 % in ns, output load in pF).
+SLEWS = [0.0186, 0.0966, 0.3294]
+LOADS = [0.001, 0.0234, 0.0648]
+SLEW_LO, SLEW_HI = 0.2, 0.8
+EDGE_MIN_SLOPE = 0.02e9   # 2 % of VDD per ns: slower than this, an output is holding its level
+TD_NS = 0.2             # first clock edge
+TMAX_TABLE_NS = 0.002   # max time step of the table runs
+TMAX_DETUNE = 1.0068    # see Bench.deck
+CHECK_WARM, CHECK_CYC = 4, 16     # divide check: cycles ignored, cycles that must divide
+BISECT_RATIO = 1.02     # min period / pulse width resolved to 2 %
+MINPER_LOAD_PF = 0.005  # load on Q during the period / pulse-width search (same as the Verilog specify point)
+
+
+def _subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        p = line.split()
+        if len(p) > 1 and p[0].lower() == ".subckt" and p[1] == cell:
+            return p[2:]
+    raise RuntimeError(f"no .subckt {cell} in {netlist}")
+
+
+def _pex(cell: str) -> Path:
+    p = REPO / "build" / cell / "pex" / f"{cell}.pex.spice"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `make pex` (the Liberty is made from the extracted netlist only)")
+    return p
+
+
+class Bench:
+    """One cell, one corner: renders tests/cases/lib_<kind>.cir with a list of runs."""
+
+    def __init__(self, cell, corner, spec, log=print, workdir=None):
+        self.cell, self.corner, self.log = cell, corner, log
+        self.spec = spec
+        self.moslib, self.vdd, self.temp = CORNERS[corner]
+        self.netlist = _pex(cell)
+        self.ports = _subckt_ports(self.netlist, cell)
+        self.wd = Path(workdir or WORK / cell / corner).resolve()
+        self.tag = f"{cell} {corner}"
+
+    def deck(self, template, runs, outs, extra="", inst=None):
+        """Master deck: one ngspice session that `source`s one rendered circuit per run (numeric
+        .param values) and writes its data.  (alter/alterparam of the PULSE source between runs gave
+        'timestep too small' at clock breakpoints in ngspice-45; a fresh circuit per run does not.)"""
+        conn = {"VDD": "vdd_dut", "VSS": "vss"}
+        inst = inst or f"XDUT {' '.join(conn.get(p, p.lower()) for p in self.ports)} {self.cell}"
+        t = (CASES / template).read_text()
+        subs = {"@CELL@": self.cell, "@CORNER@": self.corner, "@MOSLIB@": self.moslib,
+                "@VDD@": f"{self.vdd:g}", "@TEMP@": f"{self.temp:g}", "@NETLIST@": str(self.netlist),
+                "@TD@": f"{TD_NS}n", "@EXTRA@": extra, "@DUT_INST@": inst}
+        for k, v in subs.items():
+            t = t.replace(k, v)
+        circ = t
+        lines = [f"* master deck of {self.cell} {self.corner}: circuits run_*.cir, one per run", ".control",
+                 "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+        for r in runs:
+            p = r["params"]
+            c = circ.replace("@CLK_PWL@", r.get("pwl") or _pwl(p, r["tstop"], self.vdd))   # explicit clock PWL if given
+            c = c.replace("\n.param ", "\n.param " + " ".join(f"{k}={v:.6g}" for k, v in p.items()) + " ", 1)
+            (self.wd / f"run_{r['name']}.cir").write_text(c)
+            # max step made incommensurate with the clock breakpoints: a step grid landing on a
+            # breakpoint left a 1e-24 s step ('timestep too small') in ngspice-45
+            tm = r["tmax"] * TMAX_DETUNE
+            lines += [f"source run_{r['name']}.cir",
+                      f"tran {tm:.6g} {r['tstop']:.6g} 0 {tm:.6g}",
+                      f"wrdata {r['name']}.dat {' '.join(outs)}",
+                      f"echo \"PROGRESS {r['label']}\"", "remcirc", "destroy all"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, template, runs, outs, sub=".", **kw):
+        wd = self.wd / sub
+        self.wd, old = wd, self.wd
+        try:
+            wd.mkdir(parents=True, exist_ok=True)
+            for f in wd.glob("*.dat"):
+                f.unlink()
+            ngspice.run(self.deck(template, runs, outs, **kw), wd, self.tag, log=self.log)
+            return {r["name"]: wave.load(wd / f"{r['name']}.dat") for r in runs}
+        finally:
+            self.wd = old
+
+
+def _pwl(p, tstop, vdd):
+    """Clock PWL: low until td, edges of length tr, high th and low tl measured at 50 %."""
+    tr, th, tl, td = p["tr"], p["th"], p["tl"], TD_NS * 1e-9
+    pts, t = [(0.0, 0.0)], td
+    while t < tstop:
+        pts += [(t, 0.0), (t + tr, vdd), (t + th, vdd), (t + th + tr, 0.0)]
+        t += th + tl
+    pts.append((max(tstop, t) + tr, 0.0)) if pts[-1][1] == 0.0 else None
+    return " ".join(f"{a:.9g} {b:g}" for a, b in pts)
+
+
+def _edge_run(name, label, slew_ns, th_ns, tl_ns, cl_pf, ncyc, tmax_ns):
+    tr = slew_ns / (SLEW_HI - SLEW_LO)
+    return dict(name=name, label=label, tmax=tmax_ns * 1e-9, tstop=(TD_NS + (ncyc - 0.05) * (th_ns + tl_ns)) * 1e-9,   # off the breakpoints
+                params=dict(tr=tr * 1e-9, th=th_ns * 1e-9, tl=tl_ns * 1e-9, cl=cl_pf * 1e-12))
+
+
+def _transition(t, v, t50, vdd, rising):
+    """20-80 % transition time (ns) of the edge of v through 50 % at t50.  The edge starts at the last
+    turning point of v before t50.  An edge that starts inside the 20-80 band (a CRTDPL output leaves
+    its equalised level, about 0.6-0.7 VDD) has no 80 % (20 %) crossing of its own: its transition is
+    the time from its start to the far threshold, scaled linearly to the 20-80 % swing."""
+    import numpy as np
+    t, v = np.asarray(t), np.asarray(v)
+    i = int(np.searchsorted(t, t50))
+    s = min(max(i - 1, 0), len(v) - 1)
+    # back from t50 while v still moves towards the edge's direction faster than EDGE_MIN_SLOPE: the
+    # edge starts where v was flat (a held or equalised level) or turned
+    sgn = 1.0 if rising else -1.0
+    while s > 0 and sgn * (v[s] - v[s - 1]) > EDGE_MIN_SLOPE * vdd * (t[s] - t[s - 1]):
+        s -= 1
+    near, far = (SLEW_LO, SLEW_HI) if rising else (SLEW_HI, SLEW_LO)
+    c_far = wave.crossings(t, v, far * vdd, rising)
+    c_far = c_far[c_far > t50]
+    if not len(c_far):
+        raise ValueError(f"edge at {t50:.4e} s never reaches {far * 100:.0f} % VDD")
+    t_far = c_far[0]
+    c_near = wave.crossings(t[s:i + 1], v[s:i + 1], near * vdd, rising)
+    if len(c_near):
+        return (t_far - c_near[-1]) * 1e9
+    v0 = v[s]
+    swing = abs(far - near) * vdd
+    return (t_far - t[s]) * swing / abs(far * vdd - v0) * 1e9
+
+
+def _next_cross(t, v, level, after, rising=None):
+    cs = []
+    for r in ((True, False) if rising is None else (rising,)):
+        c = wave.crossings(t, v, level, r)
+        c = c[c > after]
+        if len(c):
+            cs.append((c[0], r))
+    if not cs:
+        return None, None
+    return min(cs)
+
+
+def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):
+    """Pass if Q, sampled 0.9 period after each rising CLK (50 %), is a valid level (<20 % or >80 %
+    VDD) that alternates, for ncyc cycles after warm cycles (the criterion of cedar.char)."""
+    import numpy as np
+    t, clk, q = d["time"], d["v(clk)"], d[out]
+    e = wave.crossings(t, clk, 0.5 * vdd, True)
+    if len(e) < warm + ncyc + 1:
+        return False
+    ts = e[warm:warm + ncyc + 1] + 0.9 * T_ns * 1e-9
+    qs = np.interp(ts, t, q)
+    bits = np.where(qs < 0.2 * vdd, 0, np.where(qs > 0.8 * vdd, 1, -1))
+    return bool((bits >= 0).all() and (np.diff(bits) != 0).all())
+
+
+def _area(cell):
+    from cedar.views import lef
+    a = lef.abstract(cell)
+    w, h = a["size"]
+    return w * h * a["dbu"] ** 2       # dbu in um: area in um2 from the layout boundary
+
+
+def _ngspice_version():
+    out = _sp.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    m = re.search(r"ngspice-(\S+)", out)
+    return f"ngspice-{m.group(1)}" if m else "ngspice"

@@ -1,0 +1,197 @@
+"""Liberty recipe of the divide-by-two cells (kind div2: a clocked toggle, Q only): CLK->Q NLDM
+tables, internal power, CLK capacitance, leakage per state, min_period / min_pulse_width.
+"""
+from __future__ import annotations
+
+from cedar.sim import wave
+from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
+                                  SLEWS, TMAX_TABLE_NS, TD_NS, Bench, _edge_run, _next_cross, _transition,
+                                  div_check)
+from cedar.views.libfile import _fmt, _table
+
+SPECS = {
+    "cedar_tspc_div2": dict(kind="div2", half_ns=2.0),
+    "cedar_sabl_div2": dict(kind="div2", half_ns=2.0),
+}
+
+MODEL = {
+    "div2": ("Modelled: CLK->Q rising_edge arc (NLDM cell_rise/cell_fall, rise/fall_transition), internal "
+             "power (Q edges on the rising CLK; CLK pin: energy of the falling CLK edge), CLK pin "
+             "capacitance, leakage per state (CLK, Q) and mean, ff group (divide-by-two: next_state = "
+             "IQN), CLK min_period and min_pulse_width_high/low.  Not modelled: no data input, so no "
+             "setup/hold; no reset (the state after power-up is unknown, as in the Verilog model); "
+             "output-to-output or noise data; the internal nodes are dynamic (no hold-time limit on "
+             "a stopped clock is stated).",),
+}
+
+
+def _bisect(b: Bench, what, good, bad, mk, check):
+    """Geometric bisection between a passing value `good` and a failing `bad` (ns) to BISECT_RATIO."""
+    n = 0
+    while good / bad > BISECT_RATIO:
+        mid = (good * bad) ** 0.5
+        n += 1
+        run = mk(mid, f"{what} step {n}: {mid:.4f} ns")
+        d = b.run("lib_div2.cir", [run], ["v(clk)", "v(q)"], sub=f"bisect_{what}")[run["name"]]
+        if check(d, mid):
+            good = mid
+        else:
+            bad = mid
+        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if good == mid else 'fail'}")
+    return good, bad, n
+
+
+def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
+    import numpy as np
+    SLEWS, LOADS = slews, loads
+    vdd, half = b.vdd, b.spec["half_ns"]
+    T = 2 * half
+    ncyc = 4
+    runs = []
+    for i, s in enumerate(SLEWS):
+        for j, c in enumerate(LOADS):
+            runs.append(_edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
+                                  TMAX_TABLE_NS))
+    data = b.run("lib_div2.cir", runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"], sub="table")
+    shape = (len(slews), len(loads))
+    tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "e_rise", "e_fall", "e_clkfall")}
+    caps_r, caps_f, leak_states = [], [], {}
+    for i, s in enumerate(SLEWS):
+        tr = s / (SLEW_HI - SLEW_LO)
+        for j, c in enumerate(LOADS):
+            d = data[f"tab_{i}_{j}"]
+            t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
+            idd, iclk = -d["i(vdut)"], -d["i(vclk)"]
+            er = wave.crossings(t, clk, 0.5 * vdd, True)
+            ef = wave.crossings(t, clk, 0.5 * vdd, False)
+            if len(er) != ncyc:
+                raise RuntimeError(f"{b.tag}: {len(er)} rising clock edges, expected {ncyc}")
+            got = {}
+            for k in range(1, ncyc):         # first edge: Q from the operating point, skipped
+                tq, rising = _next_cross(t, q, 0.5 * vdd, er[k])
+                if tq is None or tq > er[k] + half * 1e-9:
+                    raise RuntimeError(f"{b.tag}: Q did not switch within half a period after CLK edge {k} "
+                                       f"(slew {s}, load {c}); see {b.wd}/table")
+                key = "rise" if rising else "fall"
+                w0, w1 = er[k] - 0.5 * tr * 1e-9, er[k] + (half - 0.5 * tr) * 1e-9
+                wf0, wf1 = w1, w1 + half * 1e-9
+                got.setdefault(key, (tq - er[k], _transition(t, q, tq, vdd, rising),
+                                     vdd * wave.integrate(t, idd, w0, w1), vdd * wave.integrate(t, idd, wf0, min(wf1, t[-1]))))
+                if i == 0 and j == 0:
+                    caps_r.append(wave.integrate(t, iclk, w0, w1) / vdd)
+                    caps_f.append(-wave.integrate(t, iclk, wf0, min(wf1, t[-1])) / vdd)
+                    # quiet windows: last 10 % of each half period -> leakage per state (CLK, Q)
+                    qv = 1 if rising else 0
+                    leak_states[(1, qv)] = vdd * wave.integrate(t, idd, w1 - 0.1 * half * 1e-9, w1) / (0.1 * half * 1e-9)
+                    if wf1 <= t[-1]:
+                        leak_states[(0, qv)] = vdd * wave.integrate(t, idd, wf1 - 0.1 * half * 1e-9, wf1) / (0.1 * half * 1e-9)
+            if set(got) != {"rise", "fall"}:
+                raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c})")
+            tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j], ef_r = got["rise"]
+            tab["cell_fall"][i, j], tab["fall_transition"][i, j], tab["e_fall"][i, j], ef_f = got["fall"]
+            tab["e_clkfall"][i, j] = 0.5 * (ef_r + ef_f)
+    for k in ("cell_rise", "cell_fall"):
+        tab[k] *= 1e9
+    leak = float(np.mean(list(leak_states.values())))
+    if len(leak_states) != 4:
+        raise RuntimeError(f"{b.tag}: leakage states {sorted(leak_states)} (need 4)")
+    cl = np.array(LOADS)[None, :] * 1e-12
+    win = (half - 0.0) * 1e-9    # energy window length: leakage over it is removed
+    # internal energy (pJ): supply energy in the edge's window minus leakage, minus the load's C*VDD^2
+    # for a rising Q (charged from VDD); Liberty adds 1/2 C VDD^2 per output transition itself.
+    ipow = {"rise": (tab["e_rise"] - leak * win - cl * vdd ** 2) * 1e12,
+            "fall": (tab["e_fall"] - leak * win) * 1e12,
+            "clk_fall": (tab["e_clkfall"][:, 0] - leak * win) * 1e12}
+    res = dict(kind="div2", tables=tab, ipow=ipow, leak_states=leak_states, leak=leak,
+               cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
+    if not search:
+        return res
+
+    # ---- min period / min pulse widths: bisection, one short ngspice run per step
+    s0 = SLEWS[0]
+    ncheck = CHECK_WARM + CHECK_CYC + 1
+
+    def per_run(P, label):
+        return _edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, MINPER_LOAD_PF, ncheck, P / 100)
+
+    def hi_run(W, label):
+        return _edge_run("chk", f"min_pulse_width_high {label}", s0, W, half, MINPER_LOAD_PF, ncheck,
+                         min(W, half) / 50)
+
+    def lo_run(W, label):
+        return _edge_run("chk", f"min_pulse_width_low {label}", s0, half, W, MINPER_LOAD_PF, ncheck,
+                         min(W, half) / 50)
+
+    floor = s0 / (SLEW_HI - SLEW_LO)     # a pulse cannot be shorter than one edge
+    per, per_bad, n1 = _bisect(b, "min_period", T, 2 * floor, per_run, lambda d, P: div_check(d, P, P / 2, vdd))
+    wh, wh_bad, n2 = _bisect(b, "min_pulse_width_high", half, floor, hi_run,
+                             lambda d, W: div_check(d, W + half, W, vdd))
+    wl, wl_bad, n3 = _bisect(b, "min_pulse_width_low", half, floor, lo_run,
+                             lambda d, W: div_check(d, W + half, half, vdd))
+    for what, bad in (("min_period", per_bad), ("min_pulse_width_high", wh_bad), ("min_pulse_width_low", wl_bad)):
+        if bad <= floor * (1 + 1e-9) * (2 if what == "min_period" else 1):
+            raise RuntimeError(f"{b.tag}: {what} search never failed (lower end {bad} ns passes)")
+    res.update(min_period=per, min_period_fail=per_bad, mpw_high=wh, mpw_low=wl,
+               bisect_steps=n1 + n2 + n3)
+    return res
+
+
+# ---------------------------------------------------------------- Liberty text
+
+
+def body_div2(r):
+    t = r["tables"]
+    L = ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "IQN";', "    }",
+         "    pin (CLK) {", "      direction : input;", "      clock : true;",
+         f"      capacitance : {_fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
+         f"      rise_capacitance : {_fmt(r['cap_rise'])};", f"      fall_capacitance : {_fmt(r['cap_fall'])};",
+         f"      min_period : {_fmt(r['min_period'])};",
+         "      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
+         "        rise_constraint (scalar) {", f'          values ("{_fmt(r["mpw_high"])}");', "        }",
+         "        fall_constraint (scalar) {", f'          values ("{_fmt(r["mpw_low"])}");', "        }",
+         "      }",
+         "      internal_power () {"]
+    L += _table("fall_power", "cedar_power_3", [r["ipow"]["clk_fall"]])
+    L += ["      }", "    }",
+          "    pin (Q) {", "      direction : output;", '      function : "IQ";',
+          f"      max_capacitance : {_fmt(LOADS[-1])};",
+          "      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(k, "cedar_delay_3x3", t[k])
+    L += ["      }", "      internal_power () {", '        related_pin : "CLK";']
+    L += _table("rise_power", "cedar_power_3x3", r["ipow"]["rise"])
+    L += _table("fall_power", "cedar_power_3x3", r["ipow"]["fall"])
+    L += ["      }", "    }"]
+    return L
+
+
+def bench_desc_div2(cell, r):
+    return [f"Bench tests/cases/lib_div2.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew",
+            f"= index_1), Q loaded by an ideal capacitor (index_2) only.  Tables: one rising CLK edge",
+            f"per Q direction after one skipped edge, half period {SPECS[cell]['half_ns']:g} ns.",
+            "Delays 50 % CLK -> 50 % Q; transitions 20-80 %.  Internal energy = VDD x cell supply",
+            "charge in the half period after the edge - leakage x window - (for Q rising) C_load VDD^2.",
+            "CLK capacitance = charge from the CLK source over each half period / VDD (rise, fall).",
+            "Leakage: supply power in the last 10 % of each half period (states CLK x Q), mean of 4.",
+            f"min_period / min_pulse_width: geometric bisection to {(BISECT_RATIO - 1) * 100:g} % (the passing",
+            f"value is written), CLK slew {SLEWS[0]} ns, load {MINPER_LOAD_PF} pF; pass = Q sampled 0.9",
+            f"period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for {CHECK_CYC}",
+            f"cycles after {CHECK_WARM}; pulse widths with the other phase {SPECS[cell]['half_ns']:g} ns.",
+            f"Search results: min_period passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns."]
+
+
+def characterise(b: Bench):
+    """(result, bench description) of one cell and corner, as the dispatcher writes them."""
+    r = characterise_div2(b)
+    r["body"] = body_div2(r)
+    desc = bench_desc_div2(b.cell, r)
+    ls = r["leak_states"]
+    r["leak_when"] = [(f"{'' if c else '!'}CLK&{'' if q else '!'}Q", ls[(c, q)]) for c, q in sorted(ls)]
+    return r, desc
+
+
+def resimulate(b: Bench, slew_ns, load_pf):
+    """The recipe's own bench at one (slew, load) point: {'cell_rise', 'cell_fall', ...} (ns)."""
+    r = characterise_div2(b, [slew_ns], [load_pf], search=False)
+    return {k: float(r["tables"][k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}

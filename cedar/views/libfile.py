@@ -1,0 +1,255 @@
+"""Liberty as text: a small reader (groups, attributes, NLDM table lookup, bilinear inside the table)
+and the writer every recipe shares (header, library settings, tables).
+
+    lib = read(path); cell = lib.cell("cedar_tspc_div2")
+    arc_delay(lib, "cedar_tspc_div2", "Q", "CLK", slew_ns=0.05, load_pf=0.005) -> {"rise": ns, "fall": ns}
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cedar.views.libbench import CORNERS, LOADS, SLEW_HI, SLEW_LO, SLEWS
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict[str, object] = field(default_factory=dict)   # simple: str; complex: list[list[str]]
+    groups: list["Group"] = field(default_factory=list)
+
+    def sub(self, kind: str, name: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        s = self.sub(kind, name)
+        if len(s) != 1:
+            raise KeyError(f"{self.kind}({','.join(self.args)}): {len(s)} groups {kind}({name or ''})")
+        return s[0]
+
+    def get(self, key: str, default=None):
+        v = self.attrs.get(key, default)
+        return v.strip('"') if isinstance(v, str) else v
+
+    def cell(self, name: str) -> "Group":
+        return self.one("cell", name)
+
+
+_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+def parse(text: str) -> Group:
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\\s*\n", " ", text)
+    toks = _TOKEN.findall(text)
+    pos = 0
+
+    def args_until_close():
+        nonlocal pos
+        out, cur = [], ""
+        while toks[pos] != ")":
+            t = toks[pos]
+            if t == ",":
+                out.append(cur)
+                cur = ""
+            else:
+                cur = (cur + " " + t).strip() if cur else t
+            pos += 1
+        pos += 1
+        if cur or out:
+            out.append(cur)
+        return [a.strip('"') for a in out]
+
+    def body(g: Group):
+        nonlocal pos
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return
+            name = t
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                val = []
+                while toks[pos] not in (";", "}") and not (toks[pos + 1:pos + 2] == [":"]):
+                    val.append(toks[pos])
+                    pos += 1
+                if toks[pos] == ";":
+                    pos += 1
+                g.attrs[name] = " ".join(val)
+            elif toks[pos] == "(":
+                pos += 1
+                a = args_until_close()
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    child = Group(name, a)
+                    g.groups.append(child)
+                    body(child)
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g.attrs.setdefault(name, []).append(a)
+            else:
+                raise ValueError(f"Liberty parse error near token {pos}: {toks[pos - 3:pos + 3]}")
+
+    root = Group("root", [])
+    body(root)
+    libs = root.sub("library")
+    if len(libs) != 1:
+        raise ValueError("no single library group")
+    return libs[0]
+
+
+def read(path: Path) -> Group:
+    return parse(Path(path).read_text())
+
+
+def _unit(s: str, base: dict) -> float:
+    m = re.match(r"\s*([\d.]*)\s*([a-zA-Z]+)", s.strip('"'))
+    return float(m.group(1) or 1) * base[m.group(2).lower()]
+
+
+def time_unit_ns(lib: Group) -> float:
+    return _unit(lib.get("time_unit", "1ns"), {"ns": 1.0, "ps": 1e-3, "us": 1e3})
+
+
+def cap_unit_pf(lib: Group) -> float:
+    c = lib.get("capacitive_load_unit")
+    if not c:
+        return 1.0
+    v, u = c[0]
+    return float(v) * {"pf": 1.0, "ff": 1e-3}[u.strip().lower()]
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in re.split(r"[\s,]+", s.strip().strip('"')) if x]
+
+
+def table_lookup(lib: Group, table: Group, slew_ns: float, load_pf: float) -> float:
+    """Value of an NLDM table at (input slew, output load), in ns; bilinear inside the table,
+    error outside it (no extrapolation)."""
+    tmpl = lib.one("lu_table_template", table.args[0]) if table.args and table.args[0] != "scalar" else None
+    values = [_floats(row) for row in table.attrs["values"][0]]
+    if tmpl is None:
+        return values[0][0] * time_unit_ns(lib)
+    tu, cu = time_unit_ns(lib), cap_unit_pf(lib)
+    axes = {}
+    for i in (1, 2):
+        var = tmpl.get(f"variable_{i}")
+        if var is None:
+            continue
+        idx = table.attrs.get(f"index_{i}") or tmpl.attrs.get(f"index_{i}")
+        pts = _floats(idx[0][0])
+        if var in ("input_net_transition", "input_transition_time"):
+            axes[i] = ([p * tu for p in pts], slew_ns, var)
+        elif var == "total_output_net_capacitance":
+            axes[i] = ([p * cu for p in pts], load_pf, var)
+        else:
+            raise ValueError(f"table variable {var} not supported")
+
+    def bracket(pts, x, var):
+        if not (pts[0] - 1e-12 <= x <= pts[-1] + 1e-12):
+            raise ValueError(f"{var} {x} outside the table [{pts[0]}, {pts[-1]}]: no extrapolation")
+        for k in range(len(pts) - 1):
+            if pts[k] <= x <= pts[k + 1]:
+                return k, (x - pts[k]) / (pts[k + 1] - pts[k]) if pts[k + 1] > pts[k] else 0.0
+        return len(pts) - 1, 0.0
+
+    if 2 not in axes:
+        pts, x, var = axes[1]
+        flat = values[0] if len(values) == 1 else [r[0] for r in values]
+        k, f = bracket(pts, x, var)
+        v = flat[k] if f == 0 else flat[k] * (1 - f) + flat[k + 1] * f
+        return v * tu
+    (p1, x1, v1), (p2, x2, v2) = axes[1], axes[2]
+    i, fi = bracket(p1, x1, v1)
+    j, fj = bracket(p2, x2, v2)
+    g = lambda a, b: values[min(a, len(p1) - 1)][min(b, len(p2) - 1)]
+    v = (g(i, j) * (1 - fi) * (1 - fj) + g(i + 1, j) * fi * (1 - fj)
+         + g(i, j + 1) * (1 - fi) * fj + g(i + 1, j + 1) * fi * fj)
+    return v * tu
+
+
+def arc_delay(lib: Group, cell: str, out_pin: str, related: str, slew_ns: float, load_pf: float,
+              timing_types=("rising_edge",)) -> dict[str, float]:
+    """{'rise': ns, 'fall': ns} of the cell_rise / cell_fall tables of the arc related -> out_pin."""
+    c = lib.cell(cell)
+    pin = c.one("pin", out_pin)
+    arcs = [t for t in pin.sub("timing") if t.get("related_pin") == related
+            and t.get("timing_type", "combinational") in timing_types]
+    if len(arcs) != 1:
+        raise KeyError(f"{cell}: {len(arcs)} timing arcs {related} -> {out_pin} of type {timing_types}")
+    t = arcs[0]
+    return {"rise": table_lookup(lib, t.one("cell_rise"), slew_ns, load_pf),
+            "fall": table_lookup(lib, t.one("cell_fall"), slew_ns, load_pf)}
+
+
+# ---------------------------------------------------------------- writer
+def _fmt(x):
+    return f"{x:.5g}"
+
+
+def _row(vals):
+    return '"' + ", ".join(_fmt(v) for v in vals) + '"'
+
+
+def _table(kind, tmpl, vals, ind="        "):
+    import numpy as np
+    vals = np.atleast_2d(vals)
+    rows = (", \\\n" + ind + "  ").join(_row(r) for r in vals)
+    return [f"{ind}{kind} ({tmpl}) {{", f"{ind}  values ( \\", f"{ind}  {rows} );", f"{ind}}}"]
+
+
+def write_liberty(cell, corner, res, bench_desc, path, model=()):
+    """The .lib text of one cell and corner: header comment (bench, `model` lines), library settings,
+    the cell's area, leakage and pg pins, then the recipe's body lines (res['body'])."""
+    import numpy as np
+    moslib, vdd, temp = CORNERS[corner]
+    b = res
+    name = f"{cell}_{corner}"
+    date = res["date"]
+    L = ["/* " + "\n   ".join([
+        f"{cell} at {corner}: {moslib}, {vdd:g} V, {temp:g} C.",
+        f"Generated by cedar/views/liberty.py on {date} with ngspice ({res['ngspice']}) on the",
+        f"EXTRACTED netlist build/{cell}/pex/{cell}.pex.spice (klayout-pex 2.5D, kit PSP models).",
+        *bench_desc,
+        *model,
+        "Every number below comes from these simulations (axes: bench settings, 3 points each taken",
+        "from the kit's 7x7 axes). Do not edit: python -m cedar.views.liberty " + cell]) + " */",
+         f"library ({name}) {{",
+         "  delay_model : table_lookup;",
+         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";',
+         '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1,pf);", '  pulling_resistance_unit : "1kohm";',
+         "  /* internal_power tables in pJ (capacitive_load_unit x voltage_unit^2) */",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         f"  slew_lower_threshold_pct_rise : {SLEW_LO * 100:g};", f"  slew_lower_threshold_pct_fall : {SLEW_LO * 100:g};",
+         f"  slew_upper_threshold_pct_rise : {SLEW_HI * 100:g};", f"  slew_upper_threshold_pct_fall : {SLEW_HI * 100:g};",
+         "  slew_derate_from_library : 1;",
+         "  nom_process : 1;", f"  nom_temperature : {temp:g};", f"  nom_voltage : {vdd:g};",
+         f"  voltage_map (VDD, {vdd:g});", "  voltage_map (VSS, 0);",
+         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {temp:g};",
+         f"    voltage : {vdd:g};", "    tree_type : balanced_tree;", "  }",
+         f"  default_operating_conditions : {name};",
+         "  lu_table_template (cedar_delay_3x3) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_row(SLEWS)});",
+         f"    index_2 ({_row(LOADS)});", "  }",
+         "  power_lut_template (cedar_power_3x3) {", "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_row(SLEWS)});",
+         f"    index_2 ({_row(LOADS)});", "  }",
+         "  power_lut_template (cedar_power_3) {", "    variable_1 : input_transition_time;",
+         f"    index_1 ({_row(SLEWS)});", "  }",
+         f"  cell ({cell}) {{",
+         f"    area : {_fmt(res['area'])};",
+         f"    cell_leakage_power : {_fmt(res['leak'] * 1e9)};"]
+    for when, p in res["leak_when"]:
+        L += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_fmt(p * 1e9)};", "    }"]
+    L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+          "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    L += res["body"]
+    L += ["  }", "}"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")

@@ -161,7 +161,10 @@ cedar/sim/            the one simulation core: ngspice batch runs and interactiv
 cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
                       toggle-rate search, dpa: supply charge);
                       cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
-cedar/views/, views.mk, views/, blocks/   LEF/Verilog views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
+cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (the recipe table and CLI),
+                      liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
+                      libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules)
+views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
 tools/new_sch.py      one-off schematic starter
