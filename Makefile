@@ -99,7 +99,8 @@ report: char | $(VENV_OK)
 # characterisation behind the reports (char.mk) and the OpenROAD block (views.mk); then pytest runs
 # its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
 # repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
-TEST_JOBS ?= $(shell nproc)
+# (nproc obeys OMP_NUM_THREADS, which this Makefile exports as 1: ask without it)
+TEST_JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 test: venv cells pex char block
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
