@@ -30,7 +30,7 @@ build/char/sabl_charge.ok: build/cedar_sabl_div2/pex.ok build/cedar_tspc_div2/pe
 	$(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner ss
 	@touch $@
 
-build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok | $(VENV_OK)
+build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok cells/cedar_sabl_div2/sabl_char.py tests/cases/sabl_leak.cir | $(VENV_OK)
 	$(PY) cells/cedar_sabl_div2/sabl_char.py tt
 	$(PY) cells/cedar_sabl_div2/sabl_char.py ss
 	@touch $@
@@ -64,7 +64,7 @@ $(FF_CHARGE): build/char/%.json: build/cedar_tdpl_dff/pex.ok build/cedar_crtdpl_
 	  $(PY) -m cedar.char.dualrail_ff_charge $$cell --corner $$k --loads $$l --json $@ > /dev/null
 # leakage of the dual-rail divide-by-two slices (CLK stopped low in two states, and high)
 FF_LEAK := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/leak_$(k).json))
-$(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok | $(VENV_OK)
+$(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dualrail_ff_leak.py tests/cases/dualrail_ff_leak.cir cedar/views/libbench.py | $(VENV_OK)
 	@cell=$$(echo $* | cut -d/ -f1); k=$$(echo $* | sed 's|.*leak_||'); echo "[ff leak] $$cell corner $$k"; \
 	  $(PY) -m cedar.char.dualrail_ff_leak $$cell --corner $$k --json $@ > /dev/null
 

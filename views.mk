@@ -29,7 +29,19 @@ $(BLOCK_SUMMARY): $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok) $(wild
 	@tail -12 build/block/$(BLOCK).log
 	@test -s $@ || { echo "[block $(BLOCK)] no summary written"; exit 1; }
 
-# views/lib/<cell>_{tt,ss}.lib from ngspice on the extracted netlists (cedar/views/liberty.py, ~2 jobs)
+# views/lib/<cell>_<corner>.lib from ngspice on the extracted netlists (cedar/views/liberty.py): one make
+# stamp per file (build/lib/<cell>_<corner>.ok, not the committed file itself, so that a rule reading
+# views/lib, such as the block's, never remakes it), side by side under `make -j`; remade when the cell's
+# extraction or a recipe changes; each file is checked by cedar.views.libcheck as it is written
+LIB_STAMPS := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/$(c)_$(k).ok))
+LIB_SRC := $(wildcard cedar/views/liberty*.py cedar/views/libbench.py cedar/views/libfile.py tests/cases/lib_*.cir)
 .PHONY: liberty
-liberty: pex char | $(VENV_OK)
-	$(PY) -m cedar.views.liberty --cells-from "$(LIB_CELLS)"
+liberty: $(LIB_STAMPS)
+$(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
+	$(PY) -m cedar.views.liberty $(call lib_cell,$*) --corners $(call lib_corner,$*)
+	$(PY) -m cedar.views.libcheck views/lib/$*.lib
+	@mkdir -p $(@D); touch $@
+lib_corner = $(lastword $(subst _, ,$(1)))
+lib_cell = $(patsubst %_$(call lib_corner,$(1)),%,$(1))
+# a dual-rail cell is driven by the extracted generator: its Liberty needs both extractions
+lib_pex = build/$(call lib_cell,$(1))/pex.ok $(if $(filter cedar_clkgen3 cedar_tdpl_% cedar_crtdpl_%,$(call lib_cell,$(1))),build/cedar_clkgen3/pex.ok)

@@ -73,6 +73,11 @@ def orfs_env(cells: list[str]) -> dict:
     env = common.tool_env()
     env["FLOW_HOME"] = str(FLOW_HOME)
     env["CEDAR_CELLS"] = " ".join(cells)
+    # run from `make -j block`, the environment carries make's jobserver: ORFS would then run its
+    # steps in parallel and miss files one step makes as a side effect of another ("No rule to make
+    # target 2_1_floorplan.sdc"); ORFS's flow is sequential, its tools take NUM_CORES threads
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(k, None)
     return env
 
 

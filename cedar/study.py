@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from cedar import tech
+from cedar.views.libbench import LEAK_HOLD_NS, LEAK_WIN_NS
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD, REPORTS = REPO / "build", REPO / "reports"
@@ -116,7 +117,10 @@ def main(argv=None):
           "its output load); clock drivers and, for TDPL/CRTDPL, the three-phase generator are not included",
           "(see the cells' reports).  NED = (max-min)/max and NSD = sigma/mean of the supply charge per",
           "cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data",
-          "input is the static baseline.  Leakage is the Liberty `cell_leakage_power` (mean over states).", ""]
+          f"input is the static baseline.  Leakage: every state held {LEAK_HOLD_NS / 1e3:g} us, the supply power over its last",
+          f"{LEAK_WIN_NS:g} ns (before that, dynamic and pre-charged nodes still settle), mean over the states: the",
+          "Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the",
+          "same settings.", ""]
     summary = {}
     for corner, desc in CORNERS.items():
         ch = charge_figures(corner)

@@ -1,7 +1,9 @@
 """Leakage of the dual-rail divide-by-two slices (tests/cases/dualrail_ff_leak.cir), extracted.
 
     python -m cedar.char.dualrail_ff_leak <cell> --corner tt|ss
-Windows A/B: CLK stopped low (generator in its discharge phase), Q = either value; C: CLK high."""
+Windows A/B: CLK stopped low (generator in its discharge phase), Q = either value; C: CLK high.
+Each stop lasts LEAK_HOLD_NS and the leakage is the time mean over its last LEAK_WIN_NS (the settings of
+the Liberty leakage runs, cedar/views/libbench.py, where the settling they avoid is measured)."""
 import argparse
 import json
 from pathlib import Path
@@ -11,9 +13,10 @@ import numpy as np
 from cedar.sim import ngspice, wave
 from cedar.char.dpa import CORNERS, ports
 from cedar.char.dualrail_ff import netlist, GEN, BUILD, CASES, PINS
+from cedar.views.libbench import LEAK_GUARD_NS, LEAK_HOLD_NS, LEAK_WIN_NS
 
 T = 5e-9
-HOLD = 40e-9
+HOLD = LEAK_HOLD_NS * 1e-9
 
 
 def clk_pwl(vdd):
@@ -57,8 +60,10 @@ def run(cell, corner, mode="extracted"):
     out.unlink()
     res = {}
     for name, (a, b) in zip("ABC", wins):
-        m = (w["time"] >= b - 10e-9) & (w["time"] <= b - 0.1e-9)
-        res[name] = dict(leak_nW=float(-np.mean(w["i(vdut)"][m]) * vdd * 1e9), q=float(np.mean(w["v(q)"][m])))
+        t0, t1 = b - (LEAK_GUARD_NS + LEAK_WIN_NS) * 1e-9, b - LEAK_GUARD_NS * 1e-9
+        m = (w["time"] >= t0) & (w["time"] <= t1)
+        res[name] = dict(leak_nW=float(-wave.integrate(w["time"], w["i(vdut)"], t0, t1) / (t1 - t0) * vdd * 1e9),
+                         q=float(np.mean(w["v(q)"][m])))
     res["leakage_nW"] = float(np.mean([res[k]["leak_nW"] for k in "ABC"]))
     return dict(cell=cell, corner=corner, mode=mode, **res)
 

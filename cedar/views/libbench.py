@@ -31,6 +31,14 @@ TMAX_DETUNE = 1.0068    # see Bench.deck
 CHECK_WARM, CHECK_CYC = 4, 16     # divide check: cycles ignored, cycles that must divide
 BISECT_RATIO = 1.02     # min period / pulse width resolved to 2 %
 MINPER_LOAD_PF = 0.005  # load on Q during the period / pulse-width search (same as the Verilog specify point)
+# Leakage: every state held LEAK_HOLD_NS by static inputs; the supply power over its last LEAK_WIN_NS.
+# A dynamic or pre-charged node settles for microseconds after an edge (a bootstrapped floating rail
+# even returns charge to the supply): cedar_sabl_div2 at tt reads 82.7 nW 0.2 ns before an edge of a
+# 2 ns half period, 8.6 nW over the last 5 ns of a 20 ns hold, 0.55 nW over the last 200 ns of a 2 us
+# hold and 0.50 nW of a 6 us hold; cedar_tdpl_inv gave -0.10 nW after 20 ns.  2 us is the hold here.
+LEAK_HOLD_NS, LEAK_WIN_NS = 2000.0, 200.0
+LEAK_GUARD_NS = 0.1     # the window ends this long before the 50 % point of the edge that ends the hold
+LEAK_TMAX_NS = 1.0      # max time step of the leakage runs (no edge is timed in them)
 
 
 def _subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -158,6 +166,19 @@ def _next_cross(t, v, level, after, rising=None):
     if not cs:
         return None, None
     return min(cs)
+
+
+def leak_window(t_end):
+    """(t0, t1) s: the LEAK_WIN_NS of a hold that ends with an edge through 50 % at t_end, stopping
+    LEAK_GUARD_NS before it (the edge's own charge is not leakage)."""
+    t1 = t_end - LEAK_GUARD_NS * 1e-9
+    return t1 - LEAK_WIN_NS * 1e-9, t1
+
+
+def leak_power(d, vdd, t_end):
+    """Mean supply power (W) of the cell (VDUT) over the leak_window before t_end (s)."""
+    t0, t1 = leak_window(t_end)
+    return vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
 
 
 def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):

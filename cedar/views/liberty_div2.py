@@ -4,9 +4,10 @@ tables, internal power, CLK capacitance, leakage per state, min_period / min_pul
 from __future__ import annotations
 
 from cedar.sim import wave
-from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
+from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, LEAK_HOLD_NS, LEAK_TMAX_NS, LEAK_WIN_NS,
+                                  LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
                                   SLEWS, TMAX_TABLE_NS, TD_NS, Bench, _edge_run, _next_cross, _transition,
-                                  div_check)
+                                  div_check, leak_power)
 from cedar.views.libfile import _fmt, _table
 
 SPECS = {
@@ -52,6 +53,9 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
         for j, c in enumerate(LOADS):
             runs.append(_edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
                                   TMAX_TABLE_NS))
+    # leakage: CLK held LEAK_HOLD_NS high and low, two periods (both Q states)
+    runs.append(_edge_run("leak", "leakage (static CLK)", SLEWS[0], LEAK_HOLD_NS, LEAK_HOLD_NS, LOADS[0], 3,
+                          LEAK_TMAX_NS))
     data = b.run("lib_div2.cir", runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"], sub="table")
     shape = (len(slews), len(loads))
     tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -81,11 +85,6 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
                 if i == 0 and j == 0:
                     caps_r.append(wave.integrate(t, iclk, w0, w1) / vdd)
                     caps_f.append(-wave.integrate(t, iclk, wf0, min(wf1, t[-1])) / vdd)
-                    # quiet windows: last 10 % of each half period -> leakage per state (CLK, Q)
-                    qv = 1 if rising else 0
-                    leak_states[(1, qv)] = vdd * wave.integrate(t, idd, w1 - 0.1 * half * 1e-9, w1) / (0.1 * half * 1e-9)
-                    if wf1 <= t[-1]:
-                        leak_states[(0, qv)] = vdd * wave.integrate(t, idd, wf1 - 0.1 * half * 1e-9, wf1) / (0.1 * half * 1e-9)
             if set(got) != {"rise", "fall"}:
                 raise RuntimeError(f"{b.tag}: Q did not both rise and fall (slew {s}, load {c})")
             tab["cell_rise"][i, j], tab["rise_transition"][i, j], tab["e_rise"][i, j], ef_r = got["rise"]
@@ -93,6 +92,18 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
             tab["e_clkfall"][i, j] = 0.5 * (ef_r + ef_f)
     for k in ("cell_rise", "cell_fall"):
         tab[k] *= 1e9
+    # leakage per state (CLK, Q): the end of each held half period of the static run (Q from the
+    # operating point before the first edge is skipped)
+    d = data["leak"]
+    t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
+    er = wave.crossings(t, clk, 0.5 * vdd, True)
+    ef = wave.crossings(t, clk, 0.5 * vdd, False)
+    for k in range(len(er)):
+        for c, t_end in ((1, ef[k] if k < len(ef) else None), (0, er[k + 1] if k + 1 < len(er) else t[-1])):
+            if t_end is None or t_end - er[k] < LEAK_WIN_NS * 1e-9:
+                continue
+            qv = int(np.interp(t_end, t, q) > 0.5 * vdd)
+            leak_states[(c, qv)] = leak_power(d, vdd, t_end)
     leak = float(np.mean(list(leak_states.values())))
     if len(leak_states) != 4:
         raise RuntimeError(f"{b.tag}: leakage states {sorted(leak_states)} (need 4)")
@@ -173,7 +184,8 @@ def bench_desc_div2(cell, r):
             "Delays 50 % CLK -> 50 % Q; transitions 20-80 %.  Internal energy = VDD x cell supply",
             "charge in the half period after the edge - leakage x window - (for Q rising) C_load VDD^2.",
             "CLK capacitance = charge from the CLK source over each half period / VDD (rise, fall).",
-            "Leakage: supply power in the last 10 % of each half period (states CLK x Q), mean of 4.",
+            f"Leakage: CLK held {LEAK_HOLD_NS:g} ns high and low for both Q states; supply power over the last",
+            f"{LEAK_WIN_NS:g} ns of each hold (states CLK x Q), mean of 4.",
             f"min_period / min_pulse_width: geometric bisection to {(BISECT_RATIO - 1) * 100:g} % (the passing",
             f"value is written), CLK slew {SLEWS[0]} ns, load {MINPER_LOAD_PF} pF; pass = Q sampled 0.9",
             f"period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for {CHECK_CYC}",

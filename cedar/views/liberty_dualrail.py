@@ -163,8 +163,22 @@ def _pin_caps(d, v, i, vdd, t_from, sign=-1):
     return float(np.mean(cr)) * 1e12, float(np.mean(cf)) * 1e12
 
 
-def _leak(d, vdd, t0, t1):
-    return vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
+
+def _static_leak(b):
+    """(CLK high, CLK low) leakage (W): CLK held LEAK_HOLD_NS high and low for three periods (data bits
+    alternating, changed in the discharge phase); the supply power over the last LEAK_WIN_NS of each
+    hold after the first rising edge.  CLK high = the evaluate phase (EVAL high) for a dual-rail cell."""
+    np = _np()
+    P = 2 * LB.LEAK_HOLD_NS
+    run = dict(name="leak", label="leakage (static CLK)", clk_slew=DATA_SLEW_NS, period=P, ncyc=3,
+               cl=LB.LOADS[0], tmax=LB.LEAK_TMAX_NS, bits=_bits(4))
+    d = b.run([run], "leak")["leak"]
+    er, ef = _edges(d, "v(clk)", b.vdd, True), _edges(d, "v(clk)", b.vdd, False)
+    hi = [LB.leak_power(d, b.vdd, e) for e in ef if e > er[0]]
+    lo = [LB.leak_power(d, b.vdd, e) for e in list(er[1:]) + [float(d["time"][-1])]]
+    if not hi or not lo:
+        raise RuntimeError(f"{b.tag}: leakage run without held phases; {b.wd}/leak")
+    return float(np.mean(hi)), float(np.mean(lo))
 
 
 def _first_after(d, name, vdd, t0, t1, rising):
@@ -194,7 +208,7 @@ def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=LB.LOADS):
     shape = (len(slews), len(loads))
     tab = {p: {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
            for p in PHASES}
-    caps, leak_hi, leak_lo = [], [], []
+    caps = []
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             d = data[f"tab_{i}_{j}"]
@@ -218,14 +232,9 @@ def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=LB.LOADS):
                     tab[p][f"{key}_transition"][i, j] = np.mean(trs)
             if j == 0:
                 caps.append(_pin_caps(d, "v(clk)", "i(vclk)", vdd, er[1] - 0.1e-9))
-            if i == 0 and j == 0:
-                for k in range(1, NCYC_TAB - 1):
-                    w = 0.1 * P / 2 * 1e-9
-                    leak_hi.append(_leak(d, vdd, ef[k] - w, ef[k]))        # end of CLK high
-                    leak_lo.append(_leak(d, vdd, er[k + 1] - w, er[k + 1]))  # end of CLK low
     cr = float(np.mean([c[0] for c in caps]))
     cf = float(np.mean([c[1] for c in caps]))
-    lh, ll = float(np.mean(leak_hi)), float(np.mean(leak_lo))
+    lh, ll = _static_leak(b)
     return dict(kind="clkgen", tab=tab, caps={"CLK": (cr, cf)}, leak_when=[("CLK", lh), ("!CLK", ll)],
                 leak=0.5 * (lh + ll), slews=list(slews), loads=list(loads))
 
@@ -258,7 +267,8 @@ def desc_clkgen(r):
             "or the Verilog model therefore sees PRE_B only approximately (its width = cell_rise - cell_fall).",
             "Likewise EVAL's rise is CLK + the chain delay: the function CLK holds outside that delay.",
             "CLK capacitance: charge from the CLK source between the mid-points around each edge / VDD.",
-            "Leakage: supply power in the last 10 % of each CLK half (states CLK, !CLK).",
+            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low; supply power over the last {LB.LEAK_WIN_NS:g} ns of",
+            "each hold (states CLK, !CLK).",
             "Not modelled: internal power, the generator's valid frequency range (tt 50-425 MHz, ss",
             "50-250 MHz in reports/cedar_clkgen3.md; no min_period is stated here), phase-to-phase gaps",
             "(they are not Liberty arcs)."]
@@ -299,7 +309,7 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
     outs = b.spec["outs"]
     tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
            for o in outs}
-    caps, lk_e, lk_p = {}, [], []
+    caps = {}
     for j, c in enumerate(loads):
         d = data[f"table_{j}"]
         ev_r, ev_f = _edges(d, "v(eval)", vdd, True), _edges(d, "v(eval)", vdd, False)
@@ -326,14 +336,7 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
-            er = _edges(d, "v(clk)", vdd, True)
-            for k in range(1, len(ev_r) - 1):
-                w = 0.1 * (ev_f[ev_f > ev_r[k]][0] - ev_r[k])
-                vf = ev_f[ev_f > ev_r[k]][0]
-                lk_e.append(_leak(d, vdd, vf - w - 0.05e-9, vf - 0.05e-9))       # end of evaluation
-                nr = er[er > vf][0]
-                lk_p.append(_leak(d, vdd, nr - 0.1 * P / 2 * 1e-9, nr))          # end of CLK low (discharge / equalise)
-    le, lp = float(np.mean(lk_e)), float(np.mean(lk_p))
+    le, lp = _static_leak(b)     # CLK held high (evaluated) and low (discharged / equalised)
     return dict(kind="inv", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
                 loads=list(loads))
 
@@ -360,7 +363,7 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
     outs = b.spec["outs"]
     tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
            for o in outs}
-    caps, lk_e, lk_p = {}, [], []
+    caps = {}
     for j, c in enumerate(loads):
         d = data[f"table_{j}"]
         t = d["time"]
@@ -386,14 +389,7 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
-            er = _edges(d, "v(clk)", vdd, True)
-            for k in range(1, len(ev_r) - 1):
-                vf = ev_f[ev_f > ev_r[k]][0]
-                w = 0.1 * (vf - ev_r[k])
-                lk_e.append(_leak(d, vdd, vf - w - 0.05e-9, vf - 0.05e-9))
-                nr = er[er > vf][0]
-                lk_p.append(_leak(d, vdd, nr - 0.1 * P / 2 * 1e-9, nr))
-    le, lp = float(np.mean(lk_e)), float(np.mean(lk_p))
+    le, lp = _static_leak(b)     # CLK held high (evaluated) and low (discharged)
     res = dict(kind="ff", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
                loads=list(loads))
     if not search:
@@ -532,8 +528,10 @@ def desc_dut(cell, r):
          "Data inputs: ideal PWL sources, 1,0,1,... per cycle, changed 0.75 T after the CLK rise (discharge",
          f"phase), 20-80 % slew {DATA_SLEW_NS} ns.  Delays 50 % phase pin -> 50 % output, transitions 20-80 %,",
          "means over the cycles after the first.  Pin capacitance (data AND phase pins): charge into the pin",
-         "between the mid-points around each edge / VDD (rise / fall).  Leakage: DUT supply power in the last",
-         "10 % of the evaluation phase (when EVAL) and of the CLK-low half (when !EVAL, discharge/equalise)."]
+         "between the mid-points around each edge / VDD (rise / fall).  Leakage: CLK held "
+         f"{LB.LEAK_HOLD_NS:g} ns high and low,",
+         f"DUT supply power over the last {LB.LEAK_WIN_NS:g} ns of each hold: CLK high = evaluated (when EVAL),",
+         "CLK low = discharged / equalised (when !EVAL)."]
     if sp["kind"] == "inv":
         d += ["Modelled: EVAL -> Y / Y_B arc (EVAL rise to the output edge in the evaluation phase); functions",
               "Y = !A, Y_B = A are VALID DURING EVALUATION ONLY (checked in every simulated cycle at the end of",

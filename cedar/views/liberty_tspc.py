@@ -68,6 +68,22 @@ def _leak_states(d, pins, windows, vdd):
     return {k: float(np.mean(v)) for k, v in acc.items()}
 
 
+def _static_leak(b, extra, pins, ncyc):
+    """Leakage per state of `pins`: CLK held LEAK_HOLD_NS high and low for ncyc periods (the
+    inputs from `extra`, rendered for that period), supply power over the last LEAK_WIN_NS of every
+    held phase after the first rising edge."""
+    run = LB._edge_run("leak", "leakage (static CLK)", LB.SLEWS[0], LB.LEAK_HOLD_NS, LB.LEAK_HOLD_NS,
+                       LB.LOADS[0], ncyc, LB.LEAK_TMAX_NS)
+    outs = ["v(clk)", "v(q)", "i(vdut)"] + [f"v({p.lower()})" for p in pins if p not in ("CLK", "Q")]
+    d = b.run(TEMPLATE, [run], outs, sub="leak", extra=extra)["leak"]
+    er, ef = _edges(d, b.vdd), _edges(d, b.vdd, False)
+    ends = sorted(list(ef) + list(er[1:]) + [float(d["time"][-1])])
+    st = _leak_states(d, list(pins), [LB.leak_window(t1) for t1 in ends if LB.leak_window(t1)[0] > er[0]], b.vdd)
+    if len(st) < 2:
+        raise RuntimeError(f"{b.tag}: leakage run saw states {sorted(st)}; {b.wd}/leak")
+    return st
+
+
 def _when(pins, st):
     return "&".join(("" if v else "!") + p for p, v in zip(pins, st))
 
@@ -97,7 +113,7 @@ def _arc(related, ttype, tab, ind="      "):
 
 
 # ---------------------------------------------------------------- clocked CLK -> Q tables
-def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pins=("CLK", "Q")):
+def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pins=("CLK", "Q"), leak=True):
     """CLK->Q tables of a rising-edge cell: every Q 50 % crossing after the first rising CLK edge
     is timed from the last rising CLK edge before it (it must lie within one period)."""
     vdd, half = b.vdd, b.spec["half_ns"]
@@ -110,7 +126,7 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
     shape = (len(slews), len(loads))
     tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                          "e_rise", "e_fall")}
-    caps_r, caps_f, leak = [], [], {}
+    caps_r, caps_f = [], []
     for i, s in enumerate(slews):
         tr = s / (LB.SLEW_HI - LB.SLEW_LO)
         for j, c in enumerate(loads):
@@ -140,12 +156,13 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
                 for e in ef[1:]:
                     if e + (half - 0.5 * tr) * 1e-9 < t[-1]:
                         caps_f.append(-wave.integrate(t, iclk, e - 0.5 * tr * 1e-9, e + (half - 0.5 * tr) * 1e-9) / vdd)
-                wins = [(e + (0.9 * half - 0.5 * tr) * 1e-9, e + (half - 0.5 * tr) * 1e-9)
-                        for e in list(er) + list(ef) if e + half * 1e-9 < t[-1]]
-                leak = _leak_states(d, list(leak_pins), wins, vdd)
     for k in ("cell_rise", "cell_fall"):
         tab[k] *= 1e9
-    lk = float(np.mean(list(leak.values())))
+    if leak:
+        leak = _static_leak(b, extra_fn(2 * LB.LEAK_HOLD_NS), leak_pins, ncyc)
+        lk = float(np.mean(list(leak.values())))
+    else:   # one re-simulated arc: no leakage run (the internal power is not checked there)
+        leak, lk = {}, 0.0
     cl = np.array(loads)[None, :] * 1e-12
     win = half * 1e-9
     ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
@@ -310,8 +327,9 @@ def desc_dff(b, r):
             f"Tables: half period {half:g} ns, D alternating (changes 1.5 half periods after each rising",
             "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
             "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
-            "CLK / D capacitance: charge from the source over each edge window / VDD.  Leakage: supply power",
-            "in the last 10 % of each half period, per state (CLK, D, Q), mean of the states seen.",
+            "CLK / D capacitance: charge from the source over each edge window / VDD.",
+            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low (D changing 3 ns after each rising edge); supply",
+            f"power over the last {LB.LEAK_WIN_NS:g} ns of each hold, per state (CLK, D, Q), mean of the states seen.",
             f"setup/hold (scalar, CLK and D slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF): linear bisection",
             f"to {SETUP_RES_NS * 1e3:g} ps between +-{CONSTR_RANGE_NS} ns (both ends checked); criterion: Q sampled 0.9",
             "period after the tested rising CLK edge is the valid level of the value that edge must",
@@ -382,7 +400,7 @@ def _q_toggle_edges(d, vdd):
     return sorted(out)
 
 
-def _divn_tables(b, extra, slews=None, loads=None):
+def _divn_tables(b, extra, slews=None, loads=None, leak=True):
     """CLK->Q tables of a divider.  A pre-run (cycles of DIVN_PRE_NS, SLEWS[0], LOADS[0]) gives the
     first two rising CLK edges (index >= 2) after which Q changes (one rise, one fall) from the
     power-up state.  Each table run then clocks fast up to them and makes those two edges slow
@@ -415,7 +433,7 @@ def _divn_tables(b, extra, slews=None, loads=None):
     shape = (len(slews), len(loads))
     tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                          "e_rise", "e_fall")}
-    caps_r, caps_f, leak = [], [], {}
+    caps_r, caps_f = [], []
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             d, info = data[f"tab_{i}_{j}"], infos[f"tab_{i}_{j}"]
@@ -442,20 +460,19 @@ def _divn_tables(b, extra, slews=None, loads=None):
             if i == 0 and j == 0:
                 iclk = -d["i(vclk)"]
                 ef = _edges(d, vdd, False)
-                wins = []
                 for k, (r50, f50, th, tl, tr) in enumerate(info):
                     er_k = er[np.argmin(abs(er - r50 * 1e-9))]
                     ef_k = ef[np.argmin(abs(ef - f50 * 1e-9))]
                     caps_r.append(wave.integrate(t, iclk, er_k - 0.5 * tr * 1e-9, er_k + (th - 0.5 * tr) * 1e-9) / vdd)
                     if ef_k + (tl - 0.5 * tr) * 1e-9 < t[-1]:
                         caps_f.append(-wave.integrate(t, iclk, ef_k - 0.5 * tr * 1e-9, ef_k + (tl - 0.5 * tr) * 1e-9) / vdd)
-                    for e, ph in ((er_k, th), (ef_k, tl)):
-                        if ph >= DIVN_SLOW_NS and e + ph * 1e-9 < t[-1]:   # settled phases only
-                            wins.append((e + (0.9 * ph - 0.5 * tr) * 1e-9, e + (ph - 0.5 * tr) * 1e-9))
-                leak = _leak_states(d, ["CLK", "Q"], wins, vdd)
     for k in ("cell_rise", "cell_fall"):
         tab[k] *= 1e9
-    lk = float(np.mean(list(leak.values())))
+    if leak:    # both Q states within 2 mod + 2 held periods
+        leak = _static_leak(b, extra, ("CLK", "Q"), 2 * b.spec["mod"] + 2)
+        lk = float(np.mean(list(leak.values())))
+    else:
+        leak, lk = {}, 0.0
     cl = np.array(loads)[None, :] * 1e-12
     win = DIVN_SLOW_NS * 1e-9
     ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
@@ -561,7 +578,8 @@ def char_divn(b):
             f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after that edge - leakage - (Q rising) C VDD^2.",
             "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
-            f"Leakage: supply power in the last 10 % of each {DIVN_SLOW_NS:g} ns phase, per state (CLK, Q) seen, mean.",
+            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low; supply power over the last {LB.LEAK_WIN_NS:g} ns",
+            "of each hold, per state (CLK, Q) seen, mean.",
             f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
             *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
@@ -705,10 +723,10 @@ def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
             bits = [0, 1, 0, 1, 0, 1]
             ex = lambda T_: "\n".join([_src("d", "d", 0, _d_pattern(T_, half, 5, LB.TD_NS, 1.5 * half, bits), s0, b.vdd),
                                        _q_load()])
-            tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf])["tables"]
+            tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf], leak=False)["tables"]
         else:
             ex = lambda T_: "\n".join([_src("mc", "mc", mc, [], s0, b.vdd) if mc is not None else "", _q_load()])
-            tab = _divn_tables(b, ex(2 * half), [slew_ns], [load_pf])["tables"]
+            tab = _divn_tables(b, ex(2 * half), [slew_ns], [load_pf], leak=False)["tables"]
     return {k: float(tab[k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 

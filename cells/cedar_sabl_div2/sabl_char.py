@@ -16,8 +16,9 @@ sys.path.insert(0, str(REPO))
 from cedar.char import analyse, config as C  # noqa: E402
 
 CELL = "cedar_sabl_div2"
-WINDOWS = [("CLK high, state A", 16e-9, 21e-9), ("CLK low, state A", 36e-9, 41e-9),
-           ("CLK high, state B", 56e-9, 61e-9), ("CLK low, state B", 76e-9, 81e-9)]
+# last 200 ns of each 2 us hold (the Liberty leakage runs' settings, cedar/views/libbench.py)
+WINDOWS = [("CLK high, state A", 1800.9e-9, 2000.9e-9), ("CLK low, state A", 3800.9e-9, 4000.9e-9),
+           ("CLK high, state B", 5800.9e-9, 6000.9e-9), ("CLK low, state B", 7800.9e-9, 8000.9e-9)]
 
 
 def leakage(corner, netlist=None, outdir=None):

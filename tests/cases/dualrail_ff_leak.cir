@@ -1,8 +1,8 @@
 * CEDAR leakage of a dual-rail divide-by-two slice (rendered by cedar.char.dualrail_ff_leak)
 * cell: @CELL@  corner: @CORNER@ (@MOSLIB@, VDD=@VDD@ V, T=@TEMP@ C)  netlists: @NETKIND@
-* CLK (200 MHz) runs 4 cycles, stops low 40 ns (window A), runs 1 cycle (Q flips), stops low 40 ns
-* (window B), then goes high and stays (window C, EVAL high).  Leakage = mean I(VDUT) over the
-* last 10 ns of each window.
+* CLK (200 MHz) runs 4 cycles, stops low (window A), runs 1 cycle (Q flips), stops low (window B), then
+* goes high and stays (window C, EVAL high); each stop 2 us.  Leakage = time mean of I(VDUT) over the
+* last 200 ns of each window (cedar/views/libbench.py LEAK_HOLD_NS / LEAK_WIN_NS).
 .lib cornerMOSlv.lib @MOSLIB@
 .include sg13g2_stdcell.spice
 .include @GEN_NETLIST@
@@ -21,7 +21,7 @@ XLQB lqb q_b vdd_aux vss sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p @TSTOP@
+tran 50p @TSTOP@ 0 1n
 linearize q i(vdut)
 wrdata @OUT@ v(q) i(vdut)
 quit

@@ -112,9 +112,12 @@ clone with one cell 1.6 min including the two venvs.
 
 The library proper is `LIB_CELLS` in the Makefile: cells that also ship LEF, tt/ss Liberty and Verilog
 checked in CI and are routed in the OpenROAD block (tspc_div2, sabl_div2, tspc_dff, tspc_div16, clkgen3,
-tdpl_inv, crtdpl_inv, presc23).  The four TDPL/CRTDPL flip-flop cells have generated views committed but
-are not library cells yet (their min_period check needs the generator-driven sweep); cedar_presc23_ctl
-has no views of its own (it is covered by cedar_presc23's).
+tdpl_inv, crtdpl_inv, presc23).  The four TDPL/CRTDPL flip-flop cells are not library cells yet (issue 16):
+their LEF and Verilog are committed, their Liberty is not (the recipe has no setup/hold of D yet, and every
+file in views/lib must pass `cedar.views.libcheck`); cedar_presc23_ctl has no views of its own (it is
+covered by cedar_presc23's).  Every Liberty file in views/lib passes `python -m cedar.views.libcheck`
+(non-negative leakage, an arc on every output, setup and hold on every data input of a sequential cell);
+leakage is read with every state held 20 ns, over its last 5 ns (the SABL leakage bench's settings).
 
 | cell | what | report |
 |---|---|---|

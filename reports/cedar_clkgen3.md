@@ -17,7 +17,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
-- leakage (Liberty, mean over states): -93.57 nW
+- leakage (Liberty, mean over states): 1.0901 nW
 - min_period (Liberty): –
 
 Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **400 MHz**
@@ -52,7 +52,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> DIS_B | combinational | 527 | 940 |
 
 - pin capacitance: CLK 3.26 fF
-- leakage (Liberty, mean over states): -56.595 nW
+- leakage (Liberty, mean over states): 4.7126 nW
 - min_period (Liberty): –
 
 Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **200 MHz**

@@ -14,7 +14,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 196 | 215 |
 
 - pin capacitance: CLK 20.57 fF, MC 6.75 fF
-- leakage (Liberty, mean over states): 187.35 nW
+- leakage (Liberty, mean over states): 0.93907 nW
 - min_period (Liberty): 0.701 ns
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.37 GHz**
@@ -29,7 +29,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 287 | 327 |
 
 - pin capacitance: CLK 19.84 fF, MC 6.48 fF
-- leakage (Liberty, mean over states): 217.57 nW
+- leakage (Liberty, mean over states): 5.477 nW
 - min_period (Liberty): 1.124 ns
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **0.85 GHz**

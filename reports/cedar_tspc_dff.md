@@ -17,7 +17,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 170 | 197 |
 
 - pin capacitance: CLK 6.91 fF, D 4.30 fF
-- leakage (Liberty, mean over states): 27.6 nW
+- leakage (Liberty, mean over states): 0.14541 nW
 - min_period (Liberty): 0.173 ns
 
 ## ss (mos_ss, 1.08 V, 125 C)
@@ -32,6 +32,6 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 249 | 300 |
 
 - pin capacitance: CLK 6.60 fF, D 4.11 fF
-- leakage (Liberty, mean over states): 33.023 nW
+- leakage (Liberty, mean over states): 1.4282 nW
 - min_period (Liberty): 0.273 ns
 

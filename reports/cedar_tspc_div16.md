@@ -14,7 +14,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 551 | 583 |
 
 - pin capacitance: CLK 6.87 fF
-- leakage (Liberty, mean over states): 46.153 nW
+- leakage (Liberty, mean over states): 1.3972 nW
 - min_period (Liberty): 0.179 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.76 GHz**
@@ -29,7 +29,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> Q | rising_edge | 847 | 901 |
 
 - pin capacitance: CLK 6.62 fF
-- leakage (Liberty, mean over states): 59.221 nW
+- leakage (Liberty, mean over states): 7882.2 nW
 - min_period (Liberty): 0.286 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.55 GHz**

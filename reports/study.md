@@ -6,16 +6,19 @@ netlist on the same bench.  Energy per input cycle: the cell's own supply (its i
 its output load); clock drivers and, for TDPL/CRTDPL, the three-phase generator are not included
 (see the cells' reports).  NED = (max-min)/max and NSD = sigma/mean of the supply charge per
 cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data
-input is the static baseline.  Leakage is the Liberty `cell_leakage_power` (mean over states).
+input is the static baseline.  Leakage: every state held 2 us, the supply power over its last
+200 ns (before that, dynamic and pre-charged nodes still settle), mean over the states: the
+Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the
+same settings.
 
 ## tt (mos_tt, 1.2 V, 27 C)
 
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
-| TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 22.36 | 0.859 | 0.474 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 1.41 | 0.235 | 0.092 | 0.283 / 0.112 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 101.61 | 0.272 | 0.104 | 0.320 / 0.127 |
-| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 82.65 | 0.559 | 0.363 | 0.583 / 0.353 |
+| TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 0.17 | 0.859 | 0.474 | – / – |
+| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 0.79 | 0.235 | 0.092 | 0.283 / 0.112 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 2.61 | 0.272 | 0.104 | 0.320 / 0.127 |
+| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 0.55 | 0.559 | 0.363 | 0.583 / 0.353 |
 | kit ref | `sg13g2_dfrbp_1` | 3.61 | 54.0 @ 1 GHz | 185 | 52.6 | – | – | – | – / – |
 
 NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.984, NSD 0.493 (table below).
@@ -26,10 +29,10 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.04
 
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
-| TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 26.57 | 0.851 | 0.468 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.70 | 0.227 | 0.090 | 0.275 / 0.109 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 98.62 | 0.316 | 0.126 | 0.366 / 0.151 |
-| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 96.72 | 0.558 | 0.362 | 0.580 / 0.351 |
+| TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 1.63 | 0.851 | 0.468 | – / – |
+| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.18 | 0.227 | 0.090 | 0.275 / 0.109 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 4.82 | 0.316 | 0.126 | 0.366 / 0.151 |
+| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 2.17 | 0.558 | 0.362 | 0.580 / 0.351 |
 | kit ref | `sg13g2_dfrbp_1` | 2.21 | 42.7 @ 1 GHz | 291 | 52.6 | – | – | – | – / – |
 
 NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.496 (table below).
@@ -39,9 +42,9 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.097, NSD 0.04
 ## What the figures say
 
 - tt: highest toggle rate **TSPC** 5.27 GHz; 1.46x the kit dfrbp_1 toggle (3.61 GHz).
-- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 0.06x.
+- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 4.79x.
 - ss: highest toggle rate **TSPC** 3.30 GHz; 1.49x the kit dfrbp_1 toggle (2.21 GHz).
-- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 0.14x.
+- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 1.96x.
 
 ## Choice of slice for the divide-by-16
 At tt the fastest slice is TSPC (5.27 GHz) and the lowest energy per cycle is TSPC (25.9 fJ).  A divider chain carries the clock, not the secret data: its supply
