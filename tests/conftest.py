@@ -121,7 +121,7 @@ def signoffs(tmp_path_factory, pool):
 # with its outcome in reports/mutants.md at the end of a whole run (a passing test = mutant caught).
 # Under pytest-xdist the reports reach the controlling process, which alone writes the ledger; a run
 # of a selection (-k, node ids) does not overwrite it.
-_MUTANT_RE = re.compile(r"(catch|damag|swapped|removed|without|bites|does_not|fails_lvs|halved|mutant|moved)", re.I)
+_MUTANT_RE = re.compile(r"(catch|caught|damag|swapped|removed|without|bites|does_not|fails_lvs|halved|mutant|moved)", re.I)
 _LEDGER: list = []
 
 

@@ -1,10 +1,121 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last `make test` run: every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run: every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
 |---|---|---|
+| `tests/test_block.py::test_block_lvs_catches_a_swapped_connection` | Damaged copy: the block netlist with the inputs of two CEDAR instances exchanged must not match. | caught |
+| `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
+| `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
+| `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
+| `tests/test_clkgen.py::test_swapped_layout_fails_lvs` |  | caught |
+| `tests/test_demos.py::test_prescaler_without_its_and_branch_is_caught` | Damaged copy: the DPDN transistor gated by A removed from the extracted prescaler -> the | caught |
+| `tests/test_dualrail.py::test_crtdpl_layout_without_recycler_fails_lvs` |  | caught |
+| `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[extracted]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
+| `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[schematic]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
+| `tests/test_dualrail.py::test_swapped_generator_is_caught` |  | caught |
+| `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_crtdpl_div2]` |  | caught |
+| `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_tdpl_div2]` |  | caught |
+| `tests/test_equiv.py::test_comparison_catches_a_wrong_model` | Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree. | caught |
+| `tests/test_libcheck.py::test_output_without_arc_is_caught` | Damaged copy: an output pin's timing groups renamed away (no arc left). | caught |
+| `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_presc23]` |  | caught |
+| `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_sabl_div2]` |  | caught |
+| `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_tspc_div16]` |  | caught |
+| `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_tspc_div2]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_presc23-ss]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_presc23-tt]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_sabl_div2-ss]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_sabl_div2-tt]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_dff-ss]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_dff-tt]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_div16-ss]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_div16-tt]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_div2-ss]` |  | caught |
+| `tests/test_liberty.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tspc_div2-tt]` |  | caught |
+| `tests/test_liberty.py::test_regeneration_check_catches_a_damaged_copy` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_clkgen3-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_clkgen3-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_inv-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_inv-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
+| `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
+| `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
+| `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[cedar_tspc_div16.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
+| `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[comparison.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
+| `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[study.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
+| `tests/test_sabl.py::test_charge_bench_catches_missing_branch` |  | caught |
+| `tests/test_sabl.py::test_charge_bench_catches_missing_middle_transistor[bal]` | Without MM the node of the branch that did not evaluate floats, so the cycle charge keeps | caught |
+| `tests/test_sabl.py::test_charge_bench_catches_missing_middle_transistor[unbal]` | Without MM the node of the branch that did not evaluate floats, so the cycle charge keeps | caught |
+| `tests/test_sabl.py::test_lvs_catches_removed_device[MDB_gate]` |  | caught |
+| `tests/test_sabl.py::test_lvs_catches_removed_device[MM_gate]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_clkgen3]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_presc23]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_presc23_ctl]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_sabl_div2]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_dff]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div16]` |  | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_clkgen3]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23_ctl]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_sabl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div16]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_clkgen3]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23_ctl]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_sabl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div16]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_clkgen3]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23_ctl]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_sabl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_inv]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` |  | caught |
 | `tests/test_unmet.py::test_check_catches_a_dropped_row` |  | caught |
+| `tests/test_views.py::test_damaged_kit_copy_is_caught` |  | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_sabl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div16]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_size_is_caught` |  | caught |
+| `tests/test_views.py::test_openroad_reads_library_lef_without_warning` |  | caught |
+| `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
+| `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-1 of 1 damaged copies caught.
+112 of 112 damaged copies caught.
