@@ -16,9 +16,10 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from .common import (KIT, SPICEINIT, Step, cell_arg, cell_build, kpex_exe, tool_env)
+from .common import (KIT, Step, cell_arg, cell_build, kpex_exe, tool_env)
 from .common import run as run_cmd
 from .netlist import subckt_ports
+from cedar.sim import ngspice
 
 
 def _logical_lines(text: str) -> list[str]:
@@ -154,7 +155,7 @@ def _val(s: str) -> float:
 def smoke_sim(netlist: Path, cell: str, ports: list[str], work: Path) -> tuple[bool, str]:
     """ngspice: load the subckt with the kit models (tt) and solve an operating point."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, work / ".spiceinit")
+    ngspice.write_spiceinit(work)
     conns = []
     for p in ports:
         if p.upper() == "VDD":

@@ -25,6 +25,19 @@ def env():
     return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
 
 
+# ngspice-45 evaluates the OSDI device models on its own thread count (variable num_threads, 2 by
+# default), whatever OMP_NUM_THREADS says: the second thread cost 28 % more CPU on a Liberty run here
+# (172 -> 123 CPU-s, cedar_tspc_div2 tt) and changed no written figure.  Our runs are parallel per job.
+SPICEINIT_EXTRA = "\n* CEDAR: one thread per ngspice (runs are parallel per make job / pytest worker)\nset num_threads=1\n"
+
+
+def write_spiceinit(workdir):
+    """The kit's .spiceinit (OSDI models, source paths) into workdir, with SPICEINIT_EXTRA appended."""
+    if not SPICEINIT.is_file():
+        raise SimError(f"kit .spiceinit not found: {SPICEINIT} (PDK_ROOT={PDK_ROOT})")
+    Path(workdir, ".spiceinit").write_text(SPICEINIT.read_text() + SPICEINIT_EXTRA)
+
+
 def prepare(deck_text, workdir, name="bench.cir", clean_glob=None):
     """Write the deck and the kit's .spiceinit into workdir; return the deck path."""
     wd = Path(workdir).resolve()
@@ -32,9 +45,7 @@ def prepare(deck_text, workdir, name="bench.cir", clean_glob=None):
     if clean_glob:
         for old in wd.glob(clean_glob):
             old.unlink()
-    if not SPICEINIT.is_file():
-        raise SimError(f"kit .spiceinit not found: {SPICEINIT} (PDK_ROOT={PDK_ROOT})")
-    shutil.copy(SPICEINIT, wd / ".spiceinit")
+    write_spiceinit(wd)
     deck = wd / name
     deck.write_text(deck_text)
     return deck

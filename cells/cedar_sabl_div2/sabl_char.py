@@ -4,7 +4,6 @@ Usage: python cells/cedar_sabl_div2/sabl_char.py [tt|ss]  -> build/char/cedar_sa
 """
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ import numpy as np
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 from cedar.char import analyse, config as C  # noqa: E402
+from cedar.sim import ngspice  # noqa: E402
 
 CELL = "cedar_sabl_div2"
 # last 200 ns of each 2 us hold (the Liberty leakage runs' settings, cedar/views/libbench.py)
@@ -33,7 +33,7 @@ def leakage(corner, netlist=None, outdir=None):
                  "@NETLIST@": str(netlist), "@OUT@": str(outdir / "leak.dat")}.items():
         t = t.replace(k, v)
     (outdir / "leak.cir").write_text(t)
-    shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
+    ngspice.write_spiceinit(outdir)
     p = subprocess.run(["ngspice", "-b", "leak.cir"], cwd=outdir, capture_output=True, text=True,
                        env=dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK))
     (outdir / "ngspice.log").write_text(p.stdout + p.stderr)

@@ -33,7 +33,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -44,6 +43,7 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 from cedar.char import analyse  # noqa: E402  (crossings, integrate, load)
 from cedar.char import config as C  # noqa: E402
+from cedar.sim import ngspice  # noqa: E402
 
 SABL = "cedar_sabl_div2"
 TSPC = "cedar_tspc_div2"
@@ -154,7 +154,7 @@ def run_bench(cell, dff_netlist, corner, load, outdir):
     cs, csb = LOADS[load]
     deck = outdir / "charge.cir"
     deck.write_text(render(cell, dff_netlist, corner, cs, csb, outdir))
-    shutil.copy(C.SPICEINIT, outdir / ".spiceinit")
+    ngspice.write_spiceinit(outdir)
     env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=outdir, env=env, capture_output=True, text=True)
     (outdir / "ngspice.log").write_text(p.stdout + p.stderr)
