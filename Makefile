@@ -83,6 +83,11 @@ build/%/pex.ok: build/%/gds.ok build/%/netlist.ok $(FLOW_SRC) | $(VENV_OK) $(VEN
 	$(PY) -m cedar.flow.pex $*
 	@touch $@
 
+# the kit reference sg13g2_dfrbp_1 extracted by the same klayout-pex step (measurement only)
+build/sg13g2_dfrbp_1_pex/pex.ok: cedar/flow/kitref.py cedar/flow/pex.py | $(VENV_OK) $(VENV_PEX_OK)
+	$(PY) -m cedar.flow.kitref
+	@touch $@
+
 # placement safety of the library: every pair of LIB_CELLS (and with kit inv_1 / dfrbp_1) abutted
 # in a row and in adjacent rows, all orientations: one kit DRC + net extraction (build/placement/)
 placement: $(LIB_CELLS:%=build/%/gds.ok) | $(VENV_OK)

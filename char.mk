@@ -6,14 +6,10 @@ CHAR_STAMPS := build/char/div2.ok build/char/divn.ok build/char/sabl_charge.ok b
 
 char: $(CHAR_STAMPS)
 
-# divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference (pre-layout), one session per corner
-build/char/div2.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok | $(VENV_OK)
-	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 --jobs 2
-	@touch $@
-
-# the same sweeps for the library's single-clock dividers only: what `make test` compares Liberty with
-build/char/div2_lib.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok | $(VENV_OK)
-	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 --jobs 2
+# divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference, pre-layout and extracted like our
+# cells (build/sg13g2_dfrbp_1_pex, cedar.flow.kitref), one session per cell and corner
+build/char/div2.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok build/sg13g2_dfrbp_1_pex/pex.ok | $(VENV_OK)
+	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 sg13g2_dfrbp_1_pex --jobs 4
 	@touch $@
 
 # divide-by-16 and the 2/3 prescaler (both moduli and switching): one search per cell and corner

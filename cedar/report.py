@@ -1,7 +1,8 @@
 """Datasheets from the characterisation JSONs: python -m cedar.report
 
-Writes reports/<cell>.md for every cell with build/char/<cell>/<corner>.json, and reports/comparison.md
-(TSPC against the reference sg13g2_dfrbp_1). Plots (PNG) go to build/char/<cell>/, never into reports/.
+Writes reports/<cell>.md of cedar_tspc_div2 and of the kit reference sg13g2_dfrbp_1 (pre-layout, and
+extracted like our cells: sg13g2_dfrbp_1_pex), and reports/comparison.md (TSPC against the extracted
+reference, the goals; against the pre-layout one, for information). Plots (PNG) go to build/char/<cell>/, never into reports/.
 Area: prBoundary (GDS layer 189/4) of build/<cell>/<cell>.gds; for the kit reference, of the kit GDS.
 """
 import json
@@ -60,8 +61,8 @@ def gds_boundary(path, cell, layer=PRB):
 
 
 def area_of(cell):
-    if cell == C.REF:
-        gds, src = KIT_GDS, "kit GDS prBoundary (189/4)"
+    if cell in (C.REF, C.REF_X):
+        gds, src, cell = KIT_GDS, "kit GDS prBoundary (189/4)", C.REF
     else:
         gds, src = C.BUILD / cell / f"{cell}.gds", f"build/{cell}/{cell}.gds prBoundary (189/4)"
     if not gds.is_file():
@@ -176,20 +177,25 @@ def write_cell(cell, res):
           "Area: " + (f"{area[0]} x {area[1]} um = {area[2]} um2 ({src})" if area else src), "",
           f"Pass/fail plot (generated, not committed): `{png.relative_to(C.REPO)}`" if png else "Plot: matplotlib missing, not drawn", ""]
     if cell == C.TSPC:
-        ref = load(C.REF)
-        if ref:
-            md += ["## Reference sg13g2_dfrbp_1 (toggle: D = Q_N, RESET_B high; same bench)", "", cell_table(ref), ""]
-            ra, rsrc = area_of(C.REF)
-            md += ["Area: " + (f"{ra[0]} x {ra[1]} um = {ra[2]} um2 ({rsrc})" if ra else rsrc), ""]
-            md += ["## Goal", "", goal_table(res, ref), ""]
+        refx, ref = load(C.REF_X), load(C.REF)
+        md += ["## Reference sg13g2_dfrbp_1 (toggle: D = Q_N, RESET_B high; same bench)", "",
+               "Extracted from the kit's GDS by the same klayout-pex step as our cells (`cedar.flow.kitref`):", "",
+               cell_table(refx), "", "The kit's pre-layout netlist, for comparison:", "", cell_table(ref), ""]
+        ra, rsrc = area_of(C.REF)
+        md += ["Area: " + (f"{ra[0]} x {ra[1]} um = {ra[2]} um2 ({rsrc})" if ra else rsrc), ""]
+        md += ["## Goal (extracted against extracted)", "", goal_table(res, refx), "",
+               "The same goals against the kit's pre-layout netlist (information):", "", goal_table(res, ref, info=True), ""]
     (REPORTS / f"{cell}.md").write_text("\n".join(md))
     return REPORTS / f"{cell}.md"
 
 
-def goal_table(t, r):
+def goal_table(t, r, info=False):
+    """Goals of the TSPC divider against reference results r; info=True: a second table for
+    information (its 'met?' column reads 'info', so it is not a goal of reports/unmet.md)."""
     ta, _ = area_of(C.TSPC)
     ra, _ = area_of(C.REF)
-    lines = ["| goal | corner | TSPC | dfrbp_1 | ratio | met? |", "|---|---|---|---|---|---|"]
+    ref_kind = next(iter(r.values()))["netlist_kind"]
+    lines = [f"| goal | corner | TSPC | dfrbp_1 ({ref_kind}) | ratio | met? |", "|---|---|---|---|---|---|"]
     for k in t:
         if k not in r:
             continue
@@ -211,6 +217,9 @@ def goal_table(t, r):
         lines.append(f"| area <= {GOAL_AREA:g} x | – | {ta[2]} um2 | {ra[2]} um2 | {q:.3f}x | {'yes' if q <= GOAL_AREA else 'no'} |")
     else:
         lines.append(f"| area <= {GOAL_AREA:g} x | – | {'no layout' if not ta else ta[2]} | {ra[2] if ra else '–'} | – | not measurable yet |")
+    if info:
+        lines = lines[:2] + [l[:l.rstrip(" |").rfind("| ") + 2] + "info: " + l[l.rstrip(" |").rfind("| ") + 2:]
+                             for l in lines[2:]]
     return "\n".join(lines)
 
 
@@ -221,14 +230,17 @@ def main(argv=None):
         REPORTS = Path(args[1])
     elif args:
         sys.exit("usage: python -m cedar.report [--out DIR]")
-    t, r = load(C.TSPC), load(C.REF)
+    t, r, rx = load(C.TSPC), load(C.REF), load(C.REF_X)
     REPORTS.mkdir(parents=True, exist_ok=True)
     done = []
-    for cell, res in ((C.TSPC, t), (C.REF, r)):
+    for cell, res in ((C.TSPC, t), (C.REF, r), (C.REF_X, rx)):
         done.append(write_cell(cell, res))
     md = ["# TSPC divide-by-two vs sg13g2_dfrbp_1 toggle", "",
-          f"TSPC netlist: {next(iter(t.values()))['netlist_kind']}; reference: {next(iter(r.values()))['netlist_kind']}.", "",
-          bench_text(t), "", goal_table(t, r), ""]
+          f"TSPC netlist: {next(iter(t.values()))['netlist_kind']}; reference: the kit's sg13g2_dfrbp_1 layout "
+          f"extracted by the same step ({next(iter(rx.values()))['netlist_kind']}, `cedar.flow.kitref`: "
+          "measurement only), and its pre-layout netlist beside it.", "",
+          bench_text(t), "", "## Extracted against extracted (the goals)", "", goal_table(t, rx), "",
+          "## Against the kit's pre-layout netlist (information)", "", goal_table(t, r, info=True), ""]
     (REPORTS / "comparison.md").write_text("\n".join(md))
     done.append(REPORTS / "comparison.md")
     for p in done:

@@ -18,7 +18,8 @@ CORNERS = {
 }
 
 TSPC = "cedar_tspc_div2"
-REF = "sg13g2_dfrbp_1"
+REF = "sg13g2_dfrbp_1"            # the kit's pre-layout netlist
+REF_X = "sg13g2_dfrbp_1_pex"       # the same cell extracted like ours (cedar.flow.kitref): goals are judged on it
 
 WARMUP_CYCLES = 8        # input cycles ignored at the start
 CHECK_CYCLES = 64        # consecutive input cycles that must divide correctly
@@ -32,4 +33,5 @@ CLK_LOW_FRAC, CLK_HIGH_FRAC = 0.1, 0.9   # clock at the cell pin must swing past
 
 
 # toggle-rate search per cell: (lowest frequency = ENERGY_FREQ, cap the search must fail below)
-SEARCH = {TSPC: (ENERGY_FREQ, 12e9), REF: (ENERGY_FREQ, 6e9), "cedar_sabl_div2": (ENERGY_FREQ, 3.5e9)}
+SEARCH = {TSPC: (ENERGY_FREQ, 12e9), REF: (ENERGY_FREQ, 6e9), REF_X: (ENERGY_FREQ, 6e9),
+          "cedar_sabl_div2": (ENERGY_FREQ, 3.5e9)}

@@ -77,6 +77,15 @@ offsets, in one layout: one kit DRC and one hierarchical net extraction, which m
 two cells.  `tests/test_placement.py` runs the extraction on all pairs and shows that a damaged copy
 (a stub moved back to the edge, a full-height spine) is caught.
 
+## The kit reference
+
+Our cells are compared with the kit's `sg13g2_dfrbp_1` wired as a toggle, on the same bench.  The goals
+(`reports/comparison.md`) are judged against its layout extracted by the same klayout-pex step as our
+cells (`cedar/flow/kitref.py`, `build/sg13g2_dfrbp_1_pex/`: the kit GDS and CDL of that one cell, for
+measurement only, subckt renamed `sg13g2_dfrbp_1_pex`); the kit's pre-layout netlist stays beside it
+for information.  Extracted, it toggles at 2.94 GHz tt / 1.80 GHz ss (pre-layout 3.61 / 2.21) and
+takes 67.0 / 52.8 fJ per input cycle at 1 GHz (pre-layout 54.0 / 42.7).
+
 ## Toggle rate
 
 The maximum toggle rate of a divider is found by search in one ngspice session per cell and corner
@@ -146,7 +155,7 @@ worker).  No test repeats a run of `make char`: they read its JSON (division at 
 min_period against the measured toggle rate, the intact SABL charge bench); what they simulate is
 damaged copies, the Verilog-vs-extracted equivalence, one re-simulated Liberty arc per cell and corner
 and the regeneration of every Liberty file.  `tests/test_reports.py` regenerates `reports/study.md`,
-`reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md` and every datasheet
+`reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
 one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each
 stage's time, a table of stage times and, at its end, `reports/unmet.md`: the one list of figures the

@@ -31,6 +31,23 @@ Pass/fail plot (generated, not committed): `build/char/cedar_tspc_div2/fsweep.pn
 
 ## Reference sg13g2_dfrbp_1 (toggle: D = Q_N, RESET_B high; same bench)
 
+Extracted from the kit's GDS by the same klayout-pex step as our cells (`cedar.flow.kitref`):
+
+| | tt | ss |
+|---|---|---|
+| corner | tt (mos_tt, 1.2 V, 27 C) | ss (mos_ss, 1.08 V, 125 C) |
+| netlist | extracted (klayout-pex 2.5D) | extracted (klayout-pex 2.5D) |
+| max toggle rate (input) | 2.94 GHz | 1.80 GHz |
+| first failing frequency | 2.95 GHz: invalid level at cycle 0 (Q=0.593 V) | 1.81 GHz: invalid level at cycle 1 (Q=0.499 V) |
+| clock full swing at cell pin up to | 3.84 GHz | 1.96 GHz |
+| energy / input cycle, cell, @ 1.00 GHz | 67.0 fJ | 52.8 fJ |
+| energy / input cycle, clock driver, @ 1.00 GHz | 63.7 fJ | 51.6 fJ |
+| energy / input cycle, cell, @ max rate | 63.6 fJ | 50.7 fJ |
+| clock-to-Q @ 1.00 GHz (50 %): Q rise / Q fall / mean | 214.5 ps / 203.1 ps / 208.8 ps | 336.3 ps / 322.5 ps / 329.4 ps |
+| CLK 10-90 % rise at cell pin @ 1.00 GHz | 23.7 ps | 29.7 ps |
+
+The kit's pre-layout netlist, for comparison:
+
 | | tt | ss |
 |---|---|---|
 | corner | tt (mos_tt, 1.2 V, 27 C) | ss (mos_ss, 1.08 V, 125 C) |
@@ -46,14 +63,26 @@ Pass/fail plot (generated, not committed): `build/char/cedar_tspc_div2/fsweep.pn
 
 Area: 13.92 x 3.78 um = 52.6176 um2 (kit GDS prBoundary (189/4))
 
-## Goal
+## Goal (extracted against extracted)
 
-| goal | corner | TSPC | dfrbp_1 | ratio | met? |
+| goal | corner | TSPC | dfrbp_1 (extracted (klayout-pex 2.5D)) | ratio | met? |
 |---|---|---|---|---|---|
-| toggle rate >= 2.5x | tt | 5.27 GHz | 3.61 GHz | 1.46x | no |
-| less energy / cycle (cell) @ 1.00 GHz | tt | 25.9 fJ | 54.0 fJ | 0.48x | yes |
-| (info) cell + clock driver @ 1.00 GHz | tt | 93.3 fJ | 117.0 fJ | 0.80x | yes |
-| toggle rate >= 2.5x | ss | 3.30 GHz | 2.21 GHz | 1.49x | no |
-| less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 42.7 fJ | 0.48x | yes |
-| (info) cell + clock driver @ 1.00 GHz | ss | 75.7 fJ | 93.8 fJ | 0.81x | yes |
+| toggle rate >= 2.5x | tt | 5.27 GHz | 2.94 GHz | 1.79x | no |
+| less energy / cycle (cell) @ 1.00 GHz | tt | 25.9 fJ | 67.0 fJ | 0.39x | yes |
+| (info) cell + clock driver @ 1.00 GHz | tt | 93.3 fJ | 130.7 fJ | 0.71x | yes |
+| toggle rate >= 2.5x | ss | 3.30 GHz | 1.80 GHz | 1.83x | no |
+| less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 52.8 fJ | 0.39x | yes |
+| (info) cell + clock driver @ 1.00 GHz | ss | 75.7 fJ | 104.4 fJ | 0.72x | yes |
 | area <= 0.25 x | – | 23.5872 um2 | 52.6176 um2 | 0.448x | no |
+
+The same goals against the kit's pre-layout netlist (information):
+
+| goal | corner | TSPC | dfrbp_1 (kit netlist sg13g2_stdcell.spice (pre-layout)) | ratio | met? |
+|---|---|---|---|---|---|
+| toggle rate >= 2.5x | tt | 5.27 GHz | 3.61 GHz | 1.46x | info: no |
+| less energy / cycle (cell) @ 1.00 GHz | tt | 25.9 fJ | 54.0 fJ | 0.48x | info: yes |
+| (info) cell + clock driver @ 1.00 GHz | tt | 93.3 fJ | 117.0 fJ | 0.80x | info: yes |
+| toggle rate >= 2.5x | ss | 3.30 GHz | 2.21 GHz | 1.49x | info: no |
+| less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 42.7 fJ | 0.48x | info: yes |
+| (info) cell + clock driver @ 1.00 GHz | ss | 75.7 fJ | 93.8 fJ | 0.81x | info: yes |
+| area <= 0.25 x | – | 23.5872 um2 | 52.6176 um2 | 0.448x | info: no |

@@ -6,8 +6,8 @@ is missing here.
 
 | what | target | measured | where measured |
 |---|---|---|---|
-| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (tt) | >= 2.5x | 1.46x (5.27 vs 3.61 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
-| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 (ss) | >= 2.5x | 1.49x (3.30 vs 2.21 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
+| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 extracted like ours (tt) | >= 2.5x | 1.79x (5.27 vs 2.94 GHz; 1.46x against the pre-layout 3.61 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
+| cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 extracted like ours (ss) | >= 2.5x | 1.83x (3.30 vs 1.80 GHz; 1.49x against the pre-layout 2.21 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_tspc_div2 area vs sg13g2_dfrbp_1 | <= 0.25x | 0.448x | reports/comparison.md, reports/cedar_tspc_div2.md |
 | dual-rail dividers (cedar_tdpl_div2, cedar_crtdpl_div2) in LIB_CELLS with Liberty min_period checked against the generator-driven toggle rate | in the library, checked in CI | not in LIB_CELLS (issue 16) | Makefile LIB_CELLS, tests/test_liberty_dualrail.py |
 | `.ci/run` wall time pinned to two cores (`taskset -c 0,1 bash .ci/run`) | <= 60 min | not run pinned; a clean-clone run on 8 cores took 238 CPU-min (33.2 min wall, /usr/bin/time), so 2 cores need at least 119 min: past CI's 120-min limit once the overheads are added | .ci/run stage table, README |
