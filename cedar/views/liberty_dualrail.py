@@ -466,11 +466,12 @@ def _ff_valid_all(b, d):
     return bool(len(ts) >= 3 and (bq >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
 
 
-def _pins_in(r, clock=None, min_period=None):
+def _pins_in(r, clock=None, min_period=None, clocks=()):
+    """Input pins; `clock` (and every pin of `clocks`) is a clock pin, `clock` carries min_period."""
     Lx = []
     for p, (cr, cf) in sorted(r["caps"].items()):
         Lx += [f"    pin ({p}) {{", "      direction : input;"]
-        if p == clock:
+        if p == clock or p in clocks:
             Lx.append("      clock : true;")
         Lx += [f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
                f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};"]
@@ -509,7 +510,8 @@ def body_inv(cell, r):
 def body_ff(cell, r):
     div = "div2" in cell
     Lx = ["    ff (IQ, IQN) {", '      clocked_on : "!EVAL";', f'      next_state : "{"IQN" if div else "D"}";', "    }"]
-    Lx += _pins_in(r, clock="EVAL", min_period=r["min_period"])
+    # every phase pin is a clock (the generator's phases: pre-charge / discharge are no data)
+    Lx += _pins_in(r, clock="EVAL", min_period=r["min_period"], clocks=set(PIN_PHASE) & set(r["caps"]))
     for o in ("Q", "Q_B"):
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{"IQ" if o == "Q" else "IQN"}";',
                f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]

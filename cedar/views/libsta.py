@@ -22,7 +22,9 @@ def sta_check(cell, lib_path, period_ns=None, slew_ns=None, load_pf=MINPER_LOAD_
     dirs = {p: d for p, d in pin_directions(cell).items() if p not in POWER}
     lib = read(lib_path)
     c = lib.cell(cell)
-    clocks = [g.args[0] for g in c.sub("pin") if g.get("clock") == "true"]
+    # the clock pin that carries min_period first (a dual-rail cell has several phase clock pins)
+    clocks = sorted((g.args[0] for g in c.sub("pin") if g.get("clock") == "true"),
+                    key=lambda n: c.one("pin", n).get("min_period") is None)
     wd = Path(workdir or tempfile.mkdtemp(prefix="sta_"))
     wd.mkdir(parents=True, exist_ok=True)
     ports = sorted(dirs)

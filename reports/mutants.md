@@ -18,6 +18,9 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_crtdpl_div2]` |  | caught |
 | `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_tdpl_div2]` |  | caught |
 | `tests/test_equiv.py::test_comparison_catches_a_wrong_model` | Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree. | caught |
+| `tests/test_kitref.py::test_reference_without_a_transistor_is_caught` | Damaged copy: one extracted transistor removed -> the width comparison fails. | caught |
+| `tests/test_libcheck.py::test_missing_hold_arc_is_caught` | Damaged copy: the hold_rising arc of a flip-flop's D removed. | caught |
+| `tests/test_libcheck.py::test_negative_leakage_is_caught` | Damaged copy: cell_leakage_power made negative. | caught |
 | `tests/test_libcheck.py::test_output_without_arc_is_caught` | Damaged copy: an output pin's timing groups renamed away (no arc left). | caught |
 | `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_presc23]` |  | caught |
 | `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_sabl_div2]` |  | caught |
@@ -118,4 +121,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-112 of 112 damaged copies caught.
+115 of 115 damaged copies caught.
