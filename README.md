@@ -113,12 +113,12 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clone, 8 cores, nothing else running, 16 Dec 2026): `.ci/run` **33.2 min** wall,
-238 CPU-min (`/usr/bin/time`): venv+cells+pex 65 s, `make -j8 char block` 1069 s (the divide-by-16
-search at tt and the dual-rail divider sweeps are the long poles; the block 233 s beside them),
-`make test` 860 s (332 tests on 8 pytest workers; the Liberty regeneration of 16 files is the longest
-file).  Per cell DRC (cell + 3 arrays) 19-55 s, LVS 5-8 s, PEX 8-17 s.  On two cores the same work
-needs at least 119 min (238 CPU-min / 2): see `reports/unmet.md`.
+Measured here (clean clone, 8 cores, nothing else running, 16 Dec 2026, final commit of session 4):
+`.ci/run` **31.2 min** wall, 227 CPU-min (`/usr/bin/time`): venv+cells+pex 79 s, `make -j8 char block`
+984 s (the divide-by-16 search at tt and the dual-rail divider sweeps are the long poles; the block
+about 4 min beside them), `make test` 808 s (336 tests on 8 pytest workers; the Liberty regeneration
+of 16 files is the longest file).  Per cell DRC (cell + 3 arrays) 19-55 s, LVS 5-8 s, PEX 8-17 s.
+On two cores the same work needs at least 113 min (227 CPU-min / 2): see `reports/unmet.md`.
 
 ## Cells (all in `CELLS`: xschem source, generated layout, kit DRC/LVS, extraction)
 
