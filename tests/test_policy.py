@@ -27,4 +27,4 @@ def test_no_skip_markers_in_tests():
 def test_a_marker_is_caught(tmp_path):
     """Damaged copy: a test module with a skip marker in a folder of its own is found."""
     (tmp_path / "test_x.py").write_text("import pytest\n\n@pytest." + "mark." + "skip\ndef test_a():\n    pass\n")
-    assert markers_in(tmp_path) == ["test_x.py:3: @pytest.mark.skip"]
+    assert markers_in(tmp_path) == ["test_x.py:3: @" + MARKERS[1].replace("mark.", "pytest.mark.")]
