@@ -223,13 +223,19 @@ def goal_table(t, r, info=False):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    global REPORTS
+def out_dir(argv, default, prog):
+    """The report folder of a writer's command line `[--out DIR]` (default: reports/); exits on anything else."""
     args = list(sys.argv[1:] if argv is None else argv)
     if args[:1] == ["--out"] and len(args) == 2:
-        REPORTS = Path(args[1])
-    elif args:
-        sys.exit("usage: python -m cedar.report [--out DIR]")
+        return Path(args[1])
+    if args:
+        sys.exit(f"usage: python -m {prog} [--out DIR]")
+    return default
+
+
+def main(argv=None):
+    global REPORTS
+    REPORTS = out_dir(argv, REPORTS, "cedar.report")
     t, r, rx = load(C.TSPC), load(C.REF), load(C.REF_X)
     REPORTS.mkdir(parents=True, exist_ok=True)
     done = []
