@@ -101,12 +101,13 @@ report: char | $(VENV_OK)
 	$(PY) -m cedar.datasheet
 
 # `make test` first makes every run the tests read (each a stamp, side by side under make -j): the
-# characterisation behind the reports (char.mk) and the OpenROAD block (views.mk); then pytest runs
+# characterisation behind the reports (char.mk), the OpenROAD block and the regenerated Liberty
+# (views.mk); then pytest runs
 # its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
 # repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
 # (nproc obeys OMP_NUM_THREADS, which this Makefile exports as 1: ask without it)
 TEST_JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
-test: venv cells pex char block
+test: venv cells pex char block libregen
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 clean:

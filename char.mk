@@ -32,7 +32,8 @@ build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok cells/cedar_sabl_div2/sabl
 	@touch $@
 
 # supply charge per data pair of the TDPL / CRTDPL inverters, balanced (5f/5f) and unbalanced (5f/10f):
-# one stamp (JSON) per cell, corner and load, so `make -j` runs them side by side
+# one stamp (JSON) per cell, corner and load, so `make -j` runs them side by side; the waveform is kept
+# beside it (tests/test_clkgen.py checks the phases of the extracted generator on it)
 DPA_JSON := $(foreach c,cedar_tdpl_inv cedar_crtdpl_inv,$(foreach k,tt ss,$(foreach l,5f 10f,build/char/dpa/$(c)_$(k)_$(l).json)))
 dpa_cell = $(word 1,$(subst _tt_, ,$(subst _ss_, ,$(notdir $(1)))))
 dpa_corner = $(if $(findstring _tt_,$(notdir $(1))),tt,ss)
@@ -41,7 +42,7 @@ $(DPA_JSON): build/char/dpa/%.json: build/cedar_tdpl_inv/pex.ok build/cedar_crtd
 	@mkdir -p $(@D)
 	@echo "[dpa] $(call dpa_cell,$@) corner $(call dpa_corner,$@) loads Y=5f Y_B=$(call dpa_load,$@)"
 	$(PY) -m cedar.char.dpa $(call dpa_cell,$@) --corner $(call dpa_corner,$@) --mode extracted --cy 5f \
-	  --cyb $(call dpa_load,$@) --json $@
+	  --cyb $(call dpa_load,$@) --json $@ --keep --workdir $(@:.json=)
 build/char/dpa_inv.ok: $(DPA_JSON)
 	@touch $@
 

@@ -41,6 +41,14 @@ $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
 	$(PY) -m cedar.views.liberty $(call lib_cell,$*) --corners $(call lib_corner,$*)
 	$(PY) -m cedar.views.libcheck views/lib/$*.lib
 	@mkdir -p $(@D); touch $@
+# the same files regenerated into build/lib/regen (not views/lib) for CI's comparison with the committed
+# ones (tests/test_liberty.py): one make job per file, beside the characterisation
+LIB_REGEN := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/regen/$(c)_$(k).lib))
+.PHONY: libregen
+libregen: $(LIB_REGEN)
+$(LIB_REGEN): build/lib/regen/%.lib: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
+	@mkdir -p $(@D); echo "[libregen] $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*.log)"
+	$(PY) -m cedar.views.liberty $(call lib_cell,$*) --corners $(call lib_corner,$*) --out-dir build/lib/regen > build/lib/regen/$*.log 2>&1 || { tail -20 build/lib/regen/$*.log; exit 1; }
 lib_corner = $(lastword $(subst _, ,$(1)))
 lib_cell = $(patsubst %_$(call lib_corner,$(1)),%,$(1))
 # a dual-rail cell is driven by the extracted generator: its Liberty needs both extractions

@@ -8,7 +8,10 @@ rows, same words) and the list of its numbers, compared pairwise.
 Tolerance (the one place it is stated): REL_TOL = 1 % of the committed value.  A number printed with
 few digits cannot be compared at 1 % (0.42 GHz printed from 0.4249 or 0.4251 differ by a whole last
 digit), so a difference of one unit in the last printed digit is also accepted: that is the
-resolution of the printed figure, not noise.  No figure needs more today.
+resolution of the printed figure, not noise.  No figure needs more today.  The regenerated Liberty
+files are compared the same way (tests/test_liberty.py): ngspice is not bit-for-bit repeatable on
+every figure (the ss leakage of cedar_tspc_div16, a dynamic node decaying at 125 C, read 7882.2 and
+7872.7 nW in two runs of the same deck: 0.12 %).
 
     python -m cedar.reportcheck COMMITTED REGENERATED     exits 1 and lists every difference
 """

@@ -39,7 +39,9 @@ def layer(name):
     return LAYERS[name if "." in name else name + ".drawing"]
 
 
-RULES = json.loads((KLAYOUT_TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+_DECK = json.loads((KLAYOUT_TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())
+RULES = _DECK["drc_rules"]
+GRID = RULES["grid"]          # manufacturing grid (um): every drawn coordinate is a multiple of it
 
 
 # The deck's JSON names Metal2..Metal5 rules 'Mn_*' and Via2..Via4 rules 'Vn_*'; the endcap
@@ -98,7 +100,7 @@ PMOS_Y1 = 3.26                                 # PMOS Activ top; bottom = PMOS_Y
 # orientation keep the full spacing; and at least the layer's full minimum spacing off the rail
 # bands (RAIL_W wide about y = 0 and y = ROW_H), where the kit's power grid (ORFS pdn.tcl) drops
 # its Via1..TopVia1 stacks on the Metal1 rails.
-def _snap_up(v, grid=0.005):
+def _snap_up(v, grid=GRID):
     import math
     return round(math.ceil(v / grid - 1e-6) * grid, 3)
 

@@ -1,5 +1,6 @@
-"""Shared fixtures: each cell rebuilt from source into a temporary directory, and the slow
-sign-off runs (kit DRC/LVS, kpex) started together in a thread pool so the tests only wait."""
+"""Shared fixtures: each cell as this run's `make cells pex` built it from source (build/<cell>/:
+layout, xschem netlists, extraction), and the slow sign-off runs (kit DRC/LVS, damaged copies) started
+together in a thread pool so the tests only wait."""
 from __future__ import annotations
 
 import os
@@ -32,17 +33,20 @@ CELLS = _cells()
 
 
 def build_cell(cell: str, out: Path) -> dict:
-    """Run the generator and xschem for `cell` into `out`; return the file paths."""
+    """The cell's files from this run's `make cells pex` (build/<cell>/, rebuilt from source on a
+    clean clone), and `out` for the sign-off runs; a missing step fails with the make target."""
+    b = common.cell_build(cell)
+    for stamp in ("gds.ok", "netlist.ok", "pex.ok"):
+        assert (b / stamp).is_file(), f"{b / stamp} missing: make cells pex"
     out.mkdir(parents=True, exist_ok=True)
-    gds = out / f"{cell}.gds"
-    env = common.tool_env()
-    env["PYTHONPATH"] = str(REPO) + os.pathsep + env.get("PYTHONPATH", "")
-    p = subprocess.run([sys.executable, str(REPO / "cells" / cell / "layout.py"), str(gds)],
-                       cwd=REPO, env=env, capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0 and gds.exists(), f"layout.py failed:\n{p.stdout}\n{p.stderr}"
-    ok, msgs = netlist.build(cell, out)
-    assert ok, msgs
-    return {"gds": gds, "cdl": out / f"{cell}.cdl", "spice": out / f"{cell}.spice", "dir": out}
+    return {"gds": b / f"{cell}.gds", "cdl": b / f"{cell}.cdl", "spice": b / f"{cell}.spice", "dir": out,
+            "build": b}
+
+
+def _step_result(log: Path):
+    """(ok, notes) of a step's log written by cedar.flow.common.Step."""
+    lines = log.read_text().splitlines()
+    return bool(lines) and ": PASS (" in lines[0], lines[1:]
 
 
 class Signoff:
@@ -55,7 +59,7 @@ class Signoff:
         self.futures = {
             "drc": pool.submit(drc.check_cell, cell, gds, d / "drc"),
             "lvs": pool.submit(lvs.run, gds, cdl, cell, d / "lvs"),
-            "pex": pool.submit(pex.run, gds, cdl, files["spice"], cell, d / "pex"),
+            "pex": pool.submit(_step_result, files["build"] / "pex.log"),
         }
         mdir = d / "mutants"
         mdir.mkdir(exist_ok=True)

@@ -5,7 +5,7 @@ damaged layout (swap drawn in the generator) failing LVS.
 Needs `make CELLS="cedar_clkgen3 cedar_tdpl_inv" pex` (extracted netlists in build/<cell>/pex/);
 no fallback to the schematic netlists."""
 import importlib.util
-import subprocess
+import json
 import sys
 from pathlib import Path
 
@@ -46,8 +46,15 @@ def _run(tmp, gen=None, corner="tt"):
 
 
 @pytest.fixture(scope="module")
-def intact(tmp_path_factory):
-    return _run(tmp_path_factory.mktemp("gen_ok"))
+def intact():
+    """The characterisation's own run (this CI run's `make char`): cedar_tdpl_inv at tt on the
+    extracted netlists, balanced 5 fF loads, its waveform kept."""
+    js = dpa.BUILD / "char" / "dpa" / "cedar_tdpl_inv_tt_5f.json"
+    assert js.is_file(), f"{js} missing: make char"
+    r = json.loads(js.read_text())
+    assert r["mode"] == "extracted" and r.get("wave"), r.get("wave")
+    r["phase_ok"], r["phase_rows"] = dpa.phase_check(wave.load(Path(r["wave"])), r["vdd"], 1 / dpa.FREQ)
+    return r
 
 
 def test_extracted_generator_intact(intact):

@@ -1,7 +1,8 @@
 """Demonstrators (issue 8) on their extracted netlists at tt and ss: the divide-by-16 divides by 16
 for 64 output periods, the 2/3 prescaler divides by 3 (MC high) then by 2 (MC low) then by 3 again,
 64 output cycles each (cedar.char.divn's checks): read from the max-frequency searches of `make char`
-(this run's JSON), which pass FREQ on their way up; and a damaged prescaler is caught (simulated here)."""
+(this run's JSON), whose lowest frequency FREQ is always run with the full check; and a damaged
+prescaler is caught (simulated here, on the search's short prefix: its first segment already fails)."""
 import json
 import re
 
@@ -14,10 +15,10 @@ from cedar.char import config as C
 FREQ = {"cedar_presc23": 0.5e9, "cedar_tspc_div16": 1e9}
 
 
-def run(cell, corner, netlist, wd):
+def run(cell, corner, netlist, wd, nseg=divn.OUT_CYCLES):
     vdd = C.CORNERS[corner][1]
     f = FREQ[cell]
-    return divn.analyse(cell, divn.run_points(cell, corner, netlist, "extracted", [f], wd)[f], f, vdd)
+    return divn.analyse(cell, divn.run_points(cell, corner, netlist, "extracted", [f], wd, nseg=nseg)[f], f, vdd, nseg)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -30,7 +31,10 @@ def test_demonstrator_divides(cell, corner):
     assert d["netlist"].startswith("extracted"), d["netlist"]
     low = [p for p in d["points"] if p["f"] <= FREQ[cell]]
     assert low and all(p["pass"] for p in low), low
+    assert any(p["f"] == FREQ[cell] and p["check"] == "full" for p in low), f"no full check at {FREQ[cell]}: {low}"
     assert d["fmax_hz"] >= FREQ[cell], d["fmax_hz"]
+    top = [p for p in d["points"] if p["f"] == d["fmax_hz"] and p["check"] == "full"]
+    assert top and top[0]["pass"], f"the figure {d['fmax_hz']} has no passing full check"
 
 
 def test_prescaler_without_its_and_branch_is_caught(tmp_path):
@@ -42,5 +46,5 @@ def test_prescaler_without_its_and_branch_is_caught(tmp_path):
     assert len(bad) == 1, "device xctl/MNA1 not found by name in the extracted netlist"
     damaged = tmp_path / "presc_damaged.spice"
     damaged.write_text("\n".join(l for l in text.splitlines() if l not in bad) + "\n")
-    r = run("cedar_presc23", "tt", damaged, tmp_path / "sim")
+    r = run("cedar_presc23", "tt", damaged, tmp_path / "sim", nseg=divn.SHORT_OUT_CYCLES)
     assert not r["pass"] and "divide-by-3" in r["reason"], r

@@ -2,6 +2,7 @@
 the damaged copies of issues 4 and 5.  Uses the xschem netlists in build/<cell>/ (make cells),
 simulated with the kit models through cedar.char.dpa.  Every check compares against an intact
 run of the same bench, so each can fail."""
+import json
 import re
 import subprocess
 import sys
@@ -80,8 +81,15 @@ def _drop_recycler(body):
 @pytest.mark.parametrize("mode", ["schematic", "extracted"])
 def test_crtdpl_without_recycler_is_caught(mode, tmp_path):
     """mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR
-    removed, driven by the extracted generator (build/<cell>/pex, make pex)."""
-    good = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "good", nbits=NB)
+    removed, driven by the extracted generator (build/<cell>/pex, make pex); the intact figures are
+    the characterisation's own run (`make char`, build/char/dpa/cedar_crtdpl_inv_tt_5f.json)."""
+    if mode == "extracted":
+        js = dpa.BUILD / "char" / "dpa" / "cedar_crtdpl_inv_tt_5f.json"
+        assert js.is_file(), f"{js} missing: make char"
+        good = json.loads(js.read_text())
+        assert good["mode"] == "extracted"
+    else:
+        good = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "good", nbits=NB)
     _pairs_present(good)
     assert good["func_fail"] == 0
     dut = dpa.mutate(dpa.netlist("cedar_crtdpl_inv", mode), "cedar_crtdpl_inv",

@@ -2,10 +2,12 @@
 
 Damaged copy: the evaluate clocks of the two dual-rail inverters given the same polarity (the second
 inverter's evaluate foot and pre-charge / equaliser gate on EVAL instead of the local EVB = not EVAL).
-Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge) and the damaged
-extracted copy does not; the damaged layout (drawn with same_polarity=True) fails LVS.
+Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge; read from this
+run's `make char` sweep, build/char/<cell>/sweep_tt.json) and the damaged extracted copy does not
+(simulated here, DAMAGED_CHECK cycles: it fails at once); the damaged layout (drawn with
+same_polarity=True) fails LVS.
 Needs `make CELLS="cedar_clkgen3 cedar_tdpl_div2 cedar_crtdpl_div2" pex`; no schematic fallback."""
-import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -17,6 +19,7 @@ from cedar.char import dualrail_ff as ff  # noqa: E402
 from cedar.char import dpa  # noqa: E402
 
 F = 2e8          # inside the generator's valid range at tt
+DAMAGED_CHECK = 8
 I2_CLOCKED = {"cedar_tdpl_div2": ("XMN8A", "XMN8B", "XMP6", "XMP7"),
               "cedar_crtdpl_div2": ("XMN8A", "XMN8B", "XMPR2")}
 
@@ -37,12 +40,15 @@ def _same_polarity(names):
 
 @pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
 def test_divides_intact_and_not_damaged(cell, tmp_path):
-    ok = ff.sweep(cell, "tt", "extracted", [F], workdir=tmp_path / "ok")["rows"][0]
-    assert ok["ok"], ok["first_fail"]
+    js = ff.BUILD / "char" / cell / "sweep_tt.json"
+    assert js.is_file(), f"{js} missing: make char"
+    ok = next(r for r in json.loads(js.read_text())["rows"] if r["freq"] == F)
+    assert ok["ok"] and ok["fails"] == 0, ok["first_fail"]
     src = ff.netlist(cell, "extracted")
     bad_nl = dpa.mutate(src, cell, tmp_path / f"{cell}_same_pol.pex.spice", _same_polarity(I2_CLOCKED[cell]))
     assert bad_nl.read_text().count(" EVB ") < src.read_text().count(" EVB ")
-    bad = ff.sweep(cell, "tt", "extracted", [F], workdir=tmp_path / "bad", dut_netlist=bad_nl)["rows"][0]
+    bad = ff.sweep(cell, "tt", "extracted", [F], workdir=tmp_path / "bad", dut_netlist=bad_nl,
+                   check=DAMAGED_CHECK)["rows"][0]
     assert not bad["ok"], "damaged copy (both inverters on EVAL) still divides by two"
 
 

@@ -1,15 +1,18 @@
 """Equivalence of each cell's Verilog model with its extracted netlist, cycle by cycle (issue 3).
 
-The same stimulus drives both: ngspice runs the extracted netlist on the characterisation bench
-(clock through the kit driver chain; for the prescaler, MC switched between the moduli), the clock
-(and MC) edges it produced are measured at the cell pins and replayed with the same times into the
-Verilog model in Icarus (`iverilog -gspecify`, model delays from the typical Liberty).  Q is sampled
+The same stimulus drives both: the extracted netlist's run is the characterisation's own (`make char`,
+this CI run: the lowest frequency of each toggle-rate search, always run with the full check and kept
+as build/char/<cell>/<corner>/sweep_<f>.dat; the clock through the kit driver chain; for the
+prescaler, MC switched between the moduli); the clock (and MC) edges it produced are measured at the
+cell pins and replayed with the same times into the Verilog model in Icarus (`iverilog -gspecify`,
+model delays from the typical Liberty).  Q is sampled
 in both at every rising clock edge + 0.9 period.  The power-up state of a divider is undefined in
 silicon and in the model alike, so the two sequences are aligned once, on the first 3 x modulus
 samples (offset 0..modulus-1 of the model); after that every sample must agree.
 Corners: tt and ss (the model carries tt delays; at 1 GHz / 0.5 GHz the sample point is far from
 both edges).
 """
+import json
 import subprocess
 
 import numpy as np
@@ -19,20 +22,21 @@ from cedar.char import analyse, bench, divn
 from cedar.char import config as C
 
 REPO = C.REPO
-DIV2 = {"cedar_tspc_div2": 1e9, "cedar_sabl_div2": 0.5e9}
-DIVN = {"cedar_tspc_div16": 1e9, "cedar_presc23": 0.5e9}
+# the lowest frequency of each cell's toggle-rate search (cedar.char.config.SEARCH, cedar.char.divn.CELLS)
+DIV2 = {c: C.SEARCH[c][0] for c in ("cedar_tspc_div2", "cedar_sabl_div2")}
+DIVN = {c: divn.CELLS[c]["search"][0] for c in ("cedar_tspc_div16", "cedar_presc23")}
 MOD = {"cedar_tspc_div2": 2, "cedar_sabl_div2": 2, "cedar_tspc_div16": 16, "cedar_presc23": 3}
 
 
-def spice_run(cell, corner, f, wd):
-    netlist, kind = bench.netlist_for(cell, "extracted")
-    vdd = C.CORNERS[corner][1]
-    if cell in DIV2:
-        files = bench.run(cell, corner, netlist, kind, [f], wd)
-        d = analyse.load(files[f])
-    else:
-        d = analyse.load(divn.run_points(cell, corner, netlist, kind, [f], wd)[f])
-    return d, vdd
+def char_run(cell, corner, f):
+    """The characterisation's full-check run of `cell` at `f` (this CI run's `make char`)."""
+    js = C.BUILD / "char" / cell / f"{corner}.json"
+    assert js.is_file(), f"{js} missing: make char"
+    pts = [p for p in json.loads(js.read_text())["points"] if p["f"] == f and p.get("check", "full") == "full"]
+    assert pts and pts[0]["pass"], f"{cell} {corner}: no passing full-check point at {f / 1e9:g} GHz in {js}"
+    dat = C.BUILD / "char" / cell / corner / f"sweep_{bench.freq_token(f)}.dat"
+    assert dat.is_file(), f"{dat} missing: make char"
+    return analyse.load(dat), C.CORNERS[corner][1]
 
 
 def verilog_run(cell, d, vdd, f, wd):
@@ -99,7 +103,7 @@ def test_every_library_divider_is_compared():
 @pytest.mark.parametrize("cell", EQUIV_CELLS)
 def test_model_agrees_with_extracted(cell, corner, tmp_path):
     f = DIV2.get(cell) or DIVN[cell]
-    d, vdd = spice_run(cell, corner, f, tmp_path / "spice")
+    d, vdd = char_run(cell, corner, f)
     sp, vq = verilog_run(cell, d, vdd, f, tmp_path)
     skip = 40 if cell == "cedar_tspc_div16" else 8
     off, bad, n = compare(sp, vq, MOD[cell], skip)
@@ -110,8 +114,8 @@ def test_model_agrees_with_extracted(cell, corner, tmp_path):
 
 def test_comparison_catches_a_wrong_model(tmp_path):
     """Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree."""
-    d, vdd = spice_run("cedar_tspc_div2", "tt", 1e9, tmp_path / "spice")
-    sp, _ = verilog_run("cedar_tspc_div2", d, vdd, 1e9, tmp_path)
+    d, vdd = char_run("cedar_tspc_div2", "tt", DIV2["cedar_tspc_div2"])
+    sp, _ = verilog_run("cedar_tspc_div2", d, vdd, DIV2["cedar_tspc_div2"], tmp_path)
     wrong = ["1" if k % 3 == 0 else "0" for k in range(len(sp))]
     off, bad, n = compare(sp, wrong, 3, 8)
     assert off is None or bad

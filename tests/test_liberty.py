@@ -1,8 +1,11 @@
 """Liberty views (views/lib/<cell>_<corner>.lib, made by cedar/views/liberty.py from extracted-netlist
 ngspice runs): OpenSTA reads them and reports every arc; the Liberty min_period agrees with the
 measured max toggle rate (build/char/<cell>/<corner>.json, independent bench: kit inverter clock
-driver, inv_1 + 2 fF load) within 10 %; one arc per cell re-simulated lies within 10 % of its table
-value, and a damaged copy (one delay table halved) is caught by the same comparison."""
+driver, inv_1 + 2 fF load) within 10 %; every file is re-simulated in this CI run (`make libregen`:
+build/lib/regen/<cell>_<corner>.lib) and must equal the committed one; one arc per cell, as the
+regeneration measured it (build/lib/regen/<cell>_<corner>/measured.json, before the writer formats
+it), lies within 10 % of the committed table value, and a damaged copy (one delay table halved) is
+caught by the same comparison."""
 import json
 import re
 import shutil
@@ -13,6 +16,7 @@ import pytest
 from cedar.views import liberty as L
 from cedar.views import liberty_dualrail as D
 from cedar.views import liberty_tspc as LT
+from cedar.reportcheck import compare
 from cedar.views.lef import all_cells
 
 REPO = Path(__file__).resolve().parents[1]
@@ -112,24 +116,25 @@ def check_arc(cell, corner, lib_file, measured):
     return bad
 
 
-@pytest.fixture(scope="module")
-def resim(tmp_path_factory):
-    cache = {}
+REGEN = REPO / "build" / "lib" / "regen"
 
-    def get(cell, corner):
-        if (cell, corner) not in cache:
-            fn = LT.resimulate_arc if cell in LT.SPECS else L.resimulate_arc
-            cache[(cell, corner)] = fn(cell, corner, SLEW, LOAD,
-                                                     workdir=tmp_path_factory.mktemp(f"{cell}_{corner}"))
-        return cache[(cell, corner)]
-    return get
+
+def measured_arc(cell, corner):
+    """The clocked arc (or the ctl slice's A -> DB) at (SLEW, LOAD) as this run's regeneration measured
+    it: {'cell_rise': ns, ...}."""
+    f = REGEN / f"{cell}_{corner}" / "measured.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
+    m = json.loads(f.read_text())
+    (arc,) = m["arcs"].values()
+    i, j = m["slews"].index(SLEW), m["loads"].index(LOAD)
+    return {k: v[i][j] for k, v in arc.items()}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", [c for c in CELLS if L.SPECS[c]["kind"] in ("div2",) or c in LT.SPECS])
-def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim, tmp_path):
+def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, tmp_path):
     p = lib_path(cell, corner)
-    m = resim(cell, corner)
+    m = measured_arc(cell, corner)
     assert check_arc(cell, corner, p, m) == []
     bad = _damaged(p, tmp_path / p.name, cell)
     assert L.read(bad)   # still a valid Liberty
@@ -154,43 +159,29 @@ def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
     assert not L.sta_check(cell, broken, workdir=tmp_path / "b")["ok"], "a Liberty arc on a missing pin not caught"
 
 
-def _numbers(text):
-    """All numbers of a Liberty except the comment header (it holds the run date)."""
-    body = text.split("*/", 1)[1]
-    return [float(x) for x in re.findall(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])", body)]
-
-
-@pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    """Every (cell, corner) Liberty regenerated into a temporary folder, the views side by side (one
-    ngspice per job, as many jobs as this process may use cores)."""
-    import os
-    from concurrent.futures import ThreadPoolExecutor
-    out = tmp_path_factory.mktemp("lib_regen")
-    jobs = [(c, k) for c in REGEN_CELLS for k in CORNERS]
-    with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as ex:
-        futs = {j: ex.submit(L.generate, j[0], j[1], out_dir=out, workdir=out / "work" / f"{j[0]}_{j[1]}",
-                             log=lambda m: None) for j in jobs}
-    return {j: f.result()[0] for j, f in futs.items()}
+def regen_differences(committed: Path, regenerated: Path) -> list[str]:
+    """Every difference between a committed Liberty and its regeneration: the text with its numbers
+    taken out must be identical, every number within cedar.reportcheck's one tolerance (1 %, or one
+    unit of the last printed digit).  ngspice is not bit-for-bit repeatable on every figure: the
+    ss leakage of cedar_tspc_div16 (a dynamic node decaying at 125 C over the 2 us hold) read
+    7882.2 and 7872.7 nW in two regenerations of the same deck.  The date in the header is not compared."""
+    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
+    return compare(strip(committed.read_text()), strip(regenerated.read_text()), committed.name)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", REGEN_CELLS)
-def test_committed_liberty_equals_regenerated(cell, corner, regenerated):
-    """Full regeneration (fixture above).  ngspice here is deterministic run to run (same deck, one
-    thread), so the numbers must be identical as written (5 significant digits); only the date in
-    the header comment may differ, and the header is compared without it."""
+def test_committed_liberty_equals_regenerated(cell, corner):
+    """Full regeneration in this run (`make libregen`, one make job per file), compared figure by
+    figure (regen_differences)."""
     p = lib_path(cell, corner)
-    new = regenerated[(cell, corner)]
-    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
-    assert strip(new.read_text()) == strip(p.read_text())
-    assert _numbers(new.read_text()) == _numbers(p.read_text())
+    new = REGEN / f"{cell}_{corner}.lib"
+    assert new.is_file(), f"{new.relative_to(REPO)} missing: make libregen"
+    assert regen_differences(p, new) == []
 
 
 def test_regeneration_check_catches_a_damaged_copy(tmp_path):
     cell = CELLS[0]
     p = lib_path(cell, "tt")
     bad = _damaged(p, tmp_path / p.name, cell)
-    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
-    assert strip(bad.read_text()) != strip(p.read_text())
-    assert _numbers(bad.read_text()) != _numbers(p.read_text())
+    assert regen_differences(p, bad), "a Liberty with a delay table halved passed the regeneration check"

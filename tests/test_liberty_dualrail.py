@@ -1,8 +1,10 @@
 """Liberty views of the dual-rail family (views/lib/<cell>_<corner>.lib, made by
 cedar/views/liberty_dualrail.py from extracted-netlist ngspice runs, the dual-rail cells driven by the
 extracted cedar_clkgen3): OpenSTA reads each file and reports every arc; one arc per cell and corner
-(the first timing group, middle table point) re-simulated lies within 10 % of its table value, and a
-copy with that arc's cell_fall halved is caught by the same comparison; the dividers' min_period agrees
+(the first timing group, middle table point), as this run's regeneration measured it
+(build/lib/regen/<cell>_<corner>/measured.json, `make libregen`; test_liberty.py compares the whole
+regenerated file), lies within 10 % of its table value, and a copy with that arc's cell_fall halved is
+caught by the same comparison; the dividers' min_period agrees
 with the measured max toggle rate (build/char/<cell>/<corner>.json, generator-limited) within 10 %, and
 a copy with min_period halved is caught."""
 import json
@@ -100,23 +102,23 @@ def _damaged(src, dst):
     return dst
 
 
-@pytest.fixture(scope="module")
-def resim(tmp_path_factory):
-    cache = {}
-
-    def get(cell, corner):
-        if (cell, corner) not in cache:
-            cache[(cell, corner)] = D.resimulate_arc(cell, corner, LOAD, slew_ns=SLEW,
-                                                     workdir=tmp_path_factory.mktemp(f"{cell}_{corner}"))
-        return cache[(cell, corner)]
-    return get
+def measured_arcs(cell, corner):
+    """{pin: {table: ns}} at (SLEW, LOAD) as this run's regeneration measured them (the generator's
+    tables have a slew axis; the phase-driven cells' have one row, their slew being the generator's)."""
+    f = REPO / "build" / "lib" / "regen" / f"{cell}_{corner}" / "measured.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
+    m = json.loads(f.read_text())
+    j = m["loads"].index(LOAD)
+    i = m["slews"].index(SLEW) if m["slews"] else 0     # [] : one row, no slew axis
+    pick = lambda rows: rows[i][j]
+    return {o: {k: pick(v) for k, v in tabs.items()} for o, tabs in m["arcs"].items()}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, resim, tmp_path):
+def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, tmp_path):
     p = lib_path(cell, corner)
-    m = resim(cell, corner)
+    m = measured_arcs(cell, corner)
     assert check_arc(cell, p, m) == []
     bad = _damaged(p, tmp_path / p.name)
     assert L.read(bad)

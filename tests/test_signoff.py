@@ -1,5 +1,7 @@
-"""Sign-off of every cell from source: DRC clean (cell and abutment arrays), LVS match, PEX netlist
-usable in ngspice -- and damaged copies that DRC/LVS must catch."""
+"""Sign-off of every cell as this run's `make cells pex` built it from source: DRC clean (cell and
+abutment arrays, one kit DRC run per cell), LVS match, PEX netlist usable in ngspice -- and damaged
+copies that DRC/LVS must catch, including an abutment-only violation that DRC must place in the
+abutment layouts and not in the cell alone."""
 from __future__ import annotations
 
 import re
@@ -57,6 +59,34 @@ def test_drc_clean(cell, signoffs):
     assert set(res) == {cell, f"{cell}_array", f"{cell}_mirror", f"{cell}_kit"}
 
 
+def test_drc_places_an_abutment_violation_in_its_layout(tmp_path):
+    """Damaged copy: two Metal5 squares 0.05 um inside the left and right cell edges (legal in the
+    cell alone, too close to the next cell's in a row): the one combined DRC run must report M5.b
+    for the array and mirror layouts only, not for the cell or the kit-neighbour row."""
+    from cedar import tech
+    from cedar.flow import drc
+    cell = CELLS[0]
+    src = common.cell_build(cell) / f"{cell}.gds"
+    ly = db.Layout()
+    ly.read(str(src))
+    c = ly.cell(cell)
+    b = arrays.pr_box(ly, c)
+    m5 = ly.layer(*common.kit_layer("Metal5"))
+    assert c.bbox_per_layer(m5).empty(), "the cell already uses Metal5"
+    grid = int(round(tech.GRID / ly.dbu))
+    w = int(round(2 * tech.rule("M5.a") / ly.dbu))                  # twice the minimum width
+    inset = int(tech.rule("M5.b") / 4 / ly.dbu) // grid * grid      # on the grid; 2 x inset < the space
+    y = b.center().y
+    for x0 in (b.left + inset, b.right - inset - w):
+        c.shapes(m5).insert(db.Box(x0, y - w // 2, x0 + w, y + w // 2))
+    bad = tmp_path / f"{cell}.gds"
+    ly.write(str(bad))
+    ok, res = drc.check_cell(cell, bad, tmp_path / "drc")
+    assert not ok
+    assert res[cell] == {} and res[f"{cell}_kit"] == {}, res
+    assert res[f"{cell}_array"].get("M5.b") and res[f"{cell}_mirror"].get("M5.b"), res
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs_match(cell, signoffs):
     ok, info = signoffs(cell).result("lvs")
@@ -88,7 +118,7 @@ def test_pex_netlist(cell, signoffs):
     s = signoffs(cell)
     ok, notes = s.result("pex")
     assert ok, notes
-    out = s.files["dir"] / "pex" / f"{cell}.pex.spice"
+    out = s.files["build"] / "pex" / f"{cell}.pex.spice"
     assert netlist.subckt_ports(out, cell) == netlist.subckt_ports(s.files["spice"], cell)
     text = out.read_text()
     # same transistors: total W*m per (model, L); the layout may draw one schematic device as

@@ -6,13 +6,14 @@ from cedar.sim.wave import crossings, integrate, load  # noqa: F401 (re-exported
 from . import config as C
 
 
-def analyse(path, f, vdd):
-    """Check division edge by edge and measure energy and clock-to-Q on one transient.
+def analyse(path, f, vdd, check=C.CHECK_CYCLES):
+    """Check division edge by edge and measure energy and clock-to-Q on one transient (`check` cycles
+    checked: CHECK_CYCLES, or the search's short prefix).
 
     Q is sampled at each rising CLK crossing (50 % VDD, at the cell pin) + SAMPLE_FRAC * period.
     A sample is valid when below LOW_FRAC*VDD (0) or above HIGH_FRAC*VDD (1); otherwise it is 'X'.
-    Pass: CHECK_CYCLES consecutive input cycles after WARMUP_CYCLES, every sample valid and each
-    differing from the one before (CHECK_CYCLES + 1 samples, CHECK_CYCLES alternations).
+    Pass: `check` consecutive input cycles after WARMUP_CYCLES, every sample valid and each
+    differing from the one before (check + 1 samples, check alternations).
     """
     d = load(path)
     t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
@@ -20,14 +21,14 @@ def analyse(path, f, vdd):
     T = 1.0 / f
     r = {"f": f, "pass": False, "reason": ""}
     edges = crossings(t, clk, 0.5 * vdd, True)
-    need = C.WARMUP_CYCLES + C.CHECK_CYCLES + 1
+    need = C.WARMUP_CYCLES + check + 1
     # clock at the cell pin: must swing past CLK_LOW/CLK_HIGH in every checked cycle (else the driver, not the cell, limits)
     clk_ok = True
     if len(edges) < need:
         r["reason"] = f"only {len(edges)} clock edges at the cell pin (need {need})"
         r["clock_ok"] = False
         return r
-    chk = edges[C.WARMUP_CYCLES:C.WARMUP_CYCLES + C.CHECK_CYCLES + 1]
+    chk = edges[C.WARMUP_CYCLES:C.WARMUP_CYCLES + check + 1]
     for k in range(len(chk) - 1):
         m = (t >= chk[k]) & (t <= chk[k + 1])
         if clk[m].max() < C.CLK_HIGH_FRAC * vdd or clk[m].min() > C.CLK_LOW_FRAC * vdd:

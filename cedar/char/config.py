@@ -24,6 +24,7 @@ REF_X = "sg13g2_dfrbp_1_pex"       # the same cell extracted like ours (cedar.fl
 WARMUP_CYCLES = 8        # input cycles ignored at the start
 CHECK_CYCLES = 64        # consecutive input cycles that must divide correctly
 SIM_CYCLES = WARMUP_CYCLES + CHECK_CYCLES + 3
+SHORT_CHECK_CYCLES = 8   # the toggle-rate search's short prefix (cedar.char.search: two-level search)
 PTS_PER_CYCLE = 50      # max time step = period / this
 CLOAD = "2f"             # fixed cap on Q besides the inv_1 input
 ENERGY_FREQ = 1e9        # stated frequency for energy and clock-to-Q

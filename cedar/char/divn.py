@@ -11,8 +11,12 @@ with valid logic levels (< 0.2 VDD or > 0.8 VDD), for 64 output cycles in each c
   presc23: MC high (64 x 3 cycles, Q one cycle high in three), then MC low (64 x 2, alternate),
            then MC high again (64 x 3): this also checks switching both ways.  After each MC
            change SETTLE input cycles are allowed for the new modulus to take over.
-Max input frequency: cedar.char.search (coarse steps, then bisection to 1 %, one ngspice session).
-Energy per input cycle = cell supply charge x VDD over the checked cycles / cycles, at 1 GHz.
+Max input frequency: cedar.char.search (coarse steps, then bisection to 1 %, one ngspice session),
+two-level: the search runs the first SHORT_OUT_CYCLES output cycles of each segment (the same stimulus
+with a shorter modulus schedule, parameter nseg of the deck) and the highest such pass is confirmed
+with the full OUT_CYCLES check; the figure is a frequency whose full check passed.
+Energy per input cycle = cell supply charge x VDD over the checked cycles / cycles, at 1 GHz, from a
+full run (as is the lowest search frequency, which tests/test_demos.py and test_equiv.py read).
 
 Usage: python -m cedar.char.divn [--cells ...] [--corners tt ss] [--mode extracted|schematic]
 """
@@ -32,62 +36,68 @@ from .analyse import crossings, integrate, load
 WARM = 16
 SETTLE = 6
 OUT_CYCLES = 64
+SHORT_OUT_CYCLES = 8     # output cycles per segment in the search's short prefix runs
 
 
-# cell -> segments [(modulus, mc_level, n_input_cycles_checked)], search (lowest frequency, cap)
+# cell -> segments [(modulus, mc_level)] of nseg output cycles each, search (lowest frequency, cap)
 CELLS = {
-    "cedar_tspc_div16": dict(segments=[(16, 0, OUT_CYCLES * 16)], search=(1e9, 12e9)),
-    "cedar_presc23": dict(segments=[(3, 1, OUT_CYCLES * 3), (2, 0, OUT_CYCLES * 2), (3, 1, OUT_CYCLES * 3)],
-                          search=(0.5e9, 6e9)),
+    "cedar_tspc_div16": dict(segments=[(16, 0)], search=(1e9, 12e9)),
+    "cedar_presc23": dict(segments=[(3, 1), (2, 0), (3, 1)], search=(0.5e9, 6e9)),
 }
 
 
-def plan(cell):
-    """Input-cycle windows: list of (modulus, first_cycle, last_cycle_exclusive) checked, total cycles, MC edges."""
-    segs, cyc, windows, mc_edges = CELLS[cell]["segments"], WARM, [], []
+def plan(cell, nseg=OUT_CYCLES):
+    """Input-cycle windows: list of (modulus, first_cycle, last_cycle_exclusive) checked, total cycles,
+    MC edges [(cycle, level)], with nseg output cycles per segment."""
+    return _plan(cell, nseg, nseg)
+
+
+def _plan(cell, nseg, k):
+    """plan() with each cycle count as (constant, coefficient of nseg) when k is the string 'nseg'."""
+    lin = (lambda a, b: (a, b)) if k == "nseg" else (lambda a, b: a + b * k)
+    segs, cyc, windows, mc_edges = CELLS[cell]["segments"], (WARM, 0), [], []
     prev_mc = None
-    for mod, mc, n in segs:
+    for mod, mc in segs:
         if prev_mc is not None and mc != prev_mc:
-            mc_edges.append((cyc, mc))
-            cyc += SETTLE
+            mc_edges.append((lin(*cyc), mc))
+            cyc = (cyc[0] + SETTLE, cyc[1])
         elif prev_mc is None:
-            mc_edges.append((0, mc))
-        windows.append((mod, cyc, cyc + n))
-        cyc += n
-        prev_mc = mc
+            mc_edges.append((lin(0, 0), mc))
+        end = (cyc[0], cyc[1] + mod)
+        windows.append((mod, lin(*cyc), lin(*end)))
+        cyc, prev_mc = end, mc
     # the ripple divider's last output edges lag by several input cycles: simulate 2 output periods more
-    return windows, cyc + (2 * 16 + 8 if cell == "cedar_tspc_div16" else 2), mc_edges
+    tail = 2 * 16 + 8 if cell == "cedar_tspc_div16" else 2
+    return windows, lin(cyc[0] + tail, cyc[1]), mc_edges
 
 
-def mc_pwl(cell, vdd, f):
-    """PWL of the MC inverter's input (MC = its complement), switching half a cycle after a rising edge."""
-    _, _, edges = plan(cell)
-    T = 1.0 / f
+def mc_pwl(cell, vdd):
+    """PWL of the MC inverter's input (MC = its complement), switching half a cycle after a rising
+    edge: [(time expression in periods of the deck's nseg, level)]."""
+    _, _, edges = _plan(cell, None, "nseg")
     pts, level = [], None
-    for cyc, mc in edges:
+    for (a, b), mc in edges:
         v_in = 0.0 if mc else vdd
-        t = (cyc + 0.75) * T         # input clock edge k rises at (k + 0.5) T: switch while CLK is high
+        cyc = f"({a + 0.75:g}+{b}*nseg)"   # input clock edge k rises at (k + 0.5) T: switch while CLK is high
         if level is None:
-            pts.append((0.0, v_in))
+            pts.append(("0", v_in))
         else:
-            pts += [(t, level), (t + 0.05 * T, v_in)]
+            pts += [(cyc, level), (f"({cyc}+0.05)", v_in)]
         level = v_in
     return pts
 
 
-def render(cell, corner, netlist, netkind, freqs, outdir):
+def render(cell, corner, netlist, netkind, freqs, outdir, nseg=OUT_CYCLES):
     moslib, vdd, temp = C.CORNERS[corner]
     dut = (C.CASES / f"dut_{cell}.cir").read_text().replace("@NETLIST@", str(Path(netlist).resolve()))
-    _, ncyc, _ = plan(cell)
-    # MC timing scales with the period: one PWL written per frequency is not possible in one session,
-    # so the PWL is given in units of the period through the parameter fclk
-    pw = []
-    for t, v in mc_pwl(cell, vdd, 1.0):
-        pw.append(f"{{{t:.4f}/fclk}} {v:g}")
+    _, ncyc, _ = plan(cell, nseg)
+    # MC timing scales with the period and the segment length: one PWL written per frequency is not
+    # possible in one session, so the PWL is given in periods (parameter fclk) of nseg-long segments
+    pw = [f"{{{t}/fclk}} {v:g}" for t, v in mc_pwl(cell, vdd)]
     t = (C.CASES / "divn_sweep.cir").read_text()
     subs = {"@DUT@": dut.rstrip("\n"), "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
             "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind, "@CLOAD@": C.CLOAD,
-            "@NCYC@": str(ncyc), "@PTS_PER_CYCLE@": "20", "@MCPWL@": " ".join(pw),
+            "@NCYC@": str(ncyc), "@NSEG@": str(nseg), "@PTS_PER_CYCLE@": "20", "@MCPWL@": " ".join(pw),
             "@FREQS@": " ".join(B.freq_token(f) for f in freqs), "@OUTDIR@": str(outdir)}
     for k, v in subs.items():
         t = t.replace(k, v)
@@ -101,12 +111,13 @@ def expected(mod, n):
     return [[base[(k + ph) % mod] for k in range(n)] for ph in range(mod)]
 
 
-def analyse(cell, path, f, vdd):
+def analyse(cell, path, f, vdd, nseg=OUT_CYCLES):
+    """Check one transient run with nseg output cycles per segment (the deck's nseg and ncyc)."""
     d = load(path)
     t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
     idd = -d["i(vdut)"]
     T = 1.0 / f
-    windows, ncyc, _ = plan(cell)
+    windows, ncyc, _ = plan(cell, nseg)
     edges = crossings(t, clk, 0.5 * vdd, True)
     r = {"f": f, "pass": False, "reason": ""}
     if len(edges) < windows[-1][2] + 1:
@@ -116,23 +127,23 @@ def analyse(cell, path, f, vdd):
         a_t, b_t = edges[windows[0][1]], edges[windows[0][2]]
         qr = crossings(t, q, 0.5 * vdd, True)
         qr = qr[qr >= a_t]
-        if len(qr) < OUT_CYCLES + 1:
-            r["reason"] = f"only {len(qr)} output rising edges in the checked window (need {OUT_CYCLES + 1})"
+        if len(qr) < nseg + 1:
+            r["reason"] = f"only {len(qr)} output rising edges in the checked window (need {nseg + 1})"
             return r
-        per = np.diff(qr[:OUT_CYCLES + 1]) / T
+        per = np.diff(qr[:nseg + 1]) / T
         bad = np.nonzero(np.abs(per - 16) > 0.25)[0]
         if len(bad):
             r["reason"] = f"output period {per[bad[0]]:.2f} input periods at output cycle {bad[0]}"
             return r
-        for k in range(OUT_CYCLES):
+        for k in range(nseg):
             for h0, h1, want in ((qr[k], qr[k] + 8 * T, "hi"), (qr[k] + 8 * T, qr[k + 1], "lo")):
                 m = (t >= h0) & (t <= h1)
                 if want == "hi" and q[m].max() < 0.8 * vdd or want == "lo" and q[m].min() > 0.2 * vdd:
                     r["reason"] = f"Q not at a valid {want} level in output cycle {k}"
                     return r
-        q_c = integrate(t, idd, qr[0], qr[OUT_CYCLES])
+        q_c = integrate(t, idd, qr[0], qr[nseg])
         r["pass"] = True
-        r["energy_fJ"] = q_c * vdd / (16 * OUT_CYCLES) * 1e15
+        r["energy_fJ"] = q_c * vdd / (16 * nseg) * 1e15
         return r
     samp = np.interp(edges + 0.9 * T, t, q)
     bits = np.where(samp < 0.2 * vdd, 0, np.where(samp > 0.8 * vdd, 1, -1))
@@ -151,10 +162,10 @@ def analyse(cell, path, f, vdd):
     return r
 
 
-def run_points(cell, corner, netlist, kind, freqs, workdir, log=print):
-    """Stated points only (one batch session): {f: wrdata file}."""
+def run_points(cell, corner, netlist, kind, freqs, workdir, log=print, nseg=OUT_CYCLES):
+    """Stated points only (one batch session), nseg output cycles per segment: {f: wrdata file}."""
     wd = Path(workdir).resolve()
-    ngspice.run(render(cell, corner, netlist, kind, freqs, wd), wd, f"{cell} {corner}", name="sweep.cir",
+    ngspice.run(render(cell, corner, netlist, kind, freqs, wd, nseg), wd, f"{cell} {corner}", name="sweep.cir",
                 log=log, clean_glob="sweep_*.dat")
     return {f: wd / f"sweep_{B.freq_token(f)}.dat" for f in freqs}
 
@@ -169,13 +180,18 @@ def characterise(cell, corner, mode, log=print):
     tag = f"{cell} {corner}"
     t0 = time.time()
     log(f"[{tag}] max input frequency search from {lo / 1e9:g} GHz (one ngspice session)")
+    _, short_cyc, _ = plan(cell, SHORT_OUT_CYCLES)
+    short = ([f"let ncyc = {short_cyc}", f"alterparam nseg={SHORT_OUT_CYCLES}"],
+             lambda dat, f: analyse(cell, dat, f, vdd, SHORT_OUT_CYCLES))
     fmax, pts = search.run_search(render(cell, corner, netlist, kind, [lo], outdir), outdir, tag,
                                   lambda dat, f: analyse(cell, dat, f, vdd), lo, cap,
-                                  extra_points=[C.ENERGY_FREQ], log=log)
-    e1 = next((p_.get("energy_fJ") for p_ in pts if abs(p_["f"] - C.ENERGY_FREQ) < 1 and p_["pass"]), None)
+                                  extra_points=sorted({lo, C.ENERGY_FREQ}), log=log, short=short)
+    e1 = next((p_.get("energy_fJ") for p_ in pts if abs(p_["f"] - C.ENERGY_FREQ) < 1 and p_["pass"]
+               and p_["check"] == "full"), None)
     res = {"cell": cell, "corner": corner, "netlist": kind, "points": pts, "fmax_hz": fmax,
            "fmax_method": (f"search: coarse x{search.COARSE} steps from {lo / 1e9:g} GHz, then bisection to "
-                           f"{search.RESOLUTION * 100:g} % resolution, one ngspice session"),
+                           f"{search.RESOLUTION * 100:g} % resolution on the first {SHORT_OUT_CYCLES} output cycles "
+                           f"of each segment, the highest pass confirmed on all {OUT_CYCLES}; one ngspice session"),
            "energy_fJ_per_input_cycle_at_1GHz": e1, "seconds": time.time() - t0,
            "segments": CELLS[cell]["segments"], "settle_cycles": SETTLE}
     (C.BUILD / "char" / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))

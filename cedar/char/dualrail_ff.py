@@ -8,7 +8,10 @@ WARMUP input cycles skipped, then CHECK (64) consecutive cycles checked edge by 
 input cycle window (from one CLK fall to the next) Q crosses VDD/2 exactly once, Q_B too, and at
 the end of the window Q and Q_B are valid (< 0.2 / > 0.8 VDD), complementary and opposite to the
 previous window's value.  fmax = highest swept frequency such that it and every lower swept
-frequency pass.  Energy per input cycle: the slice's own supply (VDUT) and the generator's (VGEN,
+frequency pass.  The grid is walked in two levels (as cedar.char.search does): every point first on
+its first SHORT_CHECK cycles (a prefix of the same run: a failure there is a failure of the full
+check), up to the first failure; then the highest such pass, and ENERGY_F, on all CHECK cycles (a
+full failure moves the figure down the grid).  Each row records its check ("short"/"full").  Energy per input cycle: the slice's own supply (VDUT) and the generator's (VGEN,
 which also drives CPHI per phase) stated apart.  Clock-to-Q: CLK fall (generator input, 50 %) to
 Q 50 %, and EVAL fall at the cell pin to Q 50 %.
 Netlists: build/<cell>/pex/<cell>.pex.spice and build/cedar_clkgen3/pex/... (extracted), or the
@@ -23,6 +26,7 @@ import time
 from pathlib import Path
 
 from cedar.sim import netlists, ngspice, wave
+from cedar.char import search
 
 import numpy as np
 
@@ -34,6 +38,8 @@ BUILD = REPO / "build"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 GEN = "cedar_clkgen3"
 WARMUP, CHECK = 8, 64
+SHORT_CHECK = 8          # cycles checked on the grid walk before the full check (module docstring)
+ENERGY_F = 2e8           # energy and clock-to-Q are stated here (inside the generator's range at tt and ss)
 NCYC = WARMUP + CHECK + 2
 PTS = 200                       # time step = period / PTS
 CPHI = "20f"
@@ -53,14 +59,14 @@ def tok(f):
     return str(int(round(f)))
 
 
-def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None):
+def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None, check=CHECK):
     moslib, vdd, temp = CORNERS[corner]
     dn = Path(dut_netlist or netlist(cell, mode)).resolve()
     inst = "XDUT " + " ".join(PINS[p] for p in ports(dn, cell)) + " " + cell
     subs = {"@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}",
             "@TEMP@": f"{temp:g}", "@NETKIND@": mode, "@GEN_NETLIST@": str(netlist(GEN, mode).resolve()),
             "@DUT_NETLIST@": str(dn), "@DUT_INST@": inst, "@CPHI@": CPHI, "@CLOAD@": CLOAD,
-            "@CLOADB@": cloadb or CLOAD, "@NCYC@": str(NCYC), "@PTS@": str(PTS),
+            "@CLOADB@": cloadb or CLOAD, "@NCYC@": str(WARMUP + check + 2), "@PTS@": str(PTS),
             "@FREQS@": " ".join(tok(f) for f in freqs), "@OUTDIR@": str(outdir)}
     t = (CASES / "dualrail_ff_sweep.cir").read_text()
     for k, v in subs.items():
@@ -70,8 +76,8 @@ def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None):
     return t
 
 
-def analyse(w, f, vdd):
-    """Edge-by-edge check of CHECK cycles after WARMUP; energy, clock-to-Q."""
+def analyse(w, f, vdd, check=CHECK):
+    """Edge-by-edge check of `check` cycles after WARMUP; energy, clock-to-Q."""
     T = 1 / f
     t = w["time"]
     q, qb = w["v(q)"], w["v(q_b)"]
@@ -81,7 +87,7 @@ def analyse(w, f, vdd):
     qbx = wave.crossings(t, qb, vdd / 2, 0)
     fails, prev, tcq, tcq_ev = [], None, [], []
     qd, qg = [], []
-    for k in range(WARMUP, WARMUP + CHECK):
+    for k in range(WARMUP, WARMUP + check):
         if k + 1 >= len(clk_fall):
             fails.append((k, "simulation too short"))
             continue
@@ -111,17 +117,21 @@ def analyse(w, f, vdd):
                 eval_to_q_ps=float(np.mean(tcq_ev)) * 1e12 if tcq_ev else None)
 
 
-def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=None, keep=False):
-    freqs = freqs or FREQS[corner]
+def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=None, keep=False, check=CHECK):
+    """Stated `freqs`: one batch session, `check` cycles checked at each (fewer than CHECK only where a
+    test shows that a damaged copy fails).  No freqs: the corner's grid FREQS, two-level (module
+    docstring)."""
     vdd = CORNERS[corner][1]
     wd = Path(workdir or BUILD / "char" / cell / f"sweep_{corner}_{mode}").resolve()
     t0 = time.time()
-    ngspice.run(render(cell, corner, mode, freqs, wd, dut_netlist), wd, f"{cell} {corner}", name="sweep.cir",
+    if freqs is None:
+        return _grid(cell, corner, mode, wd, dut_netlist, keep, t0)
+    ngspice.run(render(cell, corner, mode, freqs, wd, dut_netlist, check=check), wd, f"{cell} {corner}", name="sweep.cir",
                 clean_glob="sweep_*.dat")
     rows = []
     for f in freqs:
         p = wd / f"sweep_{tok(f)}.dat"
-        rows.append(analyse(wave.load(p), f, vdd))
+        rows.append(dict(analyse(wave.load(p), f, vdd, check), check="full" if check == CHECK else f"{check} cycles"))
         if not keep:
             p.unlink()
     fmax = None
@@ -130,6 +140,40 @@ def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=
             break
         fmax = r["freq"]
     return dict(cell=cell, corner=corner, mode=mode, rows=rows, fmax_hz=fmax, seconds=time.time() - t0)
+
+
+def _grid(cell, corner, mode, wd, dut_netlist, keep, t0):
+    vdd = CORNERS[corner][1]
+    tag = f"{cell} {corner}"
+    circuit, setup, body = search.split_deck(render(cell, corner, mode, FREQS[corner][:1], wd, dut_netlist))
+    short_ncyc = f"let ncyc = {WARMUP + SHORT_CHECK + 2}"
+    rows = {}
+    with ngspice.Session(circuit, wd, tag, name="sweep.cir") as s:
+        s.do(setup)
+
+        def point(f, n):
+            s.do(([short_ncyc] if n == SHORT_CHECK else setup) + search.point_commands(body, f))
+            p = wd / f"sweep_{tok(f)}.dat"
+            r = dict(analyse(wave.load(p), f, vdd, n), check="short" if n == SHORT_CHECK else "full")
+            if not keep:
+                p.unlink()
+            print(f"[{tag}] {f / 1e6:7.1f} MHz {'pass' if r['ok'] else 'FAIL'} ({r['check']}, {n} cycles)", flush=True)
+            return r
+
+        for f in FREQS[corner]:
+            rows[f] = point(f, SHORT_CHECK)
+            if not rows[f]["ok"]:
+                break
+        fmax = None
+        for f in sorted((f for f, r in rows.items() if r["ok"]), reverse=True):
+            rows[f] = point(f, CHECK)
+            if rows[f]["ok"]:
+                fmax = f
+                break
+        if ENERGY_F in FREQS[corner] and rows.get(ENERGY_F, {}).get("check") != "full":
+            rows[ENERGY_F] = point(ENERGY_F, CHECK)
+    return dict(cell=cell, corner=corner, mode=mode, rows=[rows[f] for f in sorted(rows)], fmax_hz=fmax,
+                seconds=time.time() - t0)
 
 
 if __name__ == "__main__":

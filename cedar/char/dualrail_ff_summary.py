@@ -14,8 +14,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cedar.char.dualrail_ff import ENERGY_F
+
 BUILD = Path(__file__).resolve().parents[2] / "build"
-ENERGY_F = 2e8
 
 PAIRS = {"cedar_tdpl_div2": "cedar_tdpl_dff", "cedar_crtdpl_div2": "cedar_crtdpl_dff"}
 

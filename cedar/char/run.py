@@ -27,11 +27,12 @@ def characterise(cell, corner, mode, freqs=None, netlist=None, outdir=None, log=
     outdir = Path(outdir or (C.BUILD / "char" / cell / corner)).resolve()
     tag = f"{cell} {corner}"
 
-    def point(dat, f):
-        r = analyse.analyse(dat, f, vdd)
+    def point(dat, f, check=C.CHECK_CYCLES):
+        r = analyse.analyse(dat, f, vdd, check)
         r.pop("samples", None) if r["pass"] else None
         return r
 
+    freqs_given = bool(freqs)
     if freqs:
         freqs = sorted(freqs)
         files = bench.run(cell, corner, netlist, netkind, freqs, outdir, log=log)
@@ -42,16 +43,26 @@ def characterise(cell, corner, mode, freqs=None, netlist=None, outdir=None, log=
         deck = bench.render(cell, corner, netlist, netkind, [lo], outdir)
         t0 = time.time()
         log(f"[{tag}] toggle-rate search from {lo / 1e9:g} GHz (one ngspice session)")
-        _, pts = search.run_search(deck, outdir, tag, point, lo, cap, extra_points=[C.ENERGY_FREQ], log=log)
+        short = ([f"let ncyc = {C.WARMUP_CYCLES + C.SHORT_CHECK_CYCLES + 3}"],
+                 lambda dat, f: point(dat, f, C.SHORT_CHECK_CYCLES))
+        fmax, pts = search.run_search(deck, outdir, tag, point, lo, cap, extra_points=[C.ENERGY_FREQ], log=log,
+                                      short=short)
         log(f"[{tag}] search done: {len(pts)} points in {time.time() - t0:.0f} s")
         freqs = [p["f"] for p in pts]
         method = (f"search: coarse x{search.COARSE} steps from {lo / 1e9:g} GHz, then bisection to "
-                  f"{search.RESOLUTION * 100:g} % resolution, one ngspice session")
+                  f"{search.RESOLUTION * 100:g} % resolution on the first {C.SHORT_CHECK_CYCLES} checked cycles, "
+                  f"the highest pass confirmed on all {C.CHECK_CYCLES}; one ngspice session")
     for r in pts:
         log(f"[{tag}] f={r['f']/1e9:7.3f} GHz  {'PASS' if r['pass'] else 'FAIL'}"
             f"{'' if r.get('clock_ok') else ' (clock not full swing at cell pin)'} {r['reason']}")
-    fmax, fmax_any = analyse.max_rate(pts)
-    at = {p["f"]: p for p in pts}
+    # the figure: the search's (a full-check pass), or on stated points their unbroken passing run
+    fmax_list, fmax_any = analyse.max_rate([p for p in pts if p.get("check", "full") == "full"])
+    if freqs_given:
+        fmax = fmax_list
+    at = {}                      # per frequency its full-check point where there is one
+    for p in pts:
+        if p["f"] not in at or p.get("check", "full") == "full":
+            at[p["f"]] = p
     fe = min(freqs, key=lambda f: abs(f - C.ENERGY_FREQ))
     first_fail = next((p for p in pts if not p["pass"]), None)
     res = {

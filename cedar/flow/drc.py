@@ -11,7 +11,6 @@ import re
 import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import arrays
@@ -77,18 +76,52 @@ def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool
     return not viol, viol
 
 
-def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
-               jobs: int = 4) -> tuple[bool, dict[str, dict]]:
-    """DRC on the cell and its abutment arrays, in parallel. Returns (ok, {layout: violations})."""
-    out_dir = out_dir or cell_build(cell) / "drc"
+def items(run_dir: Path) -> list[tuple[str, str, int, tuple | None]]:
+    """(rule, cell, multiplicity, marker bbox in um or None) of every item of the run's .lyrdb files;
+    the deck runs hierarchically, so an item belongs to a cell, or to a cell in one orientation
+    ('cell:m90'), and its coordinates are that cell's."""
+    out = []
+    for f in sorted(Path(run_dir).glob("*.lyrdb")):
+        for item in ET.parse(f).getroot().iter("item"):
+            rule = (item.findtext("category") or "?").strip().strip("'\"")
+            xs, ys = [], []
+            for v in item.iter("value"):
+                nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", v.text or "")]
+                xs, ys = xs + nums[0::2], ys + nums[1::2]
+            box = (min(xs), min(ys), max(xs), max(ys)) if xs and ys else None
+            out.append((rule, item.findtext("cell") or "", int(item.findtext("multiplicity") or 1), box))
+    return out
+
+
+def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None) -> tuple[bool, dict[str, dict]]:
+    """DRC on the cell and its abutment arrays (cedar.flow.arrays), all in one layout and one kit DRC
+    run.  Returns (ok, {layout: {rule: count}}).  The deck reports an item in the cell where it
+    arises: an item of a cell (in one orientation, 'cell:m90') counts for every layout whose hierarchy
+    holds that cell (so oriented), one in the cell itself for all four; an item of the top cell for
+    the layout whose region holds its marker; an item that none holds, or a problem of the run
+    itself, counts for every layout.  Whether the cell passes does not depend on this attribution:
+    any item fails it."""
+    out_dir = Path(out_dir or cell_build(cell) / "drc")
     gds = gds or cell_build(cell) / f"{cell}.gds"
-    targets = {cell: (gds, cell)}
-    for name, path in arrays.build(gds, cell, out_dir / "arrays").items():
-        targets[f"{cell}_{name}"] = (path, f"{cell}_{name}")
-    with ThreadPoolExecutor(jobs) as ex:
-        futs = {k: ex.submit(run, g, top, out_dir / k) for k, (g, top) in targets.items()}
-        res = {k: f.result()[1] for k, f in futs.items()}
-    return all(not v for v in res.values()), res
+    top, regions, hier = arrays.combined(gds, cell, out_dir / f"{cell}_signoff.gds")
+    ok, viol = run(out_dir / f"{cell}_signoff.gds", top, out_dir / "run")
+    res: dict[str, dict] = {k: {} for k in regions}
+    located = Counter()
+    for rule, where, mult, box in items(out_dir / "run"):
+        if where == top:
+            home = [k for k, r in regions.items() if box and r.left - 1 <= box[0] and box[2] <= r.right + 1
+                    and r.bottom - 1 <= box[1] and box[3] <= r.top + 1]
+        else:
+            name, _, orient = where.partition(":")
+            home = [k for k, held in hier.items() if any(n == name and orient in ("", o) for n, o in held)]
+        for k in home or regions:
+            res[k][rule] = res[k].get(rule, 0) + mult
+        located[rule] += mult
+    for rule, n in viol.items():    # run problems and rules the log names without a marker
+        if n > located.get(rule, 0):
+            for k in regions:
+                res[k][rule] = res[k].get(rule, 0) + n - located.get(rule, 0)
+    return ok and all(not v for v in res.values()), res
 
 
 def main(argv=None) -> int:

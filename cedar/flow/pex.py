@@ -90,7 +90,10 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
             return cdl_nets[raw_name.upper()]
         return "kpex_" + re.sub(r"[^A-Za-z0-9_]", "", raw_name)
 
-    body, sub_ports, used = [], None, set()
+    # kpex lists devices in a different order from run to run (same content): the netlist is written in
+    # one canonical order (devices by name and connections, parasitics by their terminals and value, then
+    # numbered), so that the same layout always gives the same file and the same simulations
+    devs, paras, sub_ports = [], [], None
     for line in _logical_lines(raw.read_text()):
         t = line.split()
         if not t or t[0].startswith("*"):
@@ -105,23 +108,30 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
         elif key.startswith("X"):
             # X<name> d g s b model params...
             m = re.match(r"X\\?\$?(\d+)$", t[0])
-            name = t[0]
             if m and int(m.group(1)) in x_devs:
                 sch = x_devs[int(m.group(1))]
                 name = "X" + cdl_devs.get(sch.upper(), sch)
             else:
                 name = "Xkpex" + re.sub(r"[^A-Za-z0-9_]", "_", t[0][1:])
-            base, k = name, 1
-            while name.upper() in used:    # one schematic device drawn as several (fingers)
-                k += 1
-                name = f"{base}_f{k}"
-            used.add(name.upper())
             model_i = next(i for i, s in enumerate(t) if i > 0 and s.startswith("sg13"))
-            body.append(" ".join([name, *(net(n) for n in t[1:model_i]), *t[model_i:]]))
+            devs.append((name, [net(n) for n in t[1:model_i]] + t[model_i:]))
         elif key.startswith("C") or key.startswith("R"):
-            body.append(" ".join([t[0], net(t[1]), net(t[2]), *t[3:]]))
+            a, b = sorted((net(t[1]), net(t[2])))
+            paras.append((t[0][0].upper(), a, b, t[3:]))
         else:
             raise ValueError(f"unexpected line in kpex netlist: {line}")
+    body, used = [], set()
+    for name, rest in sorted(devs):
+        base, k = name, 1
+        while name.upper() in used:    # one schematic device drawn as several (fingers)
+            k += 1
+            name = f"{base}_f{k}"
+        used.add(name.upper())
+        body.append(" ".join([name, *rest]))
+    count = {}
+    for kind, a, b, rest in sorted(paras, key=lambda p: (p[0], p[1], p[2], _val(p[3][0]), p[3])):
+        count[kind] = count.get(kind, 0) + 1
+        body.append(" ".join([f"{kind}{count[kind]}", a, b, *rest]))
     if sub_ports is None:
         raise ValueError("no .SUBCKT in kpex netlist")
     if sorted(p.upper() for p in sub_ports) != sorted(p.upper() for p in ports):

@@ -41,6 +41,20 @@ LEAK_GUARD_NS = 0.1     # the window ends this long before the 50 % point of the
 LEAK_TMAX_NS = 1.0      # max time step of the leakage runs (no edge is timed in them)
 
 
+def dump_measured(workdir, tables: dict, slews=None, loads=None) -> Path:
+    """The simulated delay / transition tables of a run, as measured (before the writer formats them):
+    <workdir>/measured.json, {arc: {table: [[...]]}} on the axes slews x loads (default the bench's
+    SLEWS x LOADS; slews [] for one-row tables without a slew axis); tests compare a written Liberty
+    with it."""
+    import json
+    import numpy as np
+    conv = lambda v: np.asarray(v).tolist() if not isinstance(v, dict) else {k: conv(x) for k, x in v.items()}
+    p = Path(workdir) / "measured.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"slews": list(SLEWS if slews is None else slews), "loads": list(loads or LOADS), "arcs": conv(tables)}, indent=1))
+    return p
+
+
 def _subckt_ports(netlist: Path, cell: str) -> list[str]:
     for line in netlist.read_text().splitlines():
         p = line.split()

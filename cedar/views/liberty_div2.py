@@ -201,9 +201,3 @@ def characterise(b: Bench):
     ls = r["leak_states"]
     r["leak_when"] = [(f"{'' if c else '!'}CLK&{'' if q else '!'}Q", ls[(c, q)]) for c, q in sorted(ls)]
     return r, desc
-
-
-def resimulate(b: Bench, slew_ns, load_pf):
-    """The recipe's own bench at one (slew, load) point: {'cell_rise', 'cell_fall', ...} (ns)."""
-    r = characterise_div2(b, [slew_ns], [load_pf], search=False)
-    return {k: float(r["tables"][k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}

@@ -591,6 +591,7 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     else:
         r = characterise_ff(b)
         r["body"], desc, hdr = body_ff(cell, r), desc_dut(cell, r), []
+    LB.dump_measured(b.wd, r["tab"], slews=r.get("slews", []), loads=r["loads"])   # inv / ff: one row
     r["area"] = LB._area(cell)
     r["ngspice"] = LB._ngspice_version()
     r["date"] = _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
@@ -606,19 +607,6 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     path.write_text(text)
     log(f"[{b.tag}] wrote {path} ({_time.time() - t0:.0f} s)")
     return path, r
-
-
-def resimulate_arc(cell, corner, load_pf, slew_ns=LB.SLEWS[1], workdir=None, log=print):
-    """Re-run the bench at one load (and, for the generator, one CLK slew): {pin: {cell_rise, cell_fall}}."""
-    b = DBench(cell, corner, log=log, workdir=workdir)
-    kind = SPECS[cell]["kind"]
-    if kind == "clkgen":
-        r = characterise_clkgen(b, [slew_ns], [load_pf])
-    elif kind == "inv":
-        r = characterise_inv(b, [load_pf])
-    else:
-        r = characterise_ff(b, [load_pf], search=False)
-    return {o: {k: float(v[k][0, 0]) for k in v} for o, v in r["tab"].items()}
 
 
 def main(argv=None):

@@ -709,27 +709,6 @@ def char_ctl(b):
 
 
 # ---------------------------------------------------------------- re-simulation of one arc
-def resimulate_arc(cell, corner, slew_ns, load_pf, workdir=None, log=print):
-    """The recipe's own bench at one (slew, load) point: {'cell_rise', 'cell_fall', ...} (ns) of the
-    arc that tests/test_liberty.py checks (CLK->Q for clocked cells, A->DB for the ctl slice)."""
-    b = LB.Bench(cell, corner, SPECS[cell], log=log, workdir=workdir)
-    kind = SPECS[cell]["kind"]
-    if kind == "tspc_comb":
-        r = char_comb(b, [slew_ns], [load_pf])
-        tab = r["tabs"][("A", "DB")]
-    else:
-        half, mc, s0 = b.spec["half_ns"], b.spec.get("mc"), LB.SLEWS[0]
-        if kind == "tspc_dff":
-            bits = [0, 1, 0, 1, 0, 1]
-            ex = lambda T_: "\n".join([_src("d", "d", 0, _d_pattern(T_, half, 5, LB.TD_NS, 1.5 * half, bits), s0, b.vdd),
-                                       _q_load()])
-            tab = _clock_tables(b, ex, 5, [], [slew_ns], [load_pf], leak=False)["tables"]
-        else:
-            ex = lambda T_: "\n".join([_src("mc", "mc", mc, [], s0, b.vdd) if mc is not None else "", _q_load()])
-            tab = _divn_tables(b, ex(2 * half), [slew_ns], [load_pf], leak=False)["tables"]
-    return {k: float(tab[k][0, 0]) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-
-
 MODEL = {
     "tspc_dff": ("Modelled: ff (IQ, IQN) next_state D clocked on rising CLK; CLK->Q rising_edge NLDM arc and "
                  "internal power; CLK and D capacitance; setup_rising / hold_rising on D; CLK min_period "

@@ -7,7 +7,7 @@
 .lib cornerMOSlv.lib @MOSLIB@
 .include sg13g2_stdcell.spice
 .temp @TEMP@
-.param vdd=@VDD@ fclk=1e9 trf={0.1/fclk}
+.param vdd=@VDD@ fclk=1e9 nseg=@NSEG@ trf={0.1/fclk}
 .option method=gear
 VDUT    vdd_dut 0 {vdd}
 VCLKDRV vdd_clk 0 {vdd}
@@ -26,6 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let ncyc = @NCYC@
+alterparam nseg=@NSEG@
 let idx = 0
 foreach f @FREQS@
   let idx = idx + 1

@@ -24,7 +24,7 @@ library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `relea
 while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
-CI: `.ci/run` (`make -j venv cells pex`, `make -j char block`, then `make test`).
+CI: `.ci/run` (`make -j venv cells pex`, `make -j char block libregen`, then `make test`).
 
 ## Tools found on this machine
 
@@ -90,16 +90,24 @@ takes 67.0 / 52.8 fJ per input cycle at 1 GHz (pre-layout 54.0 / 42.7).
 
 The maximum toggle rate of a divider is found by search in one ngspice session per cell and corner
 (`cedar/char/search.py`): steps of x1.4 up from the lowest frequency until the first failure, then
-bisection to 1 % resolution; each point is checked edge by edge over 64 cycles (divide-by-two) or 64
-output cycles (divide-by-16, prescaler).  A failing hole between two passing coarse points would not
-be seen; the coarse step bounds that.
+bisection to 1 % resolution.  The steps and the bisection run a short prefix of the bench (the first 8
+checked cycles; 8 output cycles per segment of the divide-by-16 and the prescaler), then the highest
+such pass runs in full and is checked edge by edge over 64 cycles (divide-by-two) or 64 output cycles
+(divide-by-16, prescaler); a prefix that fails is a failure of the full run too (same deck, same first
+cycles), and a full failure sends the search on below with full runs.  The figure is always a
+frequency whose full check passed; the lowest search frequency and the energy frequency (1 GHz) are
+always run in full.  A failing hole between two passing coarse points would not be seen; the coarse
+step bounds that.  The TDPL/CRTDPL divider sweep walks its fixed grid the same way.
 
 ## Tests (`make test`)
 
-`tests/test_signoff.py` rebuilds each cell of the Makefile's `CELLS` (override: `CELLS="a b" make test`)
-from source into a temporary directory, then checks: netlists well formed; abutment layouts sized
-right; DRC clean on the cell and its arrays; LVS match; PEX netlist with the xschem port order, the
-same total transistor width per model/L as the schematic, and solving in ngspice. Damaged copies
+`tests/test_signoff.py` takes each cell of the Makefile's `CELLS` (override: `CELLS="a b" make test`) as
+this run's `make cells pex` built it from source (`build/<cell>/`), then checks: netlists well formed;
+abutment layouts sized right; DRC clean on the cell and its arrays (one kit DRC run per cell: the cell
+and its three abutment layouts stacked 100 um apart in one layout, each marker counted for the layout
+whose hierarchy holds the cell it is reported in; a Metal5 pair that only violates when abutted must
+show in the array and mirror layouts and not in the cell alone); LVS match; PEX netlist with the
+xschem port order, the same total transistor width per model/L as the schematic, and solving in ngspice. Damaged copies
 (`cedar/flow/mutants.py`, on a flattened copy of the GDS) must be caught:
 
 * (a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC fails with an M1.b marker at that place;
@@ -129,7 +137,8 @@ their LEF and Verilog are committed, their Liberty is not (the recipe has no set
 file in views/lib must pass `cedar.views.libcheck`); cedar_presc23_ctl has no views of its own (it is
 covered by cedar_presc23's).  Every Liberty file in views/lib passes `python -m cedar.views.libcheck`
 (non-negative leakage, an arc on every output, setup and hold on every data input of a sequential cell);
-leakage is read with every state held 20 ns, over its last 5 ns (the SABL leakage bench's settings).
+leakage is read with every state held 2 us, over its last 200 ns (`cedar/views/libbench.py`: dynamic and
+pre-charged nodes settle for microseconds).
 
 | cell | what | report |
 |---|---|---|
@@ -150,11 +159,15 @@ caught, written by the last `make test`.
 
 CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
 reports (`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
+and every Liberty file regenerated into `build/lib/regen/` (`make libregen`, one make job per file),
 then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
-worker).  No test repeats a run of `make char`: they read its JSON (division at a stated frequency,
-min_period against the measured toggle rate, the intact SABL charge bench); what they simulate is
-damaged copies, the Verilog-vs-extracted equivalence, one re-simulated Liberty arc per cell and corner
-and the regeneration of every Liberty file.  `tests/test_reports.py` regenerates `reports/study.md`,
+worker).  No test repeats a run of `make char`: they read its JSON and waveforms (division at a stated
+frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period against
+the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
+damaged copies, on the shortest run that shows the damage.  The regenerated Liberty must equal the
+committed file, and one arc per cell and corner as the regeneration measured it
+(`build/lib/regen/<cell>_<corner>/measured.json`, before the writer formats it) must lie within 10 %
+of the committed table value.  `tests/test_reports.py` regenerates `reports/study.md`,
 `reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
 one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each

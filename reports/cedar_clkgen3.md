@@ -17,7 +17,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
-- leakage (Liberty, mean over states): 1.0901 nW
+- leakage (Liberty, mean over states): 1.1628 nW
 - min_period (Liberty): –
 
 Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **400 MHz**
@@ -59,7 +59,7 @@ Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/c
 
 | f (MHz) | valid | PRE (ps) | EVAL (ps) | DIS (ps) | gap PRE->EVAL | EVAL->DIS | DIS->PRE | energy / cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| 50 | yes | 640 | 8560 | 9800 | 200 | 440 | 360 | 343.9 |
+| 50 | yes | 640 | 8560 | 9800 | 200 | 440 | 360 | 343.8 |
 | 100 | yes | 640 | 3600 | 4780 | 180 | 440 | 360 | 345.4 |
 | 200 | yes | 650 | 1100 | 2280 | 180 | 440 | 350 | 344.7 |
 | 300 | no | – | – | – | – | – | – | 283.5 |

@@ -15,7 +15,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
 | EVAL -> Y_B | combinational_fall | – | 88 |
 
 - pin capacitance: A 2.81 fF, A_B 3.12 fF, EQ_B 1.94 fF, EVAL 4.07 fF
-- leakage (Liberty, mean over states): 0.26324 nW
+- leakage (Liberty, mean over states): 0.25975 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.44 fJ per cycle, NED 0.0627, NSD 0.0222, logic fails 0/80 (details: reports/study.md)

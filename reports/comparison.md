@@ -3,7 +3,7 @@
 TSPC netlist: extracted (klayout-pex 2.5D); reference: the kit's sg13g2_dfrbp_1 layout extracted by the same step (extracted (klayout-pex 2.5D), `cedar.flow.kitref`: measurement only), and its pre-layout netlist beside it.
 
 Bench `tests/cases/div2_sweep.cir` (cell fragment `tests/cases/dut_<cell>.cir`), one ngspice session per corner;
-input frequency by search: coarse x1.4 steps from 1 GHz, then bisection to 1 % resolution, one ngspice session:
+input frequency by search: coarse x1.4 steps from 1 GHz, then bisection to 1 % resolution on the first 8 checked cycles, the highest pass confirmed on all 64; one ngspice session:
 - clock: ideal pulse (10 % edges) -> sg13g2_inv_4 -> sg13g2_inv_8 on separate supply VCLKDRV; the cell's own supply VDUT is measured alone;
 - load on Q: sg13g2_inv_1 input (own supply) + 2f on Q;
 - pass/fail, edge by edge: after 8 warm-up input cycles, Q at rising CLK (50 % at cell pin) + 0.9 period; valid < 0.2 VDD or > 0.8 VDD; 64 consecutive input cycles must each flip Q (valid level at every sample);

@@ -46,6 +46,7 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
 | `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
 | `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
+| `tests/test_policy.py::test_a_marker_is_caught` | Damaged copy: a test module with a skip marker in a folder of its own is found. | caught |
 | `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[cedar_tspc_div16.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
 | `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[comparison.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
 | `tests/test_reports.py::test_figure_moved_by_5pct_is_caught[study.md]` | Damaged copy: one committed figure moved by 5 % -> the comparison reports it. | caught |
@@ -121,4 +122,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-115 of 115 damaged copies caught.
+116 of 116 damaged copies caught.
