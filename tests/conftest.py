@@ -43,6 +43,12 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
+def _intact(result, cell):
+    """(ok, {layout: violations}) of the intact cell and its abutment layouts from a combined DRC run."""
+    ok, res = result
+    return ok, {k: v for k, v in res.items() if k in (cell, f"{cell}_array", f"{cell}_mirror", f"{cell}_kit")}
+
+
 def _step_result(log: Path):
     """(ok, notes) of a step's log written by cedar.flow.common.Step."""
     lines = log.read_text().splitlines()
@@ -56,21 +62,22 @@ class Signoff:
         self.cell, self.files = cell, files
         d, gds, cdl = files["dir"], files["gds"], files["cdl"]
         self.notes: dict[str, object] = {}
-        self.futures = {
-            "drc": pool.submit(drc.check_cell, cell, gds, d / "drc"),
-            "lvs": pool.submit(lvs.run, gds, cdl, cell, d / "lvs"),
-            "pex": pool.submit(_step_result, files["build"] / "pex.log"),
-        }
         mdir = d / "mutants"
-        mdir.mkdir(exist_ok=True)
-        # (a) Metal1 0.1 um from another net -> DRC M1.b
+        mdir.mkdir(parents=True, exist_ok=True)
+        # (a) Metal1 0.1 um from another net -> DRC M1.b; checked in the same kit DRC run as the intact
+        # cell and its abutment layouts (its own key <cell>_m1_space, not counted for the cell's result)
+        extra = {}
         try:
             desc, box = mutants.m1_spacing(gds, cell, mdir / "m1_space.gds")
             self.notes["m1_space"] = (desc, box)
-            self.futures["m1_space"] = pool.submit(drc.run, mdir / "m1_space.gds", cell,
-                                                   mdir / "drc_m1_space")
+            extra["m1_space"] = mdir / "m1_space.gds"
         except Exception as e:  # noqa: BLE001 - reported by the test
             self.notes["m1_space"] = e
+        self.futures = {
+            "drc": pool.submit(drc.check_cell, cell, gds, d / "drc", extra),
+            "lvs": pool.submit(lvs.run, gds, cdl, cell, d / "lvs"),
+            "pex": pool.submit(_step_result, files["build"] / "pex.log"),
+        }
         # (b) the only contact of a node removed -> LVS; (c) the Metal1 joining a node cut -> LVS.
         # Node X of the TSPC stage 1 from the generator's marks, else a gate's only contact.
         try:
@@ -100,6 +107,11 @@ class Signoff:
         note = self.notes.get(name)
         if isinstance(note, Exception):
             pytest.fail(f"{self.cell}: mutant {name} could not be made: {note}")
+        if name == "drc":            # the intact layouts of the combined run
+            return _intact(self.futures["drc"].result(), self.cell)
+        if name == "m1_space":       # the damaged copy's own key in the same run
+            v = self.futures["drc"].result()[1][f"{self.cell}_m1_space"]
+            return not v, v
         return self.futures[name].result()
 
 

@@ -137,7 +137,7 @@ def test_drc_catches_m1_spacing(cell, signoffs):
     ok, viol = s.result("m1_space")
     _, box = s.notes["m1_space"]
     assert not ok and "M1.b" in viol, viol
-    near = [m for m in drc.markers(s.files["dir"] / "mutants" / "drc_m1_space", "M1.b")
+    near = [m for m in drc.markers(s.files["dir"] / "drc" / "run", "M1.b")
             if m[0] <= box.right + 0.01 and m[2] >= box.left - 0.01
             and m[1] <= box.top + 0.01 and m[3] >= box.bottom - 0.01]
     assert near, "no M1.b marker at the added shape"

@@ -93,11 +93,13 @@ def build(gds: Path, cell: str, out_dir: Path, n: int = 4) -> dict[str, Path]:
     return outs
 
 
-def combined(gds: Path, cell: str, out: Path, n: int = 4) -> tuple[str, dict[str, db.DBox], dict[str, set]]:
+def combined(gds: Path, cell: str, out: Path, n: int = 4,
+             extra: dict[str, Path] | None = None) -> tuple[str, dict[str, db.DBox], dict[str, set]]:
     """One layout (top cell <cell>_signoff) holding the cell and its three abutment layouts stacked,
     SIGNOFF_GAP_UM apart; returns (top cell name, {layout: its region in um}, {layout: the cells in
     its hierarchy as (name, orientation) pairs, orientation as KLayout writes it: 'r0', 'm90'...}),
-    keyed <cell>, <cell>_array, <cell>_mirror, <cell>_kit."""
+    keyed <cell>, <cell>_array, <cell>_mirror, <cell>_kit, and <cell>_<name> for each `extra` layout
+    {name: GDS whose top cell is <cell>} (a damaged copy checked in the same run)."""
     ly = db.Layout()
     ly.dbu = 0.001
     c = _load(ly, gds, cell)
@@ -107,6 +109,10 @@ def combined(gds: Path, cell: str, out: Path, n: int = 4) -> tuple[str, dict[str
     for name, plan in _variants(n).items():
         sub = ly.create_cell(f"{cell}_{name}")
         _row(ly, sub, plan(c, kit))
+        parts[f"{cell}_{name}"] = sub
+    for name, path in (extra or {}).items():
+        sub = ly.create_cell(f"{cell}_{name}")
+        copy_cell_into(sub, path, cell)
         parts[f"{cell}_{name}"] = sub
     hier = {}
     for k, sub in parts.items():

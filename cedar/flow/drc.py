@@ -93,17 +93,18 @@ def items(run_dir: Path) -> list[tuple[str, str, int, tuple | None]]:
     return out
 
 
-def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None) -> tuple[bool, dict[str, dict]]:
+def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
+               extra: dict[str, Path] | None = None) -> tuple[bool, dict[str, dict]]:
     """DRC on the cell and its abutment arrays (cedar.flow.arrays), all in one layout and one kit DRC
     run.  Returns (ok, {layout: {rule: count}}).  The deck reports an item in the cell where it
     arises: an item of a cell (in one orientation, 'cell:m90') counts for every layout whose hierarchy
     holds that cell (so oriented), one in the cell itself for all four; an item of the top cell for
     the layout whose region holds its marker; an item that none holds, or a problem of the run
-    itself, counts for every layout.  Whether the cell passes does not depend on this attribution:
-    any item fails it."""
+    itself, counts for every layout.  `extra` {name: GDS}: damaged copies checked in the same run
+    (key <cell>_<name>; their items are theirs alone, and they do not count for `ok`)."""
     out_dir = Path(out_dir or cell_build(cell) / "drc")
     gds = gds or cell_build(cell) / f"{cell}.gds"
-    top, regions, hier = arrays.combined(gds, cell, out_dir / f"{cell}_signoff.gds")
+    top, regions, hier = arrays.combined(gds, cell, out_dir / f"{cell}_signoff.gds", extra=extra)
     ok, viol = run(out_dir / f"{cell}_signoff.gds", top, out_dir / "run")
     res: dict[str, dict] = {k: {} for k in regions}
     located = Counter()
@@ -121,7 +122,8 @@ def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None) 
         if n > located.get(rule, 0):
             for k in regions:
                 res[k][rule] = res[k].get(rule, 0) + n - located.get(rule, 0)
-    return ok and all(not v for v in res.values()), res
+    own = [k for k in res if k not in {f"{cell}_{n}" for n in (extra or {})}]
+    return all(not res[k] for k in own) and (ok or bool(extra)), res
 
 
 def main(argv=None) -> int:
