@@ -9,6 +9,13 @@
 export OMP_NUM_THREADS := 1
 export OMP_WAIT_POLICY := PASSIVE
 
+# `make` alone fills every core (the README's first command): without a -j of the caller's, as many
+# jobs as this process may use cores (nproc obeys OMP_NUM_THREADS, which is exported as 1: ask without it)
+NPROC := $(shell env -u OMP_NUM_THREADS nproc)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+endif
+
 # LIB_CELLS: the library's cells, i.e. those that also have all views (LEF, tt/ss Liberty, Verilog)
 # and are placed and routed in the OpenROAD block; a cell joins it when its views are complete.
 LIB_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_clkgen3 cedar_tdpl_inv cedar_crtdpl_inv cedar_presc23
@@ -105,8 +112,7 @@ report: char | $(VENV_OK)
 # (views.mk); then pytest runs
 # its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
 # repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
-# (nproc obeys OMP_NUM_THREADS, which this Makefile exports as 1: ask without it)
-TEST_JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
+TEST_JOBS ?= $(NPROC)
 test: venv cells pex char block libregen
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 

@@ -8,8 +8,8 @@ klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` l
 ## Two commands
 
 ```sh
-make          # cells -> drc -> lvs -> pex -> char -> report   (make -j8 works)
-make test     # char + block runs, then pytest (parallel): sign-off from source, reports regenerated and
+make          # cells -> drc -> lvs -> pex -> char -> liberty -> report, on every core (-jN to choose)
+make test     # char + block + Liberty runs, then pytest (parallel): sign-off, reports and views regenerated and
               # compared, damaged copies must be caught
 ```
 

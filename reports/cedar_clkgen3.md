@@ -7,7 +7,7 @@ Size 41.28 x 3.78 um = **156.0 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/c
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF:
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
