@@ -71,6 +71,11 @@ FF_SWEEP := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,buil
 $(FF_SWEEP): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dualrail_ff.py | $(VENV_OK)
 	$(PY) -m cedar.char.dualrail_ff $(firstword $(subst /, ,$*)) --corner $(subst sweep_,,$(lastword $(subst /, ,$*))) --json $@
 
-build/char/dualrail_ff.ok: build/char/clkgen.ok $(FF_SWEEP) $(FF_CHARGE) $(FF_LEAK) | $(VENV_OK)
+# the same slices with ideal phases (the generator's proportions, scaled with the period): their own speed
+FF_IDEAL := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/ideal_$(k).json))
+$(FF_IDEAL): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok cedar/char/dualrail_ff_ideal.py cedar/char/dualrail_ff.py tests/cases/dualrail_ff_ideal.cir | $(VENV_OK)
+	$(PY) -m cedar.char.dualrail_ff_ideal $(firstword $(subst /, ,$*)) --corner $(subst ideal_,,$(lastword $(subst /, ,$*))) --json $@
+
+build/char/dualrail_ff.ok: build/char/clkgen.ok $(FF_SWEEP) $(FF_CHARGE) $(FF_LEAK) $(FF_IDEAL) | $(VENV_OK)
 	$(PY) -m cedar.char.dualrail_ff_summary
 	@touch $@

@@ -151,6 +151,17 @@ def main(argv=None):
                " (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline"
                f" (cedar_tspc_dff) gives NED {fmt(tb and tb['ned'], '{:.3f}')}, NSD {fmt(tb and tb['nsd'], '{:.3f}')}"
                " (table below)."]
+        ideal = {c: jload(f"char/{c}/ideal_{corner}.json") for c in ("cedar_tdpl_div2", "cedar_crtdpl_div2")}
+        if all(ideal.values()):
+            it, ic = ideal["cedar_tdpl_div2"], ideal["cedar_crtdpl_div2"]
+            md += ["", "TDPL and CRTDPL rows: clocked by the extracted cedar_clkgen3, whose evaluate phase collapses as the"
+                   " period shrinks, so the toggle rate above is the generator's.  Their own, with ideal phases in the"
+                   " generator's proportions at its top valid frequency scaled with the period"
+                   " (cedar.char.dualrail_ff_ideal, same 64-cycle check): TDPL "
+                   f"{fmt(it['fmax_hz'] and it['fmax_hz'] / 1e9, '{:.3f}')} GHz, CRTDPL "
+                   f"{fmt(ic['fmax_hz'] and ic['fmax_hz'] / 1e9, '{:.3f}')} GHz; EVAL fall to Q at "
+                   f"{it['energy_f_hz'] / 1e6:g} MHz {fmt(it['eval_to_q_ps_at_energy_f'], '{:.0f}')} / "
+                   f"{fmt(ic['eval_to_q_ps_at_energy_f'], '{:.0f}')} ps."]
         st = ch.get("cedar_sabl_div2_balanced_stage")
         if st:
             su = ch.get("cedar_sabl_div2_unbalanced_stage", (None, None))

@@ -16,6 +16,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from cedar.char import dualrail_ff as ff  # noqa: E402
+from cedar.char import dualrail_ff_ideal as ideal  # noqa: E402
 from cedar.char import dpa  # noqa: E402
 
 F = 2e8          # inside the generator's valid range at tt
@@ -52,5 +53,27 @@ def test_divides_intact_and_not_damaged(cell, tmp_path):
     assert not bad["ok"], "damaged copy (both inverters on EVAL) still divides by two"
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
+def test_own_speed_with_ideal_phases(cell, corner):
+    """The slices' own toggle rate with ideal phases (this run's `make char`): a full-check pass at the
+    figure, a failure within the search resolution above it."""
+    js = ff.BUILD / "char" / cell / f"ideal_{corner}.json"
+    assert js.is_file(), f"{js} missing: make char"
+    r = json.loads(js.read_text())
+    f = r["fmax_hz"]
+    assert f, r["points"]
+    full = [p for p in r["points"] if p["f"] == f and p["check"] == "full"]
+    assert full and full[0]["pass"], full
+    above = [p["f"] for p in r["points"] if not p["pass"] and p["f"] > f]
+    assert above and min(above) <= f * 1.011, (f, above)
 
+
+@pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
+def test_ideal_phase_bench_catches_the_damaged_slice(cell, tmp_path):
+    """Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz."""
+    src = ff.netlist(cell, "extracted")
+    bad_nl = dpa.mutate(src, cell, tmp_path / f"{cell}_same_pol.pex.spice", _same_polarity(I2_CLOCKED[cell]))
+    (bad,) = ideal.points(cell, "tt", [F], tmp_path / "bad", dut_netlist=bad_nl, check=DAMAGED_CHECK)
+    assert not bad["ok"], "damaged copy (both inverters on EVAL) still divides with ideal phases"
 

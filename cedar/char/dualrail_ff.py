@@ -109,9 +109,10 @@ def analyse(w, f, vdd, check=CHECK):
                 tcq_ev.append(tq - e[-1])
         m = (t >= k * T) & (t <= (k + 1) * T)
         qd.append(-wave.integrate(t[m], w["i(vdut)"][m]))
-        qg.append(-wave.integrate(t[m], w["i(vgen)"][m]))
+        if "i(vgen)" in w:      # the ideal-phase bench (cedar.char.dualrail_ff_ideal) has no generator
+            qg.append(-wave.integrate(t[m], w["i(vgen)"][m]))
     return dict(freq=f, ok=not fails, fails=len(fails), first_fail=fails[0] if fails else None,
-                E_ff_fJ=float(np.mean(qd)) * vdd * 1e15, E_gen_fJ=float(np.mean(qg)) * vdd * 1e15,
+                E_ff_fJ=float(np.mean(qd)) * vdd * 1e15, E_gen_fJ=float(np.mean(qg)) * vdd * 1e15 if qg else None,
                 clk_to_q_ps=float(np.mean(tcq)) * 1e12 if tcq else None,
                 clk_to_q_max_ps=float(np.max(tcq)) * 1e12 if tcq else None,
                 eval_to_q_ps=float(np.mean(tcq_ev)) * 1e12 if tcq_ev else None)

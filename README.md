@@ -121,12 +121,20 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clone, 8 cores, nothing else running, 16 Dec 2026, final commit of session 4):
-`.ci/run` **31.2 min** wall, 227 CPU-min (`/usr/bin/time`): venv+cells+pex 79 s, `make -j8 char block`
-984 s (the divide-by-16 search at tt and the dual-rail divider sweeps are the long poles; the block
-about 4 min beside them), `make test` 808 s (336 tests on 8 pytest workers; the Liberty regeneration
-of 16 files is the longest file).  Per cell DRC (cell + 3 arrays) 19-55 s, LVS 5-8 s, PEX 8-17 s.
-On two cores the same work needs at least 113 min (227 CPU-min / 2): see `reports/unmet.md`.
+Measured here (clean clones, 17 Dec 2026, session 5; `/usr/bin/time -v bash .ci/run`):
+
+| `.ci/run` | venv+cells+pex | char+block+libregen | pytest | total | CPU |
+|---|---|---|---|---|---|
+| 8 cores, commit c0e3249 | 53 s | 907 s | 151 s (338 passed) | **18.5 min** | 133 CPU-min |
+| pinned to 2 cores (`taskset -c 0,1`), commit d5a33c7, other jobs on the other six | 133 s | 3586 s | 602 s (338 passed) | **72.0 min** | 140 CPU-min |
+
+Session 4's last clean-clone run on 8 cores took 31.2 min and 227 CPU-min; the cuts (two-level
+searches, tests reading the char runs, one DRC run per cell, the Liberty regenerated once by make)
+are listed in the issue 14 note.  The two-core figure is over its 60-min target: `reports/unmet.md`.
+The largest runs on eight cores: the 16 Liberty files 34 CPU-min (tspc_div16 about 210 s per corner),
+the two block variants 18 CPU-min (OpenROAD's pin access about 100 s per call, twice per variant, of
+which about 60 s is the kit cells'), the divide-by-16 / prescaler searches 15, the dual-rail sweeps
+11, charge benches 12 and 8.
 
 ## Cells (all in `CELLS`: xschem source, generated layout, kit DRC/LVS, extraction)
 

@@ -24,6 +24,8 @@ same settings.
 
 NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.984, NSD 0.493 (table below).
 
+TDPL and CRTDPL rows: clocked by the extracted cedar_clkgen3, whose evaluate phase collapses as the period shrinks, so the toggle rate above is the generator's.  Their own, with ideal phases in the generator's proportions at its top valid frequency scaled with the period (cedar.char.dualrail_ff_ideal, same 64-cycle check): TDPL 0.886 GHz, CRTDPL 1.363 GHz; EVAL fall to Q at 200 MHz 460 / 457 ps.
+
 SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.047 balanced; 0.215 / 0.090 with unbalanced loads.
 
 ## ss (mos_ss, 1.08 V, 125 C)
@@ -38,6 +40,8 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.04
 | kit ref (pre-layout) | `sg13g2_dfrbp_1` | 2.21 | 42.7 @ 1 GHz | 291 | 52.6 | – | – | – | – / – |
 
 NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.497 (table below).
+
+TDPL and CRTDPL rows: clocked by the extracted cedar_clkgen3, whose evaluate phase collapses as the period shrinks, so the toggle rate above is the generator's.  Their own, with ideal phases in the generator's proportions at its top valid frequency scaled with the period (cedar.char.dualrail_ff_ideal, same 64-cycle check): TDPL 0.781 GHz, CRTDPL 0.840 GHz; EVAL fall to Q at 200 MHz 751 / 737 ps.
 
 SABL sense-amplifier stage alone (without its static latch): NED 0.097, NSD 0.042 balanced; 0.203 / 0.086 with unbalanced loads.
 
