@@ -128,6 +128,10 @@ Measured here (clean clones, 17 Dec 2026, session 5; `/usr/bin/time -v bash .ci/
 | 8 cores, commit c0e3249 | 53 s | 907 s | 151 s (338 passed) | **18.5 min** | 133 CPU-min |
 | pinned to 2 cores (`taskset -c 0,1`), commit d5a33c7, other jobs on the other six | 133 s | 3586 s | 602 s (338 passed) | **72.0 min** | 140 CPU-min |
 
+`make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the 16 Liberty
+files, reports) from a clean clone on 8 cores, commit c0e3249: **15.7 min**, 109 CPU-min.  The TDPL/CRTDPL
+ideal-phase runs (commit b633cb2) add about 5 CPU-min to both.
+
 Session 4's last clean-clone run on 8 cores took 31.2 min and 227 CPU-min; the cuts (two-level
 searches, tests reading the char runs, one DRC run per cell, the Liberty regenerated once by make)
 are listed in the issue 14 note.  The two-core figure is over its 60-min target: `reports/unmet.md`.

@@ -11,4 +11,3 @@ is missing here.
 | cedar_tspc_div2 area vs sg13g2_dfrbp_1 | <= 0.25x | 0.448x | reports/comparison.md, reports/cedar_tspc_div2.md |
 | dual-rail dividers (cedar_tdpl_div2, cedar_crtdpl_div2) and flip-flops in LIB_CELLS with Liberty min_period checked against the generator-driven toggle rate, setup/hold of D | in the library, checked in CI | not in LIB_CELLS (issue 16): their 8 Liberty files cost 221-313 CPU-s each without D setup/hold (36 CPU-min; measured 16 Dec 2026), a flip-flop with setup/hold 513 CPU-s (cedar_tdpl_dff tt), and the two-core CI is already over its budget; the recipe with setup/hold is on branch wip-issue16 | Makefile LIB_CELLS, tests/test_liberty_dualrail.py |
 | `.ci/run` wall time pinned to two cores (`taskset -c 0,1 bash .ci/run`) | <= 60 min | 72.0 min (venv+cells+pex 133 s, char+block+libregen 3586 s, pytest 602 s; 338 passed; 140 CPU-min by /usr/bin/time; commit d5a33c7, other jobs on the remaining six cores) | .ci/run stage table, README |
-| `make` (the README's first command) on eight cores | <= 30 min | not measured end to end this session; its parts on 8 cores: `make -j8 char block` 16.4 min (the block about 4 min beside the char runs), the 16 Liberty files (`make -j8 liberty`) about 10-20 min | char.mk, views.mk |
