@@ -17,6 +17,8 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_dualrail.py::test_swapped_generator_is_caught` |  | caught |
 | `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_crtdpl_div2]` |  | caught |
 | `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_tdpl_div2]` |  | caught |
+| `tests/test_dualrail_ff.py::test_ideal_phase_bench_catches_the_damaged_slice[cedar_crtdpl_div2]` | Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz. | caught |
+| `tests/test_dualrail_ff.py::test_ideal_phase_bench_catches_the_damaged_slice[cedar_tdpl_div2]` | Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz. | caught |
 | `tests/test_equiv.py::test_comparison_catches_a_wrong_model` | Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree. | caught |
 | `tests/test_kitref.py::test_reference_without_a_transistor_is_caught` | Damaged copy: one extracted transistor removed -> the width comparison fails. | caught |
 | `tests/test_libcheck.py::test_missing_hold_arc_is_caught` | Damaged copy: the hold_rising arc of a flip-flop's D removed. | caught |
@@ -122,4 +124,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-116 of 116 damaged copies caught.
+118 of 118 damaged copies caught.

@@ -164,9 +164,27 @@ inverters) was not tried.  The
 Liberty files give much more (256 / 1424 nW tt): they sample dynamic nodes shortly after an edge; the two
 are not reconciled.
 
+### Session 5: the CRTDPL standby current settles (issue 16 item 4)
+With every state held 2 us and the power read over its last 200 ns (the settings of all leakage runs
+since session 4, `cedar/views/libbench.py`), the divide-by-two slices' leakage bench gives CRTDPL 2.68 /
+4.82 nW and TDPL 0.79 / 3.23 nW (tt / ss; reports/study.md): 3.4x / 1.5x, not the 70x above, which was
+read 30 ns after the clock stopped while the equalised rails X/X_B still floated.  They drift to a rail
+within the hold, and the current through XN/XBN dies with them: about 100 nW for about a microsecond,
+some 0.1 pJ per clock stop, against 120 fJ per cycle while running at 200 MHz.  No keeper was added: it
+would load the equalised rails in every cycle (charge balance, speed) to save that once per stop.
+
+### Session 5: the slices' own speed (issue 16 item 5, issue 21 item 1)
+`python -m cedar.char.dualrail_ff_ideal <cell> --corner tt|ss` drives the slice with ideal phases in the
+extracted generator's proportions at its top valid frequency (400 MHz tt: PRE 16 %, gap 3.8 %, EVAL 16 %,
+gap 10.8 %, DIS 44.8 %), scaled with the period; same 64-cycle check.  TDPL 0.886 / 0.781 GHz, CRTDPL
+1.363 / 0.840 GHz (tt / ss), against 0.425 / 0.25 GHz with the generator (current figures:
+reports/study.md).  A split with EVAL 40 % and DIS 30 % of the period stopped TDPL at 0.30 GHz tt (Q
+stuck; the cause was not analysed): the split matters, so a faster generator must be judged with the
+slices it drives, not by its phase widths alone.
+
 ## Still not done
-- The flip-flops' own speed limit: both slices pass up to the generator's limit; with ideal phases it was not measured.
-- The dual-rail flip-flops and slices are not library cells (LIB_CELLS): their Liberty min_period check
-  needs the generator-driven sweep, which `make test` does not run.
+- The dual-rail flip-flops and slices are not library cells (LIB_CELLS): their 8 Liberty files cost
+  36 CPU-min (with D setup/hold more), beyond the two-core CI budget; the recipe with setup/hold of D
+  is on branch wip-issue16 (reports/unmet.md).
 - The same-polarity damaged copy is caught on the extracted netlist (slice stops dividing); a layout
   drawn with the same polarity is not made (the row generator cannot route it).
