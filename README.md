@@ -195,11 +195,13 @@ cells/<cell>/         <cell>.sch (xschem source), <cell>.sym, layout.py (writes 
 cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
 cedar/rowgen.py       column-list slice generator with a Metal2/Metal3 track router (prescaler, dual-rail FFs)
 cedar/draw_dualrail.py  placer/router of static gates (clock generator)
-cedar/flow/           netlist, drc, lvs, pex, arrays (abutment layouts), mutants, common
+cedar/flow/           netlist, drc (one kit DRC run per cell), lvs, pex (canonical netlist order), arrays
+                      (abutment layouts, and the combined sign-off layout), mutants, common
 cedar/sim/            the one simulation core: ngspice batch runs and interactive sessions with the kit's
                       .spiceinit (ngspice.py), wrdata vectors, crossings, integrals (wave.py), netlists.py
 cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
-                      toggle-rate search, dpa: supply charge);
+                      two-level toggle-rate search, dpa: supply charge, dualrail_ff*: the TDPL/CRTDPL
+                      slices clocked by the generator, their charge, leakage, and (ideal) their own speed);
                       cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
 cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (the recipe table and CLI),
                       liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
