@@ -49,11 +49,12 @@ CELLS = {
 def plan(cell, nseg=OUT_CYCLES):
     """Input-cycle windows: list of (modulus, first_cycle, last_cycle_exclusive) checked, total cycles,
     MC edges [(cycle, level)], with nseg output cycles per segment."""
-    return _plan(cell, nseg, nseg)
+    return _plan(cell, nseg)
 
 
-def _plan(cell, nseg, k):
-    """plan() with each cycle count as (constant, coefficient of nseg) when k is the string 'nseg'."""
+def _plan(cell, k):
+    """plan() for k output cycles per segment, or, with k the string 'nseg', every cycle count as
+    (constant, coefficient of nseg) for the deck's PWL expressions."""
     lin = (lambda a, b: (a, b)) if k == "nseg" else (lambda a, b: a + b * k)
     segs, cyc, windows, mc_edges = CELLS[cell]["segments"], (WARM, 0), [], []
     prev_mc = None
@@ -74,7 +75,7 @@ def _plan(cell, nseg, k):
 def mc_pwl(cell, vdd):
     """PWL of the MC inverter's input (MC = its complement), switching half a cycle after a rising
     edge: [(time expression in periods of the deck's nseg, level)]."""
-    _, _, edges = _plan(cell, None, "nseg")
+    _, _, edges = _plan(cell, "nseg")
     pts, level = [], None
     for (a, b), mc in edges:
         v_in = 0.0 if mc else vdd
