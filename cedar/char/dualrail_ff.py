@@ -11,7 +11,8 @@ previous window's value.  fmax = highest swept frequency such that it and every 
 frequency pass.  The grid is walked in two levels (as cedar.char.search does): every point first on
 its first SHORT_CHECK cycles (a prefix of the same run: a failure there is a failure of the full
 check), up to the first failure; then the highest such pass, and ENERGY_F, on all CHECK cycles (a
-full failure moves the figure down the grid).  Each row records its check ("short"/"full").  Energy per input cycle: the slice's own supply (VDUT) and the generator's (VGEN,
+full failure moves the figure down the grid).  Each row records its check ("short"/"full").
+Energy per input cycle: the slice's own supply (VDUT) and the generator's (VGEN,
 which also drives CPHI per phase) stated apart.  Clock-to-Q: CLK fall (generator input, 50 %) to
 Q 50 %, and EVAL fall at the cell pin to Q 50 %.
 Netlists: build/<cell>/pex/<cell>.pex.spice and build/cedar_clkgen3/pex/... (extracted), or the
