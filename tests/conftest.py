@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +14,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from cedar.flow import common, drc, lvs, mutants, netlist, pex  # noqa: E402
+from cedar.flow import arrays, common, drc, lvs, mutants  # noqa: E402
 
 
 
@@ -46,7 +45,7 @@ def build_cell(cell: str, out: Path) -> dict:
 def _intact(result, cell):
     """(ok, {layout: violations}) of the intact cell and its abutment layouts from a combined DRC run."""
     ok, res = result
-    return ok, {k: v for k, v in res.items() if k in (cell, f"{cell}_array", f"{cell}_mirror", f"{cell}_kit")}
+    return ok, {k: v for k, v in res.items() if k == cell or k in {f"{cell}_{n}" for n in arrays.VARIANTS}}
 
 
 def _step_result(log: Path):

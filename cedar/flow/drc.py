@@ -18,30 +18,35 @@ from .common import RUN_DRC, Step, cell_arg, cell_build, kit_python
 from .common import run as run_cmd
 
 
+def items(run_dir: Path) -> list[tuple[str, str, int, list[tuple]]]:
+    """(rule, cell, multiplicity, marker boxes in um, one per value) of every item of the run's .lyrdb
+    files; the deck runs hierarchically, so an item belongs to a cell, or to a cell in one orientation
+    ('cell:m90'), and its coordinates are that cell's."""
+    out = []
+    for f in sorted(Path(run_dir).glob("*.lyrdb")):
+        for item in ET.parse(f).getroot().iter("item"):
+            rule = (item.findtext("category") or "?").strip().strip("'\"")
+            boxes = []
+            for v in item.iter("value"):
+                nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", v.text or "")]
+                xs, ys = nums[0::2], nums[1::2]
+                if xs and ys:
+                    boxes.append((min(xs), min(ys), max(xs), max(ys)))
+            out.append((rule, item.findtext("cell") or "", int(item.findtext("multiplicity") or 1), boxes))
+    return out
+
+
 def lyrdb_counts(run_dir: Path) -> Counter:
     """Violation count per rule over all .lyrdb files in run_dir."""
     counts: Counter = Counter()
-    for f in sorted(run_dir.glob("*.lyrdb")):
-        root = ET.parse(f).getroot()
-        for item in root.iter("item"):
-            cat = (item.findtext("category") or "?").strip().strip("'\"")
-            counts[cat] += int(item.findtext("multiplicity") or 1)
+    for rule, _, mult, _ in items(run_dir):
+        counts[rule] += mult
     return counts
 
 
 def markers(run_dir: Path, rule: str) -> list[tuple[float, float, float, float]]:
     """Bounding boxes (um: x1, y1, x2, y2) of the markers of one rule in the run's .lyrdb files."""
-    out = []
-    for f in sorted(Path(run_dir).glob("*.lyrdb")):
-        for item in ET.parse(f).getroot().iter("item"):
-            if (item.findtext("category") or "").strip().strip("'\"") != rule:
-                continue
-            for v in item.iter("value"):
-                nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", v.text or "")]
-                xs, ys = nums[0::2], nums[1::2]
-                if xs and ys:
-                    out.append((min(xs), min(ys), max(xs), max(ys)))
-    return out
+    return [b for r, _, _, boxes in items(run_dir) if r == rule for b in boxes]
 
 
 def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool, dict]:
@@ -76,23 +81,6 @@ def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool
     return not viol, viol
 
 
-def items(run_dir: Path) -> list[tuple[str, str, int, tuple | None]]:
-    """(rule, cell, multiplicity, marker bbox in um or None) of every item of the run's .lyrdb files;
-    the deck runs hierarchically, so an item belongs to a cell, or to a cell in one orientation
-    ('cell:m90'), and its coordinates are that cell's."""
-    out = []
-    for f in sorted(Path(run_dir).glob("*.lyrdb")):
-        for item in ET.parse(f).getroot().iter("item"):
-            rule = (item.findtext("category") or "?").strip().strip("'\"")
-            xs, ys = [], []
-            for v in item.iter("value"):
-                nums = [float(n) for n in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", v.text or "")]
-                xs, ys = xs + nums[0::2], ys + nums[1::2]
-            box = (min(xs), min(ys), max(xs), max(ys)) if xs and ys else None
-            out.append((rule, item.findtext("cell") or "", int(item.findtext("multiplicity") or 1), box))
-    return out
-
-
 def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
                extra: dict[str, Path] | None = None) -> tuple[bool, dict[str, dict]]:
     """DRC on the cell and its abutment arrays (cedar.flow.arrays), all in one layout and one kit DRC
@@ -105,10 +93,12 @@ def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
     out_dir = Path(out_dir or cell_build(cell) / "drc")
     gds = gds or cell_build(cell) / f"{cell}.gds"
     top, regions, hier = arrays.combined(gds, cell, out_dir / f"{cell}_signoff.gds", extra=extra)
-    ok, viol = run(out_dir / f"{cell}_signoff.gds", top, out_dir / "run")
+    _, viol = run(out_dir / f"{cell}_signoff.gds", top, out_dir / "run")
     res: dict[str, dict] = {k: {} for k in regions}
     located = Counter()
-    for rule, where, mult, box in items(out_dir / "run"):
+    for rule, where, mult, boxes in items(out_dir / "run"):
+        box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+               max(b[2] for b in boxes), max(b[3] for b in boxes)) if boxes else None
         if where == top:
             home = [k for k, r in regions.items() if box and r.left - 1 <= box[0] and box[2] <= r.right + 1
                     and r.bottom - 1 <= box[1] and box[3] <= r.top + 1]
@@ -122,8 +112,10 @@ def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,
         if n > located.get(rule, 0):
             for k in regions:
                 res[k][rule] = res[k].get(rule, 0) + n - located.get(rule, 0)
+    # every violation of the run is in `res` (located, or counted for every layout), so the cell's
+    # result is that of its own layouts
     own = [k for k in res if k not in {f"{cell}_{n}" for n in (extra or {})}]
-    return all(not res[k] for k in own) and (ok or bool(extra)), res
+    return all(not res[k] for k in own), res
 
 
 def main(argv=None) -> int:
