@@ -4,9 +4,10 @@
 
 views: lef verilog
 
-# views/lef/<cell>.lef + views/lef/cedar.lef from build/<cell>/<cell>.gds and the schematic
+# views/lef/<cell>.lef of every cell in CELLS + views/lef/cedar.lef (LIB_CELLS) from build/<cell>/<cell>.gds
+# and the schematic (a file is rewritten only when its text changes)
 lef: cells | $(VENV_OK)
-	$(PY) -m cedar.views.lef $(LIB_CELLS)
+	$(PY) -m cedar.views.lef $(CELLS)
 
 # views/verilog/<cell>.v; the specify delays need views/lib/<cell>_tt.lib (fails loudly without)
 verilog: | $(VENV_OK)

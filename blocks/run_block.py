@@ -257,6 +257,60 @@ def liberties(cells: list[str], corner: str = "tt") -> tuple[list[Path], list[st
     return have, missing
 
 
+def unconstrained_pins(out: str) -> list[str]:
+    """CEDAR instance pins that STA leaves untimed, from the STA log: a pin (input or output) whose setup
+    or hold slack is not a number or infinite (no arc through it reaches a check and no check ends on
+    it), and every endpoint on a CEDAR instance that check_setup -unconstrained_endpoints names."""
+    def bad(v):
+        try:
+            x = float(v)
+        except ValueError:
+            return True
+        return x != x or abs(x) > 1e6        # NaN, infinite or OpenSTA's 1e30 "no path"
+    pins = [pin for pin, _, smx, smn, nclk in re.findall(r"^CEDAR_(?:IN|OUT) (\S+) (\S+) (\S+) (\S+) (\d+)$", out, re.M)
+            if bad(smx) or bad(smn)]
+    block = out.split("UNCONSTRAINED_BEGIN", 1)[-1].split("UNCONSTRAINED_END", 1)[0] if "UNCONSTRAINED_BEGIN" in out else ""
+    pins += [w for w in re.findall(r"^\s*(\S+)\s*$", block, re.M) if w.startswith("u_cedar_") and w not in pins]
+    return pins
+
+
+def clock_limits(cell: str, corner: str) -> dict:
+    """{pin: (min_period, min pulse high, min pulse low) ns or None} of the cell's Liberty clock pins."""
+    from cedar.views import libfile
+    lib = libfile.read(LIB_DIR / f"{cell}_{corner}.lib")
+    out = {}
+    for pin in lib.cell(cell).sub("pin"):
+        mp = pin.get("min_period")
+        w = [t for t in pin.sub("timing") if t.get("timing_type") == "min_pulse_width"]
+        val = lambda g: float(g.attrs["values"][0][0].strip('"'))
+        hi = val(w[0].one("rise_constraint")) if w else None
+        lo = val(w[0].one("fall_constraint")) if w else None
+        if mp is not None or w:
+            out[pin.args[0]] = (float(mp) if mp is not None else None, hi, lo)
+    return out
+
+
+def clock_limit_violations(out: str, corner: str, limits=clock_limits) -> tuple[int, list[str]]:
+    """OpenSTA checks min_period / min_pulse_width only where a clock ends; a clock passing through a cell
+    (the generator's CLK drives its phases) is never checked there.  So every CEDAR pin a clock reaches is
+    checked here against its Liberty limits: period >= min_period, high >= min pulse high, low >= min
+    pulse low (from the clock's waveform).  Returns (pins checked, violations)."""
+    checked, bad, cache = 0, [], {}
+    for pin, master, clk, period, r, f in re.findall(
+            r"^CEDAR_CLK (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", out, re.M):
+        lim = cache.setdefault(master, limits(master, corner)).get(pin.rsplit("/", 1)[-1])
+        if not lim:
+            continue
+        checked += 1
+        P = float(period)
+        high = (float(f) - float(r)) * 1e9
+        mp, hi, lo = lim
+        for what, have, need in (("period", P, mp), ("high pulse", high, hi), ("low pulse", P - high, lo)):
+            if need is not None and have < need:
+                bad.append(f"{pin} ({master}, clock {clk}): {what} {have:.4g} ns < {need:.4g} ns")
+    return checked, bad
+
+
 def stage_sta(name: str, cells: list[str], p: dict, corner: str = "tt") -> dict:
     libs, missing = liberties(cells, corner)
     if missing:
@@ -276,9 +330,20 @@ def stage_sta(name: str, cells: list[str], p: dict, corner: str = "tt") -> dict:
         "foreach inst [get_cells -filter \"ref_name =~ cedar_*\" *] {",
         "  foreach pin [get_pins -of_objects $inst -filter \"direction == output\"] {",
         "    puts \"CEDAR_OUT [get_full_name $pin] [get_property $inst ref_name] "
-        "[get_property $pin slack_max] [get_property $pin slack_min]\"",
+        "[get_property $pin slack_max] [get_property $pin slack_min] [llength [get_property $pin clocks]]\"",
+        "  }",
+        "  foreach pin [get_pins -of_objects $inst -filter \"direction == input\"] {",
+        "    puts \"CEDAR_IN [get_full_name $pin] [get_property $inst ref_name] "
+        "[get_property $pin slack_max] [get_property $pin slack_min] [llength [get_property $pin clocks]]\"",
+        "    foreach c [get_property $pin clocks] {",
+        "      puts \"CEDAR_CLK [get_full_name $pin] [get_property $inst ref_name] [get_name $c] "
+        "[get_property $c period] [join [$c waveform] { }]\"",
+        "    }",
         "  }",
         "}",
+        "puts \"UNCONSTRAINED_BEGIN\"",
+        "check_setup -verbose -unconstrained_endpoints",
+        "puts \"UNCONSTRAINED_END\"",
         "puts \"CHECKS_BEGIN\"",
         "report_check_types -min_period -min_pulse_width -max_slew -max_capacitance -violators -digits 3",
         "puts \"CHECKS_END\"",
@@ -291,7 +356,7 @@ def stage_sta(name: str, cells: list[str], p: dict, corner: str = "tt") -> dict:
     if rc != 0 or not wmax or not wmin or re.search(r"^Error", out, re.M):
         return {"ok": False, "msg": f"sta failed (rc={rc}), see {d / 'sta.log'}"}
     smax, smin = float(wmax.group(1)), float(wmin.group(1))
-    outs = re.findall(r"^CEDAR_OUT (\S+) (\S+) (\S+) (\S+)$", out, re.M)
+    outs = [o[:4] for o in re.findall(r"^CEDAR_OUT (\S+) (\S+) (\S+) (\S+) (\d+)$", out, re.M)]
 
     def num(v):
         try:
@@ -299,6 +364,9 @@ def stage_sta(name: str, cells: list[str], p: dict, corner: str = "tt") -> dict:
         except ValueError:
             return None
     untimed = [pin for pin, _, smx, smn in outs if num(smx) is None or abs(num(smx)) > 1e6]
+    pins_in = re.findall(r"^CEDAR_IN (\S+) (\S+) (\S+) (\S+) (\d+)$", out, re.M)
+    unconstrained = unconstrained_pins(out)
+    clk_checked, clk_viol = clock_limit_violations(out, corner)
     worst = {}
     for pin, m, smx, smn in outs:
         if num(smx) is not None and abs(num(smx)) < 1e6:
@@ -306,16 +374,25 @@ def stage_sta(name: str, cells: list[str], p: dict, corner: str = "tt") -> dict:
     checks = out.split("CHECKS_BEGIN", 1)[-1].split("CHECKS_END", 1)[0]
     check_viol = "VIOLATED" in checks
     pmin = re.search(r"period_min = (\S+)", out)
-    ok = smax >= 0 and smin >= 0 and not untimed and not check_viol and bool(outs)
+    ok = smax >= 0 and smin >= 0 and not untimed and not check_viol and bool(outs) and bool(pins_in) \
+        and not unconstrained and not clk_viol
     msg = (f"worst slack setup {smax:.3f} ns, hold {smin:.3f} ns (RCX SPEF, {corner} Liberty); "
            f"min period {pmin.group(1) if pmin else '?'} ns; {len(outs)} CEDAR outputs timed")
+    msg += f"; {len(pins_in) + len(outs) - len(unconstrained)} of {len(pins_in) + len(outs)} CEDAR pins constrained"
     if untimed:
         msg += f"; untimed CEDAR outputs: {untimed[:6]}"
+    if unconstrained:
+        msg += f"; unconstrained CEDAR pins ({len(unconstrained)}): {unconstrained[:6]}"
+    msg += f"; {clk_checked} CEDAR clock pins checked against their Liberty min_period / min_pulse_width"
+    if clk_viol:
+        msg += f"; clock limits broken: {clk_viol[:4]}"
     if check_viol:
         msg += "; period/pulse-width/slew/cap violations: see " + str(d / "sta.log")
     return {"ok": ok, "msg": msg, "wns_max": smax, "wns_min": smin,
             "min_period": float(pmin.group(1)) if pmin else None,
             "cedar_outputs_timed": len(outs) - len(untimed), "cedar_outputs_untimed": untimed,
+            "cedar_pins": len(pins_in) + len(outs), "cedar_pins_unconstrained": unconstrained,
+            "cedar_clock_pins_checked": clk_checked, "cedar_clock_limit_violations": clk_viol,
             "cedar_worst_setup_slack_per_master": worst, "check_violations": check_viol}
 
 

@@ -58,7 +58,8 @@ def liberty_rows(cell, corner):
         for t in pin.sub("timing"):
             rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
             vals = []
-            keys = ("rise_constraint", "fall_constraint") if tt.startswith(("setup", "hold")) else ("cell_rise", "cell_fall")
+            keys = ("rise_constraint", "fall_constraint") if tt.startswith(("setup", "hold", "min_pulse")) \
+                else ("cell_rise", "cell_fall")
             for k in keys:
                 tabs = t.sub(k)
                 vals.append(f"{L.table_lookup(lib, tabs[0], SLEW, LOAD) * tu:.0f}" if tabs else "–")
@@ -146,7 +147,7 @@ def sheet(cell):
             md += ["Liberty: not made.", ""]
         else:
             md += [f"Liberty arcs at input transition {SLEW} ns, load {LOAD} pF (setup / hold: the constraint for a "
-                   "rising / falling data edge):", "",
+                   "rising / falling data edge; min_pulse_width: the high / low pulse):", "",
                    "| arc | type | rise (ps) | fall (ps) |", "|---|---|---|---|", *lr["rows"], "",
                    f"- pin capacitance: {', '.join(lr['caps']) or '–'}",
                    f"- leakage (Liberty, mean over states): {lr['leak']} nW",

@@ -1,4 +1,4 @@
-"""The OpenROAD block blocks/cedar_lib: four instances of every library cell placed freely among kit
+"""The OpenROAD block blocks/cedar_lib: five instances (at least four) of every library cell placed freely among kit
 cells under the platform's own PDN (ORFS ihp-sg13g2), routed with zero violations, kit DRC on the
 merged GDS, LVS against the block netlist, STA with the routed parasitics at tt and ss; for every
 variant of the block (base and dense, run side by side).  One run of blocks/run_block.py (`make block`,
@@ -140,3 +140,74 @@ def test_block_lvs_catches_a_swapped_connection(block_run, tmp_path):
     cdl.write_text("\n".join(lines) + "\n" + (bp["work"] / "cells.cdl").read_text())
     ok, info = lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs")
     assert not ok, info
+
+
+def _cedar_pin_count():
+    from cedar.views.lef import POWER, pin_directions
+    return gen_block.COPIES * sum(len([p for p in pin_directions(c) if p not in POWER]) for c in all_cells())
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_block_sta_constrains_every_cedar_pin(block_run, variant, corner):
+    """Every input and output pin of every CEDAR instance has a finite setup and hold slack (an arc through
+    it reaches a check, or a check ends on it), and check_setup -unconstrained_endpoints names none of them."""
+    s, p = block_run
+    r = s["variants"][variant]["stages"][f"sta_{corner}"]
+    assert r["cedar_pins"] == _cedar_pin_count(), r["msg"]
+    assert r["cedar_pins_unconstrained"] == [], r["msg"]
+
+
+def test_unconstrained_pin_check_bites(block_run):
+    """Planted copies of a real STA log (base, tt): one CEDAR input with an infinite slack, one output whose
+    hold slack is not a number, one unconstrained endpoint on a CEDAR pin: each is found alone, while
+    every pin of the log as run passes."""
+    s, p = block_run
+    log = (run_block.paths(BLOCK, "base")["own"] / "sta_tt" / "sta.log").read_text()
+    assert run_block.unconstrained_pins(log) == []
+    pins = re.findall(r"^CEDAR_IN (\S+) (\S+) (\S+) (\S+) (\d+)$", log, re.M)
+    assert pins, "no CEDAR_IN lines in the STA log"
+    pin, master, smx, smn, nc = pins[0]
+    inf = log.replace(f"CEDAR_IN {pin} {master} {smx} {smn} {nc}", f"CEDAR_IN {pin} {master} INF {smn} {nc}", 1)
+    assert run_block.unconstrained_pins(inf) == [pin]
+    outs = re.findall(r"^CEDAR_OUT (\S+) (\S+) (\S+) (\S+) (\d+)$", log, re.M)
+    opin, om, omx, omn, onc = outs[-1]
+    nan = log.replace(f"CEDAR_OUT {opin} {om} {omx} {omn} {onc}", f"CEDAR_OUT {opin} {om} {omx} NaN {onc}", 1)
+    assert run_block.unconstrained_pins(nan) == [opin]
+    end = log.replace("UNCONSTRAINED_END", f"{pin}\nUNCONSTRAINED_END", 1)
+    assert run_block.unconstrained_pins(end) == [pin]
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_block_clock_limits_checked_on_every_cedar_clock_pin(block_run, variant, corner):
+    """The clock reaches every CEDAR clock pin that has a Liberty min_period or min_pulse_width (the
+    generator's CLK too, where OpenSTA itself does not check: the clock passes through it) and none is
+    broken at the block's clock."""
+    s, p = block_run
+    r = s["variants"][variant]["stages"][f"sta_{corner}"]
+    n = gen_block.COPIES * sum(len(run_block.clock_limits(c, corner)) for c in all_cells())
+    assert r["cedar_clock_pins_checked"] == n, r["msg"]
+    assert r["cedar_clock_limit_violations"] == [], r["msg"]
+
+
+def test_clock_limit_check_bites(block_run):
+    """Planted: the generator's min_period set just above the block's clock period, and its min pulse low
+    just above the low phase: each breaks one check on every generator instance and nothing else."""
+    s, p = block_run
+    log = (run_block.paths(BLOCK, "base")["own"] / "sta_tt" / "sta.log").read_text()
+    clk = re.search(r"^CEDAR_CLK \S+ cedar_clkgen3 \S+ (\S+) (\S+) (\S+)$", log, re.M)
+    assert clk, "no clock reaches a cedar_clkgen3 pin in the STA log"
+    period, high = float(clk.group(1)), (float(clk.group(3)) - float(clk.group(2))) * 1e9
+    real = run_block.clock_limits
+    for what, k in (("period", 0), ("low pulse", 2)):
+        def planted(cell, corner, k=k):
+            lim = real(cell, corner)
+            if cell == "cedar_clkgen3":
+                v = list(lim["CLK"])
+                v[k] = (period if k == 0 else period - high) * 1.001
+                lim["CLK"] = tuple(v)
+            return lim
+        n, bad = run_block.clock_limit_violations(log, "tt", limits=planted)
+        assert len(bad) == gen_block.COPIES and all("cedar_clkgen3" in b and what in b for b in bad), bad
+    assert run_block.clock_limit_violations(log, "tt")[1] == []

@@ -42,8 +42,12 @@ def timing_groups(lib, cell):
     return [(pin.args[0], t) for pin in c.sub("pin") for t in pin.sub("timing")]
 
 
+STA_KIND = {"rising_edge": "Reg Clk to Q", "falling_edge": "Reg Clk to Q", "min_pulse_width": "width",
+            "setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", REGEN_CELLS)
 def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
     p = lib_path(cell, corner)
     lib = L.read(p)
@@ -51,11 +55,10 @@ def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
     assert r["ok"], r["errors"] or r["out"][-2000:]
     for pin, t in timing_groups(lib, cell):
         rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
-        kind = {"rising_edge": "Reg Clk to Q", "min_pulse_width": "width", "setup_rising": "setup",
-                "hold_rising": "hold"}.get(tt, "combinational")
+        kind = STA_KIND.get(tt, "combinational")
         got = [a for a in r["arcs"] if a[0] == rel and a[1] == pin and a[2] == kind]
         assert got, f"OpenSTA does not report {rel} -> {pin} ({tt}): {r['arcs']}"
-        if tt not in ("min_pulse_width", "setup_rising", "hold_rising"):
+        if kind not in ("width", "setup", "hold"):
             d = r["paths"].get(pin.lower())
             assert d and d > 0, f"no timed path to {pin}: {r['out'][-1500:]}"
 
@@ -160,13 +163,17 @@ def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
 
 
 def regen_differences(committed: Path, regenerated: Path) -> list[str]:
-    """Every difference between a committed Liberty and its regeneration: the text with its numbers
-    taken out must be identical, every number within cedar.reportcheck's one tolerance (1 %, or one
-    unit of the last printed digit).  ngspice is not bit-for-bit repeatable on every figure: the
-    ss leakage of cedar_tspc_div16 (a dynamic node decaying at 125 C over the 2 us hold) read
-    7882.2 and 7872.7 nW in two regenerations of the same deck.  The date in the header is not compared."""
-    strip = lambda t: re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d ", " on DATE ", t)
-    return compare(strip(committed.read_text()), strip(regenerated.read_text()), committed.name)
+    """A committed Liberty and its regeneration must be the same bytes: the file holds no date or host,
+    ngspice runs one thread on a canonical extracted netlist, so the same runs give the same text.  On a
+    difference, the figures that moved are listed (cedar.reportcheck's comparison, 1 % or one printed
+    digit) to say what changed; a difference inside that tolerance still fails."""
+    a, b = committed.read_text(), regenerated.read_text()
+    if a == b:
+        return []
+    moved = compare(a, b, committed.name)
+    lines = [f"{committed.name}: line {i + 1}: {x!r} != {y!r}" for i, (x, y) in enumerate(zip(a.splitlines(), b.splitlines()))
+             if x != y][:5]
+    return [f"{committed.name} differs from its regeneration"] + (moved or lines or ["(line count differs)"])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -185,3 +192,33 @@ def test_regeneration_check_catches_a_damaged_copy(tmp_path):
     p = lib_path(cell, "tt")
     bad = _damaged(p, tmp_path / p.name, cell)
     assert regen_differences(p, bad), "a Liberty with a delay table halved passed the regeneration check"
+
+
+def test_regeneration_check_is_exact(tmp_path):
+    """A regeneration whose one figure moved by 0.5 % (inside reportcheck's tolerance) is not the committed
+    file: caught."""
+    p = lib_path(CELLS[0], "tt")
+    text = p.read_text()
+    m = re.search(r"cell_leakage_power : ([\d.eE+-]+);", text)
+    bad = tmp_path / p.name
+    bad.write_text(text.replace(m.group(0), f"cell_leakage_power : {float(m.group(1)) * 1.005:.5g};", 1))
+    assert regen_differences(p, bad), "a figure moved by 0.5 % passed the byte comparison"
+
+
+@pytest.mark.parametrize("path", sorted(L.LIB_DIR.glob("*.lib")), ids=lambda p: p.name)
+def test_committed_liberty_holds_no_date_or_host(path):
+    """`make` rewrites a file only when its text changes, and the text holds no date, time or host name,
+    so a build leaves the committed tree clean."""
+    import socket
+    text = path.read_text()
+    assert not re.search(r"\b20\d\d-\d\d-\d\d\b|\b\d\d:\d\d(:\d\d)?\b", text), path.name
+    assert socket.gethostname() not in text, path.name
+
+
+def test_writer_leaves_an_unchanged_file_alone(tmp_path):
+    from cedar.views.libfile import write_if_changed
+    f = tmp_path / "x.lib"
+    assert write_if_changed(f, "library (x) { }\n")
+    t0 = f.stat().st_mtime_ns
+    assert not write_if_changed(f, "library (x) { }\n") and f.stat().st_mtime_ns == t0
+    assert write_if_changed(f, "library (y) { }\n") and f.read_text() == "library (y) { }\n"

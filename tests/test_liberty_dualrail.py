@@ -1,6 +1,6 @@
 """Liberty views of the dual-rail family (views/lib/<cell>_<corner>.lib, made by
 cedar/views/liberty_dualrail.py from extracted-netlist ngspice runs, the dual-rail cells driven by the
-extracted cedar_clkgen3): OpenSTA reads each file and reports every arc; one arc per cell and corner
+extracted cedar_clkgen3; OpenSTA reads them in tests/test_liberty.py, with every library cell): one arc per cell and corner
 (the first timing group, middle table point), as this run's regeneration measured it
 (build/lib/regen/<cell>_<corner>/measured.json, `make libregen`; test_liberty.py compares the whole
 regenerated file), lies within 10 % of its table value, and a copy with that arc's cell_fall halved is
@@ -29,11 +29,6 @@ CELLS = [c for c in D.SPECS if c in all_cells()]
 
 assert shutil.which("sta") and shutil.which("ngspice"), "OpenSTA and ngspice must be on PATH: a missing tool is a failure"
 
-# OpenSTA report_lib_cell arc role per Liberty timing_type
-STA_KIND = {"combinational": "combinational", "combinational_fall": "combinational",
-            "combinational_rise": "combinational", "falling_edge": "Reg Clk to Q", "rising_edge": "Reg Clk to Q"}
-
-
 def lib_path(cell, corner):
     p = L.LIB_DIR / f"{cell}_{corner}.lib"
     assert p.exists(), f"{p.relative_to(REPO)} missing: python -m cedar.views.liberty_dualrail {cell}"
@@ -41,28 +36,13 @@ def lib_path(cell, corner):
 
 
 def timing_groups(lib, cell):
-    return [(pin.args[0], t) for pin in lib.cell(cell).sub("pin") for t in pin.sub("timing")]
+    """The delay arcs of the cell's outputs (constraints and pulse widths of its inputs left out)."""
+    return [(pin.args[0], t) for pin in lib.cell(cell).sub("pin") if pin.get("direction") == "output"
+            for t in pin.sub("timing")]
 
 
 def test_family_has_views():
     assert CELLS, "no dual-rail Liberty generated"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
-def test_sta_reads_liberty_and_reports_every_arc(cell, corner, tmp_path):
-    p = lib_path(cell, corner)
-    lib = L.read(p)
-    r = L.sta_check(cell, p, workdir=tmp_path)
-    assert r["ok"], r["errors"] or r["out"][-2000:]
-    tg = timing_groups(lib, cell)
-    assert tg, "no timing arcs"
-    for pin, t in tg:
-        rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
-        got = [a for a in r["arcs"] if a[0] == rel and a[1] == pin and a[2] == STA_KIND[tt]]
-        assert got, f"OpenSTA does not report {rel} -> {pin} ({tt}): {r['arcs']}"
-        d = r["paths"].get(pin.lower())
-        assert d and d > 0, f"no timed path to {pin}: {r['out'][-1500:]}"
 
 
 def test_sta_check_catches_arc_on_missing_pin(tmp_path):
@@ -83,10 +63,12 @@ def first_arc(lib, cell):
 def check_arc(cell, lib_file, measured):
     lib = L.read(lib_file)
     pin, tab = first_arc(lib, cell)
+    rel = timing_groups(lib, cell)[0][1].get("related_pin")
+    key = f"{rel}->{pin}" if f"{rel}->{pin}" in measured else pin     # inverters: one entry per arc
     assert "cell_fall" in tab
     bad = []
     for k, v in tab.items():
-        m = measured[pin][k]
+        m = measured[key][k]
         if abs(v - m) > TOL * m:
             bad.append(f"{pin} {k}: Liberty {v:.4f} ns, re-simulated {m:.4f} ns")
     return bad

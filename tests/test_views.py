@@ -18,7 +18,8 @@ sys.path.insert(0, str(REPO))
 from cedar import tech  # noqa: E402
 from cedar.views import lef  # noqa: E402
 
-CELLS = lef.all_cells()
+CELLS = lef.all_cells()          # LIB_CELLS: the library (cedar.lef, Liberty, Verilog)
+SIGNED = lef.signed_cells()      # CELLS: every signed-off cell has a LEF of its own
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +28,7 @@ def gds_from_source(tmp_path_factory):
     out = tmp_path_factory.mktemp("views_gds")
     env = dict(os.environ, PYTHONPATH=str(REPO))
     paths = {}
-    for cell in CELLS:
+    for cell in SIGNED:
         g = out / f"{cell}.gds"
         p = subprocess.run([sys.executable, str(REPO / "cells" / cell / "layout.py"), str(g)],
                            cwd=REPO, env=env, capture_output=True, text=True, timeout=300)
@@ -37,7 +38,7 @@ def gds_from_source(tmp_path_factory):
 
 
 # ------------------------------------------------------------------ LEF
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SIGNED)
 def test_lef_committed_equals_regenerated(cell, gds_from_source):
     committed = (lef.LEF_DIR / f"{cell}.lef").read_text()
     assert committed == lef.cell_lef(lef.abstract(cell, gds_from_source[cell])), \
@@ -49,7 +50,7 @@ def test_library_lef_committed_equals_regenerated(gds_from_source):
     assert (lef.LEF_DIR / "cedar.lef").read_text() == regen, "views/lef/cedar.lef is stale: run `make views`"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SIGNED)
 def test_lef_matches_layout(cell, gds_from_source):
     text = (lef.LEF_DIR / f"{cell}.lef").read_text()
     assert lef.check_lef_vs_layout(text, cell, gds_from_source[cell]) == []
@@ -66,7 +67,7 @@ def test_lef_pin_directions_from_schematic():
     assert d == {"CLK": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", SIGNED)
 def test_damaged_lef_pin_moved_is_caught(cell, gds_from_source):
     """A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported."""
     text = (lef.LEF_DIR / f"{cell}.lef").read_text()
@@ -81,6 +82,28 @@ def test_damaged_lef_pin_moved_is_caught(cell, gds_from_source):
     assert damaged != text
     errs = lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell])
     assert any(f"{cell}.{sig}" in e and "off the layout pin shape" in e for e in errs), errs
+
+
+def test_every_signed_cell_has_its_lef():
+    """views/lef holds one LEF per cell of CELLS, and no LEF of a cell that is not signed off."""
+    have = {p.stem for p in lef.LEF_DIR.glob("*.lef")} - {lef.LIB_NAME}
+    assert have == set(SIGNED), (sorted(have - set(SIGNED)), sorted(set(SIGNED) - have))
+
+
+def test_lef_with_a_spine_back_at_full_height_is_caught(gds_from_source):
+    """Damaged copy: the EVAL Metal3 spine of cedar_tdpl_dff restored to the full cell height (as its LEF
+    showed before the placement-safe template).  The regeneration comparison and the LEF-vs-layout check
+    must both catch it, while the other cells' committed LEFs pass both."""
+    cell = "cedar_tdpl_dff"
+    text = (lef.LEF_DIR / f"{cell}.lef").read_text()
+    block = re.search(r"  PIN EVAL\n.*?  END EVAL\n", text, re.S).group(0)
+    rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block)
+    x0, _, x1, _ = map(float, rect.groups())
+    damaged = text.replace(block, block.replace(rect.group(0), f"RECT {x0:g} 0 {x1:g} {tech.ROW_H:g} ;"))
+    assert damaged != text
+    assert damaged != lef.cell_lef(lef.abstract(cell, gds_from_source[cell]))
+    errs = lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell])
+    assert any(f"{cell}.EVAL" in e and "Metal3" in e for e in errs), errs
 
 
 def test_damaged_lef_size_is_caught(gds_from_source):
@@ -109,7 +132,7 @@ def test_openroad_reads_library_lef_without_warning(tmp_path):
     out = _openroad_read([lef.LEF_DIR / "cedar.lef"], tmp_path)
     assert not re.search(r"WARNING|ERROR", out), out
     masters = dict((l.split()[1], l.split()[2:]) for l in out.splitlines() if l.startswith("MASTER "))
-    assert set(masters) == set(CELLS), out
+    assert set(masters) == set(CELLS), out     # cedar.lef: the library cells
     for c, (site, w, h, nterms) in masters.items():
         assert site == "CoreSite" and int(h) == round(tech.ROW_H * 1000)
 
@@ -297,3 +320,31 @@ def test_lef_obs_covers_every_metal_of_the_layout(gds_from_source):
     assert damaged != text
     errs = lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell])
     assert any("Metal4" in e for e in errs), errs
+
+
+def test_clkgen3_pre_b_model_is_the_liberty_pulse(tmp_path):
+    """The generator's PRE_B has no Liberty function: its Verilog is a low pulse that the rising CLK
+    starts after the negative_unate arc's cell_fall and ends after the positive_unate arc's cell_rise
+    (both read at the model's slew and load); the falling CLK does not move it."""
+    assert shutil.which("iverilog"), "iverilog not on PATH: a missing tool is a failure"
+    cell = "cedar_clkgen3"
+    lib = liberty.read(verilog.liberty_path(cell))
+    pin = lib.cell(cell).one("pin", "PRE_B")
+    assert pin.get("function") is None
+    arcs = {t.get("timing_type"): t for t in pin.sub("timing")}
+    assert arcs["combinational_fall"].get("timing_sense") == "negative_unate"
+    assert arcs["combinational_rise"].get("timing_sense") == "positive_unate"
+    d_f = liberty.table_lookup(lib, arcs["combinational_fall"].one("cell_fall"), verilog.SLEW_NS, verilog.LOAD_PF)
+    d_r = liberty.table_lookup(lib, arcs["combinational_rise"].one("cell_rise"), verilog.SLEW_NS, verilog.LOAD_PF)
+    (tmp_path / "m.v").write_text(verilog.model(cell))
+    (tmp_path / "tb.v").write_text(f"""`timescale 1ps/1ps
+module tb; reg clk=0; wire pre_b, ev, dis, disb;
+{cell} u(.CLK(clk), .PRE_B(pre_b), .EVAL(ev), .DIS(dis), .DIS_B(disb));
+initial begin #10000 clk=1; #5000 clk=0; #10000 $finish; end
+always @(pre_b) $display("P %0t %b", $time, pre_b);
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-o", tmp_path / "sim", tmp_path / "tb.v", tmp_path / "m.v"], check=True)
+    out = subprocess.run(["vvp", "-n", tmp_path / "sim"], capture_output=True, text=True, check=True).stdout
+    ev = [(int(l.split()[1]), l.split()[2]) for l in out.splitlines() if l.startswith("P ") and int(l.split()[1]) > 0]
+    assert ev == [(10000 + round(d_f * 1000), "0"), (10000 + round(d_r * 1000), "1")], out

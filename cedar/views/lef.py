@@ -1,6 +1,7 @@
 """LEF block abstracts generated from a cell's GDS (and pin directions from its xschem schematic).
 
-    python -m cedar.views.lef [cell ...]          write views/lef/<cell>.lef and views/lef/cedar.lef
+    python -m cedar.views.lef [cell ...]          write views/lef/<cell>.lef (default: every cell of the
+                                                  Makefile's CELLS) and views/lef/cedar.lef (LIB_CELLS)
     python -m cedar.views.lef --check [cell ...]  committed LEF == regenerated, and LEF vs layout check
 
 Rules (issue 3):
@@ -269,20 +270,37 @@ def check_lef_vs_layout(lef_text: str, cell: str, gds: Path | None = None) -> li
     return errs
 
 
+def _make_list(name: str) -> list[str]:
+    m = re.search(rf"^{name}\s*\?=\s*(.*)$", (REPO / "Makefile").read_text(), re.M)
+    if not m:
+        raise ViewError(f"no {name} list in the Makefile")
+    return m.group(1).split()
+
+
 def all_cells() -> list[str]:
     """LIB_CELLS from the Makefile: the library's cells (all views; placed in the block).  CELLS,
     a superset, are the cells signed off (DRC/LVS/PEX) whether or not their views are complete."""
-    m = re.search(r"^LIB_CELLS\s*\?=\s*(.*)$", (REPO / "Makefile").read_text(), re.M)
-    return m.group(1).split()
+    return _make_list("LIB_CELLS")
+
+
+def signed_cells() -> list[str]:
+    """CELLS from the Makefile: every cell signed off.  Each has a LEF of its own (a placer given any
+    of them must see the layout as it is); the library LEF cedar.lef holds LIB_CELLS only."""
+    return _make_list("CELLS")
 
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     check = "--check" in argv
-    cells = [a for a in argv if not a.startswith("-")] or all_cells()
-    abstracts = [abstract(c) for c in cells]
-    texts = {LEF_DIR / f"{a['name']}.lef": cell_lef(a) for a in abstracts}
-    texts[LEF_DIR / f"{LIB_NAME}.lef"] = library_lef(abstracts)
+    cells = [a for a in argv if not a.startswith("-")] or signed_cells()
+    unknown = [c for c in cells if c not in signed_cells()]
+    if unknown:
+        raise ViewError(f"not in the Makefile's CELLS: {' '.join(unknown)}")
+    abstracts = {c: abstract(c) for c in cells}
+    texts = {LEF_DIR / f"{c}.lef": cell_lef(a) for c, a in abstracts.items()}
+    # the library LEF: LIB_CELLS, written (and checked) when every one of them is among `cells`
+    if all(c in abstracts for c in all_cells()):
+        texts[LEF_DIR / f"{LIB_NAME}.lef"] = library_lef([abstracts[c] for c in all_cells()])
     if check:
         bad = []
         for path, text in texts.items():
@@ -298,8 +316,9 @@ def main(argv=None) -> int:
         return 1 if bad else 0
     LEF_DIR.mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
-        path.write_text(text)
-        print("wrote", path.relative_to(REPO))
+        if not path.exists() or path.read_text() != text:
+            path.write_text(text)
+            print("wrote", path.relative_to(REPO))
     return 0
 
 

@@ -25,6 +25,7 @@ SLEWS = [0.0186, 0.0966, 0.3294]
 LOADS = [0.001, 0.0234, 0.0648]
 SLEW_LO, SLEW_HI = 0.2, 0.8
 EDGE_MIN_SLOPE = 0.02e9   # 2 % of VDD per ns: slower than this, an output is holding its level
+EDGE_STALL = 0.1          # an edge ends where its slope falls below this part of its slope at 50 %
 TD_NS = 0.2             # first clock edge
 TMAX_TABLE_NS = 0.002   # max time step of the table runs
 TMAX_DETUNE = 1.0068    # see Bench.deck
@@ -41,18 +42,31 @@ LEAK_GUARD_NS = 0.1     # the window ends this long before the 50 % point of the
 LEAK_TMAX_NS = 1.0      # max time step of the leakage runs (no edge is timed in them)
 
 
-def dump_measured(workdir, tables: dict, slews=None, loads=None) -> Path:
+def dump_measured(workdir, tables: dict, slews=None, loads=None, **extra) -> Path:
     """The simulated delay / transition tables of a run, as measured (before the writer formats them):
     <workdir>/measured.json, {arc: {table: [[...]]}} on the axes slews x loads (default the bench's
-    SLEWS x LOADS; slews [] for one-row tables without a slew axis); tests compare a written Liberty
-    with it."""
+    SLEWS x LOADS; slews [] for one-row tables without a slew axis), and `extra` entries (constraint
+    brackets {"test,i,j": [pass ns, fail ns]}, a replayed phase pattern, limits); tests compare a
+    written Liberty with it and re-run its benches from it."""
     import json
     import numpy as np
-    conv = lambda v: np.asarray(v).tolist() if not isinstance(v, dict) else {k: conv(x) for k, x in v.items()}
+
+    def conv(v):
+        if isinstance(v, dict):
+            return {(",".join(map(str, k)) if isinstance(k, tuple) else str(k)): conv(x) for k, x in v.items()}
+        if isinstance(v, (list, tuple)):
+            return [conv(x) for x in v]
+        return np.asarray(v).tolist() if isinstance(v, np.ndarray) else (v.item() if hasattr(v, "item") else v)
     p = Path(workdir) / "measured.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps({"slews": list(SLEWS if slews is None else slews), "loads": list(loads or LOADS), "arcs": conv(tables)}, indent=1))
+    p.write_text(json.dumps({"slews": list(SLEWS if slews is None else slews), "loads": list(loads or LOADS),
+                             "arcs": conv(tables), **conv(extra)}, indent=1))
     return p
+
+
+def constraint_brackets(good, bad):
+    """{(test, i, j): ns} pair -> {(test, i, j): [pass ns, fail ns]} for dump_measured."""
+    return {k: [good[k], bad[k]] for k in good}
 
 
 def _subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -84,14 +98,14 @@ class Bench:
 
     def deck(self, template, runs, outs, extra="", inst=None):
         """Master deck: one ngspice session that `source`s one rendered circuit per run (numeric
-        .param values) and writes its data.  (alter/alterparam of the PULSE source between runs gave
+        .param values; the sources of `extra`, or of the run's own 'extra') and writes its data.  (alter/alterparam of the PULSE source between runs gave
         'timestep too small' at clock breakpoints in ngspice-45; a fresh circuit per run does not.)"""
         conn = {"VDD": "vdd_dut", "VSS": "vss"}
         inst = inst or f"XDUT {' '.join(conn.get(p, p.lower()) for p in self.ports)} {self.cell}"
         t = (CASES / template).read_text()
         subs = {"@CELL@": self.cell, "@CORNER@": self.corner, "@MOSLIB@": self.moslib,
                 "@VDD@": f"{self.vdd:g}", "@TEMP@": f"{self.temp:g}", "@NETLIST@": str(self.netlist),
-                "@TD@": f"{TD_NS}n", "@EXTRA@": extra, "@DUT_INST@": inst}
+                "@TD@": f"{TD_NS}n", "@DUT_INST@": inst}
         for k, v in subs.items():
             t = t.replace(k, v)
         circ = t
@@ -100,6 +114,7 @@ class Bench:
         for r in runs:
             p = r["params"]
             c = circ.replace("@CLK_PWL@", r.get("pwl") or _pwl(p, r["tstop"], self.vdd))   # explicit clock PWL if given
+            c = c.replace("@EXTRA@", r.get("extra", extra))     # a run's own sources, or the session's
             c = c.replace("\n.param ", "\n.param " + " ".join(f"{k}={v:.6g}" for k, v in p.items()) + " ", 1)
             (self.wd / f"run_{r['name']}.cir").write_text(c)
             # max step made incommensurate with the clock breakpoints: a step grid landing on a
@@ -146,7 +161,10 @@ def _transition(t, v, t50, vdd, rising):
     """20-80 % transition time (ns) of the edge of v through 50 % at t50.  The edge starts at the last
     turning point of v before t50.  An edge that starts inside the 20-80 band (a CRTDPL output leaves
     its equalised level, about 0.6-0.7 VDD) has no 80 % (20 %) crossing of its own: its transition is
-    the time from its start to the far threshold, scaled linearly to the 20-80 % swing."""
+    the time from its start to the far threshold, scaled linearly to the 20-80 % swing.  Likewise an
+    edge that stalls inside the band (its slope below EDGE_STALL of its 50 % slope before the far
+    threshold: a CRTDPL rail equalised to about 0.6 VDD) is timed from its near threshold (or start) to
+    where it stalls, scaled to the 20-80 % swing."""
     import numpy as np
     t, v = np.asarray(t), np.asarray(v)
     i = int(np.searchsorted(t, t50))
@@ -157,16 +175,27 @@ def _transition(t, v, t50, vdd, rising):
     while s > 0 and sgn * (v[s] - v[s - 1]) > EDGE_MIN_SLOPE * vdd * (t[s] - t[s - 1]):
         s -= 1
     near, far = (SLEW_LO, SLEW_HI) if rising else (SLEW_HI, SLEW_LO)
+    swing = abs(far - near) * vdd
+    # forward from t50 while v still moves at EDGE_STALL of its 50 % slope: an edge that stalls before the
+    # far threshold (a CRTDPL rail rising to the equalised level, about 0.6 VDD, then drifting up for ns)
+    # ends there, and its transition is that of its fast part, scaled linearly to the 20-80 % swing
+    j = min(i, len(v) - 2)
+    slope50 = sgn * (v[j + 1] - v[max(j - 1, 0)]) / (t[j + 1] - t[max(j - 1, 0)])
+    e = j
+    while e < len(v) - 1 and sgn * (v[e + 1] - v[e]) >= EDGE_STALL * slope50 * (t[e + 1] - t[e]):
+        e += 1
     c_far = wave.crossings(t, v, far * vdd, rising)
     c_far = c_far[c_far > t50]
-    if not len(c_far):
+    stalled = sgn * (far * vdd - v[e]) > 0 and (not len(c_far) or c_far[0] > t[e])
+    if not len(c_far) and not stalled:
         raise ValueError(f"edge at {t50:.4e} s never reaches {far * 100:.0f} % VDD")
-    t_far = c_far[0]
     c_near = wave.crossings(t[s:i + 1], v[s:i + 1], near * vdd, rising)
+    t0, v0 = (c_near[-1], near * vdd) if len(c_near) else (t[s], v[s])
+    if stalled:
+        return (t[e] - t0) * swing / abs(v[e] - v0) * 1e9
+    t_far = c_far[0]
     if len(c_near):
         return (t_far - c_near[-1]) * 1e9
-    v0 = v[s]
-    swing = abs(far - near) * vdd
     return (t_far - t[s]) * swing / abs(far * vdd - v0) * 1e9
 
 

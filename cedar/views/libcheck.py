@@ -4,9 +4,16 @@ a flip-flop without setup/hold silently, and a synthesis or timing user is then 
 Rules, per cell:
   - cell_leakage_power and every leakage_power value >= 0 (a cell draws power at rest; a negative
     figure is a measurement taken while nodes still settle);
-  - every output pin has at least one timing arc;
-  - a sequential cell (an ff or latch group) has, for every data input (an input pin that is not a
-    clock), a setup and a hold arc to a clock pin;
+  - every output pin has at least one timing arc, and arcs for each edge it makes (a cell_rise and a
+    cell_fall table among its arcs: every output of the library rises and falls);
+  - a sequential cell (an ff, latch or statetable group) has, for every data input (an input pin that is
+    not a clock), a setup and a hold arc to a clock pin;
+  - every input pin is timed: the related_pin of an arc to an output, or constrained itself (setup,
+    hold, recovery, removal, nochange) against a clock pin, or a clock pin with min_period (OpenSTA
+    reports an untimed pin as infinite slack and calls the block met without looking at it);
+  - every input has max_transition, every output max_capacitance, each equal to the last point of the
+    axes of the tables that use that pin's transition (or its load): the edge of the measured range,
+    neither past it (extrapolation) nor short of it;
   - every timing arc's related_pin names a pin of the cell.
 
     python -m cedar.views.libcheck FILE...      prints every problem, exits 1 if any
@@ -20,11 +27,73 @@ from cedar.views import liberty as L
 
 SETUP = ("setup_rising", "setup_falling")
 HOLD = ("hold_rising", "hold_falling")
+CONSTRAINTS = SETUP + HOLD + ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                              "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 def _values(g: L.Group, key: str) -> list[float]:
     v = g.get(key)
     return [] if v is None else [float(x) for x in str(v).replace('"', "").split(",") if x.strip()]
+
+
+def _axis(lib: L.Group, table: L.Group, var: str) -> list[float]:
+    """The index points of `table` along template variable `var` ([] if the table has no such axis)."""
+    if not table.args or table.args[0] == "scalar":
+        return []
+    tmpl = lib.one("lu_table_template", table.args[0])
+    for i in (1, 2, 3):
+        if tmpl.get(f"variable_{i}") == var:
+            idx = table.attrs.get(f"index_{i}") or tmpl.attrs.get(f"index_{i}")
+            return L._floats(idx[0][0])
+    return []
+
+
+def _timed(name, lib, pins, clocks, arcs) -> list[str]:
+    """Every input timed, every output timed on both edges, and the max_transition / max_capacitance
+    limits at the edge of the measured axes (see the module rules)."""
+    out = []
+    related = {}              # input -> [(output, timing group)] of arcs and constraints related to it
+    for n, ts in arcs.items():
+        for t in ts:
+            related.setdefault((t.get("related_pin") or "").strip('"'), []).append((n, t))
+    for n, p in pins.items():
+        d = p.get("direction")
+        if d == "input":
+            as_rel = [t for o, t in related.get(n, []) if pins[o].get("direction") == "output"
+                      and t.get("timing_type", "combinational") not in CONSTRAINTS + ("min_pulse_width", "minimum_period")]
+            own = [t for t in arcs[n] if t.get("timing_type") in CONSTRAINTS
+                   and (t.get("related_pin") or "").strip('"') in clocks]
+            if not (as_rel or own or (n in clocks and p.get("min_period") is not None)):
+                out.append(f"{name}: input {n} is not timed (no arc from it, no constraint on it, not a clock "
+                           "with min_period)")
+            mt = p.get("max_transition")
+            if mt is None:
+                out.append(f"{name}: input {n} has no max_transition")
+            else:
+                pts = [x for t in as_rel for k in DELAY_TABLES for tab in t.sub(k)
+                       for x in _axis(lib, tab, "input_net_transition")]
+                pts += [x for t in own for k in CONSTRAINT_TABLES for tab in t.sub(k)
+                        for x in _axis(lib, tab, "constrained_pin_transition")]
+                pts += [x for o, t in related.get(n, []) if t.get("timing_type") in CONSTRAINTS
+                        for k in CONSTRAINT_TABLES for tab in t.sub(k) for x in _axis(lib, tab, "related_pin_transition")]
+                if pts and abs(float(mt) - max(pts)) > 1e-9 * max(1.0, max(pts)):
+                    out.append(f"{name}: input {n} max_transition {mt} is not the last slew of its tables ({max(pts):g})")
+        elif d == "output":
+            kinds = {k for t in arcs[n] for k in ("cell_rise", "cell_fall") if t.sub(k)}
+            for k in ("cell_rise", "cell_fall"):
+                if arcs[n] and k not in kinds:
+                    out.append(f"{name}: output {n} has no arc for its {'rising' if k == 'cell_rise' else 'falling'} edge ({k})")
+            mc = p.get("max_capacitance")
+            if mc is None:
+                out.append(f"{name}: output {n} has no max_capacitance")
+            else:
+                pts = [x for t in arcs[n] for k in DELAY_TABLES for tab in t.sub(k)
+                       for x in _axis(lib, tab, "total_output_net_capacitance")]
+                if pts and abs(float(mc) - max(pts)) > 1e-9 * max(1.0, max(pts)):
+                    out.append(f"{name}: output {n} max_capacitance {mc} is not the last load of its tables ({max(pts):g})")
+    return out
 
 
 def problems(path: Path) -> list[str]:
@@ -53,7 +122,8 @@ def problems(path: Path) -> list[str]:
         for n, p in pins.items():
             if p.get("direction") == "output" and not arcs[n]:
                 out.append(f"{name}: output {n} has no timing arc")
-        if cell.sub("ff") or cell.sub("latch") or cell.sub("ff_bank"):
+        out += _timed(name, lib, pins, clocks, arcs)
+        if cell.sub("ff") or cell.sub("latch") or cell.sub("ff_bank") or cell.sub("statetable"):
             if not clocks:
                 out.append(f"{name}: sequential cell without a clock pin")
             for n, p in pins.items():

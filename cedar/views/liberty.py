@@ -14,13 +14,13 @@ cedar.views.libsta; their public names are re-exported here for the tests and th
 """
 from __future__ import annotations
 
-import datetime as _dt
 import sys as _sys
 import time as _time
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from cedar.views import libbench as LB
 from cedar.views import liberty_div2, liberty_dualrail, liberty_tspc
 from cedar.views.libbench import (CORNERS, LIB_DIR, LOADS, MINPER_LOAD_PF, SLEWS, Bench, _area,  # noqa: F401
                                   _ngspice_version, _pex, _transition, dump_measured)
@@ -59,10 +59,12 @@ def generate(cell, corner, out_dir=LIB_DIR, log=print, workdir=None):
     log(f"[{b.tag}] start ({spec['kind']})")
     r, desc = recipe.characterise(b)
     # the clocked arc's tables (single-clock cells), or the A -> DB arc of the combinational ctl slice
-    dump_measured(b.wd, {"clock": r["tables"]} if "tables" in r else {"A->DB": r["tabs"][("A", "DB")]})
+    extra = {"constraints": LB.constraint_brackets(r["constr"], r["constr_fail"])} if "constr" in r else {}
+    if "mc_ref" in r:
+        extra["mc_reference"] = r["mc_ref"]
+    dump_measured(b.wd, {"clock": r["tables"]} if "tables" in r else {"A->DB": r["tabs"][("A", "DB")]}, **extra)
     r["area"] = _area(cell)
     r["ngspice"] = _ngspice_version()
-    r["date"] = _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
     path = Path(out_dir) / f"{cell}_{corner}.lib"
     write_liberty(cell, corner, r, desc, path, model=recipe.model)
     log(f"[{b.tag}] wrote {path} ({_time.time() - t0:.0f} s)")

@@ -157,6 +157,7 @@ def body_div2(r):
          "    pin (CLK) {", "      direction : input;", "      clock : true;",
          f"      capacitance : {_fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
          f"      rise_capacitance : {_fmt(r['cap_rise'])};", f"      fall_capacitance : {_fmt(r['cap_fall'])};",
+         f"      max_transition : {_fmt(SLEWS[-1])};",      # the last slew of the CLK->Q tables
          f"      min_period : {_fmt(r['min_period'])};",
          "      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
          "        rise_constraint (scalar) {", f'          values ("{_fmt(r["mpw_high"])}");', "        }",

@@ -13,7 +13,6 @@ of cedar.views.liberty dispatches these cells here.
 """
 from __future__ import annotations
 
-import datetime as _dt
 import sys as _sys
 import time as _time
 from pathlib import Path
@@ -42,6 +41,12 @@ SPECS = {
     "cedar_tdpl_div2": dict(kind="ff", data=[], outs=["Q", "Q_B"]),
     "cedar_crtdpl_div2": dict(kind="ff", data=[], outs=["Q", "Q_B"]),
 }
+# Load axis of the family: up to the library's middle load.  At the largest (LB.LOADS[-1] = 64.8 fF)
+#  - the generator's phases overlap at any period (10 ns, tt: PRE_B still low 24 ps into EVAL and 72 ps
+#    into the next DIS, its pulse short of full swing): no valid phase sequence, so out of its range;
+#  - an inverter's generator-timed pre-charge (PRE_B low pulse, its width fixed by cedar_clkgen3) charges
+#    an output only to about 0.57 V (tt) / 0.535 V (ss) before the evaluation: no valid output.
+DUALRAIL_LOADS = [LB.LOADS[0], round(0.5 * (LB.LOADS[0] + LB.LOADS[1]), 5), LB.LOADS[1]]
 # phase pin of the cell -> generator phase that drives it (CRTDPL inverter: EQ_B is the DIS_B track)
 PIN_PHASE = {"PRE_B": "PRE_B", "EVAL": "EVAL", "DIS": "DIS", "DIS_B": "DIS_B", "EQ_B": "DIS_B"}
 
@@ -93,6 +98,21 @@ class DBench:
             t = t.replace(k, v)
         return t.replace(" cl=1f", f" cl={cl_pf * 1e-12:g}", 1)
 
+    def replay_circuit(self, phase_pwl, data_pwl, cl_pf):
+        """The cell alone: its phase pins driven by ideal PWL sources (phase_pwl: pin -> PWL text), its data
+        inputs by data_pwl, every output loaded by cl_pf (the generator is not simulated)."""
+        t = (LB.CASES / "lib_dualrail.cir").read_text()
+        body = [f"VP_{p} {p.lower()} 0 PWL({pwl})" for p, pwl in phase_pwl.items()]
+        body += [f"V_{p} {p.lower()} 0 PWL({pwl})" for p, pwl in data_pwl.items()]
+        body.append(f"XDUT {' '.join({'VDD': 'vdd_dut', 'VSS': 'vss'}.get(p, p.lower()) for p in self.ports)} {self.cell}")
+        body += [f"CL_{p} {p.lower()} 0 {{cl}}" for p in self.spec["outs"]]
+        subs = {"@CELL@": self.cell, "@CORNER@": self.corner, "@MOSLIB@": self.moslib, "@VDD@": f"{self.vdd:g}",
+                "@TEMP@": f"{self.temp:g}", "@INCLUDES@": f".include {self.netlist}", "@BODY@": "\n".join(body),
+                "@CLK_PWL@": "0 0"}
+        for k, v in subs.items():
+            t = t.replace(k, v)
+        return t.replace(" cl=1f", f" cl={cl_pf * 1e-12:g}", 1)
+
     def vectors(self):
         if self.cell == GEN:
             return ["v(clk)", "i(vclk)", "i(vdut)"] + [f"v({p.lower()})" for p in PHASES]
@@ -110,8 +130,9 @@ class DBench:
                  "set wr_vecnames", "option numdgt=7"]
         for r in runs:
             P, tr = r["period"], r["clk_slew"] / (LB.SLEW_HI - LB.SLEW_LO)
-            tstop = (LB.TD_NS + (r["ncyc"] - 0.05) * P) * 1e-9
-            clk = LB._pwl(dict(tr=tr * 1e-9, th=P / 2 * 1e-9, tl=P / 2 * 1e-9), tstop, self.vdd)
+            th, tl = r.get("th", P / 2), r.get("tl", P / 2)     # CLK high / low (50 % to 50 %), default half each
+            tstop = (LB.TD_NS + (r["ncyc"] - 0.05) * (th + tl)) * 1e-9
+            clk = LB._pwl(dict(tr=tr * 1e-9, th=th * 1e-9, tl=tl * 1e-9), tstop, self.vdd)
             data = {}
             if self.spec.get("data"):
                 bits = r["bits"]
@@ -194,12 +215,63 @@ GEN_ARCS = {
     "EVAL": dict(sense="positive_unate", function="CLK", rise="r", fall="f"),
     "DIS_B": dict(sense="positive_unate", function="CLK", rise="r", fall="f"),
     "DIS": dict(sense="negative_unate", function="!CLK", rise="f", fall="r"),
-    # PRE_B is a low pulse started AND ended by the rising CLK edge: both its edges follow CLK rise
-    "PRE_B": dict(sense="non_unate", function="!CLK", rise="r", fall="r"),
+    # PRE_B is a low pulse started AND ended by the rising CLK edge: both its edges follow CLK rise, so
+    # its fall is a negative_unate arc and its rise a positive_unate one, and no function of CLK holds
+    "PRE_B": dict(sense=None, function=None, rise="r", fall="r"),
 }
+GEN_TEMPLATE = "cedar_delay_3x3_gen"   # CLK slew x phase load (DUALRAIL_LOADS)
+GEN_CHECK_CYC = 7                 # cycles of a period / pulse-width run (the phase check skips the first 2)
+GEN_PULSE_OTHER_NS = T_TAB_NS / 2  # the other half of the cycle while one pulse width is bisected
+GEN_LIMIT_LO_NS = 0.2             # period / pulse-width bracket: the lower end must fail
 
 
-def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=LB.LOADS):
+def gen_phase_ok(b, d, th_ns, tl_ns):
+    """The generator's valid range: every cycle after the first two gives PRE -> EVAL -> DIS in order, each
+    phase at full swing, no two overlapping (10 % points), DIS_B clear of EVAL (cedar.char.dpa.phase_check,
+    the criterion of the datasheet's valid frequency range)."""
+    from cedar.char import dpa
+    return bool(dpa.phase_check(d, b.vdd, (th_ns + tl_ns) * 1e-9)[0])
+
+
+# what is bisected -> (CLK high, CLK low) of a run at value x
+GEN_SHAPES = {"min_period": lambda x: (x / 2, x / 2), "mpw_high": lambda x: (x, GEN_PULSE_OTHER_NS),
+              "mpw_low": lambda x: (GEN_PULSE_OTHER_NS, x)}
+
+
+def gen_check(b, th, tl, label, slew=LB.SLEWS[-1], load=DUALRAIL_LOADS[-1]):
+    """One run of the generator with CLK high th and low tl (ns): True if its phases are valid."""
+    r = dict(name="chk", label=label, clk_slew=slew, period=th + tl, th=th, tl=tl, ncyc=GEN_CHECK_CYC, cl=load,
+             tmax=min(TMAX_NS, (th + tl) / 100))
+    return gen_phase_ok(b, b.run([r], "limits")["chk"], th, tl)
+
+
+def gen_limits(b, slew=LB.SLEWS[-1], load=DUALRAIL_LOADS[-1]):
+    """min_period and min_pulse_width (high, low) of CLK: geometric bisections to BISECT_RATIO of the
+    period (50 % duty) and of each pulse width (the other half GEN_PULSE_OTHER_NS), between T_TAB_NS /
+    its half (must pass) and GEN_LIMIT_LO_NS (must fail), at the tables' last CLK slew and load on every
+    phase (the edge of the range the Liberty states).  Returns {what: (pass ns, fail ns)}."""
+    run = lambda th, tl, label: gen_check(b, th, tl, label, slew, load)
+    shapes = GEN_SHAPES
+    out = {}
+    for what, shape in shapes.items():
+        hi = T_TAB_NS if what == "min_period" else GEN_PULSE_OTHER_NS
+        lo = GEN_LIMIT_LO_NS
+        if not run(*shape(hi), f"{what} upper end {hi:g} ns"):
+            raise RuntimeError(f"{b.tag}: {what}: the phase check fails at the upper end {hi:g} ns")
+        if run(*shape(lo), f"{what} lower end {lo:g} ns"):
+            raise RuntimeError(f"{b.tag}: {what}: the phase check passes at the lower end {lo:g} ns")
+        n = 0
+        while hi / lo > LB.BISECT_RATIO:
+            mid = (hi * lo) ** 0.5
+            n += 1
+            ok = run(*shape(mid), f"{what} step {n}: {mid:.4f} ns")
+            hi, lo = (mid, lo) if ok else (hi, mid)
+            b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if ok else 'fail'}")
+        out[what] = (hi, lo)
+    return out
+
+
+def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=DUALRAIL_LOADS):
     np = _np()
     vdd, P = b.vdd, T_TAB_NS
     runs = [dict(name=f"tab_{i}_{j}", label=f"CLK->phases slew {s} ns load {c} pF", clk_slew=s, period=P,
@@ -236,42 +308,71 @@ def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=LB.LOADS):
     cf = float(np.mean([c[1] for c in caps]))
     lh, ll = _static_leak(b)
     return dict(kind="clkgen", tab=tab, caps={"CLK": (cr, cf)}, leak_when=[("CLK", lh), ("!CLK", ll)],
-                leak=0.5 * (lh + ll), slews=list(slews), loads=list(loads))
+                leak=0.5 * (lh + ll), slews=list(slews), loads=list(loads), limits=gen_limits(b))
 
 
 def body_clkgen(r):
     cr, cf = r["caps"]["CLK"]
-    Lx = ["    pin (CLK) {", "      direction : input;", f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
-          f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};", "    }"]
+    lim = r["limits"]
+    Lx = ["    pin (CLK) {", "      direction : input;", "      clock : true;",
+          f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
+          f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};",
+          f"      max_transition : {LF._fmt(r['slews'][-1])};",
+          f"      min_period : {LF._fmt(lim['min_period'][0])};",
+          "      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
+          "        rise_constraint (scalar) {", f'          values ("{LF._fmt(lim["mpw_high"][0])}");', "        }",
+          "        fall_constraint (scalar) {", f'          values ("{LF._fmt(lim["mpw_low"][0])}");', "        }",
+          "      }", "    }"]
     for p in PHASES:
         a = GEN_ARCS[p]
-        Lx += [f"    pin ({p}) {{", "      direction : output;", f'      function : "{a["function"]}";',
-               f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};",
-               "      timing () {", '        related_pin : "CLK";', f"        timing_sense : {a['sense']};"]
-        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            Lx += LF._table(k, "cedar_delay_3x3", r["tab"][p][k])
-        Lx += ["      }", "    }"]
+        Lx += [f"    pin ({p}) {{", "      direction : output;"]
+        if a["function"]:
+            Lx.append(f'      function : "{a["function"]}";')
+        Lx.append(f"      max_capacitance : {LF._fmt(r['loads'][-1])};")
+        if a["sense"]:
+            Lx += ["      timing () {", '        related_pin : "CLK";', f"        timing_sense : {a['sense']};"]
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                Lx += LF._table(k, GEN_TEMPLATE, r["tab"][p][k])
+            Lx += ["      }"]
+        else:      # both edges after the rising CLK: the fall negative_unate, the rise positive_unate
+            for edge, sense in (("fall", "negative_unate"), ("rise", "positive_unate")):
+                Lx += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : combinational_{edge};",
+                       f"        timing_sense : {sense};"]
+                for k in (f"cell_{edge}", f"{edge}_transition"):
+                    Lx += LF._table(k, GEN_TEMPLATE, r["tab"][p][k])
+                Lx += ["      }"]
+        Lx += ["    }"]
     return Lx
 
 
 def desc_clkgen(r):
+    lim = r["limits"]
+    f = lambda k: f"{lim[k][0]:.4g} ns (fails at {lim[k][1]:.4g})"
     return ["Bench tests/cases/lib_dualrail.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew = index_1),",
             f"period {T_TAB_NS:g} ns (50 % duty), {NCYC_TAB} cycles, first and last skipped; every phase output loaded",
             "by an ideal capacitor (index_2) at once.  Delays 50 % CLK -> 50 % phase, transitions 20-80 %.",
             "Arcs: EVAL and DIS_B follow CLK (rise after the rising CLK through the delay chain, fall after the",
             "falling CLK), DIS follows !CLK.  PRE_B is a LOW PULSE made from CLK and a delayed CLK",
-            "(NAND of two delay-chain taps): both its edges follow the RISING CLK, which no Liberty function",
-            "of CLK can express (a function has no delay).  It is modelled as function !CLK (pre-charge",
-            "requested in the first part of the CLK-high half) with a non_unate arc whose cell_fall is CLK",
-            "rise -> PRE_B fall (pulse start) and cell_rise CLK rise -> PRE_B rise (pulse end); a timing tool",
-            "or the Verilog model therefore sees PRE_B only approximately (its width = cell_rise - cell_fall).",
-            "Likewise EVAL's rise is CLK + the chain delay: the function CLK holds outside that delay.",
+            "(NAND of two delay-chain taps): both its edges follow the RISING CLK.  Its two arcs say so: CLK rise ->",
+            "PRE_B fall (combinational_fall, negative_unate: the pulse starts) and CLK rise -> PRE_B rise",
+            "(combinational_rise, positive_unate: the pulse ends, width = cell_rise - cell_fall); PRE_B has no",
+            "function (no function of CLK has a pulse).  EVAL's rise is CLK + the chain delay: its function CLK",
+            "holds outside that delay.",
             "CLK capacitance: charge from the CLK source between the mid-points around each edge / VDD.",
             f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low; supply power over the last {LB.LEAK_WIN_NS:g} ns of",
             "each hold (states CLK, !CLK).",
-            "Not modelled: internal power, the generator's valid frequency range (tt 50-425 MHz, ss",
-            "50-250 MHz in reports/cedar_clkgen3.md; no min_period is stated here), phase-to-phase gaps",
-            "(they are not Liberty arcs)."]
+            "CLK min_period and min_pulse_width: the generator's valid range, i.e. the phase check of the datasheet",
+            "(cedar.char.dpa.phase_check: every cycle after the first two gives PRE -> EVAL -> DIS in order, full",
+            "swing, no overlap at the 10 % points, DIS_B clear of EVAL), at the tables' last CLK slew "
+            f"{r['slews'][-1]} ns and last",
+            f"load {r['loads'][-1]} pF on every phase, {GEN_CHECK_CYC} cycles; geometric bisections to "
+            f"{(LB.BISECT_RATIO - 1) * 100:g} % (both ends checked): period at",
+            f"50 % duty {f('min_period')}; high pulse (low {GEN_PULSE_OTHER_NS:g} ns) {f('mpw_high')}; low pulse",
+            f"(high {GEN_PULSE_OTHER_NS:g} ns) {f('mpw_low')}.",
+            f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF on every phase the phases",
+            "overlap at any period (10 ns, tt: PRE_B still low into EVAL and into the next DIS, short of full",
+            "swing), so that load is outside the generator's range.",
+            "Not modelled: internal power, phase-to-phase gaps (they are not Liberty arcs)."]
 
 
 # ------------------------------------------------------------------------------- dual-rail cells
@@ -280,26 +381,173 @@ def _dut_runs(b, loads, ncyc, P=T_TAB_NS, tag="table"):
                  cl=c, tmax=TMAX_NS, bits=_bits(ncyc + 1)) for j, c in enumerate(loads)]
 
 
-def _inv_arcs(b, d, out, ev_r, ev_f, P):
-    """EVAL rise -> output edge within the evaluation window of each cycle k>=1: {rise: [], fall: []}
-    of (delay ns, transition ns, cycle)."""
+# Arcs of an inverter: (related phase pin, its edge, output edge).  Each output edge of a cycle is timed
+# from the phase edge that makes it, the first 50 % crossing of the output in the given direction before
+# the related pin's opposite edge.  Written as edge arcs (rising_edge / falling_edge of the phase).
+INV_ARCS = {
+    "cedar_tdpl_inv": (("EVAL", True, "fall"),     # the true rail discharges in evaluation
+                       ("PRE_B", False, "rise"),   # both rails pre-charged
+                       ("DIS", True, "fall")),     # the rail left high discharged after evaluation
+    "cedar_crtdpl_inv": (("EVAL", True, "fall"),
+                         ("EQ_B", False, "rise")),  # the low rail rises through 50 % as the rails equalise
+}
+# the phase edge that ends an output's valid window (sample point of the constraint checks)
+INV_WINDOW_END = {"cedar_tdpl_inv": ("DIS", True), "cedar_crtdpl_inv": ("EQ_B", False)}
+INV_CONSTR_RANGE_NS = 0.8      # data setup / hold search: +-this around the EVAL edge (both ends checked)
+INV_CONSTR_RES_NS = 0.002
+INV_CONSTR_TMAX_NS = 0.002
+INV_CONSTR_GUARD_NS = 0.02     # outputs judged this long before the window-ending phase edge (50 %)
+
+
+def _inv_arcs(b, d, out, P):
+    """Every arc of INV_ARCS to `out` in each cycle k >= 1: {(pin, edge): [(delay ns, transition ns)]}."""
     vdd, t = b.vdd, d["time"]
-    got = {"rise": [], "fall": []}
     v = f"v({out.lower()})"
-    for k in range(1, len(ev_r) - 1):
-        fall_end = ev_f[ev_f > ev_r[k]]
-        t1 = fall_end[0] if len(fall_end) else ev_r[k] + P / 2 * 1e-9
-        for rising, key in ((True, "rise"), (False, "fall")):
-            tq = _first_after(d, v, vdd, ev_r[k], t1, rising)
+    got = {}
+    for pin, rising_in, edge in INV_ARCS[b.cell]:
+        vin = f"v({pin.lower()})"
+        starts = _edges(d, vin, vdd, rising_in)
+        ends = _edges(d, vin, vdd, not rising_in)
+        rows = got.setdefault((pin, edge), [])
+        for k, t0 in enumerate(starts):
+            if t0 < t[0] + P * 1e-9:             # the first cycle settles from the operating point
+                continue
+            later = ends[ends > t0]
+            if not len(later):
+                continue
+            tq = _first_after(d, v, vdd, t0, later[0], edge == "rise")
             if tq is not None:
-                got[key].append(((tq - ev_r[k]) * 1e9, LB._transition(t, d[v], tq, vdd, rising), k))
+                rows.append(((tq - t0) * 1e9, LB._transition(t, d[v], tq, vdd, edge == "rise")))
     return got
 
 
-# inverter load axis: up to the library's middle load.  At the largest (LB.LOADS[-1] = 64.8 fF) the
-# generator-timed pre-charge (PRE_B low pulse, its width fixed by cedar_clkgen3) charges an output only to
-# about 0.57 V (tt) / 0.535 V (ss) before the evaluation: no valid output, so that load is out of range.
-INV_LOADS = [LB.LOADS[0], round(0.5 * (LB.LOADS[0] + LB.LOADS[1]), 5), LB.LOADS[1]]
+def _phase_pattern(b, d, P):
+    """The generator's phases seen at the cell's phase pins in one cycle of a table run (from the CLK
+    rise of cycle 2): {pin: (initial level 0/1, [(50 % time after the CLK rise ns, rising, 20-80 % ns)])}."""
+    vdd, t = b.vdd, d["time"]
+    er = _edges(d, "v(clk)", vdd, True)
+    t0, t1 = er[2], er[3]
+    pat = {}
+    for p in b.phase_pins():
+        v = d[f"v({p.lower()})"]
+        edges = []
+        for rising in (True, False):
+            for tc in _edges(d, f"v({p.lower()})", vdd, rising):
+                if t0 <= tc < t1:
+                    edges.append(((tc - t0) * 1e9, rising, LB._transition(t, v, tc, vdd, rising)))
+        lvl0 = int(_np().interp(t0, t, v) > 0.5 * vdd)
+        pat[p] = (lvl0, sorted(edges))
+    return pat
+
+
+def _replay_pwl(pattern, ncyc, P, vdd):
+    """PWL text of each phase pin: the pattern repeated every P ns from the first CLK rise (TD_NS), each
+    edge linear over its 0-100 % time (20-80 % / 0.6) centred on its 50 % time."""
+    out = {}
+    for p, (lvl0, edges) in pattern.items():
+        pts, lv = [(0.0, lvl0 * vdd)], lvl0
+        for c in range(ncyc):
+            for t50, rising, tr in edges:
+                full = tr / (LB.SLEW_HI - LB.SLEW_LO)
+                tc = LB.TD_NS + c * P + t50
+                pts += [(tc - full / 2, lv * vdd), (tc + full / 2, (1 if rising else 0) * vdd)]
+                lv = 1 if rising else 0
+        out[p] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
+    return out
+
+
+def _first_phase_edge(pattern, pin, rising, after_ns):
+    return min(t50 for t50, r, _ in pattern[pin][1] if r == rising and t50 > after_ns)
+
+
+# the four tests of one constraint run: cycle, data bit before -> after, the EVAL edge the change is
+# placed against, sign of the offset (setup: before the rise; hold: after the fall), A during evaluation
+INV_TESTS = {"setup_rise": (1, 0, 1, True, -1, 1), "setup_fall": (2, 1, 0, True, -1, 0),
+             "hold_rise": (3, 0, 1, False, +1, 0), "hold_fall": (4, 1, 0, False, +1, 1)}
+INV_CONSTR_CYC = 6
+
+
+def inv_constraints(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
+    """Setup of A / A_B (the complementary pair changes together) to the rising EVAL and hold to the
+    falling EVAL, per data slew (inv_evaluator).  Returns (good, bad, where) with good / bad
+    {(test, i, 0): ns} and where: the EVAL edges and the judging time (ns after the CLK rise)."""
+    from cedar.views import libconstraint as LC
+    evaluate, at = inv_evaluator(b, pattern, slews, P)
+    keys = [(n, i, 0) for n in INV_TESTS for i in range(len(slews))]
+    good, bad = LC.bisect(b, evaluate, keys, -INV_CONSTR_RANGE_NS, INV_CONSTR_RANGE_NS, INV_CONSTR_RES_NS)
+    return good, bad, at
+
+
+def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
+    """The constraint bench of an inverter: the cell alone, its phase pins driven by the generator's
+    phases replayed (_replay_pwl of `pattern`), four tests per run (INV_TESTS); a test passes when, at the
+    end of the outputs' valid window (INV_WINDOW_END - guard), Y = !A and Y_B = A at valid levels
+    (< 20 % / > 80 %) for the A that evaluation must see (setup: the new value; hold: the old one), and the
+    rail that ends high never fell below 50 % from the EVAL rise on (one rail falls per evaluation).
+    Returns (evaluate({(test, i, 0): offset ns}, label) -> {key: passed}, where)."""
+    np = _np()
+    vdd = b.vdd
+    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
+    wp, wr = INV_WINDOW_END[b.cell]
+    t_end = _first_phase_edge(pattern, wp, wr, ev_f) - INV_CONSTR_GUARD_NS
+    phases = _replay_pwl(pattern, INV_CONSTR_CYC, P, vdd)
+    tstop = (LB.TD_NS + (INV_CONSTR_CYC - 1) * P) * 1e-9
+
+    def data_pwl(x, i):
+        ch = []
+        for n, (c, _, new, at_rise, sgn, _) in INV_TESTS.items():
+            t_edge = LB.TD_NS + c * P + (ev_r if at_rise else ev_f)
+            ch.append((t_edge + sgn * x.get((n, i, 0), INV_CONSTR_RANGE_NS), new))
+        full = slews[i] / (LB.SLEW_HI - LB.SLEW_LO)
+        out = {}
+        for pin in b.spec["data"]:
+            inv = pin.endswith("_B")
+            lv = lambda bit: vdd * (bit ^ inv)
+            pts, cur = [(0.0, lv(0))], 0
+            for tc, new in sorted(ch):
+                pts += [(tc - full / 2, lv(cur)), (tc + full / 2, lv(new))]
+                cur = new
+            out[pin] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
+        return out
+
+    def evaluate(x, label):
+        idx = sorted({i for (_, i, _) in x})
+        wd = b.wd / "constraints"
+        wd.mkdir(parents=True, exist_ok=True)
+        for f in wd.glob("*.dat"):
+            f.unlink()
+        lines = [f"* constraint runs of {b.cell} {b.corner}", ".control", "set wr_singlescale", "set wr_vecnames",
+                 "option numdgt=7"]
+        vec = ["v(eval)"] + [f"v({o.lower()})" for o in b.spec["outs"]]
+        for i in idx:
+            (wd / f"run_c{i}.cir").write_text(b.replay_circuit(phases, data_pwl(x, i), LB.MINPER_LOAD_PF))
+            tm = INV_CONSTR_TMAX_NS * LB.TMAX_DETUNE * 1e-9
+            lines += [f"source run_c{i}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}", f"wrdata c{i}.dat {' '.join(vec)}",
+                      f"echo \"PROGRESS {label} data slew {slews[i]}\"", "remcirc", "destroy all"]
+        lines += ["quit", ".endc", ".end"]
+        ngspice.run("\n".join(lines) + "\n", wd, b.tag, log=b.log)
+        out = {}
+        for i in idx:
+            d = wave.load(wd / f"c{i}.dat")
+            for n, (c, _, _, _, _, a) in INV_TESTS.items():
+                if (n, i, 0) not in x:
+                    continue
+                ts = (LB.TD_NS + c * P + t_end) * 1e-9
+                t0 = (LB.TD_NS + c * P + ev_r) * 1e-9
+                y, yb = (float(np.interp(ts, d["time"], d[f"v({o.lower()})"])) for o in b.spec["outs"])
+                ok = lambda v, want: v > 0.8 * vdd if want else v < 0.2 * vdd
+                # the rail that must end high never fell through 50 % in the evaluation (no wrong-rail
+                # transition: a CRTDPL restore pair can pull a late-evaluated rail back up)
+                hi = d[f"v({b.spec['outs'][0 if a == 0 else 1].lower()})"]
+                win = (d["time"] >= t0) & (d["time"] <= ts)
+                out[(n, i, 0)] = bool(ok(y, 1 - a) and ok(yb, a) and hi[win].min() > 0.5 * vdd)
+        return out
+
+    return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f, judged_ns=t_end)
+
+
+INV_LOADS = DUALRAIL_LOADS
 
 
 def characterise_inv(b: DBench, loads=INV_LOADS):
@@ -307,21 +555,21 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
     vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
     data = b.run(_dut_runs(b, loads, ncyc), "table")
     outs = b.spec["outs"]
-    tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-           for o in outs}
-    caps = {}
+    arcs = [(pin, o, edge) for o in outs for pin, _, edge in INV_ARCS[b.cell]]
+    tab = {f"{pin}->{o}": {k: np.zeros((1, len(loads))) for k in (f"cell_{edge}", f"{edge}_transition")}
+           for pin, o, edge in arcs}
+    caps, max_tr = {}, {}
     for j, c in enumerate(loads):
         d = data[f"table_{j}"]
         ev_r, ev_f = _edges(d, "v(eval)", vdd, True), _edges(d, "v(eval)", vdd, False)
         for o in outs:
-            got = _inv_arcs(b, d, o, ev_r, ev_f, P)
-            for key in ("rise", "fall"):
-                if not got[key]:
-                    if key == "rise":
-                        continue        # outputs only fall through 50 % in evaluation (see header)
-                    raise RuntimeError(f"{b.tag}: no {o} {key} in evaluation (load {c})")
-                tab[o][f"cell_{key}"][0, j] = np.mean([g[0] for g in got[key]])
-                tab[o][f"{key}_transition"][0, j] = np.mean([g[1] for g in got[key]])
+            got = _inv_arcs(b, d, o, P)
+            for pin, _, edge in INV_ARCS[b.cell]:
+                rows = got[(pin, edge)]
+                if not rows:
+                    raise RuntimeError(f"{b.tag}: no {o} {edge} after {pin} (load {c}); {b.wd}/table")
+                tab[f"{pin}->{o}"][f"cell_{edge}"][0, j] = np.mean([g[0] for g in rows])
+                tab[f"{pin}->{o}"][f"{edge}_transition"][0, j] = np.mean([g[1] for g in rows])
             # function check: in evaluation the output is !A (Y) / A (Y_B): sampled at the EVAL fall
             for k in range(1, len(ev_r) - 1):
                 a = _bits(ncyc + 1)[k]
@@ -334,11 +582,19 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
             t_from = ev_r[1] - 1e-9
             for p in b.phase_pins():
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
+                # the phase pins' transitions are the generator's (no table axis): their largest is the limit
+                v = d[f"v({p.lower()})"]
+                max_tr[p] = max(LB._transition(d["time"], v, tc, vdd, r) for r in (True, False)
+                                for tc in _edges(d, f"v({p.lower()})", vdd, r) if tc > t_from)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
+            pattern = _phase_pattern(b, d, P)
     le, lp = _static_leak(b)     # CLK held high (evaluated) and low (discharged / equalised)
+    good, bad, at = inv_constraints(b, pattern)
+    for p in b.spec["data"]:
+        max_tr[p] = LB.SLEWS[-1]
     return dict(kind="inv", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
-                loads=list(loads))
+                loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern)
 
 
 def _ff_check(b, d, P, outs=("q", "q_b")):
@@ -496,13 +752,32 @@ def _arc(r, o, related, ttype=None, sense=None, only=None):
 
 
 def body_inv(cell, r):
-    Lx = _pins_in(r)
-    tdpl = cell == "cedar_tdpl_inv"
+    from cedar.views import libconstraint as LC
+    n = len(LB.SLEWS)
+    Lx = []
+    for p, (cr, cf) in sorted(r["caps"].items()):
+        Lx += [f"    pin ({p}) {{", "      direction : input;"]
+        if p in PIN_PHASE:           # a phase of the generator: a clock (the data are timed against EVAL)
+            Lx.append("      clock : true;")
+        Lx += [f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
+               f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};",
+               f"      max_transition : {LF._fmt(r['max_tr'][p])};"]
+        if p not in PIN_PHASE:       # stable from before EVAL rises to after it falls
+            Lx += LC.groups("EVAL", ("rising", "falling"), r["constr"], n, 1, swap=p.endswith("_B"))
+        Lx.append("    }")
     for o in ("Y", "Y_B"):
         f = "!A" if o == "Y" else "A"
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{f}";',
                f"      max_capacitance : {LF._fmt(r['loads'][-1])};"]
-        Lx += _arc(r, o, "EVAL", "combinational_fall", "negative_unate", only="fall")
+        for pin, rising_in, edge in INV_ARCS[cell]:
+            tabs = r["tab"][f"{pin}->{o}"]
+            # an edge arc, like a register's clock-to-output: the phase is a clock that ends here, the output
+            # is launched by its edge (a combinational arc would carry the clock on into the data logic)
+            Lx += ["      timing () {", f'        related_pin : "{pin}";',
+                   f"        timing_type : {'rising_edge' if rising_in else 'falling_edge'};"]
+            for k in (f"cell_{edge}", f"{edge}_transition"):
+                Lx += LF._table(k, "cedar_delay_1x3", tabs[k])
+            Lx.append("      }")
         Lx.append("    }")
     return Lx
 
@@ -535,23 +810,47 @@ def desc_dut(cell, r):
          f"DUT supply power over the last {LB.LEAK_WIN_NS:g} ns of each hold: CLK high = evaluated (when EVAL),",
          "CLK low = discharged / equalised (when !EVAL)."]
     if sp["kind"] == "inv":
-        d += ["Modelled: EVAL -> Y / Y_B arc (EVAL rise to the output edge in the evaluation phase); functions",
-              "Y = !A, Y_B = A are VALID DURING EVALUATION ONLY (checked in every simulated cycle at the end of",
-              "the evaluation); outside it the outputs are pre-charged / discharged / equalised, which no",
-              "Liberty function expresses."]
+        at = r["constr_at"]
+        c, cf = r["constr"], r["constr_fail"]
+        v = lambda k: f"{c[(k, 0, 0)]:.4f} (fail {cf[(k, 0, 0)]:.4f})"
+        d += ["Modelled: functions Y = !A, Y_B = A, VALID DURING EVALUATION ONLY (checked in every simulated cycle",
+              "at the end of the evaluation); outside it the outputs are pre-charged / discharged / equalised, which",
+              "no Liberty function expresses.  Each output edge has the arc of the phase edge that makes it, an edge",
+              "arc (rising_edge / falling_edge of that phase, like a register's clock-to-output: the phases are clocks",
+              "that end here and the outputs are launched by them; 1 x 3 over the load, means over the cycles after",
+              "the first):"]
         if cell == "cedar_tdpl_inv":
-            d += ["TDPL: in evaluation an output can only FALL (pre-charged high, the rail of the true value",
-                  "discharges); its rise comes from the pre-charge (PRE_B) and the other fall from the discharge",
-                  "(DIS), both data-independent: the arc is combinational_fall only (no cell_rise)."]
+            d += ["  EVAL rise -> fall (the true rail discharges in evaluation), PRE_B fall -> rise (both rails pre-charged),",
+                  "  DIS rise -> fall (the rail left high discharged after evaluation)."]
         else:
-            d += ["CRTDPL: outputs start equalised ABOVE VDD/2 (about 0.7 VDD in these runs) and in evaluation the",
-                  "false rail falls to 0 while the true one rises from there to VDD without crossing 50 %; the 50 %",
-                  "rise of an output happens in the equalise phase (EQ_B), data-independent.  So, as for TDPL, the",
-                  "evaluate arc is combinational_fall only (no cell_rise)."]
+            d += ["  EVAL rise -> fall (the false rail discharges in evaluation), EQ_B fall -> rise (the low rail rises",
+                  "  through 50 % as the rails equalise, to about 0.6 VDD, and then drifts up for nanoseconds: the",
+                  "  restore pair takes it to VDD only in the next evaluation).  That rise's transition is the one of its",
+                  "  fast part: from 20 % to where its slope falls below a tenth of its 50 % slope, scaled to 20-80 %",
+                  "  (cedar.views.libbench._transition); a static gate reading the rail sees it near 0.6-0.75 VDD until",
+                  "  then.  The true rail's rise in evaluation starts above 50 %: no 50 % crossing, no arc."]
+        d += ["Phase pins are clock pins (the generator's phases); their max_transition is the largest 20-80 %",
+              "transition they had in the table runs (no table has their slew as an axis: the generator sets it).",
+              f"Setup of A / A_B to the rising EVAL and hold to the falling EVAL (1 x 3 tables over the data slew,",
+              "the pair changing together; A's rise_constraint is A rising, A_B's is A_B rising): the cell alone, its",
+              "phase pins driven by the generator's phases as seen in the first table run (cycle 2: 50 % times and",
+              "20-80 % transitions, replayed as ideal linear edges every period), "
+              f"{LB.MINPER_LOAD_PF} pF on each output, max step {INV_CONSTR_TMAX_NS * 1e3:g} ps;",
+              f"per data slew a linear bisection to {INV_CONSTR_RES_NS * 1e3:g} ps between +-{INV_CONSTR_RANGE_NS:g} ns "
+              "(both ends checked: + passes,",
+              "- fails), four tests per run: the data change s before the EVAL rise (setup; the new value must be",
+              "evaluated) or h after the EVAL fall (hold; the old value must survive); criterion: Y = !A, Y_B = A at",
+              f"valid levels (< 20 % / > 80 % VDD) {INV_CONSTR_GUARD_NS * 1e3:g} ps before the "
+              f"{INV_WINDOW_END[cell][0]} edge that ends the outputs' valid window,",
+              "and the rail that ends high never below 50 % from the EVAL rise on (one rail falls per evaluation: a",
+              "late datum that discharges the wrong rail fails even where a restore pair pulls it back up)",
+              f"({at['judged_ns']:.3f} ns after the CLK rise; EVAL rises at {at['eval_rise_ns']:.3f} and falls at "
+              f"{at['eval_fall_ns']:.3f} ns).  At the first slew:",
+              f"  setup rise {v('setup_rise')}, setup fall {v('setup_fall')}, hold rise {v('hold_rise')}, "
+              f"hold fall {v('hold_fall')} ns."]
         d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF the pre-charge pulse (width",
               "fixed by the generator) leaves the outputs near VDD/2 before evaluation (simulated, tt and ss).",
-              "Not modelled: internal power, PRE_B/DIS/EQ_B arcs (data-independent pre-charge/discharge), data",
-              "setup to EVAL (data must be stable before EVAL rises; the bench changes it in the discharge phase)."]
+              "Not modelled: internal power."]
     else:
         div = "div2" in cell
         d += ["Modelled: the evaluate clock EVAL as clocked_on \"!EVAL\": the cell triggers on the FALLING EVAL",
@@ -583,28 +882,38 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     if kind == "clkgen":
         r = characterise_clkgen(b)
         r["body"], desc = body_clkgen(r), desc_clkgen(r)
-        hdr = ["Modelled: CLK -> PRE_B/EVAL/DIS/DIS_B arcs (3 x 3 NLDM), CLK pin capacitance, leakage (CLK high,",
-               "low, mean).  Functions of CLK alone (see above for why and what they miss)."]
+        hdr = ["Modelled: CLK a clock pin with min_period and min_pulse_width; CLK -> PRE_B/EVAL/DIS/DIS_B arcs",
+               "(3 x 3 NLDM, both edges of each phase), CLK pin capacitance, leakage (CLK high, low, mean).",
+               "Functions of CLK alone for EVAL, DIS, DIS_B (see above for what they miss); none for PRE_B."]
     elif kind == "inv":
         r = characterise_inv(b)
         r["body"], desc, hdr = body_inv(cell, r), desc_dut(cell, r), []
     else:
         r = characterise_ff(b)
         r["body"], desc, hdr = body_ff(cell, r), desc_dut(cell, r), []
-    LB.dump_measured(b.wd, r["tab"], slews=r.get("slews", []), loads=r["loads"])   # inv / ff: one row
+    extra = {}
+    if "constr" in r:
+        extra = {"constraints": LB.constraint_brackets(r["constr"], r["constr_fail"]), "phase_pattern": r["pattern"],
+                 "constraint_where": r["constr_at"]}
+    if "limits" in r:
+        extra["limits"] = r["limits"]
+    LB.dump_measured(b.wd, r["tab"], slews=r.get("slews", []), loads=r["loads"], **extra)   # inv / ff: one row
     r["area"] = LB._area(cell)
     r["ngspice"] = LB._ngspice_version()
-    r["date"] = _dt.datetime.now().strftime("%Y-%m-%d %H:%M")
     path = Path(out_dir) / f"{cell}_{corner}.lib"
     r["kind"] = f"dualrail_{cell}"
-    LF.write_liberty(cell, corner, r, desc, path, model=tuple(hdr))
-    text = path.read_text()
-    # 1 x 3 template (load only: the phase slew is fixed by the generator)
-    tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
-            f"    index_1 ({LF._row(r['loads'])});", "  }"]
+    text = LF.liberty_text(cell, corner, r, desc, model=tuple(hdr))
+    # 1 x 3 template (load only: the phase slew is fixed by the generator); the generator's 3 x 3 over its loads
+    if kind == "clkgen":
+        tmpl = [f"  lu_table_template ({GEN_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;", f"    index_1 ({LF._row(r['slews'])});",
+                f"    index_2 ({LF._row(r['loads'])});", "  }"]
+    else:
+        tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
+                f"    index_1 ({LF._row(r['loads'])});", "  }"]
     text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)
     text = text.replace("python -m cedar.views.liberty " + cell, "python -m cedar.views.liberty_dualrail " + cell)
-    path.write_text(text)
+    LF.write_if_changed(path, text)
     log(f"[{b.tag}] wrote {path} ({_time.time() - t0:.0f} s)")
     return path, r
 

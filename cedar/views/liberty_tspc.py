@@ -13,11 +13,11 @@ import numpy as np
 from cedar.sim import wave
 
 from cedar.views import libbench as LB
+from cedar.views import libconstraint as LC
 from cedar.views import libfile as LF
 
 TEMPLATE = "lib_tspc.cir"
 SETUP_RES_NS = 0.002       # setup / hold bisection resolution (linear; the constraint may be negative)
-CONSTR_RANGE_NS = 1.5      # setup / hold search: passes at +this, must fail at -this
 COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (evaluate phase)
 
 SPECS = {
@@ -98,11 +98,12 @@ def _pin_cap(d, src, vdd, windows):
     return float(np.mean(r)) * 1e12, float(np.mean(f)) * 1e12
 
 
-def _in_pin(name, cr, cf, extra=()):
+def _in_pin(name, cr, cf, extra=(), max_tr=LB.SLEWS[-1]):
+    """An input pin; max_transition: the last slew of the tables measured with this pin's edges."""
     return [f"    pin ({name}) {{", "      direction : input;",
             f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
             f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};",
-            *extra, "    }"]
+            f"      max_transition : {LF._fmt(max_tr)};", *extra, "    }"]
 
 
 def _arc(related, ttype, tab, ind="      "):
@@ -196,6 +197,53 @@ def _d_pattern(T, th, ncyc, first_edge, offset, bits):
     return [(first_edge + k * T + offset, bits[k + 1]) for k in range(min(ncyc, len(bits) - 1))]
 
 
+CONSTR_HALF_NS = {"tspc_dff": 0.5, "tspc_divn": 1.0}   # clock half period of the setup / hold runs
+CONSTR_RANGE = 0.8        # setup / hold search: +-this x the half period (passes at +, must fail at -)
+
+
+DFF_TESTS = {"setup_rise": (1, -1, 1, 1), "setup_fall": (3, -1, 0, 0),
+             "hold_rise": (5, +1, 1, 0), "hold_fall": (7, +1, 0, 1)}   # edge, sign, new D, expected Q
+
+
+def dff_constraints(b, tests=DFF_TESTS, slews=LB.SLEWS):
+    """Setup / hold tables of D (cedar_tspc_dff): `tests` {name: (edge k, sign, new D, expected Q)},
+    all four in one run of 9 rising edges per (D slew i, CLK slew j); Q is judged 0.9 T after edge k.
+    Returns (good, bad) {(test, i, j): ns} (cedar.views.libconstraint.bisect)."""
+    half = CONSTR_HALF_NS[b.spec["kind"]]
+    keys = [(n, i, j) for n in tests for i in range(len(slews)) for j in range(len(slews))]
+    return LC.bisect(b, dff_evaluator(b, tests, slews), keys, -CONSTR_RANGE * half, CONSTR_RANGE * half, SETUP_RES_NS)
+
+
+def dff_evaluator(b, tests=DFF_TESTS, slews=LB.SLEWS):
+    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the D constraint bench."""
+    vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
+    T = 2 * half
+    E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T   # rising CLK edge k, 50 %
+    combos = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+
+    def evaluate(x, label):
+        runs, extras = [], {}
+        for i, j in combos:
+            if not any((n, i, j) in x for n in tests):
+                continue
+            # a test whose bracket has closed runs at its passing end (it has its own edge)
+            ch = [(E(k, slews[j]) + sgn * x.get((n, i, j), CONSTR_RANGE * half), v) for n, (k, sgn, v, _) in tests.items()]
+            run = LB._edge_run(f"c_{i}_{j}", f"{label} D slew {slews[i]} CLK slew {slews[j]}", slews[j], half, half,
+                               LB.MINPER_LOAD_PF, 9, min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2))
+            run["extra"] = "\n".join([_src("d", "d", 0, ch, slews[i], vdd), _q_load()])
+            runs.append(run)
+        data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "v(d)"], sub="constraints")
+        out = {}
+        for (n, i, j) in x:
+            d = data[f"c_{i}_{j}"]
+            k, _, _, want = tests[n]
+            er = _edges(d, vdd)
+            out[(n, i, j)] = bool(_sample(d, "v(q)", [er[k] + 0.9 * T * 1e-9], vdd)[0] == want)
+        return out
+
+    return evaluate
+
+
 def char_dff(b):
     vdd, half = b.vdd, b.spec["half_ns"]
     T = 2 * half
@@ -215,43 +263,14 @@ def char_dff(b):
             for k in range(ncyc - 1) if bits[k + 1] != bits[k]]
     r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
 
-    # setup / hold: 9 edges E0..E8 (T = 2 half), four tests in one run, each bisected on its own
+    # setup / hold tables: 9 edges E0..E8 of CONSTR_HALF_NS phases, four tests in one run, one run per
+    # (D slew, CLK slew) of the 3 x 3 table; every (test, D slew, CLK slew) bisected on its own
     #  E1: D 0->1 at E1 - s_r, Q must be 1 at E1 + 0.9 T     (setup, D rising)
     #  E3: D 1->0 at E3 - s_f, Q must be 0 at E3 + 0.9 T     (setup, D falling)
     #  E5: D 0->1 at E5 + h_r, Q must be 0 at E5 + 0.9 T     (hold, D rising: the old value is kept)
     #  E7: D 1->0 at E7 + h_f, Q must be 1 at E7 + 0.9 T     (hold, D falling)
-    E = lambda k: e0(s0) + k * T
-    names = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-    tests = {"setup_rise": (1, -1, 1, 1), "setup_fall": (3, -1, 0, 0),
-             "hold_rise": (5, +1, 1, 0), "hold_fall": (7, +1, 0, 1)}   # edge, sign, new D, expected Q
+    r["constr"], r["constr_fail"] = dff_constraints(b)
 
-    def run_constr(x, label):
-        ch = [(E(k) + sgn * x[n], v) for n, (k, sgn, v, _) in tests.items()]
-        extra = "\n".join([_src("d", "d", 0, ch, s0, vdd), _q_load()])
-        run = LB._edge_run("c", label, s0, half, half, LB.MINPER_LOAD_PF, 9, min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2))
-        d = _one(b, run, extra, ["v(d)"], "constraints")
-        er = _edges(d, vdd)
-        return {n: bool(_sample(d, "v(q)", [er[k] + 0.9 * T * 1e-9], vdd)[0] == want)
-                for n, (k, _, _, want) in tests.items()}
-
-    good = {n: CONSTR_RANGE_NS for n in names}
-    bad = {n: -CONSTR_RANGE_NS for n in names}
-    ok = run_constr(bad, "setup/hold lower end")
-    if any(ok.values()):
-        raise RuntimeError(f"{b.tag}: setup/hold search: {[n for n in names if ok[n]]} pass at -{CONSTR_RANGE_NS} ns")
-    ok = run_constr(good, "setup/hold upper end")
-    if not all(ok.values()):
-        raise RuntimeError(f"{b.tag}: setup/hold search: {[n for n in names if not ok[n]]} fail at +{CONSTR_RANGE_NS} ns")
-    n = 0
-    while max(good[k] - bad[k] for k in names) > SETUP_RES_NS:
-        n += 1
-        mid = {k: 0.5 * (good[k] + bad[k]) for k in names}
-        ok = run_constr(mid, f"setup/hold step {n}")
-        for k in names:
-            if good[k] - bad[k] > SETUP_RES_NS:
-                (good if ok[k] else bad)[k] = mid[k]
-        b.log(f"[{b.tag}] setup/hold step {n}: " + ", ".join(f"{k} {good[k]:.4f}" for k in names))
-    r["constr"], r["constr_fail"] = dict(good), dict(bad)
 
     # min period / pulse widths: D alternates, changing `off` after each rising edge; Q must alternate
     def mk(th, tl, off, what):
@@ -283,7 +302,8 @@ def char_dff(b):
 def _clk_pin(r, extra=()):
     L_ = ["    pin (CLK) {", "      direction : input;", "      clock : true;",
           f"      capacitance : {LF._fmt(0.5 * (r['cap_rise'] + r['cap_fall']))};",
-          f"      rise_capacitance : {LF._fmt(r['cap_rise'])};", f"      fall_capacitance : {LF._fmt(r['cap_fall'])};"]
+          f"      rise_capacitance : {LF._fmt(r['cap_rise'])};", f"      fall_capacitance : {LF._fmt(r['cap_fall'])};",
+          f"      max_transition : {LF._fmt(LB.SLEWS[-1])};"]
     if "min_period" in r:
         L_ += [f"      min_period : {LF._fmt(r['min_period'])};"]
     if "mpw_high" in r:
@@ -306,21 +326,28 @@ def _q_pin(r, function):
 
 
 def body_dff(r):
-    c = r["constr"]
     B = ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
     B += _clk_pin(r)
-    cons = []
-    for tt, rk, fk in (("setup_rising", "setup_rise", "setup_fall"), ("hold_rising", "hold_rise", "hold_fall")):
-        cons += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {tt};",
-                 "        rise_constraint (scalar) {", f'          values ("{LF._fmt(c[rk])}");', "        }",
-                 "        fall_constraint (scalar) {", f'          values ("{LF._fmt(c[fk])}");', "        }", "      }"]
-    B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], cons)
+    n = len(LB.SLEWS)
+    B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], LC.groups("CLK", ("rising", "rising"), r["constr"], n, n))
     B += _q_pin(r, "IQ")
     return B
 
 
-def desc_dff(b, r):
+def constraint_desc(r, data_pin, clock_edge, half_ns, range_ns, tmax_ns, criterion):
+    """Header lines of a 3 x 3 setup / hold measurement (values at the table's first point listed)."""
     c, cf = r["constr"], r["constr_fail"]
+    at = lambda k: f"{c[(k, 0, 0)]:.4f} (fail {cf[(k, 0, 0)]:.4f})"
+    return [f"setup/hold of {data_pin} to the {clock_edge} CLK: 3 x 3 tables over the {data_pin} slew (index_1) and the CLK",
+            f"slew (index_2), {LB.MINPER_LOAD_PF} pF on Q, clock half period {half_ns:g} ns, max step {tmax_ns * 1e3:g} ps; per table",
+            f"point a linear bisection to {SETUP_RES_NS * 1e3:g} ps between +-{range_ns:g} ns (both ends checked: + passes, - fails);",
+            *criterion,
+            "Passing values written; the failing one lies within the resolution past it.  At the first point:",
+            f"  setup rise {at('setup_rise')}, setup fall {at('setup_fall')}, hold rise {at('hold_rise')}, "
+            f"hold fall {at('hold_fall')} ns."]
+
+
+def desc_dff(b, r):
     half = b.spec["half_ns"]
     return [f"Bench tests/cases/lib_tspc.cir: CLK and D from ideal PWL sources (linear edges, 20-80 % slew;",
             f"CLK slew = index_1, D slew {LB.SLEWS[0]} ns), Q loaded by an ideal capacitor (index_2).",
@@ -330,20 +357,16 @@ def desc_dff(b, r):
             "CLK / D capacitance: charge from the source over each edge window / VDD.",
             f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low (D changing 3 ns after each rising edge); supply",
             f"power over the last {LB.LEAK_WIN_NS:g} ns of each hold, per state (CLK, D, Q), mean of the states seen.",
-            f"setup/hold (scalar, CLK and D slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF): linear bisection",
-            f"to {SETUP_RES_NS * 1e3:g} ps between +-{CONSTR_RANGE_NS} ns (both ends checked); criterion: Q sampled 0.9",
-            "period after the tested rising CLK edge is the valid level of the value that edge must",
-            "capture (setup: the new D; hold: the old D).  Passing values written; failing values:",
-            f"  setup rise {c['setup_rise']:.4f} (fail {cf['setup_rise']:.4f}), setup fall {c['setup_fall']:.4f} "
-            f"(fail {cf['setup_fall']:.4f}), hold rise {c['hold_rise']:.4f} (fail {cf['hold_rise']:.4f}), "
-            f"hold fall {c['hold_fall']:.4f} (fail {cf['hold_fall']:.4f}) ns.",
+            *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], CONSTR_RANGE * CONSTR_HALF_NS["tspc_dff"],
+                             min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2),
+                             ["criterion: Q sampled 0.9 period after the tested rising CLK edge is the valid level of",
+                              "the value that edge must capture (setup: the new D; hold: the old D)."]),
             f"min_period / min_pulse_width: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns,",
             f"load {LB.MINPER_LOAD_PF} pF, D alternating (ideal source, changing half of the high phase after each",
             "rising CLK; for the high pulse width, half of the low phase); pass = Q sampled 0.9 period after",
             f"each rising CLK valid and alternating for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Search: min_period",
             f"passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
-            "Not modelled: setup/hold tables over slews (scalar only); no reset; the storage nodes are",
-            "dynamic (no limit on a stopped clock is stated)."]
+            "Not modelled: no reset; the storage nodes are dynamic (no limit on a stopped clock is stated)."]
 
 
 
@@ -525,6 +548,102 @@ def ripple_check(d, T_ns, vdd, mod, warm=RIPPLE_WARM, nper=RIPPLE_PER):
     return True
 
 
+# cedar_presc23: MC is sampled by the SABL control gate when CLK FALLS, and only where the gate's other
+# input A (= Q one rising edge earlier) is 1; its effect shows at the next rising edge.  Per test and
+# (MC slew, CLK slew) one run from power-up with MC held at the mode's value up to the test:
+#   test        mode (MC before)  MC after  Q after the next rising edge if the edge took ...
+#   setup_rise  0 (divide by 2)   1         the new MC: 0  (setup passes when it does)
+#   setup_fall  1 (divide by 3)   0         the new MC: 1
+#   hold_rise   0                 1         the old MC: 1  (hold passes when it keeps the old one)
+#   hold_fall   1                 0         the old MC: 0
+PRESC_TESTS = {"setup_rise": (0, -1, 0), "setup_fall": (1, -1, 1), "hold_rise": (0, +1, 1), "hold_fall": (1, +1, 0)}
+PRESC_REF_EDGES = 9       # reference run (MC constant): rising edges whose Q is read
+PRESC_FIRST_K = 3         # the tested falling edge follows rising edge k >= this
+PRESC_TMAX_NS = 0.005     # max step of its runs: 36 runs (4 tests x 3 x 3 slews) per bisection step
+PRESC_RANGE_NS = 0.8      # bracket +-this (both ends checked; ss, slowest MC and CLK edges: -0.5 ns still passes)
+
+
+def presc_constraints(b, slews=LB.SLEWS):
+    """Setup / hold tables of MC to the falling CLK (cedar_presc23).  A reference run per (mode, CLK
+    slew) reads Q after every rising edge E_k; the tested falling edge F_k = E_k + H is the first
+    (k >= PRESC_FIRST_K) where Q was 1 after E_(k-1) (the gate's A input is 1) and 0 after E_k.
+    Returns (good, bad, ref) with good / bad {(test, i, j): ns} and ref {(mode, j): k}."""
+    ref = presc_reference(b, slews)
+    keys = [(n, i, j) for n in PRESC_TESTS for i in range(len(slews)) for j in range(len(slews))]
+    good, bad = LC.bisect(b, presc_evaluator(b, ref, slews), keys, -PRESC_RANGE_NS, PRESC_RANGE_NS, SETUP_RES_NS)
+    return good, bad, ref
+
+
+def presc_reference(b, slews=LB.SLEWS):
+    """{(mode, CLK slew index): k}: the rising edge after which each MC test's falling edge lies."""
+    vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
+    T = 2 * half
+    E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T
+    ref_runs = []
+    for mode in (0, 1):
+        for j, cs in enumerate(slews):
+            run = LB._edge_run(f"ref_{mode}_{j}", f"MC reference mode {mode} CLK slew {cs}", cs, half, half,
+                               LB.MINPER_LOAD_PF, PRESC_REF_EDGES + 1, LB.TMAX_TABLE_NS)
+            run["extra"] = "\n".join([_src("mc", "mc", mode, [], slews[0], vdd), _q_load()])
+            ref_runs.append(run)
+    data = b.run(TEMPLATE, ref_runs, ["v(clk)", "v(q)"], sub="mc_reference")
+    ref = {}
+    for mode in (0, 1):
+        for j in range(len(slews)):
+            d = data[f"ref_{mode}_{j}"]
+            er = _edges(d, vdd)
+            q = _sample(d, "v(q)", er[:PRESC_REF_EDGES] + 0.9 * T * 1e-9, vdd)
+            ks = [k for k in range(PRESC_FIRST_K, len(q)) if q[k - 1] == 1 and q[k] == 0]
+            if not ks or (q < 0).any():
+                raise RuntimeError(f"{b.tag}: MC reference (mode {mode}, CLK slew {slews[j]}): Q {q.tolist()} "
+                                   f"has no 1 -> 0 step after edge {PRESC_FIRST_K}; {b.wd}/mc_reference")
+            ref[(mode, j)] = ks[0]
+    return ref
+
+
+def presc_evaluator(b, ref, slews=LB.SLEWS):
+    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the MC constraint bench."""
+    vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
+    T = 2 * half
+    E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T
+
+    def evaluate(x, label):
+        runs = []
+        for (n, i, j), off in x.items():
+            mode, sgn, _ = PRESC_TESTS[n]
+            k = ref[(mode, j)]
+            run = LB._edge_run(f"{n}_{i}_{j}", f"{label} {n} MC slew {slews[i]} CLK slew {slews[j]}", slews[j],
+                               half, half, LB.MINPER_LOAD_PF, k + 2, PRESC_TMAX_NS)
+            run["extra"] = "\n".join([_src("mc", "mc", mode, [(E(k, slews[j]) + half + sgn * off, 1 - mode)],
+                                            slews[i], vdd), _q_load()])
+            runs.append(run)
+        data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "v(mc)"], sub="constraints")
+        out = {}
+        for (n, i, j) in x:
+            d = data[f"{n}_{i}_{j}"]
+            mode, _, want = PRESC_TESTS[n]
+            er = _edges(d, vdd)
+            k = ref[(mode, j)]
+            out[(n, i, j)] = bool(_sample(d, "v(q)", [er[k + 1] + 0.9 * T * 1e-9], vdd)[0] == want)
+        return out
+
+    return evaluate
+
+
+# the prescaler's state (cedar/views/verilog.py BEHAVIOUR): IQ = Q (xfb), IA = xfa's Q, YB = the control
+# gate's evaluated output; rising CLK: IQ <- !IQ & YB, IA <- IQ; falling CLK: YB <- !(IA & MC)
+PRESC_STATETABLE = ["    statetable (\"CLK MC\", \"IQ IA YB\") {",
+                    '      table : "R - : L - H : H L N, \\',
+                    "               R - : L - L : L L N, \\",
+                    "               R - : H - - : L H N, \\",
+                    "               F H : - H - : N N L, \\",
+                    "               F L : - H - : N N H, \\",
+                    "               F - : - L - : N N H, \\",
+                    "               H - : - - - : N N N, \\",
+                    '               L - : - - - : N N N";',
+                    "    }"]
+
+
 def char_divn(b):
     from cedar.views.verilog import BEHAVIOUR
     vdd, half, mod = b.vdd, b.spec["half_ns"], b.spec["mod"]
@@ -561,10 +680,15 @@ def char_divn(b):
     r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn")
     pins = ("CLK", "Q")
     r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
-    B = _clk_pin(r)
+    B = []
+    if mc is not None:      # the prescaler: its state as a statetable, MC timed to the falling CLK
+        r["constr"], r["constr_fail"], r["mc_ref"] = presc_constraints(b)
+        n = len(LB.SLEWS)
+        B += PRESC_STATETABLE
+    B += _clk_pin(r)
     if mc is not None:
-        B += _in_pin("MC", r["mccap_rise"], r["mccap_fall"])
-    B += _q_pin(r, None)
+        B += _in_pin("MC", r["mccap_rise"], r["mccap_fall"], LC.groups("CLK", ("falling", "falling"), r["constr"], n, n))
+    B += _q_pin(r, "IQ" if mc is not None else None)
     r["body"] = B
     cell = b.cell
     desc = [f"Bench tests/cases/lib_tspc.cir: CLK from an ideal PWL source (linear edges, 20-80 % slew =",
@@ -588,12 +712,18 @@ def char_divn(b):
               [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
                f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
             f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",
-            ("No ff group: the cell's Verilog is behavioural (cedar/views/verilog.py BEHAVIOUR: the state of"
-             if cell in BEHAVIOUR else "No ff group: the cell's Verilog is structural (child cells carry the state)."),
-            *(["each child written out; the control gate has no view of its own)."] if cell in BEHAVIOUR else []),
-            "Not modelled: " + ("MC setup/hold to CLK (MC is a static mode input here; " 
-                                "its timing is not characterised), " if mc is not None else "")
-            + "no reset (the power-up state is unknown); internal nodes are dynamic."]
+            *(constraint_desc(r, "MC", "falling", CONSTR_HALF_NS["tspc_divn"], PRESC_RANGE_NS, PRESC_TMAX_NS,
+                              ["runs from power-up, MC held at the mode's value (0: divide by 2, 1: divide by 3) and",
+                               "changed once around the falling CLK edge F_k after rising edge k, the first k >= "
+                               f"{PRESC_FIRST_K} where a",
+                               "reference run with MC constant shows Q 1 after edge k-1 and 0 after edge k (the control",
+                               "gate's A input is 1 at F_k, so MC decides); criterion: Q 0.9 period after edge k+1 is the",
+                               "level that follows from the new MC (setup) or the old MC (hold).",
+                               "State: statetable of IQ (= Q), IA and YB, the state of each child as in the Verilog model",
+                               "(cedar/views/verilog.py BEHAVIOUR); Q function IQ."]) if mc is not None else
+              [("No ff group: the cell's Verilog is behavioural (cedar/views/verilog.py BEHAVIOUR)."
+                if cell in BEHAVIOUR else "No ff group: the cell's Verilog is structural (child cells carry the state).")]),
+            "Not modelled: no reset (the power-up state is unknown); internal nodes are dynamic."]
     return r, desc
 
 
@@ -713,8 +843,9 @@ MODEL = {
     "tspc_dff": ("Modelled: ff (IQ, IQN) next_state D clocked on rising CLK; CLK->Q rising_edge NLDM arc and "
                  "internal power; CLK and D capacitance; setup_rising / hold_rising on D; CLK min_period "
                  "and min_pulse_width; leakage per state.",),
-    "tspc_divn": ("Modelled: timing only (CLK->Q rising_edge NLDM arc, internal power, pin capacitances, "
-                  "leakage, CLK min_period); no ff group and no Q function (the Verilog model carries the state).",),
+    "tspc_divn": ("Modelled: CLK->Q rising_edge NLDM arc, internal power, pin capacitances, leakage, CLK "
+                  "min_period; the prescaler (an MC pin): its state as a statetable, Q function IQ, MC setup / "
+                  "hold tables to the falling CLK; the divide-by-16: no state group (the Verilog model carries it).",),
     "tspc_comb": ("Modelled: combinational DB = !(B | (A & MC)), YB = !(A & MC) with NLDM arcs from A, B, MC "
                   "(evaluate phase, CLK low), pin capacitances of A, B, MC, leakage per state.",),
 }

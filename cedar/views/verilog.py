@@ -7,7 +7,9 @@ Source of every number: views/lib/<cell>_tt.lib (written by the characterisation
 Without it the generator stops with an error naming the file: delays are never invented.
 - Ports: the schematic's pins without VDD/VSS (the kit's Verilog convention).
 - Behaviour: the Liberty `ff` group (clocked_on, next_state, optional clear/preset) and each output
-  pin's `function`; Liberty operators ! ' * & + | ^ are translated to Verilog.
+  pin's `function`; Liberty operators ! ' * & + | ^ are translated to Verilog.  An output without a
+  function whose arcs are a negative_unate fall and a positive_unate rise from one pin is a low pulse
+  that pin's rising edge starts and ends (the generator's PRE_B): modelled with those two delays.
 - specify: one path per timing arc (rising_edge / falling_edge / combinational) with the
   cell_rise / cell_fall values at SLEW_NS input transition and LOAD_PF output load (stated in the
   file header), bilinear inside the table, never extrapolated.
@@ -105,6 +107,20 @@ BEHAVIOUR = {
 }
 
 
+def _pulse(lib, cell, pin, slew_ns, load_pf):
+    """(related pin, fall delay ns, rise delay ns) of an output without a function whose two arcs are a
+    combinational_fall (negative_unate) and a combinational_rise (positive_unate) from the same pin: a
+    pulse that the input's rising edge starts and ends (the generator's PRE_B); None otherwise."""
+    arcs = {(t.get("timing_type"), t.get("timing_sense")): t for t in pin.sub("timing")}
+    f = arcs.get(("combinational_fall", "negative_unate"))
+    r = arcs.get(("combinational_rise", "positive_unate"))
+    if len(arcs) != 2 or f is None or r is None or f.get("related_pin") != r.get("related_pin"):
+        return None
+    d_f = liberty.table_lookup(lib, f.one("cell_fall"), slew_ns, load_pf)
+    d_r = liberty.table_lookup(lib, r.one("cell_rise"), slew_ns, load_pf)
+    return f.get("related_pin"), d_f, d_r
+
+
 def model(cell: str, lib_path: Path | None = None, slew_ns: float = SLEW_NS, load_pf: float = LOAD_PF,
           pins: dict[str, str] | None = None) -> str:
     """Verilog of `cell`; pins (name -> INPUT/OUTPUT) default to the schematic's."""
@@ -160,20 +176,36 @@ def model(cell: str, lib_path: Path | None = None, slew_ns: float = SLEW_NS, loa
         L.append(f"  always @({' or '.join(sens)}) {body}")
     if cell in BEHAVIOUR:
         L += BEHAVIOUR[cell]
+    pulses = {}
     for o in outs if cell not in BEHAVIOUR else []:
         f = c.one("pin", o).get("function")
         if not f:
-            raise RuntimeError(f"{cell}: output {o} has no function in {lib_path.name}")
+            pulse = _pulse(lib, cell, c.one("pin", o), slew_ns, load_pf)
+            if pulse is None:
+                raise RuntimeError(f"{cell}: output {o} has no function in {lib_path.name}")
+            rel, d_fall, d_rise = pulse
+            pulses[o] = rel
+            L += [f"  reg {o.lower()}_r;  // a low pulse started and ended by the rising {rel} (Liberty arcs: fall, rise)",
+                  f"  initial {o.lower()}_r = 1'b1;",
+                  f"  always @(posedge {rel}) begin {o.lower()}_r <= #{_ps(d_fall)} 1'b0; {o.lower()}_r <= #{_ps(d_rise)} 1'b1; end",
+                  f"  assign {o} = {o.lower()}_r;"]
+            continue
         L.append(f"  assign {o} = {_expr(f, state)};")
     # specify
     S = []
     for o in outs:
+        if o in pulses:      # its delays are in the pulse model above
+            continue
         for t in c.one("pin", o).sub("timing"):
             rel, tt = t.get("related_pin"), t.get("timing_type", "combinational")
-            if tt in ("rising_edge", "falling_edge"):
+            if tt in ("rising_edge", "falling_edge") and t.sub("cell_rise") and t.sub("cell_fall"):
                 d = liberty.arc_delay(lib, cell, o, rel, slew_ns, load_pf, (tt,))
-                e = "posedge" if tt == "rising_edge" else "negedge"
                 S.append(f"    ({rel} => {o}) = ({_ps(d['rise'])}, {_ps(d['fall'])});  // {tt}")
+            elif tt in ("rising_edge", "falling_edge"):      # one output edge (a dual-rail phase edge)
+                k = "cell_rise" if t.sub("cell_rise") else "cell_fall"
+                d = liberty.table_lookup(lib, t.one(k), slew_ns, load_pf)
+                S.append(f"    ({rel} => {o}) = ({_ps(d)}, {_ps(d)});  // {tt}: the Liberty has the output's "
+                         f"{k.split('_')[1]} only")
             elif tt in ("combinational_rise", "combinational_fall"):   # one output edge only (dual-rail evaluate arc)
                 d = liberty.table_lookup(lib, t.one("cell_" + tt.split("_")[1]), slew_ns, load_pf)
                 S.append(f"    ({rel} => {o}) = ({_ps(d)}, {_ps(d)});  // {tt}: the Liberty has this edge only")

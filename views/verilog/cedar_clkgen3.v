@@ -9,12 +9,14 @@ module cedar_clkgen3 (DIS, DIS_B, EVAL, PRE_B, CLK);
   assign DIS = ~CLK;
   assign DIS_B = CLK;
   assign EVAL = CLK;
-  assign PRE_B = ~CLK;
+  reg pre_b_r;  // a low pulse started and ended by the rising CLK (Liberty arcs: fall, rise)
+  initial pre_b_r = 1'b1;
+  always @(posedge CLK) begin pre_b_r <= #715 1'b0; pre_b_r <= #987 1'b1; end
+  assign PRE_B = pre_b_r;
   specify
-    (CLK => DIS) = (581, 331);
+    (CLK => DIS) = (582, 331);
     (CLK => DIS_B) = (284, 535);
-    (CLK => EVAL) = (1207, 238);
-    (CLK => PRE_B) = (987, 715);
+    (CLK => EVAL) = (1208, 239);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,10 @@ module cedar_crtdpl_inv (Y, Y_B, A, A_B, EQ_B, EVAL);
   assign Y = ~A;
   assign Y_B = A;
   specify
-    (EVAL => Y) = (61, 61);  // combinational_fall: the Liberty has this edge only
-    (EVAL => Y_B) = (63, 63);  // combinational_fall: the Liberty has this edge only
+    (EVAL => Y) = (61, 61);  // rising_edge: the Liberty has the output's fall only
+    (EQ_B => Y) = (206, 206);  // falling_edge: the Liberty has the output's rise only
+    (EVAL => Y_B) = (63, 63);  // rising_edge: the Liberty has the output's fall only
+    (EQ_B => Y_B) = (215, 215);  // falling_edge: the Liberty has the output's rise only
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,12 @@ module cedar_tdpl_inv (Y, Y_B, A, A_B, DIS, EVAL, PRE_B);
   assign Y = ~A;
   assign Y_B = A;
   specify
-    (EVAL => Y) = (81, 81);  // combinational_fall: the Liberty has this edge only
-    (EVAL => Y_B) = (78, 78);  // combinational_fall: the Liberty has this edge only
+    (EVAL => Y) = (81, 81);  // rising_edge: the Liberty has the output's fall only
+    (PRE_B => Y) = (70, 70);  // falling_edge: the Liberty has the output's rise only
+    (DIS => Y) = (59, 59);  // rising_edge: the Liberty has the output's fall only
+    (EVAL => Y_B) = (78, 78);  // rising_edge: the Liberty has the output's fall only
+    (PRE_B => Y_B) = (70, 70);  // falling_edge: the Liberty has the output's rise only
+    (DIS => Y_B) = (57, 57);  // rising_edge: the Liberty has the output's fall only
   endspecify
 endmodule
 `endcelldefine

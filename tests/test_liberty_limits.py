@@ -1,0 +1,145 @@
+"""Every constraint and clock limit of the library's Liberty files at its limit: re-run on the bench that
+measured it (the extracted netlist, the same corner), the committed value passes and a value just past
+it fails: the setup / hold at the tables' first point (lowest data and clock slew) minus 10 % of its size
+(at least the bisection resolution), each of the four tests (setup / hold of a rising and of a falling data
+edge) judged on its own; the generator's min_period and min_pulse_width times 0.9.
+
+    tspc_dff D      setup / hold to the rising CLK (3 x 3 tables)
+    presc23 MC      setup / hold to the falling CLK (3 x 3 tables; the runs start from power-up and place
+                    the test at the edge the regeneration's reference run chose)
+    tdpl/crtdpl_inv A, A_B setup to the rising EVAL, hold to the falling EVAL (1 x 3 tables; phases as
+                    the regeneration recorded them from the extracted generator)
+    clkgen3 CLK     min_period, min_pulse_width high / low (the phase check of the valid range)
+
+The reference run and the phase pattern come from this CI run's regeneration
+(build/lib/regen/<cell>_<corner>/measured.json, `make libregen`)."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from cedar.views import libbench as LB
+from cedar.views import libfile as LF
+from cedar.views import liberty_dualrail as D
+from cedar.views import liberty_tspc as LT
+from cedar.views.lef import all_cells
+
+REPO = Path(__file__).resolve().parents[1]
+REGEN = REPO / "build" / "lib" / "regen"
+CORNERS = ("tt", "ss")
+PAST = 0.10          # the failing case lies 10 % of the value past it
+
+
+def committed_constraints(cell, corner, pin, related, kinds):
+    """{test: ns} of the committed Liberty at the first table point: test = '<setup|hold>_<rise|fall>'
+    (the data edge of rise_constraint / fall_constraint)."""
+    lib = LF.read(REPO / "views" / "lib" / f"{cell}_{corner}.lib")
+    p = lib.cell(cell).one("pin", pin)
+    out = {}
+    for t in p.sub("timing"):
+        tt = t.get("timing_type")
+        if t.get("related_pin") != related or tt not in kinds:
+            continue
+        for key, e in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            out[f"{tt.split('_')[0]}_{e}"] = LF.table_lookup(lib, t.one(key), LB.SLEWS[0], 0, LB.SLEWS[0])
+    assert sorted(out) == ["hold_fall", "hold_rise", "setup_fall", "setup_rise"], (cell, corner, pin, out)
+    return out
+
+
+def past(v, res):
+    return v - max(PAST * abs(v), res)
+
+
+def measured(cell, corner):
+    f = REGEN / f"{cell}_{corner}" / "measured.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
+    return json.loads(f.read_text())
+
+
+def judge(evaluate, values, keyf, res):
+    """(at the value: {test: passed}, just past it: {test: passed})."""
+    at = evaluate({keyf(n): v for n, v in values.items()}, "at the committed value")
+    beyond = evaluate({keyf(n): past(v, res) for n, v in values.items()}, "10 % past the committed value")
+    return {n: at[keyf(n)] for n in values}, {n: beyond[keyf(n)] for n in values}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tspc_dff_d_constraints_at_their_limit(corner, tmp_path):
+    cell = "cedar_tspc_dff"
+    assert cell in all_cells()
+    vals = committed_constraints(cell, corner, "D", "CLK", ("setup_rising", "hold_rising"))
+    b = LB.Bench(cell, corner, LT.SPECS[cell], workdir=tmp_path)
+    inside, beyond = judge(LT.dff_evaluator(b), vals, lambda n: (n, 0, 0), LT.SETUP_RES_NS)
+    assert all(inside.values()), (vals, inside)
+    assert not any(beyond.values()), (vals, beyond)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_presc23_mc_constraints_at_their_limit(corner, tmp_path):
+    cell = "cedar_presc23"
+    assert cell in all_cells()
+    vals = committed_constraints(cell, corner, "MC", "CLK", ("setup_falling", "hold_falling"))
+    ref = {tuple(int(x) for x in k.split(",")): v for k, v in measured(cell, corner)["mc_reference"].items()}
+    b = LB.Bench(cell, corner, LT.SPECS[cell], workdir=tmp_path)
+    inside, beyond = judge(LT.presc_evaluator(b, ref), vals, lambda n: (n, 0, 0), LT.SETUP_RES_NS)
+    assert all(inside.values()), (vals, inside)
+    assert not any(beyond.values()), (vals, beyond)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ["cedar_tdpl_inv", "cedar_crtdpl_inv"])
+def test_dualrail_inverter_data_constraints_at_their_limit(cell, corner, tmp_path):
+    """A's constraints (A_B's are the same runs, rise and fall exchanged: checked equal here)."""
+    assert cell in all_cells()
+    vals = committed_constraints(cell, corner, "A", "EVAL", ("setup_rising", "hold_falling"))
+    comp = committed_constraints(cell, corner, "A_B", "EVAL", ("setup_rising", "hold_falling"))
+    swap = {"rise": "fall", "fall": "rise"}
+    assert {n: comp[f"{n.split('_')[0]}_{swap[n.split('_')[1]]}"] for n in vals} == vals
+    m = measured(cell, corner)
+    pattern = {p: (lv, [tuple(e) for e in edges]) for p, (lv, edges) in m["phase_pattern"].items()}
+    b = D.DBench(cell, corner, workdir=tmp_path)
+    evaluate, _ = D.inv_evaluator(b, pattern)
+    inside, beyond = judge(evaluate, vals, lambda n: (n, 0, 0), D.INV_CONSTR_RES_NS)
+    assert all(inside.values()), (vals, inside)
+    assert not any(beyond.values()), (vals, beyond)
+
+
+def _clk_limits(corner):
+    text = (REPO / "views" / "lib" / f"cedar_clkgen3_{corner}.lib").read_text()
+    lib = LF.parse(text)
+    clk = lib.cell("cedar_clkgen3").one("pin", "CLK")
+    assert clk.get("clock") == "true"
+    (mpw,) = [t for t in clk.sub("timing") if t.get("timing_type") == "min_pulse_width"]
+    val = lambda g: float(g.attrs["values"][0][0].strip('"'))
+    return {"min_period": float(clk.get("min_period")), "mpw_high": val(mpw.one("rise_constraint")),
+            "mpw_low": val(mpw.one("fall_constraint"))}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clkgen3_clock_limits_at_their_limit(corner, tmp_path):
+    """min_period and each min_pulse_width: the generator's phases valid at the committed value and not
+    at 0.9 of it (the valid-range check of the datasheet, at the tables' last CLK slew and load)."""
+    b = D.DBench("cedar_clkgen3", corner, workdir=tmp_path)
+    for what, v in _clk_limits(corner).items():
+        shape = D.GEN_SHAPES[what]
+        assert D.gen_check(b, *shape(v), f"{what} at {v:g} ns"), f"{what} {v} ns: phases not valid at the limit"
+        assert not D.gen_check(b, *shape(v * (1 - PAST)), f"{what} at 0.9 x {v:g} ns"), \
+            f"{what}: phases still valid 10 % past the limit ({v * (1 - PAST):.4g} ns)"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clkgen3_min_period_within_the_datasheet_range(corner):
+    """Independent bench (cells/cedar_clkgen3/char.py: the generator driving both dual-rail inverters on
+    20 fF phase lines, a frequency grid): the highest valid grid frequency f_ok and the first invalid one
+    f_bad bracket the Liberty min_period P (measured at a heavier load and slower CLK edge): 1/f_bad < P
+    <= 1.25 / f_ok."""
+    f = REPO / "build" / "cedar_clkgen3" / "char" / f"phases_{corner}_extracted.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make char"
+    rows = sorted(json.loads(f.read_text()), key=lambda r: r["freq"])
+    ok = [r["freq"] for r in rows if r["ok"]]
+    bad = [r["freq"] for r in rows if not r["ok"] and r["freq"] > max(ok)]
+    P = _clk_limits(corner)["min_period"] * 1e-9
+    assert 1 / bad[0] < P <= 1.25 / max(ok), (P, max(ok), bad[0])

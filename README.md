@@ -142,15 +142,29 @@ which about 60 s is the kit cells'), the divide-by-16 / prescaler searches 15, t
 
 ## Cells (all in `CELLS`: xschem source, generated layout, kit DRC/LVS, extraction)
 
-The library proper is `LIB_CELLS` in the Makefile: cells that also ship LEF, tt/ss Liberty and Verilog
+The library proper is `LIB_CELLS` in the Makefile: cells that also ship tt/ss Liberty and Verilog
 checked in CI and are routed in the OpenROAD block (tspc_div2, sabl_div2, tspc_dff, tspc_div16, clkgen3,
-tdpl_inv, crtdpl_inv, presc23).  The four TDPL/CRTDPL flip-flop cells are not library cells yet (issue 16):
-their LEF and Verilog are committed, their Liberty is not (the recipe has no setup/hold of D yet, and every
-file in views/lib must pass `cedar.views.libcheck`); cedar_presc23_ctl has no views of its own (it is
-covered by cedar_presc23's).  Every Liberty file in views/lib passes `python -m cedar.views.libcheck`
-(non-negative leakage, an arc on every output, setup and hold on every data input of a sequential cell);
-leakage is read with every state held 2 us, over its last 200 ns (`cedar/views/libbench.py`: dynamic and
-pre-charged nodes settle for microseconds).
+tdpl_inv, crtdpl_inv, presc23).  Every cell of `CELLS` has a LEF of its own (`make lef`; CI compares each
+committed LEF with its regeneration from this run's GDS); `views/lef/cedar.lef` holds the library cells.
+The four TDPL/CRTDPL flip-flop cells are not library cells yet (issue 16): their Liberty is not
+committed; cedar_presc23_ctl has no Liberty or Verilog of its own (it is covered by cedar_presc23's).
+
+Every Liberty file in views/lib passes `python -m cedar.views.libcheck`: non-negative leakage; every input
+pin timed (the related pin of an arc to an output, or itself constrained against a clock, or a clock with
+min_period: OpenSTA reports an untimed pin as infinite slack); an arc for each edge of every output; setup
+and hold on every data input of a sequential cell; `max_transition` on every input and `max_capacitance`
+on every output, each the last point of the axes its tables were measured over (stated in the file header).
+Constraints: D of cedar_tspc_dff to the rising CLK and MC of cedar_presc23 to the falling CLK as 3 x 3
+tables (data slew x clock slew, `cedar/views/libconstraint.py`: a linear bisection per table point, both
+ends checked); A / A_B of the dual-rail inverters to EVAL (setup to its rise, hold to its fall, 1 x 3 over
+the data slew: the phases' edges are the generator's).  cedar_presc23 has a statetable of its three state
+bits and Q = IQ.  cedar_clkgen3's CLK is a clock pin with min_period and min_pulse_width from the
+generator's valid range (the datasheet's phase check, bisected at the tables' last slew and load); PRE_B
+(a pulse both of whose edges follow the rising CLK) has a negative_unate fall arc and a positive_unate rise
+arc and no function.  A committed Liberty holds no date or host: `make` rewrites a file only when its text
+changes, and CI requires the regeneration to be the same bytes.  Leakage is read with every state held
+2 us, over its last 200 ns (`cedar/views/libbench.py`: dynamic and pre-charged nodes settle for
+microseconds).
 
 | cell | what | report |
 |---|---|---|
@@ -176,8 +190,9 @@ then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tes
 worker).  No test repeats a run of `make char`: they read its JSON and waveforms (division at a stated
 frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period against
 the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
-damaged copies, on the shortest run that shows the damage.  The regenerated Liberty must equal the
-committed file, and one arc per cell and corner as the regeneration measured it
+damaged copies, on the shortest run that shows the damage.  The regenerated Liberty must be the committed
+file byte for byte; every setup / hold and the generator's clock limits are re-run at the committed value
+(must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`); one arc per cell and corner as the regeneration measured it
 (`build/lib/regen/<cell>_<corner>/measured.json`, before the writer formats it) must lie within 10 %
 of the committed table value.  `tests/test_reports.py` regenerates `reports/study.md`,
 `reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet

@@ -14,14 +14,22 @@ when it is stale). `COPIES = 4` instances of every library cell, placed by the g
 it likes (no placement constraint, no fixed instance, no own PDN or placement script):
 
 * every pin the cell's `views/lib/<cell>_tt.lib` marks `clock : true` is on the block clock `clk`
-  (CTS builds the tree into our cells; STA times their clock-to-output arcs and cedar_tspc_dff's D);
+  (CTS builds the tree into our cells; STA times their clock-to-output arcs, the setup / hold of D and
+  MC, and the generator's CLK limits), except the phase pins of the dual-rail inverters: as in use,
+  copy k of cedar_clkgen3 drives the phases of copy k of each inverter (the CRTDPL equaliser EQ_B from
+  DIS_B), so the clock reaches them through the generator and their A / A_B are timed against EVAL;
 * every other input pin has its own kit `sg13g2_dfrbp_1` stage of a shift register on `clk`, through
-  a kit `sg13g2_inv_1` (48 stages);
-* every output (52) and the end of the shift register feed a balanced tree of kit `sg13g2_xor2_1`
-  (52 gates, depth 6; a chain would not meet the clock) captured by a kit flop -> `dout`.
+  a kit `sg13g2_inv_1` (30 stages);
+* every output but the generator's phases, and the end of the shift register, feed a balanced tree of
+  kit `sg13g2_xor2_1` captured by a kit flop -> `dout` (a chain would not meet the clock); the two
+  outputs of each dual-rail inverter are xored into a kit flop of their own whose Q is a leaf of that
+  tree: they change on phase edges that follow the FALLING clock (the CRTDPL equalisation, the TDPL
+  discharge), and through the shared tree they had half a period for five or six xor levels, which
+  missed at ss by up to 0.7 ns.
 
-Netlist: 32 CEDAR instances (4 x 8 cells, 2010 um2) + 150 kit cells (49 dfrbp_1, 48 inv_1, 52
-xor2_1, 1 buf_1), 5612 um2. ORFS adds CTS buffers/inverters (32) and repair buffers (16): 6615 um2.
+Netlist: 40 CEDAR instances (5 x 8 cells; five keep the dense variant's core above 80 um now that the
+generator, not the shift register, drives 25 phase pins) + 117 kit cells (41 dfrbp_1, 30 inv_1, 45
+xor2_1, 1 buf_1).
 
 Clock 200 MHz (`constraint.sdc`, 5 ns; the dual-rail generator's range is 425 MHz tt / 250 MHz ss).
 
@@ -49,29 +57,36 @@ which also moves every instance: 12 N / 20 FS CEDAR instances in base, 14 / 18 i
 3. **lvs**: kit `run_lvs.py --run_mode=deep` against ORFS's `6_final.cdl` + kit CDL + our xschem CDLs.
 4. **sta_tt / sta_ss**: OpenSTA on `6_final.v` + `6_final.spef` (ORFS RCX, its single corner) with
    kit typ (1.2 V, 25 C) + `views/lib/*_tt.lib`, or kit slow (1.08 V, 125 C) + `views/lib/*_ss.lib`.
-   Pass: setup and hold slack >= 0, every output pin of our cells timed, no min-period / pulse-width /
-   max-slew / max-capacitance violation. (The previous STA printed OpenSTA's slack in seconds with 3
-   decimals, i.e. always "0.000 ns"; fixed.)
+   Pass: setup and hold slack >= 0, every output pin of our cells timed, every pin (input and output)
+   of every CEDAR instance constrained (finite setup and hold slack, and not among
+   `check_setup -unconstrained_endpoints`), no min-period / pulse-width / max-slew / max-capacitance
+   violation, and every CEDAR pin a clock reaches within its Liberty min_period / min_pulse_width (checked
+   by run_block.py from the clock's period and waveform: OpenSTA checks these only where a clock ends, and
+   the generator's CLK passes the clock on to its phases). (The previous STA printed OpenSTA's slack in
+   seconds with 3 decimals, i.e. always "0.000 ns"; fixed.)
 
 `--lef PATH` runs the block with another library LEF (results in `build/block/cedar_lib-<stem>/`),
 for trying a candidate view before it is committed.
 
-## Results (16 Dec 2026, views as committed, 8 cores, the block beside the rest of CI)
+## Results (17 Dec 2026, views as committed, 8 cores)
 
 | stage | base | dense |
 |---|---|---|
 | flow (route violations) | 0 | 0 |
-| utilisation after routing (at global placement) | 64 % (57 %) | 78 % (67 %) |
-| CEDAR instances (N / FS) | 32 (16 / 16) | 32 (12 / 20) |
-| kit cells / fill | 191 / 1020 | 192 / 529 |
+| core (um) | 99.36 x 98.28 | 91.20 x 86.94 |
+| utilisation after routing (at global placement) | 65 % (56 %) | 82 % (69 %) |
+| CEDAR instances (N / FS) | 40 (20 / 20) | 40 (26 / 14) |
+| kit cells / fill | 162 / 964 | 163 / 419 |
 | drc (kit run_drc.py --no_density, merged GDS) | clean | clean |
 | lvs | Netlists match | Netlists match |
-| sta_tt setup / hold | +2.647 / +0.206 ns | +2.665 / +0.210 ns |
-| sta_ss setup / hold | +1.201 / +0.329 ns | +1.228 / +0.336 ns |
+| sta_tt setup / hold | +1.623 / +0.203 ns | +1.605 / +0.209 ns |
+| sta_ss setup / hold | +0.974 / +0.326 ns | +0.938 / +0.334 ns |
 
-Every stage passes in both variants; 52 CEDAR outputs timed at each corner, no min-period,
-pulse-width, max-slew or max-capacitance violation.  Worst setup path at both corners: kit flop ->
-inv -> cedar_clkgen3 CLK -> PRE_B/EVAL -> xor tree (min period 2.35 ns tt, 3.80 ns ss, base).
+Every stage passes in both variants; at each corner all 150 pins of the 40 CEDAR instances are
+constrained (65 outputs, 85 inputs), and the 30 CEDAR clock pins with a Liberty min_period or
+min_pulse_width (the generator's CLK among them) are within it at the 5 ns clock; no min-period,
+pulse-width, max-slew or max-capacitance violation.  Before every input was required to be timed
+(16 Dec), 32 of the 68 input pins of the then 32 instances had infinite slack.
 
 What an earlier run of this block found, and how each was fixed (kept for the record):
 

@@ -7,18 +7,20 @@ Size 41.28 x 3.78 um = **156.0 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> PRE_B | combinational | 1045 | 771 |
+| CLK -> CLK | min_pulse_width | 1163 | 470 |
+| CLK -> PRE_B | combinational_fall | – | 771 |
+| CLK -> PRE_B | combinational_rise | 1045 | – |
 | CLK -> EVAL | combinational | 1268 | 296 |
 | CLK -> DIS | combinational | 697 | 453 |
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
 - leakage (Liberty, mean over states): 1.1628 nW
-- min_period (Liberty): –
+- min_period (Liberty): 2.342 ns
 
 Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **400 MHz**
 
@@ -42,18 +44,20 @@ Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/c
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> PRE_B | combinational | 1679 | 1226 |
+| CLK -> CLK | min_pulse_width | 1899 | 768 |
+| CLK -> PRE_B | combinational_fall | – | 1226 |
+| CLK -> PRE_B | combinational_rise | 1679 | – |
 | CLK -> EVAL | combinational | 2050 | 452 |
 | CLK -> DIS | combinational | 1111 | 708 |
 | CLK -> DIS_B | combinational | 527 | 940 |
 
 - pin capacitance: CLK 3.26 fF
 - leakage (Liberty, mean over states): 4.7126 nW
-- min_period (Liberty): –
+- min_period (Liberty): 3.818 ns
 
 Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **200 MHz**
 

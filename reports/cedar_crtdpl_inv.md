@@ -7,12 +7,18 @@ Size 6.24 x 3.78 um = **23.6 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> Y | combinational_fall | – | 86 |
-| EVAL -> Y_B | combinational_fall | – | 88 |
+| EVAL -> A | setup_rising | -81 | -83 |
+| EVAL -> A | hold_falling | -159 | -158 |
+| EVAL -> A_B | setup_rising | -83 | -81 |
+| EVAL -> A_B | hold_falling | -158 | -159 |
+| EVAL -> Y | rising_edge | – | 86 |
+| EQ_B -> Y | falling_edge | 406 | – |
+| EVAL -> Y_B | rising_edge | – | 88 |
+| EQ_B -> Y_B | falling_edge | 417 | – |
 
 - pin capacitance: A 2.81 fF, A_B 3.12 fF, EQ_B 1.94 fF, EVAL 4.07 fF
 - leakage (Liberty, mean over states): 0.25975 nW
@@ -22,12 +28,18 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> Y | combinational_fall | – | 131 |
-| EVAL -> Y_B | combinational_fall | – | 136 |
+| EVAL -> A | setup_rising | -116 | -119 |
+| EVAL -> A | hold_falling | -259 | -252 |
+| EVAL -> A_B | setup_rising | -119 | -116 |
+| EVAL -> A_B | hold_falling | -252 | -259 |
+| EVAL -> Y | rising_edge | – | 131 |
+| EQ_B -> Y | falling_edge | 709 | – |
+| EVAL -> Y_B | rising_edge | – | 136 |
+| EQ_B -> Y_B | falling_edge | 730 | – |
 
 - pin capacitance: A 2.72 fF, A_B 3.03 fF, EQ_B 1.84 fF, EVAL 3.88 fF
 - leakage (Liberty, mean over states): 0.60507 nW

@@ -7,10 +7,12 @@ Size 29.28 x 3.78 um = **110.7 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
+| CLK -> MC | setup_falling | -109 | -164 |
+| CLK -> MC | hold_falling | 111 | 166 |
 | CLK -> Q | rising_edge | 196 | 215 |
 
 - pin capacitance: CLK 20.57 fF, MC 6.75 fF
@@ -22,10 +24,12 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
+| CLK -> MC | setup_falling | -152 | -225 |
+| CLK -> MC | hold_falling | 153 | 227 |
 | CLK -> Q | rising_edge | 287 | 327 |
 
 - pin capacitance: CLK 19.84 fF, MC 6.48 fF

@@ -7,11 +7,11 @@ Size 12.48 x 3.78 um = **47.2 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | – | – |
+| CLK -> CLK | min_pulse_width | 198 | 132 |
 | CLK -> Q | rising_edge | 439 | 328 |
 
 - pin capacitance: CLK 8.60 fF
@@ -26,11 +26,11 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | – | – |
+| CLK -> CLK | min_pulse_width | 318 | 192 |
 | CLK -> Q | rising_edge | 691 | 515 |
 
 - pin capacitance: CLK 8.21 fF

@@ -7,12 +7,20 @@ Size 6.24 x 3.78 um = **23.6 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> Y | combinational_fall | – | 136 |
-| EVAL -> Y_B | combinational_fall | – | 135 |
+| EVAL -> A | setup_rising | -70 | -75 |
+| EVAL -> A | hold_falling | -52 | -53 |
+| EVAL -> A_B | setup_rising | -75 | -70 |
+| EVAL -> A_B | hold_falling | -53 | -52 |
+| EVAL -> Y | rising_edge | – | 136 |
+| PRE_B -> Y | falling_edge | 134 | – |
+| DIS -> Y | rising_edge | – | 99 |
+| EVAL -> Y_B | rising_edge | – | 135 |
+| PRE_B -> Y_B | falling_edge | 134 | – |
+| DIS -> Y_B | rising_edge | – | 98 |
 
 - pin capacitance: A 2.96 fF, A_B 2.92 fF, DIS 4.51 fF, EVAL 4.22 fF, PRE_B 4.68 fF
 - leakage (Liberty, mean over states): 0.070181 nW
@@ -22,12 +30,20 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> Y | combinational_fall | – | 232 |
-| EVAL -> Y_B | combinational_fall | – | 230 |
+| EVAL -> A | setup_rising | -108 | -114 |
+| EVAL -> A | hold_falling | -81 | -83 |
+| EVAL -> A_B | setup_rising | -114 | -108 |
+| EVAL -> A_B | hold_falling | -83 | -81 |
+| EVAL -> Y | rising_edge | – | 232 |
+| PRE_B -> Y | falling_edge | 216 | – |
+| DIS -> Y | rising_edge | – | 166 |
+| EVAL -> Y_B | rising_edge | – | 230 |
+| PRE_B -> Y_B | falling_edge | 215 | – |
+| DIS -> Y_B | rising_edge | – | 164 |
 
 - pin capacitance: A 2.87 fF, A_B 2.83 fF, DIS 4.32 fF, EVAL 4.06 fF, PRE_B 4.50 fF
 - leakage (Liberty, mean over states): 0.70061 nW

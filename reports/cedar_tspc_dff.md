@@ -7,13 +7,13 @@ Size 6.24 x 3.78 um = **23.6 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | – | – |
-| CLK -> D | setup_rising | -18 | 41 |
-| CLK -> D | hold_rising | 19 | -40 |
+| CLK -> CLK | min_pulse_width | 67 | 40 |
+| CLK -> D | setup_rising | -31 | 92 |
+| CLK -> D | hold_rising | 34 | -91 |
 | CLK -> Q | rising_edge | 170 | 197 |
 
 - pin capacitance: CLK 6.91 fF, D 4.30 fF
@@ -22,13 +22,13 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | – | – |
-| CLK -> D | setup_rising | -26 | 62 |
-| CLK -> D | hold_rising | 29 | -60 |
+| CLK -> CLK | min_pulse_width | 103 | 60 |
+| CLK -> D | setup_rising | -39 | 130 |
+| CLK -> D | hold_rising | 42 | -128 |
 | CLK -> Q | rising_edge | 249 | 300 |
 
 - pin capacitance: CLK 6.60 fF, D 4.11 fF

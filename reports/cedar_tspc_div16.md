@@ -7,7 +7,7 @@ Size 24.96 x 3.78 um = **94.3 um2**.
 
 ## tt (mos_tt, 1.20 V, 27 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
@@ -22,7 +22,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
-Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge):
+Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the constraint for a rising / falling data edge; min_pulse_width: the high / low pulse):
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|

@@ -6,6 +6,8 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | test | what is damaged / which check | result |
 |---|---|---|
 | `tests/test_block.py::test_block_lvs_catches_a_swapped_connection` | Damaged copy: the block netlist with the inputs of two CEDAR instances exchanged must not match. | caught |
+| `tests/test_block.py::test_clock_limit_check_bites` | Planted: the generator's min_period set just above the block's clock period, and its min pulse low | caught |
+| `tests/test_block.py::test_unconstrained_pin_check_bites` | Planted copies of a real STA log (base, tt): one CEDAR input with an infinite slack, one output whose | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
@@ -21,8 +23,23 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_dualrail_ff.py::test_ideal_phase_bench_catches_the_damaged_slice[cedar_tdpl_div2]` | Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz. | caught |
 | `tests/test_equiv.py::test_comparison_catches_a_wrong_model` | Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree. | caught |
 | `tests/test_kitref.py::test_reference_without_a_transistor_is_caught` | Damaged copy: one extracted transistor removed -> the width comparison fails. | caught |
+| `tests/test_libcheck.py::test_constraint_removed_from_one_pin_is_caught[cedar_presc23_tt.lib-MC-kinds0]` | Damaged copy: one data pin's setup and hold groups removed: that pin, and nothing else, is reported | caught |
+| `tests/test_libcheck.py::test_constraint_removed_from_one_pin_is_caught[cedar_tdpl_inv_tt.lib-A_B-kinds2]` | Damaged copy: one data pin's setup and hold groups removed: that pin, and nothing else, is reported | caught |
+| `tests/test_libcheck.py::test_constraint_removed_from_one_pin_is_caught[cedar_tspc_dff_ss.lib-D-kinds1]` | Damaged copy: one data pin's setup and hold groups removed: that pin, and nothing else, is reported | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_clkgen3_tt.lib-EVAL-max_capacitance-0.999]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_clkgen3_tt.lib-EVAL-max_capacitance-1.001]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tdpl_inv_tt.lib-A-max_transition-0.999]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tdpl_inv_tt.lib-A-max_transition-1.001]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tspc_dff_tt.lib-CLK-max_transition-0.999]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tspc_dff_tt.lib-CLK-max_transition-1.001]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tspc_dff_tt.lib-D-max_transition-0.999]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_past_or_short_of_the_measured_edge_is_caught[cedar_tspc_dff_tt.lib-D-max_transition-1.001]` | A limit 0.1 % past the last measured point (extrapolation) or short of it is reported, for that pin | caught |
+| `tests/test_libcheck.py::test_limit_removed_from_one_pin_is_caught[cedar_clkgen3_ss.lib-CLK-max_transition]` |  | caught |
+| `tests/test_libcheck.py::test_limit_removed_from_one_pin_is_caught[cedar_presc23_ss.lib-Q-max_capacitance]` |  | caught |
+| `tests/test_libcheck.py::test_limit_removed_from_one_pin_is_caught[cedar_tspc_dff_tt.lib-D-max_transition]` |  | caught |
 | `tests/test_libcheck.py::test_missing_hold_arc_is_caught` | Damaged copy: the hold_rising arc of a flip-flop's D removed. | caught |
 | `tests/test_libcheck.py::test_negative_leakage_is_caught` | Damaged copy: cell_leakage_power made negative. | caught |
+| `tests/test_libcheck.py::test_output_edge_without_arc_is_caught` | Damaged copy: the PRE_B -> Y pre-charge arc of the TDPL inverter removed: Y's rising edge has no arc. | caught |
 | `tests/test_libcheck.py::test_output_without_arc_is_caught` | Damaged copy: an output pin's timing groups renamed away (no arc left). | caught |
 | `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_presc23]` |  | caught |
 | `tests/test_liberty.py::test_min_period_and_sta_checks_catch_damaged_copies[cedar_sabl_div2]` |  | caught |
@@ -112,16 +129,22 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_unmet.py::test_check_catches_a_dropped_row` |  | caught |
 | `tests/test_views.py::test_damaged_kit_copy_is_caught` |  | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23_ctl]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_sabl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div16]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
 | `tests/test_views.py::test_damaged_lef_size_is_caught` |  | caught |
+| `tests/test_views.py::test_lef_with_a_spine_back_at_full_height_is_caught` | Damaged copy: the EVAL Metal3 spine of cedar_tdpl_dff restored to the full cell height (as its LEF | caught |
 | `tests/test_views.py::test_openroad_reads_library_lef_without_warning` |  | caught |
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-118 of 118 damaged copies caught.
+141 of 141 damaged copies caught.
