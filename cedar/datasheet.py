@@ -14,6 +14,7 @@ import json
 import sys
 from pathlib import Path
 
+from cedar.char import failmode
 from cedar.report import area_of
 from cedar.views import liberty as L
 
@@ -93,6 +94,7 @@ def div2_lines(cell, corner, missing):
     e = r["at_energy_freq"]
     out = [f"- measured max toggle rate (64 cycles checked edge by edge, {r['fmax_method']}): "
            f"**{r['fmax_hz'] / 1e9:.2f} GHz**",
+           f"- {failmode.summary(cell, corner)} (the search's failing runs, cedar.char.failmode)",
            f"- at {e['f'] / 1e9:g} GHz: energy per input cycle {e['energy_cell_J'] * 1e15:.1f} fJ (cell supply; clock "
            f"driver {e['energy_clkdrv_J'] * 1e15:.1f} fJ apart), CLK->Q {e['tcq_s'] * 1e12:.0f} ps",
            f"- leakage bench (CLK stopped high and low, both states): mean {lk['P_mean_W'] * 1e9:.2f} nW, "
@@ -104,6 +106,16 @@ def div2_lines(cell, corner, missing):
                        f"NED {ch[k]['ff']['NED']:.3f}, NSD {ch[k]['ff']['NSD']:.3f}; sense stage alone NED "
                        f"{ch[k]['sa']['NED']:.3f}, NSD {ch[k]['sa']['NSD']:.3f}")
     return out + [""]
+
+
+def clock_limits(cell, corner):
+    """{min_period, mpw_high, mpw_low} ns of the cell's CLK pin in views/lib/<cell>_<corner>.lib."""
+    lib = L.read(L.LIB_DIR / f"{cell}_{corner}.lib")
+    clk = lib.cell(cell).one("pin", "CLK")
+    (w,) = [g for g in clk.sub("timing") if g.get("timing_type") == "min_pulse_width"]
+    val = lambda g: float(g.attrs["values"][0][0].strip('"'))
+    return {"min_period": float(clk.get("min_period")), "mpw_high": val(w.one("rise_constraint")),
+            "mpw_low": val(w.one("fall_constraint"))}
 
 
 def clkgen_lines(cell, corner, missing):
@@ -118,8 +130,13 @@ def clkgen_lines(cell, corner, missing):
             break
         top = r["freq"]
     ps = lambda v: "–" if v != v else f"{v * 1e12:.0f}"
-    out = [f"Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid "
-           f"from {rows[0]['freq'] / 1e6:g} MHz up to **{top / 1e6:g} MHz**" if top else "Phases: never valid.", "",
+    lim = clock_limits(cell, corner)
+    out = [f"Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period "
+           f">= **{lim['min_period']:.3f} ns** (up to {1e3 / lim['min_period']:.0f} MHz), high pulse >= "
+           f"{lim['mpw_high']:.3f} ns, low pulse >= {lim['mpw_low']:.3f} ns; the phase check of the grid below, "
+           "bisected at the Liberty's last CLK slew and phase load (see its header).", "",
+           f"Phases of the extracted generator driving dual-rail loads on a frequency grid (cells/cedar_clkgen3/char.py): "
+           f"valid from {rows[0]['freq'] / 1e6:g} MHz up to {top / 1e6:g} MHz" if top else "Phases: never valid.", "",
            "| f (MHz) | valid | PRE (ps) | EVAL (ps) | DIS (ps) | gap PRE->EVAL | EVAL->DIS | DIS->PRE | energy / cycle (fJ) |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -161,6 +178,7 @@ def sheet(cell):
             else:
                 e = d.get("energy_fJ_per_input_cycle_at_1GHz")
                 md += [f"- measured {what}: **{d['fmax_hz'] / 1e9:.2f} GHz**",
+                       f"- {failmode.summary(cell, corner)} (the search's failing runs, cedar.char.failmode)",
                        f"- energy per input cycle at 1 GHz (cell supply): {e:.1f} fJ" if e is not None else "", ""]
         if cell in DIV2:
             md += div2_lines(cell, corner, missing)

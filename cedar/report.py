@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from cedar.char import config as C
+from cedar.char import failmode
 
 REPORTS = C.REPO / "reports"
 PRB = (189, 4)
@@ -137,6 +138,8 @@ def cell_table(res):
             ("netlist", lambda r: r["netlist_kind"]),
             ("max toggle rate (input)", fmax_txt),
             ("first failing frequency", lambda r: f"{ghz(r['first_fail']['f'])}: {r['first_fail']['reason']}" if r["first_fail"] else "none in sweep"),
+            ("above the top frequency (the search's failing runs, cedar.char.failmode)",
+             lambda r: failmode.summary(r["cell"], r["corner"]).split(": ", 1)[1]),
             ("clock full swing at cell pin up to", lambda r: ghz(r["driver_full_swing_max_hz"])),
             (f"energy / input cycle, cell, @ {ghz(C.ENERGY_FREQ)}", lambda r: fj(r["at_energy_freq"].get("energy_cell_J"))),
             (f"energy / input cycle, clock driver, @ {ghz(C.ENERGY_FREQ)}", lambda r: fj(r["at_energy_freq"].get("energy_clkdrv_J"))),

@@ -1,5 +1,6 @@
 # cedar_lib: 200 MHz on the kit flops around the CEDAR cells.  The block holds the dual-rail cells,
-# whose three-phase generator is valid up to 425 MHz (tt) / 250 MHz (ss) and whose clock-to-output
+# whose three-phase generator's valid range is its CLK min_period / min_pulse_width in
+# views/lib/cedar_clkgen3_<corner>.lib (blocks/run_block.py checks them at this clock), and whose clock-to-output
 # arcs are 0.8-1.2 ns; a path from a kit flop through the generator and the kit xor chain needed
 # 3.46 ns at tt (ORFS final STA with 2.5 ns: -0.96 ns).  I/O at 20 % of the period.
 set clk_period 5.0

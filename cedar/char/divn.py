@@ -112,6 +112,20 @@ def expected(mod, n):
     return [[base[(k + ph) % mod] for k in range(n)] for ph in range(mod)]
 
 
+def check_samples(cell, d, f, vdd, nseg=OUT_CYCLES):
+    """The sample check of analyse() on loaded vectors (time, v(clk), v(q)) of a prescaler run: every
+    checked segment valid and on the ideal sequence.  The Liberty's min_period search uses it."""
+    t, clk, q = d["time"], d["v(clk)"], d["v(q)"]
+    windows, _, _ = plan(cell, nseg)
+    edges = crossings(t, clk, 0.5 * vdd, True)
+    if len(edges) < windows[-1][2] + 1:
+        return False
+    samp = np.interp(edges + 0.9 / f, t, q)
+    bits = np.where(samp < 0.2 * vdd, 0, np.where(samp > 0.8 * vdd, 1, -1))
+    return all(-1 not in list(bits[a:b]) and any(list(bits[a:b]) == e for e in expected(mod, b - a))
+               for mod, a, b in windows)
+
+
 def analyse(cell, path, f, vdd, nseg=OUT_CYCLES):
     """Check one transient run with nseg output cycles per segment (the deck's nseg and ncyc)."""
     d = load(path)

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from cedar.char import divn as DIVN
 from cedar.sim import wave
 
 from cedar.views import libbench as LB
@@ -24,7 +25,9 @@ SPECS = {
     "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
     "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True),
     # fast_ns: period of the counting edges of the table runs; the prescaler's min_period is ~0.8 ns (tt)
-    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002, fast_ns=2.0),
+    # full_check: min_period from the check cedar.char.divn applies (64 output periods per segment, the
+    # modulus switched 3 -> 2 -> 3): 3 periods of divide-by-3 alone passed 4 % below its measured period
+    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002, fast_ns=2.0, full_check=True),
 }
 # cedar_presc23_ctl NOT registered: its extracted netlist is not combinational in the evaluate phase
 # (YB is pulled low while CLK is high and, once evaluated after CLK falls, does not follow A rising
@@ -644,6 +647,41 @@ PRESC_STATETABLE = ["    statetable (\"CLK MC\", \"IQ IA YB\") {",
                     "    }"]
 
 
+FULL_CHECK_MARGIN = 1.15   # the full check's bracket: x this above the short check's pass (must pass)
+
+
+def _full_check_min_period(b, per3, fail3, s0):
+    """The prescaler's min_period from the check of cedar.char.divn itself (its plan: 64 output periods of
+    divide-by-3, MC switched to divide-by-2 for 64, back to 3 for 64, settle cycles after each switch;
+    every Q sample on the ideal sequence), the MC edges a quarter period after their rising CLK edge.
+    Bracket from the short check's result: FULL_CHECK_MARGIN x its pass must pass (widened up to three
+    times), its failing period must fail; then the same geometric bisection."""
+    vdd = b.vdd
+    wins, nck, mce = DIVN.plan(b.cell, DIVN.OUT_CYCLES)
+
+    def mk(P, label):
+        ch = [(LB.TD_NS + (a + 0.25) * P, lvl) for a, lvl in mce[1:]]
+        ex = "\n".join([_src("mc", "mc", mce[0][1], ch, s0, vdd), _q_load()])
+        return LB._edge_run("chk", f"full check {label}", s0, P / 2, P / 2, LB.MINPER_LOAD_PF, nck + 1, P / 100), ex
+
+    def ok(P, label):
+        run, ex = mk(P, label)
+        return DIVN.check_samples(b.cell, _one(b, run, ex, [], "bisect_full_check"), 1e9 / P, vdd)
+
+    hi = per3 * FULL_CHECK_MARGIN
+    for _ in range(3):
+        if ok(hi, f"upper end {hi:.4f} ns"):
+            break
+        hi *= FULL_CHECK_MARGIN
+    else:
+        raise RuntimeError(f"{b.tag}: the full check fails up to {hi:.4f} ns")
+    if ok(fail3, f"lower end {fail3:.4f} ns"):
+        raise RuntimeError(f"{b.tag}: the full check passes at {fail3:.4f} ns, where the short one failed")
+    good, bad, _ = _bisect_geo(b, "min_period_full", hi, fail3, mk,
+                               lambda d, P: DIVN.check_samples(b.cell, d, 1e9 / P, vdd))
+    return good, bad
+
+
 def char_divn(b):
     from cedar.views.verilog import BEHAVIOUR
     vdd, half, mod = b.vdd, b.spec["half_ns"], b.spec["mod"]
@@ -677,6 +715,8 @@ def char_divn(b):
     per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, check)
     if per_bad <= 2 * floor * (1 + 1e-9):
         raise RuntimeError(f"{b.tag}: min_period search never failed")
+    if b.spec.get("full_check"):
+        per, per_bad = _full_check_min_period(b, per, per_bad, s0)
     r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn")
     pins = ("CLK", "Q")
     r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
@@ -709,6 +749,15 @@ def char_divn(b):
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
                "within a quarter period, Q above 0.8 VDD in the first and below 0.2 VDD in the second half of each."]
               if ripple else
+              [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
+               f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles;",
+               f"then, from {FULL_CHECK_MARGIN:g} x that pass (checked) down to its failing period (checked), the check of",
+               f"cedar.char.divn itself: {DIVN.OUT_CYCLES} output periods of divide-by-3, MC switched to divide-by-2 for "
+               f"{DIVN.OUT_CYCLES}, back to 3 for",
+               f"{DIVN.OUT_CYCLES} ({DIVN.SETTLE} settle cycles after each switch, MC edges a quarter period after a rising CLK),"
+               " every sample on the",
+               "ideal sequence of its segment."]
+              if b.spec.get("full_check") else
               [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
                f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
             f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",

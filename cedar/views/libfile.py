@@ -132,7 +132,11 @@ def table_lookup(lib: Group, table: Group, slew_ns: float, load_pf: float, relat
     """Value of an NLDM table at (input slew, output load), in ns; bilinear inside the table,
     error outside it (no extrapolation).  A constraint table reads slew_ns as the constrained (data)
     pin's transition and related_slew_ns (default slew_ns) as the related (clock) pin's."""
-    tmpl = lib.one("lu_table_template", table.args[0]) if table.args and table.args[0] != "scalar" else None
+    tmpl = None
+    if table.args and table.args[0] != "scalar":     # a delay / constraint or a power template
+        tmpl = (lib.sub("lu_table_template", table.args[0]) + lib.sub("power_lut_template", table.args[0]) or [None])[0]
+        if tmpl is None:
+            raise KeyError(f"no template {table.args[0]} in {lib.args}")
     values = [_floats(row) for row in table.attrs["values"][0]]
     if tmpl is None:
         return values[0][0] * time_unit_ns(lib)

@@ -121,21 +121,24 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clones, 17 Dec 2026, session 5; `/usr/bin/time -v bash .ci/run`):
+Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 
 | `.ci/run` | venv+cells+pex | char+block+libregen | pytest | total | CPU |
 |---|---|---|---|---|---|
 | 8 cores, commit c0e3249 | 53 s | 907 s | 151 s (338 passed) | **18.5 min** | 133 CPU-min |
 | pinned to 2 cores (`taskset -c 0,1`), commit d5a33c7, other jobs on the other six | 133 s | 3586 s | 602 s (338 passed) | **72.0 min** | 140 CPU-min |
+| 8 cores, empty HOME, commit ddd0418 (Liberty setup/hold tables, clock limits), other runs beside it | 52 s | 1853 s | 231 s (418 passed) | **35.6 min** | 173 CPU-min |
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the 16 Liberty
 files, reports) from a clean clone on 8 cores, commit c0e3249: **15.7 min**, 109 CPU-min.  The TDPL/CRTDPL
 ideal-phase runs (commit b633cb2) add about 5 CPU-min to both.
 
-Session 4's last clean-clone run on 8 cores took 31.2 min and 227 CPU-min; the cuts (two-level
-searches, tests reading the char runs, one DRC run per cell, the Liberty regenerated once by make)
-are listed in the issue 14 note.  The two-core figure is over its 60-min target: `reports/unmet.md`.
-The largest runs on eight cores: the 16 Liberty files 34 CPU-min (tspc_div16 about 210 s per corner),
+The clean-clone run at commit 1dd9a2d (16 Dec) took 31.2 min and 227 CPU-min on 8 cores; the cuts since
+(two-level searches, tests reading the char runs, one DRC run per cell, the Liberty regenerated once by
+make) are listed with issue 14.  The two-core figure is over its 60-min target: `reports/unmet.md`.
+Since commit ddd0418 the Liberty files carry setup / hold tables and the generator's clock limits: the
+16 files took 94 job-minutes in that run (8 loaded cores), cedar_presc23 the longest (18 min per corner: 13 bisection steps of
+36 MC runs).  Before it, the largest runs on eight cores: the 16 Liberty files 34 CPU-min (tspc_div16 about 210 s per corner),
 the two block variants 18 CPU-min (OpenROAD's pin access about 100 s per call, twice per variant, of
 which about 60 s is the kit cells'), the divide-by-16 / prescaler searches 15, the dual-rail sweeps
 11, charge benches 12 and 8.
@@ -180,7 +183,12 @@ microseconds).
 `reports/study.md` (`python -m cedar.study`, run by `make report`) compares the four topologies at
 both corners from the JSON the benches of `make char` (`char.mk`) leave in `build/char/`; it refuses
 to write a study with missing inputs; `python -m cedar.datasheet` (also `make report`) writes the
-datasheets of the library cells without a report of their own. `reports/mutants.md` is the ledger of damaged copies tried and
+datasheets of the library cells without a report of their own.  Each divider's report says how it fails
+above its top frequency (stops, or divides by the wrong ratio: `cedar/char/failmode.py`, read from the
+search's own failing runs just above the top and at the coarse step that failed); the generator's datasheet
+states its valid range once, from its Liberty CLK limits (which the block's STA checks), with the frequency
+grid beside it; cedar_presc23's Liberty min_period comes from 64 output periods, as many as cedar.char.divn
+checks. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
 CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the

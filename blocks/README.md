@@ -31,7 +31,8 @@ Netlist: 40 CEDAR instances (5 x 8 cells; five keep the dense variant's core abo
 generator, not the shift register, drives 25 phase pins) + 117 kit cells (41 dfrbp_1, 30 inv_1, 45
 xor2_1, 1 buf_1).
 
-Clock 200 MHz (`constraint.sdc`, 5 ns; the dual-rail generator's range is 425 MHz tt / 250 MHz ss).
+Clock 200 MHz (`constraint.sdc`, 5 ns; the dual-rail generator's valid range is its CLK min_period /
+min_pulse_width in `views/lib/cedar_clkgen3_<corner>.lib`, checked by the STA stage).
 
 ## Variants (`config.mk`, `FLOW_VARIANT`)
 

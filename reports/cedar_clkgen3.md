@@ -22,7 +22,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - leakage (Liberty, mean over states): 1.1628 nW
 - min_period (Liberty): 2.342 ns
 
-Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **400 MHz**
+Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.470 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
+
+Phases of the extracted generator driving dual-rail loads on a frequency grid (cells/cedar_clkgen3/char.py): valid from 50 MHz up to 400 MHz
 
 | f (MHz) | valid | PRE (ps) | EVAL (ps) | DIS (ps) | gap PRE->EVAL | EVAL->DIS | DIS->PRE | energy / cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -59,7 +61,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - leakage (Liberty, mean over states): 4.7126 nW
 - min_period (Liberty): 3.818 ns
 
-Phases of the extracted generator driving dual-rail loads (cells/cedar_clkgen3/char.py): valid from 50 MHz up to **200 MHz**
+Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 0.768 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
+
+Phases of the extracted generator driving dual-rail loads on a frequency grid (cells/cedar_clkgen3/char.py): valid from 50 MHz up to 200 MHz
 
 | f (MHz) | valid | PRE (ps) | EVAL (ps) | DIS (ps) | gap PRE->EVAL | EVAL->DIS | DIS->PRE | energy / cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|

@@ -19,6 +19,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - min_period (Liberty): 0.397 ns
 
 - measured max toggle rate (64 cycles checked edge by edge, search: coarse x1.4 steps from 1 GHz, then bisection to 1 % resolution on the first 8 checked cycles, the highest pass confirmed on all 64; one ngspice session): **2.48 GHz**
+- above the top frequency: just above (2.496 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.02 to 1.24 V) | well above (2.744 GHz): /2: divides by 2.47 (wrong ratio) (the search's failing runs, cedar.char.failmode)
 - at 1 GHz: energy per input cycle 57.8 fJ (cell supply; clock driver 69.5 fJ apart), CLK->Q 297 ps
 - leakage bench (CLK stopped high and low, both states): mean 0.56 nW, max 0.62 nW
 - supply charge per previous/next data pair, flip-flop with data input, balanced loads: NED 0.559, NSD 0.363; sense stage alone NED 0.103, NSD 0.047
@@ -38,6 +39,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - min_period (Liberty): 0.646 ns
 
 - measured max toggle rate (64 cycles checked edge by edge, search: coarse x1.4 steps from 1 GHz, then bisection to 1 % resolution on the first 8 checked cycles, the highest pass confirmed on all 64; one ngspice session): **1.57 GHz**
+- above the top frequency: just above (1.580 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.02 to 1.11 V) | well above (1.960 GHz): /2: stops (Q from -0.01 to 0.01 V) (the search's failing runs, cedar.char.failmode)
 - at 1 GHz: energy per input cycle 45.6 fJ (cell supply; clock driver 57.1 fJ apart), CLK->Q 472 ps
 - leakage bench (CLK stopped high and low, both states): mean 2.17 nW, max 2.49 nW
 - supply charge per previous/next data pair, flip-flop with data input, balanced loads: NED 0.558, NSD 0.362; sense stage alone NED 0.097, NSD 0.042

@@ -18,6 +18,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - min_period (Liberty): 0.179 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.76 GHz**
+- above the top frequency: just above (5.789 GHz): /16: divides by 32.00 (wrong ratio) | well above (7.530 GHz): /16: stops (Q from 1.20 to 1.20 V) (the search's failing runs, cedar.char.failmode)
 - energy per input cycle at 1 GHz (cell supply): 50.0 fJ
 
 ## ss (mos_ss, 1.08 V, 125 C)
@@ -33,5 +34,6 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - min_period (Liberty): 0.286 ns
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.55 GHz**
+- above the top frequency: just above (3.569 GHz): /16: divides by 29.34 (wrong ratio) | well above (3.842 GHz): /16: divides by 45.98 (wrong ratio) (the search's failing runs, cedar.char.failmode)
 - energy per input cycle at 1 GHz (cell supply): 39.6 fJ
 

@@ -18,6 +18,7 @@ input frequency by search: coarse x1.4 steps from 1 GHz, then bisection to 1 % r
 | netlist | extracted (klayout-pex 2.5D) | extracted (klayout-pex 2.5D) |
 | max toggle rate (input) | 5.27 GHz | 3.30 GHz |
 | first failing frequency | 5.29 GHz: invalid level at cycle 1 (Q=0.249 V) | 3.32 GHz: invalid level at cycle 1 (Q=0.221 V) |
+| above the top frequency (the search's failing runs, cedar.char.failmode) | just above (5.294 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.02 to 1.25 V) | just above (3.316 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.02 to 1.12 V) | well above (3.842 GHz): /2: right ratio, Q late or short of valid levels (Q from 0.34 to 1.13 V) |
 | clock full swing at cell pin up to | 5.38 GHz | 3.84 GHz |
 | energy / input cycle, cell, @ 1.00 GHz | 25.9 fJ | 20.5 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 67.4 fJ | 55.2 fJ |
@@ -39,6 +40,7 @@ Extracted from the kit's GDS by the same klayout-pex step as our cells (`cedar.f
 | netlist | extracted (klayout-pex 2.5D) | extracted (klayout-pex 2.5D) |
 | max toggle rate (input) | 2.94 GHz | 1.80 GHz |
 | first failing frequency | 2.95 GHz: invalid level at cycle 0 (Q=0.593 V) | 1.81 GHz: invalid level at cycle 1 (Q=0.499 V) |
+| above the top frequency (the search's failing runs, cedar.char.failmode) | just above (2.954 GHz): /2: divides by 2.43 (wrong ratio) | well above (3.842 GHz): /2: stops (Q from -0.03 to 1.24 V) | just above (1.811 GHz): /2: divides by 2.39 (wrong ratio) | well above (1.960 GHz): /2: divides by 3.45 (wrong ratio) |
 | clock full swing at cell pin up to | 3.84 GHz | 1.96 GHz |
 | energy / input cycle, cell, @ 1.00 GHz | 67.0 fJ | 52.8 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 63.7 fJ | 51.6 fJ |
@@ -54,6 +56,7 @@ The kit's pre-layout netlist, for comparison:
 | netlist | kit netlist sg13g2_stdcell.spice (pre-layout) | kit netlist sg13g2_stdcell.spice (pre-layout) |
 | max toggle rate (input) | 3.61 GHz | 2.21 GHz |
 | first failing frequency | 3.63 GHz: invalid level at cycle 0 (Q=0.924 V) | 2.22 GHz: invalid level at cycle 0 (Q=0.864 V) |
+| above the top frequency (the search's failing runs, cedar.char.failmode) | just above (3.626 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.24 V) | well above (3.842 GHz): /2: divides by 4.00 (wrong ratio) | just above (2.224 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.12 V) | well above (2.744 GHz): /2: divides by 4.86 (wrong ratio) |
 | clock full swing at cell pin up to | 3.84 GHz | 2.74 GHz |
 | energy / input cycle, cell, @ 1.00 GHz | 54.0 fJ | 42.7 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 63.0 fJ | 51.2 fJ |

@@ -18,6 +18,7 @@ input frequency by search: coarse x1.4 steps from 1 GHz, then bisection to 1 % r
 | netlist | kit netlist sg13g2_stdcell.spice (pre-layout) | kit netlist sg13g2_stdcell.spice (pre-layout) |
 | max toggle rate (input) | 3.61 GHz | 2.21 GHz |
 | first failing frequency | 3.63 GHz: invalid level at cycle 0 (Q=0.924 V) | 2.22 GHz: invalid level at cycle 0 (Q=0.864 V) |
+| above the top frequency (the search's failing runs, cedar.char.failmode) | just above (3.626 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.24 V) | well above (3.842 GHz): /2: divides by 4.00 (wrong ratio) | just above (2.224 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.12 V) | well above (2.744 GHz): /2: divides by 4.86 (wrong ratio) |
 | clock full swing at cell pin up to | 3.84 GHz | 2.74 GHz |
 | energy / input cycle, cell, @ 1.00 GHz | 54.0 fJ | 42.7 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 63.0 fJ | 51.2 fJ |

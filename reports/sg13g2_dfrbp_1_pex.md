@@ -18,6 +18,7 @@ input frequency by search: coarse x1.4 steps from 1 GHz, then bisection to 1 % r
 | netlist | extracted (klayout-pex 2.5D) | extracted (klayout-pex 2.5D) |
 | max toggle rate (input) | 2.94 GHz | 1.80 GHz |
 | first failing frequency | 2.95 GHz: invalid level at cycle 0 (Q=0.593 V) | 1.81 GHz: invalid level at cycle 1 (Q=0.499 V) |
+| above the top frequency (the search's failing runs, cedar.char.failmode) | just above (2.954 GHz): /2: divides by 2.43 (wrong ratio) | well above (3.842 GHz): /2: stops (Q from -0.03 to 1.24 V) | just above (1.811 GHz): /2: divides by 2.39 (wrong ratio) | well above (1.960 GHz): /2: divides by 3.45 (wrong ratio) |
 | clock full swing at cell pin up to | 3.84 GHz | 1.96 GHz |
 | energy / input cycle, cell, @ 1.00 GHz | 67.0 fJ | 52.8 fJ |
 | energy / input cycle, clock driver, @ 1.00 GHz | 63.7 fJ | 51.6 fJ |
