@@ -1,6 +1,7 @@
 """TDPL / CRTDPL flip-flops and their divide-by-two slices (issue 6): device tables and row layouts.
 
-Structure (both styles; our reading of seed 000 section 3 and the TDPL flip-flop it cites):
+Structure (both styles; our reading of
+"A Charge Recycling Three-Phase Dual-Rail Pre-Charge Logic Based Flip-Flop", section 3, and the TDPL flip-flop it cites):
 
   D -> two static inverters (in the cell) -> DB, DD  (dual-rail, static, complementary)
   I1  first dual-rail inverter, evaluates on EVAL (spine), outputs X, X_B (X = not D in EVAL)

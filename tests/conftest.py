@@ -188,4 +188,4 @@ def pytest_runtest_makereport(item, call):
     rep = outcome.get_result()
     if rep.skipped:
         rep.outcome = "failed"
-        rep.longrepr = f"a test that did not run is a failure in CEDAR (brief): {rep.longrepr}"
+        rep.longrepr = f"a test that did not run is a failure in CEDAR (the project's test policy): {rep.longrepr}"

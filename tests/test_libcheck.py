@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from cedar.views import libcheck
+from cedar.views.libfile import group_end
 
 REPO = Path(__file__).resolve().parents[1]
 FILES = sorted((REPO / "views" / "lib").glob("*.lib"))
@@ -44,15 +45,7 @@ def test_missing_hold_arc_is_caught(tmp_path):
     text = src.read_text()
     i = text.index("timing_type : hold_rising;")
     a = text.rindex("timing () {", 0, i)
-    depth, j = 0, a
-    while True:          # the end of this timing group
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                break
-        j += 1
+    j = group_end(text, a)          # the end of this timing group
     bad = tmp_path / src.name
     bad.write_text(text[:a] + text[j + 1:])
     assert any("no hold arc" in p for p in libcheck.problems(bad))
@@ -79,22 +72,9 @@ def test_sabl_liberty_leakage_is_its_bench_figure(corner):
 
 
 # ---------------------------------------------------------------- every pin timed, limits at the edge
-def _group_end(text, a):
-    """Index of the '}' that closes the group opening at or after text[a]."""
-    depth, j = 0, text.index("{", a)
-    while True:
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                return j
-        j += 1
-
-
 def _pin_block(text, pin):
     a = text.index(f"    pin ({pin}) {{")
-    return a, _group_end(text, a)
+    return a, group_end(text, a)
 
 
 def _without_timing(text, pin, kinds):
@@ -106,7 +86,7 @@ def _without_timing(text, pin, kinds):
         if not hits:
             break
         s = block.rindex("      timing () {", 0, min(hits))
-        block = block[:s] + block[_group_end(block, s) + 2:]
+        block = block[:s] + block[group_end(block, s) + 2:]
     return text[:a] + block + text[b:]
 
 
@@ -140,7 +120,7 @@ def test_output_edge_without_arc_is_caught(tmp_path):
     s = block.index('        related_pin : "PRE_B";')
     s = block.rindex("      timing () {", 0, s)
     bad = tmp_path / src.name
-    bad.write_text(text[:a] + block[:s] + block[_group_end(block, s) + 2:] + text[b:])
+    bad.write_text(text[:a] + block[:s] + block[group_end(block, s) + 2:] + text[b:])
     probs = libcheck.problems(bad)
     assert probs == [f"{src.name}: cedar_tdpl_inv: output Y has no arc for its rising edge (cell_rise)"], probs
 

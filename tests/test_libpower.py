@@ -57,15 +57,7 @@ def test_clock_pin_power_removed_is_caught_for_that_cell_alone(tmp_path):
     text = src.read_text()
     a = text.index("    pin (CLK) {")
     i = text.index("      internal_power () {", a)
-    depth, j = 0, i
-    while True:
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                break
-        j += 1
+    j = LF.group_end(text, i)
     bad = tmp_path / src.name
     bad.write_text(text[:i] + text[j + 2:])
     assert "internal_power" not in bad.read_text()[bad.read_text().index("    pin (CLK) {"):bad.read_text().index("    pin (Q) {")]

@@ -103,6 +103,20 @@ def parse(text: str) -> Group:
     return libs[0]
 
 
+def group_end(text: str, start: int) -> int:
+    """Index of the '}' that closes the group whose '{' is the first at or after text[start] (for
+    editing a copy of a file group by group)."""
+    depth, j = 0, text.index("{", start)
+    while True:
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return j
+        j += 1
+
+
 def read(path: Path) -> Group:
     return parse(Path(path).read_text())
 

@@ -1,6 +1,6 @@
 # Figures the project has not yet met
 
-One list (brief: "nothing else may be left out"); `.ci/run` prints it at its end and `make release`
+One list (the specification: nothing else may be left out); `.ci/run` prints it at its end and `make release`
 refuses to tag while it holds a row.  `tests/test_unmet.py` fails when a goal a report marks "no"
 is missing here.
 

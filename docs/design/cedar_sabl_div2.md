@@ -1,10 +1,10 @@
 # cedar_sabl_div2 — SABL flip-flop closed as a divide-by-two slice (issue 7)
 
-> Design notes written by hand in earlier sessions (circuit, layout, how the benches work). The figures
+> Design notes written by hand earlier in the project (circuit, layout, how the benches work). The figures
 > quoted here were measured then and are not regenerated; the current figures are in the reports CI
 > regenerates: `reports/cedar_sabl_div2.md` and `reports/study.md`.
 
-All figures below were measured in this session on this machine (ngspice-45, kit models, klayout-pex
+All figures below were measured when these notes were written, on this machine (ngspice-45, kit models, klayout-pex
 2.5D extraction through `cedar.flow.pex`); the commands that reproduce them are given with each table.
 
 ## Circuit (schematic `cells/cedar_sabl_div2/cedar_sabl_div2.sch`, 23 devices, all L = 0.13 um)
@@ -20,7 +20,7 @@ All figures below were measured in this session on this machine (ngspice-45, kit
   the pin. A twin inverter on L (output QN, unused) keeps the two latch nodes equally loaded.
 - Widths: NMOS 0.8 um, PMOS 1.0 um, all devices.
 - Clock from the Metal3 spine `spine_x(0)` = 0.96 (pin CLK). Q is on the Metal2 data-out point at
-  `tech.DATA_Y` (now 3.00: another engineer moved it during the session; the generator reads it) at the right edge.
+  `tech.DATA_Y` (now 3.00: it was moved while this cell was drawn; the generator reads it) at the right edge.
 
 ## Layout (`cells/cedar_sabl_div2/layout.py`)
 - 12.48 x 3.78 um = **47.17 um²** (26 sites). The TSPC div2 is 6.24 x 3.78 = 23.6 um².

@@ -1,13 +1,13 @@
 # TDPL and CRTDPL inverters: supply charge (DPA) and energy — issue 5
 
-> Design notes written by hand in earlier sessions (circuit, layout, how the benches work). The figures
+> Design notes written by hand earlier in the project (circuit, layout, how the benches work). The figures
 > quoted here were measured then and are not regenerated; the current figures are in the reports CI
 > regenerates: `reports/study.md`.
 
 Status: schematics (xschem) and layout generators for both cells; kit DRC zero (cell, arrays,
 mirror, kit abutment: `python -m cedar.flow.drc`), LVS match (`python -m cedar.flow.lvs`), both
 6.24 x 3.78 um (13 sites). All figures below are **pre-layout** (xschem netlists, kit models);
-the extracted (klayout-pex) runs were **not done** in this session.
+the extracted (klayout-pex) runs were **not done** when these notes were written.
 
 ## Circuits (cedar/draw_dualrail.py wrote the first .sch; the .sch is now the source)
 
@@ -30,7 +30,7 @@ CRTDPL inverter `cedar_crtdpl_inv` (7 T), ports A A_B EQ_B EVAL Y Y_B VDD VSS:
   shares charge, see kit notes). No discharge transistors: a discharge after evaluation would throw
   away the charge to be recycled, and would fight the restore pair.
 - Evaluate network as TDPL.
-Reading of seed 000 and this completion are our interpretation; the seed gives no schematic text.
+Reading of "A Charge Recycling Three-Phase Dual-Rail Pre-Charge Logic Based Flip-Flop" (section 2, Figure 2) and this completion are our interpretation; the paper gives no schematic text.
 
 Phases (cedar_clkgen3, see reports/cedar_clkgen3.md): per input cycle PRE -> EVAL -> DIS, DIS_B = not DIS.
 
@@ -79,12 +79,12 @@ slices on the spine).
 - TSPC static baseline: **not done** (cedar_tspc_div2 has no data input; needs the TSPC D flip-flop cell).
 
 ## Damaged copy (tests/test_dualrail.py)
-- Layout without MPR (`build(drop=('MPR',))`): LVS fails — test passes (checked in this session).
+- Layout without MPR (`build(drop=('MPR',))`): LVS fails — test passes (checked when written).
 - Netlist without MPR: the test asserts the **charge signature** changes: with no equaliser the
   outputs stay latched, so charge appears only when the data change (pairs 01/10 > 2 x pairs
   00/11) and NED rises above 10 x the intact value. Result: see the end of this file.
 
-## Damaged-copy results (tests/test_dualrail.py: 4 passed in this session; tt, schematic netlists, 24 data cycles)
+## Damaged-copy results (tests/test_dualrail.py: 4 passed when written; tt, schematic netlists, 24 data cycles)
 - Generator with PRE and DIS swapped at its outputs (netlist copy): phase-order check fails;
   the TDPL inverter driven by it gives wrong logic in 24/24 cycles (charge 15.0 fC against 20.8 fC intact).
 - CRTDPL without MPR (netlist copy): logic still correct (0/24 fails: the restore pair latches and

@@ -1,10 +1,10 @@
 # TDPL and CRTDPL flip-flops and divide-by-two slices — issue 6
 
-> Design notes written by hand in earlier sessions (circuit, layout, how the benches work). The figures
+> Design notes written by hand earlier in the project (circuit, layout, how the benches work). The figures
 > quoted here were measured then and are not regenerated; the current figures are in the reports CI
 > regenerates: `reports/study.md`.
 
-Status (this session): schematics, layout generators, kit DRC zero (cell, the three abutment
+Status (when written): schematics, layout generators, kit DRC zero (cell, the three abutment
 layouts, and generator + slices stacked on the spine), LVS match, klayout-pex extraction for all four
 cells; extracted divide-by-two sweep bench, charge bench, leakage bench and the damaged-copy test
 written. Measured figures are below; what has not been done is listed at the end.
@@ -32,7 +32,7 @@ written. Measured figures are below; what has not been done is listed at the end
 - CRTDPL: I1 never goes to (0,0) but passes VDD/2 while it is equalised, so I2 reads it through static
   inverters (kit-notes trap: inputs of a cascaded dynamic stage must be low at the start of its
   evaluation); I2's restore pair holds its high rail.
-- Reading of the seed: seed 000 section 3 says two inverters with inverted evaluate clocks, a NAND
+- Reading of "A Charge Recycling Three-Phase Dual-Rail Pre-Charge Logic Based Flip-Flop", section 3: it says two inverters with inverted evaluate clocks, a NAND
   intermediary and an SR latch; its figure is not readable. The arrangement above (which inverter
   comes first, NAND3 with the clock, static inverters in the CRTDPL path) is our design, not the paper's.
 
@@ -126,11 +126,11 @@ measured in reports/cedar_clkgen3.md, 425 / 250 MHz, held in the script as GEN_L
   or equaliser (CRTDPL: MN8A MN8B MPR2) gates moved from EVB to EVAL, clocked by the extracted generator at
   tt 200 MHz: the intact slice passes the 64-cycle edge-by-edge check, the damaged one fails it (it no longer
   divides). `test_divides_intact_and_not_damaged[cedar_tdpl_div2]` and `[cedar_crtdpl_div2]`: **passed** in
-  this session (3.3 min each).
+  when these notes were written (3.3 min each).
 - (Session 1 had a layout drawn with the same polarity failing LVS; that test was dropped because the
   row generator cannot route the damaged copy. Only the extracted-netlist copy is checked.)
 
-## Supply charge per data pair (data flip-flops, extracted, 200 MHz; session 2)
+## Supply charge per data pair (data flip-flops, extracted, 200 MHz; 15 Dec 2026)
 `make char` runs `python -m cedar.char.dualrail_ff_charge <cell> --corner tt|ss --loads balanced|unbalanced`
 (tests/cases/dualrail_ff_charge.cir; JSON build/char/<cell>/charge_<corner>_<loads>.json); the table with
 per-pair charges is regenerated in reports/study.md.  Data: de Bruijn 00010111 x 8 (every pair 14-16 times),
@@ -152,7 +152,7 @@ per-pair charges is regenerated in reports/study.md.  Data: de Bruijn 00010111 x
 - TDPL vs CRTDPL flip-flop energy: CRTDPL 7 % less at tt, 19 % less at ss (seed: about 50 % at 45 nm);
   CRTDPL is the less balanced of the two (NED 0.27 vs 0.24 tt).
 
-## Leakage (divide-by-two slices, extracted; `python -m cedar.char.dualrail_ff_leak`, session 2)
+## Leakage (divide-by-two slices, extracted; `python -m cedar.char.dualrail_ff_leak`, 15 Dec 2026)
 CLK stopped 40 ns low (generator in its discharge phase) with Q = 0 and Q = 1, then 40 ns high; supply
 power over the last 10 ns of each window, mean: TDPL div2 1.4 nW tt / 3.7 nW ss; CRTDPL div2 101.6 nW tt /
 98.6 nW ss (85.7 / 87.5 nW with CLK low, 131.6 nW with CLK high at tt).  Cause of the CRTDPL figure (found
@@ -166,7 +166,7 @@ are not reconciled.
 
 ### Session 5: the CRTDPL standby current settles (issue 16 item 4)
 With every state held 2 us and the power read over its last 200 ns (the settings of all leakage runs
-since session 4, `cedar/views/libbench.py`), the divide-by-two slices' leakage bench gives CRTDPL 2.68 /
+since 16 Dec 2026, `cedar/views/libbench.py`), the divide-by-two slices' leakage bench gives CRTDPL 2.68 /
 4.82 nW and TDPL 0.79 / 3.23 nW (tt / ss; reports/study.md): 3.4x / 1.5x, not the 70x above, which was
 read 30 ns after the clock stopped while the equalised rails X/X_B still floated.  They drift to a rail
 within the hold, and the current through XN/XBN dies with them: about 100 nW for about a microsecond,
