@@ -103,6 +103,7 @@ placement: $(LIB_CELLS:%=build/%/gds.ok) | $(VENV_OK)
 # ---- characterisation and report (cedar.char / cedar.report) ----
 
 report: char | $(VENV_OK)
+	$(PY) -m cedar.char.floor --summary
 	$(PY) -m cedar.report
 	$(PY) -m cedar.study
 	$(PY) -m cedar.datasheet

@@ -2,9 +2,25 @@
 # Included from Makefile.  Each run is a stamp in build/char/ so `make -j` runs them side by side;
 # each prints progress (cell, corner, point).  `make char` = all of them; `make report` writes reports/.
 CHAR_STAMPS := build/char/div2.ok build/char/divn.ok build/char/sabl_charge.ok build/char/sabl_leak.ok \
-               build/char/dpa_inv.ok build/char/clkgen.ok build/char/dualrail_ff.ok
+               build/char/dpa_inv.ok build/char/clkgen.ok build/char/dualrail_ff.ok build/char/floor.ok
 
 char: $(CHAR_STAMPS)
+
+# minimum input frequency of the dynamic cells (cedar.char.floor): one downward search per cell and
+# corner (tt, ss and the hot fast corner ff_hot), one run folder each.  CI narrows the set (.ci/run exports
+# FLOOR_CELLS and FLOOR_CORNERS: two cells at ss); `make report` gathers the full set into reports/floor.json
+FLOOR_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23 cedar_tdpl_div2 cedar_crtdpl_div2
+FLOOR_CORNERS ?= tt ss ff_hot
+FLOOR_JSON := $(foreach c,$(FLOOR_CELLS),$(foreach k,$(FLOOR_CORNERS),build/char/floor/$(c)_$(k).json))
+floor_corner = $(if $(filter %_ff_hot,$(1)),ff_hot,$(lastword $(subst _, ,$(1))))
+floor_cell = $(patsubst %_$(call floor_corner,$(1)),%,$(1))
+$(FLOOR_JSON): build/char/floor/%.json: $$(call lib_pex,$$(call floor_cell,$$*)_tt) cedar/char/floor.py cedar/char/search.py | $(VENV_OK)
+	@echo "[floor] $(call floor_cell,$*) corner $(call floor_corner,$*) (log $(@:.json=.out))"
+	@mkdir -p $(@D); $(PY) -m cedar.char.floor --cells $(call floor_cell,$*) --corners $(call floor_corner,$*) > $(@:.json=.out) 2>&1 \
+	  || { tail -20 $(@:.json=.out); exit 1; }
+	@tail -1 $(@:.json=.out)
+build/char/floor.ok: $(FLOOR_JSON)
+	@touch $@
 
 # divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference, pre-layout and extracted like our
 # cells (build/sg13g2_dfrbp_1_pex, cedar.flow.kitref), one session per cell and corner

@@ -35,7 +35,8 @@ $(BLOCK_SUMMARY): $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok) $(wild
 # views/lib, such as the block's, never remakes it), side by side under `make -j`; remade when the cell's
 # extraction or a recipe changes; each file is checked by cedar.views.libcheck as it is written
 LIB_STAMPS := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/$(c)_$(k).ok))
-LIB_SRC := $(wildcard cedar/views/liberty*.py cedar/views/libbench.py cedar/views/libfile.py tests/cases/lib_*.cir)
+LIB_SRC := $(wildcard cedar/views/liberty*.py cedar/views/libbench.py cedar/views/libfile.py tests/cases/lib_*.cir) \
+           cedar/spec.py docs/spec.md reports/floor.json
 .PHONY: liberty
 liberty: $(LIB_STAMPS)
 $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
@@ -44,7 +45,8 @@ $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
 	@mkdir -p $(@D); touch $@
 # the same files regenerated into build/lib/regen (not views/lib) for CI's comparison with the committed
 # ones (tests/test_liberty.py): one make job per file, beside the characterisation
-LIB_REGEN := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/regen/$(c)_$(k).lib))
+# (the longest first, so that make -j starts them first: the prescaler's ss file is the critical path of CI)
+LIB_REGEN := $(foreach c,$(filter cedar_presc23 cedar_tspc_div16,$(LIB_CELLS)) $(filter-out cedar_presc23 cedar_tspc_div16,$(LIB_CELLS)),$(foreach k,ss tt,build/lib/regen/$(c)_$(k).lib))
 .PHONY: libregen
 libregen: $(LIB_REGEN)
 $(LIB_REGEN): build/lib/regen/%.lib: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
@@ -54,3 +56,4 @@ lib_corner = $(lastword $(subst _, ,$(1)))
 lib_cell = $(patsubst %_$(call lib_corner,$(1)),%,$(1))
 # a dual-rail cell is driven by the extracted generator: its Liberty needs both extractions
 lib_pex = build/$(call lib_cell,$(1))/pex.ok $(if $(filter cedar_clkgen3 cedar_tdpl_% cedar_crtdpl_%,$(call lib_cell,$(1))),build/cedar_clkgen3/pex.ok)
+# (the floor search's dual-rail slices too: cedar.char.floor)

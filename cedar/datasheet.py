@@ -14,7 +14,8 @@ import json
 import sys
 from pathlib import Path
 
-from cedar.char import failmode
+from cedar import spec
+from cedar.char import failmode, floor
 from cedar.report import area_of
 from cedar.views import liberty as L
 
@@ -192,6 +193,16 @@ def sheet(cell):
                 md += [f"- supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy "
                        f"{d['energy_fJ']:.2f} fJ per cycle, NED {d['NED']:.4f}, NSD {d['NSD']:.4f}, "
                        f"logic fails {d['func_fail']}/{d['ncycles']} (details: reports/study.md)", ""]
+    if cell in floor.CELLS:
+        if not floor.SUMMARY.is_file():
+            missing.append(str(floor.SUMMARY.relative_to(REPO)))
+        else:
+            md += floor.datasheet_lines(cell)
+    else:
+        md += ["## Minimum input frequency", "",
+               "Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that",
+               "contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): "
+               + ", ".join(f"{k} {spec.text(f'f_min:{cell}:{k}')}" for k in floor.CORNERS) + ".", ""]
     return "\n".join(md) + "\n", missing
 
 

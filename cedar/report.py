@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from cedar.char import config as C
-from cedar.char import failmode
+from cedar.char import failmode, floor
 
 REPORTS = C.REPO / "reports"
 PRB = (189, 4)
@@ -188,6 +188,8 @@ def write_cell(cell, res):
         md += ["Area: " + (f"{ra[0]} x {ra[1]} um = {ra[2]} um2 ({rsrc})" if ra else rsrc), ""]
         md += ["## Goal (extracted against extracted)", "", goal_table(res, refx), "",
                "The same goals against the kit's pre-layout netlist (information):", "", goal_table(res, ref, info=True), ""]
+    if cell in floor.CELLS:
+        md += floor.datasheet_lines(cell)
     (REPORTS / f"{cell}.md").write_text("\n".join(md))
     return REPORTS / f"{cell}.md"
 

@@ -13,8 +13,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from cedar.char import floor
 from cedar import tech
-from cedar.views.libbench import LEAK_HOLD_NS, LEAK_WIN_NS
+from cedar.views import libbench as LB
 
 REPO = Path(__file__).resolve().parents[1]
 BUILD, REPORTS = REPO / "build", REPO / "reports"
@@ -116,8 +117,8 @@ def main(argv=None):
           "its output load); clock drivers and, for TDPL/CRTDPL, the three-phase generator are not included",
           "(see the cells' reports).  NED = (max-min)/max and NSD = sigma/mean of the supply charge per",
           "cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data",
-          f"input is the static baseline.  Leakage: every state held {LEAK_HOLD_NS / 1e3:g} us, the supply power over its last",
-          f"{LEAK_WIN_NS:g} ns (before that, dynamic and pre-charged nodes still settle), mean over the states: the",
+          "input is the static baseline.  Leakage: every state held for the specification's hold of the cell at the",
+          f"corner (half a period at its minimum input frequency), the supply power over its last 1/{LB.LEAK_WINDOWS}, mean over the states: the",
           "Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the",
           "same settings.", ""]
     summary = {}
@@ -215,6 +216,8 @@ def main(argv=None):
                 md.append(f"| `{cell}` | {corner} | {fmt(d['fmax_hz'] and d['fmax_hz'] / 1e9)} | "
                           f"{fmt(d['energy_fJ_per_input_cycle_at_1GHz'], '{:.1f}')} | {fmt(area(cell), '{:.1f}')} | {check} |")
     # dual-rail inverters on the supply-charge bench (issue 5)
+    for c in ("cedar_tdpl_div2", "cedar_crtdpl_div2"):
+        md += [""] + floor.datasheet_lines(c, heading=f"## Minimum input frequency of `{c}` (clocked by the extracted generator)")[:-1]
     md += ["", "## TDPL vs CRTDPL inverters (supply-charge bench, extracted, driven by the extracted generator)", "",
            "| cell | corner | loads Y / Y_B | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | logic fails |",
            "|---|---|---|---|---|---|---|---|"]

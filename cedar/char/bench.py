@@ -20,8 +20,10 @@ def freq_token(f):
     return str(int(round(f)))
 
 
-def render(cell, corner, netlist, netkind, freqs, outdir):
-    moslib, vdd, temp = C.CORNERS[corner]
+def render(cell, corner, netlist, netkind, freqs, outdir, trf=None, ncyc=C.SIM_CYCLES, pts=C.PTS_PER_CYCLE):
+    """The sweep deck; trf: the ideal source's edge (s), 10 % of the period when None; ncyc: cycles;
+    pts: time steps per period at least."""
+    moslib, vdd, temp = C.corner(corner)
     dut = (C.CASES / f"dut_{cell}.cir").read_text()
     if netlist is not None:
         dut = dut.replace("@NETLIST@", str(Path(netlist).resolve()))
@@ -30,8 +32,9 @@ def render(cell, corner, netlist, netkind, freqs, outdir):
         "@DUT@": dut.rstrip("\n"),
         "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
         "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind,
-        "@CLOAD@": C.CLOAD, "@NCYC@": str(C.SIM_CYCLES),
-        "@PTS_PER_CYCLE@": str(C.PTS_PER_CYCLE),
+        "@CLOAD@": C.CLOAD, "@NCYC@": str(ncyc),
+        "@TRF@": "{0.1/fclk}" if trf is None else f"{trf:g}",
+        "@PTS_PER_CYCLE@": f"{pts:g}",
         "@FREQS@": " ".join(freq_token(f) for f in freqs),
         "@OUTDIR@": str(outdir),
     }

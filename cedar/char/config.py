@@ -11,11 +11,23 @@ KIT = PDK_ROOT / PDK
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 STDCELL_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
-# corner name -> (MOS corner lib section, supply V, temperature C)
+# corner name -> (MOS corner lib section, supply V, temperature C): the library's two corners
 CORNERS = {
     "tt": ("mos_tt", 1.20, 27.0),
     "ss": ("mos_ss", 1.08, 125.0),
 }
+# the hot fast corner of the minimum-input-frequency search (cedar.char.floor): fastest leakage, so
+# the highest floor of a dynamic cell; no Liberty is written for it
+HOT_FAST = {"ff_hot": ("mos_ff", 1.32, 125.0)}
+
+
+def corner(name):
+    """(MOS lib section, VDD, T) of a corner this project simulates; any other name is an error that
+    says which corners exist."""
+    table = {**CORNERS, **HOT_FAST}
+    if name not in table:
+        raise ValueError(f"unknown corner {name!r}: the models are simulated at {', '.join(table)}")
+    return table[name]
 
 TSPC = "cedar_tspc_div2"
 REF = "sg13g2_dfrbp_1"            # the kit's pre-layout netlist

@@ -88,8 +88,10 @@ def mc_pwl(cell, vdd):
     return pts
 
 
-def render(cell, corner, netlist, netkind, freqs, outdir, nseg=OUT_CYCLES):
-    moslib, vdd, temp = C.CORNERS[corner]
+def render(cell, corner, netlist, netkind, freqs, outdir, nseg=OUT_CYCLES, trf=None, pts=20):
+    """The sweep deck; trf: the ideal source's edge (s), 10 % of the period when None; pts: time
+    steps per input period at least."""
+    moslib, vdd, temp = C.corner(corner)
     dut = (C.CASES / f"dut_{cell}.cir").read_text().replace("@NETLIST@", str(Path(netlist).resolve()))
     _, ncyc, _ = plan(cell, nseg)
     # MC timing scales with the period and the segment length: one PWL written per frequency is not
@@ -98,7 +100,8 @@ def render(cell, corner, netlist, netkind, freqs, outdir, nseg=OUT_CYCLES):
     t = (C.CASES / "divn_sweep.cir").read_text()
     subs = {"@DUT@": dut.rstrip("\n"), "@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib,
             "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}", "@NETKIND@": netkind, "@CLOAD@": C.CLOAD,
-            "@NCYC@": str(ncyc), "@NSEG@": str(nseg), "@PTS_PER_CYCLE@": "20", "@MCPWL@": " ".join(pw),
+            "@NCYC@": str(ncyc), "@NSEG@": str(nseg),
+            "@TRF@": "{0.1/fclk}" if trf is None else f"{trf:g}", "@PTS_PER_CYCLE@": f"{pts:g}", "@MCPWL@": " ".join(pw),
             "@FREQS@": " ".join(B.freq_token(f) for f in freqs), "@OUTDIR@": str(outdir)}
     for k, v in subs.items():
         t = t.replace(k, v)

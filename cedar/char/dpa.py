@@ -31,7 +31,7 @@ KIT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 GEN = "cedar_clkgen3"
 
-CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
+from cedar.char.config import CORNERS  # noqa: F401 (re-exported: the library corners, one table)
 # how each dual-rail cell takes the generator's phases (its port order from its .subckt line)
 DUT_PINS = {
     "cedar_tdpl_inv": {"A": "a", "A_B": "a_b", "PRE_B": "pre_b", "EVAL": "eval", "DIS": "dis",

@@ -31,7 +31,8 @@ from cedar.char import search
 
 import numpy as np
 
-from cedar.char.dpa import ports, CORNERS
+from cedar.char.dpa import ports
+from cedar.char.config import corner as corner_of
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases"
@@ -61,7 +62,7 @@ def tok(f):
 
 
 def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None, check=CHECK):
-    moslib, vdd, temp = CORNERS[corner]
+    moslib, vdd, temp = corner_of(corner)
     dn = Path(dut_netlist or netlist(cell, mode)).resolve()
     inst = "XDUT " + " ".join(PINS[p] for p in ports(dn, cell)) + " " + cell
     subs = {"@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}",
@@ -123,7 +124,7 @@ def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=
     """Stated `freqs`: one batch session, `check` cycles checked at each (fewer than CHECK only where a
     test shows that a damaged copy fails).  No freqs: the corner's grid FREQS, two-level (module
     docstring)."""
-    vdd = CORNERS[corner][1]
+    vdd = corner_of(corner)[1]
     wd = Path(workdir or BUILD / "char" / cell / f"sweep_{corner}_{mode}").resolve()
     t0 = time.time()
     if freqs is None:
@@ -145,7 +146,7 @@ def sweep(cell, corner, mode="extracted", freqs=None, workdir=None, dut_netlist=
 
 
 def _grid(cell, corner, mode, wd, dut_netlist, keep, t0):
-    vdd = CORNERS[corner][1]
+    vdd = corner_of(corner)[1]
     tag = f"{cell} {corner}"
     circuit, setup, body = search.split_deck(render(cell, corner, mode, FREQS[corner][:1], wd, dut_netlist))
     short_ncyc = f"let ncyc = {WARMUP + SHORT_CHECK + 2}"

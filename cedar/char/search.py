@@ -45,8 +45,13 @@ def point_commands(body, f):
     return [l.replace("{$f}", tok(f)).replace("$f", tok(f)) for l in body]
 
 
-def _bisect(at, lo, hi):
-    while hi / lo > 1 + RESOLUTION:
+class StillPassing(RuntimeError):
+    """The search reached its cap without a failing point."""
+
+
+def _bisect(at, lo, hi, resolution=RESOLUTION):
+    """lo passes, hi fails (either order: a downward search has hi below lo)."""
+    while max(lo, hi) / min(lo, hi) > 1 + resolution:
         mid = (lo * hi) ** 0.5
         if at(mid)["pass"]:
             lo = mid
@@ -55,10 +60,12 @@ def _bisect(at, lo, hi):
     return lo, hi
 
 
-def search(probe, f_start, f_cap, log=print, full=None):
+def search(probe, f_start, f_cap, log=print, full=None, down=False, coarse=COARSE, resolution=RESOLUTION):
     """probe(f) -> dict with 'pass'.  Returns (fmax or None, points sorted by f).
     full(f) -> dict: the full check, when probe runs a short prefix of it (two-level search, module
-    docstring); the figure is then a frequency whose full check passed."""
+    docstring); the figure is then a frequency whose full check passed.
+    down: the same search towards lower frequencies (f_cap below f_start): the lowest frequency of the
+    unbroken run of passes from f_start (a minimum input frequency, cedar.char.floor)."""
     pts, fpts = {}, {}
 
     def at(f, table=pts, fn=probe, what="short" if full else "full"):
@@ -70,17 +77,18 @@ def search(probe, f_start, f_cap, log=print, full=None):
 
     lo, hi = None, None
     f = f_start
-    while f <= f_cap * (1 + 1e-9):
+    step = 1 / coarse if down else coarse
+    while (f >= f_cap * (1 - 1e-9)) if down else (f <= f_cap * (1 + 1e-9)):
         if at(f)["pass"]:
-            lo, f = f, f * COARSE
+            lo, f = f, f * step
         else:
             hi = f
             break
     if lo is None:
         return None, [pts[k] for k in sorted(pts)]
     if hi is None:
-        raise RuntimeError(f"still passing at the search cap {f_cap / 1e9:g} GHz: raise the cap")
-    lo, hi = _bisect(at, lo, hi)
+        raise StillPassing(f"still passing at the search cap {f_cap / 1e9:g} GHz: move the cap")
+    lo, hi = _bisect(at, lo, hi, resolution)
     if full is None:
         return lo, [pts[k] for k in sorted(pts)]
 
@@ -94,7 +102,7 @@ def search(probe, f_start, f_cap, log=print, full=None):
             break
         hi = f               # a full failure bounds the figure from above
     if flo is not None:
-        flo, hi = _bisect(at_full, flo, hi)
+        flo, hi = _bisect(at_full, flo, hi, resolution)
     return flo, sorted(list(pts.values()) + list(fpts.values()), key=lambda p: (p["f"], p["check"]))
 
 

@@ -9,6 +9,7 @@ import re
 import subprocess as _sp
 from pathlib import Path
 
+from cedar import spec as _spec
 from cedar.sim import ngspice, wave
 
 REPO = Path(__file__).resolve().parents[2]
@@ -17,7 +18,7 @@ LIB_DIR = REPO / "views" / "lib"
 WORK = REPO / "build" / "lib"
 PDK_ROOT = Path(_os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-CORNERS = {"tt": ("mos_tt", 1.20, 27.0), "ss": ("mos_ss", 1.08, 125.0)}
+from cedar.char.config import CORNERS  # noqa: E402  (the library corners, one table)
 
 # NLDM axes (bench settings, not results): three points each taken from the kit's
 # TIMING_DELAY_7x7ds1 axes (input transition 20-80 % in ns, output load in pF).
@@ -32,14 +33,18 @@ TMAX_DETUNE = 1.0068    # see Bench.deck
 CHECK_WARM, CHECK_CYC = 4, 16     # divide check: cycles ignored, cycles that must divide
 BISECT_RATIO = 1.02     # min period / pulse width resolved to 2 %
 MINPER_LOAD_PF = 0.005  # load on Q during the period / pulse-width search (same as the Verilog specify point)
-# Leakage: every state held LEAK_HOLD_NS by static inputs; the supply power over its last LEAK_WIN_NS.
-# A dynamic or pre-charged node settles for microseconds after an edge (a bootstrapped floating rail
-# even returns charge to the supply): cedar_sabl_div2 at tt reads 82.7 nW 0.2 ns before an edge of a
-# 2 ns half period, 8.6 nW over the last 5 ns of a 20 ns hold, 0.55 nW over the last 200 ns of a 2 us
-# hold and 0.50 nW of a 6 us hold; cedar_tdpl_inv gave -0.10 nW after 20 ns.  2 us is the hold here.
-LEAK_HOLD_NS, LEAK_WIN_NS = 2000.0, 200.0
+# Leakage (docs/spec.md, "Minimum input frequency and leakage of the dynamic cells"): every state held
+# for the specification's hold of the cell at the corner, half a period at its minimum input frequency
+# (the longest a cell in use sits in one state: a dynamic node held longer drifts, and the supply
+# current with it).  The figure is the supply power over the last of LEAK_WINDOWS equal windows of the
+# hold; the window before it must agree within the specification's leak_settle, else the Liberty
+# header says NOT SETTLED.  (Measured before: cedar_sabl_div2 at tt reads 82.7 nW 0.2 ns before the
+# edge of a 2 ns half period, 8.6 nW over the last 5 ns of a 20 ns hold, 0.55 nW at 2 us; at ss
+# cedar_tspc_div16 drew 7882 nW after 2 us, held beyond its floor.)
+LEAK_WINDOWS = int(_spec.value("leak_windows"))
+LEAK_SETTLE = _spec.value("leak_settle")
 LEAK_GUARD_NS = 0.1     # the window ends this long before the 50 % point of the edge that ends the hold
-LEAK_TMAX_NS = 1.0      # max time step of the leakage runs (no edge is timed in them)
+LEAK_STEPS = 2000       # max time step of the leakage runs = hold / LEAK_STEPS (no edge is timed in them)
 
 
 def dump_measured(workdir, tables: dict, slews=None, loads=None, **extra) -> Path:
@@ -211,17 +216,45 @@ def _next_cross(t, v, level, after, rising=None):
     return min(cs)
 
 
-def leak_window(t_end):
-    """(t0, t1) s: the LEAK_WIN_NS of a hold that ends with an edge through 50 % at t_end, stopping
-    LEAK_GUARD_NS before it (the edge's own charge is not leakage)."""
-    t1 = t_end - LEAK_GUARD_NS * 1e-9
-    return t1 - LEAK_WIN_NS * 1e-9, t1
+def leak_hold_ns(cell, corner):
+    """The specification's leakage hold of `cell` at `corner` (ns)."""
+    return _spec.leak_hold_ns(cell, corner)
 
 
-def leak_power(d, vdd, t_end):
-    """Mean supply power (W) of the cell (VDUT) over the leak_window before t_end (s)."""
-    t0, t1 = leak_window(t_end)
-    return vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0)
+def leak_tmax_ns(cell, corner):
+    return leak_hold_ns(cell, corner) / LEAK_STEPS
+
+
+def leak_window(t_end, hold_ns, back=0):
+    """(t0, t1) s: a window of hold_ns / LEAK_WINDOWS, the last of a hold that ends with an edge through
+    50 % at t_end (back=1: the one before it), stopping LEAK_GUARD_NS before that edge (the edge's own
+    charge is not leakage)."""
+    w = hold_ns / LEAK_WINDOWS * 1e-9
+    t1 = t_end - LEAK_GUARD_NS * 1e-9 - back * w
+    return t1 - w, t1
+
+
+def leak_power(d, vdd, t_end, hold_ns):
+    """(last, previous) mean supply power (W) of the cell (VDUT) over the last two leak_windows of the
+    hold that ends at t_end (s)."""
+    out = []
+    for back in (0, 1):
+        t0, t1 = leak_window(t_end, hold_ns, back)
+        out.append(vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1) / (t1 - t0))
+    return tuple(out)
+
+
+def leak_settled(last, prev):
+    """The last window agrees with the one before it within LEAK_SETTLE (of the larger magnitude)."""
+    return abs(last - prev) <= LEAK_SETTLE * max(abs(last), abs(prev))
+
+
+def leak_summary(pairs: dict) -> tuple[dict, dict]:
+    """{state: [(last, prev), ...]} -> ({state: mean last} (the figures), {state: (mean last, mean prev)})."""
+    import numpy as np
+    vals = {k: float(np.mean([a for a, _ in v])) for k, v in pairs.items()}
+    settle = {k: (vals[k], float(np.mean([b for _, b in v]))) for k, v in pairs.items()}
+    return vals, settle
 
 
 def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):

@@ -4,7 +4,7 @@ tables, internal power, CLK capacitance, leakage per state, min_period / min_pul
 from __future__ import annotations
 
 from cedar.sim import wave
-from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, LEAK_HOLD_NS, LEAK_TMAX_NS, LEAK_WIN_NS,
+from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, leak_hold_ns, leak_tmax_ns, leak_summary,
                                   LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
                                   SLEWS, TMAX_TABLE_NS, TD_NS, Bench, _edge_run, _next_cross, _transition,
                                   div_check, leak_power)
@@ -53,14 +53,15 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
         for j, c in enumerate(LOADS):
             runs.append(_edge_run(f"tab_{i}_{j}", f"CLK->Q table slew {s} ns load {c} pF", s, half, half, c, ncyc,
                                   TMAX_TABLE_NS))
-    # leakage: CLK held LEAK_HOLD_NS high and low, two periods (both Q states)
-    runs.append(_edge_run("leak", "leakage (static CLK)", SLEWS[0], LEAK_HOLD_NS, LEAK_HOLD_NS, LOADS[0], 3,
-                          LEAK_TMAX_NS))
+    # leakage: CLK held the specification's hold high and low, three periods (both Q states)
+    hold = leak_hold_ns(b.cell, b.corner)
+    runs.append(_edge_run("leak", "leakage (static CLK)", SLEWS[0], hold, hold, LOADS[0], 3,
+                          leak_tmax_ns(b.cell, b.corner)))
     data = b.run("lib_div2.cir", runs, ["v(clk)", "v(q)", "i(vdut)", "i(vclk)"], sub="table")
     shape = (len(slews), len(loads))
     tab = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                          "e_rise", "e_fall", "e_clkfall")}
-    caps_r, caps_f, leak_states = [], [], {}
+    caps_r, caps_f, leak_pairs = [], [], {}
     for i, s in enumerate(SLEWS):
         tr = s / (SLEW_HI - SLEW_LO)
         for j, c in enumerate(LOADS):
@@ -100,10 +101,11 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
     ef = wave.crossings(t, clk, 0.5 * vdd, False)
     for k in range(len(er)):
         for c, t_end in ((1, ef[k] if k < len(ef) else None), (0, er[k + 1] if k + 1 < len(er) else t[-1])):
-            if t_end is None or t_end - er[k] < LEAK_WIN_NS * 1e-9:
+            if t_end is None or t_end - er[k] < 0.9 * hold * 1e-9:
                 continue
             qv = int(np.interp(t_end, t, q) > 0.5 * vdd)
-            leak_states[(c, qv)] = leak_power(d, vdd, t_end)
+            leak_pairs.setdefault((c, qv), []).append(leak_power(d, vdd, t_end, hold))
+    leak_states, leak_settle = leak_summary(leak_pairs)
     leak = float(np.mean(list(leak_states.values())))
     if len(leak_states) != 4:
         raise RuntimeError(f"{b.tag}: leakage states {sorted(leak_states)} (need 4)")
@@ -114,7 +116,7 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
     ipow = {"rise": (tab["e_rise"] - leak * win - cl * vdd ** 2) * 1e12,
             "fall": (tab["e_fall"] - leak * win) * 1e12,
             "clk_fall": (tab["e_clkfall"][:, 0] - leak * win) * 1e12}
-    res = dict(kind="div2", tables=tab, ipow=ipow, leak_states=leak_states, leak=leak,
+    res = dict(kind="div2", tables=tab, ipow=ipow, leak_states=leak_states, leak=leak, leak_settle=leak_settle,
                cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
     if not search:
         return res
@@ -185,8 +187,8 @@ def bench_desc_div2(cell, r):
             "Delays 50 % CLK -> 50 % Q; transitions 20-80 %.  Internal energy = VDD x cell supply",
             "charge in the half period after the edge - leakage x window - (for Q rising) C_load VDD^2.",
             "CLK capacitance = charge from the CLK source over each half period / VDD (rise, fall).",
-            f"Leakage: CLK held {LEAK_HOLD_NS:g} ns high and low for both Q states; supply power over the last",
-            f"{LEAK_WIN_NS:g} ns of each hold (states CLK x Q), mean of 4.",
+            "Leakage: CLK held high and low for both Q states (the hold and windows below; states CLK x Q),",
+            "mean of 4.",
             f"min_period / min_pulse_width: geometric bisection to {(BISECT_RATIO - 1) * 100:g} % (the passing",
             f"value is written), CLK slew {SLEWS[0]} ns, load {MINPER_LOAD_PF} pF; pass = Q sampled 0.9",
             f"period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for {CHECK_CYC}",

@@ -186,20 +186,20 @@ def _pin_caps(d, v, i, vdd, t_from, sign=-1):
 
 
 def _static_leak(b):
-    """(CLK high, CLK low) leakage (W): CLK held LEAK_HOLD_NS high and low for three periods (data bits
-    alternating, changed in the discharge phase); the supply power over the last LEAK_WIN_NS of each
-    hold after the first rising edge.  CLK high = the evaluate phase (EVAL high) for a dual-rail cell."""
-    np = _np()
-    P = 2 * LB.LEAK_HOLD_NS
-    run = dict(name="leak", label="leakage (static CLK)", clk_slew=DATA_SLEW_NS, period=P, ncyc=3,
-               cl=LB.LOADS[0], tmax=LB.LEAK_TMAX_NS, bits=_bits(4))
+    """({"CLK": W, "!CLK": W}, {state: (last, prev) W}): CLK held the specification's hold
+    (LB.leak_hold_ns) high and low for three periods (data bits alternating, changed in the discharge
+    phase); every hold after the first rising edge read by LB.leak_power.  CLK high = the evaluate
+    phase (EVAL high) for a dual-rail cell."""
+    hold = LB.leak_hold_ns(b.cell, b.corner)
+    run = dict(name="leak", label="leakage (static CLK)", clk_slew=DATA_SLEW_NS, period=2 * hold, ncyc=3,
+               cl=LB.LOADS[0], tmax=LB.leak_tmax_ns(b.cell, b.corner), bits=_bits(4))
     d = b.run([run], "leak")["leak"]
     er, ef = _edges(d, "v(clk)", b.vdd, True), _edges(d, "v(clk)", b.vdd, False)
-    hi = [LB.leak_power(d, b.vdd, e) for e in ef if e > er[0]]
-    lo = [LB.leak_power(d, b.vdd, e) for e in list(er[1:]) + [float(d["time"][-1])]]
-    if not hi or not lo:
+    pairs = {"CLK": [LB.leak_power(d, b.vdd, e, hold) for e in ef if e > er[0]],
+             "!CLK": [LB.leak_power(d, b.vdd, e, hold) for e in list(er[1:]) + [float(d["time"][-1])]]}
+    if not pairs["CLK"] or not pairs["!CLK"]:
         raise RuntimeError(f"{b.tag}: leakage run without held phases; {b.wd}/leak")
-    return float(np.mean(hi)), float(np.mean(lo))
+    return LB.leak_summary(pairs)
 
 
 def _first_after(d, name, vdd, t0, t1, rising):
@@ -306,9 +306,10 @@ def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=DUALRAIL_LOADS):
                 caps.append(_pin_caps(d, "v(clk)", "i(vclk)", vdd, er[1] - 0.1e-9))
     cr = float(np.mean([c[0] for c in caps]))
     cf = float(np.mean([c[1] for c in caps]))
-    lh, ll = _static_leak(b)
+    lk, settle = _static_leak(b)
+    lh, ll = lk["CLK"], lk["!CLK"]
     return dict(kind="clkgen", tab=tab, caps={"CLK": (cr, cf)}, leak_when=[("CLK", lh), ("!CLK", ll)],
-                leak=0.5 * (lh + ll), slews=list(slews), loads=list(loads), limits=gen_limits(b))
+                leak=0.5 * (lh + ll), leak_settle=settle, slews=list(slews), loads=list(loads), limits=gen_limits(b))
 
 
 def body_clkgen(r):
@@ -359,8 +360,7 @@ def desc_clkgen(r):
             "function (no function of CLK has a pulse).  EVAL's rise is CLK + the chain delay: its function CLK",
             "holds outside that delay.",
             "CLK capacitance: charge from the CLK source between the mid-points around each edge / VDD.",
-            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low; supply power over the last {LB.LEAK_WIN_NS:g} ns of",
-            "each hold (states CLK, !CLK).",
+            "Leakage: CLK held high and low (states CLK, !CLK; the hold and windows below).",
             "CLK min_period and min_pulse_width: the generator's valid range, i.e. the phase check of the datasheet",
             "(cedar.char.dpa.phase_check: every cycle after the first two gives PRE -> EVAL -> DIS in order, full",
             "swing, no overlap at the 10 % points, DIS_B clear of EVAL), at the tables' last CLK slew "
@@ -589,12 +589,14 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
             pattern = _phase_pattern(b, d, P)
-    le, lp = _static_leak(b)     # CLK held high (evaluated) and low (discharged / equalised)
+    lk, settle = _static_leak(b)     # CLK held high (evaluated) and low (discharged / equalised)
+    le, lp = lk["CLK"], lk["!CLK"]
+    settle = {"EVAL": settle["CLK"], "!EVAL": settle["!CLK"]}
     good, bad, at = inv_constraints(b, pattern)
     for p in b.spec["data"]:
         max_tr[p] = LB.SLEWS[-1]
     return dict(kind="inv", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
-                loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern)
+                leak_settle=settle, loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern)
 
 
 def _ff_check(b, d, P, outs=("q", "q_b")):
@@ -645,9 +647,10 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
-    le, lp = _static_leak(b)     # CLK held high (evaluated) and low (discharged)
+    lk, settle = _static_leak(b)     # CLK held high (evaluated) and low (discharged)
+    le, lp = lk["CLK"], lk["!CLK"]
     res = dict(kind="ff", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
-               loads=list(loads))
+               leak_settle={"EVAL": settle["CLK"], "!EVAL": settle["!CLK"]}, loads=list(loads))
     if not search:
         return res
 
@@ -805,10 +808,9 @@ def desc_dut(cell, r):
          "Data inputs: ideal PWL sources, 1,0,1,... per cycle, changed 0.75 T after the CLK rise (discharge",
          f"phase), 20-80 % slew {DATA_SLEW_NS} ns.  Delays 50 % phase pin -> 50 % output, transitions 20-80 %,",
          "means over the cycles after the first.  Pin capacitance (data AND phase pins): charge into the pin",
-         "between the mid-points around each edge / VDD (rise / fall).  Leakage: CLK held "
-         f"{LB.LEAK_HOLD_NS:g} ns high and low,",
-         f"DUT supply power over the last {LB.LEAK_WIN_NS:g} ns of each hold: CLK high = evaluated (when EVAL),",
-         "CLK low = discharged / equalised (when !EVAL)."]
+         "between the mid-points around each edge / VDD (rise / fall).  Leakage: CLK held high and low",
+         "(the hold and windows below): CLK high = evaluated (when EVAL), CLK low = discharged /",
+         "equalised (when !EVAL)."]
     if sp["kind"] == "inv":
         at = r["constr_at"]
         c, cf = r["constr"], r["constr_fail"]

@@ -23,11 +23,14 @@ COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (eva
 
 SPECS = {
     "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
-    "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True),
+    # clkpow_ns: clock period of the CLK-pin power runs (the frequency the datasheet states its energy at)
+    "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True,
+                             clkpow_ns=1.0),
     # fast_ns: period of the counting edges of the table runs; the prescaler's min_period is ~0.8 ns (tt)
     # full_check: min_period from the check cedar.char.divn applies (64 output periods per segment, the
     # modulus switched 3 -> 2 -> 3): 3 periods of divide-by-3 alone passed 4 % below its measured period
-    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002, fast_ns=2.0, full_check=True),
+    "cedar_presc23": dict(kind="tspc_divn", half_ns=2.0, mod=3, mc=1, tmax_ns=0.002, fast_ns=2.0, full_check=True,
+                          clkpow_ns=2.0),
 }
 # cedar_presc23_ctl NOT registered: its extracted netlist is not combinational in the evaluate phase
 # (YB is pulled low while CLK is high and, once evaluated after CLK falls, does not follow A rising
@@ -59,32 +62,34 @@ def _sample(d, node, ts, vdd):
     return np.where(q < 0.2 * vdd, 0, np.where(q > 0.8 * vdd, 1, -1))
 
 
-def _leak_states(d, pins, windows, vdd):
-    """Supply power in quiet windows [(t0, t1) s], keyed by the logic state of `pins` (nodes)."""
-    idd = -d["i(vdut)"]
+def _leak_states(d, pins, ends, vdd, hold):
+    """Leakage per logic state of `pins` (nodes): the supply power over the last two windows of each
+    hold ending at `ends` (s), the state read at the hold's end; ({state: W}, {state: (last, prev) W})."""
     acc = {}
-    for t0, t1 in windows:
-        st = tuple(int(_sample(d, f"v({p.lower()})", [t1], vdd)[0]) for p in pins)
+    for t_end in ends:
+        st = tuple(int(_sample(d, f"v({p.lower()})", [LB.leak_window(t_end, hold)[1]], vdd)[0]) for p in pins)
         if -1 in st:
             continue
-        acc.setdefault(st, []).append(vdd * wave.integrate(d["time"], idd, t0, t1) / (t1 - t0))
-    return {k: float(np.mean(v)) for k, v in acc.items()}
+        acc.setdefault(st, []).append(LB.leak_power(d, vdd, t_end, hold))
+    return LB.leak_summary(acc)
 
 
 def _static_leak(b, extra, pins, ncyc):
-    """Leakage per state of `pins`: CLK held LEAK_HOLD_NS high and low for ncyc periods (the
-    inputs from `extra`, rendered for that period), supply power over the last LEAK_WIN_NS of every
-    held phase after the first rising edge."""
-    run = LB._edge_run("leak", "leakage (static CLK)", LB.SLEWS[0], LB.LEAK_HOLD_NS, LB.LEAK_HOLD_NS,
-                       LB.LOADS[0], ncyc, LB.LEAK_TMAX_NS)
+    """Leakage per state of `pins`: CLK held the specification's hold (LB.leak_hold_ns) high and low
+    for ncyc periods (the inputs from `extra`, rendered for that period), every held phase after the
+    first rising edge read by LB.leak_power; ({state: W}, {state: (last, prev) W})."""
+    hold = LB.leak_hold_ns(b.cell, b.corner)
+    run = LB._edge_run("leak", "leakage (static CLK)", LB.SLEWS[0], hold, hold, LB.LOADS[0], ncyc,
+                       LB.leak_tmax_ns(b.cell, b.corner))
     outs = ["v(clk)", "v(q)", "i(vdut)"] + [f"v({p.lower()})" for p in pins if p not in ("CLK", "Q")]
-    d = b.run(TEMPLATE, [run], outs, sub="leak", extra=extra)["leak"]
+    d = b.run(TEMPLATE, [run], outs, sub="leak", extra=extra(2 * hold) if callable(extra) else extra)["leak"]
     er, ef = _edges(d, b.vdd), _edges(d, b.vdd, False)
     ends = sorted(list(ef) + list(er[1:]) + [float(d["time"][-1])])
-    st = _leak_states(d, list(pins), [LB.leak_window(t1) for t1 in ends if LB.leak_window(t1)[0] > er[0]], b.vdd)
+    st, settle = _leak_states(d, list(pins), [t1 for t1 in ends if LB.leak_window(t1, hold, 1)[0] > er[0]],
+                              b.vdd, hold)
     if len(st) < 2:
         raise RuntimeError(f"{b.tag}: leakage run saw states {sorted(st)}; {b.wd}/leak")
-    return st
+    return st, settle
 
 
 def _when(pins, st):
@@ -163,14 +168,14 @@ def _clock_tables(b, extra_fn, ncyc, outs_pins, slews=None, loads=None, leak_pin
     for k in ("cell_rise", "cell_fall"):
         tab[k] *= 1e9
     if leak:
-        leak = _static_leak(b, extra_fn(2 * LB.LEAK_HOLD_NS), leak_pins, ncyc)
+        leak, settle = _static_leak(b, extra_fn, leak_pins, ncyc)
         lk = float(np.mean(list(leak.values())))
     else:   # one re-simulated arc: no leakage run (the internal power is not checked there)
-        leak, lk = {}, 0.0
+        leak, settle, lk = {}, {}, 0.0
     cl = np.array(loads)[None, :] * 1e-12
     win = half * 1e-9
     ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
-    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk,
+    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk, leak_settle=settle,
                 cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
 
 
@@ -358,8 +363,8 @@ def desc_dff(b, r):
             "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
             "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
             "CLK / D capacitance: charge from the source over each edge window / VDD.",
-            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low (D changing 3 ns after each rising edge); supply",
-            f"power over the last {LB.LEAK_WIN_NS:g} ns of each hold, per state (CLK, D, Q), mean of the states seen.",
+            "Leakage: CLK held high and low (D changing 3 ns after each rising edge; the hold and windows below),",
+            "per state (CLK, D, Q), mean of the states seen.",
             *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], CONSTR_RANGE * CONSTR_HALF_NS["tspc_dff"],
                              min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2),
                              ["criterion: Q sampled 0.9 period after the tested rising CLK edge is the valid level of",
@@ -495,15 +500,70 @@ def _divn_tables(b, extra, slews=None, loads=None, leak=True):
     for k in ("cell_rise", "cell_fall"):
         tab[k] *= 1e9
     if leak:    # both Q states within 2 mod + 2 held periods
-        leak = _static_leak(b, extra, ("CLK", "Q"), 2 * b.spec["mod"] + 2)
+        leak, settle = _static_leak(b, extra, ("CLK", "Q"), 2 * b.spec["mod"] + 2)
         lk = float(np.mean(list(leak.values())))
     else:
-        leak, lk = {}, 0.0
+        leak, settle, lk = {}, {}, 0.0
     cl = np.array(loads)[None, :] * 1e-12
     win = DIVN_SLOW_NS * 1e-9
     ipow = {"rise": (tab["e_rise"] - lk * win - cl * vdd ** 2) * 1e12, "fall": (tab["e_fall"] - lk * win) * 1e12}
-    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk, edges=(k1, k2),
+    return dict(tables=tab, ipow=ipow, leak_states=leak, leak=lk, leak_settle=settle, edges=(k1, k2),
                 cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
+
+CLKPOW_OUT_PERIODS = 4     # output periods measured in a CLK-pin power run (after 2 to settle)
+
+
+def _divn_clock_power(b, r, extra_fn):
+    """Internal power of the divider's CLK pin: per CLK slew (index_1) and MC state, a run with a steady
+    clock of period spec['clkpow_ns'] (Q on LOADS[0]); over CLKPOW_OUT_PERIODS output periods, the cell's
+    supply energy minus what the Q arcs already carry (their internal energy at that slew and load, and
+    C VDD^2 per rising Q) minus leakage x time is the CLK pins': per input cycle, split between the rising
+    and falling CLK edge as the supply energy of the half periods after them.  Returns {mc: (rise pJ[],
+    fall pJ[])}, mc None for a divider without MC."""
+    vdd, mod, P = b.vdd, b.spec["mod"], b.spec["clkpow_ns"]
+    modes = [None] if b.spec["mc"] is None else [1, 0]
+    c0 = LB.LOADS[0] * 1e-12
+    out = {}
+    for mc in modes:
+        m = mod if mc in (None, 1) else 2      # the prescaler divides by 2 with MC low
+        warm, M = 2 * m + 4, CLKPOW_OUT_PERIODS * m
+        runs = [LB._edge_run(f"cp_{i}", f"CLK pin power slew {s} ns" + ("" if mc is None else f" MC={mc}"),
+                             s, P / 2, P / 2, LB.LOADS[0], warm + M + 2, b.spec["tmax_ns"]) for i, s in enumerate(LB.SLEWS)]
+        data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "i(vdut)"], sub=f"clkpow_{mc}", extra=extra_fn(mc))
+        rise, fall = [], []
+        for i, s in enumerate(LB.SLEWS):
+            d = data[f"cp_{i}"]
+            t, idd = d["time"], -d["i(vdut)"]
+            er, ef = _edges(d, vdd), _edges(d, vdd, False)
+            a, z = er[warm], er[warm + M]
+            nr = int(np.sum((wave.crossings(t, d["v(q)"], 0.5 * vdd, True) >= a) & (wave.crossings(t, d["v(q)"], 0.5 * vdd, True) < z)))
+            nf = int(np.sum((wave.crossings(t, d["v(q)"], 0.5 * vdd, False) >= a) & (wave.crossings(t, d["v(q)"], 0.5 * vdd, False) < z)))
+            if abs(nr - M / m) > 1 or abs(nf - M / m) > 1:
+                raise RuntimeError(f"{b.tag}: CLK power run (slew {s}, MC {mc}) has {nr} / {nf} Q edges in {M} cycles, "
+                                   f"not a divide-by-{m}; {b.wd}/clkpow_{mc}")
+            e_tot = vdd * wave.integrate(t, idd, a, z)
+            e_r = sum(vdd * wave.integrate(t, idd, er[k], ef[ef > er[k]][0]) for k in range(warm, warm + M))
+            q_arcs = nr * (r["ipow"]["rise"][i, 0] * 1e-12 + c0 * vdd ** 2) + nf * r["ipow"]["fall"][i, 0] * 1e-12
+            rest = e_tot - q_arcs - r["leak"] * M * P * 1e-9
+            if rest <= 0:
+                raise RuntimeError(f"{b.tag}: the Q arcs carry more than the supply energy of the CLK power run "
+                                   f"(slew {s}, MC {mc}: {e_tot * 1e15:.2f} fJ total, {q_arcs * 1e15:.2f} fJ on Q)")
+            rise.append(rest * (e_r / e_tot) / M * 1e12)
+            fall.append(rest * (1 - e_r / e_tot) / M * 1e12)
+        out[mc] = (np.array(rise), np.array(fall))
+        b.log(f"[{b.tag}] CLK pin power (MC {mc}): rise {rise[0] * 1e3:.2f} fJ, fall {fall[0] * 1e3:.2f} fJ per edge at slew {LB.SLEWS[0]} ns")
+    return out
+
+
+def _clk_power_groups(cp):
+    """internal_power groups of the CLK pin from _divn_clock_power (one per MC state, with its `when`)."""
+    L_ = []
+    for mc, (rise, fall) in cp.items():
+        L_ += ["      internal_power () {"] + ([] if mc is None else [f'        when : "{"" if mc else "!"}MC";'])
+        L_ += LF._table("rise_power", "cedar_power_3", rise, ind="        ")
+        L_ += LF._table("fall_power", "cedar_power_3", fall, ind="        ") + ["      }"]
+    return L_
+
 
 # ---------------------------------------------------------------- dividers (div16, presc23)
 def divn_check(d, T_ns, vdd, mod, warm=6, nper=3):
@@ -691,6 +751,8 @@ def char_divn(b):
     mc_src = lambda: _src("mc", "mc", mc, [], s0, vdd) if mc is not None else ""
     extra = lambda T_: "\n".join([mc_src(), _q_load()])
     r = _divn_tables(b, extra(T))
+    r["clkpow"] = _divn_clock_power(b, r, lambda mc_: "\n".join(
+        [_src("mc", "mc", mc_, [], s0, vdd) if mc_ is not None else "", _q_load()]))
     if mc is not None:
         # MC capacitance: MC toggled mid low phase with CLK running (dividing by 3 / 2); window 0.4 half
         tr = s0 / (LB.SLEW_HI - LB.SLEW_LO)
@@ -725,7 +787,7 @@ def char_divn(b):
         r["constr"], r["constr_fail"], r["mc_ref"] = presc_constraints(b)
         n = len(LB.SLEWS)
         B += PRESC_STATETABLE
-    B += _clk_pin(r)
+    B += _clk_pin(r, _clk_power_groups(r["clkpow"]))
     if mc is not None:
         B += _in_pin("MC", r["mccap_rise"], r["mccap_fall"], LC.groups("CLK", ("falling", "falling"), r["constr"], n, n))
     B += _q_pin(r, "IQ" if mc is not None else None)
@@ -740,10 +802,13 @@ def char_divn(b):
             "after exactly these edges.  Each Q edge timed (50 % -> 50 %) from its CLK edge, transitions 20-80 %;",
             f"max step {b.spec['tmax_ns'] * 1e3:g} ps.",
             f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after that edge - leakage - (Q rising) C VDD^2.",
+            f"CLK pin internal power: a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew" + (" and MC state (when MC / !MC)" if mc is not None else "")
+            + f", {LB.LOADS[0]} pF on Q: over {CLKPOW_OUT_PERIODS} output periods the",
+            "supply energy - the Q arcs' internal energy and C VDD^2 per rising Q - leakage x time, per input cycle, split",
+            "between the rising and the falling CLK edge as the supply energy of the half periods after them.",
             "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
-            f"Leakage: CLK held {LB.LEAK_HOLD_NS:g} ns high and low; supply power over the last {LB.LEAK_WIN_NS:g} ns",
-            "of each hold, per state (CLK, Q) seen, mean.",
+            "Leakage: CLK held high and low (the hold and windows below), per state (CLK, Q) seen, mean.",
             f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
             *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",

@@ -244,6 +244,50 @@ def limits_desc(body):
             + (", ".join(cap) or "none") + "."]
 
 
+def leak_desc(cell, corner, res):
+    """Header lines: the leakage hold and windows (the specification's), and every state's last two
+    windows, settled or NOT SETTLED."""
+    from cedar import spec
+    from cedar.views import libbench as LB
+    hold = LB.leak_hold_ns(cell, corner)
+    L = [f"Leakage hold: {hold:g} ns per state, half a period at the cell's minimum input frequency at {corner}",
+         f"in the specification ({spec.text(f'f_min:{cell}:{corner}')}: the longest the cell in use sits in one state); the figure is the",
+         f"supply power over the hold's last {hold / LB.LEAK_WINDOWS:g} ns, the window before it must agree within",
+         f"{LB.LEAK_SETTLE * 100:g} %:"]
+    parts = []
+    for st, (last, prev) in sorted(res.get("leak_settle", {}).items(), key=lambda kv: str(kv[0])):
+        ok = "settled" if LB.leak_settled(last, prev) else "NOT SETTLED"
+        parts.append(f"{_state_name(st)} {last * 1e9:.4g} / {prev * 1e9:.4g} nW {ok}")
+    if not parts:
+        raise ValueError("no leakage windows in the result (leak_settle)")
+    return L + ["  " + "; ".join(parts[k:k + 3]) + ("." if k + 3 >= len(parts) else ";") for k in range(0, len(parts), 3)]
+
+
+def _state_name(st):
+    return st if isinstance(st, str) else "(" + ",".join(str(v) for v in st) + ")"
+
+
+def floor_desc(cell, corner):
+    """Header lines: the cell's minimum input frequency at this corner and at the hot fast corner from
+    reports/floor.json (cedar.char.floor), or a line saying it is not measured (cells without a floor)."""
+    import json
+    from cedar import spec
+    p = Path(__file__).resolve().parents[2] / "reports" / "floor.json"
+    fl = json.loads(p.read_text()).get(cell) if p.is_file() else None
+    if not fl:
+        return [f"Minimum input frequency: not measured on this cell alone (cedar.char.floor); the specification's",
+                f"for it at {corner}: {spec.text(f'f_min:{cell}:{corner}')} (docs/spec.md)."]
+    from cedar.char.floor import describe
+
+    def one(k):
+        r = fl[k]
+        return (f"{k}: stops dividing {describe(r, 'floor_hz')}, energy within {r['energy_tol'] * 100:g} % of its "
+                f"{r['f_ref_hz'] / 1e6:g} MHz value above {describe(r, 'energy_hz')}")
+    return ["Minimum input frequency (reports/floor.json, cedar.char.floor, PWL clock): " + one(corner) + ";",
+            "  " + one("ff_hot") + f" (mos_ff 1.32 V 125 C); the cell is used at or above {spec.text(f'f_min:{cell}:{corner}')}",
+            f"  at {corner} (docs/spec.md)."]
+
+
 CONSTRAINT_TEMPLATE = "cedar_constraint_3x3"
 CONSTRAINT_TEMPLATE_1D = "cedar_constraint_1x3"
 
@@ -272,6 +316,8 @@ def liberty_text(cell, corner, res, bench_desc, model=()):
         *bench_desc,
         *model,
         *limits_desc(res["body"]),
+        *leak_desc(cell, corner, res),
+        *floor_desc(cell, corner),
         "Every number below comes from these simulations (axes: bench settings, 3 points each taken",
         "from the kit's 7x7 axes). Do not edit: python -m cedar.views.liberty " + cell]) + " */",
          f"library ({name}) {{",

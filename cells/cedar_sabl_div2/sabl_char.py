@@ -14,11 +14,24 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 from cedar.char import analyse, config as C  # noqa: E402
 from cedar.sim import ngspice  # noqa: E402
+from cedar.views import libbench as LB  # noqa: E402
 
 CELL = "cedar_sabl_div2"
-# last 200 ns of each 2 us hold (the Liberty leakage runs' settings, cedar/views/libbench.py)
-WINDOWS = [("CLK high, state A", 1800.9e-9, 2000.9e-9), ("CLK low, state A", 3800.9e-9, 4000.9e-9),
-           ("CLK high, state B", 5800.9e-9, 6000.9e-9), ("CLK low, state B", 7800.9e-9, 8000.9e-9)]
+HOLDS = ["CLK high, state A", "CLK low, state A", "CLK high, state B", "CLK low, state B"]
+EDGE_NS, START_NS = 0.05, 1.0
+
+
+def clock(vdd, hold_ns):
+    """(PWL text, hold end times s, tstop s): four holds of hold_ns from START_NS, each ended by an edge."""
+    pts, t, ends, lvl = [(0.0, 0.0), (START_NS, 0.0)], START_NS, [], 0.0
+    for _ in HOLDS:
+        lvl = vdd - lvl
+        pts.append((t + EDGE_NS, lvl))
+        t += hold_ns
+        pts.append((t, lvl))
+        ends.append((t + 0.5 * EDGE_NS) * 1e-9)
+    pts.append((t + EDGE_NS, vdd - lvl))
+    return " ".join(f"{a:.6g}n {v:g}" for a, v in pts), ends, t * 1e-9
 
 
 def leakage(corner, netlist=None, outdir=None):
@@ -29,8 +42,11 @@ def leakage(corner, netlist=None, outdir=None):
     outdir = Path(outdir or C.BUILD / "char" / CELL / f"leak_{corner}").resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     t = (C.CASES / "sabl_leak.cir").read_text()
+    hold = LB.leak_hold_ns(CELL, corner)
+    pwl, ends, tstop = clock(vdd, hold)
     for k, v in {"@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}",
-                 "@NETLIST@": str(netlist), "@OUT@": str(outdir / "leak.dat")}.items():
+                 "@NETLIST@": str(netlist), "@OUT@": str(outdir / "leak.dat"), "@HOLD@": f"{hold * 1e-9:g}",
+                 "@CLKPWL@": pwl, "@TSTOP@": f"{tstop:.6g}", "@TMAX@": f"{LB.leak_tmax_ns(CELL, corner) * 1e-9:.6g}"}.items():
         t = t.replace(k, v)
     (outdir / "leak.cir").write_text(t)
     ngspice.write_spiceinit(outdir)
@@ -40,13 +56,13 @@ def leakage(corner, netlist=None, outdir=None):
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed: {outdir / 'ngspice.log'}")
     d = analyse.load(outdir / "leak.dat")
-    res = {"corner": corner, "netlist": str(netlist), "windows": {}}
+    res = {"corner": corner, "netlist": str(netlist), "hold_ns": hold, "windows": {}}
     qs = []
-    for name, a, b in WINDOWS:
-        i = -analyse.integrate(d["time"], d["i(vdut)"], a, b) / (b - a)
-        q = float(np.interp(b, d["time"], d["v(q)"]))
+    for name, t_end in zip(HOLDS, ends):
+        last, prev = LB.leak_power(d, vdd, t_end, hold)
+        q = float(np.interp(LB.leak_window(t_end, hold)[1], d["time"], d["v(q)"]))
         qs.append(q > 0.5 * vdd)
-        res["windows"][name] = {"P_W": vdd * i, "Q_V": q}
+        res["windows"][name] = {"P_W": last, "P_prev_W": prev, "settled": LB.leak_settled(last, prev), "Q_V": q}
     if qs[0] == qs[2] or qs[0] != qs[1] or qs[2] != qs[3]:
         raise RuntimeError(f"output did not toggle once between the windows: {qs}")
     res["P_mean_W"] = float(np.mean([w["P_W"] for w in res["windows"].values()]))

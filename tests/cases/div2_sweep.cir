@@ -1,7 +1,7 @@
 * CEDAR divide-by-two frequency sweep bench (template, rendered by cedar.char.bench)
 * cell: @CELL@   corner: @CORNER@ (@MOSLIB@, VDD=@VDD@ V, T=@TEMP@ C)   netlist: @NETKIND@
 *
-* Clock path : ideal pulse VIN (edges 10 % of the period) -> sg13g2_inv_4 -> sg13g2_inv_8 -> CLK of the cell.
+* Clock path : ideal pulse VIN (edges @TRF@: 10 % of the period, or fixed for the floor search) -> sg13g2_inv_4 -> sg13g2_inv_8 -> CLK of the cell.
 *              (the strongest of the kit chains tried; the analysis flags every point where the
 *              clock at the cell pin does not swing fully, i.e. where the driver limits)
 *              The two inverters run from their own supply VCLKDRV (same voltage as the cell),
@@ -11,7 +11,7 @@
 .lib cornerMOSlv.lib @MOSLIB@
 .include sg13g2_stdcell.spice
 .temp @TEMP@
-.param vdd=@VDD@ fclk=1e9 trf={0.1/fclk}
+.param vdd=@VDD@ fclk=1e9 trf=@TRF@
 .option method=gear
 
 VDUT    vdd_dut 0 {vdd}

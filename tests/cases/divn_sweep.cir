@@ -1,13 +1,13 @@
 * CEDAR divide-by-N frequency sweep bench (template, rendered by cedar.char.divn)
 * cell: @CELL@   corner: @CORNER@ (@MOSLIB@, VDD=@VDD@ V, T=@TEMP@ C)   netlist: @NETKIND@
-* Clock path : ideal pulse (edges 10 % of the period) -> sg13g2_inv_4 -> sg13g2_inv_8 -> CLK, on their own
+* Clock path : ideal pulse (edges @TRF@: 10 % of the period, or fixed for the floor search) -> sg13g2_inv_4 -> sg13g2_inv_8 -> CLK, on their own
 *              supply VCLKDRV, as in div2_sweep.cir.  Load on Q: sg13g2_inv_1 input (supply VAUX) + @CLOAD@.
 * MC (prescaler only): from a kit sg13g2_inv_1 (supply VAUX) driven by a PWL source that switches
 *              the modulus at the cycle counts the analysis states (@MCPWL@).
 .lib cornerMOSlv.lib @MOSLIB@
 .include sg13g2_stdcell.spice
 .temp @TEMP@
-.param vdd=@VDD@ fclk=1e9 nseg=@NSEG@ trf={0.1/fclk}
+.param vdd=@VDD@ fclk=1e9 nseg=@NSEG@ trf=@TRF@
 .option method=gear
 VDUT    vdd_dut 0 {vdd}
 VCLKDRV vdd_clk 0 {vdd}

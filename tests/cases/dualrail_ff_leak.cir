@@ -1,8 +1,8 @@
 * CEDAR leakage of a dual-rail divide-by-two slice (rendered by cedar.char.dualrail_ff_leak)
 * cell: @CELL@  corner: @CORNER@ (@MOSLIB@, VDD=@VDD@ V, T=@TEMP@ C)  netlists: @NETKIND@
 * CLK (200 MHz) runs 4 cycles, stops low (window A), runs 1 cycle (Q flips), stops low (window B), then
-* goes high and stays (window C, EVAL high); each stop 2 us.  Leakage = time mean of I(VDUT) over the
-* last 200 ns of each window (cedar/views/libbench.py LEAK_HOLD_NS / LEAK_WIN_NS).
+* goes high and stays (window C, EVAL high); each stop the specification's leakage hold at the corner.
+* Leakage = time mean of I(VDUT) x VDD over the last window of each stop (cedar/views/libbench.py leak_power).
 .lib cornerMOSlv.lib @MOSLIB@
 .include sg13g2_stdcell.spice
 .include @GEN_NETLIST@
@@ -21,7 +21,7 @@ XLQB lqb q_b vdd_aux vss sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p @TSTOP@ 0 1n
+tran 50p @TSTOP@ 0 @TMAX@
 linearize q i(vdut)
 wrdata @OUT@ v(q) i(vdut)
 quit

@@ -166,8 +166,28 @@ generator's valid range (the datasheet's phase check, bisected at the tables' la
 (a pulse both of whose edges follow the rising CLK) has a negative_unate fall arc and a positive_unate rise
 arc and no function.  A committed Liberty holds no date or host: `make` rewrites a file only when its text
 changes, and CI requires the regeneration to be the same bytes.  Leakage is read with every state held
-2 us, over its last 200 ns (`cedar/views/libbench.py`: dynamic and pre-charged nodes settle for
-microseconds).
+for half a period at the cell's minimum input frequency in the specification (`docs/spec.md`: the longest
+the cell in use sits in one state), over the last quarter of that hold, and the quarter before it must
+agree within 5 % or the file header says NOT SETTLED (`cedar/views/libbench.py`, `tests/test_liberty_leak.py`).
+The dividers' CLK pins carry internal power for each edge (and MC state): with the Q arcs' internal power,
+C V^2 of the load and the leakage it adds up to the energy per input cycle of the characterisation bench
+within 5 % (`cedar/views/libpower.py`, `tests/test_libpower.py`).
+
+## Minimum input frequency (`cedar/char/floor.py`)
+
+A dynamic cell holds some node by charge alone for half an input period: clocked too slowly it stops
+dividing, and before that its energy per input cycle climbs.  For each dynamic cell (TSPC and SABL
+divide-by-two, the TSPC flip-flop wired as one, divide-by-16, prescaler, the TDPL/CRTDPL slices clocked by
+the generator) and corner (tt, ss and the hot fast corner ff_hot = mos_ff 1.32 V 125 C) one downward
+search in one ngspice session on the cell's own characterisation bench, its clock a PWL with 100 ps edges
+at every frequency, finds the floor (below it the cell stops dividing) and the energy frequency (above it
+the energy per input cycle is within 20 % of its value at the reference frequency).  `make char` runs all
+21 searches (154 job-minutes on 8 loaded cores, 17 Dec 2026: the dual-rail slices and the divide-by-16
+longest, 8-22 min each, one ngspice process per point); CI runs two of them (cedar_tspc_div2 and
+cedar_tspc_dff at ss, under a minute each) and checks them against the committed `reports/floor.json`
+and another bench.  A point ngspice cannot finish even with its retries counts as failing and is named
+in the datasheet (the figure errs high).  The figures are
+in the datasheets and the Liberty headers; `docs/spec.md` states each cell's minimum input frequency.
 
 | cell | what | report |
 |---|---|---|
@@ -224,11 +244,14 @@ cedar/sim/            the one simulation core: ngspice batch runs and interactiv
                       .spiceinit (ngspice.py), wrdata vectors, crossings, integrals (wave.py), netlists.py
 cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
                       two-level toggle-rate search, dpa: supply charge, dualrail_ff*: the TDPL/CRTDPL
-                      slices clocked by the generator, their charge, leakage, and (ideal) their own speed);
+                      slices clocked by the generator, their charge, leakage, and (ideal) their own speed,
+                      floor: the minimum input frequency of the dynamic cells, failmode: above the top);
                       cedar/report.py, cedar/study.py: reports/*.md; char.mk: the runs behind the reports
 cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (the recipe table and CLI),
                       liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
-                      libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules)
+                      libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules),
+                      libpower (the energy a power tool computes from a file)
+docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks

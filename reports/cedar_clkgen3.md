@@ -19,7 +19,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
-- leakage (Liberty, mean over states): 1.1628 nW
+- leakage (Liberty, mean over states): 1.184 nW
 - min_period (Liberty): 2.342 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.470 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
@@ -58,7 +58,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 527 | 940 |
 
 - pin capacitance: CLK 3.26 fF
-- leakage (Liberty, mean over states): 4.7126 nW
+- leakage (Liberty, mean over states): 4.911 nW
 - min_period (Liberty): 3.818 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 0.768 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
@@ -82,4 +82,9 @@ Phases of the extracted generator driving dual-rail loads on a frequency grid (c
 | 1200 | no | – | – | – | – | – | – | 248.5 |
 | 1400 | no | – | – | – | – | – | – | 203.8 |
 | 1600 | no | – | – | – | – | – | – | 140.0 |
+
+## Minimum input frequency
+
+Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
+contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
 

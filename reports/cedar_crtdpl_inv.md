@@ -21,7 +21,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EQ_B -> Y_B | falling_edge | 417 | – |
 
 - pin capacitance: A 2.81 fF, A_B 3.12 fF, EQ_B 1.94 fF, EVAL 4.07 fF
-- leakage (Liberty, mean over states): 0.25975 nW
+- leakage (Liberty, mean over states): 0.078808 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.44 fJ per cycle, NED 0.0627, NSD 0.0222, logic fails 0/80 (details: reports/study.md)
@@ -42,8 +42,13 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EQ_B -> Y_B | falling_edge | 730 | – |
 
 - pin capacitance: A 2.72 fF, A_B 3.03 fF, EQ_B 1.84 fF, EVAL 3.88 fF
-- leakage (Liberty, mean over states): 0.60507 nW
+- leakage (Liberty, mean over states): 0.46837 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0408, NSD 0.0189, logic fails 0/80 (details: reports/study.md)
+
+## Minimum input frequency
+
+Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
+contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
 

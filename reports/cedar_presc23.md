@@ -16,7 +16,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> Q | rising_edge | 196 | 215 |
 
 - pin capacitance: CLK 20.57 fF, MC 6.75 fF
-- leakage (Liberty, mean over states): 0.93907 nW
+- leakage (Liberty, mean over states): 0.98994 nW
 - min_period (Liberty): 0.703 ns
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.37 GHz**
@@ -34,10 +34,25 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> Q | rising_edge | 287 | 327 |
 
 - pin capacitance: CLK 19.84 fF, MC 6.48 fF
-- leakage (Liberty, mean over states): 5.477 nW
+- leakage (Liberty, mean over states): 4.5053 nW
 - min_period (Liberty): 1.127 ns
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **0.85 GHz**
 - above the top frequency: just above (0.855 GHz): /3: divides by 2.00 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.04 to 1.10 V); /3: divides by 2.00 (wrong ratio) | well above (1.000 GHz): /3: divides by 2.00 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.12 V); /3: divides by 2.00 (wrong ratio) (the search's failing runs, cedar.char.failmode)
 
+
+## Minimum input frequency
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
+period); above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 500 MHz | 20.22 kHz | 45.07 kHz | 115.9 fJ | 50 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 500 MHz | 151.6 kHz | 278 kHz | 91.8 fJ | 500 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 500 MHz | 5524 kHz | 8158 kHz | 150.6 fJ | 10 MHz |
 

@@ -23,7 +23,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | DIS -> Y_B | rising_edge | – | 98 |
 
 - pin capacitance: A 2.96 fF, A_B 2.92 fF, DIS 4.51 fF, EVAL 4.22 fF, PRE_B 4.68 fF
-- leakage (Liberty, mean over states): 0.070181 nW
+- leakage (Liberty, mean over states): 0.094759 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 27.96 fJ per cycle, NED 0.0014, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
@@ -46,8 +46,13 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | DIS -> Y_B | rising_edge | – | 164 |
 
 - pin capacitance: A 2.87 fF, A_B 2.83 fF, DIS 4.32 fF, EVAL 4.06 fF, PRE_B 4.50 fF
-- leakage (Liberty, mean over states): 0.70061 nW
+- leakage (Liberty, mean over states): 0.72576 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 22.78 fJ per cycle, NED 0.0016, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
+
+## Minimum input frequency
+
+Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
+contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
 

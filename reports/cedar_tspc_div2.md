@@ -89,3 +89,18 @@ The same goals against the kit's pre-layout netlist (information):
 | less energy / cycle (cell) @ 1.00 GHz | ss | 20.5 fJ | 42.7 fJ | 0.48x | info: yes |
 | (info) cell + clock driver @ 1.00 GHz | ss | 75.7 fJ | 93.8 fJ | 0.81x | info: yes |
 | area <= 0.25 x | – | 23.5872 um2 | 52.6176 um2 | 0.448x | info: no |
+
+## Minimum input frequency
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
+period); above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 1000 MHz | 3.575 kHz | 44.1 kHz | 25.9 fJ | 50 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 1000 MHz | 32.57 kHz | 254.9 kHz | 20.5 fJ | 500 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 1000 MHz | 1088 kHz | 8520 kHz | 31.4 fJ | 10 MHz |

@@ -63,6 +63,8 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-ss]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
+| `tests/test_liberty_leak.py::test_row_check_catches_a_missing_and_an_extra_name` |  | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone` | Planted: cedar_sabl_div2's CLK internal_power group deleted (tt): its energy falls out of the 5 %, | caught |
 | `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
 | `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
 | `tests/test_policy.py::test_a_marker_is_caught` | Damaged copy: a test module with a skip marker in a folder of its own is found. | caught |
@@ -147,4 +149,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-141 of 141 damaged copies caught.
+143 of 143 damaged copies caught.

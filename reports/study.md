@@ -6,8 +6,8 @@ layout extracted by the same step (`cedar.flow.kitref`) and its pre-layout netli
 its output load); clock drivers and, for TDPL/CRTDPL, the three-phase generator are not included
 (see the cells' reports).  NED = (max-min)/max and NSD = sigma/mean of the supply charge per
 cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data
-input is the static baseline.  Leakage: every state held 2 us, the supply power over its last
-200 ns (before that, dynamic and pre-charged nodes still settle), mean over the states: the
+input is the static baseline.  Leakage: every state held for the specification's hold of the cell at the
+corner (half a period at its minimum input frequency), the supply power over its last 1/4, mean over the states: the
 Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the
 same settings.
 
@@ -15,10 +15,10 @@ same settings.
 
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
-| TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 0.17 | 0.859 | 0.474 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 0.79 | 0.235 | 0.092 | 0.283 / 0.112 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 2.68 | 0.272 | 0.104 | 0.320 / 0.127 |
-| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 0.55 | 0.559 | 0.363 | 0.583 / 0.353 |
+| TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 0.26 | 0.859 | 0.474 | – / – |
+| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 0.93 | 0.235 | 0.092 | 0.283 / 0.112 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 163.70 | 0.272 | 0.104 | 0.320 / 0.127 |
+| SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 0.51 | 0.559 | 0.363 | 0.583 / 0.353 |
 | kit ref (extracted) | `sg13g2_dfrbp_1_pex` | 2.94 | 67.0 @ 1 GHz | 209 | 52.6 | – | – | – | – / – |
 | kit ref (pre-layout) | `sg13g2_dfrbp_1` | 3.61 | 54.0 @ 1 GHz | 185 | 52.6 | – | – | – | – / – |
 
@@ -32,10 +32,10 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.04
 
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
-| TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 1.63 | 0.851 | 0.468 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.23 | 0.227 | 0.090 | 0.275 / 0.109 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 4.82 | 0.316 | 0.126 | 0.366 / 0.151 |
-| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 2.17 | 0.558 | 0.362 | 0.580 / 0.351 |
+| TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 0.88 | 0.851 | 0.468 | – / – |
+| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.27 | 0.227 | 0.090 | 0.275 / 0.109 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 429.25 | 0.316 | 0.126 | 0.366 / 0.151 |
+| SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 2.25 | 0.558 | 0.362 | 0.580 / 0.351 |
 | kit ref (extracted) | `sg13g2_dfrbp_1_pex` | 1.80 | 52.8 @ 1 GHz | 329 | 52.6 | – | – | – | – / – |
 | kit ref (pre-layout) | `sg13g2_dfrbp_1` | 2.21 | 42.7 @ 1 GHz | 291 | 52.6 | – | – | – | – / – |
 
@@ -48,9 +48,9 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.097, NSD 0.04
 ## What the figures say
 
 - tt: highest toggle rate **TSPC** 5.27 GHz; 1.79x the kit dfrbp_1 toggle extracted like ours (2.94 GHz).
-- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 4.79x.
+- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.56x.
 - ss: highest toggle rate **TSPC** 3.30 GHz; 1.83x the kit dfrbp_1 toggle extracted like ours (1.80 GHz).
-- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 1.99x.
+- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.71x.
 
 ## Choice of slice for the divide-by-16
 At tt the fastest slice is TSPC (5.27 GHz) and the lowest energy per cycle is TSPC (25.9 fJ).  A divider chain carries the clock, not the secret data: its supply
@@ -67,6 +67,38 @@ The prescaler's modulus control (MC) may follow data, so its control gate is dua
 | `cedar_tspc_div16` | ss | 3.55 | 39.6 | 94.3 | 64 output periods of 16 input periods each |
 | `cedar_presc23` | tt | 1.37 | 114.8 | 110.7 | 64 output cycles /3, then /2, then /3 (MC switched) |
 | `cedar_presc23` | ss | 0.85 | – | 110.7 | 64 output cycles /3, then /2, then /3 (MC switched) |
+
+## Minimum input frequency of `cedar_tdpl_div2` (clocked by the extracted generator)
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
+period); above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 200 MHz | 3.958 kHz | 36.84 kHz | 133.3 fJ | 50 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 200 MHz | 26.05 kHz | 160.7 kHz | 105.7 fJ | 200 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 200 MHz | 576.9 kHz | 6250 kHz | 168.1 fJ | 10 MHz |
+
+## Minimum input frequency of `cedar_crtdpl_div2` (clocked by the extracted generator)
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
+period); above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 200 MHz | 2.986 kHz | 14235 kHz | 120.2 fJ | 20 MHz |
+| ss | mos_ss, 1.08 V, 125 C | 200 MHz | 24.41 kHz | 43906 kHz | 86.3 fJ | 50 MHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 200 MHz | 416.9 kHz | 15863 kHz | 178.3 fJ | 20 MHz |
+
+Points ngspice could not complete with any retry, counted as failing (the figure errs high): tt 2.158 kHz.
 
 ## TDPL vs CRTDPL inverters (supply-charge bench, extracted, driven by the extracted generator)
 

@@ -1,0 +1,72 @@
+# CEDAR specification
+
+What the library promises, one row per requirement.  The tables with an `id` column are data:
+`cedar/spec.py` reads them (value and unit), and the benches and checks take their limits from here.
+
+## Minimum input frequency and leakage of the dynamic cells
+
+A dynamic cell (TSPC, SABL, the dual-rail gates, the dividers and the prescaler built from them) holds
+some node by its charge alone for half an input period.  Clocked too slowly it stops dividing, and
+before that its energy per input cycle climbs.  `cedar.char.floor` measures, per cell and corner, the
+frequency below which it stops dividing (its floor) and the one above which its energy per input cycle
+is within `energy_tol` of its value at the cell's reference frequency (its energy frequency); both are
+in `reports/floor.json`, the cell's datasheet and its Liberty header.
+
+Each cell is used at input frequencies at or above its `f_min` row below: its floor and its energy
+frequency at that corner must lie at or below it (`tests/test_floor.py`).  The values are the 1-2-5
+step at or above 1.1 x the larger of the two figures measured when written (17 Dec 2026).  The
+dual-rail gates and the generator (`cedar_tdpl_inv`, `cedar_crtdpl_inv`, `cedar_clkgen3`) have no
+search of their own yet (a row of `reports/unmet.md`); they work inside the dual-rail divide-by-two
+slices that the generator clocks, and their rows are the 1-2-5 step at or above 1.1 x the larger of the
+two slices' floors (the slices' energy frequencies are the slices' own: a gate alone has no such
+figure yet).
+
+The leakage of every library cell (its Liberty `cell_leakage_power` and `leakage_power` per state) is
+the supply power with the clock held in each state for half a period at the cell's `f_min` at that
+corner: the longest the cell in use sits in one state (held longer, a dynamic node drifts and the
+supply current with it).  It is read over the last of `leak_windows` equal windows of the hold and
+must agree with the window before it within `leak_settle`; a state that does not is written "NOT
+SETTLED" in the Liberty header and named in the row of `reports/unmet.md` that lists them
+(`tests/test_liberty_leak.py`).
+
+| id | requirement | value | unit | side | checked by |
+|---|---|---|---|---|---|
+| energy_tol | energy per input cycle at the energy frequency, against the reference frequency | 20 | % | <= | tests/test_floor.py |
+| leak_windows | equal windows the leakage hold is cut into (the last two compared) | 4 | count | = | tests/test_liberty_leak.py |
+| leak_settle | last two leakage windows agree within | 5 | % | <= | tests/test_liberty_leak.py |
+
+Minimum input frequency per cell and corner (tt = mos_tt 1.20 V 27 C, ss = mos_ss 1.08 V 125 C,
+ff_hot = mos_ff 1.32 V 125 C); floor and energy frequency must be at or below it:
+
+| id | requirement | value | unit | side | checked by |
+|---|---|---|---|---|---|
+| f_min:cedar_tspc_div2:tt | minimum input frequency of cedar_tspc_div2 at tt | 50 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_div2:ss | minimum input frequency of cedar_tspc_div2 at ss | 500 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_div2:ff_hot | minimum input frequency of cedar_tspc_div2 at ff_hot | 10 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_sabl_div2:tt | minimum input frequency of cedar_sabl_div2 at tt | 100 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_sabl_div2:ss | minimum input frequency of cedar_sabl_div2 at ss | 500 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_sabl_div2:ff_hot | minimum input frequency of cedar_sabl_div2 at ff_hot | 10 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_dff:tt | minimum input frequency of cedar_tspc_dff at tt | 50 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_dff:ss | minimum input frequency of cedar_tspc_dff at ss | 500 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_dff:ff_hot | minimum input frequency of cedar_tspc_dff at ff_hot | 10 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_div16:tt | minimum input frequency of cedar_tspc_div16 at tt | 500 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_div16:ss | minimum input frequency of cedar_tspc_div16 at ss | 2 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tspc_div16:ff_hot | minimum input frequency of cedar_tspc_div16 at ff_hot | 100 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_presc23:tt | minimum input frequency of cedar_presc23 at tt | 50 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_presc23:ss | minimum input frequency of cedar_presc23 at ss | 500 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_presc23:ff_hot | minimum input frequency of cedar_presc23 at ff_hot | 10 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_div2:tt | minimum input frequency of cedar_tdpl_div2 at tt | 50 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_div2:ss | minimum input frequency of cedar_tdpl_div2 at ss | 200 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_div2:ff_hot | minimum input frequency of cedar_tdpl_div2 at ff_hot | 10 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_div2:tt | minimum input frequency of cedar_crtdpl_div2 at tt | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_div2:ss | minimum input frequency of cedar_crtdpl_div2 at ss | 50 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_div2:ff_hot | minimum input frequency of cedar_crtdpl_div2 at ff_hot | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_clkgen3:tt | minimum input frequency of cedar_clkgen3 at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_clkgen3:ss | minimum input frequency of cedar_clkgen3 at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_clkgen3:ff_hot | minimum input frequency of cedar_clkgen3 at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_tdpl_inv:tt | minimum input frequency of cedar_tdpl_inv at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_tdpl_inv:ss | minimum input frequency of cedar_tdpl_inv at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_tdpl_inv:ff_hot | minimum input frequency of cedar_tdpl_inv at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_crtdpl_inv:tt | minimum input frequency of cedar_crtdpl_inv at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_crtdpl_inv:ss | minimum input frequency of cedar_crtdpl_inv at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_crtdpl_inv:ff_hot | minimum input frequency of cedar_crtdpl_inv at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
