@@ -19,7 +19,11 @@ $(FLOOR_JSON): build/char/floor/%.json: $$(call lib_pex,$$(call floor_cell,$$*)_
 	@mkdir -p $(@D); $(PY) -m cedar.char.floor --cells $(call floor_cell,$*) --corners $(call floor_corner,$*) > $(@:.json=.out) 2>&1 \
 	  || { tail -20 $(@:.json=.out); exit 1; }
 	@tail -1 $(@:.json=.out)
-build/char/floor.ok: $(FLOOR_JSON)
+# the flip-flop's energy reference (its reference point alone, both corners: tests/test_libpower.py)
+FLOOR_REF := build/char/floor/cedar_tspc_dff_tt_ref.json build/char/floor/cedar_tspc_dff_ss_ref.json
+$(FLOOR_REF): build/char/floor/%_ref.json: build/cedar_tspc_dff/pex.ok cedar/char/floor.py | $(VENV_OK)
+	@mkdir -p $(@D); $(PY) -m cedar.char.floor --cells $(call floor_cell,$*) --corners $(call floor_corner,$*) --reference-only
+build/char/floor.ok: $(FLOOR_JSON) $(FLOOR_REF)
 	@touch $@
 
 # divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference, pre-layout and extracted like our

@@ -36,7 +36,8 @@ $(BLOCK_SUMMARY): $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok) $(wild
 # extraction or a recipe changes; each file is checked by cedar.views.libcheck as it is written
 LIB_STAMPS := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/$(c)_$(k).ok))
 LIB_SRC := $(wildcard cedar/views/liberty*.py cedar/views/libbench.py cedar/views/libfile.py tests/cases/lib_*.cir) \
-           cedar/spec.py docs/spec.md reports/floor.json
+           cedar/spec.py docs/spec.md reports/floor.json cedar/char/config.py cedar/char/dpa.py \
+           cedar/char/divn.py
 .PHONY: liberty
 liberty: $(LIB_STAMPS)
 $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)

@@ -1,11 +1,17 @@
 """The energy per input cycle that a power tool computes from a committed Liberty (cedar.views.libpower:
-internal power of the edges that occur, the load's C V^2 per rising Q, leakage over the period) against
-the energy cedar.char measured on its own bench (this CI run's build/char; clock slew at the cell pin read
-from that run, load = kit inv_1 input + 2 fF from the kit Liberty) at the frequency its datasheet states
-the energy at: 1 GHz, the prescaler 0.5 GHz (inside its ss range), its three segments (divide by 3, 2, 3)
-weighted by their cycles.  Every cell so measured agrees within 5 % at tt and ss; a copy of a file with
-the CLK pin's internal power removed fails, for that cell alone.  The cells without such a check yet are
-rows of reports/unmet.md."""
+internal power of the edges that occur, the load's C V^2 per rising output, leakage over the period)
+against the energy each cell's own bench measured in this CI run, at the frequency, load and slew its
+datasheet states the energy at:
+- the dividers and the flip-flop: cedar.char's bench (build/char; clock slew at the cell pin read from
+  that run, load = kit inv_1 input + 2 fF from the kit Liberty) at 1 GHz, the prescaler at 0.5 GHz
+  (inside its ss range), its three segments (divide by 3, 2, 3) weighted by their cycles;
+- cedar_clkgen3: its datasheet's phase bench (cells/cedar_clkgen3/char.py) at 200 MHz, every phase
+  loaded by 20 fF and the phase pins of a cedar_tdpl_inv and a cedar_crtdpl_inv (their Liberty's pin
+  capacitances), CLK edges of 20 ps;
+- cedar_tdpl_inv, cedar_crtdpl_inv: the datasheet's supply-charge bench (cedar.char.dpa, 250 MHz, the
+  extracted generator, Y = Y_B = 5 fF, 80 random data cycles).
+Every library cell agrees within 5 % at tt and ss; a copy of a file with its clock pins' internal power
+removed (CLK; a dual-rail gate's phase pins) fails, for that cell alone."""
 import json
 import re
 from pathlib import Path
@@ -14,6 +20,7 @@ import pytest
 
 from cedar import tech
 from cedar.char import config as C
+from cedar.char import dpa
 from cedar.char import divn
 from cedar.sim import wave
 from cedar.views import libbench as LB
@@ -22,37 +29,98 @@ from cedar.views import libpower as P
 
 REPO = Path(__file__).resolve().parents[1]
 KIT = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
-MEETS = ["cedar_tspc_div2", "cedar_sabl_div2", "cedar_tspc_div16", "cedar_presc23"]
-FREQ = {"cedar_presc23": 0.5e9}          # the others at C.ENERGY_FREQ (1 GHz)
+DIVIDERS = ["cedar_tspc_div2", "cedar_sabl_div2", "cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23"]
+DUALRAIL = ["cedar_tdpl_inv", "cedar_crtdpl_inv"]
+GEN = "cedar_clkgen3"
+MEETS = DIVIDERS + [GEN] + DUALRAIL
+FREQ = {"cedar_presc23": 0.5e9, GEN: 200e6, "cedar_tdpl_inv": dpa.FREQ, "cedar_crtdpl_inv": dpa.FREQ}
 TOL = 0.05
+# the clock pins whose internal power the planted copies remove
+CLOCKS = {GEN: ["CLK"], "cedar_tdpl_inv": ["PRE_B", "EVAL", "DIS"], "cedar_crtdpl_inv": ["EQ_B", "EVAL"]}
+# a dual-rail gate's output edges per input cycle, each with the phase pin that launches it: TDPL pre-charges
+# both rails and discharges both (the true one in evaluation, the other after it: half the cycles each);
+# CRTDPL's evaluated rail rises as the rails equalise and one rail falls in evaluation
+DUALRAIL_EVENTS = {
+    "cedar_tdpl_inv": {("Y", "PRE_B", "rise"): 1, ("Y_B", "PRE_B", "rise"): 1,
+                       ("Y", "EVAL", "fall"): 0.5, ("Y", "DIS", "fall"): 0.5,
+                       ("Y_B", "EVAL", "fall"): 0.5, ("Y_B", "DIS", "fall"): 0.5},
+    "cedar_crtdpl_inv": {("Y", "EQ_B", "rise"): 0.5, ("Y_B", "EQ_B", "rise"): 0.5,
+                         ("Y", "EVAL", "fall"): 0.5, ("Y_B", "EVAL", "fall"): 0.5},
+}
+# the generator bench's phase nets -> the dual-rail pins on them (cells/cedar_clkgen3/char.py)
+GEN_FANOUT = {"PRE_B": [("cedar_tdpl_inv", "PRE_B")], "EVAL": [("cedar_tdpl_inv", "EVAL"), ("cedar_crtdpl_inv", "EVAL")],
+              "DIS": [("cedar_tdpl_inv", "DIS")], "DIS_B": [("cedar_crtdpl_inv", "EQ_B")]}
 
 
 def freq(cell):
     return FREQ.get(cell, C.ENERGY_FREQ)
 
 
+def _lib(cell, corner):
+    return REPO / "views" / "lib" / f"{cell}_{corner}.lib"
+
+
+def _pin_cap(cell, corner, pin):
+    return float(LF.read(_lib(cell, corner)).cell(cell).one("pin", pin).get("capacitance"))
+
+
+def _fF(text):
+    assert text.endswith("f"), text
+    return float(text[:-1]) * 1e-3
+
+
 def bench(cell, corner):
-    """(simulated fJ per input cycle at freq(cell), CLK 20-80 % slew at the pin ns, Q load pF)."""
-    res = json.loads((REPO / "build" / "char" / cell / f"{corner}.json").read_text())
+    """{"sim": fJ per input cycle simulated at freq(cell), "clocks": {pin: slew at the pin ns}, "loads":
+    {output: pF}, "modes": [(fraction of cycles, pin state, {(output, launching pin, edge): per cycle})]}."""
     f = freq(cell)
-    if "at_energy_freq" in res:          # cedar.char.run (divide-by-two)
-        e = res["at_energy_freq"]
-        assert abs(e["f"] - f) < 1 and e["pass"], e
-        energy = e["energy_cell_J"] * 1e15
-    else:                                # cedar.char.divn: the full-check point at f
-        e = [p for p in res["points"] if abs(p["f"] - f) < 1 and p["check"] == "full"]
-        assert e and e[0]["pass"], e
-        energy = e[0]["energy_fJ"]
     vdd = LB.CORNERS[corner][1]
-    d = wave.load(REPO / "build" / "char" / cell / corner / f"sweep_{int(round(f))}.dat")
-    tc = wave.crossings(d["time"], d["v(clk)"], 0.5 * vdd, True)
-    slew = sum(LB._transition(d["time"], d["v(clk)"], t, vdd, True) for t in tc[5:15]) / 10
+    if cell == GEN:
+        rows = json.loads((REPO / "build" / GEN / "char" / f"phases_{corner}_extracted.json").read_text())
+        row = [r for r in rows if abs(r["freq"] - f) < 1]
+        assert row and row[0]["ok"], row
+        edge = re.search(r"^VCLK clk 0 PULSE\(0 @VDD@ 0 (\d+)p (\d+)p", (dpa.CASES / "clkgen_sweep.cir").read_text(), re.M)
+        slew = (LB.SLEW_HI - LB.SLEW_LO) * float(edge.group(1)) * 1e-3      # linear 0-100 % edge -> 20-80 %
+        loads = {p: _fF(dpa.CPHI) + sum(_pin_cap(c, corner, q) for c, q in GEN_FANOUT[p]) for p in GEN_FANOUT}
+        ev = {(p, "CLK", e): 1 for p in GEN_FANOUT for e in ("rise", "fall")}
+        return dict(sim=row[0]["e_cycle"] * 1e15, clocks={"CLK": slew}, loads=loads, modes=[(1.0, {}, ev)])
+    if cell in DUALRAIL:
+        res = json.loads((REPO / "build" / "char" / "dpa" / f"{cell}_{corner}_5f.json").read_text())
+        assert res["mode"] == "extracted" and res["cy"] == res["cyb"] == "5f" and abs(res["freq"] - f) < 1, res
+        assert res["func_fail"] == 0, res
+        return dict(sim=res["energy_fJ"], clocks={p: 0.0 for p in CLOCKS[cell]},     # scalar tables
+                    loads={"Y": _fF(res["cy"]), "Y_B": _fF(res["cyb"])}, modes=[(1.0, {}, DUALRAIL_EVENTS[cell])])
     kit = LF.read(tech.STDCELL / "lib" / f"sg13g2_stdcell_{KIT[corner]}.lib")
-    cload = float(kit.cell("sg13g2_inv_1").one("pin", "A").get("capacitance")) + float(C.CLOAD.rstrip("f")) * 1e-3
-    return energy, slew, cload
+    c_inv = float(kit.cell("sg13g2_inv_1").one("pin", "A").get("capacitance"))
+    if cell == "cedar_tspc_dff":
+        # its reference point on the floor bench (cedar.char.floor --reference-only), wired as a
+        # divide-by-two: a second kit inv_1 on Q (the feedback to D)
+        ref = json.loads((REPO / "build" / "char" / "floor" / f"{cell}_{corner}_ref.json").read_text())
+        assert abs(ref["f_ref_hz"] - f) < 1, ref
+        d = wave.load(ref["reference_dat"])
+        energy, load = ref["energy_ref_fJ"], 2 * c_inv + _fF(C.CLOAD)
+    else:
+        res = json.loads((REPO / "build" / "char" / cell / f"{corner}.json").read_text())
+        if "at_energy_freq" in res:          # cedar.char.run (divide-by-two)
+            e = res["at_energy_freq"]
+            assert abs(e["f"] - f) < 1 and e["pass"], e
+            energy = e["energy_cell_J"] * 1e15
+        else:                                # cedar.char.divn: the full-check point at f
+            e = [p for p in res["points"] if abs(p["f"] - f) < 1 and p["check"] == "full"]
+            assert e and e[0]["pass"], e
+            energy = e[0]["energy_fJ"]
+        d = wave.load(REPO / "build" / "char" / cell / corner / f"sweep_{int(round(f))}.dat")
+        load = c_inv + _fF(C.CLOAD)
+    modes = [(frac, state, {("Q", "CLK", "rise"): qr, ("Q", "CLK", "fall"): qf}) for frac, state, qr, qf in divider_modes(cell)]
+    return dict(sim=energy, clocks={"CLK": _pin_slew(d, vdd)}, loads={"Q": load}, modes=modes)
 
 
-def modes(cell):
+def _pin_slew(d, vdd):
+    """The clock's 20-80 % rise at the cell pin, mean of ten edges after the first five (ns)."""
+    tc = wave.crossings(d["time"], d["v(clk)"], 0.5 * vdd, True)
+    return sum(LB._transition(d["time"], d["v(clk)"], t, vdd, True) for t in tc[5:15]) / 10
+
+
+def divider_modes(cell):
     """[(fraction of input cycles, pin state, Q rises per cycle, Q falls per cycle)] of the bench's energy
     window: a divide-by-two / -16 throughout; the prescaler's cycles by the MC level they run at (the
     plan of cedar.char.divn: MC changes a quarter period after a rising edge, in effect from the next)."""
@@ -70,31 +138,93 @@ def modes(cell):
     return [(n1 / n, {"MC": 1}, 1 / 3, 1 / 3), ((n - n1) / n, {"MC": 0}, 1 / 2, 1 / 2)]
 
 
-def implied(lib, cell, corner):
-    _, slew, cload = bench(cell, corner)
-    return P.implied_energy_fj(lib, cell, freq(cell), slew, cload, modes(cell))["total_fJ"]
+def implied(lib, cell, corner, b=None):
+    b = b or bench(cell, corner)
+    return P.energy_per_cycle_fj(lib, cell, freq(cell), b["clocks"], b["loads"], b["modes"])["total_fJ"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("cell", MEETS)
 def test_liberty_energy_equals_the_simulated_one(cell, corner):
-    sim = bench(cell, corner)[0]
-    got = implied(REPO / "views" / "lib" / f"{cell}_{corner}.lib", cell, corner)
-    assert abs(got - sim) <= TOL * sim, (got, sim)
+    b = bench(cell, corner)
+    got = implied(_lib(cell, corner), cell, corner, b)
+    assert abs(got - b["sim"]) <= TOL * b["sim"], (got, b["sim"])
 
 
-def test_clock_pin_power_removed_is_caught_for_that_cell_alone(tmp_path):
-    """Planted: cedar_sabl_div2's CLK internal_power group deleted (tt): its energy falls out of the 5 %,
-    the other cell's file, untouched, stays in."""
-    src = REPO / "views" / "lib" / "cedar_sabl_div2_tt.lib"
+def without_clock_power(text, pins=("CLK",)):
+    """The file's text with every internal_power group of the given input pins deleted."""
+    for pin in pins:
+        a = text.index(f"    pin ({pin}) {{")
+        end = LF.group_end(text, a)
+        while True:
+            i = text.find("      internal_power () {", a, end)
+            if i < 0:
+                break
+            j = LF.group_end(text, i)
+            text = text[:i] + text[j + 2:]
+            end -= j + 2 - i
+    return text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", MEETS)
+def test_clock_pin_power_removed_is_caught_for_that_cell_alone(cell, corner, tmp_path):
+    """Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls
+    out of the 5 %; every other cell, its file untouched, stays in."""
+    src = _lib(cell, corner)
     text = src.read_text()
-    a = text.index("    pin (CLK) {")
-    i = text.index("      internal_power () {", a)
-    j = LF.group_end(text, i)
     bad = tmp_path / src.name
-    bad.write_text(text[:i] + text[j + 2:])
-    assert "internal_power" not in bad.read_text()[bad.read_text().index("    pin (CLK) {"):bad.read_text().index("    pin (Q) {")]
-    sim = bench("cedar_sabl_div2", "tt")[0]
-    assert abs(implied(bad, "cedar_sabl_div2", "tt") - sim) > TOL * sim
-    sim2 = bench("cedar_tspc_div2", "tt")[0]
-    assert abs(implied(REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib", "cedar_tspc_div2", "tt") - sim2) <= TOL * sim2
+    pins = CLOCKS.get(cell, ["CLK"])
+    bad.write_text(without_clock_power(text, pins))
+    t = bad.read_text()
+    assert text.count("internal_power ()") > t.count("internal_power ()")
+    for pin in pins:
+        assert "internal_power" not in t[t.index(f"    pin ({pin}) {{"):LF.group_end(t, t.index(f"    pin ({pin}) {{"))]
+    b = bench(cell, corner)
+    assert abs(implied(bad, cell, corner, b) - b["sim"]) > TOL * b["sim"]
+    for other in MEETS:
+        if other != cell:
+            b2 = bench(other, corner)
+            assert abs(implied(_lib(other, corner), other, corner, b2) - b2["sim"]) <= TOL * b2["sim"], other
+
+
+def scaled_clock_power(text, pins, k):
+    """The file's text with every value of the given pins' internal_power groups multiplied by k."""
+    for pin in pins:
+        a = text.index(f"    pin ({pin}) {{")
+        end = LF.group_end(text, a)
+        i = a
+        while True:
+            i = text.find("      internal_power () {", i, end)
+            if i < 0:
+                break
+            j = LF.group_end(text, i)
+            grp = re.sub(r'values \(([^;]*)\);', lambda m: "values (" + re.sub(
+                r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", lambda x: LF._fmt(float(x.group(0)) * k), m.group(1)) + ");",
+                text[i:j], flags=re.S)
+            text = text[:i] + grp + text[j:]
+            end += len(grp) - (j - i)
+            i += len(grp)
+    return text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", MEETS)
+def test_gate_just_past_and_just_inside(cell, corner, tmp_path):
+    """The 5 % gate at its edges: the clock pins' internal power scaled so that the implied energy lands
+    at 0.949 / 1.051 of the simulated one (must fail) and at 0.951 / 1.049 (must pass)."""
+    b = bench(cell, corner)
+    src = _lib(cell, corner)
+    text = src.read_text()
+    pins = CLOCKS.get(cell, ["CLK"])
+    whole = implied(src, cell, corner, b)
+    bad = tmp_path / src.name
+    bad.write_text(without_clock_power(text, pins))
+    clock = whole - implied(bad, cell, corner, b)          # what the clock pins carry (fJ)
+    assert clock > 0.1 * b["sim"], (clock, b["sim"])
+    for ratio, ok in ((1 - TOL - 0.001, False), (1 + TOL + 0.001, False), (1 - TOL + 0.001, True), (1 + TOL - 0.001, True)):
+        k = 1 + (ratio * b["sim"] - whole) / clock
+        bad.write_text(scaled_clock_power(text, pins, k))
+        got = implied(bad, cell, corner, b)
+        assert abs(got / b["sim"] - ratio) < 2e-4, (ratio, got / b["sim"])
+        assert bool(abs(got - b["sim"]) <= TOL * b["sim"]) is ok, (ratio, got, b["sim"])

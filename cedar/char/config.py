@@ -16,6 +16,17 @@ CORNERS = {
     "tt": ("mos_tt", 1.20, 27.0),
     "ss": ("mos_ss", 1.08, 125.0),
 }
+# the kit's Liberty of each library corner (a kit cell's pin capacitance where a bench uses that cell)
+KIT_LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
+
+
+def kit_pin_cap_pf(cell, pin, corner):
+    """A kit cell's pin capacitance (pF) from the kit's Liberty of the corner."""
+    from cedar.views import libfile as LF
+    lib = LF.read(KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{KIT_LIBERTY[corner]}.lib")
+    return float(lib.cell(cell).one("pin", pin).get("capacitance"))
+
+
 # the hot fast corner of the minimum-input-frequency search (cedar.char.floor): fastest leakage, so
 # the highest floor of a dynamic cell; no Liberty is written for it
 HOT_FAST = {"ff_hot": ("mos_ff", 1.32, 125.0)}

@@ -22,6 +22,7 @@ the dual-rail bench's 20 ps) at every frequency, so only the flat parts lengthen
     python -m cedar.char.floor --cells cedar_tspc_div2 --corners ss      one search per cell and corner
     python -m cedar.char.floor --summary                                  build/char/floor/*.json ->
                                                                           reports/floor.json
+    python -m cedar.char.floor --cells C --corners K --reference-only     the reference point alone
 Writes build/char/floor/<cell>_<corner>.json (and its run folder beside it).
 """
 from __future__ import annotations
@@ -136,8 +137,9 @@ def _deck(cell, corner, wd):
     return deck, an
 
 
-def measure(cell, corner, log=print, workdir=None):
-    """The two searches of the module docstring for one cell and corner; returns the result dict."""
+def measure(cell, corner, log=print, workdir=None, reference_only=False):
+    """The two searches of the module docstring for one cell and corner; returns the result dict.
+    reference_only: the reference point alone (its energy and waveform, wd/reference.dat)."""
     if cell not in CELLS:
         raise ValueError(f"unknown cell {cell!r}: the floor search covers {', '.join(CELLS)}")
     C.corner(corner)
@@ -201,7 +203,10 @@ def measure(cell, corner, log=print, workdir=None):
                         lost = (f"UNFINISHED: ngspice stopped (time step too small) with every retry; counted as "
                                 f"failing, so the figure errs high")
             r = an(dat, f) if lost is None else dict(pass_=False, reason=lost, energy_fJ=None)
-            Path(dat).unlink()
+            if f == f_ref:      # kept: the energy reference of tests/test_libpower.py (its clock slew at the pin)
+                Path(dat).replace(wd / "reference.dat")
+            else:
+                Path(dat).unlink()
             points[f] = dict(f=f, **r)
             log(f"[{tag}] f={f / 1e6:10.4f} MHz {'divides' if r['pass_'] else 'FAILS  '} "
                 f"E={r['energy_fJ'] if r['energy_fJ'] is None else round(r['energy_fJ'], 2)} fJ "
@@ -212,6 +217,9 @@ def measure(cell, corner, log=print, workdir=None):
     if not ref["pass_"]:
         raise RuntimeError(f"[{tag}] does not divide at its reference frequency {f_ref / 1e6:g} MHz: {ref['reason']}")
     e_ref = ref["energy_fJ"]
+    if reference_only:
+        return dict(cell=cell, corner=corner, model=list(C.corner(corner)), bench=kind, f_ref_hz=f_ref,
+                    energy_ref_fJ=e_ref, edge_s=CLOCK[kind][3], reference_dat=str(wd / "reference.dat"))
 
     def divides(f):
         return {"pass": run(f)["pass_"]}
@@ -382,6 +390,8 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=list(CELLS))
     ap.add_argument("--corners", nargs="*", default=CORNERS)
     ap.add_argument("--summary", action="store_true")
+    ap.add_argument("--reference-only", action="store_true",
+                    help="the reference point alone: <cell>_<corner>_ref.json (the energy check's bench)")
     a = ap.parse_args(argv)
     if a.summary:
         summary()
@@ -396,7 +406,11 @@ def main(argv=None):
             raise SystemExit(str(e))
     for cell in a.cells:
         for corner in a.corners:
-            write(measure(cell, corner))
+            if a.reference_only:
+                name = f"{cell}_{corner}_ref"
+                write(measure(cell, corner, workdir=OUT / name, reference_only=True), OUT / f"{name}.json")
+            else:
+                write(measure(cell, corner))
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ from pathlib import Path
 from cedar.sim import ngspice, wave
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
+from cedar.char import dpa as _dpa
 
 GEN = "cedar_clkgen3"
 PHASES = ["PRE_B", "EVAL", "DIS", "DIS_B"]
@@ -220,6 +221,7 @@ GEN_ARCS = {
     "PRE_B": dict(sense=None, function=None, rise="r", fall="r"),
 }
 GEN_TEMPLATE = "cedar_delay_3x3_gen"   # CLK slew x phase load (DUALRAIL_LOADS)
+GEN_POWER_TEMPLATE = "cedar_power_3x3_gen"
 GEN_CHECK_CYC = 7                 # cycles of a period / pulse-width run (the phase check skips the first 2)
 GEN_PULSE_OTHER_NS = T_TAB_NS / 2  # the other half of the cycle while one pulse width is bisected
 GEN_LIMIT_LO_NS = 0.2             # period / pulse-width bracket: the lower end must fail
@@ -229,8 +231,7 @@ def gen_phase_ok(b, d, th_ns, tl_ns):
     """The generator's valid range: every cycle after the first two gives PRE -> EVAL -> DIS in order, each
     phase at full swing, no two overlapping (10 % points), DIS_B clear of EVAL (cedar.char.dpa.phase_check,
     the criterion of the datasheet's valid frequency range)."""
-    from cedar.char import dpa
-    return bool(dpa.phase_check(d, b.vdd, (th_ns + tl_ns) * 1e-9)[0])
+    return bool(_dpa.phase_check(d, b.vdd, (th_ns + tl_ns) * 1e-9)[0])
 
 
 # what is bisected -> (CLK high, CLK low) of a run at value x
@@ -308,8 +309,52 @@ def characterise_clkgen(b: DBench, slews=LB.SLEWS, loads=DUALRAIL_LOADS):
     cf = float(np.mean([c[1] for c in caps]))
     lk, settle = _static_leak(b)
     lh, ll = lk["CLK"], lk["!CLK"]
+    leak = 0.5 * (lh + ll)
     return dict(kind="clkgen", tab=tab, caps={"CLK": (cr, cf)}, leak_when=[("CLK", lh), ("!CLK", ll)],
-                leak=0.5 * (lh + ll), leak_settle=settle, slews=list(slews), loads=list(loads), limits=gen_limits(b))
+                leak=leak, leak_settle=settle, slews=list(slews), loads=list(loads), limits=gen_limits(b),
+                power=gen_power(b, data, slews, loads, leak))
+
+
+def _supply_energy(d, vdd, t0, t1):
+    """Energy drawn from the cell's own supply (VDUT) between t0 and t1 (s), J."""
+    return vdd * wave.integrate(d["time"], -d["i(vdut)"], t0, t1)
+
+
+def gen_power(b, data, slews, loads, leak):
+    """Internal power of the generator from its table runs (every phase on the same load L, CLK slew s,
+    period T_TAB_NS): per input cycle (the cycles after the first), the supply energy E(s, L) less
+    C VDD^2 per rising phase (four per cycle) and leakage x period is the internal energy I(s, L).
+    The CLK pin carries I(s, first load), split between its rising and falling edge as the supply energy
+    of the half periods after them; what more load adds, I(s, L) - I(s, first load), is the phases'
+    (output internal power, related to CLK): a quarter per phase (the runs load all four at once), half
+    on its rising and half on its falling edge.  Returns {"clk": (rise pJ[s], fall pJ[s]),
+    "phase": pJ[s, L] per phase edge}."""
+    np = _np()
+    vdd, P = b.vdd, T_TAB_NS * 1e-9
+    internal = np.zeros((len(slews), len(loads)))
+    frac_rise = np.zeros(len(slews))
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            d = data[f"tab_{i}_{j}"]
+            er, ef = _edges(d, "v(clk)", vdd, True), _edges(d, "v(clk)", vdd, False)
+            n = len(er) - 2                              # cycles er[1] .. er[-1]
+            e = _supply_energy(d, vdd, er[1], er[-1])
+            for p in PHASES:
+                rises = _edges(d, f"v({p.lower()})", vdd, True)
+                k = int(np.sum((rises >= er[1]) & (rises < er[-1])))
+                if k != n:
+                    raise RuntimeError(f"{b.tag}: {p} rises {k} times in {n} cycles (slew {s}, load {c}); {b.wd}/table")
+            internal[i, j] = e / n - len(PHASES) * c * 1e-12 * vdd ** 2 - leak * P
+            if j == 0:
+                e_r = sum(_supply_energy(d, vdd, er[k], ef[ef > er[k]][0]) for k in range(1, len(er) - 1))
+                frac_rise[i] = e_r / e
+    if (internal[:, 0] <= 0).any():
+        raise RuntimeError(f"{b.tag}: no internal energy left at the first load: {internal[:, 0]}")
+    clk = (internal[:, 0] * frac_rise * 1e12, internal[:, 0] * (1 - frac_rise) * 1e12)
+    phase = (internal - internal[:, :1]) / (2 * len(PHASES)) * 1e12
+    b.log(f"[{b.tag}] CLK pin power: rise {clk[0][0] * 1e3:.1f} fJ, fall {clk[1][0] * 1e3:.1f} fJ at slew {slews[0]} ns; "
+          f"per phase edge {phase[0, -1] * 1e3:+.2f} fJ at {loads[-1]} pF")
+    return {"clk": clk, "phase": phase}
 
 
 def body_clkgen(r):
@@ -323,13 +368,20 @@ def body_clkgen(r):
           "      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
           "        rise_constraint (scalar) {", f'          values ("{LF._fmt(lim["mpw_high"][0])}");', "        }",
           "        fall_constraint (scalar) {", f'          values ("{LF._fmt(lim["mpw_low"][0])}");', "        }",
-          "      }", "    }"]
+          "      }"]
+    rise, fall = r["power"]["clk"]
+    Lx += ["      internal_power () {"] + LF._table("rise_power", "cedar_power_3", rise, ind="        ")
+    Lx += LF._table("fall_power", "cedar_power_3", fall, ind="        ") + ["      }", "    }"]
     for p in PHASES:
         a = GEN_ARCS[p]
         Lx += [f"    pin ({p}) {{", "      direction : output;"]
         if a["function"]:
             Lx.append(f'      function : "{a["function"]}";')
         Lx.append(f"      max_capacitance : {LF._fmt(r['loads'][-1])};")
+        Lx += ["      internal_power () {", '        related_pin : "CLK";']
+        for k in ("rise_power", "fall_power"):
+            Lx += LF._table(k, GEN_POWER_TEMPLATE, r["power"]["phase"], ind="        ")
+        Lx.append("      }")
         if a["sense"]:
             Lx += ["      timing () {", '        related_pin : "CLK";', f"        timing_sense : {a['sense']};"]
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -372,7 +424,12 @@ def desc_clkgen(r):
             f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF on every phase the phases",
             "overlap at any period (10 ns, tt: PRE_B still low into EVAL and into the next DIS, short of full",
             "swing), so that load is outside the generator's range.",
-            "Not modelled: internal power, phase-to-phase gaps (they are not Liberty arcs)."]
+            "Internal power (pJ per edge): from the table runs, per input cycle after the first, the generator's",
+            "supply energy - C VDD^2 per rising phase (four per cycle) - leakage x period.  At the first load it is",
+            "the CLK pin's (1 x 3 over the CLK slew), split between its rising and falling edge as the supply",
+            "energy of the half periods after them; what more load adds is the phases' (related to CLK, 3 x 3):",
+            "a quarter per phase, the runs loading all four at once, half on each of its edges.",
+            "Not modelled: phase-to-phase gaps (they are not Liberty arcs)."]
 
 
 # ------------------------------------------------------------------------------- dual-rail cells
@@ -548,6 +605,11 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
 
 
 INV_LOADS = DUALRAIL_LOADS
+INV_POWER_TEMPLATE = "cedar_power_1x3"     # output internal power over the load (the phase slew is fixed)
+# the gates' power runs: at the frequency of the datasheet's supply-charge bench (cedar.char.dpa.FREQ; a
+# CRTDPL gate's energy per cycle grows at lower frequencies: its equalised rails drift for nanoseconds)
+POWER_PERIOD_NS = 1e9 / _dpa.FREQ
+POWER_NCYC = 10
 
 
 def characterise_inv(b: DBench, loads=INV_LOADS):
@@ -596,7 +658,60 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
     for p in b.spec["data"]:
         max_tr[p] = LB.SLEWS[-1]
     return dict(kind="inv", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
-                leak_settle=settle, loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern)
+                leak_settle=settle, loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern,
+                power=inv_power(b, b.run(_dut_runs(b, loads, POWER_NCYC, P=POWER_PERIOD_NS, tag="power"), "power"),
+                                loads, 0.5 * (le + lp)))
+
+
+def inv_power(b, data, loads, leak, P_ns=POWER_PERIOD_NS):
+    """Internal power of a dual-rail gate from its power runs (generator-driven phases, data 1,0,1,...,
+    every output on the same load L, period P_ns: the datasheet's supply-charge bench's): per input cycle (the cycles after the first), the
+    cell's supply energy less C VDD^2 per rising output (the 50 % crossings per cycle at the lightest load:
+    the gate's own events; a heavily loaded CRTDPL rail left high can dip through 50 % as the rails
+    equalise, which no logic event makes) and leakage x period is the internal energy I(L).  The phase pins carry I(first load): each phase edge the supply
+    energy drawn from it to the next phase edge at any of the cell's phase pins (a scalar: the generator
+    sets the phase slew).  What more load adds, I(L) - I(first load), is the outputs', shared equally
+    by the output edges of a cycle.  Returns {"phase": {(pin, rising): pJ}, "edge": pJ[L] per output
+    edge, "edges": {(output, rising): per cycle}}."""
+    np = _np()
+    vdd, P = b.vdd, P_ns * 1e-9
+    internal, counts = [], None
+    for j, c in enumerate(loads):
+        d = data[f"power_{j}"]
+        er = _edges(d, "v(clk)", vdd, True)
+        a, z, n = er[1], er[-1], len(er) - 2
+        got = {}
+        for o in b.spec["outs"]:
+            for rising in (True, False):
+                x = _edges(d, f"v({o.lower()})", vdd, rising)
+                got[(o, rising)] = int(np.sum((x >= a) & (x < z))) / n
+        if counts is None:       # the gate's own events, at the lightest load (see the docstring)
+            counts = got
+        elif got != counts:
+            b.log(f"[{b.tag}] power run at {c} pF: output 50 % crossings per cycle {got} (counted as at {loads[0]} pF)")
+        rises = sum(v for (o, r), v in got.items() if r)
+        internal.append(_supply_energy(d, vdd, a, z) / n - rises * c * 1e-12 * vdd ** 2 - leak * P)
+        if j == 0:
+            ev = sorted((float(t), p, r) for p in b.phase_pins() for r in (True, False)
+                        for t in _edges(d, f"v({p.lower()})", vdd, r))
+            share, tot = {}, 0.0
+            for (t0, p, r), (t1, _, _) in zip(ev, ev[1:]):
+                if a <= t0 < z:
+                    e = _supply_energy(d, vdd, t0, t1)
+                    share[(p, r)] = share.get((p, r), 0.0) + e
+                    tot += e
+            if set(share) != {(p, r) for p in b.phase_pins() for r in (True, False)}:
+                raise RuntimeError(f"{b.tag}: phase edges seen {sorted(share)}; {b.wd}/power")
+    internal = np.array(internal)
+    if internal[0] <= 0:
+        raise RuntimeError(f"{b.tag}: no internal energy left at the first load ({internal[0] * 1e15:.2f} fJ)")
+    per_cycle_edges = sum(counts.values())
+    phase = {k: internal[0] * v / tot * 1e12 for k, v in share.items()}
+    edge = (internal - internal[0]) / per_cycle_edges * 1e12
+    desc = ", ".join(f"{p} {('rise' if r else 'fall')} {e * 1e3:.2f}" for (p, r), e in sorted(phase.items()))
+    b.log(f"[{b.tag}] phase pin power {desc} fJ; "
+          f"output edges per cycle {per_cycle_edges:g}, {edge[-1] * 1e3:+.2f} fJ each at {loads[-1]} pF")
+    return {"phase": phase, "edge": edge, "edges": counts}
 
 
 def _ff_check(b, d, P, outs=("q", "q_b")):
@@ -767,6 +882,12 @@ def body_inv(cell, r):
                f"      max_transition : {LF._fmt(r['max_tr'][p])};"]
         if p not in PIN_PHASE:       # stable from before EVAL rises to after it falls
             Lx += LC.groups("EVAL", ("rising", "falling"), r["constr"], n, 1, swap=p.endswith("_B"))
+        else:
+            pw = r["power"]["phase"]
+            Lx += ["      internal_power () {"]
+            for k, rising in (("rise_power", True), ("fall_power", False)):
+                Lx += [f"        {k} (scalar) {{", f'          values ("{LF._fmt(pw[(p, rising)])}");', "        }"]
+            Lx.append("      }")
         Lx.append("    }")
     for o in ("Y", "Y_B"):
         f = "!A" if o == "Y" else "A"
@@ -781,6 +902,9 @@ def body_inv(cell, r):
             for k in (f"cell_{edge}", f"{edge}_transition"):
                 Lx += LF._table(k, "cedar_delay_1x3", tabs[k])
             Lx.append("      }")
+        for pin, rising_in, edge in INV_ARCS[cell]:
+            Lx += ["      internal_power () {", f'        related_pin : "{pin}";']
+            Lx += LF._table(f"{edge}_power", INV_POWER_TEMPLATE, r["power"]["edge"], ind="        ") + ["      }"]
         Lx.append("    }")
     return Lx
 
@@ -852,7 +976,15 @@ def desc_dut(cell, r):
               f"hold fall {v('hold_fall')} ns."]
         d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF the pre-charge pulse (width",
               "fixed by the generator) leaves the outputs near VDD/2 before evaluation (simulated, tt and ss).",
-              "Not modelled: internal power."]
+              f"Internal power (pJ per edge): power runs as the table runs but at {1e3 / POWER_PERIOD_NS:g} MHz (the datasheet's",
+              f"supply-charge bench; {POWER_NCYC} cycles): per input cycle after the first, the cell's supply energy",
+              "- C VDD^2 per rising output (50 % crossings per cycle at the first load: " + ", ".join(
+                  f"{o} {'rise' if rr else 'fall'} {v:g}" for (o, rr), v in sorted(r["power"]["edges"].items())) + ")",
+              "- leakage x period.  At the first load it is the phase pins' (scalar: the generator sets their slew):",
+              "each phase edge carries the supply energy from it to the next phase edge at any of the cell's phase pins.",
+              "What more load adds is the outputs': shared equally by the output edges of a cycle, on each arc's",
+              "launching phase pin (1 x 3 over the load).  Not modelled: internal power of A / A_B (they change in",
+              "the discharge phase; how much the supply energy varies with the data is the datasheet's NED)."]
     else:
         div = "div2" in cell
         d += ["Modelled: the evaluate clock EVAL as clocked_on \"!EVAL\": the cell triggers on the FALLING EVAL",
@@ -885,7 +1017,8 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
         r = characterise_clkgen(b)
         r["body"], desc = body_clkgen(r), desc_clkgen(r)
         hdr = ["Modelled: CLK a clock pin with min_period and min_pulse_width; CLK -> PRE_B/EVAL/DIS/DIS_B arcs",
-               "(3 x 3 NLDM, both edges of each phase), CLK pin capacitance, leakage (CLK high, low, mean).",
+               "(3 x 3 NLDM, both edges of each phase), CLK pin capacitance, internal power of CLK and the phases,",
+               "leakage (CLK high, low, mean).",
                "Functions of CLK alone for EVAL, DIS, DIS_B (see above for what they miss); none for PRE_B."]
     elif kind == "inv":
         r = characterise_inv(b)
@@ -909,10 +1042,16 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     if kind == "clkgen":
         tmpl = [f"  lu_table_template ({GEN_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;", f"    index_1 ({LF._row(r['slews'])});",
+                f"    index_2 ({LF._row(r['loads'])});", "  }",
+                f"  power_lut_template ({GEN_POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+                "    variable_2 : total_output_net_capacitance;", f"    index_1 ({LF._row(r['slews'])});",
                 f"    index_2 ({LF._row(r['loads'])});", "  }"]
     else:
         tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
                 f"    index_1 ({LF._row(r['loads'])});", "  }"]
+        if kind == "inv":
+            tmpl += [f"  power_lut_template ({INV_POWER_TEMPLATE}) {{", "    variable_1 : total_output_net_capacitance;",
+                     f"    index_1 ({LF._row(r['loads'])});", "  }"]
     text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)
     text = text.replace("python -m cedar.views.liberty " + cell, "python -m cedar.views.liberty_dualrail " + cell)
     LF.write_if_changed(path, text)

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from cedar.char import config as C
 from cedar.char import divn as DIVN
 from cedar.sim import wave
 
@@ -22,7 +23,8 @@ SETUP_RES_NS = 0.002       # setup / hold bisection resolution (linear; the cons
 COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (evaluate phase)
 
 SPECS = {
-    "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0),
+    # mod, clkpow_ns, tmax_ns: the CLK-pin power run (_clock_power) of the flip-flop wired as a divide-by-two
+    "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0, mod=2, mc=None, clkpow_ns=1.0, tmax_ns=0.002),
     # clkpow_ns: clock period of the CLK-pin power runs (the frequency the datasheet states its energy at)
     "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True,
                              clkpow_ns=1.0),
@@ -270,6 +272,7 @@ def char_dff(b):
     wins = [(LB.TD_NS + k * T + 1.5 * half - tr, LB.TD_NS + k * T + 1.5 * half + 0.4 * half, bits[k + 1] == 1)
             for k in range(ncyc - 1) if bits[k + 1] != bits[k]]
     r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
+    r["clkpow"] = _clock_power(b, r, lambda mc_: "\n".join([DFF_FEEDBACK, _q_load()]))
 
     # setup / hold tables: 9 edges E0..E8 of CONSTR_HALF_NS phases, four tests in one run, one run per
     # (D slew, CLK slew) of the 3 x 3 table; every (test, D slew, CLK slew) bisected on its own
@@ -335,7 +338,7 @@ def _q_pin(r, function):
 
 def body_dff(r):
     B = ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
-    B += _clk_pin(r)
+    B += _clk_pin(r, _clk_power_groups(r["clkpow"]))
     n = len(LB.SLEWS)
     B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], LC.groups("CLK", ("rising", "rising"), r["constr"], n, n))
     B += _q_pin(r, "IQ")
@@ -363,6 +366,12 @@ def desc_dff(b, r):
             "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
             "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
             "CLK / D capacitance: charge from the source over each edge window / VDD.",
+            f"CLK pin internal power: the flip-flop wired as a divide-by-two (D from Q through a kit {DFF_FEEDBACK_CELL} on its",
+            f"own supply, as the datasheet's bench), a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew, {LB.LOADS[0]} pF on Q: over",
+            f"{CLKPOW_OUT_PERIODS} output periods the supply energy - the Q arcs' internal energy and C VDD^2 per rising Q (Q's load",
+            f"with the inverter's input at its kit Liberty capacitance, {C.kit_pin_cap_pf(DFF_FEEDBACK_CELL, 'A', b.corner):.5g} pF) - leakage x time, per input",
+            "cycle, split between the rising and the falling CLK edge as the supply energy of the half periods",
+            "after them (a flip-flop holding its data draws less: no D or Q transition).",
             "Leakage: CLK held high and low (D changing 3 ns after each rising edge; the hold and windows below),",
             "per state (CLK, D, Q), mean of the states seen.",
             *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], CONSTR_RANGE * CONSTR_HALF_NS["tspc_dff"],
@@ -374,7 +383,7 @@ def desc_dff(b, r):
             "rising CLK; for the high pulse width, half of the low phase); pass = Q sampled 0.9 period after",
             f"each rising CLK valid and alternating for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Search: min_period",
             f"passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
-            "Not modelled: no reset; the storage nodes are dynamic (no limit on a stopped clock is stated)."]
+            "Not modelled: no reset; the storage nodes are dynamic (the minimum input frequency is stated above)."]
 
 
 
@@ -511,18 +520,23 @@ def _divn_tables(b, extra, slews=None, loads=None, leak=True):
                 cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
 
 CLKPOW_OUT_PERIODS = 4     # output periods measured in a CLK-pin power run (after 2 to settle)
+# the flip-flop's CLK-pin power run: D from Q through a kit sg13g2_inv_1 on its own supply, the divide-by-two
+# of its datasheet's bench; the inverter's input is part of Q's load (its kit Liberty capacitance)
+DFF_FEEDBACK_CELL = "sg13g2_inv_1"
+DFF_FEEDBACK = f".include sg13g2_stdcell.spice\nVAUX vdd_aux 0 {{vdd}}\nXFB d q vdd_aux vss {DFF_FEEDBACK_CELL}"
 
 
-def _divn_clock_power(b, r, extra_fn):
-    """Internal power of the divider's CLK pin: per CLK slew (index_1) and MC state, a run with a steady
-    clock of period spec['clkpow_ns'] (Q on LOADS[0]); over CLKPOW_OUT_PERIODS output periods, the cell's
-    supply energy minus what the Q arcs already carry (their internal energy at that slew and load, and
-    C VDD^2 per rising Q) minus leakage x time is the CLK pins': per input cycle, split between the rising
-    and falling CLK edge as the supply energy of the half periods after them.  Returns {mc: (rise pJ[],
-    fall pJ[])}, mc None for a divider without MC."""
+def _clock_power(b, r, extra_fn):
+    """Internal power of a divider's CLK pin (the flip-flop's wired as a divide-by-two): per CLK slew
+    (index_1) and MC state, a run with a steady clock of period spec['clkpow_ns'] (Q on LOADS[0]); over
+    CLKPOW_OUT_PERIODS output periods, the cell's supply energy minus what the Q arcs already carry (their
+    internal energy at that slew and Q's load, and C VDD^2 per rising Q; the flip-flop's Q load includes its
+    feedback inverter's input) minus leakage x time is the CLK pin's: per input cycle, split between the rising and falling CLK edge as the supply energy of the half
+    periods after them.  Returns {mc: (rise pJ[], fall pJ[])}, mc None for a cell without MC."""
     vdd, mod, P = b.vdd, b.spec["mod"], b.spec["clkpow_ns"]
     modes = [None] if b.spec["mc"] is None else [1, 0]
-    c0 = LB.LOADS[0] * 1e-12
+    cq = LB.LOADS[0] + (C.kit_pin_cap_pf(DFF_FEEDBACK_CELL, "A", b.corner) if b.spec["kind"] == "tspc_dff" else 0.0)
+    at_q = lambda tab, i: float(np.interp(cq, LB.LOADS, tab[i, :]))      # the Q arcs' energy at Q's load
     out = {}
     for mc in modes:
         m = mod if mc in (None, 1) else 2      # the prescaler divides by 2 with MC low
@@ -543,7 +557,7 @@ def _divn_clock_power(b, r, extra_fn):
                                    f"not a divide-by-{m}; {b.wd}/clkpow_{mc}")
             e_tot = vdd * wave.integrate(t, idd, a, z)
             e_r = sum(vdd * wave.integrate(t, idd, er[k], ef[ef > er[k]][0]) for k in range(warm, warm + M))
-            q_arcs = nr * (r["ipow"]["rise"][i, 0] * 1e-12 + c0 * vdd ** 2) + nf * r["ipow"]["fall"][i, 0] * 1e-12
+            q_arcs = nr * (at_q(r["ipow"]["rise"], i) * 1e-12 + cq * 1e-12 * vdd ** 2) + nf * at_q(r["ipow"]["fall"], i) * 1e-12
             rest = e_tot - q_arcs - r["leak"] * M * P * 1e-9
             if rest <= 0:
                 raise RuntimeError(f"{b.tag}: the Q arcs carry more than the supply energy of the CLK power run "
@@ -556,7 +570,7 @@ def _divn_clock_power(b, r, extra_fn):
 
 
 def _clk_power_groups(cp):
-    """internal_power groups of the CLK pin from _divn_clock_power (one per MC state, with its `when`)."""
+    """internal_power groups of the CLK pin from _clock_power (one per MC state, with its `when`)."""
     L_ = []
     for mc, (rise, fall) in cp.items():
         L_ += ["      internal_power () {"] + ([] if mc is None else [f'        when : "{"" if mc else "!"}MC";'])
@@ -751,7 +765,7 @@ def char_divn(b):
     mc_src = lambda: _src("mc", "mc", mc, [], s0, vdd) if mc is not None else ""
     extra = lambda T_: "\n".join([mc_src(), _q_load()])
     r = _divn_tables(b, extra(T))
-    r["clkpow"] = _divn_clock_power(b, r, lambda mc_: "\n".join(
+    r["clkpow"] = _clock_power(b, r, lambda mc_: "\n".join(
         [_src("mc", "mc", mc_, [], s0, vdd) if mc_ is not None else "", _q_load()]))
     if mc is not None:
         # MC capacitance: MC toggled mid low phase with CLK running (dividing by 3 / 2); window 0.4 half

@@ -169,9 +169,20 @@ changes, and CI requires the regeneration to be the same bytes.  Leakage is read
 for half a period at the cell's minimum input frequency in the specification (`docs/spec.md`: the longest
 the cell in use sits in one state), over the last quarter of that hold, and the quarter before it must
 agree within 5 % or the file header says NOT SETTLED (`cedar/views/libbench.py`, `tests/test_liberty_leak.py`).
-The dividers' CLK pins carry internal power for each edge (and MC state): with the Q arcs' internal power,
-C V^2 of the load and the leakage it adds up to the energy per input cycle of the characterisation bench
-within 5 % (`cedar/views/libpower.py`, `tests/test_libpower.py`).
+Every clock pin carries internal power for each edge (and MC state): the CLK pins of the dividers, of
+cedar_tspc_dff and of cedar_clkgen3, and the phase pins (PRE_B, EVAL, DIS, EQ_B) of the dual-rail gates.
+With the output pins' internal power, C V^2 of the loads and the leakage it adds up to the energy per
+input cycle of each cell's own bench within 5 % at tt and ss (`cedar/views/libpower.py`,
+`tests/test_libpower.py`): the characterisation bench of the dividers (the flip-flop as the divide-by-two
+its floor bench wires it), the generator's phase bench at 200 MHz, the dual-rail gates' supply-charge
+bench at 250 MHz.
+
+What these figures add to CI (job-seconds on 8 loaded cores, 17 Dec 2026): the two floor searches 31 and
+33 s and the flip-flop's two reference points a few seconds (`make char`); in the Liberty regeneration,
+the CLK-pin power runs 270 s per corner for cedar_tspc_div16, 120 s for cedar_presc23 (both MC states),
+17 s for cedar_tspc_dff, the dual-rail gates' 250 MHz power runs 37 s per file, the generator's none (its
+table runs are reused): about 17 job-minutes.  The 16 leakage runs, each state held the specified time,
+take 10.5 job-minutes in all (4-34 s per file, cedar_tspc_div16 186 s per corner).
 
 ## Minimum input frequency (`cedar/char/floor.py`)
 

@@ -19,7 +19,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
-- leakage (Liberty, mean over states): 1.184 nW
+- leakage (Liberty, mean over states): 1.0985 nW
 - min_period (Liberty): 2.342 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.470 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
@@ -58,7 +58,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 527 | 940 |
 
 - pin capacitance: CLK 3.26 fF
-- leakage (Liberty, mean over states): 4.911 nW
+- leakage (Liberty, mean over states): 4.8525 nW
 - min_period (Liberty): 3.818 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 0.768 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).

@@ -42,7 +42,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EQ_B -> Y_B | falling_edge | 730 | – |
 
 - pin capacitance: A 2.72 fF, A_B 3.03 fF, EQ_B 1.84 fF, EVAL 3.88 fF
-- leakage (Liberty, mean over states): 0.46837 nW
+- leakage (Liberty, mean over states): 0.47197 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0408, NSD 0.0189, logic fails 0/80 (details: reports/study.md)

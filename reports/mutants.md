@@ -64,7 +64,22 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
 | `tests/test_liberty_leak.py::test_row_check_catches_a_missing_and_an_extra_name` |  | caught |
-| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone` | Planted: cedar_sabl_div2's CLK internal_power group deleted (tt): its energy falls out of the 5 %, | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_inv-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_inv-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_presc23-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_presc23-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_sabl_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_sabl_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_inv-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_inv-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_dff-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_dff-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div16-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div16-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
 | `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
 | `tests/test_policy.py::test_a_marker_is_caught` | Damaged copy: a test module with a skip marker in a folder of its own is found. | caught |
@@ -149,4 +164,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-143 of 143 damaged copies caught.
+158 of 158 damaged copies caught.
