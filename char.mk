@@ -9,16 +9,20 @@ char: $(CHAR_STAMPS)
 # minimum input frequency of the dynamic cells (cedar.char.floor): one downward search per cell and
 # corner (tt, ss and the hot fast corner ff_hot), one run folder each.  CI narrows the set (.ci/run exports
 # FLOOR_CELLS and FLOOR_CORNERS: two cells at ss); `make report` gathers the full set into reports/floor.json
-FLOOR_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23 cedar_tdpl_div2 cedar_crtdpl_div2
+FLOOR_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23 cedar_tdpl_div2 cedar_crtdpl_div2 \
+               cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3
 FLOOR_CORNERS ?= tt ss ff_hot
 FLOOR_JSON := $(foreach c,$(FLOOR_CELLS),$(foreach k,$(FLOOR_CORNERS),build/char/floor/$(c)_$(k).json))
 floor_corner = $(if $(filter %_ff_hot,$(1)),ff_hot,$(lastword $(subst _, ,$(1))))
 floor_cell = $(patsubst %_$(call floor_corner,$(1)),%,$(1))
-$(FLOOR_JSON): build/char/floor/%.json: $$(call lib_pex,$$(call floor_cell,$$*)_tt) cedar/char/floor.py cedar/char/search.py | $(VENV_OK)
+$(FLOOR_JSON): build/char/floor/%.json: $$(call lib_pex,$$(call floor_cell,$$*)_tt) cedar/char/floor.py cedar/char/search.py \
+  cedar/char/dpa.py $(wildcard tests/cases/floor_*.cir) | $(VENV_OK)
 	@echo "[floor] $(call floor_cell,$*) corner $(call floor_corner,$*) (log $(@:.json=.out))"
 	@mkdir -p $(@D); $(PY) -m cedar.char.floor --cells $(call floor_cell,$*) --corners $(call floor_corner,$*) > $(@:.json=.out) 2>&1 \
 	  || { tail -20 $(@:.json=.out); exit 1; }
 	@tail -1 $(@:.json=.out)
+# the generator's bench loads its phases with the two dual-rail gates
+$(filter build/char/floor/cedar_clkgen3_%,$(FLOOR_JSON)): build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok
 # the flip-flop's energy reference (its reference point alone, both corners: tests/test_libpower.py)
 FLOOR_REF := build/char/floor/cedar_tspc_dff_tt_ref.json build/char/floor/cedar_tspc_dff_ss_ref.json
 $(FLOOR_REF): build/char/floor/%_ref.json: build/cedar_tspc_dff/pex.ok cedar/char/floor.py | $(VENV_OK)

@@ -200,8 +200,8 @@ def sheet(cell):
             md += floor.datasheet_lines(cell)
     else:
         md += ["## Minimum input frequency", "",
-               "Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that",
-               "contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): "
+               "Not searched (cedar.char.floor has no bench for this cell); the specification's minimum input",
+               "frequency for it (docs/spec.md): "
                + ", ".join(f"{k} {spec.text(f'f_min:{cell}:{k}')}" for k in floor.CORNERS) + ".", ""]
     return "\n".join(md) + "\n", missing
 

@@ -166,7 +166,7 @@ def test_liberty_header_states_the_figures(cell, corner):
     head = re.sub(r"\s+", " ", text.split("*/")[0])
     for k in (corner, "ff_hot"):
         r = summary()[cell][k]
-        want = f"{k}: stops dividing {F.describe(r, 'floor_hz')}, energy within"
+        want = f"{k}: {F.fails(cell)} {F.describe(r, 'floor_hz')}, energy within"
         assert want in head, want
         assert f"above {F.describe(r, 'energy_hz')}" in head
     assert f"used at or above {spec.text(f'f_min:{cell}:{corner}')}" in head
@@ -199,3 +199,46 @@ def test_bad_input_stops_with_an_error_naming_it(tmp_path):
     with pytest.raises(SystemExit, match="floor results missing for: cedar_tspc_div2 tt"):
         F.summary(src=tmp_path, dst=tmp_path / "floor.json")
     assert not (tmp_path / "floor.json").exists()
+
+
+def _gate_wave(vdd=1.2, f=1e6, decay=None, swap=False):
+    """A dual-rail gate's bench as cedar.char.floor writes it, drawn ideal: clock edges at (k + 0.25) T,
+    EVAL high from 0.05 T after the rise to the fall, Y = !A and Y_B = A in evaluation (bits 1, 0, ...),
+    both rails high otherwise; 1 uA from the supply.  decay = (cycle, rail, volts): that rail, which
+    should stay high, sags to `volts` late in that cycle's evaluation; swap: Y and Y_B exchanged."""
+    T = 1.0 / f
+    t = np.linspace(0, (F.GATE_WARM + F.GATE_CHECK + 2) * T, 40001)
+    ph = t / T - 0.25
+    k = np.floor(ph)
+    frac = ph - k
+    clk = np.where((frac >= 0) & (frac < 0.5), vdd, 0.0)
+    ev = np.where((frac >= 0.05) & (frac < 0.5), vdd, 0.0)
+    bit = (1 - (k.astype(int) % 2))
+    y = np.where((ev > 0) & (bit == 1), 0.0, vdd)      # Y = !A: low in evaluation when A = 1
+    yb = np.where((ev > 0) & (bit == 0), 0.0, vdd)
+    if decay:
+        c, rail, v = decay
+        late = (k == c) & (frac > 0.3) & (frac < 0.5)
+        if rail == "y":
+            y = np.where(late, v, y)
+        else:
+            yb = np.where(late, v, yb)
+    if swap:
+        y, yb = yb, y
+    return {"time": t, "v(clk)": clk, "v(eval)": ev, "v(y)": y, "v(y_b)": yb, "i(vdut)": np.full_like(t, -1e-6)}
+
+
+def test_gate_check_judges_the_held_rail_late_in_evaluation():
+    """The dual-rail gate bench's check (gate_analyse): an ideal gate passes with its energy per cycle; the
+    rail that should stay high sagging to 0.79 VDD late in one evaluation fails (0.81 VDD passes); the two
+    rails exchanged fail (the sense of Y = !A)."""
+    vdd, f = 1.2, 1e6
+    r = F.gate_analyse(_gate_wave(vdd, f), f, vdd)
+    assert r["pass_"], r
+    assert r["energy_fJ"] == pytest.approx(vdd * 1e-6 / f * 1e15, rel=1e-3)
+    c = F.GATE_WARM + 4                    # an A = 0 cycle: Y is the rail held high
+    assert c % 2 == 1
+    assert not F.gate_analyse(_gate_wave(vdd, f, (c, "y", 0.79 * vdd)), f, vdd)["pass_"]
+    assert F.gate_analyse(_gate_wave(vdd, f, (c, "y", 0.81 * vdd)), f, vdd)["pass_"]
+    assert not F.gate_analyse(_gate_wave(vdd, f, (c + 1, "y_b", 0.79 * vdd)), f, vdd)["pass_"]
+    assert not F.gate_analyse(_gate_wave(vdd, f, swap=True), f, vdd)["pass_"]

@@ -149,3 +149,26 @@ def test_lvs_catches_damage(cell, mutant, signoffs):
     s = signoffs(cell)
     ok, info = s.result(mutant)
     assert not ok and info["messages"], f"{s.notes.get(mutant)} ({s.notes.get('node')}): {info}"
+
+
+def test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering():
+    """cedar.flow.pex numbers nets and devices that kpex could not pair with the schematic by what they
+    connect to: a circuit whose unnamed nets and devices carry other layout ids (as from another kpex
+    run) gives the same netlist; a circuit that differs in one connection of an unnamed net does not."""
+    from cedar.flow.pex import _canonical_unnamed
+    mos = ["sg13_lv_nmos", "w=5e-07", "l=1.3e-07"]
+    pmos = ["sg13_lv_pmos", "w=8e-07", "l=1.3e-07"]
+
+    def circuit(ids, dids, wrong=False):
+        a, b, c = (f"kpex_{i}" for i in ids)
+        devs = [(f"Xkpex{dids[0]}", ["Y", a, "VSS", "VSS", *mos]), (f"Xkpex{dids[1]}", ["Y", b, "VDD", "VDD", *pmos]),
+                (f"Xkpex{dids[2]}", [a, "A", "VSS", "VSS", *mos]), ("XMP1", [b, "A", "VDD", "VDD", *pmos]),
+                (f"Xkpex{dids[3]}", [c, "B" if not wrong else "A", "VSS", "VSS", *mos])]
+        paras = [("C", *sorted((a, "VSS")), ["1e-16"]), ("C", *sorted((b, c)), ["2e-16"]), ("C", *sorted((c, "Y")), ["3e-16"])]
+        devs_, paras_ = _canonical_unnamed(devs, paras)
+        return sorted(devs_), sorted(paras_)
+
+    one = circuit((7, 3, 12), ("_1", "_9", "_4", "_6"))
+    assert circuit((40, 2, 5), ("_8", "_2", "_3", "_5")) == one
+    assert circuit((40, 2, 5), ("_8", "_2", "_3", "_5"), wrong=True) != one
+    assert {n for d in one[0] for n in d[1] if n.startswith("kpex_")} == {"kpex_1", "kpex_2", "kpex_3"}

@@ -14,8 +14,13 @@ per point:
              its energy per input cycle (the cell's own supply) is within ENERGY_TOL of its energy at
              F_REF (above it the cell costs what its datasheet says).
 
+The dual-rail gates alone (cedar_tdpl_inv, cedar_crtdpl_inv) are searched on their supply-charge bench
+(cedar.char.dpa: the extracted generator drives the phases, return-to-zero data, 5 fF loads; here data
+1, 0, 1, ... and PWL sources): the check is their output late in each evaluation (gate_analyse).  The
+generator (static gates) on its datasheet bench with the phase check of its valid range (clkgen_analyse).
+
 The clock is a PWL clock (clock_pwl): the ideal source keeps the edges of the reference bench (EDGE_S;
-the dual-rail bench's 20 ps) at every frequency, so only the flat parts lengthen.  Corners: tt, ss and the hot fast corner ff_hot
+the dual-rail benches' 20 ps) at every frequency, so only the flat parts lengthen.  Corners: tt, ss and the hot fast corner ff_hot
 (mos_ff 1.32 V 125 C, the fastest leakage: the highest floor).  A floor below F_CAP is reported as
 "below F_CAP" (floor_hz None, still_passing_hz F_CAP), never as a number the search did not find.
 
@@ -37,10 +42,12 @@ from cedar import spec
 from cedar.sim import ngspice, wave
 from cedar.views.libbench import TMAX_DETUNE
 
+import numpy as np
+
 from . import analyse as A
 from . import bench as B
 from . import config as C
-from . import divn, dualrail_ff, search
+from . import divn, dpa, dualrail_ff, search
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = C.BUILD / "char" / "floor"
@@ -65,10 +72,18 @@ DETUNE = TMAX_DETUNE
 # ("unfinished"); at the reference frequency it stops the search with the error
 RETRIES = [("trtol=1", 1.0), (None, 3.0), ("trtol=1", 3.0)]
 DR_CHECK = 16           # cycles checked after the warm-up (cedar.char.dualrail_ff)
+GATE_WARM, GATE_CHECK = 3, 16   # the dual-rail gate / generator benches: cycles skipped, cycles checked
+GATE_PTS = 200          # their time steps per period at least
+GATE_LOAD = "5f"        # the gate's Y and Y_B load (the datasheet's supply-charge bench)
+DATA_EDGE_S = 20e-12    # the gate bench's data edges
 
 # the clock source of each bench: (source name, node, first rising edge in periods, edge s)
 CLOCK = {"div2": ("VIN", "clkin", 0.5, EDGE_S), "divn": ("VIN", "clkin", 0.5, EDGE_S),
-         "dualrail": ("VCLK", "clk", 0.25, 20e-12)}
+         "dualrail": ("VCLK", "clk", 0.25, 20e-12), "gate": ("VCLK", "clk", 0.25, 20e-12),
+         "clkgen": ("VCLK", "clk", 0.25, 20e-12)}
+# what a cell does below its floor, per bench
+FAILS = {"div2": "stops dividing", "divn": "stops dividing", "dualrail": "stops dividing",
+         "gate": "evaluates wrongly", "clkgen": "gives invalid phases"}
 LADDER = 10.0           # ratio of the flat PWL points placed before each clock edge (clock_pwl)
 
 # cell -> (bench, reference frequency): the divide-by-two and divide-by-N cells at 1 GHz (the
@@ -81,7 +96,42 @@ CELLS = {
     "cedar_presc23": ("divn", 0.5e9),
     "cedar_tdpl_div2": ("dualrail", dualrail_ff.ENERGY_F),
     "cedar_crtdpl_div2": ("dualrail", dualrail_ff.ENERGY_F),
+    # the dual-rail gates alone, at their supply-charge bench's frequency; the generator (static CMOS: its
+    # search says how low it still gives valid phases) at 200 MHz, inside its range at every corner
+    "cedar_tdpl_inv": ("gate", dpa.FREQ),
+    "cedar_crtdpl_inv": ("gate", dpa.FREQ),
+    "cedar_clkgen3": ("clkgen", 2e8),
 }
+
+
+def fails(cell):
+    """What the cell does below its floor (the datasheet's and the Liberty header's words)."""
+    return FAILS[CELLS[cell][0]]
+
+
+def _ladder_pwl(edges, tmax, tr):
+    """PWL text of a source with the given edges [(time, from level, to level)], each linear over tr,
+    with flat points before each edge at tmax, tmax / LADDER, ... down to LADDER x tr (clock_pwl)."""
+    ladder = []
+    d = tmax
+    while d > LADDER * tr:
+        ladder.append(d)
+        d /= LADDER
+    pts = [(0.0, edges[0][1])]
+    for te, lo, hi in edges:
+        pts += [(te - x, lo) for x in ladder if te - x > pts[-1][0]]
+        pts += [(te, lo), (te + tr, hi)]
+    return " ".join(f"{t:.12g} {v:g}" for t, v in pts)
+
+
+def data_pwl(f, ncyc, vdd, tmax, bar):
+    """The gate bench's A (bar False) or A_B (bar True) as a PWL with a ladder before each edge: high from
+    dpa.TON to dpa.TOFF of the period in the cycles whose bit is 1 (A) / 0 (A_B), bits 1, 0, 1, 0 ..."""
+    T, first = 1.0 / f, CLOCK["gate"][2]
+    edges = []
+    for k in range(int(bar), ncyc + 1, 2):
+        edges += [((k + first + dpa.TON) * T, 0.0, vdd), ((k + first + dpa.TOFF) * T, vdd, 0.0)]
+    return _ladder_pwl(edges, tmax, DATA_EDGE_S)
 
 
 def clock_pwl(kind, f, ncyc, vdd, tmax):
@@ -92,17 +142,8 @@ def clock_pwl(kind, f, ncyc, vdd, tmax):
     too small" (cedar_tspc_div16 tt at 30.5 kHz, a rising edge after 165 ns steps, whatever the retry)."""
     _, _, first, tr = CLOCK[kind]
     T = 1.0 / f
-    ladder = []
-    d = tmax
-    while d > LADDER * tr:
-        ladder.append(d)
-        d /= LADDER
-    pts = [(0.0, 0.0)]
-    for k in range(ncyc + 1):
-        for te, lo, hi in (((k + first) * T, 0.0, vdd), ((k + first) * T + 0.5 * T, vdd, 0.0)):
-            pts += [(te - x, lo) for x in ladder if te - x > pts[-1][0]]
-            pts += [(te, lo), (te + tr, hi)]
-    return " ".join(f"{t:.12g} {v:g}" for t, v in pts)
+    edges = [e for k in range(ncyc + 1) for e in (((k + first) * T, 0.0, vdd), ((k + first) * T + 0.5 * T, vdd, 0.0))]
+    return _ladder_pwl(edges, tmax, tr)
 
 
 def _deck(cell, corner, wd):
@@ -124,7 +165,7 @@ def _deck(cell, corner, wd):
         def an(dat, f):
             r = divn.analyse(cell, dat, f, vdd, DIVN_SEG)
             return dict(pass_=r["pass"], reason=r["reason"], energy_fJ=r.get("energy_fJ"))
-    else:
+    elif kind == "dualrail":
         deck = dualrail_ff.render(cell, corner, "extracted", [f_ref], wd, check=DR_CHECK)
         # the sweep bench linearizes at period/PTS: at kHz that step would miss the supply spikes of the
         # edges, so the floor search keeps ngspice's own time points
@@ -134,7 +175,92 @@ def _deck(cell, corner, wd):
             r = dualrail_ff.analyse(wave.load(dat), f, vdd, DR_CHECK)
             return dict(pass_=r["ok"], reason=str(r["first_fail"] or ""), energy_fJ=r["E_ff_fJ"],
                         generator_fJ=r["E_gen_fJ"])
+    elif kind == "gate":
+        deck = _gate_deck(cell, corner, f_ref, wd)
+
+        def an(dat, f):
+            return gate_analyse(wave.load(dat), f, vdd)
+    else:
+        deck = _clkgen_deck(corner, f_ref, wd)
+
+        def an(dat, f):
+            return clkgen_analyse(wave.load(dat), f, vdd)
     return deck, an
+
+
+def _render(template, corner, f_ref, wd, subs):
+    moslib, vdd, temp = C.corner(corner)
+    base = {"@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}", "@TEMP@": f"{temp:g}",
+            "@GEN_NETLIST@": str(dpa.netlist(dpa.GEN, "extracted").resolve()), "@CPHI@": dpa.CPHI,
+            "@NCYC@": str(GATE_WARM + GATE_CHECK + 2), "@PTS@": f"{GATE_PTS * DETUNE:.6g}",
+            "@FREQS@": search.tok(f_ref), "@OUTDIR@": str(wd), **subs}
+    t = (C.CASES / template).read_text()
+    for k, v in base.items():
+        t = t.replace(k, v)
+    if "@" in "".join(l for l in t.splitlines() if not l.startswith("*")):
+        raise RuntimeError(f"{template}: unreplaced placeholder")
+    return t
+
+
+def _inst(name, cell, pins):
+    nl = dpa.netlist(cell, "extracted").resolve()
+    return nl, f"{name} " + " ".join(pins[p] for p in dpa.ports(nl, cell)) + f" {cell}"
+
+
+def _gate_deck(cell, corner, f_ref, wd):
+    pins = dict(dpa.DUT_PINS[cell])
+    nl, inst = _inst("XDUT", cell, pins)
+    return _render("floor_dualrail_gate.cir", corner, f_ref, wd,
+                   {"@CELL@": cell, "@DUT_NETLIST@": str(nl), "@DUT_INST@": inst, "@TON@": f"{dpa.TON:g}",
+                    "@TOFF@": f"{dpa.TOFF:g}", "@CY@": GATE_LOAD})
+
+
+def _clkgen_deck(corner, f_ref, wd):
+    subs = {}
+    for tag, cell, sfx in (("TDPL", "cedar_tdpl_inv", "1"), ("CRTDPL", "cedar_crtdpl_inv", "2")):
+        pins = {**dpa.DUT_PINS[cell], "A": "vss", "A_B": "vss", "Y": "yt" + sfx, "Y_B": "ytb" + sfx}
+        nl, inst = _inst("X" + tag[0] + sfx, cell, pins)
+        subs[f"@{tag}_NETLIST@"], subs[f"@{tag}_INST@"] = str(nl), inst
+    return _render("floor_clkgen.cir", corner, f_ref, wd, subs)
+
+
+def _cycle_energy_fj(w, f, vdd, supply):
+    """Energy per input cycle drawn from `supply` over the checked cycles (CLK rise to CLK rise)."""
+    er = wave.crossings(w["time"], w["v(clk)"], 0.5 * vdd, True)
+    a, z = er[GATE_WARM], er[GATE_WARM + GATE_CHECK]
+    return vdd * wave.integrate(w["time"], -w[supply], a, z) / GATE_CHECK * 1e15
+
+
+def gate_analyse(w, f, vdd):
+    """The dual-rail gate bench: in each checked cycle, Y = !A and Y_B = A at valid levels (below 20 % /
+    above 80 % VDD) at dpa.SAMPLE of that cycle's EVAL-high interval (late in evaluation, where a rail held
+    by its charge has leaked longest); energy per cycle from the gate's own supply."""
+    t = w["time"]
+    er = wave.crossings(t, w["v(clk)"], 0.5 * vdd, True)
+    if len(er) < GATE_WARM + GATE_CHECK + 1:
+        return dict(pass_=False, reason=f"{len(er)} clock edges", energy_fJ=None)
+    ev = dpa.intervals(t, w["v(eval)"] > 0.5 * vdd)
+    for k in range(GATE_WARM, GATE_WARM + GATE_CHECK):
+        iv = [(a, b) for a, b in ev if er[k] <= a < er[k + 1]]
+        if not iv:
+            return dict(pass_=False, reason=f"cycle {k}: no evaluation", energy_fJ=None)
+        ts = iv[0][0] + dpa.SAMPLE * (iv[0][1] - iv[0][0])
+        y, yb = (float(np.interp(ts, t, w[n])) for n in ("v(y)", "v(y_b)"))
+        bit = 1 - k % 2                       # bits 1, 0, 1, 0 ... from cycle 0
+        hi, lo = (yb, y) if bit else (y, yb)  # Y = !A
+        if not (hi > C.HIGH_FRAC * vdd and lo < C.LOW_FRAC * vdd):
+            return dict(pass_=False, reason=f"cycle {k} (A={bit}): Y {y:.3f} V, Y_B {yb:.3f} V late in evaluation",
+                        energy_fJ=_cycle_energy_fj(w, f, vdd, "i(vdut)"))
+    return dict(pass_=True, reason="", energy_fJ=_cycle_energy_fj(w, f, vdd, "i(vdut)"))
+
+
+def clkgen_analyse(w, f, vdd):
+    """The generator bench: the phase check of its datasheet (cedar.char.dpa.phase_check) over the run;
+    energy per cycle from the generator's supply."""
+    ok, rows = dpa.phase_check(w, vdd, 1.0 / f)
+    bad = [r for r in rows if not r["ok"]]
+    reason = "" if ok else (f"{len(bad)} of {len(rows)} cycles invalid" if rows else "no complete cycle")
+    return dict(pass_=bool(ok), reason=reason, energy_fJ=_cycle_energy_fj(w, f, vdd, "i(vgen)"))
 
 
 def measure(cell, corner, log=print, workdir=None, reference_only=False):
@@ -172,6 +298,12 @@ def measure(cell, corner, log=print, workdir=None, reference_only=False):
         c, n = re.subn(rf"^{src}\s+{node}\s+0\s+PULSE\(.*\)$", f"{src} {node} 0 PWL({pwl})", c, count=1, flags=re.M)
         if n != 1:
             raise RuntimeError(f"[{tag}] bench has no {src} {node} PULSE source to replace")
+        if kind == "gate":      # the data sources too: their edges get the clock's ladder
+            for name, node_, bar in (("VA", "a", False), ("VAB", "a_b", True)):
+                dp = data_pwl(f, ncyc, vdd, 1.0 / f / pts_per / step_div, bar)
+                c, n = re.subn(rf"^{name}\s+{node_}\s+0\s+PULSE\(.*\)$", f"{name} {node_} 0 PWL({dp})", c, count=1, flags=re.M)
+                if n != 1:
+                    raise RuntimeError(f"[{tag}] bench has no {name} PULSE source to replace")
         if step_div != 1.0:
             cmds = [l + f"/{step_div:g}" if l.strip().startswith("let tmax") else l for l in cmds]
         return "\n".join([c, *([f".option {option}"] if option else []), ".control", *cmds, "quit", ".endc", ".end", ""])
@@ -208,7 +340,7 @@ def measure(cell, corner, log=print, workdir=None, reference_only=False):
             else:
                 Path(dat).unlink()
             points[f] = dict(f=f, **r)
-            log(f"[{tag}] f={f / 1e6:10.4f} MHz {'divides' if r['pass_'] else 'FAILS  '} "
+            log(f"[{tag}] f={f / 1e6:10.4f} MHz {'passes' if r['pass_'] else 'FAILS '} "
                 f"E={r['energy_fJ'] if r['energy_fJ'] is None else round(r['energy_fJ'], 2)} fJ "
                 f"{r['reason']}  ({time.time() - t0:.0f} s)")
         return points[f]
@@ -264,7 +396,7 @@ def _lost_state(dat, f, vdd):
         return None
     d = wave.load(dat)
     t = d["time"]
-    outs = [k for k in ("v(q)", "v(q_b)") if k in d]
+    outs = [k for k in ("v(q)", "v(q_b)", "v(y)", "v(y_b)") if k in d]
     if len(t) < 16 or not outs:
         return None
     edges = [x for r in (True, False) for x in wave.crossings(t, d["v(clk)"], 0.5 * vdd, r)]
@@ -354,7 +486,7 @@ def violations(summary, f_min):
 def table_lines(cell, summary_path=SUMMARY):
     """The cell's figures per corner as a markdown table (from reports/floor.json)."""
     fl = json.loads(Path(summary_path).read_text())[cell]
-    L = [f"| corner | model | reference | floor (stops dividing below) | energy within {ENERGY_TOL * 100:g} % above "
+    L = [f"| corner | model | reference | floor ({fails(cell)} below) | energy within {ENERGY_TOL * 100:g} % above "
          "| energy at reference | specified minimum |", "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         r = fl[corner]
@@ -366,11 +498,14 @@ def table_lines(cell, summary_path=SUMMARY):
 
 def datasheet_lines(cell, heading="## Minimum input frequency", summary_path=SUMMARY):
     """The datasheet's section on the cell's minimum input frequency."""
+    why = {"gate": "a rail held by its charge alone leaks away within the evaluation",
+           "clkgen": "its gates are static: no floor is expected, the search says down to where that holds"}.get(
+        CELLS[cell][0], "a node held by charge alone leaks away within half a period")
     return [heading, "",
-            "Below its floor the cell stops dividing (a node held by charge alone leaks away within half a",
-            "period); above its energy frequency the energy per input cycle is within "
+            f"Below its floor the cell {fails(cell)} ({why});",
+            "above its energy frequency the energy per input cycle is within "
             f"{ENERGY_TOL * 100:g} % of its value at the",
-            f"reference frequency.  PWL clock (ideal source edges {EDGE_S * 1e12:g} ps at every frequency), downward search",
+            f"reference frequency.  PWL clock (ideal source edges {CLOCK[CELLS[cell][0]][3] * 1e12:g} ps at every frequency), downward search",
             f"from the reference frequency (cedar.char.floor: steps x1/{COARSE:g}, bisection to {RESOLUTION * 100:g} %).  The cell",
             "is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage",
             "figures hold the clock half a period at that frequency.", "",

@@ -120,6 +120,7 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
             paras.append((t[0][0].upper(), a, b, t[3:]))
         else:
             raise ValueError(f"unexpected line in kpex netlist: {line}")
+    devs, paras = _canonical_unnamed(devs, paras)
     body, used = [], set()
     for name, rest in sorted(devs):
         base, k = name, 1
@@ -151,6 +152,48 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
            f".subckt {cell} {' '.join(ports)}"]
     out.write_text("\n".join([*hdr, *body, f".ends {cell}", ""]))
     return notes
+
+
+def _canonical_unnamed(devs, paras):
+    """Nets and devices without a schematic name (kpex_<layout id>, Xkpex<layout id>) renamed kpex_1 ...
+    and Xkpex_1 ... in an order that depends on the circuit only: kpex numbers them differently from run to
+    run (cedar_clkgen3: 36 such nets), and another numbering sorts the devices differently, which moves the
+    simulated leakage by up to 7 % (a nA current read from a long transient).  Each unnamed net is labelled
+    by what it connects to (device model, size and terminal, the other terminals' labels, capacitors and
+    their far ends), refined until the labels stop splitting (Weisfeiler-Lehman); nets are then numbered
+    in label order, devices by their renamed connections."""
+    term = lambda r: next(i for i, x in enumerate(r) if x.startswith("sg13"))       # noqa: E731
+    unnamed = sorted({n for _, r in devs for n in r[:term(r)] if n.startswith("kpex_")}
+                     | {n for _, a, b, _ in paras for n in (a, b) if n.startswith("kpex_")})
+    label = {n: "" for n in unnamed}
+    lab = lambda n: label.get(n, "=" + n)                                              # noqa: E731
+    while unnamed:
+        sig = {n: [] for n in unnamed}
+        for name, r in devs:
+            k = term(r)
+            who = "?" if name.startswith("Xkpex") else name
+            for i, n in enumerate(r[:k]):
+                if n in sig:
+                    sig[n].append(("D", who, i, tuple(lab(x) for x in r[:k]), tuple(r[k:])))
+        for kind, a, b, rest in paras:
+            for n, o in ((a, b), (b, a)):
+                if n in sig:
+                    sig[n].append(("P", kind, lab(o), tuple(rest)))
+        full = {n: repr((label[n], sorted(sig[n]))) for n in unnamed}
+        rank = {v: f"{i:04d}" for i, v in enumerate(sorted(set(full.values())))}
+        new = {n: rank[full[n]] for n in unnamed}
+        done = len(set(new.values())) == len(set(label.values()))
+        label = new
+        if done:
+            break
+    order = sorted(unnamed, key=lambda n: (label[n], n))
+    ren = {n: f"kpex_{i + 1}" for i, n in enumerate(order)}
+    rn = lambda n: ren.get(n, n)                                                       # noqa: E731
+    devs = [(name, [rn(x) for x in r[:term(r)]] + r[term(r):]) for name, r in devs]
+    paras = [(kind, *sorted((rn(a), rn(b))), rest) for kind, a, b, rest in paras]
+    anon = sorted((r, name) for name, r in devs if name.startswith("Xkpex"))
+    dren = {name: f"Xkpex_{i + 1}" for i, (_, name) in enumerate(anon)}
+    return [(dren.get(name, name), r) for name, r in devs], paras
 
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "a": 1e-18}

@@ -275,13 +275,13 @@ def floor_desc(cell, corner):
     p = Path(__file__).resolve().parents[2] / "reports" / "floor.json"
     fl = json.loads(p.read_text()).get(cell) if p.is_file() else None
     if not fl:
-        return [f"Minimum input frequency: not measured on this cell alone (cedar.char.floor); the specification's",
+        return [f"Minimum input frequency: not searched (cedar.char.floor has no bench for this cell); the specification's",
                 f"for it at {corner}: {spec.text(f'f_min:{cell}:{corner}')} (docs/spec.md)."]
-    from cedar.char.floor import describe
+    from cedar.char.floor import describe, fails
 
     def one(k):
         r = fl[k]
-        return (f"{k}: stops dividing {describe(r, 'floor_hz')}, energy within {r['energy_tol'] * 100:g} % of its "
+        return (f"{k}: {fails(cell)} {describe(r, 'floor_hz')}, energy within {r['energy_tol'] * 100:g} % of its "
                 f"{r['f_ref_hz'] / 1e6:g} MHz value above {describe(r, 'energy_hz')}")
     return ["Minimum input frequency (reports/floor.json, cedar.char.floor, PWL clock): " + one(corner) + ";",
             "  " + one("ff_hot") + f" (mos_ff 1.32 V 125 C); the cell is used at or above {spec.text(f'f_min:{cell}:{corner}')}",

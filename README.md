@@ -55,7 +55,10 @@ CI: `.ci/run` (`make -j venv cells pex`, `make -j char block libregen`, then `ma
 * **PEX** (`cedar/flow/pex.py`): `kpex extract --2.5D` (caps: ground, coupling, fringe). Its netlist
   is rewritten to `build/<cell>/pex/<cell>.pex.spice`: same subckt name and port order as the xschem
   `.spice`, device and net names mapped back to the schematic through kpex's LVS cross-reference
-  (`XMP1`, node `X` ...), devices as `X` instances of `sg13_lv_nmos/pmos` with extracted `as/ad/ps/pd`.
+  (`XMP1`, node `X` ...), devices as `X` instances of `sg13_lv_nmos/pmos` with extracted `as/ad/ps/pd`;
+  nets and devices without a schematic name (cedar_clkgen3's split output devices) are numbered by what
+  they connect to, not by kpex's run-to-run numbering, so that one layout always gives one file (another
+  device order moved the generator's simulated leakage by 7 %).
   A benchmark swaps it in for the schematic netlist; the step checks that it solves an operating point
   in ngspice with the kit models.
 
@@ -189,12 +192,14 @@ take 10.5 job-minutes in all (4-34 s per file, cedar_tspc_div16 186 s per corner
 A dynamic cell holds some node by charge alone for half an input period: clocked too slowly it stops
 dividing, and before that its energy per input cycle climbs.  For each dynamic cell (TSPC and SABL
 divide-by-two, the TSPC flip-flop wired as one, divide-by-16, prescaler, the TDPL/CRTDPL slices clocked by
-the generator) and corner (tt, ss and the hot fast corner ff_hot = mos_ff 1.32 V 125 C) one downward
+the generator, the TDPL/CRTDPL gates alone on their supply-charge bench, and the generator itself, whose
+gates are static, with the phase check of its valid range) and corner (tt, ss and the hot fast corner ff_hot = mos_ff 1.32 V 125 C) one downward
 search in one ngspice session on the cell's own characterisation bench, its clock a PWL with 100 ps edges
 at every frequency, finds the floor (below it the cell stops dividing) and the energy frequency (above it
 the energy per input cycle is within 20 % of its value at the reference frequency).  `make char` runs all
-21 searches (154 job-minutes on 8 loaded cores, 17 Dec 2026: the dual-rail slices and the divide-by-16
-longest, 8-22 min each, one ngspice process per point); CI runs two of them (cedar_tspc_div2 and
+30 searches (17 Dec 2026, one ngspice process per point: the first 21 took 154 job-minutes on 8 loaded
+cores, the dual-rail slices and the divide-by-16 longest, 8-22 min each; the nine of the dual-rail gates and
+the generator 175 job-minutes, 13-22 min each, on 8 cores shared with a CI run); CI runs two of them (cedar_tspc_div2 and
 cedar_tspc_dff at ss, under a minute each) and checks them against the committed `reports/floor.json`
 and another bench.  A point ngspice cannot finish even with its retries counts as failing and is named
 in the datasheet (the figure errs high).  The figures are

@@ -15,11 +15,11 @@ in `reports/floor.json`, the cell's datasheet and its Liberty header.
 Each cell is used at input frequencies at or above its `f_min` row below: its floor and its energy
 frequency at that corner must lie at or below it (`tests/test_floor.py`).  The values are the 1-2-5
 step at or above 1.1 x the larger of the two figures measured when written (17 Dec 2026).  The
-dual-rail gates and the generator (`cedar_tdpl_inv`, `cedar_crtdpl_inv`, `cedar_clkgen3`) have no
-search of their own yet (a row of `reports/unmet.md`); they work inside the dual-rail divide-by-two
-slices that the generator clocks, and their rows are the 1-2-5 step at or above 1.1 x the larger of the
-two slices' floors (the slices' energy frequencies are the slices' own: a gate alone has no such
-figure yet).
+dual-rail gates (`cedar_tdpl_inv`, `cedar_crtdpl_inv`) are searched alone on their supply-charge bench
+(their floor: where the rail held high by its charge is no longer valid late in the evaluation), and the
+generator (`cedar_clkgen3`), whose gates are static, on its own bench with the phase check of its valid
+range; its energy frequency is where its leakage over a period reaches `energy_tol` of its switching
+energy.
 
 The leakage of every library cell (its Liberty `cell_leakage_power` and `leakage_power` per state) is
 the supply power with the clock held in each state for half a period at the cell's `f_min` at that
@@ -61,12 +61,12 @@ ff_hot = mos_ff 1.32 V 125 C); floor and energy frequency must be at or below it
 | f_min:cedar_crtdpl_div2:tt | minimum input frequency of cedar_crtdpl_div2 at tt | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |
 | f_min:cedar_crtdpl_div2:ss | minimum input frequency of cedar_crtdpl_div2 at ss | 50 | MHz | floor, energy frequency <= | tests/test_floor.py |
 | f_min:cedar_crtdpl_div2:ff_hot | minimum input frequency of cedar_crtdpl_div2 at ff_hot | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |
-| f_min:cedar_clkgen3:tt | minimum input frequency of cedar_clkgen3 at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_clkgen3:ss | minimum input frequency of cedar_clkgen3 at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_clkgen3:ff_hot | minimum input frequency of cedar_clkgen3 at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_tdpl_inv:tt | minimum input frequency of cedar_tdpl_inv at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_tdpl_inv:ss | minimum input frequency of cedar_tdpl_inv at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_tdpl_inv:ff_hot | minimum input frequency of cedar_tdpl_inv at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_crtdpl_inv:tt | minimum input frequency of cedar_crtdpl_inv at tt | 5 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_crtdpl_inv:ss | minimum input frequency of cedar_crtdpl_inv at ss | 50 | kHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
-| f_min:cedar_crtdpl_inv:ff_hot | minimum input frequency of cedar_crtdpl_inv at ff_hot | 1 | MHz | floor, energy frequency <= | the dual-rail slices' floors (reports/unmet.md) |
+| f_min:cedar_clkgen3:tt | minimum input frequency of cedar_clkgen3 at tt | 20 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_clkgen3:ss | minimum input frequency of cedar_clkgen3 at ss | 100 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_clkgen3:ff_hot | minimum input frequency of cedar_clkgen3 at ff_hot | 5 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_inv:tt | minimum input frequency of cedar_tdpl_inv at tt | 20 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_inv:ss | minimum input frequency of cedar_tdpl_inv at ss | 200 | kHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_tdpl_inv:ff_hot | minimum input frequency of cedar_tdpl_inv at ff_hot | 5 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_inv:tt | minimum input frequency of cedar_crtdpl_inv at tt | 2 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_inv:ss | minimum input frequency of cedar_crtdpl_inv at ss | 50 | MHz | floor, energy frequency <= | tests/test_floor.py |
+| f_min:cedar_crtdpl_inv:ff_hot | minimum input frequency of cedar_crtdpl_inv at ff_hot | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |

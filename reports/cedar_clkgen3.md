@@ -19,7 +19,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 343 | 592 |
 
 - pin capacitance: CLK 3.39 fF
-- leakage (Liberty, mean over states): 1.0985 nW
+- leakage (Liberty, mean over states): 1.1578 nW
 - min_period (Liberty): 2.342 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.470 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
@@ -58,7 +58,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | CLK -> DIS_B | combinational | 527 | 940 |
 
 - pin capacitance: CLK 3.26 fF
-- leakage (Liberty, mean over states): 4.8525 nW
+- leakage (Liberty, mean over states): 4.8468 nW
 - min_period (Liberty): 3.818 ns
 
 Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 0.768 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
@@ -85,6 +85,16 @@ Phases of the extracted generator driving dual-rail loads on a frequency grid (c
 
 ## Minimum input frequency
 
-Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
-contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
+Below its floor the cell gives invalid phases (its gates are static: no floor is expected, the search says down to where that holds);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (gives invalid phases below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 200 MHz | below 10 Hz | 14.52 kHz | 430.0 fJ | 20 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 200 MHz | below 10 Hz | 70.57 kHz | 344.6 fJ | 100 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 200 MHz | below 10 Hz | 2308 kHz | 539.2 fJ | 5 MHz |
 

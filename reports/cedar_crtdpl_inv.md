@@ -21,7 +21,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EQ_B -> Y_B | falling_edge | 417 | – |
 
 - pin capacitance: A 2.81 fF, A_B 3.12 fF, EQ_B 1.94 fF, EVAL 4.07 fF
-- leakage (Liberty, mean over states): 0.078808 nW
+- leakage (Liberty, mean over states): 1.9582 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 13.44 fJ per cycle, NED 0.0627, NSD 0.0222, logic fails 0/80 (details: reports/study.md)
@@ -42,13 +42,23 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EQ_B -> Y_B | falling_edge | 730 | – |
 
 - pin capacitance: A 2.72 fF, A_B 3.03 fF, EQ_B 1.84 fF, EVAL 3.88 fF
-- leakage (Liberty, mean over states): 0.47197 nW
+- leakage (Liberty, mean over states): 52.853 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 10.02 fJ per cycle, NED 0.0408, NSD 0.0189, logic fails 0/80 (details: reports/study.md)
 
 ## Minimum input frequency
 
-Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
-contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
+Below its floor the cell evaluates wrongly (a rail held by its charge alone leaks away within the evaluation);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (evaluates wrongly below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 250 MHz | below 10 Hz | 1266 kHz | 13.6 fJ | 2 MHz |
+| ss | mos_ss, 1.08 V, 125 C | 250 MHz | below 10 Hz | 29284 kHz | 10.0 fJ | 50 MHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 250 MHz | below 10 Hz | 12857 kHz | 19.4 fJ | 20 MHz |
 

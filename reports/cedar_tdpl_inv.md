@@ -23,7 +23,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | DIS -> Y_B | rising_edge | – | 98 |
 
 - pin capacitance: A 2.96 fF, A_B 2.92 fF, DIS 4.51 fF, EVAL 4.22 fF, PRE_B 4.68 fF
-- leakage (Liberty, mean over states): 0.094759 nW
+- leakage (Liberty, mean over states): 0.093098 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 27.96 fJ per cycle, NED 0.0014, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
@@ -46,13 +46,23 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | DIS -> Y_B | rising_edge | – | 164 |
 
 - pin capacitance: A 2.87 fF, A_B 2.83 fF, DIS 4.32 fF, EVAL 4.06 fF, PRE_B 4.50 fF
-- leakage (Liberty, mean over states): 0.72576 nW
+- leakage (Liberty, mean over states): 0.70426 nW
 - min_period (Liberty): –
 
 - supply-charge bench (driven by the extracted cedar_clkgen3, Y = Y_B = 5 fF): energy 22.78 fJ per cycle, NED 0.0016, NSD 0.0006, logic fails 0/80 (details: reports/study.md)
 
 ## Minimum input frequency
 
-Not measured on this cell alone (cedar.char.floor measures the dividers and the dual-rail slices that
-contain the dual-rail gates); the specification's minimum input frequency for it (docs/spec.md): tt 5 kHz, ss 50 kHz, ff_hot 1 MHz.
+Below its floor the cell evaluates wrongly (a rail held by its charge alone leaks away within the evaluation);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (evaluates wrongly below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 250 MHz | 4.071 kHz | 10.56 kHz | 27.9 fJ | 20 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 250 MHz | 22.53 kHz | 98.3 kHz | 22.8 fJ | 200 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 250 MHz | 769.5 kHz | 3078 kHz | 33.7 fJ | 5 MHz |
 

@@ -92,8 +92,8 @@ The same goals against the kit's pre-layout netlist (information):
 
 ## Minimum input frequency
 
-Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
-period); above its energy frequency the energy per input cycle is within 20 % of its value at the
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a period);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
 reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
 from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
 is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage

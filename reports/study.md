@@ -70,9 +70,9 @@ The prescaler's modulus control (MC) may follow data, so its control gate is dua
 
 ## Minimum input frequency of `cedar_tdpl_div2` (clocked by the extracted generator)
 
-Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
-period); above its energy frequency the energy per input cycle is within 20 % of its value at the
-reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a period);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
 from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
 is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
 figures hold the clock half a period at that frequency.
@@ -85,9 +85,9 @@ figures hold the clock half a period at that frequency.
 
 ## Minimum input frequency of `cedar_crtdpl_div2` (clocked by the extracted generator)
 
-Below its floor the cell stops dividing (a node held by charge alone leaks away within half a
-period); above its energy frequency the energy per input cycle is within 20 % of its value at the
-reference frequency.  PWL clock (ideal source edges 100 ps at every frequency), downward search
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a period);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
 from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
 is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
 figures hold the clock half a period at that frequency.
