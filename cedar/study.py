@@ -98,7 +98,7 @@ def savings(energy, what, tdpl, crtdpl, claim):
         a, b = energy.get((tdpl, corner)), energy.get((crtdpl, corner))
         if a and b:
             out.append(f"\n{corner}: CRTDPL {what} energy is {b / a:.2f}x TDPL's ({(1 - b / a) * 100:.0f} % saved; "
-                       f"the seed claims {claim}).")
+                       f"A Charge Recycling Three-Phase Dual-Rail Pre-Charge Logic Based Flip-Flop, section 4, reports {claim}).")
     return out
 
 

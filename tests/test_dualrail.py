@@ -21,10 +21,10 @@ NB = 24   # data cycles per bench run in the tests (every pair present: checked 
 
 @pytest.fixture(scope="module", autouse=True)
 def netlists():
+    """The netlists of this run's `make cells` (read, never rewritten here: the sign-off tests of other
+    workers read the same files while this one runs)."""
     for c in CELLS:
-        r = subprocess.run([sys.executable, "-m", "cedar.flow.netlist", c], cwd=REPO,
-                           capture_output=True, text=True)
-        assert r.returncode == 0, r.stdout + r.stderr
+        assert (REPO / "build" / c / "netlist.ok").is_file(), f"build/{c}/netlist.ok missing: make cells"
 
 
 def _pairs_present(res):

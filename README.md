@@ -131,6 +131,7 @@ Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 | 8 cores, commit c0e3249 | 53 s | 907 s | 151 s (338 passed) | **18.5 min** | 133 CPU-min |
 | pinned to 2 cores (`taskset -c 0,1`), commit d5a33c7, other jobs on the other six | 133 s | 3586 s | 602 s (338 passed) | **72.0 min** | 140 CPU-min |
 | 8 cores, empty HOME, commit ddd0418 (Liberty setup/hold tables, clock limits), other runs beside it | 52 s | 1853 s | 231 s (418 passed) | **35.6 min** | 173 CPU-min |
+| 8 cores, empty HOME, commit fa9eb58 (internal power of every clock pin, leakage at the specified hold, two floor searches) | 79 s | 1616 s | 252 s (547 passed; the 2 failures fixed by the next commit) | **32.5 min** | 217 CPU-min |
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the 16 Liberty
 files, reports) from a clean clone on 8 cores, commit c0e3249: **15.7 min**, 109 CPU-min.  The TDPL/CRTDPL

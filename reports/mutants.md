@@ -143,6 +143,7 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` |  | caught |
 | `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` |  | caught |
 | `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` |  | caught |
+| `tests/test_signoff.py::test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering` | cedar.flow.pex numbers nets and devices that kpex could not pair with the schematic by what they | caught |
 | `tests/test_unmet.py::test_check_catches_a_dropped_row` |  | caught |
 | `tests/test_views.py::test_damaged_kit_copy_is_caught` |  | caught |
 | `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
@@ -164,4 +165,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-158 of 158 damaged copies caught.
+159 of 159 damaged copies caught.
