@@ -29,7 +29,8 @@ from cedar.views.liberty_tspc import SPECS as TSPC_SPECS
 REPO = Path(__file__).resolve().parents[1]
 CI_RUNS = [("cedar_tspc_div2", "ss"), ("cedar_tspc_dff", "ss")]     # .ci/run: FLOOR_CELLS / FLOOR_CORNERS
 # the other bench per cell: (template, recipe spec, extra sources).  The flip-flop is wired as a divide-by-two
-# there too, D from an ideal inverter of Q behind 10 kOhm and 5 fF (about the delay of a kit inverter)
+# there too, but D comes from an ideal inverter of Q behind 10 kOhm and 5 fF (about the delay of a kit
+# inverter) instead of the floor bench's kit inverter
 OTHER = {"cedar_tspc_div2": ("lib_div2.cir", DIV2_SPECS["cedar_tspc_div2"], ""),
          "cedar_tspc_dff": ("lib_tspc.cir", TSPC_SPECS["cedar_tspc_dff"],
                             "BFB dfb 0 V={vdd - v(q)}\nRFB dfb d 10k\nCFB d 0 5f\nCLq q 0 {cl}")}

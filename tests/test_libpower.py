@@ -18,7 +18,6 @@ from pathlib import Path
 
 import pytest
 
-from cedar import tech
 from cedar.char import config as C
 from cedar.char import dpa
 from cedar.char import divn
@@ -28,7 +27,6 @@ from cedar.views import libfile as LF
 from cedar.views import libpower as P
 
 REPO = Path(__file__).resolve().parents[1]
-KIT = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 DIVIDERS = ["cedar_tspc_div2", "cedar_sabl_div2", "cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23"]
 DUALRAIL = ["cedar_tdpl_inv", "cedar_crtdpl_inv"]
 GEN = "cedar_clkgen3"
@@ -89,8 +87,7 @@ def bench(cell, corner):
         assert res["func_fail"] == 0, res
         return dict(sim=res["energy_fJ"], clocks={p: 0.0 for p in CLOCKS[cell]},     # scalar tables
                     loads={"Y": _fF(res["cy"]), "Y_B": _fF(res["cyb"])}, modes=[(1.0, {}, DUALRAIL_EVENTS[cell])])
-    kit = LF.read(tech.STDCELL / "lib" / f"sg13g2_stdcell_{KIT[corner]}.lib")
-    c_inv = float(kit.cell("sg13g2_inv_1").one("pin", "A").get("capacitance"))
+    c_inv = C.kit_pin_cap_pf("sg13g2_inv_1", "A", corner)
     if cell == "cedar_tspc_dff":
         # its reference point on the floor bench (cedar.char.floor --reference-only), wired as a
         # divide-by-two: a second kit inv_1 on Q (the feedback to D)

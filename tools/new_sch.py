@@ -52,7 +52,8 @@ _dff = [(n, k, d, "D" if n in ("MP1", "MN1") else g, src, w) for n, k, d, g, src
 CELLS["cedar_tspc_dff"] = dict(devices=_dff, ports=[("D", "in"), ("CLK", "in"), ("Q", "out"), ("VDD", "io"), ("VSS", "io")])
 
 # 2/3 prescaler control slice: an SABL dual-rail AND/NAND gate (symmetric, fully connected pull-down
-# network as seed 001 describes, always-on middle transistor) clocked by CKB (evaluates while CLK is
+# network as A new approach for Reduced Design of Secure Differential Logic Gates for DPA Resistant
+# Circuits, section II and Fig. 3, describes, always-on middle transistor) clocked by CKB (evaluates while CLK is
 # low, when the TSPC stage 1 it feeds is transparent), static inverters making the complements, and
 # the NOR that forms D of the second flip-flop: DB = NOR(B, A.MC).
 CELLS["cedar_presc23_ctl"] = dict(

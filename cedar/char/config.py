@@ -22,8 +22,9 @@ KIT_LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 
 def kit_pin_cap_pf(cell, pin, corner):
     """A kit cell's pin capacitance (pF) from the kit's Liberty of the corner."""
+    from cedar import tech
     from cedar.views import libfile as LF
-    lib = LF.read(KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{KIT_LIBERTY[corner]}.lib")
+    lib = LF.read(tech.STDCELL / "lib" / f"sg13g2_stdcell_{KIT_LIBERTY[corner]}.lib")
     return float(lib.cell(cell).one("pin", pin).get("capacitance"))
 
 

@@ -18,7 +18,7 @@ from cedar.views import libbench as LB
 T = 5e-9
 
 
-def clk_pwl(vdd, HOLD):
+def clk_pwl(vdd, hold_s):
     tr, pts, t = 20e-12, [(0.0, 0.0)], 0.0
 
     def cycles(n):
@@ -27,15 +27,15 @@ def clk_pwl(vdd, HOLD):
             pts.extend([(t + tr, vdd), (t + T / 2, vdd), (t + T / 2 + tr, 0.0), (t + T, 0.0)])
             t += T
     cycles(4)
-    a = (t, t + HOLD)
-    t += HOLD
+    a = (t, t + hold_s)
+    t += hold_s
     pts.append((t, 0.0))
     cycles(1)
-    b = (t, t + HOLD)
-    t += HOLD
+    b = (t, t + hold_s)
+    t += hold_s
     pts.extend([(t, 0.0), (t + tr, vdd)])
-    c = (t, t + HOLD)
-    t += HOLD
+    c = (t, t + hold_s)
+    t += hold_s
     pts.append((t, vdd))
     return " ".join(f"{x:.4e} {v:g}" for x, v in pts), [a, b, c], t
 

@@ -38,11 +38,11 @@ import re
 import time
 from pathlib import Path
 
+import numpy as np
+
 from cedar import spec
 from cedar.sim import ngspice, wave
 from cedar.views.libbench import TMAX_DETUNE
-
-import numpy as np
 
 from . import analyse as A
 from . import bench as B

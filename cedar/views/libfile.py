@@ -277,14 +277,17 @@ def floor_desc(cell, corner):
     if not fl:
         return [f"Minimum input frequency: not searched (cedar.char.floor has no bench for this cell); the specification's",
                 f"for it at {corner}: {spec.text(f'f_min:{cell}:{corner}')} (docs/spec.md)."]
+    from cedar.char.config import HOT_FAST
     from cedar.char.floor import describe, fails
+    m, v, t = HOT_FAST["ff_hot"]
+    hot = f"{m} {v:g} V {t:g} C"
 
     def one(k):
         r = fl[k]
         return (f"{k}: {fails(cell)} {describe(r, 'floor_hz')}, energy within {r['energy_tol'] * 100:g} % of its "
                 f"{r['f_ref_hz'] / 1e6:g} MHz value above {describe(r, 'energy_hz')}")
     return ["Minimum input frequency (reports/floor.json, cedar.char.floor, PWL clock): " + one(corner) + ";",
-            "  " + one("ff_hot") + f" (mos_ff 1.32 V 125 C); the cell is used at or above {spec.text(f'f_min:{cell}:{corner}')}",
+            "  " + one("ff_hot") + f" ({hot}); the cell is used at or above {spec.text(f'f_min:{cell}:{corner}')}",
             f"  at {corner} (docs/spec.md)."]
 
 

@@ -82,11 +82,3 @@ def energy_per_cycle_fj(lib_path: Path, cell: str, f_hz: float, clocks: dict, lo
     parts = {k: v * 1e3 for k, v in parts.items()}                                    # pJ -> fJ
     return {"total_fJ": sum(parts.values()), **{f"{k}_fJ": v for k, v in parts.items()}}
 
-
-def implied_energy_fj(lib_path: Path, cell: str, f_hz: float, clk_slew_ns: float, load_pf: float,
-                      modes: list[tuple[float, dict, float, float]], clock="CLK", out="Q") -> dict:
-    """A divider's energy per input cycle (one clock, one output): modes [(fraction of input cycles, pin
-    state for `when`, output rising edges per input cycle, output falling edges per input cycle)]."""
-    return energy_per_cycle_fj(lib_path, cell, f_hz, {clock: clk_slew_ns}, {out: load_pf},
-                               [(frac, state, {(out, clock, "rise"): qr, (out, clock, "fall"): qf})
-                                for frac, state, qr, qf in modes])
