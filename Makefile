@@ -18,7 +18,7 @@ endif
 
 # LIB_CELLS: the library's cells, i.e. those that also have all views (LEF, tt/ss Liberty, Verilog)
 # and are placed and routed in the OpenROAD block; a cell joins it when its views are complete.
-LIB_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_clkgen3 cedar_tdpl_inv cedar_crtdpl_inv cedar_presc23
+LIB_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_clkgen3 cedar_tdpl_inv cedar_crtdpl_inv cedar_presc23 cedar_tdpl_dff cedar_crtdpl_dff cedar_tdpl_div2 cedar_crtdpl_div2
 # CELLS: every cell signed off (layout from source, kit DRC incl. abutment arrays, LVS, extraction).
 CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3 cedar_tspc_dff cedar_tspc_div16 cedar_presc23_ctl cedar_presc23 cedar_tdpl_dff cedar_crtdpl_dff cedar_tdpl_div2 cedar_crtdpl_div2
 

@@ -37,7 +37,7 @@ $(BLOCK_SUMMARY): $(CELLS:%=build/%/gds.ok) $(CELLS:%=build/%/netlist.ok) $(wild
 LIB_STAMPS := $(foreach c,$(LIB_CELLS),$(foreach k,tt ss,build/lib/$(c)_$(k).ok))
 LIB_SRC := $(wildcard cedar/views/liberty*.py cedar/views/libbench.py cedar/views/libfile.py tests/cases/lib_*.cir) \
            cedar/spec.py docs/spec.md reports/floor.json cedar/char/config.py cedar/char/dpa.py \
-           cedar/char/divn.py
+           cedar/char/divn.py cedar/char/dualrail_ff.py
 .PHONY: liberty
 liberty: $(LIB_STAMPS)
 $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
@@ -46,8 +46,10 @@ $(LIB_STAMPS): build/lib/%.ok: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)
 	@mkdir -p $(@D); touch $@
 # the same files regenerated into build/lib/regen (not views/lib) for CI's comparison with the committed
 # ones (tests/test_liberty.py): one make job per file, beside the characterisation
-# (the longest first, so that make -j starts them first: the prescaler's ss file is the critical path of CI)
-LIB_REGEN := $(foreach c,$(filter cedar_presc23 cedar_tspc_div16,$(LIB_CELLS)) $(filter-out cedar_presc23 cedar_tspc_div16,$(LIB_CELLS)),$(foreach k,ss tt,build/lib/regen/$(c)_$(k).lib))
+# (the longest first, so that make -j starts them first: the prescaler's ss file is the critical path of CI,
+# the dual-rail flip-flops with their setup/hold searches the next)
+LIB_FIRST := cedar_presc23 cedar_tspc_div16 cedar_tdpl_dff cedar_crtdpl_dff
+LIB_REGEN := $(foreach c,$(filter $(LIB_FIRST),$(LIB_CELLS)) $(filter-out $(LIB_FIRST),$(LIB_CELLS)),$(foreach k,ss tt,build/lib/regen/$(c)_$(k).lib))
 .PHONY: libregen
 libregen: $(LIB_REGEN)
 $(LIB_REGEN): build/lib/regen/%.lib: $$(call lib_pex,$$*) $(LIB_SRC) | $(VENV_OK)

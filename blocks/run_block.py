@@ -35,7 +35,7 @@ sys.path.insert(0, str(REPO))
 
 from cedar import tech  # noqa: E402
 from cedar.flow import common, drc, lvs  # noqa: E402
-from cedar.views.lef import all_cells  # noqa: E402
+from gen_block import block_cells  # noqa: E402
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow")
 PLATFORM = "ihp-sg13g2"
@@ -417,7 +417,7 @@ def main(argv=None) -> int:
     if time.monotonic() - t_wait > 1:
         print(f"[{name}] waited {time.monotonic() - t_wait:.0f} s for another run of this block", flush=True)
     t_all = time.monotonic()
-    cells = all_cells()
+    cells = block_cells()
     work = paths(name, tag=tag)["work"]
     runs = args.variant or variants(name)
     bad = [v for v in runs if v not in variants(name)]

@@ -25,10 +25,13 @@ REPORTS = REPO / "reports"
 CORNERS = {"tt": "mos_tt, 1.20 V, 27 C", "ss": "mos_ss, 1.08 V, 125 C"}
 SLEW, LOAD = L.SLEWS[1], L.LOADS[1]     # the Liberty's middle table point
 
-# cedar_tspc_div2 has its datasheet from cedar.report (with the kit comparison); the dual-rail flip-flops
-# are not library cells yet (their figures: reports/study.md)
+# cedar_tspc_div2 has its datasheet from cedar.report (with the kit comparison)
 DATASHEET_CELLS = ["cedar_sabl_div2", "cedar_clkgen3", "cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23",
-                   "cedar_tdpl_inv", "cedar_crtdpl_inv"]
+                   "cedar_tdpl_inv", "cedar_crtdpl_inv", "cedar_tdpl_dff", "cedar_crtdpl_dff", "cedar_tdpl_div2",
+                   "cedar_crtdpl_div2"]
+# the dual-rail flip-flops and dividers (cedar.char.dualrail_ff*): the divider's generator-driven sweep,
+# its ideal-phase search and leakage bench; the flip-flop's supply-charge bench
+DUALRAIL_FF = ("cedar_tdpl_dff", "cedar_crtdpl_dff", "cedar_tdpl_div2", "cedar_crtdpl_div2")
 # divide-by-two cells measured by cedar.char.run (toggle-rate search, energy and clk->Q at 1 GHz),
 # with their leakage bench and supply-charge bench
 DIV2 = {"cedar_sabl_div2": dict(run="char/cedar_sabl_div2/{corner}.json", leak="char/cedar_sabl_div2/leak_{corner}.json",
@@ -109,6 +112,35 @@ def div2_lines(cell, corner, missing):
     return out + [""]
 
 
+def dualrail_ff_lines(cell, corner, missing):
+    """Toggle rate with the extracted generator beside the slice's own with ideal phases, energy and
+    clock-to-Q at 200 MHz (dividers); supply charge per data pair (flip-flops).  Leakage: the Liberty's."""
+    div = cell.replace("_dff", "_div2")
+    g = _need(f"char/{div}/{corner}.json", missing)
+    ideal = _need(f"char/{div}/ideal_{corner}.json", missing)
+    if not (g and ideal):
+        return ["Measured: not run (make char).", ""]
+    of = "" if cell == div else f" (measured on `{div}`, the same slice with D on Q_B)"
+    out = [f"- max toggle rate driven by the extracted cedar_clkgen3{of}, 64 cycles checked edge by edge on the grid "
+           f"{', '.join(f'{f / 1e6:g}' for f in g['swept_hz'])} MHz: **{g['fmax_hz'] / 1e6:g} MHz**, limited by the "
+           f"{g['fmax_limited_by']}",
+           f"- the slice's own speed with ideal phases in the generator's proportions (cedar.char.dualrail_ff_ideal; "
+           f"{ideal['fmax_method']}): **{ideal['fmax_hz'] / 1e9:.3f} GHz**, "
+           f"{ideal['fmax_hz'] / g['fmax_hz']:.2f} x the generator-driven figure"]
+    if cell == div:
+        out += [f"- at 200 MHz: energy per input cycle {g['energy_fJ_per_input_cycle_at_200MHz']:.1f} fJ (slice supply; "
+                f"generator {g['generator_energy_fJ_per_input_cycle_at_200MHz']:.1f} fJ apart), CLK->Q "
+                f"{g['clk_to_q_ps']:.0f} ps, EVAL->Q {g['eval_to_q_ps']:.0f} ps"]
+    else:
+        for loads in ("balanced", "unbalanced"):
+            ch = _need(f"char/{cell}/charge_{corner}_{loads}.json", missing)
+            if ch:
+                out.append(f"- supply-charge bench, 200 MHz, {loads} loads (Q {ch['cq']}, Q_B {ch['cqb']} besides a kit "
+                           f"inv_1 each): energy {ch['energy_fJ']:.1f} fJ per cycle, NED {ch['ned']:.3f}, NSD "
+                           f"{ch['nsd']:.3f}, logic fails {ch['func_fail']}/{ch['ncycles']}")
+    return out + [""]
+
+
 def clock_limits(cell, corner):
     """{min_period, mpw_high, mpw_low} ns of the cell's CLK pin in views/lib/<cell>_<corner>.lib."""
     lib = L.read(L.LIB_DIR / f"{cell}_{corner}.lib")
@@ -183,6 +215,8 @@ def sheet(cell):
                        f"- energy per input cycle at 1 GHz (cell supply): {e:.1f} fJ" if e is not None else "", ""]
         if cell in DIV2:
             md += div2_lines(cell, corner, missing)
+        if cell in DUALRAIL_FF:
+            md += dualrail_ff_lines(cell, corner, missing)
         if cell in CLKGEN:
             md += clkgen_lines(cell, corner, missing)
         if cell in ("cedar_tdpl_inv", "cedar_crtdpl_inv"):

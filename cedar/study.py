@@ -75,7 +75,7 @@ def div2_figures(cell, corner):
     ek = [k for k in d if k.startswith("energy_fJ_per_input_cycle_at")]
     return dict(fmax=d.get("fmax_hz"), e=d[ek[0]] if ek else None, ef=ek[0].rsplit("_", 1)[-1] if ek else None,
                 tcq=d.get("clk_to_q_ps"), ned=d.get("ned"), nsd=d.get("nsd"), ned_unbal=d.get("ned_unbalanced"),
-                nsd_unbal=d.get("nsd_unbalanced"), leak=d.get("leakage_nW"))
+                nsd_unbal=d.get("nsd_unbalanced"))
 
 
 def charge_figures(corner):
@@ -119,8 +119,8 @@ def main(argv=None):
           "cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data",
           "input is the static baseline.  Leakage: every state held for the specification's hold of the cell at the",
           f"corner (half a period at its minimum input frequency), the supply power over its last 1/{LB.LEAK_WINDOWS}, mean over the states: the",
-          "Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the",
-          "same settings.", ""]
+          "Liberty `cell_leakage_power` (for TDPL/CRTDPL their leakage bench, with the same settings, agrees per",
+          "state within 25 %: tests/test_liberty_leak.py).", ""]
     summary = {}
     for corner, desc in CORNERS.items():
         ch = charge_figures(corner)
@@ -133,7 +133,7 @@ def main(argv=None):
             if f is None:
                 continue
             a = area(cell)
-            leak = f.get("leak") if f.get("leak") is not None else (leakage_nw(cell, corner) if cell not in (REF, REF_X) else None)
+            leak = leakage_nw(cell, corner) if cell not in (REF, REF_X) else None
             if topo == "TSPC":
                 ned = ch.get("cedar_tspc_div2_balanced", (None, None))
                 f["ned"], f["nsd"] = ned
@@ -216,8 +216,9 @@ def main(argv=None):
                 md.append(f"| `{cell}` | {corner} | {fmt(d['fmax_hz'] and d['fmax_hz'] / 1e9)} | "
                           f"{fmt(d['energy_fJ_per_input_cycle_at_1GHz'], '{:.1f}')} | {fmt(area(cell), '{:.1f}')} | {check} |")
     # dual-rail inverters on the supply-charge bench (issue 5)
-    for c in ("cedar_tdpl_div2", "cedar_crtdpl_div2"):
-        md += [""] + floor.datasheet_lines(c, heading=f"## Minimum input frequency of `{c}` (clocked by the extracted generator)")[:-1]
+    for c in ("cedar_tdpl_div2", "cedar_crtdpl_div2", "cedar_tdpl_dff", "cedar_crtdpl_dff"):
+        how = " wired as a divide-by-two (D on Q_B)" if c.endswith("_dff") else ""
+        md += [""] + floor.datasheet_lines(c, heading=f"## Minimum input frequency of `{c}`{how} (clocked by the extracted generator)")[:-1]
     md += ["", "## TDPL vs CRTDPL inverters (supply-charge bench, extracted, driven by the extracted generator)", "",
            "| cell | corner | loads Y / Y_B | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | logic fails |",
            "|---|---|---|---|---|---|---|---|"]

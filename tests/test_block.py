@@ -25,6 +25,8 @@ import gen_block  # noqa: E402
 import run_block  # noqa: E402
 from cedar.views.lef import all_cells  # noqa: E402
 
+BLOCK_CELLS = gen_block.block_cells()     # the library cells the block holds (all but gen_block.BLOCK_LATER)
+
 BLOCK = "cedar_lib"
 VARIANTS = run_block.variants(BLOCK)
 STAGES = ("flow", "drc", "lvs", "sta_tt", "sta_ss")
@@ -40,11 +42,39 @@ def test_block_tools_present():
     assert (run_block.FLOW_HOME / "platforms" / run_block.PLATFORM / "pdn.tcl").exists()
 
 
+def block_row_problems(unmet_text: str) -> list[str]:
+    """The library cells left out of the block (gen_block.BLOCK_LATER) against the one row of
+    reports/unmet.md that says why: [] when the row names exactly them (and there is no row when none)."""
+    later = set(gen_block.BLOCK_LATER) & set(all_cells())
+    rows = [l for l in unmet_text.splitlines() if l.startswith("| library cells not in the OpenROAD block")]
+    if not later:
+        return ["a row names cells not in the block, but the block holds every library cell"] if rows else []
+    if len(rows) != 1:
+        return [f"{len(rows)} rows of the library cells not in the block, want one"]
+    named = set(re.findall(r"cedar_\w+", rows[0].split("|")[3]))
+    return [] if named == later else [f"row names {sorted(named)}, the block leaves out {sorted(later)}"]
+
+
+def test_every_library_cell_is_in_the_block_or_in_the_unmet_list():
+    """A library cell left out of the block (gen_block.BLOCK_LATER) is named in the one row of
+    reports/unmet.md that says why, and that row names no other cell; the block holds every other one.
+    Planted: the row without one of the names, or with one more, or dropped, fails."""
+    later = sorted(set(gen_block.BLOCK_LATER) & set(all_cells()))
+    assert sorted(set(all_cells()) - set(BLOCK_CELLS)) == later
+    text = (REPO / "reports" / "unmet.md").read_text()
+    assert block_row_problems(text) == []
+    if later:
+        row = [l for l in text.splitlines() if l.startswith("| library cells not in the OpenROAD block")][0]
+        assert block_row_problems(text.replace(row, row.replace(later[0] + ",", "", 1).replace(later[0] + ".", ".", 1)))
+        assert block_row_problems(text.replace(row, row.replace("not in it: ", "not in it: cedar_tspc_div2, ", 1)))
+        assert block_row_problems(text.replace(row + "\n", ""))
+
+
 def test_block_verilog_is_current_and_has_every_cell():
     text = (REPO / "blocks" / BLOCK / f"{BLOCK}.v").read_text()
-    assert text == gen_block.verilog(all_cells()), "blocks/cedar_lib/cedar_lib.v stale: run blocks/gen_block.py"
+    assert text == gen_block.verilog(BLOCK_CELLS), "blocks/cedar_lib/cedar_lib.v stale: run blocks/gen_block.py"
     counts = run_block.block_counts(text)
-    for c in all_cells():
+    for c in BLOCK_CELLS:
         assert counts.get(c, 0) >= MIN_COPIES, f"{c}: {counts.get(c, 0)} instances in the block, want >= {MIN_COPIES}"
 
 
@@ -95,7 +125,7 @@ def test_block_flow_figures(block_run, variant):
     s, p = block_run
     f = s["variants"][variant]["stages"]["flow"]
     assert f["route_violations"] == 0, f["msg"]
-    assert f["cedar_masters"] == sorted(all_cells()), f
+    assert f["cedar_masters"] == sorted(BLOCK_CELLS), f
     for c, n in f["cedar_per_master"].items():
         assert n >= MIN_COPIES, f"{c}: {n} placed"
     assert f["place_density"] is not None and f["place_density"] >= MIN_DENSITY, f["place_density"]
@@ -113,8 +143,8 @@ def test_block_flow_figures(block_run, variant):
 def test_block_sta_times_every_cedar_output(block_run, variant, corner):
     s, p = block_run
     r = s["variants"][variant]["stages"][f"sta_{corner}"]
-    assert r["cedar_outputs_untimed"] == [] and r["cedar_outputs_timed"] >= MIN_COPIES * len(all_cells()), r["msg"]
-    assert sorted(r["cedar_worst_setup_slack_per_master"]) == sorted(all_cells()), r
+    assert r["cedar_outputs_untimed"] == [] and r["cedar_outputs_timed"] >= MIN_COPIES * len(BLOCK_CELLS), r["msg"]
+    assert sorted(r["cedar_worst_setup_slack_per_master"]) == sorted(BLOCK_CELLS), r
     assert r["wns_max"] >= 0 and r["wns_min"] >= 0 and not r["check_violations"], r["msg"]
 
 
@@ -144,7 +174,7 @@ def test_block_lvs_catches_a_swapped_connection(block_run, tmp_path):
 
 def _cedar_pin_count():
     from cedar.views.lef import POWER, pin_directions
-    return gen_block.COPIES * sum(len([p for p in pin_directions(c) if p not in POWER]) for c in all_cells())
+    return gen_block.COPIES * sum(len([p for p in pin_directions(c) if p not in POWER]) for c in BLOCK_CELLS)
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
@@ -186,7 +216,7 @@ def test_block_clock_limits_checked_on_every_cedar_clock_pin(block_run, variant,
     broken at the block's clock."""
     s, p = block_run
     r = s["variants"][variant]["stages"][f"sta_{corner}"]
-    n = gen_block.COPIES * sum(len(run_block.clock_limits(c, corner)) for c in all_cells())
+    n = gen_block.COPIES * sum(len(run_block.clock_limits(c, corner)) for c in BLOCK_CELLS)
     assert r["cedar_clock_pins_checked"] == n, r["msg"]
     assert r["cedar_clock_limit_violations"] == [], r["msg"]
 

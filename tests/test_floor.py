@@ -153,7 +153,7 @@ def test_another_bench_brackets_the_floor_and_the_energy_frequency(cell, corner,
 @pytest.mark.parametrize("cell", F.CELLS)
 def test_datasheet_states_the_figures(cell):
     ds = REPO / "reports" / f"{cell}.md"
-    if cell in ("cedar_tdpl_div2", "cedar_crtdpl_div2"):
+    if cell in ("cedar_tdpl_div2", "cedar_crtdpl_div2", "cedar_tdpl_dff", "cedar_crtdpl_dff"):
         ds = REPO / "reports" / "study.md"
     text = ds.read_text()
     block = "\n".join(F.table_lines(cell))

@@ -1,12 +1,12 @@
 """Liberty views of the dual-rail family (views/lib/<cell>_<corner>.lib, made by
 cedar/views/liberty_dualrail.py from extracted-netlist ngspice runs, the dual-rail cells driven by the
-extracted cedar_clkgen3; OpenSTA reads them in tests/test_liberty.py, with every library cell): one arc per cell and corner
-(the first timing group, middle table point), as this run's regeneration measured it
+extracted cedar_clkgen3; OpenSTA reads them in tests/test_liberty.py, with every library cell): one arc per
+cell and corner (the first timing group, middle table point), as this run's regeneration measured it
 (build/lib/regen/<cell>_<corner>/measured.json, `make libregen`; test_liberty.py compares the whole
 regenerated file), lies within 10 % of its table value, and a copy with that arc's cell_fall halved is
-caught by the same comparison; the dividers' min_period agrees
-with the measured max toggle rate (build/char/<cell>/<corner>.json, generator-limited) within 10 %, and
-a copy with min_period halved is caught."""
+caught by the same comparison; the flip-flops' and dividers' min_period agrees with the generator-driven
+toggle rate cedar.char measured on its own bench (build/char/<divider>/<corner>.json) within 10 %, and
+copies with min_period 1 % past that limit on either side fail while 1 % inside pass."""
 import json
 import re
 import shutil
@@ -107,5 +107,50 @@ def test_one_arc_resimulated_within_10pct_and_damage_caught(cell, corner, tmp_pa
     assert check_arc(cell, bad, m), "a Liberty with cell_fall halved was not caught"
 
 
-# The min_period check of the dual-rail dividers waits for them to join LIB_CELLS (issue 16);
-# until then it is a row of reports/unmet.md, not an empty (skipped) parameter set.
+# The flip-flops and dividers: OpenSTA's min_period check on EVAL against the generator-driven toggle rate
+# that cedar.char measured on its own bench (build/char/<divider>/<corner>.json: cedar.char.dualrail_ff,
+# 64 cycles at each swept frequency; a flip-flop against its family's divider, the same slice with D on
+# Q_B, both limited by the generator's phases).
+FLIPFLOPS = [c for c in CELLS if D.SPECS[c]["kind"] == "ff"]
+
+
+def measured_period_ns(cell, corner):
+    """1 / the toggle rate cedar.char measured (ns): build/char/<divider>/<corner>.json of the cell's
+    divider (a flip-flop: its family's)."""
+    f = REPO / "build" / "char" / cell.replace("_dff", "_div2") / f"{corner}.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make char"
+    return 1e9 / json.loads(f.read_text())["fmax_hz"]
+
+
+def _with_min_period(src, dst, ns):
+    dst.write_text(re.sub(r"(min_period : )([\d.eE+-]+)", lambda m: f"{m.group(1)}{ns:.6g}", src.read_text()))
+    return dst
+
+
+def min_period_off(cell, lib_file, t_meas, workdir):
+    """The gate: OpenSTA's min period check of the file against 1 / measured toggle rate; '' when within
+    TOL, else what is wrong."""
+    r = L.sta_check(cell, lib_file, period_ns=t_meas, workdir=workdir)
+    assert r["ok"], r["errors"] or r["out"][-1500:]
+    got = r["min_period_check"]
+    assert got is not None, r["out"][-1500:]
+    return "" if abs(got - t_meas) <= TOL * t_meas else f"min_period {got:.4f} ns vs measured {t_meas:.4f} ns"
+
+
+def test_every_flipflop_and_divider_of_the_family_is_checked():
+    assert sorted(FLIPFLOPS) == sorted(c for c in D.SPECS if D.SPECS[c]["kind"] == "ff"), \
+        "a dual-rail flip-flop or divider outside the library (LIB_CELLS)"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLIPFLOPS)
+def test_min_period_agrees_with_generator_driven_toggle_rate(cell, corner, tmp_path):
+    t_meas = measured_period_ns(cell, corner)
+    p = lib_path(cell, corner)
+    print(f"{cell} {corner}: Liberty min_period {L.read(p).cell(cell).one('pin', 'EVAL').get('min_period')} ns; "
+          f"measured 1/fmax {t_meas:.4f} ns")
+    assert min_period_off(cell, p, t_meas, tmp_path / "sta") == ""
+    # the gate just past and just inside its limit, on each side
+    for f, ok in ((1 - TOL - 0.01, False), (1 - TOL + 0.01, True), (1 + TOL - 0.01, True), (1 + TOL + 0.01, False)):
+        bad = _with_min_period(p, tmp_path / f"x{f:.2f}.lib", f * t_meas)
+        assert (min_period_off(cell, bad, t_meas, tmp_path / f"sta{f:.2f}") == "") == ok, f"min_period at {f} x measured"

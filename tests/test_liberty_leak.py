@@ -8,7 +8,9 @@ frequency and leakage of the dynamic cells"; cedar.views.libbench leak_power):
 - every state written NOT SETTLED is named in the one row of reports/unmet.md that lists them, and
   that row names nothing else;
 - another bench (tests/cases/sabl_leak.cir, cells/cedar_sabl_div2/sabl_char.py: its own clock source
-  and load, the same hold) gives the SABL divide-by-two's leakage per held state within 25 %.
+  and load, the same hold) gives the SABL divide-by-two's leakage per held state within 25 %, and the
+  dual-rail dividers' leakage bench (tests/cases/dualrail_ff_leak.cir) theirs in every state both call
+  settled (the gate fails just past 25 % on either side for one state alone and passes just inside).
 """
 import json
 import re
@@ -125,3 +127,52 @@ def test_another_bench_gives_the_sabl_leakage_per_state(corner):
         q = "Q" if w["Q_V"] > 0.5 * vdd else "!Q"
         lib_nw = per[f"{clk}&{q}"]
         assert abs(w["P_W"] * 1e9 - lib_nw) <= 0.25 * max(abs(lib_nw), abs(w["P_W"] * 1e9)), (name, w, lib_nw)
+
+
+# The dual-rail dividers: their leakage bench (cedar.char.dualrail_ff_leak, tests/cases/dualrail_ff_leak.cir:
+# its own clock source, the generator on its own supply, inverter loads, the same hold) against the
+# Liberty's per-state figures: its windows A and B (CLK stopped low, Q = 0 and 1) are the Liberty's
+# !EVAL state, its window C (CLK stopped high) the EVAL state.  A state is compared where both benches
+# call it settled; where either does not, its figure still drifts at the end of the hold and depends on
+# how the clock stopped (the Liberty's NOT SETTLED states are the unmet row's, checked above).
+DUALRAIL_TOL = 0.25
+DUALRAIL_DIV2 = ["cedar_tdpl_div2", "cedar_crtdpl_div2"]
+
+
+def leak_off(lib_nw, bench_nw, tol=DUALRAIL_TOL):
+    """The gate: '' when the Liberty figure lies within tol of the bench's, else what is wrong."""
+    return "" if abs(lib_nw - bench_nw) <= tol * abs(bench_nw) else f"Liberty {lib_nw:.4g} nW vs bench {bench_nw:.4g} nW"
+
+
+def dualrail_leak_pairs(cell, corner):
+    """{state: (Liberty nW, bench nW, settled in both)} of a dual-rail divider."""
+    p = REPO / "build" / "char" / cell / f"leak_{corner}.json"
+    assert p.is_file(), f"{p.relative_to(REPO)} missing: make char"
+    other = json.loads(p.read_text())
+    assert other["hold_ns"] == pytest.approx(LB.leak_hold_ns(cell, corner))
+    path = REPO / "views" / "lib" / f"{cell}_{corner}.lib"
+    per = {g.get("when"): float(g.get("value")) for g in LF.read(path).cell(cell).sub("leakage_power")}
+    lib_ok = {st: ok for st, _, _, ok in states(path)}
+    wins = {"!EVAL": "AB", "EVAL": "C"}
+    return {st: (per[st], sum(other[w]["leak_nW"] for w in ws) / len(ws),
+                 lib_ok[st] and all(other[w]["settled"] for w in ws)) for st, ws in wins.items()}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", DUALRAIL_DIV2)
+def test_another_bench_gives_the_dualrail_divider_leakage_per_settled_state(cell, corner):
+    pairs = {s: v[:2] for s, v in dualrail_leak_pairs(cell, corner).items() if v[2]}
+    assert {s: leak_off(*v) for s, v in pairs.items()} == {s: "" for s in pairs}
+    # the gate just past and just inside its limit on each side, one state damaged while the other is intact
+    for state, (_, bench) in pairs.items():
+        for f, ok in ((1 + DUALRAIL_TOL + 0.01, False), (1 + DUALRAIL_TOL - 0.01, True),
+                      (1 - DUALRAIL_TOL + 0.01, True), (1 - DUALRAIL_TOL - 0.01, False)):
+            got = {s: leak_off(bench * f if s == state else v[0], v[1]) for s, v in pairs.items()}
+            assert [s for s, g in got.items() if g] == ([] if ok else [state]), (state, f, got)
+
+
+def test_some_dualrail_state_is_compared():
+    """The comparison above is not empty: the TDPL divider settles in its evaluated state at tt and in both at
+    ss."""
+    got = [(c, k, s) for c in DUALRAIL_DIV2 for k in ("tt", "ss") for s, v in dualrail_leak_pairs(c, k).items() if v[2]]
+    assert ("cedar_tdpl_div2", "ss", "!EVAL") in got and ("cedar_tdpl_div2", "ss", "EVAL") in got, got

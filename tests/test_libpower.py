@@ -9,7 +9,10 @@ datasheet states the energy at:
   loaded by 20 fF and the phase pins of a cedar_tdpl_inv and a cedar_crtdpl_inv (their Liberty's pin
   capacitances), CLK edges of 20 ps;
 - cedar_tdpl_inv, cedar_crtdpl_inv: the datasheet's supply-charge bench (cedar.char.dpa, 250 MHz, the
-  extracted generator, Y = Y_B = 5 fF, 80 random data cycles).
+  extracted generator, Y = Y_B = 5 fF, 80 random data cycles);
+- cedar_tdpl_div2, cedar_crtdpl_div2: cedar.char.dualrail_ff's sweep at 200 MHz, the flip-flops
+  cedar_tdpl_dff, cedar_crtdpl_dff their supply-charge bench (cedar.char.dualrail_ff_charge, 200 MHz, de
+  Bruijn data), the extracted generator, Q and Q_B each on a kit inv_1 + 2 fF.
 Every library cell agrees within 5 % at tt and ss; a copy of a file with its clock pins' internal power
 removed (CLK; a dual-rail gate's phase pins) fails, for that cell alone."""
 import json
@@ -21,6 +24,7 @@ import pytest
 from cedar.char import config as C
 from cedar.char import dpa
 from cedar.char import divn
+from cedar.char import dualrail_ff
 from cedar.sim import wave
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
@@ -29,12 +33,17 @@ from cedar.views import libpower as P
 REPO = Path(__file__).resolve().parents[1]
 DIVIDERS = ["cedar_tspc_div2", "cedar_sabl_div2", "cedar_tspc_dff", "cedar_tspc_div16", "cedar_presc23"]
 DUALRAIL = ["cedar_tdpl_inv", "cedar_crtdpl_inv"]
+DUALRAIL_DIV2 = ["cedar_tdpl_div2", "cedar_crtdpl_div2"]
+DUALRAIL_DFF = ["cedar_tdpl_dff", "cedar_crtdpl_dff"]
 GEN = "cedar_clkgen3"
-MEETS = DIVIDERS + [GEN] + DUALRAIL
-FREQ = {"cedar_presc23": 0.5e9, GEN: 200e6, "cedar_tdpl_inv": dpa.FREQ, "cedar_crtdpl_inv": dpa.FREQ}
+MEETS = DIVIDERS + [GEN] + DUALRAIL + DUALRAIL_DIV2 + DUALRAIL_DFF
+FREQ = {"cedar_presc23": 0.5e9, GEN: 200e6, "cedar_tdpl_inv": dpa.FREQ, "cedar_crtdpl_inv": dpa.FREQ,
+        **{c: dualrail_ff.ENERGY_F for c in DUALRAIL_DIV2 + DUALRAIL_DFF}}
 TOL = 0.05
 # the clock pins whose internal power the planted copies remove
-CLOCKS = {GEN: ["CLK"], "cedar_tdpl_inv": ["PRE_B", "EVAL", "DIS"], "cedar_crtdpl_inv": ["EQ_B", "EVAL"]}
+CLOCKS = {GEN: ["CLK"], "cedar_tdpl_inv": ["PRE_B", "EVAL", "DIS"], "cedar_crtdpl_inv": ["EQ_B", "EVAL"],
+          "cedar_tdpl_div2": ["PRE_B", "EVAL", "DIS"], "cedar_tdpl_dff": ["PRE_B", "EVAL", "DIS"],
+          "cedar_crtdpl_div2": ["DIS_B", "EVAL"], "cedar_crtdpl_dff": ["DIS_B", "EVAL"]}
 # a dual-rail gate's output edges per input cycle, each with the phase pin that launches it: TDPL pre-charges
 # both rails and discharges both (the true one in evaluation, the other after it: half the cycles each);
 # CRTDPL's evaluated rail rises as the rails equalise and one rail falls in evaluation
@@ -88,6 +97,23 @@ def bench(cell, corner):
         return dict(sim=res["energy_fJ"], clocks={p: 0.0 for p in CLOCKS[cell]},     # scalar tables
                     loads={"Y": _fF(res["cy"]), "Y_B": _fF(res["cyb"])}, modes=[(1.0, {}, DUALRAIL_EVENTS[cell])])
     c_inv = C.kit_pin_cap_pf("sg13g2_inv_1", "A", corner)
+    if cell in DUALRAIL_DIV2 + DUALRAIL_DFF:
+        # the divider: cedar.char.dualrail_ff's sweep at 200 MHz (toggles every cycle); the flip-flop: its
+        # supply-charge bench (cedar.char.dualrail_ff_charge, de Bruijn data: Q changes in the 01 / 10 pairs)
+        # with balanced loads; both Q and Q_B on a kit inv_1 + 2 fF, the phases from the extracted generator
+        load = c_inv + _fF(dualrail_ff.CLOAD)
+        clocks = {p: 0.0 for p in CLOCKS[cell]}          # scalar phase-pin tables
+        if cell in DUALRAIL_DIV2:
+            res = json.loads((REPO / "build" / "char" / cell / f"{corner}.json").read_text())
+            sim, n01, n10 = res["energy_fJ_per_input_cycle_at_200MHz"], 0.5, 0.5
+        else:
+            res = json.loads((REPO / "build" / "char" / cell / f"charge_{corner}_balanced.json").read_text())
+            assert res["cq"] == res["cqb"] == dualrail_ff.CLOAD and abs(res["freq"] - f) < 1 and res["func_fail"] == 0, res
+            n = {k: v["n"] for k, v in res["per_pair"].items()}
+            sim, n01, n10 = res["energy_fJ"], n["01"] / sum(n.values()), n["10"] / sum(n.values())
+        ev = {("Q", "EVAL", "rise"): n01, ("Q", "EVAL", "fall"): n10, ("Q_B", "EVAL", "rise"): n10,
+              ("Q_B", "EVAL", "fall"): n01}
+        return dict(sim=sim, clocks=clocks, loads={"Q": load, "Q_B": load}, modes=[(1.0, {}, ev)])
     if cell == "cedar_tspc_dff":
         # its reference point on the floor bench (cedar.char.floor --reference-only), wired as a
         # divide-by-two: a second kit inv_1 on Q (the feedback to D)

@@ -48,7 +48,7 @@ CPHI = "20f"
 CLOAD = "2f"
 LOW, HIGH = 0.2, 0.8
 PINS = {"PRE_B": "pre_b", "EVAL": "eval", "DIS": "dis", "DIS_B": "dis_b", "Q": "q", "Q_B": "q_b",
-        "VDD": "vdd_dut", "VSS": "vss", "D": "d"}
+        "VDD": "vdd_dut", "VSS": "vss"}
 FREQS = {"tt": [1e8, 2e8, 3e8, 4e8, 4.25e8, 4.5e8],
          "ss": [1e8, 1.5e8, 2e8, 2.5e8, 2.75e8]}
 
@@ -64,7 +64,9 @@ def tok(f):
 def render(cell, corner, mode, freqs, outdir, dut_netlist=None, cloadb=None, check=CHECK):
     moslib, vdd, temp = corner_of(corner)
     dn = Path(dut_netlist or netlist(cell, mode)).resolve()
-    inst = "XDUT " + " ".join(PINS[p] for p in ports(dn, cell)) + " " + cell
+    # a flip-flop (D input) runs as a divide-by-two: D on Q_B
+    pins = dict(PINS, D="q_b")
+    inst = "XDUT " + " ".join(pins[p] for p in ports(dn, cell)) + " " + cell
     subs = {"@CELL@": cell, "@CORNER@": corner, "@MOSLIB@": moslib, "@VDD@": f"{vdd:g}",
             "@TEMP@": f"{temp:g}", "@NETKIND@": mode, "@GEN_NETLIST@": str(netlist(GEN, mode).resolve()),
             "@DUT_NETLIST@": str(dn), "@DUT_INST@": inst, "@CPHI@": CPHI, "@CLOAD@": CLOAD,

@@ -96,6 +96,9 @@ CELLS = {
     "cedar_presc23": ("divn", 0.5e9),
     "cedar_tdpl_div2": ("dualrail", dualrail_ff.ENERGY_F),
     "cedar_crtdpl_div2": ("dualrail", dualrail_ff.ENERGY_F),
+    # the dual-rail flip-flops wired as a divide-by-two on the same bench (D on Q_B: cedar.char.dualrail_ff)
+    "cedar_tdpl_dff": ("dualrail", dualrail_ff.ENERGY_F),
+    "cedar_crtdpl_dff": ("dualrail", dualrail_ff.ENERGY_F),
     # the dual-rail gates alone, at their supply-charge bench's frequency; the generator (static CMOS: its
     # search says how low it still gives valid phases) at 200 MHz, inside its range at every corner
     "cedar_tdpl_inv": ("gate", dpa.FREQ),

@@ -21,6 +21,7 @@ from cedar.sim import ngspice, wave
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
 from cedar.char import dpa as _dpa
+from cedar.char.dualrail_ff import ENERGY_F
 
 GEN = "cedar_clkgen3"
 PHASES = ["PRE_B", "EVAL", "DIS", "DIS_B"]
@@ -150,7 +151,7 @@ class DBench:
             (wd / f"run_{r['name']}.cir").write_text(self.circuit(clk, data, r["cl"]))
             tm = r["tmax"] * LB.TMAX_DETUNE * 1e-9
             lines += [f"source run_{r['name']}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}",
-                      f"wrdata {r['name']}.dat {' '.join(self.vectors())}",
+                      f"wrdata {r['name']}.dat {' '.join(self.vectors() + r.get('vec', []))}",
                       f"echo \"PROGRESS {r['label']}\"", "remcirc", "destroy all"]
         lines += ["quit", ".endc", ".end"]
         ngspice.run("\n".join(lines) + "\n", wd, self.tag, log=self.log)
@@ -478,6 +479,14 @@ def _inv_arcs(b, d, out, P):
     return got
 
 
+def _max_phase_transition(b, d, p, t_from):
+    """The largest 20-80 % transition of phase pin p after t_from: the phase pins' transitions are the
+    generator's (no table has them as an axis), so their largest is the pin's max_transition."""
+    v = d[f"v({p.lower()})"]
+    return max(LB._transition(d["time"], v, tc, b.vdd, r) for r in (True, False)
+               for tc in _edges(d, f"v({p.lower()})", b.vdd, r) if tc > t_from)
+
+
 def _phase_pattern(b, d, P):
     """The generator's phases seen at the cell's phase pins in one cycle of a table run (from the CLK
     rise of cycle 2): {pin: (initial level 0/1, [(50 % time after the CLK rise ns, rising, 20-80 % ns)])}."""
@@ -497,16 +506,19 @@ def _phase_pattern(b, d, P):
     return pat
 
 
-def _replay_pwl(pattern, ncyc, P, vdd):
+def _replay_pwl(pattern, ncyc, P, vdd, moved=None):
     """PWL text of each phase pin: the pattern repeated every P ns from the first CLK rise (TD_NS), each
-    edge linear over its 0-100 % time (20-80 % / 0.6) centred on its 50 % time."""
+    edge linear over its 0-100 % time (20-80 % / 0.6) centred on its 50 % time.  moved: {(pin, cycle,
+    index of the edge in the pattern): 50 % time in ns after that cycle's CLK rise} for edges placed
+    elsewhere (the phase-pin constraint bench)."""
+    moved = moved or {}
     out = {}
     for p, (lvl0, edges) in pattern.items():
         pts, lv = [(0.0, lvl0 * vdd)], lvl0
         for c in range(ncyc):
-            for t50, rising, tr in edges:
+            for k, (t50, rising, tr) in enumerate(edges):
                 full = tr / (LB.SLEW_HI - LB.SLEW_LO)
-                tc = LB.TD_NS + c * P + t50
+                tc = LB.TD_NS + c * P + moved.get((p, c, k), t50)
                 pts += [(tc - full / 2, lv * vdd), (tc + full / 2, (1 if rising else 0) * vdd)]
                 lv = 1 if rising else 0
         out[p] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
@@ -535,6 +547,44 @@ def inv_constraints(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     return good, bad, at
 
 
+def _data_pwl(b, changes, slew_ns):
+    """PWL text of each data pin for a list of (50 % time ns, new bit) changes, starting at 0, each edge
+    linear over its 0-100 % time; a pin named *_B carries the complement."""
+    full = slew_ns / (LB.SLEW_HI - LB.SLEW_LO)
+    out = {}
+    for pin in b.spec["data"]:
+        inv = pin.endswith("_B")
+        lv = lambda bit: b.vdd * (bit ^ inv)
+        pts, cur = [(0.0, lv(0))], 0
+        for tc, new in sorted(changes):
+            pts += [(tc - full / 2, lv(cur)), (tc + full / 2, lv(new))]
+            cur = new
+        out[pin] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
+    return out
+
+
+def _constraint_step(b, x, label, phases, changes, slews, tstop, tmax_ns, vec):
+    """One step of a setup / hold search: for every data slew index among the keys of x (offsets
+    {(test, i, 0): ns}) the cell alone with its phases replayed and the data changes of changes(x, i)
+    ([(ns, bit)]), all in one ngspice session.  Returns {i: waveforms}."""
+    idx = sorted({i for (_, i, _) in x})
+    wd = b.wd / "constraints"
+    wd.mkdir(parents=True, exist_ok=True)
+    for f in wd.glob("*.dat"):
+        f.unlink()
+    lines = [f"* constraint runs of {b.cell} {b.corner}", ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=7"]
+    for i in idx:
+        (wd / f"run_c{i}.cir").write_text(b.replay_circuit(phases, _data_pwl(b, changes(x, i), slews[i]),
+                                                           LB.MINPER_LOAD_PF))
+        tm = tmax_ns * LB.TMAX_DETUNE * 1e-9
+        lines += [f"source run_c{i}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}", f"wrdata c{i}.dat {' '.join(vec)}",
+                  f"echo \"PROGRESS {label} data slew {slews[i]}\"", "remcirc", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", wd, b.tag, log=b.log)
+    return {i: wave.load(wd / f"c{i}.dat") for i in idx}
+
+
 def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     """The constraint bench of an inverter: the cell alone, its phase pins driven by the generator's
     phases replayed (_replay_pwl of `pattern`), four tests per run (INV_TESTS); a test passes when, at the
@@ -551,42 +601,15 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     phases = _replay_pwl(pattern, INV_CONSTR_CYC, P, vdd)
     tstop = (LB.TD_NS + (INV_CONSTR_CYC - 1) * P) * 1e-9
 
-    def data_pwl(x, i):
-        ch = []
-        for n, (c, _, new, at_rise, sgn, _) in INV_TESTS.items():
-            t_edge = LB.TD_NS + c * P + (ev_r if at_rise else ev_f)
-            ch.append((t_edge + sgn * x.get((n, i, 0), INV_CONSTR_RANGE_NS), new))
-        full = slews[i] / (LB.SLEW_HI - LB.SLEW_LO)
-        out = {}
-        for pin in b.spec["data"]:
-            inv = pin.endswith("_B")
-            lv = lambda bit: vdd * (bit ^ inv)
-            pts, cur = [(0.0, lv(0))], 0
-            for tc, new in sorted(ch):
-                pts += [(tc - full / 2, lv(cur)), (tc + full / 2, lv(new))]
-                cur = new
-            out[pin] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
-        return out
+    def changes(x, i):
+        return [(LB.TD_NS + c * P + (ev_r if at_rise else ev_f) + sgn * x.get((n, i, 0), INV_CONSTR_RANGE_NS), new)
+                for n, (c, _, new, at_rise, sgn, _) in INV_TESTS.items()]
 
     def evaluate(x, label):
-        idx = sorted({i for (_, i, _) in x})
-        wd = b.wd / "constraints"
-        wd.mkdir(parents=True, exist_ok=True)
-        for f in wd.glob("*.dat"):
-            f.unlink()
-        lines = [f"* constraint runs of {b.cell} {b.corner}", ".control", "set wr_singlescale", "set wr_vecnames",
-                 "option numdgt=7"]
         vec = ["v(eval)"] + [f"v({o.lower()})" for o in b.spec["outs"]]
-        for i in idx:
-            (wd / f"run_c{i}.cir").write_text(b.replay_circuit(phases, data_pwl(x, i), LB.MINPER_LOAD_PF))
-            tm = INV_CONSTR_TMAX_NS * LB.TMAX_DETUNE * 1e-9
-            lines += [f"source run_c{i}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}", f"wrdata c{i}.dat {' '.join(vec)}",
-                      f"echo \"PROGRESS {label} data slew {slews[i]}\"", "remcirc", "destroy all"]
-        lines += ["quit", ".endc", ".end"]
-        ngspice.run("\n".join(lines) + "\n", wd, b.tag, log=b.log)
+        runs = _constraint_step(b, x, label, phases, changes, slews, tstop, INV_CONSTR_TMAX_NS, vec)
         out = {}
-        for i in idx:
-            d = wave.load(wd / f"c{i}.dat")
+        for i, d in runs.items():
             for n, (c, _, _, _, _, a) in INV_TESTS.items():
                 if (n, i, 0) not in x:
                     continue
@@ -602,6 +625,240 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
         return out
 
     return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f, judged_ns=t_end)
+
+
+# Setup / hold of a flip-flop's D.  D is read by I1's dynamic evaluation while EVAL is high, and I2 and
+# the output latch take the result when EVAL falls: D must be stable from a setup before the RISING EVAL
+# to a hold after the FALLING EVAL.  Each test is a cycle in which Q must change (the stored bit differs
+# from the one the cycle must capture), and the cycle before it sets that stored bit with D far from
+# every edge, so that no test's outcome is another's starting state: cycle, D after the change, change
+# placed against the EVAL rise (setup) or fall (hold), sign of the offset, Q the cycle must leave (setup:
+# the new D; hold: the old one).
+FF_TESTS = {"setup_rise": (1, 1, True, -1, 1), "setup_fall": (3, 0, True, -1, 0),
+            "hold_rise": (5, 1, False, +1, 0), "hold_fall": (7, 0, False, +1, 1)}
+FF_FIXED = ((3, 1), (4, 0), (5, 0), (6, 1))   # (cycle, D after): plain changes 0.75 T after the CLK rise
+FF_CONSTR_CYC = 9
+FF_CONSTR_RANGE_NS = 0.8
+FF_CONSTR_RES_NS = 0.004
+FF_CONSTR_TMAX_NS = 0.01         # max step of the constraint runs (a setup boundary found with 4 ps moved by < 3 ps)
+FF_PUSHOUT = 0.10                # a test passes while Q / Q_B cross 50 % within 1.1 x their delay far from the edge
+# I1's rails (schematic names, kept by the extraction): X falls in evaluation when D = 1, X_B when D = 0
+FF_RAILS = ("X", "X_B")
+
+
+def ff_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
+    """The constraint bench of a flip-flop: the cell alone, its phases replayed (_replay_pwl of
+    `pattern`), 5 fF on Q and Q_B, the four tests of FF_TESTS in one run per data slew.  A test passes
+    when Q and Q_B reach the value the cycle must capture (crossing 50 % no later than (1 + FF_PUSHOUT)
+    times their EVAL-fall delay in the reference run, all data changes FF_CONSTR_RANGE_NS away from the
+    EVAL edges) and are at valid levels (< 20 % / > 80 %) just before the next EVAL rise, and I1 kept to
+    one falling rail (FF_RAILS: the rail of the value not captured never below 50 % from the EVAL rise to
+    its fall).  Returns (evaluate, where); where holds the EVAL edges and each test's reference delays."""
+    np = _np()
+    vdd = b.vdd
+    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
+    phases = _replay_pwl(pattern, FF_CONSTR_CYC, P, vdd)
+    last = max(c for c, *_ in FF_TESTS.values())
+    tstop = (LB.TD_NS + (last + 1) * P + ev_r) * 1e-9      # up to the EVAL rise after the last test
+    outs = [o.lower() for o in b.spec["outs"]]
+    rails = [f"v(xdut.{r.lower()})" for r in FF_RAILS]
+    vec = ["v(eval)"] + [f"v({o})" for o in outs] + rails
+
+    def changes(x, i):
+        ch = [(LB.TD_NS + (c + 0.75) * P, new) for c, new in FF_FIXED]
+        return ch + [(LB.TD_NS + c * P + (ev_r if at_rise else ev_f) + sgn * x.get((n, i, 0), FF_CONSTR_RANGE_NS), new)
+                     for n, (c, new, at_rise, sgn, _) in FF_TESTS.items()]
+
+    def delays(d, c, q):
+        """50 % crossing times (ns after this cycle's EVAL fall) of Q and Q_B towards q, or None."""
+        tf = (LB.TD_NS + c * P + ev_f) * 1e-9
+        got = []
+        for o, want in zip(outs, (q, 1 - q)):
+            tq = _first_after(d, f"v({o})", vdd, tf, tf + P * 1e-9, bool(want))
+            got.append(None if tq is None else (tq - tf) * 1e9)
+        return got
+
+    keys0 = {(n, i, 0): FF_CONSTR_RANGE_NS for n in FF_TESTS for i in range(len(slews))}
+    ref = _constraint_step(b, keys0, "setup/hold reference", phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, vec)
+    nominal = {}
+    for i, d in ref.items():
+        for n, (c, _, _, _, q) in FF_TESTS.items():
+            dl = delays(d, c, q)
+            if None in dl:
+                raise RuntimeError(f"{b.tag}: setup/hold reference run: Q/Q_B do not reach {q} after cycle {c} "
+                                   f"with the data {FF_CONSTR_RANGE_NS} ns from the EVAL edges; {b.wd}/constraints")
+            nominal[(n, i, 0)] = dl
+
+    def evaluate(x, label):
+        runs = _constraint_step(b, x, label, phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, vec)
+        out = {}
+        for i, d in runs.items():
+            for n, (c, _, _, _, q) in FF_TESTS.items():
+                if (n, i, 0) not in x:
+                    continue
+                dl = delays(d, c, q)
+                in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(dl, nominal[(n, i, 0)]))
+                ts = (LB.TD_NS + (c + 1) * P + ev_r - INV_CONSTR_GUARD_NS) * 1e-9
+                lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in outs]
+                valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
+                # one rail falls per evaluation: the rail of the other value stays above 50 % from the EVAL
+                # rise to its fall (a late D that discharges both fails, even where the output comes right)
+                t0, t1 = ((LB.TD_NS + c * P + e) * 1e-9 for e in (ev_r, ev_f))
+                win = (d["time"] >= t0) & (d["time"] <= t1)
+                one_rail = float(d[rails[1 if q else 0]][win].min()) > 0.5 * vdd
+                out[(n, i, 0)] = bool(in_time and valid and one_rail)
+        return out
+
+    return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f,
+                          nominal_ns={f"{n} {i}": v for (n, i, _), v in nominal.items()})
+
+
+# Constraints of the other phase pins against EVAL, the way the cell uses them: the phase edge before the
+# EVAL rise (the pre-charge ending, the discharge ending, the equalisation ending) as a setup to the rising
+# EVAL, and the first edge after the EVAL fall (the next pre-charge, discharge or equalisation starting) as
+# a hold to the falling EVAL; each moved alone in a test cycle of its own, the other phases as the
+# generator makes them.  Scalar: the phase's slew is the generator's.  Tests every FF_PHASE_GAP cycles
+# from cycle 1, the cycles between them plain (they restore the stored bit a failed test left).
+FF_PHASE_GAP = 3
+FF_PHASE_PAST_NS = 1.0       # the failing end: the edge moved across the evaluation and this far past it,
+FF_PHASE_MARGIN_NS = 0.15    # but this short of the pin's neighbouring edge (the PWL stays a pulse train)
+
+
+def ff_phase_tests(b, pattern, P=T_TAB_NS):
+    """{(test, 0, 0): (pin, cycle, edge index, cycle of the moved edge, rising, EVAL edge time, sign,
+    nominal offset ns, far offset ns)} for every phase pin but EVAL: 'setup_<edge>' of the last edge before
+    the EVAL rise and 'hold_<edge>' of the first edge after the EVAL fall (in the next cycle if none follows
+    in this one); the offset is measured so that a larger value passes (setup: before the EVAL rise; hold:
+    after the EVAL fall), the nominal one is the generator's, the far one the edge moved across the whole
+    evaluation and FF_PHASE_PAST_NS beyond it, short of the pin's neighbouring edge."""
+    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
+    tests, c = {}, 1
+    for p in sorted(q for q in pattern if q != "EVAL"):
+        edges = pattern[p][1]
+        before = [(t, k) for k, (t, r, _) in enumerate(edges) if t < ev_r]
+        after = [(t, k, 0) for k, (t, r, _) in enumerate(edges) if t > ev_f] or \
+                [(t + P, k, 1) for k, (t, r, _) in enumerate(edges)]
+        times = sorted([t for t, _, _ in edges] + [t + P for t, _, _ in edges] + [t - P for t, _, _ in edges])
+        t, k = max(before)
+        r = edges[k][1]
+        # the far end: the edge across the evaluation and past the EVAL fall, short of the pin's next edge
+        far = min(ev_f + FF_PHASE_PAST_NS, min(x for x in times if x > t) - FF_PHASE_MARGIN_NS)
+        tests[(f"{p}:setup_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c, r, ev_r, -1, ev_r - t, ev_r - far)
+        c += FF_PHASE_GAP
+        t, k, nxt = min(after)
+        r = edges[k][1]
+        far = max(ev_r - FF_PHASE_PAST_NS, max(x for x in times if x < t) + FF_PHASE_MARGIN_NS)
+        tests[(f"{p}:hold_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c + nxt, r, ev_f, +1, t - ev_f, far - ev_f)
+        c += FF_PHASE_GAP
+    return tests
+
+
+def ff_phase_width(pattern):
+    """EVAL's high time in the pattern (ns): the failing end of every phase-pin bracket is the moved edge at
+    the other EVAL edge (a setup edge at the EVAL fall, a hold edge at the EVAL rise)."""
+    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+    return _first_phase_edge(pattern, "EVAL", False, ev_r) - ev_r
+
+
+def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
+    """The phase-pin constraint bench: the cell alone, its phases replayed with one edge moved per test
+    cycle (ff_phase_tests), D (a flip-flop) alternating every cycle in the discharge phase so that Q
+    changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  A test passes as in ff_evaluator:
+    Q and Q_B reach the complement of what Q held before the cycle within (1 + FF_PUSHOUT) x their delay
+    in the reference run (every edge where the generator puts it), valid before the next EVAL rise, and
+    I1 kept to one falling rail while EVAL was high."""
+    np = _np()
+    vdd = b.vdd
+    tests = ff_phase_tests(b, pattern, P)
+    ncyc = max(v[3] for v in tests.values()) + 3
+    tstop = (LB.TD_NS + (ncyc - 1) * P + _first_phase_edge(pattern, "EVAL", True, 0.0)) * 1e-9
+    outs = [o.lower() for o in b.spec["outs"]]
+    rails = [f"v(xdut.{r.lower()})" for r in FF_RAILS]
+    vec = ["v(eval)"] + [f"v({o})" for o in outs] + rails
+    bits = [c % 2 for c in range(ncyc + 1)]
+    changes = lambda x, i: [(LB.TD_NS + (c - 0.25) * P, bits[c]) for c in range(1, ncyc) if bits[c] != bits[c - 1]]
+
+    def run(x, label):
+        moved = {(p, cm, k): t0 + sgn * x[key] - (cm - c) * P
+                 for key, (p, c, k, cm, _, t0, sgn, *_) in tests.items() if key in x}
+        phases = _replay_pwl(pattern, ncyc, P, vdd, moved)
+        return _constraint_step(b, {(n, 0, 0): 0 for (n, _, _) in x}, label, phases, changes, [DATA_SLEW_NS], tstop,
+                                FF_CONSTR_TMAX_NS, vec)[0]
+
+    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
+
+    def judge(d, c):
+        """(Q before the cycle, delays of Q and Q_B towards its complement after this cycle's EVAL fall)."""
+        t_r = (LB.TD_NS + c * P + ev_r) * 1e-9
+        q0 = int(float(np.interp(t_r, d["time"], d[f"v({outs[0]})"])) > 0.5 * vdd)
+        q = 1 - q0
+        tf = (LB.TD_NS + c * P + ev_f) * 1e-9
+        dl = []
+        for o, want in zip(outs, (q, 1 - q)):
+            tq = _first_after(d, f"v({o})", vdd, tf, tf + P * 1e-9, bool(want))
+            dl.append(None if tq is None else (tq - tf) * 1e9)
+        return q, dl
+
+    ref = run({k: v[7] for k, v in tests.items()}, "phase constraints reference")
+    nominal = {}
+    for key, (p, c, *_rest) in tests.items():
+        q, dl = judge(ref, c)
+        if None in dl:
+            raise RuntimeError(f"{b.tag}: phase constraint reference run: Q/Q_B do not toggle in cycle {c}; {b.wd}/constraints")
+        nominal[key] = dl
+
+    def evaluate(x, label):
+        d = run(x, label)
+        out = {}
+        for key in x:
+            p, c = tests[key][:2]
+            q, dl = judge(d, c)
+            in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(dl, nominal[key]))
+            ts = (LB.TD_NS + (c + 1) * P + ev_r - INV_CONSTR_GUARD_NS) * 1e-9
+            lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in outs]
+            valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
+            t0, t1 = ((LB.TD_NS + c * P + e) * 1e-9 for e in (ev_r, ev_f))
+            win = (d["time"] >= t0) & (d["time"] <= t1)
+            one_rail = float(d[rails[1 if q else 0]][win].min()) > 0.5 * vdd
+            out[key] = bool(in_time and valid and one_rail)
+        return out
+
+    return tests, evaluate, {"nominal_ns": {k[0]: v for k, v in nominal.items()}}
+
+
+def ff_phase_constraints(b, pattern, P=T_TAB_NS):
+    """Setup / hold of every phase pin but EVAL against EVAL (ff_phase_evaluator): linear bisections, one
+    per test, between the generator's own timing (must pass) and the far end (ff_phase_tests); a test that
+    passes at its far end has no limit anywhere the bench can put the edge, and no constraint.  Returns
+    (good, bad, none): {(test, 0, 0): ns} passing / failing ends, and the tests without a limit."""
+    tests, evaluate, _ = ff_phase_evaluator(b, pattern, P)
+    bad = {k: v[8] for k, v in tests.items()}
+    ok = evaluate(dict(bad), "phase constraints far end")
+    none = sorted(k[0] for k, v in ok.items() if v)         # passes wherever the bench can put the edge
+    tests = {k: v for k, v in tests.items() if not ok[k]}
+    good = {k: v[7] for k, v in tests.items()}
+    bad = {k: bad[k] for k in tests}
+    n = 0
+    while tests and max(good[k] - bad[k] for k in tests) > FF_CONSTR_RES_NS:
+        n += 1
+        mid = {k: 0.5 * (good[k] + bad[k]) for k in tests if good[k] - bad[k] > FF_CONSTR_RES_NS}
+        ok = evaluate(mid, f"phase constraints step {n} ({len(mid)} brackets)")
+        for k in mid:
+            (good if ok[k] else bad)[k] = mid[k]
+    return good, bad, none
+
+
+def ff_constraints(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
+    """Setup of D to the rising EVAL and hold to the falling EVAL, per data slew (ff_evaluator).
+    Returns (good, bad, where) as inv_constraints."""
+    from cedar.views import libconstraint as LC
+    evaluate, at = ff_evaluator(b, pattern, slews, P)
+    keys = [(n, i, 0) for n in FF_TESTS for i in range(len(slews))]
+    good, bad = LC.bisect(b, evaluate, keys, -FF_CONSTR_RANGE_NS, FF_CONSTR_RANGE_NS, FF_CONSTR_RES_NS)
+    return good, bad, at
 
 
 INV_LOADS = DUALRAIL_LOADS
@@ -644,10 +901,7 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
             t_from = ev_r[1] - 1e-9
             for p in b.phase_pins():
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
-                # the phase pins' transitions are the generator's (no table axis): their largest is the limit
-                v = d[f"v({p.lower()})"]
-                max_tr[p] = max(LB._transition(d["time"], v, tc, vdd, r) for r in (True, False)
-                                for tc in _edges(d, f"v({p.lower()})", vdd, r) if tc > t_from)
+                max_tr[p] = _max_phase_transition(b, d, p, t_from)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
             pattern = _phase_pattern(b, d, P)
@@ -661,6 +915,23 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
                 leak_settle=settle, loads=list(loads), max_tr=max_tr, constr=good, constr_fail=bad, constr_at=at, pattern=pattern,
                 power=inv_power(b, b.run(_dut_runs(b, loads, POWER_NCYC, P=POWER_PERIOD_NS, tag="power"), "power"),
                                 loads, 0.5 * (le + lp)))
+
+
+def _phase_shares(b, d, a, z):
+    """({(phase pin, rising): J}, total J): the cell's supply energy from each phase edge in [a, z) to the
+    next phase edge at any of its phase pins, summed per pin and edge."""
+    vdd = b.vdd
+    ev = sorted((float(t), p, r) for p in b.phase_pins() for r in (True, False)
+                for t in _edges(d, f"v({p.lower()})", vdd, r))
+    share, tot = {}, 0.0
+    for (t0, p, r), (t1, _, _) in zip(ev, ev[1:]):
+        if a <= t0 < z:
+            e = _supply_energy(d, vdd, t0, t1)
+            share[(p, r)] = share.get((p, r), 0.0) + e
+            tot += e
+    if set(share) != {(p, r) for p in b.phase_pins() for r in (True, False)}:
+        raise RuntimeError(f"{b.tag}: phase edges seen {sorted(share)}; {b.wd}/power")
+    return share, tot
 
 
 def inv_power(b, data, loads, leak, P_ns=POWER_PERIOD_NS):
@@ -692,16 +963,7 @@ def inv_power(b, data, loads, leak, P_ns=POWER_PERIOD_NS):
         rises = sum(v for (o, r), v in got.items() if r)
         internal.append(_supply_energy(d, vdd, a, z) / n - rises * c * 1e-12 * vdd ** 2 - leak * P)
         if j == 0:
-            ev = sorted((float(t), p, r) for p in b.phase_pins() for r in (True, False)
-                        for t in _edges(d, f"v({p.lower()})", vdd, r))
-            share, tot = {}, 0.0
-            for (t0, p, r), (t1, _, _) in zip(ev, ev[1:]):
-                if a <= t0 < z:
-                    e = _supply_energy(d, vdd, t0, t1)
-                    share[(p, r)] = share.get((p, r), 0.0) + e
-                    tot += e
-            if set(share) != {(p, r) for p in b.phase_pins() for r in (True, False)}:
-                raise RuntimeError(f"{b.tag}: phase edges seen {sorted(share)}; {b.wd}/power")
+            share, tot = _phase_shares(b, d, a, z)
     internal = np.array(internal)
     if internal[0] <= 0:
         raise RuntimeError(f"{b.tag}: no internal energy left at the first load ({internal[0] * 1e15:.2f} fJ)")
@@ -729,6 +991,78 @@ def _ff_check(b, d, P, outs=("q", "q_b")):
     return bool((bq >= 0).all() and (bqb >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
 
 
+FF_POWER_PERIOD_NS = 1e9 / ENERGY_F    # the frequency the slices' energy is stated at (cedar.char.dualrail_ff)
+
+
+def ff_power(b, loads, leak, P_ns=FF_POWER_PERIOD_NS):
+    """Internal power of a flip-flop or divider from power runs (generator-driven phases, period P_ns,
+    POWER_NCYC cycles, Q and Q_B on the same load L): per input cycle after the first, the cell's supply
+    energy less C VDD^2 per rising output and leakage x period.  With the output toggling every cycle (the
+    divider; the flip-flop with D = 1,0,1,...) that is I(L); a flip-flop also runs with D held at 0 and at 1
+    (its outputs still), the mean of which is I_hold.  The phase pins carry the cycle's energy without an
+    output edge (I_hold; the divider, which always toggles, I(first load)), each phase edge the supply
+    energy from it to the next phase edge; each output edge (Q and Q_B switch once per toggling cycle)
+    carries (I(L) - that) / 2, i.e. the energy of storing a new bit plus what more load adds.  Returns
+    {"phase": {(pin, rising): pJ}, "edge": pJ[L] per output edge, "edges": output edges per toggling cycle}."""
+    np = _np()
+    vdd, P = b.vdd, P_ns * 1e-9
+    runs = _dut_runs(b, loads, POWER_NCYC, P=P_ns, tag="power")
+    if b.spec["data"]:
+        runs += [dict(runs[0], name=f"hold_{v}", label=f"power D held at {v}", bits=[v] * (POWER_NCYC + 1)) for v in (0, 1)]
+    data = b.run(runs, "power")
+
+    def per_cycle(d):
+        """Energy window [a, z) of n whole cycles between CLK rises; output crossings per cycle counted over
+        n periods from the first EVAL fall in it (an output edge follows its EVAL fall, at ss and the
+        largest load by more than the rest of that period)."""
+        er = _edges(d, "v(clk)", vdd, True)
+        a, z, n = er[1], er[-1], len(er) - 2
+        ef = _edges(d, "v(eval)", vdd, False)
+        w0 = ef[ef > a][0]
+        w1 = w0 + n * P
+        if w1 > d["time"][-1]:
+            raise RuntimeError(f"{b.tag}: power run too short for {n} cycles after the EVAL fall; {b.wd}/power")
+        cross = {(o, r): int(np.sum((x >= w0) & (x < w1))) / n for o in b.spec["outs"] for r in (True, False)
+                 for x in [_edges(d, f"v({o.lower()})", vdd, r)]}
+        return a, z, n, cross
+
+    internal, edges = [], None
+    for j, c in enumerate(loads):
+        d = data[f"power_{j}"]
+        a, z, n, cross = per_cycle(d)
+        if any(v != 0.5 for v in cross.values()):
+            raise RuntimeError(f"{b.tag}: outputs do not toggle once per cycle in the power run at {c} pF: {cross}")
+        edges = sum(cross.values())
+        rises = sum(v for (o, r), v in cross.items() if r)
+        internal.append(_supply_energy(d, vdd, a, z) / n - rises * c * 1e-12 * vdd ** 2 - leak * P)
+    internal = np.array(internal)
+    if b.spec["data"]:
+        held = []
+        for v in (0, 1):
+            d = data[f"hold_{v}"]
+            a, z, n, cross = per_cycle(d)
+            if any(cross.values()):
+                raise RuntimeError(f"{b.tag}: an output switches with D held at {v}: {cross}")
+            held.append(_supply_energy(d, vdd, a, z) / n - leak * P)
+            if v == 0:
+                share, tot = _phase_shares(b, d, a, z)
+        base = float(np.mean(held))
+    else:
+        base = float(internal[0])
+        d = data["power_0"]
+        share, tot = _phase_shares(b, d, *per_cycle(d)[:2])
+    if base <= 0:
+        raise RuntimeError(f"{b.tag}: no internal energy left without output edges ({base * 1e15:.2f} fJ)")
+    phase = {k: base * v / tot * 1e12 for k, v in share.items()}
+    edge = (internal - base) / edges * 1e12
+    if (edge < -0.02 * base * 1e12).any():     # below the resolution of a supply-energy difference: an error
+        raise RuntimeError(f"{b.tag}: output edge energy {edge * 1e3} fJ, below -2 % of {base * 1e15:.2f} fJ")
+    desc = ", ".join(f"{p} {('rise' if r else 'fall')} {e * 1e3:.2f}" for (p, r), e in sorted(phase.items()))
+    b.log(f"[{b.tag}] phase pin power {desc} fJ; output edge {edge[0] * 1e3:.2f} fJ at {loads[0]} pF, "
+          f"{edge[-1] * 1e3:.2f} fJ at {loads[-1]} pF")
+    return {"phase": phase, "edge": edge, "edges": edges, "base_fJ": base * 1e15}
+
+
 def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
     np = _np()
     vdd, P, ncyc = b.vdd, T_TAB_NS, NCYC_TAB + 1
@@ -736,11 +1070,11 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
     outs = b.spec["outs"]
     tab = {o: {k: np.zeros((1, len(loads))) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
            for o in outs}
-    caps = {}
+    caps, max_tr = {}, {}
     for j, c in enumerate(loads):
         d = data[f"table_{j}"]
         t = d["time"]
-        if not _ff_check_tab(b, d):
+        if not _ff_valid_all(b, d):
             raise RuntimeError(f"{b.tag}: Q does not follow D / toggle in the table run (load {c}); {b.wd}")
         ev_r, ev_f = _edges(d, "v(eval)", vdd, True), _edges(d, "v(eval)", vdd, False)
         for o in outs:
@@ -760,45 +1094,55 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
             t_from = ev_r[1] - 1e-9
             for p in b.phase_pins():
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(vm_{p.lower()})", vdd, t_from, sign=+1)
+                max_tr[p] = _max_phase_transition(b, d, p, t_from)
             for p in b.spec["data"]:
                 caps[p] = _pin_caps(d, f"v({p.lower()})", f"i(v_{p.lower()})", vdd, t_from)
+                max_tr[p] = LB.SLEWS[-1]
+            pattern = _phase_pattern(b, d, P)
     lk, settle = _static_leak(b)     # CLK held high (evaluated) and low (discharged)
     le, lp = lk["CLK"], lk["!CLK"]
     res = dict(kind="ff", tab=tab, caps=caps, leak_when=[("EVAL", le), ("!EVAL", lp)], leak=0.5 * (le + lp),
-               leak_settle={"EVAL": settle["CLK"], "!EVAL": settle["!CLK"]}, loads=list(loads))
+               leak_settle={"EVAL": settle["CLK"], "!EVAL": settle["!CLK"]}, loads=list(loads), max_tr=max_tr,
+               pattern=pattern, power=ff_power(b, loads, 0.5 * (le + lp)))
+    if b.spec["data"]:
+        good, bad, at = ff_constraints(b, pattern)
+        res.update(constr=good, constr_fail=bad, constr_at=at)
+    good, bad, none = ff_phase_constraints(b, pattern)
+    res.update(phase_constr=good, phase_constr_fail=bad, phase_none=none, phase_width=ff_phase_width(pattern))
     if not search:
         return res
+
+    gen_vec = [f"v(g_{p.lower()})" for p in PHASES]
+
+    def chain_ok(d, Pn):
+        """The cell divides (or follows D) and the generator's phases are valid: the period of the chain
+        (below the generator's range a slice can still toggle on broken phases, which is no operation)."""
+        w = {"time": d["time"], **{f"v({p.lower()})": d[f"v(g_{p.lower()})"] for p in PHASES}}
+        return _ff_check(b, d, Pn) and bool(_dpa.phase_check(w, b.vdd, Pn * 1e-9)[0])
 
     def run_at(Pn, label):
         n = CHECK_WARM + CHECK_CYC + 2
         r = dict(name="chk", label=label, clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n, cl=LB.MINPER_LOAD_PF,
-                 tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
-        return _ff_check(b, b.run([r], "bisect")["chk"], Pn)
+                 tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1), vec=gen_vec)
+        return chain_ok(b.run([r], "bisect")["chk"], Pn)
 
     def run_pair(hi, lo):
         """Both bracket ends in ONE ngspice session: (hi passes, lo passes)."""
         n = CHECK_WARM + CHECK_CYC + 2
         rr = [dict(name=nm, label=f"min_period bracket {Pn:.4f} ns", clk_slew=DATA_SLEW_NS, period=Pn, ncyc=n,
-                   cl=LB.MINPER_LOAD_PF, tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1))
+                   cl=LB.MINPER_LOAD_PF, tmax=min(TMAX_NS * 2, Pn / 100), bits=_bits(n + 1), vec=gen_vec)
               for nm, Pn in (("hi", hi), ("lo", lo))]
         dd = b.run(rr, "bracket")
-        return _ff_check(b, dd["hi"], hi), _ff_check(b, dd["lo"], lo)
+        return chain_ok(dd["hi"], hi), chain_ok(dd["lo"], lo)
 
-    # bracket: around 1 / the measured toggle rate of the family's divider (build/char), checked
-    # (hi must pass, lo must fail); if not, the wide bracket PER_HI_NS / PER_LO_NS
+    # the wide bracket, both ends checked (not one around cedar.char's figure: this search must not
+    # depend on which make job finished first, and tests/test_liberty_dualrail.py compares the two)
     hi, lo, src = PER_HI_NS, PER_LO_NS, "wide"
-    t_meas = measured_period_ns(b.cell, b.corner)
-    if t_meas:
-        ok_hi, ok_lo = run_pair(BRACKET_HI * t_meas, BRACKET_LO * t_meas)
-        if ok_hi and not ok_lo:
-            hi, lo, src = BRACKET_HI * t_meas, BRACKET_LO * t_meas, "measured"
-        b.log(f"[{b.tag}] bracket {BRACKET_HI * t_meas:.4f}/{BRACKET_LO * t_meas:.4f} ns: {ok_hi}/{ok_lo}")
-    if src == "wide":
-        ok_hi, ok_lo = run_pair(hi, lo)
-        if not ok_hi:
-            raise RuntimeError(f"{b.tag}: fails at {hi} ns")
-        if ok_lo:
-            raise RuntimeError(f"{b.tag}: search never fails ({lo} ns passes)")
+    ok_hi, ok_lo = run_pair(hi, lo)
+    if not ok_hi:
+        raise RuntimeError(f"{b.tag}: fails at {hi} ns")
+    if ok_lo:
+        raise RuntimeError(f"{b.tag}: search never fails ({lo} ns passes)")
     good, bad, n = hi, lo, 0
     while good / bad > LB.BISECT_RATIO:
         mid = (good * bad) ** 0.5
@@ -808,24 +1152,6 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
         b.log(f"[{b.tag}] min_period {mid:.4f} ns {'pass' if ok else 'fail'}")
     res.update(min_period=good, min_period_fail=bad, bisect_steps=n, bracket=(hi, lo, src))
     return res
-
-
-BRACKET_HI, BRACKET_LO = 1.2, 0.8    # min_period bracket around the measured 1/fmax (checked before use)
-
-
-def measured_period_ns(cell, corner):
-    """1 / measured max toggle rate (ns) of the cell's divider (the dff: the same family's div2), from
-    build/char/<div2>/<corner>.json; None if not measured."""
-    import json
-    f = LB.REPO / "build" / "char" / cell.replace("_dff", "_div2") / f"{corner}.json"
-    if not f.exists():
-        return None
-    fmax = json.loads(f.read_text()).get("fmax_hz")
-    return 1e9 / fmax if fmax else None
-
-
-def _ff_check_tab(b, d):
-    return _ff_check(b, d, T_TAB_NS) if False else _ff_valid_all(b, d)
 
 
 def _ff_valid_all(b, d):
@@ -840,17 +1166,55 @@ def _ff_valid_all(b, d):
     return bool(len(ts) >= 3 and (bq >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
 
 
+def phase_timing(r, test, x):
+    """(timing_type, value ns) of a phase-pin constraint measured as offset x (ff_phase_tests): a setup to the
+    rising EVAL and a hold to the falling one; where the edge may cross more than half of the evaluation,
+    the other EVAL edge is what limits it, and the constraint is written against that edge (a setup to
+    the falling EVAL: the distance before its fall; a hold to the rising EVAL: the distance after its rise)."""
+    kind = test.split("_")[0]
+    w = r["phase_width"]
+    if kind == "hold":
+        return ("hold_rising", w + x) if x < -w / 2 else ("hold_falling", x)
+    return ("setup_falling", w + x) if x < -w / 2 else ("setup_rising", x)
+
+
+def _phase_groups(r, p):
+    """The setup and hold groups of phase pin p against EVAL (scalar tables)."""
+    out = []
+    for (name, _, _), x in sorted(r["phase_constr"].items()):
+        pin, test = name.split(":")
+        if pin != p:
+            continue
+        ttype, val = phase_timing(r, test, x)
+        out += ["      timing () {", '        related_pin : "EVAL";', f"        timing_type : {ttype};",
+                f"        {test.split('_')[1]}_constraint (scalar) {{", f'          values ("{LF._fmt(val)}");',
+                "        }", "      }"]
+    return out
+
+
 def _pins_in(r, clock=None, min_period=None, clocks=()):
-    """Input pins; `clock` (and every pin of `clocks`) is a clock pin, `clock` carries min_period."""
+    """Input pins; `clock` (and every pin of `clocks`) is a clock pin with min_period; a data
+    pin carries its setup to the rising and hold to the falling `clock` (r["constr"], 1 x 3 over its slew)."""
+    from cedar.views import libconstraint as LC
     Lx = []
     for p, (cr, cf) in sorted(r["caps"].items()):
         Lx += [f"    pin ({p}) {{", "      direction : input;"]
         if p == clock or p in clocks:
             Lx.append("      clock : true;")
         Lx += [f"      capacitance : {LF._fmt(0.5 * (cr + cf))};",
-               f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};"]
-        if p == clock and min_period is not None:
+               f"      rise_capacitance : {LF._fmt(cr)};", f"      fall_capacitance : {LF._fmt(cf)};",
+               f"      max_transition : {LF._fmt(r['max_tr'][p])};"]
+        if (p == clock or p in clocks) and min_period is not None:     # every phase has the CLK period
             Lx.append(f"      min_period : {LF._fmt(min_period)};")
+        if p != clock and p not in clocks:
+            Lx += LC.groups(clock, ("rising", "falling"), r["constr"], len(LB.SLEWS), 1)
+        elif "power" in r:           # a phase pin: its constraints against EVAL, scalar power per edge
+            Lx += _phase_groups(r, p) if p != clock else []
+            pw = r["power"]["phase"]
+            Lx += ["      internal_power () {"]
+            for k, rising in (("rise_power", True), ("fall_power", False)):
+                Lx += [f"        {k} (scalar) {{", f'          values ("{LF._fmt(pw[(p, rising)])}");', "        }"]
+            Lx.append("      }")
         Lx.append("    }")
     return Lx
 
@@ -918,7 +1282,10 @@ def body_ff(cell, r):
         Lx += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{"IQ" if o == "Q" else "IQN"}";',
                f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]
         Lx += _arc(r, o, "EVAL", "falling_edge")
-        Lx.append("    }")
+        Lx += ["      internal_power () {", '        related_pin : "EVAL";']
+        for k in ("rise_power", "fall_power"):
+            Lx += LF._table(k, INV_POWER_TEMPLATE, r["power"]["edge"], ind="        ")
+        Lx += ["      }", "    }"]
     return Lx
 
 
@@ -990,20 +1357,72 @@ def desc_dut(cell, r):
         d += ["Modelled: the evaluate clock EVAL as clocked_on \"!EVAL\": the cell triggers on the FALLING EVAL",
               "edge (I1 samples while EVAL is high, I2 and the latch take it when EVAL falls; seen in every",
               "cycle).  ff next_state " + ("IQN (divide by two)" if div else "D") + "; EVAL(fall) -> Q / Q_B arcs (1 x 3), pin",
-              "caps of all inputs, leakage, EVAL min_period.",
+              "caps of all inputs, internal power, leakage, min_period of every phase pin (the CLK period)" + ("." if div else ", setup / hold of D (below)."),
               "min_period: geometric bisection of the CLK period of the SAME chain (generator + this cell) to",
               f"{(LB.BISECT_RATIO - 1) * 100:g} %, {LB.MINPER_LOAD_PF} pF on Q and Q_B; pass = Q, Q_B sampled 10 ps before each CLK fall valid",
               f"(<20 % / >80 % VDD), complementary and alternating for {CHECK_CYC} cycles after {CHECK_WARM}"
-              + ("" if div else " (D = 1,0,1,...)") + ".",
+              + ("" if div else " (D = 1,0,1,...)") + ", and the generator's phases",
+              "valid in every cycle after the first two (cedar.char.dpa.phase_check: below the generator's range a slice",
+              "can still toggle on broken phases, which is no operation).",
               "The EVAL period equals the CLK period, so this is the cell's period AS CLOCKED BY cedar_clkgen3;",
               "it may be set by the generator (its phases fail first), not the flip-flop.",
               f"Search: passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns (bracket "
-              f"{r['bracket'][0]:.4g} ns pass / {r['bracket'][1]:.4g} ns fail, "
-              + ("around 1/fmax measured by cedar.char on the family's div2" if r['bracket'][2] == "measured" else "wide")
-              + ").",
-              "Not modelled: internal power; setup/hold of D (D is sampled by a dynamic stage during the whole",
-              "EVAL-high phase: D must be stable from before EVAL rises to after EVAL falls; not bisected);",
-              "min_pulse_width of EVAL (its width is fixed by the generator); reset (none; initial state unknown)."]
+              f"{r['bracket'][0]:.4g} ns pass / {r['bracket'][1]:.4g} ns fail).",
+              "Phase pins are clock pins (the generator's phases); their max_transition is the largest 20-80 %",
+              "transition they had in the first table run."]
+        if sp["data"]:
+            at, c, cf = r["constr_at"], r["constr"], r["constr_fail"]
+            v = lambda k: f"{c[(k, 0, 0)]:.4f} (fail {cf[(k, 0, 0)]:.4f})"
+            d += ["Setup of D to the RISING EVAL and hold to the FALLING EVAL (1 x 3 tables over the D slew): I1",
+                  "evaluates D while EVAL is high, so D must be stable from before EVAL rises to after it falls",
+                  "(the capture is the evaluation window, the output follows its falling edge).  Bench: the cell",
+                  "alone, its phase pins driven by the generator's phases as seen in the first table run (cycle 2:",
+                  "50 % times and 20-80 % transitions, replayed as ideal linear edges every period), "
+                  f"{LB.MINPER_LOAD_PF} pF on Q and Q_B,",
+                  f"max step {FF_CONSTR_TMAX_NS * 1e3:g} ps; per D slew a linear bisection to {FF_CONSTR_RES_NS * 1e3:g} ps "
+                  f"between +-{FF_CONSTR_RANGE_NS:g} ns (both ends checked), four",
+                  "tests per run, each in a cycle where Q must change: D rises / falls s before the EVAL rise (setup:",
+                  "the new D must be captured) or h after the EVAL fall (hold: the old D must be); a test passes",
+                  f"when Q and Q_B cross 50 % towards that value within {1 + FF_PUSHOUT:g} x their delay in a reference run",
+                  f"with D {FF_CONSTR_RANGE_NS:g} ns from the EVAL edges, and are at valid levels (< 20 % / > 80 % VDD) "
+                  f"{INV_CONSTR_GUARD_NS * 1e3:g} ps",
+                  f"before the next EVAL rise (EVAL rises {at['eval_rise_ns']:.3f} ns and falls {at['eval_fall_ns']:.3f} ns "
+                  "after the CLK rise), and I1 evaluated",
+                  f"one rail only: the rail of the other value ({FF_RAILS[0]} for D = 0, {FF_RAILS[1]} for D = 1) never below 50 % "
+                  "while EVAL is high (a late D",
+                  "that discharges both rails fails even where a restore pair brings the output right; it also breaks the",
+                  "constant-charge property the cell exists for).  At the first D slew:",
+                  f"  setup rise {v('setup_rise')}, setup fall {v('setup_fall')}, hold rise {v('hold_rise')}, "
+                  f"hold fall {v('hold_fall')} ns."]
+        pcs = "; ".join(f"{name} {phase_timing(r, name.split(':')[1], x)[0]} {phase_timing(r, name.split(':')[1], x)[1]:.4f}"
+                        f" (offset {x:.4f}, fail {r['phase_constr_fail'][(name, 0, 0)]:.4f})"
+                        for (name, _, _), x in sorted(r["phase_constr"].items()))
+        d += ["The other phase pins against EVAL (scalar: the phase's slew is the generator's): the phase edge before",
+              "the EVAL rise (a phase ending) as a setup, the first edge after the EVAL fall (the next phase starting)",
+              "as a hold; each moved alone in a cycle of its own on the same replayed bench (Q changes in every cycle:",
+              "D alternates, or the divider toggles), judged as the D tests, linear bisection to "
+              f"{FF_CONSTR_RES_NS * 1e3:g} ps between the generator's",
+              f"own timing (must pass) and the edge moved across the evaluation and {FF_PHASE_PAST_NS:g} ns past it, short of the pin's",
+              f"neighbouring edge by {FF_PHASE_MARGIN_NS:g} ns (must fail).  Where the edge may cross more than half of the evaluation, the",
+              "constraint is written against the other EVAL edge.  Offsets: positive = before the EVAL rise (setup) /",
+              "after the EVAL fall (hold), ns: " + (pcs or "none") + "."]
+        if r["phase_none"]:
+            d += ["No constraint (the cell captures correctly wherever the bench puts the edge, across the whole",
+                  "evaluation and beyond, so the pin's only timing is the clock period, min_period): "
+                  + ", ".join(r["phase_none"]) + "."]
+        pw = r["power"]
+        d += [f"Internal power (pJ per edge): power runs as the table runs but at {1e3 / FF_POWER_PERIOD_NS:g} MHz (the frequency",
+              f"the slices' energy is stated at; {POWER_NCYC} cycles, Q and Q_B on the same load): per input cycle after the",
+              "first, the cell's supply energy - C VDD^2 per rising output - leakage x period.  The phase pins carry",
+              "the energy of a cycle without an output edge (scalar; each phase edge the supply energy from it to",
+              "the next phase edge at any of the cell's phase pins): "
+              + ("the divider always toggles, so its cycle at the first load" if div else
+                 "the flip-flop with D held at 0 and at 1 (mean)")
+              + f", {pw['base_fJ']:.2f} fJ.  Each output edge",
+              "(EVAL-related, 1 x 3 over the load; Q and Q_B switch once per toggling cycle) carries half of what a",
+              "toggling cycle adds to that" + ("" if div else " (D = 1,0,1,...): storing a new bit, plus more load") + ".",
+              "Not modelled: min_pulse_width of EVAL (its width is fixed by the generator); reset (none; initial",
+              "state unknown)."]
     return d
 
 
@@ -1032,6 +1451,9 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
                  "constraint_where": r["constr_at"]}
     if "limits" in r:
         extra["limits"] = r["limits"]
+    if "phase_constr" in r:
+        extra.update(phase_constraints=LB.constraint_brackets(r["phase_constr"], r["phase_constr_fail"]),
+                     phase_pattern=r["pattern"], phase_width_ns=r["phase_width"], phase_none=r["phase_none"])
     LB.dump_measured(b.wd, r["tab"], slews=r.get("slews", []), loads=r["loads"], **extra)   # inv / ff: one row
     r["area"] = LB._area(cell)
     r["ngspice"] = LB._ngspice_version()
@@ -1049,7 +1471,7 @@ def generate(cell, corner, out_dir=LB.LIB_DIR, log=print, workdir=None):
     else:
         tmpl = ["  lu_table_template (cedar_delay_1x3) {", "    variable_1 : total_output_net_capacitance;",
                 f"    index_1 ({LF._row(r['loads'])});", "  }"]
-        if kind == "inv":
+        if kind in ("inv", "ff"):
             tmpl += [f"  power_lut_template ({INV_POWER_TEMPLATE}) {{", "    variable_1 : total_output_net_capacitance;",
                      f"    index_1 ({LF._row(r['loads'])});", "  }"]
     text = text.replace("  power_lut_template (cedar_power_3x3) {", "\n".join(tmpl) + "\n  power_lut_template (cedar_power_3x3) {", 1)

@@ -14,8 +14,8 @@ module cedar_crtdpl_dff (Q, Q_B, D, DIS_B, EVAL);
   assign Q = iq;
   assign Q_B = (~iq);
   specify
-    (EVAL => Q) = (390, 510);  // falling_edge
-    (EVAL => Q_B) = (401, 499);  // falling_edge
+    (EVAL => Q) = (390, 509);  // falling_edge
+    (EVAL => Q_B) = (400, 498);  // falling_edge
   endspecify
 endmodule
 `endcelldefine

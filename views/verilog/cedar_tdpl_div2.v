@@ -15,7 +15,7 @@ module cedar_tdpl_div2 (Q, Q_B, DIS, EVAL, PRE_B);
   assign Q_B = (~iq);
   specify
     (EVAL => Q) = (422, 584);  // falling_edge
-    (EVAL => Q_B) = (435, 561);  // falling_edge
+    (EVAL => Q_B) = (434, 561);  // falling_edge
   endspecify
 endmodule
 `endcelldefine

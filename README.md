@@ -150,11 +150,13 @@ which about 60 s is the kit cells'), the divide-by-16 / prescaler searches 15, t
 ## Cells (all in `CELLS`: xschem source, generated layout, kit DRC/LVS, extraction)
 
 The library proper is `LIB_CELLS` in the Makefile: cells that also ship tt/ss Liberty and Verilog
-checked in CI and are routed in the OpenROAD block (tspc_div2, sabl_div2, tspc_dff, tspc_div16, clkgen3,
-tdpl_inv, crtdpl_inv, presc23).  Every cell of `CELLS` has a LEF of its own (`make lef`; CI compares each
-committed LEF with its regeneration from this run's GDS); `views/lef/cedar.lef` holds the library cells.
-The four TDPL/CRTDPL flip-flop cells are not library cells yet (issue 16): their Liberty is not
-committed; cedar_presc23_ctl has no Liberty or Verilog of its own (it is covered by cedar_presc23's).
+checked in CI (tspc_div2, sabl_div2, tspc_dff, tspc_div16, clkgen3, tdpl_inv, crtdpl_inv, presc23, tdpl_dff,
+crtdpl_dff, tdpl_div2, crtdpl_div2), and routed in the OpenROAD block but for the four dual-rail
+flip-flop cells (blocks/gen_block.py BLOCK_LATER, a row of reports/unmet.md).  Every cell of `CELLS` has
+a LEF of its own (`make lef`; CI compares each committed LEF with its regeneration from this run's GDS);
+`views/lef/cedar.lef` holds the library cells, and tests/test_pins.py checks that each library cell has the
+same signal pins and directions in its LEF, Liberty, Verilog and CDL.  cedar_presc23_ctl has no Liberty or
+Verilog of its own yet (it is covered by cedar_presc23's).
 
 Every Liberty file in views/lib passes `python -m cedar.views.libcheck`: non-negative leakage; every input
 pin timed (the related pin of an arc to an output, or itself constrained against a clock, or a clock with

@@ -5,9 +5,6 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 
 | test | what is damaged / which check | result |
 |---|---|---|
-| `tests/test_block.py::test_block_lvs_catches_a_swapped_connection` | Damaged copy: the block netlist with the inputs of two CEDAR instances exchanged must not match. | caught |
-| `tests/test_block.py::test_clock_limit_check_bites` | Planted: the generator's min_period set just above the block's clock period, and its min pulse low | caught |
-| `tests/test_block.py::test_unconstrained_pin_check_bites` | Planted copies of a real STA log (base, tt): one CEDAR input with an infinite slack, one output whose | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
@@ -58,20 +55,36 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_liberty.py::test_regeneration_check_catches_a_damaged_copy` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_clkgen3-ss]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_clkgen3-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_dff-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_dff-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_div2-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_div2-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_inv-ss]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_crtdpl_inv-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_dff-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_dff-tt]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_div2-ss]` |  | caught |
+| `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_div2-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-ss]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
 | `tests/test_liberty_leak.py::test_row_check_catches_a_missing_and_an_extra_name` |  | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_dff-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_dff-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_inv-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_inv-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_presc23-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_presc23-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_sabl_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_sabl_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_dff-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_dff-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_inv-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tdpl_inv-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_dff-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
@@ -80,6 +93,30 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div16-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_dff-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_dff-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_div2-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_div2-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_inv-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_inv-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_presc23-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_presc23-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_sabl_div2-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_sabl_div2-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_dff-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_dff-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_div2-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_div2-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_inv-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tdpl_inv-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_dff-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_dff-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div16-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div16-renamed]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div2-direction]` |  | caught |
+| `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div2-renamed]` |  | caught |
 | `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
 | `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
 | `tests/test_policy.py::test_a_marker_is_caught` | Damaged copy: a test module with a skip marker in a folder of its own is found. | caught |
@@ -165,4 +202,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-159 of 159 damaged copies caught.
+196 of 196 damaged copies caught.

@@ -8,16 +8,16 @@ its output load); clock drivers and, for TDPL/CRTDPL, the three-phase generator 
 cycle over a data sequence holding every previous/next pair; the TSPC flip-flop with a data
 input is the static baseline.  Leakage: every state held for the specification's hold of the cell at the
 corner (half a period at its minimum input frequency), the supply power over its last 1/4, mean over the states: the
-Liberty `cell_leakage_power`, and for TDPL/CRTDPL (no Liberty yet) their leakage bench with the
-same settings.
+Liberty `cell_leakage_power` (for TDPL/CRTDPL their leakage bench, with the same settings, agrees per
+state within 25 %: tests/test_liberty_leak.py).
 
 ## tt (mos_tt, 1.2 V, 27 C)
 
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
 | TSPC | `cedar_tspc_div2` | 5.27 | 25.9 @ 1 GHz | 123 | 23.6 | 0.26 | 0.859 | 0.474 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 0.93 | 0.235 | 0.092 | 0.283 / 0.112 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 163.70 | 0.273 | 0.104 | 0.320 / 0.127 |
+| TDPL | `cedar_tdpl_div2` | 0.42 | 133.4 @ 200MHz | 777 | 88.9 | 0.98 | 0.235 | 0.092 | 0.283 / 0.112 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.42 | 120.4 @ 200MHz | 767 | 103.4 | 157.45 | 0.273 | 0.104 | 0.320 / 0.127 |
 | SABL | `cedar_sabl_div2` | 2.48 | 57.8 @ 1 GHz | 297 | 47.2 | 0.51 | 0.559 | 0.363 | 0.583 / 0.353 |
 | kit ref (extracted) | `sg13g2_dfrbp_1_pex` | 2.94 | 67.0 @ 1 GHz | 209 | 52.6 | – | – | – | – / – |
 | kit ref (pre-layout) | `sg13g2_dfrbp_1` | 3.61 | 54.0 @ 1 GHz | 185 | 52.6 | – | – | – | – / – |
@@ -33,13 +33,13 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.103, NSD 0.04
 | topology | cell | max toggle rate (GHz) | energy / input cycle (fJ) @ f | clk->Q (ps) | area (um2) | leakage (nW) | NED | NSD | NED / NSD unbalanced loads |
 |---|---|---|---|---|---|---|---|---|---|
 | TSPC | `cedar_tspc_div2` | 3.30 | 20.5 @ 1 GHz | 190 | 23.6 | 0.88 | 0.851 | 0.468 | – / – |
-| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.27 | 0.227 | 0.090 | 0.275 / 0.109 |
-| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 429.29 | 0.316 | 0.126 | 0.366 / 0.151 |
+| TDPL | `cedar_tdpl_div2` | 0.25 | 106.6 @ 200MHz | 1242 | 88.9 | 3.30 | 0.227 | 0.090 | 0.275 / 0.109 |
+| CRTDPL | `cedar_crtdpl_div2` | 0.25 | 87.3 @ 200MHz | 1231 | 103.4 | 463.38 | 0.316 | 0.126 | 0.366 / 0.151 |
 | SABL | `cedar_sabl_div2` | 1.57 | 45.6 @ 1 GHz | 472 | 47.2 | 2.25 | 0.558 | 0.362 | 0.580 / 0.351 |
 | kit ref (extracted) | `sg13g2_dfrbp_1_pex` | 1.80 | 52.8 @ 1 GHz | 329 | 52.6 | – | – | – | – / – |
 | kit ref (pre-layout) | `sg13g2_dfrbp_1` | 2.21 | 42.7 @ 1 GHz | 291 | 52.6 | – | – | – | – / – |
 
-NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.496 (table below).
+NED/NSD columns come from two benches: TSPC and SABL rows from cells/cedar_sabl_div2/sabl_charge.py (TSPC baseline: the TSPC divider's flip-flop with data); TDPL and CRTDPL rows from the data flip-flops (cedar_tdpl_dff, cedar_crtdpl_dff) on cedar.char.dualrail_ff_charge, whose own TSPC baseline (cedar_tspc_dff) gives NED 0.986, NSD 0.497 (table below).
 
 TDPL and CRTDPL rows: clocked by the extracted cedar_clkgen3, whose evaluate phase collapses as the period shrinks, so the toggle rate above is the generator's.  Their own, with ideal phases in the generator's proportions at its top valid frequency scaled with the period (cedar.char.dualrail_ff_ideal, same 64-cycle check): TDPL 0.781 GHz, CRTDPL 0.840 GHz; EVAL fall to Q at 200 MHz 751 / 737 ps.
 
@@ -48,9 +48,9 @@ SABL sense-amplifier stage alone (without its static latch): NED 0.097, NSD 0.04
 ## What the figures say
 
 - tt: highest toggle rate **TSPC** 5.27 GHz; 1.79x the kit dfrbp_1 toggle extracted like ours (2.94 GHz).
-- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.54x.
+- tt: least data-dependent supply charge **TDPL**: NED 0.235 vs TSPC 0.859; it costs 5.14x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.74x.
 - ss: highest toggle rate **TSPC** 3.30 GHz; 1.83x the kit dfrbp_1 toggle extracted like ours (1.80 GHz).
-- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.71x.
+- ss: least data-dependent supply charge **TDPL**: NED 0.227 vs TSPC 0.851; it costs 5.21x the TSPC energy per cycle, 3.77x its area, and runs at 0.08x its toggle rate, leakage 3.75x.
 
 ## Choice of slice for the divide-by-16
 At tt the fastest slice is TSPC (5.27 GHz) and the lowest energy per cycle is TSPC (25.9 fJ).  A divider chain carries the clock, not the secret data: its supply
@@ -100,6 +100,36 @@ figures hold the clock half a period at that frequency.
 
 Points ngspice could not complete with any retry, counted as failing (the figure errs high): tt 2.158 kHz.
 
+## Minimum input frequency of `cedar_tdpl_dff` wired as a divide-by-two (D on Q_B) (clocked by the extracted generator)
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a period);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 200 MHz | 3.119 kHz | 48.83 kHz | 131.4 fJ | 50 kHz |
+| ss | mos_ss, 1.08 V, 125 C | 200 MHz | 6.237 kHz | 204 kHz | 104.3 fJ | 500 kHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 200 MHz | below 10 Hz | 9639 kHz | 167.7 fJ | 10 MHz |
+
+## Minimum input frequency of `cedar_crtdpl_dff` wired as a divide-by-two (D on Q_B) (clocked by the extracted generator)
+
+Below its floor the cell stops dividing (a node held by charge alone leaks away within half a period);
+above its energy frequency the energy per input cycle is within 20 % of its value at the
+reference frequency.  PWL clock (ideal source edges 20 ps at every frequency), downward search
+from the reference frequency (cedar.char.floor: steps x1/2, bisection to 3 %).  The cell
+is used at or above its minimum input frequency in the specification (docs/spec.md); its leakage
+figures hold the clock half a period at that frequency.
+
+| corner | model | reference | floor (stops dividing below) | energy within 20 % above | energy at reference | specified minimum |
+|---|---|---|---|---|---|---|
+| tt | mos_tt, 1.2 V, 27 C | 200 MHz | below 10 Hz | 12232 kHz | 123.2 fJ | 20 MHz |
+| ss | mos_ss, 1.08 V, 125 C | 200 MHz | 6.237 kHz | 48929 kHz | 87.9 fJ | 50 MHz |
+| ff_hot | mos_ff, 1.32 V, 125 C | 200 MHz | below 10 Hz | 16210 kHz | 183.3 fJ | 20 MHz |
+
 ## TDPL vs CRTDPL inverters (supply-charge bench, extracted, driven by the extracted generator)
 
 | cell | corner | loads Y / Y_B | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | logic fails |
@@ -125,18 +155,18 @@ Q_B 2 fF (TSPC: Q only).
 
 | cell | corner | loads | energy / cycle (fJ) | mean charge per pair 00/01/10/11 (fC) | NED | NSD | generator (fC) | logic fails |
 |---|---|---|---|---|---|---|---|---|
-| `cedar_tdpl_dff` | tt | balanced | 114.98 | 86.77 / 104.32 / 102.94 / 89.07 | 0.235 | 0.092 | 358.8 | 0/60 |
-| `cedar_tdpl_dff` | tt | unbalanced | 117.20 | 86.75 / 111.68 / 102.98 / 89.08 | 0.283 | 0.112 | 358.8 | 0/60 |
+| `cedar_tdpl_dff` | tt | balanced | 114.97 | 86.77 / 104.32 / 102.94 / 89.07 | 0.235 | 0.092 | 358.8 | 0/60 |
+| `cedar_tdpl_dff` | tt | unbalanced | 117.20 | 86.75 / 111.69 / 102.98 / 89.08 | 0.283 | 0.112 | 358.8 | 0/60 |
 | `cedar_tdpl_dff` | ss | balanced | 92.37 | 77.86 / 92.78 / 92.07 / 79.29 | 0.227 | 0.090 | 319.6 | 0/60 |
 | `cedar_tdpl_dff` | ss | unbalanced | 94.14 | 77.85 / 99.28 / 92.15 / 79.30 | 0.275 | 0.109 | 319.6 | 0/60 |
-| `cedar_crtdpl_dff` | tt | balanced | 106.98 | 79.68 / 99.65 / 94.31 / 82.75 | 0.273 | 0.104 | 349.3 | 0/60 |
-| `cedar_crtdpl_dff` | tt | unbalanced | 109.14 | 79.62 / 106.87 / 94.35 / 82.75 | 0.320 | 0.127 | 349.3 | 0/60 |
-| `cedar_crtdpl_dff` | ss | balanced | 75.05 | 59.37 / 78.74 / 75.80 / 63.77 | 0.316 | 0.126 | 311.2 | 0/60 |
+| `cedar_crtdpl_dff` | tt | balanced | 106.98 | 79.68 / 99.66 / 94.30 / 82.75 | 0.273 | 0.104 | 349.3 | 0/60 |
+| `cedar_crtdpl_dff` | tt | unbalanced | 109.14 | 79.62 / 106.87 / 94.36 / 82.75 | 0.320 | 0.127 | 349.3 | 0/60 |
+| `cedar_crtdpl_dff` | ss | balanced | 75.05 | 59.36 / 78.74 / 75.80 / 63.77 | 0.316 | 0.126 | 311.2 | 0/60 |
 | `cedar_crtdpl_dff` | ss | unbalanced | 76.82 | 59.35 / 85.27 / 75.86 / 63.77 | 0.366 | 0.151 | 311.2 | 0/60 |
-| `cedar_tspc_dff` | tt | balanced | 17.03 | 16.43 / 17.34 / 19.96 / 3.87 | 0.984 | 0.492 | – | 0/60 |
-| `cedar_tspc_dff` | tt | unbalanced | 19.28 | 16.48 / 24.83 / 19.96 / 3.85 | 0.988 | 0.526 | – | 0/60 |
-| `cedar_tspc_dff` | ss | balanced | 13.63 | 14.74 / 15.22 / 18.00 / 3.28 | 0.986 | 0.496 | – | 0/60 |
-| `cedar_tspc_dff` | ss | unbalanced | 15.44 | 14.74 / 21.90 / 18.05 / 3.27 | 0.990 | 0.525 | – | 0/60 |
+| `cedar_tspc_dff` | tt | balanced | 17.02 | 16.42 / 17.33 / 19.95 / 3.87 | 0.984 | 0.492 | – | 0/60 |
+| `cedar_tspc_dff` | tt | unbalanced | 19.28 | 16.49 / 24.81 / 19.96 / 3.85 | 0.988 | 0.525 | – | 0/60 |
+| `cedar_tspc_dff` | ss | balanced | 13.63 | 14.74 / 15.23 / 17.99 / 3.27 | 0.986 | 0.497 | – | 0/60 |
+| `cedar_tspc_dff` | ss | unbalanced | 15.44 | 14.74 / 21.90 / 18.05 / 3.27 | 0.990 | 0.526 | – | 0/60 |
 
 tt: CRTDPL flip-flop energy is 0.93x TDPL's (7 % saved; A Charge Recycling Three-Phase Dual-Rail Pre-Charge Logic Based Flip-Flop, section 4, reports about 50 % at 45 nm).
 

@@ -127,7 +127,7 @@ measured in reports/cedar_clkgen3.md, 425 / 250 MHz, held in the script as GEN_L
   tt 200 MHz: the intact slice passes the 64-cycle edge-by-edge check, the damaged one fails it (it no longer
   divides). `test_divides_intact_and_not_damaged[cedar_tdpl_div2]` and `[cedar_crtdpl_div2]`: **passed** in
   when these notes were written (3.3 min each).
-- (Session 1 had a layout drawn with the same polarity failing LVS; that test was dropped because the
+- (A layout drawn with the same polarity, failing LVS, was checked once; that test was dropped because the
   row generator cannot route the damaged copy. Only the extracted-netlist copy is checked.)
 
 ## Supply charge per data pair (data flip-flops, extracted, 200 MHz; 15 Dec 2026)
@@ -164,7 +164,7 @@ inverters) was not tried.  The
 Liberty files give much more (256 / 1424 nW tt): they sample dynamic nodes shortly after an edge; the two
 are not reconciled.
 
-### Session 5: the CRTDPL standby current settles (issue 16 item 4)
+### The CRTDPL standby current settles (issue 16 item 4)
 With every state held 2 us and the power read over its last 200 ns (the settings of all leakage runs
 since 16 Dec 2026, `cedar/views/libbench.py`), the divide-by-two slices' leakage bench gives CRTDPL 2.68 /
 4.82 nW and TDPL 0.79 / 3.23 nW (tt / ss; reports/study.md): 3.4x / 1.5x, not the 70x above, which was
@@ -173,7 +173,7 @@ within the hold, and the current through XN/XBN dies with them: about 100 nW for
 some 0.1 pJ per clock stop, against 120 fJ per cycle while running at 200 MHz.  No keeper was added: it
 would load the equalised rails in every cycle (charge balance, speed) to save that once per stop.
 
-### Session 5: the slices' own speed (issue 16 item 5, issue 21 item 1)
+### The slices' own speed (issue 16 item 5, issue 21 item 1)
 `python -m cedar.char.dualrail_ff_ideal <cell> --corner tt|ss` drives the slice with ideal phases in the
 extracted generator's proportions at its top valid frequency (400 MHz tt: PRE 16 %, gap 3.8 %, EVAL 16 %,
 gap 10.8 %, DIS 44.8 %), scaled with the period; same 64-cycle check.  TDPL 0.886 / 0.781 GHz, CRTDPL
@@ -182,9 +182,48 @@ reports/study.md).  A split with EVAL 40 % and DIS 30 % of the period stopped TD
 stuck; the cause was not analysed): the split matters, so a faster generator must be judged with the
 slices it drives, not by its phase widths alone.
 
+## Library views (issue 16 item 1)
+The four cells are library cells (LIB_CELLS): LEF, tt/ss Liberty regenerated and compared in CI, Verilog,
+datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports/unmet.md, below).  Their Liberty
+(cedar.views.liberty_dualrail, the flip-flop recipe; figures in the files' headers):
+- EVAL(fall) -> Q / Q_B arcs, 1 x 3 over the load (the phase slews are the generator's);
+- min_period of EVAL: a bisection of the CLK period of generator + cell from a wide bracket (10 ns pass,
+  1 ns fail), checked in CI against the toggle rate cedar.char measures on its own bench
+  (tests/test_liberty_dualrail.py; a flip-flop against its family's divider); a run passes only where the
+  generator's phases are valid too (below its range a slice can toggle on broken phases);
+- setup of D to the RISING EVAL and hold to the FALLING EVAL (1 x 3 over the D slew): I1 evaluates D
+  while EVAL is high, so D must be stable over that window.  The bench replays the generator's phases
+  on the cell alone; each of its four tests is a cycle in which Q must change, set up by a cycle with D
+  far from every edge (a first form that chained the tests, each starting from the one before, gave a
+  setup of D falling of 0.75 ns: the failed rising test left the wrong bit stored);
+- the other phase pins against EVAL on the same replayed bench, each phase edge moved alone in a cycle of
+  its own: TDPL's DIS (its fall before the EVAL rise, its rise after the EVAL fall) and PRE_B (its rise,
+  which may come as late as just after the EVAL fall, written against the falling EVAL; its next fall
+  after the EVAL fall).  CRTDPL's equaliser DIS_B has none: with its edges anywhere the bench can put
+  them, across the whole evaluation and beyond, the cell still captures correctly (it recycles charge,
+  it does not time the capture), so its only timing is the clock period (min_period);
+- internal power: the phase pins carry a cycle without an output edge (the flip-flop with D held; the
+  divider's toggling cycle), each output edge half of what a toggling cycle adds (storing a new bit,
+  more load); the Liberty-implied energy per cycle is within 1.5 % of the divider's sweep and the
+  flip-flop's supply-charge bench at tt and ss (tests/test_libpower.py);
+- leakage at the specification's hold (half a period at the cell's minimum input frequency); the
+  flip-flops' minimum input frequency from the floor search with the flip-flop wired as a
+  divide-by-two (D on Q_B): reports/floor.json, reports/study.md.
+
+A timing user should know: setup_rising / hold_falling are right for data launched by another dual-rail
+flip-flop (on the falling EVAL: a half-cycle path to the next EVAL rise).  Data launched by a register on
+the generator's input clock CLK changes shortly after the CLK rise, while EVAL rises only the generator's
+delay later: OpenSTA then checks that data against the NEXT EVAL rise, and the race with this cycle's
+EVAL rise is not a check it makes.
+
 ## Still not done
-- The dual-rail flip-flops and slices are not library cells (LIB_CELLS): their 8 Liberty files cost
-  36 CPU-min (with D setup/hold more), beyond the two-core CI budget; the recipe with setup/hold of D
-  is on branch wip-issue16 (reports/unmet.md).
+- The block: tried with the four cells (70 CEDAR instances, one generator per copy of a TDPL cell and its
+  CRTDPL counterpart, 15 generators): flow with 0 route violations, DRC clean, LVS match, worst slack setup
+  1.0 ns at ss and hold 0.13 ns at tt; but STA has nothing to time on DIS_B (above), so the 10 DIS_B pins
+  and the generator outputs driving them are untimed, which the block's gate refuses; and a generator
+  with only TDPL cells would leave its DIS_B to a capture flop, racing the clock.  A first grouping by
+  load alone (13 generators) gave such a race (hold -0.136 ns) and a setup miss (-0.054 ns at ss) on a
+  generator loaded with four inverters.  Open: a timing model for the equaliser (for example a check
+  from the charge-balance requirement, which STA could time), then the four cells join the block.
 - The same-polarity damaged copy is caught on the extracted netlist (slice stops dividing); a layout
   drawn with the same polarity is not made (the row generator cannot route it).
