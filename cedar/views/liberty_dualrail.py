@@ -646,69 +646,73 @@ FF_PUSHOUT = 0.10                # a test passes while Q / Q_B cross 50 % within
 FF_RAILS = ("X", "X_B")
 
 
+class _FFJudge:
+    """The verdict of a flip-flop constraint test in cycle c that must leave Q = q (ff_evaluator,
+    ff_phase_evaluator): Q and Q_B cross 50 % towards q within (1 + FF_PUSHOUT) x their delays in the
+    reference run (after the cycle's EVAL fall), are at valid levels (< 20 % / > 80 %) just before the next
+    EVAL rise, and I1 evaluated one rail only: the rail of the other value (FF_RAILS) stays above 50 % from
+    the EVAL rise to its fall (a late change that discharges both fails, even where the output comes right)."""
+
+    def __init__(self, b, pattern, P):
+        self.vdd, self.P = b.vdd, P
+        self.ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
+        self.ev_f = _first_phase_edge(pattern, "EVAL", False, self.ev_r)
+        self.outs = [o.lower() for o in b.spec["outs"]]
+        self.rails = [f"v(xdut.{r.lower()})" for r in FF_RAILS]
+        self.vec = ["v(eval)"] + [f"v({o})" for o in self.outs] + self.rails
+
+    def delays(self, d, c, q):
+        """50 % crossing times (ns after cycle c's EVAL fall) of Q and Q_B towards q, or None."""
+        tf = (LB.TD_NS + c * self.P + self.ev_f) * 1e-9
+        got = []
+        for o, want in zip(self.outs, (q, 1 - q)):
+            tq = _first_after(d, f"v({o})", self.vdd, tf, tf + self.P * 1e-9, bool(want))
+            got.append(None if tq is None else (tq - tf) * 1e9)
+        return got
+
+    def passes(self, d, c, q, nominal):
+        np, vdd = _np(), self.vdd
+        in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(self.delays(d, c, q), nominal))
+        ts = (LB.TD_NS + (c + 1) * self.P + self.ev_r - INV_CONSTR_GUARD_NS) * 1e-9
+        lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in self.outs]
+        valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
+        t0, t1 = ((LB.TD_NS + c * self.P + e) * 1e-9 for e in (self.ev_r, self.ev_f))
+        win = (d["time"] >= t0) & (d["time"] <= t1)
+        one_rail = float(d[self.rails[1 if q else 0]][win].min()) > 0.5 * vdd
+        return bool(in_time and valid and one_rail)
+
+
 def ff_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     """The constraint bench of a flip-flop: the cell alone, its phases replayed (_replay_pwl of
-    `pattern`), 5 fF on Q and Q_B, the four tests of FF_TESTS in one run per data slew.  A test passes
-    when Q and Q_B reach the value the cycle must capture (crossing 50 % no later than (1 + FF_PUSHOUT)
-    times their EVAL-fall delay in the reference run, all data changes FF_CONSTR_RANGE_NS away from the
-    EVAL edges) and are at valid levels (< 20 % / > 80 %) just before the next EVAL rise, and I1 kept to
-    one falling rail (FF_RAILS: the rail of the value not captured never below 50 % from the EVAL rise to
-    its fall).  Returns (evaluate, where); where holds the EVAL edges and each test's reference delays."""
-    np = _np()
-    vdd = b.vdd
-    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
-    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
-    phases = _replay_pwl(pattern, FF_CONSTR_CYC, P, vdd)
+    `pattern`), 5 fF on Q and Q_B, the four tests of FF_TESTS in one run per data slew, each judged by
+    _FFJudge against a reference run with every data change FF_CONSTR_RANGE_NS from the EVAL edges.
+    Returns (evaluate, where); where holds the EVAL edges and each test's reference delays."""
+    J = _FFJudge(b, pattern, P)
+    ev_r, ev_f = J.ev_r, J.ev_f
+    phases = _replay_pwl(pattern, FF_CONSTR_CYC, P, b.vdd)
     last = max(c for c, *_ in FF_TESTS.values())
     tstop = (LB.TD_NS + (last + 1) * P + ev_r) * 1e-9      # up to the EVAL rise after the last test
-    outs = [o.lower() for o in b.spec["outs"]]
-    rails = [f"v(xdut.{r.lower()})" for r in FF_RAILS]
-    vec = ["v(eval)"] + [f"v({o})" for o in outs] + rails
 
     def changes(x, i):
         ch = [(LB.TD_NS + (c + 0.75) * P, new) for c, new in FF_FIXED]
         return ch + [(LB.TD_NS + c * P + (ev_r if at_rise else ev_f) + sgn * x.get((n, i, 0), FF_CONSTR_RANGE_NS), new)
                      for n, (c, new, at_rise, sgn, _) in FF_TESTS.items()]
 
-    def delays(d, c, q):
-        """50 % crossing times (ns after this cycle's EVAL fall) of Q and Q_B towards q, or None."""
-        tf = (LB.TD_NS + c * P + ev_f) * 1e-9
-        got = []
-        for o, want in zip(outs, (q, 1 - q)):
-            tq = _first_after(d, f"v({o})", vdd, tf, tf + P * 1e-9, bool(want))
-            got.append(None if tq is None else (tq - tf) * 1e9)
-        return got
-
     keys0 = {(n, i, 0): FF_CONSTR_RANGE_NS for n in FF_TESTS for i in range(len(slews))}
-    ref = _constraint_step(b, keys0, "setup/hold reference", phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, vec)
+    ref = _constraint_step(b, keys0, "setup/hold reference", phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, J.vec)
     nominal = {}
     for i, d in ref.items():
         for n, (c, _, _, _, q) in FF_TESTS.items():
-            dl = delays(d, c, q)
+            dl = J.delays(d, c, q)
             if None in dl:
                 raise RuntimeError(f"{b.tag}: setup/hold reference run: Q/Q_B do not reach {q} after cycle {c} "
                                    f"with the data {FF_CONSTR_RANGE_NS} ns from the EVAL edges; {b.wd}/constraints")
             nominal[(n, i, 0)] = dl
 
     def evaluate(x, label):
-        runs = _constraint_step(b, x, label, phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, vec)
-        out = {}
-        for i, d in runs.items():
-            for n, (c, _, _, _, q) in FF_TESTS.items():
-                if (n, i, 0) not in x:
-                    continue
-                dl = delays(d, c, q)
-                in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(dl, nominal[(n, i, 0)]))
-                ts = (LB.TD_NS + (c + 1) * P + ev_r - INV_CONSTR_GUARD_NS) * 1e-9
-                lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in outs]
-                valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
-                # one rail falls per evaluation: the rail of the other value stays above 50 % from the EVAL
-                # rise to its fall (a late D that discharges both fails, even where the output comes right)
-                t0, t1 = ((LB.TD_NS + c * P + e) * 1e-9 for e in (ev_r, ev_f))
-                win = (d["time"] >= t0) & (d["time"] <= t1)
-                one_rail = float(d[rails[1 if q else 0]][win].min()) > 0.5 * vdd
-                out[(n, i, 0)] = bool(in_time and valid and one_rail)
-        return out
+        runs = _constraint_step(b, x, label, phases, changes, slews, tstop, FF_CONSTR_TMAX_NS, J.vec)
+        return {(n, i, 0): J.passes(d, c, q, nominal[(n, i, 0)]) for i, d in runs.items()
+                for n, (c, _, _, _, q) in FF_TESTS.items() if (n, i, 0) in x}
 
     return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f,
                           nominal_ns={f"{n} {i}": v for (n, i, _), v in nominal.items()})
@@ -765,66 +769,40 @@ def ff_phase_width(pattern):
 def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
     """The phase-pin constraint bench: the cell alone, its phases replayed with one edge moved per test
     cycle (ff_phase_tests), D (a flip-flop) alternating every cycle in the discharge phase so that Q
-    changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  A test passes as in ff_evaluator:
-    Q and Q_B reach the complement of what Q held before the cycle within (1 + FF_PUSHOUT) x their delay
-    in the reference run (every edge where the generator puts it), valid before the next EVAL rise, and
-    I1 kept to one falling rail while EVAL was high."""
+    changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  Each test is judged by _FFJudge,
+    Q to leave the complement of what it held before the cycle, against the reference run (every edge
+    where the generator puts it)."""
     np = _np()
-    vdd = b.vdd
+    J = _FFJudge(b, pattern, P)
     tests = ff_phase_tests(b, pattern, P)
     ncyc = max(v[3] for v in tests.values()) + 3
-    tstop = (LB.TD_NS + (ncyc - 1) * P + _first_phase_edge(pattern, "EVAL", True, 0.0)) * 1e-9
-    outs = [o.lower() for o in b.spec["outs"]]
-    rails = [f"v(xdut.{r.lower()})" for r in FF_RAILS]
-    vec = ["v(eval)"] + [f"v({o})" for o in outs] + rails
+    tstop = (LB.TD_NS + (ncyc - 1) * P + J.ev_r) * 1e-9
     bits = [c % 2 for c in range(ncyc + 1)]
     changes = lambda x, i: [(LB.TD_NS + (c - 0.25) * P, bits[c]) for c in range(1, ncyc) if bits[c] != bits[c - 1]]
 
     def run(x, label):
         moved = {(p, cm, k): t0 + sgn * x[key] - (cm - c) * P
                  for key, (p, c, k, cm, _, t0, sgn, *_) in tests.items() if key in x}
-        phases = _replay_pwl(pattern, ncyc, P, vdd, moved)
+        phases = _replay_pwl(pattern, ncyc, P, b.vdd, moved)
         return _constraint_step(b, {(n, 0, 0): 0 for (n, _, _) in x}, label, phases, changes, [DATA_SLEW_NS], tstop,
-                                FF_CONSTR_TMAX_NS, vec)[0]
+                                FF_CONSTR_TMAX_NS, J.vec)[0]
 
-    ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
-    ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
-
-    def judge(d, c):
-        """(Q before the cycle, delays of Q and Q_B towards its complement after this cycle's EVAL fall)."""
-        t_r = (LB.TD_NS + c * P + ev_r) * 1e-9
-        q0 = int(float(np.interp(t_r, d["time"], d[f"v({outs[0]})"])) > 0.5 * vdd)
-        q = 1 - q0
-        tf = (LB.TD_NS + c * P + ev_f) * 1e-9
-        dl = []
-        for o, want in zip(outs, (q, 1 - q)):
-            tq = _first_after(d, f"v({o})", vdd, tf, tf + P * 1e-9, bool(want))
-            dl.append(None if tq is None else (tq - tf) * 1e9)
-        return q, dl
+    def to_leave(d, c):
+        """The complement of what Q held when cycle c's evaluation began."""
+        t_r = (LB.TD_NS + c * P + J.ev_r) * 1e-9
+        return 1 - int(float(np.interp(t_r, d["time"], d[f"v({J.outs[0]})"])) > 0.5 * b.vdd)
 
     ref = run({k: v[7] for k, v in tests.items()}, "phase constraints reference")
     nominal = {}
     for key, (p, c, *_rest) in tests.items():
-        q, dl = judge(ref, c)
+        dl = J.delays(ref, c, to_leave(ref, c))
         if None in dl:
             raise RuntimeError(f"{b.tag}: phase constraint reference run: Q/Q_B do not toggle in cycle {c}; {b.wd}/constraints")
         nominal[key] = dl
 
     def evaluate(x, label):
         d = run(x, label)
-        out = {}
-        for key in x:
-            p, c = tests[key][:2]
-            q, dl = judge(d, c)
-            in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(dl, nominal[key]))
-            ts = (LB.TD_NS + (c + 1) * P + ev_r - INV_CONSTR_GUARD_NS) * 1e-9
-            lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in outs]
-            valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
-            t0, t1 = ((LB.TD_NS + c * P + e) * 1e-9 for e in (ev_r, ev_f))
-            win = (d["time"] >= t0) & (d["time"] <= t1)
-            one_rail = float(d[rails[1 if q else 0]][win].min()) > 0.5 * vdd
-            out[key] = bool(in_time and valid and one_rail)
-        return out
+        return {key: J.passes(d, tests[key][1], to_leave(d, tests[key][1]), nominal[key]) for key in x}
 
     return tests, evaluate, {"nominal_ns": {k[0]: v for k, v in nominal.items()}}
 

@@ -132,10 +132,16 @@ Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 | pinned to 2 cores (`taskset -c 0,1`), commit d5a33c7, other jobs on the other six | 133 s | 3586 s | 602 s (338 passed) | **72.0 min** | 140 CPU-min |
 | 8 cores, empty HOME, commit ddd0418 (Liberty setup/hold tables, clock limits), other runs beside it | 52 s | 1853 s | 231 s (418 passed) | **35.6 min** | 173 CPU-min |
 | 8 cores, empty HOME, commit fa9eb58 (internal power of every clock pin, leakage at the specified hold, two floor searches) | 79 s | 1616 s | 252 s (547 passed; the 2 failures fixed by the next commit) | **32.5 min** | 217 CPU-min |
+| 8 cores, empty HOME, commit 5c66d93 (the dual-rail flip-flops' and dividers' eight Liberty files) | 47 s | 1883 s | 273 s (688 passed) | **36.7 min** | 270 CPU-min |
 
-`make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the 16 Liberty
+`make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
 files, reports) from a clean clone on 8 cores, commit c0e3249: **15.7 min**, 109 CPU-min.  The TDPL/CRTDPL
 ideal-phase runs (commit b633cb2) add about 5 CPU-min to both.
+
+The eight Liberty files of the dual-rail flip-flops and dividers took 4191 job-seconds in the run at commit
+5c66d93 (8 loaded cores; 566-707 s per flip-flop file, 341-502 s per divider file: the setup / hold of D
+over three D slews and the phase-pin searches are most of it), against 164 CPU-min for the whole run at
+commit 4ddd246 before them.
 
 The clean-clone run at commit 1dd9a2d (16 Dec) took 31.2 min and 227 CPU-min on 8 cores; the cuts since
 (two-level searches, tests reading the char runs, one DRC run per cell, the Liberty regenerated once by
@@ -182,6 +188,14 @@ input cycle of each cell's own bench within 5 % at tt and ss (`cedar/views/libpo
 `tests/test_libpower.py`): the characterisation bench of the dividers (the flip-flop as the divide-by-two
 its floor bench wires it), the generator's phase bench at 200 MHz, the dual-rail gates' supply-charge
 bench at 250 MHz.
+The dual-rail flip-flops and dividers (cedar_tdpl_dff, cedar_crtdpl_dff, cedar_tdpl_div2, cedar_crtdpl_div2)
+have EVAL(fall) -> Q / Q_B arcs, min_period on every phase pin (a bisection of generator + cell that passes
+only where the generator's phases are valid too), setup of D to the rising EVAL and hold to the falling
+EVAL, and setup / hold of the other phase pins against EVAL (TDPL's DIS and PRE_B; the CRTDPL equaliser
+DIS_B has none: the cell captures correctly wherever its edges fall), all measured on the cell alone with
+the generator's phases replayed (`docs/design/dualrail_ff.md`); their phase pins carry the internal power
+of a cycle without an output edge and their outputs what a toggling cycle adds, within 1.5 % of the
+dividers' sweep and the flip-flops' supply-charge bench.
 
 What these figures add to CI (job-seconds on 8 loaded cores, 17 Dec 2026): the two floor searches 31 and
 33 s and the flip-flop's two reference points a few seconds (`make char`); in the Liberty regeneration,

@@ -10,6 +10,6 @@ is missing here.
 | cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 extracted like ours (ss) | >= 2.5x | 1.83x (3.30 vs 1.80 GHz; 1.49x against the pre-layout 2.21 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_tspc_div2 area vs sg13g2_dfrbp_1 | <= 0.25x | 0.448x | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_presc23_ctl with views of its own: a sequential Liberty (it evaluates once when CLK falls and holds: CLK->outputs arcs, setup and hold of A and MC to the CLK fall) and a Verilog model that agrees with the extracted netlist cycle by cycle at tt and ss | a library cell (LIB_CELLS), checked in CI | LEF only; its combinational Liberty recipe was set aside (cedar/views/liberty_tspc.py SPECS_PENDING: its extracted netlist does not follow A in the evaluate phase) | Makefile LIB_CELLS, cedar/views/liberty_tspc.py |
-| `.ci/run` wall time pinned to two cores (`taskset -c 0,1 bash .ci/run`) | <= 60 min | at least 108 min: 217 CPU-min by /usr/bin/time on a clean clone of commit fa9eb58 (8 cores, 32.5 min wall, 547 of 549 tests passed; since ddd0418 (173 CPU-min) the CLK-pin and phase-pin power runs, the leakage held at the specified time and two floor searches were added); last pinned measurement 72.0 min at commit d5a33c7 | .ci/run stage table, README |
+| `.ci/run` wall time pinned to two cores (`taskset -c 0,1 bash .ci/run`) | <= 60 min | at least 135 min: 270 CPU-min by /usr/bin/time on a clean clone of commit 5c66d93 (8 cores, 36.7 min wall, 688 tests passed; since 4ddd246 (164 CPU-min) the eight Liberty files of the dual-rail flip-flops and dividers were added, 4191 job-seconds on 8 loaded cores); last pinned measurement 72.0 min at commit d5a33c7 | .ci/run stage table, README |
 | Liberty leakage settled: the last two windows of the specified hold agree within 5 % (docs/spec.md) | every state settled | NOT SETTLED in 15 of 24 files: cedar_crtdpl_dff_ss (2 of 2), cedar_crtdpl_dff_tt (2 of 2), cedar_crtdpl_div2_ss (2 of 2), cedar_crtdpl_div2_tt (2 of 2), cedar_crtdpl_inv_ss (1 of 2), cedar_crtdpl_inv_tt (1 of 2), cedar_presc23_tt (3 of 4), cedar_sabl_div2_ss (2 of 4), cedar_tdpl_dff_ss (1 of 2), cedar_tdpl_dff_tt (1 of 2), cedar_tdpl_div2_tt (1 of 2), cedar_tspc_dff_ss (3 of 4), cedar_tspc_dff_tt (4 of 4), cedar_tspc_div2_ss (3 of 4), cedar_tspc_div2_tt (3 of 4); the current of a held dynamic node still drifts at the end of the hold (half a period at the cell's minimum input frequency; the CRTDPL flip-flops' equalised rails float for about a microsecond after the clock stops, against a hold of 10 to 25 ns) | Liberty headers, tests/test_liberty_leak.py |
 | library cells not in the OpenROAD block (every library cell placed, routed, kit DRC/LVS clean, every pin and every output timed by the block's STA) | every library cell | not in it: cedar_tdpl_dff, cedar_crtdpl_dff, cedar_tdpl_div2, cedar_crtdpl_div2.  Tried with them (70 CEDAR instances, 15 generators, one per TDPL/CRTDPL pair): flow 0 route violations, DRC clean, LVS match, worst slack setup 1.0 ns (ss) / hold 0.13 ns (tt); but the CRTDPL flip-flops' equaliser DIS_B has no setup or hold (the cell captures correctly with its edges anywhere the bench puts them, across the whole evaluation and beyond), so STA leaves the 10 DIS_B pins and the generator outputs driving them untimed; the TDPL ones need a CRTDPL cell on their generator's DIS_B | blocks/gen_block.py BLOCK_LATER, tests/test_block.py |
