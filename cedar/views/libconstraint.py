@@ -32,8 +32,14 @@ def bisect(b, evaluate, keys, lo_ns, hi_ns, res_ns, what="setup/hold"):
     wrong = [k for k in keys if not ok[k]]
     if wrong:
         raise RuntimeError(f"{b.tag}: {what} search: {wrong} fail at the upper end {hi_ns:g} ns")
+    return narrow(b, evaluate, keys, good, bad, res_ns, what)
+
+
+def narrow(b, evaluate, keys, good, bad, res_ns, what="setup/hold"):
+    """The steps of a linear bisection whose brackets hold ({key: ns} passing / failing ends, per key):
+    every open bracket halved in one evaluate call until every one is narrower than res_ns."""
     n = 0
-    while max(good[k] - bad[k] for k in keys) > res_ns:
+    while keys and max(good[k] - bad[k] for k in keys) > res_ns:
         n += 1
         open_ = [k for k in keys if good[k] - bad[k] > res_ns]
         mid = {k: 0.5 * (good[k] + bad[k]) for k in open_}

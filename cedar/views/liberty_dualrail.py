@@ -760,8 +760,8 @@ def ff_phase_tests(b, pattern, P=T_TAB_NS):
 
 
 def ff_phase_width(pattern):
-    """EVAL's high time in the pattern (ns): the failing end of every phase-pin bracket is the moved edge at
-    the other EVAL edge (a setup edge at the EVAL fall, a hold edge at the EVAL rise)."""
+    """EVAL's high time in the pattern (ns): a phase-pin constraint whose edge may cross more than half of it
+    is written against the other EVAL edge (phase_timing)."""
     ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
     return _first_phase_edge(pattern, "EVAL", False, ev_r) - ev_r
 
@@ -816,16 +816,10 @@ def ff_phase_constraints(b, pattern, P=T_TAB_NS):
     bad = {k: v[8] for k, v in tests.items()}
     ok = evaluate(dict(bad), "phase constraints far end")
     none = sorted(k[0] for k, v in ok.items() if v)         # passes wherever the bench can put the edge
+    from cedar.views import libconstraint as LC
     tests = {k: v for k, v in tests.items() if not ok[k]}
-    good = {k: v[7] for k, v in tests.items()}
-    bad = {k: bad[k] for k in tests}
-    n = 0
-    while tests and max(good[k] - bad[k] for k in tests) > FF_CONSTR_RES_NS:
-        n += 1
-        mid = {k: 0.5 * (good[k] + bad[k]) for k in tests if good[k] - bad[k] > FF_CONSTR_RES_NS}
-        ok = evaluate(mid, f"phase constraints step {n} ({len(mid)} brackets)")
-        for k in mid:
-            (good if ok[k] else bad)[k] = mid[k]
+    good, bad = LC.narrow(b, evaluate, list(tests), {k: v[7] for k, v in tests.items()}, {k: bad[k] for k in tests},
+                          FF_CONSTR_RES_NS, "phase constraints")
     return good, bad, none
 
 
