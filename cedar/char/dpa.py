@@ -198,13 +198,24 @@ def phases(w, vdd):
 
 
 def phase_check(w, vdd, T, skip=2):
-    """Per input cycle (from the CLK rise): order PRE -> EVAL -> DIS -> next PRE, with no overlap
-    (gaps measured between 10 % points), each phase full swing, and DIS_B (the CRTDPL equaliser)
-    clear of EVAL.  Returns (ok, rows)."""
+    """The generator's valid range, per input cycle (from one PRE start to the next, after the first
+    `skip` periods): exactly one pulse of each phase, PRE -> EVAL -> DIS in that order and nothing else
+    of the three on in the cycle, no two of them on at once (gaps between 10 % points), each pulse at
+    full swing, DIS_B (the CRTDPL equaliser) starting once and clear of EVAL, and the cycle 0.5..1.5 T
+    long.
+    Every pulse that reaches into a cycle is counted, not only the first of each phase after its PRE:
+    an EVAL that starts again right after the CLK rise (a short CLK low phase: the delay chain has not
+    recovered) is a second evaluation, during discharge and pre-charge, and fails the cycle.
+    Returns (ok, rows); a row's widths and gaps are those of the cycle's first pulse of each phase."""
     ph = phases(w, vdd)
     t_end = w["time"][-1]
     rows, ok = [], True
     pre = [r for r in ph["PRE"] if r[0] > skip * T]
+    main = sorted([(s, e, f, n) for n in ("PRE", "EVAL", "DIS") for s, e, f in ph[n]])
+
+    def reaching(name, t0, t1):
+        """Pulses of `name` on at some time in (t0, t1): started before t1 and ended after t0."""
+        return [r for r in ph[name] if r[0] < t1 and r[1] > t0]
 
     def first_after(name, t0):
         c = [r for r in ph[name] if r[0] > t0]
@@ -213,22 +224,42 @@ def phase_check(w, vdd, T, skip=2):
     for i, p in enumerate(pre[:-1]):
         if p[1] >= t_end:
             break
-        e = first_after("EVAL", p[0])
-        d = first_after("DIS", p[0])
-        b = first_after("DIS_B", p[0])
         nxt = pre[i + 1]
+        # every PRE/EVAL/DIS pulse on within the cycle, then the next PRE: exactly PRE EVAL DIS PRE
+        seq = [r for r in main if r[0] < nxt[0] and r[1] > p[0]] + [nxt + ("PRE",)]
+        names = [r[3] for r in seq]
+        ev, di = reaching("EVAL", p[0], nxt[0]), reaching("DIS", p[0], nxt[0])
+        db = reaching("DIS_B", p[0], nxt[0])
+        e, d = (ev[0] if ev else None), (di[0] if di else None)
+        b = next((r for r in db if e and r[0] > e[0]), db[0] if db else None)
         if not (e and d and b):
-            rows.append(dict(ok=False, why="missing phase"))
+            rows.append(dict(ok=False, why="missing phase", order=names))
             ok = False
             continue
         ne = first_after("EVAL", nxt[0] - 1e-15)
         r = dict(pre_w=p[1] - p[0], eval_w=e[1] - e[0], dis_w=d[1] - d[0],
                  gap_pre_eval=e[0] - p[1], gap_eval_dis=d[0] - e[1], gap_dis_pre=nxt[0] - d[1],
                  gap_eval_disb=b[0] - e[1], gap_disb_eval=(ne[0] - b[1]) if ne else float("nan"),
-                 full=p[2] and e[2] and d[2] and b[2])
-        r["ok"] = bool(r["full"] and min(r["gap_pre_eval"], r["gap_eval_dis"], r["gap_dis_pre"],
-                                         r["gap_eval_disb"]) > 0 and (not ne or r["gap_disb_eval"] > 0)
-                       and nxt[0] - p[0] < 1.5 * T and nxt[0] - p[0] > 0.5 * T)
+                 full=bool(p[2] and e[2] and d[2] and b[2]), order=names,
+                 n_eval=len(ev), n_dis=len(di))
+        gaps = [seq[k + 1][0] - seq[k][1] for k in range(len(seq) - 1)]
+        # DIS_B clear of every EVAL pulse on in the cycle or the next one's first
+        clear = all(x[1] < y[0] or y[1] < x[0] for x in db for y in ev + ([ne] if ne else []))
+        why = []
+        if names != ["PRE", "EVAL", "DIS", "PRE"]:
+            why.append("phase order " + " ".join(names))
+        if not all(g > 0 for g in gaps):
+            why.append("phases overlap")
+        n_b = sum(1 for x in db if x[0] >= p[0])
+        if n_b != 1 or not clear:
+            why.append(f"{n_b} DIS_B pulse(s) start in the cycle" + ("" if clear else ", DIS_B on during EVAL"))
+        if not r["full"] or not all(x[2] for x in seq + db):
+            why.append("short of full swing")
+        if not 0.5 * T < nxt[0] - p[0] < 1.5 * T:
+            why.append(f"cycle {(nxt[0] - p[0]) / T:.2f} T")
+        r["ok"] = not why
+        if why:
+            r["why"] = "; ".join(why)
         ok &= r["ok"]
         rows.append(r)
     if len(rows) < 2:

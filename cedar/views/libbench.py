@@ -145,14 +145,47 @@ class Bench:
             self.wd = old
 
 
+def edge_points(edges):
+    """PWL points [(t, v)] of a source made of linear edges [(start, length, from level, to level)] in
+    time order.  An edge that starts before the one before it has ended (a pulse narrower than its
+    edges) meets it where the two lines cross: the pulse is a triangle through the same 50 % points
+    that does not reach its far level, and the points never go back in time (ngspice would run such a
+    list without a word, on another waveform).  Pulses narrower still (a clock faster than its edges)
+    zigzag through the same 50 % points.  A pulse of zero or negative width is bad input: ValueError."""
+    pts = [(edges[0][0], edges[0][2])] if edges else []
+    mid = None                                          # 50 % point of the edge before
+    for ts, tr, v0, v1 in edges:
+        if tr <= 0:
+            raise ValueError(f"clock edge at {ts:.6g} s: length {tr:.3g} s, must be > 0")
+        if mid is not None and ts + tr / 2 <= mid:
+            raise ValueError(f"clock edge at {ts:.6g} s: its 50 % point is not after the previous edge's "
+                             f"({mid:.6g} s): a pulse of zero or negative width")
+        mid = ts + tr / 2
+        if ts >= pts[-1][0]:
+            if ts > pts[-1][0]:
+                pts.append((ts, v0))
+            pts.append((ts + tr, v1))
+            continue
+        (ta, va), (tb, vb) = pts[-2], pts[-1]          # the previous edge, as drawn so far
+        k0, k1 = (vb - va) / (tb - ta), (v1 - v0) / tr   # slopes of the previous and this edge
+        if k0 * k1 >= 0:
+            raise ValueError(f"clock edge at {ts:.6g} s overlaps an edge of the same direction")
+        tx = (v0 - va + k0 * ta - k1 * ts) / (k0 - k1)
+        pts[-1] = (tx, va + k0 * (tx - ta))
+        pts.append((ts + tr, v1))
+    return pts
+
+
 def _pwl(p, tstop, vdd):
-    """Clock PWL: low until td, edges of length tr, high th and low tl measured at 50 %."""
+    """Clock PWL: low until td, edges of length tr, high th and low tl measured at 50 % (a pulse
+    narrower than tr is a triangle through its 50 % points: edge_points)."""
     tr, th, tl, td = p["tr"], p["th"], p["tl"], TD_NS * 1e-9
-    pts, t = [(0.0, 0.0)], td
+    edges, t = [], td
     while t < tstop:
-        pts += [(t, 0.0), (t + tr, vdd), (t + th, vdd), (t + th + tr, 0.0)]
+        edges += [(t, tr, 0.0, vdd), (t + th, tr, vdd, 0.0)]
         t += th + tl
-    pts.append((max(tstop, t) + tr, 0.0)) if pts[-1][1] == 0.0 else None
+    pts = [(0.0, 0.0)] + edge_points(edges)
+    pts.append((max(tstop, t) + tr, 0.0))
     return " ".join(f"{a:.9g} {b:g}" for a, b in pts)
 
 

@@ -229,9 +229,9 @@ GEN_LIMIT_LO_NS = 0.2             # period / pulse-width bracket: the lower end 
 
 
 def gen_phase_ok(b, d, th_ns, tl_ns):
-    """The generator's valid range: every cycle after the first two gives PRE -> EVAL -> DIS in order, each
-    phase at full swing, no two overlapping (10 % points), DIS_B clear of EVAL (cedar.char.dpa.phase_check,
-    the criterion of the datasheet's valid frequency range)."""
+    """The generator's valid range: every cycle after the first two gives exactly one PRE, EVAL and DIS
+    pulse, in that order, each at full swing, no two overlapping (10 % points), DIS_B clear of EVAL
+    (cedar.char.dpa.phase_check, the criterion of the datasheet's valid frequency range)."""
     return bool(_dpa.phase_check(d, b.vdd, (th_ns + tl_ns) * 1e-9)[0])
 
 
@@ -244,7 +244,28 @@ def gen_check(b, th, tl, label, slew=LB.SLEWS[-1], load=DUALRAIL_LOADS[-1]):
     """One run of the generator with CLK high th and low tl (ns): True if its phases are valid."""
     r = dict(name="chk", label=label, clk_slew=slew, period=th + tl, th=th, tl=tl, ncyc=GEN_CHECK_CYC, cl=load,
              tmax=min(TMAX_NS, (th + tl) / 100))
-    return gen_phase_ok(b, b.run([r], "limits")["chk"], th, tl)
+    d = b.run([r], "limits")["chk"]
+    clk_pulses_as_named(d, b.vdd, th, tl, f"{b.tag} {label}")
+    return gen_phase_ok(b, d, th, tl)
+
+
+CLK_WIDTH_TOL_NS = 0.002    # a run's CLK pulses (50 % to 50 %) must be the widths it names, within this
+
+
+def clk_pulses_as_named(d, vdd, th, tl, what):
+    """The CLK of a run, read back from its waveform: every high and low pulse between 50 % crossings is
+    th / tl ns (CLK_WIDTH_TOL_NS), or RuntimeError: a limit is only stated for the waveform it names."""
+    np = _np()
+    er, ef = _edges(d, "v(clk)", vdd, True) * 1e9, _edges(d, "v(clk)", vdd, False) * 1e9
+    hi = [f - r for r in er for f in ef[ef > r][:1]]
+    lo = [r - f for f in ef for r in er[er > f][:1]]
+    if len(hi) < GEN_CHECK_CYC - 1 or len(lo) < GEN_CHECK_CYC - 2:
+        raise RuntimeError(f"{what}: CLK has {len(hi)} high and {len(lo)} low pulses, "
+                           f"{GEN_CHECK_CYC - 1} / {GEN_CHECK_CYC - 2} expected")
+    bad = [x for x in hi if abs(x - th) > CLK_WIDTH_TOL_NS] + [x for x in lo if abs(x - tl) > CLK_WIDTH_TOL_NS]
+    if bad:
+        raise RuntimeError(f"{what}: CLK pulses of {np.round(bad, 4).tolist()} ns in a run named high {th:g} / "
+                           f"low {tl:g} ns")
 
 
 def gen_limits(b, slew=LB.SLEWS[-1], load=DUALRAIL_LOADS[-1]):
@@ -415,11 +436,14 @@ def desc_clkgen(r):
             "CLK capacitance: charge from the CLK source between the mid-points around each edge / VDD.",
             "Leakage: CLK held high and low (states CLK, !CLK; the hold and windows below).",
             "CLK min_period and min_pulse_width: the generator's valid range, i.e. the phase check of the datasheet",
-            "(cedar.char.dpa.phase_check: every cycle after the first two gives PRE -> EVAL -> DIS in order, full",
-            "swing, no overlap at the 10 % points, DIS_B clear of EVAL), at the tables' last CLK slew "
+            "(cedar.char.dpa.phase_check: every cycle after the first two gives exactly one PRE, EVAL and DIS pulse,",
+            "in that order, full swing, no overlap at the 10 % points, DIS_B clear of EVAL; every pulse in the cycle",
+            "counts: a second EVAL after a short CLK low fails), at the tables' last CLK slew "
             f"{r['slews'][-1]} ns and last",
-            f"load {r['loads'][-1]} pF on every phase, {GEN_CHECK_CYC} cycles; geometric bisections to "
-            f"{(LB.BISECT_RATIO - 1) * 100:g} % (both ends checked): period at",
+            f"load {r['loads'][-1]} pF on every phase, {GEN_CHECK_CYC} cycles (each run's CLK pulses read back at 50 %;",
+            "a pulse narrower than the CLK edge is a triangle through its 50 % points); geometric bisections to "
+            f"{(LB.BISECT_RATIO - 1) * 100:g} %",
+            "(both ends checked): period at",
             f"50 % duty {f('min_period')}; high pulse (low {GEN_PULSE_OTHER_NS:g} ns) {f('mpw_high')}; low pulse",
             f"(high {GEN_PULSE_OTHER_NS:g} ns) {f('mpw_low')}.",
             f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF on every phase the phases",

@@ -397,14 +397,15 @@ DIVN_PRE_TMAX_NS = 0.01  # pre-run max step (only the edge indices are used)
 
 def _divn_clock(cycles, tstop_pad, vdd):
     """Clock PWL from cycles [(high_ns, low_ns, tr_ns)] (high/low 50 %-to-50 %, linear edges of
-    0-100 % length tr) starting at TD_NS.  Returns (pwl, tstop_s, [(rise50, fall50, high, low, tr)] ns)."""
-    pts, t, info = [(0.0, 0.0)], LB.TD_NS, []
+    0-100 % length tr) starting at TD_NS (a pulse narrower than tr: a triangle, LB.edge_points).
+    Returns (pwl, tstop_s, [(rise50, fall50, high, low, tr)] ns)."""
+    edges, t, info = [], LB.TD_NS, []
     for th, tl, tr in cycles:
-        pts += [(t, 0.0), (t + tr, vdd), (t + th, vdd), (t + th + tr, 0.0)]
+        edges += [(t, tr, 0.0, vdd), (t + th, tr, vdd, 0.0)]
         info.append((t + tr / 2, t + th + tr / 2, th, tl, tr))
         t += th + tl
     tstop = t + tstop_pad
-    pts.append((tstop + 1.0, 0.0))
+    pts = [(0.0, 0.0)] + LB.edge_points(edges) + [(tstop + 1.0, 0.0)]
     return " ".join(f"{a * 1e-9:.9g} {b:g}" for a, b in pts), tstop * 1e-9, info
 
 

@@ -174,7 +174,13 @@ tables (data slew x clock slew, `cedar/views/libconstraint.py`: a linear bisecti
 ends checked); A / A_B of the dual-rail inverters to EVAL (setup to its rise, hold to its fall, 1 x 3 over
 the data slew: the phases' edges are the generator's).  cedar_presc23 has a statetable of its three state
 bits and Q = IQ.  cedar_clkgen3's CLK is a clock pin with min_period and min_pulse_width from the
-generator's valid range (the datasheet's phase check, bisected at the tables' last slew and load); PRE_B
+generator's valid range (the datasheet's phase check, bisected at the tables' last slew and load; each run's
+CLK pulses are read back at 50 % and must be the widths it names, a pulse narrower than the CLK edge being a
+triangle through its 50 % points).  The phase check (`cedar.char.dpa.phase_check`) counts every pulse in a
+cycle: exactly one PRE, EVAL and DIS, in that order, none overlapping, each at full swing, DIS_B once and
+clear of EVAL; a second EVAL after a short CLK low (the delay chain not yet recovered) fails the cycle
+(`tests/test_phase_check.py`; the case `tests/cases/c-clkgen3-low-pulse` is run by
+`tests/test_clkgen3_low_pulse.py`).  PRE_B
 (a pulse both of whose edges follow the rising CLK) has a negative_unate fall arc and a positive_unate rise
 arc and no function.  A committed Liberty holds no date or host: `make` rewrites a file only when its text
 changes, and CI requires the regeneration to be the same bytes.  Leakage is read with every state held
