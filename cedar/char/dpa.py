@@ -206,7 +206,8 @@ def phase_check(w, vdd, T, skip=2):
     Every pulse that reaches into a cycle is counted, not only the first of each phase after its PRE:
     an EVAL that starts again right after the CLK rise (a short CLK low phase: the delay chain has not
     recovered) is a second evaluation, during discharge and pre-charge, and fails the cycle.
-    Returns (ok, rows); a row's widths and gaps are those of the cycle's first pulse of each phase."""
+    Returns (ok, rows); a row's widths and gaps are those of the first pulse of each phase that starts
+    after the row's PRE starts (the datasheet's table), its verdict that of all of them."""
     ph = phases(w, vdd)
     t_end = w["time"][-1]
     rows, ok = [], True
@@ -228,10 +229,9 @@ def phase_check(w, vdd, T, skip=2):
         # every PRE/EVAL/DIS pulse on within the cycle, then the next PRE: exactly PRE EVAL DIS PRE
         seq = [r for r in main if r[0] < nxt[0] and r[1] > p[0]] + [nxt + ("PRE",)]
         names = [r[3] for r in seq]
-        ev, di = reaching("EVAL", p[0], nxt[0]), reaching("DIS", p[0], nxt[0])
-        db = reaching("DIS_B", p[0], nxt[0])
-        e, d = (ev[0] if ev else None), (di[0] if di else None)
-        b = next((r for r in db if e and r[0] > e[0]), db[0] if db else None)
+        ev, db = reaching("EVAL", p[0], nxt[0]), reaching("DIS_B", p[0], nxt[0])
+        # the row's figures: the first pulse of each phase that starts after this PRE starts
+        e, d, b = first_after("EVAL", p[0]), first_after("DIS", p[0]), first_after("DIS_B", p[0])
         if not (e and d and b):
             rows.append(dict(ok=False, why="missing phase", order=names))
             ok = False
@@ -240,8 +240,7 @@ def phase_check(w, vdd, T, skip=2):
         r = dict(pre_w=p[1] - p[0], eval_w=e[1] - e[0], dis_w=d[1] - d[0],
                  gap_pre_eval=e[0] - p[1], gap_eval_dis=d[0] - e[1], gap_dis_pre=nxt[0] - d[1],
                  gap_eval_disb=b[0] - e[1], gap_disb_eval=(ne[0] - b[1]) if ne else float("nan"),
-                 full=bool(p[2] and e[2] and d[2] and b[2]), order=names,
-                 n_eval=len(ev), n_dis=len(di))
+                 full=bool(p[2] and e[2] and d[2] and b[2]), order=names)
         gaps = [seq[k + 1][0] - seq[k][1] for k in range(len(seq) - 1)]
         # DIS_B clear of every EVAL pulse on in the cycle or the next one's first
         clear = all(x[1] < y[0] or y[1] < x[0] for x in db for y in ev + ([ne] if ne else []))

@@ -180,7 +180,10 @@ triangle through its 50 % points).  The phase check (`cedar.char.dpa.phase_check
 cycle: exactly one PRE, EVAL and DIS, in that order, none overlapping, each at full swing, DIS_B once and
 clear of EVAL; a second EVAL after a short CLK low (the delay chain not yet recovered) fails the cycle
 (`tests/test_phase_check.py`; the case `tests/cases/c-clkgen3-low-pulse` is run by
-`tests/test_clkgen3_low_pulse.py`).  PRE_B
+`tests/test_clkgen3_low_pulse.py`): min_pulse_width low 0.849 / 1.387 ns at tt / ss (it was 0.470 / 0.768 ns
+when only the first EVAL after each PRE was looked at; regenerated 18 Dec 2026).  The same clock PWL made
+the CLK-pin power runs of cedar_tspc_div16 and cedar_tspc_dff and the ss constraint runs of cedar_tspc_dff
+at the last CLK slew: their entries there moved by 0.6-5.6 % when rerun on the waveform they name.  PRE_B
 (a pulse both of whose edges follow the rising CLK) has a negative_unate fall arc and a positive_unate rise
 arc and no function.  A committed Liberty holds no date or host: `make` rewrites a file only when its text
 changes, and CI requires the regeneration to be the same bytes.  Leakage is read with every state held

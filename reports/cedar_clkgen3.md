@@ -11,7 +11,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | 1163 | 470 |
+| CLK -> CLK | min_pulse_width | 1163 | 849 |
 | CLK -> PRE_B | combinational_fall | – | 771 |
 | CLK -> PRE_B | combinational_rise | 1045 | – |
 | CLK -> EVAL | combinational | 1268 | 296 |
@@ -22,7 +22,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - leakage (Liberty, mean over states): 1.1578 nW
 - min_period (Liberty): 2.342 ns
 
-Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.470 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
+Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **2.342 ns** (up to 427 MHz), high pulse >= 1.163 ns, low pulse >= 0.849 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
 
 Phases of the extracted generator driving dual-rail loads on a frequency grid (cells/cedar_clkgen3/char.py): valid from 50 MHz up to 400 MHz
 
@@ -50,7 +50,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | 1899 | 768 |
+| CLK -> CLK | min_pulse_width | 1899 | 1387 |
 | CLK -> PRE_B | combinational_fall | – | 1226 |
 | CLK -> PRE_B | combinational_rise | 1679 | – |
 | CLK -> EVAL | combinational | 2050 | 452 |
@@ -61,7 +61,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 - leakage (Liberty, mean over states): 4.8468 nW
 - min_period (Liberty): 3.818 ns
 
-Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 0.768 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
+Valid range (stated once, in the Liberty's CLK limits, which the block's STA checks too): CLK period >= **3.818 ns** (up to 262 MHz), high pulse >= 1.899 ns, low pulse >= 1.387 ns; the phase check of the grid below, bisected at the Liberty's last CLK slew and phase load (see its header).
 
 Phases of the extracted generator driving dual-rail loads on a frequency grid (cells/cedar_clkgen3/char.py): valid from 50 MHz up to 200 MHz
 
