@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar.datasheet import clock_limits
 from cedar.views import liberty_dualrail as D
 from cedar.views import libbench as LB
 
@@ -68,9 +69,6 @@ def test_low_pulse_verdicts(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_liberty_low_pulse_above_every_invalid_one(corner):
-    lib = (REPO / "views" / "lib" / f"cedar_clkgen3_{corner}.lib").read_text()
-    m = re.search(r"timing_type : min_pulse_width;.*?fall_constraint \(scalar\) \{\s*values \(\"([0-9.]+)\"\)", lib, re.S)
-    assert m, "no CLK min_pulse_width (low) in the committed Liberty"
-    mpw_low = float(m.group(1))
+    mpw_low = clock_limits("cedar_clkgen3", corner)["mpw_low"]     # the committed file's CLK min_pulse_width low
     worst_invalid = max(lo for c, lo, v in ROWS if c == corner and not v)
     assert mpw_low > worst_invalid, f"{corner}: min_pulse_width low {mpw_low} ns, but {worst_invalid} ns is invalid"

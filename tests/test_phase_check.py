@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from cedar.char import dpa
+from cedar.sim import wave
 from cedar.views import libbench as LB
 
 VDD = 1.2
@@ -150,12 +151,9 @@ def test_unjudgeable_runs_fail():
 
 # ------------------------------------------------------------------------------ clock PWL
 def _crossings(pts, level):
+    """50 % crossings of a PWL point list, both directions (cedar.sim.wave.crossings)."""
     t, v = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
-    out = []
-    for i in range(len(t) - 1):
-        if (v[i] - level) * (v[i + 1] - level) < 0:
-            out.append(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-    return out
+    return sorted(wave.crossings(t, v, level, 0))
 
 
 @pytest.mark.parametrize("tl", [0.2, 0.48, 0.5489, 0.5491, 0.9])
