@@ -1,7 +1,8 @@
 """Liberty views (views/lib/<cell>_<corner>.lib, made by cedar/views/liberty.py from extracted-netlist
-ngspice runs): OpenSTA reads them and reports every arc; the Liberty min_period agrees with the
-measured max toggle rate (build/char/<cell>/<corner>.json, independent bench: kit inverter clock
-driver, inv_1 + 2 fF load) within 10 %; every file is re-simulated in this CI run (`make libregen`:
+ngspice runs): OpenSTA reads them and reports every arc; the min_period the regeneration measured at
+the first CLK slew agrees with the measured max toggle rate (build/char/<cell>/<corner>.json, independent
+bench: kit inverter clock driver, inv_1 + 2 fF load) within 10 %, and the Liberty's is the largest over
+the CLK slews; every file is re-simulated in this CI run (`make libregen`:
 build/lib/regen/<cell>_<corner>.lib) and must equal the committed one; one arc per cell, as the
 regeneration measured it (build/lib/regen/<cell>_<corner>/measured.json, before the writer formats
 it), lies within 10 % of the committed table value, and a damaged copy (one delay table halved) is
@@ -72,12 +73,43 @@ def measured_fmax(cell, corner):
 MEASURED_KINDS = ("div2", "tspc_divn")   # cells whose max toggle rate cedar.char measures
 
 
+def clock_limits(cell, corner):
+    """The CLK limits as this run's regeneration measured them at every CLK slew of the axis
+    (build/lib/regen/<cell>_<corner>/measured.json): {name: {value, slew, per_slew {slew: [pass, fail]}}}."""
+    f = REGEN / f"{cell}_{corner}" / "measured.json"
+    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
+    lims = json.loads(f.read_text()).get("clock_limits")
+    assert lims and "min_period" in lims, f"{f.relative_to(REPO)}: no clock_limits"
+    return lims
+
+
+def min_period_verdict(lib_min_period, lims, t_meas):
+    """What is wrong with a Liberty min_period (ns) against the regeneration's per-slew figures and the
+    measured toggle rate 1 / t_meas: the figure at the first CLK slew (the char bench's fast clock) within
+    TOL of t_meas; the Liberty's at least every slew's (it holds for any slew up to max_transition) and not
+    above the worst one by more than the printed digits."""
+    per = {float(k): v[0] for k, v in lims["min_period"]["per_slew"].items()}
+    worst = lims["min_period"]["value"]
+    bad = []
+    first = per[min(per)]
+    if abs(first - t_meas) > TOL * t_meas:
+        bad.append(f"min_period at the first CLK slew {first:.4g} ns, 1/fmax {t_meas:.4g} ns")
+    low = [s for s, v in per.items() if lib_min_period < v * (1 - 1e-4)]
+    if low:
+        bad.append(f"Liberty min_period {lib_min_period:.4g} ns below the measured one at CLK slew(s) {low}")
+    if lib_min_period > worst * (1 + 1e-4):
+        bad.append(f"Liberty min_period {lib_min_period:.4g} ns above the worst slew's {worst:.4g} ns")
+    return bad
+
+
 # div2 and tspc_divn cells: both corners must be measured by `make char` in the same run (the test
 # fails when the JSON is missing); the dff and the ctl slice have no toggle-rate measurement
 @pytest.mark.parametrize("cell,corner", [(c, k) for c in CELLS for k in CORNERS
                                          if L.SPECS[c]["kind"] in MEASURED_KINDS])
 def test_sta_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path):
-    """OpenSTA's clock period check (Liberty min_period) within 10 % of 1 / measured max toggle rate.
+    """OpenSTA's clock period check reads the Liberty min_period; that value holds at every CLK slew of the
+    axis (the largest of the regeneration's per-slew figures), and the figure at the first slew is within
+    10 % of 1 / measured max toggle rate (cedar.char's bench, a kit-inverter clock of fast edges).
     report_clock_min_period is printed too: for one cell alone it has no register-to-register path
     (the divider's feedback is inside the cell), so it reports 0 and cannot be the comparison."""
     p = lib_path(cell, corner)
@@ -87,7 +119,23 @@ def test_sta_min_period_agrees_with_measured_toggle_rate(cell, corner, tmp_path)
     print(f"{cell} {corner}: report_clock_min_period {r['clock_min_period']} ns; "
           f"Liberty min_period check {r['min_period_check']} ns; measured 1/fmax {t_meas:.4f} ns")
     assert r["min_period_check"] is not None, r["out"][-1500:]
-    assert abs(r["min_period_check"] - t_meas) <= TOL * t_meas
+    assert min_period_verdict(r["min_period_check"], clock_limits(cell, corner), t_meas) == []
+
+
+def test_min_period_verdict_on_unequal_slews():
+    """The worst-slew rule on made-up figures, both orders: the Liberty must carry the largest per-slew
+    min_period; the smallest (min taken for max) or one in between fails, as does a first-slew figure off
+    the toggle rate."""
+    for per in ({"0.0186": [0.2, 0.19], "0.0966": [0.3, 0.29], "0.3294": [0.5, 0.49]},
+                {"0.0186": [0.5, 0.49], "0.0966": [0.3, 0.29], "0.3294": [0.2, 0.19]}):
+        worst = max(v[0] for v in per.values())
+        lims = {"min_period": {"value": worst, "per_slew": per}}
+        t = per["0.0186"][0]
+        assert min_period_verdict(worst, lims, t) == []
+        assert min_period_verdict(min(v[0] for v in per.values()), lims, t)
+        assert min_period_verdict(0.3, lims, t)
+        assert min_period_verdict(worst * 1.01, lims, t)
+        assert min_period_verdict(worst, lims, t * 1.2)
 
 
 def _damaged(src, dst, cell):
@@ -155,8 +203,9 @@ def _scaled_min_period(src, dst, factor):
 def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
     p = lib_path(cell, "tt")
     t_meas = 1e9 / measured_fmax(cell, "tt")
+    lims = clock_limits(cell, "tt")
     r = L.sta_check(cell, _scaled_min_period(p, tmp_path / "half.lib", 0.5), period_ns=t_meas, workdir=tmp_path / "a")
-    assert r["ok"] and abs(r["min_period_check"] - t_meas) > TOL * t_meas, "halved min_period not caught"
+    assert r["ok"] and min_period_verdict(r["min_period_check"], lims, t_meas), "halved min_period not caught"
     broken = tmp_path / "broken.lib"
     broken.write_text(p.read_text().replace('related_pin : "CLK";', 'related_pin : "CLKX";', 1))
     assert not L.sta_check(cell, broken, workdir=tmp_path / "b")["ok"], "a Liberty arc on a missing pin not caught"

@@ -10,6 +10,8 @@ edge) judged on its own; the generator's min_period and min_pulse_width times 0.
     tdpl/crtdpl_inv A, A_B setup to the rising EVAL, hold to the falling EVAL (1 x 3 tables; phases as
                     the regeneration recorded them from the extracted generator)
     clkgen3 CLK     min_period, min_pulse_width high / low (the phase check of the valid range)
+    dividers, tspc_dff CLK  min_period (and min_pulse_width): the committed value passes at every CLK slew of
+                    the axis, 0.9 x it fails at the slew the regeneration found worst
 
 The reference run and the phase pattern come from this CI run's regeneration
 (build/lib/regen/<cell>_<corner>/measured.json, `make libregen`)."""
@@ -23,6 +25,7 @@ import pytest
 
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
+from cedar.views import liberty_div2 as L2
 from cedar.views import liberty_dualrail as D
 from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
@@ -143,3 +146,55 @@ def test_clkgen3_min_period_within_the_datasheet_range(corner):
     bad = [r["freq"] for r in rows if not r["ok"] and r["freq"] > max(ok)]
     P = _clk_limits(corner)["min_period"] * 1e-9
     assert 1 / bad[0] < P <= 1.25 / max(ok), (P, max(ok), bad[0])
+
+
+# ------------------------------------------------------------------ single-clock cells' CLK limits
+CLOCKED = [c for c in all_cells() if c in {**L2.SPECS, **LT.SPECS}]
+
+
+def committed_clk_limits(cell, corner):
+    """{name: ns} of the committed CLK limits: min_period, and min_pulse_width high / low where stated."""
+    lib = LF.read(REPO / "views" / "lib" / f"{cell}_{corner}.lib")
+    clk = lib.cell(cell).one("pin", "CLK")
+    out = {"min_period": float(clk.get("min_period"))}
+    for t in clk.sub("timing"):
+        if t.get("timing_type") == "min_pulse_width":
+            val = lambda g: float(g.attrs["values"][0][0].strip('"'))
+            out.update(min_pulse_width_high=val(t.one("rise_constraint")), min_pulse_width_low=val(t.one("fall_constraint")))
+    return out
+
+
+def limit_checks(cell, b):
+    """(at(what, x, slew) -> passed: the recipe's own check, strict(what, x, slew): the check that wrote the
+    value) of a single-clock cell; for the prescaler the short check and its full 64-period check."""
+    if cell in L2.SPECS:
+        f = lambda what, x, s: L2.limit_ok(b, what, x, s, "limit test")
+        return f, f
+    if LT.SPECS[cell]["kind"] == "tspc_dff":
+        f = lambda what, x, s: LT.dff_limit_ok(b, what, x, s, "limit test")
+        return f, f
+    short = lambda what, x, s: LT.divn_period_ok(b, x, s, "limit test")
+    if LT.SPECS[cell].get("full_check"):
+        return short, lambda what, x, s: LT.full_check_ok(b, x, s, "limit test")
+    return short, short
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CLOCKED)
+def test_clock_limits_hold_at_every_slew(cell, corner, tmp_path):
+    """STA applies one min_period / min_pulse_width to a clock of any slew up to max_transition: each committed
+    limit passes the recipe's check at every CLK slew of the axis, and 10 % under it fails at the slew the
+    regeneration found worst (its measured.json), with the check that wrote it (the prescaler's full one)."""
+    lims = committed_clk_limits(cell, corner)
+    worst = measured(cell, corner)["clock_limits"]
+    assert set(worst) == set(lims), (sorted(worst), sorted(lims))
+    b = LB.Bench(cell, corner, {**L2.SPECS, **LT.SPECS}[cell], workdir=tmp_path)
+    at, strict = limit_checks(cell, b)
+    for what, v in lims.items():
+        s_worst = float(worst[what]["slew"])
+        fails = [s for s in LB.SLEWS if not at(what, v, s)]
+        assert not fails, f"{what} {v} ns: the check fails at CLK slew(s) {fails}"
+        if strict is not at:
+            assert strict(what, v, s_worst), f"{what} {v} ns: the full check fails at CLK slew {s_worst}"
+        assert not strict(what, v * (1 - PAST), s_worst), \
+            f"{what}: still passes 10 % under the limit ({v * (1 - PAST):.4g} ns) at CLK slew {s_worst}"

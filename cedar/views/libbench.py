@@ -290,6 +290,36 @@ def leak_summary(pairs: dict) -> tuple[dict, dict]:
     return vals, settle
 
 
+def worst_over_slews(per_slew):
+    """{CLK slew: (pass ns, fail ns)} -> (slew, pass ns, fail ns) of the LARGEST passing value.  STA applies
+    one min_period / min_pulse_width to a clock of any slew up to the pin's max_transition, so the value
+    written must hold at the slew where the cell needs most (not the fastest edge's)."""
+    if not per_slew:
+        raise ValueError("no CLK slew measured")
+    s = max(per_slew, key=lambda k: (per_slew[k][0], k))
+    return s, per_slew[s][0], per_slew[s][1]
+
+
+def limit_over_slews(search, what, slews=SLEWS, log=print):
+    """A CLK limit bisected at every slew of the axis (`search(slew)` -> (pass ns, fail ns)): dict(value,
+    fail, slew, per_slew) with the worst slew's bracket as the value (worst_over_slews)."""
+    per = {}
+    for s in slews:
+        per[s] = search(s)
+        log(f"  {what} at CLK slew {s} ns: passes {per[s][0]:.4g} ns, fails {per[s][1]:.4g} ns")
+    s, good, bad = worst_over_slews(per)
+    return dict(value=good, fail=bad, slew=s, per_slew=per)
+
+
+def slew_limits_desc(lims):
+    """Header text of limit_over_slews results {name: dict(...)}: each limit per CLK slew, the value written."""
+    out = []
+    for name, L_ in lims.items():
+        per = ", ".join(f"{s:g}: {g:.4g} (fails {b_:.4g})" for s, (g, b_) in L_["per_slew"].items())
+        out.append(f"  {name} per CLK slew (ns): {per}; written {L_['value']:.4g} ns (slew {L_['slew']:g} ns).")
+    return out
+
+
 def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):
     """Pass if Q, sampled 0.9 period after each rising CLK (50 %), is a valid level (<20 % or >80 %
     VDD) that alternates, for ncyc cycles after warm cycles (the criterion of cedar.char)."""

@@ -62,6 +62,8 @@ def generate(cell, corner, out_dir=LIB_DIR, log=print, workdir=None):
     extra = {"constraints": LB.constraint_brackets(r["constr"], r["constr_fail"])} if "constr" in r else {}
     if "mc_ref" in r:
         extra["mc_reference"] = r["mc_ref"]
+    if "limits" in r:      # CLK limits per slew of the axis: {name: {value, fail, slew, per_slew {slew: [pass, fail]}}}
+        extra["clock_limits"] = r["limits"]
     dump_measured(b.wd, {"clock": r["tables"]} if "tables" in r else {"A->DB": r["tabs"][("A", "DB")]}, **extra)
     r["area"] = _area(cell)
     r["ngspice"] = _ngspice_version()

@@ -6,8 +6,8 @@ from __future__ import annotations
 from cedar.sim import wave
 from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, leak_hold_ns, leak_tmax_ns, leak_summary,
                                   LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
-                                  SLEWS, TMAX_TABLE_NS, TD_NS, Bench, _edge_run, _next_cross, _transition,
-                                  div_check, leak_power)
+                                  SLEWS, TMAX_TABLE_NS, Bench, _edge_run, _next_cross, _transition,
+                                  div_check, leak_power, limit_over_slews, slew_limits_desc)
 from cedar.views.libfile import _fmt, _table
 
 SPECS = {
@@ -26,27 +26,34 @@ MODEL = {
 }
 
 
-def _bisect(b: Bench, what, good, bad, mk, check):
-    """Geometric bisection between a passing value `good` and a failing `bad` (ns) to BISECT_RATIO."""
-    n = 0
-    while good / bad > BISECT_RATIO:
-        mid = (good * bad) ** 0.5
-        n += 1
-        run = mk(mid, f"{what} step {n}: {mid:.4f} ns")
-        d = b.run("lib_div2.cir", [run], ["v(clk)", "v(q)"], sub=f"bisect_{what}")[run["name"]]
-        if check(d, mid):
-            good = mid
-        else:
-            bad = mid
-        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if good == mid else 'fail'}")
-    return good, bad, n
+# CLK limits: (CLK high, CLK low) of a run at value x (ns), the other phase the table runs' half period
+LIMIT_SHAPES = {"min_period": lambda x, half: (x / 2, x / 2),
+                "min_pulse_width_high": lambda x, half: (x, half),
+                "min_pulse_width_low": lambda x, half: (half, x)}
+
+
+def limit_bracket(b: Bench, what):
+    """(upper end: must pass, lower end: must fail) of a CLK limit's search (ns): the table runs' period or
+    half period, and the fastest edge's length (twice it for the period)."""
+    half, floor = b.spec["half_ns"], SLEWS[0] / (SLEW_HI - SLEW_LO)
+    return (2 * half, 2 * floor) if what == "min_period" else (half, floor)
+
+
+def limit_ok(b: Bench, what, x, slew, label=""):
+    """One run of the limit check: CLK of 20-80 % slew `slew` shaped by LIMIT_SHAPES[what] at x ns, Q on
+    MINPER_LOAD_PF; True if Q, sampled 0.9 period after each rising CLK, is valid and alternates
+    (div_check)."""
+    th, tl = LIMIT_SHAPES[what](x, b.spec["half_ns"])
+    run = _edge_run("chk", f"{what} CLK slew {slew} ns {label}", slew, th, tl, MINPER_LOAD_PF,
+                    CHECK_WARM + CHECK_CYC + 1, min(th, tl) / 50)
+    d = b.run("lib_div2.cir", [run], ["v(clk)", "v(q)"], sub=f"bisect_{what}_s{slew:g}")["chk"]
+    return div_check(d, th + tl, th, b.vdd)
 
 
 def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
     import numpy as np
     SLEWS, LOADS = slews, loads
     vdd, half = b.vdd, b.spec["half_ns"]
-    T = 2 * half
     ncyc = 4
     runs = []
     for i, s in enumerate(SLEWS):
@@ -121,32 +128,28 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
     if not search:
         return res
 
-    # ---- min period / min pulse widths: bisection, one short ngspice run per step
-    s0 = SLEWS[0]
-    ncheck = CHECK_WARM + CHECK_CYC + 1
-
-    def per_run(P, label):
-        return _edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, MINPER_LOAD_PF, ncheck, P / 100)
-
-    def hi_run(W, label):
-        return _edge_run("chk", f"min_pulse_width_high {label}", s0, W, half, MINPER_LOAD_PF, ncheck,
-                         min(W, half) / 50)
-
-    def lo_run(W, label):
-        return _edge_run("chk", f"min_pulse_width_low {label}", s0, half, W, MINPER_LOAD_PF, ncheck,
-                         min(W, half) / 50)
-
-    floor = s0 / (SLEW_HI - SLEW_LO)     # a pulse cannot be shorter than one edge
-    per, per_bad, n1 = _bisect(b, "min_period", T, 2 * floor, per_run, lambda d, P: div_check(d, P, P / 2, vdd))
-    wh, wh_bad, n2 = _bisect(b, "min_pulse_width_high", half, floor, hi_run,
-                             lambda d, W: div_check(d, W + half, W, vdd))
-    wl, wl_bad, n3 = _bisect(b, "min_pulse_width_low", half, floor, lo_run,
-                             lambda d, W: div_check(d, W + half, half, vdd))
-    for what, bad in (("min_period", per_bad), ("min_pulse_width_high", wh_bad), ("min_pulse_width_low", wl_bad)):
-        if bad <= floor * (1 + 1e-9) * (2 if what == "min_period" else 1):
-            raise RuntimeError(f"{b.tag}: {what} search never failed (lower end {bad} ns passes)")
-    res.update(min_period=per, min_period_fail=per_bad, mpw_high=wh, mpw_low=wl,
-               bisect_steps=n1 + n2 + n3)
+    # ---- min period / min pulse widths: bisection at every CLK slew of the axis (one short ngspice run per
+    # step); the largest passing value is written (STA applies it to any slew up to max_transition)
+    res["limits"] = lims = {}
+    for what in LIMIT_SHAPES:
+        def search(s, what=what):
+            hi, lo = limit_bracket(b, what)
+            if not limit_ok(b, what, hi, s, f"upper end {hi:g} ns"):
+                raise RuntimeError(f"{b.tag}: {what} at CLK slew {s} ns fails at the upper end {hi:g} ns")
+            good, bad = hi, lo
+            n = 0
+            while good / bad > BISECT_RATIO:
+                mid = (good * bad) ** 0.5
+                n += 1
+                ok = limit_ok(b, what, mid, s, f"step {n}: {mid:.4f} ns")
+                good, bad = (mid, bad) if ok else (good, mid)
+                b.log(f"[{b.tag}] {what} CLK slew {s} ns: {mid:.4f} ns {'pass' if ok else 'fail'}")
+            if bad <= lo * (1 + 1e-9):
+                raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed (lower end {lo} ns passes)")
+            return good, bad
+        lims[what] = limit_over_slews(search, what, SLEWS, b.log)
+    res.update(min_period=lims["min_period"]["value"], min_period_fail=lims["min_period"]["fail"],
+               mpw_high=lims["min_pulse_width_high"]["value"], mpw_low=lims["min_pulse_width_low"]["value"])
     return res
 
 
@@ -189,11 +192,12 @@ def bench_desc_div2(cell, r):
             "CLK capacitance = charge from the CLK source over each half period / VDD (rise, fall).",
             "Leakage: CLK held high and low for both Q states (the hold and windows below; states CLK x Q),",
             "mean of 4.",
-            f"min_period / min_pulse_width: geometric bisection to {(BISECT_RATIO - 1) * 100:g} % (the passing",
-            f"value is written), CLK slew {SLEWS[0]} ns, load {MINPER_LOAD_PF} pF; pass = Q sampled 0.9",
-            f"period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for {CHECK_CYC}",
-            f"cycles after {CHECK_WARM}; pulse widths with the other phase {SPECS[cell]['half_ns']:g} ns.",
-            f"Search results: min_period passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns."]
+            f"min_period / min_pulse_width: geometric bisection to {(BISECT_RATIO - 1) * 100:g} % at EVERY CLK slew of",
+            f"the axis (a pulse narrower than the edge is a triangle through its 50 % points), load {MINPER_LOAD_PF} pF;",
+            f"pass = Q sampled 0.9 period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for",
+            f"{CHECK_CYC} cycles after {CHECK_WARM}; pulse widths with the other phase {SPECS[cell]['half_ns']:g} ns.  Written: the",
+            "largest passing value over the slews (STA applies one limit to any CLK slew up to max_transition).",
+            *slew_limits_desc(r["limits"])]
 
 
 def characterise(b: Bench):

@@ -185,18 +185,6 @@ def _one(b, run, extra, outs, sub):
     return b.run(TEMPLATE, [run], ["v(clk)", "v(q)"] + outs, sub=sub, extra=extra)[run["name"]]
 
 
-def _bisect_geo(b, what, good, bad, mk, check):
-    n = 0
-    while good / bad > LB.BISECT_RATIO:
-        mid = (good * bad) ** 0.5
-        n += 1
-        run, extra = mk(mid, f"{what} step {n}: {mid:.4f} ns")
-        ok = check(_one(b, run, extra, [], f"bisect_{what}"), mid)
-        good, bad = (mid, bad) if ok else (good, mid)
-        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if ok else 'fail'}")
-    return good, bad, n
-
-
 def _q_load(cl_node="q"):
     return f"CL{cl_node} {cl_node} 0 {{cl}}"
 
@@ -254,11 +242,49 @@ def dff_evaluator(b, tests=DFF_TESTS, slews=LB.SLEWS):
     return evaluate
 
 
+# CLK limits of the flip-flop: what -> (CLK high, CLK low, D change after each rising CLK) at x ns, half =
+# the table runs' half period; D alternates so that Q must alternate
+DFF_LIMITS = {"min_period": lambda x, half: (x / 2, x / 2, x / 4),
+              "min_pulse_width_high": lambda x, half: (x, half, x + half / 2),
+              "min_pulse_width_low": lambda x, half: (half, x, half / 2)}
+
+
+def dff_limit_bracket(b, what):
+    """(upper end: must pass, lower end: must fail) ns of a CLK limit's search."""
+    half, floor = b.spec["half_ns"], LB.SLEWS[0] / (LB.SLEW_HI - LB.SLEW_LO)
+    return (2 * half, 2 * floor) if what == "min_period" else (half, floor)
+
+
+def dff_limit_ok(b, what, x, slew, label=""):
+    """One run of the flip-flop's limit check at x ns, CLK 20-80 % slew `slew`, D alternating (its own slew
+    the axis' first): True if Q, sampled 0.9 period after each rising CLK, is valid and alternates."""
+    vdd, s0 = b.vdd, LB.SLEWS[0]
+    a, c, off = DFF_LIMITS[what](x, b.spec["half_ns"])
+    e0 = LB.TD_NS + 0.5 * slew / (LB.SLEW_HI - LB.SLEW_LO)     # first rising CLK edge, 50 %
+    nck = LB.CHECK_WARM + LB.CHECK_CYC + 1
+    chg = [(e0 + k * (a + c) + off, (k + 1) % 2) for k in range(nck)]
+    extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
+    run = LB._edge_run("chk", f"{what} CLK slew {slew} ns {label}", slew, a, c, LB.MINPER_LOAD_PF, nck, min(a, c) / 50)
+    return LB.div_check(_one(b, run, extra, [], f"bisect_{what}_s{slew:g}"), a + c, a, vdd)
+
+
+def _bisect_ok(b, what, good, bad, ok):
+    """Geometric bisection to LB.BISECT_RATIO between a passing `good` and a failing `bad` (ns), ok(x, label)
+    one run.  Returns (good, bad, steps)."""
+    n = 0
+    while good / bad > LB.BISECT_RATIO:
+        mid = (good * bad) ** 0.5
+        n += 1
+        passed = ok(mid, f"step {n}: {mid:.4f} ns")
+        good, bad = (mid, bad) if passed else (good, mid)
+        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if passed else 'fail'}")
+    return good, bad, n
+
+
 def char_dff(b):
     vdd, half = b.vdd, b.spec["half_ns"]
     T = 2 * half
     s0 = LB.SLEWS[0]
-    e0 = lambda slew: LB.TD_NS + 0.5 * slew / (LB.SLEW_HI - LB.SLEW_LO)   # first rising CLK edge, 50 %
     ncyc = 5
     bits = [0, 1, 0, 1, 0, 1]
     # tables: D changes mid low phase (1.5 half periods after each rising edge); D slew SLEWS[0]
@@ -283,26 +309,22 @@ def char_dff(b):
     r["constr"], r["constr_fail"] = dff_constraints(b)
 
 
-    # min period / pulse widths: D alternates, changing `off` after each rising edge; Q must alternate
-    def mk(th, tl, off, what):
-        def f(x, label):
-            a, c = th(x), tl(x)
-            nck = LB.CHECK_WARM + LB.CHECK_CYC + 1
-            chg = [(e0(s0) + k * (a + c) + off(a, c), (k + 1) % 2) for k in range(nck)]
-            extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
-            return LB._edge_run("chk", f"{what} {label}", s0, a, c, LB.MINPER_LOAD_PF, nck, min(a, c) / 50), extra
-        return f
-
-    floor = s0 / (LB.SLEW_HI - LB.SLEW_LO)
-    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk(lambda P: P / 2, lambda P: P / 2,
-                                  lambda a, c: a / 2, "min_period"), lambda d, P: LB.div_check(d, P, P / 2, vdd))
-    wh, wh_bad, _ = _bisect_geo(b, "min_pulse_width_high", half, floor, mk(lambda W: W, lambda W: half,
-                                lambda a, c: a + c / 2, "mpw_high"), lambda d, W: LB.div_check(d, W + half, W, vdd))
-    wl, wl_bad, _ = _bisect_geo(b, "min_pulse_width_low", half, floor, mk(lambda W: half, lambda W: W,
-                                lambda a, c: a / 2, "mpw_low"), lambda d, W: LB.div_check(d, W + half, half, vdd))
-    for what, bad_ in (("min_period", per_bad / 2), ("min_pulse_width_high", wh_bad), ("min_pulse_width_low", wl_bad)):
-        if bad_ <= floor * (1 + 1e-9):
-            raise RuntimeError(f"{b.tag}: {what} search never failed")
+    # min period / pulse widths at every CLK slew of the axis (the largest passing value written: STA
+    # applies it to any slew up to max_transition)
+    r["limits"] = lims = {}
+    for what in DFF_LIMITS:
+        def search(s, what=what):
+            hi, lo = dff_limit_bracket(b, what)
+            ok = lambda x, label: dff_limit_ok(b, what, x, s, label)
+            if not ok(hi, f"upper end {hi:g} ns"):
+                raise RuntimeError(f"{b.tag}: {what} at CLK slew {s} ns fails at the upper end {hi:g} ns")
+            good, bad, _ = _bisect_ok(b, f"{what} CLK slew {s} ns", hi, lo, ok)
+            if bad <= lo * (1 + 1e-9):
+                raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed")
+            return good, bad
+        lims[what] = LB.limit_over_slews(search, what, LB.SLEWS, b.log)
+    per, per_bad = lims["min_period"]["value"], lims["min_period"]["fail"]
+    wh, wl = lims["min_pulse_width_high"]["value"], lims["min_pulse_width_low"]["value"]
     r.update(min_period=per, min_period_fail=per_bad, mpw_high=wh, mpw_low=wl, kind="tspc_dff")
     pins = ("CLK", "D", "Q")
     r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
@@ -378,11 +400,13 @@ def desc_dff(b, r):
                              min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2),
                              ["criterion: Q sampled 0.9 period after the tested rising CLK edge is the valid level of",
                               "the value that edge must capture (setup: the new D; hold: the old D)."]),
-            f"min_period / min_pulse_width: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns,",
-            f"load {LB.MINPER_LOAD_PF} pF, D alternating (ideal source, changing half of the high phase after each",
-            "rising CLK; for the high pulse width, half of the low phase); pass = Q sampled 0.9 period after",
-            f"each rising CLK valid and alternating for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Search: min_period",
-            f"passes at {r['min_period']:.4g} ns, fails at {r['min_period_fail']:.4g} ns.",
+            f"min_period / min_pulse_width: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} % at EVERY CLK slew of the axis",
+            f"(a pulse narrower than the edge is a triangle through its 50 % points), load {LB.MINPER_LOAD_PF} pF, D alternating",
+            f"(ideal source, slew {LB.SLEWS[0]} ns, changing half of the high phase after each rising CLK; for the high pulse",
+            "width, half of the low phase); pass = Q sampled 0.9 period after each rising CLK valid and alternating",
+            f"for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Written: the largest passing value over the slews (STA applies one",
+            "limit to any CLK slew up to max_transition).",
+            *LB.slew_limits_desc(r["limits"]),
             "Not modelled: no reset; the storage nodes are dynamic (the minimum input frequency is stated above)."]
 
 
@@ -725,23 +749,26 @@ PRESC_STATETABLE = ["    statetable (\"CLK MC\", \"IQ IA YB\") {",
 FULL_CHECK_MARGIN = 1.15   # the full check's bracket: x this above the short check's pass (must pass)
 
 
-def _full_check_min_period(b, per3, fail3, s0):
-    """The prescaler's min_period from the check of cedar.char.divn itself (its plan: 64 output periods of
-    divide-by-3, MC switched to divide-by-2 for 64, back to 3 for 64, settle cycles after each switch;
-    every Q sample on the ideal sequence), the MC edges a quarter period after their rising CLK edge.
-    Bracket from the short check's result: FULL_CHECK_MARGIN x its pass must pass (widened up to three
-    times), its failing period must fail; then the same geometric bisection."""
+def full_check_ok(b, P, clk_slew, label=""):
+    """One run of the prescaler's full min_period check (the check of cedar.char.divn itself: its plan of 64
+    output periods of divide-by-3, MC switched to divide-by-2 for 64, back to 3 for 64, settle cycles after
+    each switch; every Q sample on the ideal sequence) at period P ns, CLK of 20-80 % slew clk_slew, the MC
+    edges (the axis' first slew) a quarter period after the 50 % point of their rising CLK edge."""
     vdd = b.vdd
     wins, nck, mce = DIVN.plan(b.cell, DIVN.OUT_CYCLES)
+    e50 = LB.TD_NS + 0.5 * clk_slew / (LB.SLEW_HI - LB.SLEW_LO)
+    ch = [(e50 + (a + 0.25) * P, lvl) for a, lvl in mce[1:]]
+    ex = "\n".join([_src("mc", "mc", mce[0][1], ch, LB.SLEWS[0], vdd), _q_load()])
+    run = LB._edge_run("chk", f"full check CLK slew {clk_slew} ns {label}", clk_slew, P / 2, P / 2,
+                       LB.MINPER_LOAD_PF, nck + 1, P / 100)
+    return DIVN.check_samples(b.cell, _one(b, run, ex, [], f"bisect_full_check_s{clk_slew:g}"), 1e9 / P, vdd)
 
-    def mk(P, label):
-        ch = [(LB.TD_NS + (a + 0.25) * P, lvl) for a, lvl in mce[1:]]
-        ex = "\n".join([_src("mc", "mc", mce[0][1], ch, s0, vdd), _q_load()])
-        return LB._edge_run("chk", f"full check {label}", s0, P / 2, P / 2, LB.MINPER_LOAD_PF, nck + 1, P / 100), ex
 
-    def ok(P, label):
-        run, ex = mk(P, label)
-        return DIVN.check_samples(b.cell, _one(b, run, ex, [], "bisect_full_check"), 1e9 / P, vdd)
+def _full_check_min_period(b, per3, fail3, clk_slew):
+    """The prescaler's min_period from full_check_ok at CLK slew clk_slew.  Bracket from the short check's
+    result: FULL_CHECK_MARGIN x its pass must pass (widened up to three times), its failing period must
+    fail; then the same geometric bisection."""
+    ok = lambda P, label: full_check_ok(b, P, clk_slew, label)
 
     hi = per3 * FULL_CHECK_MARGIN
     for _ in range(3):
@@ -752,9 +779,28 @@ def _full_check_min_period(b, per3, fail3, s0):
         raise RuntimeError(f"{b.tag}: the full check fails up to {hi:.4f} ns")
     if ok(fail3, f"lower end {fail3:.4f} ns"):
         raise RuntimeError(f"{b.tag}: the full check passes at {fail3:.4f} ns, where the short one failed")
-    good, bad, _ = _bisect_geo(b, "min_period_full", hi, fail3, mk,
-                               lambda d, P: DIVN.check_samples(b.cell, d, 1e9 / P, vdd))
+    good, bad, _ = _bisect_ok(b, f"min_period full check CLK slew {clk_slew} ns", hi, fail3, ok)
     return good, bad
+
+
+def divn_check_plan(b):
+    """(warm input cycles, output periods checked, input cycles run) of the dividers' short min_period check;
+    a ripple counter gets one more output period for its output delay (several input periods at high rate)."""
+    mod = b.spec["mod"]
+    if b.spec.get("ripple", False):
+        return RIPPLE_WARM, RIPPLE_PER, RIPPLE_WARM + (RIPPLE_PER + 1) * mod + 2
+    return DIVN_CHECK_WARM, DIVN_CHECK_PER, DIVN_CHECK_WARM + DIVN_CHECK_PER * mod + 2
+
+
+def divn_period_ok(b, P, slew, label=""):
+    """One run of a divider's short min_period check at period P ns, CLK 20-80 % slew `slew` (MC held at the
+    spec's value, its slew the axis' first), Q on MINPER_LOAD_PF: ripple_check or divn_check."""
+    vdd, mod, mc = b.vdd, b.spec["mod"], b.spec["mc"]
+    warm, nper, nck = divn_check_plan(b)
+    extra = "\n".join([_src("mc", "mc", mc, [], LB.SLEWS[0], vdd) if mc is not None else "", _q_load()])
+    run = LB._edge_run("chk", f"min_period CLK slew {slew} ns {label}", slew, P / 2, P / 2, LB.MINPER_LOAD_PF, nck, P / 100)
+    d = _one(b, run, extra, [], f"bisect_min_period_s{slew:g}")
+    return ripple_check(d, P, vdd, mod, warm, nper) if b.spec.get("ripple", False) else divn_check(d, P, vdd, mod, warm, nper)
 
 
 def char_divn(b):
@@ -779,22 +825,26 @@ def char_divn(b):
         r["mccap_rise"], r["mccap_fall"] = _pin_cap(
             d, "mc", vdd, [((t - tr) * 1e-9, (t + 0.4 * half) * 1e-9, v == 1) for t, v in ch])
     ripple = b.spec.get("ripple", False)
-    warm, nper = (RIPPLE_WARM, RIPPLE_PER) if ripple else (DIVN_CHECK_WARM, DIVN_CHECK_PER)
-    # ripple: one more output period for the output delay (several input periods at high rate)
-    nck = warm + (nper + 1) * mod + 2 if ripple else warm + nper * mod + 2
-    check = (lambda d, P: ripple_check(d, P, vdd, mod, warm, nper)) if ripple else \
-        (lambda d, P: divn_check(d, P, vdd, mod, warm, nper))
-
-    def mk(P, label):
-        return LB._edge_run("chk", f"min_period {label}", s0, P / 2, P / 2, LB.MINPER_LOAD_PF, nck, P / 100), extra(P)
-
+    warm, nper, nck = divn_check_plan(b)
     floor = s0 / (LB.SLEW_HI - LB.SLEW_LO)
-    per, per_bad, _ = _bisect_geo(b, "min_period", T, 2 * floor, mk, check)
-    if per_bad <= 2 * floor * (1 + 1e-9):
-        raise RuntimeError(f"{b.tag}: min_period search never failed")
-    if b.spec.get("full_check"):
-        per, per_bad = _full_check_min_period(b, per, per_bad, s0)
-    r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn")
+
+    def search(s):
+        """The short check's min_period at CLK slew s (both ends checked)."""
+        ok = lambda P, label: divn_period_ok(b, P, s, label)
+        if not ok(T, f"upper end {T:g} ns"):
+            raise RuntimeError(f"{b.tag}: min_period at CLK slew {s} ns fails at the upper end {T:g} ns")
+        good, bad, _ = _bisect_ok(b, f"min_period CLK slew {s} ns", T, 2 * floor, ok)
+        if bad <= 2 * floor * (1 + 1e-9):
+            raise RuntimeError(f"{b.tag}: min_period search at CLK slew {s} ns never failed")
+        return good, bad
+
+    # at every CLK slew of the axis; the largest passing value holds for any slew STA allows
+    lims = {"min_period": LB.limit_over_slews(search, "min_period", LB.SLEWS, b.log)}
+    per, per_bad = lims["min_period"]["value"], lims["min_period"]["fail"]
+    if b.spec.get("full_check"):       # the long check at the slew where the short one needs most
+        per, per_bad = _full_check_min_period(b, per, per_bad, lims["min_period"]["slew"])
+        lims["min_period"].update(value=per, fail=per_bad, full_check=(per, per_bad))
+    r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn", limits=lims)
     pins = ("CLK", "Q")
     r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
     B = []
@@ -824,7 +874,9 @@ def char_divn(b):
             "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
             "Leakage: CLK held high and low (the hold and windows below), per state (CLK, Q) seen, mean.",
-            f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} %, CLK slew {LB.SLEWS[0]} ns, load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100;",
+            f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} % at EVERY CLK slew of the axis (a pulse narrower than the",
+            f"edge is a triangle through its 50 % points), load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100; written: the largest",
+            "passing value over the slews (STA applies one limit to any CLK slew up to max_transition);",
             *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
                "within a quarter period, Q above 0.8 VDD in the first and below 0.2 VDD in the second half of each."]
@@ -840,7 +892,10 @@ def char_divn(b):
               if b.spec.get("full_check") else
               [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
                f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
-            f"Search: passes at {per:.4g} ns, fails at {per_bad:.4g} ns.",
+            *LB.slew_limits_desc({"min_period (short check)" if b.spec.get("full_check") else "min_period":
+                                  {**lims["min_period"], "value": max(g for g, _ in lims["min_period"]["per_slew"].values())}}),
+            *([f"  the full check at CLK slew {lims['min_period']['slew']:g} ns: passes at {per:.4g} ns, fails at {per_bad:.4g} ns (written)."]
+              if b.spec.get("full_check") else []),
             *(constraint_desc(r, "MC", "falling", CONSTR_HALF_NS["tspc_divn"], PRESC_RANGE_NS, PRESC_TMAX_NS,
                               ["runs from power-up, MC held at the mode's value (0: divide by 2, 1: divide by 3) and",
                                "changed once around the falling CLK edge F_k after rising edge k, the first k >= "

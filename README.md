@@ -250,7 +250,15 @@ above its top frequency (stops, or divides by the wrong ratio: `cedar/char/failm
 search's own failing runs just above the top and at the coarse step that failed); the generator's datasheet
 states its valid range once, from its Liberty CLK limits (which the block's STA checks), with the frequency
 grid beside it; cedar_presc23's Liberty min_period comes from 64 output periods, as many as cedar.char.divn
-checks. `reports/mutants.md` is the ledger of damaged copies tried and
+checks.  The CLK limits of the dividers and of cedar_tspc_dff (min_period, and min_pulse_width where stated)
+are bisected at each of the three CLK slews of the tables' axis and the largest passing value is written:
+STA applies one limit to a clock of any slew up to the pin's max_transition (the axis' last, 0.3294 ns), and
+a clock of slower edges needs a longer period (cedar_tspc_div2 tt: 0.191 / 0.256 / 0.549 ns at 0.0186 /
+0.0966 / 0.3294 ns).  The worst slew is not always the last (its min_pulse_width low is largest at 0.0966 ns);
+between the axis' slews nothing is measured.  cedar_presc23's 64-period check runs at the slew where its short
+check needs most.  The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
+limit at every slew of the axis (must pass) and 10 % under it at the worst slew (must fail), and
+`tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
 CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
@@ -258,10 +266,10 @@ reports (`make char`, each run a make stamp, side by side) and the OpenROAD bloc
 and every Liberty file regenerated into `build/lib/regen/` (`make libregen`, one make job per file),
 then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
 worker).  No test repeats a run of `make char`: they read its JSON and waveforms (division at a stated
-frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period against
-the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
+frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period at the first CLK
+slew against the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
 damaged copies, on the shortest run that shows the damage.  The regenerated Liberty must be the committed
-file byte for byte; every setup / hold and the generator's clock limits are re-run at the committed value
+file byte for byte; every setup / hold and every CLK limit are re-run at the committed value
 (must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`); one arc per cell and corner as the regeneration measured it
 (`build/lib/regen/<cell>_<corner>/measured.json`, before the writer formats it) must lie within 10 %
 of the committed table value.  `tests/test_reports.py` regenerates `reports/study.md`,
