@@ -201,7 +201,8 @@ def sheet(cell):
                    "| arc | type | rise (ps) | fall (ps) |", "|---|---|---|---|", *lr["rows"], "",
                    f"- pin capacitance: {', '.join(lr['caps']) or '–'}",
                    f"- leakage (Liberty, mean over states): {lr['leak']} nW",
-                   f"- min_period (Liberty): {', '.join(lr['min_period']) or '–'}", ""]
+                   f"- min_period (Liberty): {', '.join(lr['min_period']) or '–'} (it holds for every clock slew up to the "
+                   "pin's max_transition: see the Liberty header for the figure at each slew)", ""]
         if cell in MEASURED:
             rel, what = MEASURED[cell]
             d = _j(rel.format(corner=corner))

@@ -123,12 +123,14 @@ def _clk_limits(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_clkgen3_clock_limits_at_their_limit(corner, tmp_path):
-    """min_period and each min_pulse_width: the generator's phases valid at the committed value and not
-    at 0.9 of it (the valid-range check of the datasheet, at the tables' last CLK slew and load)."""
+    """min_period and each min_pulse_width: the generator's phases valid at the committed value at every CLK
+    slew of the axis (STA applies the limit to any slew up to max_transition) and not at 0.9 of it at the
+    slew the recipe bisects at (the tables' last; the valid-range check of the datasheet, last load)."""
     b = D.DBench("cedar_clkgen3", corner, workdir=tmp_path)
     for what, v in _clk_limits(corner).items():
         shape = D.GEN_SHAPES[what]
-        assert D.gen_check(b, *shape(v), f"{what} at {v:g} ns"), f"{what} {v} ns: phases not valid at the limit"
+        bad = [s for s in LB.SLEWS if not D.gen_check(b, *shape(v), f"{what} at {v:g} ns, CLK slew {s}", slew=s)]
+        assert not bad, f"{what} {v} ns: phases not valid at the limit at CLK slew(s) {bad}"
         assert not D.gen_check(b, *shape(v * (1 - PAST)), f"{what} at 0.9 x {v:g} ns"), \
             f"{what}: phases still valid 10 % past the limit ({v * (1 - PAST):.4g} ns)"
 

@@ -73,3 +73,15 @@ def test_rows_and_committed_min_period(cell, corner, tmp_path):
     assert max(slews) <= max_tr
     fails = [s for s in slews if not L2.limit_ok(b, "min_period", per, s, f"committed {per:g} ns")]
     assert not fails, f"{cell} {corner}: the committed min_period {per} ns does not divide at CLK slew(s) {fails}"
+
+
+def test_worst_over_slews_takes_the_largest_in_either_order():
+    """The value a recipe writes is the largest passing one over the CLK slews, whichever slew holds it."""
+    rising = {0.0186: (0.19, 0.187), 0.0966: (0.26, 0.25), 0.3294: (0.55, 0.54)}
+    falling = {0.0186: (0.55, 0.54), 0.0966: (0.26, 0.25), 0.3294: (0.19, 0.187)}
+    middle = {0.0186: (0.036, 0.035), 0.0966: (0.068, 0.067), 0.3294: (0.062, 0.061)}
+    assert LB.worst_over_slews(rising) == (0.3294, 0.55, 0.54)
+    assert LB.worst_over_slews(falling) == (0.0186, 0.55, 0.54)
+    assert LB.worst_over_slews(middle) == (0.0966, 0.068, 0.067)
+    with pytest.raises(ValueError):
+        LB.worst_over_slews({})

@@ -256,7 +256,8 @@ STA applies one limit to a clock of any slew up to the pin's max_transition (the
 a clock of slower edges needs a longer period (cedar_tspc_div2 tt: 0.191 / 0.256 / 0.549 ns at 0.0186 /
 0.0966 / 0.3294 ns).  The worst slew is not always the last (its min_pulse_width low is largest at 0.0966 ns);
 between the axis' slews nothing is measured.  cedar_presc23's 64-period check runs at the slew where its short
-check needs most.  The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
+check needs most; cedar_clkgen3's limits are bisected at the last slew and re-run at each slew of the axis in CI.
+The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
 limit at every slew of the axis (must pass) and 10 % under it at the worst slew (must fail), and
 `tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
