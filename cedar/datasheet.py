@@ -77,7 +77,8 @@ def liberty_rows(cell, corner):
         import re
         m = re.search(r"min_period : ([\d.eE+-]+)", p.read_text())
         minp = [f"{float(m.group(1)):.3f} ns"] if m else []
-    return dict(rows=rows, caps=caps, leak=c.get("cell_leakage_power"), min_period=minp)
+    return dict(rows=rows, caps=caps, leak=c.get("cell_leakage_power"), min_period=minp,
+                per_slew="per CLK slew (ns)" in p.read_text())
 
 
 def _need(rel, missing):
@@ -201,8 +202,9 @@ def sheet(cell):
                    "| arc | type | rise (ps) | fall (ps) |", "|---|---|---|---|", *lr["rows"], "",
                    f"- pin capacitance: {', '.join(lr['caps']) or '–'}",
                    f"- leakage (Liberty, mean over states): {lr['leak']} nW",
-                   f"- min_period (Liberty): {', '.join(lr['min_period']) or '–'} (it holds for every clock slew up to the "
-                   "pin's max_transition: see the Liberty header for the figure at each slew)", ""]
+                   f"- min_period (Liberty): {', '.join(lr['min_period']) or '–'}"
+                   + (" (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's "
+                      "max_transition; the Liberty header gives the figure at each slew)" if lr.get("per_slew") else ""), ""]
         if cell in MEASURED:
             rel, what = MEASURED[cell]
             d = _j(rel.format(corner=corner))

@@ -11,7 +11,7 @@ edge) judged on its own; the generator's min_period and min_pulse_width times 0.
                     the regeneration recorded them from the extracted generator)
     clkgen3 CLK     min_period, min_pulse_width high / low (the phase check of the valid range)
     dividers, tspc_dff CLK  min_period (and min_pulse_width): the committed value passes at every CLK slew of
-                    the axis, 0.9 x it fails at the slew the regeneration found worst
+                    the axis; the failing value recorded just under it (within 10 %) fails
 
 The reference run and the phase pattern come from this CI run's regeneration
 (build/lib/regen/<cell>_<corner>/measured.json, `make libregen`)."""
@@ -185,18 +185,22 @@ def limit_checks(cell, b):
 @pytest.mark.parametrize("cell", CLOCKED)
 def test_clock_limits_hold_at_every_slew(cell, corner, tmp_path):
     """STA applies one min_period / min_pulse_width to a clock of any slew up to max_transition: each committed
-    limit passes the recipe's check at every CLK slew of the axis, and 10 % under it fails at the slew the
-    regeneration found worst (its measured.json), with the check that wrote it (the prescaler's full one)."""
+    limit passes the recipe's check at every CLK slew of the axis; the failing value the regeneration
+    recorded just under it (its measured.json: within 10 % of the limit) fails at its slew, with the check
+    that wrote the limit (the prescaler's full one).  (Near its limit a cell can pass again below a failing
+    width, the clock pulse only partly reaching the rails: the failing case is the one measured, not a
+    fixed fraction under.)"""
     lims = committed_clk_limits(cell, corner)
-    worst = measured(cell, corner)["clock_limits"]
-    assert set(worst) == set(lims), (sorted(worst), sorted(lims))
+    rec = measured(cell, corner)["clock_limits"]
+    assert set(rec) == set(lims), (sorted(rec), sorted(lims))
     b = LB.Bench(cell, corner, {**L2.SPECS, **LT.SPECS}[cell], workdir=tmp_path)
     at, strict = limit_checks(cell, b)
     for what, v in lims.items():
-        s_worst = float(worst[what]["slew"])
+        assert float(rec[what]["value"]) == pytest.approx(v, rel=1e-4), (what, rec[what]["value"], v)
+        fail, s_fail = float(rec[what]["fail"]), float(rec[what]["fail_slew"])
+        assert (1 - PAST) * v <= fail < v, f"{what}: recorded failing value {fail} ns not within 10 % under {v} ns"
         fails = [s for s in LB.SLEWS if not at(what, v, s)]
         assert not fails, f"{what} {v} ns: the check fails at CLK slew(s) {fails}"
         if strict is not at:
-            assert strict(what, v, s_worst), f"{what} {v} ns: the full check fails at CLK slew {s_worst}"
-        assert not strict(what, v * (1 - PAST), s_worst), \
-            f"{what}: still passes 10 % under the limit ({v * (1 - PAST):.4g} ns) at CLK slew {s_worst}"
+            assert strict(what, v, float(rec[what]["slew"])), f"{what} {v} ns: the full check fails"
+        assert not strict(what, fail, s_fail), f"{what}: {fail} ns (recorded failing) passes at CLK slew {s_fail}"

@@ -300,15 +300,41 @@ def worst_over_slews(per_slew):
     return s, per_slew[s][0], per_slew[s][1]
 
 
-def limit_over_slews(search, what, slews=SLEWS, log=print):
+def limit_over_slews(search, what, slews=SLEWS, log=print, verify=None):
     """A CLK limit bisected at every slew of the axis (`search(slew)` -> (pass ns, fail ns)): dict(value,
-    fail, slew, per_slew) with the worst slew's bracket as the value (worst_over_slews)."""
+    fail, fail_slew, slew, per_slew) with the worst slew's bracket as the value (worst_over_slews), then
+    verified (verify_over_slews) when `verify(x, slew)` is given."""
     per = {}
     for s in slews:
         per[s] = search(s)
         log(f"  {what} at CLK slew {s} ns: passes {per[s][0]:.4g} ns, fails {per[s][1]:.4g} ns")
     s, good, bad = worst_over_slews(per)
-    return dict(value=good, fail=bad, slew=s, per_slew=per)
+    out = dict(value=good, fail=bad, fail_slew=s, slew=s, per_slew=per)
+    return verify_over_slews(out, what, verify, slews, log) if verify else out
+
+
+VERIFY_STEPS = 10     # verify_over_slews: at most this many BISECT_RATIO steps up
+
+
+def verify_over_slews(lim, what, verify, slews=SLEWS, log=print):
+    """The value of a limit re-run at every slew of the axis (`verify(x, slew)` -> passed): a bisection finds
+    one boundary per slew, but a cell near its limit can fail again above it (a clock pulse that only
+    partly reaches the rails); while some slew fails, the value is raised by BISECT_RATIO (at most
+    VERIFY_STEPS times, else RuntimeError).  lim's fail / fail_slew become the highest value seen failing
+    and its slew; lim['raised'] counts the steps."""
+    v, n = lim["value"], 0
+    while True:
+        bad = [s for s in slews if not verify(v, s)]
+        if not bad:
+            break
+        lim.update(fail=v, fail_slew=bad[0])
+        if n == VERIFY_STEPS:
+            raise RuntimeError(f"{what}: still failing at CLK slew(s) {bad} after {n} steps up to {v:.4g} ns")
+        n += 1
+        v *= BISECT_RATIO
+        log(f"  {what}: fails at CLK slew(s) {bad}; raised to {v:.4g} ns")
+    lim.update(value=v, raised=n)
+    return lim
 
 
 def slew_limits_desc(lims):
@@ -316,7 +342,10 @@ def slew_limits_desc(lims):
     out = []
     for name, L_ in lims.items():
         per = ", ".join(f"{s:g}: {g:.4g} (fails {b_:.4g})" for s, (g, b_) in L_["per_slew"].items())
-        out.append(f"  {name} per CLK slew (ns): {per}; written {L_['value']:.4g} ns (slew {L_['slew']:g} ns).")
+        up = (f", raised {L_['raised']} x {(BISECT_RATIO - 1) * 100:g} % until it passed at every slew"
+              if L_.get("raised") else "")
+        out.append(f"  {name} per CLK slew (ns): {per}; written {L_['value']:.4g} ns (slew {L_['slew']:g} ns{up};"
+                   f" fails at {L_['fail']:.4g} ns, slew {L_['fail_slew']:g} ns).")
     return out
 
 

@@ -147,7 +147,8 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
             if bad <= lo * (1 + 1e-9):
                 raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed (lower end {lo} ns passes)")
             return good, bad
-        lims[what] = limit_over_slews(search, what, SLEWS, b.log)
+        lims[what] = limit_over_slews(search, what, SLEWS, b.log,
+                                      verify=lambda x, s, what=what: limit_ok(b, what, x, s, f"verify {x:.4f} ns"))
     res.update(min_period=lims["min_period"]["value"], min_period_fail=lims["min_period"]["fail"],
                mpw_high=lims["min_pulse_width_high"]["value"], mpw_low=lims["min_pulse_width_low"]["value"])
     return res
@@ -196,7 +197,8 @@ def bench_desc_div2(cell, r):
             f"the axis (a pulse narrower than the edge is a triangle through its 50 % points), load {MINPER_LOAD_PF} pF;",
             f"pass = Q sampled 0.9 period after each rising CLK is valid (<20 % / >80 % VDD) and alternates for",
             f"{CHECK_CYC} cycles after {CHECK_WARM}; pulse widths with the other phase {SPECS[cell]['half_ns']:g} ns.  Written: the",
-            "largest passing value over the slews (STA applies one limit to any CLK slew up to max_transition).",
+            "largest passing value over the slews (STA applies one limit to any CLK slew up to max_transition), re-run at",
+            f"every slew and raised by {(BISECT_RATIO - 1) * 100:g} % steps until it passes at all of them.",
             *slew_limits_desc(r["limits"])]
 
 

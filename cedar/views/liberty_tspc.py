@@ -322,7 +322,8 @@ def char_dff(b):
             if bad <= lo * (1 + 1e-9):
                 raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed")
             return good, bad
-        lims[what] = LB.limit_over_slews(search, what, LB.SLEWS, b.log)
+        lims[what] = LB.limit_over_slews(search, what, LB.SLEWS, b.log,
+                                         verify=lambda x, s, what=what: dff_limit_ok(b, what, x, s, f"verify {x:.4f} ns"))
     per, per_bad = lims["min_period"]["value"], lims["min_period"]["fail"]
     wh, wl = lims["min_pulse_width_high"]["value"], lims["min_pulse_width_low"]["value"]
     r.update(min_period=per, min_period_fail=per_bad, mpw_high=wh, mpw_low=wl, kind="tspc_dff")
@@ -405,7 +406,8 @@ def desc_dff(b, r):
             f"(ideal source, slew {LB.SLEWS[0]} ns, changing half of the high phase after each rising CLK; for the high pulse",
             "width, half of the low phase); pass = Q sampled 0.9 period after each rising CLK valid and alternating",
             f"for {LB.CHECK_CYC} cycles after {LB.CHECK_WARM}.  Written: the largest passing value over the slews (STA applies one",
-            "limit to any CLK slew up to max_transition).",
+            f"limit to any CLK slew up to max_transition), re-run at every slew and raised by {(LB.BISECT_RATIO - 1) * 100:g} % steps until",
+            "it passes at all of them.",
             *LB.slew_limits_desc(r["limits"]),
             "Not modelled: no reset; the storage nodes are dynamic (the minimum input frequency is stated above)."]
 
@@ -843,7 +845,11 @@ def char_divn(b):
     per, per_bad = lims["min_period"]["value"], lims["min_period"]["fail"]
     if b.spec.get("full_check"):       # the long check at the slew where the short one needs most
         per, per_bad = _full_check_min_period(b, per, per_bad, lims["min_period"]["slew"])
-        lims["min_period"].update(value=per, fail=per_bad, full_check=(per, per_bad))
+        lims["min_period"].update(value=per, fail=per_bad, fail_slew=lims["min_period"]["slew"], full_check=(per, per_bad))
+    # the written value re-run at every slew (the short check), raised until all pass
+    LB.verify_over_slews(lims["min_period"], "min_period", lambda x, s: divn_period_ok(b, x, s, f"verify {x:.4f} ns"),
+                         LB.SLEWS, b.log)
+    per, per_bad = lims["min_period"]["value"], lims["min_period"]["fail"]
     r.update(min_period=per, min_period_fail=per_bad, kind="tspc_divn", limits=lims)
     pins = ("CLK", "Q")
     r["leak_when"] = [(_when(pins, st), p) for st, p in sorted(r["leak_states"].items())]
@@ -876,7 +882,8 @@ def char_divn(b):
             "Leakage: CLK held high and low (the hold and windows below), per state (CLK, Q) seen, mean.",
             f"min_period: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} % at EVERY CLK slew of the axis (a pulse narrower than the",
             f"edge is a triangle through its 50 % points), load {LB.MINPER_LOAD_PF} pF, {nck} cycles, step P/100; written: the largest",
-            "passing value over the slews (STA applies one limit to any CLK slew up to max_transition);",
+            "passing value over the slews (STA applies one limit to any CLK slew up to max_transition), re-run at every slew",
+            f"with the short check and raised by {(LB.BISECT_RATIO - 1) * 100:g} % steps until it passes at all of them;",
             *([f"pass (ripple counter, criterion of cedar.char.divn on {nper} output periods): after {warm} input",
                f"cycles, {nper} consecutive output periods (rising 50 % Q crossings) each last {mod} input periods",
                "within a quarter period, Q above 0.8 VDD in the first and below 0.2 VDD in the second half of each."]
@@ -892,10 +899,10 @@ def char_divn(b):
               if b.spec.get("full_check") else
               [f"pass = Q sampled 0.9 period after each rising CLK valid and following the divide-by-{mod}",
                f"sequence (periodic, {mod // 2 if mod % 2 == 0 else 1} high of {mod}) for {nper} output periods after {warm} input cycles."]),
-            *LB.slew_limits_desc({"min_period (short check)" if b.spec.get("full_check") else "min_period":
-                                  {**lims["min_period"], "value": max(g for g, _ in lims["min_period"]["per_slew"].values())}}),
-            *([f"  the full check at CLK slew {lims['min_period']['slew']:g} ns: passes at {per:.4g} ns, fails at {per_bad:.4g} ns (written)."]
-              if b.spec.get("full_check") else []),
+            *LB.slew_limits_desc({("min_period (per slew: the short check)" if b.spec.get("full_check") else "min_period"):
+                                  lims["min_period"]}),
+            *([f"  the full check at CLK slew {lims['min_period']['slew']:g} ns: passes at {lims['min_period']['full_check'][0]:.4g} ns, "
+               f"fails at {lims['min_period']['full_check'][1]:.4g} ns."] if b.spec.get("full_check") else []),
             *(constraint_desc(r, "MC", "falling", CONSTR_HALF_NS["tspc_divn"], PRESC_RANGE_NS, PRESC_TMAX_NS,
                               ["runs from power-up, MC held at the mode's value (0: divide by 2, 1: divide by 3) and",
                                "changed once around the falling CLK edge F_k after rising edge k, the first k >= "

@@ -17,7 +17,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 20.57 fF, MC 6.75 fF
 - leakage (Liberty, mean over states): 0.98994 nW
-- min_period (Liberty): 0.703 ns
+- min_period (Liberty): 1.056 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **1.37 GHz**
 - above the top frequency: just above (1.379 GHz): /3: divides by 1.46 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.24 V); /3: divides by 1.46 (wrong ratio) | well above (1.921 GHz): /3: divides by 2.00 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.05 to 1.24 V); /3: divides by 2.00 (wrong ratio) (the search's failing runs, cedar.char.failmode)
@@ -35,7 +35,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 19.84 fF, MC 6.48 fF
 - leakage (Liberty, mean over states): 4.5053 nW
-- min_period (Liberty): 1.127 ns
+- min_period (Liberty): 1.587 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 - measured max input frequency with /3, /2, /3 segments of 64 output cycles each (MC switched; cedar.char.divn): **0.85 GHz**
 - above the top frequency: just above (0.855 GHz): /3: divides by 2.00 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.04 to 1.10 V); /3: divides by 2.00 (wrong ratio) | well above (1.000 GHz): /3: divides by 2.00 (wrong ratio); /2: right ratio, Q late or short of valid levels (Q from -0.03 to 1.12 V); /3: divides by 2.00 (wrong ratio) (the search's failing runs, cedar.char.failmode)

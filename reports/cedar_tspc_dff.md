@@ -11,14 +11,14 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | 67 | 40 |
+| CLK -> CLK | min_pulse_width | 183 | 81 |
 | CLK -> D | setup_rising | -31 | 92 |
 | CLK -> D | hold_rising | 34 | -91 |
 | CLK -> Q | rising_edge | 170 | 197 |
 
 - pin capacitance: CLK 6.91 fF, D 4.30 fF
 - leakage (Liberty, mean over states): 0.20703 nW
-- min_period (Liberty): 0.173 ns
+- min_period (Liberty): 0.531 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
@@ -26,14 +26,14 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | 103 | 60 |
+| CLK -> CLK | min_pulse_width | 261 | 202 |
 | CLK -> D | setup_rising | -39 | 130 |
 | CLK -> D | hold_rising | 42 | -128 |
 | CLK -> Q | rising_edge | 249 | 300 |
 
 - pin capacitance: CLK 6.60 fF, D 4.11 fF
 - leakage (Liberty, mean over states): 0.83879 nW
-- min_period (Liberty): 0.273 ns
+- min_period (Liberty): 0.678 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 ## Minimum input frequency
 

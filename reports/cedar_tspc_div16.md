@@ -15,7 +15,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 6.87 fF
 - leakage (Liberty, mean over states): 0.88106 nW
-- min_period (Liberty): 0.179 ns
+- min_period (Liberty): 0.384 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **5.76 GHz**
 - above the top frequency: just above (5.789 GHz): /16: divides by 32.00 (wrong ratio) | well above (7.530 GHz): /16: stops (Q from 1.20 to 1.20 V) (the search's failing runs, cedar.char.failmode)
@@ -31,7 +31,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 6.62 fF
 - leakage (Liberty, mean over states): 4.0109 nW
-- min_period (Liberty): 0.286 ns
+- min_period (Liberty): 0.625 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 - measured max input frequency with 64 correct output periods of 16 input periods (cedar.char.divn): **3.55 GHz**
 - above the top frequency: just above (3.569 GHz): /16: divides by 29.34 (wrong ratio) | well above (3.842 GHz): /16: divides by 45.98 (wrong ratio) (the search's failing runs, cedar.char.failmode)
