@@ -172,7 +172,10 @@ on every output, each the last point of the axes its tables were measured over (
 Constraints: D of cedar_tspc_dff to the rising CLK and MC of cedar_presc23 to the falling CLK as 3 x 3
 tables (data slew x clock slew, `cedar/views/libconstraint.py`: a linear bisection per table point, both
 ends checked); A / A_B of the dual-rail inverters to EVAL (setup to its rise, hold to its fall, 1 x 3 over
-the data slew: the phases' edges are the generator's).  cedar_presc23 has a statetable of its three state
+the data slew: the phases' edges are the generator's).  The criteria differ and are not yet one rule: the
+TSPC flip-flop's and the prescaler's constraints judge only the level of Q 0.9 period after the edge, with no
+bound on how late Q comes (at cedar_tspc_dff's tt setup CLK->Q is about twice its table's); the dual-rail
+flip-flops bound Q at 1.1x its delay (a row of `reports/unmet.md`).  cedar_presc23 has a statetable of its three state
 bits and Q = IQ.  cedar_clkgen3's CLK is a clock pin with min_period and min_pulse_width from the
 generator's valid range (the datasheet's phase check, bisected at the tables' last slew and load; each run's
 CLK pulses are read back at 50 % and must be the widths it names, a pulse narrower than the CLK edge being a
@@ -255,10 +258,14 @@ are bisected at each of the three CLK slews of the tables' axis and the largest 
 STA applies one limit to a clock of any slew up to the pin's max_transition (the axis' last, 0.3294 ns), and
 a clock of slower edges needs a longer period (cedar_tspc_div2 tt: 0.191 / 0.256 / 0.549 ns at 0.0186 /
 0.0966 / 0.3294 ns).  The worst slew is not always the last (its min_pulse_width low is largest at 0.0966 ns);
-between the axis' slews nothing is measured.  cedar_presc23's 64-period check runs at the slew where its short
+between the axis' slews nothing is measured.  Each written value is re-run at every slew of the axis and
+raised in 2 % steps until it passes at all of them: near its limit a dynamic cell can fail again above the
+boundary a bisection found (cedar_tspc_dff tt: min_pulse_width low 0.081 ns, the largest bisected value,
+failed at 0.0966 ns), the clock pulse then only partly reaching the rails.  cedar_presc23's 64-period check runs at the slew where its short
 check needs most; cedar_clkgen3's limits are bisected at the last slew and re-run at each slew of the axis in CI.
 The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
-limit at every slew of the axis (must pass) and 10 % under it at the worst slew (must fail), and
+limit at every slew of the axis (must pass) and the failing value the regeneration recorded just under it
+(within 10 %, at its slew: must fail), and
 `tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `reports/mutants.md` is the ledger of damaged copies tried and
 caught, written by the last `make test`.
 
