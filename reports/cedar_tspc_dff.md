@@ -11,7 +11,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| CLK -> CLK | min_pulse_width | 183 | 81 |
+| CLK -> CLK | min_pulse_width | 183 | 86 |
 | CLK -> D | setup_rising | -31 | 92 |
 | CLK -> D | hold_rising | 34 | -91 |
 | CLK -> Q | rising_edge | 170 | 197 |
