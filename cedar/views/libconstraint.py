@@ -9,13 +9,64 @@ renders and runs the benches of one step (all keys in one session) and judges ea
 A test is named '<setup|hold>_<rise|fall>' (the data edge); the offset is measured so that a larger
 value passes (setup: the data edge that much BEFORE the clock edge; hold: that much AFTER it), so the
 passing end of each bracket is the constraint written and the failing end lies one resolution past it.
+
+One criterion judges every test of every sequential cell (`judge`): an output the clock edge must change
+crosses 50 % towards its new level within (1 + constraint_pushout of docs/spec.md) x its delay in the
+reference run (the same test with the data change at the passing end of its bracket, far from the edge),
+an output that must keep its level never crosses 50 % in the window, and both are at valid levels at the
+sample point: at a written setup or hold the CLK->Q of the Liberty's table still holds within that bound.
 """
 from __future__ import annotations
 
+from cedar import spec
 from cedar.views import libfile as LF
 
 TEMPLATE = LF.CONSTRAINT_TEMPLATE      # written in every file's header by cedar.views.libfile
 TESTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+PUSHOUT = spec.value("constraint_pushout")   # fraction: a delay at most (1 + this) x the reference one
+VALID_LO, VALID_HI = 0.2, 0.8                # valid levels at the sample point (fractions of VDD)
+
+
+def crossing(t, v, vdd, t0, t1, rising):
+    """First 50 % crossing of v (a waveform on times t, s) in direction `rising` in (t0, t1), or None."""
+    from cedar.sim import wave
+    c = wave.crossings(t, v, 0.5 * vdd, rising)
+    c = c[(c > t0) & (c < t1)]
+    return float(c[0]) if len(c) else None
+
+
+def in_time(delay, reference):
+    """A delay (any unit; None: the output never got there) within (1 + PUSHOUT) x the reference delay.
+    A missing or non-positive reference is an error: the reference run must have switched."""
+    if reference is None or not reference > 0:
+        raise ValueError(f"reference delay {reference!r}: the reference run did not switch the output")
+    return delay is not None and delay <= (1 + PUSHOUT) * reference
+
+
+def judge(t, v, vdd, t_edge, t_end, t_sample, want, reference):
+    """The verdict of one test on one output v (times t, s): want = (level before, level after) 0/1.  An
+    output that must change crosses 50 % towards `after` in (t_edge, t_end) within (1 + PUSHOUT) x
+    `reference` (its delay in s from t_edge in the reference run); one that must keep its level never
+    crosses 50 % in (t_edge, t_end); either is at its valid level at t_sample.  Returns (passed, delay s
+    or None)."""
+    import numpy as np
+    before, after = want
+    lv = float(np.interp(t_sample, t, v))
+    valid = lv > VALID_HI * vdd if after else lv < VALID_LO * vdd
+    if before != after:
+        tq = crossing(t, v, vdd, t_edge, t_end, bool(after))
+        dl = None if tq is None else tq - t_edge
+        return bool(valid and in_time(dl, reference)), dl
+    away = crossing(t, v, vdd, t_edge, t_end, not after)
+    return bool(valid and away is None), None
+
+
+def criterion_lines(reference_ns):
+    """Header lines stating the criterion (the reference run's data change `reference_ns` from the edge)."""
+    return [f"criterion (every sequential cell): an output the edge must change crosses 50 % within {1 + PUSHOUT:g} x its",
+            f"delay in a reference run (the data change {reference_ns:g} ns from the edge, the bracket's passing end),",
+            "an output that must keep its level never crosses 50 %, and each is at a valid level (< 20 % / > 80 %",
+            "VDD) at the sample point: at the written value the CLK->Q of the tables holds within that bound."]
 
 
 def bisect(b, evaluate, keys, lo_ns, hi_ns, res_ns, what="setup/hold"):

@@ -13,12 +13,14 @@ of cedar.views.liberty dispatches these cells here.
 """
 from __future__ import annotations
 
+import math
 import sys as _sys
 import time as _time
 from pathlib import Path
 
 from cedar.sim import ngspice, wave
 from cedar.views import libbench as LB
+from cedar.views import libconstraint as LC
 from cedar.views import libfile as LF
 from cedar.char import dpa as _dpa
 from cedar.char.dualrail_ff import ENERGY_F
@@ -564,7 +566,6 @@ def inv_constraints(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     """Setup of A / A_B (the complementary pair changes together) to the rising EVAL and hold to the
     falling EVAL, per data slew (inv_evaluator).  Returns (good, bad, where) with good / bad
     {(test, i, 0): ns} and where: the EVAL edges and the judging time (ns after the CLK rise)."""
-    from cedar.views import libconstraint as LC
     evaluate, at = inv_evaluator(b, pattern, slews, P)
     keys = [(n, i, 0) for n in INV_TESTS for i in range(len(slews))]
     good, bad = LC.bisect(b, evaluate, keys, -INV_CONSTR_RANGE_NS, INV_CONSTR_RANGE_NS, INV_CONSTR_RES_NS)
@@ -611,12 +612,13 @@ def _constraint_step(b, x, label, phases, changes, slews, tstop, tmax_ns, vec):
 
 def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
     """The constraint bench of an inverter: the cell alone, its phase pins driven by the generator's
-    phases replayed (_replay_pwl of `pattern`), four tests per run (INV_TESTS); a test passes when, at the
-    end of the outputs' valid window (INV_WINDOW_END - guard), Y = !A and Y_B = A at valid levels
-    (< 20 % / > 80 %) for the A that evaluation must see (setup: the new value; hold: the old one), and the
-    rail that ends high never fell below 50 % from the EVAL rise on (one rail falls per evaluation).
+    phases replayed (_replay_pwl of `pattern`), four tests per run (INV_TESTS), each judged by
+    libconstraint.judge from the EVAL rise to the end of the outputs' valid window (INV_WINDOW_END - guard)
+    for the A that evaluation must see (setup: the new value; hold: the old one): the rail that must fall
+    crosses 50 % within the push-out bound of its delay in the reference run (every data change
+    INV_CONSTR_RANGE_NS from the EVAL edges, run first for the keys asked), the other never falls through
+    50 %, both valid at the window's end.
     Returns (evaluate({(test, i, 0): offset ns}, label) -> {key: passed}, where)."""
-    np = _np()
     vdd = b.vdd
     ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
     ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
@@ -629,8 +631,11 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
         return [(LB.TD_NS + c * P + (ev_r if at_rise else ev_f) + sgn * x.get((n, i, 0), INV_CONSTR_RANGE_NS), new)
                 for n, (c, _, new, at_rise, sgn, _) in INV_TESTS.items()]
 
-    def evaluate(x, label):
-        vec = ["v(eval)"] + [f"v({o.lower()})" for o in b.spec["outs"]]
+    vec = ["v(eval)"] + [f"v({o.lower()})" for o in b.spec["outs"]]
+    delays = {}
+
+    def run(x, label, bound):
+        """{key: (passed, delay of the falling rail s)}; bound(key): its reference delay (inf: no bound)."""
         runs = _constraint_step(b, x, label, phases, changes, slews, tstop, INV_CONSTR_TMAX_NS, vec)
         out = {}
         for i, d in runs.items():
@@ -639,15 +644,28 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
                     continue
                 ts = (LB.TD_NS + c * P + t_end) * 1e-9
                 t0 = (LB.TD_NS + c * P + ev_r) * 1e-9
-                y, yb = (float(np.interp(ts, d["time"], d[f"v({o.lower()})"])) for o in b.spec["outs"])
-                ok = lambda v, want: v > 0.8 * vdd if want else v < 0.2 * vdd
-                # the rail that must end high never fell through 50 % in the evaluation (no wrong-rail
-                # transition: a CRTDPL restore pair can pull a late-evaluated rail back up)
-                hi = d[f"v({b.spec['outs'][0 if a == 0 else 1].lower()})"]
-                win = (d["time"] >= t0) & (d["time"] <= ts)
-                out[(n, i, 0)] = bool(ok(y, 1 - a) and ok(yb, a) and hi[win].min() > 0.5 * vdd)
+                # Y = !A falls when A = 1 (Y_B stays high), Y_B when A = 0: the rail left high must never
+                # fall through 50 % (a CRTDPL restore pair can pull a late-evaluated rail back up)
+                falls = b.spec["outs"][0 if a == 1 else 1].lower()
+                stays = b.spec["outs"][1 if a == 1 else 0].lower()
+                ok_f, dl = LC.judge(d["time"], d[f"v({falls})"], vdd, t0, ts, ts, (1, 0), bound((n, i, 0)))
+                ok_s, _ = LC.judge(d["time"], d[f"v({stays})"], vdd, t0, ts, ts, (1, 1), None)
+                out[(n, i, 0)] = (ok_f and ok_s, dl)
         return out
 
+    def evaluate(x, label):
+        need = [key for key in x if key not in delays]
+        if need:
+            # the reference run: the right rail falls, the other holds (no delay bound: this run sets it)
+            got = run({key: INV_CONSTR_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
+            bad = [key for key, (ok, dl) in got.items() if not ok or dl is None]
+            if bad:
+                raise RuntimeError(f"{b.tag}: setup/hold reference run fails at {bad} with the data "
+                                   f"{INV_CONSTR_RANGE_NS} ns from the EVAL edges; {b.wd}/constraints")
+            delays.update({key: dl for key, (_, dl) in got.items()})
+        return {key: ok for key, (ok, _) in run(x, label, delays.__getitem__).items()}
+
+    evaluate.reference = delays
     return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f, judged_ns=t_end)
 
 
@@ -665,7 +683,7 @@ FF_CONSTR_CYC = 9
 FF_CONSTR_RANGE_NS = 0.8
 FF_CONSTR_RES_NS = 0.004
 FF_CONSTR_TMAX_NS = 0.01         # max step of the constraint runs (a setup boundary found with 4 ps moved by < 3 ps)
-FF_PUSHOUT = 0.10                # a test passes while Q / Q_B cross 50 % within 1.1 x their delay far from the edge
+FF_PUSHOUT = LC.PUSHOUT          # docs/spec.md constraint_pushout: Q / Q_B within (1 + this) x their reference delay
 # I1's rails (schematic names, kept by the extraction): X falls in evaluation when D = 1, X_B when D = 0
 FF_RAILS = ("X", "X_B")
 
@@ -696,7 +714,7 @@ class _FFJudge:
 
     def passes(self, d, c, q, nominal):
         np, vdd = _np(), self.vdd
-        in_time = all(g is not None and g <= (1 + FF_PUSHOUT) * r for g, r in zip(self.delays(d, c, q), nominal))
+        in_time = all(LC.in_time(g, r) for g, r in zip(self.delays(d, c, q), nominal))
         ts = (LB.TD_NS + (c + 1) * self.P + self.ev_r - INV_CONSTR_GUARD_NS) * 1e-9
         lv = [float(np.interp(ts, d["time"], d[f"v({o})"])) for o in self.outs]
         valid = (lv[0] > 0.8 * vdd if q else lv[0] < 0.2 * vdd) and (lv[1] < 0.2 * vdd if q else lv[1] > 0.8 * vdd)
@@ -1328,13 +1346,14 @@ def desc_dut(cell, r):
               f"per data slew a linear bisection to {INV_CONSTR_RES_NS * 1e3:g} ps between +-{INV_CONSTR_RANGE_NS:g} ns "
               "(both ends checked: + passes,",
               "- fails), four tests per run: the data change s before the EVAL rise (setup; the new value must be",
-              "evaluated) or h after the EVAL fall (hold; the old value must survive); criterion: Y = !A, Y_B = A at",
-              f"valid levels (< 20 % / > 80 % VDD) {INV_CONSTR_GUARD_NS * 1e3:g} ps before the "
-              f"{INV_WINDOW_END[cell][0]} edge that ends the outputs' valid window,",
-              "and the rail that ends high never below 50 % from the EVAL rise on (one rail falls per evaluation: a",
-              "late datum that discharges the wrong rail fails even where a restore pair pulls it back up)",
-              f"({at['judged_ns']:.3f} ns after the CLK rise; EVAL rises at {at['eval_rise_ns']:.3f} and falls at "
-              f"{at['eval_fall_ns']:.3f} ns).  At the first slew:",
+              "evaluated) or h after the EVAL fall (hold; the old value must survive); outputs judged from the EVAL",
+              f"rise to {INV_CONSTR_GUARD_NS * 1e3:g} ps before the {INV_WINDOW_END[cell][0]} edge that ends their valid window "
+              f"({at['judged_ns']:.3f} ns after the CLK rise; EVAL",
+              f"rises at {at['eval_rise_ns']:.3f} and falls at {at['eval_fall_ns']:.3f} ns): the rail of !A falls (its delay from the EVAL",
+              "rise bounded), the other must keep its level (one rail falls per evaluation: a late datum that",
+              "discharges the wrong rail fails even where a restore pair pulls it back up).",
+              *LC.criterion_lines(INV_CONSTR_RANGE_NS),
+              "At the first slew:",
               f"  setup rise {v('setup_rise')}, setup fall {v('setup_fall')}, hold rise {v('hold_rise')}, "
               f"hold fall {v('hold_fall')} ns."]
         d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF the pre-charge pulse (width",
@@ -1402,6 +1421,10 @@ def desc_dut(cell, r):
               f"neighbouring edge by {FF_PHASE_MARGIN_NS:g} ns (must fail).  Where the edge may cross more than half of the evaluation, the",
               "constraint is written against the other EVAL edge.  Offsets: positive = before the EVAL rise (setup) /",
               "after the EVAL fall (hold), ns: " + (pcs or "none") + "."]
+        if r["phase_constr"] and not sp["data"]:     # no D paragraph above states the criterion
+            d += [f"Criterion: Q and Q_B cross 50 % towards the value the cycle must give within {1 + FF_PUSHOUT:g} x their delay",
+                  "in the reference run (every phase edge where the generator puts it), are at valid levels (< 20 % /",
+                  f"> 80 % VDD) {INV_CONSTR_GUARD_NS * 1e3:g} ps before the next EVAL rise, and I1 evaluated one rail only."]
         if r["phase_none"]:
             d += ["No constraint (the cell captures correctly wherever the bench puts the edge, across the whole",
                   "evaluation and beyond, so the pin's only timing is the clock period, min_period): "

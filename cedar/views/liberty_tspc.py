@@ -8,6 +8,8 @@ by ngspice on build/<cell>/pex/<cell>.pex.spice with the bench tests/cases/lib_t
 """
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 from cedar.char import config as C
@@ -195,50 +197,76 @@ def _d_pattern(T, th, ncyc, first_edge, offset, bits):
     return [(first_edge + k * T + offset, bits[k + 1]) for k in range(min(ncyc, len(bits) - 1))]
 
 
-CONSTR_HALF_NS = {"tspc_dff": 0.5, "tspc_divn": 1.0}   # clock half period of the setup / hold runs
-CONSTR_RANGE = 0.8        # setup / hold search: +-this x the half period (passes at +, must fail at -)
+CONSTR_HALF_NS = {"tspc_dff": 1.0, "tspc_divn": 1.0}   # clock half period of the setup / hold runs
 
 
+# D setup / hold of the flip-flop: DFF_EDGES rising edges of CONSTR_HALF_NS phases per (D slew, CLK slew),
+# four tests in one run, each at an edge where Q must change (so that a late or early D shows as a pushed-out
+# CLK->Q, libconstraint.judge): edge k, sign of the offset (setup: D before E_k; hold: after), new D, Q after
+# E_k.  DFF_FIXED: the D changes that set the bit each hold test must replace (edge, ns after it, new D),
+# placed so that no edge of D overlaps another at either end of the bracket, at the slowest D slew.
 DFF_TESTS = {"setup_rise": (1, -1, 1, 1), "setup_fall": (3, -1, 0, 0),
              "hold_rise": (5, +1, 1, 0), "hold_fall": (7, +1, 0, 1)}   # edge, sign, new D, expected Q
+DFF_FIXED = ((3, 1.2, 1), (4, 0.7, 0), (5, 1.3, 0), (6, 0.7, 1))
+DFF_RANGE_NS = 0.6        # D setup / hold search: +-this (the + end is also the reference run)
+DFF_EDGES = 8            # rising edges E0..E7 of a run (it ends 0.95 period after E7)
 
 
 def dff_constraints(b, tests=DFF_TESTS, slews=LB.SLEWS):
     """Setup / hold tables of D (cedar_tspc_dff): `tests` {name: (edge k, sign, new D, expected Q)},
-    all four in one run of 9 rising edges per (D slew i, CLK slew j); Q is judged 0.9 T after edge k.
+    all four in one run of DFF_EDGES rising edges per (D slew i, CLK slew j), judged by
+    libconstraint.judge against the run with every test at +DFF_RANGE_NS.
     Returns (good, bad) {(test, i, j): ns} (cedar.views.libconstraint.bisect)."""
-    half = CONSTR_HALF_NS[b.spec["kind"]]
     keys = [(n, i, j) for n in tests for i in range(len(slews)) for j in range(len(slews))]
-    return LC.bisect(b, dff_evaluator(b, tests, slews), keys, -CONSTR_RANGE * half, CONSTR_RANGE * half, SETUP_RES_NS)
+    return LC.bisect(b, dff_evaluator(b, tests, slews), keys, -DFF_RANGE_NS, DFF_RANGE_NS, SETUP_RES_NS)
 
 
 def dff_evaluator(b, tests=DFF_TESTS, slews=LB.SLEWS):
-    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the D constraint bench."""
+    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the D constraint bench; the
+    reference delays (every test at +DFF_RANGE_NS) are run first, for every (D slew, CLK slew) asked."""
     vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
     T = 2 * half
     E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T   # rising CLK edge k, 50 %
     combos = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+    ref = {}
 
-    def evaluate(x, label):
-        runs, extras = [], {}
+    def run(x, label, bound):
+        """{key: (passed, CLK->Q s)} of one step; bound(key): the reference delay (inf: no bound)."""
+        runs = []
         for i, j in combos:
             if not any((n, i, j) in x for n in tests):
                 continue
-            # a test whose bracket has closed runs at its passing end (it has its own edge)
-            ch = [(E(k, slews[j]) + sgn * x.get((n, i, j), CONSTR_RANGE * half), v) for n, (k, sgn, v, _) in tests.items()]
-            run = LB._edge_run(f"c_{i}_{j}", f"{label} D slew {slews[i]} CLK slew {slews[j]}", slews[j], half, half,
-                               LB.MINPER_LOAD_PF, 9, min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2))
-            run["extra"] = "\n".join([_src("d", "d", 0, ch, slews[i], vdd), _q_load()])
-            runs.append(run)
+            ch = [(E(k, slews[j]) + dt, v) for k, dt, v in DFF_FIXED]
+            ch += [(E(k, slews[j]) + sgn * x.get((n, i, j), DFF_RANGE_NS), v) for n, (k, sgn, v, _) in tests.items()]
+            r = LB._edge_run(f"c_{i}_{j}", f"{label} D slew {slews[i]} CLK slew {slews[j]}", slews[j], half, half,
+                             LB.MINPER_LOAD_PF, DFF_EDGES, min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2))
+            r["extra"] = "\n".join([_src("d", "d", 0, ch, slews[i], vdd), _q_load()])
+            runs.append(r)
         data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "v(d)"], sub="constraints")
         out = {}
         for (n, i, j) in x:
             d = data[f"c_{i}_{j}"]
             k, _, _, want = tests[n]
             er = _edges(d, vdd)
-            out[(n, i, j)] = bool(_sample(d, "v(q)", [er[k] + 0.9 * T * 1e-9], vdd)[0] == want)
+            if len(er) < DFF_EDGES:
+                raise RuntimeError(f"{b.tag}: D constraint run {i},{j}: {len(er)} rising CLK edges, not {DFF_EDGES}")
+            out[(n, i, j)] = LC.judge(d["time"], d["v(q)"], vdd, er[k], er[k] + T * 1e-9, er[k] + 0.9 * T * 1e-9,
+                                      (1 - want, want), bound((n, i, j)))
         return out
 
+    def evaluate(x, label):
+        need = [key for key in x if key not in ref]
+        if need:
+            # the reference run: Q must switch and be valid (no delay bound: this run sets it)
+            got = run({key: DFF_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
+            bad = [key for key, (ok, dl) in got.items() if not ok or dl is None]
+            if bad:
+                raise RuntimeError(f"{b.tag}: setup/hold reference run: Q does not switch at {bad} with D "
+                                   f"{DFF_RANGE_NS} ns from the edge; {b.wd}/constraints")
+            ref.update({key: dl for key, (_, dl) in got.items()})
+        return {key: ok for key, (ok, _) in run(x, label, ref.__getitem__).items()}
+
+    evaluate.reference = ref
     return evaluate
 
 
@@ -300,12 +328,13 @@ def char_dff(b):
     r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
     r["clkpow"] = _clock_power(b, r, lambda mc_: "\n".join([DFF_FEEDBACK, _q_load()]))
 
-    # setup / hold tables: 9 edges E0..E8 of CONSTR_HALF_NS phases, four tests in one run, one run per
-    # (D slew, CLK slew) of the 3 x 3 table; every (test, D slew, CLK slew) bisected on its own
-    #  E1: D 0->1 at E1 - s_r, Q must be 1 at E1 + 0.9 T     (setup, D rising)
-    #  E3: D 1->0 at E3 - s_f, Q must be 0 at E3 + 0.9 T     (setup, D falling)
-    #  E5: D 0->1 at E5 + h_r, Q must be 0 at E5 + 0.9 T     (hold, D rising: the old value is kept)
-    #  E7: D 1->0 at E7 + h_f, Q must be 1 at E7 + 0.9 T     (hold, D falling)
+    # setup / hold tables: edges E0..E7 of CONSTR_HALF_NS phases, four tests in one run, one run per
+    # (D slew, CLK slew) of the 3 x 3 table; every (test, D slew, CLK slew) bisected on its own; Q changes
+    # at every tested edge (DFF_FIXED sets the bit before the hold tests) and is judged by libconstraint.judge
+    #  E1: D 0->1 at E1 - s_r, Q rises at E1     (setup, D rising)
+    #  E3: D 1->0 at E3 - s_f, Q falls at E3     (setup, D falling)
+    #  E5: D 0->1 at E5 + h_r, Q falls at E5     (hold, D rising: the old 0 is taken; Q was 1)
+    #  E7: D 1->0 at E7 + h_f, Q rises at E7     (hold, D falling: the old 1 is taken; Q was 0)
     r["constr"], r["constr_fail"] = dff_constraints(b)
 
 
@@ -397,10 +426,12 @@ def desc_dff(b, r):
             "after them (a flip-flop holding its data draws less: no D or Q transition).",
             "Leakage: CLK held high and low (D changing 3 ns after each rising edge; the hold and windows below),",
             "per state (CLK, D, Q), mean of the states seen.",
-            *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], CONSTR_RANGE * CONSTR_HALF_NS["tspc_dff"],
+            *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], DFF_RANGE_NS,
                              min(LB.TMAX_TABLE_NS, SETUP_RES_NS / 2),
-                             ["criterion: Q sampled 0.9 period after the tested rising CLK edge is the valid level of",
-                              "the value that edge must capture (setup: the new D; hold: the old D)."]),
+                             ["tests at rising edges where Q must change: D rising / falling before E1 / E3 (setup: the",
+                              "new D), after E5 / E7 (hold: the old D, which differs from the bit D set one period",
+                              "earlier); Q sampled 0.9 period after the edge.",
+                              *LC.criterion_lines(DFF_RANGE_NS)]),
             f"min_period / min_pulse_width: geometric bisection to {(LB.BISECT_RATIO - 1) * 100:g} % at EVERY CLK slew of the axis",
             f"(a pulse narrower than the edge is a triangle through its 50 % points), load {LB.MINPER_LOAD_PF} pF, D alternating",
             f"(ideal source, slew {LB.SLEWS[0]} ns, changing half of the high phase after each rising CLK; for the high pulse",
@@ -706,21 +737,25 @@ def presc_reference(b, slews=LB.SLEWS):
 
 
 def presc_evaluator(b, ref, slews=LB.SLEWS):
-    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the MC constraint bench."""
+    """evaluate({(test, i, j): offset ns}, label) -> {(test, i, j): passed} of the MC constraint bench: Q
+    after rising edge k+1 judged by libconstraint.judge (Q is 0 before it; a test whose Q must rise is
+    bounded by its delay in the reference run, MC changed at +PRESC_RANGE_NS, run first for the keys asked)."""
     vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
     T = 2 * half
     E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T
+    delays = {}
 
-    def evaluate(x, label):
+    def run(x, label, bound):
+        """{key: (passed, CLK->Q s or None)} of one step; bound(key): the reference delay (inf: no bound)."""
         runs = []
         for (n, i, j), off in x.items():
             mode, sgn, _ = PRESC_TESTS[n]
             k = ref[(mode, j)]
-            run = LB._edge_run(f"{n}_{i}_{j}", f"{label} {n} MC slew {slews[i]} CLK slew {slews[j]}", slews[j],
-                               half, half, LB.MINPER_LOAD_PF, k + 2, PRESC_TMAX_NS)
-            run["extra"] = "\n".join([_src("mc", "mc", mode, [(E(k, slews[j]) + half + sgn * off, 1 - mode)],
-                                            slews[i], vdd), _q_load()])
-            runs.append(run)
+            r = LB._edge_run(f"{n}_{i}_{j}", f"{label} {n} MC slew {slews[i]} CLK slew {slews[j]}", slews[j],
+                             half, half, LB.MINPER_LOAD_PF, k + 2, PRESC_TMAX_NS)
+            r["extra"] = "\n".join([_src("mc", "mc", mode, [(E(k, slews[j]) + half + sgn * off, 1 - mode)],
+                                          slews[i], vdd), _q_load()])
+            runs.append(r)
         data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "v(mc)"], sub="constraints")
         out = {}
         for (n, i, j) in x:
@@ -728,9 +763,26 @@ def presc_evaluator(b, ref, slews=LB.SLEWS):
             mode, _, want = PRESC_TESTS[n]
             er = _edges(d, vdd)
             k = ref[(mode, j)]
-            out[(n, i, j)] = bool(_sample(d, "v(q)", [er[k + 1] + 0.9 * T * 1e-9], vdd)[0] == want)
+            if len(er) < k + 2:
+                raise RuntimeError(f"{b.tag}: MC constraint run {n} {i},{j}: {len(er)} rising CLK edges, not {k + 2}")
+            t0 = er[k + 1]
+            out[(n, i, j)] = LC.judge(d["time"], d["v(q)"], vdd, t0, t0 + T * 1e-9, t0 + 0.9 * T * 1e-9,
+                                      (0, want), bound((n, i, j)))
         return out
 
+    def evaluate(x, label):
+        need = [key for key in x if key not in delays]
+        if need:
+            # the reference run: Q valid, switching where it must (no delay bound: this run sets it)
+            got = run({key: PRESC_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
+            bad = [key for key, (ok, dl) in got.items() if not ok or (PRESC_TESTS[key[0]][2] and dl is None)]
+            if bad:
+                raise RuntimeError(f"{b.tag}: MC setup/hold reference run fails at {bad} with MC {PRESC_RANGE_NS} ns "
+                                   f"from the falling edge; {b.wd}/constraints")
+            delays.update({key: dl for key, (_, dl) in got.items()})
+        return {key: ok for key, (ok, _) in run(x, label, delays.__getitem__).items()}
+
+    evaluate.reference = delays
     return evaluate
 
 
@@ -908,8 +960,9 @@ def char_divn(b):
                                "changed once around the falling CLK edge F_k after rising edge k, the first k >= "
                                f"{PRESC_FIRST_K} where a",
                                "reference run with MC constant shows Q 1 after edge k-1 and 0 after edge k (the control",
-                               "gate's A input is 1 at F_k, so MC decides); criterion: Q 0.9 period after edge k+1 is the",
-                               "level that follows from the new MC (setup) or the old MC (hold).",
+                               "gate's A input is 1 at F_k, so MC decides); Q after edge k+1 is the level that follows",
+                               "from the new MC (setup) or the old MC (hold): it rises (setup fall, hold rise) or stays 0.",
+                               *LC.criterion_lines(PRESC_RANGE_NS),
                                "State: statetable of IQ (= Q), IA and YB, the state of each child as in the Verilog model",
                                "(cedar/views/verilog.py BEHAVIOUR); Q function IQ."]) if mc is not None else
               [("No ff group: the cell's Verilog is behavioural (cedar/views/verilog.py BEHAVIOUR)."

@@ -76,3 +76,17 @@ ff_hot = mos_ff 1.32 V 125 C); floor and energy frequency must be at or below it
 | f_min:cedar_crtdpl_inv:tt | minimum input frequency of cedar_crtdpl_inv at tt | 2 | MHz | floor, energy frequency <= | tests/test_floor.py |
 | f_min:cedar_crtdpl_inv:ss | minimum input frequency of cedar_crtdpl_inv at ss | 50 | MHz | floor, energy frequency <= | tests/test_floor.py |
 | f_min:cedar_crtdpl_inv:ff_hot | minimum input frequency of cedar_crtdpl_inv at ff_hot | 20 | MHz | floor, energy frequency <= | tests/test_floor.py |
+
+## Setup and hold of the sequential cells
+
+Every setup and hold a Liberty file writes (D of `cedar_tspc_dff`, MC of `cedar_presc23`, A / A_B of the
+dual-rail inverters, D and the phase pins of the dual-rail flip-flops and dividers) is judged by one
+criterion (`cedar.views.libconstraint.judge`): at the written value, an output the clock edge must
+change crosses 50 % within 1 + `constraint_pushout` times its delay in a reference run (the same test with
+the data change at the passing end of the search bracket, far from the edge), an output that must keep its
+level never crosses 50 %, and each is at a valid level at the sample point.  STA uses a setup together
+with the CLK->Q of the tables: the bound keeps that delay within this fraction at the constraint.
+
+| id | requirement | value | unit | side | checked by |
+|---|---|---|---|---|---|
+| constraint_pushout | CLK->Q at a written setup / hold, beyond its delay with the data far from the edge | 10 | % | <= | tests/test_constraint_criterion.py |
