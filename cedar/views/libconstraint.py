@@ -61,12 +61,13 @@ def judge(t, v, vdd, t_edge, t_end, t_sample, want, reference):
     return bool(valid and away is None), None
 
 
-def criterion_lines(reference_ns):
-    """Header lines stating the criterion (the reference run's data change `reference_ns` from the edge)."""
+def criterion_lines(reference_ns, arc="CLK->Q"):
+    """Header lines stating the criterion (the reference run's data change `reference_ns` from the edge;
+    arc: the delay tables the bound keeps)."""
     return [f"criterion (every sequential cell): an output the edge must change crosses 50 % within {1 + PUSHOUT:g} x its",
             f"delay in a reference run (the data change {reference_ns:g} ns from the edge, the bracket's passing end),",
             "an output that must keep its level never crosses 50 %, and each is at a valid level (< 20 % / > 80 %",
-            "VDD) at the sample point: at the written value the CLK->Q of the tables holds within that bound."]
+            f"VDD) at the sample point: at the written value the {arc} of the tables holds within that bound."]
 
 
 def bisect(b, evaluate, keys, lo_ns, hi_ns, res_ns, what="setup/hold"):

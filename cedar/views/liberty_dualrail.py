@@ -1352,7 +1352,7 @@ def desc_dut(cell, r):
               f"rises at {at['eval_rise_ns']:.3f} and falls at {at['eval_fall_ns']:.3f} ns): the rail of !A falls (its delay from the EVAL",
               "rise bounded), the other must keep its level (one rail falls per evaluation: a late datum that",
               "discharges the wrong rail fails even where a restore pair pulls it back up).",
-              *LC.criterion_lines(INV_CONSTR_RANGE_NS),
+              *LC.criterion_lines(INV_CONSTR_RANGE_NS, arc="EVAL->Y / Y_B"),
               "At the first slew:",
               f"  setup rise {v('setup_rise')}, setup fall {v('setup_fall')}, hold rise {v('hold_rise')}, "
               f"hold fall {v('hold_fall')} ns."]
