@@ -172,10 +172,22 @@ on every output, each the last point of the axes its tables were measured over (
 Constraints: D of cedar_tspc_dff to the rising CLK and MC of cedar_presc23 to the falling CLK as 3 x 3
 tables (data slew x clock slew, `cedar/views/libconstraint.py`: a linear bisection per table point, both
 ends checked); A / A_B of the dual-rail inverters to EVAL (setup to its rise, hold to its fall, 1 x 3 over
-the data slew: the phases' edges are the generator's).  The criteria differ and are not yet one rule: the
-TSPC flip-flop's and the prescaler's constraints judge only the level of Q 0.9 period after the edge, with no
-bound on how late Q comes (at cedar_tspc_dff's tt setup CLK->Q is about twice its table's); the dual-rail
-flip-flops bound Q at 1.1x its delay (a row of `reports/unmet.md`).  cedar_presc23 has a statetable of its three state
+the data slew: the phases' edges are the generator's).  Every setup / hold of the library (these, and the dual-rail
+flip-flops' D and phase pins) is judged by one criterion (`cedar.views.libconstraint.judge`, docs/spec.md
+`constraint_pushout`): an output the edge must change crosses 50 % within 1.1 x its delay in a reference run
+(the same test with the data at the passing end of its bracket), an output that must keep its level never
+crosses 50 %, and each is valid at the sample point; each file's header states it.  The flip-flop's four
+tests sit at edges where Q changes (the hold tests replace a bit D set one period earlier), so that a late
+D shows as a late Q.  On a bench of `tests/test_constraint_criterion.py` (one test per run, sharing no code
+with the recipe) cedar_tspc_dff's CLK->Q at each committed setup / hold is within the bound of its delay with
+D far from the edge, which is the Liberty table's; 10 ps past the value it is not.  Regenerated 18 Dec 2026 (issue 45, commits f4dacbb and the one after it), at the tables' first point, tt / ss:
+cedar_tspc_dff setup rise -0.0035 / -0.0035 ns (was -0.0156 / -0.0250 when only Q's level 0.9 period after the
+edge was judged), setup fall 0.068 / 0.103 (0.045 / 0.072), hold rise 0.040 / 0.063 (0.019 / 0.028), hold fall
+-0.042 / -0.065 (-0.044 / -0.069); on the test's bench its CLK->Q at them is 1.00-1.11 x the far value and
+1.28 x or more (or no capture) 10 ps past them.  The dual-rail inverters' setups moved later (cedar_crtdpl_inv
+tt -0.020 ns, was -0.058; at the slowest data slew +0.169 ns, was -0.114), their holds are unchanged;
+cedar_presc23's MC tables are unchanged but one entry (by 1.6 ps): a late MC changes the division, not the
+delay.  cedar_presc23 has a statetable of its three state
 bits and Q = IQ.  cedar_clkgen3's CLK is a clock pin with min_period and min_pulse_width from the
 generator's valid range (the datasheet's phase check, bisected at the tables' last slew and load; each run's
 CLK pulses are read back at 50 % and must be the widths it names, a pulse narrower than the CLK edge being a

@@ -11,9 +11,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | -81 | -83 |
+| EVAL -> A | setup_rising | 19 | 17 |
 | EVAL -> A | hold_falling | -159 | -158 |
-| EVAL -> A_B | setup_rising | -83 | -81 |
+| EVAL -> A_B | setup_rising | 17 | 19 |
 | EVAL -> A_B | hold_falling | -158 | -159 |
 | EVAL -> Y | rising_edge | – | 86 |
 | EQ_B -> Y | falling_edge | 406 | – |
@@ -32,9 +32,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | -116 | -119 |
+| EVAL -> A | setup_rising | -6 | -8 |
 | EVAL -> A | hold_falling | -259 | -252 |
-| EVAL -> A_B | setup_rising | -119 | -116 |
+| EVAL -> A_B | setup_rising | -8 | -6 |
 | EVAL -> A_B | hold_falling | -252 | -259 |
 | EVAL -> Y | rising_edge | – | 131 |
 | EQ_B -> Y | falling_edge | 709 | – |

@@ -11,9 +11,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | -70 | -75 |
+| EVAL -> A | setup_rising | 6 | 9 |
 | EVAL -> A | hold_falling | -52 | -53 |
-| EVAL -> A_B | setup_rising | -75 | -70 |
+| EVAL -> A_B | setup_rising | 9 | 6 |
 | EVAL -> A_B | hold_falling | -53 | -52 |
 | EVAL -> Y | rising_edge | – | 136 |
 | PRE_B -> Y | falling_edge | 134 | – |
@@ -34,9 +34,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | -108 | -114 |
+| EVAL -> A | setup_rising | -23 | -19 |
 | EVAL -> A | hold_falling | -81 | -83 |
-| EVAL -> A_B | setup_rising | -114 | -108 |
+| EVAL -> A_B | setup_rising | -19 | -23 |
 | EVAL -> A_B | hold_falling | -83 | -81 |
 | EVAL -> Y | rising_edge | – | 232 |
 | PRE_B -> Y | falling_edge | 216 | – |

@@ -12,8 +12,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
 | CLK -> CLK | min_pulse_width | 183 | 86 |
-| CLK -> D | setup_rising | -31 | 92 |
-| CLK -> D | hold_rising | 34 | -91 |
+| CLK -> D | setup_rising | -12 | 117 |
+| CLK -> D | hold_rising | 61 | -87 |
 | CLK -> Q | rising_edge | 170 | 197 |
 
 - pin capacitance: CLK 6.91 fF, D 4.30 fF
@@ -27,8 +27,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
 | CLK -> CLK | min_pulse_width | 261 | 202 |
-| CLK -> D | setup_rising | -39 | 130 |
-| CLK -> D | hold_rising | 42 | -128 |
+| CLK -> D | setup_rising | -9 | 158 |
+| CLK -> D | hold_rising | 81 | -122 |
 | CLK -> Q | rising_edge | 249 | 300 |
 
 - pin capacitance: CLK 6.60 fF, D 4.11 fF

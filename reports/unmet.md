@@ -13,4 +13,3 @@ is missing here.
 | `.ci/run` wall time pinned to two cores (`taskset -c 0,1 bash .ci/run`) | <= 60 min | at least 135 min: 270 CPU-min by /usr/bin/time on a clean clone of commit 5c66d93 (8 cores, 36.7 min wall, 688 tests passed; since 4ddd246 (164 CPU-min) the eight Liberty files of the dual-rail flip-flops and dividers were added, 4191 job-seconds on 8 loaded cores); last pinned measurement 72.0 min at commit d5a33c7 | .ci/run stage table, README |
 | Liberty leakage settled: the last two windows of the specified hold agree within 5 % (docs/spec.md) | every state settled | NOT SETTLED in 15 of 24 files: cedar_crtdpl_dff_ss (2 of 2), cedar_crtdpl_dff_tt (2 of 2), cedar_crtdpl_div2_ss (2 of 2), cedar_crtdpl_div2_tt (2 of 2), cedar_crtdpl_inv_ss (1 of 2), cedar_crtdpl_inv_tt (1 of 2), cedar_presc23_tt (3 of 4), cedar_sabl_div2_ss (2 of 4), cedar_tdpl_dff_ss (1 of 2), cedar_tdpl_dff_tt (1 of 2), cedar_tdpl_div2_tt (1 of 2), cedar_tspc_dff_ss (3 of 4), cedar_tspc_dff_tt (4 of 4), cedar_tspc_div2_ss (3 of 4), cedar_tspc_div2_tt (3 of 4); the current of a held dynamic node still drifts at the end of the hold (half a period at the cell's minimum input frequency; the CRTDPL flip-flops' equalised rails float for about a microsecond after the clock stops, against a hold of 10 to 25 ns) | Liberty headers, tests/test_liberty_leak.py |
 | library cells not in the OpenROAD block (every library cell placed, routed, kit DRC/LVS clean, every pin and every output timed by the block's STA) | every library cell | not in it: cedar_tdpl_dff, cedar_crtdpl_dff, cedar_tdpl_div2, cedar_crtdpl_div2.  Tried with them (70 CEDAR instances, 15 generators, one per TDPL/CRTDPL pair): flow 0 route violations, DRC clean, LVS match, worst slack setup 1.0 ns (ss) / hold 0.13 ns (tt); but the CRTDPL flip-flops' equaliser DIS_B has no setup or hold (the cell captures correctly with its edges anywhere the bench puts them, across the whole evaluation and beyond), so STA leaves the 10 DIS_B pins and the generator outputs driving them untimed; the TDPL ones need a CRTDPL cell on their generator's DIS_B | blocks/gen_block.py BLOCK_LATER, tests/test_block.py |
-| one setup / hold criterion for every sequential cell that keeps its Liberty CLK->Q valid at the constraint (a stated push-out bound) | CLK->Q within a stated bound (e.g. 1.1x the settled delay) at every setup / hold written | not yet: cedar_tspc_dff (D) and cedar_presc23 (MC) judge only the level of Q 0.9 period after the edge (cedar_tspc_dff tt at its setup of -0.0156 ns: CLK->Q 179 ps against about 80 ps in its table, on a bench written apart from the project's); the dual-rail flip-flops bound Q / Q_B at 1.1x their delay; the dual-rail inverters judge their outputs before the window-ending phase edge | views/lib headers, cedar/views/liberty_tspc.py, cedar/views/liberty_dualrail.py |
