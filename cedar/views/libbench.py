@@ -313,6 +313,19 @@ def limit_over_slews(search, what, slews=SLEWS, log=print, verify=None):
     return verify_over_slews(out, what, verify, slews, log) if verify else out
 
 
+def bisect_geometric(b, what, good, bad, ok, label=lambda n, mid: f"step {n}: {mid:.4f} ns"):
+    """Geometric bisection to BISECT_RATIO between a passing `good` and a failing `bad` (ns); ok(x, label)
+    is one run.  Returns (good, bad, steps)."""
+    n = 0
+    while good / bad > BISECT_RATIO:
+        mid = (good * bad) ** 0.5
+        n += 1
+        passed = ok(mid, label(n, mid))
+        good, bad = (mid, bad) if passed else (good, mid)
+        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if passed else 'fail'}")
+    return good, bad, n
+
+
 VERIFY_STEPS = 10     # verify_over_slews: at most this many BISECT_RATIO steps up
 
 

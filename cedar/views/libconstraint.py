@@ -61,6 +61,29 @@ def judge(t, v, vdd, t_edge, t_end, t_sample, want, reference):
     return bool(valid and away is None), None
 
 
+def referenced(run, reference_ns, must_switch, error):
+    """evaluate(x, label) -> {key: passed} of a recipe's constraint bench from its run(x, label, bound) ->
+    {key: (passed, delay s or None)}, bound(key) being the key's reference delay: the reference run (every
+    key asked for the first time at reference_ns, no delay bound) goes first; a key whose reference run
+    fails, or gives no delay where must_switch(key), stops with RuntimeError(error(keys)).  The reference
+    delays are kept on evaluate.reference."""
+    import math
+    delays = {}
+
+    def evaluate(x, label):
+        need = [key for key in x if key not in delays]
+        if need:
+            got = run({key: reference_ns for key in need}, "setup/hold reference", lambda key: math.inf)
+            bad = [key for key, (ok, dl) in got.items() if not ok or (must_switch(key) and dl is None)]
+            if bad:
+                raise RuntimeError(error(bad))
+            delays.update({key: dl for key, (_, dl) in got.items()})
+        return {key: ok for key, (ok, _) in run(x, label, delays.__getitem__).items()}
+
+    evaluate.reference = delays
+    return evaluate
+
+
 def criterion_lines(reference_ns, arc="CLK->Q"):
     """Header lines stating the criterion (the reference run's data change `reference_ns` from the edge;
     arc: the delay tables the bound keeps)."""

@@ -4,7 +4,7 @@ tables, internal power, CLK capacitance, leakage per state, min_period / min_pul
 from __future__ import annotations
 
 from cedar.sim import wave
-from cedar.views.libbench import (BISECT_RATIO, CHECK_CYC, CHECK_WARM, leak_hold_ns, leak_tmax_ns, leak_summary,
+from cedar.views.libbench import (BISECT_RATIO, bisect_geometric, CHECK_CYC, CHECK_WARM, leak_hold_ns, leak_tmax_ns, leak_summary,
                                   LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
                                   SLEWS, TMAX_TABLE_NS, Bench, _edge_run, _next_cross, _transition,
                                   div_check, leak_power, limit_over_slews, slew_limits_desc)
@@ -136,14 +136,8 @@ def characterise_div2(b: Bench, slews=SLEWS, loads=LOADS, search=True):
             hi, lo = limit_bracket(b, what)
             if not limit_ok(b, what, hi, s, f"upper end {hi:g} ns"):
                 raise RuntimeError(f"{b.tag}: {what} at CLK slew {s} ns fails at the upper end {hi:g} ns")
-            good, bad = hi, lo
-            n = 0
-            while good / bad > BISECT_RATIO:
-                mid = (good * bad) ** 0.5
-                n += 1
-                ok = limit_ok(b, what, mid, s, f"step {n}: {mid:.4f} ns")
-                good, bad = (mid, bad) if ok else (good, mid)
-                b.log(f"[{b.tag}] {what} CLK slew {s} ns: {mid:.4f} ns {'pass' if ok else 'fail'}")
+            good, bad, _ = bisect_geometric(b, f"{what} CLK slew {s} ns:", hi, lo,
+                                            lambda x, label: limit_ok(b, what, x, s, label))
             if bad <= lo * (1 + 1e-9):
                 raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed (lower end {lo} ns passes)")
             return good, bad

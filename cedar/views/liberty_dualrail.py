@@ -13,7 +13,6 @@ of cedar.views.liberty dispatches these cells here.
 """
 from __future__ import annotations
 
-import math
 import sys as _sys
 import time as _time
 from pathlib import Path
@@ -285,13 +284,8 @@ def gen_limits(b, slew=LB.SLEWS[-1], load=DUALRAIL_LOADS[-1]):
             raise RuntimeError(f"{b.tag}: {what}: the phase check fails at the upper end {hi:g} ns")
         if run(*shape(lo), f"{what} lower end {lo:g} ns"):
             raise RuntimeError(f"{b.tag}: {what}: the phase check passes at the lower end {lo:g} ns")
-        n = 0
-        while hi / lo > LB.BISECT_RATIO:
-            mid = (hi * lo) ** 0.5
-            n += 1
-            ok = run(*shape(mid), f"{what} step {n}: {mid:.4f} ns")
-            hi, lo = (mid, lo) if ok else (hi, mid)
-            b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if ok else 'fail'}")
+        hi, lo, _ = LB.bisect_geometric(b, what, hi, lo, lambda x, label: run(*shape(x), label),
+                                        label=lambda n, mid, what=what: f"{what} step {n}: {mid:.4f} ns")
         out[what] = (hi, lo)
     return out
 
@@ -632,7 +626,6 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
                 for n, (c, _, new, at_rise, sgn, _) in INV_TESTS.items()]
 
     vec = ["v(eval)"] + [f"v({o.lower()})" for o in b.spec["outs"]]
-    delays = {}
 
     def run(x, label, bound):
         """{key: (passed, delay of the falling rail s)}; bound(key): its reference delay (inf: no bound)."""
@@ -653,19 +646,10 @@ def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
                 out[(n, i, 0)] = (ok_f and ok_s, dl)
         return out
 
-    def evaluate(x, label):
-        need = [key for key in x if key not in delays]
-        if need:
-            # the reference run: the right rail falls, the other holds (no delay bound: this run sets it)
-            got = run({key: INV_CONSTR_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
-            bad = [key for key, (ok, dl) in got.items() if not ok or dl is None]
-            if bad:
-                raise RuntimeError(f"{b.tag}: setup/hold reference run fails at {bad} with the data "
-                                   f"{INV_CONSTR_RANGE_NS} ns from the EVAL edges; {b.wd}/constraints")
-            delays.update({key: dl for key, (_, dl) in got.items()})
-        return {key: ok for key, (ok, _) in run(x, label, delays.__getitem__).items()}
-
-    evaluate.reference = delays
+    # the reference run: the right rail falls, the other holds (no delay bound: this run sets it)
+    evaluate = LC.referenced(run, INV_CONSTR_RANGE_NS, lambda key: True,
+                             lambda bad: f"{b.tag}: setup/hold reference run fails at {bad} with the data "
+                                         f"{INV_CONSTR_RANGE_NS} ns from the EVAL edges; {b.wd}/constraints")
     return evaluate, dict(eval_rise_ns=ev_r, eval_fall_ns=ev_f, judged_ns=t_end)
 
 
@@ -1157,13 +1141,8 @@ def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
         raise RuntimeError(f"{b.tag}: fails at {hi} ns")
     if ok_lo:
         raise RuntimeError(f"{b.tag}: search never fails ({lo} ns passes)")
-    good, bad, n = hi, lo, 0
-    while good / bad > LB.BISECT_RATIO:
-        mid = (good * bad) ** 0.5
-        n += 1
-        ok = run_at(mid, f"min_period step {n}: {mid:.4f} ns")
-        good, bad = (mid, bad) if ok else (good, mid)
-        b.log(f"[{b.tag}] min_period {mid:.4f} ns {'pass' if ok else 'fail'}")
+    good, bad, n = LB.bisect_geometric(b, "min_period", hi, lo, run_at,
+                                       label=lambda n, mid: f"min_period step {n}: {mid:.4f} ns")
     res.update(min_period=good, min_period_fail=bad, bisect_steps=n, bracket=(hi, lo, src))
     return res
 

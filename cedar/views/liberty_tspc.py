@@ -8,8 +8,6 @@ by ngspice on build/<cell>/pex/<cell>.pex.spice with the bench tests/cases/lib_t
 """
 from __future__ import annotations
 
-import math
-
 import numpy as np
 
 from cedar.char import config as C
@@ -228,7 +226,6 @@ def dff_evaluator(b, tests=DFF_TESTS, slews=LB.SLEWS):
     T = 2 * half
     E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T   # rising CLK edge k, 50 %
     combos = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
-    ref = {}
 
     def run(x, label, bound):
         """{key: (passed, CLK->Q s)} of one step; bound(key): the reference delay (inf: no bound)."""
@@ -254,20 +251,10 @@ def dff_evaluator(b, tests=DFF_TESTS, slews=LB.SLEWS):
                                       (1 - want, want), bound((n, i, j)))
         return out
 
-    def evaluate(x, label):
-        need = [key for key in x if key not in ref]
-        if need:
-            # the reference run: Q must switch and be valid (no delay bound: this run sets it)
-            got = run({key: DFF_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
-            bad = [key for key, (ok, dl) in got.items() if not ok or dl is None]
-            if bad:
-                raise RuntimeError(f"{b.tag}: setup/hold reference run: Q does not switch at {bad} with D "
-                                   f"{DFF_RANGE_NS} ns from the edge; {b.wd}/constraints")
-            ref.update({key: dl for key, (_, dl) in got.items()})
-        return {key: ok for key, (ok, _) in run(x, label, ref.__getitem__).items()}
-
-    evaluate.reference = ref
-    return evaluate
+    # the reference run: Q must switch and be valid (no delay bound: this run sets it)
+    return LC.referenced(run, DFF_RANGE_NS, lambda key: True,
+                         lambda bad: f"{b.tag}: setup/hold reference run: Q does not switch at {bad} with D "
+                                     f"{DFF_RANGE_NS} ns from the edge; {b.wd}/constraints")
 
 
 # CLK limits of the flip-flop: what -> (CLK high, CLK low, D change after each rising CLK) at x ns, half =
@@ -294,19 +281,6 @@ def dff_limit_ok(b, what, x, slew, label=""):
     extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
     run = LB._edge_run("chk", f"{what} CLK slew {slew} ns {label}", slew, a, c, LB.MINPER_LOAD_PF, nck, min(a, c) / 50)
     return LB.div_check(_one(b, run, extra, [], f"bisect_{what}_s{slew:g}"), a + c, a, vdd)
-
-
-def _bisect_ok(b, what, good, bad, ok):
-    """Geometric bisection to LB.BISECT_RATIO between a passing `good` and a failing `bad` (ns), ok(x, label)
-    one run.  Returns (good, bad, steps)."""
-    n = 0
-    while good / bad > LB.BISECT_RATIO:
-        mid = (good * bad) ** 0.5
-        n += 1
-        passed = ok(mid, f"step {n}: {mid:.4f} ns")
-        good, bad = (mid, bad) if passed else (good, mid)
-        b.log(f"[{b.tag}] {what} {mid:.4f} ns {'pass' if passed else 'fail'}")
-    return good, bad, n
 
 
 def char_dff(b):
@@ -347,7 +321,7 @@ def char_dff(b):
             ok = lambda x, label: dff_limit_ok(b, what, x, s, label)
             if not ok(hi, f"upper end {hi:g} ns"):
                 raise RuntimeError(f"{b.tag}: {what} at CLK slew {s} ns fails at the upper end {hi:g} ns")
-            good, bad, _ = _bisect_ok(b, f"{what} CLK slew {s} ns", hi, lo, ok)
+            good, bad, _ = LB.bisect_geometric(b, f"{what} CLK slew {s} ns", hi, lo, ok)
             if bad <= lo * (1 + 1e-9):
                 raise RuntimeError(f"{b.tag}: {what} search at CLK slew {s} ns never failed")
             return good, bad
@@ -743,7 +717,6 @@ def presc_evaluator(b, ref, slews=LB.SLEWS):
     vdd, half = b.vdd, CONSTR_HALF_NS[b.spec["kind"]]
     T = 2 * half
     E = lambda k, cs: LB.TD_NS + 0.5 * cs / (LB.SLEW_HI - LB.SLEW_LO) + k * T
-    delays = {}
 
     def run(x, label, bound):
         """{key: (passed, CLK->Q s or None)} of one step; bound(key): the reference delay (inf: no bound)."""
@@ -770,20 +743,10 @@ def presc_evaluator(b, ref, slews=LB.SLEWS):
                                       (0, want), bound((n, i, j)))
         return out
 
-    def evaluate(x, label):
-        need = [key for key in x if key not in delays]
-        if need:
-            # the reference run: Q valid, switching where it must (no delay bound: this run sets it)
-            got = run({key: PRESC_RANGE_NS for key in need}, "setup/hold reference", lambda key: math.inf)
-            bad = [key for key, (ok, dl) in got.items() if not ok or (PRESC_TESTS[key[0]][2] and dl is None)]
-            if bad:
-                raise RuntimeError(f"{b.tag}: MC setup/hold reference run fails at {bad} with MC {PRESC_RANGE_NS} ns "
-                                   f"from the falling edge; {b.wd}/constraints")
-            delays.update({key: dl for key, (_, dl) in got.items()})
-        return {key: ok for key, (ok, _) in run(x, label, delays.__getitem__).items()}
-
-    evaluate.reference = delays
-    return evaluate
+    # the reference run: Q valid, switching where it must (no delay bound: this run sets it)
+    return LC.referenced(run, PRESC_RANGE_NS, lambda key: bool(PRESC_TESTS[key[0]][2]),
+                         lambda bad: f"{b.tag}: MC setup/hold reference run fails at {bad} with MC {PRESC_RANGE_NS} ns "
+                                     f"from the falling edge; {b.wd}/constraints")
 
 
 # the prescaler's state (cedar/views/verilog.py BEHAVIOUR): IQ = Q (xfb), IA = xfa's Q, YB = the control
@@ -833,7 +796,7 @@ def _full_check_min_period(b, per3, fail3, clk_slew):
         raise RuntimeError(f"{b.tag}: the full check fails up to {hi:.4f} ns")
     if ok(fail3, f"lower end {fail3:.4f} ns"):
         raise RuntimeError(f"{b.tag}: the full check passes at {fail3:.4f} ns, where the short one failed")
-    good, bad, _ = _bisect_ok(b, f"min_period full check CLK slew {clk_slew} ns", hi, fail3, ok)
+    good, bad, _ = LB.bisect_geometric(b, f"min_period full check CLK slew {clk_slew} ns", hi, fail3, ok)
     return good, bad
 
 
@@ -887,7 +850,7 @@ def char_divn(b):
         ok = lambda P, label: divn_period_ok(b, P, s, label)
         if not ok(T, f"upper end {T:g} ns"):
             raise RuntimeError(f"{b.tag}: min_period at CLK slew {s} ns fails at the upper end {T:g} ns")
-        good, bad, _ = _bisect_ok(b, f"min_period CLK slew {s} ns", T, 2 * floor, ok)
+        good, bad, _ = LB.bisect_geometric(b, f"min_period CLK slew {s} ns", T, 2 * floor, ok)
         if bad <= 2 * floor * (1 + 1e-9):
             raise RuntimeError(f"{b.tag}: min_period search at CLK slew {s} ns never failed")
         return good, bad
