@@ -114,7 +114,7 @@ report: char | $(VENV_OK)
 # its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
 # repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
 TEST_JOBS ?= $(NPROC)
-test: venv cells pex char block libregen
+test: venv cells pex char block libregen libxref
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 clean:

@@ -60,3 +60,12 @@ lib_cell = $(patsubst %_$(call lib_corner,$(1)),%,$(1))
 # a dual-rail cell is driven by the extracted generator: its Liberty needs both extractions
 lib_pex = build/$(call lib_cell,$(1))/pex.ok $(if $(filter cedar_clkgen3 cedar_tdpl_% cedar_crtdpl_%,$(call lib_cell,$(1))),build/cedar_clkgen3/pex.ok)
 # (the floor search's dual-rail slices too: cedar.char.floor)
+# every delay / transition table of each committed Liberty file measured on a bench of its own
+# (cedar/views/libxref.py, no code shared with the recipes): build/lib/xref/<cell>_<corner>.json, one make
+# job per file beside the regeneration; tests/test_liberty_xref.py compares the files with them
+LIB_XREF := $(foreach c,$(LIB_CELLS),$(foreach k,ss tt,build/lib/xref/$(c)_$(k).json))
+.PHONY: libxref
+libxref: $(LIB_XREF)
+$(LIB_XREF): build/lib/xref/%.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/libxref.py cedar/char/config.py | $(VENV_OK)
+	@mkdir -p $(@D); echo "[libxref] $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*.log)"
+	$(PY) -m cedar.views.libxref $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*.log 2>&1 || { tail -20 build/lib/xref/$*.log; exit 1; }

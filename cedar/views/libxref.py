@@ -1,0 +1,460 @@
+"""Liberty delay and transition tables against a bench of their own.
+
+The Liberty recipes (cedar.views.liberty_div2, liberty_tspc, liberty_dualrail, their bench libbench) and the
+Liberty reader / writer (libfile) are not used here, so that a fault in them (an arc filed under the other
+edge, a table read across, a unit off by a factor) cannot agree with itself:
+
+- the Liberty text is read by a parser of this module;
+- each cell is driven by a stimulus of this module: an ideal PWL clock of the table's 20-80 % slew (the
+  single-clock cells and the generator), or the extracted cedar_clkgen3 clocked by such a source (the
+  dual-rail cells, whose phase slews are the generator's), an ideal capacitor of the table's load on every
+  output, the data inputs as stated per cell (CELLS);
+- every output edge after the settling cycles is timed 50 % -> 50 % from the latest edge that one of the
+  file's arcs names as a cause of that output direction (related pin and its edge from timing_type /
+  timing_sense), transition 20-80 % around it; the mean per arc is the reference.
+
+Each table is compared at its diagonal (index_1[i], index_2[i]) (1 x 3 tables over the load: each load):
+cell_rise, cell_fall, rise_transition and fall_transition within docs/spec.md `liberty_xref_tol` of the
+reference.  An arc, table or point the bench did not see, a missing reference or an unreadable file is a
+problem, never a pass.
+
+    python -m cedar.views.libxref CELL CORNER --out build/lib/xref/CELL_CORNER.json   (make libxref)
+    python -m cedar.views.libxref --check FILE.lib --ref build/lib/xref/CELL_CORNER.json
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cedar import spec
+from cedar.char import config as C
+from cedar.sim import ngspice
+
+REPO = Path(__file__).resolve().parents[2]
+LIB_DIR = REPO / "views" / "lib"
+XREF_DIR = REPO / "build" / "lib" / "xref"
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# How each library cell is driven here.  kind "clock": `clock` from an ideal PWL source of the point's
+# slew; kind "phased": the cell's phase pins (PHASE_OF) from the extracted cedar_clkgen3, its CLK an ideal
+# PWL of GEN_CLK_SLEW_NS, GEN_EXTRA_PF on each phase.  `toggle`: inputs 1, 0, 1, ... per cycle, changed
+# 0.75 period after the clock rise (far from the sampling edge); `invert`: pin -> the pin it is the
+# complement of; `hold`: constant inputs.  `skip`: cycles not timed (settling from power-up).
+CELLS = {
+    "cedar_tspc_div2": dict(kind="clock", period=2.0, cycles=8, skip=2),
+    "cedar_sabl_div2": dict(kind="clock", period=2.0, cycles=8, skip=2),
+    "cedar_tspc_dff": dict(kind="clock", period=2.0, cycles=8, skip=2, toggle=["D"]),
+    "cedar_tspc_div16": dict(kind="clock", period=2.0, cycles=28, skip=4),
+    "cedar_presc23": dict(kind="clock", period=2.0, cycles=10, skip=3, hold={"MC": 1}),
+    "cedar_clkgen3": dict(kind="clock", period=10.0, cycles=3, skip=1),
+    "cedar_tdpl_inv": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["A"], invert={"A_B": "A"}),
+    "cedar_crtdpl_inv": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["A"], invert={"A_B": "A"}),
+    "cedar_tdpl_dff": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["D"]),
+    "cedar_crtdpl_dff": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["D"]),
+    "cedar_tdpl_div2": dict(kind="phased", period=10.0, cycles=3, skip=1),
+    "cedar_crtdpl_div2": dict(kind="phased", period=10.0, cycles=3, skip=1),
+}
+GEN = "cedar_clkgen3"
+GEN_PORTS = ("CLK", "PRE_B", "EVAL", "DIS", "DIS_B")
+PHASE_OF = {"PRE_B": "PRE_B", "EVAL": "EVAL", "DIS": "DIS", "DIS_B": "DIS_B", "EQ_B": "DIS_B"}
+GEN_CLK_SLEW_NS = 0.0186       # the Liberty headers' generator clock (20-80 %)
+GEN_EXTRA_PF = 0.020           # the headers' extra load per phase
+DATA_SLEW_NS = 0.0186
+# max time step (ps) per kind; not a divisor of the PWL corners (a step grid landing on one leaves a
+# 1e-24 s step, "timestep too small", in ngspice-45)
+MAX_STEP_PS = {"clock": 2.0137, "phased": 3.0173}
+
+
+class XrefError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------- Liberty text
+_TOKEN = re.compile(r"""\s*(?:
+    (?P<open>[A-Za-z_][\w.]*)\s*\(\s*(?P<gargs>[^()]*?)\s*\)\s*\{ |
+    (?P<close>\}) |
+    (?P<cname>[A-Za-z_][\w.]*)\s*\((?P<cargs>(?:[^()";]|"[^"]*")*)\)\s*; |
+    (?P<aname>[A-Za-z_][\w.]*)\s*:\s*(?P<aval>(?:[^;"]|"[^"]*")*?)\s*;
+    )""", re.X)
+
+
+def parse(text):
+    """Liberty text -> nested dict {kind, name, attrs, complex, groups}; any text the grammar does not
+    take is an error naming where."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    root = dict(kind="", name="", attrs={}, complex={}, groups=[])
+    stack, pos = [root], 0
+    while True:
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                raise XrefError(f"unreadable Liberty text at offset {pos}: {text[pos:pos + 60]!r}")
+            break
+        pos = m.end()
+        if m["open"]:
+            g = dict(kind=m["open"], name=m["gargs"].strip().strip('"'), attrs={}, complex={}, groups=[])
+            stack[-1]["groups"].append(g)
+            stack.append(g)
+        elif m["close"]:
+            if len(stack) == 1:
+                raise XrefError(f"unbalanced '}}' at offset {pos}")
+            stack.pop()
+        elif m["cname"]:
+            stack[-1]["complex"].setdefault(m["cname"], []).append(m["cargs"])
+        else:
+            stack[-1]["attrs"][m["aname"]] = m["aval"].strip().strip('"')
+    if len(stack) != 1:
+        raise XrefError("unterminated group at end of file")
+    return root
+
+
+def _numbers(arg):
+    return [float(x) for x in re.findall(r"[-+0-9.eE]+", arg.replace('"', " ").replace(",", " "))]
+
+
+def _groups(g, kind):
+    return [c for c in g["groups"] if c["kind"] == kind]
+
+
+def tables(path):
+    """{(pin, related_pin, timing_type, timing_sense, entry): {(slew ns | None, load pF): value ns}} of
+    every delay / transition table of the file's one cell, in the file's own units checked to be ns, pF."""
+    root = parse(Path(path).read_text())
+    (lib,) = _groups(root, "library") or [None]
+    if lib is None:
+        raise XrefError(f"{path}: no library group")
+    if lib["attrs"].get("time_unit") != "1ns":
+        raise XrefError(f"{path}: time_unit {lib['attrs'].get('time_unit')!r}, this check reads 1ns")
+    cap = [re.sub(r"\s", "", a).lower() for a in lib["complex"].get("capacitive_load_unit", [])]
+    if cap != ["1,pf"]:
+        raise XrefError(f"{path}: capacitive_load_unit {cap}, this check reads (1,pf)")
+    templ = {}
+    for t in _groups(lib, "lu_table_template"):
+        templ[t["name"]] = [(t["attrs"].get(f"variable_{i}"), _numbers(t["complex"][f"index_{i}"][0]))
+                            for i in (1, 2) if f"variable_{i}" in t["attrs"]]
+    cells = _groups(lib, "cell")
+    if len(cells) != 1:
+        raise XrefError(f"{path}: {len(cells)} cells, this check reads one")
+    out = {}
+    for pin in _groups(cells[0], "pin"):
+        for tg in _groups(pin, "timing"):
+            a = tg["attrs"]
+            for entry in ENTRIES:
+                for tab in _groups(tg, entry):
+                    if tab["name"] not in templ:
+                        raise XrefError(f"{path}: {pin['name']} {entry} uses template {tab['name']!r}, not defined")
+                    axes = list(templ[tab["name"]])
+                    for i in range(len(axes)):
+                        own = tab["complex"].get(f"index_{i + 1}")
+                        if own:
+                            axes[i] = (axes[i][0], _numbers(own[0]))
+                    rows = [_numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
+                    grid = {}
+                    for (var, idx) in axes:
+                        if var not in ("input_net_transition", "total_output_net_capacitance"):
+                            raise XrefError(f"{path}: {pin['name']} {entry}: axis {var!r} not read here")
+                    names = [v for v, _ in axes]
+                    if len(axes) == 1:
+                        if len(rows) != 1 or len(rows[0]) != len(axes[0][1]):
+                            raise XrefError(f"{path}: {pin['name']} {entry}: {len(rows)} rows for a 1-axis table")
+                        for x, v in zip(axes[0][1], rows[0]):
+                            grid[_point(names, [x])] = v
+                    else:
+                        if len(rows) != len(axes[0][1]) or any(len(r) != len(axes[1][1]) for r in rows):
+                            raise XrefError(f"{path}: {pin['name']} {entry}: values not {len(axes[0][1])} x "
+                                            f"{len(axes[1][1])}")
+                        for x, r in zip(axes[0][1], rows):
+                            for y, v in zip(axes[1][1], r):
+                                grid[_point(names, [x, y])] = v
+                    key = (pin["name"], a.get("related_pin", ""), a.get("timing_type", "combinational"),
+                           a.get("timing_sense", ""), entry)
+                    if key in out:
+                        raise XrefError(f"{path}: two {entry} tables for {key[:4]}")
+                    out[key] = grid
+    if not out:
+        raise XrefError(f"{path}: no delay or transition table")
+    return out
+
+
+def _point(names, xs):
+    d = dict(zip(names, xs))
+    return (round(d["input_net_transition"], 6) if "input_net_transition" in d else None,
+            round(d["total_output_net_capacitance"], 6))
+
+
+def diagonal(grid):
+    """The points compared of one table: (index_1[i], index_2[i]), or every load of a 1-axis table."""
+    slews = sorted({s for s, _ in grid if s is not None})
+    loads = sorted({c for _, c in grid})
+    if not slews:
+        return [(None, c) for c in loads]
+    if len(slews) != len(loads):
+        raise XrefError(f"table axes of {len(slews)} slews and {len(loads)} loads: no diagonal")
+    return list(zip(slews, loads))
+
+
+def cause(timing_type, timing_sense, out_rising):
+    """The related pin's edge (True = rising) that an arc names as the cause of an output edge."""
+    if timing_type == "rising_edge":
+        return True
+    if timing_type == "falling_edge":
+        return False
+    if timing_type in ("combinational", "combinational_rise", "combinational_fall"):
+        if timing_sense == "positive_unate":
+            return out_rising
+        if timing_sense == "negative_unate":
+            return not out_rising
+    raise XrefError(f"arc of timing_type {timing_type!r} / timing_sense {timing_sense!r}: no single cause edge")
+
+
+# ---------------------------------------------------------------------------------------------- bench
+def _ports(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == cell:
+            return w[2:]
+    raise XrefError(f"{netlist}: no .subckt {cell}")
+
+
+def _pex(cell):
+    p = REPO / "build" / cell / "pex" / f"{cell}.pex.spice"
+    if not p.is_file():
+        raise XrefError(f"{p} missing: run `make pex` first")
+    return p
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+
+
+def _clock(vdd, slew, period, cycles, t0):
+    """An ideal clock: rises (50 %) at t0 + k period, falls half a period later; linear edges of 20-80 %
+    `slew` (full swing slew / 0.6)."""
+    h = slew / 0.6 / 2
+    pts = [(0, 0)]
+    for k in range(cycles):
+        tr = t0 + k * period
+        pts += [(tr - h, 0), (tr + h, vdd), (tr + period / 2 - h, vdd), (tr + period / 2 + h, 0)]
+    return pts
+
+
+def _toggle(vdd, period, cycles, t0):
+    """1, 0, 1, ... per cycle, each value set 0.75 period after the clock rise of the cycle before."""
+    h = DATA_SLEW_NS / 0.6 / 2
+    lv, pts = 1, [(0, vdd)]
+    for k in range(cycles):
+        t = t0 + k * period + 0.75 * period
+        pts += [(t - h, lv * vdd), (t + h, (1 - lv) * vdd)]
+        lv = 1 - lv
+    return pts
+
+
+def deck(cell, corner, points):
+    """One ngspice deck: a copy of the cell (and of the generator for a phased cell) per point."""
+    how = CELLS[cell]
+    mos, vdd, temp = C.corner(corner)
+    ports = _ports(_pex(cell), cell)
+    P, n = how["period"], how["cycles"]
+    t0 = 0.5 if how["kind"] == "clock" else 1.0
+    lines = [f"* {cell} {corner}: Liberty arcs on a bench of cedar.views.libxref",
+             f".lib cornerMOSlv.lib {mos}", f".include {_pex(cell)}"]
+    if how["kind"] == "phased":
+        lines.append(f".include {_pex(GEN)}")
+        if tuple(_ports(_pex(GEN), GEN)) != GEN_PORTS + ("VDD", "VSS"):
+            raise XrefError(f"{GEN} ports {_ports(_pex(GEN), GEN)}, this bench connects {GEN_PORTS}")
+    lines += [f".temp {temp}", ".option method=gear", f"VDD vdd 0 {vdd}"]
+    probes = []
+    for k, (slew, load) in enumerate(points):
+        nets = {}
+        for p in ports:
+            nets[p] = {"VDD": "vdd", "VSS": "0"}.get(p, f"{p.lower()}_{k}")
+        if how["kind"] == "clock":
+            lines.append(f"VCLK_{k} {nets['CLK']} 0 PWL({_pwl(_clock(vdd, slew, P, n, t0))})")
+        else:
+            lines.append(f"VCLK_{k} gclk_{k} 0 PWL({_pwl(_clock(vdd, GEN_CLK_SLEW_NS, P, n, t0))})")
+            g = {q: f"g{q.lower()}_{k}" for q in GEN_PORTS}
+            g["CLK"] = f"gclk_{k}"
+            lines.append(f"XG_{k} {' '.join(g[q] for q in GEN_PORTS)} vdd 0 {GEN}")
+            lines += [f"CG{q}_{k} {g[q]} 0 {GEN_EXTRA_PF}p" for q in GEN_PORTS[1:]]
+            for p in ports:
+                if p in PHASE_OF:
+                    nets[p] = g[PHASE_OF[p]]
+        for p in how.get("toggle", []):
+            lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(_toggle(vdd, P, n, t0))})")
+        for p, q in how.get("invert", {}).items():
+            inv = [(t, vdd - v) for t, v in _toggle(vdd, P, n, t0)]
+            lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(inv)})")
+        for p, v in how.get("hold", {}).items():
+            lines.append(f"V{p}_{k} {nets[p]} 0 {v * vdd}")
+        lines.append(f"X_{k} {' '.join(nets[p] for p in ports)} {cell}")
+        outs = outputs(cell)
+        lines += [f"CL{p}_{k} {nets[p]} 0 {load}p" for p in outs]
+        probes += [nets[p] for p in ports if p not in ("VDD", "VSS")]
+    tstop = t0 + n * P
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran {MAX_STEP_PS[how['kind']]:g}p {tstop}n 0 {MAX_STEP_PS[how['kind']]:g}p",
+              "wrdata xref.dat " + " ".join(f"v({x})" for x in probes), "quit", ".endc", ".end", ""]
+    return "\n".join(lines), t0
+
+
+def outputs(cell):
+    """The cell's output pins: the pins that carry a table in its committed Liberty file."""
+    keys = tables(LIB_DIR / f"{cell}_tt.lib")
+    return sorted({k[0] for k in keys})
+
+
+def _cross(t, v, level, rising):
+    """Times where v crosses level in the given direction (linear between samples)."""
+    a, b = v[:-1], v[1:]
+    i = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    return t[i] + (level - a[i]) * (t[i + 1] - t[i]) / (b[i] - a[i])
+
+
+def measure(cell, corner, points, workdir, arcs):
+    """Run the bench and time every arc of `arcs` ({(pin, related, type, sense)}) at each point:
+    {point: {(pin, related, type, sense, entry): [values ns]}}."""
+    how = CELLS[cell]
+    text, t0 = deck(cell, corner, points)
+    _, vdd, _ = C.corner(corner)
+    ngspice.run(text, workdir, f"xref {cell} {corner}", log=lambda *_: None)
+    raw = np.loadtxt(Path(workdir) / "xref.dat", skiprows=1)
+    head = (Path(workdir) / "xref.dat").read_text().split("\n", 1)[0].split()
+    col = {h: raw[:, i] for i, h in enumerate(head)}
+    t = col["time"] * 1e9
+    t_from = t0 + how["skip"] * how["period"] - 0.25 * how["period"]
+    ports = [p for p in _ports(_pex(cell), cell) if p not in ("VDD", "VSS")]
+    got = {}
+    for k, pt in enumerate(points):
+        net = {}
+        for p in ports:
+            net[p] = f"v({p.lower()}_{k})"
+            if how["kind"] == "phased" and p in PHASE_OF:
+                net[p] = f"v(g{PHASE_OF[p].lower()}_{k})"
+        res = got.setdefault(pt, {})
+        for pin in sorted({a[0] for a in arcs}):
+            vq = col[net[pin]]
+            # every edge that an arc names as a cause of this output: an output edge's window ends at the next
+            every = np.sort(np.concatenate([_cross(t, col[net[a[1]]], vdd / 2, cause(a[2], a[3], r))
+                                            for a in arcs if a[0] == pin for r in (True, False) if _names(a[2], r)]))
+            for out_rising in (True, False):
+                mine = [a for a in arcs if a[0] == pin and _names(a[2], out_rising)]
+                if not mine:
+                    continue
+                causes = sorted((tc, a) for a in mine
+                                for tc in _cross(t, col[net[a[1]]], vdd / 2, cause(a[2], a[3], out_rising)))
+                ed = "rise" if out_rising else "fall"
+                near = _cross(t, vq, (0.2 if out_rising else 0.8) * vdd, out_rising)
+                far = _cross(t, vq, (0.8 if out_rising else 0.2) * vdd, out_rising)
+                for tq in _cross(t, vq, vdd / 2, out_rising):
+                    before = [c for c in causes if c[0] < tq]
+                    if tq < t_from or not before:
+                        continue
+                    tc, a = before[-1]
+                    later = every[every > tq]
+                    t_end = later[0] if len(later) else t[-1]
+                    res.setdefault(a + (f"cell_{ed}",), []).append(tq - tc)
+                    # 20-80 % of a full swing: the edge leaves one rail (beyond 10 %) after its cause and
+                    # reaches the other (beyond 90 %) before the next cause; a partial swing (a CRTDPL rail
+                    # to or from its equalised level) has no 20-80 % time of its own and is not timed
+                    n0, n1 = near[(near >= tc) & (near <= tq)], far[(far >= tq) & (far < t_end)]
+                    w0, w1 = (t >= tc) & (t <= tq), (t >= tq) & (t < t_end)
+                    if out_rising:
+                        full = vq[w0].min() < 0.1 * vdd and vq[w1].max() > 0.9 * vdd
+                    else:
+                        full = vq[w0].max() > 0.9 * vdd and vq[w1].min() < 0.1 * vdd
+                    if full and len(n0) and len(n1):
+                        res.setdefault(a + (f"{ed}_transition",), []).append(n1[0] - n0[-1])
+                    else:
+                        res.setdefault(a + (f"{ed}_transition",), [])
+    return got
+
+
+def _names(timing_type, out_rising):
+    """Whether an arc of this timing_type can time an output edge of this direction."""
+    return not ((timing_type == "combinational_rise" and not out_rising) or
+                (timing_type == "combinational_fall" and out_rising))
+
+
+def reference(cell, corner, workdir, lib=None):
+    """Measure every arc of the committed Liberty (or `lib`) at each table's diagonal points:
+    {"cell", "corner", "points": [[slew, load], ...], "values": [[pin, related, type, sense, entry,
+    slew, load, mean ns, n], ...]}."""
+    if cell not in CELLS:
+        raise XrefError(f"no bench for {cell!r} here: known {', '.join(CELLS)}")
+    C.corner(corner)                        # an unknown corner is an error naming the known ones
+    tabs = tables(lib or LIB_DIR / f"{cell}_{corner}.lib")
+    points = sorted({p for g in tabs.values() for p in diagonal(g)}, key=lambda p: (p[1], p[0] or 0))
+    arcs = sorted({k[:4] for k in tabs})
+    got = measure(cell, corner, points, workdir, arcs)
+    values = []
+    for pt, res in got.items():
+        for key, vs in sorted(res.items()):
+            # None: every such edge was a partial swing (not through both 20 % and 80 % within its window)
+            values.append(list(key) + [pt[0], pt[1], float(np.mean(vs)) if vs else None, len(vs)])
+    return dict(cell=cell, corner=corner, points=[list(p) for p in points], values=values)
+
+
+def check(lib_path, ref, tol=None):
+    """Problems of a Liberty file against a reference (from `reference`): every table of the file at each
+    of its diagonal points within `tol` (the specification's) of the bench; an entry the bench has no
+    value for is a problem."""
+    tol = spec.value("liberty_xref_tol") if tol is None else tol
+    if not ref or not ref.get("values"):
+        raise XrefError("reference holds no value")
+    have = {(tuple(v[:5]), v[5], v[6]): v[7] for v in ref["values"]}
+    problems = []
+    for key, grid in tables(lib_path).items():
+        for pt in diagonal(grid):
+            k = (key, pt[0], pt[1])
+            r = have.get(k)
+            if r is None:
+                problems.append(f"{'/'.join(key[:2])} {key[2]} {key[4]} at {pt}: "
+                                + ("not compared: on the bench every such edge is a partial swing (not through "
+                                   "both 20 % and 80 % between its cause and the next)" if k in have
+                                   else "no bench value (the bench saw no such edge)"))
+                continue
+            v = grid[pt]
+            if not r > 0 or abs(v / r - 1) > tol:
+                problems.append(f"{'/'.join(key[:2])} {key[2]} {key[4]} at {pt}: Liberty {v:.5g} ns, "
+                                f"bench {r:.5g} ns ({(v / r - 1) * 100:+.1f} %)")
+    return problems
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("corner", nargs="?")
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--check", type=Path, help="a Liberty file to compare with --ref")
+    ap.add_argument("--ref", type=Path)
+    a = ap.parse_args(argv)
+    if a.check:
+        if not a.ref:
+            ap.error("--check needs --ref")
+        probs = check(a.check, json.loads(a.ref.read_text()))
+        for p in probs:
+            print(f"{a.check.name}: {p}")
+        print(f"{a.check.name}: {len(probs)} problem(s)")
+        return 1 if probs else 0
+    if not (a.cell and a.corner and a.out):
+        ap.error("CELL CORNER --out FILE")
+    C.corner(a.corner)
+    t = time.time()
+    ref = reference(a.cell, a.corner, a.out.with_suffix(""))
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = a.out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(ref, indent=1) + "\n")
+    tmp.replace(a.out)
+    print(f"[xref] {a.cell} {a.corner}: {len(ref['values'])} values at {len(ref['points'])} points "
+          f"({time.time() - t:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

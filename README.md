@@ -24,7 +24,7 @@ library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `relea
 while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
-CI: `.ci/run` (`make -j venv cells pex`, `make -j char block libregen`, then `make test`).
+CI: `.ci/run` (`make -j venv cells pex`, `make -j libregen libxref char block`, then `make test`).
 
 ## Tools found on this machine
 
@@ -292,7 +292,22 @@ damaged copies, on the shortest run that shows the damage.  The regenerated Libe
 file byte for byte; every setup / hold and every CLK limit are re-run at the committed value
 (must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`); one arc per cell and corner as the regeneration measured it
 (`build/lib/regen/<cell>_<corner>/measured.json`, before the writer formats it) must lie within 10 %
-of the committed table value.  `tests/test_reports.py` regenerates `reports/study.md`,
+of the committed table value.  These two compare the recipe with itself: a fault in the recipe (a rising Q
+filed under the falling arc) is regenerated the same and passes them.  So every delay and transition table
+of every file (cell_rise, cell_fall, rise_transition, fall_transition of each arc, at each point of its
+diagonal) is also compared with a bench that shares no code with the recipes, their reader or writer
+(`cedar/views/libxref.py`, `make libxref`, one make job per file beside the regeneration: its own Liberty
+parser; an ideal PWL clock of the table's slew, or for the dual-rail cells the extracted generator, and an
+ideal capacitor of the table's load on every output; each output edge timed 50 % -> 50 % from the latest edge
+that one of the file's arcs names as its cause, transitions 20-80 % of edges that run rail to rail): within
+5 % (`docs/spec.md` `liberty_xref_tol`; measured agreement 1.9 % at worst, cedar_clkgen3 tt DIS
+rise_transition, 18 Dec 2026) in `tests/test_liberty_xref.py`, which also runs the case
+`tests/cases/c-liberty-swapped-edge` (both files with rise and fall exchanged fail, the committed ones pass)
+and rejects copies of every file with its rise / fall tables exchanged or one kind of table doubled or
+halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
+level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own (pin
+capacitance, min_pulse_width, most setup / hold tables, internal power per edge, most leakage): two rows of
+`reports/unmet.md`.  `tests/test_reports.py` regenerates `reports/study.md`,
 `reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
 one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each
@@ -320,7 +335,8 @@ cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div
 cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (the recipe table and CLI),
                       liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
                       libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules),
-                      libpower (the energy a power tool computes from a file)
+                      libpower (the energy a power tool computes from a file), libxref (the delay and
+                      transition tables against a bench of its own, sharing no code with the recipes)
 docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)
