@@ -46,6 +46,19 @@ def unmet_partial_cells():
     return set(re.findall(r"cedar_\w+?(?=[ ,;:)]|_tt|_ss)", rows[0])), rows[0]
 
 
+def unmet_out_of_bound():
+    """{file stem: {(pin, entry)}}: the entries the reports/unmet.md row of the independent bench lists as out
+    of its bound (a listed miss: each must still be out of bound, and nothing else may be)."""
+    rows = [r for r in (REPO / "reports" / "unmet.md").read_text().splitlines()
+            if r.startswith("|") and "independent bench" in r and "out of the bound" in r]
+    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows of entries out of the independent bench's bound"
+    out = {}
+    listed = rows[0].split("out of the bound:", 1)[1].split(". ", 1)[0]
+    for stem, pin, entry in re.findall(r"(cedar_\w+?_(?:tt|ss)) (\w+) (\w+_capacitance|cell_\w+|\w+_transition)", listed):
+        out.setdefault(stem, set()).add((pin, entry))
+    return out
+
+
 def cell_corner(path):
     cell, corner = path.stem.rsplit("_", 1)
     return cell, corner
@@ -64,7 +77,10 @@ def test_committed_file_agrees_with_the_bench(path, tmp_path):
     probs = X.check(path, ref)
     partial, row = unmet_partial_cells()
     compared = [p for p in probs if NOT_COMPARED not in p]
-    assert not compared, f"{path.name} against the bench:\n" + "\n".join(compared)
+    listed = unmet_out_of_bound().get(path.stem, set())
+    found = {tuple(p.split(":")[0].split()) for p in compared}
+    assert found == listed, (f"{path.name} against the bench (listed in reports/unmet.md: {sorted(listed)}):\n"
+                             + "\n".join(compared))
     skipped = [p for p in probs if NOT_COMPARED in p]
     if cell in partial:
         assert skipped and all("transition" in p for p in skipped), skipped
@@ -81,7 +97,7 @@ def test_committed_file_agrees_with_the_bench(path, tmp_path):
         bad = tmp_path / f"{a}_swapped.lib"
         bad.write_text(text.replace(f"{a} (", "@@ (").replace(f"{b} (", f"{a} (").replace("@@ (", f"{b} ("))
         assert bad.read_text() != text
-        assert [p for p in X.check(bad, ref) if NOT_COMPARED not in p], f"{path.name}: {a} <-> {b} not caught"
+        assert new_problems(X.check(bad, ref), compared), f"{path.name}: {a} <-> {b} not caught"
     for kind in X.ENTRIES:
         if len([p for p in skipped if f" {kind} " in p]) == \
                 sum(len(X.diagonal(g)) for k, g in X.tables(path).items() if k[4] == kind):
@@ -89,9 +105,33 @@ def test_committed_file_agrees_with_the_bench(path, tmp_path):
         for f in (2.0, 0.5):
             bad = tmp_path / f"{kind}_{f}.lib"
             bad.write_text(scale_tables(text, kind, f))
-            got = [p for p in X.check(bad, ref) if NOT_COMPARED not in p]
+            got = new_problems(X.check(bad, ref), compared)
             assert got, f"{path.name}: {kind} x {f} not caught"
             assert all(kind in p for p in got), got
+
+
+    # every input pin's capacitance (capacitance, rise_ and fall_) doubled or halved, one pin at a time
+    for pin in sorted({k[0] for k in X.pin_capacitances(path)}):
+        for f in (2.0, 0.5):
+            bad = tmp_path / f"{pin}_cap_{f}.lib"
+            bad.write_text(scale_pin_caps(text, pin, f))
+            got = new_problems(X.check(bad, ref), compared)
+            assert [p for p in got if p.startswith(f"{pin} ") and "capacitance" in p], f"{path.name}: {pin} caps x {f}"
+            assert all(p.startswith(f"{pin} ") for p in got), got
+
+
+def new_problems(got, before):
+    """Problems of a damaged copy that the committed file does not have (its listed misses aside)."""
+    return [p for p in got if NOT_COMPARED not in p and p.split(":")[0] not in {q.split(":")[0] for q in before}]
+
+
+def scale_pin_caps(text, pin, factor):
+    """The capacitance, rise_capacitance and fall_capacitance of input `pin` multiplied by factor."""
+    m = re.search(rf"\n    pin \({pin}\) \{{.*?\n    \}}", text, flags=re.S)
+    body = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([-+0-9.eE]+)",
+                  lambda q: f"{q.group(1)}{float(q.group(2)) * factor:.6g}", m.group(0))
+    assert body != m.group(0)
+    return text[:m.start()] + body + text[m.end():]
 
 
 def scale_tables(text, kind, factor):
@@ -134,15 +174,15 @@ def test_case_reference_rows_are_the_benchs():
 
 # ---------------------------------------------------------------------------- the gate on drawn numbers
 def own_reference(path):
-    """A reference equal to the file's own tables (the bench agreeing exactly)."""
-    vals = []
+    """A reference equal to the file's own tables and pin capacitances (the bench agreeing exactly)."""
+    vals = [list(k) + [None, None, v, 1] for k, v in X.pin_capacitances(path).items() if k[4] != "capacitance"]
     for key, grid in X.tables(path).items():
         for pt in X.diagonal(grid):
             vals.append(list(key) + [pt[0], pt[1], grid[pt], 1])
     return dict(values=vals)
 
 
-@pytest.mark.parametrize("kind", X.ENTRIES)
+@pytest.mark.parametrize("kind", X.ENTRIES + ("rise_capacitance", "fall_capacitance"))
 def test_gate_just_inside_and_just_past_on_each_side(kind):
     path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
     base = own_reference(path)
@@ -156,19 +196,20 @@ def test_gate_just_inside_and_just_past_on_each_side(kind):
             got = X.check(path, ref)
             assert len(got) == (1 if fails else 0), (kind, i, ratio, got)
             if fails:
-                assert kind in got[0] and f"{base['values'][i][5]}" in got[0]
+                assert kind in got[0] and f"{base['values'][i][5]}" in got[0] or base['values'][i][5] is None
 
 
 def test_a_missing_bench_value_is_a_problem_and_an_empty_reference_an_error():
     path = REPO / "views" / "lib" / "cedar_sabl_div2_ss.lib"
     ref = own_reference(path)
-    for i in (0, len(ref["values"]) - 1):
+    tab = [i for i, v in enumerate(ref["values"]) if v[4] in X.ENTRIES]
+    for i in (tab[0], tab[-1]):
         r = copy.deepcopy(ref)
         del r["values"][i]
         got = X.check(path, r)
         assert len(got) == 1 and "no bench value" in got[0], got
     r = copy.deepcopy(ref)
-    r["values"][0][7] = None                               # the bench timed no full swing there
+    r["values"][tab[0]][7] = None                               # the bench timed no full swing there
     got = X.check(path, r)
     assert len(got) == 1 and NOT_COMPARED in got[0]
     for bad in ({}, {"values": []}, None):

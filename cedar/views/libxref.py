@@ -1,4 +1,4 @@
-"""Liberty delay and transition tables against a bench of their own.
+"""Liberty delay and transition tables and pin capacitances against a bench of their own.
 
 The Liberty recipes (cedar.views.liberty_div2, liberty_tspc, liberty_dualrail, their bench libbench) and the
 Liberty reader / writer (libfile) are not used here, so that a fault in them (an arc filed under the other
@@ -11,11 +11,14 @@ edge, a table read across, a unit off by a factor) cannot agree with itself:
   output, the data inputs as stated per cell (CELLS);
 - every output edge after the settling cycles is timed 50 % -> 50 % from the latest edge that one of the
   file's arcs names as a cause of that output direction (related pin and its edge from timing_type /
-  timing_sense), transition 20-80 % around it; the mean per arc is the reference.
+  timing_sense), transition 20-80 % around it; the mean per arc is the reference;
+- each input pin's capacitance is the charge its source (or a 0 V monitor between generator and phase pin)
+  delivers over each edge's window, over VDD, with the windows the Liberty headers state (_pin_caps); the
+  file's `capacitance` is compared with the mean of the bench's rise and fall.
 
 Each table is compared at its diagonal (index_1[i], index_2[i]) (1 x 3 tables over the load: each load):
 cell_rise, cell_fall, rise_transition and fall_transition within docs/spec.md `liberty_xref_tol` of the
-reference.  An arc, table or point the bench did not see, a missing reference or an unreadable file is a
+reference; so are the pin capacitances.  An arc, table or point the bench did not see, a missing reference or an unreadable file is a
 problem, never a pass.
 
     python -m cedar.views.libxref CELL CORNER --out build/lib/xref/CELL_CORNER.json   (make libxref)
@@ -50,12 +53,12 @@ CELLS = {
     "cedar_sabl_div2": dict(kind="clock", period=2.0, cycles=8, skip=2),
     "cedar_tspc_dff": dict(kind="clock", period=2.0, cycles=8, skip=2, toggle=["D"]),
     "cedar_tspc_div16": dict(kind="clock", period=2.0, cycles=28, skip=4),
-    "cedar_presc23": dict(kind="clock", period=2.0, cycles=10, skip=3, hold={"MC": 1}),
-    "cedar_clkgen3": dict(kind="clock", period=10.0, cycles=3, skip=1),
-    "cedar_tdpl_inv": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["A"], invert={"A_B": "A"}),
-    "cedar_crtdpl_inv": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["A"], invert={"A_B": "A"}),
-    "cedar_tdpl_dff": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["D"]),
-    "cedar_crtdpl_dff": dict(kind="phased", period=10.0, cycles=3, skip=1, toggle=["D"]),
+    "cedar_presc23": dict(kind="clock", period=2.0, cycles=10, skip=3, hold={"MC": 1}, cap_toggle=["MC"]),
+    "cedar_clkgen3": dict(kind="clock", period=10.0, cycles=3, skip=1, clock_cap="mid"),
+    "cedar_tdpl_inv": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["A"], invert={"A_B": "A"}),
+    "cedar_crtdpl_inv": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["A"], invert={"A_B": "A"}),
+    "cedar_tdpl_dff": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["D"]),
+    "cedar_crtdpl_dff": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["D"]),
     "cedar_tdpl_div2": dict(kind="phased", period=10.0, cycles=3, skip=1),
     "cedar_crtdpl_div2": dict(kind="phased", period=10.0, cycles=3, skip=1),
 }
@@ -268,13 +271,17 @@ def deck(cell, corner, points):
         if tuple(_ports(_pex(GEN), GEN)) != GEN_PORTS + ("VDD", "VSS"):
             raise XrefError(f"{GEN} ports {_ports(_pex(GEN), GEN)}, this bench connects {GEN_PORTS}")
     lines += [f".temp {temp}", ".option method=gear", f"VDD vdd 0 {vdd}"]
-    probes = []
-    for k, (slew, load) in enumerate(points):
-        nets = {}
-        for p in ports:
-            nets[p] = {"VDD": "vdd", "VSS": "0"}.get(p, f"{p.lower()}_{k}")
+    probes, currents = [], {}
+    # one copy per point; a cell with `cap_toggle` gets one more at the first point with those inputs
+    # toggled instead of held (their capacitance needs edges; its outputs are not timed)
+    benches = list(enumerate(points)) + ([(len(points), points[0])] if how.get("cap_toggle") else [])
+    for k, (slew, load) in benches:
+        cap_copy = k == len(points)
+        nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, f"{p.lower()}_{k}") for p in ports}
+        src = {}                  # input pin -> the 0 V or signal source whose current is the pin's
         if how["kind"] == "clock":
             lines.append(f"VCLK_{k} {nets['CLK']} 0 PWL({_pwl(_clock(vdd, slew, P, n, t0))})")
+            src["CLK"] = f"vclk_{k}"
         else:
             lines.append(f"VCLK_{k} gclk_{k} 0 PWL({_pwl(_clock(vdd, GEN_CLK_SLEW_NS, P, n, t0))})")
             g = {q: f"g{q.lower()}_{k}" for q in GEN_PORTS}
@@ -283,23 +290,31 @@ def deck(cell, corner, points):
             lines += [f"CG{q}_{k} {g[q]} 0 {GEN_EXTRA_PF}p" for q in GEN_PORTS[1:]]
             for p in ports:
                 if p in PHASE_OF:
-                    nets[p] = g[PHASE_OF[p]]
-        for p in how.get("toggle", []):
+                    lines.append(f"VM{p}_{k} {g[PHASE_OF[p]]} {nets[p]} 0")
+                    src[p] = f"vm{p.lower()}_{k}"
+        toggled = how.get("toggle", []) + (how.get("cap_toggle", []) if cap_copy else [])
+        for p in toggled:
             lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(_toggle(vdd, P, n, t0))})")
+            src[p] = f"v{p.lower()}_{k}"
         for p, q in how.get("invert", {}).items():
             inv = [(t, vdd - v) for t, v in _toggle(vdd, P, n, t0)]
             lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(inv)})")
+            src[p] = f"v{p.lower()}_{k}"
         for p, v in how.get("hold", {}).items():
-            lines.append(f"V{p}_{k} {nets[p]} 0 {v * vdd}")
+            if p not in toggled:
+                lines.append(f"V{p}_{k} {nets[p]} 0 {v * vdd}")
         lines.append(f"X_{k} {' '.join(nets[p] for p in ports)} {cell}")
-        outs = outputs(cell)
-        lines += [f"CL{p}_{k} {nets[p]} 0 {load}p" for p in outs]
+        lines += [f"CL{p}_{k} {nets[p]} 0 {load}p" for p in outputs(cell)]
         probes += [nets[p] for p in ports if p not in ("VDD", "VSS")]
+        for p in sorted(src):
+            if (k == 0 and p not in how.get("cap_toggle", [])) or (cap_copy and p in how.get("cap_toggle", [])):
+                currents[f"i({src[p]})"] = (p, k)
     tstop = t0 + n * P
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran {MAX_STEP_PS[how['kind']]:g}p {tstop}n 0 {MAX_STEP_PS[how['kind']]:g}p",
-              "wrdata xref.dat " + " ".join(f"v({x})" for x in probes), "quit", ".endc", ".end", ""]
-    return "\n".join(lines), t0
+              "wrdata xref.dat " + " ".join([f"v({x})" for x in probes] + list(currents)),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), t0, currents
 
 
 def outputs(cell):
@@ -319,7 +334,7 @@ def measure(cell, corner, points, workdir, arcs):
     """Run the bench and time every arc of `arcs` ({(pin, related, type, sense)}) at each point:
     {point: {(pin, related, type, sense, entry): [values ns]}}."""
     how = CELLS[cell]
-    text, t0 = deck(cell, corner, points)
+    text, t0, currents = deck(cell, corner, points)
     _, vdd, _ = C.corner(corner)
     ngspice.run(text, workdir, f"xref {cell} {corner}", log=lambda *_: None)
     raw = np.loadtxt(Path(workdir) / "xref.dat", skiprows=1)
@@ -330,11 +345,7 @@ def measure(cell, corner, points, workdir, arcs):
     ports = [p for p in _ports(_pex(cell), cell) if p not in ("VDD", "VSS")]
     got = {}
     for k, pt in enumerate(points):
-        net = {}
-        for p in ports:
-            net[p] = f"v({p.lower()}_{k})"
-            if how["kind"] == "phased" and p in PHASE_OF:
-                net[p] = f"v(g{PHASE_OF[p].lower()}_{k})"
+        net = {p: f"v({p.lower()}_{k})" for p in ports}
         res = got.setdefault(pt, {})
         for pin in sorted({a[0] for a in arcs}):
             vq = col[net[pin]]
@@ -371,7 +382,48 @@ def measure(cell, corner, points, workdir, arcs):
                         res.setdefault(a + (f"{ed}_transition",), []).append(n1[0] - n0[-1])
                     else:
                         res.setdefault(a + (f"{ed}_transition",), [])
-    return got
+    caps = {}
+    for h, (pin, k) in currents.items():
+        if h not in col:
+            raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
+        if how["kind"] == "phased":
+            rule, full, sign = "mid", DATA_SLEW_NS / 0.6, (1 if pin in PHASE_OF else -1)
+        elif pin == "CLK":
+            rule, full, sign = how.get("clock_cap", "half"), points[0][0] / 0.6, -1
+        else:
+            rule, full, sign = "data", DATA_SLEW_NS / 0.6, -1
+        caps.update(_pin_caps(t, col[f"v({pin.lower()}_{k})"], col[h], vdd, t0 + 0.5 * how["period"], pin,
+                              rule, how["period"], full, sign))
+    return got, caps
+
+
+def _pin_caps(t, v, i, vdd, t_from, pin, rule, P, full, sign):
+    """{(pin, 'rise_capacitance' | 'fall_capacitance'): [pF]}: the charge into the pin over an edge's window,
+    over VDD, for each edge after t_from whose window lies inside the run.  Windows, as the Liberty headers
+    state them per pin: "half" from the start of the edge (its linear ramp of `full` ns) for half a period
+    (a clock of the single-clock cells); "data" from `full` before the 50 % point to 0.2 period after it
+    (a data input of those cells); "mid" between the mid-points to the neighbouring edges (the generator's
+    CLK and every pin of the dual-rail cells).  sign: -1 for a driving source, +1 for a 0 V series monitor."""
+    ups, downs = _cross(t, v, vdd / 2, True), _cross(t, v, vdd / 2, False)
+    edges = sorted([(x, True) for x in ups] + [(x, False) for x in downs])
+    out = {(pin, "rise_capacitance"): [], (pin, "fall_capacitance"): []}
+    for j, (te, rising) in enumerate(edges):
+        if rule == "half":
+            a, b = te - full / 2, te - full / 2 + P / 2
+        elif rule == "data":
+            a, b = te - full, te + 0.2 * P
+        elif rule == "mid":
+            if j == 0 or j == len(edges) - 1:
+                continue
+            a, b = (edges[j - 1][0] + te) / 2, (te + edges[j + 1][0]) / 2
+        else:
+            raise XrefError(f"unknown capacitance window {rule!r}")
+        if te < t_from or b > t[-1]:
+            continue
+        w = (t >= a) & (t <= b)
+        q = sign * np.trapezoid(i[w], t[w]) * 1e-9             # C (t in ns)
+        out[(pin, "rise_capacitance" if rising else "fall_capacitance")].append((q if rising else -q) / vdd * 1e12)
+    return out
 
 
 def _names(timing_type, out_rising):
@@ -390,13 +442,33 @@ def reference(cell, corner, workdir, lib=None):
     tabs = tables(lib or LIB_DIR / f"{cell}_{corner}.lib")
     points = sorted({p for g in tabs.values() for p in diagonal(g)}, key=lambda p: (p[1], p[0] or 0))
     arcs = sorted({k[:4] for k in tabs})
-    got = measure(cell, corner, points, workdir, arcs)
+    got, caps = measure(cell, corner, points, workdir, arcs)
     values = []
+    for (pin, entry), cs in sorted(caps.items()):
+        values.append([pin, "", "", "", entry, None, None, float(np.mean(cs)) if cs else None, len(cs)])
     for pt, res in got.items():
         for key, vs in sorted(res.items()):
             # None: every such edge was a partial swing (not through both 20 % and 80 % within its window)
             values.append(list(key) + [pt[0], pt[1], float(np.mean(vs)) if vs else None, len(vs)])
     return dict(cell=cell, corner=corner, points=[list(p) for p in points], values=values)
+
+
+def pin_capacitances(path):
+    """{(pin, '', '', '', 'capacitance' | 'rise_capacitance' | 'fall_capacitance'): pF} of every input pin."""
+    root = parse(Path(path).read_text())
+    libs = _groups(root, "library")
+    cells = _groups(libs[0], "cell") if libs else []
+    if len(cells) != 1:
+        raise XrefError(f"{path}: no single cell")
+    out = {}
+    for pin in _groups(cells[0], "pin"):
+        if pin["attrs"].get("direction") != "input":
+            continue
+        for entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if entry not in pin["attrs"]:
+                raise XrefError(f"{path}: input {pin['name']} has no {entry}")
+            out[(pin["name"], "", "", "", entry)] = float(pin["attrs"][entry])
+    return out
 
 
 def check(lib_path, ref, tol=None):
@@ -408,6 +480,19 @@ def check(lib_path, ref, tol=None):
         raise XrefError("reference holds no value")
     have = {(tuple(v[:5]), v[5], v[6]): v[7] for v in ref["values"]}
     problems = []
+    for key, v in pin_capacitances(lib_path).items():
+        pin, entry = key[0], key[4]
+        k = (key, None, None)
+        if entry == "capacitance":
+            r, r2 = have.get(((pin, "", "", "", "rise_capacitance"), None, None)), \
+                have.get(((pin, "", "", "", "fall_capacitance"), None, None))
+            r = (r + r2) / 2 if r is not None and r2 is not None else None
+        else:
+            r = have.get(k)
+        if r is None:
+            problems.append(f"{pin} {entry}: no bench value (the bench gave the pin no edge)")
+        elif not r > 0 or abs(v / r - 1) > tol:
+            problems.append(f"{pin} {entry}: Liberty {v:.5g} pF, bench {r:.5g} pF ({(v / r - 1) * 100:+.1f} %)")
     for key, grid in tables(lib_path).items():
         for pt in diagonal(grid):
             k = (key, pt[0], pt[1])

@@ -299,14 +299,17 @@ diagonal) is also compared with a bench that shares no code with the recipes, th
 (`cedar/views/libxref.py`, `make libxref`, one make job per file beside the regeneration: its own Liberty
 parser; an ideal PWL clock of the table's slew, or for the dual-rail cells the extracted generator, and an
 ideal capacitor of the table's load on every output; each output edge timed 50 % -> 50 % from the latest edge
-that one of the file's arcs names as its cause, transitions 20-80 % of edges that run rail to rail): within
-5 % (`docs/spec.md` `liberty_xref_tol`; measured agreement 1.9 % at worst, cedar_clkgen3 tt DIS
-rise_transition, 18 Dec 2026) in `tests/test_liberty_xref.py`, which also runs the case
+that one of the file's arcs names as its cause, transitions 20-80 % of edges that run rail to rail; every
+input pin's capacitance, rise_capacitance and fall_capacitance from the charge its source delivers over the
+windows the headers state): within 5 % (`docs/spec.md` `liberty_xref_tol`; measured 18 Dec 2026 on this
+branch: delays and transitions 1.9 % apart at worst, cedar_clkgen3 tt DIS rise_transition; every pin's
+capacitance within 2.9 %, its rise / fall split up to 5.0 %, cedar_crtdpl_dff ss DIS_B rise_capacitance just
+past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, which also runs the case
 `tests/cases/c-liberty-swapped-edge` (both files with rise and fall exchanged fail, the committed ones pass)
-and rejects copies of every file with its rise / fall tables exchanged or one kind of table doubled or
-halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
-level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own (pin
-capacitance, min_pulse_width, most setup / hold tables, internal power per edge, most leakage): two rows of
+and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
+halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
+level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
+(min_pulse_width, most setup / hold tables, internal power per edge, most leakage): rows of
 `reports/unmet.md`.  `tests/test_reports.py` regenerates `reports/study.md`,
 `reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
@@ -336,7 +339,7 @@ cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (t
                       liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
                       libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules),
                       libpower (the energy a power tool computes from a file), libxref (the delay and
-                      transition tables against a bench of its own, sharing no code with the recipes)
+                      transition tables and pin capacitances against a bench of its own, sharing no code with the recipes)
 docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)

@@ -94,11 +94,12 @@ with the CLK->Q of the tables: the bound keeps that delay within this fraction a
 ## Liberty tables against an independent bench
 
 Every delay and transition table of every Liberty file (cell_rise, cell_fall, rise_transition,
-fall_transition of each arc) agrees, at each point of its diagonal, with a bench that shares no code with the
+fall_transition of each arc) agrees, at each point of its diagonal, and every input pin's capacitance,
+rise_capacitance and fall_capacitance agrees, with a bench that shares no code with the
 Liberty recipes, reader or writer (`cedar.views.libxref`: its own parser, stimulus and measurement, each
 output edge timed from the latest edge an arc of the file names as its cause).  The bound is tight enough
 that an arc filed under the other edge, a factor of 2 or a transition taken for a delay fails.
 
 | id | requirement | value | unit | side | checked by |
 |---|---|---|---|---|---|
-| liberty_xref_tol | a delay / transition table entry against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
+| liberty_xref_tol | a delay / transition table entry or a pin capacitance against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
