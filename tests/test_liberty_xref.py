@@ -38,22 +38,25 @@ def ref_of(cell, corner):
     return json.loads(p.read_text())
 
 
+def unmet_row(words):
+    """The one row of reports/unmet.md about the independent bench that holds `words`."""
+    rows = [r for r in (REPO / "reports" / "unmet.md").read_text().splitlines()
+            if r.startswith("|") and "independent bench" in r and words in r]
+    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows of the independent bench with {words!r}"
+    return rows[0]
+
+
 def unmet_partial_cells():
     """Cells the reports/unmet.md row of the independent bench names for partial swings."""
-    rows = [r for r in (REPO / "reports" / "unmet.md").read_text().splitlines()
-            if r.startswith("|") and "independent bench" in r and "partial swing" in r]
-    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows of the independent bench's partial swings"
-    return set(re.findall(r"cedar_\w+?(?=[ ,;:)]|_tt|_ss)", rows[0])), rows[0]
+    row = unmet_row("partial swing")
+    return set(re.findall(r"cedar_\w+?(?=[ ,;:)]|_tt|_ss)", row)), row
 
 
 def unmet_out_of_bound():
     """{file stem: {(pin, entry)}}: the entries the reports/unmet.md row of the independent bench lists as out
     of its bound (a listed miss: each must still be out of bound, and nothing else may be)."""
-    rows = [r for r in (REPO / "reports" / "unmet.md").read_text().splitlines()
-            if r.startswith("|") and "independent bench" in r and "out of the bound" in r]
-    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows of entries out of the independent bench's bound"
     out = {}
-    listed = rows[0].split("out of the bound:", 1)[1].split(". ", 1)[0]
+    listed = unmet_row("out of the bound").split("out of the bound:", 1)[1].split(". ", 1)[0]
     for stem, pin, entry in re.findall(r"(cedar_\w+?_(?:tt|ss)) (\w+) (\w+_capacitance|cell_\w+|\w+_transition)", listed):
         out.setdefault(stem, set()).add((pin, entry))
     return out
@@ -136,15 +139,14 @@ def scale_pin_caps(text, pin, factor):
 
 def scale_tables(text, kind, factor):
     """Every values(...) of the `kind` tables multiplied by factor."""
-    out, pos = [], 0
-    for m in re.finditer(rf"\b{kind}\s*\([^)]*\)\s*\{{(.*?)\}}", text, flags=re.S):
-        body = m.group(1)
-        new = re.sub(r'"([^"]*)"', lambda q: '"' + ", ".join(f"{float(x) * factor:.6g}" for x in q.group(1).split(","))
-                     + '"' if "values" in body[:body.find(q.group(0))] else q.group(0), body)
-        out.append(text[pos:m.start(1)] + new)
-        pos = m.end(1)
-    assert out, f"no {kind} table"
-    return "".join(out) + text[pos:]
+    def scale(m):
+        head, vals = m.group(1).split("values", 1)
+        vals = re.sub(r'"([^"]*)"', lambda q: '"' + ", ".join(f"{float(x) * factor:.6g}" for x in q.group(1).split(","))
+                      + '"', vals)
+        return f"{kind} ({m.group(0).split('(', 1)[1].split(')', 1)[0]}) {{{head}values{vals}}}"
+    out, n = re.subn(rf"\b{kind}\s*\([^)]*\)\s*\{{(.*?)\}}", scale, text, flags=re.S)
+    assert n, f"no {kind} table"
+    return out
 
 
 @pytest.mark.parametrize("name", sorted(p.name for p in CASE.glob("*.lib")))

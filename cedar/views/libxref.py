@@ -36,7 +36,7 @@ import numpy as np
 
 from cedar import spec
 from cedar.char import config as C
-from cedar.sim import ngspice
+from cedar.sim import netlists, ngspice
 
 REPO = Path(__file__).resolve().parents[2]
 LIB_DIR = REPO / "views" / "lib"
@@ -124,11 +124,9 @@ def _groups(g, kind):
     return [c for c in g["groups"] if c["kind"] == kind]
 
 
-def tables(path):
-    """{(pin, related_pin, timing_type, timing_sense, entry): {(slew ns | None, load pF): value ns}} of
-    every delay / transition table of the file's one cell, in the file's own units checked to be ns, pF."""
-    root = parse(Path(path).read_text())
-    (lib,) = _groups(root, "library") or [None]
+def _library(path):
+    """(library group, its one cell group) of a Liberty file whose units are ns and pF."""
+    (lib,) = _groups(parse(Path(path).read_text()), "library") or [None]
     if lib is None:
         raise XrefError(f"{path}: no library group")
     if lib["attrs"].get("time_unit") != "1ns":
@@ -136,15 +134,22 @@ def tables(path):
     cap = [re.sub(r"\s", "", a).lower() for a in lib["complex"].get("capacitive_load_unit", [])]
     if cap != ["1,pf"]:
         raise XrefError(f"{path}: capacitive_load_unit {cap}, this check reads (1,pf)")
+    cells = _groups(lib, "cell")
+    if len(cells) != 1:
+        raise XrefError(f"{path}: {len(cells)} cells, this check reads one")
+    return lib, cells[0]
+
+
+def tables(path):
+    """{(pin, related_pin, timing_type, timing_sense, entry): {(slew ns | None, load pF): value ns}} of
+    every delay / transition table of the file's one cell, in the file's own units checked to be ns, pF."""
+    lib, cell = _library(path)
     templ = {}
     for t in _groups(lib, "lu_table_template"):
         templ[t["name"]] = [(t["attrs"].get(f"variable_{i}"), _numbers(t["complex"][f"index_{i}"][0]))
                             for i in (1, 2) if f"variable_{i}" in t["attrs"]]
-    cells = _groups(lib, "cell")
-    if len(cells) != 1:
-        raise XrefError(f"{path}: {len(cells)} cells, this check reads one")
     out = {}
-    for pin in _groups(cells[0], "pin"):
+    for pin in _groups(cell, "pin"):
         for tg in _groups(pin, "timing"):
             a = tg["attrs"]
             for entry in ENTRIES:
@@ -225,10 +230,7 @@ def _ports(netlist, cell):
 
 
 def _pex(cell):
-    p = REPO / "build" / cell / "pex" / f"{cell}.pex.spice"
-    if not p.is_file():
-        raise XrefError(f"{p} missing: run `make pex` first")
-    return p
+    return netlists.netlist(cell, "extracted")
 
 
 def _pwl(points):
@@ -262,6 +264,7 @@ def deck(cell, corner, points):
     how = CELLS[cell]
     mos, vdd, temp = C.corner(corner)
     ports = _ports(_pex(cell), cell)
+    outs = outputs(cell)
     P, n = how["period"], how["cycles"]
     t0 = 0.5 if how["kind"] == "clock" else 1.0
     lines = [f"* {cell} {corner}: Liberty arcs on a bench of cedar.views.libxref",
@@ -304,7 +307,7 @@ def deck(cell, corner, points):
             if p not in toggled:
                 lines.append(f"V{p}_{k} {nets[p]} 0 {v * vdd}")
         lines.append(f"X_{k} {' '.join(nets[p] for p in ports)} {cell}")
-        lines += [f"CL{p}_{k} {nets[p]} 0 {load}p" for p in outputs(cell)]
+        lines += [f"CL{p}_{k} {nets[p]} 0 {load}p" for p in outs]
         probes += [nets[p] for p in ports if p not in ("VDD", "VSS")]
         for p in sorted(src):
             if (k == 0 and p not in how.get("cap_toggle", [])) or (cap_copy and p in how.get("cap_toggle", [])):
@@ -455,13 +458,8 @@ def reference(cell, corner, workdir, lib=None):
 
 def pin_capacitances(path):
     """{(pin, '', '', '', 'capacitance' | 'rise_capacitance' | 'fall_capacitance'): pF} of every input pin."""
-    root = parse(Path(path).read_text())
-    libs = _groups(root, "library")
-    cells = _groups(libs[0], "cell") if libs else []
-    if len(cells) != 1:
-        raise XrefError(f"{path}: no single cell")
     out = {}
-    for pin in _groups(cells[0], "pin"):
+    for pin in _groups(_library(path)[1], "pin"):
         if pin["attrs"].get("direction") != "input":
             continue
         for entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
