@@ -301,8 +301,8 @@ parser; an ideal PWL clock of the table's slew, or for the dual-rail cells the e
 ideal capacitor of the table's load on every output; each output edge timed 50 % -> 50 % from the latest edge
 that one of the file's arcs names as its cause, transitions 20-80 % of edges that run rail to rail; every
 input pin's capacitance, rise_capacitance and fall_capacitance from the charge its source delivers over the
-windows the headers state): within 5 % (`docs/spec.md` `liberty_xref_tol`; measured 18 Dec 2026 on this
-branch: delays and transitions 1.9 % apart at worst, cedar_clkgen3 tt DIS rise_transition; every pin's
+windows the headers state): within 5 % (`docs/spec.md` `liberty_xref_tol`; measured 18 Dec 2026 by the
+`make libxref` of the clean-clone CI run at commit 1a9a645: delays and transitions 1.9 % apart at worst, cedar_clkgen3 tt DIS rise_transition; every pin's
 capacitance within 2.9 %, its rise / fall split up to 5.0 %, cedar_crtdpl_dff ss DIS_B rise_capacitance just
 past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, which also runs the case
 `tests/cases/c-liberty-swapped-edge` (both files with rise and fall exchanged fail, the committed ones pass)
