@@ -69,3 +69,10 @@ libxref: $(LIB_XREF)
 $(LIB_XREF): build/lib/xref/%.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/libxref.py cedar/char/config.py | $(VENV_OK)
 	@mkdir -p $(@D); echo "[libxref] $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*.log)"
 	$(PY) -m cedar.views.libxref $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*.log 2>&1 || { tail -20 build/lib/xref/$*.log; exit 1; }
+# and each file's leakage per state on a leakage bench of its own (cedar/views/xref_leak.py):
+# build/lib/xref/<cell>_<corner>_leak.json; tests/test_liberty_xref_leak.py
+LIB_XREF_LEAK := $(foreach c,$(LIB_CELLS),$(foreach k,ss tt,build/lib/xref/$(c)_$(k)_leak.json))
+libxref: $(LIB_XREF_LEAK)
+$(LIB_XREF_LEAK): build/lib/xref/%_leak.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_leak.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)
+	@mkdir -p $(@D); echo "[libxref] leakage of $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*_leak.log)"
+	$(PY) -m cedar.views.xref_leak $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*_leak.log 2>&1 || { tail -20 build/lib/xref/$*_leak.log; exit 1; }

@@ -309,8 +309,18 @@ past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, wh
 and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
 halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
 level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
-(min_pulse_width, most setup / hold tables, internal power per edge, most leakage): rows of
-`reports/unmet.md`.  `tests/test_reports.py` regenerates `reports/study.md`,
+(min_pulse_width, most setup / hold tables, internal power per edge): rows of `reports/unmet.md`.
+Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
+CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
+stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the
+cell's f_min), its time step held fine around every edge by breakpoints and coarse in the hold; the figure
+is the cell's supply power over the last quarter of the hold, the state every pin of the file's `when`s.
+Each `leakage_power` whose held phases settle there (last two windows within `leak_settle`) and, where all
+do, `cell_leakage_power` must agree within 25 % (`liberty_xref_leak_tol`; `tests/test_liberty_xref_leak.py`,
+which also rejects copies of every file with one compared state doubled or halved, the total doubled or
+halved, or the largest and least state exchanged); states that still drift at the end of the hold are not
+compared, a row of `reports/unmet.md` (19 Dec 2026: 36 of the 68 states compared, the worst 17.9 % apart,
+cedar_tspc_div2 ss CLK&!Q).  `tests/test_reports.py` regenerates `reports/study.md`,
 `reports/comparison.md`, `reports/cedar_tspc_div2.md`, `reports/sg13g2_dfrbp_1.md`, `reports/sg13g2_dfrbp_1_pex.md` and every datasheet
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
 one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each
@@ -339,7 +349,8 @@ cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (t
                       liberty_div2 / liberty_tspc / liberty_dualrail (recipes), libbench (shared bench),
                       libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules),
                       libpower (the energy a power tool computes from a file), libxref (the delay and
-                      transition tables and pin capacitances against a bench of its own, sharing no code with the recipes)
+                      transition tables and pin capacitances against a bench of its own, sharing no code with the recipes),
+                      xref_leak (the leakage per state against a leakage bench of its own, the same way)
 docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)

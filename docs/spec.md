@@ -98,8 +98,13 @@ fall_transition of each arc) agrees, at each point of its diagonal, and every in
 rise_capacitance and fall_capacitance agrees, with a bench that shares no code with the
 Liberty recipes, reader or writer (`cedar.views.libxref`: its own parser, stimulus and measurement, each
 output edge timed from the latest edge an arc of the file names as its cause).  The bound is tight enough
-that an arc filed under the other edge, a factor of 2 or a transition taken for a delay fails.
+that an arc filed under the other edge, a factor of 2 or a transition taken for a delay fails.  The
+leakage of every file (`leakage_power` per `when` state, `cell_leakage_power`) is compared with a leakage
+bench of the same kind (`cedar.views.xref_leak`: its own clock, held for the hold defined above, figure over
+the hold's last window) in every state whose last two windows there agree within `leak_settle`: a state
+that still drifts has no reference and is listed in `reports/unmet.md`.
 
 | id | requirement | value | unit | side | checked by |
 |---|---|---|---|---|---|
 | liberty_xref_tol | a delay / transition table entry or a pin capacitance against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
+| liberty_xref_leak_tol | a leakage_power (per `when` state) or cell_leakage_power against the independent leakage bench | 25 | % | <= | tests/test_liberty_xref_leak.py |
