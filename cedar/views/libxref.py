@@ -8,7 +8,8 @@ edge, a table read across, a unit off by a factor) cannot agree with itself:
 - each cell is driven by a stimulus of this module: an ideal PWL clock of the table's 20-80 % slew (the
   single-clock cells and the generator), or the extracted cedar_clkgen3 clocked by such a source (the
   dual-rail cells, whose phase slews are the generator's), an ideal capacitor of the table's load on every
-  output, the data inputs as stated per cell (CELLS);
+  output, the data inputs as stated per cell (CELLS), each copy on a supply of its own (the energy of each
+  clock window, window_energies, which cedar.views.xref_power compares with the file's internal power);
 - every output edge after the settling cycles is timed 50 % -> 50 % from the latest edge that one of the
   file's arcs names as a cause of that output direction (related pin and its edge from timing_type /
   timing_sense), transition 20-80 % around it; the mean per arc is the reference;
@@ -47,13 +48,15 @@ ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # slew; kind "phased": the cell's phase pins (PHASE_OF) from the extracted cedar_clkgen3, its CLK an ideal
 # PWL of GEN_CLK_SLEW_NS, GEN_EXTRA_PF on each phase.  `toggle`: inputs 1, 0, 1, ... per cycle, changed
 # 0.75 period after the clock rise (far from the sampling edge); `invert`: pin -> the pin it is the
-# complement of; `hold`: constant inputs.  `skip`: cycles not timed (settling from power-up).
+# complement of; `hold`: constant inputs.  `skip`: cycles not timed (settling from power-up).  The
+# single-clock cells run at 4 ns: an output edge at the slowest slew and heaviest load ends inside the half
+# period after its CLK edge (the recipes' energy windows are half periods of 2 ns)
 CELLS = {
-    "cedar_tspc_div2": dict(kind="clock", period=2.0, cycles=8, skip=2),
-    "cedar_sabl_div2": dict(kind="clock", period=2.0, cycles=8, skip=2),
-    "cedar_tspc_dff": dict(kind="clock", period=2.0, cycles=8, skip=2, toggle=["D"]),
-    "cedar_tspc_div16": dict(kind="clock", period=2.0, cycles=28, skip=4),
-    "cedar_presc23": dict(kind="clock", period=2.0, cycles=10, skip=3, hold={"MC": 1}, cap_toggle=["MC"]),
+    "cedar_tspc_div2": dict(kind="clock", period=4.0, cycles=8, skip=2),
+    "cedar_sabl_div2": dict(kind="clock", period=4.0, cycles=8, skip=2),
+    "cedar_tspc_dff": dict(kind="clock", period=4.0, cycles=8, skip=2, toggle=["D"]),
+    "cedar_tspc_div16": dict(kind="clock", period=4.0, cycles=28, skip=4),
+    "cedar_presc23": dict(kind="clock", period=4.0, cycles=10, skip=3, hold={"MC": 1}, cap_toggle=["MC"]),
     "cedar_clkgen3": dict(kind="clock", period=10.0, cycles=3, skip=1, clock_cap="mid"),
     "cedar_tdpl_inv": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["A"], invert={"A_B": "A"}),
     "cedar_crtdpl_inv": dict(kind="phased", period=10.0, cycles=4, skip=1, toggle=["A"], invert={"A_B": "A"}),
@@ -280,7 +283,9 @@ def deck(cell, corner, points):
     benches = list(enumerate(points)) + ([(len(points), points[0])] if how.get("cap_toggle") else [])
     for k, (slew, load) in benches:
         cap_copy = k == len(points)
-        nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, f"{p.lower()}_{k}") for p in ports}
+        # each copy on a supply of its own (its charge per clock window: cedar.views.xref_power)
+        nets = {p: {"VDD": f"vdd_{k}", "VSS": "0"}.get(p, f"{p.lower()}_{k}") for p in ports}
+        lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
         src = {}                  # input pin -> the 0 V or signal source whose current is the pin's
         if how["kind"] == "clock":
             lines.append(f"VCLK_{k} {nets['CLK']} 0 PWL({_pwl(_clock(vdd, slew, P, n, t0))})")
@@ -312,6 +317,8 @@ def deck(cell, corner, points):
         for p in sorted(src):
             if (k == 0 and p not in how.get("cap_toggle", [])) or (cap_copy and p in how.get("cap_toggle", [])):
                 currents[f"i({src[p]})"] = (p, k)
+        if not cap_copy:
+            currents[f"i(vdd_{k})"] = ("VDD", k)
     tstop = t0 + n * P
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran {MAX_STEP_PS[how['kind']]:g}p {tstop}n 0 {MAX_STEP_PS[how['kind']]:g}p",
@@ -385,8 +392,14 @@ def measure(cell, corner, points, workdir, arcs):
                         res.setdefault(a + (f"{ed}_transition",), []).append(n1[0] - n0[-1])
                     else:
                         res.setdefault(a + (f"{ed}_transition",), [])
-    caps = {}
+    caps, energy = {}, {}
     for h, (pin, k) in currents.items():
+        if pin == "VDD":
+            if h not in col:
+                raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
+            energy[points[k]] = window_energies(t, col, k, outputs(cell), col[h], vdd, t_from, how,
+                                                (points[k][0] or 0) / 0.6)
+            continue
         if h not in col:
             raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
         if how["kind"] == "phased":
@@ -397,7 +410,39 @@ def measure(cell, corner, points, workdir, arcs):
             rule, full, sign = "data", DATA_SLEW_NS / 0.6, -1
         caps.update(_pin_caps(t, col[f"v({pin.lower()}_{k})"], col[h], vdd, t0 + 0.5 * how["period"], pin,
                               rule, how["period"], full, sign))
-    return got, caps
+    return got, caps, energy
+
+
+def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp):
+    """The copy's supply energy per clock window, a window running from the start of one CLK edge (its
+    linear ramp of `ramp` ns, centred on its 50 % point) to the start of the next (the half period after
+    the edge, as the Liberty headers state), grouped by the CLK edge that opens it and the output edges (50 % crossings) inside it:
+    [[clk "rise" | "fall", "Q+,..." (sorted; "" none), mean fJ, windows, mean ns]] of the windows after
+    t_from.  The dual-rail cells (CLK of the generator, phase pins of their own) are not grouped here: [].
+    (cedar.views.xref_power compares them with the energy a power tool adds up from the file.)"""
+    if how["kind"] != "clock":
+        return []
+    vc = col[f"v(clk_{k})"]
+    edges = sorted([(x, "rise") for x in _cross(t, vc, vdd / 2, True)] + [(x, "fall") for x in _cross(t, vc, vdd / 2, False)])
+    groups = {}
+    for (a, d), (b, _) in zip(edges, edges[1:]):
+        if a < t_from:
+            continue
+        a, b = a - ramp / 2, b - ramp / 2
+        w = (t >= a) & (t <= b)
+        # the supply's current at the window's ends, interpolated: the window is exactly [a, b]
+        tw = np.concatenate([[a], t[w], [b]])
+        iw = np.concatenate([[np.interp(a, t, i_supply)], i_supply[w], [np.interp(b, t, i_supply)]])
+        e_fj = -vdd * np.trapezoid(iw, tw) * 1e-9 * 1e15          # t in ns; current into the source's +
+        evs = []
+        for o in outs:
+            vo = col[f"v({o.lower()}_{k})"]
+            for rising, sign in ((True, "+"), (False, "-")):
+                x = _cross(t, vo, vdd / 2, rising)
+                evs += [o + sign] * int(((x > a) & (x <= b)).sum())
+        groups.setdefault((d, ",".join(sorted(evs))), []).append((e_fj, b - a))
+    return [[d, ev, float(np.mean([e for e, _ in v])), len(v), float(np.mean([x for _, x in v]))]
+            for (d, ev), v in sorted(groups.items())]
 
 
 def _pin_caps(t, v, i, vdd, t_from, pin, rule, P, full, sign):
@@ -445,7 +490,7 @@ def reference(cell, corner, workdir, lib=None):
     tabs = tables(lib or LIB_DIR / f"{cell}_{corner}.lib")
     points = sorted({p for g in tabs.values() for p in diagonal(g)}, key=lambda p: (p[1], p[0] or 0))
     arcs = sorted({k[:4] for k in tabs})
-    got, caps = measure(cell, corner, points, workdir, arcs)
+    got, caps, energy = measure(cell, corner, points, workdir, arcs)
     values = []
     for (pin, entry), cs in sorted(caps.items()):
         values.append([pin, "", "", "", entry, None, None, float(np.mean(cs)) if cs else None, len(cs)])
@@ -453,7 +498,8 @@ def reference(cell, corner, workdir, lib=None):
         for key, vs in sorted(res.items()):
             # None: every such edge was a partial swing (not through both 20 % and 80 % within its window)
             values.append(list(key) + [pt[0], pt[1], float(np.mean(vs)) if vs else None, len(vs)])
-    return dict(cell=cell, corner=corner, points=[list(p) for p in points], values=values)
+    windows = [[pt[0], pt[1]] + w for pt, ws in energy.items() for w in ws]
+    return dict(cell=cell, corner=corner, points=[list(p) for p in points], values=values, windows=windows)
 
 
 def pin_capacitances(path):

@@ -1,0 +1,141 @@
+"""Liberty internal power per edge against the supply energy of cedar.views.libxref's bench.
+
+A power tool charges each clock edge with the clock pin's rise_power or fall_power (the group whose `when`
+holds), each output edge with the output pin's internal_power (the group related to the clock, or without
+related_pin) at the clock slew and the output load plus, for a rising output, C VDD^2 from the supply, and
+the time with cell_leakage_power.  The bench (libxref.window_energies, one supply per copy) measures the
+supply energy of each window from one CLK edge's 50 % point to the next, grouped by the CLK edge that opens
+it and the output edges inside it.  Each group's mean at each table point must agree with what the tool adds
+up for that window within docs/spec.md `liberty_xref_power_tol`, so that rise and fall filed under each
+other, a factor of 2 or an output edge's energy charged to the clock pin shows (a power tool's total over a
+whole cycle, cedar.views.libpower, is blind to the first).  The Liberty text is read by libxref's parser.
+
+    python -m cedar.views.xref_power --check FILE.lib --ref build/lib/xref/CELL_CORNER.json
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cedar import spec
+from cedar.views import libxref as X
+
+
+class PowerError(X.XrefError):
+    pass
+
+
+def _axes(lib, tab):
+    """[(variable, [index])] of a power table, its own index_i before its template's."""
+    (tmpl,) = [g for g in X._groups(lib, "power_lut_template") if g["name"] == tab["name"]] or [None]
+    if tmpl is None:
+        raise PowerError(f"power table template {tab['name']!r} not defined")
+    out = []
+    for i in (1, 2):
+        var = tmpl["attrs"].get(f"variable_{i}")
+        if var:
+            idx = tab["complex"].get(f"index_{i}") or tmpl["complex"].get(f"index_{i}")
+            out.append((var, X._numbers(idx[0])))
+    return out
+
+
+def _lookup(lib, tab, slew, load):
+    """The table's value at (slew, load) (pJ): linear in each axis between its points, the point inside the
+    axis' range (a point outside is an error: no extrapolation)."""
+    axes = _axes(lib, tab)
+    rows = [X._numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
+    vals = np.array(rows, dtype=float)
+    want = {"input_transition_time": slew, "total_output_net_capacitance": load}
+    for var, _ in axes:
+        if var not in want:
+            raise PowerError(f"power table axis {var!r} not read here")
+    if len(axes) == 1:
+        vals = vals.reshape(1, -1)[0]
+        if len(vals) != len(axes[0][1]):
+            raise PowerError(f"power table of {len(vals)} values on an axis of {len(axes[0][1])}")
+    elif vals.shape != (len(axes[0][1]), len(axes[1][1])):
+        raise PowerError(f"power table {vals.shape} on axes {len(axes[0][1])} x {len(axes[1][1])}")
+
+    def along(idx, x, ys):
+        if not idx[0] - 1e-9 <= x <= idx[-1] + 1e-9:
+            raise PowerError(f"point {x} outside the axis {idx}")
+        return float(np.interp(x, idx, ys))
+    if len(axes) == 1:
+        return along(axes[0][1], want[axes[0][0]], vals)
+    (v1, i1), (v2, i2) = axes
+    return along(i1, want[v1], [along(i2, want[v2], r) for r in vals])
+
+
+def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state):
+    """What a power tool adds up for one window (fJ): the clock pin's clk_edge power (groups whose `when`
+    holds in `state`), each output event ("Q+" / "Q-") its pin's internal power at (slew, load) and C VDD^2
+    if rising, cell_leakage_power over the window."""
+    lib, cell = X._library(path)
+    vdd = float(lib["attrs"]["nom_voltage"])
+    pins = {p["name"]: p for p in X._groups(cell, "pin")}
+
+    def holds(when):
+        if not when:
+            return True
+        for term in when.replace(" ", "").split("&"):
+            name = term.lstrip("!")
+            if name not in state:
+                raise PowerError(f"`when` {when!r}: {name} is not held by the bench")
+            if state[name] != (0 if term.startswith("!") else 1):
+                return False
+        return True
+    e_pj = 0.0
+    for g in X._groups(pins["CLK"], "internal_power"):
+        if holds(g["attrs"].get("when")):
+            for tab in X._groups(g, f"{clk_edge}_power"):
+                e_pj += _lookup(lib, tab, slew, load)
+    for ev in [e for e in events.split(",") if e]:
+        pin, rising = ev[:-1], ev[-1] == "+"
+        groups = [g for g in X._groups(pins[pin], "internal_power")
+                  if g["attrs"].get("related_pin") in ("CLK", None) and holds(g["attrs"].get("when"))]
+        if not groups:
+            raise PowerError(f"{path}: output {pin} has no internal_power related to CLK")
+        for g in groups:
+            for tab in X._groups(g, "rise_power" if rising else "fall_power"):
+                e_pj += _lookup(lib, tab, slew, load)
+        if rising:
+            e_pj += load * vdd ** 2
+    leak_nw = float(cell["attrs"]["cell_leakage_power"])
+    return e_pj * 1e3 + leak_nw * duration_ns * 1e-3
+
+
+def check(lib_path, ref, tol=None):
+    """Problems of a file's internal power against a reference's windows (from libxref.reference)."""
+    tol = spec.value("liberty_xref_power_tol") if tol is None else tol
+    if not ref or not ref.get("windows"):
+        raise PowerError("reference holds no clock window")
+    cell = X._library(lib_path)[1]["name"]
+    state = {p: v for p, v in X.CELLS[cell].get("hold", {}).items()}
+    problems = []
+    for slew, load, edge, events, e_fj, n, dur in ref["windows"]:
+        p = predicted_fj(lib_path, edge, events, slew, load, dur, state)
+        if not e_fj > 0 or abs(p / e_fj - 1) > tol:
+            problems.append(f"CLK {edge} window with outputs [{events}] at ({slew}, {load}): Liberty {p:.4g} fJ, "
+                            f"bench {e_fj:.4g} fJ ({(p / e_fj - 1) * 100:+.1f} %)")
+    return problems
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--check", type=Path, required=True)
+    ap.add_argument("--ref", type=Path, required=True)
+    a = ap.parse_args(argv)
+    probs = check(a.check, json.loads(a.ref.read_text()))
+    for p in probs:
+        print(f"{a.check.name}: {p}")
+    print(f"{a.check.name}: {len(probs)} problem(s)")
+    return 1 if probs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

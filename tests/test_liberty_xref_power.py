@@ -1,0 +1,260 @@
+"""Internal power per edge of every single-clock Liberty file against the supply energy of the independent
+bench (cedar.views.libxref runs, one supply per copy; cedar.views.xref_power adds up what a power tool
+charges each window from one CLK edge to the next), within docs/spec.md `liberty_xref_power_tol`:
+
+- each file agrees in every window class at every diagonal point, but the files the row of
+  reports/unmet.md names (their recipe's split of the energy between the CLK pin and the Q arcs), which
+  fail; the dual-rail cells (phase pins from the generator, no CLK window of their own) are not compared
+  and that row says so;
+- damaged copies of each agreeing file: one pin's rise_power or fall_power tables x2 or x0.5, and rise and
+  fall exchanged within a pin where they differ by more than twice the bound, fail; so do the two files of
+  tests/cases/c-liberty-swapped-edge, whose committed counterparts pass;
+- the gate just past and just inside its bound on each side, one window planted among agreeing ones;
+- a reference without windows, an undefined or unreadable power table, a point outside a table's axis and
+  a `when` on a pin the bench does not hold are errors, never a pass;
+- the module imports no recipe, reader or writer of the project's Liberty."""
+from __future__ import annotations
+
+import ast
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from cedar import spec
+from cedar.views import libxref as X
+from cedar.views import xref_power as P
+
+REPO = Path(__file__).resolve().parents[1]
+LIBS = sorted((REPO / "views" / "lib").glob("cedar_*.lib"))
+CASE = REPO / "tests" / "cases" / "c-liberty-swapped-edge"
+TOL = spec.value("liberty_xref_power_tol")
+ROW = "| Liberty internal power per edge against the independent bench"
+
+
+def cell_of(path):
+    return path.stem.rsplit("_", 1)[0]
+
+
+CLOCKED = [p for p in LIBS if X.CELLS[cell_of(p)]["kind"] == "clock"]
+PHASED = [p for p in LIBS if X.CELLS[cell_of(p)]["kind"] != "clock"]
+
+
+def ref_of(stem):
+    p = X.XREF_DIR / f"{stem}.json"
+    assert p.is_file(), f"{p} missing: `make libxref` did not run"
+    return json.loads(p.read_text())
+
+
+def unmet_row():
+    rows = [l for l in (REPO / "reports" / "unmet.md").read_text().splitlines() if l.startswith(ROW)]
+    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows starting {ROW!r}"
+    return rows[0]
+
+
+def row_failing():
+    """The files the row names as failing: 'beyond the bound: cedar_x_tt, ... . '."""
+    m = re.search(r"beyond the bound: (.*?)\. ", unmet_row())
+    assert m, "the row names no file beyond the bound"
+    return set(re.findall(r"cedar_\w+?_(?:tt|ss)\b", m.group(1)))
+
+
+def row_not_compared():
+    m = re.search(r"not compared: (.*?)\. ", unmet_row())
+    assert m, "the row names no cell not compared"
+    return set(re.findall(r"cedar_[a-z0-9_]+", m.group(1)))
+
+
+def pin_block(text, pin):
+    """(start, end) of the text of `pin (PIN) {` up to the next pin group or the cell's pg_pin."""
+    a = text.index(f"pin ({pin}) {{")
+    nxt = [i for i in (text.find("\n    pin (", a + 1), text.find("\n    pg_pin (", a + 1)) if i > 0]
+    return a, min(nxt) if nxt else len(text)
+
+
+def scale_power(text, pin, kind, factor):
+    a, b = pin_block(text, pin)
+    block, n = re.subn(kind + r" \((\w+)\) \{\s*values \((.*?)\);",
+                       lambda m: m[0].replace(m[2], re.sub(r"[-\d.]+(?:e[-+]?\d+)?",
+                                                           lambda x: f"{float(x[0]) * factor:.6g}", m[2])),
+                       text[a:b], flags=re.S)
+    assert n, (pin, kind)
+    return text[:a] + block + text[b:]
+
+
+def swap_power(text, pin):
+    a, b = pin_block(text, pin)
+    block = text[a:b].replace("rise_power (", "@R@").replace("fall_power (", "rise_power (").replace("@R@", "fall_power (")
+    return text[:a] + block + text[b:]
+
+
+def power_kinds(path):
+    """[(pin, kind)] of every rise_power / fall_power table of the file."""
+    text = path.read_text()
+    out = []
+    for pin in re.findall(r"\n    pin \((\w+)\) \{", text):
+        a, b = pin_block(text, pin)
+        for kind in ("rise_power", "fall_power"):
+            if f"{kind} (" in text[a:b]:
+                out.append((pin, kind))
+    return out
+
+
+# ----------------------------------------------------------------------------- the committed files
+def test_every_library_file_is_compared_or_listed():
+    assert len(CLOCKED) + len(PHASED) == 24 and len(CLOCKED) >= 12
+    listed = row_not_compared()
+    for p in PHASED:
+        assert cell_of(p) in listed, p.stem
+    for p in CLOCKED:
+        assert cell_of(p) not in listed, p.stem
+
+
+@pytest.mark.parametrize("path", CLOCKED, ids=lambda p: p.stem)
+def test_committed_file_agrees_or_is_the_listed_miss(path):
+    got = P.check(path, ref_of(path.stem))
+    if path.stem in row_failing():
+        assert got, f"{path.stem} is listed out of the bound in reports/unmet.md but agrees"
+    else:
+        assert got == [], "\n".join(got)
+
+
+@pytest.mark.parametrize("path", PHASED, ids=lambda p: p.stem)
+def test_a_phased_cell_has_no_clock_window_here(path):
+    with pytest.raises(P.PowerError):
+        P.check(path, ref_of(path.stem))
+
+
+def test_some_files_agree():
+    assert len(AGREE) >= 6, [p.stem for p in AGREE]
+
+
+AGREE = [p for p in CLOCKED if p.stem not in row_failing()]
+
+
+@pytest.mark.parametrize("path", AGREE, ids=lambda p: p.stem)
+def test_damaged_copies_fail(path, tmp_path):
+    ref, text = ref_of(path.stem), path.read_text()
+    p = tmp_path / path.name
+    assert not P.check(path, ref)
+    big = 0
+    damages = [(pin, kind, f) for pin, kind in power_kinds(path) for f in (2.0, 0.5)]
+    damages += [(pin, "exchanged", None) for pin in sorted({pin for pin, _ in power_kinds(path)})]
+    for pin, kind, f in damages:
+        p.write_text(swap_power(text, pin) if f is None else scale_power(text, pin, kind, f))
+        got = P.check(p, ref)
+        # what the damage does to the energy a power tool charges: more than twice the bound in some window
+        # must be caught (a table carrying a small share of every window it is in cannot be, see the row)
+        moved = max(abs(moved_by(p, path, w) - 1) for w in ref["windows"])
+        if moved > 2 * TOL:
+            big += 1
+            assert got, (pin, kind, f, moved)
+        elif moved < 1e-9:
+            assert not got, (pin, kind, f)
+    assert big >= 2, f"{path.name}: no damage moves a window by twice the bound"
+
+
+def moved_by(damaged, path, w):
+    state = dict(X.CELLS[cell_of(path)].get("hold", {}))
+    slew, load, edge, ev, e_fj, n, dur = w
+    return P.predicted_fj(damaged, edge, ev, slew, load, dur, state) / P.predicted_fj(path, edge, ev, slew, load, dur, state)
+
+
+def test_a_damage_of_each_kind_is_caught_in_the_slices(tmp_path):
+    """In the divide-by-two slices each table x2, x0.5 and each pin's exchange is caught (no small shares)."""
+    for path in [p for p in AGREE if "_div2_" in p.name]:
+        ref, text = ref_of(path.stem), path.read_text()
+        p = tmp_path / path.name
+        for pin, kind in power_kinds(path):
+            for f in (2.0, 0.5):
+                p.write_text(scale_power(text, pin, kind, f))
+                assert P.check(p, ref), (path.name, pin, kind, f)
+
+
+def test_some_exchange_is_caught(tmp_path):
+    caught = 0
+    for path in AGREE:
+        for pin in {pin for pin, _ in power_kinds(path)}:
+            p = tmp_path / path.name
+            p.write_text(swap_power(path.read_text(), pin))
+            caught += bool(P.check(p, ref_of(path.stem)))
+    assert caught >= 4
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in CASE.glob("*.lib")))
+def test_case_swapped_edge_fails_on_internal_power(name):
+    stem = name.replace("_edges_swapped.lib", "")
+    got = P.check(CASE / name, ref_of(stem))
+    assert any("[Q+]" in g for g in got) and any("[Q-]" in g for g in got), got
+    assert P.check(REPO / "views" / "lib" / f"{stem}.lib", ref_of(stem)) == []
+
+
+# -------------------------------------------------------------------------- the gate on drawn numbers
+def own_reference(path):
+    """The bench's windows with energies equal to what the file adds up (the bench agreeing exactly)."""
+    ref = copy.deepcopy(ref_of(path.stem))
+    state = dict(X.CELLS[cell_of(path)].get("hold", {}))
+    for w in ref["windows"]:
+        w[4] = P.predicted_fj(path, w[2], w[3], w[0], w[1], w[6], state)
+    return ref
+
+
+@pytest.mark.parametrize("stem", ["cedar_tspc_div2_tt", "cedar_clkgen3_ss"])
+def test_gate_just_inside_and_just_past_on_each_side(stem):
+    path = REPO / "views" / "lib" / f"{stem}.lib"
+    base = own_reference(path)
+    assert P.check(path, base) == []
+    for i in (0, -1):
+        for ratio, fails in ((1 + TOL * 1.02, True), (1 + TOL * 0.98, False),
+                             (1 - TOL * 1.02, True), (1 - TOL * 0.98, False)):
+            ref = copy.deepcopy(base)
+            ref["windows"][i][4] = base["windows"][i][4] / ratio       # Liberty / bench = ratio
+            got = P.check(path, ref)
+            assert len(got) == (1 if fails else 0), (i, ratio, got)
+
+
+def test_a_reference_without_windows_is_an_error():
+    path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
+    for bad in ({}, {"windows": []}, None):
+        with pytest.raises(P.PowerError):
+            P.check(path, bad)
+
+
+@pytest.mark.parametrize("damage", ["template", "axis", "values", "outside", "when"])
+def test_a_garbled_power_table_is_an_error(damage, tmp_path):
+    stem = "cedar_presc23_tt" if damage == "when" else "cedar_tspc_div2_tt"
+    path = REPO / "views" / "lib" / f"{stem}.lib"
+    text = path.read_text()
+    ref = ref_of(stem)
+    if damage == "template":
+        bad = text.replace("power_lut_template (cedar_power_3x3)", "power_lut_template (nokit_power)")
+    elif damage == "axis":
+        bad = text.replace("variable_2 : total_output_net_capacitance;\n    index_1 (\"0.0186, 0.0966, 0.3294\");\n    index_2 (\"0.001, 0.0234, 0.0648\");\n  }\n  power_lut_template (cedar_power_3)",
+                           "variable_2 : output_voltage;\n    index_1 (\"0.0186, 0.0966, 0.3294\");\n    index_2 (\"0.001, 0.0234, 0.0648\");\n  }\n  power_lut_template (cedar_power_3)")
+    elif damage == "values":
+        bad = re.sub(r'(rise_power \(cedar_power_3x3\) \{\s*values \( \\\s*)"[^"]*", \\', r"\1", text, count=1)
+    elif damage == "outside":
+        bad = text.replace('index_2 ("0.001, 0.0234, 0.0648");\n  }\n  power_lut_template (cedar_power_3)',
+                           'index_2 ("0.001, 0.0234, 0.0600");\n  }\n  power_lut_template (cedar_power_3)')
+    else:                        # the CLK power of the prescaler conditioned on a pin the bench does not hold
+        bad = text.replace('when : "MC";', 'when : "NOKIT";', 1)
+    assert bad != text, damage
+    p = tmp_path / path.name
+    p.write_text(bad)
+    with pytest.raises(X.XrefError):
+        P.check(p, ref)
+
+
+def test_the_module_imports_no_recipe():
+    tree = ast.parse((REPO / "cedar" / "views" / "xref_power.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            names |= {f"{node.module}.{a.name}" for a in node.names} | {node.module or ""}
+        elif isinstance(node, ast.Import):
+            names |= {a.name for a in node.names}
+    shared = {n for n in names if re.search(r"liberty|libbench|libfile|libconstraint|libpower|cedar\.views\.", n)
+              and n not in ("cedar.views.libxref", "cedar.views")}
+    assert not shared, shared

@@ -309,7 +309,18 @@ past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, wh
 and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
 halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
 level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
-(min_pulse_width, most setup / hold tables, internal power per edge): rows of `reports/unmet.md`.
+(min_pulse_width, most setup / hold tables, the dual-rail cells' internal power per edge): rows of
+`reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
+4 ns) `cedar/views/xref_power.py` compares internal power per edge: each window from the start of one CLK
+edge to the start of the next, grouped by its CLK edge and the output edges in it, against what a power
+tool charges it from the file (the CLK pin's rise or fall power, each output edge's internal power and C
+VDD^2 for a rising one, leakage), within 10 % (`liberty_xref_power_tol`; `tests/test_liberty_xref_power.py`,
+which also rejects the case's two files and copies with a pin's power doubled, halved or its rise and fall
+exchanged).  19 Dec 2026: the divide-by-two slices within 5.9 % and the generator within 2.3 %; the
+flip-flop, the divide-by-16 and the prescaler are beyond the bound in most windows (their recipe charges the
+whole window after a CLK rise that moves Q to the Q arc and the rest of the cycle to the CLK pin by the
+windows' energy, so a tool charges the CLK rise twice where Q moves: up to +151 %, a row of
+`reports/unmet.md`, whose whole-cycle energy agrees); the dual-rail cells are not compared per edge.
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the
@@ -350,7 +361,8 @@ cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (t
                       libfile (reader + writer), libsta (OpenSTA check), libcheck (sanity rules),
                       libpower (the energy a power tool computes from a file), libxref (the delay and
                       transition tables and pin capacitances against a bench of its own, sharing no code with the recipes),
-                      xref_leak (the leakage per state against a leakage bench of its own, the same way)
+                      xref_leak (the leakage per state against a leakage bench of its own, the same way),
+                      xref_power (internal power per clock window on libxref's runs)
 docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)

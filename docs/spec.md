@@ -102,9 +102,14 @@ that an arc filed under the other edge, a factor of 2 or a transition taken for 
 leakage of every file (`leakage_power` per `when` state, `cell_leakage_power`) is compared with a leakage
 bench of the same kind (`cedar.views.xref_leak`: its own clock, held for the hold defined above, figure over
 the hold's last window) in every state whose last two windows there agree within `leak_settle`: a state
-that still drifts has no reference and is listed in `reports/unmet.md`.
+that still drifts has no reference and is listed in `reports/unmet.md`.  The internal power of each single-clock
+file is compared per clock window (from the start of one CLK edge to the start of the next, as the headers
+state their energy windows) on the same runs, each copy on a supply of its own (`cedar.views.xref_power`):
+what a power tool charges that window from the file (the clock pin's rise or fall power, each output edge's
+internal power and C VDD^2 for a rising one, leakage) against the supply energy there.
 
 | id | requirement | value | unit | side | checked by |
 |---|---|---|---|---|---|
 | liberty_xref_tol | a delay / transition table entry or a pin capacitance against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
+| liberty_xref_power_tol | the energy a power tool charges a clock window from the Liberty's internal power (clock pin, output edges, C VDD^2, leakage) against the independent bench's supply energy of that window | 10 | % | <= | tests/test_liberty_xref_power.py |
 | liberty_xref_leak_tol | a leakage_power (per `when` state) or cell_leakage_power against the independent leakage bench | 25 | % | <= | tests/test_liberty_xref_leak.py |
