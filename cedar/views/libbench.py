@@ -362,6 +362,15 @@ def slew_limits_desc(lims):
     return out
 
 
+def check_cycles(slew_ns, period_ns):
+    """Clock cycles a div_check run needs: its last sample, 0.9 period after the (CHECK_WARM + CHECK_CYC)th
+    rising edge, inside the run (a run of n cycles ends 0.05 period before its (n+1)th edge starts; the
+    50 % points lie half an edge after the starts)."""
+    import math
+    half_edge = slew_ns / (SLEW_HI - SLEW_LO) / 2
+    return CHECK_WARM + CHECK_CYC + 2 + math.ceil(half_edge / period_ns)
+
+
 def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):
     """Pass if Q, sampled 0.9 period after each rising CLK (50 %), is a valid level (<20 % or >80 %
     VDD) that alternates, for ncyc cycles after warm cycles (the criterion of cedar.char)."""
@@ -371,6 +380,9 @@ def div_check(d, T_ns, th_ns, vdd, out="v(q)", warm=CHECK_WARM, ncyc=CHECK_CYC):
     if len(e) < warm + ncyc + 1:
         return False
     ts = e[warm:warm + ncyc + 1] + 0.9 * T_ns * 1e-9
+    if ts[-1] > t[-1]:          # a sample past the run's end would read its last point: no verdict
+        raise RuntimeError(f"div_check: Q sampled at {ts[-1] * 1e9:.4g} ns, the run ends at {t[-1] * 1e9:.4g} ns "
+                           f"(run check_cycles() cycles)")
     qs = np.interp(ts, t, q)
     bits = np.where(qs < 0.2 * vdd, 0, np.where(qs > 0.8 * vdd, 1, -1))
     return bool((bits >= 0).all() and (np.diff(bits) != 0).all())

@@ -7,7 +7,7 @@ from cedar.sim import wave
 from cedar.views.libbench import (BISECT_RATIO, bisect_geometric, CHECK_CYC, CHECK_WARM, leak_hold_ns, leak_tmax_ns, leak_summary,
                                   LOADS, MINPER_LOAD_PF, SLEW_HI, SLEW_LO,
                                   SLEWS, TMAX_TABLE_NS, Bench, _edge_run, _next_cross, _transition,
-                                  div_check, leak_power, limit_over_slews, slew_limits_desc)
+                                  div_check, check_cycles, leak_power, limit_over_slews, slew_limits_desc)
 from cedar.views.libfile import _fmt, _table
 
 SPECS = {
@@ -45,7 +45,7 @@ def limit_ok(b: Bench, what, x, slew, label=""):
     (div_check)."""
     th, tl = LIMIT_SHAPES[what](x, b.spec["half_ns"])
     run = _edge_run("chk", f"{what} CLK slew {slew} ns {label}", slew, th, tl, MINPER_LOAD_PF,
-                    CHECK_WARM + CHECK_CYC + 1, min(th, tl) / 50)
+                    check_cycles(slew, th + tl), min(th, tl) / 50)
     d = b.run("lib_div2.cir", [run], ["v(clk)", "v(q)"], sub=f"bisect_{what}_s{slew:g}")["chk"]
     return div_check(d, th + tl, th, b.vdd)
 

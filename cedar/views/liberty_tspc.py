@@ -276,7 +276,7 @@ def dff_limit_ok(b, what, x, slew, label=""):
     vdd, s0 = b.vdd, LB.SLEWS[0]
     a, c, off = DFF_LIMITS[what](x, b.spec["half_ns"])
     e0 = LB.TD_NS + 0.5 * slew / (LB.SLEW_HI - LB.SLEW_LO)     # first rising CLK edge, 50 %
-    nck = LB.CHECK_WARM + LB.CHECK_CYC + 1
+    nck = LB.check_cycles(slew, a + c)
     chg = [(e0 + k * (a + c) + off, (k + 1) % 2) for k in range(nck)]
     extra = "\n".join([_src("d", "d", 0, chg, s0, vdd), _q_load()])
     run = LB._edge_run("chk", f"{what} CLK slew {slew} ns {label}", slew, a, c, LB.MINPER_LOAD_PF, nck, min(a, c) / 50)
@@ -559,36 +559,87 @@ DFF_FEEDBACK = f".include sg13g2_stdcell.spice\nVAUX vdd_aux 0 {{vdd}}\nXFB d q 
 
 
 def _clock_power(b, r, extra_fn):
-    """Internal power of a divider's CLK pin (the flip-flop's wired as a divide-by-two): per CLK slew
-    (index_1) and MC state, a run with a steady clock of period spec['clkpow_ns'] (Q on LOADS[0]); over
-    CLKPOW_OUT_PERIODS output periods, the cell's supply energy minus what the Q arcs already carry (their
-    internal energy at that slew and Q's load, and C VDD^2 per rising Q; the flip-flop's Q load includes its
-    feedback inverter's input) minus leakage x time is the CLK pin's: per input cycle, split between the rising and falling CLK edge as the supply energy of the half
-    periods after them.  Returns {mc: (rise pJ[], fall pJ[])}, mc None for a cell without MC."""
+    """Internal power of a divider's CLK pin (the flip-flop's wired as a divide-by-two), and what the Q arcs
+    carry beyond it.  Per CLK slew (index_1) and MC state a run with a steady clock of period
+    spec['clkpow_ns'] (Q on LOADS[0]), over CLKPOW_OUT_PERIODS output periods.  A power tool charges each
+    rising CLK edge with rise_power and the Q edges it causes with the Q arcs, each falling edge with
+    fall_power; leakage x time is removed throughout.
+    - Where the reference state (no MC, or MC 1) has rising edges that do not move Q (the dividers), the
+      run is cut into windows from the start of each CLK edge to the start of the next (the Q arcs' tables
+      use the same start): the mean energy E0 of a rising window without a Q edge is what every rising
+      edge draws, and each Q arc keeps what its table window draws beyond E0 (r["ipow"] is updated in
+      place); per input cycle, rise_power = the rising windows' energy less the Q arcs' and C VDD^2 per
+      rising Q, fall_power = the falling windows' energy (the whole cycle's energy is kept).
+    - Where every rising edge moves Q (the flip-flop wired as a divide-by-two), or a window would be left
+      with no energy of its own (r["clkpow_by_window"] False), the two cannot be told apart on this run:
+      the Q arcs keep their whole table window, and the run's energy less the Q arcs' (the
+      flip-flop's Q load includes its feedback inverter's input) is split between the rising and falling
+      edge as the supply energy of the half periods after them (reports/unmet.md: what a power tool then
+      charges each window is not what the cell draws there; the cycle's total is).
+    Returns {mc: (rise pJ[], fall pJ[])}, mc None for a cell without MC."""
     vdd, mod, P = b.vdd, b.spec["mod"], b.spec["clkpow_ns"]
     modes = [None] if b.spec["mc"] is None else [1, 0]
     cq = LB.LOADS[0] + (C.kit_pin_cap_pf(DFF_FEEDBACK_CELL, "A", b.corner) if b.spec["kind"] == "tspc_dff" else 0.0)
     at_q = lambda tab, i: float(np.interp(cq, LB.LOADS, tab[i, :]))      # the Q arcs' energy at Q's load
-    out = {}
+    runs_of = {}          # (mc, slew index) -> (whole run J, rising half periods J, Q rises, Q falls, windows)
     for mc in modes:
         m = mod if mc in (None, 1) else 2      # the prescaler divides by 2 with MC low
         warm, M = 2 * m + 4, CLKPOW_OUT_PERIODS * m
         runs = [LB._edge_run(f"cp_{i}", f"CLK pin power slew {s} ns" + ("" if mc is None else f" MC={mc}"),
                              s, P / 2, P / 2, LB.LOADS[0], warm + M + 2, b.spec["tmax_ns"]) for i, s in enumerate(LB.SLEWS)]
         data = b.run(TEMPLATE, runs, ["v(clk)", "v(q)", "i(vdut)"], sub=f"clkpow_{mc}", extra=extra_fn(mc))
-        rise, fall = [], []
         for i, s in enumerate(LB.SLEWS):
             d = data[f"cp_{i}"]
             t, idd = d["time"], -d["i(vdut)"]
             er, ef = _edges(d, vdd), _edges(d, vdd, False)
             a, z = er[warm], er[warm + M]
-            nr = int(np.sum((wave.crossings(t, d["v(q)"], 0.5 * vdd, True) >= a) & (wave.crossings(t, d["v(q)"], 0.5 * vdd, True) < z)))
-            nf = int(np.sum((wave.crossings(t, d["v(q)"], 0.5 * vdd, False) >= a) & (wave.crossings(t, d["v(q)"], 0.5 * vdd, False) < z)))
+            qr = wave.crossings(t, d["v(q)"], 0.5 * vdd, True)
+            qf = wave.crossings(t, d["v(q)"], 0.5 * vdd, False)
+            nr = int(np.sum((qr >= a) & (qr < z)))
+            nf = int(np.sum((qf >= a) & (qf < z)))
             if abs(nr - M / m) > 1 or abs(nf - M / m) > 1:
                 raise RuntimeError(f"{b.tag}: CLK power run (slew {s}, MC {mc}) has {nr} / {nf} Q edges in {M} cycles, "
                                    f"not a divide-by-{m}; {b.wd}/clkpow_{mc}")
             e_tot = vdd * wave.integrate(t, idd, a, z)
             e_r = sum(vdd * wave.integrate(t, idd, er[k], ef[ef > er[k]][0]) for k in range(warm, warm + M))
+            tr = s / (LB.SLEW_HI - LB.SLEW_LO) * 1e-9
+            ws = []           # (rising CLK, J less leakage, Q rises, Q falls): windows from each edge's start
+            for k in range(warm, warm + M):
+                f_k = ef[ef > er[k]][0]
+                # a Q edge is the rising CLK edge's that precedes it (a power tool charges it there)
+                n_r = int(np.sum((qr >= er[k]) & (qr < er[k + 1])))
+                n_f = int(np.sum((qf >= er[k]) & (qf < er[k + 1])))
+                for rising, w0, w1 in ((True, er[k] - tr / 2, f_k - tr / 2), (False, f_k - tr / 2, er[k + 1] - tr / 2)):
+                    ws.append((rising, vdd * wave.integrate(t, idd, w0, w1) - r["leak"] * (w1 - w0),
+                               n_r if rising else 0, n_f if rising else 0))
+            runs_of[(mc, i)] = (e_tot, e_r, nr, nf, ws, M)
+    quiet = [[e for rising, e, n_r, n_f in runs_of[(modes[0], i)][4] if rising and n_r + n_f == 0]
+             for i in range(len(LB.SLEWS))]
+    e0 = np.array([float(np.mean(q)) if q else 0.0 for q in quiet])
+    ipow_w = {key: r["ipow"][key] - e0[:, None] * 1e12 for key in ("rise", "fall")}
+    split = {}
+    for mc in modes:
+        for i, s in enumerate(LB.SLEWS):
+            e_tot, e_r, nr, nf, ws, M = runs_of[(mc, i)]
+            q_arcs = sum(w[2] * (at_q(ipow_w["rise"], i) * 1e-12 + cq * 1e-12 * vdd ** 2)
+                         + w[3] * at_q(ipow_w["fall"], i) * 1e-12 for w in ws)
+            split[(mc, i)] = (sum(w[1] for w in ws if w[0]) - q_arcs, sum(w[1] for w in ws if not w[0]))
+    # by windows where the reference state has quiet rising windows and every window keeps energy of its
+    # own (at the power run's period a ripple counter's rising edge can draw in the falling window: the
+    # rising windows then draw less than the Q arcs, and the windows cannot tell the edges apart)
+    by_window = all(quiet) and (e0 >= 0).all() and all(a > 0 and f > 0 for a, f in split.values())
+    r["clkpow_by_window"] = by_window
+    if by_window:
+        r["ipow"] = ipow_w
+    out = {}
+    for mc in modes:
+        rise, fall = [], []
+        for i, s in enumerate(LB.SLEWS):
+            e_tot, e_r, nr, nf, ws, M = runs_of[(mc, i)]
+            if by_window:
+                rise.append(split[(mc, i)][0] / M * 1e12)
+                fall.append(split[(mc, i)][1] / M * 1e12)
+                continue
             q_arcs = nr * (at_q(r["ipow"]["rise"], i) * 1e-12 + cq * 1e-12 * vdd ** 2) + nf * at_q(r["ipow"]["fall"], i) * 1e-12
             rest = e_tot - q_arcs - r["leak"] * M * P * 1e-9
             if rest <= 0:
@@ -597,7 +648,8 @@ def _clock_power(b, r, extra_fn):
             rise.append(rest * (e_r / e_tot) / M * 1e12)
             fall.append(rest * (1 - e_r / e_tot) / M * 1e12)
         out[mc] = (np.array(rise), np.array(fall))
-        b.log(f"[{b.tag}] CLK pin power (MC {mc}): rise {rise[0] * 1e3:.2f} fJ, fall {fall[0] * 1e3:.2f} fJ per edge at slew {LB.SLEWS[0]} ns")
+        b.log(f"[{b.tag}] CLK pin power (MC {mc}): rise {rise[0] * 1e3:.2f} fJ, fall {fall[0] * 1e3:.2f} fJ per edge at slew {LB.SLEWS[0]} ns"
+              + (f"; Q arcs less {e0[0] * 1e15:.2f} fJ (a rising window without a Q edge)" if by_window else ""))
     return out
 
 
@@ -887,11 +939,21 @@ def char_divn(b):
             f"the table slew, low {DIVN_SLOW_NS:g} ns before, high {DIVN_SLOW_NS:g} ns and low {DIVN_SLOW_NS:g} ns after; Q must change",
             "after exactly these edges.  Each Q edge timed (50 % -> 50 %) from its CLK edge, transitions 20-80 %;",
             f"max step {b.spec['tmax_ns'] * 1e3:g} ps.",
-            f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after that edge - leakage - (Q rising) C VDD^2.",
-            f"CLK pin internal power: a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew" + (" and MC state (when MC / !MC)" if mc is not None else "")
-            + f", {LB.LOADS[0]} pF on Q: over {CLKPOW_OUT_PERIODS} output periods the",
-            "supply energy - the Q arcs' internal energy and C VDD^2 per rising Q - leakage x time, per input cycle, split",
-            "between the rising and the falling CLK edge as the supply energy of the half periods after them.",
+            *(([f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after the start of that edge - leakage - (Q rising)",
+                "C VDD^2 - the energy of a rising CLK window in which Q does not move (below: the CLK pin's).",
+                f"CLK pin internal power: a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew" + (" and MC state (when MC / !MC)" if mc is not None else "")
+                + f", {LB.LOADS[0]} pF on Q: over {CLKPOW_OUT_PERIODS} output periods cut into windows from the start",
+                "of each CLK edge to the start of the next, leakage x time removed: the mean rising window without a Q edge"
+                + (" (MC 1)" if mc is not None else "") + " is what the Q",
+                "arcs carry less; per input cycle, rise_power = the rising windows' energy less the Q arcs' and C VDD^2 per",
+                "rising Q, fall_power = the falling windows' energy."]) if r["clkpow_by_window"] else
+              [f"Internal energy: VDD x supply charge in the {DIVN_SLOW_NS:g} ns after that edge - leakage - (Q rising) C VDD^2.",
+               f"CLK pin internal power: a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew" + (" and MC state (when MC / !MC)" if mc is not None else "")
+               + f", {LB.LOADS[0]} pF on Q: over {CLKPOW_OUT_PERIODS} output periods the",
+               "supply energy - the Q arcs' internal energy and C VDD^2 per rising Q - leakage x time, per input cycle, split",
+               "between the rising and the falling CLK edge as the supply energy of the half periods after them (cut into",
+               "windows from the start of each CLK edge, a rising window would draw less than the Q arcs at this period:",
+               "the edges cannot be told apart on this run)."]),
             "CLK capacitance: CLK source charge over the phase after each edge (fast and slow) / VDD, first table run"
             + (" ; MC: MC source charge over its edges (toggled mid low phase, CLK running) / VDD." if mc is not None else "."),
             "Leakage: CLK held high and low (the hold and windows below), per state (CLK, Q) seen, mean.",

@@ -1,0 +1,320 @@
+"""Liberty CLK limits (min_period, min_pulse_width_high / _low) against a bench of their own.
+
+The recipes bisect each limit at every CLK slew with their own benches (cedar.views.libbench, liberty_div2,
+liberty_tspc) and write the largest passing value; their header states, per slew, the value that passed
+and the one that failed, and the pass criterion.  This bench shares no code with them (the Liberty text is
+read by cedar.views.libxref's parser): its own PWL clock (linear edges of the slew, a pulse narrower than
+its edge a triangle through its 50 % points), its own implementation of the criterion the header states,
+one ngspice run per limit, slew and value.  For every limit the file writes and every CLK slew of
+the axis, the cell must pass at (1 + liberty_xref_limit_pass) x the written value and at that x the value
+the header gives for that slew, and fail at (1 - liberty_xref_limit_fail) x the latter and x the written
+value at the slew where the header says it fails (docs/spec.md).  The bench runs these points of the
+committed file; a copy is judged on them by monotonicity (a pass at x passes every larger value, a failure
+fails every smaller one; a point no run decides is a problem): a limit written too small, too large (a
+factor of 2), high and low exchanged, or the least slew's value written for the greatest, fails.
+
+Criteria (as the headers state them): the divide-by-two slices, the flip-flop (D alternating, moved half
+a phase after each rising CLK, or half the low phase for the high pulse width) and the prescaler (MC = 1,
+its short check): Q sampled 0.9 period after each rising CLK is below 20 % or above 80 % VDD and follows
+the cell's sequence (alternating; the prescaler's periodic one high of three) for the stated cycles after
+the stated warm-up; the divide-by-16 (ripple): after 16 input cycles, 3 consecutive output periods (rising
+50 % Q crossings) each last 16 input periods within a quarter period, Q above 80 % VDD at a quarter and
+below 20 % VDD at three quarters of each.  A pulse width is run with the other phase OTHER_PHASE_NS long.
+
+    python -m cedar.views.xref_limits CELL CORNER --out build/lib/xref/CELL_CORNER_limits.json  (make libxref)
+    python -m cedar.views.xref_limits --check FILE.lib --ref build/lib/xref/CELL_CORNER_limits.json
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cedar import spec
+from cedar.char import config as C
+from cedar.sim import ngspice
+from cedar.views import libxref as X
+
+LIMITS = ("min_period", "min_pulse_width_high", "min_pulse_width_low")
+OTHER_PHASE_NS = 2.0
+LOAD_PF = 0.005                  # the headers' load of the limit runs
+DATA_SLEW_NS = 0.0186
+# per cell: the sequence Q follows (one output period of samples after each rising CLK), warm-up cycles and
+# checked cycles of the short criterion; "ripple": the divide-by-16's output-period criterion
+CRITERION = {
+    "cedar_tspc_div2": dict(seq=[1, 0], warm=4, cycles=16),
+    "cedar_sabl_div2": dict(seq=[1, 0], warm=4, cycles=16),
+    "cedar_tspc_dff": dict(seq=[1, 0], warm=4, cycles=16, data="D"),
+    "cedar_presc23": dict(seq=[1, 0, 0], warm=6, cycles=9, hold={"MC": 1}),
+    "cedar_tspc_div16": dict(ripple=16, warm=16, periods=3),
+}
+MAX_STEP_FRACTION = 50          # max time step = the shortest phase of a copy / this
+
+
+class LimitError(X.XrefError):
+    pass
+
+
+def written(path):
+    """{limit: ns} of the file's CLK pin (min_period, min_pulse_width_high / _low that it writes)."""
+    _, cell = X._library(path)
+    pins = [p for p in X._groups(cell, "pin") if p["name"] == "CLK"]
+    if len(pins) != 1:
+        raise LimitError(f"{path}: {len(pins)} CLK pins")
+    out = {}
+    if "min_period" not in pins[0]["attrs"]:
+        raise LimitError(f"{path}: CLK has no min_period")
+    out["min_period"] = float(pins[0]["attrs"]["min_period"])
+    # min_pulse_width: a timing group of CLK; rise_constraint = the high pulse, fall_constraint = the low one
+    for tg in X._groups(pins[0], "timing"):
+        if tg["attrs"].get("timing_type") != "min_pulse_width":
+            continue
+        for kind, lim in (("rise_constraint", "min_pulse_width_high"), ("fall_constraint", "min_pulse_width_low")):
+            tabs = X._groups(tg, kind)
+            if len(tabs) != 1:
+                raise LimitError(f"{path}: min_pulse_width timing with {len(tabs)} {kind}")
+            vals = X._numbers(",".join(tabs[0]["complex"].get("values", [])))
+            if len(vals) != 1 or tabs[0]["name"] != "scalar":
+                raise LimitError(f"{path}: min_pulse_width {kind} is not one scalar value")
+            out[lim] = vals[0]
+    return out
+
+
+def per_slew(path):
+    """{limit: {"slews": {slew: (passing ns, failing ns)}, "written_fails": (ns, slew)}} from the header's
+    lines '<limit> ... per CLK slew (ns): 0.0186: 0.1906 (fails 0.1875), ...; written 0.4444 ns (slew ...;
+    fails at 0.5402 ns, slew 0.3294 ns).'"""
+    text = Path(path).read_text()
+    m = re.match(r"\s*/\*(.*?)\*/", text, re.S)
+    if not m:
+        raise LimitError(f"{path}: no header comment")
+    head = re.sub(r"\s+", " ", m.group(1))
+    out = {}
+    for lim in LIMITS:
+        mm = re.search(lim + r" (?:\([^)]*\) )?per CLK slew \(ns\): (.*?); written ([\d.]+) ns \((.*?)\)\.", head)
+        if not mm:
+            continue
+        pts = re.findall(r"([\d.]+): ([\d.]+) \(fails ([\d.]+)\)", mm.group(1))
+        wf = re.search(r"fails at ([\d.]+) ns, slew ([\d.]+) ns", mm.group(3))
+        if not pts or not wf:
+            raise LimitError(f"{path}: {lim}: per-slew values or the written value's failing point not read")
+        out[lim] = dict(slews={float(s): (float(p), float(f)) for s, p, f in pts},
+                        written=float(mm.group(2)), written_fails=(float(wf.group(1)), float(wf.group(2))))
+    return out
+
+
+def runs_of(path, cell):
+    """[(limit, slew, ns, what, must pass)] that the file calls for: each limit at every slew at
+    (1 + pass) x the written value and x the header's value for that slew, (1 - fail) x the latter, and
+    (1 - fail) x the written value at the slew where the header says it fails."""
+    wr, ps = written(path), per_slew(path)
+    up, down = 1 + spec.value("liberty_xref_limit_pass"), 1 - spec.value("liberty_xref_limit_fail")
+    out = []
+    for lim, w in wr.items():
+        if lim not in ps:
+            raise LimitError(f"{path}: {lim} written but its per-slew values not stated in the header")
+        if abs(ps[lim]["written"] / w - 1) > 1e-3:
+            raise LimitError(f"{path}: {lim} {w} ns written, the header says {ps[lim]['written']} ns")
+        for slew, (p, _) in sorted(ps[lim]["slews"].items()):
+            out += [(lim, slew, up * w, "written", True), (lim, slew, up * p, "slew", True),
+                    (lim, slew, down * p, "slew", False)]
+        out.append((lim, ps[lim]["written_fails"][1], down * w, "written", False))
+    return out
+
+
+def clock_points(vdd, slew, phases, t0=0.5):
+    """PWL of a clock whose 50 % points follow `phases` [(high ns, low ns), ...] from t0: linear edges of
+    20-80 % slew `slew`; a pulse narrower than its edge is a triangle through its 50 % points."""
+    full = slew / 0.6
+    edges, t = [], t0
+    for hi, lo in phases:
+        edges += [(t, True), (t + hi, False)]
+        t += hi + lo
+    pts = [(0.0, 0.0)]
+    for j, (te, rising) in enumerate(edges):
+        gap_after = (edges[j + 1][0] - te) if j + 1 < len(edges) else full
+        gap_before = te - (edges[j - 1][0] if j else 0.0)
+        # the ramp through 50 % at te, cut where it meets the neighbouring edges' ramps
+        a = te - min(full / 2, gap_before / 2)
+        b = te + min(full / 2, gap_after / 2)
+        slope = vdd / full * (1 if rising else -1)
+        pts += [(a, vdd / 2 + slope * (a - te)), (b, vdd / 2 + slope * (b - te))]
+    pts.append((t + full, pts[-1][1]))
+    out = [pts[0]]
+    for p in pts[1:]:
+        if p[0] > out[-1][0] + 1e-9:
+            out.append(p)
+    return out, [te for te, r in edges if r], t
+
+
+def _phases(lim, value, n):
+    if lim == "min_period":
+        return [(value / 2, value / 2)] * n
+    if lim == "min_pulse_width_high":
+        return [(value, OTHER_PHASE_NS)] * n
+    return [(OTHER_PHASE_NS, value)] * n
+
+
+def deck(cell, corner, run):
+    """One ngspice deck of one run (its own max step: a hundredth of its shorter phase)."""
+    lim, slew, value, what, must_pass = run
+    how = CRITERION[cell]
+    mos, vdd, temp = C.corner(corner)
+    pex = X._pex(cell)
+    ports = X._ports(pex, cell)
+    n = how["warm"] + (how.get("cycles") or how["ripple"] * (how["periods"] + 1)) + 2
+    nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, p.lower()) for p in ports}
+    phases = _phases(lim, value, n)
+    pts, rises, t_end = clock_points(vdd, slew, phases)
+    lines = [f"* {cell} {corner}: Liberty CLK {lim} at {value:.6g} ns, CLK slew {slew} ns (cedar.views.xref_limits)",
+             f".lib cornerMOSlv.lib {mos}", f".include {pex}", f".temp {temp}", ".option method=gear",
+             f"VDD vdd 0 {vdd}", f"VCLK {nets['CLK']} 0 PWL({X._pwl(pts)})"]
+    if how.get("data"):
+        # D alternating, moved half a phase after each rising CLK (half the low phase for the high width)
+        lv, dpts = 1, [(0, vdd)]
+        h = DATA_SLEW_NS / 0.6 / 2
+        for (hi, lo), tr in zip(phases, rises):
+            td = tr + (hi + lo / 2 if lim == "min_pulse_width_high" else hi / 2)
+            dpts += [(td - h, lv * vdd), (td + h, (1 - lv) * vdd)]
+            lv = 1 - lv
+        lines.append(f"VD {nets[how['data']]} 0 PWL({X._pwl(dpts)})")
+    for p, v in how.get("hold", {}).items():
+        lines.append(f"V{p} {nets[p]} 0 {v * vdd}")
+    lines.append(f"X1 {' '.join(nets[p] for p in ports)} {cell}")
+    lines += [f"CL{p} {nets[p]} 0 {LOAD_PF}p" for p in X.outputs(cell)]
+    # not a divisor of the PWL corners ("timestep too small" in ngspice-45)
+    step = min(phases[0]) / MAX_STEP_FRACTION * 1.0137
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran {step:.6g}n {t_end:.6g}n 0 {step:.6g}n",
+              "wrdata limits.dat v(clk) v(q)", "quit", ".endc", ".end", ""]
+    info = dict(limit=lim, slew=slew, value=value, what=what, must_pass=must_pass,
+                period=phases[0][0] + phases[0][1])
+    return "\n".join(lines), info
+
+
+def passes(cell, t, clk, q, vdd, period):
+    """The header's criterion on one copy's waveforms (t ns)."""
+    how = CRITERION[cell]
+    rises = X._cross(t, clk, vdd / 2, True)
+    if how.get("ripple"):
+        m = how["ripple"]
+        if len(rises) < how["warm"] + 1:
+            return False
+        qr = X._cross(t, q, vdd / 2, True)
+        qr = qr[qr > rises[how["warm"]]]
+        if len(qr) < how["periods"] + 1:
+            return False
+        for a, b in zip(qr[:how["periods"]], qr[1:how["periods"] + 1]):
+            if abs((b - a) - m * period) > period / 4:
+                return False
+            if np.interp(a + (b - a) / 4, t, q) <= 0.8 * vdd or np.interp(a + 3 * (b - a) / 4, t, q) >= 0.2 * vdd:
+                return False
+        return True
+    seq, warm, n = how["seq"], how["warm"], how["cycles"]
+    if len(rises) < warm + n:
+        return False
+    ts = rises[warm:warm + n] + 0.9 * period
+    if ts[-1] > t[-1]:
+        return False
+    v = np.interp(ts, t, q)
+    if ((v > 0.2 * vdd) & (v < 0.8 * vdd)).any():
+        return False
+    bits = [int(x >= 0.8 * vdd) for x in v]
+    L = len(seq)
+    return any(all(bits[j] == seq[(j + o) % L] for j in range(n)) for o in range(L))
+
+
+def reference(cell, corner, workdir):
+    """Run every limit run of the committed file: {"cell", "corner", "runs": [{limit, slew, value, what,
+    must_pass, passed}]}."""
+    if cell not in CRITERION:
+        raise LimitError(f"no limit bench for {cell!r} here: known {', '.join(CRITERION)}")
+    _, vdd, _ = C.corner(corner)
+    path = X.LIB_DIR / f"{cell}_{corner}.lib"
+    out = []
+    runs = runs_of(path, cell)
+    for k, run in enumerate(runs):
+        text, info = deck(cell, corner, run)
+        wd = Path(workdir) / f"run_{k}"
+        ngspice.run(text, wd, f"xref limits {cell} {corner} {k}", log=lambda *_: None)
+        f = wd / "limits.dat"
+        head = f.read_text().split("\n", 1)[0].split()
+        raw = np.loadtxt(f, skiprows=1)
+        col = {h: raw[:, i] for i, h in enumerate(head)}
+        info["passed"] = bool(passes(cell, col["time"] * 1e9, col["v(clk)"], col["v(q)"], vdd, info["period"]))
+        out.append(info)
+        print(f"PROGRESS {cell} {corner} {k + 1}/{len(runs)}: {info['limit']} slew {info['slew']} at "
+              f"{info['value']:.5g} ns: {'pass' if info['passed'] else 'FAIL'} (must {'pass' if info['must_pass'] else 'fail'})",
+              flush=True)
+    return dict(cell=cell, corner=corner, runs=out)
+
+
+def verdict(ref, lim, slew, value):
+    """True / False where a run of the reference at this limit and slew decides `value` (a pass at or below
+    it passes it, a failure at or above it fails it: a limit's verdict is monotone in its value), else None
+    (no run decides it, or runs on both sides contradict that: the cell is not monotone there)."""
+    runs = [r for r in ref["runs"] if r["limit"] == lim and r["slew"] == slew]
+    below = [r["value"] for r in runs if r["passed"] and r["value"] <= value * (1 + 1e-9)]
+    above = [r["value"] for r in runs if not r["passed"] and r["value"] >= value * (1 - 1e-9)]
+    if below and above:         # passes at or below, fails at or above: not monotone here, no verdict
+        return None
+    return True if below else False if above else None
+
+
+def check(lib_path, ref):
+    """Problems of a file's CLK limits against a reference (`reference` of the committed file): every run
+    the file calls for (runs_of) must give the verdict it must, as the reference decides it (verdict); a
+    run no reference run decides is a problem."""
+    if not ref or not ref.get("runs"):
+        raise LimitError("reference holds no run")
+    cell = X._library(lib_path)[1]["name"]
+    problems = []
+    for lim, slew, value, what, must_pass in runs_of(lib_path, cell):
+        got = verdict(ref, lim, slew, value)
+        base = "the written value" if what == "written" else "the header's value at that slew"
+        if got is None:
+            runs = sorted((r["value"], r["passed"]) for r in ref["runs"] if r["limit"] == lim and r["slew"] == slew)
+            problems.append(f"{lim} at CLK slew {slew}: no verdict at {value:.5g} ns ({base}): the bench's runs there "
+                            + ", ".join(f"{v:.5g} {'pass' if ok else 'FAIL'}" for v, ok in runs))
+        elif got != must_pass:
+            problems.append(f"{lim} at CLK slew {slew}: {'FAILS' if must_pass else 'PASSES'} at {value:.5g} ns "
+                            f"({'above' if must_pass else 'below'} {base})")
+    return problems
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("corner", nargs="?")
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--check", type=Path, help="a Liberty file to compare with --ref")
+    ap.add_argument("--ref", type=Path)
+    a = ap.parse_args(argv)
+    if a.check:
+        if not a.ref:
+            ap.error("--check needs --ref")
+        probs = check(a.check, json.loads(a.ref.read_text()))
+        for p in probs:
+            print(f"{a.check.name}: {p}")
+        print(f"{a.check.name}: {len(probs)} problem(s)")
+        return 1 if probs else 0
+    if not (a.cell and a.corner and a.out):
+        ap.error("CELL CORNER --out FILE")
+    C.corner(a.corner)
+    t = time.time()
+    ref = reference(a.cell, a.corner, a.out.with_suffix(""))
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = a.out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(ref, indent=1) + "\n")
+    tmp.replace(a.out)
+    print(f"[xref-limits] {a.cell} {a.corner}: {len(ref['runs'])} runs ({time.time() - t:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

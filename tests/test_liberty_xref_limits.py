@@ -1,0 +1,233 @@
+"""Every single-clock Liberty file's CLK limits (min_period, min_pulse_width high / low) against a limit bench
+that shares no code with the recipes (cedar.views.xref_limits; `make libxref` leaves
+build/lib/xref/<cell>_<corner>_limits.json), with docs/spec.md `liberty_xref_limit_pass` / `_fail`:
+
+- each committed file passes: at every CLK slew the cell passes just above the written value and the
+  header's value for that slew, and fails 10 % below the latter and below the written value where the
+  header says it fails;
+- damaged copies of each file, judged on the committed file's runs by monotonicity: each written limit
+  x2 and x0.5, the high and low pulse widths exchanged (where they differ by more than the two bounds), the
+  least slew's value written for the greatest; each is caught;
+- the verdict rule on drawn runs: just past and just inside each bound on each side, a point no run
+  decides, and a reference that contradicts itself;
+- a missing or garbled reference or file is an error; the module imports no recipe."""
+from __future__ import annotations
+
+import ast
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from cedar import spec
+from cedar.views import xref_limits as L
+from cedar.views import libxref as X
+
+REPO = Path(__file__).resolve().parents[1]
+LIBS = sorted(p for p in (REPO / "views" / "lib").glob("cedar_*.lib") if p.stem.rsplit("_", 1)[0] in L.CRITERION)
+UP, DOWN = 1 + spec.value("liberty_xref_limit_pass"), 1 - spec.value("liberty_xref_limit_fail")
+
+
+def cell_of(path):
+    return path.stem.rsplit("_", 1)[0]
+
+
+def ref_of(path):
+    p = X.XREF_DIR / f"{path.stem}_limits.json"
+    assert p.is_file(), f"{p} missing: `make libxref` did not run"
+    return json.loads(p.read_text())
+
+
+def set_written(text, lim, factor=None, value=None):
+    """The file's text with one written limit scaled (or set), in the CLK pin and in the header's
+    'written W ns' of that limit (a copy consistent with itself)."""
+    if lim == "min_period":
+        pat = re.compile(r"(min_period : )([\d.]+)")
+    else:
+        kind = "rise_constraint" if lim.endswith("high") else "fall_constraint"
+        pat = re.compile(r"(timing_type : min_pulse_width;.*?" + kind + r" \(scalar\) \{\s*values \(\")([\d.]+)", re.S)
+    old = float(pat.search(text)[2])
+    new = value if value is not None else old * factor
+    text, n = pat.subn(lambda m: f"{m[1]}{new:.6g}", text)
+    assert n == 1, lim
+    head, body = text.split("*/", 1)
+    head, n = re.subn(r"(" + lim + r" (?:\([^)]*\) )?per CLK slew \(ns\):.*?; written )[\d.]+( ns)",
+                      lambda m: f"{m[1]}{new:.6g}{m[2]}", head, flags=re.S)
+    assert n == 1, lim
+    return head + "*/" + body
+
+
+# ----------------------------------------------------------------------------- the committed files
+def test_every_single_clock_file_has_a_limit_bench():
+    assert len(LIBS) == 10, [p.stem for p in LIBS]
+
+
+ROW = "| Liberty CLK limits against the independent bench"
+
+
+def unmet_listed():
+    """{(file stem, limit, slew)} the row of reports/unmet.md names as not shown."""
+    rows = [l for l in (REPO / "reports" / "unmet.md").read_text().splitlines() if l.startswith(ROW)]
+    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows starting {ROW!r}"
+    m = re.search(r"not shown: (.*?)\. ", rows[0])
+    assert m, "the row names nothing as not shown"
+    return {(a, b, float(c)) for a, b, c in re.findall(r"(cedar_\w+?_(?:tt|ss)) (min_\w+) at CLK slew ([\d.]+)", m.group(1))}
+
+
+def problem_keys(stem, problems):
+    return {(stem, p.split(" at CLK slew")[0], float(re.search(r"at CLK slew ([\d.]+)", p)[1])) for p in problems}
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_committed_file_agrees_with_the_limit_bench(path):
+    """Every limit the bench shows; the ones it does not are exactly the listed misses of reports/unmet.md."""
+    ref = ref_of(path)
+    assert (ref["cell"], ref["corner"]) == tuple(path.stem.rsplit("_", 1))
+    got = problem_keys(path.stem, L.check(path, ref))
+    assert got == {k for k in unmet_listed() if k[0] == path.stem}, "\n".join(L.check(path, ref))
+    # the bench ran every point the file calls for, and decided each where it must (not by inference alone)
+    asked = L.runs_of(path, cell_of(path))
+    assert len(ref["runs"]) == len(asked)
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_damaged_copies_fail(path, tmp_path):
+    ref, text = ref_of(path), path.read_text()
+    wr = L.written(path)
+    p = tmp_path / path.name
+    for lim in wr:
+        for f in (2.0, 0.5):
+            p.write_text(set_written(text, lim, f))
+            got = L.check(p, ref)
+            assert any(g.startswith(lim) for g in set(got) - set(L.check(path, ref))), (lim, f, got)
+        # the least slew's value written for the greatest
+        ps = L.per_slew(path)[lim]["slews"]
+        least = min(v for v, _ in ps.values())
+        if least * UP < DOWN * max(v for v, _ in ps.values()):
+            p.write_text(set_written(text, lim, value=least))
+            got = set(L.check(p, ref)) - set(L.check(path, ref))
+            assert any(g.startswith(lim) for g in got), (lim, "least for greatest")
+    if "min_pulse_width_high" in wr:
+        hi, lo = wr["min_pulse_width_high"], wr["min_pulse_width_low"]
+        if max(hi, lo) * DOWN > min(hi, lo) * UP:
+            t = set_written(set_written(text, "min_pulse_width_high", value=lo), "min_pulse_width_low", value=hi)
+            p.write_text(t)
+            assert set(L.check(p, ref)) - set(L.check(path, ref)), "high and low pulse widths exchanged"
+
+
+# -------------------------------------------------------------------------- the verdict rule on drawn runs
+def drawn(value, passed_at_or_above):
+    """A reference of runs at 0.5 .. 1.5 x value, passing at and above passed_at_or_above."""
+    runs = [dict(limit="min_period", slew=0.1, value=value * f, passed=value * f >= passed_at_or_above)
+            for f in (0.5, 0.8, 0.9, 0.95, 1.0, 1.05, 1.1, 1.5)]
+    return dict(runs=runs)
+
+
+def test_verdict_by_monotonicity():
+    ref = drawn(1.0, 1.0)
+    assert L.verdict(ref, "min_period", 0.1, 1.2) is True          # a pass below decides
+    assert L.verdict(ref, "min_period", 0.1, 0.85) is False        # a failure above decides
+    assert L.verdict(ref, "min_period", 0.1, 1.0) is True
+    assert L.verdict(ref, "min_period", 0.1, 0.4) is False
+    assert L.verdict(ref, "min_period", 0.2, 1.0) is None          # no run at that slew
+    bad = drawn(1.0, 1.0)
+    bad["runs"][0]["passed"] = True                                 # passes at 0.5, fails at 0.8: not monotone
+    assert L.verdict(bad, "min_period", 0.1, 0.6) is None
+    assert L.verdict(bad, "min_period", 0.1, 0.4) is False
+
+
+def test_gate_just_inside_and_just_past_each_bound():
+    """A boundary just inside the pass bound (the cell passes at UP x the value) and just past it, and the
+    same for the fail bound, on a drawn ladder of runs at those points."""
+    v = 1.0
+    for boundary, ok in ((UP * 0.999, True), (UP * 1.001, False)):   # must pass at UP x v
+        ref = dict(runs=[dict(limit="min_period", slew=0.1, value=x, passed=x >= boundary)
+                         for x in (UP * v, DOWN * v)])
+        assert L.verdict(ref, "min_period", 0.1, UP * v) is ok
+    for boundary, ok in ((DOWN * 1.001, True), (DOWN * 0.999, False)):  # must fail at DOWN x v
+        ref = dict(runs=[dict(limit="min_period", slew=0.1, value=x, passed=x >= boundary)
+                         for x in (UP * v, DOWN * v)])
+        assert (L.verdict(ref, "min_period", 0.1, DOWN * v) is False) is ok
+
+
+def test_criterion_on_drawn_waveforms():
+    """The short criterion: valid alternating samples pass; one sample in the forbidden band, one sample
+    out of sequence, or too few edges fail."""
+    import numpy as np
+    T, vdd = 1.0, 1.2
+    t = np.linspace(0, 30, 30001)
+    clk = np.where((t % T) < T / 2, vdd, 0.0)
+    clk[t < 0.5] = 0.0
+    q = np.where(((t - 0.5) // T) % 2 == 0, vdd, 0.0)
+    assert L.passes("cedar_tspc_div2", t, clk, q, vdd, T)
+    q_mid = q.copy()
+    q_mid[(t > 10.8) & (t < 11.0)] = 0.5 * vdd            # the sample 0.9 T after the edge at 10
+    assert not L.passes("cedar_tspc_div2", t, clk, q_mid, vdd, T)
+    q_seq = q.copy()
+    q_seq[(t > 12.0) & (t < 13.0)] = vdd - q_seq[(t > 12.0) & (t < 13.0)]
+    assert not L.passes("cedar_tspc_div2", t, clk, q_seq, vdd, T)
+    short = t < 8
+    assert not L.passes("cedar_tspc_div2", t[short], clk[short], q[short], vdd, T)
+
+
+@pytest.mark.parametrize("damage", ["no_header", "no_per_slew", "mismatch", "two_clk", "empty"])
+def test_a_garbled_file_is_an_error(damage, tmp_path):
+    path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
+    text = path.read_text()
+    bad = {"no_header": text.split("*/", 1)[1],
+           "no_per_slew": re.sub(r"min_period per CLK slew \(ns\):", "min_period by slew:", text),
+           "mismatch": re.sub(r"(min_period : )[\d.]+;", r"\g<1>9.9;", text),
+           "two_clk": text.replace("pin (Q) {", "pin (CLK) {", 1),
+           "empty": ""}[damage]
+    assert bad != text
+    p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    with pytest.raises(X.XrefError):
+        L.check(p, ref_of(path))
+
+
+def test_a_missing_reference_or_unknown_cell_or_corner_is_an_error(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        L.main(["--check", str(LIBS[0]), "--ref", str(tmp_path / "none.json")])
+    for bad in ({}, {"runs": []}, None):
+        with pytest.raises(L.LimitError):
+            L.check(LIBS[0], bad)
+    with pytest.raises(ValueError):
+        L.reference("cedar_tspc_div2", "nokit", tmp_path)
+    with pytest.raises(L.LimitError):
+        L.reference("nokit_cell", "tt", tmp_path)
+
+
+def test_the_bench_imports_no_recipe():
+    tree = ast.parse((REPO / "cedar" / "views" / "xref_limits.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            names |= {f"{node.module}.{a.name}" for a in node.names} | {node.module or ""}
+        elif isinstance(node, ast.Import):
+            names |= {a.name for a in node.names}
+    shared = {n for n in names if re.search(r"liberty|libbench|libfile|libconstraint|libpower|cedar\.views\.", n)
+              and n not in ("cedar.views.libxref", "cedar.views")}
+    assert not shared, shared
+
+
+def test_the_recipes_check_refuses_a_sample_past_the_run():
+    """libbench.div_check (the recipes' limit criterion) sampled its last Q point past the end of its run and
+    read the run's last point instead (the slow-slew limits came out too large): a run that ends before
+    that sample is an error, a run of check_cycles() cycles is judged."""
+    import numpy as np
+    from cedar.views import libbench as LB
+    T, vdd, slew = 1.0, 1.2, 0.3294
+    n_ok = LB.check_cycles(slew, T)
+    e50 = LB.TD_NS + slew / (LB.SLEW_HI - LB.SLEW_LO) / 2
+
+    def run(ncyc):
+        t = np.linspace(0, LB.TD_NS + (ncyc - 0.05) * T, 200001)
+        clk = np.where(((t - e50) % T < T / 2) & (t >= e50), vdd, 0.0)
+        q = np.where(((t - e50 - 0.2) // T) % 2 == 0, vdd, 0.0)
+        return {"time": t * 1e-9, "v(clk)": clk, "v(q)": q}
+    assert LB.div_check(run(n_ok), T, T / 2, vdd)
+    with pytest.raises(RuntimeError):
+        LB.div_check(run(LB.CHECK_WARM + LB.CHECK_CYC + 1), T, T / 2, vdd)

@@ -316,11 +316,29 @@ edge to the start of the next, grouped by its CLK edge and the output edges in i
 tool charges it from the file (the CLK pin's rise or fall power, each output edge's internal power and C
 VDD^2 for a rising one, leakage), within 10 % (`liberty_xref_power_tol`; `tests/test_liberty_xref_power.py`,
 which also rejects the case's two files and copies with a pin's power doubled, halved or its rise and fall
-exchanged).  19 Dec 2026: the divide-by-two slices within 5.9 % and the generator within 2.3 %; the
-flip-flop, the divide-by-16 and the prescaler are beyond the bound in most windows (their recipe charges the
-whole window after a CLK rise that moves Q to the Q arc and the rest of the cycle to the CLK pin by the
-windows' energy, so a tool charges the CLK rise twice where Q moves: up to +151 %, a row of
-`reports/unmet.md`, whose whole-cycle energy agrees); the dual-rail cells are not compared per edge.
+exchanged).  It found the TSPC recipe charging the whole window after a CLK rise that moves Q to the Q arc
+and the rest of the cycle to the CLK pin by the half periods' energy, so that a tool charged the CLK rise
+twice where Q moves (cedar_presc23 up to +90 %); now (`liberty_tspc._clock_power`) the CLK pin's rising
+energy is a rising window without a Q edge and the Q arcs carry only what their window draws beyond it.
+19 Dec 2026: the divide-by-two slices within 5.9 %, the generator within 2.3 %, cedar_presc23 within
+2.8 %; the flip-flop (every rising edge of its power run moves Q, and D has no pin power) and the
+divide-by-16 (its 1 ns power run is shorter than the ripple's response at the slower slews; at ss at every
+slew) are beyond the bound, a row of `reports/unmet.md`, whose whole-cycle energy agrees; the dual-rail
+cells are not compared per edge.
+The CLK limits of the single-clock cells have one too (`cedar/views/xref_limits.py`, `make libxref`, one job per
+file, 2 to 3 CPU-minutes each): its own PWL clock and its own code for the criterion each header states
+(Q sampled 0.9 period after each rising CLK valid and in sequence; the divide-by-16's output periods);
+every min_period and min_pulse_width must pass 3 % above the written value and the header's value at every
+CLK slew and fail 10 % below (`liberty_xref_limit_pass` / `_fail`; `tests/test_liberty_xref_limits.py`, which
+judges copies with a limit doubled, halved, high and low exchanged or the least slew's value written on
+those runs).  It found the recipes' own check wrong: `libbench.div_check` sampled its last Q point past the
+run's end, so that point read the run's last sample (Q had to be settled 0.95 period less half an edge after
+the last rising CLK) and the slow-slew limits came out too large (19 Dec 2026: min_period of cedar_tspc_div2
+tt 0.5491 -> 0.4444 ns, ss 0.6785 -> 0.6357 ns, cedar_sabl_div2 tt 0.7728 -> 0.7124 ns, cedar_tspc_dff tt
+0.5315 -> 0.4372 ns, ss 0.6785 -> 0.6254 ns); the runs now last `libbench.check_cycles()` and a sample past
+the end is an error.  At the slowest slew (an edge of 0.55 ns) a shorter period or pulse is a zigzag that
+does not reach the rails and the cells' verdict is not monotone in it: four limits the bench cannot show
+are a row of `reports/unmet.md`.
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the

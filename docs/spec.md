@@ -106,10 +106,16 @@ that still drifts has no reference and is listed in `reports/unmet.md`.  The int
 file is compared per clock window (from the start of one CLK edge to the start of the next, as the headers
 state their energy windows) on the same runs, each copy on a supply of its own (`cedar.views.xref_power`):
 what a power tool charges that window from the file (the clock pin's rise or fall power, each output edge's
-internal power and C VDD^2 for a rising one, leakage) against the supply energy there.
+internal power and C VDD^2 for a rising one, leakage) against the supply energy there.  The CLK limits
+(min_period, min_pulse_width) of each single-clock file are run on a limit bench of their own
+(`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states): each must
+pass `liberty_xref_limit_pass` above the written value and the header's value at every CLK slew, and fail
+`liberty_xref_limit_fail` below the latter.
 
 | id | requirement | value | unit | side | checked by |
 |---|---|---|---|---|---|
 | liberty_xref_tol | a delay / transition table entry or a pin capacitance against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
 | liberty_xref_power_tol | the energy a power tool charges a clock window from the Liberty's internal power (clock pin, output edges, C VDD^2, leakage) against the independent bench's supply energy of that window | 10 | % | <= | tests/test_liberty_xref_power.py |
+| liberty_xref_limit_pass | a CLK limit (min_period, min_pulse_width) passes the independent bench at this much above the written value and the header's value per slew | 3 | % | >= | tests/test_liberty_xref_limits.py |
+| liberty_xref_limit_fail | and fails it at this much below the header's value per slew | 10 | % | >= | tests/test_liberty_xref_limits.py |
 | liberty_xref_leak_tol | a leakage_power (per `when` state) or cell_leakage_power against the independent leakage bench | 25 | % | <= | tests/test_liberty_xref_leak.py |

@@ -16,7 +16,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 8.60 fF
 - leakage (Liberty, mean over states): 0.5094 nW
-- min_period (Liberty): 0.773 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
+- min_period (Liberty): 0.712 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 - measured max toggle rate (64 cycles checked edge by edge, search: coarse x1.4 steps from 1 GHz, then bisection to 1 % resolution on the first 8 checked cycles, the highest pass confirmed on all 64; one ngspice session): **2.48 GHz**
 - above the top frequency: just above (2.496 GHz): /2: right ratio, Q late or short of valid levels (Q from -0.02 to 1.24 V) | well above (2.744 GHz): /2: divides by 2.47 (wrong ratio) (the search's failing runs, cedar.char.failmode)

@@ -18,7 +18,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 6.91 fF, D 4.30 fF
 - leakage (Liberty, mean over states): 0.20703 nW
-- min_period (Liberty): 0.531 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
+- min_period (Liberty): 0.437 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 ## ss (mos_ss, 1.08 V, 125 C)
 
@@ -33,7 +33,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - pin capacitance: CLK 6.60 fF, D 4.11 fF
 - leakage (Liberty, mean over states): 0.83879 nW
-- min_period (Liberty): 0.678 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
+- min_period (Liberty): 0.625 ns (the largest over the CLK slews of the tables' axis: it holds for any slew up to the pin's max_transition; the Liberty header gives the figure at each slew)
 
 ## Minimum input frequency
 
