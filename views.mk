@@ -84,3 +84,12 @@ libxref: $(LIB_XREF_LEAK)
 $(LIB_XREF_LEAK): build/lib/xref/%_leak.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_leak.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)
 	@mkdir -p $(@D); echo "[libxref] leakage of $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*_leak.log)"
 	$(PY) -m cedar.views.xref_leak $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*_leak.log 2>&1 || { tail -20 build/lib/xref/$*_leak.log; exit 1; }
+# and the data pins' setup / hold of the sequential cells on a constraint bench of its own
+# (cedar/views/xref_constraint.py): build/lib/xref/<cell>_<corner>_constraint.json;
+# tests/test_liberty_xref_constraint.py
+XREF_CONSTRAINT_CELLS := cedar_tspc_dff cedar_presc23 cedar_tdpl_inv cedar_crtdpl_inv cedar_tdpl_dff cedar_crtdpl_dff
+LIB_XREF_CONSTRAINT := $(foreach c,$(filter $(XREF_CONSTRAINT_CELLS),$(LIB_CELLS)),$(foreach k,ss tt,build/lib/xref/$(c)_$(k)_constraint.json))
+libxref: $(LIB_XREF_CONSTRAINT)
+$(LIB_XREF_CONSTRAINT): build/lib/xref/%_constraint.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_constraint.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)
+	@mkdir -p $(@D); echo "[libxref] setup / hold of $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*_constraint.log)"
+	$(PY) -m cedar.views.xref_constraint $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*_constraint.log 2>&1 || { tail -20 build/lib/xref/$*_constraint.log; exit 1; }

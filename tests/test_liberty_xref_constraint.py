@@ -1,0 +1,324 @@
+"""The data pins' setup / hold tables (D, MC, A / A_B) of every sequential Liberty file against a constraint
+bench that shares no code with the recipes (cedar.views.xref_constraint; `make libxref` leaves
+build/lib/xref/<cell>_<corner>_constraint.json), with docs/spec.md `liberty_xref_constraint_pass` / `_fail`:
+
+- each committed file: at every diagonal point of every table the cell passes with the data edge the pass
+  margin beyond the written value and fails the fail margin short of it, but the misses reports/unmet.md
+  lists (its row names exactly the entries that do not);
+- damaged copies of each file, judged on the committed file's runs by monotonicity: every table x2 and
+  x0.5, its sign turned, rise and fall exchanged, setup and hold exchanged, the least value of a table
+  written at every point and the greatest: each one that moves an entry by more than the two margins
+  together is caught by a decided verdict (a run of the bench on the other side of it);
+- the criterion on drawn waveforms: a delay just inside and just past the push-out bound, two outputs of
+  unequal reference delays in both orders, a missing or extra crossing, a wrong level, the rail term;
+- the verdict rule on drawn runs, each margin just inside and just past;
+- a garbled file, a missing or empty reference, an unknown cell or corner is an error; the module imports
+  no recipe; each header states the criterion the bench implements (bound, far point, load)."""
+from __future__ import annotations
+
+import ast
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cedar import spec
+from cedar.views import libxref as X
+from cedar.views import xref_constraint as K
+
+REPO = Path(__file__).resolve().parents[1]
+LIBS = sorted(p for p in (REPO / "views" / "lib").glob("cedar_*.lib") if p.stem.rsplit("_", 1)[0] in K.CELLS)
+PASS = spec.value("liberty_xref_constraint_pass") * 1e9
+FAIL = spec.value("liberty_xref_constraint_fail") * 1e9
+ROW = "| Liberty setup / hold against the independent bench"
+
+
+def ref_of(path):
+    p = X.XREF_DIR / f"{path.stem}_constraint.json"
+    assert p.is_file(), f"{p} missing: `make libxref` did not run"
+    return json.loads(p.read_text())
+
+
+def unmet_listed():
+    """{(file stem, pin, test, constrained slew)} the row of reports/unmet.md names as not shown."""
+    rows = [l for l in (REPO / "reports" / "unmet.md").read_text().splitlines() if l.startswith(ROW)]
+    assert len(rows) <= 1, f"reports/unmet.md: {len(rows)} rows starting {ROW!r}"
+    if not rows:                 # nothing missed: no row
+        return set()
+    m = re.search(r"not shown: (.*?)\. ", rows[0])
+    assert m, "the row names nothing as not shown"
+    return {(a, b, c, float(d)) for a, b, c, d in
+            re.findall(r"(cedar_\w+?_(?:tt|ss)) (\w+) ((?:setup|hold)_(?:rise|fall)) at ([\d.]+)", m.group(1))}
+
+
+def problem_keys(stem, problems):
+    out = set()
+    for p in problems:
+        m = re.match(r"(\w+) ((?:setup|hold)_(?:rise|fall)) at \(([\d.]+),", p)
+        assert m, p
+        out.add((stem, m[1], m[2], float(m[3])))
+    return out
+
+
+# ------------------------------------------------------------------------- the committed files
+def test_every_data_pin_constraint_file_has_a_bench():
+    """The twelve files with a setup / hold on a data pin are the bench's; the other files' setup / hold
+    are on phase pins only (the row of reports/unmet.md that names them as not compared)."""
+    assert len(LIBS) == 12, [p.stem for p in LIBS]
+    for p in sorted((REPO / "views" / "lib").glob("cedar_*.lib")):
+        cell = X._library(p)[1]
+        constrained = {pin["name"] for pin in X._groups(cell, "pin") for tg in X._groups(pin, "timing")
+                       if tg["attrs"].get("timing_type", "").startswith(("setup_", "hold_"))}
+        how = K.CELLS.get(cell["name"], {})
+        data = {how.get("data"), how.get("invert")} - {None}
+        assert constrained - data <= set(X.PHASE_OF), (p.name, constrained)
+        assert data <= constrained, (p.name, data, constrained)
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_committed_file_agrees_with_the_constraint_bench(path):
+    ref = ref_of(path)
+    assert (ref["cell"], ref["corner"]) == tuple(path.stem.rsplit("_", 1))
+    probs = K.check(path, ref)
+    assert problem_keys(path.stem, probs) == {k for k in unmet_listed() if k[0] == path.stem}, "\n".join(probs)
+    # the bench ran every offset the file calls for
+    asked = sum(len(v) for tests in K.points_of(path).values() for v in tests.values())
+    assert sum(len(p["runs"]) for p in ref["points"]) == asked
+
+
+def scale_tables(text, pin, pick, fn):
+    """The file's text with the values of `pin`'s setup / hold tables picked by pick(kind, edge) replaced by
+    fn(values list, kind, edge) (a list of the same length)."""
+    head, body = text.split("*/", 1)
+    start = body.index(f"pin ({pin}) {{")
+    end = body.index("pin (", start + 5) if "pin (" in body[start + 5:] else len(body)
+    seg = body[start:end]
+
+    def one_timing(m):
+        kind = m[1]
+        t = m[0]
+
+        def one_table(mm):
+            edge = mm[1]
+            if not pick(kind, edge):
+                return mm[0]
+            vals = [float(x) for x in re.findall(r"[-+0-9.eE]+", mm[3])]
+            new = fn(vals, kind, edge)
+            rows = mm[3].count('"') // 2
+            n = len(vals) // rows
+            txt = ", ".join(f'"{", ".join(f"{v:.6g}" for v in new[i * n:(i + 1) * n])}"' for i in range(rows))
+            return f"{mm[1]}_constraint{mm[2]}{txt}"
+        return re.sub(r"(rise|fall)_constraint(\s*\([^)]*\)\s*\{\s*values \(\s*\\?\s*)((?:\"[^\"]*\",?\s*\\?\s*)+)", one_table, t)
+    seg2 = re.sub(r"timing_type : (setup|hold)_\w+;.*?\n      \}", one_timing, seg, flags=re.S)
+    return head + "*/" + body[:start] + seg2 + body[end:]
+
+
+def values_of(path):
+    return {(pin, test): [v for _, _, v in pts] for (pin, test), pts in K.entries(path).items()}
+
+
+DAMAGES = {
+    "x2": lambda vals, kind, edge: [2 * v for v in vals],
+    "x0.5": lambda vals, kind, edge: [0.5 * v for v in vals],
+    "sign": lambda vals, kind, edge: [-v for v in vals],
+    "least everywhere": lambda vals, kind, edge: [min(vals)] * len(vals),
+    "greatest everywhere": lambda vals, kind, edge: [max(vals)] * len(vals),
+}
+
+
+def decided(problems, pin, test):
+    return [p for p in problems if p.startswith(f"{pin} {test} ") and "no verdict" not in p]
+
+
+def full_tables(text, pin):
+    """{(kind, edge): every value of that table of `pin`} (read through scale_tables, changing nothing)."""
+    got = {}
+
+    def keep(vals, kind, edge):
+        got[(kind, edge)] = list(vals)
+        return vals
+    scale_tables(text, pin, lambda k, e: True, keep)
+    return got
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_damaged_copies_fail(path, tmp_path):
+    """Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught
+    there by a decided verdict; x2 and a turned sign are caught somewhere in every file."""
+    ref, text = ref_of(path), path.read_text()
+    base = set(K.check(path, ref))
+    vals = values_of(path)
+    p = tmp_path / path.name
+    caught_kinds = set()
+
+    def moved(copy, keys):
+        new = values_of(copy)
+        return any(abs(a - b) > PASS + FAIL + 1e-4 for k in keys for a, b in zip(new[k], vals[k]))
+
+    for (pin, test), v in vals.items():
+        kind, edge = test.split("_")
+        for name, fn in DAMAGES.items():
+            p.write_text(scale_tables(text, pin, lambda k, e: (k, e) == (kind, edge), fn))
+            if not moved(p, [(pin, test)]):
+                continue
+            got = decided(set(K.check(p, ref)) - base, pin, test)
+            assert got, (pin, test, name, v, values_of(p)[(pin, test)])
+            caught_kinds.add(name)
+    # rise and fall exchanged, setup and hold exchanged (where an entry moves by more than the margins)
+    for pin in sorted({pin for pin, _ in vals}):
+        full = full_tables(text, pin)
+        for a, b in ((("setup", "rise"), ("setup", "fall")), (("hold", "rise"), ("hold", "fall")),
+                     (("setup", "rise"), ("hold", "rise")), (("setup", "fall"), ("hold", "fall"))):
+            swap = {a: full[b], b: full[a]}
+            p.write_text(scale_tables(text, pin, lambda k, e: (k, e) in swap, lambda _v, k, e: swap[(k, e)]))
+            ka, kb = (pin, "_".join(a)), (pin, "_".join(b))
+            if not moved(p, [ka, kb]):
+                continue
+            got = set(K.check(p, ref)) - base
+            assert decided(got, *ka) or decided(got, *kb), (pin, a, b)
+            caught_kinds.add(f"{a} / {b}")
+    assert {"x2", "sign"} <= caught_kinds, caught_kinds
+
+
+# ----------------------------------------------------------------------- the criterion on drawn waveforms
+VDD = 1.2
+
+
+def edge(t, t50, rising, tr=0.02, depth=None):
+    lo, hi = (0.0, VDD) if rising else (VDD, 0.0)
+    if depth is None:
+        return np.interp(t, [t50 - tr, t50 + tr], [lo, hi])
+    return np.interp(t, [t50 - tr, t50, t50 + tr], [lo, depth, lo])
+
+
+T = np.linspace(0, 4, 40001)
+REL = [1.0, 3.0]                           # related edges (ns)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_judge_delay_just_inside_and_just_past(rising):
+    ref = {"Q": edge(T, 1.0 + 0.1, rising)}
+    for k, ok in ((0.999, True), (1.001, False)):
+        got = {"Q": edge(T, 1.0 + 0.1 * (1 + K.PUSHOUT) * k, rising)}
+        assert K.judge(T, got, ref, REL, 0.9, 1.9, VDD)[0] is ok
+
+
+def test_judge_unequal_reference_delays_in_both_orders():
+    """Two outputs, reference delays 0.08 and 0.12 ns: a copy with each output's own delay passes; the
+    same copy with the outputs' references exchanged fails, whichever output is listed first."""
+    d = {"Q": 0.08, "Q_B": 0.12}
+    for order in (("Q", "Q_B"), ("Q_B", "Q")):
+        got = {o: edge(T, 1.0 + d[o], o == "Q") for o in order}
+        ref = {o: edge(T, 1.0 + d[o], o == "Q") for o in order}
+        assert K.judge(T, got, ref, REL, 0.9, 1.9, VDD)[0]
+        swapped = {o: edge(T, 1.0 + d[{"Q": "Q_B", "Q_B": "Q"}[o]], o == "Q") for o in order}
+        ok, why = K.judge(T, got, swapped, REL, 0.9, 1.9, VDD)
+        assert not ok and any(w.startswith("Q_B") for w in why), why
+
+
+def test_judge_crossings_levels_and_rails():
+    ref = {"Q": edge(T, 1.1, True)}
+    # no crossing where the reference has one; an extra crossing back (a glitch through 50 %)
+    assert not K.judge(T, {"Q": np.zeros_like(T)}, ref, REL, 0.9, 1.9, VDD)[0]
+    assert not K.judge(T, {"Q": edge(T, 1.1, True) - edge(T, 1.5, True)}, ref, REL, 0.9, 1.9, VDD)[0]
+    # a held output: a dip to 52 % passes, to 48 % fails
+    held = {"Q": np.full_like(T, VDD)}
+    assert K.judge(T, {"Q": edge(T, 1.3, False, depth=0.52 * VDD)}, held, REL, 0.9, 1.9, VDD)[0]
+    assert not K.judge(T, {"Q": edge(T, 1.3, False, depth=0.48 * VDD)}, held, REL, 0.9, 1.9, VDD)[0]
+    # in time but not valid at the sample point
+    assert not K.judge(T, {"Q": np.interp(T, [1.08, 1.12], [0, 0.7 * VDD])}, ref, REL, 0.9, 1.9, VDD)[0]
+    # the rail term: a rail above 50 % through the window in the reference must stay so
+    rail_ref = {"X": np.full_like(T, VDD)}
+    for depth, ok in ((0.52, True), (0.48, False)):
+        rails = {"X": edge(T, 1.5, False, depth=depth * VDD)}
+        assert K.judge(T, ref, ref, REL, 0.9, 1.9, VDD, rails, rail_ref, (1.0, 2.0))[0] is ok
+    # a reference that is not valid at the sample point, or a crossing before any related edge: errors
+    with pytest.raises(K.ConstraintError):
+        K.judge(T, ref, {"Q": np.full_like(T, 0.5 * VDD)}, REL, 0.9, 1.9, VDD)
+    with pytest.raises(K.ConstraintError):
+        K.judge(T, ref, ref, [2.0], 0.9, 1.9, VDD)
+
+
+# --------------------------------------------------------------------------- the verdict rule on drawn runs
+def drawn(limit, offsets):
+    return dict(points=[dict(slews=[0.1, None], runs=[dict(test="setup_rise", offset=x, passed=x >= limit)
+                                                      for x in offsets])])
+
+
+def test_verdict_by_monotonicity_and_each_margin():
+    v = 0.05
+    up, down = K.margins(v)
+    assert up == pytest.approx(v + PASS) and down == pytest.approx(v - FAIL)
+    for lim, ok in ((up - 1e-4, True), (up + 1e-4, False)):          # the cell's limit just inside / past
+        assert K.verdict(drawn(lim, [up, down]), (0.1, None), "setup_rise", up) is ok
+    for lim, ok in ((down + 1e-4, True), (down - 1e-4, False)):
+        assert (K.verdict(drawn(lim, [up, down]), (0.1, None), "setup_rise", down) is False) is ok
+    r = drawn(v, [up, down])
+    assert K.verdict(r, (0.1, None), "setup_rise", up + 0.1) is True
+    assert K.verdict(r, (0.1, None), "setup_rise", down - 0.1) is False
+    assert K.verdict(r, (0.1, None), "setup_rise", v) is None           # between the runs
+    assert K.verdict(r, (0.2, None), "setup_rise", v) is None           # no run at that point
+    bad = drawn(v, [up, down])
+    bad["points"][0]["runs"][1]["passed"] = True
+    bad["points"][0]["runs"][0]["passed"] = False                       # passes below, fails above
+    assert K.verdict(bad, (0.1, None), "setup_rise", v) is None
+
+
+# ------------------------------------------------------------------------------ bad input is an error
+@pytest.mark.parametrize("damage", ["no_tables", "no_template", "not_square", "wrong_edge", "one_missing", "empty"])
+def test_a_garbled_file_is_an_error(damage, tmp_path):
+    path = REPO / "views" / "lib" / "cedar_tspc_dff_tt.lib"
+    text = path.read_text()
+    bad = {"no_tables": re.sub(r"timing_type : (setup|hold)_rising", "timing_type : rising_edge", text),
+           "no_template": text.replace("rise_constraint (cedar_constraint_3x3)", "rise_constraint (nokit_3x3)", 1),
+           "not_square": text.replace("index_2 (\"0.0186, 0.0966, 0.3294\");\n  }\n  lu_table_template (cedar_constraint_1x3)",
+                                      "index_2 (\"0.0186, 0.0966\");\n  }\n  lu_table_template (cedar_constraint_1x3)", 1),
+           "wrong_edge": text.replace("timing_type : setup_rising", "timing_type : setup_falling", 1),
+           "one_missing": re.sub(r"(timing_type : hold_rising;\s*)rise_constraint", r"\1nokit_constraint", text, count=1),
+           "empty": ""}[damage]
+    assert bad != text, damage
+    p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    with pytest.raises(X.XrefError):
+        K.check(p, ref_of(path))
+
+
+def test_a_missing_reference_or_unknown_cell_or_corner_is_an_error(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        K.main(["--check", str(LIBS[0]), "--ref", str(tmp_path / "none.json")])
+    for bad in ({}, {"points": []}, {"points": [{"slews": [0.1, None], "runs": []}]}, None):
+        with pytest.raises(K.ConstraintError):
+            K.check(LIBS[0], bad)
+    other = ref_of(LIBS[0])
+    with pytest.raises(K.ConstraintError):
+        K.check(LIBS[-1] if ref_of(LIBS[-1])["cell"] != other["cell"] else LIBS[2], other)
+    with pytest.raises(ValueError):
+        K.reference("cedar_tspc_dff", "nokit", tmp_path)
+    with pytest.raises(K.ConstraintError):
+        K.reference("nokit_cell", "tt", tmp_path)
+
+
+def test_the_bench_imports_no_recipe():
+    tree = ast.parse((REPO / "cedar" / "views" / "xref_constraint.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            names |= {f"{node.module}.{a.name}" for a in node.names} | {node.module or ""}
+        elif isinstance(node, ast.Import):
+            names |= {a.name for a in node.names}
+    shared = {n for n in names if re.search(r"liberty|libbench|libfile|libconstraint|libpower|cedar\.views\.", n)
+              and n not in ("cedar.views.libxref", "cedar.views")}
+    assert not shared, shared
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda p: p.stem)
+def test_header_states_the_criterion_the_bench_implements(path):
+    """The bench implements the header's criterion: its bound, its reference copy's distance from the edge
+    and its load are the ones the header states."""
+    how = K.CELLS[path.stem.rsplit("_", 1)[0]]
+    head = re.sub(r"\s+", " ", path.read_text().split("*/", 1)[0])
+    assert f"within {1 + K.PUSHOUT:g} x" in head
+    assert re.search(rf"(?:data change|D|MC|A) {how['far']:g} ns from the (?:EVAL )?edges?", head), how["far"]
+    assert f"{K.LOAD_PF:g} pF on" in head

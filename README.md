@@ -309,7 +309,7 @@ past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, wh
 and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
 halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
 level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
-(min_pulse_width, most setup / hold tables, the dual-rail cells' internal power per edge): rows of
+(the phase pins' setup / hold, the dual-rail cells' internal power per edge): rows of
 `reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
 4 ns) `cedar/views/xref_power.py` compares internal power per edge: each window from the start of one CLK
 edge to the start of the next, grouped by its CLK edge and the output edges in it, against what a power
@@ -339,6 +339,26 @@ tt 0.5491 -> 0.4444 ns, ss 0.6785 -> 0.6357 ns, cedar_sabl_div2 tt 0.7728 -> 0.7
 the end is an error.  At the slowest slew (an edge of 0.55 ns) a shorter period or pulse is a zigzag that
 does not reach the rails and the cells' verdict is not monotone in it: four limits the bench cannot show
 are a row of `reports/unmet.md`.
+The setup / hold tables of the data pins (D, MC, A / A_B) have one too (`cedar/views/xref_constraint.py`,
+`make libxref`, one job per file): an ideal PWL clock of the table's CLK slew, or for the dual-rail cells the
+extracted generator itself (its phases followed onto every copy by ideal voltage followers), its own test
+cycles and its own code for the criterion each header states (in the judged cycle each output makes the
+reference copy's crossings, each within 1.1 x its delay there, and ends at its valid level; the dual-rail
+flip-flops' first-stage rail term); at each table's diagonal points the cell must pass with the data edge
+5 ps beyond the written value and fail 10 ps short of it (`liberty_xref_constraint_pass` / `_fail`;
+`tests/test_liberty_xref_constraint.py`, which judges copies with each table doubled, halved, its sign
+turned, the least or greatest value written at every point, rise and fall or setup and hold exchanged on
+those runs: each damage that moves an entry by more than the 15 ps between the two is caught by a run on
+the other side of it).  19 Dec 2026 (`make libxref` at the commit that added the bench, before its
+clean-clone CI): all 12 files agree at every point; where the bench's own limit was located
+to a few ps (a ladder of offsets), it lies within 2 ps of the written value for cedar_tspc_dff and
+cedar_presc23 tt at the first point and within 4 ps for cedar_tdpl_dff tt, and 5 to 10 ps later than the
+written hold of cedar_crtdpl_dff ss at the middle D slew (the recipe replays the generator's phases as
+linear edges; this bench runs the generator).  A hold test's old bit is set at the CLK fall
+before its edge (for the dual-rail cells a quarter period before the CLK rise), and data edges that would
+overlap are an error.  About 16 CPU-minutes for the 12 files.
+The phase pins' constraints of the dual-rail cells (DIS, PRE_B, DIS_B, EQ_B against EVAL) are not compared:
+the generator places those edges and this bench does not move them (a row of `reports/unmet.md`).
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the
@@ -354,7 +374,7 @@ cedar_tspc_div2 ss CLK&!Q).  `tests/test_reports.py` regenerates `reports/study.
 from this run's JSON and compares each figure with the committed one (`cedar/reportcheck.py`: 1 %, or
 one unit of the last printed digit); a committed figure moved by 5 % is caught.  `.ci/run` prints each
 stage's time, a table of stage times and, at its end, `reports/unmet.md`: the one list of figures the
-project has not yet met.  Hand-written design notes (circuit, layout, bench descriptions) are in
+project has not yet met.  Design notes (circuit, layout, bench descriptions, written as the design went) are in
 `docs/design/`; their figures are history, the regenerated ones are in `reports/`.
 
 ## Repository
@@ -380,7 +400,9 @@ cedar/views/          LEF (lef.py), Verilog (verilog.py), Liberty: liberty.py (t
                       libpower (the energy a power tool computes from a file), libxref (the delay and
                       transition tables and pin capacitances against a bench of its own, sharing no code with the recipes),
                       xref_leak (the leakage per state against a leakage bench of its own, the same way),
-                      xref_power (internal power per clock window on libxref's runs)
+                      xref_power (internal power per clock window on libxref's runs), xref_limits (the
+                      CLK limits on a limit bench of their own), xref_constraint (the data pins' setup /
+                      hold on a constraint bench of their own)
 docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the benches and checks)
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)

@@ -110,7 +110,11 @@ internal power and C VDD^2 for a rising one, leakage) against the supply energy 
 (min_period, min_pulse_width) of each single-clock file are run on a limit bench of their own
 (`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states): each must
 pass `liberty_xref_limit_pass` above the written value and the header's value at every CLK slew, and fail
-`liberty_xref_limit_fail` below the latter.
+`liberty_xref_limit_fail` below the latter.  The setup / hold tables of the data pins (D, MC, A / A_B) of each sequential file are run
+on a constraint bench of their own (`cedar.views.xref_constraint`: an ideal clock, or the extracted generator
+for the dual-rail cells, its own test cycles and its own code for the criterion the header states): at each
+table's diagonal points the cell must pass with the data edge `liberty_xref_constraint_pass` beyond the
+written value (farther from the edge) and fail `liberty_xref_constraint_fail` short of it.
 
 | id | requirement | value | unit | side | checked by |
 |---|---|---|---|---|---|
@@ -118,4 +122,6 @@ pass `liberty_xref_limit_pass` above the written value and the header's value at
 | liberty_xref_power_tol | the energy a power tool charges a clock window from the Liberty's internal power (clock pin, output edges, C VDD^2, leakage) against the independent bench's supply energy of that window | 10 | % | <= | tests/test_liberty_xref_power.py |
 | liberty_xref_limit_pass | a CLK limit (min_period, min_pulse_width) passes the independent bench at this much above the written value and the header's value per slew | 3 | % | >= | tests/test_liberty_xref_limits.py |
 | liberty_xref_limit_fail | and fails it at this much below the header's value per slew | 10 | % | >= | tests/test_liberty_xref_limits.py |
+| liberty_xref_constraint_pass | a data pin's setup / hold passes the independent bench with the data edge this much beyond the written value (farther from the edge) | 10 | ps | >= | tests/test_liberty_xref_constraint.py |
+| liberty_xref_constraint_fail | and fails it this much short of the written value (nearer the edge) | 10 | ps | >= | tests/test_liberty_xref_constraint.py |
 | liberty_xref_leak_tol | a leakage_power (per `when` state) or cell_leakage_power against the independent leakage bench | 25 | % | <= | tests/test_liberty_xref_leak.py |
