@@ -345,10 +345,10 @@ extracted generator itself (its phases followed onto every copy by ideal voltage
 cycles and its own code for the criterion each header states (in the judged cycle each output makes the
 reference copy's crossings, each within 1.1 x its delay there, and ends at its valid level; the dual-rail
 flip-flops' first-stage rail term); at each table's diagonal points the cell must pass with the data edge
-5 ps beyond the written value and fail 10 ps short of it (`liberty_xref_constraint_pass` / `_fail`;
+10 ps beyond the written value and fail 10 ps short of it (`liberty_xref_constraint_pass` / `_fail`;
 `tests/test_liberty_xref_constraint.py`, which judges copies with each table doubled, halved, its sign
 turned, the least or greatest value written at every point, rise and fall or setup and hold exchanged on
-those runs: each damage that moves an entry by more than the 15 ps between the two is caught by a run on
+those runs: each damage that moves an entry by more than the 20 ps between the two is caught by a run on
 the other side of it).  19 Dec 2026 (`make libxref` at the commit that added the bench, before its
 clean-clone CI): all 12 files agree at every point; where the bench's own limit was located
 to a few ps (a ladder of offsets), it lies within 2 ps of the written value for cedar_tspc_dff and
