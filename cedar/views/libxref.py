@@ -71,6 +71,7 @@ PHASE_OF = {"PRE_B": "PRE_B", "EVAL": "EVAL", "DIS": "DIS", "DIS_B": "DIS_B", "E
 GEN_CLK_SLEW_NS = 0.0186       # the Liberty headers' generator clock (20-80 %)
 GEN_EXTRA_PF = 0.020           # the headers' extra load per phase
 DATA_SLEW_NS = 0.0186
+SLEW_SPAN = 0.6                # a linear edge's 20-80 % slew is this fraction of its full-swing time
 # max time step (ps) per kind; not a divisor of the PWL corners (a step grid landing on one leaves a
 # 1e-24 s step, "timestep too small", in ngspice-45)
 MAX_STEP_PS = {"clock": 2.0137, "phased": 3.0173}
@@ -127,6 +128,36 @@ def _groups(g, kind):
     return [c for c in g["groups"] if c["kind"] == kind]
 
 
+def templates(lib, kind):
+    """{name: [(variable, [index] | None)]} of the library's templates of one kind (lu_table_template,
+    power_lut_template)."""
+    return {t["name"]: [(t["attrs"][f"variable_{i}"],
+                         _numbers(t["complex"][f"index_{i}"][0]) if f"index_{i}" in t["complex"] else None)
+                        for i in (1, 2) if t["attrs"].get(f"variable_{i}")]
+            for t in _groups(lib, kind)}
+
+
+def table_axes(templ, tab):
+    """[(variable, [index])] of one table of a template in `templ` (templates()): the table's own index_i
+    before its template's; None where no template has its name."""
+    if tab["name"] not in templ:
+        return None
+    axes = []
+    for i, (var, idx) in enumerate(templ[tab["name"]]):
+        own = tab["complex"].get(f"index_{i + 1}")
+        if own:
+            idx = _numbers(own[0])
+        if idx is None:
+            raise XrefError(f"a table of template {tab['name']!r} has no index_{i + 1}")
+        axes.append((var, idx))
+    return axes
+
+
+def table_rows(tab):
+    """A table's values, row by row."""
+    return [_numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
+
+
 def _library(path):
     """(library group, its one cell group) of a Liberty file whose units are ns and pF."""
     (lib,) = _groups(parse(Path(path).read_text()), "library") or [None]
@@ -147,24 +178,17 @@ def tables(path):
     """{(pin, related_pin, timing_type, timing_sense, entry): {(slew ns | None, load pF): value ns}} of
     every delay / transition table of the file's one cell, in the file's own units checked to be ns, pF."""
     lib, cell = _library(path)
-    templ = {}
-    for t in _groups(lib, "lu_table_template"):
-        templ[t["name"]] = [(t["attrs"].get(f"variable_{i}"), _numbers(t["complex"][f"index_{i}"][0]))
-                            for i in (1, 2) if f"variable_{i}" in t["attrs"]]
+    templ = templates(lib, "lu_table_template")
     out = {}
     for pin in _groups(cell, "pin"):
         for tg in _groups(pin, "timing"):
             a = tg["attrs"]
             for entry in ENTRIES:
                 for tab in _groups(tg, entry):
-                    if tab["name"] not in templ:
+                    axes = table_axes(templ, tab)
+                    if axes is None:
                         raise XrefError(f"{path}: {pin['name']} {entry} uses template {tab['name']!r}, not defined")
-                    axes = list(templ[tab["name"]])
-                    for i in range(len(axes)):
-                        own = tab["complex"].get(f"index_{i + 1}")
-                        if own:
-                            axes[i] = (axes[i][0], _numbers(own[0]))
-                    rows = [_numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
+                    rows = table_rows(tab)
                     grid = {}
                     for (var, idx) in axes:
                         if var not in ("input_net_transition", "total_output_net_capacitance"):
@@ -240,24 +264,44 @@ def _pwl(points):
     return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
 
 
+def ramp(t50, slew, a, b):
+    """PWL points of one linear edge from level a to level b through 50 % at t50 (ns), of 20-80 % `slew`."""
+    h = slew / SLEW_SPAN / 2
+    return [(t50 - h, a), (t50 + h, b)]
+
+
+def simulate(text, workdir, label, dat):
+    """Run one deck in `workdir` and read the table its wrdata writes to `dat`: {column: values}, time in ns
+    (a file left by an earlier run is removed first: what is read is this run's)."""
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    f = wd / dat
+    if f.exists():
+        f.unlink()
+    ngspice.run(text, wd, label, log=lambda *_: None)
+    head = f.read_text().split("\n", 1)[0].split()
+    raw = np.loadtxt(f, skiprows=1)
+    col = {h: raw[:, i] for i, h in enumerate(head)}
+    col["time"] = col["time"] * 1e9
+    return col
+
+
 def _clock(vdd, slew, period, cycles, t0):
     """An ideal clock: rises (50 %) at t0 + k period, falls half a period later; linear edges of 20-80 %
-    `slew` (full swing slew / 0.6)."""
-    h = slew / 0.6 / 2
+    `slew` (full swing slew / SLEW_SPAN)."""
     pts = [(0, 0)]
     for k in range(cycles):
         tr = t0 + k * period
-        pts += [(tr - h, 0), (tr + h, vdd), (tr + period / 2 - h, vdd), (tr + period / 2 + h, 0)]
+        pts += ramp(tr, slew, 0, vdd) + ramp(tr + period / 2, slew, vdd, 0)
     return pts
 
 
 def _toggle(vdd, period, cycles, t0):
     """1, 0, 1, ... per cycle, each value set 0.75 period after the clock rise of the cycle before."""
-    h = DATA_SLEW_NS / 0.6 / 2
     lv, pts = 1, [(0, vdd)]
     for k in range(cycles):
         t = t0 + k * period + 0.75 * period
-        pts += [(t - h, lv * vdd), (t + h, (1 - lv) * vdd)]
+        pts += ramp(t, DATA_SLEW_NS, lv * vdd, (1 - lv) * vdd)
         lv = 1 - lv
     return pts
 
@@ -346,11 +390,8 @@ def measure(cell, corner, points, workdir, arcs):
     how = CELLS[cell]
     text, t0, currents = deck(cell, corner, points)
     _, vdd, _ = C.corner(corner)
-    ngspice.run(text, workdir, f"xref {cell} {corner}", log=lambda *_: None)
-    raw = np.loadtxt(Path(workdir) / "xref.dat", skiprows=1)
-    head = (Path(workdir) / "xref.dat").read_text().split("\n", 1)[0].split()
-    col = {h: raw[:, i] for i, h in enumerate(head)}
-    t = col["time"] * 1e9
+    col = simulate(text, workdir, f"xref {cell} {corner}", "xref.dat")
+    t = col["time"]
     t_from = t0 + how["skip"] * how["period"] - 0.25 * how["period"]
     ports = [p for p in _ports(_pex(cell), cell) if p not in ("VDD", "VSS")]
     got = {}
@@ -398,16 +439,16 @@ def measure(cell, corner, points, workdir, arcs):
             if h not in col:
                 raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
             energy[points[k]] = window_energies(t, col, k, outputs(cell), col[h], vdd, t_from, how,
-                                                (points[k][0] or 0) / 0.6)
+                                                (points[k][0] or 0) / SLEW_SPAN)
             continue
         if h not in col:
             raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
         if how["kind"] == "phased":
-            rule, full, sign = "mid", DATA_SLEW_NS / 0.6, (1 if pin in PHASE_OF else -1)
+            rule, full, sign = "mid", DATA_SLEW_NS / SLEW_SPAN, (1 if pin in PHASE_OF else -1)
         elif pin == "CLK":
-            rule, full, sign = how.get("clock_cap", "half"), points[0][0] / 0.6, -1
+            rule, full, sign = how.get("clock_cap", "half"), points[0][0] / SLEW_SPAN, -1
         else:
-            rule, full, sign = "data", DATA_SLEW_NS / 0.6, -1
+            rule, full, sign = "data", DATA_SLEW_NS / SLEW_SPAN, -1
         caps.update(_pin_caps(t, col[f"v({pin.lower()}_{k})"], col[h], vdd, t0 + 0.5 * how["period"], pin,
                               rule, how["period"], full, sign))
     return got, caps, energy
@@ -554,9 +595,11 @@ def check(lib_path, ref, tol=None):
     return problems
 
 
-def main(argv=None):
+def bench_main(argv, doc, reference, check, tag, count):
+    """The command line of a bench module: CELL CORNER --out FILE runs reference() and writes its JSON (in
+    place only once whole); --check LIB --ref JSON prints check()'s problems (exit 1 if any)."""
     import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description=doc.split("\n")[0])
     ap.add_argument("cell", nargs="?")
     ap.add_argument("corner", nargs="?")
     ap.add_argument("--out", type=Path)
@@ -580,9 +623,12 @@ def main(argv=None):
     tmp = a.out.with_suffix(".tmp")
     tmp.write_text(json.dumps(ref, indent=1) + "\n")
     tmp.replace(a.out)
-    print(f"[xref] {a.cell} {a.corner}: {len(ref['values'])} values at {len(ref['points'])} points "
-          f"({time.time() - t:.0f} s)")
+    print(f"[{tag}] {a.cell} {a.corner}: {count(ref)} ({time.time() - t:.0f} s)")
     return 0
+
+
+def main(argv=None):
+    return bench_main(argv, __doc__, reference, check, "xref", lambda ref: f"{len(ref['values'])} values at {len(ref['points'])} points")
 
 
 if __name__ == "__main__":

@@ -29,17 +29,13 @@ EVAL), whose edges the generator places and this bench does not move (reports/un
 """
 from __future__ import annotations
 
-import json
-import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from cedar import spec
 from cedar.char import config as C
-from cedar.sim import ngspice
 from cedar.views import libxref as X
 
 TESTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -80,14 +76,6 @@ class ConstraintError(X.XrefError):
 
 
 # ------------------------------------------------------------------------------------------- the file
-def _template_axes(lib):
-    out = {}
-    for t in X._groups(lib, "lu_table_template"):
-        out[t["name"]] = [(t["attrs"].get(f"variable_{i}"), X._numbers(t["complex"][f"index_{i}"][0]))
-                          for i in (1, 2) if f"variable_{i}" in t["attrs"]]
-    return out
-
-
 def entries(path):
     """{(pin, test): [(constrained slew ns, related slew ns | None, value ns), ...]} of every setup / hold
     table of the cell's data pins (CELLS[cell]['data'] and its complement) at the tables' diagonal points;
@@ -96,7 +84,7 @@ def entries(path):
     how = CELLS.get(cell["name"])
     if how is None:
         raise ConstraintError(f"{path}: no constraint bench for {cell['name']!r} here: known {', '.join(CELLS)}")
-    templ = _template_axes(lib)
+    templ = X.templates(lib, "lu_table_template")
     pins = [how["data"]] + ([how["invert"]] if how.get("invert") else [])
     out = {}
     for pin in X._groups(cell, "pin"):
@@ -113,10 +101,10 @@ def entries(path):
                 raise ConstraintError(f"{path}: {pin['name']} {tt}: this bench times {kind} to the {want} edge")
             for key, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
                 for tab in X._groups(tg, key):
-                    if tab["name"] not in templ:
+                    axes = X.table_axes(templ, tab)
+                    if axes is None:
                         raise ConstraintError(f"{path}: {pin['name']} {key} uses template {tab['name']!r}, not defined")
-                    axes = templ[tab["name"]]
-                    rows = [X._numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
+                    rows = X.table_rows(tab)
                     names = [v for v, _ in axes]
                     if names == ["constrained_pin_transition", "related_pin_transition"]:
                         cs, rs = axes[0][1], axes[1][1]
@@ -173,17 +161,12 @@ def points_of(path):
 
 
 # ------------------------------------------------------------------------------------------ the bench
-def _ramp(t50, slew, a, b):
-    h = slew / 0.6 / 2
-    return [(t50 - h, a), (t50 + h, b)]
-
-
 def _data_pwl(vdd, slew, init, changes):
     """PWL of a data pin: `init` (bit), then each change (50 % time ns, bit) a linear edge of 20-80 % slew
     `slew`; edges that would overlap are an error (the waveform would not be the one the test names)."""
     pts, lv = [(0.0, init * vdd)], init
     for t, new in sorted(changes):
-        ramp = _ramp(t, slew, lv * vdd, new * vdd)
+        ramp = X.ramp(t, slew, lv * vdd, new * vdd)
         if ramp[0][0] <= pts[-1][0]:
             raise ConstraintError(f"data edges at {[c for c, _ in sorted(changes)]} ns overlap at slew {slew} ns")
         pts += ramp
@@ -210,17 +193,7 @@ def _vdd(corner):
 
 
 def _run(text, wd, label):
-    wd = Path(wd)
-    wd.mkdir(parents=True, exist_ok=True)
-    f = wd / "constraint.dat"
-    if f.exists():
-        f.unlink()
-    ngspice.run(text, wd, label, log=lambda *_: None)
-    head = f.read_text().split("\n", 1)[0].split()
-    raw = np.loadtxt(f, skiprows=1)
-    d = {h: raw[:, i] for i, h in enumerate(head)}
-    d["time"] = d["time"] * 1e9
-    return d
+    return X.simulate(text, wd, label, "constraint.dat")
 
 
 T0 = 1.0                         # first clock rise (ns)
@@ -540,34 +513,8 @@ def check(lib_path, ref):
 
 
 def main(argv=None):
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cell", nargs="?")
-    ap.add_argument("corner", nargs="?")
-    ap.add_argument("--out", type=Path)
-    ap.add_argument("--check", type=Path, help="a Liberty file to compare with --ref")
-    ap.add_argument("--ref", type=Path)
-    a = ap.parse_args(argv)
-    if a.check:
-        if not a.ref:
-            ap.error("--check needs --ref")
-        probs = check(a.check, json.loads(a.ref.read_text()))
-        for p in probs:
-            print(f"{a.check.name}: {p}")
-        print(f"{a.check.name}: {len(probs)} problem(s)")
-        return 1 if probs else 0
-    if not (a.cell and a.corner and a.out):
-        ap.error("CELL CORNER --out FILE")
-    C.corner(a.corner)
-    t = time.time()
-    ref = reference(a.cell, a.corner, a.out.with_suffix(""))
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text(json.dumps(ref, indent=1) + "\n")
-    tmp.replace(a.out)
-    print(f"[xref-constraint] {a.cell} {a.corner}: {sum(len(p['runs']) for p in ref['points'])} runs "
-          f"({time.time() - t:.0f} s)")
-    return 0
+    return X.bench_main(argv, __doc__, reference, check, "xref-constraint",
+                        lambda ref: f"{sum(len(p['runs']) for p in ref['points'])} runs")
 
 
 if __name__ == "__main__":

@@ -17,17 +17,13 @@ neither level and an unreadable file are problems or errors, never a pass.
 """
 from __future__ import annotations
 
-import json
 import re
 import sys
-import time
-from pathlib import Path
 
 import numpy as np
 
 from cedar import spec
 from cedar.char import config as C
-from cedar.sim import ngspice
 from cedar.views import libxref as X
 
 FAST_NS = {"clock": 2.0, "phased": 10.0}      # the running clock's period between held phases
@@ -100,7 +96,7 @@ def schedule(cell, corner):
     (end: where the edge that ends the hold starts to move)."""
     how, kind = LEAK[cell], X.CELLS[cell]["kind"]
     hold = spec.leak_hold_ns(cell, corner)
-    P, half = FAST_NS[kind], CLOCK_SLEW_NS / 0.6 / 2
+    P, half = FAST_NS[kind], CLOCK_SLEW_NS / X.SLEW_SPAN / 2
     edges, holds, t = [], [], 1.0
     for _ in range(WARM[kind]):
         edges += [(t, True), (t + P / 2, False)]
@@ -145,13 +141,12 @@ def _fine_points(regions):
 
 def _ramp(vdd, edges, t_end, start_high=False):
     """PWL points of a signal with linear CLOCK_SLEW_NS (20-80 %) edges through 50 % at the given times."""
-    h = CLOCK_SLEW_NS / 0.6 / 2
     lv = 1 if start_high else 0
     pts = [(0, lv * vdd)]
     for te, rising in edges:
         if rising == bool(lv):
             raise LeakError(f"edge at {te} ns does not change the level")
-        pts += [(te - h, lv * vdd), (te + h, (1 - lv) * vdd)]
+        pts += X.ramp(te, CLOCK_SLEW_NS, lv * vdd, (1 - lv) * vdd)
         lv = 1 - lv
     return pts + [(t_end, lv * vdd)]
 
@@ -212,12 +207,8 @@ def reference(cell, corner, workdir):
         raise LeakError(f"no leakage bench for {cell!r} here: known {', '.join(LEAK)}")
     _, vdd, _ = C.corner(corner)
     text, holds, col_of = deck(cell, corner)
-    ngspice.run(text, workdir, f"xref leak {cell} {corner}", log=lambda *_: None)
-    f = Path(workdir) / "leak.dat"
-    head = f.read_text().split("\n", 1)[0].split()
-    raw = np.loadtxt(f, skiprows=1)
-    col = {h: raw[:, i] for i, h in enumerate(head)}
-    t, i = col["time"] * 1e9, col["i(vdut)"]
+    col = X.simulate(text, workdir, f"xref leak {cell} {corner}", "leak.dat")
+    t, i = col["time"], col["i(vdut)"]
     pins = sorted({p for w in states(X.LIB_DIR / f"{cell}_{corner}.lib")[0] for p in parse_when(w)})
     win = spec.leak_hold_ns(cell, corner) / spec.value("leak_windows")
     step = spec.leak_hold_ns(cell, corner) / STEPS_PER_HOLD
@@ -300,33 +291,8 @@ def not_compared(lib_path, ref):
 
 
 def main(argv=None):
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cell", nargs="?")
-    ap.add_argument("corner", nargs="?")
-    ap.add_argument("--out", type=Path)
-    ap.add_argument("--check", type=Path, help="a Liberty file to compare with --ref")
-    ap.add_argument("--ref", type=Path)
-    a = ap.parse_args(argv)
-    if a.check:
-        if not a.ref:
-            ap.error("--check needs --ref")
-        probs = check(a.check, json.loads(a.ref.read_text()))
-        for p in probs:
-            print(f"{a.check.name}: {p}")
-        print(f"{a.check.name}: {len(probs)} problem(s)")
-        return 1 if probs else 0
-    if not (a.cell and a.corner and a.out):
-        ap.error("CELL CORNER --out FILE")
-    C.corner(a.corner)
-    t = time.time()
-    ref = reference(a.cell, a.corner, a.out.with_suffix(""))
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text(json.dumps(ref, indent=1) + "\n")
-    tmp.replace(a.out)
-    print(f"[xref-leak] {a.cell} {a.corner}: {len(ref['phases'])} held phases ({time.time() - t:.0f} s)")
-    return 0
+    return X.bench_main(argv, __doc__, reference, check, "xref-leak",
+                        lambda ref: f"{len(ref['phases'])} held phases")
 
 
 if __name__ == "__main__":

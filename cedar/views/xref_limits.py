@@ -26,17 +26,14 @@ below 20 % VDD at three quarters of each.  A pulse width is run with the other p
 """
 from __future__ import annotations
 
-import json
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from cedar import spec
 from cedar.char import config as C
-from cedar.sim import ngspice
 from cedar.views import libxref as X
 
 LIMITS = ("min_period", "min_pulse_width_high", "min_pulse_width_low")
@@ -129,7 +126,7 @@ def runs_of(path, cell):
 def clock_points(vdd, slew, phases, t0=0.5):
     """PWL of a clock whose 50 % points follow `phases` [(high ns, low ns), ...] from t0: linear edges of
     20-80 % slew `slew`; a pulse narrower than its edge is a triangle through its 50 % points."""
-    full = slew / 0.6
+    full = slew / X.SLEW_SPAN
     edges, t = [], t0
     for hi, lo in phases:
         edges += [(t, True), (t + hi, False)]
@@ -176,10 +173,9 @@ def deck(cell, corner, run):
     if how.get("data"):
         # D alternating, moved half a phase after each rising CLK (half the low phase for the high width)
         lv, dpts = 1, [(0, vdd)]
-        h = DATA_SLEW_NS / 0.6 / 2
         for (hi, lo), tr in zip(phases, rises):
             td = tr + (hi + lo / 2 if lim == "min_pulse_width_high" else hi / 2)
-            dpts += [(td - h, lv * vdd), (td + h, (1 - lv) * vdd)]
+            dpts += X.ramp(td, DATA_SLEW_NS, lv * vdd, (1 - lv) * vdd)
             lv = 1 - lv
         lines.append(f"VD {nets[how['data']]} 0 PWL({X._pwl(dpts)})")
     for p, v in how.get("hold", {}).items():
@@ -239,13 +235,8 @@ def reference(cell, corner, workdir):
     runs = runs_of(path, cell)
     for k, run in enumerate(runs):
         text, info = deck(cell, corner, run)
-        wd = Path(workdir) / f"run_{k}"
-        ngspice.run(text, wd, f"xref limits {cell} {corner} {k}", log=lambda *_: None)
-        f = wd / "limits.dat"
-        head = f.read_text().split("\n", 1)[0].split()
-        raw = np.loadtxt(f, skiprows=1)
-        col = {h: raw[:, i] for i, h in enumerate(head)}
-        info["passed"] = bool(passes(cell, col["time"] * 1e9, col["v(clk)"], col["v(q)"], vdd, info["period"]))
+        col = X.simulate(text, Path(workdir) / f"run_{k}", f"xref limits {cell} {corner} {k}", "limits.dat")
+        info["passed"] = bool(passes(cell, col["time"], col["v(clk)"], col["v(q)"], vdd, info["period"]))
         out.append(info)
         print(f"PROGRESS {cell} {corner} {k + 1}/{len(runs)}: {info['limit']} slew {info['slew']} at "
               f"{info['value']:.5g} ns: {'pass' if info['passed'] else 'FAIL'} (must {'pass' if info['must_pass'] else 'fail'})",
@@ -287,33 +278,8 @@ def check(lib_path, ref):
 
 
 def main(argv=None):
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cell", nargs="?")
-    ap.add_argument("corner", nargs="?")
-    ap.add_argument("--out", type=Path)
-    ap.add_argument("--check", type=Path, help="a Liberty file to compare with --ref")
-    ap.add_argument("--ref", type=Path)
-    a = ap.parse_args(argv)
-    if a.check:
-        if not a.ref:
-            ap.error("--check needs --ref")
-        probs = check(a.check, json.loads(a.ref.read_text()))
-        for p in probs:
-            print(f"{a.check.name}: {p}")
-        print(f"{a.check.name}: {len(probs)} problem(s)")
-        return 1 if probs else 0
-    if not (a.cell and a.corner and a.out):
-        ap.error("CELL CORNER --out FILE")
-    C.corner(a.corner)
-    t = time.time()
-    ref = reference(a.cell, a.corner, a.out.with_suffix(""))
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text(json.dumps(ref, indent=1) + "\n")
-    tmp.replace(a.out)
-    print(f"[xref-limits] {a.cell} {a.corner}: {len(ref['runs'])} runs ({time.time() - t:.0f} s)")
-    return 0
+    return X.bench_main(argv, __doc__, reference, check, "xref-limits",
+                        lambda ref: f"{len(ref['runs'])} runs")
 
 
 if __name__ == "__main__":

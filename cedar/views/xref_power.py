@@ -15,7 +15,6 @@ whole cycle, cedar.views.libpower, is blind to the first).  The Liberty text is 
 from __future__ import annotations
 
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -31,24 +30,17 @@ class PowerError(X.XrefError):
 
 def _axes(lib, tab):
     """[(variable, [index])] of a power table, its own index_i before its template's."""
-    (tmpl,) = [g for g in X._groups(lib, "power_lut_template") if g["name"] == tab["name"]] or [None]
-    if tmpl is None:
+    axes = X.table_axes(X.templates(lib, "power_lut_template"), tab)
+    if axes is None:
         raise PowerError(f"power table template {tab['name']!r} not defined")
-    out = []
-    for i in (1, 2):
-        var = tmpl["attrs"].get(f"variable_{i}")
-        if var:
-            idx = tab["complex"].get(f"index_{i}") or tmpl["complex"].get(f"index_{i}")
-            out.append((var, X._numbers(idx[0])))
-    return out
+    return axes
 
 
 def _lookup(lib, tab, slew, load):
     """The table's value at (slew, load) (pJ): linear in each axis between its points, the point inside the
     axis' range (a point outside is an error: no extrapolation)."""
     axes = _axes(lib, tab)
-    rows = [X._numbers(r) for r in re.findall(r'"([^"]*)"', ",".join(tab["complex"]["values"]))]
-    vals = np.array(rows, dtype=float)
+    vals = np.array(X.table_rows(tab), dtype=float)
     want = {"input_transition_time": slew, "total_output_net_capacitance": load}
     for var, _ in axes:
         if var not in want:
