@@ -268,8 +268,8 @@ grid beside it; cedar_presc23's Liberty min_period comes from 64 output periods,
 checks.  The CLK limits of the dividers and of cedar_tspc_dff (min_period, and min_pulse_width where stated)
 are bisected at each of the three CLK slews of the tables' axis and the largest passing value is written:
 STA applies one limit to a clock of any slew up to the pin's max_transition (the axis' last, 0.3294 ns), and
-a clock of slower edges needs a longer period (cedar_tspc_div2 tt: 0.191 / 0.256 / 0.549 ns at 0.0186 /
-0.0966 / 0.3294 ns).  The worst slew is not always the last (its min_pulse_width low is largest at 0.0966 ns);
+a clock of slower edges needs a longer period (cedar_tspc_div2 tt: 0.191 / 0.256 / 0.444 ns at 0.0186 /
+0.0966 / 0.3294 ns; its Liberty header as regenerated at e45a675, 19 Dec 2026, byte-identical in the clean-clone run of f596388).  The worst slew is not always the last (its min_pulse_width low is largest at 0.0966 ns);
 between the axis' slews nothing is measured.  Each written value is re-run at every slew of the axis and
 raised in 2 % steps until it passes at all of them: near its limit a dynamic cell can fail again above the
 boundary a bisection found (cedar_tspc_dff tt: min_pulse_width low 0.081 ns, the largest bisected value,
