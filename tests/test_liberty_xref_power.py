@@ -157,8 +157,8 @@ def test_damaged_copies_fail(path, tmp_path):
 
 
 def moved_by(damaged, path, w):
-    state = dict(X.CELLS[cell_of(path)].get("hold", {}))
-    slew, load, edge, ev, e_fj, n, dur = w
+    slew, load, edge, ev, e_fj, n, dur, levels = w
+    state = {**levels, **X.CELLS[cell_of(path)].get("hold", {})}
     return P.predicted_fj(damaged, edge, ev, slew, load, dur, state) / P.predicted_fj(path, edge, ev, slew, load, dur, state)
 
 
@@ -195,9 +195,8 @@ def test_case_swapped_edge_fails_on_internal_power(name):
 def own_reference(path):
     """The bench's windows with energies equal to what the file adds up (the bench agreeing exactly)."""
     ref = copy.deepcopy(ref_of(path.stem))
-    state = dict(X.CELLS[cell_of(path)].get("hold", {}))
     for w in ref["windows"]:
-        w[4] = P.predicted_fj(path, w[2], w[3], w[0], w[1], w[6], state)
+        w[4] = P.predicted_fj(path, w[2], w[3], w[0], w[1], w[6], {**w[7], **X.CELLS[cell_of(path)].get("hold", {})})
     return ref
 
 
@@ -207,12 +206,48 @@ def test_gate_just_inside_and_just_past_on_each_side(stem):
     base = own_reference(path)
     assert P.check(path, base) == []
     for i in (0, -1):
+        target = P.windows(path, base)[i]
         for ratio, fails in ((1 + TOL * 1.02, True), (1 + TOL * 0.98, False),
                              (1 - TOL * 1.02, True), (1 - TOL * 0.98, False)):
             ref = copy.deepcopy(base)
-            ref["windows"][i][4] = base["windows"][i][4] / ratio       # Liberty / bench = ratio
+            # Liberty / bench = ratio in that window: every bench group the check merges into it alike
+            for w in ref["windows"]:
+                if w[:4] == list(target[:4]) and {k: v for k, v in w[7].items() if k in target[7]} == target[7]:
+                    w[4] /= ratio
             got = P.check(path, ref)
             assert len(got) == (1 if fails else 0), (i, ratio, got)
+
+
+def test_windows_are_told_apart_by_the_states_the_file_names():
+    """cedar_tspc_dff conditions its CLK power on D and Q: one state's window planted just past the bound
+    is the only problem, named by its state; cedar_tspc_div2 names no state: its windows of either Q
+    level are one window for a power tool, so opposite errors in the two levels' groups cancel."""
+    path = REPO / "views" / "lib" / "cedar_tspc_dff_tt.lib"
+    base = own_reference(path)
+    assert P.check(path, base) == []
+    states = {tuple(sorted(w[7].items())) for w in P.windows(path, base)}
+    assert len(states) >= 4, states
+    for target in [w for w in P.windows(path, base) if list(w[:2]) == base["windows"][0][:2]]:
+        ref = copy.deepcopy(base)
+        for w in ref["windows"]:
+            if w[:4] == list(target[:4]) and {k: v for k, v in w[7].items() if k in target[7]} == target[7]:
+                w[4] /= 1 + TOL * 1.02
+        got = P.check(path, ref)
+        at = "&".join(f"{'' if v else '!'}{k}" for k, v in sorted(target[7].items()))
+        assert len(got) == 1 and f"from {at} at" in got[0], (target, got)
+    path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
+    base = own_reference(path)
+    ref = copy.deepcopy(base)
+    first = ref["windows"][0]
+    pair = [w for w in ref["windows"] if w[:4] == first[:4] and w[3] == ""]
+    assert len(pair) == 2 and {w[7]["Q"] for w in pair} == {0, 1}, pair
+    a, b = pair
+    m, N = (a[4] * a[5] + b[4] * b[5]) / (a[5] + b[5]), a[5] + b[5]
+    k = 3 * TOL * abs(m) * N
+    a[4], b[4] = a[4] + k / a[5], b[4] - k / b[5]                  # each 3x the bound off, the mean unchanged
+    assert P.check(path, ref) == []
+    a[4] += (m / (1 + 1.02 * TOL) - m) * N / a[5]                  # Liberty / the mean just past the bound
+    assert len(P.check(path, ref)) == 1
 
 
 def test_a_reference_without_windows_is_an_error():

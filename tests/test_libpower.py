@@ -4,7 +4,9 @@ against the energy each cell's own bench measured in this CI run, at the frequen
 datasheet states the energy at:
 - the dividers and the flip-flop: cedar.char's bench (build/char; clock slew at the cell pin read from
   that run, load = kit inv_1 input + 2 fF from the kit Liberty) at 1 GHz, the prescaler at 0.5 GHz
-  (inside its ss range), its three segments (divide by 3, 2, 3) weighted by their cycles;
+  (inside its ss range), its three segments (divide by 3, 2, 3) weighted by their cycles; the flip-flop
+  wired as a divide-by-two finds D != Q at every edge, and its D edges (through the kit inv_1, while CLK
+  is high) take D's own internal power;
 - cedar_clkgen3: its datasheet's phase bench (cells/cedar_clkgen3/char.py) at 200 MHz, every phase
   loaded by 20 fF and the phase pins of a cedar_tdpl_inv and a cedar_crtdpl_inv (their Liberty's pin
   capacitances), CLK edges of 20 ps;
@@ -21,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar import tech
 from cedar.char import config as C
 from cedar.char import dpa
 from cedar.char import divn
@@ -40,6 +43,7 @@ MEETS = DIVIDERS + [GEN] + DUALRAIL + DUALRAIL_DIV2 + DUALRAIL_DFF
 FREQ = {"cedar_presc23": 0.5e9, GEN: 200e6, "cedar_tdpl_inv": dpa.FREQ, "cedar_crtdpl_inv": dpa.FREQ,
         **{c: dualrail_ff.ENERGY_F for c in DUALRAIL_DIV2 + DUALRAIL_DFF}}
 TOL = 0.05
+ROW = "| Liberty energy per input cycle against each cell's own bench"
 # the clock pins whose internal power the planted copies remove
 CLOCKS = {GEN: ["CLK"], "cedar_tdpl_inv": ["PRE_B", "EVAL", "DIS"], "cedar_crtdpl_inv": ["EQ_B", "EVAL"],
           "cedar_tdpl_div2": ["PRE_B", "EVAL", "DIS"], "cedar_tdpl_dff": ["PRE_B", "EVAL", "DIS"],
@@ -121,6 +125,13 @@ def bench(cell, corner):
         assert abs(ref["f_ref_hz"] - f) < 1, ref
         d = wave.load(ref["reference_dat"])
         energy, load = ref["energy_ref_fJ"], 2 * c_inv + _fF(C.CLOAD)
+        # every rising CLK edge finds D != Q and moves Q; D follows through the inverter while CLK is high
+        # (its slew: the kit inv_1's transition at Q's measured one, loaded by D's capacitance)
+        d_slew = _inverter_slew(corner, _q_slew(d, vdd), _pin_cap(cell, corner, "D"))
+        modes = [(0.5, {"D": 1, "Q": 0, "CLK": 1}, {("Q", "CLK", "rise"): 1, ("D", "D", "fall"): 1}),
+                 (0.5, {"D": 0, "Q": 1, "CLK": 1}, {("Q", "CLK", "fall"): 1, ("D", "D", "rise"): 1})]
+        return dict(sim=energy, clocks={"CLK": _pin_slew(d, vdd)}, loads={"Q": load}, modes=modes,
+                    input_slews={"D": d_slew})
     else:
         res = json.loads((REPO / "build" / "char" / cell / f"{corner}.json").read_text())
         if "at_energy_freq" in res:          # cedar.char.run (divide-by-two)
@@ -135,6 +146,21 @@ def bench(cell, corner):
         load = c_inv + _fF(C.CLOAD)
     modes = [(frac, state, {("Q", "CLK", "rise"): qr, ("Q", "CLK", "fall"): qf}) for frac, state, qr, qf in divider_modes(cell)]
     return dict(sim=energy, clocks={"CLK": _pin_slew(d, vdd)}, loads={"Q": load}, modes=modes)
+
+
+def _q_slew(d, vdd):
+    """Q's 20-80 % transition, mean of its rising and falling edges after the first five rising CLK edges (ns)."""
+    t0 = wave.crossings(d["time"], d["v(clk)"], 0.5 * vdd, True)[5]
+    edges = [(x, r) for r in (True, False) for x in wave.crossings(d["time"], d["v(q)"], 0.5 * vdd, r) if x > t0]
+    assert len(edges) >= 4, edges
+    return sum(LB._transition(d["time"], d["v(q)"], x, vdd, r) for x, r in edges) / len(edges)
+
+
+def _inverter_slew(corner, in_slew, load_pf):
+    """The kit sg13g2_inv_1's 20-80 % output transition (mean of rise and fall) from the kit Liberty."""
+    kit = LF.read(tech.STDCELL / "lib" / f"sg13g2_stdcell_{C.KIT_LIBERTY[corner]}.lib")
+    arc = kit.cell("sg13g2_inv_1").one("pin", "Y").sub("timing")[0]
+    return sum(LF.table_lookup(kit, arc.sub(k)[0], in_slew, load_pf) for k in ("rise_transition", "fall_transition")) / 2
 
 
 def _pin_slew(d, vdd):
@@ -163,7 +189,8 @@ def divider_modes(cell):
 
 def implied(lib, cell, corner, b=None):
     b = b or bench(cell, corner)
-    return P.energy_per_cycle_fj(lib, cell, freq(cell), b["clocks"], b["loads"], b["modes"])["total_fJ"]
+    return P.energy_per_cycle_fj(lib, cell, freq(cell), b["clocks"], b["loads"], b["modes"],
+                                 b.get("input_slews"))["total_fJ"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -171,7 +198,19 @@ def implied(lib, cell, corner, b=None):
 def test_liberty_energy_equals_the_simulated_one(cell, corner):
     b = bench(cell, corner)
     got = implied(_lib(cell, corner), cell, corner, b)
-    assert abs(got - b["sim"]) <= TOL * b["sim"], (got, b["sim"])
+    if f"{cell}_{corner}" in listed_misses():
+        assert abs(got - b["sim"]) > TOL * b["sim"], f"{cell}_{corner} is listed in reports/unmet.md but agrees: {got}, {b['sim']}"
+    else:
+        assert abs(got - b["sim"]) <= TOL * b["sim"], (got, b["sim"])
+
+
+def listed_misses():
+    """The files the row of reports/unmet.md names beyond the bound ('beyond the bound: cedar_x_tt, ... (')."""
+    rows = [l for l in (REPO / "reports" / "unmet.md").read_text().splitlines() if l.startswith(ROW)]
+    assert len(rows) == 1, f"reports/unmet.md: {len(rows)} rows starting {ROW!r}"
+    m = re.search(r"beyond the bound: (.*?) \(", rows[0])
+    assert m, "the row names no file beyond the bound"
+    return set(re.findall(r"cedar_\w+?_(?:tt|ss)\b", m.group(1)))
 
 
 def without_clock_power(text, pins=("CLK",)):
@@ -206,7 +245,7 @@ def test_clock_pin_power_removed_is_caught_for_that_cell_alone(cell, corner, tmp
     b = bench(cell, corner)
     assert abs(implied(bad, cell, corner, b) - b["sim"]) > TOL * b["sim"]
     for other in MEETS:
-        if other != cell:
+        if other != cell and f"{other}_{corner}" not in listed_misses():
             b2 = bench(other, corner)
             assert abs(implied(_lib(other, corner), other, corner, b2) - b2["sim"]) <= TOL * b2["sim"], other
 

@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import numpy as np
 
-from cedar.char import config as C
 from cedar.char import divn as DIVN
 from cedar.sim import wave
 
@@ -23,11 +22,13 @@ SETUP_RES_NS = 0.002       # setup / hold bisection resolution (linear; the cons
 COMB_T_IN_NS = 1.0         # ctl: input edge this long after CLK has fallen (evaluate phase)
 
 SPECS = {
-    # mod, clkpow_ns, tmax_ns: the CLK-pin power run (_clock_power) of the flip-flop wired as a divide-by-two
-    "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0, mod=2, mc=None, clkpow_ns=1.0, tmax_ns=0.002),
-    # clkpow_ns: clock period of the CLK-pin power runs (the frequency the datasheet states its energy at)
+    # tmax_ns: max step of the power runs by state (_dff_power)
+    "cedar_tspc_dff": dict(kind="tspc_dff", half_ns=2.0, tmax_ns=0.002),
+    # clkpow_ns: clock period of the CLK-pin power runs, the tables' (at 1 ns, the datasheet's frequency, the
+    # ripple's response to a rising edge at the slower slews outlasts the half period: its energy fell in the
+    # falling window)
     "cedar_tspc_div16": dict(kind="tspc_divn", half_ns=2.0, mod=16, mc=None, tmax_ns=0.002, ripple=True,
-                             clkpow_ns=1.0),
+                             clkpow_ns=4.0),
     # fast_ns: period of the counting edges of the table runs; the prescaler's min_period is ~0.8 ns (tt)
     # full_check: min_period from the check cedar.char.divn applies (64 output periods per segment, the
     # modulus switched 3 -> 2 -> 3): 3 periods of divide-by-3 alone passed 4 % below its measured period
@@ -283,6 +284,97 @@ def dff_limit_ok(b, what, x, slew, label=""):
     return LB.div_check(_one(b, run, extra, [], f"bisect_{what}_s{slew:g}"), a + c, a, vdd)
 
 
+# The flip-flop's internal power by state (_dff_power): runs of DFF_POW_CYCLES periods of the tables' clock,
+# Q on LOADS[0], windows read after the first DFF_POW_SKIP periods.  How D moves in each run (its first
+# level, where in the period it changes, every how many periods): "held0" / "held1" not at all; "low" in
+# the low phase every other period (the rising edge after it moves Q, the next one does not); "high" in the
+# high phase every other period (D moves away from Q while CLK is high); "high_every" in the high phase
+# every period (every rising edge moves Q and D then moves away from it, as in a divide-by-two)
+DFF_POW_CYCLES = 12
+DFF_POW_SKIP = 3
+DFF_POW_RUNS = {"held0": (0, None, 0), "held1": (1, None, 0), "low": (0, 0.75, 2), "high": (0, 0.25, 2),
+                "high_every": (0, 0.25, 1)}
+
+
+def _dff_windows(d, vdd, slew, leak):
+    """The run's windows, each from the start of one CLK edge to the start of the next (the Q arcs' table
+    windows start there too): [(edge "rise" | "fall", D and Q at its start, D moves inside, Q moves inside,
+    Q moved in the window before, J less leakage x time)] after the first DFF_POW_SKIP periods."""
+    t, idd = d["time"], -d["i(vdut)"]
+    tr = slew / (LB.SLEW_HI - LB.SLEW_LO) * 1e-9
+    er = _edges(d, vdd)
+    edges = sorted([(x, "rise") for x in er] + [(x, "fall") for x in _edges(d, vdd, False)])
+    cross = {n: wave.crossings(t, d[n], 0.5 * vdd, 0) for n in ("v(d)", "v(q)")}
+    moves = lambda n, a, z: bool(((cross[n] > a) & (cross[n] <= z)).any())
+    level = lambda n, x: int(np.interp(x, t, d[n]) > 0.5 * vdd)
+    out, q_before = [], False
+    for (a, kind), (z, _) in zip(edges, edges[1:]):
+        a0, z0 = a - tr / 2, z - tr / 2
+        q_in = moves("v(q)", a0, z0)
+        if a >= er[DFF_POW_SKIP]:
+            out.append((kind, (level("v(d)", a0), level("v(q)", a0)), moves("v(d)", a0, z0), q_in, q_before,
+                        vdd * wave.integrate(t, idd, a0, z0) - leak * (z0 - a0)))
+        q_before = q_in
+    return out
+
+
+def _dff_power(b, r):
+    """Internal power of the flip-flop's CLK and D pins, per state, as a power tool charges it: each CLK edge
+    the group of its pin whose `when` holds for D and Q at the edge, each Q edge its CLK arc (r["ipow"],
+    the whole table window: a rising edge that moves Q has no CLK rise_power of its own), each D edge the D
+    group of the CLK level it happens at (at D's slew).  Per CLK slew (D slew SLEWS[0]):
+    - rise_power, D = Q: the rising windows of the held runs;
+    - fall_power, every state: the falling windows without a D edge after a rising edge that moved Q
+      ("low" for D = Q, "high_every" for D != Q: with Q high it draws more there than after a rising edge
+      that left Q alone, which r["clk_fall_held"] keeps for the header);
+    per D slew (CLK slew SLEWS[0]), what a window with a D edge and no Q edge draws beyond the same state's
+    window of the held run: when CLK ("high", rising windows), when !CLK ("low", falling windows).
+    Returns ({when: (rise pJ[] or None, fall pJ[])} of CLK, {when: (rise pJ[], fall pJ[])} of D)."""
+    vdd, T, s0 = b.vdd, 2 * b.spec["half_ns"], LB.SLEWS[0]
+
+    def extra(name, d_slew):
+        init, phase, every = DFF_POW_RUNS[name]
+        chg = [] if phase is None else [(LB.TD_NS + (k + phase) * T, (init + 1 + k // every) % 2)
+                                        for k in range(0, DFF_POW_CYCLES, every)]
+        return "\n".join([_src("d", "d", init, chg, d_slew, vdd), _q_load()])
+    plan = {(name, i, 0): (s, s0) for i, s in enumerate(LB.SLEWS) for name in ("held0", "held1", "low", "high_every")}
+    plan.update({(name, 0, j): (s0, ds) for j, ds in enumerate(LB.SLEWS) for name in ("low", "high")})
+    runs = []
+    for (name, i, j), (s, ds) in plan.items():
+        run = LB._edge_run(f"{name}_{i}_{j}", f"power by state: D {name}, CLK slew {s} ns, D slew {ds} ns",
+                           s, T / 2, T / 2, LB.LOADS[0], DFF_POW_CYCLES, b.spec["tmax_ns"])
+        runs.append(dict(run, extra=extra(name, ds)))
+    data = b.run(TEMPLATE, runs, ["v(clk)", "v(d)", "v(q)", "i(vdut)"], sub="power_by_state")
+    ws = {key: _dff_windows(data[f"{key[0]}_{key[1]}_{key[2]}"], vdd, plan[key][0], r["leak"]) for key in plan}
+
+    def pick(key, kind, dq, d_in=False, q_before=None):
+        e = [w[5] for w in ws[key] if w[0] == kind and w[1] == dq and w[2] == d_in and not w[3]
+             and (q_before is None or w[4] == q_before)]
+        if not e:
+            raise RuntimeError(f"{b.tag}: the power run {key} has no {kind} window with D, Q = {dq}, D edge {d_in}, "
+                               f"no Q edge, Q moved before {q_before}; {b.wd}/power_by_state")
+        return float(np.mean(e)) * 1e12
+    n = len(LB.SLEWS)
+    clk = {"!D&!Q": ([pick(("held0", i, 0), "rise", (0, 0)) for i in range(n)],
+                     [pick(("low", i, 0), "fall", (0, 0), q_before=True) for i in range(n)]),
+           "!D&Q": (None, [pick(("high_every", i, 0), "fall", (0, 1), q_before=True) for i in range(n)]),
+           "D&!Q": (None, [pick(("high_every", i, 0), "fall", (1, 0), q_before=True) for i in range(n)]),
+           "D&Q": ([pick(("held1", i, 0), "rise", (1, 1)) for i in range(n)],
+                   [pick(("low", i, 0), "fall", (1, 1), q_before=True) for i in range(n)])}
+    held = {(kind, dq): pick((f"held{dq[0]}", 0, 0), kind, dq) for kind in ("rise", "fall") for dq in ((0, 0), (1, 1))}
+    dpin = {"CLK": ([pick(("high", 0, j), "rise", (0, 0), True) - held[("rise", (0, 0))] for j in range(n)],
+                    [pick(("high", 0, j), "rise", (1, 1), True) - held[("rise", (1, 1))] for j in range(n)]),
+            "!CLK": ([pick(("low", 0, j), "fall", (0, 0), True, False) - held[("fall", (0, 0))] for j in range(n)],
+                     [pick(("low", 0, j), "fall", (1, 1), True, False) - held[("fall", (1, 1))] for j in range(n)])}
+    r["clk_fall_held"] = {"!D&!Q": held[("fall", (0, 0))], "D&Q": held[("fall", (1, 1))]}
+    clk = {w: (None if a is None else np.array(a), np.array(f)) for w, (a, f) in clk.items()}
+    dpin = {w: (np.array(a), np.array(f)) for w, (a, f) in dpin.items()}
+    b.log(f"[{b.tag}] power by state at slew {s0} ns: CLK rise !D&!Q {clk['!D&!Q'][0][0] * 1e3:.2f} fJ, D&Q "
+          f"{clk['D&Q'][0][0] * 1e3:.2f} fJ; D rise / fall with CLK high {dpin['CLK'][0][0] * 1e3:.2f} / "
+          f"{dpin['CLK'][1][0] * 1e3:.2f} fJ, low {dpin['!CLK'][0][0] * 1e3:.2f} / {dpin['!CLK'][1][0] * 1e3:.2f} fJ")
+    return clk, dpin
+
+
 def char_dff(b):
     vdd, half = b.vdd, b.spec["half_ns"]
     T = 2 * half
@@ -300,7 +392,7 @@ def char_dff(b):
     wins = [(LB.TD_NS + k * T + 1.5 * half - tr, LB.TD_NS + k * T + 1.5 * half + 0.4 * half, bits[k + 1] == 1)
             for k in range(ncyc - 1) if bits[k + 1] != bits[k]]
     r["dcap_rise"], r["dcap_fall"] = _pin_cap(d, "d", vdd, [(a * 1e-9, c * 1e-9, u) for a, c, u in wins])
-    r["clkpow"] = _clock_power(b, r, lambda mc_: "\n".join([DFF_FEEDBACK, _q_load()]))
+    r["clkpow"], r["dpow"] = _dff_power(b, r)
 
     # setup / hold tables: edges E0..E7 of CONSTR_HALF_NS phases, four tests in one run, one run per
     # (D slew, CLK slew) of the 3 x 3 table; every (test, D slew, CLK slew) bisected on its own; Q changes
@@ -364,9 +456,10 @@ def _q_pin(r, function):
 
 def body_dff(r):
     B = ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
-    B += _clk_pin(r, _clk_power_groups(r["clkpow"]))
+    B += _clk_pin(r, _power_groups(r["clkpow"]))
     n = len(LB.SLEWS)
-    B += _in_pin("D", r["dcap_rise"], r["dcap_fall"], LC.groups("CLK", ("rising", "rising"), r["constr"], n, n))
+    B += _in_pin("D", r["dcap_rise"], r["dcap_fall"],
+                 LC.groups("CLK", ("rising", "rising"), r["constr"], n, n) + _power_groups(r["dpow"]))
     B += _q_pin(r, "IQ")
     return B
 
@@ -392,12 +485,20 @@ def desc_dff(b, r):
             "CLK), every Q edge timed from its rising CLK edge (50 % -> 50 %), transitions 20-80 %.",
             "Internal energy: VDD x supply charge in the half period after the edge - leakage - (Q rising) C VDD^2.",
             "CLK / D capacitance: charge from the source over each edge window / VDD.",
-            f"CLK pin internal power: the flip-flop wired as a divide-by-two (D from Q through a kit {DFF_FEEDBACK_CELL} on its",
-            f"own supply, as the datasheet's bench), a steady clock of {b.spec['clkpow_ns']:g} ns per CLK slew, {LB.LOADS[0]} pF on Q: over",
-            f"{CLKPOW_OUT_PERIODS} output periods the supply energy - the Q arcs' internal energy and C VDD^2 per rising Q (Q's load",
-            f"with the inverter's input at its kit Liberty capacitance, {C.kit_pin_cap_pf(DFF_FEEDBACK_CELL, 'A', b.corner):.5g} pF) - leakage x time, per input",
-            "cycle, split between the rising and the falling CLK edge as the supply energy of the half periods",
-            "after them (a flip-flop holding its data draws less: no D or Q transition).",
+            f"Internal power by state (D and Q at each edge, as a power tool charges it): runs of {DFF_POW_CYCLES} periods of {2 * half:g} ns,",
+            f"{LB.LOADS[0]} pF on Q, the windows after the first {DFF_POW_SKIP} periods, each from the start of one CLK edge to",
+            "the start of the next, less leakage x time.  CLK rise_power when D = Q (Q does not move): the rising",
+            "windows with D held; a rising edge that moves Q has none of its own (its Q arc carries the whole",
+            "window).  CLK fall_power: the falling windows after a rising edge that moved Q (D changing in the low",
+            "phase of every other period for D = Q, in the high phase of every period for D != Q), at each CLK",
+            f"slew (D slew {LB.SLEWS[0]} ns).  D internal power (index: D's slew, CLK slew {LB.SLEWS[0]} ns): what a window with a",
+            "D edge and no Q edge draws beyond the same state's window with D held, when CLK (D moving in the high",
+            "phase) and !CLK (in the low phase).",
+            *[f"  at the first point: CLK rise_power {w} {c[0][0] * 1e3:.3f} fJ" for w, c in r["clkpow"].items() if c[0] is not None],
+            *[f"  at the first point: CLK fall_power {w} {c[1][0] * 1e3:.3f} fJ" for w, c in r["clkpow"].items()],
+            *[f"  at the first point: D rise_power / fall_power {w} {c[0][0] * 1e3:.3f} / {c[1][0] * 1e3:.3f} fJ" for w, c in r["dpow"].items()],
+            "These are the falling edges after a change of Q; after a rising edge that left Q alone (D held) the",
+            "falling edge draws, at the first point: " + ", ".join(f"{w} {e * 1e3:.3f} fJ" for w, e in r["clk_fall_held"].items()) + ".",
             "Leakage: CLK held high and low (D changing 3 ns after each rising edge; the hold and windows below),",
             "per state (CLK, D, Q), mean of the states seen.",
             *constraint_desc(r, "D", "rising", CONSTR_HALF_NS["tspc_dff"], DFF_RANGE_NS,
@@ -552,15 +653,10 @@ def _divn_tables(b, extra, slews=None, loads=None, leak=True):
                 cap_rise=float(np.mean(caps_r)) * 1e12, cap_fall=float(np.mean(caps_f)) * 1e12)
 
 CLKPOW_OUT_PERIODS = 4     # output periods measured in a CLK-pin power run (after 2 to settle)
-# the flip-flop's CLK-pin power run: D from Q through a kit sg13g2_inv_1 on its own supply, the divide-by-two
-# of its datasheet's bench; the inverter's input is part of Q's load (its kit Liberty capacitance)
-DFF_FEEDBACK_CELL = "sg13g2_inv_1"
-DFF_FEEDBACK = f".include sg13g2_stdcell.spice\nVAUX vdd_aux 0 {{vdd}}\nXFB d q vdd_aux vss {DFF_FEEDBACK_CELL}"
 
 
 def _clock_power(b, r, extra_fn):
-    """Internal power of a divider's CLK pin (the flip-flop's wired as a divide-by-two), and what the Q arcs
-    carry beyond it.  Per CLK slew (index_1) and MC state a run with a steady clock of period
+    """Internal power of a divider's CLK pin, and what the Q arcs carry beyond it.  Per CLK slew (index_1) and MC state a run with a steady clock of period
     spec['clkpow_ns'] (Q on LOADS[0]), over CLKPOW_OUT_PERIODS output periods.  A power tool charges each
     rising CLK edge with rise_power and the Q edges it causes with the Q arcs, each falling edge with
     fall_power; leakage x time is removed throughout.
@@ -570,16 +666,15 @@ def _clock_power(b, r, extra_fn):
       edge draws, and each Q arc keeps what its table window draws beyond E0 (r["ipow"] is updated in
       place); per input cycle, rise_power = the rising windows' energy less the Q arcs' and C VDD^2 per
       rising Q, fall_power = the falling windows' energy (the whole cycle's energy is kept).
-    - Where every rising edge moves Q (the flip-flop wired as a divide-by-two), or a window would be left
-      with no energy of its own (r["clkpow_by_window"] False), the two cannot be told apart on this run:
-      the Q arcs keep their whole table window, and the run's energy less the Q arcs' (the
-      flip-flop's Q load includes its feedback inverter's input) is split between the rising and falling
-      edge as the supply energy of the half periods after them (reports/unmet.md: what a power tool then
-      charges each window is not what the cell draws there; the cycle's total is).
-    Returns {mc: (rise pJ[], fall pJ[])}, mc None for a cell without MC."""
+    - Where a window would be left with no energy of its own (r["clkpow_by_window"] False), the two cannot
+      be told apart on this run: the Q arcs keep their whole table window, and the run's energy less the
+      Q arcs' is split between the rising and falling edge as the supply energy of the half periods after
+      them (reports/unmet.md: what a power tool then charges each window is not what the cell draws there;
+      the cycle's total is).
+    Returns {when: (rise pJ[], fall pJ[])}: "MC" / "!MC", None for a cell without MC."""
     vdd, mod, P = b.vdd, b.spec["mod"], b.spec["clkpow_ns"]
     modes = [None] if b.spec["mc"] is None else [1, 0]
-    cq = LB.LOADS[0] + (C.kit_pin_cap_pf(DFF_FEEDBACK_CELL, "A", b.corner) if b.spec["kind"] == "tspc_dff" else 0.0)
+    cq = LB.LOADS[0]
     at_q = lambda tab, i: float(np.interp(cq, LB.LOADS, tab[i, :]))      # the Q arcs' energy at Q's load
     runs_of = {}          # (mc, slew index) -> (whole run J, rising half periods J, Q rises, Q falls, windows)
     for mc in modes:
@@ -647,18 +742,20 @@ def _clock_power(b, r, extra_fn):
                                    f"(slew {s}, MC {mc}: {e_tot * 1e15:.2f} fJ total, {q_arcs * 1e15:.2f} fJ on Q)")
             rise.append(rest * (e_r / e_tot) / M * 1e12)
             fall.append(rest * (1 - e_r / e_tot) / M * 1e12)
-        out[mc] = (np.array(rise), np.array(fall))
+        out[None if mc is None else ("MC" if mc else "!MC")] = (np.array(rise), np.array(fall))
         b.log(f"[{b.tag}] CLK pin power (MC {mc}): rise {rise[0] * 1e3:.2f} fJ, fall {fall[0] * 1e3:.2f} fJ per edge at slew {LB.SLEWS[0]} ns"
               + (f"; Q arcs less {e0[0] * 1e15:.2f} fJ (a rising window without a Q edge)" if by_window else ""))
     return out
 
 
-def _clk_power_groups(cp):
-    """internal_power groups of the CLK pin from _clock_power (one per MC state, with its `when`)."""
+def _power_groups(groups):
+    """internal_power groups of an input pin, on its own slew: {when (None: no condition): (rise_power pJ[],
+    None where the pin's rising edge has no power of its own, fall_power pJ[])}."""
     L_ = []
-    for mc, (rise, fall) in cp.items():
-        L_ += ["      internal_power () {"] + ([] if mc is None else [f'        when : "{"" if mc else "!"}MC";'])
-        L_ += LF._table("rise_power", "cedar_power_3", rise, ind="        ")
+    for when, (rise, fall) in groups.items():
+        L_ += ["      internal_power () {"] + ([] if when is None else [f'        when : "{when}";'])
+        if rise is not None:
+            L_ += LF._table("rise_power", "cedar_power_3", rise, ind="        ")
         L_ += LF._table("fall_power", "cedar_power_3", fall, ind="        ") + ["      }"]
     return L_
 
@@ -925,7 +1022,7 @@ def char_divn(b):
         r["constr"], r["constr_fail"], r["mc_ref"] = presc_constraints(b)
         n = len(LB.SLEWS)
         B += PRESC_STATETABLE
-    B += _clk_pin(r, _clk_power_groups(r["clkpow"]))
+    B += _clk_pin(r, _power_groups(r["clkpow"]))
     if mc is not None:
         B += _in_pin("MC", r["mccap_rise"], r["mccap_fall"], LC.groups("CLK", ("falling", "falling"), r["constr"], n, n))
     B += _q_pin(r, "IQ" if mc is not None else None)

@@ -2,8 +2,8 @@
 stated frequency: the internal power of every edge that occurs (each clock pin's own rise_power and
 fall_power on each of its edges, `when`-conditioned groups weighted by the time their condition holds; the
 output pins' internal_power on each output edge, the group of the pin that launches that edge, at the
-output's load), the load's C V^2 on each rising output edge (charged from the cell's supply), and the
-leakage over the period.
+output's load; a data input's own internal_power on each of its edges, at its slew), the load's C V^2 on
+each rising output edge (charged from the cell's supply), and the leakage over the period.
 
 Compared (tests/test_libpower.py) with the energy each cell's own bench measures (the dividers: kit inv_4
 + inv_8 clock drivers, Q loaded by a kit inv_1 and 2 fF; the generator and the dual-rail gates: the
@@ -51,20 +51,22 @@ def _holds(when: str | None, state: dict) -> bool:
 
 
 def energy_per_cycle_fj(lib_path: Path, cell: str, f_hz: float, clocks: dict, loads: dict,
-                        modes: list[tuple[float, dict, dict]]) -> dict:
+                        modes: list[tuple[float, dict, dict]], input_slews: dict | None = None) -> dict:
     """Energy per input cycle (fJ) from the Liberty.
     clocks: {clock pin: its 20-80 % slew at the pin, ns}: each has one rising and one falling edge per
     input cycle (a dual-rail gate's phase pins are its clocks).
     loads: {output pin: load pF}.
     modes: [(fraction of input cycles, pin state for `when`, {(output, launching pin, "rise"|"fall"):
     edges per input cycle})].  An output edge takes the output's internal_power group whose related_pin
-    is its launching pin (or a group without related_pin), at the launching pin's slew and its load.
-    Returns the total and its parts (clock pins, output pins, load C V^2, leakage)."""
+    is its launching pin (or a group without related_pin), at the launching pin's slew and its load.  An
+    edge of a data input (its own launching pin; input_slews: {pin: 20-80 % slew ns}) takes the input's
+    groups without related_pin whose `when` holds, at that slew.
+    Returns the total and its parts (clock pins, output pins, data inputs, load C V^2, leakage)."""
     lib = LF.read(lib_path)
     c = lib.cell(cell)
     vdd = float(lib.get("nom_voltage"))
     unit_pj = 1.0        # our files: internal power tables in pJ (stated in their header)
-    parts = {"clock_pin": 0.0, "output_arcs": 0.0, "load": 0.0, "leakage": 0.0}
+    parts = {"clock_pin": 0.0, "output_arcs": 0.0, "input_pins": 0.0, "load": 0.0, "leakage": 0.0}
     for frac, state, events in modes:
         for pin, slew in clocks.items():
             for g in c.one("pin", pin).sub("internal_power"):
@@ -72,6 +74,11 @@ def energy_per_cycle_fj(lib_path: Path, cell: str, f_hz: float, clocks: dict, lo
                     parts["clock_pin"] += frac * (_energy(lib, g, "rise_power", slew, 0.0)
                                                   + _energy(lib, g, "fall_power", slew, 0.0)) * unit_pj
         for (out, src, edge), n in events.items():
+            if c.one("pin", out).get("direction") == "input":
+                for g in c.one("pin", out).sub("internal_power"):
+                    if g.get("related_pin") is None and _holds(g.get("when"), state):
+                        parts["input_pins"] += frac * n * _energy(lib, g, f"{edge}_power", input_slews[out], 0.0) * unit_pj
+                continue
             groups = [g for g in c.one("pin", out).sub("internal_power")
                       if g.get("related_pin") in (src, None) and _holds(g.get("when"), state)]
             for g in groups:

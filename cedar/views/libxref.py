@@ -46,15 +46,16 @@ ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # How each library cell is driven here.  kind "clock": `clock` from an ideal PWL source of the point's
 # slew; kind "phased": the cell's phase pins (PHASE_OF) from the extracted cedar_clkgen3, its CLK an ideal
-# PWL of GEN_CLK_SLEW_NS, GEN_EXTRA_PF on each phase.  `toggle`: inputs 1, 0, 1, ... per cycle, changed
-# 0.75 period after the clock rise (far from the sampling edge); `invert`: pin -> the pin it is the
+# PWL of GEN_CLK_SLEW_NS, GEN_EXTRA_PF on each phase.  `toggle`: inputs 1, 0, 1, ..., changed 0.75 period
+# after the clock rise (far from the sampling edge) every `toggle_every` cycles (default 1; 2: each state
+# is also held over a rising edge that leaves the outputs alone); `invert`: pin -> the pin it is the
 # complement of; `hold`: constant inputs.  `skip`: cycles not timed (settling from power-up).  The
 # single-clock cells run at 4 ns: an output edge at the slowest slew and heaviest load ends inside the half
 # period after its CLK edge (the recipes' energy windows are half periods of 2 ns)
 CELLS = {
     "cedar_tspc_div2": dict(kind="clock", period=4.0, cycles=8, skip=2),
     "cedar_sabl_div2": dict(kind="clock", period=4.0, cycles=8, skip=2),
-    "cedar_tspc_dff": dict(kind="clock", period=4.0, cycles=8, skip=2, toggle=["D"]),
+    "cedar_tspc_dff": dict(kind="clock", period=4.0, cycles=8, skip=2, toggle=["D"], toggle_every=2),
     "cedar_tspc_div16": dict(kind="clock", period=4.0, cycles=28, skip=4),
     "cedar_presc23": dict(kind="clock", period=4.0, cycles=10, skip=3, hold={"MC": 1}, cap_toggle=["MC"]),
     "cedar_clkgen3": dict(kind="clock", period=10.0, cycles=3, skip=1, clock_cap="mid"),
@@ -296,10 +297,11 @@ def _clock(vdd, slew, period, cycles, t0):
     return pts
 
 
-def _toggle(vdd, period, cycles, t0):
-    """1, 0, 1, ... per cycle, each value set 0.75 period after the clock rise of the cycle before."""
+def _toggle(vdd, period, cycles, t0, every=1):
+    """1, 0, 1, ... changing every `every` cycles, each value set 0.75 period after the clock rise of the
+    cycle before."""
     lv, pts = 1, [(0, vdd)]
-    for k in range(cycles):
+    for k in range(0, cycles, every):
         t = t0 + k * period + 0.75 * period
         pts += ramp(t, DATA_SLEW_NS, lv * vdd, (1 - lv) * vdd)
         lv = 1 - lv
@@ -346,7 +348,7 @@ def deck(cell, corner, points):
                     src[p] = f"vm{p.lower()}_{k}"
         toggled = how.get("toggle", []) + (how.get("cap_toggle", []) if cap_copy else [])
         for p in toggled:
-            lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(_toggle(vdd, P, n, t0))})")
+            lines.append(f"V{p}_{k} {nets[p]} 0 PWL({_pwl(_toggle(vdd, P, n, t0, how.get('toggle_every', 1)))})")
             src[p] = f"v{p.lower()}_{k}"
         for p, q in how.get("invert", {}).items():
             inv = [(t, vdd - v) for t, v in _toggle(vdd, P, n, t0)]
@@ -439,7 +441,7 @@ def measure(cell, corner, points, workdir, arcs):
             if h not in col:
                 raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
             energy[points[k]] = window_energies(t, col, k, outputs(cell), col[h], vdd, t_from, how,
-                                                (points[k][0] or 0) / SLEW_SPAN)
+                                                (points[k][0] or 0) / SLEW_SPAN, [p for p in ports if p != "CLK"])
             continue
         if h not in col:
             raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
@@ -454,12 +456,13 @@ def measure(cell, corner, points, workdir, arcs):
     return got, caps, energy
 
 
-def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp):
+def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp, pins):
     """The copy's supply energy per clock window, a window running from the start of one CLK edge (its
     linear ramp of `ramp` ns, centred on its 50 % point) to the start of the next (the half period after
-    the edge, as the Liberty headers state), grouped by the CLK edge that opens it and the output edges (50 % crossings) inside it:
-    [[clk "rise" | "fall", "Q+,..." (sorted; "" none), mean fJ, windows, mean ns]] of the windows after
-    t_from.  The dual-rail cells (CLK of the generator, phase pins of their own) are not grouped here: [].
+    the edge, as the Liberty headers state), grouped by the CLK edge that opens it, the edges (50 %
+    crossings) of the outputs and of the toggled inputs inside it, and the level of each of `pins` (the
+    signal pins but CLK) at its start: [[clk "rise" | "fall", "D+,Q-,..." (sorted; "" none), mean fJ,
+    windows, mean ns, {pin: 0 | 1}]] of the windows after t_from.  The dual-rail cells (CLK of the generator, phase pins of their own) are not grouped here: [].
     (cedar.views.xref_power compares them with the energy a power tool adds up from the file.)"""
     if how["kind"] != "clock":
         return []
@@ -476,14 +479,15 @@ def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp):
         iw = np.concatenate([[np.interp(a, t, i_supply)], i_supply[w], [np.interp(b, t, i_supply)]])
         e_fj = -vdd * np.trapezoid(iw, tw) * 1e-9 * 1e15          # t in ns; current into the source's +
         evs = []
-        for o in outs:
+        for o in list(outs) + how.get("toggle", []):
             vo = col[f"v({o.lower()}_{k})"]
             for rising, sign in ((True, "+"), (False, "-")):
                 x = _cross(t, vo, vdd / 2, rising)
                 evs += [o + sign] * int(((x > a) & (x <= b)).sum())
-        groups.setdefault((d, ",".join(sorted(evs))), []).append((e_fj, b - a))
-    return [[d, ev, float(np.mean([e for e, _ in v])), len(v), float(np.mean([x for _, x in v]))]
-            for (d, ev), v in sorted(groups.items())]
+        state = tuple((p, int(np.interp(a, t, col[f"v({p.lower()}_{k})"]) > vdd / 2)) for p in sorted(pins))
+        groups.setdefault((d, ",".join(sorted(evs)), state), []).append((e_fj, b - a))
+    return [[d, ev, float(np.mean([e for e, _ in v])), len(v), float(np.mean([x for _, x in v])), dict(st)]
+            for (d, ev, st), v in sorted(groups.items())]
 
 
 def _pin_caps(t, v, i, vdd, t_from, pin, rule, P, full, sign):

@@ -205,13 +205,14 @@ changes, and CI requires the regeneration to be the same bytes.  Leakage is read
 for half a period at the cell's minimum input frequency in the specification (`docs/spec.md`: the longest
 the cell in use sits in one state), over the last quarter of that hold, and the quarter before it must
 agree within 5 % or the file header says NOT SETTLED (`cedar/views/libbench.py`, `tests/test_liberty_leak.py`).
-Every clock pin carries internal power for each edge (and MC state): the CLK pins of the dividers, of
-cedar_tspc_dff and of cedar_clkgen3, and the phase pins (PRE_B, EVAL, DIS, EQ_B) of the dual-rail gates.
+Every clock pin carries internal power for each edge (and MC state; cedar_tspc_dff's per D and Q state,
+and its D pin per CLK level): the CLK pins of the dividers, of cedar_tspc_dff and of cedar_clkgen3, and the
+phase pins (PRE_B, EVAL, DIS, EQ_B) of the dual-rail gates.
 With the output pins' internal power, C V^2 of the loads and the leakage it adds up to the energy per
 input cycle of each cell's own bench within 5 % at tt and ss (`cedar/views/libpower.py`,
 `tests/test_libpower.py`): the characterisation bench of the dividers (the flip-flop as the divide-by-two
 its floor bench wires it), the generator's phase bench at 200 MHz, the dual-rail gates' supply-charge
-bench at 250 MHz.
+bench at 250 MHz; but cedar_tspc_dff at tt, 6.6 % under its bench (a row of `reports/unmet.md`).
 The dual-rail flip-flops and dividers (cedar_tdpl_dff, cedar_crtdpl_dff, cedar_tdpl_div2, cedar_crtdpl_div2)
 have EVAL(fall) -> Q / Q_B arcs, min_period on every phase pin (a bisection of generator + cell that passes
 only where the generator's phases are valid too), setup of D to the rising EVAL and hold to the falling
@@ -312,19 +313,24 @@ level (no 20-80 % edge of their own), and the other entry types not yet on a ben
 (the phase pins' setup / hold, the dual-rail cells' internal power per edge): rows of
 `reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
 4 ns) `cedar/views/xref_power.py` compares internal power per edge: each window from the start of one CLK
-edge to the start of the next, grouped by its CLK edge and the output edges in it, against what a power
-tool charges it from the file (the CLK pin's rise or fall power, each output edge's internal power and C
-VDD^2 for a rising one, leakage), within 10 % (`liberty_xref_power_tol`; `tests/test_liberty_xref_power.py`,
+edge to the start of the next, grouped by its CLK edge and the output and data edges in it, against what a
+power tool charges it from the file (the CLK pin's rise or fall power, each output edge's internal power and
+C VDD^2 for a rising one, each data edge's own power, leakage), within 10 % (`liberty_xref_power_tol`; `tests/test_liberty_xref_power.py`,
 which also rejects the case's two files and copies with a pin's power doubled, halved or its rise and fall
 exchanged).  It found the TSPC recipe charging the whole window after a CLK rise that moves Q to the Q arc
 and the rest of the cycle to the CLK pin by the half periods' energy, so that a tool charged the CLK rise
 twice where Q moves (cedar_presc23 up to +90 %); now (`liberty_tspc._clock_power`) the CLK pin's rising
 energy is a rising window without a Q edge and the Q arcs carry only what their window draws beyond it.
-19 Dec 2026: the divide-by-two slices within 5.9 %, the generator within 2.3 %, cedar_presc23 within
-2.8 %; the flip-flop (every rising edge of its power run moves Q, and D has no pin power) and the
-divide-by-16 (its 1 ns power run is shorter than the ripple's response at the slower slews; at ss at every
-slew) are beyond the bound, a row of `reports/unmet.md`, whose whole-cycle energy agrees; the dual-rail
-cells are not compared per edge.
+The flip-flop's CLK power was split from a divide-by-two run in which every rising edge moves Q, and D had
+no power of its own (a falling window -69 %): its file now gives the CLK pin's power per D and Q state and
+D's own power per CLK level (`when`; `liberty_tspc._dff_power`), and the bench tells windows apart by the
+pin levels the file's `when` name.  The divide-by-16's CLK power run now has the tables' 4 ns period (at
+1 ns the ripple's response outlasted the half period at the slower slews: +255 %).  20 Dec 2026: every
+single-clock file and the generator within 7.3 % (cedar_tspc_dff, a falling window after a rising edge
+that left Q alone), the divide-by-two slices within 5.9 %; the dual-rail cells are not compared per edge.
+The flip-flop's whole-cycle energy at 1 GHz (`tests/test_libpower.py`) is now 6.6 % under its bench at
+tt, beyond 5 %: that bench loads Q with two kit inverter inputs, which draw more than their Liberty
+capacitance x VDD^2 (both rows of `reports/unmet.md`).
 The CLK limits of the single-clock cells have one too (`cedar/views/xref_limits.py`, `make libxref`, one job per
 file, 2 to 3 CPU-minutes each): its own PWL clock and its own code for the criterion each header states
 (Q sampled 0.9 period after each rising CLK valid and in sequence; the divide-by-16's output periods);

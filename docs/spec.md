@@ -105,8 +105,10 @@ the hold's last window) in every state whose last two windows there agree within
 that still drifts has no reference and is listed in `reports/unmet.md`.  The internal power of each single-clock
 file is compared per clock window (from the start of one CLK edge to the start of the next, as the headers
 state their energy windows) on the same runs, each copy on a supply of its own (`cedar.views.xref_power`):
-what a power tool charges that window from the file (the clock pin's rise or fall power, each output edge's
-internal power and C VDD^2 for a rising one, leakage) against the supply energy there.  The CLK limits
+what a power tool charges that window from the file (the clock pin's rise or fall power of the group whose
+`when` holds at the window's start, each output edge's internal power and C VDD^2 for a rising one, each
+data input edge's own internal power, leakage) against the supply energy there, windows told apart by the
+pin levels the file's `when` conditions name.  The CLK limits
 (min_period, min_pulse_width) of each single-clock file are run on a limit bench of their own
 (`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states): each must
 pass `liberty_xref_limit_pass` above the written value and the header's value at every CLK slew, and fail
