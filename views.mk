@@ -71,7 +71,7 @@ $(LIB_XREF): build/lib/xref/%.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/v
 	$(PY) -m cedar.views.libxref $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*.log 2>&1 || { tail -20 build/lib/xref/$*.log; exit 1; }
 # and each single-clock file's CLK limits on a limit bench of its own (cedar/views/xref_limits.py):
 # build/lib/xref/<cell>_<corner>_limits.json; tests/test_liberty_xref_limits.py
-XREF_LIMIT_CELLS := cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23
+XREF_LIMIT_CELLS := cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23 cedar_clkgen3
 LIB_XREF_LIMITS := $(foreach c,$(filter $(XREF_LIMIT_CELLS),$(LIB_CELLS)),$(foreach k,ss tt,build/lib/xref/$(c)_$(k)_limits.json))
 libxref: $(LIB_XREF_LIMITS)
 $(LIB_XREF_LIMITS): build/lib/xref/%_limits.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_limits.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)

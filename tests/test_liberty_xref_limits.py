@@ -53,15 +53,20 @@ def set_written(text, lim, factor=None, value=None):
     text, n = pat.subn(lambda m: f"{m[1]}{new:.6g}", text)
     assert n == 1, lim
     head, body = text.split("*/", 1)
-    head, n = re.subn(r"(" + lim + r" (?:\([^)]*\) )?per CLK slew \(ns\):.*?; written )[\d.]+( ns)",
-                      lambda m: f"{m[1]}{new:.6g}{m[2]}", head, flags=re.S)
+    if "the generator's valid range" in head:          # its header states one value per limit
+        said = {"min_period": r"(period\s+at\s+50\s+%\s+duty\s+)[\d.]+(\s+ns)",
+                "min_pulse_width_high": r"(high\s+pulse\s+\(low\s+[\d.]+\s+ns\)\s+)[\d.]+(\s+ns)",
+                "min_pulse_width_low": r"(low\s+pulse\s+\(high\s+[\d.]+\s+ns\)\s+)[\d.]+(\s+ns)"}[lim]
+    else:
+        said = r"(" + lim + r" (?:\([^)]*\) )?per CLK slew \(ns\):.*?; written )[\d.]+( ns)"
+    head, n = re.subn(said, lambda m: f"{m[1]}{new:.6g}{m[2]}", head, flags=re.S)
     assert n == 1, lim
     return head + "*/" + body
 
 
 # ----------------------------------------------------------------------------- the committed files
 def test_every_single_clock_file_has_a_limit_bench():
-    assert len(LIBS) == 10, [p.stem for p in LIBS]
+    assert len(LIBS) == 12, [p.stem for p in LIBS]
 
 
 ROW = "| Liberty CLK limits against the independent bench"
@@ -172,6 +177,53 @@ def test_criterion_on_drawn_waveforms():
     assert not L.passes("cedar_tspc_div2", t[short], clk[short], q[short], vdd, T)
 
 
+def drawn_phases(T=5.0, n=8, vdd=1.2, damage=None):
+    """Generator phases drawn per cycle k (CLK rising at k T): PRE (PRE_B low) 0.05-0.25, EVAL 0.30-0.55,
+    DIS 0.60-0.85, DIS_B low 0.60-0.95 of each cycle; one damage in
+    cycle 4: "overlap" (EVAL into DIS), "missing" (no DIS), "second" (a second EVAL after DIS), "clash" (DIS_B
+    low during EVAL), "short" (EVAL to 80 % only)."""
+    import numpy as np
+    t = np.linspace(0, n * T, n * 2000 + 1)
+    col = {"time": t, "v(clk)": np.where(((t % T) < T / 2) & (t > 0.01), vdd, 0.0)}     # rising at 0+, T, 2T, ...
+    on = {k: np.zeros_like(t) for k in ("pre_b", "eval", "dis", "dis_b")}
+    for k in range(n):
+        windows = {"pre_b": [(0.05, 0.25)], "eval": [(0.30, 0.55)], "dis": [(0.60, 0.85)], "dis_b": [(0.60, 0.95)]}
+        level = {"eval": 1.0}
+        if k == 4:
+            if damage == "overlap":
+                windows["eval"] = [(0.30, 0.65)]
+            elif damage == "missing":
+                windows["dis"] = []
+            elif damage == "second":
+                windows["eval"].append((0.88, 0.93))
+                windows["dis_b"] = [(0.60, 0.86)]
+            elif damage == "clash":
+                windows["dis_b"] = [(0.50, 0.95)]
+            elif damage == "short":
+                level["eval"] = 0.8
+        for name, ws in windows.items():
+            for a, b in ws:
+                on[name][(t >= (k + a) * T) & (t < (k + b) * T)] = level.get(name, 1.0)
+    for name, v in on.items():
+        col[f"v({name})"] = (1 - v) * vdd if name.endswith("_b") else v * vdd
+    return col, vdd, T, n
+
+
+@pytest.mark.parametrize("damage", [None, "overlap", "missing", "second", "clash", "short", "few"])
+def test_generator_criterion_on_drawn_phases(damage):
+    """The generator's criterion: drawn valid phases pass, each damage in one cycle fails, and so does a run
+    with too few whole cycles; the datasheet's phase check (cedar.char.dpa.phase_check, the recipe's) gives the
+    same verdict on the same waveforms."""
+    from cedar.char import dpa
+    col, vdd, T, n = drawn_phases(damage=None if damage == "few" else damage)
+    cycles = n + 3 if damage == "few" else n
+    got = L.phases_pass("cedar_clkgen3", col, vdd, T, cycles)
+    assert got is (damage is None), damage
+    if damage != "few":
+        w = {"time": col["time"] * 1e-9, **{k: v for k, v in col.items() if k != "time"}}
+        assert bool(dpa.phase_check(w, vdd, T * 1e-9)[0]) is got
+
+
 @pytest.mark.parametrize("damage", ["no_header", "no_per_slew", "mismatch", "two_clk", "empty"])
 def test_a_garbled_file_is_an_error(damage, tmp_path):
     path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
@@ -183,6 +235,21 @@ def test_a_garbled_file_is_an_error(damage, tmp_path):
            "empty": ""}[damage]
     assert bad != text
     p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    with pytest.raises(X.XrefError):
+        L.check(p, ref_of(path))
+
+
+@pytest.mark.parametrize("damage", ["no_low_pulse", "other_phase", "no_load"])
+def test_a_garbled_generator_header_is_an_error(damage, tmp_path):
+    """The generator's header states its runs' load, cycles and other phase: one not read is an error."""
+    path = REPO / "views" / "lib" / "cedar_clkgen3_tt.lib"
+    text = path.read_text()
+    bad = {"no_low_pulse": re.sub(r"low pulse\s+\(high", "low phase (high", text, count=1),
+           "other_phase": re.sub(r"\(high 5 ns\)", "(high 4 ns)", text, count=1),
+           "no_load": re.sub(r"last\s+load ([\d.]+) pF on every phase", r"last load \1 pF on one phase", text, count=1)}[damage]
+    assert bad != text, damage
+    p = tmp_path / path.name
     p.write_text(bad)
     with pytest.raises(X.XrefError):
         L.check(p, ref_of(path))

@@ -20,6 +20,11 @@ the cell's sequence (alternating; the prescaler's periodic one high of three) fo
 the stated warm-up; the divide-by-16 (ripple): after 16 input cycles, 3 consecutive output periods (rising
 50 % Q crossings) each last 16 input periods within a quarter period, Q above 80 % VDD at a quarter and
 below 20 % VDD at three quarters of each.  A pulse width is run with the other phase OTHER_PHASE_NS long.
+The generator (its header states one slew, its load on every phase, its run's cycles and the other phase
+of a pulse-width run, all read from it): every cycle from one PRE (PRE_B low) start to the next after the
+first two periods holds exactly the PRE, EVAL and DIS pulses, in that order, none overlapping another or
+the next PRE (each pulse from its 10 % crossing to its 10 % crossing), each reaching 90 %, and exactly one
+DIS_B (low) pulse starting in it, reaching 90 % too, clear of every EVAL pulse.
 
     python -m cedar.views.xref_limits CELL CORNER --out build/lib/xref/CELL_CORNER_limits.json  (make libxref)
     python -m cedar.views.xref_limits --check FILE.lib --ref build/lib/xref/CELL_CORNER_limits.json
@@ -48,7 +53,10 @@ CRITERION = {
     "cedar_tspc_dff": dict(seq=[1, 0], warm=4, cycles=16, data="D"),
     "cedar_presc23": dict(seq=[1, 0, 0], warm=6, cycles=9, hold={"MC": 1}),
     "cedar_tspc_div16": dict(ripple=16, warm=16, periods=3),
+    # the generator: its phases (active low where True), the rest from its header (generator_runs)
+    "cedar_clkgen3": dict(phases={"PRE_B": True, "EVAL": False, "DIS": False, "DIS_B": True}, warm=2),
 }
+PHASE_ON, PHASE_FULL = 0.1, 0.9     # a phase pulse runs between its 10 % crossings and must reach 90 %
 MAX_STEP_FRACTION = 50          # max time step = the shortest phase of a copy / this
 
 
@@ -81,15 +89,45 @@ def written(path):
     return out
 
 
+def _head(path):
+    """The file's header comment, its white space collapsed."""
+    m = re.match(r"\s*/\*(.*?)\*/", Path(path).read_text(), re.S)
+    if not m:
+        raise LimitError(f"{path}: no header comment")
+    return re.sub(r"\s+", " ", m.group(1))
+
+
+def generator_runs(path):
+    """The generator header's limit runs, or None for another header: {"slew", "load" (pF on every phase),
+    "cycles", "other" (ns: the other phase of a pulse-width run), "limits": {limit: (passing ns, failing
+    ns)}} from 'at the tables' last CLK slew S ns and last load C pF on every phase, N cycles' and 'period at
+    50 % duty P ns (fails at F); high pulse (low O ns) H ns (fails at F); low pulse (high O ns) L ns (fails
+    at F)'."""
+    head = _head(path)
+    m = re.search(r"the generator's valid range.*? last CLK slew ([\d.]+) ns and last load ([\d.]+) pF on every "
+                  r"phase, (\d+) cycles", head)
+    if not m:
+        return None
+    per = re.search(r"period at 50 % duty ([\d.]+) ns \(fails at ([\d.]+)\)", head)
+    hi = re.search(r"high pulse \(low ([\d.]+) ns\) ([\d.]+) ns \(fails at ([\d.]+)\)", head)
+    lo = re.search(r"low pulse \(high ([\d.]+) ns\) ([\d.]+) ns \(fails at ([\d.]+)\)", head)
+    if not (per and hi and lo) or hi[1] != lo[1]:
+        raise LimitError(f"{path}: the generator's period and pulse widths not read from its header")
+    return dict(slew=float(m[1]), load=float(m[2]), cycles=int(m[3]), other=float(hi[1]),
+                limits={"min_period": (float(per[1]), float(per[2])),
+                        "min_pulse_width_high": (float(hi[2]), float(hi[3])),
+                        "min_pulse_width_low": (float(lo[2]), float(lo[3]))})
+
+
 def per_slew(path):
     """{limit: {"slews": {slew: (passing ns, failing ns)}, "written_fails": (ns, slew)}} from the header's
     lines '<limit> ... per CLK slew (ns): 0.0186: 0.1906 (fails 0.1875), ...; written 0.4444 ns (slew ...;
-    fails at 0.5402 ns, slew 0.3294 ns).'"""
-    text = Path(path).read_text()
-    m = re.match(r"\s*/\*(.*?)\*/", text, re.S)
-    if not m:
-        raise LimitError(f"{path}: no header comment")
-    head = re.sub(r"\s+", " ", m.group(1))
+    fails at 0.5402 ns, slew 0.3294 ns).', or the generator's (generator_runs: one slew)."""
+    head = _head(path)
+    gen = generator_runs(path)
+    if gen:
+        return {lim: dict(slews={gen["slew"]: (p, f)}, written=p, written_fails=(f, gen["slew"]))
+                for lim, (p, f) in gen["limits"].items()}
     out = {}
     for lim in LIMITS:
         mm = re.search(lim + r" (?:\([^)]*\) )?per CLK slew \(ns\): (.*?); written ([\d.]+) ns \((.*?)\)\.", head)
@@ -110,12 +148,15 @@ def runs_of(path, cell):
     (1 - fail) x the written value at the slew where the header says it fails."""
     wr, ps = written(path), per_slew(path)
     up, down = 1 + spec.value("liberty_xref_limit_pass"), 1 - spec.value("liberty_xref_limit_fail")
+    axis = sorted({pt[0] for g in X.tables(path).values() for pt in g})      # the CLK slews of the tables
     out = []
     for lim, w in wr.items():
         if lim not in ps:
             raise LimitError(f"{path}: {lim} written but its per-slew values not stated in the header")
         if abs(ps[lim]["written"] / w - 1) > 1e-3:
             raise LimitError(f"{path}: {lim} {w} ns written, the header says {ps[lim]['written']} ns")
+        # the written value holds at every slew of the axis, also where the header states none (the generator)
+        out += [(lim, slew, up * w, "written", True) for slew in axis if slew not in ps[lim]["slews"]]
         for slew, (p, _) in sorted(ps[lim]["slews"].items()):
             out += [(lim, slew, up * w, "written", True), (lim, slew, up * p, "slew", True),
                     (lim, slew, down * p, "slew", False)]
@@ -148,12 +189,12 @@ def clock_points(vdd, slew, phases, t0=0.5):
     return out, [te for te, r in edges if r], t
 
 
-def _phases(lim, value, n):
+def _phases(lim, value, n, other=OTHER_PHASE_NS):
     if lim == "min_period":
         return [(value / 2, value / 2)] * n
     if lim == "min_pulse_width_high":
-        return [(value, OTHER_PHASE_NS)] * n
-    return [(OTHER_PHASE_NS, value)] * n
+        return [(value, other)] * n
+    return [(other, value)] * n
 
 
 def deck(cell, corner, run):
@@ -163,9 +204,13 @@ def deck(cell, corner, run):
     mos, vdd, temp = C.corner(corner)
     pex = X._pex(cell)
     ports = X._ports(pex, cell)
-    n = how["warm"] + (how.get("cycles") or how["ripple"] * (how["periods"] + 1)) + 2
+    gen = generator_runs(X.LIB_DIR / f"{cell}_{corner}.lib") if how.get("phases") else None
+    if gen:
+        n, other, load = gen["cycles"], gen["other"], gen["load"]
+    else:
+        n, other, load = how["warm"] + (how.get("cycles") or how["ripple"] * (how["periods"] + 1)) + 2, OTHER_PHASE_NS, LOAD_PF
     nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, p.lower()) for p in ports}
-    phases = _phases(lim, value, n)
+    phases = _phases(lim, value, n, other)
     pts, rises, t_end = clock_points(vdd, slew, phases)
     lines = [f"* {cell} {corner}: Liberty CLK {lim} at {value:.6g} ns, CLK slew {slew} ns (cedar.views.xref_limits)",
              f".lib cornerMOSlv.lib {mos}", f".include {pex}", f".temp {temp}", ".option method=gear",
@@ -181,14 +226,15 @@ def deck(cell, corner, run):
     for p, v in how.get("hold", {}).items():
         lines.append(f"V{p} {nets[p]} 0 {v * vdd}")
     lines.append(f"X1 {' '.join(nets[p] for p in ports)} {cell}")
-    lines += [f"CL{p} {nets[p]} 0 {LOAD_PF}p" for p in X.outputs(cell)]
+    lines += [f"CL{p} {nets[p]} 0 {load}p" for p in X.outputs(cell)]
+    probes = ["v(clk)"] + ([f"v({nets[p]})" for p in how["phases"]] if gen else ["v(q)"])
     # not a divisor of the PWL corners ("timestep too small" in ngspice-45)
     step = min(phases[0]) / MAX_STEP_FRACTION * 1.0137
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran {step:.6g}n {t_end:.6g}n 0 {step:.6g}n",
-              "wrdata limits.dat v(clk) v(q)", "quit", ".endc", ".end", ""]
+              "wrdata limits.dat " + " ".join(probes), "quit", ".endc", ".end", ""]
     info = dict(limit=lim, slew=slew, value=value, what=what, must_pass=must_pass,
-                period=phases[0][0] + phases[0][1])
+                period=phases[0][0] + phases[0][1], cycles=n)
     return "\n".join(lines), info
 
 
@@ -224,6 +270,52 @@ def passes(cell, t, clk, q, vdd, period):
     return any(all(bits[j] == seq[(j + o) % L] for j in range(n)) for o in range(L))
 
 
+def _pulses(t, active):
+    """[(start, end, reached PHASE_FULL)] where `active` (0..1) is above PHASE_ON; a pulse still on at the
+    run's end ends there."""
+    on = active > PHASE_ON
+    ups = list(X._cross(t, active, PHASE_ON, True))
+    downs = list(X._cross(t, active, PHASE_ON, False))
+    if on[0]:
+        ups.insert(0, t[0])
+    out = []
+    for a in ups:
+        z = [d for d in downs if d > a]
+        b = z[0] if z else t[-1]
+        m = (t >= a) & (t <= b)
+        out.append((a, b, bool(active[m].max() >= PHASE_FULL) if m.any() else False))
+    return out
+
+
+def phases_pass(cell, col, vdd, period, cycles):
+    """The generator's criterion (module docstring) on one run (t ns): every whole cycle from a PRE start
+    after the first `warm` periods to the next PRE start; at least cycles - warm - 1 of them."""
+    how = CRITERION[cell]
+    t = col["time"]
+    p = {name: _pulses(t, (1 - col[f"v({name.lower()})"] / vdd) if low else col[f"v({name.lower()})"] / vdd)
+         for name, low in how["phases"].items()}
+    rises = X._cross(t, col["v(clk)"], vdd / 2, True)
+    if len(rises) <= how["warm"]:
+        return False
+    pre = [x for x in p["PRE_B"] if x[0] > rises[how["warm"]]]
+    main = sorted([x + (name,) for name in ("PRE_B", "EVAL", "DIS") for x in p[name]])
+    judged = 0
+    for a, b in zip(pre, pre[1:]):
+        inside = [x for x in main if x[0] < b[0] and x[1] > a[0]]
+        if [x[3] for x in inside] != ["PRE_B", "EVAL", "DIS"] or inside[0][0] != a[0]:
+            return False
+        seq = inside + [b + ("PRE_B",)]
+        if any(seq[k][1] >= seq[k + 1][0] for k in range(len(seq) - 1)) or not all(x[2] for x in inside):
+            return False
+        eqs = [x for x in p["DIS_B"] if x[0] < b[0] and x[1] > a[0]]
+        if sum(1 for x in eqs if x[0] >= a[0]) != 1 or not all(x[2] for x in eqs):
+            return False
+        if any(e[0] < q[1] and q[0] < e[1] for e in p["EVAL"] for q in eqs):
+            return False
+        judged += 1
+    return judged >= cycles - how["warm"] - 1
+
+
 def reference(cell, corner, workdir):
     """Run every limit run of the committed file: {"cell", "corner", "runs": [{limit, slew, value, what,
     must_pass, passed}]}."""
@@ -236,7 +328,10 @@ def reference(cell, corner, workdir):
     for k, run in enumerate(runs):
         text, info = deck(cell, corner, run)
         col = X.simulate(text, Path(workdir) / f"run_{k}", f"xref limits {cell} {corner} {k}", "limits.dat")
-        info["passed"] = bool(passes(cell, col["time"], col["v(clk)"], col["v(q)"], vdd, info["period"]))
+        if CRITERION[cell].get("phases"):
+            info["passed"] = bool(phases_pass(cell, col, vdd, info["period"], info["cycles"]))
+        else:
+            info["passed"] = bool(passes(cell, col["time"], col["v(clk)"], col["v(q)"], vdd, info["period"]))
         out.append(info)
         print(f"PROGRESS {cell} {corner} {k + 1}/{len(runs)}: {info['limit']} slew {info['slew']} at "
               f"{info['value']:.5g} ns: {'pass' if info['passed'] else 'FAIL'} (must {'pass' if info['must_pass'] else 'fail'})",

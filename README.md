@@ -331,11 +331,13 @@ that left Q alone), the divide-by-two slices within 5.9 %; the dual-rail cells a
 The flip-flop's whole-cycle energy at 1 GHz (`tests/test_libpower.py`) is now 6.6 % under its bench at
 tt, beyond 5 %: that bench loads Q with two kit inverter inputs, which draw more than their Liberty
 capacitance x VDD^2 (both rows of `reports/unmet.md`).
-The CLK limits of the single-clock cells have one too (`cedar/views/xref_limits.py`, `make libxref`, one job per
-file, 2 to 3 CPU-minutes each): its own PWL clock and its own code for the criterion each header states
-(Q sampled 0.9 period after each rising CLK valid and in sequence; the divide-by-16's output periods);
-every min_period and min_pulse_width must pass 3 % above the written value and the header's value at every
-CLK slew and fail 10 % below (`liberty_xref_limit_pass` / `_fail`; `tests/test_liberty_xref_limits.py`, which
+The CLK limits of the single-clock cells and of the generator have one too (`cedar/views/xref_limits.py`,
+`make libxref`, one job per file, 1 to 3 CPU-minutes each): its own PWL clock and its own code for the
+criterion each header states (Q sampled 0.9 period after each rising CLK valid and in sequence; the
+divide-by-16's output periods; the generator's phases: in every cycle PRE, EVAL and DIS once each, in
+order, apart at their 10 % points and at full swing, one DIS_B pulse clear of EVAL, at the load and cycles
+its header states); every min_period and min_pulse_width must pass 3 % above the written value at every CLK
+slew and above the header's value where it states one, and fail 10 % below (`liberty_xref_limit_pass` / `_fail`; `tests/test_liberty_xref_limits.py`, which
 judges copies with a limit doubled, halved, high and low exchanged or the least slew's value written on
 those runs).  It found the recipes' own check wrong: `libbench.div_check` sampled its last Q point past the
 run's end, so that point read the run's last sample (Q had to be settled 0.95 period less half an edge after

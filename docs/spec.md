@@ -109,10 +109,10 @@ what a power tool charges that window from the file (the clock pin's rise or fal
 `when` holds at the window's start, each output edge's internal power and C VDD^2 for a rising one, each
 data input edge's own internal power, leakage) against the supply energy there, windows told apart by the
 pin levels the file's `when` conditions name.  The CLK limits
-(min_period, min_pulse_width) of each single-clock file are run on a limit bench of their own
-(`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states): each must
-pass `liberty_xref_limit_pass` above the written value and the header's value at every CLK slew, and fail
-`liberty_xref_limit_fail` below the latter.  The setup / hold tables of the data pins (D, MC, A / A_B) of each sequential file are run
+(min_period, min_pulse_width) of each single-clock file and of the generator are run on a limit bench of
+their own (`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states):
+each must pass `liberty_xref_limit_pass` above the written value at every CLK slew and above the header's
+value at each slew it states, and fail `liberty_xref_limit_fail` below the latter.  The setup / hold tables of the data pins (D, MC, A / A_B) of each sequential file are run
 on a constraint bench of their own (`cedar.views.xref_constraint`: an ideal clock, or the extracted generator
 for the dual-rail cells, its own test cycles and its own code for the criterion the header states): at each
 table's diagonal points the cell must pass with the data edge `liberty_xref_constraint_pass` beyond the
