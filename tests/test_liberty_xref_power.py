@@ -200,6 +200,16 @@ def own_reference(path):
     return ref
 
 
+def planted(base, target, ratio):
+    """A copy of `base` in which the window `target` (a row of P.windows) reads Liberty / bench = ratio:
+    every bench group the check merges into it scaled alike."""
+    ref = copy.deepcopy(base)
+    for w in ref["windows"]:
+        if w[:4] == list(target[:4]) and {k: v for k, v in w[7].items() if k in target[7]} == target[7]:
+            w[4] /= ratio
+    return ref
+
+
 @pytest.mark.parametrize("stem", ["cedar_tspc_div2_tt", "cedar_clkgen3_ss"])
 def test_gate_just_inside_and_just_past_on_each_side(stem):
     path = REPO / "views" / "lib" / f"{stem}.lib"
@@ -209,12 +219,7 @@ def test_gate_just_inside_and_just_past_on_each_side(stem):
         target = P.windows(path, base)[i]
         for ratio, fails in ((1 + TOL * 1.02, True), (1 + TOL * 0.98, False),
                              (1 - TOL * 1.02, True), (1 - TOL * 0.98, False)):
-            ref = copy.deepcopy(base)
-            # Liberty / bench = ratio in that window: every bench group the check merges into it alike
-            for w in ref["windows"]:
-                if w[:4] == list(target[:4]) and {k: v for k, v in w[7].items() if k in target[7]} == target[7]:
-                    w[4] /= ratio
-            got = P.check(path, ref)
+            got = P.check(path, planted(base, target, ratio))
             assert len(got) == (1 if fails else 0), (i, ratio, got)
 
 
@@ -228,13 +233,8 @@ def test_windows_are_told_apart_by_the_states_the_file_names():
     states = {tuple(sorted(w[7].items())) for w in P.windows(path, base)}
     assert len(states) >= 4, states
     for target in [w for w in P.windows(path, base) if list(w[:2]) == base["windows"][0][:2]]:
-        ref = copy.deepcopy(base)
-        for w in ref["windows"]:
-            if w[:4] == list(target[:4]) and {k: v for k, v in w[7].items() if k in target[7]} == target[7]:
-                w[4] /= 1 + TOL * 1.02
-        got = P.check(path, ref)
-        at = "&".join(f"{'' if v else '!'}{k}" for k, v in sorted(target[7].items()))
-        assert len(got) == 1 and f"from {at} at" in got[0], (target, got)
+        got = P.check(path, planted(base, target, 1 + TOL * 1.02))
+        assert len(got) == 1 and f"from {P.state_text(target[7])} at" in got[0], (target, got)
     path = REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib"
     base = own_reference(path)
     ref = copy.deepcopy(base)

@@ -75,13 +75,10 @@ def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_sl
     pins = {p["name"]: p for p in X._groups(cell, "pin")}
 
     def holds(when, state=state):
-        if not when:
-            return True
-        for term in when.replace(" ", "").split("&"):
-            name = term.lstrip("!")
+        for name, level in _terms(when):
             if name not in state:
                 raise PowerError(f"`when` {when!r}: {name} is not held by the bench")
-            if state[name] != (0 if term.startswith("!") else 1):
+            if state[name] != level:
                 return False
         return True
     e_pj = 0.0
@@ -111,13 +108,20 @@ def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_sl
     return e_pj * 1e3 + leak_nw * duration_ns * 1e-3
 
 
+def _terms(when):
+    """[(pin, level)] of a `when` of single pins and negations joined by & (what our files write); [] for none."""
+    return [(t.lstrip("!"), 0 if t.startswith("!") else 1) for t in (when or "").replace(" ", "").split("&") if t]
+
+
+def state_text(levels):
+    """{pin: level} as a `when` would say it ("D&!Q"; "any state" for none)."""
+    return "&".join(f"{'' if v else '!'}{k}" for k, v in sorted(levels.items())) or "any state"
+
+
 def _named(cell):
     """The pins named in the `when` of any internal_power group of the cell: the states a power tool tells apart."""
-    names = set()
-    for pin in X._groups(cell, "pin"):
-        for g in X._groups(pin, "internal_power"):
-            names |= {t.lstrip("!") for t in (g["attrs"].get("when") or "").replace(" ", "").split("&") if t}
-    return names
+    return {name for pin in X._groups(cell, "pin") for g in X._groups(pin, "internal_power")
+            for name, _ in _terms(g["attrs"].get("when"))}
 
 
 def windows(lib_path, ref):
@@ -147,8 +151,7 @@ def check(lib_path, ref, tol=None):
         # a window may draw less than nothing (a CLK edge returning charge to the supply through its
         # coupling): the bound is on the size of the difference; a zero is never a pass
         if e_fj == 0 or abs(p - e_fj) > tol * abs(e_fj):
-            at = "&".join(f"{'' if v else '!'}{k}" for k, v in sorted(levels.items())) or "any state"
-            problems.append(f"CLK {edge} window with [{events}] from {at} at ({slew}, {load}): Liberty {p:.4g} fJ, "
+            problems.append(f"CLK {edge} window with [{events}] from {state_text(levels)} at ({slew}, {load}): Liberty {p:.4g} fJ, "
                             f"bench {e_fj:.4g} fJ ({(p / e_fj - 1) * 100:+.1f} %)")
     return problems
 
