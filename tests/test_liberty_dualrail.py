@@ -154,3 +154,24 @@ def test_min_period_agrees_with_generator_driven_toggle_rate(cell, corner, tmp_p
     for f, ok in ((1 - TOL - 0.01, False), (1 - TOL + 0.01, True), (1 + TOL - 0.01, True), (1 + TOL + 0.01, False)):
         bad = _with_min_period(p, tmp_path / f"x{f:.2f}.lib", f * t_meas)
         assert (min_period_off(cell, bad, t_meas, tmp_path / f"sta{f:.2f}") == "") == ok, f"min_period at {f} x measured"
+
+
+def test_an_output_wobble_about_half_vdd_is_one_edge():
+    """The power recipe's output edges (liberty_dualrail._output_edges) on a drawn rail: a full fall, a slow
+    rise to 0.6 VDD that wobbles through 50 % three times (a coupled data edge), a dip to 46 % VDD (never
+    below 45 %) and a full fall again: three edges, the wobble's last 50 % crossing its rise; the same dip
+    to 44 % adds a fall and a rise."""
+    import numpy as np
+    vdd = 1.2
+    t = np.linspace(0, 10e-9, 10001)
+
+    def rail(dip):
+        knots = [(0, 1.0), (1, 1.0), (1.5, 0.0), (3, 0.0), (3.5, 0.52), (3.6, 0.48), (3.7, 0.6), (5, 0.6),
+                 (5.2, dip), (5.4, 0.6), (6, 0.6), (6.5, 0.0), (10, 0.0)]
+        return np.interp(t * 1e9, [k[0] for k in knots], [k[1] * vdd for k in knots])
+    got = D._output_edges({"time": t, "v(y)": rail(0.46)}, "v(y)", vdd)
+    assert [r for _, r in got] == [False, True, False], got
+    assert got[1][0] * 1e9 == pytest.approx(3.6 + 0.1 * 0.02 / 0.12, abs=2e-3)
+    assert got[2][0] * 1e9 == pytest.approx(6.0 + 0.5 * 0.1 / 0.6, abs=2e-3)
+    got = D._output_edges({"time": t, "v(y)": rail(0.44)}, "v(y)", vdd)
+    assert [r for _, r in got] == [False, True, False, True, False], got

@@ -915,63 +915,130 @@ def characterise_inv(b: DBench, loads=INV_LOADS):
                                 loads, 0.5 * (le + lp)))
 
 
-def _phase_shares(b, d, a, z):
-    """({(phase pin, rising): J}, total J): the cell's supply energy from each phase edge in [a, z) to the
-    next phase edge at any of its phase pins, summed per pin and edge."""
+def _output_arcs(b):
+    """(related phase pin, its edge rising?, output edge rising?) of every output edge's arc: INV_ARCS of an
+    inverter, the falling EVAL of a flip-flop or divider (both output edges, Q and Q_B)."""
+    if b.cell in INV_ARCS:
+        return [(p, r, e == "rise") for p, r, e in INV_ARCS[b.cell]]
+    return [("EVAL", False, True), ("EVAL", False, False)]
+
+
+def _output_edges(d, name, vdd):
+    """[(t, rising)] of an output's edges: each time it passes from below 45 % of VDD to above 55 % (or
+    back), the last 50 % crossing before it does (a CRTDPL rail rising slowly to its equalised level, 0.6
+    to 0.9 VDD, can wobble through 50 % as a data edge couples in: one edge, not three)."""
+    t, v = d["time"], d[name]
+    passes = sorted([(float(x), False) for x in wave.crossings(t, v, 0.45 * vdd, False)]
+                    + [(float(x), True) for x in wave.crossings(t, v, 0.55 * vdd, True)])
+    mid = {r: _edges(d, name, vdd, r) for r in (True, False)}
+    out, high = [], bool(v[0] > 0.5 * vdd)
+    for x, rising in passes:
+        if rising != high:
+            before = mid[rising][mid[rising] <= x]
+            if len(before):
+                out.append((float(before[-1]), rising))
+            high = rising
+    return out
+
+
+def _windows(b, d, cl, leak, a, z, merge=True):
+    """The cell's supply energy per phase window of one power run, the windows starting in [a, z): [(openers
+    ((pin, rising), ...), output edges ((out, rising, cause pin), ...), internal J, s)].  A window runs from
+    one phase edge (50 %) to the next at any of the cell's phase pins.  With `merge`, where an output edge
+    crosses 50 % after the phase edge that follows its cause (the latest edge of a related pin its arcs
+    name), the windows from its cause's to its own are one: that edge's energy is its arc's, wherever the
+    current flows.  Internal: the energy less cl (F) VDD^2 per rising output in the window and leakage
+    (W) x its length.  Output edges: _output_edges."""
+    np = _np()
     vdd = b.vdd
     ev = sorted((float(t), p, r) for p in b.phase_pins() for r in (True, False)
                 for t in _edges(d, f"v({p.lower()})", vdd, r))
-    share, tot = {}, 0.0
-    for (t0, p, r), (t1, _, _) in zip(ev, ev[1:]):
+    crossings = []                                           # (t50, cause time, out, rising, cause pin)
+    for o in b.spec["outs"]:
+        for tq, rising in _output_edges(d, f"v({o.lower()})", vdd):
+            before = [(float(t), p) for p, r_in, r_out in _output_arcs(b) if r_out == rising
+                      for t in _edges(d, f"v({p.lower()})", vdd, r_in) if t < tq]
+            cause = max(before) if before else (None, None)
+            crossings.append((tq, cause[0], o, rising, cause[1]))
+    out, i = [], 0
+    while i < len(ev) - 1:
+        j = i
+        while merge and j < len(ev) - 1 and any(c[1] is not None and ev[i][0] <= c[1] < ev[j + 1][0] < c[0] for c in crossings):
+            j += 1
+        if j == len(ev) - 1:
+            break
+        t0, t1 = ev[i][0], ev[j + 1][0]
         if a <= t0 < z:
-            e = _supply_energy(d, vdd, t0, t1)
-            share[(p, r)] = share.get((p, r), 0.0) + e
-            tot += e
-    if set(share) != {(p, r) for p in b.phase_pins() for r in (True, False)}:
-        raise RuntimeError(f"{b.tag}: phase edges seen {sorted(share)}; {b.wd}/power")
-    return share, tot
+            openers = tuple((p, r) for _, p, r in ev[i:j + 1])
+            if len(set(openers)) < len(openers):
+                raise RuntimeError(f"{b.tag}: an output edge crosses 50 % a cycle after its cause ({openers}); {b.wd}/power")
+            edges = tuple(sorted((o, r, cp) for tq, tc, o, r, cp in crossings if t0 < tq <= t1))
+            if any(cp is None for _, _, cp in edges):
+                raise RuntimeError(f"{b.tag}: an output edge at {t0 * 1e9:.3f} ns has no cause; {b.wd}/power")
+            rises = sum(1 for _, r, _ in edges if r)
+            e = _supply_energy(d, vdd, t0, t1) - rises * cl * vdd ** 2 - leak * (t1 - t0)
+            out.append((openers, edges, e, t1 - t0))
+        i = j + 1
+    return out
 
 
-def inv_power(b, data, loads, leak, P_ns=POWER_PERIOD_NS):
-    """Internal power of a dual-rail gate from its power runs (generator-driven phases, data 1,0,1,...,
-    every output on the same load L, period P_ns: the datasheet's supply-charge bench's): per input cycle (the cycles after the first), the
-    cell's supply energy less C VDD^2 per rising output (the 50 % crossings per cycle at the lightest load:
-    the gate's own events; a heavily loaded CRTDPL rail left high can dip through 50 % as the rails
-    equalise, which no logic event makes) and leakage x period is the internal energy I(L).  The phase pins carry I(first load): each phase edge the supply
-    energy drawn from it to the next phase edge at any of the cell's phase pins (a scalar: the generator
-    sets the phase slew).  What more load adds, I(L) - I(first load), is the outputs', shared equally
-    by the output edges of a cycle.  Returns {"phase": {(pin, rising): pJ}, "edge": pJ[L] per output
-    edge, "edges": {(output, rising): per cycle}}."""
+def window_power(b, base_runs, runs, loads, leak):
+    """Internal power per edge from power runs (generator-driven phases, the data 1,0,1,...): each phase
+    edge (scalar: the generator sets its slew) the mean internal energy of the windows it opens in the
+    base runs (no window merged: the flip-flop with D held, whose outputs stay; else the run at the first
+    load); each output edge at each load what its window draws beyond its phase edges' energy, shared
+    equally by the output edges in it (on the arc of its cause: 1 x 3 over the load), and an equal share of
+    what the windows without an output edge draw beyond theirs (a phase pin's power has no load axis: so
+    the energy per cycle is the run's at every load).  base_runs: [(run
+    data, load F)]; runs: [run data] per load (pF); leak: W.  Returns {"phase": {(pin, rising): pJ}, "arcs": {(out, rising,
+    related pin): pJ[load]}, "base_fJ": the base runs' energy per cycle less leakage}."""
     np = _np()
-    vdd, P = b.vdd, P_ns * 1e-9
-    internal, counts = [], None
-    for j, c in enumerate(loads):
-        d = data[f"power_{j}"]
+    vdd = b.vdd
+
+    def span(d):
         er = _edges(d, "v(clk)", vdd, True)
-        a, z, n = er[1], er[-1], len(er) - 2
-        got = {}
-        for o in b.spec["outs"]:
-            for rising in (True, False):
-                x = _edges(d, f"v({o.lower()})", vdd, rising)
-                got[(o, rising)] = int(np.sum((x >= a) & (x < z))) / n
-        if counts is None:       # the gate's own events, at the lightest load (see the docstring)
-            counts = got
-        elif got != counts:
-            b.log(f"[{b.tag}] power run at {c} pF: output 50 % crossings per cycle {got} (counted as at {loads[0]} pF)")
-        rises = sum(v for (o, r), v in got.items() if r)
-        internal.append(_supply_energy(d, vdd, a, z) / n - rises * c * 1e-12 * vdd ** 2 - leak * P)
-        if j == 0:
-            share, tot = _phase_shares(b, d, a, z)
-    internal = np.array(internal)
-    if internal[0] <= 0:
-        raise RuntimeError(f"{b.tag}: no internal energy left at the first load ({internal[0] * 1e15:.2f} fJ)")
-    per_cycle_edges = sum(counts.values())
-    phase = {k: internal[0] * v / tot * 1e12 for k, v in share.items()}
-    edge = (internal - internal[0]) / per_cycle_edges * 1e12
-    desc = ", ".join(f"{p} {('rise' if r else 'fall')} {e * 1e3:.2f}" for (p, r), e in sorted(phase.items()))
-    b.log(f"[{b.tag}] phase pin power {desc} fJ; "
-          f"output edges per cycle {per_cycle_edges:g}, {edge[-1] * 1e3:+.2f} fJ each at {loads[-1]} pF")
-    return {"phase": phase, "edge": edge, "edges": counts}
+        return er[1], er[-1], len(er) - 2
+    phase, cycle = {}, []
+    for d, cl in base_runs:
+        a, z, n = span(d)
+        ws = _windows(b, d, cl, leak, a, z, merge=False)
+        for op, _, e, _ in ws:
+            phase.setdefault(op[0], []).append(e)
+        cycle.append(sum(e for _, _, e, _ in ws) / n)
+    if not np.mean(cycle) > 0:
+        raise RuntimeError(f"{b.tag}: no internal energy left in the base runs ({np.mean(cycle) * 1e15:.2f} fJ per cycle)")
+    want = {(p, r) for p in b.phase_pins() for r in (True, False)}
+    if set(phase) != want:
+        raise RuntimeError(f"{b.tag}: phase edges seen {sorted(phase)}, want {sorted(want)}; {b.wd}/power")
+    phase = {k: float(np.mean(v)) for k, v in phase.items()}
+    arcs = {}
+    rest = []
+    for j, d in enumerate(runs):
+        a, z, _ = span(d)
+        ws = _windows(b, d, loads[j] * 1e-12, leak, a, z)
+        for op, edges, e, _ in ws:
+            for o, r, cp in edges:
+                arcs.setdefault((o, r, cp), [[] for _ in loads])[j].append((e - sum(phase[k] for k in op)) / len(edges))
+        # per output edge: the windows without one, beyond their phase edges' energy
+        rest.append(sum(e - sum(phase[k] for k in op) for op, edges, e, _ in ws if not edges)
+                    / max(1, sum(len(edges) for _, edges, _, _ in ws)))
+    want = {(o, r_out, p) for o in b.spec["outs"] for p, _, r_out in _output_arcs(b)}
+    if set(arcs) != want or any(not x for v in arcs.values() for x in v):
+        seen = {k: [len(x) for x in v] for k, v in arcs.items()}
+        raise RuntimeError(f"{b.tag}: output edges per arc and load {seen}, want {sorted(want)} at every load; {b.wd}/power")
+    arcs = {k: (np.array([np.mean(x) for x in v]) + rest) * 1e12 for k, v in arcs.items()}
+    desc = ", ".join(f"{p} {('rise' if r else 'fall')} {e * 1e15:.2f}" for (p, r), e in sorted(phase.items()))
+    b.log(f"[{b.tag}] phase pin power {desc} fJ; output edges at {loads[0]} / {loads[-1]} pF: " + ", ".join(
+        f"{o}{'+' if r else '-'} ({p}) {v[0] * 1e3:.2f} / {v[-1] * 1e3:.2f}" for (o, r, p), v in sorted(arcs.items())) + " fJ")
+    return {"phase": {k: v * 1e12 for k, v in phase.items()}, "arcs": arcs, "base_fJ": float(np.mean(cycle)) * 1e15}
+
+
+def inv_power(b, data, loads, leak):
+    """Internal power of a dual-rail gate from its power runs (generator-driven phases, data 1,0,1,...,
+    every output on the same load L, period P_ns: the datasheet's supply-charge bench's): window_power,
+    the base the run at the first load."""
+    runs = [data[f"power_{j}"] for j in range(len(loads))]
+    return window_power(b, [(runs[0], loads[0] * 1e-12)], runs, loads, leak)
 
 
 def _ff_check(b, d, P, outs=("q", "q_b")):
@@ -989,76 +1056,55 @@ def _ff_check(b, d, P, outs=("q", "q_b")):
     return bool((bq >= 0).all() and (bqb >= 0).all() and (bq != bqb).all() and (np.diff(bq) != 0).all())
 
 
+def power_desc(r, runs, base, adds):
+    """The Liberty header's lines on window_power: `runs` how the power runs ran, `base` which runs the phase
+    edges' energy comes from, `adds` what the output edges carry (the energy a toggling cycle adds)."""
+    import textwrap
+    text = (f"Internal power (pJ per edge): power runs as the table runs but at {runs}, cut into windows: one "
+            "runs from a phase edge (50 %) to the next at any of the cell's phase pins; where an output edge "
+            "crosses 50 % after the phase edge that follows its cause (its arc's related pin edge), the windows "
+            "from the cause to it are one.  A window's internal energy is its supply energy - C VDD^2 per rising "
+            "output in it - leakage x its length; an output edge is its last 50 % crossing before it "
+            "passes from below 45 % of VDD to above 55 % or back (a wobble about 50 % is one edge).  Each phase edge (scalar: the generator sets "
+            f"the phase slew) carries the mean internal energy of the windows it opens in the runs {base} "
+            f"{r['power']['base_fJ']:.2f} fJ per cycle; each output edge (on the arc of its cause, 1 x 3 over "
+            "the load) what its window draws beyond its phase edges' energy, shared equally by the output "
+            "edges in it, and an equal share of what the windows without an output edge draw beyond theirs (a "
+            f"phase pin's power has no load axis): {adds}.")
+    return textwrap.wrap(text, 105)
+
+
 FF_POWER_PERIOD_NS = 1e9 / ENERGY_F    # the frequency the slices' energy is stated at (cedar.char.dualrail_ff)
 
 
 def ff_power(b, loads, leak, P_ns=FF_POWER_PERIOD_NS):
     """Internal power of a flip-flop or divider from power runs (generator-driven phases, period P_ns,
-    POWER_NCYC cycles, Q and Q_B on the same load L): per input cycle after the first, the cell's supply
-    energy less C VDD^2 per rising output and leakage x period.  With the output toggling every cycle (the
-    divider; the flip-flop with D = 1,0,1,...) that is I(L); a flip-flop also runs with D held at 0 and at 1
-    (its outputs still), the mean of which is I_hold.  The phase pins carry the cycle's energy without an
-    output edge (I_hold; the divider, which always toggles, I(first load)), each phase edge the supply
-    energy from it to the next phase edge; each output edge (Q and Q_B switch once per toggling cycle)
-    carries (I(L) - that) / 2, i.e. the energy of storing a new bit plus what more load adds.  Returns
-    {"phase": {(pin, rising): pJ}, "edge": pJ[L] per output edge, "edges": output edges per toggling cycle}."""
-    np = _np()
-    vdd, P = b.vdd, P_ns * 1e-9
+    POWER_NCYC cycles, Q and Q_B on the same load L; the flip-flop's D 1,0,1,... and also held at 0 and at
+    1, its outputs still): window_power, the base the flip-flop's held runs (the divider, which always
+    toggles, its run at the first load).  A toggling cycle's output edges carry what the cycle adds to
+    that: storing a new bit, plus more load."""
     runs = _dut_runs(b, loads, POWER_NCYC, P=P_ns, tag="power")
     if b.spec["data"]:
         runs += [dict(runs[0], name=f"hold_{v}", label=f"power D held at {v}", bits=[v] * (POWER_NCYC + 1)) for v in (0, 1)]
     data = b.run(runs, "power")
-
-    def per_cycle(d):
-        """Energy window [a, z) of n whole cycles between CLK rises; output crossings per cycle counted over
-        n periods from the first EVAL fall in it (an output edge follows its EVAL fall, at ss and the
-        largest load by more than the rest of that period)."""
-        er = _edges(d, "v(clk)", vdd, True)
-        a, z, n = er[1], er[-1], len(er) - 2
-        ef = _edges(d, "v(eval)", vdd, False)
-        w0 = ef[ef > a][0]
-        w1 = w0 + n * P
-        if w1 > d["time"][-1]:
-            raise RuntimeError(f"{b.tag}: power run too short for {n} cycles after the EVAL fall; {b.wd}/power")
-        cross = {(o, r): int(np.sum((x >= w0) & (x < w1))) / n for o in b.spec["outs"] for r in (True, False)
-                 for x in [_edges(d, f"v({o.lower()})", vdd, r)]}
-        return a, z, n, cross
-
-    internal, edges = [], None
-    for j, c in enumerate(loads):
-        d = data[f"power_{j}"]
-        a, z, n, cross = per_cycle(d)
-        if any(v != 0.5 for v in cross.values()):
-            raise RuntimeError(f"{b.tag}: outputs do not toggle once per cycle in the power run at {c} pF: {cross}")
-        edges = sum(cross.values())
-        rises = sum(v for (o, r), v in cross.items() if r)
-        internal.append(_supply_energy(d, vdd, a, z) / n - rises * c * 1e-12 * vdd ** 2 - leak * P)
-    internal = np.array(internal)
-    if b.spec["data"]:
-        held = []
-        for v in (0, 1):
-            d = data[f"hold_{v}"]
-            a, z, n, cross = per_cycle(d)
-            if any(cross.values()):
-                raise RuntimeError(f"{b.tag}: an output switches with D held at {v}: {cross}")
-            held.append(_supply_energy(d, vdd, a, z) / n - leak * P)
-            if v == 0:
-                share, tot = _phase_shares(b, d, a, z)
-        base = float(np.mean(held))
-    else:
-        base = float(internal[0])
-        d = data["power_0"]
-        share, tot = _phase_shares(b, d, *per_cycle(d)[:2])
-    if base <= 0:
-        raise RuntimeError(f"{b.tag}: no internal energy left without output edges ({base * 1e15:.2f} fJ)")
-    phase = {k: base * v / tot * 1e12 for k, v in share.items()}
-    edge = (internal - base) / edges * 1e12
-    if (edge < -0.02 * base * 1e12).any():     # below the resolution of a supply-energy difference: an error
-        raise RuntimeError(f"{b.tag}: output edge energy {edge * 1e3} fJ, below -2 % of {base * 1e15:.2f} fJ")
-    desc = ", ".join(f"{p} {('rise' if r else 'fall')} {e * 1e3:.2f}" for (p, r), e in sorted(phase.items()))
-    b.log(f"[{b.tag}] phase pin power {desc} fJ; output edge {edge[0] * 1e3:.2f} fJ at {loads[0]} pF, "
-          f"{edge[-1] * 1e3:.2f} fJ at {loads[-1]} pF")
-    return {"phase": phase, "edge": edge, "edges": edges, "base_fJ": base * 1e15}
+    toggling = [data[f"power_{j}"] for j in range(len(loads))]
+    base = ([(data[f"hold_{v}"], loads[0] * 1e-12) for v in (0, 1)] if b.spec["data"]
+            else [(toggling[0], loads[0] * 1e-12)])
+    for j, d in enumerate(toggling):
+        # counted over whole periods from the first EVAL fall after the second CLK rise: at ss and the
+        # largest load an output edge follows its EVAL fall by more than the rest of that period
+        er, ef = _edges(d, "v(clk)", b.vdd, True), _edges(d, "v(eval)", b.vdd, False)
+        n, w0 = len(er) - 2, ef[ef > er[1]][0]
+        for o in b.spec["outs"]:
+            got = [r for t, r in _output_edges(d, f"v({o.lower()})", b.vdd) if w0 <= t < w0 + n * P_ns * 1e-9]
+            if len(got) != n or any(x == y for x, y in zip(got, got[1:])):
+                raise RuntimeError(f"{b.tag}: {o} does not toggle once per cycle in the power run at {loads[j]} pF; {b.wd}/power")
+    for v in (0, 1) if b.spec["data"] else ():
+        d = data[f"hold_{v}"]
+        t1 = _edges(d, "v(clk)", b.vdd, True)[1]
+        if any((_edges(d, f"v({o.lower()})", b.vdd, r) > t1).any() for o in b.spec["outs"] for r in (True, False)):
+            raise RuntimeError(f"{b.tag}: an output switches with D held at {v}; {b.wd}/power")
+    return window_power(b, base, toggling, loads, leak)
 
 
 def characterise_ff(b: DBench, loads=LB.LOADS, search=True):
@@ -1261,7 +1307,8 @@ def body_inv(cell, r):
             Lx.append("      }")
         for pin, rising_in, edge in INV_ARCS[cell]:
             Lx += ["      internal_power () {", f'        related_pin : "{pin}";']
-            Lx += LF._table(f"{edge}_power", INV_POWER_TEMPLATE, r["power"]["edge"], ind="        ") + ["      }"]
+            Lx += LF._table(f"{edge}_power", INV_POWER_TEMPLATE, r["power"]["arcs"][(o, edge == "rise", pin)],
+                            ind="        ") + ["      }"]
         Lx.append("    }")
     return Lx
 
@@ -1276,8 +1323,8 @@ def body_ff(cell, r):
                f"      max_capacitance : {LF._fmt(LB.LOADS[-1])};"]
         Lx += _arc(r, o, "EVAL", "falling_edge")
         Lx += ["      internal_power () {", '        related_pin : "EVAL";']
-        for k in ("rise_power", "fall_power"):
-            Lx += LF._table(k, INV_POWER_TEMPLATE, r["power"]["edge"], ind="        ")
+        for k, rising in (("rise_power", True), ("fall_power", False)):
+            Lx += LF._table(k, INV_POWER_TEMPLATE, r["power"]["arcs"][(o, rising, "EVAL")], ind="        ")
         Lx += ["      }", "    }"]
     return Lx
 
@@ -1337,15 +1384,11 @@ def desc_dut(cell, r):
               f"hold fall {v('hold_fall')} ns."]
         d += [f"Load axis {r['loads']} pF (max_capacitance {r['loads'][-1]} pF): at {LB.LOADS[-1]} pF the pre-charge pulse (width",
               "fixed by the generator) leaves the outputs near VDD/2 before evaluation (simulated, tt and ss).",
-              f"Internal power (pJ per edge): power runs as the table runs but at {1e3 / POWER_PERIOD_NS:g} MHz (the datasheet's",
-              f"supply-charge bench; {POWER_NCYC} cycles): per input cycle after the first, the cell's supply energy",
-              "- C VDD^2 per rising output (50 % crossings per cycle at the first load: " + ", ".join(
-                  f"{o} {'rise' if rr else 'fall'} {v:g}" for (o, rr), v in sorted(r["power"]["edges"].items())) + ")",
-              "- leakage x period.  At the first load it is the phase pins' (scalar: the generator sets their slew):",
-              "each phase edge carries the supply energy from it to the next phase edge at any of the cell's phase pins.",
-              "What more load adds is the outputs': shared equally by the output edges of a cycle, on each arc's",
-              "launching phase pin (1 x 3 over the load).  Not modelled: internal power of A / A_B (they change in",
-              "the discharge phase; how much the supply energy varies with the data is the datasheet's NED)."]
+              *power_desc(r, f"{1e3 / POWER_PERIOD_NS:g} MHz (the datasheet's supply-charge bench; {POWER_NCYC} cycles)",
+                          "at the first load,", "what more load adds"),
+              "Not modelled: internal power of A / A_B (they change in the discharge phase, every cycle on this",
+              "bench: their energy is in the windows they change in; how much the supply energy varies with the",
+              "data is the datasheet's NED)."]
     else:
         div = "div2" in cell
         d += ["Modelled: the evaluate clock EVAL as clocked_on \"!EVAL\": the cell triggers on the FALLING EVAL",
@@ -1408,17 +1451,11 @@ def desc_dut(cell, r):
             d += ["No constraint (the cell captures correctly wherever the bench puts the edge, across the whole",
                   "evaluation and beyond, so the pin's only timing is the clock period, min_period): "
                   + ", ".join(r["phase_none"]) + "."]
-        pw = r["power"]
-        d += [f"Internal power (pJ per edge): power runs as the table runs but at {1e3 / FF_POWER_PERIOD_NS:g} MHz (the frequency",
-              f"the slices' energy is stated at; {POWER_NCYC} cycles, Q and Q_B on the same load): per input cycle after the",
-              "first, the cell's supply energy - C VDD^2 per rising output - leakage x period.  The phase pins carry",
-              "the energy of a cycle without an output edge (scalar; each phase edge the supply energy from it to",
-              "the next phase edge at any of the cell's phase pins): "
-              + ("the divider always toggles, so its cycle at the first load" if div else
-                 "the flip-flop with D held at 0 and at 1 (mean)")
-              + f", {pw['base_fJ']:.2f} fJ.  Each output edge",
-              "(EVAL-related, 1 x 3 over the load; Q and Q_B switch once per toggling cycle) carries half of what a",
-              "toggling cycle adds to that" + ("" if div else " (D = 1,0,1,...): storing a new bit, plus more load") + ".",
+        d += [*power_desc(r, f"{1e3 / FF_POWER_PERIOD_NS:g} MHz (the frequency the slices' energy is stated at; "
+                             f"{POWER_NCYC} cycles, Q and Q_B on the same load)",
+                          "at the first load, the divider always toggling," if div else
+                          "with D held at 0 and at 1, the outputs still,",
+                          "what more load adds" if div else "what storing a new bit (D = 1,0,1,...) and more load add"),
               "Not modelled: min_pulse_width of EVAL (its width is fixed by the generator); reset (none; initial",
               "state unknown)."]
     return d

@@ -9,7 +9,7 @@ edge, a table read across, a unit off by a factor) cannot agree with itself:
   single-clock cells and the generator), or the extracted cedar_clkgen3 clocked by such a source (the
   dual-rail cells, whose phase slews are the generator's), an ideal capacitor of the table's load on every
   output, the data inputs as stated per cell (CELLS), each copy on a supply of its own (the energy of each
-  clock window, window_energies, which cedar.views.xref_power compares with the file's internal power);
+  clock or phase window, window_energies, which cedar.views.xref_power compares with the file's internal power);
 - every output edge after the settling cycles is timed 50 % -> 50 % from the latest edge that one of the
   file's arcs names as a cause of that output direction (related pin and its edge from timing_type /
   timing_sense), transition 20-80 % around it; the mean per arc is the reference;
@@ -441,7 +441,7 @@ def measure(cell, corner, points, workdir, arcs):
             if h not in col:
                 raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
             energy[points[k]] = window_energies(t, col, k, outputs(cell), col[h], vdd, t_from, how,
-                                                (points[k][0] or 0) / SLEW_SPAN, [p for p in ports if p != "CLK"])
+                                                (points[k][0] or 0) / SLEW_SPAN, [p for p in ports if p != "CLK"], arcs)
             continue
         if h not in col:
             raise XrefError(f"{cell} {corner}: the bench wrote no {h}")
@@ -456,30 +456,54 @@ def measure(cell, corner, points, workdir, arcs):
     return got, caps, energy
 
 
-def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp, pins):
-    """The copy's supply energy per clock window, a window running from the start of one CLK edge (its
+def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp, pins, arcs=()):
+    """The copy's supply energy per window, grouped by the edge that opens it, the edges (50 % crossings)
+    of the outputs and of the driven inputs inside it, and the level of each of `pins` (the signal pins but
+    CLK) at its start: [[opening edge, "D+,Q-,..." (sorted; "" none), mean fJ, windows, mean ns, {pin: 0 |
+    1}]] of the windows after t_from.  A single-clock cell's window runs from the start of one CLK edge (its
     linear ramp of `ramp` ns, centred on its 50 % point) to the start of the next (the half period after
-    the edge, as the Liberty headers state), grouped by the CLK edge that opens it, the edges (50 %
-    crossings) of the outputs and of the toggled inputs inside it, and the level of each of `pins` (the
-    signal pins but CLK) at its start: [[clk "rise" | "fall", "D+,Q-,..." (sorted; "" none), mean fJ,
-    windows, mean ns, {pin: 0 | 1}]] of the windows after t_from.  The dual-rail cells (CLK of the generator, phase pins of their own) are not grouped here: [].
-    (cedar.views.xref_power compares them with the energy a power tool adds up from the file.)"""
-    if how["kind"] != "clock":
-        return []
-    vc = col[f"v(clk_{k})"]
-    edges = sorted([(x, "rise") for x in _cross(t, vc, vdd / 2, True)] + [(x, "fall") for x in _cross(t, vc, vdd / 2, False)])
+    the edge, as the Liberty headers state), opened by "rise" or "fall".  A dual-rail cell's runs from one
+    50 % crossing of any of its phase pins to the next (as its header states), opened by "PIN rise" / "PIN
+    fall"; where an output edge crosses 50 % after the phase edge that follows its cause (the latest edge
+    one of the file's `arcs` names, as the delays are timed), the windows from its cause's to its own are
+    one, opened by "PIN rise+PIN fall+...": a power tool charges that edge's energy to its arc, wherever
+    the current flows.  (cedar.views.xref_power compares them with the energy a power tool adds up.)"""
+    if how["kind"] == "clock":            # (start, opened by, 50 % point)
+        vc = col[f"v(clk_{k})"]
+        edges = sorted([(x - ramp / 2, "rise", x) for x in _cross(t, vc, vdd / 2, True)]
+                       + [(x - ramp / 2, "fall", x) for x in _cross(t, vc, vdd / 2, False)])
+    else:
+        edges = sorted((x, f"{p} {'rise' if r else 'fall'}", x) for p in pins if p in PHASE_OF for r in (True, False)
+                       for x in _cross(t, col[f"v({p.lower()}_{k})"], vdd / 2, r))
+    launched = []                       # (cause, 50 % crossing) of every output edge an arc names a cause of
+    for o in outs if how["kind"] == "phased" else ():
+        for rising in (True, False):
+            causes = np.sort(np.concatenate([[]] + [_cross(t, col[f"v({a[1].lower()}_{k})"], vdd / 2, cause(a[2], a[3], rising))
+                                                    for a in arcs if a[0] == o and _names(a[2], rising)]))
+            for tq in _cross(t, col[f"v({o.lower()}_{k})"], vdd / 2, rising):
+                before = causes[causes < tq]
+                if len(before):
+                    launched.append((before[-1], tq))
+    spans, i = [], 0
+    while i < len(edges) - 1:
+        j = i
+        while j < len(edges) - 1 and any(edges[i][0] <= tc < edges[j + 1][0] < tq for tc, tq in launched):
+            j += 1
+        if j < len(edges) - 1:
+            spans.append((edges[i][0], edges[j + 1][0], "+".join(e[1] for e in edges[i:j + 1]), edges[i][2]))
+        i = j + 1
+    driven = how.get("toggle", []) + list(how.get("invert", {}))
     groups = {}
-    for (a, d), (b, _) in zip(edges, edges[1:]):
-        if a < t_from:
+    for a, b, d, at in spans:
+        if at < t_from or any(tc < a < tq <= b for tc, tq in launched):    # settling, or an edge caused before it
             continue
-        a, b = a - ramp / 2, b - ramp / 2
         w = (t >= a) & (t <= b)
         # the supply's current at the window's ends, interpolated: the window is exactly [a, b]
         tw = np.concatenate([[a], t[w], [b]])
         iw = np.concatenate([[np.interp(a, t, i_supply)], i_supply[w], [np.interp(b, t, i_supply)]])
         e_fj = -vdd * np.trapezoid(iw, tw) * 1e-9 * 1e15          # t in ns; current into the source's +
         evs = []
-        for o in list(outs) + how.get("toggle", []):
+        for o in list(outs) + driven:
             vo = col[f"v({o.lower()}_{k})"]
             for rising, sign in ((True, "+"), (False, "-")):
                 x = _cross(t, vo, vdd / 2, rising)

@@ -1,16 +1,20 @@
 """Liberty internal power per edge against the supply energy of cedar.views.libxref's bench.
 
-A power tool charges each clock edge with the clock pin's rise_power or fall_power (the group whose `when`
-holds), each output edge with the output pin's internal_power (the group related to the clock, or without
-related_pin) at the clock slew and the output load plus, for a rising output, C VDD^2 from the supply, each
-data input edge with that pin's own internal_power (the group whose `when` holds) at its slew, and the time
-with cell_leakage_power.  The bench (libxref.window_energies, one supply per copy) measures the supply
-energy of each window from the start of one CLK edge to the start of the next, grouped by the CLK edge that
-opens it, the output and data edges inside it and the pins' levels at its start; `windows` merges the
-groups over the levels of pins no `when` of the file names.  Each group's mean at each table point must
-agree with what the tool adds up for that window within docs/spec.md `liberty_xref_power_tol`, so that rise and fall filed under each
-other, a factor of 2 or an output edge's energy charged to the clock pin shows (a power tool's total over a
-whole cycle, cedar.views.libpower, is blind to the first).  The Liberty text is read by libxref's parser.
+A power tool charges each clock or phase edge with that pin's rise_power or fall_power (the group whose
+`when` holds), each output edge with the output pin's internal_power (the group related to the pin whose
+edge opened its window, or without related_pin) at the clock slew and the output load plus, for a rising
+output, C VDD^2 from the supply, each data input edge with that pin's own internal_power (the group whose
+`when` holds) at its slew, and the time with cell_leakage_power.  The bench (libxref.window_energies, one
+supply per copy) measures the supply energy of each window: from the start of one CLK edge to the start of
+the next (a single-clock cell), or from one 50 % edge of a dual-rail cell's phase pins to the next, the
+windows from an output edge's cause to its 50 % crossing joined; grouped by the edges that open it, the
+output and data edges inside it and the pins' levels at its start; `windows` merges the groups over the
+levels of pins no `when` of the file names.  Each group's mean at each table point must agree with what
+the tool adds up for that window within docs/spec.md `liberty_xref_power_tol` of its energy, or of
+`liberty_xref_power_floor` x the cycle's energy where the window draws less than that, so that rise and
+fall filed under each other, a factor of 2 or an output edge's energy charged to the clock pin shows (a
+power tool's total over a whole cycle, cedar.views.libpower, is blind to the first).  The Liberty text is
+read by libxref's parser.
 
     python -m cedar.views.xref_power --check FILE.lib --ref build/lib/xref/CELL_CORNER.json
 """
@@ -40,7 +44,12 @@ def _axes(lib, tab):
 
 def _lookup(lib, tab, slew, load):
     """The table's value at (slew, load) (pJ): linear in each axis between its points, the point inside the
-    axis' range (a point outside is an error: no extrapolation)."""
+    axis' range (a point outside is an error: no extrapolation); a scalar table is its one value."""
+    if tab["name"] == "scalar":
+        vals = [v for row in X.table_rows(tab) for v in row]
+        if len(vals) != 1:
+            raise PowerError(f"scalar power table of {len(vals)} values")
+        return float(vals[0])
     axes = _axes(lib, tab)
     vals = np.array(X.table_rows(tab), dtype=float)
     want = {"input_transition_time": slew, "total_output_net_capacitance": load}
@@ -65,11 +74,12 @@ def _lookup(lib, tab, slew, load):
 
 
 def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_slew=X.DATA_SLEW_NS):
-    """What a power tool adds up for one window (fJ): the clock pin's clk_edge power (groups whose `when`
-    holds in `state`, the pins' levels at the window's start), each output event ("Q+" / "Q-") its pin's
-    internal power at (slew, load) and C VDD^2 if rising, each input event ("D+" / "D-") its pin's
-    internal power (groups whose `when` holds with CLK at the window's level) at the input's `data_slew`,
-    cell_leakage_power over the window."""
+    """What a power tool adds up for one window (fJ): the power of the edges that open it (clk_edge: "rise"
+    / "fall" of CLK, or "PIN rise" / "PIN fall" of a dual-rail cell's phase pins joined by "+"; groups whose
+    `when` holds in `state`, the pins' levels at the window's start), each output event ("Q+" / "Q-") its
+    pin's internal power related to one of those pins (or to none; no such table: nothing) at (slew, load)
+    and C VDD^2 if rising, each input event ("D+" / "D-") its pin's internal power (groups whose `when`
+    holds, with CLK at the window's level) at the input's `data_slew`, cell_leakage_power over the window."""
     lib, cell = X._library(path)
     vdd = float(lib["attrs"]["nom_voltage"])
     pins = {p["name"]: p for p in X._groups(cell, "pin")}
@@ -81,26 +91,34 @@ def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_sl
             if state[name] != level:
                 return False
         return True
+    openers = [e.split() if " " in e else ("CLK", e) for e in clk_edge.split("+")]
     e_pj = 0.0
-    for g in X._groups(pins["CLK"], "internal_power"):
-        if holds(g["attrs"].get("when")):
-            for tab in X._groups(g, f"{clk_edge}_power"):
-                e_pj += _lookup(lib, tab, slew, load)
+    for opener, edge in openers:
+        if opener not in pins:
+            raise PowerError(f"{path}: no pin {opener} opens a window here")
+        for g in X._groups(pins[opener], "internal_power"):
+            if holds(g["attrs"].get("when")):
+                for tab in X._groups(g, f"{edge}_power"):
+                    e_pj += _lookup(lib, tab, slew, load)
+    edge = openers[0][1]
     for ev in [e for e in events.split(",") if e]:
         pin, rising = ev[:-1], ev[-1] == "+"
         if pins[pin]["attrs"].get("direction") == "input":
-            at = dict(state, CLK=1 if clk_edge == "rise" else 0)
+            at = dict(state, CLK=1 if edge == "rise" else 0) if openers[0][0] == "CLK" else state
             for g in X._groups(pins[pin], "internal_power"):
                 if g["attrs"].get("related_pin") is None and holds(g["attrs"].get("when"), at):
                     for tab in X._groups(g, "rise_power" if rising else "fall_power"):
                         e_pj += _lookup(lib, tab, data_slew, load)
             continue
+        kind = "rise_power" if rising else "fall_power"
         groups = [g for g in X._groups(pins[pin], "internal_power")
-                  if g["attrs"].get("related_pin") in ("CLK", None) and holds(g["attrs"].get("when"))]
-        if not groups:
-            raise PowerError(f"{path}: output {pin} has no internal_power related to CLK")
+                  if g["attrs"].get("related_pin") in [o for o, _ in openers] + [None] and holds(g["attrs"].get("when"))
+                  and X._groups(g, kind)]
+        # none: a power tool charges the edge no internal energy (the bound judges what that leaves out)
+        if len({g["attrs"].get("related_pin") for g in groups} - {None}) > 1:
+            raise PowerError(f"{path}: output {pin}'s {kind} is related to more than one of {clk_edge}")
         for g in groups:
-            for tab in X._groups(g, "rise_power" if rising else "fall_power"):
+            for tab in X._groups(g, kind):
                 e_pj += _lookup(lib, tab, slew, load)
         if rising:
             e_pj += load * vdd ** 2
@@ -140,20 +158,47 @@ def windows(lib_path, ref):
     return [(*k[:4], e / n, n, d / n, dict(k[4])) for k, (e, n, d) in acc.items()]
 
 
-def check(lib_path, ref, tol=None):
-    """Problems of a file's internal power against a reference's windows (from libxref.reference)."""
+def cycle_fj(ref):
+    """{(slew, load): the bench's supply energy per cycle (fJ)}: every window's energy at that point over the
+    cycles, the most windows any one edge opened (each edge opens one window per cycle)."""
+    tot, opened = {}, {}
+    for slew, load, edge, _, e_fj, n, _, _ in ref["windows"]:
+        tot[(slew, load)] = tot.get((slew, load), 0.0) + e_fj * n
+        for one in edge.split("+"):
+            k = (slew, load, one)
+            opened[k] = opened.get(k, 0) + n
+    return {pt: e / max(n for (s, l, _), n in opened.items() if (s, l) == pt) for pt, e in tot.items()}
+
+
+def judged(lib_path, ref, tol=None, floor=None):
+    """Each window of the reference (a row of `windows`) with what the file charges it, its bound and whether
+    it holds: [(window, Liberty fJ, bound fJ, ok)].  The bound: `tol` of the window's energy, or of `floor` x
+    the cycle's energy where the window draws less than that (the specification's, liberty_xref_power_tol
+    and liberty_xref_power_floor)."""
     tol = spec.value("liberty_xref_power_tol") if tol is None else tol
+    floor = spec.value("liberty_xref_power_floor") if floor is None else floor
     cell = X._library(lib_path)[1]["name"]
     hold = {p: v for p, v in X.CELLS[cell].get("hold", {}).items()}
-    problems = []
-    for slew, load, edge, events, e_fj, n, dur, levels in windows(lib_path, ref):
+    out = []
+    ws = windows(lib_path, ref)
+    cycle = cycle_fj(ref)
+    for w in ws:
+        slew, load, edge, events, e_fj, n, dur, levels = w
         p = predicted_fj(lib_path, edge, events, slew, load, dur, {**levels, **hold})
         # a window may draw less than nothing (a CLK edge returning charge to the supply through its
-        # coupling): the bound is on the size of the difference; a zero is never a pass
-        if e_fj == 0 or abs(p - e_fj) > tol * abs(e_fj):
-            problems.append(f"CLK {edge} window with [{events}] from {state_text(levels)} at ({slew}, {load}): Liberty {p:.4g} fJ, "
-                            f"bench {e_fj:.4g} fJ ({(p / e_fj - 1) * 100:+.1f} %)")
-    return problems
+        # coupling): the bound is on the size of the difference, and on at least floor x the cycle's
+        # energy (a window drawing next to nothing has no relative error to speak of); a zero is never a pass
+        bound = tol * max(abs(e_fj), floor * cycle[(slew, load)])
+        out.append((w, p, bound, e_fj != 0 and cycle[(slew, load)] > 0 and abs(p - e_fj) <= bound))
+    return out
+
+
+def check(lib_path, ref, tol=None, floor=None):
+    """Problems of a file's internal power against a reference's windows (from libxref.reference): every
+    window that `judged` finds beyond its bound."""
+    return [f"{'CLK ' if ' ' not in edge else ''}{edge} window with [{events}] from {state_text(levels)} at ({slew}, {load}): "
+            f"Liberty {p:.4g} fJ, bench {e_fj:.4g} fJ ({f'{(p / e_fj - 1) * 100:+.1f} %' if e_fj else 'bench zero'})"
+            for (slew, load, edge, events, e_fj, n, dur, levels), p, _, ok in judged(lib_path, ref, tol, floor) if not ok]
 
 
 def main(argv=None):

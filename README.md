@@ -218,9 +218,13 @@ have EVAL(fall) -> Q / Q_B arcs, min_period on every phase pin (a bisection of g
 only where the generator's phases are valid too), setup of D to the rising EVAL and hold to the falling
 EVAL, and setup / hold of the other phase pins against EVAL (TDPL's DIS and PRE_B; the CRTDPL equaliser
 DIS_B has none: the cell captures correctly wherever its edges fall), all measured on the cell alone with
-the generator's phases replayed (`docs/design/dualrail_ff.md`); their phase pins carry the internal power
-of a cycle without an output edge and their outputs what a toggling cycle adds, within 1.5 % of the
-dividers' sweep and the flip-flops' supply-charge bench.
+the generator's phases replayed (`docs/design/dualrail_ff.md`).  The dual-rail cells' power runs are cut
+into windows from one phase edge to the next (`liberty_dualrail.window_power`): each phase edge carries
+the internal energy of the windows it opens in a cycle without an output edge (the flip-flop with D held;
+the gates and dividers at the first load), each output edge what its window draws beyond that and a share
+of what the windows without an output edge draw beyond theirs (a phase pin's power has no load axis); the energy
+per cycle agrees with the dividers' sweep and the flip-flops' and gates' supply-charge benches at their
+datasheet frequencies within 1.9 %.
 
 What these figures add to CI (job-seconds on 8 loaded cores, 17 Dec 2026): the two floor searches 31 and
 33 s and the flip-flop's two reference points a few seconds (`make char`); in the Liberty regeneration,
@@ -312,12 +316,14 @@ halved, or one pin's capacitances doubled or halved.  Not compared: the transiti
 level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
 (the phase pins' setup / hold, the dual-rail cells' internal power per edge): rows of
 `reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
-4 ns) `cedar/views/xref_power.py` compares internal power per edge: each window from the start of one CLK
-edge to the start of the next, grouped by its CLK edge and the output and data edges in it, against what a
-power tool charges it from the file (the CLK pin's rise or fall power, each output edge's internal power and
-C VDD^2 for a rising one, each data edge's own power, leakage), within 10 % (`liberty_xref_power_tol`; `tests/test_liberty_xref_power.py`,
-which also rejects the case's two files and copies with a pin's power doubled, halved or its rise and fall
-exchanged).  It found the TSPC recipe charging the whole window after a CLK rise that moves Q to the Q arc
+4 ns, the dual-rail cells at 10 ns) `cedar/views/xref_power.py` compares internal power per edge: each window
+from the start of one CLK edge to the start of the next (a dual-rail cell: from one phase edge to the next,
+the windows from an output edge's cause to its 50 % crossing joined), grouped by the edges that open it and
+the output and data edges in it, against what a power tool charges it from the file (the opening pins' rise
+or fall power, each output edge's internal power and C VDD^2 for a rising one, each data edge's own power,
+leakage), within 10 % of the window's energy, or of 5 % of the cycle's where the window draws less
+(`liberty_xref_power_tol`, `liberty_xref_power_floor`; `tests/test_liberty_xref_power.py`, which also rejects
+the case's two files and copies with a pin's power doubled, halved or its rise and fall exchanged).  It found the TSPC recipe charging the whole window after a CLK rise that moves Q to the Q arc
 and the rest of the cycle to the CLK pin by the half periods' energy, so that a tool charged the CLK rise
 twice where Q moves (cedar_presc23 up to +90 %); now (`liberty_tspc._clock_power`) the CLK pin's rising
 energy is a rising window without a Q edge and the Q arcs carry only what their window draws beyond it.
@@ -325,9 +331,16 @@ The flip-flop's CLK power was split from a divide-by-two run in which every risi
 no power of its own (a falling window -69 %): its file now gives the CLK pin's power per D and Q state and
 D's own power per CLK level (`when`; `liberty_tspc._dff_power`), and the bench tells windows apart by the
 pin levels the file's `when` name.  The divide-by-16's CLK power run now has the tables' 4 ns period (at
-1 ns the ripple's response outlasted the half period at the slower slews: +255 %).  20 Dec 2026: every
-single-clock file and the generator within 7.3 % (cedar_tspc_dff, a falling window after a rising edge
-that left Q alone), the divide-by-two slices within 5.9 %; the dual-rail cells are not compared per edge.
+1 ns the ripple's response outlasted the half period at the slower slews: +255 %).  The dual-rail recipe
+had split a cycle's energy between the phase pins by the supply energy after each phase edge, the loads'
+C VDD^2 with it, and shared what more load adds equally over all output edges (cedar_tdpl_inv's
+falling-output windows -190 % at 0.0234 pF); it now charges each edge its own windows (above).  20 Dec 2026:
+every single-clock file and the generator within 7.3 % (cedar_tspc_dff, a falling window after a rising
+edge that left Q alone), the divide-by-two slices within 5.9 %, cedar_tdpl_dff within 3.0 %; ten dual-rail
+files have windows beyond the bound, a row of `reports/unmet.md`: the CRTDPL cells' windows depend on the
+clock period (their files are made at the datasheet frequency, this bench runs at 100 MHz; their own power
+runs at 10 ns give the bench's windows), and in the TDPL gate and divider a window without an output edge
+draws more with more output load, which a phase pin's scalar power cannot follow.
 The flip-flop's whole-cycle energy at 1 GHz (`tests/test_libpower.py`) is now 6.6 % under its bench at
 tt, beyond 5 %: that bench loads Q with two kit inverter inputs, which draw more than their Liberty
 capacitance x VDD^2 (both rows of `reports/unmet.md`).

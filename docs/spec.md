@@ -102,13 +102,16 @@ that an arc filed under the other edge, a factor of 2 or a transition taken for 
 leakage of every file (`leakage_power` per `when` state, `cell_leakage_power`) is compared with a leakage
 bench of the same kind (`cedar.views.xref_leak`: its own clock, held for the hold defined above, figure over
 the hold's last window) in every state whose last two windows there agree within `leak_settle`: a state
-that still drifts has no reference and is listed in `reports/unmet.md`.  The internal power of each single-clock
-file is compared per clock window (from the start of one CLK edge to the start of the next, as the headers
-state their energy windows) on the same runs, each copy on a supply of its own (`cedar.views.xref_power`):
-what a power tool charges that window from the file (the clock pin's rise or fall power of the group whose
-`when` holds at the window's start, each output edge's internal power and C VDD^2 for a rising one, each
-data input edge's own internal power, leakage) against the supply energy there, windows told apart by the
-pin levels the file's `when` conditions name.  The CLK limits
+that still drifts has no reference and is listed in `reports/unmet.md`.  The internal power of each file is
+compared per window on the same runs, each copy on a supply of its own (`cedar.views.xref_power`): a single-clock
+file's window runs from the start of one CLK edge to the start of the next, as the headers state their energy
+windows; a dual-rail cell's from one 50 % edge of any of its phase pins to the next, the windows from an output
+edge's cause to its 50 % crossing taken as one.  What a power tool charges that window from the file (the
+opening pins' rise or fall power of the group whose `when` holds at the window's start, each output edge's
+internal power and C VDD^2 for a rising one, each data input edge's own internal power, leakage) is held
+against the supply energy there, windows told apart by the pin levels the file's `when` conditions name, within
+`liberty_xref_power_tol` of the window's energy or, for a window drawing less than `liberty_xref_power_floor`
+of a cycle, of that share of the cycle's energy.  The CLK limits
 (min_period, min_pulse_width) of each single-clock file and of the generator are run on a limit bench of
 their own (`cedar.views.xref_limits`: its own clock and its own code for the criterion the header states):
 each must pass `liberty_xref_limit_pass` above the written value at every CLK slew and above the header's
@@ -122,6 +125,7 @@ written value (farther from the edge) and fail `liberty_xref_constraint_fail` sh
 |---|---|---|---|---|---|
 | liberty_xref_tol | a delay / transition table entry or a pin capacitance against the independent bench | 5 | % | <= | tests/test_liberty_xref.py |
 | liberty_xref_power_tol | the energy a power tool charges a clock window from the Liberty's internal power (clock pin, output edges, C VDD^2, leakage) against the independent bench's supply energy of that window | 10 | % | <= | tests/test_liberty_xref_power.py |
+| liberty_xref_power_floor | a window drawing less than this share of the bench's energy per cycle is held to liberty_xref_power_tol of that share instead of its own energy | 5 | % | <= | tests/test_liberty_xref_power.py |
 | liberty_xref_limit_pass | a CLK limit (min_period, min_pulse_width) passes the independent bench at this much above the written value and the header's value per slew | 3 | % | >= | tests/test_liberty_xref_limits.py |
 | liberty_xref_limit_fail | and fails it at this much below the header's value per slew | 10 | % | >= | tests/test_liberty_xref_limits.py |
 | liberty_xref_constraint_pass | a data pin's setup / hold passes the independent bench with the data edge this much beyond the written value (farther from the edge) | 10 | ps | >= | tests/test_liberty_xref_constraint.py |

@@ -202,10 +202,15 @@ datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports
   after the EVAL fall).  CRTDPL's equaliser DIS_B has none: with its edges anywhere the bench can put
   them, across the whole evaluation and beyond, the cell still captures correctly (it recycles charge,
   it does not time the capture), so its only timing is the clock period (min_period);
-- internal power: the phase pins carry a cycle without an output edge (the flip-flop with D held; the
-  divider's toggling cycle), each output edge half of what a toggling cycle adds (storing a new bit,
-  more load); the Liberty-implied energy per cycle is within 1.5 % of the divider's sweep and the
-  flip-flop's supply-charge bench at tt and ss (tests/test_libpower.py);
+- internal power per window, from one phase edge to the next (cedar.views.liberty_dualrail.window_power):
+  each phase edge carries the internal energy of the windows it opens in a cycle without an output edge
+  (the flip-flop with D held; the divider at the first load), each output edge what its window (from the
+  falling EVAL to the output's 50 % crossing) draws beyond that: storing a new bit, more load; the
+  Liberty-implied energy per cycle is within 1.3 % of the divider's sweep and the flip-flop's
+  supply-charge bench at tt and ss (tests/test_libpower.py); per window, on cedar.views.xref_power's
+  bench at 100 MHz, the TDPL flip-flop within 3.0 %, the TDPL divider within the bound but its PRE_B
+  fall window at 0.0648 pF (-20 %), the CRTDPL cells' EVAL rise window 11 % (tt) to 26 % (ss) under:
+  their windows' energy depends on the clock period (reports/unmet.md);
 - leakage at the specification's hold (half a period at the cell's minimum input frequency); the
   flip-flops' minimum input frequency from the floor search with the flip-flop wired as a
   divide-by-two (D on Q_B): reports/floor.json, reports/study.md.
