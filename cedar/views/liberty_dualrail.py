@@ -953,12 +953,13 @@ def _windows(b, d, cl, leak, a, z, merge=True):
     vdd = b.vdd
     ev = sorted((float(t), p, r) for p in b.phase_pins() for r in (True, False)
                 for t in _edges(d, f"v({p.lower()})", vdd, r))
+    causes = {rising: sorted((float(t), p) for p, r_in, r_out in _output_arcs(b) if r_out == rising
+                             for t in _edges(d, f"v({p.lower()})", vdd, r_in)) for rising in (True, False)}
     crossings = []                                           # (t50, cause time, out, rising, cause pin)
     for o in b.spec["outs"]:
         for tq, rising in _output_edges(d, f"v({o.lower()})", vdd):
-            before = [(float(t), p) for p, r_in, r_out in _output_arcs(b) if r_out == rising
-                      for t in _edges(d, f"v({p.lower()})", vdd, r_in) if t < tq]
-            cause = max(before) if before else (None, None)
+            before = [c for c in causes[rising] if c[0] < tq]
+            cause = before[-1] if before else (None, None)
             crossings.append((tq, cause[0], o, rising, cause[1]))
     out, i = [], 0
     while i < len(ev) - 1:
@@ -989,9 +990,9 @@ def window_power(b, base_runs, runs, loads, leak):
     load); each output edge at each load what its window draws beyond its phase edges' energy, shared
     equally by the output edges in it (on the arc of its cause: 1 x 3 over the load), and an equal share of
     what the windows without an output edge draw beyond theirs (a phase pin's power has no load axis: so
-    the energy per cycle is the run's at every load).  base_runs: [(run
-    data, load F)]; runs: [run data] per load (pF); leak: W.  Returns {"phase": {(pin, rising): pJ}, "arcs": {(out, rising,
-    related pin): pJ[load]}, "base_fJ": the base runs' energy per cycle less leakage}."""
+    the energy per cycle is the run's at every load).  base_runs: [(run data, load F)]; runs: [run data]
+    per load (pF); leak: W.  Returns {"phase": {(pin, rising): pJ}, "arcs": {(out, rising, related pin):
+    pJ[load]}, "base_fJ": the base runs' energy per cycle less leakage}."""
     np = _np()
     vdd = b.vdd
 
@@ -1035,8 +1036,8 @@ def window_power(b, base_runs, runs, loads, leak):
 
 def inv_power(b, data, loads, leak):
     """Internal power of a dual-rail gate from its power runs (generator-driven phases, data 1,0,1,...,
-    every output on the same load L, period P_ns: the datasheet's supply-charge bench's): window_power,
-    the base the run at the first load."""
+    every output on the same load, at the datasheet's supply-charge bench's period): window_power, the
+    base the run at the first load."""
     runs = [data[f"power_{j}"] for j in range(len(loads))]
     return window_power(b, [(runs[0], loads[0] * 1e-12)], runs, loads, leak)
 

@@ -406,11 +406,9 @@ def measure(cell, corner, points, workdir, arcs):
             every = np.sort(np.concatenate([_cross(t, col[net[a[1]]], vdd / 2, cause(a[2], a[3], r))
                                             for a in arcs if a[0] == pin for r in (True, False) if _names(a[2], r)]))
             for out_rising in (True, False):
-                mine = [a for a in arcs if a[0] == pin and _names(a[2], out_rising)]
-                if not mine:
+                if not [a for a in arcs if a[0] == pin and _names(a[2], out_rising)]:
                     continue
-                causes = sorted((tc, a) for a in mine
-                                for tc in _cross(t, col[net[a[1]]], vdd / 2, cause(a[2], a[3], out_rising)))
+                causes = _causes(t, col, k, arcs, pin, out_rising, vdd)
                 ed = "rise" if out_rising else "fall"
                 near = _cross(t, vq, (0.2 if out_rising else 0.8) * vdd, out_rising)
                 far = _cross(t, vq, (0.8 if out_rising else 0.2) * vdd, out_rising)
@@ -456,6 +454,14 @@ def measure(cell, corner, points, workdir, arcs):
     return got, caps, energy
 
 
+def _causes(t, col, k, arcs, pin, out_rising, vdd):
+    """[(time, arc)], sorted: every edge of copy k that one of `arcs` names as a cause of an `out_rising`
+    edge of output `pin` (its related pin's 50 % crossing in the direction the arc's type and sense give).
+    An output edge is timed from, and its energy window joined to, the latest one before it."""
+    return sorted((tc, a) for a in arcs if a[0] == pin and _names(a[2], out_rising)
+                  for tc in _cross(t, col[f"v({a[1].lower()}_{k})"], vdd / 2, cause(a[2], a[3], out_rising)))
+
+
 def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp, pins, arcs=()):
     """The copy's supply energy per window, grouped by the edge that opens it, the edges (50 % crossings)
     of the outputs and of the driven inputs inside it, and the level of each of `pins` (the signal pins but
@@ -478,12 +484,11 @@ def window_energies(t, col, k, outs, i_supply, vdd, t_from, how, ramp, pins, arc
     launched = []                       # (cause, 50 % crossing) of every output edge an arc names a cause of
     for o in outs if how["kind"] == "phased" else ():
         for rising in (True, False):
-            causes = np.sort(np.concatenate([[]] + [_cross(t, col[f"v({a[1].lower()}_{k})"], vdd / 2, cause(a[2], a[3], rising))
-                                                    for a in arcs if a[0] == o and _names(a[2], rising)]))
+            causes = _causes(t, col, k, arcs, o, rising, vdd)
             for tq in _cross(t, col[f"v({o.lower()}_{k})"], vdd / 2, rising):
-                before = causes[causes < tq]
-                if len(before):
-                    launched.append((before[-1], tq))
+                before = [c for c in causes if c[0] < tq]
+                if before:
+                    launched.append((before[-1][0], tq))
     spans, i = [], 0
     while i < len(edges) - 1:
         j = i

@@ -73,8 +73,8 @@ def _lookup(lib, tab, slew, load):
     return along(i1, want[v1], [along(i2, want[v2], r) for r in vals])
 
 
-def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_slew=X.DATA_SLEW_NS):
-    """What a power tool adds up for one window (fJ): the power of the edges that open it (clk_edge: "rise"
+def predicted_fj(path, opened_by, events, slew, load, duration_ns, state, data_slew=X.DATA_SLEW_NS):
+    """What a power tool adds up for one window (fJ): the power of the edges that open it (opened_by: "rise"
     / "fall" of CLK, or "PIN rise" / "PIN fall" of a dual-rail cell's phase pins joined by "+"; groups whose
     `when` holds in `state`, the pins' levels at the window's start), each output event ("Q+" / "Q-") its
     pin's internal power related to one of those pins (or to none; no such table: nothing) at (slew, load)
@@ -91,7 +91,7 @@ def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_sl
             if state[name] != level:
                 return False
         return True
-    openers = [e.split() if " " in e else ("CLK", e) for e in clk_edge.split("+")]
+    openers = [e.split() if " " in e else ("CLK", e) for e in opened_by.split("+")]
     e_pj = 0.0
     for opener, edge in openers:
         if opener not in pins:
@@ -116,7 +116,7 @@ def predicted_fj(path, clk_edge, events, slew, load, duration_ns, state, data_sl
                   and X._groups(g, kind)]
         # none: a power tool charges the edge no internal energy (the bound judges what that leaves out)
         if len({g["attrs"].get("related_pin") for g in groups} - {None}) > 1:
-            raise PowerError(f"{path}: output {pin}'s {kind} is related to more than one of {clk_edge}")
+            raise PowerError(f"{path}: output {pin}'s {kind} is related to more than one of {opened_by}")
         for g in groups:
             for tab in X._groups(g, kind):
                 e_pj += _lookup(lib, tab, slew, load)
