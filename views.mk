@@ -87,7 +87,7 @@ $(LIB_XREF_LEAK): build/lib/xref/%_leak.json: $$(call lib_pex,$$*) views/lib/%.l
 # and the data pins' setup / hold of the sequential cells on a constraint bench of its own
 # (cedar/views/xref_constraint.py): build/lib/xref/<cell>_<corner>_constraint.json;
 # tests/test_liberty_xref_constraint.py
-XREF_CONSTRAINT_CELLS := cedar_tspc_dff cedar_presc23 cedar_tdpl_inv cedar_crtdpl_inv cedar_tdpl_dff cedar_crtdpl_dff
+XREF_CONSTRAINT_CELLS := cedar_tspc_dff cedar_presc23 cedar_tdpl_inv cedar_crtdpl_inv cedar_tdpl_dff cedar_crtdpl_dff cedar_tdpl_div2 cedar_crtdpl_div2
 LIB_XREF_CONSTRAINT := $(foreach c,$(filter $(XREF_CONSTRAINT_CELLS),$(LIB_CELLS)),$(foreach k,ss tt,build/lib/xref/$(c)_$(k)_constraint.json))
 libxref: $(LIB_XREF_CONSTRAINT)
 $(LIB_XREF_CONSTRAINT): build/lib/xref/%_constraint.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_constraint.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)

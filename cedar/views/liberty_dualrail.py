@@ -582,26 +582,33 @@ def _data_pwl(b, changes, slew_ns):
     return out
 
 
-def _constraint_step(b, x, label, phases, changes, slews, tstop, tmax_ns, vec):
-    """One step of a setup / hold search: for every data slew index among the keys of x (offsets
-    {(test, i, 0): ns}) the cell alone with its phases replayed and the data changes of changes(x, i)
-    ([(ns, bit)]), all in one ngspice session.  Returns {i: waveforms}."""
-    idx = sorted({i for (_, i, _) in x})
+def _replay_runs(b, circuits, label, tstop, tmax_ns, vec):
+    """Runs of the cell alone with its phases replayed, all in one ngspice session: circuits {key: (phase
+    PWL texts, data PWL texts, what)}, each a circuit of its own.  Returns {key: waveforms}."""
     wd = b.wd / "constraints"
     wd.mkdir(parents=True, exist_ok=True)
     for f in wd.glob("*.dat"):
         f.unlink()
     lines = [f"* constraint runs of {b.cell} {b.corner}", ".control", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7"]
-    for i in idx:
-        (wd / f"run_c{i}.cir").write_text(b.replay_circuit(phases, _data_pwl(b, changes(x, i), slews[i]),
-                                                           LB.MINPER_LOAD_PF))
+    keys = list(circuits)
+    for n, key in enumerate(keys):
+        phases, data, what = circuits[key]
+        (wd / f"run_c{n}.cir").write_text(b.replay_circuit(phases, data, LB.MINPER_LOAD_PF))
         tm = tmax_ns * LB.TMAX_DETUNE * 1e-9
-        lines += [f"source run_c{i}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}", f"wrdata c{i}.dat {' '.join(vec)}",
-                  f"echo \"PROGRESS {label} data slew {slews[i]}\"", "remcirc", "destroy all"]
+        lines += [f"source run_c{n}.cir", f"tran {tm:.6g} {tstop:.6g} 0 {tm:.6g}", f"wrdata c{n}.dat {' '.join(vec)}",
+                  f"echo \"PROGRESS {label} {what}\"", "remcirc", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", wd, b.tag, log=b.log)
-    return {i: wave.load(wd / f"c{i}.dat") for i in idx}
+    return {key: wave.load(wd / f"c{n}.dat") for n, key in enumerate(keys)}
+
+
+def _constraint_step(b, x, label, phases, changes, slews, tstop, tmax_ns, vec):
+    """One step of a setup / hold search: for every data slew index among the keys of x (offsets
+    {(test, i, 0): ns}) the cell alone with its phases replayed and the data changes of changes(x, i)
+    ([(ns, bit)]), all in one ngspice session.  Returns {i: waveforms}."""
+    return _replay_runs(b, {i: (phases, _data_pwl(b, changes(x, i), slews[i]), f"data slew {slews[i]}")
+                            for i in sorted({i for (_, i, _) in x})}, label, tstop, tmax_ns, vec)
 
 
 def inv_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
@@ -747,10 +754,10 @@ def ff_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
 # Constraints of the other phase pins against EVAL, the way the cell uses them: the phase edge before the
 # EVAL rise (the pre-charge ending, the discharge ending, the equalisation ending) as a setup to the rising
 # EVAL, and the first edge after the EVAL fall (the next pre-charge, discharge or equalisation starting) as
-# a hold to the falling EVAL; each moved alone in a test cycle of its own, the other phases as the
-# generator makes them.  Scalar: the phase's slew is the generator's.  Tests every FF_PHASE_GAP cycles
-# from cycle 1, the cycles between them plain (they restore the stored bit a failed test left).
-FF_PHASE_GAP = 3
+# a hold to the falling EVAL; each moved alone, in a run of its own (a failed test changes a divider's
+# phase, so that a test after it in the same run would be judged on the other output edge), the other
+# phases as the generator makes them.  Scalar: the phase's slew is the generator's.  The tests take turns
+# in cycles 1 and 2 (a flip-flop's D alternates: Q rises in one, falls in the other).
 FF_PHASE_PAST_NS = 1.0       # the failing end: the edge moved across the evaluation and this far past it,
 FF_PHASE_MARGIN_NS = 0.15    # but this short of the pin's neighbouring edge (the PWL stays a pulse train)
 
@@ -776,12 +783,12 @@ def ff_phase_tests(b, pattern, P=T_TAB_NS):
         # the far end: the edge across the evaluation and past the EVAL fall, short of the pin's next edge
         far = min(ev_f + FF_PHASE_PAST_NS, min(x for x in times if x > t) - FF_PHASE_MARGIN_NS)
         tests[(f"{p}:setup_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c, r, ev_r, -1, ev_r - t, ev_r - far)
-        c += FF_PHASE_GAP
+        c = 3 - c
         t, k, nxt = min(after)
         r = edges[k][1]
         far = max(ev_r - FF_PHASE_PAST_NS, max(x for x in times if x < t) + FF_PHASE_MARGIN_NS)
         tests[(f"{p}:hold_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c + nxt, r, ev_f, +1, t - ev_f, far - ev_f)
-        c += FF_PHASE_GAP
+        c = 3 - c
     return tests
 
 
@@ -793,32 +800,37 @@ def ff_phase_width(pattern):
 
 
 def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
-    """The phase-pin constraint bench: the cell alone, its phases replayed with one edge moved per test
-    cycle (ff_phase_tests), D (a flip-flop) alternating every cycle in the discharge phase so that Q
-    changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  Each test is judged by _FFJudge,
-    Q to leave the complement of what it held before the cycle, against the reference run (every edge
-    where the generator puts it)."""
+    """The phase-pin constraint bench: the cell alone, its phases replayed, each test (ff_phase_tests) in a
+    run of its own with its one edge moved, D (a flip-flop) alternating every cycle in the discharge phase
+    so that Q changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  Each test is judged by
+    _FFJudge, Q to leave the complement of what it held before the cycle, against the reference run (every
+    edge where the generator puts it; up to the moved edge every test run is that run)."""
     np = _np()
     J = _FFJudge(b, pattern, P)
     tests = ff_phase_tests(b, pattern, P)
     ncyc = max(v[3] for v in tests.values()) + 3
     tstop = (LB.TD_NS + (ncyc - 1) * P + J.ev_r) * 1e-9
     bits = [c % 2 for c in range(ncyc + 1)]
-    changes = lambda x, i: [(LB.TD_NS + (c - 0.25) * P, bits[c]) for c in range(1, ncyc) if bits[c] != bits[c - 1]]
+    data = _data_pwl(b, [(LB.TD_NS + (c - 0.25) * P, bits[c]) for c in range(1, ncyc) if bits[c] != bits[c - 1]],
+                     DATA_SLEW_NS)
 
     def run(x, label):
-        moved = {(p, cm, k): t0 + sgn * x[key] - (cm - c) * P
-                 for key, (p, c, k, cm, _, t0, sgn, *_) in tests.items() if key in x}
-        phases = _replay_pwl(pattern, ncyc, P, b.vdd, moved)
-        return _constraint_step(b, {(n, 0, 0): 0 for (n, _, _) in x}, label, phases, changes, [DATA_SLEW_NS], tstop,
-                                FF_CONSTR_TMAX_NS, J.vec)[0]
+        """{key: waveforms}: a run per test of x, its edge at offset x[key] (None: the reference run)."""
+        circuits = {}
+        for key in x:
+            moved = {}
+            if key is not None:
+                p, c, k, cm, _, t0, sgn, *_ = tests[key]
+                moved = {(p, cm, k): t0 + sgn * x[key] - (cm - c) * P}
+            circuits[key] = (_replay_pwl(pattern, ncyc, P, b.vdd, moved), data, key[0] if key else "reference")
+        return _replay_runs(b, circuits, label, tstop, FF_CONSTR_TMAX_NS, J.vec)
 
     def to_leave(d, c):
         """The complement of what Q held when cycle c's evaluation began."""
         t_r = (LB.TD_NS + c * P + J.ev_r) * 1e-9
         return 1 - int(float(np.interp(t_r, d["time"], d[f"v({J.outs[0]})"])) > 0.5 * b.vdd)
 
-    ref = run({k: v[7] for k, v in tests.items()}, "phase constraints reference")
+    ref = run({None: None}, "phase constraints reference")[None]
     nominal = {}
     for key, (p, c, *_rest) in tests.items():
         dl = J.delays(ref, c, to_leave(ref, c))
@@ -828,7 +840,7 @@ def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
 
     def evaluate(x, label):
         d = run(x, label)
-        return {key: J.passes(d, tests[key][1], to_leave(d, tests[key][1]), nominal[key]) for key in x}
+        return {key: J.passes(d[key], tests[key][1], to_leave(d[key], tests[key][1]), nominal[key]) for key in x}
 
     return tests, evaluate, {"nominal_ns": {k[0]: v for k, v in nominal.items()}}
 
@@ -1437,8 +1449,9 @@ def desc_dut(cell, r):
                         for (name, _, _), x in sorted(r["phase_constr"].items()))
         d += ["The other phase pins against EVAL (scalar: the phase's slew is the generator's): the phase edge before",
               "the EVAL rise (a phase ending) as a setup, the first edge after the EVAL fall (the next phase starting)",
-              "as a hold; each moved alone in a cycle of its own on the same replayed bench (Q changes in every cycle:",
-              "D alternates, or the divider toggles), judged as the D tests, linear bisection to "
+              "as a hold; each moved alone, in cycle 1 or 2 of a run of its own on the same replayed bench (a failed test",
+              "changes a divider's phase), Q changing in every cycle (D alternates, or the divider toggles),",
+              "judged as the D tests, linear bisection to "
               f"{FF_CONSTR_RES_NS * 1e3:g} ps between the generator's",
               f"own timing (must pass) and the edge moved across the evaluation and {FF_PHASE_PAST_NS:g} ns past it, short of the pin's",
               f"neighbouring edge by {FF_PHASE_MARGIN_NS:g} ns (must fail).  Where the edge may cross more than half of the evaluation, the",

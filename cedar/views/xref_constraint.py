@@ -21,8 +21,10 @@ offset, a failure fails every smaller one; a point no run decides is a problem),
 too large or too small by more than the margins, rise and fall exchanged where they differ by more, or
 setup and hold exchanged, fails.
 
-Not compared here: the phase pins' constraints of the dual-rail cells (DIS, PRE_B, DIS_B, EQ_B against
-EVAL), whose edges the generator places and this bench does not move (reports/unmet.md).
+The dual-rail flip-flops' and dividers' other phase pins against EVAL (PRE_B, DIS, DIS_B) are compared on
+the same criterion, every copy's phase pins driven by the generator's own waveforms replayed and one edge
+moved per copy (the section "the phase pins" below): each written value must pass and fail as a data pin's,
+and a pin the file gives no setup (hold) must pass with that edge across the whole evaluation.
 
     python -m cedar.views.xref_constraint CELL CORNER --out build/lib/xref/CELL_CORNER_constraint.json
     python -m cedar.views.xref_constraint --check FILE.lib --ref build/lib/xref/CELL_CORNER_constraint.json
@@ -54,7 +56,9 @@ VALID_LO, VALID_HI = 0.2, 0.8
 # prescaler: MC sampled at the falling CLK after rising edge k, the first k >= 3 with Q 1 after edge k-1
 # and 0 after edge k in a run with MC at the test's starting value); `window_end`: the phase edge that
 # ends a gate's valid window; `rails`: a flip-flop's first-stage rails (schematic names in the extraction);
-# `step_ps`: the max time step where not MAX_STEP_PS of the kind (the prescaler's header: 5 ps).
+# `step_ps`: the max time step where not MAX_STEP_PS of the kind (the prescaler's header: 5 ps); `phase_pins`:
+# the setup / hold of its other phase pins against EVAL are compared too (a divider, data None, has only
+# those: scheme "toggle", the judged cycle leaves the complement of what Q held).
 CELLS = {
     "cedar_tspc_dff": dict(kind="clock", edge=True, data="D", period=2.0, far=0.6, scheme="capture", outs=["Q"]),
     "cedar_presc23": dict(kind="clock", edge=False, data="MC", period=2.0, far=0.8, scheme="mode", outs=["Q"],
@@ -64,9 +68,13 @@ CELLS = {
     "cedar_crtdpl_inv": dict(kind="phased", data="A", invert="A_B", period=10.0, far=0.8, scheme="capture",
                              outs=["Y", "Y_B"], window_end=("EQ_B", False)),
     "cedar_tdpl_dff": dict(kind="phased", data="D", period=10.0, far=0.8, scheme="capture", outs=["Q", "Q_B"],
-                           rails=("X", "X_B")),
+                           rails=("X", "X_B"), phase_pins=True),
     "cedar_crtdpl_dff": dict(kind="phased", data="D", period=10.0, far=0.8, scheme="capture", outs=["Q", "Q_B"],
-                             rails=("X", "X_B")),
+                             rails=("X", "X_B"), phase_pins=True),
+    "cedar_tdpl_div2": dict(kind="phased", data=None, period=10.0, scheme="toggle", outs=["Q", "Q_B"],
+                            rails=("X", "X_B"), phase_pins=True),
+    "cedar_crtdpl_div2": dict(kind="phased", data=None, period=10.0, scheme="toggle", outs=["Q", "Q_B"],
+                              rails=("X", "X_B"), phase_pins=True),
 }
 PUSHOUT = spec.value("constraint_pushout")
 
@@ -84,6 +92,8 @@ def entries(path):
     how = CELLS.get(cell["name"])
     if how is None:
         raise ConstraintError(f"{path}: no constraint bench for {cell['name']!r} here: known {', '.join(CELLS)}")
+    if how["data"] is None:
+        return {}
     templ = X.templates(lib, "lu_table_template")
     pins = [how["data"]] + ([how["invert"]] if how.get("invert") else [])
     out = {}
@@ -174,18 +184,21 @@ def _data_pwl(vdd, slew, init, changes):
     return pts
 
 
-def _gen_times(cell, corner, workdir):
+def _gen_times(cell, corner, workdir, waves=False):
     """{phase: (rise 50 % times ns, fall 50 % times ns)} of the generator on this bench (CLK ideal, the
-    headers' 20-80 % slew, 20 fF and one copy of the cell on each phase), from a run of SETTLE_CYCLES + 2
-    periods: the phases repeat every period after the first."""
+    headers' 20-80 % slew, 20 fF and one copy of the cell on each phase), from a run of SETTLE_CYCLES + 3
+    periods: the phases repeat every period after the first.  waves: also (time ns, {phase: v}) of that run."""
     how = CELLS[cell]
     if how["kind"] != "phased":
-        return {}
+        return ({}, None) if waves else {}
     text, _ = _deck(cell, corner, None, None, {}, workdir, probe_only=True)
     d = _run(text, workdir, f"xref constraint {cell} {corner} generator")
-    return {p: (X._cross(d["time"], d[f"v(g{p.lower()})"], _vdd(corner) / 2, True),
-                X._cross(d["time"], d[f"v(g{p.lower()})"], _vdd(corner) / 2, False))
-            for p in X.GEN_PORTS[1:]}
+    times = {p: (X._cross(d["time"], d[f"v(g{p.lower()})"], _vdd(corner) / 2, True),
+                 X._cross(d["time"], d[f"v(g{p.lower()})"], _vdd(corner) / 2, False))
+             for p in X.GEN_PORTS[1:]}
+    if not waves:
+        return times
+    return times, (d["time"], {p: d[f"v(g{p.lower()})"] for p in X.GEN_PORTS[1:]})
 
 
 def _vdd(corner):
@@ -199,9 +212,12 @@ def _run(text, wd, label):
 T0 = 1.0                         # first clock rise (ns)
 
 
-def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None, tstop=None):
-    """One ngspice deck: every copy (name -> (init bit, [(t ns, bit)])) of the cell with its data source,
-    the clock (ideal, related slew rs) or the generator (its phases followed onto each copy)."""
+def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None, tstop=None, replay=None):
+    """One ngspice deck: every copy (name -> (init bit, [(t ns, bit)]) or (init bit, changes, {phase pin:
+    PWL points (ns, V)})) of the cell with its data source (none for a divider), the clock (ideal, related
+    slew rs) or the generator (its phases followed onto each copy; a pin given PWL points is driven by
+    them instead, and probed).  replay: {phase: PWL points} of a generator run, which then stand for the
+    generator (and the copy loading it)."""
     how = CELLS[cell]
     mos, vdd, temp = C.corner(corner)
     pex = X._pex(cell)
@@ -211,7 +227,7 @@ def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None
     lines = [f"* {cell} {corner}: Liberty setup / hold on a bench of cedar.views.xref_constraint",
              f".lib cornerMOSlv.lib {mos}", f".include {pex}"]
     probes = []
-    if how["kind"] == "phased":
+    if how["kind"] == "phased" and not replay:
         lines.append(f".include {X._pex(X.GEN)}")
         if tuple(X._ports(X._pex(X.GEN), X.GEN)) != X.GEN_PORTS + ("VDD", "VSS"):
             raise ConstraintError(f"{X.GEN} ports {X._ports(X._pex(X.GEN), X.GEN)}, this bench connects {X.GEN_PORTS}")
@@ -219,6 +235,9 @@ def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None
     if how["kind"] == "clock":
         lines.append(f"VCLK clk 0 PWL({X._pwl(X._clock(vdd, rs, P, n, T0))})")
         probes.append("clk")
+    elif replay:
+        lines += [f"V{q} g{q.lower()} 0 PWL({X._pwl(replay[q])})" for q in X.GEN_PORTS[1:]]
+        probes += [f"g{q.lower()}" for q in X.GEN_PORTS[1:]]
     else:
         lines.append(f"VCLK gclk 0 PWL({X._pwl(X._clock(vdd, X.GEN_CLK_SLEW_NS, P, n, T0))})")
         g = {q: f"g{q.lower()}" for q in X.GEN_PORTS}
@@ -235,16 +254,23 @@ def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None
         lines.append(f"XLOAD {' '.join(lnets[p] for p in ports)} {cell}")
         lines += [f"CL{p}_load {lnets[p]} 0 {LOAD_PF}p" for p in how["outs"]]
         probes += [g[q] for q in X.GEN_PORTS[1:]]
-    for name, (init, changes) in copies.items():
+    for name, (init, changes, *own) in copies.items():
+        own = own[0] if own else {}
         nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, f"{p.lower()}_{name}") for p in ports}
         if how["kind"] == "clock":
             nets["CLK"] = "clk"
         else:
             for p in ports:
-                if p in X.PHASE_OF:
+                if p in own:
+                    lines.append(f"V{p}_{name} {nets[p]} 0 PWL({X._pwl(own[p])})")
+                    probes.append(nets[p])
+                elif p in X.PHASE_OF:
                     lines.append(f"E{p}_{name} {nets[p]} 0 g{X.PHASE_OF[p].lower()} 0 1")
-        data = _data_pwl(vdd, cs, init, changes)
-        lines.append(f"V{how['data']}_{name} {nets[how['data']]} 0 PWL({X._pwl(data)})")
+        if how["data"] is not None:
+            if cs is None:
+                raise ConstraintError(f"{cell}: a copy with data but no data slew")
+            data = _data_pwl(vdd, cs, init, changes)
+            lines.append(f"V{how['data']}_{name} {nets[how['data']]} 0 PWL({X._pwl(data)})")
         if how.get("invert"):
             lines.append(f"V{how['invert']}_{name} {nets[how['invert']]} 0 PWL({X._pwl([(t, vdd - v) for t, v in data])})")
         lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {cell}")
@@ -356,9 +382,15 @@ def _expect(how, outs_lv, start_lv, bit):
     """Problems of a reference copy against what its cycle must do (the test bench itself is wrong
     otherwise): capture flip-flops leave the complement of `bit` and take `bit`; a gate's rail of the
     evaluated bit falls (Y = !A falls when A = 1); the prescaler's Q after the next rising edge is 1 when
-    the MC taken is 0 (divide by 2 from Q 1, 0) and 0 when it is 1."""
+    the MC taken is 0 (divide by 2 from Q 1, 0) and 0 when it is 1; a divider (bit None) leaves the
+    complement of the valid, complementary outputs it starts with."""
     o = how["outs"]
-    if how["scheme"] == "mode":
+    if how["scheme"] == "toggle":
+        if None in start_lv.values() or start_lv[o[0]] == start_lv[o[1]]:
+            return [f"outputs {start_lv} when the cycle starts, not valid and complementary"]
+        want = {k: 1 - v for k, v in start_lv.items()}
+        start = {}
+    elif how["scheme"] == "mode":
         want = {o[0]: 1 - bit}
         start = {o[0]: 0}
     elif "window_end" in how:
@@ -453,30 +485,291 @@ def run_point(cell, corner, cs, rs, offsets, workdir, gen=None):
     return runs, refs
 
 
+# ------------------------------------------------------------------------------------- the phase pins
+# The other phase pins of the dual-rail flip-flops and dividers (PRE_B, DIS, DIS_B) against EVAL.  The edge a
+# constraint names, on this bench's generator: a setup names the pin's last edge before the judged cycle's
+# EVAL rise (a phase ending), a hold its first edge after that cycle's EVAL fall (the next phase starting);
+# the value is the distance before (setup) / after (hold) the EVAL edge its timing_type names.  Offsets here
+# are measured from the EVAL rise for a setup and from the EVAL fall for a hold, so that a larger one passes
+# (a value written against the other EVAL edge is converted with this bench's EVAL high time).  The phase
+# pins of every copy are driven by the generator's own waveforms, from its run alone (_gen_times: the
+# extracted cedar_clkgen3, ideal CLK), each replayed as PWL points within THIN_TOL of the run's samples; a
+# test moves one edge in the judged cycle only: its pin's waveform is time-warped so that the edge
+# (EDGE_SPAN_NS either side of its 50 % crossing) is moved whole and the phases either side of it stretch
+# or shrink, and the test run checks that every replayed pin crosses 50 % where the test says.  A phase
+# pin without a setup (hold) in the file must pass with that edge moved across the whole evaluation, to the
+# other EVAL edge (but no nearer the pin's neighbouring edge than 2 x EDGE_SPAN_NS).
+EDGE_SPAN_NS = 0.15
+EDGE_TOL_NS = 0.002
+THIN_TOL = 1e-3           # x VDD: the replayed waveforms' PWL points stand for the run's samples within this
+
+
+def phase_entries(path):
+    """({(pin, '<setup|hold>_<rise|fall>'): (related EVAL edge 'rising' | 'falling', value ns)}, [phase pins
+    without a setup / hold]) of a file of a cell whose phase pins this bench times: every setup / hold group
+    of its phase pins but EVAL (scalar: the generator sets a phase's slew); the pin's edge is the one named
+    (its rise_constraint: the pin rising)."""
+    cell = X._library(path)[1]
+    if not CELLS.get(cell["name"], {}).get("phase_pins"):
+        raise ConstraintError(f"{path}: no phase-pin constraint bench for {cell['name']!r} here")
+    out, bare = {}, []
+    for pin in X._groups(cell, "pin"):
+        p = pin["name"]
+        if p not in X.PHASE_OF or p == "EVAL":
+            continue
+        groups = [tg for tg in X._groups(pin, "timing") if tg["attrs"].get("timing_type", "").startswith(("setup_", "hold_"))]
+        if not groups:
+            bare.append(p)
+        for tg in groups:
+            tt, related = tg["attrs"]["timing_type"], tg["attrs"].get("related_pin")
+            kind, edge_of = tt.split("_", 1)
+            if edge_of not in ("rising", "falling") or related != "EVAL":
+                raise ConstraintError(f"{path}: {p} {tt} related to {related!r}: this bench times a phase pin to "
+                                      f"EVAL's rising or falling edge")
+            tabs = [(e, tab) for key, e in (("rise_constraint", "rise"), ("fall_constraint", "fall"))
+                    for tab in X._groups(tg, key)]
+            if not tabs:
+                raise ConstraintError(f"{path}: {p} {tt} has no rise_constraint or fall_constraint")
+            for e, tab in tabs:
+                rows = X.table_rows(tab)
+                if tab["name"] != "scalar" or len(rows) != 1 or len(rows[0]) != 1:
+                    raise ConstraintError(f"{path}: {p} {tt} {e}_constraint: not a scalar")
+                k = (p, f"{kind}_{e}")
+                if k in out:
+                    raise ConstraintError(f"{path}: two {kind} tables of {p} {e}")
+                out[k] = (edge_of, rows[0][0])
+    return out, bare
+
+
+def phase_geometry(cell, gen):
+    """This bench's judged cycle and the edges its phase-pin tests move: {"S": EVAL rise, "H": EVAL fall,
+    "w": EVAL high time, "edges": {test: (pin, 50 % time, rising, the pin's previous edge, its next edge)}}
+    (ns), test '<pin>:<setup|hold>_<rise|fall>': the pin's last edge before S, its first after H."""
+    lay = _layout(cell, gen)
+    S, H = lay["S"], lay["H"]
+    edges = {}
+    for p in X._ports(X._pex(cell), cell):
+        if p not in X.PHASE_OF or p == "EVAL":
+            continue
+        r, f = gen[X.PHASE_OF[p]]
+        allx = sorted([(float(t), True) for t in r] + [(float(t), False) for t in f])
+        times = [t for t, _ in allx]
+        for kind, pick in (("setup", [e for e in allx if e[0] < S][-1:]), ("hold", [e for e in allx if e[0] > H][:1])):
+            if not pick or times.index(pick[0][0]) in (0, len(times) - 1):
+                raise ConstraintError(f"{cell}: {p} has no {kind} edge between two others in the generator's run")
+            t, rising = pick[0]
+            i = times.index(t)
+            edges[f"{p}:{kind}_{'rise' if rising else 'fall'}"] = (p, t, rising, times[i - 1], times[i + 1])
+    return dict(S=S, H=H, w=H - S, edges=edges)
+
+
+def phase_offset(w, kind, related, value):
+    """This bench's offset of a value written against the `related` EVAL edge ('rising' | 'falling'), w the
+    EVAL high time: a setup's from the rise, a hold's from the fall."""
+    own = "rising" if kind == "setup" else "falling"
+    return value if related == own else value - w
+
+
+def _edge_at(geo, test, x):
+    """Where (ns) a test at offset x puts its edge."""
+    return geo["S"] - x if test.split(":")[1].startswith("setup") else geo["H"] + x
+
+
+def far_offset(geo, test):
+    """The offset a pin without that constraint must pass at: its edge across the whole evaluation, at the
+    other EVAL edge, or 2 x EDGE_SPAN_NS short of the pin's neighbouring edge where that comes first."""
+    _, _, _, prev, nxt = geo["edges"][test]
+    if test.split(":")[1].startswith("setup"):
+        return max(-geo["w"], geo["S"] - nxt + 2 * EDGE_SPAN_NS)
+    return max(-geo["w"], prev + 2 * EDGE_SPAN_NS - geo["H"])
+
+
+def _pin_kinds(written):
+    """{(pin, 'setup' | 'hold')} that phase_entries found written."""
+    return {(pin, test.split("_")[0]) for pin, test in written}
+
+
+def phase_points(path, geo):
+    """{test: {offset ns: must pass}} the file calls for on this bench (phase_geometry): each written value
+    + pass margin (must pass) and - fail margin (must fail); a test of a pin without a setup (hold) in the
+    file, at its far offset (must pass)."""
+    written, _ = phase_entries(path)
+    kinds = _pin_kinds(written)
+    out = {}
+    for (pin, test), (related, v) in written.items():
+        name = f"{pin}:{test}"
+        if name not in geo["edges"]:
+            raise ConstraintError(f"{path}: {pin} {test}: the pin's edge there is another ({', '.join(geo['edges'])})")
+        kind = test.split("_")[0]
+        up, down = margins(v)
+        d = out.setdefault(name, {})
+        d[round(phase_offset(geo["w"], kind, related, up), 6)] = True
+        d[round(phase_offset(geo["w"], kind, related, down), 6)] = False
+    for name in geo["edges"]:
+        pin, test = name.split(":")
+        if (pin, test.split("_")[0]) not in kinds:
+            out.setdefault(name, {})[round(far_offset(geo, name), 6)] = True
+    return out
+
+
+def moved_wave(t, v, t_nat, t_new, prev, nxt):
+    """PWL points (ns, V) of a phase pin's waveform (t, v: the generator's run) with its edge at t_nat moved
+    to t_new: the run's waveform within EDGE_SPAN_NS of the edge (or half-way to a nearer neighbouring edge)
+    is shifted whole, the phases between it and the pin's neighbouring edges (prev, nxt) are stretched or
+    shrunk to fit (a phase shorter than two spans is held at its level between them), the rest is the
+    run's."""
+    hb, ha = min(EDGE_SPAN_NS, (t_nat - prev) / 2), min(EDGE_SPAN_NS, (nxt - t_nat) / 2)
+    lo, a, b, hi = prev + hb, t_nat - hb, t_nat + ha, nxt - ha
+    a2, b2 = t_new - hb, t_new + ha
+    if not (lo <= a2 and b2 <= hi):
+        raise ConstraintError(f"the edge at {t_nat:.4f} ns moved to {t_new:.4f} ns comes within its span of the "
+                              f"pin's neighbouring edges ({prev:.4f}, {nxt:.4f} ns)")
+    tw = t.astype(float).copy()
+    before, edge, after = (t > lo) & (t < a), (t >= a) & (t <= b), (t > b) & (t < hi)
+    tw[before] = lo + (t[before] - lo) * (a2 - lo) / (a - lo) if a > lo else lo
+    tw[edge] = t[edge] + (t_new - t_nat)
+    tw[after] = b2 + (t[after] - b) * (hi - b2) / (hi - b) if hi > b else hi
+    pts, last = [], -1.0
+    for x, y in zip(np.round(tw, 4), v):
+        if x > last:
+            pts.append((float(x), float(y)))
+            last = x
+    return pts
+
+
+def thin(pts, tol):
+    """The PWL points (ns, V) a waveform's samples need: a sample is left out where the line between the
+    points kept on either side passes within tol (V) of it and of every sample it stands for."""
+    t = np.array([a for a, _ in pts])
+    v = np.array([b for _, b in pts])
+    keep, i = [0], 0
+    while i < len(t) - 1:
+        j = i + 2
+        while j < len(t):                # extend the line from i while every sample between stays within tol
+            seg = slice(i + 1, j)
+            line = v[i] + (v[j] - v[i]) * (t[seg] - t[i]) / (t[j] - t[i])
+            if np.abs(line - v[seg]).max() > tol:
+                break
+            j += 1
+        i = j - 1
+        keep.append(i)
+    return [pts[k] for k in keep]
+
+
+def moved_problems(t, v, vdd, want, t1):
+    """Problems of a moved pin's waveform in a test run: its 50 % crossings before t1 (ns) must be `want`
+    [(time ns, rising)], each within EDGE_TOL_NS."""
+    got = _crossings(t, v, vdd, 0.0, t1)
+    want = sorted(w for w in want if w[0] < t1)
+    if [r for _, r in got] != [r for _, r in want] or \
+            any(abs(a - b) > EDGE_TOL_NS for (a, _), (b, _) in zip(got, want)):
+        return [f"50 % crossings {[(round(a, 4), 'rise' if r else 'fall') for a, r in got]}, the test's "
+                f"{[(round(a, 4), 'rise' if r else 'fall') for a, r in want]}"]
+    return []
+
+
+def run_phase(cell, corner, tests, workdir, gen, waves):
+    """Every phase-pin test at its offsets (tests: {test: {offset: must pass}}, phase_points) in one deck,
+    with Q to change in the judged cycle: a flip-flop's D takes 1 in one copy and 0 in another (set in the
+    discharge phase before it), a divider toggles.  The reference copies have every edge where the generator
+    puts it.  Returns [{test, offset, passed, why}] (passed: every copy at that offset) and the reference
+    copies' delays."""
+    how = CELLS[cell]
+    vdd = _vdd(corner)
+    wd = Path(workdir)
+    geo, lay = phase_geometry(cell, gen), _layout(cell, gen)
+    t_gen, v_gen = waves
+    tol = THIN_TOL * vdd
+    replay = {q: thin(list(zip(t_gen.tolist(), v.tolist())), tol) for q, v in v_gen.items()}
+    bits = (1, 0) if how["data"] else (None,)
+    copies, meta = {}, {}
+    for b in bits:
+        tag = "t" if b is None else f"d{b}"
+        init, ch = (0, []) if b is None else (1 - b, [(lay["prep"], b)])
+        copies[f"ref{tag}"] = (init, ch)
+        meta[f"ref{tag}"] = dict(test=None, bit=b, ref=f"ref{tag}")
+        for i, (test, xs) in enumerate(sorted(tests.items())):
+            pin, t_nat, rising, prev, nxt = geo["edges"][test]
+            for j, x in enumerate(sorted(xs)):
+                name, t_new = f"p{i}x{j}{tag}", _edge_at(geo, test, x)
+                copies[name] = (init, ch, {pin: thin(moved_wave(t_gen, v_gen[X.PHASE_OF[pin]], t_nat, t_new, prev, nxt), tol)})
+                r, f = gen[X.PHASE_OF[pin]]
+                want = [(float(e), True) for e in r] + [(float(e), False) for e in f]
+                want = [(t_new, rising) if abs(e - t_nat) < 1e-9 else (e, k) for e, k in want]
+                meta[name] = dict(test=test, x=x, bit=b, ref=f"ref{tag}", pin=pin, want=want)
+    tstop = lay["sample"] + 0.2
+    if t_gen[-1] < tstop:
+        raise ConstraintError(f"{cell} {corner}: the generator's run ends at {t_gen[-1]:.1f} ns, the phase tests at {tstop:.1f}")
+    text, _ = _deck(cell, corner, X.DATA_SLEW_NS if how["data"] else None, None, copies, wd, tstop=tstop,
+                    replay=replay)
+    d = _run(text, wd, f"xref constraint {cell} {corner} phase pins")
+    t = d["time"]
+    for q in X.GEN_PORTS[1:]:            # the replayed phases cross where the generator's run did
+        bad = moved_problems(t, d[f"v(g{q.lower()})"], vdd, [(float(e), True) for e in gen[q][0]]
+                             + [(float(e), False) for e in gen[q][1]], tstop - 0.1)
+        if bad:
+            raise ConstraintError(f"{cell} {corner}: the replayed {q}: {bad[0]}")
+    outs = {n: {o: d[f"v({o.lower()}_{n})"] for o in how["outs"]} for n in copies}
+    rails = {n: {r: d[f"v(x{n}.{r.lower()})"] for r in how.get("rails", ())} for n in copies}
+    start = {n: {o: _level(t, v, lay["start"], vdd) for o, v in outs[n].items()} for n in copies}
+    refs = {}
+    for n, mt in meta.items():
+        if mt["test"] is None:
+            bad = _expect(how, {o: _level(t, v, lay["sample"], vdd) for o, v in outs[n].items()}, start[n], mt["bit"])
+            if bad:
+                raise ConstraintError(f"{cell} {corner} phase pins: reference copy {n}: {'; '.join(bad)}; {wd}")
+            refs[n] = {o: [round(float(tc - [e for e in lay["related"] if e < tc][-1]), 6)
+                           for tc, _ in _crossings(t, v, vdd, lay["start"], lay["sample"])] for o, v in outs[n].items()}
+    runs = {}
+    for n, mt in meta.items():
+        if mt["test"] is None:
+            continue
+        bad = moved_problems(t, d[f"v({mt['pin'].lower()}_{n})"], vdd, mt["want"], tstop - 0.1)
+        if bad:
+            raise ConstraintError(f"{cell} {corner} {mt['test']} at {mt['x']:+.4f} ns: {mt['pin']} {bad[0]}; {wd}")
+        if start[n] != start[mt["ref"]]:
+            raise ConstraintError(f"{cell} {corner} {mt['test']} at {mt['x']:+.4f} ns: outputs {start[n]} when the "
+                                  f"cycle starts, the reference's {start[mt['ref']]}; {wd}")
+        ok, why = judge(t, outs[n], outs[mt["ref"]], lay["related"], lay["start"], lay["sample"], vdd, rails[n],
+                        rails[mt["ref"]], (lay["S"], lay["H"]))
+        r = runs.setdefault((mt["test"], mt["x"]), dict(test=mt["test"], offset=round(mt["x"], 6), passed=True, why=[]))
+        r["passed"] = r["passed"] and bool(ok)
+        r["why"] += [w if mt["bit"] is None else f"D {mt['bit']}: {w}" for w in why]
+    return [runs[k] for k in sorted(runs)], refs
+
+
 def reference(cell, corner, workdir):
     """Every point the committed file calls for: {"cell", "corner", "points": [{"slews": [cs, rs],
-    "runs": [{test, offset, passed, why}], "reference_delays": {...}}]}."""
+    "runs": [{test, offset, passed, why}], "reference_delays": {...}}]} and, for a cell whose phase pins
+    are timed here, "phase": {"eval_high_ns", "far": {test: offset}, "runs", "reference_delays"}."""
     if cell not in CELLS:
         raise ConstraintError(f"no constraint bench for {cell!r} here: known {', '.join(CELLS)}")
     C.corner(corner)
     path = X.LIB_DIR / f"{cell}_{corner}.lib"
     out = []
     pts = points_of(path)
-    gen = _gen_times(cell, corner, Path(workdir) / "gen")
+    gen, waves = _gen_times(cell, corner, Path(workdir) / "gen", waves=True)
     for k, ((cs, rs), tests) in enumerate(sorted(pts.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0))):
         runs, refs = run_point(cell, corner, cs, rs, {t: list(v) for t, v in tests.items()}, Path(workdir) / f"pt{k}",
                                gen)
         out.append(dict(slews=[cs, rs], runs=runs, reference_delays=refs))
         print(f"PROGRESS {cell} {corner} point {k + 1}/{len(pts)} (slews {cs}, {rs}): "
               + ", ".join(f"{r['test']} {r['offset']:+.4f} {'pass' if r['passed'] else 'FAIL'}" for r in runs), flush=True)
-    return dict(cell=cell, corner=corner, points=out)
+    res = dict(cell=cell, corner=corner, points=out)
+    if CELLS[cell].get("phase_pins"):
+        geo = phase_geometry(cell, gen)
+        runs, refs = run_phase(cell, corner, phase_points(path, geo), Path(workdir) / "phase", gen, waves)
+        res["phase"] = dict(eval_high_ns=round(geo["w"], 6), far={k: round(far_offset(geo, k), 6) for k in geo["edges"]},
+                            runs=runs, reference_delays=refs)
+        print(f"PROGRESS {cell} {corner} phase pins: "
+              + ", ".join(f"{r['test']} {r['offset']:+.4f} {'pass' if r['passed'] else 'FAIL'}" for r in runs), flush=True)
+    return res
 
 
-def verdict(ref, slews, test, offset):
-    """True / False where a run of the reference at this point and test decides `offset` (a pass at or
-    below it passes it, a failure at or above it fails it), else None (none decides it, or runs on both
-    sides contradict monotonicity)."""
-    runs = [r for p in ref["points"] if p["slews"] == list(slews) for r in p["runs"] if r["test"] == test]
+def decide(runs, offset):
+    """True / False where one of `runs` ({offset, passed}) decides `offset` (a pass at or below it passes
+    it, a failure at or above it fails it), else None (none decides it, or runs on both sides contradict
+    monotonicity)."""
     eps = 2e-6                   # the reference's offsets are written to 1e-6 ns
     below = [r for r in runs if r["passed"] and r["offset"] <= offset + eps]
     above = [r for r in runs if not r["passed"] and r["offset"] >= offset - eps]
@@ -485,16 +778,67 @@ def verdict(ref, slews, test, offset):
     return True if below else False if above else None
 
 
+def verdict(ref, slews, test, offset):
+    """decide() on the reference's runs of this point and test."""
+    return decide([r for p in ref["points"] if p["slews"] == list(slews) for r in p["runs"] if r["test"] == test],
+                  offset)
+
+
+def _runs_text(runs):
+    return ", ".join(f"{o:+.4f} {'pass' if ok else 'FAIL'}" for o, ok in sorted((r["offset"], r["passed"]) for r in runs))
+
+
+def check_phase(lib_path, ph):
+    """Problems of a file's phase-pin setup / hold against the reference's "phase" part: each written value
+    passes at + the pass margin and fails at - the fail margin; a pin without a setup (hold) passes at the
+    far offset of the bench's test."""
+    if not ph or not ph.get("runs") or not ph.get("far"):
+        raise ConstraintError("reference holds no phase-pin run")
+    written, _ = phase_entries(lib_path)
+    kinds = _pin_kinds(written)
+    problems = []
+    for (pin, test), (related, v) in sorted(written.items()):
+        name, kind = f"{pin}:{test}", test.split("_")[0]
+        where = f"{pin} {test} to EVAL {related}: {v:.4f} ns written"
+        if name not in ph["far"]:
+            problems.append(f"{where}: the bench's {pin} edges are {', '.join(k for k in ph['far'] if k.startswith(pin + ':'))}")
+            continue
+        runs = [r for r in ph["runs"] if r["test"] == name]
+        for val, must in zip(margins(v), (True, False)):
+            x = phase_offset(ph["eval_high_ns"], kind, related, val)
+            got = decide(runs, x)
+            if got is None:
+                problems.append(f"{where}: no verdict at offset {x:+.4f} ns; the bench's runs there: {_runs_text(runs)}")
+            elif got != must:
+                problems.append(f"{where}: {'FAILS' if must else 'PASSES'} at offset {x:+.4f} ns "
+                                f"({'above' if must else 'below'} the written value)")
+    for name, x in sorted(ph["far"].items()):
+        pin, test = name.split(":")
+        if (pin, test.split("_")[0]) in kinds:
+            continue
+        runs = [r for r in ph["runs"] if r["test"] == name]
+        got = decide(runs, x)
+        if got is not True:
+            problems.append(f"{pin} {test} to EVAL: no {test.split('_')[0]} written, "
+                            + ("no verdict" if got is None else "FAILS") + f" with the edge at offset {x:+.4f} ns "
+                            f"(across the evaluation); the bench's runs there: {_runs_text(runs)}")
+    return problems
+
+
 def check(lib_path, ref):
-    """Problems of a file's data-pin setup / hold against a reference (`reference` of the committed file)."""
-    if not ref or not ref.get("points") or not any(p.get("runs") for p in ref["points"]):
+    """Problems of a file's setup / hold against a reference (`reference` of the committed file): its data
+    pins' and, for a cell whose phase pins are timed here, theirs (check_phase)."""
+    if not ref or not ref.get("points") and not ref.get("phase"):
         raise ConstraintError("reference holds no run")
     cell = X._library(lib_path)[1]["name"]
     if ref.get("cell") != cell:
         raise ConstraintError(f"{lib_path}: cell {cell}, reference of {ref.get('cell')}")
     how = CELLS[cell]
+    data = entries(lib_path)
+    if data and not any(p.get("runs") for p in ref.get("points") or []):
+        raise ConstraintError("reference holds no data-pin run")
     problems = []
-    for (pin, test), pts in sorted(entries(lib_path).items()):
+    for (pin, test), pts in sorted(data.items()):
         t = _data_test(how, pin, test)
         for cs, rs, v in pts:
             up, down = margins(v)
@@ -502,19 +846,20 @@ def check(lib_path, ref):
                 got = verdict(ref, (cs, rs), t, x)
                 where = f"{pin} {test} at ({cs}, {rs}): {v:.4f} ns written"
                 if got is None:
-                    runs = sorted((r["offset"], r["passed"]) for p in ref["points"] if p["slews"] == [cs, rs]
-                                  for r in p["runs"] if r["test"] == t)
-                    problems.append(f"{where}: no verdict at {x:+.4f} ns; the bench's runs there: "
-                                    + ", ".join(f"{o:+.4f} {'pass' if ok else 'FAIL'}" for o, ok in runs))
+                    runs = [r for p in ref["points"] if p["slews"] == [cs, rs] for r in p["runs"] if r["test"] == t]
+                    problems.append(f"{where}: no verdict at {x:+.4f} ns; the bench's runs there: {_runs_text(runs)}")
                 elif got != must:
                     problems.append(f"{where}: {'FAILS' if must else 'PASSES'} at {x:+.4f} ns "
                                     f"({'above' if must else 'below'} the written value)")
+    if how.get("phase_pins"):
+        problems += check_phase(lib_path, ref.get("phase"))
     return problems
 
 
 def main(argv=None):
     return X.bench_main(argv, __doc__, reference, check, "xref-constraint",
-                        lambda ref: f"{sum(len(p['runs']) for p in ref['points'])} runs")
+                        lambda ref: f"{sum(len(p['runs']) for p in ref['points'])} runs"
+                        + (f", {len(ref['phase']['runs'])} phase-pin runs" if "phase" in ref else ""))
 
 
 if __name__ == "__main__":

@@ -313,8 +313,8 @@ past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, wh
 `tests/cases/c-liberty-swapped-edge` (both files with rise and fall exchanged fail, the committed ones pass)
 and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
 halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
-level (no 20-80 % edge of their own), and the other entry types not yet on a bench of their own
-(the phase pins' setup / hold, the dual-rail cells' internal power per edge): rows of
+level (no 20-80 % edge of their own), and the limits not yet on a bench of their own (the dual-rail
+cells' phase-pin limits at the slower slews, cedar_presc23's full min_period check): rows of
 `reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
 4 ns, the dual-rail cells at 10 ns) `cedar/views/xref_power.py` compares internal power per edge: each window
 from the start of one CLK edge to the start of the next (a dual-rail cell: from one phase edge to the next,
@@ -378,8 +378,22 @@ written hold of cedar_crtdpl_dff ss at the middle D slew (the recipe replays the
 linear edges; this bench runs the generator).  A hold test's old bit is set at the CLK fall
 before its edge (for the dual-rail cells a quarter period before the CLK rise), and data edges that would
 overlap are an error.  About 16 CPU-minutes for the 12 files.
-The phase pins' constraints of the dual-rail cells (DIS, PRE_B, DIS_B, EQ_B against EVAL) are not compared:
-the generator places those edges and this bench does not move them (a row of `reports/unmet.md`).
+The same bench times the dual-rail flip-flops' and dividers' other phase pins against EVAL (PRE_B and DIS of
+the TDPL cells; the CRTDPL cells' DIS_B, for which their files write none): every copy's phase pins are
+driven by the generator's own waveforms from a run of it alone, replayed (within 1 mV), and a test moves
+one edge of one pin in the judged cycle, its waveform time-warped so that the edge moves whole (the run
+checks every pin's 50 % crossings, within 2 ps); a flip-flop is judged with D taking 1 and 0, a divider as
+it toggles; each written value must pass 10 ps beyond and fail 10 ps short of it, and a pin without a
+setup (hold) must pass with that edge across the whole evaluation.  20 Dec 2026 (the runs of this change,
+before its clean-clone CI): the CRTDPL cells' DIS_B passes there at tt and ss; 12 of the 16 TDPL entries
+agree; four do not (two holds written 10 to 20 ps too small, a setup and a hold 10 to 30 ps too large: a
+row of `reports/unmet.md`): the recipe replays the phases as ideal linear edges, and this bench given
+linear edges agrees with it.  The bench found the recipe's divider figures wrong: its four phase-pin
+tests ran in one run, and a failed test changed the divider's phase, so that a later test was judged on
+the other output edge (cedar_tdpl_div2 tt PRE_B setup 0.1113 ns against the falling EVAL, now 0.0009;
+ss PRE_B hold 0.6659 ns, now 0.5030); each test now has a run of its own.  About 7 CPU-minutes more for
+the four cells' eight files.  The dual-rail inverters' files state no phase-pin setup / hold (not
+examined).
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the

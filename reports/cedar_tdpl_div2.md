@@ -11,10 +11,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> DIS | hold_falling | 187 | – |
+| EVAL -> DIS | hold_falling | 162 | – |
 | EVAL -> DIS | setup_rising | – | 261 |
 | EVAL -> PRE_B | hold_falling | – | 309 |
-| EVAL -> PRE_B | setup_falling | 111 | – |
+| EVAL -> PRE_B | setup_falling | 1 | – |
 | EVAL -> Q | falling_edge | 529 | 838 |
 | EVAL -> Q_B | falling_edge | 543 | 819 |
 
@@ -32,9 +32,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> DIS | hold_falling | 317 | – |
+| EVAL -> DIS | hold_falling | 256 | – |
 | EVAL -> DIS | setup_rising | – | 429 |
-| EVAL -> PRE_B | hold_falling | – | 666 |
+| EVAL -> PRE_B | hold_falling | – | 503 |
 | EVAL -> PRE_B | setup_falling | 8 | – |
 | EVAL -> Q | falling_edge | 846 | 1362 |
 | EVAL -> Q_B | falling_edge | 870 | 1328 |

@@ -196,12 +196,17 @@ datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports
   on the cell alone; each of its four tests is a cycle in which Q must change, set up by a cycle with D
   far from every edge (a first form that chained the tests, each starting from the one before, gave a
   setup of D falling of 0.75 ns: the failed rising test left the wrong bit stored);
-- the other phase pins against EVAL on the same replayed bench, each phase edge moved alone in a cycle of
-  its own: TDPL's DIS (its fall before the EVAL rise, its rise after the EVAL fall) and PRE_B (its rise,
-  which may come as late as just after the EVAL fall, written against the falling EVAL; its next fall
-  after the EVAL fall).  CRTDPL's equaliser DIS_B has none: with its edges anywhere the bench can put
-  them, across the whole evaluation and beyond, the cell still captures correctly (it recycles charge,
-  it does not time the capture), so its only timing is the clock period (min_period);
+- the other phase pins against EVAL on the same replayed bench, each phase edge moved alone, in a run of
+  its own (a first form ran the four tests in one run, a cycle apart: a failed test changed the divider's
+  phase and a later test was judged on the other output edge, so that cedar_tdpl_div2's PRE_B setup came
+  out 110 ps (tt) and its PRE_B hold 163 ps (ss) too large): TDPL's DIS (its fall before the EVAL rise,
+  its rise after the EVAL fall) and PRE_B (its rise, which may come as late as just after the EVAL fall,
+  written against the falling EVAL; its next fall after the EVAL fall).  CRTDPL's equaliser DIS_B has
+  none: with its edges anywhere the bench can put them, across the whole evaluation and beyond, the cell
+  still captures correctly (it recycles charge, it does not time the capture), so its only timing is the
+  clock period (min_period).  cedar.views.xref_constraint compares them on the generator's own waveforms
+  (20 Dec 2026): DIS_B passes across the evaluation; 12 of the 16 TDPL entries agree within 10 ps, four
+  do not, by 10 to 30 ps (the recipe's linear edges; reports/unmet.md);
 - internal power per window, from one phase edge to the next (cedar.views.liberty_dualrail.window_power):
   each phase edge carries the internal energy of the windows it opens in a cycle without an output edge
   (the flip-flop with D held; the divider at the first load), each output edge what its window (from the
