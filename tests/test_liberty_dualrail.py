@@ -175,3 +175,43 @@ def test_an_output_wobble_about_half_vdd_is_one_edge():
     assert got[2][0] * 1e9 == pytest.approx(6.0 + 0.5 * 0.1 / 0.6, abs=2e-3)
     got = D._output_edges({"time": t, "v(y)": rail(0.44)}, "v(y)", vdd)
     assert [r for _, r in got] == [False, True, False, True, False], got
+
+
+def _drawn_pattern(vdd=1.2):
+    """A drawn phase pattern: DIS high 0-0.4 and 5.6-10 ns, edges 0.1 ns 0-100 %, sampled every 1 ps."""
+    import numpy as np
+    t = np.arange(0, 10, 0.001)
+    v = vdd * np.clip(np.maximum((0.4 - t) / 0.1 + 0.5, (t - 5.6) / 0.1 + 0.5), 0, 1)
+    return {"DIS": (1, [(0.4, False, 0.06), (5.6, True, 0.06)], D._thin_wave(t, v, D.REPLAY_TOL * vdd))}, t, v
+
+
+def _crossings(pwl, vdd=1.2):
+    import numpy as np
+    x = [float(a) for a in pwl.split()]
+    t, v = np.array(x[0::2]) * 1e9, np.array(x[1::2])
+    h = vdd / 2
+    out = []
+    for rising in (True, False):
+        i = np.nonzero((v[:-1] < h) & (v[1:] >= h) if rising else (v[:-1] > h) & (v[1:] <= h))[0]
+        out += [(round(float(t[k] + (h - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])), 4), rising) for k in i]
+    return sorted(out)
+
+
+def test_replayed_phases_keep_their_waveform_and_move_one_edge():
+    """The replay repeats the pattern's waveform (within REPLAY_TOL of its samples) every period from TD_NS, and
+    a moved edge crosses 50 % where it is put, earlier or later, up to near its neighbour, the pin's other
+    edges where they were; past its neighbour is an error."""
+    import numpy as np
+    pat, t, v = _drawn_pattern()
+    w = np.array(pat["DIS"][2])
+    assert np.abs(np.interp(t, w[:, 0], w[:, 1]) - v).max() <= D.REPLAY_TOL * 1.2 + 1e-12 and len(w) < 100
+    td, P = D.LB.TD_NS, 10.0
+    base = [(round(td + c * P + e, 4), r) for c in range(3) for e, r in ((0.4, False), (5.6, True))]
+    assert _crossings(D._replay_pwl(pat, 3, P, 1.2)["DIS"]) == base
+    for new in (5.0, 5.9, 9.0, 10.4 - 0.15, 0.55 + 0.15):
+        got = _crossings(D._replay_pwl(pat, 3, P, 1.2, {("DIS", 1, 1): new})["DIS"])
+        want = sorted([(round(td + P + new, 4), True) if (a, r) == (round(td + P + 5.6, 4), True) else (a, r)
+                       for a, r in base])
+        assert got == want, (new, got)
+    with pytest.raises(RuntimeError):
+        D._replay_pwl(pat, 3, P, 1.2, {("DIS", 1, 1): 10.5})

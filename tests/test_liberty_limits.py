@@ -102,7 +102,8 @@ def test_dualrail_inverter_data_constraints_at_their_limit(cell, corner, tmp_pat
     swap = {"rise": "fall", "fall": "rise"}
     assert {n: comp[f"{n.split('_')[0]}_{swap[n.split('_')[1]]}"] for n in vals} == vals
     m = measured(cell, corner)
-    pattern = {p: (lv, [tuple(e) for e in edges]) for p, (lv, edges) in m["phase_pattern"].items()}
+    pattern = {p: (lv, [tuple(e) for e in edges], [tuple(w) for w in wave])
+               for p, (lv, edges, wave) in m["phase_pattern"].items()}
     b = D.DBench(cell, corner, workdir=tmp_path)
     evaluate, _ = D.inv_evaluator(b, pattern)
     inside, beyond = judge(evaluate, vals, lambda n: (n, 0, 0), D.INV_CONSTR_RES_NS)

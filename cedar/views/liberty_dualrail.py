@@ -507,9 +507,34 @@ def _max_phase_transition(b, d, p, t_from):
                for tc in _edges(d, f"v({p.lower()})", b.vdd, r) if tc > t_from)
 
 
+REPLAY_TOL = 1e-3       # x VDD: a replayed phase waveform's PWL points stand for the table run's samples within this
+REPLAY_EDGE_NS = 0.15   # a moved edge's waveform is shifted whole this far either side of its 50 % time
+
+
+def _thin_wave(t, v, tol):
+    """[(t, v)] of the samples a PWL through them needs to stay within tol of every sample (Douglas-Peucker):
+    the table run's samples every few ps would make a replayed run take its time steps there."""
+    np = _np()
+    keep = np.zeros(len(t), bool)
+    keep[[0, -1]] = True
+    todo = [(0, len(t) - 1)]
+    while todo:
+        i, j = todo.pop()
+        if j <= i + 1:
+            continue
+        line = v[i] + (v[j] - v[i]) * (t[i + 1:j] - t[i]) / (t[j] - t[i])
+        k = int(np.argmax(np.abs(v[i + 1:j] - line)))
+        if abs(v[i + 1 + k] - line[k]) > tol:
+            keep[i + 1 + k] = True
+            todo += [(i, i + 1 + k), (i + 1 + k, j)]
+    return [(float(a), float(x)) for a, x in zip(t[keep], v[keep])]
+
+
 def _phase_pattern(b, d, P):
     """The generator's phases seen at the cell's phase pins in one cycle of a table run (from the CLK
-    rise of cycle 2): {pin: (initial level 0/1, [(50 % time after the CLK rise ns, rising, 20-80 % ns)])}."""
+    rise of cycle 2): {pin: (initial level 0/1, [(50 % time after the CLK rise ns, rising, 20-80 % ns)],
+    waveform [(ns after the CLK rise, V)] of that cycle, within REPLAY_TOL x VDD of its samples)}."""
+    np = _np()
     vdd, t = b.vdd, d["time"]
     er = _edges(d, "v(clk)", vdd, True)
     t0, t1 = er[2], er[3]
@@ -521,27 +546,51 @@ def _phase_pattern(b, d, P):
             for tc in _edges(d, f"v({p.lower()})", vdd, rising):
                 if t0 <= tc < t1:
                     edges.append(((tc - t0) * 1e9, rising, LB._transition(t, v, tc, vdd, rising)))
-        lvl0 = int(_np().interp(t0, t, v) > 0.5 * vdd)
-        pat[p] = (lvl0, sorted(edges))
+        lvl0 = int(np.interp(t0, t, v) > 0.5 * vdd)
+        m = (t >= t0) & (t < t1)
+        pat[p] = (lvl0, sorted(edges), _thin_wave((t[m] - t0) * 1e9, v[m], REPLAY_TOL * vdd))
     return pat
 
 
+def _move_edge(t, v, t_nat, t_new, prev, nxt):
+    """(t, v) of a phase waveform (ns) with its edge at t_nat moved to t_new: the waveform within REPLAY_EDGE_NS
+    of the edge (less where the pin's previous or next edge, prev / nxt, is nearer than twice that) is
+    shifted whole, the phases between it and those edges are stretched or shrunk to fit."""
+    np = _np()
+    a = min(REPLAY_EDGE_NS, (t_nat - prev) / 2, (t_new - prev) / 2)
+    z = min(REPLAY_EDGE_NS, (nxt - t_nat) / 2, (nxt - t_new) / 2)
+    if a <= 0 or z <= 0:
+        raise RuntimeError(f"a phase edge at {t_nat:.4f} ns moved to {t_new:.4f} ns, past its neighbour ({prev:.4f}, {nxt:.4f} ns)")
+    src = [prev + a, t_nat - a, t_nat + z, nxt - z]
+    dst = [prev + a, t_new - a, t_new + z, nxt - z]
+    inside = (t > src[0]) & (t < src[3])
+    tm = t.copy()
+    tm[inside] = np.interp(t[inside], src, dst)
+    ok = np.concatenate([[True], np.diff(tm) > 1e-6])      # drop points a shrunk phase folds onto each other
+    return tm[ok], v[ok]
+
+
 def _replay_pwl(pattern, ncyc, P, vdd, moved=None):
-    """PWL text of each phase pin: the pattern repeated every P ns from the first CLK rise (TD_NS), each
-    edge linear over its 0-100 % time (20-80 % / 0.6) centred on its 50 % time.  moved: {(pin, cycle,
-    index of the edge in the pattern): 50 % time in ns after that cycle's CLK rise} for edges placed
-    elsewhere (the phase-pin constraint bench)."""
+    """PWL text of each phase pin: its waveform in the pattern repeated every P ns from the first CLK rise
+    (TD_NS; its first level before that).  moved: {(pin, cycle, index of the edge in the pattern): 50 % time
+    in ns after that cycle's CLK rise} for edges placed elsewhere (the phase-pin constraint bench; _move_edge)."""
+    np = _np()
     moved = moved or {}
     out = {}
-    for p, (lvl0, edges) in pattern.items():
-        pts, lv = [(0.0, lvl0 * vdd)], lvl0
-        for c in range(ncyc):
-            for k, (t50, rising, tr) in enumerate(edges):
-                full = tr / (LB.SLEW_HI - LB.SLEW_LO)
-                tc = LB.TD_NS + c * P + moved.get((p, c, k), t50)
-                pts += [(tc - full / 2, lv * vdd), (tc + full / 2, (1 if rising else 0) * vdd)]
-                lv = 1 if rising else 0
-        out[p] = " ".join(f"{a * 1e-9:.12g} {v:g}" for a, v in pts)
+    for p, (lvl0, edges, wave) in pattern.items():
+        wt, wv = np.array([a for a, _ in wave]), np.array([x for _, x in wave])
+        t = np.concatenate([[0.0]] + [LB.TD_NS + c * P + wt for c in range(ncyc)])
+        v = np.concatenate([wv[:1]] + [wv] * ncyc)
+        at = sorted(LB.TD_NS + c * P + e[0] for c in range(ncyc) for e in edges)
+        for (q, c, k), t50 in sorted(moved.items()):
+            if q != p:
+                continue
+            t_nat = LB.TD_NS + c * P + edges[k][0]
+            i = at.index(t_nat)
+            prev = at[i - 1] if i > 0 else t_nat - P
+            nxt = at[i + 1] if i + 1 < len(at) else t_nat + P
+            t, v = _move_edge(t, v, t_nat, LB.TD_NS + c * P + t50, prev, nxt)
+        out[p] = " ".join(f"{a * 1e-9:.12g} {x:.6g}" for a, x in zip(t, v))
     return out
 
 
@@ -1379,8 +1428,8 @@ def desc_dut(cell, r):
               "transition they had in the table runs (no table has their slew as an axis: the generator sets it).",
               f"Setup of A / A_B to the rising EVAL and hold to the falling EVAL (1 x 3 tables over the data slew,",
               "the pair changing together; A's rise_constraint is A rising, A_B's is A_B rising): the cell alone, its",
-              "phase pins driven by the generator's phases as seen in the first table run (cycle 2: 50 % times and",
-              "20-80 % transitions, replayed as ideal linear edges every period), "
+              "phase pins driven by the generator's phases as seen in the first table run (cycle 2: their waveforms,",
+              f"within {REPLAY_TOL * 100:g} % of VDD, replayed every period), "
               f"{LB.MINPER_LOAD_PF} pF on each output, max step {INV_CONSTR_TMAX_NS * 1e3:g} ps;",
               f"per data slew a linear bisection to {INV_CONSTR_RES_NS * 1e3:g} ps between +-{INV_CONSTR_RANGE_NS:g} ns "
               "(both ends checked: + passes,",
@@ -1427,7 +1476,7 @@ def desc_dut(cell, r):
                   "evaluates D while EVAL is high, so D must be stable from before EVAL rises to after it falls",
                   "(the capture is the evaluation window, the output follows its falling edge).  Bench: the cell",
                   "alone, its phase pins driven by the generator's phases as seen in the first table run (cycle 2:",
-                  "50 % times and 20-80 % transitions, replayed as ideal linear edges every period), "
+                  f"their waveforms, within {REPLAY_TOL * 100:g} % of VDD, replayed every period), "
                   f"{LB.MINPER_LOAD_PF} pF on Q and Q_B,",
                   f"max step {FF_CONSTR_TMAX_NS * 1e3:g} ps; per D slew a linear bisection to {FF_CONSTR_RES_NS * 1e3:g} ps "
                   f"between +-{FF_CONSTR_RANGE_NS:g} ns (both ends checked), four",

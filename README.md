@@ -374,8 +374,8 @@ the other side of it).  19 Dec 2026 (`make libxref` at the commit that added the
 clean-clone CI): all 12 files agree at every point; where the bench's own limit was located
 to a few ps (a ladder of offsets), it lies within 2 ps of the written value for cedar_tspc_dff and
 cedar_presc23 tt at the first point and within 4 ps for cedar_tdpl_dff tt, and 5 to 10 ps later than the
-written hold of cedar_crtdpl_dff ss at the middle D slew (the recipe replays the generator's phases as
-linear edges; this bench runs the generator).  A hold test's old bit is set at the CLK fall
+written hold of cedar_crtdpl_dff ss at the middle D slew (the recipe then replayed the generator's phases
+as linear edges; this bench runs the generator).  A hold test's old bit is set at the CLK fall
 before its edge (for the dual-rail cells a quarter period before the CLK rise), and data edges that would
 overlap are an error.  About 16 CPU-minutes for the 12 files.
 The same bench times the dual-rail flip-flops' and dividers' other phase pins against EVAL (PRE_B and DIS of
@@ -384,15 +384,20 @@ driven by the generator's own waveforms from a run of it alone, replayed (within
 one edge of one pin in the judged cycle, its waveform time-warped so that the edge moves whole (the run
 checks every pin's 50 % crossings, within 2 ps); a flip-flop is judged with D taking 1 and 0, a divider as
 it toggles; each written value must pass 10 ps beyond and fail 10 ps short of it, and a pin without a
-setup (hold) must pass with that edge across the whole evaluation.  20 Dec 2026 (the runs of this change,
-before its clean-clone CI): the CRTDPL cells' DIS_B passes there at tt and ss; 12 of the 16 TDPL entries
-agree; four do not (two holds written 10 to 20 ps too small, a setup and a hold 10 to 30 ps too large: a
-row of `reports/unmet.md`): the recipe replays the phases as ideal linear edges, and this bench given
-linear edges agrees with it.  The bench found the recipe's divider figures wrong: its four phase-pin
-tests ran in one run, and a failed test changed the divider's phase, so that a later test was judged on
-the other output edge (cedar_tdpl_div2 tt PRE_B setup 0.1113 ns against the falling EVAL, now 0.0009;
-ss PRE_B hold 0.6659 ns, now 0.5030); each test now has a run of its own.  About 7 CPU-minutes more for
-the four cells' eight files.  The dual-rail inverters' files state no phase-pin setup / hold (not
+setup (hold) must pass with that edge across the whole evaluation.  The bench found two faults of the
+recipe.  Its four phase-pin tests ran in one run, a cycle apart, and a failed test changed the divider's
+phase, so that a later test was judged on the other output edge (cedar_tdpl_div2 tt PRE_B setup 0.1113 ns
+against the falling EVAL, ss PRE_B hold 0.6659 ns); each test now has a run of its own.  And it replayed
+the generator's phases as ideal linear edges (their 50 % times and 20-80 % transitions), which put two holds
+10 to 20 ps too small (cedar_tdpl_dff ss DIS 0.2424 ns, cedar_tdpl_div2 ss DIS 0.2560 ns: the cell fails
+10 ps beyond them on this bench, and this bench given linear edges agrees with the recipe); it now replays
+the waveforms of its first table run (`liberty_dualrail._replay_pwl`, within 0.1 % of VDD, a moved edge
+shifted whole), which moved the dual-rail cells' data-pin setup / hold by up to 6 ps as well.  21 Dec 2026
+(the runs of this change, before its clean-clone CI): every data-pin entry of the dual-rail files agrees;
+the CRTDPL cells' DIS_B passes with its edges across the evaluation at tt and ss; 14 of the 16 TDPL entries
+agree, and two do not (cedar_tdpl_div2 tt DIS and PRE_B hold, 10 to 30 ps larger than this bench's limit,
+a row of `reports/unmet.md`): the recipe judges them with Q falling, this bench with Q rising (each tests
+the divider on the one output edge its run gives there).  About 7 CPU-minutes more for the four cells' eight files.  The dual-rail inverters' files state no phase-pin setup / hold (not
 examined).
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and

@@ -12,7 +12,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
 | EVAL -> D | setup_rising | 0 | 31 |
-| EVAL -> D | hold_falling | -234 | -206 |
+| EVAL -> D | hold_falling | -231 | -203 |
 | EVAL -> Q | falling_edge | 491 | 765 |
 | EVAL -> Q_B | falling_edge | 502 | 754 |
 
@@ -31,8 +31,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> D | setup_rising | -12 | 28 |
-| EVAL -> D | hold_falling | -388 | -328 |
+| EVAL -> D | setup_rising | -12 | 25 |
+| EVAL -> D | hold_falling | -381 | -325 |
 | EVAL -> Q | falling_edge | 786 | 1244 |
 | EVAL -> Q_B | falling_edge | 805 | 1224 |
 
@@ -42,7 +42,7 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 - max toggle rate driven by the extracted cedar_clkgen3 (measured on `cedar_crtdpl_div2`, the same slice with D on Q_B), 64 cycles checked edge by edge on the grid 100, 150, 200, 250, 275 MHz: **250 MHz**, limited by the clock generator (phases valid up to 200 MHz)
 - the slice's own speed with ideal phases in the generator's proportions (cedar.char.dualrail_ff_ideal; search: coarse x1.4 from 200 MHz, bisection to 1 % on 8-cycle prefixes, the highest pass confirmed on 64 cycles): **0.840 GHz**, 3.36 x the generator-driven figure
-- supply-charge bench, 200 MHz, balanced loads (Q 2f, Q_B 2f besides a kit inv_1 each): energy 75.0 fJ per cycle, NED 0.316, NSD 0.126, logic fails 0/60
+- supply-charge bench, 200 MHz, balanced loads (Q 2f, Q_B 2f besides a kit inv_1 each): energy 75.1 fJ per cycle, NED 0.316, NSD 0.126, logic fails 0/60
 - supply-charge bench, 200 MHz, unbalanced loads (Q 8f, Q_B 2f besides a kit inv_1 each): energy 76.8 fJ per cycle, NED 0.366, NSD 0.151, logic fails 0/60
 
 ## Minimum input frequency

@@ -11,10 +11,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | 19 | 17 |
-| EVAL -> A | hold_falling | -159 | -158 |
-| EVAL -> A_B | setup_rising | 17 | 19 |
-| EVAL -> A_B | hold_falling | -158 | -159 |
+| EVAL -> A | setup_rising | 17 | 16 |
+| EVAL -> A | hold_falling | -158 | -156 |
+| EVAL -> A_B | setup_rising | 16 | 17 |
+| EVAL -> A_B | hold_falling | -156 | -158 |
 | EVAL -> Y | rising_edge | – | 86 |
 | EQ_B -> Y | falling_edge | 406 | – |
 | EVAL -> Y_B | rising_edge | – | 88 |
@@ -33,9 +33,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
 | EVAL -> A | setup_rising | -6 | -8 |
-| EVAL -> A | hold_falling | -259 | -252 |
+| EVAL -> A | hold_falling | -255 | -247 |
 | EVAL -> A_B | setup_rising | -8 | -6 |
-| EVAL -> A_B | hold_falling | -252 | -259 |
+| EVAL -> A_B | hold_falling | -247 | -255 |
 | EVAL -> Y | rising_edge | – | 131 |
 | EQ_B -> Y | falling_edge | 709 | – |
 | EVAL -> Y_B | rising_edge | – | 136 |

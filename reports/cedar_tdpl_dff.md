@@ -12,11 +12,11 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
 | EVAL -> D | setup_rising | -6 | 47 |
-| EVAL -> D | hold_falling | -131 | -100 |
-| EVAL -> DIS | hold_falling | 153 | – |
-| EVAL -> DIS | setup_rising | – | 253 |
+| EVAL -> D | hold_falling | -131 | -103 |
+| EVAL -> DIS | hold_falling | 160 | – |
+| EVAL -> DIS | setup_rising | – | 248 |
 | EVAL -> PRE_B | hold_falling | – | 279 |
-| EVAL -> PRE_B | setup_falling | -7 | – |
+| EVAL -> PRE_B | setup_falling | -4 | – |
 | EVAL -> Q | falling_edge | 493 | 761 |
 | EVAL -> Q_B | falling_edge | 498 | 755 |
 
@@ -35,12 +35,12 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> D | setup_rising | -22 | 50 |
+| EVAL -> D | setup_rising | -25 | 50 |
 | EVAL -> D | hold_falling | -194 | -147 |
-| EVAL -> DIS | hold_falling | 242 | – |
-| EVAL -> DIS | setup_rising | – | 418 |
-| EVAL -> PRE_B | hold_falling | – | 448 |
-| EVAL -> PRE_B | setup_falling | -3 | – |
+| EVAL -> DIS | hold_falling | 257 | – |
+| EVAL -> DIS | setup_rising | – | 411 |
+| EVAL -> PRE_B | hold_falling | – | 450 |
+| EVAL -> PRE_B | setup_falling | 1 | – |
 | EVAL -> Q | falling_edge | 789 | 1236 |
 | EVAL -> Q_B | falling_edge | 798 | 1227 |
 

@@ -11,10 +11,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> DIS | hold_falling | 162 | – |
-| EVAL -> DIS | setup_rising | – | 261 |
-| EVAL -> PRE_B | hold_falling | – | 309 |
-| EVAL -> PRE_B | setup_falling | 1 | – |
+| EVAL -> DIS | hold_falling | 169 | – |
+| EVAL -> DIS | setup_rising | – | 256 |
+| EVAL -> PRE_B | hold_falling | – | 307 |
+| EVAL -> PRE_B | setup_falling | 3 | – |
 | EVAL -> Q | falling_edge | 529 | 838 |
 | EVAL -> Q_B | falling_edge | 543 | 819 |
 
@@ -32,10 +32,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> DIS | hold_falling | 256 | – |
-| EVAL -> DIS | setup_rising | – | 429 |
-| EVAL -> PRE_B | hold_falling | – | 503 |
-| EVAL -> PRE_B | setup_falling | 8 | – |
+| EVAL -> DIS | hold_falling | 271 | – |
+| EVAL -> DIS | setup_rising | – | 422 |
+| EVAL -> PRE_B | hold_falling | – | 498 |
+| EVAL -> PRE_B | setup_falling | 11 | – |
 | EVAL -> Q | falling_edge | 846 | 1362 |
 | EVAL -> Q_B | falling_edge | 870 | 1328 |
 

@@ -11,10 +11,10 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | 6 | 9 |
-| EVAL -> A | hold_falling | -52 | -53 |
-| EVAL -> A_B | setup_rising | 9 | 6 |
-| EVAL -> A_B | hold_falling | -53 | -52 |
+| EVAL -> A | setup_rising | 5 | 8 |
+| EVAL -> A | hold_falling | -50 | -52 |
+| EVAL -> A_B | setup_rising | 8 | 5 |
+| EVAL -> A_B | hold_falling | -52 | -50 |
 | EVAL -> Y | rising_edge | – | 136 |
 | PRE_B -> Y | falling_edge | 134 | – |
 | DIS -> Y | rising_edge | – | 99 |
@@ -34,9 +34,9 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 
 | arc | type | rise (ps) | fall (ps) |
 |---|---|---|---|
-| EVAL -> A | setup_rising | -23 | -19 |
+| EVAL -> A | setup_rising | -27 | -20 |
 | EVAL -> A | hold_falling | -81 | -83 |
-| EVAL -> A_B | setup_rising | -19 | -23 |
+| EVAL -> A_B | setup_rising | -20 | -27 |
 | EVAL -> A_B | hold_falling | -83 | -81 |
 | EVAL -> Y | rising_edge | – | 232 |
 | PRE_B -> Y | falling_edge | 216 | – |

@@ -193,8 +193,8 @@ datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports
   generator's phases are valid too (below its range a slice can toggle on broken phases);
 - setup of D to the RISING EVAL and hold to the FALLING EVAL (1 x 3 over the D slew): I1 evaluates D
   while EVAL is high, so D must be stable over that window.  The bench replays the generator's phases
-  on the cell alone; each of its four tests is a cycle in which Q must change, set up by a cycle with D
-  far from every edge (a first form that chained the tests, each starting from the one before, gave a
+  (their waveforms in the first table run) on the cell alone; each of its four tests is a cycle in which
+  Q must change, set up by a cycle with D far from every edge (a first form that chained the tests, each starting from the one before, gave a
   setup of D falling of 0.75 ns: the failed rising test left the wrong bit stored);
 - the other phase pins against EVAL on the same replayed bench, each phase edge moved alone, in a run of
   its own (a first form ran the four tests in one run, a cycle apart: a failed test changed the divider's
@@ -205,8 +205,11 @@ datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports
   none: with its edges anywhere the bench can put them, across the whole evaluation and beyond, the cell
   still captures correctly (it recycles charge, it does not time the capture), so its only timing is the
   clock period (min_period).  cedar.views.xref_constraint compares them on the generator's own waveforms
-  (20 Dec 2026): DIS_B passes across the evaluation; 12 of the 16 TDPL entries agree within 10 ps, four
-  do not, by 10 to 30 ps (the recipe's linear edges; reports/unmet.md);
+  (21 Dec 2026): DIS_B passes across the evaluation; 14 of the 16 TDPL entries agree within 10 ps, two
+  holds of cedar_tdpl_div2 tt do not (the two benches judge them on opposite output edges;
+  reports/unmet.md).  The replayed phases are the waveforms of the first table run (a first form replayed
+  ideal linear edges of the same 50 % times and 20-80 % transitions: cedar_tdpl_dff's ss DIS hold came out
+  15 ps too small);
 - internal power per window, from one phase edge to the next (cedar.views.liberty_dualrail.window_power):
   each phase edge carries the internal energy of the windows it opens in a cycle without an output edge
   (the flip-flop with D held; the divider at the first load), each output edge what its window (from the
