@@ -541,6 +541,12 @@ def phase_entries(path):
     return out, bare
 
 
+def _phase_edges(gen, phase):
+    """[(50 % time ns, rising)] of one generator phase in its run, in time order."""
+    r, f = gen[phase]
+    return sorted([(float(t), True) for t in r] + [(float(t), False) for t in f])
+
+
 def phase_geometry(cell, gen):
     """This bench's judged cycle and the edges its phase-pin tests move: {"S": EVAL rise, "H": EVAL fall,
     "w": EVAL high time, "edges": {test: (pin, 50 % time, rising, the pin's previous edge, its next edge)}}
@@ -551,8 +557,7 @@ def phase_geometry(cell, gen):
     for p in X._ports(X._pex(cell), cell):
         if p not in X.PHASE_OF or p == "EVAL":
             continue
-        r, f = gen[X.PHASE_OF[p]]
-        allx = sorted([(float(t), True) for t in r] + [(float(t), False) for t in f])
+        allx = _phase_edges(gen, X.PHASE_OF[p])
         times = [t for t, _ in allx]
         for kind, pick in (("setup", [e for e in allx if e[0] < S][-1:]), ("hold", [e for e in allx if e[0] > H][:1])):
             if not pick or times.index(pick[0][0]) in (0, len(times) - 1):
@@ -693,9 +698,8 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
             for j, x in enumerate(sorted(xs)):
                 name, t_new = f"p{i}x{j}{tag}", _edge_at(geo, test, x)
                 copies[name] = (init, ch, {pin: thin(moved_wave(t_gen, v_gen[X.PHASE_OF[pin]], t_nat, t_new, prev, nxt), tol)})
-                r, f = gen[X.PHASE_OF[pin]]
-                want = [(float(e), True) for e in r] + [(float(e), False) for e in f]
-                want = [(t_new, rising) if abs(e - t_nat) < 1e-9 else (e, k) for e, k in want]
+                want = [(t_new, rising) if abs(e - t_nat) < 1e-9 else (e, k)
+                        for e, k in _phase_edges(gen, X.PHASE_OF[pin])]
                 meta[name] = dict(test=test, x=x, bit=b, ref=f"ref{tag}", pin=pin, want=want)
     tstop = lay["sample"] + 0.2
     if t_gen[-1] < tstop:
@@ -705,8 +709,7 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
     d = _run(text, wd, f"xref constraint {cell} {corner} phase pins")
     t = d["time"]
     for q in X.GEN_PORTS[1:]:            # the replayed phases cross where the generator's run did
-        bad = moved_problems(t, d[f"v(g{q.lower()})"], vdd, [(float(e), True) for e in gen[q][0]]
-                             + [(float(e), False) for e in gen[q][1]], tstop - 0.1)
+        bad = moved_problems(t, d[f"v(g{q.lower()})"], vdd, _phase_edges(gen, q), tstop - 0.1)
         if bad:
             raise ConstraintError(f"{cell} {corner}: the replayed {q}: {bad[0]}")
     outs = {n: {o: d[f"v({o.lower()}_{n})"] for o in how["outs"]} for n in copies}
@@ -788,6 +791,16 @@ def _runs_text(runs):
     return ", ".join(f"{o:+.4f} {'pass' if ok else 'FAIL'}" for o, ok in sorted((r["offset"], r["passed"]) for r in runs))
 
 
+def _margin_problem(where, runs, x, must, at):
+    """The problem of one margin of a written value (x must pass / fail on `runs`), or None."""
+    got = decide(runs, x)
+    if got is None:
+        return f"{where}: no verdict {at} {x:+.4f} ns; the bench's runs there: {_runs_text(runs)}"
+    if got != must:
+        return f"{where}: {'FAILS' if must else 'PASSES'} {at} {x:+.4f} ns ({'above' if must else 'below'} the written value)"
+    return None
+
+
 def check_phase(lib_path, ph):
     """Problems of a file's phase-pin setup / hold against the reference's "phase" part: each written value
     passes at + the pass margin and fails at - the fail margin; a pin without a setup (hold) passes at the
@@ -805,13 +818,8 @@ def check_phase(lib_path, ph):
             continue
         runs = [r for r in ph["runs"] if r["test"] == name]
         for val, must in zip(margins(v), (True, False)):
-            x = phase_offset(ph["eval_high_ns"], kind, related, val)
-            got = decide(runs, x)
-            if got is None:
-                problems.append(f"{where}: no verdict at offset {x:+.4f} ns; the bench's runs there: {_runs_text(runs)}")
-            elif got != must:
-                problems.append(f"{where}: {'FAILS' if must else 'PASSES'} at offset {x:+.4f} ns "
-                                f"({'above' if must else 'below'} the written value)")
+            bad = _margin_problem(where, runs, phase_offset(ph["eval_high_ns"], kind, related, val), must, "at offset")
+            problems += [bad] if bad else []
     for name, x in sorted(ph["far"].items()):
         pin, test = name.split(":")
         if (pin, test.split("_")[0]) in kinds:
@@ -842,15 +850,10 @@ def check(lib_path, ref):
         t = _data_test(how, pin, test)
         for cs, rs, v in pts:
             up, down = margins(v)
+            runs = [r for p in ref["points"] if p["slews"] == [cs, rs] for r in p["runs"] if r["test"] == t]
             for x, must in ((up, True), (down, False)):
-                got = verdict(ref, (cs, rs), t, x)
-                where = f"{pin} {test} at ({cs}, {rs}): {v:.4f} ns written"
-                if got is None:
-                    runs = [r for p in ref["points"] if p["slews"] == [cs, rs] for r in p["runs"] if r["test"] == t]
-                    problems.append(f"{where}: no verdict at {x:+.4f} ns; the bench's runs there: {_runs_text(runs)}")
-                elif got != must:
-                    problems.append(f"{where}: {'FAILS' if must else 'PASSES'} at {x:+.4f} ns "
-                                    f"({'above' if must else 'below'} the written value)")
+                bad = _margin_problem(f"{pin} {test} at ({cs}, {rs}): {v:.4f} ns written", runs, x, must, "at")
+                problems += [bad] if bad else []
     if how.get("phase_pins"):
         problems += check_phase(lib_path, ref.get("phase"))
     return problems
