@@ -454,6 +454,34 @@ def test_phase_verdict_just_inside_and_just_past_each_margin():
             assert all(g.startswith(f"{pin} {t} ") for g in got), got
 
 
+def test_a_phase_offset_passes_only_where_every_output_edge_passes():
+    """merge_runs (the bench's copies of one test and offset, one per output edge): one copy failing fails
+    the offset, whichever copy comes first; only all passing passes."""
+    for order in (1, -1):
+        res = [("DIS:hold_rise", 0.16, True, []), ("DIS:hold_rise", 0.16, False, ["Q falling: late"])][::order]
+        res += [("DIS:hold_rise", 0.18, True, []), ("DIS:hold_rise", 0.18, True, [])]
+        res += [("PRE_B:hold_fall", 0.3, False, ["Q rising: late"]), ("PRE_B:hold_fall", 0.3, True, [])][::order]
+        got = {(r["test"], r["offset"]): (r["passed"], r["why"]) for r in K.merge_runs(res)}
+        assert got == {("DIS:hold_rise", 0.16): (False, ["Q falling: late"]), ("DIS:hold_rise", 0.18): (True, []),
+                       ("PRE_B:hold_fall", 0.3): (False, ["Q rising: late"])}
+
+
+def test_the_phase_runs_judge_both_output_edges():
+    """Every phase-pin reference holds two reference copies, Q rising in one and falling in the other, and a
+    failed run names the edge it failed on; in the dividers some runs fail on one edge alone (the runs a
+    bench judging one edge would pass: cedar_tdpl_div2 tt DIS and PRE_B hold, 21 Dec 2026)."""
+    alone = []
+    for path in PHASE_LIBS:
+        ph = ref_of(path)["phase"]
+        assert len(ph["reference_delays"]) == 2, path.stem
+        for r in ph["runs"]:
+            edges = {w.split(":")[0].split(" (")[0] for w in r["why"]}
+            assert edges <= {"Q rising", "Q falling"} and bool(edges) != r["passed"], (path.stem, r)
+            if len(edges) == 1 and "div2" in path.stem:
+                alone.append((path.stem, r["test"], edges.pop()))
+    assert alone, "no divider run fails on one output edge alone"
+
+
 def test_phase_offset_converts_the_other_eval_edge():
     for kind in ("setup", "hold"):
         own = "rising" if kind == "setup" else "falling"

@@ -805,22 +805,25 @@ def ff_evaluator(b, pattern, slews=LB.SLEWS, P=T_TAB_NS):
 # EVAL, and the first edge after the EVAL fall (the next pre-charge, discharge or equalisation starting) as
 # a hold to the falling EVAL; each moved alone, in a run of its own (a failed test changes a divider's
 # phase, so that a test after it in the same run would be judged on the other output edge), the other
-# phases as the generator makes them.  Scalar: the phase's slew is the generator's.  The tests take turns
-# in cycles 1 and 2 (a flip-flop's D alternates: Q rises in one, falls in the other).
+# phases as the generator makes them.  Scalar: the phase's slew is the generator's.  Every test moves its
+# edge in each of FF_PHASE_CYCLES and passes only where both cycles pass: Q rises in one and falls in the
+# other (a flip-flop's D alternates, a divider toggles), and a limit may be set by either output edge.
+FF_PHASE_CYCLES = (1, 2)
 FF_PHASE_PAST_NS = 1.0       # the failing end: the edge moved across the evaluation and this far past it,
 FF_PHASE_MARGIN_NS = 0.15    # but this short of the pin's neighbouring edge (the PWL stays a pulse train)
 
 
 def ff_phase_tests(b, pattern, P=T_TAB_NS):
-    """{(test, 0, 0): (pin, cycle, edge index, cycle of the moved edge, rising, EVAL edge time, sign,
-    nominal offset ns, far offset ns)} for every phase pin but EVAL: 'setup_<edge>' of the last edge before
-    the EVAL rise and 'hold_<edge>' of the first edge after the EVAL fall (in the next cycle if none follows
-    in this one); the offset is measured so that a larger value passes (setup: before the EVAL rise; hold:
-    after the EVAL fall), the nominal one is the generator's, the far one the edge moved across the whole
-    evaluation and FF_PHASE_PAST_NS beyond it, short of the pin's neighbouring edge."""
+    """{(test, 0, 0): {pin, index (of the edge in the pattern), later (1: the edge is in the next cycle),
+    rising, eval_ns (the EVAL edge it is timed to), sign, nominal, far}} for every phase pin but EVAL:
+    'setup_<edge>' of the last edge before the EVAL rise and 'hold_<edge>' of the first edge after the EVAL
+    fall (in the next cycle if none follows in this one); the offsets (ns) are measured so that a larger
+    value passes (setup: before the EVAL rise; hold: after the EVAL fall), the nominal one is the
+    generator's, the far one the edge moved across the whole evaluation and FF_PHASE_PAST_NS beyond it,
+    short of the pin's neighbouring edge."""
     ev_r = _first_phase_edge(pattern, "EVAL", True, 0.0)
     ev_f = _first_phase_edge(pattern, "EVAL", False, ev_r)
-    tests, c = {}, 1
+    tests = {}
     for p in sorted(q for q in pattern if q != "EVAL"):
         edges = pattern[p][1]
         before = [(t, k) for k, (t, r, _) in enumerate(edges) if t < ev_r]
@@ -831,13 +834,13 @@ def ff_phase_tests(b, pattern, P=T_TAB_NS):
         r = edges[k][1]
         # the far end: the edge across the evaluation and past the EVAL fall, short of the pin's next edge
         far = min(ev_f + FF_PHASE_PAST_NS, min(x for x in times if x > t) - FF_PHASE_MARGIN_NS)
-        tests[(f"{p}:setup_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c, r, ev_r, -1, ev_r - t, ev_r - far)
-        c = 3 - c
+        tests[(f"{p}:setup_{'rise' if r else 'fall'}", 0, 0)] = dict(
+            pin=p, index=k, later=0, rising=r, eval_ns=ev_r, sign=-1, nominal=ev_r - t, far=ev_r - far)
         t, k, nxt = min(after)
         r = edges[k][1]
         far = max(ev_r - FF_PHASE_PAST_NS, max(x for x in times if x < t) + FF_PHASE_MARGIN_NS)
-        tests[(f"{p}:hold_{'rise' if r else 'fall'}", 0, 0)] = (p, c, k, c + nxt, r, ev_f, +1, t - ev_f, far - ev_f)
-        c = 3 - c
+        tests[(f"{p}:hold_{'rise' if r else 'fall'}", 0, 0)] = dict(
+            pin=p, index=k, later=nxt, rising=r, eval_ns=ev_f, sign=+1, nominal=t - ev_f, far=far - ev_f)
     return tests
 
 
@@ -850,14 +853,15 @@ def ff_phase_width(pattern):
 
 def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
     """The phase-pin constraint bench: the cell alone, its phases replayed, each test (ff_phase_tests) in a
-    run of its own with its one edge moved, D (a flip-flop) alternating every cycle in the discharge phase
-    so that Q changes in every cycle, as the divider's does; 5 fF on Q and Q_B.  Each test is judged by
-    _FFJudge, Q to leave the complement of what it held before the cycle, against the reference run (every
-    edge where the generator puts it; up to the moved edge every test run is that run)."""
+    run of its own with its edge moved in each cycle of FF_PHASE_CYCLES, D (a flip-flop) alternating every
+    cycle in the discharge phase so that Q changes in every cycle, as the divider's does; 5 fF on Q and
+    Q_B.  A test passes where every one of those cycles passes _FFJudge, Q to leave the complement of what
+    it held before the cycle, against the reference run (every edge where the generator puts it; up to the
+    first moved edge every test run is that run)."""
     np = _np()
     J = _FFJudge(b, pattern, P)
     tests = ff_phase_tests(b, pattern, P)
-    ncyc = max(v[3] for v in tests.values()) + 3
+    ncyc = max(FF_PHASE_CYCLES) + 2          # the last judged cycle, its moved edge and the next EVAL rise
     tstop = (LB.TD_NS + (ncyc - 1) * P + J.ev_r) * 1e-9
     bits = [c % 2 for c in range(ncyc + 1)]
     data = _data_pwl(b, [(LB.TD_NS + (c - 0.25) * P, bits[c]) for c in range(1, ncyc) if bits[c] != bits[c - 1]],
@@ -869,8 +873,9 @@ def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
         for key in x:
             moved = {}
             if key is not None:
-                p, c, k, cm, _, t0, sgn, *_ = tests[key]
-                moved = {(p, cm, k): t0 + sgn * x[key] - (cm - c) * P}
+                tt = tests[key]
+                at = tt["eval_ns"] + tt["sign"] * x[key] - tt["later"] * P
+                moved = {(tt["pin"], c + tt["later"], tt["index"]): at for c in FF_PHASE_CYCLES}
             circuits[key] = (_replay_pwl(pattern, ncyc, P, b.vdd, moved), data, key[0] if key else "reference")
         return _replay_runs(b, circuits, label, tstop, FF_CONSTR_TMAX_NS, J.vec)
 
@@ -881,17 +886,22 @@ def ff_phase_evaluator(b, pattern, P=T_TAB_NS):
 
     ref = run({None: None}, "phase constraints reference")[None]
     nominal = {}
-    for key, (p, c, *_rest) in tests.items():
-        dl = J.delays(ref, c, to_leave(ref, c))
+    for c in FF_PHASE_CYCLES:
+        q = to_leave(ref, c)
+        dl = J.delays(ref, c, q)
         if None in dl:
             raise RuntimeError(f"{b.tag}: phase constraint reference run: Q/Q_B do not toggle in cycle {c}; {b.wd}/constraints")
-        nominal[key] = dl
+        nominal[c] = (q, dl)
+    if len({q for q, _ in nominal.values()}) != len(FF_PHASE_CYCLES):
+        raise RuntimeError(f"{b.tag}: phase constraint reference run: Q does not rise in one judged cycle and fall "
+                           f"in the other ({ {c: q for c, (q, _) in nominal.items()} }); {b.wd}/constraints")
 
     def evaluate(x, label):
         d = run(x, label)
-        return {key: J.passes(d[key], tests[key][1], to_leave(d[key], tests[key][1]), nominal[key]) for key in x}
+        return {key: all(J.passes(d[key], c, to_leave(d[key], c), nominal[c][1]) for c in FF_PHASE_CYCLES)
+                for key in x}
 
-    return tests, evaluate, {"nominal_ns": {k[0]: v for k, v in nominal.items()}}
+    return tests, evaluate, {"nominal_ns": {f"cycle {c}, Q to {q}": dl for c, (q, dl) in nominal.items()}}
 
 
 def ff_phase_constraints(b, pattern, P=T_TAB_NS):
@@ -900,13 +910,13 @@ def ff_phase_constraints(b, pattern, P=T_TAB_NS):
     passes at its far end has no limit anywhere the bench can put the edge, and no constraint.  Returns
     (good, bad, none): {(test, 0, 0): ns} passing / failing ends, and the tests without a limit."""
     tests, evaluate, _ = ff_phase_evaluator(b, pattern, P)
-    bad = {k: v[8] for k, v in tests.items()}
+    bad = {k: v["far"] for k, v in tests.items()}
     ok = evaluate(dict(bad), "phase constraints far end")
     none = sorted(k[0] for k, v in ok.items() if v)         # passes wherever the bench can put the edge
     from cedar.views import libconstraint as LC
     tests = {k: v for k, v in tests.items() if not ok[k]}
-    good, bad = LC.narrow(b, evaluate, list(tests), {k: v[7] for k, v in tests.items()}, {k: bad[k] for k in tests},
-                          FF_CONSTR_RES_NS, "phase constraints")
+    good, bad = LC.narrow(b, evaluate, list(tests), {k: v["nominal"] for k, v in tests.items()},
+                          {k: bad[k] for k in tests}, FF_CONSTR_RES_NS, "phase constraints")
     return good, bad, none
 
 
@@ -1498,10 +1508,10 @@ def desc_dut(cell, r):
                         for (name, _, _), x in sorted(r["phase_constr"].items()))
         d += ["The other phase pins against EVAL (scalar: the phase's slew is the generator's): the phase edge before",
               "the EVAL rise (a phase ending) as a setup, the first edge after the EVAL fall (the next phase starting)",
-              "as a hold; each moved alone, in cycle 1 or 2 of a run of its own on the same replayed bench (a failed test",
-              "changes a divider's phase), Q changing in every cycle (D alternates, or the divider toggles),",
-              "judged as the D tests, linear bisection to "
-              f"{FF_CONSTR_RES_NS * 1e3:g} ps between the generator's",
+              "as a hold; each moved alone, in a run of its own on the same replayed bench (a failed test changes a",
+              "divider's phase), Q changing in every cycle (D alternates, or the divider toggles), the edge moved in",
+              f"cycles {' and '.join(map(str, FF_PHASE_CYCLES))} (Q rises in one, falls in the other; both must pass),",
+              f"judged as the D tests, linear bisection to {FF_CONSTR_RES_NS * 1e3:g} ps between the generator's",
               f"own timing (must pass) and the edge moved across the evaluation and {FF_PHASE_PAST_NS:g} ns past it, short of the pin's",
               f"neighbouring edge by {FF_PHASE_MARGIN_NS:g} ns (must fail).  Where the edge may cross more than half of the evaluation, the",
               "constraint is written against the other EVAL edge.  Offsets: positive = before the EVAL rise (setup) /",

@@ -1,8 +1,8 @@
 """Liberty setup / hold of the data pins against a bench of their own.
 
 The recipes bisect each setup and hold on benches of their own (cedar.views.libconstraint with the
-recipes of liberty_tspc and liberty_dualrail: an ideal clock, or the generator's phases replayed as ideal
-linear edges) and write the passing end of each bracket; their headers state the criterion.  This bench
+recipes of liberty_tspc and liberty_dualrail: an ideal clock, or the generator's phases replayed from its
+first table run) and write the passing end of each bracket; their headers state the criterion.  This bench
 shares no code with them (the Liberty text is read by cedar.views.libxref's parser): its own stimulus
 (an ideal PWL clock of the table's CLK slew; for the dual-rail cells the extracted cedar_clkgen3 itself,
 its phases copied by ideal voltage followers onto every copy), its own test cycles, its own implementation
@@ -23,8 +23,9 @@ setup and hold exchanged, fails.
 
 The dual-rail flip-flops' and dividers' other phase pins against EVAL (PRE_B, DIS, DIS_B) are compared on
 the same criterion, every copy's phase pins driven by the generator's own waveforms replayed and one edge
-moved per copy (the section "the phase pins" below): each written value must pass and fail as a data pin's,
-and a pin the file gives no setup (hold) must pass with that edge across the whole evaluation.
+moved per copy, each test on both of the output's edges (the section "the phase pins" below): each written
+value must pass and fail as a data pin's, and a pin the file gives no setup (hold) must pass with that edge
+across the whole evaluation.
 
     python -m cedar.views.xref_constraint CELL CORNER --out build/lib/xref/CELL_CORNER_constraint.json
     python -m cedar.views.xref_constraint --check FILE.lib --ref build/lib/xref/CELL_CORNER_constraint.json
@@ -285,13 +286,14 @@ def _deck(cell, corner, cs, rs, copies, workdir, probe_only=False, n_cycles=None
     return "\n".join(lines), tstop
 
 
-def _layout(cell, gen, k_mode=None):
+def _layout(cell, gen, k_mode=None, cycle=SETTLE_CYCLES):
     """The judged cycle's times (ns): {"S": the edge a setup is timed to, "H": the edge a hold is timed to,
     "start": where judging starts, "sample": the sample point, "prep": when a hold test's old bit is set,
-    "related": every edge of the related pin (rising and falling)}; k_mode: {mode: k} of the prescaler."""
+    "related": every edge of the related pin (rising and falling)}; k_mode: {mode: k} of the prescaler;
+    cycle: the judged one (the cycles before it settle the cell)."""
     how = CELLS[cell]
     P = how["period"]
-    c = SETTLE_CYCLES
+    c = cycle
     if how["kind"] == "clock":
         rises = [T0 + j * P for j in range(40)]
         related = sorted(rises + [r + P / 2 for r in rises])
@@ -496,7 +498,9 @@ def run_point(cell, corner, cs, rs, offsets, workdir, gen=None):
 # extracted cedar_clkgen3, ideal CLK), each replayed as PWL points within THIN_TOL of the run's samples; a
 # test moves one edge in the judged cycle only: its pin's waveform is time-warped so that the edge
 # (EDGE_SPAN_NS either side of its 50 % crossing) is moved whole and the phases either side of it stretch
-# or shrink, and the test run checks that every replayed pin crosses 50 % where the test says.  A phase
+# or shrink, and the test run checks that every replayed pin crosses 50 % where the test says.  Each test
+# is run on both of the output's edges, an offset passing where both pass: a flip-flop with D taking 1 and
+# with D taking 0, a divider in the cycle SETTLE_CYCLES and in the next.  A phase
 # pin without a setup (hold) in the file must pass with that edge moved across the whole evaluation, to the
 # other EVAL edge (but no nearer the pin's neighbouring edge than 2 x EDGE_SPAN_NS).
 EDGE_SPAN_NS = 0.15
@@ -547,11 +551,12 @@ def _phase_edges(gen, phase):
     return sorted([(float(t), True) for t in r] + [(float(t), False) for t in f])
 
 
-def phase_geometry(cell, gen):
-    """This bench's judged cycle and the edges its phase-pin tests move: {"S": EVAL rise, "H": EVAL fall,
-    "w": EVAL high time, "edges": {test: (pin, 50 % time, rising, the pin's previous edge, its next edge)}}
-    (ns), test '<pin>:<setup|hold>_<rise|fall>': the pin's last edge before S, its first after H."""
-    lay = _layout(cell, gen)
+def phase_geometry(cell, gen, cycle=SETTLE_CYCLES):
+    """A judged cycle and the edges its phase-pin tests move: {"S": EVAL rise, "H": EVAL fall, "w": EVAL
+    high time, "edges": {test: (pin, 50 % time, rising, the pin's previous edge, its next edge)}, "lay": the
+    cycle's _layout} (ns), test '<pin>:<setup|hold>_<rise|fall>': the pin's last edge before S, its first
+    after H."""
+    lay = _layout(cell, gen, cycle=cycle)
     S, H = lay["S"], lay["H"]
     edges = {}
     for p in X._ports(X._pex(cell), cell):
@@ -565,7 +570,7 @@ def phase_geometry(cell, gen):
             t, rising = pick[0]
             i = times.index(t)
             edges[f"{p}:{kind}_{'rise' if rising else 'fall'}"] = (p, t, rising, times[i - 1], times[i + 1])
-    return dict(S=S, H=H, w=H - S, edges=edges)
+    return dict(S=S, H=H, w=H - S, edges=edges, lay=lay)
 
 
 def phase_offset(w, kind, related, value):
@@ -675,24 +680,26 @@ def moved_problems(t, v, vdd, want, t1):
 
 def run_phase(cell, corner, tests, workdir, gen, waves):
     """Every phase-pin test at its offsets (tests: {test: {offset: must pass}}, phase_points) in one deck,
-    with Q to change in the judged cycle: a flip-flop's D takes 1 in one copy and 0 in another (set in the
-    discharge phase before it), a divider toggles.  The reference copies have every edge where the generator
-    puts it.  Returns [{test, offset, passed, why}] (passed: every copy at that offset) and the reference
-    copies' delays."""
+    with Q to change in the judged cycle, on both of its edges: a flip-flop's D takes 1 in one copy and 0 in
+    another (set in the discharge phase before the cycle), a divider toggles and is judged in one copy in
+    the cycle SETTLE_CYCLES and in another in the next (Q rises in one, falls in the other).  The reference
+    copies have every edge where the generator puts it.  Returns [{test, offset, passed, why}] (passed: every
+    copy at that offset) and the reference copies' delays."""
     how = CELLS[cell]
     vdd = _vdd(corner)
     wd = Path(workdir)
-    geo, lay = phase_geometry(cell, gen), _layout(cell, gen)
     t_gen, v_gen = waves
     tol = THIN_TOL * vdd
     replay = {q: thin(list(zip(t_gen.tolist(), v.tolist())), tol) for q, v in v_gen.items()}
-    bits = (1, 0) if how["data"] else (None,)
-    copies, meta = {}, {}
-    for b in bits:
-        tag = "t" if b is None else f"d{b}"
-        init, ch = (0, []) if b is None else (1 - b, [(lay["prep"], b)])
+    # (tag, D bit or None, judged cycle)
+    variants = [("d1", 1, SETTLE_CYCLES), ("d0", 0, SETTLE_CYCLES)] if how["data"] else \
+        [(f"c{c}", None, c) for c in (SETTLE_CYCLES, SETTLE_CYCLES + 1)]
+    copies, meta, geos = {}, {}, {}
+    for tag, b, cyc in variants:
+        geo = geos[tag] = phase_geometry(cell, gen, cyc)
+        init, ch = (0, []) if b is None else (1 - b, [(geo["lay"]["prep"], b)])
         copies[f"ref{tag}"] = (init, ch)
-        meta[f"ref{tag}"] = dict(test=None, bit=b, ref=f"ref{tag}")
+        meta[f"ref{tag}"] = dict(test=None, bit=b, tag=tag, ref=f"ref{tag}")
         for i, (test, xs) in enumerate(sorted(tests.items())):
             pin, t_nat, rising, prev, nxt = geo["edges"][test]
             for j, x in enumerate(sorted(xs)):
@@ -700,8 +707,8 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
                 copies[name] = (init, ch, {pin: thin(moved_wave(t_gen, v_gen[X.PHASE_OF[pin]], t_nat, t_new, prev, nxt), tol)})
                 want = [(t_new, rising) if abs(e - t_nat) < 1e-9 else (e, k)
                         for e, k in _phase_edges(gen, X.PHASE_OF[pin])]
-                meta[name] = dict(test=test, x=x, bit=b, ref=f"ref{tag}", pin=pin, want=want)
-    tstop = lay["sample"] + 0.2
+                meta[name] = dict(test=test, x=x, bit=b, tag=tag, ref=f"ref{tag}", pin=pin, want=want)
+    tstop = max(g["lay"]["sample"] for g in geos.values()) + 0.2
     if t_gen[-1] < tstop:
         raise ConstraintError(f"{cell} {corner}: the generator's run ends at {t_gen[-1]:.1f} ns, the phase tests at {tstop:.1f}")
     text, _ = _deck(cell, corner, X.DATA_SLEW_NS if how["data"] else None, None, copies, wd, tstop=tstop,
@@ -714,16 +721,22 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
             raise ConstraintError(f"{cell} {corner}: the replayed {q}: {bad[0]}")
     outs = {n: {o: d[f"v({o.lower()}_{n})"] for o in how["outs"]} for n in copies}
     rails = {n: {r: d[f"v(x{n}.{r.lower()})"] for r in how.get("rails", ())} for n in copies}
-    start = {n: {o: _level(t, v, lay["start"], vdd) for o, v in outs[n].items()} for n in copies}
-    refs = {}
+    lay = {n: geos[mt["tag"]]["lay"] for n, mt in meta.items()}
+    start = {n: {o: _level(t, v, lay[n]["start"], vdd) for o, v in outs[n].items()} for n in copies}
+    refs, rises = {}, {}
     for n, mt in meta.items():
         if mt["test"] is None:
-            bad = _expect(how, {o: _level(t, v, lay["sample"], vdd) for o, v in outs[n].items()}, start[n], mt["bit"])
+            ends = {o: _level(t, v, lay[n]["sample"], vdd) for o, v in outs[n].items()}
+            bad = _expect(how, ends, start[n], mt["bit"])
             if bad:
                 raise ConstraintError(f"{cell} {corner} phase pins: reference copy {n}: {'; '.join(bad)}; {wd}")
-            refs[n] = {o: [round(float(tc - [e for e in lay["related"] if e < tc][-1]), 6)
-                           for tc, _ in _crossings(t, v, vdd, lay["start"], lay["sample"])] for o, v in outs[n].items()}
-    runs = {}
+            rises[n] = ends[how["outs"][0]]
+            refs[n] = {o: [round(float(tc - [e for e in lay[n]["related"] if e < tc][-1]), 6)
+                           for tc, _ in _crossings(t, v, vdd, lay[n]["start"], lay[n]["sample"])] for o, v in outs[n].items()}
+    if sorted(rises.values()) != [0, 1]:
+        raise ConstraintError(f"{cell} {corner} phase pins: the reference copies leave {how['outs'][0]} at {rises}: "
+                              f"not one rising and one falling edge; {wd}")
+    results = []
     for n, mt in meta.items():
         if mt["test"] is None:
             continue
@@ -733,12 +746,24 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
         if start[n] != start[mt["ref"]]:
             raise ConstraintError(f"{cell} {corner} {mt['test']} at {mt['x']:+.4f} ns: outputs {start[n]} when the "
                                   f"cycle starts, the reference's {start[mt['ref']]}; {wd}")
-        ok, why = judge(t, outs[n], outs[mt["ref"]], lay["related"], lay["start"], lay["sample"], vdd, rails[n],
-                        rails[mt["ref"]], (lay["S"], lay["H"]))
-        r = runs.setdefault((mt["test"], mt["x"]), dict(test=mt["test"], offset=round(mt["x"], 6), passed=True, why=[]))
+        ly = lay[n]
+        ok, why = judge(t, outs[n], outs[mt["ref"]], ly["related"], ly["start"], ly["sample"], vdd, rails[n],
+                        rails[mt["ref"]], (ly["S"], ly["H"]))
+        edge = f"{how['outs'][0]} {'rising' if rises[mt['ref']] else 'falling'}" + \
+            ("" if mt["bit"] is None else f" (D {mt['bit']})")
+        results.append((mt["test"], mt["x"], ok, [f"{edge}: {w}" for w in why]))
+    return merge_runs(results), refs
+
+
+def merge_runs(results):
+    """[{test, offset, passed, why}] of the copies' results [(test, offset, passed, [reasons])]: an offset
+    passes only where every copy run at it passes (each judges one output edge)."""
+    runs = {}
+    for test, x, ok, why in results:
+        r = runs.setdefault((test, x), dict(test=test, offset=round(x, 6), passed=True, why=[]))
         r["passed"] = r["passed"] and bool(ok)
-        r["why"] += [w if mt["bit"] is None else f"D {mt['bit']}: {w}" for w in why]
-    return [runs[k] for k in sorted(runs)], refs
+        r["why"] += why
+    return [runs[k] for k in sorted(runs)]
 
 
 def reference(cell, corner, workdir):

@@ -394,11 +394,16 @@ the generator's phases as ideal linear edges (their 50 % times and 20-80 % trans
 the waveforms of its first table run (`liberty_dualrail._replay_pwl`, within 0.1 % of VDD, a moved edge
 shifted whole), which moved the dual-rail cells' data-pin setup / hold by up to 6 ps as well.  21 Dec 2026
 (the runs of this change, before its clean-clone CI): every data-pin entry of the dual-rail files agrees;
-the CRTDPL cells' DIS_B passes with its edges across the evaluation at tt and ss; 14 of the 16 TDPL entries
-agree, and two do not (cedar_tdpl_div2 tt DIS and PRE_B hold, 10 to 30 ps larger than this bench's limit,
-a row of `reports/unmet.md`): the recipe judges them with Q falling, this bench with Q rising (each tests
-the divider on the one output edge its run gives there).  About 7 CPU-minutes more for the four cells' eight files.  The dual-rail inverters' files state no phase-pin setup / hold (not
-examined).
+the CRTDPL cells' DIS_B passes with its edges across the evaluation at tt and ss.  The recipe had judged
+each phase-pin test on one output edge (the one of the cycle it put the test in), and this bench a
+divider's on the one its run gave: two holds of cedar_tdpl_div2 tt, set by the falling Q, came out 10 to
+30 ps above this bench's limit on the rising Q.  Now both run every test on both of the output's edges and
+pass it only where both pass (the recipe moves the edge in cycles 1 and 2 of its run; this bench judges a
+flip-flop with D taking 1 and 0, a divider in two cycles), and all 16 TDPL entries agree (the dividers'
+values unchanged; cedar_tdpl_dff's DIS setup and PRE_B hold, set by its other output edge, 5 to 8 ps
+larger: tt 0.2485 -> 0.2534 ns and 0.2791 -> 0.2838 ns, ss 0.4106 -> 0.4183 ns and 0.4504 -> 0.4550 ns).
+About 5 CPU-minutes more for the dividers' four files than with one output edge (twice the copies, a
+cycle longer).  The dual-rail inverters' files state no phase-pin setup / hold (not examined).
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the

@@ -14,8 +14,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EVAL -> D | setup_rising | -6 | 47 |
 | EVAL -> D | hold_falling | -131 | -103 |
 | EVAL -> DIS | hold_falling | 160 | – |
-| EVAL -> DIS | setup_rising | – | 248 |
-| EVAL -> PRE_B | hold_falling | – | 279 |
+| EVAL -> DIS | setup_rising | – | 253 |
+| EVAL -> PRE_B | hold_falling | – | 284 |
 | EVAL -> PRE_B | setup_falling | -4 | – |
 | EVAL -> Q | falling_edge | 493 | 761 |
 | EVAL -> Q_B | falling_edge | 498 | 755 |
@@ -38,8 +38,8 @@ Liberty arcs at input transition 0.0966 ns, load 0.0234 pF (setup / hold: the co
 | EVAL -> D | setup_rising | -25 | 50 |
 | EVAL -> D | hold_falling | -194 | -147 |
 | EVAL -> DIS | hold_falling | 257 | – |
-| EVAL -> DIS | setup_rising | – | 411 |
-| EVAL -> PRE_B | hold_falling | – | 450 |
+| EVAL -> DIS | setup_rising | – | 418 |
+| EVAL -> PRE_B | hold_falling | – | 455 |
 | EVAL -> PRE_B | setup_falling | 1 | – |
 | EVAL -> Q | falling_edge | 789 | 1236 |
 | EVAL -> Q_B | falling_edge | 798 | 1227 |

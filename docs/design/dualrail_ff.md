@@ -199,15 +199,17 @@ datasheets (reports/<cell>.md).  They are not in the OpenROAD block yet (reports
 - the other phase pins against EVAL on the same replayed bench, each phase edge moved alone, in a run of
   its own (a first form ran the four tests in one run, a cycle apart: a failed test changed the divider's
   phase and a later test was judged on the other output edge, so that cedar_tdpl_div2's PRE_B setup came
-  out 110 ps (tt) and its PRE_B hold 163 ps (ss) too large): TDPL's DIS (its fall before the EVAL rise,
+  out 110 ps (tt) and its PRE_B hold 163 ps (ss) too large), in cycles 1 and 2 of it, Q rising in one and
+  falling in the other, both to pass (a limit may be set by either output edge): TDPL's DIS (its fall before the EVAL rise,
   its rise after the EVAL fall) and PRE_B (its rise, which may come as late as just after the EVAL fall,
   written against the falling EVAL; its next fall after the EVAL fall).  CRTDPL's equaliser DIS_B has
   none: with its edges anywhere the bench can put them, across the whole evaluation and beyond, the cell
   still captures correctly (it recycles charge, it does not time the capture), so its only timing is the
   clock period (min_period).  cedar.views.xref_constraint compares them on the generator's own waveforms
-  (21 Dec 2026): DIS_B passes across the evaluation; 14 of the 16 TDPL entries agree within 10 ps, two
-  holds of cedar_tdpl_div2 tt do not (the two benches judge them on opposite output edges;
-  reports/unmet.md).  The replayed phases are the waveforms of the first table run (a first form replayed
+  (21 Dec 2026), each test on both output edges there too: DIS_B passes across the evaluation, and all 16
+  TDPL entries agree within 10 ps (a first form judged each test on one output edge, the recipe in the
+  cycle it put the test in, the other bench in the cycle its run gave: cedar_tdpl_div2 tt DIS and PRE_B
+  hold, set by the falling Q, then came out 10 to 30 ps above that bench's limit on the rising Q).  The replayed phases are the waveforms of the first table run (a first form replayed
   ideal linear edges of the same 50 % times and 20-80 % transitions: cedar_tdpl_dff's ss DIS hold came out
   15 ps too small);
 - internal power per window, from one phase edge to the next (cedar.views.liberty_dualrail.window_power):
