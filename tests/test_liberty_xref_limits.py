@@ -4,7 +4,9 @@ build/lib/xref/<cell>_<corner>_limits.json), with docs/spec.md `liberty_xref_lim
 
 - each committed file passes: at every CLK slew the cell passes just above the written value and the
   header's value for that slew, and fails 10 % below the latter and below the written value where the
-  header says it fails;
+  header says it fails; the prescaler's min_period also on the full check its header states (passes just
+  above the written value, fails 10 % below it), whose criterion is tried on drawn runs and whose garbled
+  statement is an error;
 - damaged copies of each file, judged on the committed file's runs by monotonicity: each written limit
   x2 and x0.5, the high and low pulse widths exchanged (where they differ by more than the two bounds), the
   least slew's value written for the greatest; each is caught;
@@ -61,6 +63,9 @@ def set_written(text, lim, factor=None, value=None):
         said = r"(" + lim + r" (?:\([^)]*\) )?per CLK slew \(ns\):.*?; written )[\d.]+( ns)"
     head, n = re.subn(said, lambda m: f"{m[1]}{new:.6g}{m[2]}", head, flags=re.S)
     assert n == 1, lim
+    full = re.compile(r"(the\s+full\s+check\s+at\s+CLK\s+slew\s+[\d.]+\s+ns:\s+passes\s+at\s+)([\d.]+)(\s+ns,\s+fails\s+at\s+)([\d.]+)")
+    if lim == "min_period" and full.search(head):       # the prescaler's full check: scaled with it
+        head = full.sub(lambda m: f"{m[1]}{new:.6g}{m[3]}{float(m[4]) * new / old:.6g}", head)
     return head + "*/" + body
 
 
@@ -175,6 +180,91 @@ def test_criterion_on_drawn_waveforms():
     assert not L.passes("cedar_tspc_div2", t, clk, q_seq, vdd, T)
     short = t < 8
     assert not L.passes("cedar_tspc_div2", t[short], clk[short], q[short], vdd, T)
+
+
+FULL = dict(segments=[(3, 4), (2, 4), (3, 4)], settle=2)
+
+
+def drawn_full(T=1.0, vdd=1.2, damage=None):
+    """A prescaler run drawn for FULL (full_plan of cedar_presc23's warm-up): Q high one cycle in three, two,
+    three per segment, from the first rising CLK at 0.5 ns; one damage: "band" (one sample of segment 2 at
+    half VDD), "sequence" (one sample of segment 2 flipped), "settle" (one sample flipped in the settle
+    cycles after a switch: not judged)."""
+    import numpy as np
+    windows, switches, n = L.full_plan("cedar_presc23", FULL)
+    t = np.linspace(0, 0.5 + (n + 1) * T, (n + 1) * 400 + 201)
+    clk = np.where(((t - 0.5) % T < T / 2) & (t >= 0.5), vdd, 0.0)
+    bits = np.zeros(n + 1)
+    for m, a, b in windows:
+        bits[a:b] = [1 if (j - a) % m == 0 else 0 for j in range(a, b)]
+    lv = bits * vdd
+    k2 = windows[1][1] + 3
+    if damage == "sequence":
+        lv[k2] = vdd - lv[k2]
+    elif damage == "band":
+        lv[k2] = 0.5 * vdd
+    elif damage == "settle":
+        lv[switches[0][0]] = vdd - lv[switches[0][0]]
+    cyc = np.clip(((t - 0.5) // T).astype(int), 0, n)           # Q takes cycle k's bit over cycle k
+    return t, clk, lv[cyc], vdd, T, windows
+
+
+@pytest.mark.parametrize("damage", [None, "band", "sequence", "settle", "short"])
+def test_full_criterion_on_drawn_waveforms(damage):
+    """The prescaler's full check: each segment on its own modulus passes; one sample of one segment out of
+    its sequence, or in the forbidden band, fails; a wrong sample in the settle cycles after a switch does
+    not count; a run shorter than the plan fails."""
+    t, clk, q, vdd, T, windows = drawn_full(damage=None if damage == "short" else damage)
+    if damage == "short":
+        keep = t < 0.5 + (windows[-1][2] - 2) * T
+        t, clk, q = t[keep], clk[keep], q[keep]
+    assert [m for m, _, _ in windows] == [3, 2, 3]
+    assert L.passes_full("cedar_presc23", t, clk, q, vdd, T, windows) is (damage in (None, "settle")), damage
+    # the segments' moduli exchanged: every segment off its sequence
+    swapped = [(5 - m, a, b) for m, a, b in windows]
+    assert not L.passes_full("cedar_presc23", t, clk, q, vdd, T, swapped)
+
+
+def test_full_plan_follows_the_header():
+    """The runs switch MC between the segments after the stated settle cycles, to the modulus's level."""
+    windows, switches, n = L.full_plan("cedar_presc23", FULL)
+    w = L.CRITERION["cedar_presc23"]["warm"]
+    assert windows == [(3, w, w + 12), (2, w + 14, w + 22), (3, w + 24, w + 36)]
+    assert switches == [(w + 12, 0), (w + 22, 1)] and n == w + 38
+    path = REPO / "views" / "lib" / "cedar_presc23_tt.lib"
+    full = L.full_check(path, "cedar_presc23")
+    assert full["segments"] == [(3, 64), (2, 64), (3, 64)] and full["settle"] == 6
+    assert full["passes"] == pytest.approx(L.written(path)["min_period"], rel=1e-3)
+    assert L.full_check(REPO / "views" / "lib" / "cedar_tspc_div2_tt.lib", "cedar_tspc_div2") is None
+
+
+def test_a_failed_full_check_alone_is_named():
+    """On the committed prescaler reference, the full check's pass run turned into a failure (the rest as
+    run) is the one problem, and so is its fail run turned into a pass."""
+    for path in [p for p in LIBS if cell_of(p) == "cedar_presc23"]:
+        ref = ref_of(path)
+        full = [k for k, r in enumerate(ref["runs"]) if r["limit"] == "min_period_full"]
+        assert len(full) == 2, path.stem
+        for k in full:
+            bad = copy.deepcopy(ref)
+            bad["runs"][k]["passed"] = not bad["runs"][k]["passed"]
+            got = set(L.check(path, bad)) - set(L.check(path, ref))
+            assert len(got) == 1 and got.pop().startswith("min_period_full at CLK slew"), (path.stem, k)
+
+
+@pytest.mark.parametrize("damage", ["no_result", "no_plan", "same_modulus", "fails_above"])
+def test_a_garbled_full_check_is_an_error(damage, tmp_path):
+    path = REPO / "views" / "lib" / "cedar_presc23_tt.lib"
+    text = path.read_text()
+    bad = {"no_result": re.sub(r"the full check at CLK slew", "the long check at CLK slew", text),
+           "no_plan": re.sub(r"MC switched to\s+divide-by-2", "MC set to divide-by-2", text),
+           "same_modulus": re.sub(r"MC switched to\s+divide-by-2", "MC switched to divide-by-3", text),
+           "fails_above": re.sub(r"(passes at ([\d.]+) ns, fails at )[\d.]+", lambda m: f"{m[1]}{float(m[2]) * 1.1:.4g}", text)}[damage]
+    assert bad != text, damage
+    p = tmp_path / path.name
+    p.write_text(bad)
+    with pytest.raises(L.LimitError):
+        L.check(p, ref_of(path))
 
 
 def drawn_phases(T=5.0, n=8, vdd=1.2, damage=None):

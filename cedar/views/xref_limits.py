@@ -17,7 +17,11 @@ Criteria (as the headers state them): the divide-by-two slices, the flip-flop (D
 a phase after each rising CLK, or half the low phase for the high pulse width) and the prescaler (MC = 1,
 its short check): Q sampled 0.9 period after each rising CLK is below 20 % or above 80 % VDD and follows
 the cell's sequence (alternating; the prescaler's periodic one high of three) for the stated cycles after
-the stated warm-up; the divide-by-16 (ripple): after 16 input cycles, 3 consecutive output periods (rising
+the stated warm-up; the prescaler's full check (min_period only, at the slew where the header ran it: the
+written value must pass it and 10 % below must fail it), as its header states it: from the short check's
+warm-up, segments of output periods of one modulus each, MC switched a quarter period after a rising CLK
+between them and the stated settle cycles left unjudged after each switch, every sample of a segment
+valid and on the modulus's sequence (one high in three, or in two); the divide-by-16 (ripple): after 16 input cycles, 3 consecutive output periods (rising
 50 % Q crossings) each last 16 input periods within a quarter period, Q above 80 % VDD at a quarter and
 below 20 % VDD at three quarters of each.  A pulse width is run with the other phase OTHER_PHASE_NS long.
 The generator (its header states one slew, its load on every phase, its run's cycles and the other phase
@@ -46,12 +50,13 @@ OTHER_PHASE_NS = 2.0
 LOAD_PF = 0.005                  # the headers' load of the limit runs
 DATA_SLEW_NS = 0.0186
 # per cell: the sequence Q follows (one output period of samples after each rising CLK), warm-up cycles and
-# checked cycles of the short criterion; "ripple": the divide-by-16's output-period criterion
+# checked cycles of the short criterion; "ripple": the divide-by-16's output-period criterion; "full": the
+# prescaler's min_period also on the full check its header states (full_check), {modulus: MC level}
 CRITERION = {
     "cedar_tspc_div2": dict(seq=[1, 0], warm=4, cycles=16),
     "cedar_sabl_div2": dict(seq=[1, 0], warm=4, cycles=16),
     "cedar_tspc_dff": dict(seq=[1, 0], warm=4, cycles=16, data="D"),
-    "cedar_presc23": dict(seq=[1, 0, 0], warm=6, cycles=9, hold={"MC": 1}),
+    "cedar_presc23": dict(seq=[1, 0, 0], warm=6, cycles=9, hold={"MC": 1}, full={3: 1, 2: 0}),
     "cedar_tspc_div16": dict(ripple=16, warm=16, periods=3),
     # the generator: its phases (active low where True), the rest from its header (generator_runs)
     "cedar_clkgen3": dict(phases={"PRE_B": True, "EVAL": False, "DIS": False, "DIS_B": True}, warm=2),
@@ -142,6 +147,46 @@ def per_slew(path):
     return out
 
 
+FULL_PLAN = re.compile(r"(\d+) output periods of divide-by-(\d+), MC switched to divide-by-(\d+) for (\d+), back to "
+                       r"(\d+) for (\d+) \((\d+) settle cycles after each switch, MC edges a quarter period after a "
+                       r"rising CLK\)")
+FULL_RESULT = re.compile(r"the full check at CLK slew ([\d.]+) ns: passes at ([\d.]+) ns, fails at ([\d.]+) ns")
+
+
+def full_check(path, cell):
+    """The prescaler's full min_period check as its header states it: {"segments": [(modulus, output
+    periods)], "settle": cycles, "slew", "passes", "fails"} (ns), or None for a cell without one."""
+    levels = CRITERION[cell].get("full")
+    if not levels:
+        return None
+    head = _head(path)
+    plan, res = FULL_PLAN.search(head), FULL_RESULT.search(head)
+    if not plan or not res:
+        raise LimitError(f"{path}: the full min_period check's " + ("plan" if not plan else "result") + " not read from its header")
+    n1, m1, m2, n2, m3, n3, settle = (int(x) for x in plan.groups())
+    segs = [(m1, n1), (m2, n2), (m3, n3)]
+    if any(m not in levels for m, _ in segs) or any(a[0] == b[0] for a, b in zip(segs, segs[1:])):
+        raise LimitError(f"{path}: full check segments {segs}: moduli must be {sorted(levels)} and change at each switch")
+    slew, ok, bad = (float(x) for x in res.groups())
+    if not bad < ok:
+        raise LimitError(f"{path}: the full check passes at {ok} ns and fails at {bad} ns")
+    return dict(segments=segs, settle=settle, slew=slew, passes=ok, fails=bad)
+
+
+def full_plan(cell, full):
+    """(windows [(modulus, first cycle, end cycle)] judged, MC switches [(cycle whose rising CLK it follows,
+    MC level)], cycles to simulate) of a full check (full_check), cycles counted from the first rising CLK."""
+    how = CRITERION[cell]
+    cyc, windows, switches = how["warm"], [], []
+    for k, (m, periods) in enumerate(full["segments"]):
+        if k:
+            switches.append((cyc, how["full"][m]))
+            cyc += full["settle"]
+        windows.append((m, cyc, cyc + m * periods))
+        cyc += m * periods
+    return windows, switches, cyc + 2
+
+
 def runs_of(path, cell):
     """[(limit, slew, ns, what, must pass)] that the file calls for: each limit at every slew at
     (1 + pass) x the written value and x the header's value for that slew, (1 - fail) x the latter, and
@@ -161,6 +206,13 @@ def runs_of(path, cell):
             out += [(lim, slew, up * w, "written", True), (lim, slew, up * p, "slew", True),
                     (lim, slew, down * p, "slew", False)]
         out.append((lim, ps[lim]["written_fails"][1], down * w, "written", False))
+    full = full_check(path, cell)
+    if full:
+        w = wr["min_period"]
+        if abs(full["passes"] / w - 1) > 1e-3:
+            raise LimitError(f"{path}: min_period {w} ns written, the full check passes at {full['passes']} ns")
+        out += [("min_period_full", full["slew"], up * w, "written", True),
+                ("min_period_full", full["slew"], down * w, "written", False)]
     return out
 
 
@@ -205,12 +257,15 @@ def deck(cell, corner, run):
     pex = X._pex(cell)
     ports = X._ports(pex, cell)
     gen = generator_runs(X.LIB_DIR / f"{cell}_{corner}.lib") if how.get("phases") else None
+    full = full_check(X.LIB_DIR / f"{cell}_{corner}.lib", cell) if lim == "min_period_full" else None
     if gen:
         n, other, load = gen["cycles"], gen["other"], gen["load"]
+    elif full:
+        n, other, load = full_plan(cell, full)[2], OTHER_PHASE_NS, LOAD_PF
     else:
         n, other, load = how["warm"] + (how.get("cycles") or how["ripple"] * (how["periods"] + 1)) + 2, OTHER_PHASE_NS, LOAD_PF
     nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, p.lower()) for p in ports}
-    phases = _phases(lim, value, n, other)
+    phases = _phases("min_period" if full else lim, value, n, other)
     pts, rises, t_end = clock_points(vdd, slew, phases)
     lines = [f"* {cell} {corner}: Liberty CLK {lim} at {value:.6g} ns, CLK slew {slew} ns (cedar.views.xref_limits)",
              f".lib cornerMOSlv.lib {mos}", f".include {pex}", f".temp {temp}", ".option method=gear",
@@ -223,8 +278,18 @@ def deck(cell, corner, run):
             dpts += X.ramp(td, DATA_SLEW_NS, lv * vdd, (1 - lv) * vdd)
             lv = 1 - lv
         lines.append(f"VD {nets[how['data']]} 0 PWL({X._pwl(dpts)})")
-    for p, v in how.get("hold", {}).items():
-        lines.append(f"V{p} {nets[p]} 0 {v * vdd}")
+    if full:
+        # MC at the first segment's level, switched a quarter period after the rising CLK ending a segment
+        _, switches, _ = full_plan(cell, full)
+        lv = how["full"][full["segments"][0][0]]
+        mpts = [(0, lv * vdd)]
+        for c, new in switches:
+            mpts += X.ramp(rises[c] + value / 4, DATA_SLEW_NS, lv * vdd, new * vdd)
+            lv = new
+        lines.append(f"VMC {nets['MC']} 0 PWL({X._pwl(mpts)})")
+    else:
+        for p, v in how.get("hold", {}).items():
+            lines.append(f"V{p} {nets[p]} 0 {v * vdd}")
     lines.append(f"X1 {' '.join(nets[p] for p in ports)} {cell}")
     lines += [f"CL{p} {nets[p]} 0 {load}p" for p in X.outputs(cell)]
     probes = ["v(clk)"] + ([f"v({nets[p]})" for p in how["phases"]] if gen else ["v(q)"])
@@ -235,6 +300,8 @@ def deck(cell, corner, run):
               "wrdata limits.dat " + " ".join(probes), "quit", ".endc", ".end", ""]
     info = dict(limit=lim, slew=slew, value=value, what=what, must_pass=must_pass,
                 period=phases[0][0] + phases[0][1], cycles=n)
+    if full:
+        info["windows"] = full_plan(cell, full)[0]
     return "\n".join(lines), info
 
 
@@ -259,7 +326,12 @@ def passes(cell, t, clk, q, vdd, period):
     seq, warm, n = how["seq"], how["warm"], how["cycles"]
     if len(rises) < warm + n:
         return False
-    ts = rises[warm:warm + n] + 0.9 * period
+    return _follows(t, q, vdd, rises[warm:warm + n] + 0.9 * period, seq)
+
+
+def _follows(t, q, vdd, ts, seq):
+    """Q at the sample times ts (ns) is below 20 % or above 80 % VDD and follows the periodic sequence seq
+    (from any of its phases); a sample past the run is a failure."""
     if ts[-1] > t[-1]:
         return False
     v = np.interp(ts, t, q)
@@ -267,7 +339,16 @@ def passes(cell, t, clk, q, vdd, period):
         return False
     bits = [int(x >= 0.8 * vdd) for x in v]
     L = len(seq)
-    return any(all(bits[j] == seq[(j + o) % L] for j in range(n)) for o in range(L))
+    return any(all(bits[j] == seq[(j + o) % L] for j in range(len(bits))) for o in range(L))
+
+
+def passes_full(cell, t, clk, q, vdd, period, windows):
+    """The full check (module docstring) on one run (t ns): in each window (modulus m, first cycle, end
+    cycle) Q sampled 0.9 period after each rising CLK valid and on the sequence one high in m."""
+    rises = X._cross(t, clk, vdd / 2, True)
+    if len(rises) < windows[-1][2]:
+        return False
+    return all(_follows(t, q, vdd, rises[a:b] + 0.9 * period, [1] + [0] * (m - 1)) for m, a, b in windows)
 
 
 def _pulses(t, active):
@@ -330,6 +411,9 @@ def reference(cell, corner, workdir):
         col = X.simulate(text, Path(workdir) / f"run_{k}", f"xref limits {cell} {corner} {k}", "limits.dat")
         if CRITERION[cell].get("phases"):
             info["passed"] = bool(phases_pass(cell, col, vdd, info["period"], info["cycles"]))
+        elif "windows" in info:
+            info["passed"] = bool(passes_full(cell, col["time"], col["v(clk)"], col["v(q)"], vdd, info["period"],
+                                              info["windows"]))
         else:
             info["passed"] = bool(passes(cell, col["time"], col["v(clk)"], col["v(q)"], vdd, info["period"]))
         out.append(info)

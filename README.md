@@ -313,9 +313,7 @@ past the bound, a row of `reports/unmet.md`) in `tests/test_liberty_xref.py`, wh
 `tests/cases/c-liberty-swapped-edge` (both files with rise and fall exchanged fail, the committed ones pass)
 and rejects copies of every file with its rise / fall tables exchanged, one kind of table doubled or
 halved, or one pin's capacitances doubled or halved.  Not compared: the transitions of cedar_crtdpl_inv, whose rails swing to and from their equalised
-level (no 20-80 % edge of their own), and the limits not yet on a bench of their own (the dual-rail
-cells' phase-pin limits at the slower slews, cedar_presc23's full min_period check): rows of
-`reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
+level (no 20-80 % edge of their own): a row of `reports/unmet.md`.  On the same runs (each copy on a supply of its own, the single-clock cells clocked at
 4 ns, the dual-rail cells at 10 ns) `cedar/views/xref_power.py` compares internal power per edge: each window
 from the start of one CLK edge to the start of the next (a dual-rail cell: from one phase edge to the next,
 the windows from an output edge's cause to its 50 % crossing joined), grouped by the edges that open it and
@@ -352,7 +350,12 @@ order, apart at their 10 % points and at full swing, one DIS_B pulse clear of EV
 its header states); every min_period and min_pulse_width must pass 3 % above the written value at every CLK
 slew and above the header's value where it states one, and fail 10 % below (`liberty_xref_limit_pass` / `_fail`; `tests/test_liberty_xref_limits.py`, which
 judges copies with a limit doubled, halved, high and low exchanged or the least slew's value written on
-those runs).  It found the recipes' own check wrong: `libbench.div_check` sampled its last Q point past the
+those runs).  cedar_presc23's min_period is also run on the full check its header states, at the slew it
+names (from the short check's warm-up, 64 output periods of divide-by-3, divide-by-2 and divide-by-3 again,
+MC switched a quarter period after a rising CLK and 6 cycles left unjudged after each switch, every sample
+valid and on its segment's sequence): it must pass 3 % above the written value and fail 10 % below it
+(21 Dec 2026, the runs of this change, at CLK slew 0.3294 ns: written 1.056 ns tt, 1.587 ns ss; passes at
+1.088 / 1.634 ns, fails at 0.951 / 1.428 ns; about 2 CPU-minutes more per corner).  It found the recipes' own check wrong: `libbench.div_check` sampled its last Q point past the
 run's end, so that point read the run's last sample (Q had to be settled 0.95 period less half an edge after
 the last rising CLK) and the slow-slew limits came out too large (19 Dec 2026: min_period of cedar_tspc_div2
 tt 0.5491 -> 0.4444 ns, ss 0.6785 -> 0.6357 ns, cedar_sabl_div2 tt 0.7728 -> 0.7124 ns, cedar_tspc_dff tt
