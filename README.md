@@ -405,8 +405,9 @@ pass it only where both pass (the recipe moves the edge in cycles 1 and 2 of its
 flip-flop with D taking 1 and 0, a divider in two cycles), and all 16 TDPL entries agree (the dividers'
 values unchanged; cedar_tdpl_dff's DIS setup and PRE_B hold, set by its other output edge, 5 to 8 ps
 larger: tt 0.2485 -> 0.2534 ns and 0.2791 -> 0.2838 ns, ss 0.4106 -> 0.4183 ns and 0.4504 -> 0.4550 ns).
-About 5 CPU-minutes more for the dividers' four files than with one output edge (twice the copies, a
-cycle longer).  The dual-rail inverters' files state no phase-pin setup / hold (not examined).
+About 6 CPU-minutes more for the dividers' four files than with one output edge (twice the copies, a
+cycle longer).  The dual-rail inverters' files state no phase-pin setup / hold; whether a late PRE_B rise, which
+delays the evaluated output and which no arc of theirs covers, needs one is not examined (`reports/unmet.md`).
 Leakage has a bench of its own too (`cedar/views/xref_leak.py`, `make libxref`, one job per file, about 8
 CPU-minutes for the 24): its clock runs (2 ns; 10 ns into the extracted generator for the dual-rail cells) and
 stops only for the held phases, each held for the specification's hold (docs/spec.md: half a period at the
