@@ -723,18 +723,18 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
     rails = {n: {r: d[f"v(x{n}.{r.lower()})"] for r in how.get("rails", ())} for n in copies}
     lay = {n: geos[mt["tag"]]["lay"] for n, mt in meta.items()}
     start = {n: {o: _level(t, v, lay[n]["start"], vdd) for o, v in outs[n].items()} for n in copies}
-    refs, rises = {}, {}
+    refs, q_end = {}, {}
     for n, mt in meta.items():
         if mt["test"] is None:
             ends = {o: _level(t, v, lay[n]["sample"], vdd) for o, v in outs[n].items()}
             bad = _expect(how, ends, start[n], mt["bit"])
             if bad:
                 raise ConstraintError(f"{cell} {corner} phase pins: reference copy {n}: {'; '.join(bad)}; {wd}")
-            rises[n] = ends[how["outs"][0]]
+            q_end[n] = ends[how["outs"][0]]
             refs[n] = {o: [round(float(tc - [e for e in lay[n]["related"] if e < tc][-1]), 6)
                            for tc, _ in _crossings(t, v, vdd, lay[n]["start"], lay[n]["sample"])] for o, v in outs[n].items()}
-    if sorted(rises.values()) != [0, 1]:
-        raise ConstraintError(f"{cell} {corner} phase pins: the reference copies leave {how['outs'][0]} at {rises}: "
+    if sorted(q_end.values()) != [0, 1]:
+        raise ConstraintError(f"{cell} {corner} phase pins: the reference copies leave {how['outs'][0]} at {q_end}: "
                               f"not one rising and one falling edge; {wd}")
     results = []
     for n, mt in meta.items():
@@ -749,7 +749,7 @@ def run_phase(cell, corner, tests, workdir, gen, waves):
         ly = lay[n]
         ok, why = judge(t, outs[n], outs[mt["ref"]], ly["related"], ly["start"], ly["sample"], vdd, rails[n],
                         rails[mt["ref"]], (ly["S"], ly["H"]))
-        edge = f"{how['outs'][0]} {'rising' if rises[mt['ref']] else 'falling'}" + \
+        edge = f"{how['outs'][0]} {'rising' if q_end[mt['ref']] else 'falling'}" + \
             ("" if mt["bit"] is None else f" (D {mt['bit']})")
         results.append((mt["test"], mt["x"], ok, [f"{edge}: {w}" for w in why]))
     return merge_runs(results), refs

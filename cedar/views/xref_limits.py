@@ -258,10 +258,12 @@ def deck(cell, corner, run):
     ports = X._ports(pex, cell)
     gen = generator_runs(X.LIB_DIR / f"{cell}_{corner}.lib") if how.get("phases") else None
     full = full_check(X.LIB_DIR / f"{cell}_{corner}.lib", cell) if lim == "min_period_full" else None
+    if full:
+        windows, switches, n_full = full_plan(cell, full)
     if gen:
         n, other, load = gen["cycles"], gen["other"], gen["load"]
     elif full:
-        n, other, load = full_plan(cell, full)[2], OTHER_PHASE_NS, LOAD_PF
+        n, other, load = n_full, OTHER_PHASE_NS, LOAD_PF
     else:
         n, other, load = how["warm"] + (how.get("cycles") or how["ripple"] * (how["periods"] + 1)) + 2, OTHER_PHASE_NS, LOAD_PF
     nets = {p: {"VDD": "vdd", "VSS": "0"}.get(p, p.lower()) for p in ports}
@@ -280,7 +282,6 @@ def deck(cell, corner, run):
         lines.append(f"VD {nets[how['data']]} 0 PWL({X._pwl(dpts)})")
     if full:
         # MC at the first segment's level, switched a quarter period after the rising CLK ending a segment
-        _, switches, _ = full_plan(cell, full)
         lv = how["full"][full["segments"][0][0]]
         mpts = [(0, lv * vdd)]
         for c, new in switches:
@@ -301,7 +302,7 @@ def deck(cell, corner, run):
     info = dict(limit=lim, slew=slew, value=value, what=what, must_pass=must_pass,
                 period=phases[0][0] + phases[0][1], cycles=n)
     if full:
-        info["windows"] = full_plan(cell, full)[0]
+        info["windows"] = windows
     return "\n".join(lines), info
 
 
