@@ -233,10 +233,7 @@ def stage_drc(name: str, p: dict, cores: int = 2) -> dict:
     m = re.search(r"Violated rules are\s*:\s*(\{.*\})", text)
     if m:
         viol.setdefault("<log: " + m.group(1) + ">", 1)
-    if not list(d.glob("*.lyrdb")):
-        viol["<no lyrdb>"] = 1
-    if "DRC Check Passed" not in text and not viol:
-        viol[f"<no pass message, rc={rc}>"] = 1
+    viol.update(drc.run_problems(rc, text, d))
     return {"ok": not viol, "msg": "clean" if not viol else f"violations {viol} at {where}",
             "violations": viol, "where": where}
 
@@ -245,7 +242,7 @@ def stage_lvs(name: str, p: dict) -> dict:
     cdl = p["own"] / "lvs_netlist.cdl"
     cdl.write_text(p["cdl"].read_text() + "\n" + (p["work"] / "cells.cdl").read_text())
     ok, info = lvs.run(p["gds"], cdl, name, p["own"] / "lvs")
-    return {"ok": ok, "msg": "Netlists match" if ok else "; ".join(info["messages"]), "circuits": info["status"]}
+    return {"ok": ok, "msg": "Netlists match" if ok else "; ".join(info["errors"] + info["messages"]), "circuits": info["status"]}
 
 
 KIT_LIB = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}

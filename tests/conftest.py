@@ -42,6 +42,16 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
+def assert_lvs_caught(result, what: str, expect: str = ""):
+    """A damaged copy counts as caught by LVS only when the comparison ran to its end and found the
+    difference (cedar.flow.lvs verdict 'mismatch'; `expect`, if given, a text its messages must hold).
+    An LVS that could not run (verdict 'error': an unreadable layout, a crash) fails the test."""
+    ok, info = result
+    assert info["verdict"] != "error", f"LVS did not complete a comparison on {what}: {info['errors']}"
+    assert info["verdict"] == "mismatch" and not ok, f"LVS did not catch {what}: {info}"
+    assert expect in " ".join(info["messages"]), f"LVS on {what} does not say {expect!r}: {info['messages']}"
+
+
 def _intact(result, cell):
     """(ok, {layout: violations}) of the intact cell and its abutment layouts from a combined DRC run."""
     ok, res = result
@@ -168,8 +178,16 @@ def _whole_run(config) -> bool:
 def pytest_sessionfinish(session, exitstatus):
     if not _LEDGER or hasattr(session.config, "workerinput") or not _whole_run(session.config):
         return
+    import datetime
+    import subprocess
+
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True).stdout.strip()
+    commit = (git("rev-parse", "--short", "HEAD") or "of no git checkout") + \
+        (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports/mutants.md") else "")
     rows = ["# Damaged copies tried and caught", "",
-            "Written by `tests/conftest.py` at the end of the last whole `make test` run: every test that plants a",
+            "Written by `tests/conftest.py` at the end of the last whole `make test` run "
+            f"({datetime.date.today().isoformat()}, commit {commit}): every test that plants a",
             "damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.", "",
             "| test | what is damaged / which check | result |", "|---|---|---|"]
     for nodeid, outcome in sorted(_LEDGER):

@@ -24,6 +24,7 @@ sys.path.insert(0, str(REPO / "blocks"))
 import gen_block  # noqa: E402
 import run_block  # noqa: E402
 from cedar.views.lef import all_cells  # noqa: E402
+from conftest import assert_lvs_caught  # noqa: E402
 
 BLOCK_CELLS = gen_block.block_cells()     # the library cells the block holds (all but gen_block.BLOCK_LATER)
 
@@ -168,8 +169,7 @@ def test_block_lvs_catches_a_swapped_connection(block_run, tmp_path):
     lines[i], lines[j] = " ".join(a), " ".join(b)
     cdl = tmp_path / "swapped.cdl"
     cdl.write_text("\n".join(lines) + "\n" + (bp["work"] / "cells.cdl").read_text())
-    ok, info = lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs")
-    assert not ok, info
+    assert_lvs_caught(lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs"), "the block with two instances' inputs exchanged")
 
 
 def _cedar_pin_count():

@@ -15,6 +15,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
+from conftest import assert_lvs_caught  # noqa: E402
 
 NB = 24
 GEN = dpa.GEN
@@ -80,5 +81,5 @@ def test_swapped_layout_fails_lvs(tmp_path):
     from cedar.flow import lvs
     cdl = REPO / "build" / GEN / f"{GEN}.cdl"
     assert cdl.is_file(), "make CELLS=cedar_clkgen3 cells first"
-    ok, _ = lvs.run(tmp_path / f"{GEN}.gds", cdl, GEN, tmp_path / "lvs")
-    assert not ok, "LVS matched a generator layout with PRE_B and DIS swapped at its outputs"
+    assert_lvs_caught(lvs.run(tmp_path / f"{GEN}.gds", cdl, GEN, tmp_path / "lvs"),
+                      "a generator layout with PRE_B and DIS swapped at its outputs")

@@ -14,6 +14,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
+from conftest import assert_lvs_caught  # noqa: E402
 
 CELLS = ("cedar_clkgen3", "cedar_tdpl_inv", "cedar_crtdpl_inv")
 NB = 24   # data cycles per bench run in the tests (every pair present: checked below)
@@ -115,6 +116,5 @@ def test_crtdpl_layout_without_recycler_fails_lvs(tmp_path):
         cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     from cedar.flow import lvs
-    ok, _ = lvs.run(tmp_path / "cedar_crtdpl_inv.gds", REPO / "build" / "cedar_crtdpl_inv" / "cedar_crtdpl_inv.cdl",
-                    "cedar_crtdpl_inv", tmp_path / "lvs")
-    assert not ok, "LVS matched a CRTDPL layout without its recycling PMOS"
+    assert_lvs_caught(lvs.run(tmp_path / "cedar_crtdpl_inv.gds", REPO / "build" / "cedar_crtdpl_inv" / "cedar_crtdpl_inv.cdl",
+                              "cedar_crtdpl_inv", tmp_path / "lvs"), "a CRTDPL layout without its recycling PMOS")

@@ -20,6 +20,7 @@ import klayout.db as db
 import pytest
 
 from cedar.flow import common, lvs
+from conftest import assert_lvs_caught  # noqa: E402
 
 CELL = "cedar_sabl_div2"
 REPO = Path(__file__).resolve().parents[1]
@@ -71,8 +72,7 @@ def test_lvs_catches_removed_device(mark, built, tmp_path):
     marks = json.loads(built["gds"].with_suffix(".marks.json").read_text())
     bad = tmp_path / f"{mark}.gds"
     remove_gate(built["gds"], bad, marks[mark])
-    ok, info = lvs.run(bad, built["cdl"], CELL, tmp_path / "lvs")
-    assert not ok, f"LVS did not catch the layout without {mark}: {info}"
+    assert_lvs_caught(lvs.run(bad, built["cdl"], CELL, tmp_path / "lvs"), f"the layout without {mark}")
 
 
 @pytest.fixture(scope="module")

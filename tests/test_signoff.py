@@ -11,7 +11,7 @@ import pytest
 
 from cedar.flow import arrays, common, netlist
 
-from conftest import CELLS
+from conftest import CELLS, assert_lvs_caught
 
 
 
@@ -147,8 +147,7 @@ def test_drc_catches_m1_spacing(cell, signoffs):
 @pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide"])
 def test_lvs_catches_damage(cell, mutant, signoffs):
     s = signoffs(cell)
-    ok, info = s.result(mutant)
-    assert not ok and info["messages"], f"{s.notes.get(mutant)} ({s.notes.get('node')}): {info}"
+    assert_lvs_caught(s.result(mutant), f"{s.notes.get(mutant)} ({s.notes.get('node')})")
 
 
 def test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering():

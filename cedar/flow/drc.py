@@ -1,7 +1,8 @@
 """DRC with the kit's KLayout deck (run_drc.py --no_density --run_mode=deep).
 
 Pass = the .lyrdb holds no items AND the log has no 'Violated rules' line AND it says
-'DRC Check Passed'.  Exit status alone is not trusted.  Nothing is waived.
+'DRC Check Passed' with exit status 0.  A run that did not end with the deck's verdict is a problem
+of the run ('<run: ...>' keys), never a result.  Exit status alone is not trusted.  Nothing is waived.
 `python -m cedar.flow.drc <cell>` checks build/<cell>/<cell>.gds and its abutment arrays.
 """
 from __future__ import annotations
@@ -72,13 +73,23 @@ def run(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> tuple[bool
             rules = {m.group(1)}
         for r in rules:
             viol.setdefault(str(r), 1)
-    if not list(run_dir.glob("*.lyrdb")):
-        viol["<run: no lyrdb written>"] = 1
-    if "DRC Check Passed" not in text and not viol:
-        viol[f"<run: no pass message, rc={rc}>"] = 1
-    if rc != 0 and not viol:
-        viol[f"<run: rc={rc}>"] = 1
+    viol.update(run_problems(rc, text, run_dir))
     return not viol, viol
+
+
+def run_problems(rc: int, text: str, run_dir: Path) -> dict[str, int]:
+    """'<run: ...>' keys for a kit DRC run that did not end with its verdict (the deck could not read
+    the layout, a crash), whatever it wrote before: the deck's last words are 'DRC Check Passed'
+    (exit 0) or 'DRC Check Failed' (exit 1)."""
+    viol = {}
+    if not list(Path(run_dir).glob("*.lyrdb")):
+        viol["<run: no lyrdb written>"] = 1
+    verdicts = [v for v in ("DRC Check Passed", "DRC Check Failed") if v in text]
+    if len(verdicts) != 1:
+        viol[f"<run: the log states {len(verdicts)} DRC verdicts, not one>"] = 1
+    elif rc != (0 if verdicts == ["DRC Check Passed"] else 1):
+        viol[f"<run: '{verdicts[0]}' with exit status {rc}>"] = 1
+    return viol
 
 
 def check_cell(cell: str, gds: Path | None = None, out_dir: Path | None = None,

@@ -1,11 +1,15 @@
 """LVS with the kit's KLayout deck (run_lvs.py --run_mode=deep) against the xschem CDL.
 
-run_lvs.py exits 0 even when netlists differ, so pass = 'Netlists match' in the log AND every
-circuit pair in the .lvsdb cross-reference has status Match AND the layout top cell has exactly
-the schematic's ports as named pins (the deck alone let an input cut off from its pin pass).
+A comparison counts only when it ran to its end: the deck exited 0, wrote one readable .lvsdb whose
+cross-reference pairs the top cell, and its log states one verdict that the cross-reference agrees
+with.  Anything else (an unreadable layout, a crash) is an error, never a verdict on the netlists.
+Pass = that completed comparison says 'Netlists match', every circuit pair has status Match, and the
+layout top cell has exactly the schematic's ports as named pins (the deck alone let an input cut off
+from its pin pass).  The deck exits 0 when netlists differ, so its exit status alone decides nothing.
 """
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -25,6 +29,15 @@ def lvsdb_status(lvsdb: Path) -> dict[str, str]:
     return out
 
 
+def xref_errors(lvsdb: Path) -> list[str]:
+    """The error entries the comparison logged in the .lvsdb's cross-reference section, e.g. the kit
+    deck's strict port check ("Port mismatch 'DIS' vs. 'PRE_B'": a circuit that matches with two
+    ports exchanged); klayout.db 0.30 reads the circuit pairs' status but not these entries."""
+    text = Path(lvsdb).read_text()
+    xref = text[text.rfind("\nZ(") + 1:] if "\nZ(" in text else ""
+    return [re.sub(r"\\(.)", r"\1", m) for m in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)", xref)]
+
+
 def top_pins(lvsdb: Path, topcell: str) -> tuple[set[str], set[str]]:
     """(layout pins, schematic pins) of the top circuit, upper-case."""
     import klayout.db as db
@@ -38,36 +51,67 @@ def top_pins(lvsdb: Path, topcell: str) -> tuple[set[str], set[str]]:
 
 
 def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
-    """Run LVS; return (ok, info) with info['status'] per circuit and info['messages']."""
+    """Run LVS; return (ok, info).  info['verdict'] is 'match', 'mismatch' (the comparison ran to its
+    end and found the netlists, or the top cell's pins, different: info['messages'] says how) or
+    'error' (no completed comparison: info['errors'] says why, e.g. the deck could not read the
+    layout).  ok is verdict == 'match'; an error is never a verdict on the netlists.  A missing input
+    file raises FileNotFoundError before anything is written."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    for f in (gds, cdl):
+        if not f.is_file():
+            raise FileNotFoundError(f"LVS input missing: {f}")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     rc, text = run_cmd([kit_python(), RUN_LVS, f"--layout={gds}", f"--netlist={cdl}",
                         f"--topcell={topcell}", "--run_mode=deep", f"--run_dir={run_dir}"],
                        run_dir / "run_lvs.log", cwd=run_dir)
-    info: dict = {"rc": rc, "messages": [], "status": {}}
+    info: dict = {"rc": rc, "messages": [], "errors": [], "status": {}}
+    errors = info["errors"]
+    if rc != 0:
+        errors.append(f"kit deck exited with status {rc}")
+        errors += [m.group(1) for m in re.finditer(r"^.*\| ERROR +\| +- (.+)$", text, re.M)][:4]
+    said = [v for v in ("Netlists match", "Netlists don't match") if v in text]
+    if len(said) != 1:
+        errors.append(f"the log states {len(said)} comparison verdicts ('Netlists match' / "
+                      f"'Netlists don't match'), not one")
     dbs = list(run_dir.glob("*.lvsdb"))
-    if dbs:
-        info["status"] = lvsdb_status(dbs[0])
-        # The deck's compare can pair a schematic port with an unlabelled layout net when the
-        # labelled piece was cut off (seen here: input cut from its pin, still "match").
-        # Sign-off also needs every schematic port present as a layout pin, by name.
-        lay, sch = top_pins(dbs[0], topcell)
-        info["pins"] = {"missing": sorted(sch - lay), "extra": sorted(lay - sch)}
-        if sch != lay:
-            info["messages"].append(f"top-level pins differ: {info['pins']}")
+    if len(dbs) != 1:
+        errors.append(f"{len(dbs)} .lvsdb files written, not one")
     else:
-        info["messages"].append("no .lvsdb written")
-    matched_msg = "Netlists match" in text and "Netlists don't match" not in text
-    if not matched_msg:
-        info["messages"].append("log does not say 'Netlists match'")
+        try:
+            info["status"] = lvsdb_status(dbs[0])
+            # The deck's compare can pair a schematic port with an unlabelled layout net when the
+            # labelled piece was cut off (seen here: input cut from its pin, still "match").
+            # Sign-off also needs every schematic port present as a layout pin, by name.
+            lay, sch = top_pins(dbs[0], topcell)
+            info["xref_errors"] = xref_errors(dbs[0])
+        except Exception as e:  # noqa: BLE001 - an unreadable result is no comparison
+            errors.append(f"cannot read {dbs[0].name}: {e}")
+        else:
+            if not any(k.split("/")[0].upper() == topcell.upper() for k in info["status"]):
+                errors.append(f"the cross-reference holds no pair for {topcell}: {info['status']}")
+            if not sch:
+                errors.append(f"the schematic netlist has no subcircuit {topcell} with ports")
+            info["pins"] = {"missing": sorted(sch - lay), "extra": sorted(lay - sch)}
     bad = {k: v for k, v in info["status"].items() if v != "Match"}
+    if not errors and said == ["Netlists match"] and (bad or info["xref_errors"]):
+        errors.append(f"the log says 'Netlists match' but the cross-reference gives {info['status']}, "
+                      f"errors {info['xref_errors']}")
+    if not errors and said == ["Netlists don't match"] and not (bad or info["xref_errors"]):
+        errors.append(f"the log says 'Netlists don't match' but the cross-reference gives no reason: "
+                      f"{info['status']}")
+    if errors:
+        info["verdict"] = "error"
+        return False, info
     if bad:
-        info["messages"].append(f"cross-reference: {bad}")
-    pins_ok = bool(dbs) and not info["pins"]["missing"] and not info["pins"]["extra"]
-    ok = rc == 0 and matched_msg and bool(info["status"]) and not bad and pins_ok
-    return ok, info
+        info["messages"].append(f"Netlists don't match; cross-reference: {bad}")
+    if info["xref_errors"]:
+        info["messages"].append(f"Netlists don't match; comparison log: {info['xref_errors']}")
+    if info["pins"]["missing"] or info["pins"]["extra"]:
+        info["messages"].append(f"top-level pins differ: {info['pins']}")
+    info["verdict"] = "mismatch" if info["messages"] else "match"
+    return info["verdict"] == "match", info
 
 
 def main(argv=None) -> int:
@@ -81,8 +125,8 @@ def main(argv=None) -> int:
             return step.finish(False)
     ok, info = run(gds, cdl, cell, b / "lvs")
     step.note(f"layout {gds} vs schematic {cdl}")
-    step.note(f"circuits: {info['status']}")
-    for m in info["messages"]:
+    step.note(f"verdict: {info['verdict']}; circuits: {info['status']}")
+    for m in info["errors"] + info["messages"]:
         step.note(m)
     step.note(f"run dir: {b / 'lvs'}")
     return step.finish(ok)

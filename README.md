@@ -48,10 +48,16 @@ CI: `.ci/run` (`make -j venv cells pex`, `make -j libregen libxref char block`, 
   abutment layouts (`cedar/flow/arrays.py`): 4 copies side by side, 4 copies alternating R0/mirrored,
   and `sg13g2_inv_1 | cell | sg13g2_fill_2 | cell | sg13g2_inv_1` (kit cells read from the kit GDS at
   run time), all abutting on the prBoundary (189/4) at y=0. Pass needs an empty `.lyrdb`, no
-  "Violated rules" line and the deck's pass message; nothing is waived.
-* **LVS** (`cedar/flow/lvs.py`): kit `run_lvs.py --run_mode=deep` against the xschem CDL. The script
-  exits 0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference,
-  and the layout's top-level pins must be exactly the schematic's ports (by name).
+  "Violated rules" line and the deck's pass message with exit status 0; nothing is waived. A run that
+  does not end with the deck's verdict ("DRC Check Passed" / "Failed", e.g. a layout it cannot read)
+  is a problem of the run (`<run: ...>`), never a rule result.
+* **LVS** (`cedar/flow/lvs.py`): kit `run_lvs.py --run_mode=deep` against the xschem CDL. A comparison
+  counts only when it ran to its end: the deck exited 0, wrote one readable `.lvsdb` whose
+  cross-reference pairs the top cell, and its log states one verdict that the cross-reference agrees
+  with; anything else (an unreadable layout or netlist, a crash) is the verdict `error`, never a match
+  or a mismatch, and a missing input file stops the step before it writes anything. The script exits
+  0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference, and
+  the layout's top-level pins must be exactly the schematic's ports (by name).
 * **PEX** (`cedar/flow/pex.py`): `kpex extract --2.5D` (caps: ground, coupling, fringe). Its netlist
   is rewritten to `build/<cell>/pex/<cell>.pex.spice`: same subckt name and port order as the xschem
   `.spice`, device and net names mapped back to the schematic through kpex's LVS cross-reference
@@ -111,7 +117,9 @@ and its three abutment layouts stacked 100 um apart in one layout, each marker c
 whose hierarchy holds the cell it is reported in; a Metal5 pair that only violates when abutted must
 show in the array and mirror layouts and not in the cell alone); LVS match; PEX netlist with the
 xschem port order, the same total transistor width per model/L as the schematic, and solving in ngspice. Damaged copies
-(`cedar/flow/mutants.py`, on a flattened copy of the GDS) must be caught:
+(`cedar/flow/mutants.py`, on a flattened copy of the GDS) must be caught, an LVS damage only by a
+comparison that ran to its end and found the difference (`assert_lvs_caught` in `tests/conftest.py`;
+an LVS that could not run fails the test):
 
 * (a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC fails with an M1.b marker at that place;
 * (b) the only contact of a node removed -> LVS fails;
@@ -283,8 +291,11 @@ check needs most; cedar_clkgen3's limits are bisected at the last slew and re-ru
 The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
 limit at every slew of the axis (must pass) and the failing value the regeneration recorded just under it
 (within 10 %, at its slew: must fail), and
-`tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `reports/mutants.md` is the ledger of damaged copies tried and
-caught, written by the last `make test`.
+`tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `tests/test_lvs_crash.py` runs the case
+`tests/cases/c-lvs-crash`: LVS on cedar_tspc_div2's GDS cut short (the case's 1,200 bytes and three other cuts) or
+replaced by a text line must give the verdict `error`, and the damaged-copy assertion must fail on it.
+`reports/mutants.md` is the ledger of damaged copies tried and caught, written by the last whole `make test` (its
+header names the run's date and commit).
 
 CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
 reports (`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
