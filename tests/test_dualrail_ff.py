@@ -4,8 +4,8 @@ Damaged copy: the evaluate clocks of the two dual-rail inverters given the same 
 inverter's evaluate foot and pre-charge / equaliser gate on EVAL instead of the local EVB = not EVAL).
 Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge; read from this
 run's `make char` sweep, build/char/<cell>/sweep_tt.json) and the damaged extracted copy does not
-(simulated here, DAMAGED_CHECK cycles: it fails at once); the damaged layout (drawn with
-same_polarity=True) fails LVS.
+(simulated here, DAMAGED_CHECK cycles: it fails at once).  A run too short for the cycles judged
+is an error of the bench (cedar.char.dualrail_ff.analyse), never a cycle that failed to divide.
 Needs `make CELLS="cedar_clkgen3 cedar_tdpl_div2 cedar_crtdpl_div2" pex`; no schematic fallback."""
 import json
 import sys

@@ -46,3 +46,44 @@ def test_search_finds_the_limit_to_its_resolution():
 def test_search_refuses_a_cap_that_is_never_failed():
     with pytest.raises(RuntimeError, match="cap"):
         search.search(lambda f: {"pass": True, "f": f}, 1e9, 4e9, log=lambda m: None)
+
+
+def _wrdata(path, tstop, n=11):
+    t = np.linspace(0, tstop, n)
+    np.savetxt(path, np.column_stack([t, np.sin(t)]), header="time v(x)", comments="")
+    return path
+
+
+def test_a_run_cut_short_of_its_stop_time_is_an_error(tmp_path):
+    """A wrdata file whose time ends before the run's stop time (ngspice stopped early) is no
+    measurement: wave.load(until=) refuses it, and accepts the whole run."""
+    whole = _wrdata(tmp_path / "whole.dat", 10e-9)
+    assert wave.load(whole, until=10e-9)["time"][-1] == pytest.approx(10e-9)
+    with pytest.raises(ValueError, match="before its stop time"):
+        wave.load(_wrdata(tmp_path / "cut.dat", 9.9e-9), until=10e-9)
+    with pytest.raises(ValueError, match="before its stop time"):
+        wave.load(whole, until=10.1e-9)
+
+
+def test_ngspice_words_for_a_stopped_run_fail_the_run(tmp_path):
+    """ngspice can exit 0 after it stopped a run: its words for that ('simulation(s) aborted',
+    'timestep too small', 'no convergence') make the batch run an error."""
+    from cedar.sim import ngspice
+    deck = "* a run that reports itself aborted\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho {}\n.endc\n.end\n"
+    assert "done" in ngspice.run(deck.format("done"), tmp_path / "ok", "ok")
+    for words in ngspice.ABORTED:
+        with pytest.raises(ngspice.SimError, match="stopped the run"):
+            ngspice.run(deck.format(words), tmp_path / words.split()[0], "aborted")
+
+
+def test_dual_rail_check_refuses_a_run_too_short_to_judge():
+    """cedar.char.dualrail_ff.analyse: a waveform with fewer CLK cycles than the check judges is an
+    error, not a cycle that failed to divide."""
+    from cedar.char import dualrail_ff as ff
+    from cedar.sim import ngspice
+    f, vdd = 1e8, 1.2
+    t = np.linspace(0, (ff.WARMUP + 2) / f, 20001)
+    clk = np.where((t * f) % 1 < 0.5, vdd, 0.0)
+    w = {"time": t, "v(clk)": clk, "v(eval)": clk, "v(q)": clk, "v(q_b)": vdd - clk, "i(vdut)": 0 * t}
+    with pytest.raises(ngspice.SimError, match="CLK falls"):
+        ff.analyse(w, f, vdd, check=8)

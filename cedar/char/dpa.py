@@ -137,7 +137,7 @@ def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
     wd = wd.resolve()
     out = wd / "w.dat"
     ngspice.run(render(cell, corner, mode, cy, cyb, bits, out, gen_netlist, dut_netlist), wd, f"{cell} {corner}")
-    res = analyse(wave.load(out), bits, vdd, "DIS" in DUT_PINS[cell])
+    res = analyse(wave.load(out, until=float(f"{len(bits) / FREQ:.4e}")), bits, vdd, "DIS" in DUT_PINS[cell])
     res.update(cell=cell, corner=corner, mode=mode, cy=cy, cyb=cyb, vdd=vdd, freq=FREQ,
                energy_fJ=res["q_mean"] * vdd * 1e15)
     if not keep:

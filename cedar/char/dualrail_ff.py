@@ -92,9 +92,8 @@ def analyse(w, f, vdd, check=CHECK):
     fails, prev, tcq, tcq_ev = [], None, [], []
     qd, qg = [], []
     for k in range(WARMUP, WARMUP + check):
-        if k + 1 >= len(clk_fall):
-            fails.append((k, "simulation too short"))
-            continue
+        if k + 1 >= len(clk_fall):   # a run that does not reach the judged cycles is no verdict
+            raise ngspice.SimError(f"{f:g} Hz: {len(clk_fall)} CLK falls, cycle {k + 1} needed")
         a, b = clk_fall[k], clk_fall[k + 1]
         nq = int(np.sum((qx >= a) & (qx < b)))
         nqb = int(np.sum((qbx >= a) & (qbx < b)))

@@ -15,6 +15,8 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = "ihp-sg13g2"
 SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+# ngspice's words for a run it stopped before its end (it can still exit 0): never a result
+ABORTED = ("no convergence", "timestep too small", "simulation(s) aborted")
 
 
 class SimError(RuntimeError):
@@ -70,8 +72,9 @@ def run(deck_text, workdir, tag, name="bench.cir", log=print, timeout=7200, clea
     text = "".join(out)
     if rc != 0:
         raise SimError(f"[{tag}] ngspice failed (rc={rc}) on {deck}, see {deck.parent / 'ngspice.log'}")
-    if "no convergence" in text.lower() or "timestep too small" in text.lower():
-        raise SimError(f"[{tag}] ngspice did not converge on {deck}, see {deck.parent / 'ngspice.log'}")
+    said = [m for m in ABORTED if m in text.lower()]
+    if said:
+        raise SimError(f"[{tag}] ngspice stopped the run ({said[0]}) on {deck}, see {deck.parent / 'ngspice.log'}")
     return text
 
 
@@ -110,8 +113,9 @@ class Session:
         self.logf.flush()
         text = "".join(out)
         low = text.lower()
-        if "timestep too small" in low or "no convergence" in low or "simulation(s) aborted" in low:
-            raise SimError(f"[{self.tag}] ngspice did not converge during {commands!r} on {self.deck}, "
+        said = [m for m in ABORTED if m in low]
+        if said:
+            raise SimError(f"[{self.tag}] ngspice stopped the run ({said[0]}) during {commands!r} on {self.deck}, "
                            f"see {self.deck.parent / 'ngspice.log'}")
         return text
 

@@ -5,15 +5,21 @@ from pathlib import Path
 import numpy as np
 
 
-def load(path):
-    """{vector name: array} from a wrdata file whose first line holds the names."""
+def load(path, until=None):
+    """{vector name: array} from a wrdata file whose first line holds the names.  until: the run's
+    stop time (s); a file whose time ends before it (a run cut short) is an error, not a shorter run."""
     path = Path(path)
     with open(path) as fh:
         names = fh.readline().split()
     d = np.loadtxt(path, skiprows=1, ndmin=2)
     if d.shape[1] != len(names):
         raise ValueError(f"{path}: {len(names)} names but {d.shape[1]} columns")
-    return {n: d[:, i] for i, n in enumerate(names)}
+    w = {n: d[:, i] for i, n in enumerate(names)}
+    if until is not None:
+        end = w["time"][-1] if "time" in w and len(d) else None
+        if end is None or end < until * (1 - 1e-6):
+            raise ValueError(f"{path}: the run stops at {end} s, before its stop time {until:g} s")
+    return w
 
 
 def crossings(t, v, level, direction=+1):
