@@ -71,9 +71,9 @@ def test_ngspice_words_for_a_stopped_run_fail_the_run(tmp_path):
     from cedar.sim import ngspice
     deck = "* a run that reports itself aborted\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho {}\n.endc\n.end\n"
     assert "done" in ngspice.run(deck.format("done"), tmp_path / "ok", "ok")
-    for words in ngspice.ABORTED:
+    for i, words in enumerate(ngspice.ABORTED):
         with pytest.raises(ngspice.SimError, match="stopped the run"):
-            ngspice.run(deck.format(words), tmp_path / words.split()[0], "aborted")
+            ngspice.run(deck.format(words), tmp_path / f"aborted_{i}", "aborted")
 
 
 def test_dual_rail_check_refuses_a_run_too_short_to_judge():
