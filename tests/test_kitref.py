@@ -33,9 +33,18 @@ def test_extracted_reference_holds_the_kit_transistors():
 
 def test_reference_without_a_transistor_is_caught():
     """Damaged copy: one extracted transistor removed -> the width comparison fails."""
-    lines = PEX.read_text().splitlines()
+    assert PEX.is_file(), f"{PEX.relative_to(REPO)} missing: make char (it extracts the kit reference)"
+    text = PEX.read_text()
+    intact = _width_sums(text)
+    # the comparison has something to compare: the intact netlist's sums are the kit's
+    assert intact and intact == pytest.approx(kit_sums(), rel=1e-3), (intact, kit_sums())
+    lines = text.splitlines()
     i = next(k for k, l in enumerate(lines) if " sg13_lv_nmos " in l)
-    assert _width_sums("\n".join(lines[:i] + lines[i + 1:])) != pytest.approx(kit_sums(), rel=1e-3)
+    (key, w), = _width_sums(lines[i]).items()          # the removed device: its W at its (model, L)
+    damaged = _width_sums("\n".join(lines[:i] + lines[i + 1:]))
+    # caught for that device: its (model, L) sum short by its W, every other sum unchanged
+    assert damaged == pytest.approx({**intact, key: intact[key] - w}, rel=1e-9), (damaged, intact, key, w)
+    assert damaged != pytest.approx(kit_sums(), rel=1e-3)
 
 
 @pytest.mark.parametrize("corner", list(C.CORNERS))

@@ -208,7 +208,12 @@ def test_min_period_and_sta_checks_catch_damaged_copies(cell, tmp_path):
     assert r["ok"] and min_period_verdict(r["min_period_check"], lims, t_meas), "halved min_period not caught"
     broken = tmp_path / "broken.lib"
     broken.write_text(p.read_text().replace('related_pin : "CLK";', 'related_pin : "CLKX";', 1))
-    assert not L.sta_check(cell, broken, workdir=tmp_path / "b")["ok"], "a Liberty arc on a missing pin not caught"
+    r = L.sta_check(cell, broken, workdir=tmp_path / "b")
+    # caught = OpenSTA ran to its end and reported the planted pin (not a crash or another message)
+    assert not r["ok"] and "STA_DONE" in r["out"], r["out"][-2000:]
+    assert any(re.search(r"Warning 1294: .*broken\.lib line \d+, port CLKX not found\.$", e) for e in r["errors"]), \
+        f"a Liberty arc on a missing pin not caught: {r['errors']}"
+    assert all("CLKX" in e for e in r["errors"]), r["errors"]
 
 
 def regen_differences(committed: Path, regenerated: Path) -> list[str]:

@@ -51,7 +51,12 @@ def test_sta_check_catches_arc_on_missing_pin(tmp_path):
     rel = timing_groups(L.read(p), cell)[0][1].get("related_pin")
     bad = tmp_path / p.name
     bad.write_text(p.read_text().replace(f'related_pin : "{rel}";', f'related_pin : "{rel}X";', 1))
-    assert not L.sta_check(cell, bad, workdir=tmp_path / "b")["ok"], "an arc on a missing pin was not caught"
+    r = L.sta_check(cell, bad, workdir=tmp_path / "b")
+    # caught = OpenSTA ran to its end and reported the planted pin (not a crash or another message)
+    assert not r["ok"] and "STA_DONE" in r["out"], r["out"][-2000:]
+    assert any(re.search(rf"Warning 1294: .*{re.escape(bad.name)} line \d+, port {rel}X not found\.$", e)
+               for e in r["errors"]), f"an arc on a missing pin was not caught: {r['errors']}"
+    assert all(f"{rel}X" in e for e in r["errors"]), r["errors"]
 
 
 def first_arc(lib, cell):

@@ -105,12 +105,15 @@ def test_unsettled_states_are_the_unmet_row():
 
 
 def test_row_check_catches_a_missing_and_an_extra_name():
-    ns, row = not_settled(), unmet_row() or f"{ROW} |"
-    if ns:
-        drop = sorted(ns)[0]
-        assert named(row.replace(drop, "")) != ns
-    extra = row + " cedar_nokit_cell_tt"
-    assert named(extra) != ns
+    """Damaged copies of the unmet row: one name dropped, one foreign name added -> the row check fails, naming it."""
+    ns, row = not_settled(), unmet_row()
+    # the intact row exists and names exactly the unsettled files: the damage below is what the check sees
+    assert ns and row and named(row) == ns, (sorted(ns), row)
+    drop = sorted(ns)[0]
+    missing = named(row.replace(drop, ""))
+    assert (sorted(missing - ns), sorted(ns - missing)) == ([], [drop])
+    extra = named(row + " cedar_nokit_cell_tt")
+    assert (sorted(extra - ns), sorted(ns - extra)) == (["cedar_nokit_cell_tt"], [])
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

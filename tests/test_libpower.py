@@ -243,7 +243,12 @@ def test_clock_pin_power_removed_is_caught_for_that_cell_alone(cell, corner, tmp
     for pin in pins:
         assert "internal_power" not in t[t.index(f"    pin ({pin}) {{"):LF.group_end(t, t.index(f"    pin ({pin}) {{"))]
     b = bench(cell, corner)
-    assert abs(implied(bad, cell, corner, b) - b["sim"]) > TOL * b["sim"]
+    got = implied(bad, cell, corner, b)
+    assert abs(got - b["sim"]) > TOL * b["sim"]
+    # caught for the damage, not for a miss the intact file already has (reports/unmet.md): the copy's energy
+    # falls below the intact file's own figure by more than the 5 %
+    whole = implied(src, cell, corner, b)
+    assert whole - got > TOL * b["sim"], (whole, got, b["sim"])
     for other in MEETS:
         if other != cell and f"{other}_{corner}" not in listed_misses():
             b2 = bench(other, corner)

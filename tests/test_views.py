@@ -138,15 +138,19 @@ def test_openroad_reads_library_lef_without_warning(tmp_path):
 
 
 def test_openroad_warning_check_bites(tmp_path):
+    """The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning."""
     assert shutil.which("openroad"), "openroad not on PATH: a missing tool is a failure"
-    """The no-warning check above can fail: a LEF with an unknown layer gives a warning/error."""
     bad = tmp_path / "bad.lef"
     bad.write_text((lef.LEF_DIR / "cedar.lef").read_text().replace("LAYER Metal2 ;", "LAYER Metal9 ;"))
     kit = tech.STDCELL / "lef"
     tcl = tmp_path / "bad.tcl"
     tcl.write_text(f"read_lef {kit / 'sg13g2_tech.lef'}\nread_lef {kit / 'sg13g2_stdcell.lef'}\nread_lef {bad}\nexit\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
-    assert re.search(r"WARNING|ERROR", p.stdout + p.stderr)
+    out = p.stdout + p.stderr
+    # caught = openroad read the whole file (exit 0, every cell of the LEF created) and warned of the planted layer alone
+    assert p.returncode == 0 and f"[INFO ODB-0227] LEF file: {bad}, created {len(CELLS)} library cells" in out, out
+    warned = {l for l in out.splitlines() if re.search(r"WARNING|ERROR", l)}
+    assert warned == {"[WARNING ODB-0176] error: undefined layer (Metal9) referenced"}, out
 
 
 # ------------------------------------------------------------------ kit-cell XOR
