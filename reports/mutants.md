@@ -1,10 +1,13 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run: every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit 86aba87): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
 |---|---|---|
+| `tests/test_block.py::test_block_lvs_catches_a_swapped_connection` | Damaged copy: the block netlist with the inputs of two CEDAR instances exchanged must not match. | caught |
+| `tests/test_block.py::test_clock_limit_check_bites` | Planted: the generator's min_period set just above the block's clock period, and its min pulse low | caught |
+| `tests/test_block.py::test_unconstrained_pin_check_bites` | Planted copies of a real STA log (base, tt): one CEDAR input with an infinite slack, one output whose | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
@@ -68,7 +71,100 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-ss]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_one_arc_resimulated_within_10pct_and_damage_caught[cedar_tdpl_inv-tt]` |  | caught |
 | `tests/test_liberty_dualrail.py::test_sta_check_catches_arc_on_missing_pin` |  | caught |
-| `tests/test_liberty_leak.py::test_row_check_catches_a_missing_and_an_extra_name` |  | caught |
+| `tests/test_liberty_leak.py::test_row_check_catches_a_missing_and_an_extra_name` | Damaged copies of the unmet row: one name dropped, one foreign name added -> the row check fails, naming it. | caught |
+| `tests/test_liberty_xref.py::test_case_swapped_edge_is_rejected[cedar_sabl_div2_ss_edges_swapped.lib]` | tests/cases/c-liberty-swapped-edge: each swapped file fails against the bench of its cell and corner | caught |
+| `tests/test_liberty_xref.py::test_case_swapped_edge_is_rejected[cedar_tspc_div2_tt_edges_swapped.lib]` | tests/cases/c-liberty-swapped-edge: each swapped file fails against the bench of its cell and corner | caught |
+| `tests/test_liberty_xref_constraint.py::test_a_file_without_phase_constraints_is_judged_at_the_far_edge` | cedar_crtdpl_dff tt states none: a drawn far run that passes is no problem; one that fails, or none | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_crtdpl_dff_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_crtdpl_dff_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_crtdpl_inv_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_crtdpl_inv_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_presc23_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_presc23_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tdpl_dff_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tdpl_dff_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tdpl_inv_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tdpl_inv_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tspc_dff_ss]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_copies_fail[cedar_tspc_dff_tt]` | Each damage of each table that moves an entry of its diagonal by more than PASS + FAIL is caught | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_crtdpl_dff_ss]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_crtdpl_dff_tt]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_crtdpl_div2_ss]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_crtdpl_div2_tt]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_tdpl_dff_ss]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_tdpl_dff_tt]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_tdpl_div2_ss]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_damaged_phase_entries_fail[cedar_tdpl_div2_tt]` | Each damage of each written phase-pin entry is caught, on that pin only (a value damage by a decided | caught |
+| `tests/test_liberty_xref_constraint.py::test_moved_wave_holds_a_short_phase_and_refuses_a_neighbour` | A low phase of 0.2 ns (shorter than two spans) stretched 5 ns stays at its level; an edge moved to | caught |
+| `tests/test_liberty_xref_constraint.py::test_moved_wave_moves_one_edge_and_keeps_the_others[-0.2]` |  | caught |
+| `tests/test_liberty_xref_constraint.py::test_moved_wave_moves_one_edge_and_keeps_the_others[-3.0]` |  | caught |
+| `tests/test_liberty_xref_constraint.py::test_moved_wave_moves_one_edge_and_keeps_the_others[0.3]` |  | caught |
+| `tests/test_liberty_xref_constraint.py::test_moved_wave_moves_one_edge_and_keeps_the_others[4.0]` |  | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_clkgen3_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_clkgen3_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_dff_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_dff_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_div2_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_div2_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_inv_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_crtdpl_inv_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_presc23_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_presc23_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_sabl_div2_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_sabl_div2_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_dff_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_dff_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_div2_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_div2_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_inv_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tdpl_inv_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_dff_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_dff_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_div16_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_div16_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_div2_ss]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_leak.py::test_damaged_copies_fail[cedar_tspc_div2_tt]` | Each compared state x2 and x0.5 fails for that state; cell_leakage_power x2 and x0.5 fails where every | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_clkgen3_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_clkgen3_tt]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_presc23_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_presc23_tt]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_sabl_div2_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_sabl_div2_tt]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_dff_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_dff_tt]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_div16_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_div16_tt]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_div2_ss]` |  | caught |
+| `tests/test_liberty_xref_limits.py::test_damaged_copies_fail[cedar_tspc_div2_tt]` |  | caught |
+| `tests/test_liberty_xref_power.py::test_a_damage_of_each_kind_is_caught_in_the_slices` | In the single-clock divide-by-two slices each table x2, x0.5 and each pin's exchange is caught (no | caught |
+| `tests/test_liberty_xref_power.py::test_a_reference_without_windows_is_an_error` |  | caught |
+| `tests/test_liberty_xref_power.py::test_case_swapped_edge_fails_on_internal_power[cedar_sabl_div2_ss_edges_swapped.lib]` |  | caught |
+| `tests/test_liberty_xref_power.py::test_case_swapped_edge_fails_on_internal_power[cedar_tspc_div2_tt_edges_swapped.lib]` |  | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_clkgen3_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_clkgen3_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_dff_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_dff_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_div2_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_div2_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_inv_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_crtdpl_inv_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_presc23_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_presc23_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_sabl_div2_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_sabl_div2_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_dff_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_dff_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_div2_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_div2_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_inv_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tdpl_inv_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_dff_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_dff_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_div16_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_div16_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_div2_ss]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_damaged_copies_fail[cedar_tspc_div2_tt]` | Each damage that moves a window the committed file keeps inside its bound by more than twice that | caught |
+| `tests/test_liberty_xref_power.py::test_some_exchange_is_caught` |  | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_clkgen3-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_crtdpl_dff-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
@@ -93,6 +189,12 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div16-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[empty]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
+| `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[garbled]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
+| `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[truncated_1200]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
+| `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[truncated_half]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
+| `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[without_last_record]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
+| `tests/test_lvs_crash.py::test_lvs_verdict_needs_one_completed_comparison[match log without .lvsdb-error]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-direction]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-renamed]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_dff-direction]` |  | caught |
@@ -199,7 +301,7 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_damaged_lef_size_is_caught` |  | caught |
 | `tests/test_views.py::test_lef_with_a_spine_back_at_full_height_is_caught` | Damaged copy: the EVAL Metal3 spine of cedar_tdpl_dff restored to the full cell height (as its LEF | caught |
 | `tests/test_views.py::test_openroad_reads_library_lef_without_warning` |  | caught |
-| `tests/test_views.py::test_openroad_warning_check_bites` |  | caught |
+| `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-196 of 196 damaged copies caught.
+298 of 298 damaged copies caught.
