@@ -42,6 +42,15 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
+def widened_cdl(cdl: Path, out: Path) -> Path:
+    """Damaged copy of a schematic netlist: its first transistor 0.2 um wider."""
+    text = cdl.read_text().splitlines()
+    i = next(i for i, l in enumerate(text) if l.startswith("M"))
+    text[i] = re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.2:.2f}u", text[i])
+    out.write_text("\n".join(text) + "\n")
+    return out
+
+
 def assert_lvs_caught(result, what: str, expect: str = ""):
     """A damaged copy counts as caught by LVS only when the comparison ran to its end and found the
     difference (cedar.flow.lvs verdict 'mismatch'; `expect`, if given, a text its messages must hold).
@@ -106,10 +115,7 @@ class Signoff:
             except Exception as e:  # noqa: BLE001
                 self.notes[name] = e
         # (d) schematic with one transistor width changed -> LVS (device parameters compared)
-        text = cdl.read_text().splitlines()
-        i = next(i for i, l in enumerate(text) if l.startswith("M"))
-        text[i] = re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.2:.2f}u", text[i])
-        (mdir / "wide.cdl").write_text("\n".join(text) + "\n")
+        widened_cdl(cdl, mdir / "wide.cdl")
         self.futures["wide"] = pool.submit(lvs.run, gds, mdir / "wide.cdl", cell, mdir / "lvs_wide")
 
     def result(self, name: str):

@@ -14,7 +14,7 @@ import shutil
 import pytest
 
 from cedar.flow import common, drc, lvs
-from conftest import assert_lvs_caught
+from conftest import assert_lvs_caught, widened_cdl
 
 CELL = "cedar_tspc_div2"
 GARBLED = b"this is not a GDS stream file\n"       # the case's garbled file
@@ -78,10 +78,7 @@ def real_runs(tmp_path_factory):
     wider): their logs and .lvsdb files."""
     gds, cdl = _built()
     base = tmp_path_factory.mktemp("lvs_replay")
-    lines = cdl.read_text().splitlines()
-    i = next(i for i, l in enumerate(lines) if l.startswith("M"))
-    lines[i] = re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.2:.2f}u", lines[i])
-    (base / "wide.cdl").write_text("\n".join(lines) + "\n")
+    widened_cdl(cdl, base / "wide.cdl")
     out = {}
     for name, net, verdict in (("match", cdl, "match"), ("mismatch", base / "wide.cdl", "mismatch")):
         ok, info = lvs.run(gds, net, CELL, base / name)

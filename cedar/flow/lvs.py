@@ -17,37 +17,27 @@ from .common import RUN_LVS, Step, cell_arg, cell_build, kit_python
 from .common import run as run_cmd
 
 
-def lvsdb_status(lvsdb: Path) -> dict[str, str]:
-    """{circuit pair: status} from the cross-reference of an .lvsdb (klayout.db)."""
+def read_lvsdb(lvsdb: Path, topcell: str) -> dict:
+    """What a comparison left in its .lvsdb, read once: 'status' {circuit pair: status} of the
+    cross-reference; 'pins' (layout pins, schematic pins) of the top circuit, upper-case; 'errors' the
+    entries the comparison logged in the cross-reference section, e.g. the kit deck's strict port
+    check ("Port mismatch 'DIS' vs. 'PRE_B'": a circuit that matches with two ports exchanged),
+    which klayout.db 0.30 does not read, so they are read from the file's text."""
     import klayout.db as db
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
-    out = {}
+    status = {}
     for cp in lvs.xref().each_circuit_pair():
         a, b = cp.first(), cp.second()
-        out[f"{a.name if a else '-'}/{b.name if b else '-'}"] = str(cp.status())
-    return out
-
-
-def xref_errors(lvsdb: Path) -> list[str]:
-    """The error entries the comparison logged in the .lvsdb's cross-reference section, e.g. the kit
-    deck's strict port check ("Port mismatch 'DIS' vs. 'PRE_B'": a circuit that matches with two
-    ports exchanged); klayout.db 0.30 reads the circuit pairs' status but not these entries."""
-    text = Path(lvsdb).read_text()
-    xref = text[text.rfind("\nZ(") + 1:] if "\nZ(" in text else ""
-    return [re.sub(r"\\(.)", r"\1", m) for m in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)", xref)]
-
-
-def top_pins(lvsdb: Path, topcell: str) -> tuple[set[str], set[str]]:
-    """(layout pins, schematic pins) of the top circuit, upper-case."""
-    import klayout.db as db
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
-    out = []
+        status[f"{a.name if a else '-'}/{b.name if b else '-'}"] = str(cp.status())
+    pins = []
     for nl in (lvs.netlist(), lvs.reference):
         c = nl.circuit_by_name(topcell) or nl.circuit_by_name(topcell.upper())
-        out.append({p.name().upper() for p in c.each_pin()} if c else set())
-    return out[0], out[1]
+        pins.append({p.name().upper() for p in c.each_pin()} if c else set())
+    text = Path(lvsdb).read_text()
+    xref = text[text.rfind("\nZ(") + 1:] if "\nZ(" in text else ""
+    errors = [re.sub(r"\\(.)", r"\1", m) for m in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)", xref)]
+    return {"status": status, "pins": tuple(pins), "errors": errors}
 
 
 def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
@@ -80,15 +70,15 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
         errors.append(f"{len(dbs)} .lvsdb files written, not one")
     else:
         try:
-            info["status"] = lvsdb_status(dbs[0])
-            # The deck's compare can pair a schematic port with an unlabelled layout net when the
-            # labelled piece was cut off (seen here: input cut from its pin, still "match").
-            # Sign-off also needs every schematic port present as a layout pin, by name.
-            lay, sch = top_pins(dbs[0], topcell)
-            info["xref_errors"] = xref_errors(dbs[0])
+            got = read_lvsdb(dbs[0], topcell)
         except Exception as e:  # noqa: BLE001 - an unreadable result is no comparison
             errors.append(f"cannot read {dbs[0].name}: {e}")
         else:
+            info["status"], info["xref_errors"] = got["status"], got["errors"]
+            # The deck's compare can pair a schematic port with an unlabelled layout net when the
+            # labelled piece was cut off (seen here: input cut from its pin, still "match").
+            # Sign-off also needs every schematic port present as a layout pin, by name.
+            lay, sch = got["pins"]
             if not any(k.split("/")[0].upper() == topcell.upper() for k in info["status"]):
                 errors.append(f"the cross-reference holds no pair for {topcell}: {info['status']}")
             if not sch:
