@@ -238,10 +238,20 @@ def stage_drc(name: str, p: dict, cores: int = 2) -> dict:
             "violations": viol, "where": where}
 
 
+def block_ports(name: str, p: dict) -> list[str]:
+    """The block's port order for LVS (it has no symbol): its final Verilog's module ports, then the
+    supplies VDD VSS, which that Verilog does not carry (OpenROAD writes both the Verilog and the CDL
+    of the block; the CDL's `.subckt` line must agree with the Verilog)."""
+    m = re.search(rf"^module\s+{re.escape(name)}\s*\(([^)]*)\)\s*;", p["v"].read_text(), re.M)
+    if not m:
+        raise ValueError(f"{p['v']}: no module {name} (ports)")
+    return [s.strip() for s in m.group(1).split(",") if s.strip()] + ["VDD", "VSS"]
+
+
 def stage_lvs(name: str, p: dict) -> dict:
     cdl = p["own"] / "lvs_netlist.cdl"
     cdl.write_text(p["cdl"].read_text() + "\n" + (p["work"] / "cells.cdl").read_text())
-    ok, info = lvs.run(p["gds"], cdl, name, p["own"] / "lvs")
+    ok, info = lvs.run(p["gds"], cdl, name, p["own"] / "lvs", top_ports=block_ports(name, p))
     return {"ok": ok, "msg": "Netlists match" if ok else "; ".join(info["errors"] + info["messages"]), "circuits": info["status"]}
 
 

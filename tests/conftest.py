@@ -51,6 +51,19 @@ def widened_cdl(cdl: Path, out: Path) -> Path:
     return out
 
 
+def swapped_ports_cdl(cdl: Path, cell: str, out: Path, i: int = 0, j: int = 1) -> Path:
+    """Damaged copy of a schematic netlist: ports i and j of its `.subckt <cell>` line exchanged,
+    every device line unchanged."""
+    lines = cdl.read_text().splitlines()
+    k = next(k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", l, re.I))
+    w = lines[k].split()
+    assert len(w) > 2 + max(i, j) and "+" not in w, f"{cdl}: .subckt {cell} line too short or continued"
+    w[2 + i], w[2 + j] = w[2 + j], w[2 + i]
+    lines[k] = " ".join(w)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def assert_lvs_caught(result, what: str, expect: str = ""):
     """A damaged copy counts as caught by LVS only when the comparison ran to its end and found the
     difference (cedar.flow.lvs verdict 'mismatch'; `expect`, if given, a text its messages must hold).
@@ -117,6 +130,9 @@ class Signoff:
         # (d) schematic with one transistor width changed -> LVS (device parameters compared)
         widened_cdl(cdl, mdir / "wide.cdl")
         self.futures["wide"] = pool.submit(lvs.run, gds, mdir / "wide.cdl", cell, mdir / "lvs_wide")
+        # (e) the schematic's first two ports swapped in its .subckt line -> LVS (port order)
+        swapped_ports_cdl(cdl, cell, mdir / "ports.cdl")
+        self.futures["ports"] = pool.submit(lvs.run, gds, mdir / "ports.cdl", cell, mdir / "lvs_ports")
 
     def result(self, name: str):
         note = self.notes.get(name)

@@ -169,7 +169,8 @@ def test_block_lvs_catches_a_swapped_connection(block_run, tmp_path):
     lines[i], lines[j] = " ".join(a), " ".join(b)
     cdl = tmp_path / "swapped.cdl"
     cdl.write_text("\n".join(lines) + "\n" + (bp["work"] / "cells.cdl").read_text())
-    assert_lvs_caught(lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs"), "the block with two instances' inputs exchanged")
+    assert_lvs_caught(lvs.run(bp["gds"], cdl, BLOCK, tmp_path / "lvs",
+                                      top_ports=run_block.block_ports(BLOCK, bp)), "the block with two instances' inputs exchanged")
 
 
 def _cedar_pin_count():

@@ -3,7 +3,13 @@ the LEF (views/lef/<cell>.lef), the Liberty of each corner (views/lib/<cell>_<co
 (views/verilog/<cell>.v) and the CDL netlisted from its xschem schematic (build/<cell>/<cell>.cdl, the
 netlist LVS and the block use).  Supply pins (VDD, VSS) are left out: the Liberty and Verilog carry none
 (kit convention).  A copy of one view with one pin renamed, or one direction swapped, is caught for that
-view alone."""
+view alone.
+Port order: the xschem netlists, which an instance written by position connects through (the CDL for
+LVS, the .spice for the benches), list every one of our cells' ports, supplies included, in its
+symbol's order (cedar.flow.netlist.symbol_ports), the top cell's and each child cell's subcircuit.
+The LEF (signal pins sorted, then supplies) and the Verilog (outputs, then inputs, each sorted; the
+block connects by name) follow their generators' fixed orders and are compared as sets."""
+import itertools
 import re
 from pathlib import Path
 
@@ -119,3 +125,41 @@ def test_one_view_damaged_is_caught_for_that_view_alone(cell, how, tmp_path):
         assert len(diff) == (len(views) - 1 if name == "CDL" else 1), (name, diff)
         if name != "CDL":
             assert diff[0].startswith(f"{name}:"), diff
+
+
+def order_differences(cell, netlists):
+    """'file: subckt ports (symbol ...)' for each subcircuit of our cells whose ports are not in its
+    symbol's order, in the given netlists."""
+    from cedar.flow import netlist
+    out = []
+    for path in netlists:
+        subs = netlist.subckts(path)
+        assert any(n == cell for n, _ in subs), f"{path}: no .subckt {cell}"
+        for name, ports in subs:
+            sym = netlist.symbol_ports(name)
+            if sym is not None and ports != sym:
+                out.append(f"{Path(path).name}: {name} {' '.join(ports)} (symbol {' '.join(sym)})")
+    return out
+
+
+def _netlists(cell):
+    return [REPO / "build" / cell / f"{cell}{ext}" for ext in (".cdl", ".spice")]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_port_order_is_the_symbols(cell):
+    assert order_differences(cell, _netlists(cell)) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_with_two_ports_swapped_is_caught(cell, tmp_path):
+    """Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair."""
+    from cedar.flow import netlist
+    from conftest import swapped_ports_cdl
+    files = _netlists(cell)
+    for k, path in enumerate(files):
+        n = len(netlist.subckt_ports(path, cell))
+        for i, j in itertools.combinations(range(n), 2):
+            bad = swapped_ports_cdl(path, cell, tmp_path / f"{i}_{j}_{path.name}", i, j)
+            diff = order_differences(cell, files[:k] + [bad] + files[k + 1:])
+            assert len(diff) == 1 and diff[0].startswith(f"{bad.name}: {cell} "), (path.name, i, j, diff)

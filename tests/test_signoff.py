@@ -144,10 +144,15 @@ def test_drc_catches_m1_spacing(cell, signoffs):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide"])
+@pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide", "ports"])
 def test_lvs_catches_damage(cell, mutant, signoffs):
+    """Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped."""
     s = signoffs(cell)
-    assert_lvs_caught(s.result(mutant), f"{s.notes.get(mutant)} ({s.notes.get('node')})")
+    if mutant == "ports":
+        assert_lvs_caught(s.result(mutant), f"{cell}'s schematic with its first two ports swapped",
+                          f"port order of .subckt {cell} ")
+    else:
+        assert_lvs_caught(s.result(mutant), f"{s.notes.get(mutant)} ({s.notes.get('node')})")
 
 
 def test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering():

@@ -5,7 +5,10 @@ cross-reference pairs the top cell, and its log states one verdict that the cros
 with.  Anything else (an unreadable layout, a crash) is an error, never a verdict on the netlists.
 Pass = that completed comparison says 'Netlists match', every circuit pair has status Match, and the
 layout top cell has exactly the schematic's ports as named pins (the deck alone let an input cut off
-from its pin pass).  The deck exits 0 when netlists differ, so its exit status alone decides nothing.
+from its pin pass), and every subcircuit of the schematic netlist that is one of our cells lists its
+ports in its symbol's order (the deck pairs ports by name, so it passed a `.subckt` line with two
+ports swapped, which an instance written by position connects the wrong way).  The deck exits 0 when
+netlists differ, so its exit status alone decides nothing.
 """
 from __future__ import annotations
 
@@ -15,6 +18,7 @@ from pathlib import Path
 
 from .common import RUN_LVS, Step, cell_arg, cell_build, kit_python
 from .common import run as run_cmd
+from .netlist import subckts, symbol_ports
 
 
 def read_lvsdb(lvsdb: Path, topcell: str) -> dict:
@@ -40,12 +44,44 @@ def read_lvsdb(lvsdb: Path, topcell: str) -> dict:
     return {"status": status, "pins": tuple(pins), "errors": errors}
 
 
-def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
+def port_order(cdl: Path, topcell: str, top_ports: list[str] | None = None,
+               cells_dir: Path | None = None) -> tuple[list[str], list[str]]:
+    """(errors, differences) of the port order of the schematic netlist's subcircuits.  Each
+    `.subckt` of one of our cells (a folder cells/<name>/ with a symbol) must list its ports in the
+    symbol's order (cedar.flow.netlist.symbol_ports); the top cell's reference is `top_ports` if given
+    (a block: its Verilog's order), else its symbol.  Errors: no `.subckt` of the top cell, no
+    reference order for it, or a symbol whose order cannot be read."""
+    errors, diffs = [], []
+    subs = subckts(cdl)
+    if not any(n.upper() == topcell.upper() for n, _ in subs):
+        errors.append(f"{Path(cdl).name} has no .subckt {topcell}")
+    for name, ports in subs:
+        top = name.upper() == topcell.upper()
+        try:
+            ref = list(top_ports) if (top and top_ports is not None) else symbol_ports(name, cells_dir)
+        except ValueError as e:
+            errors.append(f"port order of {name} unreadable: {e}")
+            continue
+        if ref is None:
+            if top:
+                errors.append(f"no reference port order for {topcell}: no symbol "
+                              f"cells/{topcell}/{topcell}.sym and none given")
+            continue
+        if [p.upper() for p in ports] != [p.upper() for p in ref]:
+            diffs.append(f"port order of .subckt {name} in {Path(cdl).name}: {' '.join(ports)}; "
+                         f"{'given' if top and top_ports is not None else 'its symbol'}: {' '.join(ref)}")
+    return errors, diffs
+
+
+def run(gds: Path, cdl: Path, topcell: str, run_dir: Path,
+        top_ports: list[str] | None = None) -> tuple[bool, dict]:
     """Run LVS; return (ok, info).  info['verdict'] is 'match', 'mismatch' (the comparison ran to its
-    end and found the netlists, or the top cell's pins, different: info['messages'] says how) or
-    'error' (no completed comparison: info['errors'] says why, e.g. the deck could not read the
-    layout).  ok is verdict == 'match'; an error is never a verdict on the netlists.  A missing input
-    file raises FileNotFoundError before anything is written."""
+    end and found the netlists, the top cell's pins or a subcircuit's port order different:
+    info['messages'] says how) or 'error' (no completed comparison, or no port order to compare
+    with: info['errors'] says why, e.g. the deck could not read the layout).  ok is verdict ==
+    'match'; an error is never a verdict on the netlists.  `top_ports`: the top cell's reference port
+    order where it has no symbol (see port_order).  A missing input file raises FileNotFoundError
+    before anything is written."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     for f in (gds, cdl):
         if not f.is_file():
@@ -84,6 +120,11 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
             if not sch:
                 errors.append(f"the schematic netlist has no subcircuit {topcell} with ports")
             info["pins"] = {"missing": sorted(sch - lay), "extra": sorted(lay - sch)}
+    try:
+        order_errors, info["port_order"] = port_order(cdl, topcell, top_ports)
+    except (OSError, UnicodeDecodeError) as e:
+        order_errors, info["port_order"] = [f"cannot read the port order of {cdl.name}: {e}"], []
+    errors += order_errors
     bad = {k: v for k, v in info["status"].items() if v != "Match"}
     if not errors and said == ["Netlists match"] and (bad or info["xref_errors"]):
         errors.append(f"the log says 'Netlists match' but the cross-reference gives {info['status']}, "
@@ -100,6 +141,7 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> tuple[bool, dict]:
         info["messages"].append(f"Netlists don't match; comparison log: {info['xref_errors']}")
     if info["pins"]["missing"] or info["pins"]["extra"]:
         info["messages"].append(f"top-level pins differ: {info['pins']}")
+    info["messages"] += info["port_order"]
     info["verdict"] = "mismatch" if info["messages"] else "match"
     return info["verdict"] == "match", info
 

@@ -37,6 +37,36 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+def subckts(netlist: Path) -> list[tuple[str, list[str]]]:
+    """(name, ports) of every `.subckt` line of a netlist, in file order (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    return [(m.group(1), [t for t in m.group(2).split() if "=" not in t])
+            for m in re.finditer(r"^\s*\.subckt\s+(\S+)[ \t]*([^\n]*)$", text, re.I | re.M)]
+
+
+def symbol_ports(cell: str, cells_dir: Path | None = None) -> list[str] | None:
+    """The port order xschem writes in `.subckt <cell>`: the pins (B 5 boxes) of cells/<cell>/<cell>.sym
+    in file order, or by `sim_pinnumber` when every pin has one (checked with xschem 3.4.6: moving a B 5
+    line or numbering the pins reorders the netlist's ports).  None when the cell has no symbol; a
+    symbol without pins, with a pin without a name, or numbering only some pins raises ValueError."""
+    sym = (cells_dir or CELLS_DIR) / cell / f"{cell}.sym"
+    if not sym.is_file():
+        return None
+    pins = []
+    for attrs in re.findall(r"^B 5 [^{\n]*\{([^}]*)\}", sym.read_text(), re.M):
+        name = re.search(r"(?:^|\s)name=(\S+)", attrs)
+        if not name:
+            raise ValueError(f"{sym}: a pin without a name: {{{attrs}}}")
+        num = re.search(r"(?:^|\s)sim_pinnumber=(\d+)", attrs)
+        pins.append((name.group(1), int(num.group(1)) if num else None))
+    if not pins:
+        raise ValueError(f"{sym}: no pins (B 5)")
+    nums = [n for _, n in pins if n is not None]
+    if nums and len(nums) != len(pins):
+        raise ValueError(f"{sym}: sim_pinnumber on {len(nums)} of {len(pins)} pins: port order undecided")
+    return [p for p, _ in sorted(pins, key=lambda x: x[1])] if nums else [p for p, _ in pins]
+
+
 def build(cell: str, out_dir: Path | None = None) -> tuple[bool, list[str]]:
     out_dir = out_dir or cell_build(cell)
     sch = CELLS_DIR / cell / f"{cell}.sch"

@@ -57,7 +57,13 @@ CI: `.ci/run` (`make -j venv cells pex`, `make -j libregen libxref char block`, 
   with; anything else (an unreadable layout or netlist, a crash) is the verdict `error`, never a match
   or a mismatch, and a missing input file stops the step before it writes anything. The script exits
   0 even on a mismatch, so pass is read from "Netlists match" and the `.lvsdb` cross-reference, and
-  the layout's top-level pins must be exactly the schematic's ports (by name).
+  the layout's top-level pins must be exactly the schematic's ports (by name). The deck pairs ports by
+  name and passes a `.subckt` line with two ports swapped, so the step also compares the port order of
+  every subcircuit of our cells in the schematic netlist (the top cell's and each child cell's) with the
+  cell's symbol, the order xschem writes (`cells/<cell>/<cell>.sym`: its pins in file order, or by
+  `sim_pinnumber`); a different order is a mismatch, a top cell without a symbol or a symbol whose order
+  cannot be read an `error`. The block's top (no symbol) is compared with its final Verilog's ports,
+  then VDD VSS.
 * **PEX** (`cedar/flow/pex.py`): `kpex extract --2.5D` (caps: ground, coupling, fringe). Its netlist
   is rewritten to `build/<cell>/pex/<cell>.pex.spice`: same subckt name and port order as the xschem
   `.spice`, device and net names mapped back to the schematic through kpex's LVS cross-reference
@@ -124,7 +130,8 @@ an LVS that could not run fails the test):
 * (a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC fails with an M1.b marker at that place;
 * (b) the only contact of a node removed -> LVS fails;
 * (c) the Metal1 joining the pieces of a node cut by a 0.3 um gap -> LVS fails;
-* (d) one schematic transistor 0.2 um wider -> LVS fails.
+* (d) one schematic transistor 0.2 um wider -> LVS fails;
+* (e) the first two ports of the schematic's `.subckt` line swapped -> LVS fails on the port order.
 
 For (b)/(c) the TSPC cells' generator writes `<gds stem>.marks.json` beside the GDS with the points
 `X_cont` and `X_m1` (um) on the first-stage dynamic node X. A cell without them gets points found by
@@ -169,7 +176,9 @@ crtdpl_dff, tdpl_div2, crtdpl_div2), and routed in the OpenROAD block but for th
 flip-flop cells (blocks/gen_block.py BLOCK_LATER, a row of reports/unmet.md).  Every cell of `CELLS` has
 a LEF of its own (`make lef`; CI compares each committed LEF with its regeneration from this run's GDS);
 `views/lef/cedar.lef` holds the library cells, and tests/test_pins.py checks that each library cell has the
-same signal pins and directions in its LEF, Liberty, Verilog and CDL.  cedar_presc23_ctl has no Liberty or
+same signal pins and directions in its LEF, Liberty, Verilog and CDL, and that its CDL and .spice
+list every one of our cells' ports in the symbol's order (the LEF and Verilog orders are their
+generators' fixed ones: signals sorted then supplies; outputs then inputs; compared as sets).  cedar_presc23_ctl has no Liberty or
 Verilog of its own yet (it is covered by cedar_presc23's).
 
 Every Liberty file in views/lib passes `python -m cedar.views.libcheck`: non-negative leakage; every input
@@ -294,6 +303,11 @@ limit at every slew of the axis (must pass) and the failing value the regenerati
 `tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `tests/test_lvs_crash.py` runs the case
 `tests/cases/c-lvs-crash`: LVS on cedar_tspc_div2's GDS cut short (the case's 1,200 bytes and three other cuts) or
 replaced by a text line must give the verdict `error`, and the damaged-copy assertion must fail on it.
+`tests/test_lvs_portswap.py` runs the case `tests/cases/c-lvs-portswap`: LVS of cedar_tspc_div2 and
+cedar_sabl_div2 against their schematic netlists with CLK and Q swapped in the `.subckt` line must give
+`mismatch` naming the port order (the deck alone says "Netlists match"), as must a child cell's ports
+swapped inside cedar_presc23's netlist (the deck matches that too); the order comparison alone
+(`lvs.port_order`, no deck) must name each pair of each cell's ports swapped.
 `reports/mutants.md` is the ledger of damaged copies tried and caught, written by the last whole `make test` (its
 header names the run's date and commit).
 
