@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit 86aba87): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit 9645d4b): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
@@ -195,6 +195,36 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[truncated_half]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
 | `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[without_last_record]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
 | `tests/test_lvs_crash.py::test_lvs_verdict_needs_one_completed_comparison[match log without .lvsdb-error]` |  | caught |
+| `tests/test_lvs_portswap.py::test_case_ports_swapped_fails_lvs[cedar_sabl_div2]` | Damaged copy (the case): the schematic netlist with CLK and Q swapped in its .subckt line only. | caught |
+| `tests/test_lvs_portswap.py::test_case_ports_swapped_fails_lvs[cedar_tspc_div2]` | Damaged copy (the case): the schematic netlist with CLK and Q swapped in its .subckt line only. | caught |
+| `tests/test_lvs_portswap.py::test_child_ports_swapped_fails_lvs` | Damaged copy: in cedar_presc23's schematic netlist, the first two ports of its child cedar_tspc_dff's .subckt line swapped. | caught |
+| `tests/test_lvs_portswap.py::test_netlist_without_the_top_subckt_is_an_error` |  | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_clkgen3]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_crtdpl_dff]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_crtdpl_div2]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_crtdpl_inv]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_presc23]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_presc23_ctl]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_sabl_div2]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tdpl_dff]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tdpl_div2]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tdpl_inv]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tspc_dff]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tspc_div16]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_port_order_catches_every_swapped_pair[cedar_tspc_div2]` | Damaged copies without the deck: each pair of the cell's ports swapped in the .subckt line of its schematic netlist (and of each child cell's subcircuit in it). | caught |
+| `tests/test_lvs_portswap.py::test_symbol_order_is_xschems[moved]` | The reference is the order xschem itself writes: a symbol with its pins moved or numbered | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_clkgen3]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_crtdpl_dff]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_crtdpl_div2]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_crtdpl_inv]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_presc23]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_sabl_div2]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tdpl_dff]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tdpl_div2]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tdpl_inv]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tspc_dff]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tspc_div16]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
+| `tests/test_pins.py::test_netlist_with_two_ports_swapped_is_caught[cedar_tspc_div2]` | Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair. | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-direction]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_clkgen3-renamed]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_crtdpl_dff-direction]` |  | caught |
@@ -243,45 +273,58 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_dff]` |  | caught |
 | `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div16]` |  | caught |
 | `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_clkgen3]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23_ctl]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_sabl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div16]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_clkgen3]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23_ctl]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_sabl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div16]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_clkgen3]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23_ctl]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_sabl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` |  | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
 | `tests/test_signoff.py::test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering` | cedar.flow.pex numbers nets and devices that kpex could not pair with the schematic by what they | caught |
 | `tests/test_unmet.py::test_check_catches_a_dropped_row` |  | caught |
 | `tests/test_views.py::test_damaged_kit_copy_is_caught` |  | caught |
@@ -304,4 +347,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-298 of 298 damaged copies caught.
+341 of 341 damaged copies caught.
