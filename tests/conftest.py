@@ -51,6 +51,14 @@ def widened_cdl(cdl: Path, out: Path) -> Path:
     return out
 
 
+def built_files(cell: str, *exts: str) -> list[Path]:
+    """build/<cell>/<cell><ext> for each ext, as this run's `make cells` wrote them; a missing one fails."""
+    files = [common.cell_build(cell) / f"{cell}{ext}" for ext in exts]
+    for f in files:
+        assert f.is_file(), f"{f} missing: make cells"
+    return files
+
+
 def swapped_ports_cdl(cdl: Path, cell: str, out: Path, i: int = 0, j: int = 1) -> Path:
     """Damaged copy of a schematic netlist: ports i and j of its `.subckt <cell>` line exchanged,
     every device line unchanged."""

@@ -13,8 +13,8 @@ import shutil
 
 import pytest
 
-from cedar.flow import common, drc, lvs
-from conftest import assert_lvs_caught, widened_cdl
+from cedar.flow import drc, lvs
+from conftest import assert_lvs_caught, built_files, widened_cdl
 
 CELL = "cedar_tspc_div2"
 GARBLED = b"this is not a GDS stream file\n"       # the case's garbled file
@@ -22,10 +22,7 @@ READER_ERROR = r"Unexpected end-of-file|Stream has unknown format"
 
 
 def _built():
-    b = common.cell_build(CELL)
-    for f in (b / f"{CELL}.gds", b / f"{CELL}.cdl"):
-        assert f.is_file(), f"{f} missing: make cells"
-    return b / f"{CELL}.gds", b / f"{CELL}.cdl"
+    return built_files(CELL, ".gds", ".cdl")
 
 
 def _unreadable(kind: str, gds: bytes) -> bytes:

@@ -14,17 +14,14 @@ from pathlib import Path
 import pytest
 
 from cedar.flow import common, lvs, netlist
-from conftest import CELLS, assert_lvs_caught, swapped_ports_cdl
+from conftest import CELLS, assert_lvs_caught, built_files, swapped_ports_cdl
 
 CASE = Path(__file__).resolve().parent / "cases" / "c-lvs-portswap"
 CASE_CELLS = ["cedar_tspc_div2", "cedar_sabl_div2"]
 
 
 def _built(cell):
-    b = common.cell_build(cell)
-    for f in (b / f"{cell}.gds", b / f"{cell}.cdl", b / f"{cell}.spice"):
-        assert f.is_file(), f"{f} missing: make cells"
-    return b / f"{cell}.gds", b / f"{cell}.cdl"
+    return built_files(cell, ".gds", ".cdl", ".spice")[:2]
 
 
 def _body(text: str) -> list[str]:

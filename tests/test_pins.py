@@ -128,17 +128,14 @@ def test_one_view_damaged_is_caught_for_that_view_alone(cell, how, tmp_path):
 
 
 def order_differences(cell, netlists):
-    """'file: subckt ports (symbol ...)' for each subcircuit of our cells whose ports are not in its
-    symbol's order, in the given netlists."""
-    from cedar.flow import netlist
+    """The port-order differences in the given netlists, as LVS finds them (cedar.flow.lvs.port_order:
+    each subcircuit of our cells against its symbol); a netlist without the cell's .subckt fails."""
+    from cedar.flow import lvs
     out = []
     for path in netlists:
-        subs = netlist.subckts(path)
-        assert any(n == cell for n, _ in subs), f"{path}: no .subckt {cell}"
-        for name, ports in subs:
-            sym = netlist.symbol_ports(name)
-            if sym is not None and ports != sym:
-                out.append(f"{Path(path).name}: {name} {' '.join(ports)} (symbol {' '.join(sym)})")
+        errors, diffs = lvs.port_order(path, cell)
+        assert errors == [], errors
+        out += diffs
     return out
 
 
@@ -162,4 +159,4 @@ def test_netlist_with_two_ports_swapped_is_caught(cell, tmp_path):
         for i, j in itertools.combinations(range(n), 2):
             bad = swapped_ports_cdl(path, cell, tmp_path / f"{i}_{j}_{path.name}", i, j)
             diff = order_differences(cell, files[:k] + [bad] + files[k + 1:])
-            assert len(diff) == 1 and diff[0].startswith(f"{bad.name}: {cell} "), (path.name, i, j, diff)
+            assert len(diff) == 1 and f".subckt {cell} in {bad.name}: " in diff[0], (path.name, i, j, diff)

@@ -50,26 +50,29 @@ def port_order(cdl: Path, topcell: str, top_ports: list[str] | None = None,
     `.subckt` of one of our cells (a folder cells/<name>/ with a symbol) must list its ports in the
     symbol's order (cedar.flow.netlist.symbol_ports); the top cell's reference is `top_ports` if given
     (a block: its Verilog's order), else its symbol.  Errors: no `.subckt` of the top cell, no
-    reference order for it, or a symbol whose order cannot be read."""
+    reference order for it, a symbol whose order cannot be read, or a netlist that cannot be read."""
     errors, diffs = [], []
-    subs = subckts(cdl)
+    try:
+        subs = subckts(cdl)
+    except (OSError, UnicodeDecodeError) as e:
+        return [f"cannot read the port order of {Path(cdl).name}: {e}"], []
     if not any(n.upper() == topcell.upper() for n, _ in subs):
         errors.append(f"{Path(cdl).name} has no .subckt {topcell}")
     for name, ports in subs:
-        top = name.upper() == topcell.upper()
+        given = name.upper() == topcell.upper() and top_ports is not None
         try:
-            ref = list(top_ports) if (top and top_ports is not None) else symbol_ports(name, cells_dir)
+            ref = list(top_ports) if given else symbol_ports(name, cells_dir)
         except ValueError as e:
             errors.append(f"port order of {name} unreadable: {e}")
             continue
         if ref is None:
-            if top:
+            if name.upper() == topcell.upper():
                 errors.append(f"no reference port order for {topcell}: no symbol "
                               f"cells/{topcell}/{topcell}.sym and none given")
             continue
         if [p.upper() for p in ports] != [p.upper() for p in ref]:
             diffs.append(f"port order of .subckt {name} in {Path(cdl).name}: {' '.join(ports)}; "
-                         f"{'given' if top and top_ports is not None else 'its symbol'}: {' '.join(ref)}")
+                         f"{'given' if given else 'its symbol'}: {' '.join(ref)}")
     return errors, diffs
 
 
@@ -120,10 +123,7 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path,
             if not sch:
                 errors.append(f"the schematic netlist has no subcircuit {topcell} with ports")
             info["pins"] = {"missing": sorted(sch - lay), "extra": sorted(lay - sch)}
-    try:
-        order_errors, info["port_order"] = port_order(cdl, topcell, top_ports)
-    except (OSError, UnicodeDecodeError) as e:
-        order_errors, info["port_order"] = [f"cannot read the port order of {cdl.name}: {e}"], []
+    order_errors, info["port_order"] = port_order(cdl, topcell, top_ports)
     errors += order_errors
     bad = {k: v for k, v in info["status"].items() if v != "Match"}
     if not errors and said == ["Netlists match"] and (bad or info["xref_errors"]):

@@ -28,20 +28,19 @@ def xschem(sch: Path, out: Path, tcl: str, log: Path) -> tuple[bool, str]:
     return True, ""
 
 
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """Port list of `.subckt cell ...` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    if not m:
-        raise ValueError(f"no .subckt {cell} in {netlist}")
-    return [t for t in m.group(1).split() if "=" not in t]
-
-
 def subckts(netlist: Path) -> list[tuple[str, list[str]]]:
     """(name, ports) of every `.subckt` line of a netlist, in file order (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     return [(m.group(1), [t for t in m.group(2).split() if "=" not in t])
             for m in re.finditer(r"^\s*\.subckt\s+(\S+)[ \t]*([^\n]*)$", text, re.I | re.M)]
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port list of the first `.subckt cell ...` (continuation lines joined)."""
+    ports = next((ports for name, ports in subckts(netlist) if name.lower() == cell.lower()), None)
+    if ports is None:
+        raise ValueError(f"no .subckt {cell} in {netlist}")
+    return ports
 
 
 def symbol_ports(cell: str, cells_dir: Path | None = None) -> list[str] | None:
