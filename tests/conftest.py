@@ -42,13 +42,36 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
-def widened_cdl(cdl: Path, out: Path) -> Path:
-    """Damaged copy of a schematic netlist: its first transistor 0.2 um wider."""
-    text = cdl.read_text().splitlines()
-    i = next(i for i, l in enumerate(text) if l.startswith("M"))
-    text[i] = re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.2:.2f}u", text[i])
-    out.write_text("\n".join(text) + "\n")
-    return out
+_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
+
+
+def device_cdl(cdl: Path, out: Path, param: str, step_nm: int = 0, device: str | None = None) -> str:
+    """Copy of a schematic netlist with one transistor's W or L (`param` 'w' or 'l'; `device` its name,
+    default the first M line) written in nm and moved by `step_nm` (0: the same value, respelled).
+    Returns what was changed, e.g. 'MMN1 w 0.8u -> 801n'."""
+    lines = cdl.read_text().splitlines()
+    k = next((k for k, l in enumerate(lines) if l.startswith("M") and (device is None or l.split()[0] == device)), None)
+    assert k is not None, f"{cdl}: no transistor {device or '(M line)'}"
+    m = re.search(rf"(?<=\s){param}=([0-9.eE+-]+)([a-zA-Z]?)(?=\s|$)", lines[k])
+    assert m, f"{cdl}: {lines[k]!r} has no {param}="
+    nm = float(m.group(1)) * _SCALE[m.group(2).lower()] / 1e-9
+    assert abs(nm - round(nm)) < 1e-6, f"{cdl}: {param}={m.group(1)}{m.group(2)} is not a whole nm"
+    lines[k] = lines[k][:m.start()] + f"{param}={round(nm) + step_nm}n" + lines[k][m.end():]
+    out.write_text("\n".join(lines) + "\n")
+    return f"{lines[k].split()[0]} {param} {m.group(1)}{m.group(2)} -> {round(nm) + step_nm}n"
+
+
+def dbu_nm(gds: Path) -> int:
+    """The layout's database unit in nm: the least step a drawn W or L can take."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return max(1, round(ly.dbu * 1000))
+
+
+# LVS damaged copies of the schematic at its tolerance: the kit deck compares MOS W and L exactly, so
+# one database unit either way is just past it; the same values respelled (in nm) are just inside
+LVS_LIMIT_CASES = {"w_up": ("w", 1), "w_down": ("w", -1), "l_up": ("l", 1), "l_down": ("l", -1)}
 
 
 def built_files(cell: str, *exts: str) -> list[Path]:
@@ -103,15 +126,17 @@ class Signoff:
         self.notes: dict[str, object] = {}
         mdir = d / "mutants"
         mdir.mkdir(parents=True, exist_ok=True)
-        # (a) Metal1 0.1 um from another net -> DRC M1.b; checked in the same kit DRC run as the intact
-        # cell and its abutment layouts (its own key <cell>_m1_space, not counted for the cell's result)
+        # (a) a free Metal1 box one grid step under the kit's space (M1.b) or width (M1.a) -> DRC
+        # names that rule at the box; both at their limits -> clean (mutants.m1_limit_cases).  Checked
+        # in the same kit DRC run as the intact cell and its abutment layouts (each its own key
+        # <cell>_<name>, not counted for the cell's result)
         extra = {}
-        try:
-            desc, box = mutants.m1_spacing(gds, cell, mdir / "m1_space.gds")
-            self.notes["m1_space"] = (desc, box)
-            extra["m1_space"] = mdir / "m1_space.gds"
-        except Exception as e:  # noqa: BLE001 - reported by the test
-            self.notes["m1_space"] = e
+        for name, (width, space, _) in mutants.m1_limit_cases().items():
+            try:
+                self.notes[name] = mutants.m1_box(gds, cell, mdir / f"{name}.gds", width, space)
+                extra[name] = mdir / f"{name}.gds"
+            except Exception as e:  # noqa: BLE001 - reported by the test
+                self.notes[name] = e
         self.futures = {
             "drc": pool.submit(drc.check_cell, cell, gds, d / "drc", extra),
             "lvs": pool.submit(lvs.run, gds, cdl, cell, d / "lvs"),
@@ -135,9 +160,15 @@ class Signoff:
                                                  mdir / f"lvs_{name}")
             except Exception as e:  # noqa: BLE001
                 self.notes[name] = e
-        # (d) schematic with one transistor width changed -> LVS (device parameters compared)
-        widened_cdl(cdl, mdir / "wide.cdl")
-        self.futures["wide"] = pool.submit(lvs.run, gds, mdir / "wide.cdl", cell, mdir / "lvs_wide")
+        # (d) the schematic's first transistor's W or L one database unit off -> LVS; the same
+        # values respelled -> match (LVS_LIMIT_CASES)
+        step = dbu_nm(gds)
+        for name, (param, sign) in [*LVS_LIMIT_CASES.items(), ("wl_respelled", ("w", 0))]:
+            net = mdir / f"{name}.cdl"
+            self.notes[name] = device_cdl(cdl, net, param, sign * step)
+            if name == "wl_respelled":
+                self.notes[name] += "; " + device_cdl(net, net, "l")
+            self.futures[name] = pool.submit(lvs.run, gds, net, cell, mdir / f"lvs_{name}")
         # (e) the schematic's first two ports swapped in its .subckt line -> LVS (port order)
         swapped_ports_cdl(cdl, cell, mdir / "ports.cdl")
         self.futures["ports"] = pool.submit(lvs.run, gds, mdir / "ports.cdl", cell, mdir / "lvs_ports")
@@ -148,8 +179,8 @@ class Signoff:
             pytest.fail(f"{self.cell}: mutant {name} could not be made: {note}")
         if name == "drc":            # the intact layouts of the combined run
             return _intact(self.futures["drc"].result(), self.cell)
-        if name == "m1_space":       # the damaged copy's own key in the same run
-            v = self.futures["drc"].result()[1][f"{self.cell}_m1_space"]
+        if name.startswith("m1_"):   # a Metal1 damaged copy's own key in the same run
+            v = self.futures["drc"].result()[1][f"{self.cell}_{name}"]
             return not v, v
         return self.futures[name].result()
 

@@ -14,7 +14,7 @@ import shutil
 import pytest
 
 from cedar.flow import drc, lvs
-from conftest import assert_lvs_caught, built_files, widened_cdl
+from conftest import assert_lvs_caught, built_files, device_cdl
 
 CELL = "cedar_tspc_div2"
 GARBLED = b"this is not a GDS stream file\n"       # the case's garbled file
@@ -71,11 +71,11 @@ def test_lvs_on_a_missing_layout_stops_and_writes_nothing(tmp_path):
 # ---- the verdict from replayed deck output: the two real runs' logs and .lvsdb files, re-served
 @pytest.fixture(scope="module")
 def real_runs(tmp_path_factory):
-    """One real match (the cell as built) and one real mismatch (a schematic transistor 0.2 um
+    """One real match (the cell as built) and one real mismatch (the first schematic transistor 200 nm
     wider): their logs and .lvsdb files."""
     gds, cdl = _built()
     base = tmp_path_factory.mktemp("lvs_replay")
-    widened_cdl(cdl, base / "wide.cdl")
+    device_cdl(cdl, base / "wide.cdl", "w", 200)
     out = {}
     for name, net, verdict in (("match", cdl, "match"), ("mismatch", base / "wide.cdl", "mismatch")):
         ok, info = lvs.run(gds, net, CELL, base / name)

@@ -9,9 +9,9 @@ import re
 import klayout.db as db
 import pytest
 
-from cedar.flow import arrays, common, netlist
+from cedar.flow import arrays, common, mutants, netlist
 
-from conftest import CELLS, assert_lvs_caught
+from conftest import CELLS, LVS_LIMIT_CASES, assert_lvs_caught
 
 
 
@@ -130,29 +130,58 @@ def test_pex_netlist(cell, signoffs):
     assert re.search(r"^C\S+ \S+ \S+ [0-9.e+-]+f?$", text, re.M), "no parasitic capacitors"
 
 
+M1_CASES = mutants.m1_limit_cases()
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_catches_m1_spacing(cell, signoffs):
+@pytest.mark.parametrize("case", [k for k, v in M1_CASES.items() if v[2]])
+def test_drc_catches_m1_one_step_past(cell, case, signoffs):
+    """Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box."""
     from cedar.flow import drc
     s = signoffs(cell)
-    ok, viol = s.result("m1_space")
-    _, box = s.notes["m1_space"]
-    assert not ok and "M1.b" in viol, viol
-    near = [m for m in drc.markers(s.files["dir"] / "drc" / "run", "M1.b")
+    ok, viol = s.result(case)
+    _, box = s.notes[case]
+    rule = M1_CASES[case][2]
+    assert not ok and set(viol) == {rule}, viol
+    near = [m for m in drc.markers(s.files["dir"] / "drc" / "run", rule)
             if m[0] <= box.right + 0.01 and m[2] >= box.left - 0.01
             and m[1] <= box.top + 0.01 and m[3] >= box.bottom - 0.01]
-    assert near, "no M1.b marker at the added shape"
+    assert near, f"no {rule} marker at the added shape"
 
 
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("mutant", ["no_cont", "x_cut", "wide", "ports"])
+def test_drc_passes_m1_at_the_limits(cell, signoffs):
+    """A free Metal1 box at the kit's M1.a width and M1.b space (just inside both) must pass DRC, so
+    that the one-step cases fail on the step and not on the box."""
+    s = signoffs(cell)
+    ok, viol = s.result("m1_at_limits")
+    assert ok and viol == {}, viol
+
+
+LVS_DAMAGE = ["no_cont", "x_cut", *LVS_LIMIT_CASES, "ports"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("mutant", LVS_DAMAGE)
 def test_lvs_catches_damage(cell, mutant, signoffs):
-    """Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped."""
+    """Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped."""
     s = signoffs(cell)
     if mutant == "ports":
         assert_lvs_caught(s.result(mutant), f"{cell}'s schematic with its first two ports swapped",
                           f"port order of .subckt {cell} ")
+    elif mutant in LVS_LIMIT_CASES:
+        assert_lvs_caught(s.result(mutant), f"{cell}'s schematic with {s.notes[mutant]}", "Netlists don't match")
     else:
         assert_lvs_caught(s.result(mutant), f"{s.notes.get(mutant)} ({s.notes.get('node')})")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_matches_the_same_values_respelled(cell, signoffs):
+    """The schematic with the first transistor's W and L rewritten in nm, unchanged in value (the
+    writer of the one-unit cases), must match: those cases fail on the unit and not on the rewrite."""
+    s = signoffs(cell)
+    ok, info = s.result("wl_respelled")
+    assert ok and info["verdict"] == "match", (s.notes["wl_respelled"], info)
 
 
 def test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering():

@@ -67,16 +67,18 @@ def test_lef_pin_directions_from_schematic():
     assert d == {"CLK": "INPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 
 
+@pytest.mark.parametrize("shift", ["dbu", "site"])
 @pytest.mark.parametrize("cell", SIGNED)
-def test_damaged_lef_pin_moved_is_caught(cell, gds_from_source):
-    """A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported."""
+def test_damaged_lef_pin_moved_is_caught(cell, shift, gds_from_source):
+    """A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported."""
+    d = {"dbu": tech.DBU, "site": tech.SITE_W}[shift]
     text = (lef.LEF_DIR / f"{cell}.lef").read_text()
     a = lef.abstract(cell, gds_from_source[cell])
     sig = sorted(n for n, p in a["pins"].items() if p["use"] == "SIGNAL")[0]
     block = re.search(rf"  PIN {sig}\n.*?  END {sig}\n", text, re.S)
     rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block.group(0))
     x0, y0, x1, y1 = map(float, rect.groups())
-    moved = f"RECT {x0 - 0.48:g} {y0:g} {x1 - 0.48:g} {y1:g} ;"
+    moved = f"RECT {round(x0 - d, 4):g} {y0:g} {round(x1 - d, 4):g} {y1:g} ;"
     bad_block = block.group(0).replace(rect.group(0), moved, 1)
     damaged = text.replace(block.group(0), bad_block)
     assert damaged != text
@@ -106,11 +108,15 @@ def test_lef_with_a_spine_back_at_full_height_is_caught(gds_from_source):
     assert any(f"{cell}.EVAL" in e and "Metal3" in e for e in errs), errs
 
 
-def test_damaged_lef_size_is_caught(gds_from_source):
+@pytest.mark.parametrize("d", [tech.DBU, -tech.DBU, tech.SITE_W])
+def test_damaged_lef_size_is_caught(d, gds_from_source):
+    """The LEF's SIZE width one database unit larger or smaller, or one site larger, must be reported (the intact LEF passes: test_lef_matches_layout)."""
     cell = CELLS[0]
     text = (lef.LEF_DIR / f"{cell}.lef").read_text()
-    damaged = re.sub(r"SIZE ([\d.]+) BY", lambda m: f"SIZE {float(m.group(1)) + 0.48:g} BY", text)
-    assert any("SIZE" in e for e in lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell]))
+    damaged = re.sub(r"SIZE ([\d.]+) BY", lambda m: f"SIZE {round(float(m.group(1)) + d, 4):g} BY", text)
+    assert damaged != text
+    errs = lef.check_lef_vs_layout(damaged, cell, gds_from_source[cell])
+    assert len(errs) == 1 and "SIZE" in errs[0], errs
 
 
 def _openroad_read(lefs: list[Path], tmp_path: Path) -> str:

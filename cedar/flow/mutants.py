@@ -36,36 +36,57 @@ def _pt(ly: db.Layout, xy) -> db.Point:
     return db.DPoint(*xy).to_itype(ly.dbu)
 
 
-def m1_spacing(gds: Path, cell: str, out: Path, space: float = 0.10) -> tuple[str, db.DBox]:
-    """Add an isolated Metal1 rectangle `space` um from an existing Metal1 shape (no contact).
+def m1_box(gds: Path, cell: str, out: Path, width: float, space: float) -> tuple[str, db.DBox]:
+    """Add one free Metal1 rectangle `width` um wide whose least distance (Euclidean) to the cell's
+    Metal1 is exactly `space` um, inside the cell's prBoundary.  Its length is the least on the
+    manufacturing grid that meets the kit's minimum area (M1.d), and must stay under the parallel run
+    after which a wider space applies (M1.e_cr), so that M1.a and M1.b alone judge width and space.
 
-    Returns (description, the added box in um)."""
+    Returns (description, the added box in um); raises if no place gives that exact distance."""
+    from cedar import tech
     ly, top = _open(gds, cell)
     li = ly.layer(*kit_layer("Metal1"))
     m1 = db.Region(top.begin_shapes_rec(li)).merged()
     prb = top.bbox_per_layer(ly.layer(*kit_layer("prBoundary.boundary")))
-    d = round(space / ly.dbu)
-    w, h = round(0.20 / ly.dbu), round(0.50 / ly.dbu)   # >= M1.a width 0.16, area 0.10 >= M1.d
-    margin = d - round(0.01 / ly.dbu)                    # nothing else within space - 10 nm
+    grid = round(tech.GRID / ly.dbu)
+    d, w = round(space / ly.dbu), round(width / ly.dbu)
+    h = -(-round(tech.rule("M1.d") / width / ly.dbu) // grid) * grid   # area / width, up to the grid
+    while h * w * ly.dbu ** 2 < tech.rule("M1.d") - 1e-9:
+        h += grid
+    if h * ly.dbu >= tech.rule("M1.e_cr"):
+        raise RuntimeError(f"a Metal1 box {width} um wide needs {h * ly.dbu} um for M1.d: not under M1.e_cr")
     for poly in m1.each():
         b = poly.bbox()
-        cy, cx = b.center().y, b.center().x
-        cands = [db.Box(b.right + d, cy - h // 2, b.right + d + w, cy + h // 2),
-                 db.Box(b.left - d - w, cy - h // 2, b.left - d, cy + h // 2),
-                 db.Box(cx - h // 2, b.top + d, cx + h // 2, b.top + d + w),
-                 db.Box(cx - h // 2, b.bottom - d - w, cx + h // 2, b.bottom - d)]
-        for c in cands:
+        # the long side centred on the shape's, every coordinate on the manufacturing grid
+        y0 = (b.center().y - h // 2) // grid * grid
+        x0 = (b.center().x - h // 2) // grid * grid
+        for c in (db.Box(b.right + d, y0, b.right + d + w, y0 + h),
+                  db.Box(b.left - d - w, y0, b.left - d, y0 + h),
+                  db.Box(x0, b.top + d, x0 + h, b.top + d + w),
+                  db.Box(x0, b.bottom - d - w, x0 + h, b.bottom - d)):
             if not prb.empty() and not (prb.contains(c.p1) and prb.contains(c.p2)):
                 continue
-            if not (db.Region(c).sized(margin) & m1).is_empty():
-                continue
-            if (db.Region(c).sized(d + 1) & db.Region(poly)).is_empty():
+            box = db.Region(c)
+            # nothing closer than `space`, something at `space` (the separation checks report
+            # distances below their value)
+            if not box.separation_check(m1, d).is_empty() or box.separation_check(m1, d + 1).is_empty():
                 continue
             top.shapes(li).insert(c)
             ly.write(str(out))
-            return (f"Metal1 {c.to_dtype(ly.dbu)} placed {space} um from Metal1 {b.to_dtype(ly.dbu)}",
-                    c.to_dtype(ly.dbu))
-    raise RuntimeError("no free place for the Metal1 spacing mutant")
+            return (f"Metal1 {c.to_dtype(ly.dbu)} ({width} um wide) placed {space} um from Metal1 "
+                    f"{b.to_dtype(ly.dbu)}", c.to_dtype(ly.dbu))
+    raise RuntimeError(f"no place for a Metal1 box {width} um wide exactly {space} um from the cell's Metal1")
+
+
+def m1_limit_cases() -> dict[str, tuple[float, float, str]]:
+    """The Metal1 damaged copies at the kit's limits, {name: (width, space, rule that must fail or
+    '' for none)}: one manufacturing-grid step under M1.b (space) and under M1.a (width), each other
+    figure at its limit; and both at their limits, which must pass."""
+    from cedar import tech
+    a, b, g = tech.rule("M1.a"), tech.rule("M1.b"), tech.GRID
+    return {"m1_space_past": (a, round(b - g, 6), "M1.b"),
+            "m1_width_past": (round(a - g, 6), b, "M1.a"),
+            "m1_at_limits": (a, b, "")}
 
 
 def remove_cont(gds: Path, cell: str, out: Path, point) -> str:

@@ -127,11 +127,23 @@ xschem port order, the same total transistor width per model/L as the schematic,
 comparison that ran to its end and found the difference (`assert_lvs_caught` in `tests/conftest.py`;
 an LVS that could not run fails the test):
 
-* (a) a Metal1 rectangle 0.1 um from another net's Metal1 -> DRC fails with an M1.b marker at that place;
+* (a) a free Metal1 box one manufacturing-grid step (the kit's `grid`, 5 nm) under the kit's M1.b
+  space (0.175 um) or under its M1.a width (0.155 um), the other figure at its limit and the box long
+  enough for M1.d -> DRC fails on that rule alone, with its marker at the box; the same box at both
+  limits (0.16 um wide, 0.18 um away) -> DRC clean (`mutants.m1_box`, `mutants.m1_limit_cases`: rule
+  values from the deck's `sg13g2_tech_default.json`; all three in the cell's one DRC run);
 * (b) the only contact of a node removed -> LVS fails;
 * (c) the Metal1 joining the pieces of a node cut by a 0.3 um gap -> LVS fails;
-* (d) one schematic transistor 0.2 um wider -> LVS fails;
+* (d) the schematic's first transistor's W, or its L, one layout database unit (1 nm) larger, or smaller
+  -> LVS fails (the kit deck compares MOS W and L with no tolerance); the same W and L respelled in nm,
+  unchanged in value -> LVS matches;
 * (e) the first two ports of the schematic's `.subckt` line swapped -> LVS fails on the port order.
+
+The other geometric gates have the same one-step cases: the placement-safe template
+(`tests/test_template.py`: a Metal2-Metal5 shape one grid step inside the edge gap or a rail band, on
+each of the four sides, is refused naming that layer; at the limit it is written; TopMetal1/2 have no
+room between their rail bands, so no shape of theirs passes) and the LEF against the layout
+(`tests/test_views.py`: a pin rectangle moved, or SIZE changed, by one database unit is reported).
 
 For (b)/(c) the TSPC cells' generator writes `<gds stem>.marks.json` beside the GDS with the points
 `X_cont` and `X_m1` (um) on the first-stage dynamic node X. A cell without them gets points found by
@@ -303,7 +315,10 @@ limit at every slew of the axis (must pass) and the failing value the regenerati
 `tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `tests/test_lvs_crash.py` runs the case
 `tests/cases/c-lvs-crash`: LVS on cedar_tspc_div2's GDS cut short (the case's 1,200 bytes and three other cuts) or
 replaced by a text line must give the verdict `error`, and the damaged-copy assertion must fail on it.
-`tests/test_lvs_portswap.py` runs the case `tests/cases/c-lvs-portswap`: LVS of cedar_tspc_div2 and
+`tests/test_drc_lvs_limits.py` runs the case `tests/cases/c-drc-lvs-limits`: cedar_tspc_div2 with a
+free Metal1 rectangle drawn 0.175 um below its VSS rail must give exactly one M1.b marker there and at
+0.180 um none (the layouts are drawn from this run's GDS); the case's schematic netlists with MN1's W
+0.805 um and MP2's L 0.135 um must fail LVS. `tests/test_lvs_portswap.py` runs the case `tests/cases/c-lvs-portswap`: LVS of cedar_tspc_div2 and
 cedar_sabl_div2 against their schematic netlists with CLK and Q swapped in the `.subckt` line must give
 `mismatch` naming the port order (the deck alone says "Netlists match"), as must a child cell's ports
 swapped inside cedar_presc23's netlist (the deck matches that too); the order comparison alone
