@@ -5,10 +5,12 @@ or tool is a failure.
 
 * every pair of LIB_CELLS: extraction finds no joined nets and every placement shares its rails
   (connectivity only, ~1 s; the full check with DRC is `make placement`);
-* one layout with cedar_tspc_dff (with itself and with the kit cells) and two damaged copies of it
+* one layout with cedar_tspc_dff (with itself and with the kit cells) and three damaged copies of it
   made here from its built GDS, ONE kit DRC run (~1-3 min on a loaded machine):
-  the undamaged placements are clean; the data-out Metal2 stub extended to the right cell edge and
-  the Metal3 clock spine extended to full height are both caught by the connectivity check.
+  the undamaged placements are clean (its data-out stub ends at the edge gap, the limit); the
+  data-out Metal2 stub extended to the right cell edge and the Metal3 clock spine extended to full
+  height are both caught by the connectivity check; the stub one grid step longer by the kit DRC
+  (M2.b between abutting copies).
 """
 from __future__ import annotations
 
@@ -27,7 +29,7 @@ from cedar.flow import placement  # noqa: E402
 from cedar.flow.common import BUILD, kit_layer  # noqa: E402
 
 CELL = "cedar_tspc_dff"          # has a data-out stub (Q, Metal2) and a clock spine (CLK, Metal3)
-M2OUT, M3SPINE = f"{CELL}_m2out", f"{CELL}_m3spine"
+M2OUT, M3SPINE, M2STEP = f"{CELL}_m2out", f"{CELL}_m3spine", f"{CELL}_m2step"
 
 
 def _gds(cell: str) -> Path:
@@ -57,8 +59,18 @@ def _damage(src: Path, out: Path, layer: str, pick, grow) -> str:
 def damage_m2_out(src: Path, out: Path) -> str:
     """The data-out Metal2 stub (at DATA_Y, nearest the right edge) extended to the right edge."""
     return _damage(src, out, "Metal2",
-                   lambda b, pr: b.bottom < tech.DATA_Y < b.top and pr.right - b.right < 0.2,
-                   lambda b, pr: db.DBox(b.left, b.bottom, pr.right, b.top))
+                   _data_out, lambda b, pr: db.DBox(b.left, b.bottom, pr.right, b.top))
+
+
+def _data_out(b, pr):
+    return b.bottom < tech.DATA_Y < b.top and pr.right - b.right < 0.2
+
+
+def damage_m2_out_step(src: Path, out: Path) -> str:
+    """The data-out Metal2 stub one manufacturing-grid step longer: it ends one step inside the
+    template's edge gap (the intact stub ends at it, see test_data_out_stub_ends_at_the_edge_gap)."""
+    return _damage(src, out, "Metal2", _data_out,
+                   lambda b, pr: db.DBox(b.left, b.bottom, b.right + tech.GRID, b.top))
 
 
 def damage_m3_spine(src: Path, out: Path) -> str:
@@ -75,9 +87,10 @@ def damaged_run(tmp_path_factory):
     d = tmp_path_factory.mktemp("placement")
     src = _gds(CELL)
     notes = {M2OUT: damage_m2_out(src, d / f"{M2OUT}.gds"),
-             M3SPINE: damage_m3_spine(src, d / f"{M3SPINE}.gds")}
-    sources = {CELL: (src, CELL), M2OUT: (d / f"{M2OUT}.gds", CELL), M3SPINE: (d / f"{M3SPINE}.gds", CELL)}
-    pairs = [(CELL, CELL), (M2OUT, M2OUT), (M3SPINE, M3SPINE)]
+             M3SPINE: damage_m3_spine(src, d / f"{M3SPINE}.gds"),
+             M2STEP: damage_m2_out_step(src, d / f"{M2STEP}.gds")}
+    sources = {CELL: (src, CELL), **{k: (d / f"{k}.gds", CELL) for k in (M2OUT, M3SPINE, M2STEP)}}
+    pairs = [(CELL, CELL), (M2OUT, M2OUT), (M3SPINE, M3SPINE), (M2STEP, M2STEP)]
     pairs += [(CELL, k) for k in placement.KIT_CELLS] + [(k, CELL) for k in placement.KIT_CELLS]
     res = placement.check(sources, d / "run", pairs=pairs)
     print("\n".join([f"{k}: {v}" for k, v in notes.items()] + placement.report(res, limit=200)))
@@ -144,6 +157,32 @@ def test_damaged_m2_out_stub_caught(damaged_run):
     # data-in stub (R0 | R0); where mirrored copies' stubs merge (R0 | MY) there is no marker
     assert "M2.b" in {r for r, _ in drcs}, drcs
     print(f"{M2OUT}: {len(joins)} joined nets; DRC markers: {drcs}")
+
+
+def test_data_out_stub_ends_at_the_edge_gap():
+    """The intact data-out stub ends exactly EDGE_GAP (half the kit's M2.b, on the grid) inside the
+    right edge: the undamaged placements (test_intact_cell_clean_with_kit_cells) are the at-limit case."""
+    ly = db.Layout()
+    ly.read(str(_gds(CELL)))
+    cell = ly.cell(CELL)
+    pr = cell.dbbox_per_layer(ly.find_layer(*kit_layer("prBoundary.boundary")))
+    li = ly.find_layer(*kit_layer("Metal2"))
+    hits = [p.bbox().to_dtype(ly.dbu) for p in db.Region(cell.begin_shapes_rec(li)).merged().each()
+            if _data_out(p.bbox().to_dtype(ly.dbu), pr)]
+    assert len(hits) == 1 and pr.right - hits[0].right == pytest.approx(tech.EDGE_GAP["Metal2"], abs=1e-6), (hits, pr)
+
+
+def test_damaged_m2_out_one_step_caught(damaged_run):
+    """Damaged copy: data-out Metal2 stub one grid step longer (one step inside the edge gap) -> the kit DRC gives M2.b where copies of it abut, in R0 | MY (the two stubs face) and in R0 | R0 (the next copy's data-in stub)."""
+    res = damaged_run
+    assert not res.ok
+    joins, drcs = _findings(res, M2STEP)
+    assert not joins, joins
+    where = {(res.placements[pi].kind, res.placements[pi].oa, res.placements[pi].ob)
+             for rule, pi, _, _ in res.drc_where if rule == "M2.b" and pi is not None
+             and M2STEP in (res.placements[pi].a, res.placements[pi].b)}
+    assert {r for r, _ in drcs} == {"M2.b"}, drcs
+    assert ("row", "R0", "MY") in where and ("row", "R0", "R0") in where, where
 
 
 def test_damaged_m3_spine_caught(damaged_run):

@@ -143,7 +143,9 @@ The other geometric gates have the same one-step cases: the placement-safe templ
 (`tests/test_template.py`: a Metal2-Metal5 shape one grid step inside the edge gap or a rail band, on
 each of the four sides, is refused naming that layer; at the limit it is written; TopMetal1/2 have no
 room between their rail bands, so no shape of theirs passes) and the LEF against the layout
-(`tests/test_views.py`: a pin rectangle moved, or SIZE changed, by one database unit is reported).
+(`tests/test_views.py`: a pin rectangle moved, or SIZE changed, by one database unit is reported), and
+placement (`tests/test_placement.py`: cedar_tspc_dff's data-out stub, which ends at the edge gap, one
+grid step longer gives M2.b where copies abut).
 
 For (b)/(c) the TSPC cells' generator writes `<gds stem>.marks.json` beside the GDS with the points
 `X_cont` and `X_m1` (um) on the first-stage dynamic node X. A cell without them gets points found by
