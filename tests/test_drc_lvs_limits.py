@@ -14,9 +14,9 @@ import klayout.db as db
 import pytest
 
 from cedar import tech
-from cedar.flow import common, drc, lvs
+from cedar.flow import drc, lvs
 from cedar.flow.common import kit_layer
-from conftest import assert_lvs_caught
+from conftest import assert_lvs_caught, built_files
 
 CASE = Path(__file__).resolve().parent / "cases" / "c-drc-lvs-limits"
 CELL = "cedar_tspc_div2"
@@ -25,10 +25,7 @@ GAPS = {"0p175": (0.175, {"M1.b": 1}), "0p180": (0.180, {})}
 
 
 def _built():
-    b = common.cell_build(CELL)
-    for f in (b / f"{CELL}.gds", b / f"{CELL}.cdl"):
-        assert f.is_file(), f"{f} missing: make cells"
-    return b / f"{CELL}.gds", b / f"{CELL}.cdl"
+    return built_files(CELL, ".gds", ".cdl")
 
 
 def test_case_gaps_sit_at_the_kit_rule():
