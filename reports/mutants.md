@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit 9645d4b): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit a94c760): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
@@ -13,6 +13,8 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
 | `tests/test_clkgen.py::test_swapped_layout_fails_lvs` |  | caught |
 | `tests/test_demos.py::test_prescaler_without_its_and_branch_is_caught` | Damaged copy: the DPDN transistor gated by A removed from the extracted prescaler -> the | caught |
+| `tests/test_drc_lvs_limits.py::test_case_device_one_step_fails_lvs[MN1_w0p805]` | Damaged copy (the case): the schematic with MN1's W or MP2's L one 5 nm step larger must fail LVS on a completed comparison. | caught |
+| `tests/test_drc_lvs_limits.py::test_case_device_one_step_fails_lvs[MP2_l0p135]` | Damaged copy (the case): the schematic with MN1's W or MP2's L one 5 nm step larger must fail LVS on a completed comparison. | caught |
 | `tests/test_dualrail.py::test_crtdpl_layout_without_recycler_fails_lvs` |  | caught |
 | `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[extracted]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
 | `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[schematic]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
@@ -249,6 +251,7 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div16-renamed]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div2-direction]` |  | caught |
 | `tests/test_pins.py::test_one_view_damaged_is_caught_for_that_view_alone[cedar_tspc_div2-renamed]` |  | caught |
+| `tests/test_placement.py::test_damaged_m2_out_one_step_caught` | Damaged copy: data-out Metal2 stub one grid step longer (one step inside the edge gap) -> the kit DRC gives M2.b where copies of it abut, in R0 | MY (the two stubs face) and in R0 | R0 (the next copy's data-in stub). | caught |
 | `tests/test_placement.py::test_damaged_m2_out_stub_caught` | Damaged copy: data-out Metal2 stub extended to the right cell edge -> joined net Q-Q when | caught |
 | `tests/test_placement.py::test_damaged_m3_spine_caught` | Damaged copy: Metal3 clock spine extended to y = 0..ROW_H -> joined net CLK-CLK with the | caught |
 | `tests/test_policy.py::test_a_marker_is_caught` | Damaged copy: a test module with a skip marker in a folder of its own is found. | caught |
@@ -260,91 +263,158 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_sabl.py::test_charge_bench_catches_missing_middle_transistor[unbal]` | Without MM the node of the branch that did not evaluate floats, so the cycle charge keeps | caught |
 | `tests/test_sabl.py::test_lvs_catches_removed_device[MDB_gate]` |  | caught |
 | `tests/test_sabl.py::test_lvs_catches_removed_device[MM_gate]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_clkgen3]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_crtdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_presc23]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_presc23_ctl]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_sabl_div2]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_dff]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_div2]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tdpl_inv]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_dff]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div16]` |  | caught |
-| `tests/test_signoff.py::test_drc_catches_m1_spacing[cedar_tspc_div2]` |  | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[wide-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
-| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor 0.2 um wider, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_clkgen3]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_crtdpl_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_crtdpl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_crtdpl_inv]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_presc23]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_presc23_ctl]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_sabl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tdpl_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tdpl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tdpl_inv]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tspc_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tspc_div16]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_space_past-cedar_tspc_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_clkgen3]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_crtdpl_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_crtdpl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_crtdpl_inv]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_presc23]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_presc23_ctl]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_sabl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tdpl_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tdpl_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tdpl_inv]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tspc_dff]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tspc_div16]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_drc_catches_m1_one_step_past[m1_width_past-cedar_tspc_div2]` | Damaged copy: a free Metal1 box one grid step under the kit's M1.b space or M1.a width (the other figure at its limit) must fail DRC on that rule alone, at the box. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_down-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[l_up-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[no_cont-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[ports-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_down-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[w_up-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_clkgen3]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_crtdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_presc23_ctl]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_sabl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tdpl_inv]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_dff]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div16]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
+| `tests/test_signoff.py::test_lvs_catches_damage[x_cut-cedar_tspc_div2]` | Damaged copies for LVS: a node's only contact removed, the Metal1 of a node cut, the first schematic transistor's W or L one database unit more or less, the first two ports of the schematic's .subckt line swapped. | caught |
 | `tests/test_signoff.py::test_pex_names_without_a_schematic_name_do_not_depend_on_kpex_numbering` | cedar.flow.pex numbers nets and devices that kpex could not pair with the schematic by what they | caught |
 | `tests/test_unmet.py::test_check_catches_a_dropped_row` |  | caught |
 | `tests/test_views.py::test_damaged_kit_copy_is_caught` |  | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23_ctl]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_sabl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_inv]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_dff]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div16]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div2]` | A signal pin's first LEF rectangle shifted 0.48 um (one site) in x must be reported. | caught |
-| `tests/test_views.py::test_damaged_lef_size_is_caught` |  | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_clkgen3-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_dff-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_dff-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_div2-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_div2-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_inv-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_crtdpl_inv-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23_ctl-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_presc23_ctl-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_sabl_div2-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_sabl_div2-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_dff-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_dff-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_div2-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_div2-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_inv-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tdpl_inv-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_dff-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_dff-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div16-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div16-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div2-dbu]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_pin_moved_is_caught[cedar_tspc_div2-site]` | A signal pin's first LEF rectangle shifted in x by one database unit (the least step; the check has no tolerance) or one site must be reported. | caught |
+| `tests/test_views.py::test_damaged_lef_size_is_caught[-0.001]` | The LEF's SIZE width one database unit larger or smaller, or one site larger, must be reported (the intact LEF passes: test_lef_matches_layout). | caught |
+| `tests/test_views.py::test_damaged_lef_size_is_caught[0.001]` | The LEF's SIZE width one database unit larger or smaller, or one site larger, must be reported (the intact LEF passes: test_lef_matches_layout). | caught |
+| `tests/test_views.py::test_damaged_lef_size_is_caught[0.48]` | The LEF's SIZE width one database unit larger or smaller, or one site larger, must be reported (the intact LEF passes: test_lef_matches_layout). | caught |
 | `tests/test_views.py::test_lef_with_a_spine_back_at_full_height_is_caught` | Damaged copy: the EVAL Metal3 spine of cedar_tdpl_dff restored to the full cell height (as its LEF | caught |
 | `tests/test_views.py::test_openroad_reads_library_lef_without_warning` |  | caught |
 | `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-341 of 341 damaged copies caught.
+411 of 411 damaged copies caught.
