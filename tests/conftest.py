@@ -14,7 +14,8 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from cedar.flow import arrays, common, drc, lvs, mutants  # noqa: E402
+from cedar import tech  # noqa: E402
+from cedar.flow import arrays, common, drc, lvs, mutants, netlist  # noqa: E402
 
 
 
@@ -42,9 +43,6 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
-_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
-
-
 def device_cdl(cdl: Path, out: Path, param: str, step_nm: int = 0, device: str | None = None) -> str:
     """Copy of a schematic netlist with one transistor's W or L (`param` 'w' or 'l'; `device` its name,
     default the first M line) written in nm and moved by `step_nm` (0: the same value, respelled).
@@ -54,24 +52,18 @@ def device_cdl(cdl: Path, out: Path, param: str, step_nm: int = 0, device: str |
     assert k is not None, f"{cdl}: no transistor {device or '(M line)'}"
     m = re.search(rf"(?<=\s){param}=([0-9.eE+-]+)([a-zA-Z]?)(?=\s|$)", lines[k])
     assert m, f"{cdl}: {lines[k]!r} has no {param}="
-    nm = float(m.group(1)) * _SCALE[m.group(2).lower()] / 1e-9
+    nm = netlist.spice_value(m.group(1) + m.group(2)) / 1e-9
     assert abs(nm - round(nm)) < 1e-6, f"{cdl}: {param}={m.group(1)}{m.group(2)} is not a whole nm"
     lines[k] = lines[k][:m.start()] + f"{param}={round(nm) + step_nm}n" + lines[k][m.end():]
     out.write_text("\n".join(lines) + "\n")
     return f"{lines[k].split()[0]} {param} {m.group(1)}{m.group(2)} -> {round(nm) + step_nm}n"
 
 
-def dbu_nm(gds: Path) -> int:
-    """The layout's database unit in nm: the least step a drawn W or L can take."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return max(1, round(ly.dbu * 1000))
-
-
 # LVS damaged copies of the schematic at its tolerance: the kit deck compares MOS W and L exactly, so
-# one database unit either way is just past it; the same values respelled (in nm) are just inside
+# one database unit (tech.DBU, the least step a drawn W or L can take) either way is just past it; the
+# same values respelled (in nm) are just inside
 LVS_LIMIT_CASES = {"w_up": ("w", 1), "w_down": ("w", -1), "l_up": ("l", 1), "l_down": ("l", -1)}
+DBU_NM = round(tech.DBU * 1000)
 
 
 def built_files(cell: str, *exts: str) -> list[Path]:
@@ -162,10 +154,9 @@ class Signoff:
                 self.notes[name] = e
         # (d) the schematic's first transistor's W or L one database unit off -> LVS; the same
         # values respelled -> match (LVS_LIMIT_CASES)
-        step = dbu_nm(gds)
         for name, (param, sign) in [*LVS_LIMIT_CASES.items(), ("wl_respelled", ("w", 0))]:
             net = mdir / f"{name}.cdl"
-            self.notes[name] = device_cdl(cdl, net, param, sign * step)
+            self.notes[name] = device_cdl(cdl, net, param, sign * DBU_NM)
             if name == "wl_respelled":
                 self.notes[name] += "; " + device_cdl(net, net, "l")
             self.futures[name] = pool.submit(lvs.run, gds, net, cell, mdir / f"lvs_{name}")

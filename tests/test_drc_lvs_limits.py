@@ -7,14 +7,13 @@ netlists with MN1's W 0.8 -> 0.805 um and MP2's L 0.13 -> 0.135 um are mismatche
 comparisons.  The same limits for every cell are in the sign-off damage list (tests/test_signoff.py)."""
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cedar import tech
-from cedar.flow import drc, lvs
+from cedar.flow import drc, lvs, mutants, netlist
 from cedar.flow.common import kit_layer
 from conftest import assert_lvs_caught, built_files
 
@@ -48,9 +47,7 @@ def case_layout(gds: Path, gap: float, out: Path) -> db.DBox:
     x0 = db.DPoint(prb.center().x * ly.dbu, 0).to_itype(ly.dbu).x
     w, h, g = (round(v / ly.dbu) for v in (BOX_W, BOX_H, gap))
     box = db.Box(x0, rail.bottom - g - h, x0 + w, rail.bottom - g)
-    r = db.Region(box)
-    assert r.separation_check(m1, g).is_empty() and not r.separation_check(m1, g + 1).is_empty(), \
-        f"the rectangle is not exactly {gap} um from the cell's Metal1"
+    assert mutants.exactly_at(db.Region(box), m1, g), f"the rectangle is not exactly {gap} um from the cell's Metal1"
     top.shapes(li).insert(box)
     ly.write(str(out))
     return box.to_dtype(ly.dbu)
@@ -87,6 +84,6 @@ def test_case_device_one_step_fails_lvs(name, tmp_path):
     assert len(a) == len(b) and len(diff) == 1, diff
     x, y = diff[0]
     assert x.split()[0] == dev and f" {param}={was} " in x and y == x.replace(f" {param}={was} ", f" {param}={now} ")
-    step = float(re.match(r"[0-9.]+", now).group()) - float(re.match(r"[0-9.]+", was).group())
-    assert step == pytest.approx(tech.GRID, abs=1e-9)
+    step = netlist.spice_value(now) - netlist.spice_value(was)
+    assert step == pytest.approx(tech.GRID * 1e-6, abs=1e-15)
     assert_lvs_caught(lvs.run(gds, bad, CELL, tmp_path / "lvs"), f"the case {bad.name}", "Netlists don't match")

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cedar import tech
+
 from .common import kit_layer
 
 
@@ -36,6 +38,12 @@ def _pt(ly: db.Layout, xy) -> db.Point:
     return db.DPoint(*xy).to_itype(ly.dbu)
 
 
+def exactly_at(shape: db.Region, other: db.Region, d: int) -> bool:
+    """Nothing of `other` closer than d (database units) to `shape`, and something at d (a separation
+    check reports the distances below its value)."""
+    return shape.separation_check(other, d).is_empty() and not shape.separation_check(other, d + 1).is_empty()
+
+
 def m1_box(gds: Path, cell: str, out: Path, width: float, space: float) -> tuple[str, db.DBox]:
     """Add one free Metal1 rectangle `width` um wide whose least distance (Euclidean) to the cell's
     Metal1 is exactly `space` um, inside the cell's prBoundary.  Its length is the least on the
@@ -43,16 +51,14 @@ def m1_box(gds: Path, cell: str, out: Path, width: float, space: float) -> tuple
     after which a wider space applies (M1.e_cr), so that M1.a and M1.b alone judge width and space.
 
     Returns (description, the added box in um); raises if no place gives that exact distance."""
-    from cedar import tech
     ly, top = _open(gds, cell)
     li = ly.layer(*kit_layer("Metal1"))
     m1 = db.Region(top.begin_shapes_rec(li)).merged()
     prb = top.bbox_per_layer(ly.layer(*kit_layer("prBoundary.boundary")))
     grid = round(tech.GRID / ly.dbu)
     d, w = round(space / ly.dbu), round(width / ly.dbu)
-    h = -(-round(tech.rule("M1.d") / width / ly.dbu) // grid) * grid   # area / width, up to the grid
-    while h * w * ly.dbu ** 2 < tech.rule("M1.d") - 1e-9:
-        h += grid
+    area = round(tech.rule("M1.d") / ly.dbu ** 2)
+    h = -(-area // (w * grid)) * grid                    # the least length on the grid with h * w >= area
     if h * ly.dbu >= tech.rule("M1.e_cr"):
         raise RuntimeError(f"a Metal1 box {width} um wide needs {h * ly.dbu} um for M1.d: not under M1.e_cr")
     for poly in m1.each():
@@ -66,10 +72,7 @@ def m1_box(gds: Path, cell: str, out: Path, width: float, space: float) -> tuple
                   db.Box(x0, b.bottom - d - w, x0 + h, b.bottom - d)):
             if not prb.empty() and not (prb.contains(c.p1) and prb.contains(c.p2)):
                 continue
-            box = db.Region(c)
-            # nothing closer than `space`, something at `space` (the separation checks report
-            # distances below their value)
-            if not box.separation_check(m1, d).is_empty() or box.separation_check(m1, d + 1).is_empty():
+            if not exactly_at(db.Region(c), m1, d):
                 continue
             top.shapes(li).insert(c)
             ly.write(str(out))
@@ -82,7 +85,6 @@ def m1_limit_cases() -> dict[str, tuple[float, float, str]]:
     """The Metal1 damaged copies at the kit's limits, {name: (width, space, rule that must fail or
     '' for none)}: one manufacturing-grid step under M1.b (space) and under M1.a (width), each other
     figure at its limit; and both at their limits, which must pass."""
-    from cedar import tech
     a, b, g = tech.rule("M1.a"), tech.rule("M1.b"), tech.GRID
     return {"m1_space_past": (a, round(b - g, 6), "M1.b"),
             "m1_width_past": (round(a - g, 6), b, "M1.a"),

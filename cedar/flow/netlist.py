@@ -28,6 +28,16 @@ def xschem(sch: Path, out: Path, tcl: str, log: Path) -> tuple[bool, str]:
     return True, ""
 
 
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "a": 1e-18}
+
+
+def spice_value(s: str) -> float:
+    """A SPICE number with its scale suffix ('0.8u', '1.5e-15', '2f') as a float."""
+    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    suf = m.group(2).lower()
+    return float(m.group(1)) * (_SCALE.get(suf[:1], 1.0) if suf else 1.0)
+
+
 def subckts(netlist: Path) -> list[tuple[str, list[str]]]:
     """(name, ports) of every `.subckt` line of a netlist, in file order (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())

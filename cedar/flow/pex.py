@@ -18,7 +18,7 @@ from pathlib import Path
 
 from .common import (KIT, Step, cell_arg, cell_build, kpex_exe, tool_env)
 from .common import run as run_cmd
-from .netlist import subckt_ports
+from .netlist import spice_value, subckt_ports
 from cedar.sim import ngspice
 
 
@@ -130,7 +130,7 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
         used.add(name.upper())
         body.append(" ".join([name, *rest]))
     count = {}
-    for kind, a, b, rest in sorted(paras, key=lambda p: (p[0], p[1], p[2], _val(p[3][0]), p[3])):
+    for kind, a, b, rest in sorted(paras, key=lambda p: (p[0], p[1], p[2], spice_value(p[3][0]), p[3])):
         count[kind] = count.get(kind, 0) + 1
         body.append(" ".join([f"{kind}{count[kind]}", a, b, *rest]))
     if sub_ports is None:
@@ -139,7 +139,7 @@ def rewrite(raw: Path, out: Path, cell: str, ports: list[str], cdl: Path,
         raise ValueError(f"port sets differ: kpex {sub_ports} vs schematic {ports}")
     ndev = sum(1 for b in body if b.startswith("X"))
     ncap = [b for b in body if b.startswith("C")]
-    total_c = sum(_val(b.split()[3]) for b in ncap)
+    total_c = sum(spice_value(b.split()[3]) for b in ncap)
     notes.append(f"{ndev} devices, {len(ncap)} capacitors, total {total_c * 1e15:.3f} fF")
     unnamed = sorted({n for b in body for n in b.split() if n.startswith("kpex_")})
     if unnamed:
@@ -194,15 +194,6 @@ def _canonical_unnamed(devs, paras):
     anon = sorted((r, name) for name, r in devs if name.startswith("Xkpex"))
     dren = {name: f"Xkpex_{i + 1}" for i, (_, name) in enumerate(anon)}
     return [(dren.get(name, name), r) for name, r in devs], paras
-
-
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "a": 1e-18}
-
-
-def _val(s: str) -> float:
-    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
-    suf = m.group(2).lower()
-    return float(m.group(1)) * (_SCALE.get(suf[:1], 1.0) if suf else 1.0)
 
 
 def smoke_sim(netlist: Path, cell: str, ports: list[str], work: Path) -> tuple[bool, str]:

@@ -1,6 +1,6 @@
 # CEDAR: custom cells for IHP SG13G2
 
-Hand-made standard cells for the open IHP SG13G2 130 nm kit (`$PDK_ROOT/ihp-sg13g2`), drawn by a
+Custom standard cells for the open IHP SG13G2 130 nm kit (`$PDK_ROOT/ihp-sg13g2`), drawn by a
 Python layout generator, signed off with the kit's own KLayout DRC and LVS decks, extracted with
 klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` list of the Makefile
 (first cell: `cedar_tspc_div2`, a TSPC divide-by-two).
