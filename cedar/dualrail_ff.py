@@ -50,10 +50,10 @@ def _nand2(n, a, b, y):
             (f"MN{n}a", "n", y, a, f"s{n}", WN_G), (f"MN{n}b", "n", f"s{n}", b, "VSS", WN_G)]
 
 
-def devices(style, div2=False, same_polarity=False):
-    """style 'tdpl' or 'crtdpl'.  same_polarity: damaged copy, I2 evaluates on EVAL (not EVB)."""
+def devices(style, div2=False):
+    """style 'tdpl' or 'crtdpl'."""
     a, ab = ("Q_B", "Q") if div2 else ("DD", "DB")
-    ev2 = "EVAL" if same_polarity else "EVB"
+    ev2 = "EVB"                    # I2 evaluates on the inverted clock
     d = [] if div2 else _inv("D1", "D", "DB") + _inv("D2", "DB", "DD")
     d += _inv("E", "EVAL", "EVB")
     if style == "tdpl":
@@ -96,12 +96,12 @@ def _n(g, name, w):
     return (g, w, name)
 
 
-def columns(style, div2=False, same_polarity=False, order=None):
+def columns(style, div2=False, order=None):
     """Column list for cedar.rowgen (same devices as devices(); names match the schematic).
     order: block order (names of BLOCKS), default ORDER[(style, div2)]."""
     B = {}
     a, ab = ("Q_B", "Q") if div2 else ("DD", "DB")
-    ev2 = "EVAL" if same_polarity else "EVB"
+    ev2 = "EVB"                    # I2 evaluates on the inverted clock
     N, P = WN_DR, WP_DR
     c = []  # noqa
     if not div2:
@@ -174,8 +174,8 @@ def layout_ports(style, div2=False):
     return p
 
 
-def build(name, style, div2=False, same_polarity=False):
-    s = rowgen.build(name, columns(style, div2, same_polarity), layout_ports(style, div2))
+def build(name, style, div2=False):
+    s = rowgen.build(name, columns(style, div2), layout_ports(style, div2))
     close_m2_gaps(s)
     return s
 

@@ -14,8 +14,9 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from cedar import tech  # noqa: E402
-from cedar.flow import arrays, common, drc, lvs, mutants, netlist  # noqa: E402
+from cedar.flow import arrays, common, drc, lvs  # noqa: E402
+import damage  # noqa: E402
+from damage import DBU_NM, LVS_LIMIT_CASES, device_cdl, swapped_ports_cdl  # noqa: E402
 
 
 
@@ -43,48 +44,12 @@ def build_cell(cell: str, out: Path) -> dict:
             "build": b}
 
 
-def device_cdl(cdl: Path, out: Path, param: str, step_nm: int = 0, device: str | None = None) -> str:
-    """Copy of a schematic netlist with one transistor's W or L (`param` 'w' or 'l'; `device` its name,
-    default the first M line) written in nm and moved by `step_nm` (0: the same value, respelled).
-    Returns what was changed, e.g. 'MMN1 w 0.8u -> 801n'."""
-    lines = cdl.read_text().splitlines()
-    k = next((k for k, l in enumerate(lines) if l.startswith("M") and (device is None or l.split()[0] == device)), None)
-    assert k is not None, f"{cdl}: no transistor {device or '(M line)'}"
-    m = re.search(rf"(?<=\s){param}=([0-9.eE+-]+)([a-zA-Z]?)(?=\s|$)", lines[k])
-    assert m, f"{cdl}: {lines[k]!r} has no {param}="
-    nm = netlist.spice_value(m.group(1) + m.group(2)) / 1e-9
-    assert abs(nm - round(nm)) < 1e-6, f"{cdl}: {param}={m.group(1)}{m.group(2)} is not a whole nm"
-    lines[k] = lines[k][:m.start()] + f"{param}={round(nm) + step_nm}n" + lines[k][m.end():]
-    out.write_text("\n".join(lines) + "\n")
-    return f"{lines[k].split()[0]} {param} {m.group(1)}{m.group(2)} -> {round(nm) + step_nm}n"
-
-
-# LVS damaged copies of the schematic at its tolerance: the kit deck compares MOS W and L exactly, so
-# one database unit (tech.DBU, the least step a drawn W or L can take) either way is just past it; the
-# same values respelled (in nm) are just inside
-LVS_LIMIT_CASES = {"w_up": ("w", 1), "w_down": ("w", -1), "l_up": ("l", 1), "l_down": ("l", -1)}
-DBU_NM = round(tech.DBU * 1000)
-
-
 def built_files(cell: str, *exts: str) -> list[Path]:
     """build/<cell>/<cell><ext> for each ext, as this run's `make cells` wrote them; a missing one fails."""
     files = [common.cell_build(cell) / f"{cell}{ext}" for ext in exts]
     for f in files:
         assert f.is_file(), f"{f} missing: make cells"
     return files
-
-
-def swapped_ports_cdl(cdl: Path, cell: str, out: Path, i: int = 0, j: int = 1) -> Path:
-    """Damaged copy of a schematic netlist: ports i and j of its `.subckt <cell>` line exchanged,
-    every device line unchanged."""
-    lines = cdl.read_text().splitlines()
-    k = next(k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", l, re.I))
-    w = lines[k].split()
-    assert len(w) > 2 + max(i, j) and "+" not in w, f"{cdl}: .subckt {cell} line too short or continued"
-    w[2 + i], w[2 + j] = w[2 + j], w[2 + i]
-    lines[k] = " ".join(w)
-    out.write_text("\n".join(lines) + "\n")
-    return out
 
 
 def assert_lvs_caught(result, what: str, expect: str = ""):
@@ -119,13 +84,13 @@ class Signoff:
         mdir = d / "mutants"
         mdir.mkdir(parents=True, exist_ok=True)
         # (a) a free Metal1 box one grid step under the kit's space (M1.b) or width (M1.a) -> DRC
-        # names that rule at the box; both at their limits -> clean (mutants.m1_limit_cases).  Checked
+        # names that rule at the box; both at their limits -> clean (damage.m1_limit_cases).  Checked
         # in the same kit DRC run as the intact cell and its abutment layouts (each its own key
         # <cell>_<name>, not counted for the cell's result)
         extra = {}
-        for name, (width, space, _) in mutants.m1_limit_cases().items():
+        for name, (width, space, _) in damage.m1_limit_cases().items():
             try:
-                self.notes[name] = mutants.m1_box(gds, cell, mdir / f"{name}.gds", width, space)
+                self.notes[name] = damage.m1_box(gds, cell, mdir / f"{name}.gds", width, space)
                 extra[name] = mdir / f"{name}.gds"
             except Exception as e:  # noqa: BLE001 - reported by the test
                 self.notes[name] = e
@@ -137,13 +102,13 @@ class Signoff:
         # (b) the only contact of a node removed -> LVS; (c) the Metal1 joining a node cut -> LVS.
         # Node X of the TSPC stage 1 from the generator's marks, else a gate's only contact.
         try:
-            pts = mutants.node_points(gds, cell)
+            pts = damage.node_points(gds, cell)
             self.notes["node"] = pts["source"]
         except Exception as e:  # noqa: BLE001
             pts = {}
             self.notes["no_cont"] = self.notes["x_cut"] = e
-        for name, fn, key in (("no_cont", mutants.remove_cont, "cont"),
-                              ("x_cut", mutants.cut_m1, "m1")):
+        for name, fn, key in (("no_cont", damage.remove_cont, "cont"),
+                              ("x_cut", damage.cut_m1, "m1")):
             if key not in pts:
                 continue
             try:

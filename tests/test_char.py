@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from cedar.char import bench, damage, run
+from cedar.char import bench, run
 from cedar.char import config as C
+
+import damage
 
 TEST_FREQ = 2e9          # stated frequency: 2 GHz input (1 GHz output)
 CELL = C.TSPC

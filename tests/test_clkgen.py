@@ -1,10 +1,9 @@
 """cedar_clkgen3 (issue 4): the phase-order check and a dual-rail cell driven by the EXTRACTED
 generator, intact and damaged (pre-charge and discharge swapped at the generator output), and the
-damaged layout (swap drawn in the generator) failing LVS.
+damaged layout (the swap patched into a copy of the generator's source) failing LVS.
 
 Needs `make CELLS="cedar_clkgen3 cedar_tdpl_inv" pex` (extracted netlists in build/<cell>/pex/);
 no fallback to the schematic netlists."""
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -15,7 +14,8 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
-from conftest import assert_lvs_caught  # noqa: E402
+import damage  # noqa: E402
+from conftest import assert_lvs_caught, built_files  # noqa: E402
 
 NB = 24
 GEN = dpa.GEN
@@ -66,7 +66,7 @@ def test_extracted_generator_intact(intact):
 
 def test_extracted_generator_swapped_is_caught(intact, tmp_path):
     src = dpa.netlist(GEN, "extracted")
-    gen = dpa.mutate(src, GEN, tmp_path / "gen_swapped.pex.spice", _swap_pre_dis)
+    gen = damage.edited_subckt(src, GEN, tmp_path / "gen_swapped.pex.spice", _swap_pre_dis)
     assert gen.read_text() != src.read_text()
     r = _run(tmp_path / "run", gen)
     assert not r["phase_ok"], "phase-order check passed the extracted generator with PRE and DIS swapped"
@@ -74,12 +74,12 @@ def test_extracted_generator_swapped_is_caught(intact, tmp_path):
 
 
 def test_swapped_layout_fails_lvs(tmp_path):
-    spec = importlib.util.spec_from_file_location("lay", REPO / "cells" / GEN / "layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    m.build(swap_pre_dis=True).write(tmp_path / f"{GEN}.gds")
+    """Damaged copy: the generator's source patched (tests/patches/clkgen3_pre_dis_swapped.patch) to
+    swap pre-charge and discharge at its outputs; the layout it draws must fail LVS against the
+    cell's schematic netlist."""
     from cedar.flow import lvs
-    cdl = REPO / "build" / GEN / f"{GEN}.cdl"
-    assert cdl.is_file(), "make CELLS=cedar_clkgen3 cells first"
-    assert_lvs_caught(lvs.run(tmp_path / f"{GEN}.gds", cdl, GEN, tmp_path / "lvs"),
+    (cdl,) = built_files(GEN, ".cdl")
+    src = damage.patched_copy("clkgen3_pre_dis_swapped.patch", tmp_path / "src")
+    gds = damage.generate_layout(src, GEN, tmp_path / f"{GEN}.gds")
+    assert_lvs_caught(lvs.run(gds, cdl, GEN, tmp_path / "lvs"),
                       "a generator layout with PRE_B and DIS swapped at its outputs")

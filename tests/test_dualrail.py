@@ -4,7 +4,6 @@ simulated with the kit models through cedar.char.dpa.  Every check compares agai
 run of the same bench, so each can fail."""
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 from cedar.sim import wave  # noqa: E402
 from cedar.char import dpa  # noqa: E402
-from conftest import assert_lvs_caught  # noqa: E402
+import damage  # noqa: E402
+from conftest import assert_lvs_caught, built_files  # noqa: E402
 
 CELLS = ("cedar_clkgen3", "cedar_tdpl_inv", "cedar_crtdpl_inv")
 NB = 24   # data cycles per bench run in the tests (every pair present: checked below)
@@ -63,7 +63,7 @@ def _swap_pre_dis(body):
 
 
 def test_swapped_generator_is_caught(intact_tdpl, tmp_path):
-    gen = dpa.mutate(dpa.netlist(dpa.GEN, "schematic"), dpa.GEN, tmp_path / "gen_swapped.spice", _swap_pre_dis)
+    gen = damage.edited_subckt(dpa.netlist(dpa.GEN, "schematic"), dpa.GEN, tmp_path / "gen_swapped.spice", _swap_pre_dis)
     assert gen.read_text() != dpa.netlist(dpa.GEN, "schematic").read_text()
     r = dpa.run("cedar_tdpl_inv", "tt", workdir=tmp_path / "run", gen_netlist=gen, keep=True, nbits=NB)
     ok, rows = dpa.phase_check(wave.load(r["wave"]), r["vdd"], 1 / dpa.FREQ)
@@ -93,7 +93,7 @@ def test_crtdpl_without_recycler_is_caught(mode, tmp_path):
         good = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "good", nbits=NB)
     _pairs_present(good)
     assert good["func_fail"] == 0
-    dut = dpa.mutate(dpa.netlist("cedar_crtdpl_inv", mode), "cedar_crtdpl_inv",
+    dut = damage.edited_subckt(dpa.netlist("cedar_crtdpl_inv", mode), "cedar_crtdpl_inv",
                      tmp_path / "crtdpl_nompr.spice", _drop_recycler)
     bad = dpa.run("cedar_crtdpl_inv", "tt", mode=mode, workdir=tmp_path / "bad", dut_netlist=dut, nbits=NB)
     # asserted effect: without the equaliser the outputs stay latched from the previous cycle, so the
@@ -105,16 +105,11 @@ def test_crtdpl_without_recycler_is_caught(mode, tmp_path):
 
 
 def test_crtdpl_layout_without_recycler_fails_lvs(tmp_path):
-    lay = REPO / "cells" / "cedar_crtdpl_inv" / "layout.py"
-    assert lay.exists(), "cedar_crtdpl_inv layout generator missing"
-    src = lay.read_text()
-    assert "drop=" in src, "layout.build() must accept drop=('MPR',) for the damaged copy"
-    r = subprocess.run([sys.executable, "-c", (
-        "import sys, importlib.util; sys.path.insert(0, '.');"
-        f"spec = importlib.util.spec_from_file_location('lay', '{lay}'); m = importlib.util.module_from_spec(spec);"
-        f"spec.loader.exec_module(m); m.build(drop=('MPR',)).write('{tmp_path}/cedar_crtdpl_inv.gds')")],
-        cwd=REPO, capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    """Damaged copy: the generator's source patched (tests/patches/crtdpl_inv_no_recycler.patch) to
+    leave the recycling PMOS out; the layout it draws must fail LVS against the cell's schematic."""
     from cedar.flow import lvs
-    assert_lvs_caught(lvs.run(tmp_path / "cedar_crtdpl_inv.gds", REPO / "build" / "cedar_crtdpl_inv" / "cedar_crtdpl_inv.cdl",
-                              "cedar_crtdpl_inv", tmp_path / "lvs"), "a CRTDPL layout without its recycling PMOS")
+    cell = "cedar_crtdpl_inv"
+    (cdl,) = built_files(cell, ".cdl")
+    src = damage.patched_copy("crtdpl_inv_no_recycler.patch", tmp_path / "src")
+    gds = damage.generate_layout(src, cell, tmp_path / f"{cell}.gds")
+    assert_lvs_caught(lvs.run(gds, cdl, cell, tmp_path / "lvs"), "a CRTDPL layout without its recycling PMOS")

@@ -14,7 +14,8 @@ import shutil
 import pytest
 
 from cedar.flow import drc, lvs
-from conftest import assert_lvs_caught, built_files, device_cdl
+from conftest import assert_lvs_caught, built_files
+from damage import device_cdl
 
 CELL = "cedar_tspc_div2"
 GARBLED = b"this is not a GDS stream file\n"       # the case's garbled file

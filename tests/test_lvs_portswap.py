@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 
 from cedar.flow import common, lvs, netlist
-from conftest import CELLS, assert_lvs_caught, built_files, swapped_ports_cdl
+from conftest import CELLS, assert_lvs_caught, built_files
+from damage import swapped_ports_cdl
 
 CASE = Path(__file__).resolve().parent / "cases" / "c-lvs-portswap"
 CASE_CELLS = ["cedar_tspc_div2", "cedar_sabl_div2"]

@@ -152,7 +152,7 @@ def test_netlist_port_order_is_the_symbols(cell):
 def test_netlist_with_two_ports_swapped_is_caught(cell, tmp_path):
     """Damaged copy: in one netlist (.cdl or .spice), two ports of the cell's .subckt line swapped, for every pair."""
     from cedar.flow import netlist
-    from conftest import swapped_ports_cdl
+    from damage import swapped_ports_cdl
     files = _netlists(cell)
     for k, path in enumerate(files):
         n = len(netlist.subckt_ports(path, cell))

@@ -9,9 +9,12 @@ import re
 import klayout.db as db
 import pytest
 
-from cedar.flow import arrays, common, mutants, netlist
+from cedar.flow import arrays, common, netlist
 
-from conftest import CELLS, LVS_LIMIT_CASES, assert_lvs_caught
+import damage
+
+from conftest import CELLS, assert_lvs_caught
+from damage import LVS_LIMIT_CASES
 
 
 
@@ -130,7 +133,7 @@ def test_pex_netlist(cell, signoffs):
     assert re.search(r"^C\S+ \S+ \S+ [0-9.e+-]+f?$", text, re.M), "no parasitic capacitors"
 
 
-M1_CASES = mutants.m1_limit_cases()
+M1_CASES = damage.m1_limit_cases()
 
 
 @pytest.mark.parametrize("cell", CELLS)

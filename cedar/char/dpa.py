@@ -147,16 +147,6 @@ def run(cell, corner="tt", mode="schematic", cy="5f", cyb="5f", workdir=None,
     return res
 
 
-def mutate(netlist_path, cell, out_path, edit):
-    """Copy of a netlist with edit(lines_of_the_subckt_body) applied to cell's body (damaged copies)."""
-    lines = Path(netlist_path).read_text().splitlines()
-    i0 = next(i for i, l in enumerate(lines) if l.lower().split()[:2] == [".subckt", cell.lower()])
-    i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
-    body = edit(lines[i0 + 1:i1])
-    Path(out_path).write_text("\n".join(lines[:i0 + 1] + body + lines[i1:]) + "\n")
-    return Path(out_path)
-
-
 def summary(res):
     pp = " ".join(f"{p}:{v['mean']*1e15:.2f}fC(n={v['n']})" for p, v in res["per_pair"].items())
     return (f"{res['cell']} {res['corner']} {res['mode']} CY={res['cy']} CYB={res['cyb']}: "

@@ -20,8 +20,8 @@ NAME = "cedar_clkgen3"
 SPINE = {"PRE_B": 0, "EVAL": 1, "DIS": 2, "DIS_B": 3}
 
 
-def groups(swap_pre_dis=False):
-    pre, dis = ("DIS", "PRE_B") if swap_pre_dis else ("PRE_B", "DIS")
+def groups():
+    pre, dis = "PRE_B", "DIS"
     g = [inv_2f("DIS_B", dis, 1.0, 1.6),            # B6
          inv_2f("dis_i", "DIS_B", 1.0, 1.6),         # B5
          inv_2f("ev_ib", "EVAL", 1.0, 1.6),          # B4
@@ -39,8 +39,8 @@ def groups(swap_pre_dis=False):
     return g
 
 
-def build(name=NAME, swap_pre_dis=False):
-    gs = groups(swap_pre_dis)
+def build(name=NAME):
+    gs = groups()
     w = RowCompiler.extent(gs) + 0.40
     width = round(-(-w // tech.SITE_W) * tech.SITE_W, 3)
     s = Slice(name, width)

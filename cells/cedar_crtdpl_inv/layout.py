@@ -13,7 +13,6 @@ Dual-rail data (Metal2): rail 1 (A in, Y out) at tech.DATA_Y (3.00), rail 2 (A_B
 Spine (Metal3): PHI1 = EVAL (x 1.44), PHI3 = DIS_B (x 2.40) drives EQ_B (the recycling PMOS is
 on in the discharge slot of the three-phase generator, right after evaluation).
 Internal Metal2 tracks: T1 0.86 (Y_B), T2 1.50 (EVAL), T3 2.02 (EQ_B).
-build(drop=('MPR',)) leaves the recycling PMOS out (damaged copy for the LVS test).
 """
 import sys
 from pathlib import Path
@@ -36,7 +35,7 @@ def xs(i):
     return round(X0 + 0.38 * i, 3)
 
 
-def build(drop=()):
+def build():
     s = Slice(NAME, WIDTH)
     s.rails_and_taps()
     ny0, ny1 = tech.NMOS_Y0, tech.NMOS_Y0 + WN
@@ -46,10 +45,9 @@ def build(drop=()):
     s.rect("Activ", xs(8) - ext, ny0, xs(12) + ext, ny1)
     s.rect("Activ", xs(4) - ext, py1 - WK, xs(8) + ext, py1)           # restore pair
     xr = {"YB": xs(10), "EQ": xs(11), "Y": xs(12)}                      # 4.58 / 4.96 / 5.34
-    if "MPR" not in drop:
-        s.rect("Activ", xr["YB"] - ext, py1 - WR, xr["Y"] + ext, py1)
-        s.rect("GatPoly", xr["EQ"] - L / 2, PAD_P, xr["EQ"] + L / 2, py1 + GATE_EXT)
-        s.poly_contact(xr["EQ"], PAD_P)
+    s.rect("Activ", xr["YB"] - ext, py1 - WR, xr["Y"] + ext, py1)
+    s.rect("GatPoly", xr["EQ"] - L / 2, PAD_P, xr["EQ"] + L / 2, py1 + GATE_EXT)
+    s.poly_contact(xr["EQ"], PAD_P)
 
     # NMOS gates with pads at 1.50
     for i in (1, 3, 9, 11):
@@ -112,18 +110,17 @@ def build(drop=()):
     box = (min(xyb - 0.25, s.x_hi() - tech.M2_MIN_LEN), RAIL2_Y - 0.10, s.x_hi(), RAIL2_Y + 0.10)
     s.rect("Metal2", *box)
     s.label("Metal2", "Y_B", WIDTH - 0.3, RAIL2_Y, box)
-    if "MPR" not in drop:
-        a = s.contact_strip(xr["Y"], py1 - WR, py1)
-        s.m1v(xr["Y"], a[0], max(a[1], tech.DATA_Y + 0.145))
-        s.via1(xr["Y"], tech.DATA_Y)
-        b = s.contact_strip(xr["YB"], py1 - WR, py1)
-        s.m1v(xr["YB"], T1 - 0.145, b[1])
-        s.via1(xr["YB"], T1)
-        # EQ_B: pad on T3, from the spine
-        s.m1v(xr["EQ"], PAD_P - 0.13, PAD_P + 0.43)
-        s.via1(xr["EQ"], T3)
-        s.via2(x_eq, T3)
-        s.m2h(T3, x_eq - 0.145, xr["EQ"] + 0.145)
+    a = s.contact_strip(xr["Y"], py1 - WR, py1)
+    s.m1v(xr["Y"], a[0], max(a[1], tech.DATA_Y + 0.145))
+    s.via1(xr["Y"], tech.DATA_Y)
+    b = s.contact_strip(xr["YB"], py1 - WR, py1)
+    s.m1v(xr["YB"], T1 - 0.145, b[1])
+    s.via1(xr["YB"], T1)
+    # EQ_B: pad on T3, from the spine
+    s.m1v(xr["EQ"], PAD_P - 0.13, PAD_P + 0.43)
+    s.via1(xr["EQ"], T3)
+    s.via2(x_eq, T3)
+    s.m2h(T3, x_eq - 0.145, xr["EQ"] + 0.145)
     return s
 
 

@@ -1,7 +1,7 @@
 """Layout generator for cedar_tdpl_dff (issue 6): drawn and routed by cedar.rowgen from the column list in
 cedar.dualrail_ff (device structure and phases documented there and in docs/design/dualrail_ff.md).
 
-Usage: python cells/cedar_tdpl_dff/layout.py OUT.gds [--same-polarity]   (damaged copy: I2 on EVAL)
+Usage: python cells/cedar_tdpl_dff/layout.py OUT.gds
 """
 import sys
 from pathlib import Path
@@ -12,14 +12,13 @@ from cedar import dualrail_ff  # noqa: E402
 NAME = "cedar_tdpl_dff"
 
 
-def build(name=NAME, same_polarity=False):
-    return dualrail_ff.build(name, "tdpl", div2=False, same_polarity=same_polarity)
+def build(name=NAME):
+    return dualrail_ff.build(name, "tdpl", div2=False)
 
 
 if __name__ == "__main__":
-    args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    out = Path(args[0] if args else f"build/{NAME}/{NAME}.gds")
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/{NAME}/{NAME}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    s = build(same_polarity="--same-polarity" in sys.argv)
+    s = build()
     s.write(out)
     print(f"[{NAME}] layout: wrote {out} ({s.width:.2f} x {s.height:.2f} um)")

@@ -36,7 +36,7 @@ def xs(i):
     return round(X0 + 0.38 * i, 3)
 
 
-def build(drop=()):
+def build():
     s = Slice(NAME, WIDTH)
     s.rails_and_taps()
     ny0, ny1 = tech.NMOS_Y0, tech.NMOS_Y0 + WN

@@ -1,20 +1,28 @@
-"""Damaged copies of a cell layout, to prove that DRC and LVS catch real faults.
+"""Damaged copies written by the tests, to prove that each check catches a real fault.  The product
+(cedar/, cells/, blocks/) has no damage code: a bug planted in its source is a patch in
+tests/patches/ applied to a scratch copy (`patched_copy`); the damaged copies of its outputs
+(a GDS, a netlist) are written here.
 
-Each function reads a GDS, flattens the top cell, damages it and writes a new GDS; it returns a
-short description and raises if the damage could not be applied (a mutant that changes nothing
-would make the check meaningless).  Points come from the generator's sidecar
+Layouts: each function reads a GDS, flattens the top cell, damages it and writes a new GDS; it
+returns a short description and raises if the damage could not be applied (a damaged copy that
+changes nothing would make the check meaningless).  Points come from the generator's sidecar
 <gds stem>.marks.json: {"X_m1": [x, y], "X_cont": [x, y], ...} in um.
 """
 from __future__ import annotations
 
 import json
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from cedar import tech
-
-from .common import kit_layer
+from cedar.flow import netlist
+from cedar.flow.common import kit_layer
 
 
 def marks_for(gds: Path) -> dict[str, list[float]]:
@@ -230,3 +238,138 @@ def node_points(gds: Path, cell: str) -> dict:
     c, w = single_gate_contact(gds, cell), wire_cut_point(gds, cell)
     return {"cont": c, "m1": w,
             "source": f"no X marks: gate's only contact at {c}, Metal1 wire cut at {w}"}
+
+
+# ---------------------------------------------------------------- netlists
+def device_cdl(cdl: Path, out: Path, param: str, step_nm: int = 0, device: str | None = None) -> str:
+    """Copy of a schematic netlist with one transistor's W or L (`param` 'w' or 'l'; `device` its name,
+    default the first M line) written in nm and moved by `step_nm` (0: the same value, respelled).
+    Returns what was changed, e.g. 'MMN1 w 0.8u -> 801n'."""
+    lines = cdl.read_text().splitlines()
+    k = next((k for k, l in enumerate(lines) if l.startswith("M") and (device is None or l.split()[0] == device)), None)
+    assert k is not None, f"{cdl}: no transistor {device or '(M line)'}"
+    m = re.search(rf"(?<=\s){param}=([0-9.eE+-]+)([a-zA-Z]?)(?=\s|$)", lines[k])
+    assert m, f"{cdl}: {lines[k]!r} has no {param}="
+    nm = netlist.spice_value(m.group(1) + m.group(2)) / 1e-9
+    assert abs(nm - round(nm)) < 1e-6, f"{cdl}: {param}={m.group(1)}{m.group(2)} is not a whole nm"
+    lines[k] = lines[k][:m.start()] + f"{param}={round(nm) + step_nm}n" + lines[k][m.end():]
+    out.write_text("\n".join(lines) + "\n")
+    return f"{lines[k].split()[0]} {param} {m.group(1)}{m.group(2)} -> {round(nm) + step_nm}n"
+
+
+# LVS damaged copies of the schematic at its tolerance: the kit deck compares MOS W and L exactly, so
+# one database unit (tech.DBU, the least step a drawn W or L can take) either way is just past it; the
+# same values respelled (in nm) are just inside
+LVS_LIMIT_CASES = {"w_up": ("w", 1), "w_down": ("w", -1), "l_up": ("l", 1), "l_down": ("l", -1)}
+DBU_NM = round(tech.DBU * 1000)
+
+
+def swapped_ports_cdl(cdl: Path, cell: str, out: Path, i: int = 0, j: int = 1) -> Path:
+    """Damaged copy of a schematic netlist: ports i and j of its `.subckt <cell>` line exchanged,
+    every device line unchanged."""
+    lines = cdl.read_text().splitlines()
+    k = next(k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", l, re.I))
+    w = lines[k].split()
+    assert len(w) > 2 + max(i, j) and "+" not in w, f"{cdl}: .subckt {cell} line too short or continued"
+    w[2 + i], w[2 + j] = w[2 + j], w[2 + i]
+    lines[k] = " ".join(w)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def edited_subckt(netlist_path, cell, out_path, edit):
+    """Copy of a netlist with edit(lines of cell's .subckt body) applied to that body."""
+    lines = Path(netlist_path).read_text().splitlines()
+    i0 = next(i for i, l in enumerate(lines) if l.lower().split()[:2] == [".subckt", cell.lower()])
+    i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+    body = edit(lines[i0 + 1:i1])
+    Path(out_path).write_text("\n".join(lines[:i0 + 1] + body + lines[i1:]) + "\n")
+    return Path(out_path)
+
+
+def _join_continuations(lines):
+    out = []
+    for l in lines:
+        if l.startswith("+") and out:
+            out[-1] += " " + l[1:].strip()
+        else:
+            out.append(l.rstrip("\n"))
+    return out
+
+
+def cut_x(src, dst, cell, x="X", y="Y"):
+    """Damaged copy of a cell netlist: the first-stage dynamic node X cut at the gate of MN2.  The gate
+    of every transistor whose gate net is X and whose drain/source touches Y (in the schematic only
+    MN2) is moved to a new node X_cut, left floating apart from a 1 Tohm leak to VSS (so that the DC
+    operating point is defined); the rest of X stays as it was.  Returns the names of the instances
+    whose gate was cut."""
+    lines = _join_continuations(Path(src).read_text().splitlines())
+    cut, inside, out = [], False, []
+    for l in lines:
+        toks = l.split()
+        low = [t.lower() for t in toks]
+        if low[:2] == [".subckt", cell.lower()]:
+            inside = True
+            out.append(l)
+            continue
+        if inside and low[:1] == [".ends"]:
+            out.append(f"Rcut_leak X_cut {vss_of(lines, cell)} 1e12")
+            inside = False
+        if inside and toks and toks[0][0].upper() in "XM" and len(toks) >= 5:
+            d, g, s = toks[1], toks[2], toks[3]
+            if g.upper() == x.upper() and y.upper() in (d.upper(), s.upper()):
+                toks[2] = "X_cut"
+                cut.append(toks[0])
+                l = " ".join(toks)
+        out.append(l)
+    if not cut:
+        raise RuntimeError(f"no transistor with gate {x} and drain/source {y} in {src}")
+    Path(dst).write_text("\n".join(out) + "\n")
+    return cut
+
+
+def vss_of(lines, cell):
+    for l in lines:
+        t = l.split()
+        if [s.lower() for s in t[:2]] == [".subckt", cell.lower()]:
+            return t[5] if len(t) > 5 else "VSS"
+    return "VSS"
+
+
+# ---------------------------------------------------------------- the product's source, patched
+PATCHES = Path(__file__).resolve().parent / "patches"
+REPO = Path(__file__).resolve().parents[1]
+SOURCE = ("cedar", "cells", "tools")        # what the layout generators read
+HEADER = "Deliberate test bug"
+
+
+def patched_copy(patch: str, dest: Path) -> Path:
+    """A scratch copy of the product's source (cedar/, cells/, tools/) in `dest` with
+    tests/patches/<patch> applied by `git apply` (no fuzz: a patch that no longer fits the source
+    fails).  Raises if the patch does not open with its header, does not apply, or changes nothing."""
+    p = PATCHES / patch
+    text = p.read_text()
+    if not text.startswith(HEADER):
+        raise ValueError(f"{p}: its first line must say '{HEADER}'")
+    dest.mkdir(parents=True, exist_ok=False)
+    for d in SOURCE:
+        shutil.copytree(REPO / d, dest / d, ignore=shutil.ignore_patterns("__pycache__"))
+    # the copy is no repository of its own: keep git from finding one above it
+    env = {**os.environ, "GIT_CEILING_DIRECTORIES": str(dest.parent)}
+    r = subprocess.run(["git", "apply", "--numstat", "--apply", str(p)], cwd=dest, env=env,
+                       capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError(f"{patch} does not apply to this source: {r.stderr.strip()}")
+    files = [line.split("\t")[2] for line in r.stdout.splitlines() if line.count("\t") == 2]
+    if not files or all((dest / f).read_bytes() == (REPO / f).read_bytes() for f in files):
+        raise RuntimeError(f"{patch} changed nothing")
+    return dest
+
+
+def generate_layout(src: Path, cell: str, out: Path) -> Path:
+    """Run cells/<cell>/layout.py of the source tree `src` (a patched copy) to write `out`."""
+    r = subprocess.run([sys.executable, str(src / "cells" / cell / "layout.py"), str(out)],
+                       cwd=src, capture_output=True, text=True)
+    if r.returncode or not out.is_file():
+        raise RuntimeError(f"{cell}'s generator in {src} failed: {r.stderr.strip()[-2000:]}")
+    return out

@@ -123,14 +123,14 @@ and its three abutment layouts stacked 100 um apart in one layout, each marker c
 whose hierarchy holds the cell it is reported in; a Metal5 pair that only violates when abutted must
 show in the array and mirror layouts and not in the cell alone); LVS match; PEX netlist with the
 xschem port order, the same total transistor width per model/L as the schematic, and solving in ngspice. Damaged copies
-(`cedar/flow/mutants.py`, on a flattened copy of the GDS) must be caught, an LVS damage only by a
+(`tests/damage.py`, on a flattened copy of the GDS or a copy of the schematic netlist) must be caught, an LVS damage only by a
 comparison that ran to its end and found the difference (`assert_lvs_caught` in `tests/conftest.py`;
 an LVS that could not run fails the test):
 
 * (a) a free Metal1 box one manufacturing-grid step (the kit's `grid`, 5 nm) under the kit's M1.b
   space (0.175 um) or under its M1.a width (0.155 um), the other figure at its limit and the box long
   enough for M1.d -> DRC fails on that rule alone, with its marker at the box; the same box at both
-  limits (0.16 um wide, 0.18 um away) -> DRC clean (`mutants.m1_box`, `mutants.m1_limit_cases`: rule
+  limits (0.16 um wide, 0.18 um away) -> DRC clean (`damage.m1_box`, `damage.m1_limit_cases`: rule
   values from the deck's `sg13g2_tech_default.json`; all three in the cell's one DRC run);
 * (b) the only contact of a node removed -> LVS fails;
 * (c) the Metal1 joining the pieces of a node cut by a 0.3 um gap -> LVS fails;
@@ -146,6 +146,23 @@ room between their rail bands, so no shape of theirs passes) and the LEF against
 (`tests/test_views.py`: a pin rectangle moved, or SIZE changed, by one database unit is reported), and
 placement (`tests/test_placement.py`: cedar_tspc_dff's data-out stub, which ends at the edge gap, one
 grid step longer gives M2.b where copies abut).
+
+Damage is never a switch in the product: nothing in `cedar/`, `cells/` or `blocks/` draws or writes a
+broken cell.  The tests write their damaged copies of the product's outputs (layouts, netlists) with
+`tests/damage.py`; a bug planted in the product's source is a patch in `tests/patches/` whose first
+line says it is a deliberate test bug, which the test applies with `git apply` to a scratch copy of
+`cedar/`, `cells/` and `tools/` (`damage.patched_copy`) before running the copy's generator.  A patch
+that no longer fits the source stops its test (`tests/test_damage_patches.py` also checks that each
+patch opens with its header, fits, and is applied by a test):
+* `crtdpl_inv_no_recycler.patch`: cedar_crtdpl_inv drawn without its recycling PMOS -> LVS fails
+  (`tests/test_dualrail.py`);
+* `clkgen3_pre_dis_swapped.patch`: cedar_clkgen3 with pre-charge and discharge swapped at its outputs
+  -> LVS fails (`tests/test_clkgen.py`);
+* `dualrail_ff_same_polarity.patch`: the second dual-rail inverter of the TDPL/CRTDPL flip-flops
+  evaluating on EVAL, as the first -> LVS of cedar_tdpl_dff and cedar_crtdpl_dff fails
+  (`tests/test_dualrail_ff.py`).  The row router finds no track assignment for cedar_tdpl_div2 and
+  cedar_crtdpl_div2 so patched (a test shows it), so no layout of those two is made; their
+  same-polarity damage is judged on their extracted netlists (the slice stops dividing).
 
 For (b)/(c) the TSPC cells' generator writes `<gds stem>.marks.json` beside the GDS with the points
 `X_cont` and `X_m1` (um) on the first-stage dynamic node X. A cell without them gets points found by
@@ -477,7 +494,7 @@ cedar/tech.py, draw.py  layout generator (rules and drawing helpers)
 cedar/rowgen.py       column-list slice generator with a Metal2/Metal3 track router (prescaler, dual-rail FFs)
 cedar/draw_dualrail.py  placer/router of static gates (clock generator)
 cedar/flow/           netlist, drc (one kit DRC run per cell), lvs, pex (canonical netlist order), arrays
-                      (abutment layouts, and the combined sign-off layout), mutants, common
+                      (abutment layouts, and the combined sign-off layout), common
 cedar/sim/            the one simulation core: ngspice batch runs and interactive sessions with the kit's
                       .spiceinit (ngspice.py), wrdata vectors, crossings, integrals (wave.py), netlists.py
 cedar/char/           ngspice characterisation (run: div2 toggle rate, divn: div16/prescaler, search: the
@@ -498,6 +515,7 @@ docs/spec.md, cedar/spec.py  the specification (rows with an id are read by the 
 views.mk, views/, blocks/   generated views, kit-cell XOR, OpenROAD block (`blocks/README.md`)
 reports/              characterisation results (markdown)
 tests/                pytest sign-off (test_signoff.py, conftest.py); tests/cases: simulation decks
+                      and the client's cases; damage.py: damaged copies; patches/: planted bugs
 tools/new_sch.py      one-off schematic starter
 build/<cell>/         outputs (not committed): .gds .cdl .spice drc/ lvs/ pex/<cell>.pex.spice *.log
 ```

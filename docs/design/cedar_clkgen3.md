@@ -121,8 +121,8 @@ EVAL pin); a cycle without an EVAL phase counts as a failure.
   fails in 24/24 cycles, at tt 250 / 425 MHz and ss 200 / 250 MHz alike (intact: 0/24 and 0/24). The
   inverter's supply charge hardly changes (tt 250 MHz: 23.30 fC intact, 23.67 fC swapped), which is why
   the logic check, not the charge, is asserted.
-- Layout damaged (`build(swap_pre_dis=True)`: B6 drives the PRE_B spine track, B2 the DIS track):
-  LVS mismatch (test_swapped_layout_fails_lvs).
+- Layout damaged (tests/patches/clkgen3_pre_dis_swapped.patch applied to a copy of the generator's
+  source: B6 drives the PRE_B spine track, B2 the DIS track): LVS mismatch (test_swapped_layout_fails_lvs).
 - The schematic-level test (tests/test_dualrail.py::test_swapped_generator_is_caught) still passes.
 
 ## Not done

@@ -79,7 +79,7 @@ slices on the spine).
 - TSPC static baseline: **not done** (cedar_tspc_div2 has no data input; needs the TSPC D flip-flop cell).
 
 ## Damaged copy (tests/test_dualrail.py)
-- Layout without MPR (`build(drop=('MPR',))`): LVS fails — test passes (checked when written).
+- Layout without MPR (tests/patches/crtdpl_inv_no_recycler.patch applied to a copy of the generator's source): LVS fails (`test_crtdpl_layout_without_recycler_fails_lvs`).
 - Netlist without MPR: the test asserts the **charge signature** changes: with no equaliser the
   outputs stay latched, so charge appears only when the data change (pairs 01/10 > 2 x pairs
   00/11) and NED rises above 10 x the intact value. Result: see the end of this file.

@@ -127,8 +127,10 @@ measured in reports/cedar_clkgen3.md, 425 / 250 MHz, held in the script as GEN_L
   tt 200 MHz: the intact slice passes the 64-cycle edge-by-edge check, the damaged one fails it (it no longer
   divides). `test_divides_intact_and_not_damaged[cedar_tdpl_div2]` and `[cedar_crtdpl_div2]`: **passed** in
   when these notes were written (3.3 min each).
-- (A layout drawn with the same polarity, failing LVS, was checked once; that test was dropped because the
-  row generator cannot route the damaged copy. Only the extracted-netlist copy is checked.)
+- Layout: tests/patches/dualrail_ff_same_polarity.patch applied to a copy of cedar/dualrail_ff.py (I2 on
+  EVAL in the layout columns). The flip-flops so drawn fail LVS (`test_same_polarity_layout_fails_lvs`);
+  for the two dividers the row generator finds no track assignment (`test_same_polarity_slice_has_no_layout`),
+  so only their extracted-netlist copy is checked.
 
 ## Supply charge per data pair (data flip-flops, extracted, 200 MHz; 15 Dec 2026)
 `make char` runs `python -m cedar.char.dualrail_ff_charge <cell> --corner tt|ss --loads balanced|unbalanced`
@@ -240,5 +242,6 @@ EVAL rise is not a check it makes.
   load alone (13 generators) gave such a race (hold -0.136 ns) and a setup miss (-0.054 ns at ss) on a
   generator loaded with four inverters.  Open: a timing model for the equaliser (for example a check
   from the charge-balance requirement, which STA could time), then the four cells join the block.
-- The same-polarity damaged copy is caught on the extracted netlist (slice stops dividing); a layout
-  drawn with the same polarity is not made (the row generator cannot route it).
+- The same-polarity damaged copy is caught on the extracted netlist (slice stops dividing) and, for the
+  two flip-flops, by LVS of the layout drawn from the patched source; the two dividers so patched cannot
+  be routed by the row generator, so no layout of theirs is made.
