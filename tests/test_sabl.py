@@ -20,6 +20,7 @@ import klayout.db as db
 import pytest
 
 from cedar.flow import common, lvs
+import damage
 from conftest import assert_lvs_caught  # noqa: E402
 
 CELL = "cedar_sabl_div2"
@@ -75,6 +76,15 @@ def test_lvs_catches_removed_device(mark, built, tmp_path):
     assert_lvs_caught(lvs.run(bad, built["cdl"], CELL, tmp_path / "lvs"), f"the layout without {mark}")
 
 
+def _without(names):
+    """Damage to the flip-flop's netlist: the device lines of `names` deleted (each must be there once)."""
+    def edit(body):
+        kept = [l for l in body if not (l.split() and l.split()[0].upper() in names)]
+        assert len(kept) == len(body) - len(names), f"not each of {names} found once"
+        return kept
+    return edit
+
+
 @pytest.fixture(scope="module")
 def charge(built, tmp_path_factory):
     """The intact flip-flop's figures from this run's `make char` (build/sabl_charge/extracted_tt/
@@ -90,8 +100,9 @@ def charge(built, tmp_path_factory):
                           ("noMDB_bal", "balanced", ("XMDB",))):
         d = base / tag
         d.mkdir()
-        nl = m.data_ff(net, CELL, d / "dff.spice", remove=rm)
-        res[tag] = m.run_bench(CELL, nl, "tt", load, d)
+        nl = m.data_ff(net, CELL, d / "dff.spice")
+        bad = damage.edited_subckt(nl, f"{CELL}_dff", d / "dff_damaged.spice", _without(rm))
+        res[tag] = m.run_bench(CELL, bad, "tt", load, d)
     return res
 
 

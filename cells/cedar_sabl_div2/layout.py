@@ -162,7 +162,6 @@ def build():
     # marks for the generic damaged-copy tests and the SABL ones
     s.mark("X_cont", x["MD"], COLS["MD"][2])            # only contact of MD's gate (net LB at MD)
     s.mark("X_m1", S_X, 1.75)                            # Metal1 joining the S rail's N and P strips
-    s.mark("m1_space_probe", x["CK1"] + SD, 0.74)        # a VSS strip
     s.mark("MM_gate", x["MM"], (ny0 + ny1) / 2)          # always-on middle transistor's gate
     s.mark("MDB_gate", x["MDB"], (ny0 + ny1) / 2)        # one pull-down branch (DB side)
     s.mark("MDB_pad", x["MDB"], COLS["MDB"][2])

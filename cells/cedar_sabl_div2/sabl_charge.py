@@ -70,9 +70,9 @@ def _logical(text):
     return out
 
 
-def data_ff(netlist: Path, cell: str, out: Path, remove=()) -> Path:
-    """Write <cell>_dff: the cell with a data input (see module doc). remove: device names deleted
-    (damaged copies).  Raises if a device to rewrite is missing (so a wrong netlist cannot pass)."""
+def data_ff(netlist: Path, cell: str, out: Path) -> Path:
+    """Write <cell>_dff: the cell with a data input (see module doc).  Raises if a device to rewrite is
+    missing (so a wrong netlist cannot pass)."""
     lines = _logical(Path(netlist).read_text())
     res, seen, inside = [], set(), False
     for line in lines:
@@ -87,9 +87,6 @@ def data_ff(netlist: Path, cell: str, out: Path, remove=()) -> Path:
             inside = False
         if inside and t and t[0][0] in "Xx":
             name = t[0].upper()
-            if name in {r.upper() for r in remove}:
-                seen.add(name)
-                continue
             if cell == SABL:
                 if name == "XMD":
                     t[2] = "D"
@@ -226,21 +223,18 @@ def main(argv=None):
     ap.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
     ap.add_argument("--corner", default="tt", choices=list(C.CORNERS))
     ap.add_argument("--cells", nargs="+", default=[SABL, TSPC])
-    ap.add_argument("--damaged", action="store_true", help="also the SABL copies without MM / without MDB")
     a = ap.parse_args(argv)
     base = C.BUILD / "sabl_charge" / f"{a.netlist}_{a.corner}"
     results = {}
     runs = []
     for cell in a.cells:
         for load in (LOADS if cell == SABL else ["balanced"]):
-            runs.append((cell, load, ()))
-    if a.damaged:
-        runs += [(SABL, "balanced", ("XMM",)), (SABL, "unbalanced", ("XMM",)), (SABL, "balanced", ("XMDB",))]
-    for cell, load, rm in runs:
-        tag = f"{cell}_{load}" + "".join(f"_no{r[2:]}" for r in rm)
+            runs.append((cell, load))
+    for cell, load in runs:
+        tag = f"{cell}_{load}"
         d = base / tag
         d.mkdir(parents=True, exist_ok=True)
-        nl = data_ff(netlist_path(cell, a.netlist), cell, d / f"{cell}_dff.spice", remove=rm)
+        nl = data_ff(netlist_path(cell, a.netlist), cell, d / f"{cell}_dff.spice")
         r = run_bench(cell, nl, a.corner, load, d)
         r["load"] = LOADS[load] if cell == SABL else "none (Q: sg13g2_inv_1 + 2f)"
         results[tag] = r

@@ -121,7 +121,6 @@ def build(name=NAME, data_input=False):
     # its only contact path to the track), and a single-contact node (the c1 gate contact of X)
     s.mark("X_m1", C[3] + SD, (T["X"] + ny1) / 2)        # Metal1 from the MN1 drain up to track X
     s.mark("X_cont", C[1], pads[1])                       # only contact of MN2's gate (node X)
-    s.mark("m1_space_probe", C[2] + SD, 0.74)             # a VSS strip, for the spacing mutant
     return s
 
 

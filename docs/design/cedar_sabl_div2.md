@@ -45,7 +45,7 @@ correct cycles after 8 warm-up cycles, checked edge by edge. The DUT fragment is
 - Leakage comes from `cells/cedar_sabl_div2/sabl_char.py` with `tests/cases/sabl_leak.cir`. The clock is
   held static for 20 ns in each of 4 windows (CLK high/low × both output states), and the bench checks that
   Q toggled between the windows. The CLK-low (pre-charge) state leaks about 5x more than the evaluated state
-  (tt: 2.7 nW evaluated vs 14.1 nW pre-charge). I have not analysed why.
+  (tt: 2.7 nW evaluated vs 14.1 nW pre-charge). Why is not analysed.
 - Pre-layout schematic at tt, before the foot was split (coarse sweep 1–8 GHz): passes at 2 GHz and fails
   at 3 GHz; 44.4 fJ; clk→Q 245 ps.
 - Comparison: the kit-notes figure for dfrbp_1 (pre-layout) is 3.6 GHz tt / 2.2 GHz ss and 52.7 / 41.5 fJ.
@@ -55,7 +55,7 @@ correct cycles after 8 warm-up cycles, checked edge by edge. The DUT fragment is
   (SA → NAND → NAND → inverter for a rising Q). It is not a speed cell.
 
 ## Supply-charge bench per (previous, next) data pair
-Module: `cells/cedar_sabl_div2/sabl_charge.py`, template `tests/cases/sabl_charge.cir`. It is my own module
+Module: `cells/cedar_sabl_div2/sabl_charge.py`, template `tests/cases/sabl_charge.cir`. It is a module of its own
 because `cedar/char/dpa.py` drives a three-phase return-to-zero dual-rail gate through `cedar_clkgen3`, which
 does not fit a one-clock flip-flop with static data.
 - **Data-input copy**: the module rewrites the cell's netlist (here the extracted one). The gates of MD/MDB
@@ -75,7 +75,11 @@ does not fit a one-clock flip-flop with static data.
   (<0.2 VDD) and the other high (>0.8 VDD).
 - **Loads on the two rails**: *balanced* 1 fF on S and 1 fF on SB; *unbalanced* 4 fF on S and 1 fF on SB.
   Q is loaded with a kit inv_1 input + 2 fF. QN is unloaded.
-- Command: `python cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner tt|ss --damaged`.
+- Command: `python cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner tt|ss` (the intact rows).
+  The tables below were in this file at commit 44886a7 (2026-12-16). Their damaged rows (`_noM`, `_noDB`)
+  came from an option of the module that has since been removed (the product carries no damage switch); it
+  wrote the copies that `tests/test_sabl.py` now writes itself: XMM, or XMDB, deleted from the data-input
+  netlist.
 
 **tt** (extracted, 1 GHz, charge per cycle in fC; SA = sense-amplifier stage supply, FF = SA + latch + output inverters, drv = data drivers)
 
@@ -103,8 +107,8 @@ Reading the tables (the figures are the tt ones; ss behaves the same):
 - **SA stage, balanced loads**: NED 0.10 and NSD 0.047 (tt). The residue is almost entirely "data changed"
   vs "data repeated": 01/10 ≈ 24.4 fC vs 00/11 ≈ 22.3 fC. The older-bit memory effect is only 0.15 %. The
   ~2 fC per data change is drawn by the stage's supply when the data and latch switch. Candidate causes are
-  Miller coupling of D/DB into X/Y during pre-charge and coupling of the latch's S/SB input gates. I have not
-  separated the two.
+  Miller coupling of D/DB into X/Y during pre-charge and coupling of the latch's S/SB input gates. The two
+  are not separated.
 - **Unbalanced loads (4:1)**: NED rises to 0.215. SABL equalises the charge only when the two rails carry
   equal capacitance: the rail that discharges decides which load is recharged. This is the known SABL
   requirement of balanced routing.
@@ -128,11 +132,11 @@ Reading the tables (the figures are the tt ones; ss behaves the same):
   - The pair NED itself only moves from 0.103 to 0.115 without MM, about as much as the older-bit effect. For
     a one-level pull-down network it is not the figure that shows MM's removal, so the test does not rely on it.
   - Without MM the mean charge also drops by about 13 % (XB is no longer discharged each cycle).
-- The generic sign-off tests in `tests/test_signoff.py` pick this cell up too (its .sch is in `cells/`). I
-  wrote the marks they need (X_cont = the MD gate's only contact; X_m1 = the Metal1 joining the S rail's N
-  and P strips). `pytest tests/test_signoff.py -k sabl` gives 9 passed: netlists, abutment arrays, DRC,
-  LVS, PEX, the M1-spacing mutant caught by DRC, and the no-contact / M1-cut / wide-device mutants caught
-  by LVS.
+- The generic sign-off tests in `tests/test_signoff.py` pick this cell up too (its .sch is in `cells/`). The
+  generator writes the marks they need (X_cont = the MD gate's only contact; X_m1 = the Metal1 joining the S rail's N
+  and P strips). `pytest tests/test_signoff.py -k sabl` runs them for this cell: netlists, abutment arrays, DRC,
+  LVS, PEX, the Metal1 boxes one grid step past M1.b / M1.a (DRC fails) and at both limits (clean), and
+  the no-contact, Metal1-cut, W/L one-unit and port-swap damaged copies (LVS fails).
 
 ## Not done / open
 - Symmetric (SABL-style) latch to make the whole flip-flop's charge data-independent. The static NAND latch
@@ -144,4 +148,4 @@ Reading the tables (the figures are the tt ones; ss behaves the same):
 - A data-input flip-flop *cell* (cedar_sabl_dff) with its own layout was not made. The charge bench uses the
   netlist rewrite described above.
 - `make CELLS=cedar_sabl_div2 char/report` integration: `cedar.char.config.FREQS` has no entry for this cell
-  (not my file). I called `characterise()` with an explicit frequency list.
+  (a shared file); `characterise()` is called with an explicit frequency list.
