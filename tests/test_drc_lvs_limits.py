@@ -13,8 +13,9 @@ import klayout.db as db
 import pytest
 
 from cedar import tech
-from cedar.flow import drc, lvs, mutants, netlist
+from cedar.flow import drc, lvs, netlist
 from cedar.flow.common import kit_layer
+import damage
 from conftest import assert_lvs_caught, built_files
 
 CASE = Path(__file__).resolve().parent / "cases" / "c-drc-lvs-limits"
@@ -47,7 +48,7 @@ def case_layout(gds: Path, gap: float, out: Path) -> db.DBox:
     x0 = db.DPoint(prb.center().x * ly.dbu, 0).to_itype(ly.dbu).x
     w, h, g = (round(v / ly.dbu) for v in (BOX_W, BOX_H, gap))
     box = db.Box(x0, rail.bottom - g - h, x0 + w, rail.bottom - g)
-    assert mutants.exactly_at(db.Region(box), m1, g), f"the rectangle is not exactly {gap} um from the cell's Metal1"
+    assert damage.exactly_at(db.Region(box), m1, g), f"the rectangle is not exactly {gap} um from the cell's Metal1"
     top.shapes(li).insert(box)
     ly.write(str(out))
     return box.to_dtype(ly.dbu)

@@ -1,6 +1,6 @@
 # cedar_sabl_div2 — SABL flip-flop closed as a divide-by-two slice (issue 7)
 
-> Design notes written by hand earlier in the project (circuit, layout, how the benches work). The figures
+> Design notes from earlier in the project (circuit, layout, how the benches work). The figures
 > quoted here were measured then and are not regenerated; the current figures are in the reports CI
 > regenerates: `reports/cedar_sabl_div2.md` and `reports/study.md`.
 

@@ -1,6 +1,6 @@
 # TDPL and CRTDPL inverters: supply charge (DPA) and energy — issue 5
 
-> Design notes written by hand earlier in the project (circuit, layout, how the benches work). The figures
+> Design notes from earlier in the project (circuit, layout, how the benches work). The figures
 > quoted here were measured then and are not regenerated; the current figures are in the reports CI
 > regenerates: `reports/study.md`.
 
