@@ -9,8 +9,9 @@ char: $(CHAR_STAMPS)
 # minimum input frequency of the dynamic cells (cedar.char.floor): one downward search per cell and
 # corner (tt, ss and the hot fast corner ff_hot), one run folder each.  CI narrows the set (.ci/run exports
 # FLOOR_CELLS and FLOOR_CORNERS: two cells at ss); `make report` gathers the full set into reports/floor.json
+# (the default is every cell and corner of cedar.char.floor, which `make report` needs: tests/test_floor.py)
 FLOOR_CELLS ?= cedar_tspc_div2 cedar_sabl_div2 cedar_tspc_dff cedar_tspc_div16 cedar_presc23 cedar_tdpl_div2 cedar_crtdpl_div2 \
-               cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3
+               cedar_tdpl_dff cedar_crtdpl_dff cedar_tdpl_inv cedar_crtdpl_inv cedar_clkgen3
 FLOOR_CORNERS ?= tt ss ff_hot
 FLOOR_JSON := $(foreach c,$(FLOOR_CELLS),$(foreach k,$(FLOOR_CORNERS),build/char/floor/$(c)_$(k).json))
 floor_corner = $(if $(filter %_ff_hot,$(1)),ff_hot,$(lastword $(subst _, ,$(1))))

@@ -13,7 +13,9 @@ frequency and leakage of the dynamic cells").
 """
 import copy
 import json
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +65,22 @@ def test_summary_covers_every_cell_and_corner():
             # the energy frequency is never below the floor (a cell that stops does not cost its datasheet figure)
             if r["floor_hz"] is not None:
                 assert r["energy_hz"] is not None and r["energy_hz"] >= r["floor_hz"], (cell, corner)
+
+
+def make_default(var):
+    """`make`'s own value of a variable when the environment does not set it (as on the README's `make`)."""
+    env = {k: v for k, v in os.environ.items() if k not in ("FLOOR_CELLS", "FLOOR_CORNERS", "MAKEFLAGS", "MFLAGS")}
+    r = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "cedar-print-%: ; @echo $($*)",
+                        f"cedar-print-{var}"], cwd=REPO, env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return r.stdout.split()
+
+
+def test_make_searches_every_cell_and_corner_the_summary_needs():
+    """`make report` runs `cedar.char.floor --summary`, which needs every cell and corner of the module:
+    the README's `make` (no FLOOR_CELLS / FLOOR_CORNERS given) must run them all."""
+    assert sorted(make_default("FLOOR_CELLS")) == sorted(F.CELLS)
+    assert sorted(make_default("FLOOR_CORNERS")) == sorted(F.CORNERS)
 
 
 def test_every_floor_within_the_specification():
