@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-21, commit a94c760): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-22, commit 6a8e77f): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
@@ -11,11 +11,14 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
-| `tests/test_clkgen.py::test_swapped_layout_fails_lvs` |  | caught |
+| `tests/test_clkgen.py::test_swapped_layout_fails_lvs` | Damaged copy: the generator's source patched (tests/patches/clkgen3_pre_dis_swapped.patch) to | caught |
+| `tests/test_damage_patches.py::test_a_patch_without_its_header_is_refused` | Damaged copy of a patch: its header line removed. | caught |
+| `tests/test_damage_patches.py::test_patch_is_applied_by_a_test[clkgen3_pre_dis_swapped.patch]` |  | caught |
+| `tests/test_damage_patches.py::test_patch_opens_with_its_header_and_fits_this_source[clkgen3_pre_dis_swapped.patch]` | Its first line says it is a deliberate test bug; it applies to the source as committed and | caught |
 | `tests/test_demos.py::test_prescaler_without_its_and_branch_is_caught` | Damaged copy: the DPDN transistor gated by A removed from the extracted prescaler -> the | caught |
 | `tests/test_drc_lvs_limits.py::test_case_device_one_step_fails_lvs[MN1_w0p805]` | Damaged copy (the case): the schematic with MN1's W or MP2's L one 5 nm step larger must fail LVS on a completed comparison. | caught |
 | `tests/test_drc_lvs_limits.py::test_case_device_one_step_fails_lvs[MP2_l0p135]` | Damaged copy (the case): the schematic with MN1's W or MP2's L one 5 nm step larger must fail LVS on a completed comparison. | caught |
-| `tests/test_dualrail.py::test_crtdpl_layout_without_recycler_fails_lvs` |  | caught |
+| `tests/test_dualrail.py::test_crtdpl_layout_without_recycler_fails_lvs` | Damaged copy: the generator's source patched (tests/patches/crtdpl_inv_no_recycler.patch) to | caught |
 | `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[extracted]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
 | `tests/test_dualrail.py::test_crtdpl_without_recycler_is_caught[schematic]` | mode extracted: the klayout-pex netlist (device names mapped to the schematic's) with XMPR | caught |
 | `tests/test_dualrail.py::test_swapped_generator_is_caught` |  | caught |
@@ -23,6 +26,8 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_dualrail_ff.py::test_divides_intact_and_not_damaged[cedar_tdpl_div2]` |  | caught |
 | `tests/test_dualrail_ff.py::test_ideal_phase_bench_catches_the_damaged_slice[cedar_crtdpl_div2]` | Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz. | caught |
 | `tests/test_dualrail_ff.py::test_ideal_phase_bench_catches_the_damaged_slice[cedar_tdpl_div2]` | Damaged copy on the ideal-phase bench: both inverters on EVAL does not divide at 200 MHz. | caught |
+| `tests/test_dualrail_ff.py::test_same_polarity_layout_fails_lvs[cedar_crtdpl_dff]` | Damaged copy: the flip-flop drawn by the patched cedar/dualrail_ff.py (I2 evaluates on EVAL) must fail LVS against its schematic. | caught |
+| `tests/test_dualrail_ff.py::test_same_polarity_layout_fails_lvs[cedar_tdpl_dff]` | Damaged copy: the flip-flop drawn by the patched cedar/dualrail_ff.py (I2 evaluates on EVAL) must fail LVS against its schematic. | caught |
 | `tests/test_equiv.py::test_comparison_catches_a_wrong_model` | Damaged copy: a model that divides by 3 where the netlist divides by 2 must not agree. | caught |
 | `tests/test_kitref.py::test_reference_without_a_transistor_is_caught` | Damaged copy: one extracted transistor removed -> the width comparison fails. | caught |
 | `tests/test_libcheck.py::test_constraint_removed_from_one_pin_is_caught[cedar_presc23_tt.lib-MC-kinds0]` | Damaged copy: one data pin's setup and hold groups removed: that pin, and nothing else, is reported | caught |
@@ -417,4 +422,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-411 of 411 damaged copies caught.
+416 of 416 damaged copies caught.
