@@ -181,8 +181,11 @@ Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 | 8 cores, empty HOME, commit 5c66d93 (the dual-rail flip-flops' and dividers' eight Liberty files) | 47 s | 1883 s | 273 s (688 passed) | **36.7 min** | 270 CPU-min |
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
-files, reports) from a clean clone on 8 cores, commit c0e3249: **15.7 min**, 109 CPU-min.  The TDPL/CRTDPL
-ideal-phase runs (commit b633cb2) add about 5 CPU-min to both.
+files, reports) from a clean clone on 8 cores, commit 6a8e77f (22 Dec 2026, `/usr/bin/time -v make`, empty
+HOME): **131.3 min** wall, 973 CPU-min (user 57,723 s, system 632 s); every floor search of char.mk's
+default set (12 cells x 3 corners) and all 24 Liberty files, which came out byte-identical to the committed
+ones.  At commit c0e3249, before the floor searches, the dual-rail library cells and the setup / hold
+tables, it took 15.7 min and 109 CPU-min.
 
 The eight Liberty files of the dual-rail flip-flops and dividers took 4191 job-seconds in the run at commit
 5c66d93 (8 loaded cores; 566-707 s per flip-flop file, 341-502 s per divider file: the setup / hold of D
