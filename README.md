@@ -179,6 +179,15 @@ Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 | 8 cores, empty HOME, commit ddd0418 (Liberty setup/hold tables, clock limits), other runs beside it | 52 s | 1853 s | 231 s (418 passed) | **35.6 min** | 173 CPU-min |
 | 8 cores, empty HOME, commit fa9eb58 (internal power of every clock pin, leakage at the specified hold, two floor searches) | 79 s | 1616 s | 252 s (547 passed; the 2 failures fixed by the next commit) | **32.5 min** | 217 CPU-min |
 | 8 cores, empty HOME, commit 5c66d93 (the dual-rail flip-flops' and dividers' eight Liberty files) | 47 s | 1883 s | 273 s (688 passed) | **36.7 min** | 270 CPU-min |
+| 8 cores, empty HOME, commit 6a8e77f (22 Dec 2026; setup/hold searches of the dual-rail cells, 416 damaged copies) | 85 s | 4829 s | 1345 s (1348 passed) | **104.3 min** | 688 CPU-min |
+| the landing CI of 1c3a5c7 (same code as 6a8e77f) | | 5748 s | stopped at about 96 % of the tests | **over 120 min: timed out at 7200 s, did not land** | |
+
+**The 60-minute limit of `.ci/run` is not met** (issue 51, open; reports/unmet.md). At 688 CPU-min a
+two-core machine needs at least 344 min. About 90 % of that CPU is the Liberty regeneration (`make
+libregen`, 24 files re-simulated; measured alone on an idle machine on 22 Dec 2026 at 1c3a5c7:
+cedar_presc23 ss 2312 CPU-s, cedar_tdpl_dff tt 1549, cedar_tspc_dff tt 1222, cedar_clkgen3 tt 745,
+cedar_tspc_div2 tt 496, each byte-identical to its committed file) and the independent benches
+(`make libxref`). Not yet mended: what is left is written in reports/unmet.md.
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
 files, reports) from a clean clone on 8 cores, commit 6a8e77f (22 Dec 2026, `/usr/bin/time -v make`, empty
