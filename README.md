@@ -170,7 +170,7 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
+Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; the last row is the landing CI's own log):
 
 | `.ci/run` | venv+cells+pex | char+block+libregen | pytest | total | CPU |
 |---|---|---|---|---|---|
@@ -183,11 +183,12 @@ Measured here (clean clones, 16-17 Dec 2026; `/usr/bin/time -v bash .ci/run`):
 | the landing CI of 1c3a5c7 (same code as 6a8e77f) | | 5748 s | stopped at about 96 % of the tests | **over 120 min: timed out at 7200 s, did not land** | |
 
 **The 60-minute limit of `.ci/run` is not met** (issue 51, open; reports/unmet.md). At 688 CPU-min a
-two-core machine needs at least 344 min. About 90 % of that CPU is the Liberty regeneration (`make
-libregen`, 24 files re-simulated; measured alone on an idle machine on 22 Dec 2026 at 1c3a5c7:
-cedar_presc23 ss 2312 CPU-s, cedar_tdpl_dff tt 1549, cedar_tspc_dff tt 1222, cedar_clkgen3 tt 745,
-cedar_tspc_div2 tt 496, each byte-identical to its committed file) and the independent benches
-(`make libxref`). Not yet mended: what is left is written in reports/unmet.md.
+two-core machine needs at least 344 min. In a CI run of this code line on 8 loaded cores the Liberty
+regeneration (`make libregen`, 24 files re-simulated) took about 461 job-minutes and the independent
+benches (`make libxref`) about 159, together about 90 % of the run. Five regeneration jobs, run side by
+side on an otherwise idle 8-core machine on 22 Dec 2026 at 1c3a5c7 (user CPU-s by /usr/bin/time):
+cedar_presc23 ss 2312, cedar_tdpl_dff tt 1549, cedar_tspc_dff tt 1222, cedar_clkgen3 tt 745,
+cedar_tspc_div2 tt 496, each byte-identical to its committed file. Not yet mended: reports/unmet.md.
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
 files, reports) from a clean clone on 8 cores, commit 6a8e77f (22 Dec 2026, `/usr/bin/time -v make`, empty
