@@ -93,3 +93,30 @@ libxref: $(LIB_XREF_CONSTRAINT)
 $(LIB_XREF_CONSTRAINT): build/lib/xref/%_constraint.json: $$(call lib_pex,$$*) views/lib/%.lib cedar/views/xref_constraint.py cedar/views/libxref.py cedar/char/config.py docs/spec.md | $(VENV_OK)
 	@mkdir -p $(@D); echo "[libxref] setup / hold of $(call lib_cell,$*) corner $(call lib_corner,$*) (log $(@D)/$*_constraint.log)"
 	$(PY) -m cedar.views.xref_constraint $(call lib_cell,$*) $(call lib_corner,$*) --out $@ > build/lib/xref/$*_constraint.log 2>&1 || { tail -20 build/lib/xref/$*_constraint.log; exit 1; }
+# ---- recorded Liberty runs (cedar/views/librecord.py) ----
+# The 24 files' regeneration and benches above take about 620 CPU-minutes, beyond CI's 60 minutes on two
+# cores.  `make librecord` runs each of them once under strace (about 80 minutes on 8 cores) and keeps, per
+# file, the digests of every file each run read and what it gave: views/lib/record/<cell>_<corner>.json.
+# The tests read the measurements from those records, and fail where a record's inputs, tools or Liberty
+# file are not today's (tests/test_librecord.py).  CI re-simulates a fixed list of files on every run,
+# LIB_RESIM (one file of the divide-by-two recipe, one of the dual-rail family driven by the extracted
+# generator), and their fresh outputs must equal the records.
+# the runs of one file (each writes lib_out): the regeneration, its delay / transition and leakage benches,
+# and the CLK limit and setup / hold benches where the cell has them
+lib_runs = liberty libxref leak $(if $(filter $(XREF_LIMIT_CELLS),$(call lib_cell,$(1))),limits) $(if $(filter $(XREF_CONSTRAINT_CELLS),$(call lib_cell,$(1))),constraint)
+lib_out = $(if $(filter liberty,$(2)),build/lib/regen/$(1).lib,build/lib/xref/$(1)$(if $(filter libxref,$(2)),,_$(2)).json)
+LIB_STEMS := $(foreach c,$(LIB_CELLS),$(foreach k,ss tt,$(c)_$(k)))
+LIB_RECORDS := $(LIB_STEMS:%=build/lib/record/%.ok)
+LIB_RECORD_SRC := $(wildcard cedar/views/*.py cedar/char/*.py cedar/sim/*.py) cedar/spec.py docs/spec.md \
+                  reports/floor.json $(wildcard tests/cases/lib_*.cir)
+.PHONY: librecord libresim
+librecord: $(LIB_RECORDS)
+$(LIB_RECORDS): build/lib/record/%.ok: $$(call lib_pex,$$*) views/lib/%.lib $(LIB_RECORD_SRC) | $(VENV_OK)
+	@mkdir -p build/lib/record; echo "[librecord] $* ($(strip $(call lib_runs,$*)); log build/lib/record/$*.log)"
+	@for r in $(call lib_runs,$*); do $(PY) -m cedar.views.librecord trace $* $$r >> build/lib/record/$*.log 2>&1 \
+	  || { tail -20 build/lib/record/$*.log; exit 1; }; done
+	$(PY) -m cedar.views.librecord write $* --runs $(call lib_runs,$*)
+	@touch $@
+# the fixed list CI re-simulates (views.mk's own rules above); tests/test_librecord.py compares them
+LIB_RESIM ?= cedar_sabl_div2_tt cedar_crtdpl_inv_tt
+libresim: $(foreach s,$(LIB_RESIM),$(foreach r,$(call lib_runs,$(s)),$(call lib_out,$(s),$(r))))
