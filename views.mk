@@ -105,7 +105,7 @@ $(LIB_XREF_CONSTRAINT): build/lib/xref/%_constraint.json: $$(call lib_pex,$$*) v
 # and the CLK limit and setup / hold benches where the cell has them
 lib_runs = liberty libxref leak $(if $(filter $(XREF_LIMIT_CELLS),$(call lib_cell,$(1))),limits) $(if $(filter $(XREF_CONSTRAINT_CELLS),$(call lib_cell,$(1))),constraint)
 lib_out = $(if $(filter liberty,$(2)),build/lib/regen/$(1).lib,build/lib/xref/$(1)$(if $(filter libxref,$(2)),,_$(2)).json)
-LIB_STEMS := $(foreach c,$(LIB_CELLS),$(foreach k,ss tt,$(c)_$(k)))
+LIB_STEMS := $(foreach c,$(filter $(LIB_FIRST),$(LIB_CELLS)) $(filter-out $(LIB_FIRST),$(LIB_CELLS)),$(foreach k,ss tt,$(c)_$(k)))
 LIB_RECORDS := $(LIB_STEMS:%=build/lib/record/%.ok)
 LIB_RECORD_SRC := $(wildcard cedar/views/*.py cedar/char/*.py cedar/sim/*.py) cedar/spec.py docs/spec.md \
                   reports/floor.json $(wildcard tests/cases/lib_*.cir)
