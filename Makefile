@@ -109,13 +109,14 @@ report: char | $(VENV_OK)
 	$(PY) -m cedar.datasheet
 
 # `make test` first makes every run the tests read (each a stamp, side by side under make -j): the
-# characterisation behind the reports (char.mk), the OpenROAD block and the regenerated Liberty
-# (views.mk); then pytest runs
+# characterisation behind the reports (char.mk), the OpenROAD block and the Liberty files of the fixed
+# list LIB_RESIM re-simulated (views.mk; the others' runs are read from their records, views/lib/record);
+# then pytest runs
 # its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
 # repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
 TEST_JOBS ?= $(NPROC)
-test: venv cells pex char block libregen libxref
-	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
+test: venv cells pex char block libresim
+	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile --durations=40 tests
 
 clean:
 	rm -rf build .pytest_cache

@@ -13,14 +13,13 @@ frequency and leakage of the dynamic cells").
 """
 import copy
 import json
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import makevars  # noqa: E402 (tests/)
 from cedar import spec
 from cedar.char import floor as F
 from cedar.sim import wave
@@ -69,11 +68,7 @@ def test_summary_covers_every_cell_and_corner():
 
 def make_default(var):
     """`make`'s own value of a variable when the environment does not set it (as on the README's `make`)."""
-    env = {k: v for k, v in os.environ.items() if k not in ("FLOOR_CELLS", "FLOOR_CORNERS", "MAKEFLAGS", "MFLAGS")}
-    r = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "cedar-print-%: ; @echo $($*)",
-                        f"cedar-print-{var}"], cwd=REPO, env=env, capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    return r.stdout.split()
+    return makevars.words(var, drop_env=("FLOOR_CELLS", "FLOOR_CORNERS"))
 
 
 def test_make_searches_every_cell_and_corner_the_summary_needs():

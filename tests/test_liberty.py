@@ -2,11 +2,12 @@
 ngspice runs): OpenSTA reads them and reports every arc; the min_period the regeneration measured at
 the first CLK slew agrees with the measured max toggle rate (build/char/<cell>/<corner>.json, independent
 bench: kit inverter clock driver, inv_1 + 2 fF load) within 10 %, and the Liberty's is the largest over
-the CLK slews; every file is re-simulated in this CI run (`make libregen`:
-build/lib/regen/<cell>_<corner>.lib) and must equal the committed one; one arc per cell, as the
-regeneration measured it (build/lib/regen/<cell>_<corner>/measured.json, before the writer formats
-it), lies within 10 % of the committed table value, and a damaged copy (one delay table halved) is
-caught by the same comparison."""
+the CLK slews; every file equals the one its recorded regeneration wrote (views/lib/record, `make
+librecord`: each record's inputs are today's, tests/test_librecord.py), and the files of views.mk's fixed
+list LIB_RESIM are re-simulated in this run (`make libresim`: build/lib/regen/<cell>_<corner>.lib) and
+must equal the committed ones byte for byte; one arc per cell, as the recorded regeneration measured it
+(its measured.json, before the writer formats it), lies within 10 % of the committed table value, and a
+damaged copy (one delay table halved) is caught by the same comparison."""
 import json
 import re
 import shutil
@@ -14,6 +15,8 @@ from pathlib import Path
 
 import pytest
 
+import makevars  # noqa: E402 (tests/)
+from cedar.views import librecord
 from cedar.views import liberty as L
 from cedar.views import liberty_dualrail as D
 from cedar.views import liberty_tspc as LT
@@ -74,12 +77,11 @@ MEASURED_KINDS = ("div2", "tspc_divn")   # cells whose max toggle rate cedar.cha
 
 
 def clock_limits(cell, corner):
-    """The CLK limits as this run's regeneration measured them at every CLK slew of the axis
-    (build/lib/regen/<cell>_<corner>/measured.json): {name: {value, slew, per_slew {slew: [pass, fail]}}}."""
-    f = REGEN / f"{cell}_{corner}" / "measured.json"
-    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
-    lims = json.loads(f.read_text()).get("clock_limits")
-    assert lims and "min_period" in lims, f"{f.relative_to(REPO)}: no clock_limits"
+    """The CLK limits as the recorded regeneration measured them at every CLK slew of the axis
+    (its measured.json, views/lib/record; tests/test_librecord.py checks the record):
+    {name: {value, slew, per_slew {slew: [pass, fail]}}}."""
+    lims = librecord.measured(cell, corner).get("clock_limits")
+    assert lims and "min_period" in lims, f"{cell}_{corner}: no clock_limits in its record"
     return lims
 
 
@@ -171,11 +173,9 @@ REGEN = REPO / "build" / "lib" / "regen"
 
 
 def measured_arc(cell, corner):
-    """The clocked arc (or the ctl slice's A -> DB) at (SLEW, LOAD) as this run's regeneration measured
+    """The clocked arc (or the ctl slice's A -> DB) at (SLEW, LOAD) as the recorded regeneration measured
     it: {'cell_rise': ns, ...}."""
-    f = REGEN / f"{cell}_{corner}" / "measured.json"
-    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
-    m = json.loads(f.read_text())
+    m = librecord.measured(cell, corner)
     (arc,) = m["arcs"].values()
     i, j = m["slews"].index(SLEW), m["loads"].index(LOAD)
     return {k: v[i][j] for k, v in arc.items()}
@@ -230,15 +230,17 @@ def regen_differences(committed: Path, regenerated: Path) -> list[str]:
     return [f"{committed.name} differs from its regeneration"] + (moved or lines or ["(line count differs)"])
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", REGEN_CELLS)
-def test_committed_liberty_equals_regenerated(cell, corner):
-    """Full regeneration in this run (`make libregen`, one make job per file), compared figure by
-    figure (regen_differences)."""
-    p = lib_path(cell, corner)
-    new = REGEN / f"{cell}_{corner}.lib"
-    assert new.is_file(), f"{new.relative_to(REPO)} missing: make libregen"
-    assert regen_differences(p, new) == []
+def test_resimulated_liberty_equals_committed():
+    """The files of LIB_RESIM re-simulated in this run (`make libresim`), compared figure by figure
+    (regen_differences); the other files' regeneration is their record's (tests/test_librecord.py)."""
+    stems = makevars.words("LIB_RESIM")
+    assert stems, "views.mk's LIB_RESIM is empty: no file re-simulated"
+    bad = []
+    for stem in stems:
+        new = REGEN / f"{stem}.lib"
+        assert new.is_file(), f"{new.relative_to(REPO)} missing: make libresim"
+        bad += regen_differences(REPO / "views" / "lib" / f"{stem}.lib", new)
+    assert bad == []
 
 
 def test_regeneration_check_catches_a_damaged_copy(tmp_path):

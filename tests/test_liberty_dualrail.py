@@ -1,8 +1,8 @@
 """Liberty views of the dual-rail family (views/lib/<cell>_<corner>.lib, made by
 cedar/views/liberty_dualrail.py from extracted-netlist ngspice runs, the dual-rail cells driven by the
 extracted cedar_clkgen3; OpenSTA reads them in tests/test_liberty.py, with every library cell): one arc per
-cell and corner (the first timing group, middle table point), as this run's regeneration measured it
-(build/lib/regen/<cell>_<corner>/measured.json, `make libregen`; test_liberty.py compares the whole
+cell and corner (the first timing group, middle table point), as its recorded regeneration measured it
+(its measured.json in views/lib/record, `make librecord`; test_liberty.py compares the whole
 regenerated file), lies within 10 % of its table value, and a copy with that arc's cell_fall halved is
 caught by the same comparison; the flip-flops' and dividers' min_period agrees with the generator-driven
 toggle rate cedar.char measured on its own bench (build/char/<divider>/<corner>.json) within 10 %, and
@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar.views import librecord
 from cedar.views import liberty as L
 from cedar.views import liberty_dualrail as D
 
@@ -90,11 +91,9 @@ def _damaged(src, dst):
 
 
 def measured_arcs(cell, corner):
-    """{pin: {table: ns}} at (SLEW, LOAD) as this run's regeneration measured them (the generator's
+    """{pin: {table: ns}} at (SLEW, LOAD) as the recorded regeneration measured them (the generator's
     tables have a slew axis; the phase-driven cells' have one row, their slew being the generator's)."""
-    f = REPO / "build" / "lib" / "regen" / f"{cell}_{corner}" / "measured.json"
-    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
-    m = json.loads(f.read_text())
+    m = librecord.measured(cell, corner)
     j = m["loads"].index(LOAD)
     i = m["slews"].index(SLEW) if m["slews"] else 0     # [] : one row, no slew axis
     pick = lambda rows: rows[i][j]

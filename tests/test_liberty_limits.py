@@ -13,8 +13,8 @@ edge) judged on its own; the generator's min_period and min_pulse_width times 0.
     dividers, tspc_dff CLK  min_period (and min_pulse_width): the committed value passes at every CLK slew of
                     the axis; the failing value recorded just under it (within 10 %) fails
 
-The reference run and the phase pattern come from this CI run's regeneration
-(build/lib/regen/<cell>_<corner>/measured.json, `make libregen`)."""
+The reference run and the phase pattern come from the recorded regeneration
+(its measured.json in views/lib/record, `make librecord`; tests/test_librecord.py checks the record)."""
 from __future__ import annotations
 
 import json
@@ -23,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar.views import librecord
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
 from cedar.views import liberty_div2 as L2
@@ -31,7 +32,6 @@ from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
 
 REPO = Path(__file__).resolve().parents[1]
-REGEN = REPO / "build" / "lib" / "regen"
 CORNERS = ("tt", "ss")
 PAST = 0.10          # the failing case lies 10 % of the value past it
 
@@ -57,9 +57,7 @@ def past(v, res):
 
 
 def measured(cell, corner):
-    f = REGEN / f"{cell}_{corner}" / "measured.json"
-    assert f.is_file(), f"{f.relative_to(REPO)} missing: make libregen"
-    return json.loads(f.read_text())
+    return librecord.measured(cell, corner)
 
 
 def judge(evaluate, values, keyf, res):

@@ -1,5 +1,6 @@
 """Every delay and transition table of every Liberty file against a bench that shares no code with the
-recipes (cedar.views.libxref; `make libxref` leaves build/lib/xref/<cell>_<corner>.json, its runs), within
+recipes (cedar.views.libxref; its runs as recorded by `make librecord`, views/lib/record, checked by
+tests/test_librecord.py), within
 docs/spec.md `liberty_xref_tol`:
 
 - each committed file agrees at every diagonal point of every table; the entries the bench cannot time
@@ -21,6 +22,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar.views import librecord
 from cedar import spec
 from cedar.views import libfile as LF
 from cedar.views import libxref as X
@@ -33,9 +35,7 @@ NOT_COMPARED = "not compared"
 
 
 def ref_of(cell, corner):
-    p = X.XREF_DIR / f"{cell}_{corner}.json"
-    assert p.is_file(), f"{p} missing: `make libxref` did not run"
-    return json.loads(p.read_text())
+    return librecord.bench(f"{cell}_{corner}", "libxref")
 
 
 def unmet_row(words):

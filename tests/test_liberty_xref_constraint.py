@@ -1,5 +1,5 @@
 """The setup / hold of every sequential Liberty file against a constraint bench that shares no code with the
-recipes (cedar.views.xref_constraint; `make libxref` leaves build/lib/xref/<cell>_<corner>_constraint.json),
+recipes (cedar.views.xref_constraint; its runs as recorded by `make librecord`, views/lib/record),
 with docs/spec.md `liberty_xref_constraint_pass` / `_fail`: the data pins' tables (D, MC, A / A_B) and the
 dual-rail flip-flops' and dividers' phase pins against EVAL (PRE_B, DIS, DIS_B: each written value, and
 the claim of a file without one that the cell passes with the edge across the whole evaluation):
@@ -30,6 +30,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cedar.views import librecord
 from cedar import spec
 from cedar.views import libxref as X
 from cedar.views import xref_constraint as K
@@ -42,9 +43,7 @@ ROW = "| Liberty setup / hold against the independent bench"
 
 
 def ref_of(path):
-    p = X.XREF_DIR / f"{path.stem}_constraint.json"
-    assert p.is_file(), f"{p} missing: `make libxref` did not run"
-    return json.loads(p.read_text())
+    return librecord.bench(path.stem, "constraint")
 
 
 def unmet_listed():

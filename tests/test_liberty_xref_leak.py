@@ -1,5 +1,5 @@
 """Every Liberty file's leakage against a leakage bench that shares no code with the recipes
-(cedar.views.xref_leak; `make libxref` leaves build/lib/xref/<cell>_<corner>_leak.json, its runs), within
+(cedar.views.xref_leak; its runs as recorded by `make librecord`, views/lib/record), within
 docs/spec.md `liberty_xref_leak_tol`:
 
 - each committed file's leakage_power agrees in every state whose held phases settled on the bench (their
@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cedar.views import librecord
 from cedar import spec
 from cedar.views import xref_leak as L
 from cedar.views import libxref as X
@@ -39,9 +40,7 @@ def cell_corner(path):
 
 
 def ref_of(path):
-    p = X.XREF_DIR / f"{path.stem}_leak.json"
-    assert p.is_file(), f"{p} missing: `make libxref` did not run"
-    return json.loads(p.read_text())
+    return librecord.bench(path.stem, "leak")
 
 
 def set_value(text, when, factor):

@@ -1,6 +1,6 @@
 """Every single-clock Liberty file's CLK limits (min_period, min_pulse_width high / low) against a limit bench
-that shares no code with the recipes (cedar.views.xref_limits; `make libxref` leaves
-build/lib/xref/<cell>_<corner>_limits.json), with docs/spec.md `liberty_xref_limit_pass` / `_fail`:
+that shares no code with the recipes (cedar.views.xref_limits; its runs as recorded by
+`make librecord`, views/lib/record), with docs/spec.md `liberty_xref_limit_pass` / `_fail`:
 
 - each committed file passes: at every CLK slew the cell passes just above the written value and the
   header's value for that slew, and fails 10 % below the latter and below the written value where the
@@ -23,6 +23,7 @@ from pathlib import Path
 
 import pytest
 
+from cedar.views import librecord
 from cedar import spec
 from cedar.views import xref_limits as L
 from cedar.views import libxref as X
@@ -37,9 +38,7 @@ def cell_of(path):
 
 
 def ref_of(path):
-    p = X.XREF_DIR / f"{path.stem}_limits.json"
-    assert p.is_file(), f"{p} missing: `make libxref` did not run"
-    return json.loads(p.read_text())
+    return librecord.bench(path.stem, "limits")
 
 
 def set_written(text, lim, factor=None, value=None):

@@ -30,6 +30,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cedar.views import librecord
 from cedar import spec
 from cedar.views import libxref as X
 from cedar.views import xref_power as P
@@ -51,9 +52,7 @@ PHASED = [p for p in LIBS if X.CELLS[cell_of(p)]["kind"] != "clock"]
 
 
 def ref_of(stem):
-    p = X.XREF_DIR / f"{stem}.json"
-    assert p.is_file(), f"{p} missing: `make libxref` did not run"
-    return json.loads(p.read_text())
+    return librecord.bench(stem, "libxref")
 
 
 def unmet_row():

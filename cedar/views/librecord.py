@@ -36,6 +36,7 @@ import shlex
 import struct
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
@@ -61,6 +62,12 @@ class RecordError(Exception):
     """A record that cannot be used: missing, unreadable, or without a field a check needs."""
 
 
+def rel(p: Path) -> str:
+    """A path as the messages and commands name it: repository-relative where it can be."""
+    p = Path(p)
+    return p.relative_to(REPO).as_posix() if p.is_absolute() and p.is_relative_to(REPO) else str(p)
+
+
 def split_stem(stem: str) -> tuple[str, str]:
     cell, _, corner = stem.rpartition("_")
     if not cell or not corner:
@@ -74,8 +81,8 @@ def command(stem: str, run: str) -> list[str]:
     if run not in MODULES:
         raise RecordError(f"unknown run {run!r}: {', '.join(MODULES)}")
     if run == "liberty":
-        return ["-m", MODULES[run], cell, "--corners", corner, "--out-dir", str(REGEN.relative_to(REPO))]
-    return ["-m", MODULES[run], cell, corner, "--out", str(output_path(stem, run).relative_to(REPO))]
+        return ["-m", MODULES[run], cell, "--corners", corner, "--out-dir", rel(REGEN)]
+    return ["-m", MODULES[run], cell, corner, "--out", rel(output_path(stem, run))]
 
 
 def output_path(stem: str, run: str) -> Path:
@@ -148,7 +155,7 @@ def tools() -> dict:
 
 # ---- tracing ----
 
-OPEN = re.compile(r'^(\d+)\s+(?:open|openat|creat)\((?:AT_FDCWD|\d+)(?:<[^>]*>)?,\s*"((?:[^"\\]|\\.)*)",?\s*([A-Z_|]*)')
+OPEN = re.compile(r'^(\d+)\s+(?:open|openat|creat)\((?:(?:AT_FDCWD|\d+)(?:<[^>]*>)?,\s*)?"((?:[^"\\]|\\.)*)",?\s*([A-Z_|]*)')
 RESULT = re.compile(r"=\s*(-?\d+)(?:<([^>]*)>)?")
 
 
@@ -187,6 +194,7 @@ def trace(stem: str, run: str, argv: list[str]) -> dict:
     out.parent.mkdir(parents=True, exist_ok=True)
     cmd = ["strace", "-f", "--seccomp-bpf", "-qq", "-y", "-e", "trace=open,openat,creat", "-o", str(log), sys.executable, *argv]
     print(f"[librecord] {stem} {run}: {shlex.join(argv)}", flush=True)
+    start = time.time()
     rc = subprocess.run(cmd, cwd=REPO).returncode
     if rc != 0:
         raise RecordError(f"{stem} {run}: the run exited {rc}; nothing recorded")
@@ -198,6 +206,9 @@ def trace(stem: str, run: str, argv: list[str]) -> dict:
             continue
         k = key_of(p)
         if k is not None:
+            # the digest is taken after the run: an input rewritten meanwhile is not the one it read
+            if path_of(k).stat().st_mtime >= start:
+                raise RecordError(f"{stem} {run}: input {k} was rewritten during the run; nothing recorded")
             inputs[k] = digest(path_of(k))
     if not any(k.endswith(".pex.spice") for k in inputs):
         raise RecordError(f"{stem} {run}: the trace shows no extracted netlist read; nothing recorded")
@@ -229,20 +240,20 @@ def write(stem: str, runs: list[str]) -> Path:
     for run in runs:
         t = TRACE_DIR / stem / f"{run}.json"
         if not t.is_file():
-            raise RecordError(f"{stem}: no trace of run {run} ({t.relative_to(REPO)}): make librecord")
+            raise RecordError(f"{stem}: no trace of run {run} ({rel(t)}): make librecord")
         r = json.loads(t.read_text())
         if r.get("command") != command(stem, run):
             raise RecordError(f"{stem} {run}: traced command {r.get('command')} is not {command(stem, run)}")
         o = output_path(stem, run)
         if not o.is_file():
-            raise RecordError(f"{stem} {run}: output {o.relative_to(REPO)} missing")
+            raise RecordError(f"{stem} {run}: output {rel(o)} missing")
         r["output"] = json.loads(o.read_text())
         if run == "liberty":
             lib = REGEN / f"{stem}.lib"
             if not lib.is_file():
-                raise RecordError(f"{stem}: regenerated {lib.relative_to(REPO)} missing")
+                raise RecordError(f"{stem}: regenerated {rel(lib)} missing")
             if lib.read_bytes() != committed_lib(stem).read_bytes():
-                raise RecordError(f"{stem}: regenerated {lib.relative_to(REPO)} differs from the committed "
+                raise RecordError(f"{stem}: regenerated {rel(lib)} differs from the committed "
                                   f"views/lib/{stem}.lib: commit the regenerated file first (make liberty)")
             r["lib_sha256"] = digest(lib)
         rec["runs"][run] = r
@@ -257,7 +268,7 @@ def write(stem: str, runs: list[str]) -> Path:
 def load(stem: str, record_dir: Path | None = None) -> dict:
     p = Path(record_dir or RECORD_DIR) / f"{stem}.json"
     if not p.is_file():
-        raise RecordError(f"no record {p.relative_to(REPO) if p.is_relative_to(REPO) else p}: make librecord")
+        raise RecordError(f"no record {rel(p)}: make librecord")
     try:
         rec = json.loads(p.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
@@ -337,12 +348,12 @@ def check(stem: str, runs: list[str], fresh: bool = False, record_dir: Path | No
         for run in runs:
             o = output_path(stem, run)
             if not o.is_file():
-                probs.append(f"{stem} {run}: this run's output {o.relative_to(REPO)} missing")
+                probs.append(f"{stem} {run}: this run's output {rel(o)} missing")
             elif json.loads(o.read_text()) != rec["runs"][run]["output"]:
                 probs.append(f"{stem} {run}: this run's {o.name} differs from the recorded one")
         lib = REGEN / f"{stem}.lib"
         if "liberty" in runs and (not lib.is_file() or digest(lib) != rec["runs"]["liberty"]["lib_sha256"]):
-            probs.append(f"{stem} liberty: this run's {lib.relative_to(REPO)} missing or not the recorded file")
+            probs.append(f"{stem} liberty: this run's {rel(lib)} missing or not the recorded file")
     return probs
 
 
@@ -385,7 +396,7 @@ def main(argv=None) -> int:
         if a.what == "trace":
             trace(a.stem, a.run, command(a.stem, a.run))
         elif a.what == "write":
-            print(f"[librecord] wrote {write(a.stem, a.runs).relative_to(REPO)}")
+            print(f"[librecord] wrote {rel(write(a.stem, a.runs))}")
         else:
             probs = [p for s in a.stems for p in check(s, a.runs, a.fresh)]
             for p in probs:

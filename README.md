@@ -9,8 +9,8 @@ klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` l
 
 ```sh
 make          # cells -> drc -> lvs -> pex -> char -> liberty -> report, on every core (-jN to choose)
-make test     # char + block + Liberty runs, then pytest (parallel): sign-off, reports and views regenerated and
-              # compared, damaged copies must be caught
+make test     # char + block + two Liberty files re-simulated (the others' runs read from their records), then
+              # pytest (parallel): sign-off, reports and views regenerated and compared, damaged copies must be caught
 ```
 
 `make` sets and exports `PDK_ROOT?=/opt/pdk`, `PDK=ihp-sg13g2` (the login shell says `sky130A`;
@@ -20,11 +20,14 @@ it is overridden) and `KLAYOUT_PATH`. It creates two virtual environments on fir
 * `.venv-pex` (pyenv 3.12.1): klayout-pex 0.6.12 (`kpex`), which needs Python 3.12.
 
 Other targets: `cells drc lvs pex char report venv clean`, `placement` (placement-safety check of the
-library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `release VERSION=x.y` (refused
-while `reports/unmet.md` holds a row). One step for one cell:
+library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `libregen libxref` (every Liberty
+file regenerated into `build/lib/regen/` and every independent bench run, about 620 CPU-minutes),
+`librecord` (the same runs under strace, each file's record written to `views/lib/record/`: needs
+`strace`; to be run and committed after any change to what a Liberty run reads),
+`release VERSION=x.y` (refused while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
-CI: `.ci/run` (`make -j venv cells pex`, `make -j libregen libxref char block`, then `make test`).
+CI: `.ci/run` (`make -j venv cells pex`, `make -j libresim char block`, then `make test`).
 
 ## Tools found on this machine
 
@@ -340,7 +343,7 @@ between the axis' slews nothing is measured.  Each written value is re-run at ev
 raised in 2 % steps until it passes at all of them: near its limit a dynamic cell can fail again above the
 boundary a bisection found (cedar_tspc_dff tt: min_pulse_width low 0.081 ns, the largest bisected value,
 failed at 0.0966 ns), the clock pulse then only partly reaching the rails.  cedar_presc23's 64-period check runs at the slew where its short
-check needs most; cedar_clkgen3's limits are bisected at the last slew and re-run at each slew of the axis in CI.
+check needs most; cedar_clkgen3's limits are bisected at the last slew and re-run at each slew of the axis in the regeneration.
 The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
 limit at every slew of the axis (must pass) and the failing value the regeneration recorded just under it
 (within 10 %, at its slew: must fail), and
@@ -360,20 +363,39 @@ header names the run's date and commit).
 
 CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
 reports (`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
-and every Liberty file regenerated into `build/lib/regen/` (`make libregen`, one make job per file),
-then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
+and the Liberty files of views.mk's fixed list `LIB_RESIM` (cedar_sabl_div2 tt of the divide-by-two
+recipe, cedar_crtdpl_inv tt of the dual-rail family driven by the extracted generator) regenerated into
+`build/lib/regen/` with all their independent benches (`make libresim`), then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
 worker).  No test repeats a run of `make char`: they read its JSON and waveforms (division at a stated
 frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period at the first CLK
 slew against the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
-damaged copies, on the shortest run that shows the damage.  The regenerated Liberty must be the committed
-file byte for byte; every setup / hold and every CLK limit are re-run at the committed value
+damaged copies, on the shortest run that shows the damage.
+
+The other 22 Liberty files are not re-simulated in CI: the regeneration and the benches of all 24 take
+about 620 CPU-minutes.  `make librecord` runs them all once under strace (`cedar/views/librecord.py`) and
+commits, per file, `views/lib/record/<cell>_<corner>.json`: the sha256 of every file each run opened for
+reading (the repository's modules, templates, `docs/spec.md`, `reports/floor.json`, the committed Liberty
+file for the benches, the extracted netlists, the layout with its GDS times left out, the kit's models,
+OSDI and `.spiceinit`), the versions of ngspice, Python and KLayout, the regenerated file's sha256 and each
+run's output (the recipe's `measured.json`, each bench's JSON).  `tests/test_librecord.py` checks every
+record against today's tree: any input changed or missing, another tool version, another command, a run
+missing or extra, or a committed Liberty file other than the one the recorded run wrote fails, naming it
+(each planted in a copy, one item at a time); for the two re-simulated files this run's Liberty file,
+`measured.json` and bench JSON must equal the record.  The Liberty tests read the measurements from the
+records.  What this does not show: that the 22 files' runs would give the same bytes on this machine
+today (the record shows they did at its commit, from the same inputs and tools; the two re-simulated
+files show that the runs repeat); numpy's version is not in the record.
+
+The Liberty must be the file its recorded regeneration wrote, and the two re-simulated files must be the
+committed ones byte for byte; every setup / hold and every CLK limit are re-run at the committed value
 (must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`); one arc per cell and corner as the regeneration measured it
-(`build/lib/regen/<cell>_<corner>/measured.json`, before the writer formats it) must lie within 10 %
+(its `measured.json`, before the writer formats it) must lie within 10 %
 of the committed table value.  These two compare the recipe with itself: a fault in the recipe (a rising Q
 filed under the falling arc) is regenerated the same and passes them.  So every delay and transition table
 of every file (cell_rise, cell_fall, rise_transition, fall_transition of each arc, at each point of its
 diagonal) is also compared with a bench that shares no code with the recipes, their reader or writer
-(`cedar/views/libxref.py`, `make libxref`, one make job per file beside the regeneration: its own Liberty
+(`cedar/views/libxref.py`, `make libxref`, one make job per file; CI reads the runs from the records and re-runs
+those of LIB_RESIM: its own Liberty
 parser; an ideal PWL clock of the table's slew, or for the dual-rail cells the extracted generator, and an
 ideal capacitor of the table's load on every output; each output edge timed 50 % -> 50 % from the latest edge
 that one of the file's arcs names as its cause, transitions 20-80 % of edges that run rail to rail; every
