@@ -96,13 +96,16 @@ def _flip(sha):
 @pytest.mark.parametrize("key", ["cedar/views/liberty.py", "build/cedar_tspc_div2/pex/cedar_tspc_div2.pex.spice",
                                  "build/cedar_tspc_div2/cedar_tspc_div2.gds", "docs/spec.md",
                                  R.PDK_KEY + "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib"])
-def test_one_changed_input_is_named(copy, key):
+def test_one_changed_input_is_caught(copy, key):
+    """Planted in a copy of the record: one input's digest of the regeneration changed (a module, the
+    extracted netlist, the layout, the spec, a kit model); named alone."""
     edit, _, _ = copy
     probs = edit(lambda rec: rec["runs"]["liberty"]["inputs"].__setitem__(key, _flip(rec["runs"]["liberty"]["inputs"][key])))
     assert len(probs) == 1 and key in probs[0] and "changed" in probs[0], probs
 
 
-def test_a_template_changed_is_named(copy):
+def test_a_template_changed_is_caught(copy):
+    """Planted in a copy of the record: the digest of a tests/cases bench template changed; named alone."""
     edit, _, _ = copy
     keys = [k for k in R.load(STEM)["runs"]["liberty"]["inputs"] if k.startswith("tests/cases/lib_")]
     assert keys, "no tests/cases template among the regeneration's inputs"
@@ -111,14 +114,16 @@ def test_a_template_changed_is_named(copy):
     assert len(probs) == 1 and key in probs[0], probs
 
 
-def test_a_bench_input_changed_is_named(copy):
+def test_a_bench_input_changed_is_caught(copy):
+    """Planted in a copy of the record: the committed Liberty file a bench read is not today's; named alone."""
     edit, _, _ = copy
     key = "views/lib/cedar_tspc_div2_tt.lib"
     probs = edit(lambda r: r["runs"]["libxref"]["inputs"].__setitem__(key, _flip(r["runs"]["libxref"]["inputs"][key])))
     assert len(probs) == 1 and "libxref" in probs[0] and key in probs[0], probs
 
 
-def test_missing_input_is_named(copy):
+def test_missing_input_is_caught(copy):
+    """Planted in a copy of the record: an input that no longer exists; named as missing."""
     edit, _, _ = copy
 
     def move(rec):
@@ -129,13 +134,15 @@ def test_missing_input_is_named(copy):
 
 
 @pytest.mark.parametrize("bad", ["", "abc", "g" * 64, None])
-def test_a_digest_that_is_not_one_is_named(copy, bad):
+def test_a_digest_that_is_not_one_is_caught(copy, bad):
+    """Planted in a copy of the record: an input's digest empty, short, not hex or null; named."""
     edit, _, _ = copy
     probs = edit(lambda r: r["runs"]["liberty"]["inputs"].__setitem__("docs/spec.md", bad))
     assert len(probs) == 1 and "not a sha256" in probs[0], probs
 
 
-def test_no_extracted_netlist_is_a_problem(copy):
+def test_no_extracted_netlist_is_caught(copy):
+    """Planted in a copy of the record: a run whose inputs hold no extracted netlist; named."""
     edit, _, _ = copy
 
     def drop(rec):
@@ -147,19 +154,22 @@ def test_no_extracted_netlist_is_a_problem(copy):
 
 
 @pytest.mark.parametrize("tool", ["ngspice", "python", "klayout"])
-def test_another_tool_version_is_named(copy, tool):
+def test_another_tool_version_is_caught(copy, tool):
+    """Planted in a copy of the record: another ngspice, Python or KLayout version; named."""
     edit, _, _ = copy
     probs = edit(lambda r: r["runs"]["libxref"]["tools"].__setitem__(tool, "0.0"))
     assert len(probs) == 1 and "tools" in probs[0] and "libxref" in probs[0], probs
 
 
-def test_a_liberty_file_other_than_the_recorded_one_is_named(copy):
+def test_a_liberty_file_other_than_the_recorded_one_is_caught(copy):
+    """Planted in a copy of the record: the regenerated file's sha256 is not the committed file's; named."""
     edit, _, _ = copy
     probs = edit(lambda r: r["runs"]["liberty"].__setitem__("lib_sha256", _flip(r["runs"]["liberty"]["lib_sha256"])))
     assert len(probs) == 1 and "not the file the recorded run wrote" in probs[0], probs
 
 
-def test_a_missing_and_an_extra_run_are_named(copy):
+def test_a_missing_and_an_extra_run_are_caught(copy):
+    """Planted in a copy of the record: a run missing, and a run views.mk does not list; each named."""
     edit, tmp, runs = copy
     probs = edit(lambda r: r["runs"].pop("leak"))
     assert len(probs) == 1 and "leak: run missing" in probs[0], probs
@@ -168,20 +178,24 @@ def test_a_missing_and_an_extra_run_are_named(copy):
     assert len(probs) == 1 and "run limits in the record, not in the list" in probs[0], probs
 
 
-def test_another_command_is_named(copy):
+def test_another_command_is_caught(copy):
+    """Planted in a copy of the record: a run's command other than today's; named."""
     edit, _, _ = copy
     probs = edit(lambda r: r["runs"]["libxref"].__setitem__("command", r["runs"]["libxref"]["command"] + ["--x"]))
     assert len(probs) == 1 and "command" in probs[0], probs
 
 
 @pytest.mark.parametrize("field", ["inputs", "tools", "output", "command"])
-def test_a_run_without_a_field_is_a_problem(copy, field):
+def test_a_run_without_a_field_is_caught(copy, field):
+    """Planted in a copy of the record: a run without its inputs, tools, output or command; named."""
     edit, _, _ = copy
     probs = edit(lambda r: r["runs"]["leak"].pop(field))
     assert len(probs) == 1 and f"no {field}" in probs[0], probs
 
 
-def test_missing_or_garbled_record_is_a_problem(tmp_path):
+def test_missing_or_garbled_record_is_caught(tmp_path):
+    """Planted: the record missing, cut, empty, not an object, of another stem or without its date; a
+    problem, never a pass."""
     runs = runs_of(STEM)
     assert [p for p in R.check(STEM, runs, record_dir=tmp_path) if "no record" in p]
     text = (R.RECORD_DIR / f"{STEM}.json").read_text()
@@ -194,9 +208,9 @@ def test_missing_or_garbled_record_is_a_problem(tmp_path):
             R.recorded(STEM, "liberty", record_dir=tmp_path)
 
 
-def test_fresh_output_other_than_the_record_is_named(tmp_path):
-    """An output of this run's re-simulation that differs from the record by one figure is named; the
-    same record intact passes (test_resimulated_outputs_equal_record)."""
+def test_fresh_output_other_than_the_record_is_caught(tmp_path):
+    """Planted in a copy of the record: one figure of a re-simulated bench output moved by 0.1 %; named
+    (the same record intact passes, test_resimulated_outputs_equal_record)."""
     stem = RESIM[0]
     runs = runs_of(stem)
     rec = json.loads((R.RECORD_DIR / f"{stem}.json").read_text())

@@ -173,7 +173,7 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; the last row is the landing CI's own log):
+Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; the row of the landing CI of 1c3a5c7 is from that CI's own log):
 
 | `.ci/run` | venv+cells+pex | char+block+libregen | pytest | total | CPU |
 |---|---|---|---|---|---|
@@ -184,14 +184,18 @@ Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; th
 | 8 cores, empty HOME, commit 5c66d93 (the dual-rail flip-flops' and dividers' eight Liberty files) | 47 s | 1883 s | 273 s (688 passed) | **36.7 min** | 270 CPU-min |
 | 8 cores, empty HOME, commit 6a8e77f (22 Dec 2026; setup/hold searches of the dual-rail cells, 416 damaged copies) | 85 s | 4829 s | 1345 s (1348 passed) | **104.3 min** | 688 CPU-min |
 | the landing CI of 1c3a5c7 (same code as 6a8e77f) | | 5748 s | stopped at about 96 % of the tests | **over 120 min: timed out at 7200 s, did not land** | |
+| pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit a87fa3b (22 Dec 2026; Liberty runs read from their records, two files re-simulated), other jobs on the other six | 186 s | 3061 s | 1833 s (1409 passed) | **84.7 min** | 161 CPU-min |
 
-**The 60-minute limit of `.ci/run` is not met** (issue 51, open; reports/unmet.md). At 688 CPU-min a
-two-core machine needs at least 344 min. In a CI run of this code line on 8 loaded cores the Liberty
-regeneration (`make libregen`, 24 files re-simulated) took about 461 job-minutes and the independent
-benches (`make libxref`) about 159, together about 90 % of the run. Five regeneration jobs, run side by
-side on an otherwise idle 8-core machine on 22 Dec 2026 at 1c3a5c7 (user CPU-s by /usr/bin/time):
-cedar_presc23 ss 2312, cedar_tdpl_dff tt 1549, cedar_tspc_dff tt 1222, cedar_clkgen3 tt 745,
-cedar_tspc_div2 tt 496, each byte-identical to its committed file. Not yet mended: reports/unmet.md.
+**The 60-minute limit of `.ci/run` is not met on two cores** (issue 51, open; reports/unmet.md): 84.7 min
+pinned to two cores at a87fa3b, 161 CPU-min (user 9,479 s, system 196 s).  Before it, 688 CPU-min at
+6a8e77f, about 90 % of it the Liberty regeneration (`make libregen`, 24 files re-simulated, about 461
+job-minutes in a CI run of that code line on 8 loaded cores) and the independent benches (`make libxref`,
+about 159).  Since a87fa3b CI re-simulates two of the files with their benches (`make libresim`) and reads
+the other runs from their records (`make librecord`, 81 min on 8 cores on 22 Dec 2026 at e11f233; see
+the test section).  What is left on two cores: the characterisation, the two floor searches and the
+OpenROAD block (`make char block`, most of the 3061 s stage) and the tests (1833 s; the slowest:
+cedar_clkgen3's limits re-run at their limit, 202 s ss, 149 s tt; the kit DRC of the signed-off cells,
+163 s for cedar_tspc_div2; the CLK limits of cedar_presc23 at every slew, 129 s per corner).
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
 files, reports) from a clean clone on 8 cores, commit 6a8e77f (22 Dec 2026, `/usr/bin/time -v make`, empty
