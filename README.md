@@ -185,9 +185,12 @@ Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; th
 | 8 cores, empty HOME, commit 6a8e77f (22 Dec 2026; setup/hold searches of the dual-rail cells, 416 damaged copies) | 85 s | 4829 s | 1345 s (1348 passed) | **104.3 min** | 688 CPU-min |
 | the landing CI of 1c3a5c7 (same code as 6a8e77f) | | 5748 s | stopped at about 96 % of the tests | **over 120 min: timed out at 7200 s, did not land** | |
 | pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit a87fa3b (22 Dec 2026; Liberty runs read from their records, two files re-simulated), other jobs on the other six | 186 s | 3061 s | 1833 s (1409 passed) | **84.7 min** | 161 CPU-min |
+| 8 cores, empty HOME, commit 61be458 (same Liberty records; nothing else running) | 74 s | 749 s | 1089 s (1409 passed) | **31.9 min** | 150 CPU-min |
 
 **The 60-minute limit of `.ci/run` is not met on two cores** (issue 51, open; reports/unmet.md): 84.7 min
-pinned to two cores at a87fa3b, 161 CPU-min (user 9,479 s, system 196 s).  Before it, 688 CPU-min at
+pinned to two cores at a87fa3b, 161 CPU-min (user 9,479 s, system 196 s); 31.9 min and 150 CPU-min on 8 cores at
+61be458 (the test stage 1089 s of it: pytest gives each test file to one worker, and
+`tests/test_liberty_limits.py` alone re-runs limits for several minutes).  Before it, 688 CPU-min at
 6a8e77f, about 90 % of it the Liberty regeneration (`make libregen`, 24 files re-simulated, about 461
 job-minutes in a CI run of that code line on 8 loaded cores) and the independent benches (`make libxref`,
 about 159).  Since a87fa3b CI re-simulates two of the files with their benches (`make libresim`) and reads

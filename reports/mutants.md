@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-22, commit 6a8e77f): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-22, commit 61be458): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
@@ -196,6 +196,31 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div16-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-ss]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
 | `tests/test_libpower.py::test_clock_pin_power_removed_is_caught_for_that_cell_alone[cedar_tspc_div2-tt]` | Planted: the cell's clock pins' internal_power groups deleted (each MC state's too): its energy falls | caught |
+| `tests/test_librecord.py::test_a_bench_input_changed_is_caught` | Planted in a copy of the record: the committed Liberty file a bench read is not today's; named alone. | caught |
+| `tests/test_librecord.py::test_a_digest_that_is_not_one_is_caught[None]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_librecord.py::test_a_digest_that_is_not_one_is_caught[]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_librecord.py::test_a_digest_that_is_not_one_is_caught[abc]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_librecord.py::test_a_digest_that_is_not_one_is_caught[gggggggggggggggggggggggggggggggggggggggggggggggggggggggggggggggg]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_librecord.py::test_a_liberty_file_other_than_the_recorded_one_is_caught` | Planted in a copy of the record: the regenerated file's sha256 is not the committed file's; named. | caught |
+| `tests/test_librecord.py::test_a_missing_and_an_extra_run_are_caught` | Planted in a copy of the record: a run missing, and a run views.mk does not list; each named. | caught |
+| `tests/test_librecord.py::test_a_run_without_a_field_is_caught[command]` | Planted in a copy of the record: a run without its inputs, tools, output or command; named. | caught |
+| `tests/test_librecord.py::test_a_run_without_a_field_is_caught[inputs]` | Planted in a copy of the record: a run without its inputs, tools, output or command; named. | caught |
+| `tests/test_librecord.py::test_a_run_without_a_field_is_caught[output]` | Planted in a copy of the record: a run without its inputs, tools, output or command; named. | caught |
+| `tests/test_librecord.py::test_a_run_without_a_field_is_caught[tools]` | Planted in a copy of the record: a run without its inputs, tools, output or command; named. | caught |
+| `tests/test_librecord.py::test_a_template_changed_is_caught` | Planted in a copy of the record: the digest of a tests/cases bench template changed; named alone. | caught |
+| `tests/test_librecord.py::test_another_command_is_caught` | Planted in a copy of the record: a run's command other than today's; named. | caught |
+| `tests/test_librecord.py::test_another_tool_version_is_caught[klayout]` | Planted in a copy of the record: another ngspice, Python or KLayout version; named. | caught |
+| `tests/test_librecord.py::test_another_tool_version_is_caught[ngspice]` | Planted in a copy of the record: another ngspice, Python or KLayout version; named. | caught |
+| `tests/test_librecord.py::test_another_tool_version_is_caught[python]` | Planted in a copy of the record: another ngspice, Python or KLayout version; named. | caught |
+| `tests/test_librecord.py::test_fresh_output_other_than_the_record_is_caught` | Planted in a copy of the record: one figure of a re-simulated bench output moved by 0.1 %; named | caught |
+| `tests/test_librecord.py::test_missing_input_is_caught` | Planted in a copy of the record: an input that no longer exists; named as missing. | caught |
+| `tests/test_librecord.py::test_missing_or_garbled_record_is_caught` | Planted: the record missing, cut, empty, not an object, of another stem or without its date; a | caught |
+| `tests/test_librecord.py::test_no_extracted_netlist_is_caught` | Planted in a copy of the record: a run whose inputs hold no extracted netlist; named. | caught |
+| `tests/test_librecord.py::test_one_changed_input_is_caught[$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib]` | Planted in a copy of the record: one input's digest of the regeneration changed (a module, the | caught |
+| `tests/test_librecord.py::test_one_changed_input_is_caught[build/cedar_tspc_div2/cedar_tspc_div2.gds]` | Planted in a copy of the record: one input's digest of the regeneration changed (a module, the | caught |
+| `tests/test_librecord.py::test_one_changed_input_is_caught[build/cedar_tspc_div2/pex/cedar_tspc_div2.pex.spice]` | Planted in a copy of the record: one input's digest of the regeneration changed (a module, the | caught |
+| `tests/test_librecord.py::test_one_changed_input_is_caught[cedar/views/liberty.py]` | Planted in a copy of the record: one input's digest of the regeneration changed (a module, the | caught |
+| `tests/test_librecord.py::test_one_changed_input_is_caught[docs/spec.md]` | Planted in a copy of the record: one input's digest of the regeneration changed (a module, the | caught |
 | `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[empty]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
 | `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[garbled]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
 | `tests/test_lvs_crash.py::test_lvs_on_an_unreadable_layout_is_an_error_not_caught[truncated_1200]` | Damaged copy the deck cannot read: LVS must say it did not compare, and the damaged-copy | caught |
@@ -422,4 +447,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-416 of 416 damaged copies caught.
+441 of 441 damaged copies caught.
