@@ -28,6 +28,7 @@ record (measured(), bench()), and fail where its check fails.
 from __future__ import annotations
 
 import datetime
+import functools
 import hashlib
 import json
 import os
@@ -143,14 +144,16 @@ def path_of(key: str) -> Path:
     return REPO / key
 
 
+@functools.cache
 def tools() -> dict:
-    """Versions of the programs behind a run."""
-    ng = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    m = re.search(r"ngspice-(\S+)", ng.stdout)
-    if ng.returncode != 0 or not m:
-        raise RecordError(f"ngspice -v gave no version (exit {ng.returncode})")
+    """Versions of the programs behind a run (ngspice's as the Liberty headers write it); asked once per
+    process."""
     import klayout.db as kdb
-    return {"ngspice": f"ngspice-{m.group(1)}", "python": sys.version.split()[0], "klayout": kdb.__version__}
+    from cedar.views.libbench import _ngspice_version
+    ng = _ngspice_version()
+    if ng == "ngspice":
+        raise RecordError("ngspice -v gave no version")
+    return {"ngspice": ng, "python": sys.version.split()[0], "klayout": kdb.__version__}
 
 
 # ---- tracing ----
@@ -281,7 +284,7 @@ def load(stem: str, record_dir: Path | None = None) -> dict:
     return rec
 
 
-def _run_problems(stem: str, run: str, r, present_tools: dict) -> list[str]:
+def _run_problems(stem: str, run: str, r, present_tools: dict, recorded_at: str) -> list[str]:
     tag = f"{stem} {run}"
     if not isinstance(r, dict):
         return [f"{tag}: run missing from the record"]
@@ -311,7 +314,7 @@ def _run_problems(stem: str, run: str, r, present_tools: dict) -> list[str]:
         if not p.is_file():
             probs.append(f"{tag}: input {k} missing")
         elif digest(p) != sha:
-            probs.append(f"{tag}: input {k} changed since the record ({rec_note(stem)})")
+            probs.append(f"{tag}: input {k} changed since the record ({recorded_at})")
     if run == "liberty":
         sha = r.get("lib_sha256")
         lib = committed_lib(stem)
@@ -324,13 +327,6 @@ def _run_problems(stem: str, run: str, r, present_tools: dict) -> list[str]:
     return probs
 
 
-_NOTES: dict = {}
-
-
-def rec_note(stem: str) -> str:
-    return _NOTES.get(stem, "make librecord")
-
-
 def check(stem: str, runs: list[str], fresh: bool = False, record_dir: Path | None = None) -> list[str]:
     """Every problem of STEM's record against the present tree: [] when each of `runs` is recorded,
     its inputs and tools are today's and the committed Liberty file is the one it wrote.  fresh: this
@@ -340,10 +336,10 @@ def check(stem: str, runs: list[str], fresh: bool = False, record_dir: Path | No
         present = tools()
     except RecordError as e:
         return [str(e)]
-    _NOTES[stem] = f"recorded {rec['date']} at {rec['commit'][:7]}: make librecord"
+    recorded_at = f"recorded {rec['date']} at {rec['commit'][:7]}: make librecord"
     probs = [f"{stem}: run {r} in the record, not in the list {runs}" for r in rec["runs"] if r not in runs]
     for run in runs:
-        probs += _run_problems(stem, run, rec["runs"].get(run), present)
+        probs += _run_problems(stem, run, rec["runs"].get(run), present, recorded_at)
     if fresh and not probs:
         for run in runs:
             o = output_path(stem, run)
