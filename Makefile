@@ -109,13 +109,17 @@ report: char | $(VENV_OK)
 	$(PY) -m cedar.datasheet
 
 # `make test` first makes every run the tests read (each a stamp, side by side under make -j): the
-# characterisation behind the reports (char.mk), the OpenROAD block and the Liberty files of the fixed
-# list LIB_RESIM re-simulated (views.mk; the others' runs are read from their records, views/lib/record);
-# then pytest runs
-# its files in parallel (pytest-xdist, one file per worker: files share their fixtures).  No test
-# repeats a run of these: the tests read their JSON.  test_signoff rebuilds every cell from source.
+# characterisation behind the reports (char.mk: its recorded runs written from reports/record by
+# charrestore, which stops on a stale record; the fixed list CHAR_RESIM, the floor searches and the
+# divide-by-N points whose waveforms are read simulated), the OpenROAD block and the Liberty files of the
+# fixed list LIB_RESIM re-simulated (views.mk; the others' runs are read from their records,
+# views/lib/record); then pytest runs its files in parallel (pytest-xdist, one file per worker: files
+# share their fixtures).  No test repeats a run of these: the tests read their JSON.  test_signoff
+# rebuilds every cell from source.
 TEST_JOBS ?= $(NPROC)
-test: venv cells pex char block libresim
+test: venv cells pex
+	$(MAKE) charrestore
+	$(MAKE) char charspot block libresim
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile --durations=40 tests
 
 clean:

@@ -6,6 +6,15 @@ CHAR_STAMPS := build/char/div2.ok build/char/divn.ok build/char/sabl_charge.ok b
 
 char: $(CHAR_STAMPS)
 
+# ---- recorded runs (cedar/char/charrecord.py) ----
+# `make charrecord` runs each command of CHAR_RECORDED under strace (the CHAR_TRACE prefix below) and keeps
+# per run the digests of what it read and the JSON it wrote: reports/record/.  `make charrestore` checks
+# every record against the tree and writes their JSON (stops, writing nothing, on a stale record); CI
+# then re-simulates only CHAR_RESIM (the runs whose waveforms the tests read), compares them with their
+# records (tests/test_charrecord.py) and simulates again the divide-by-N points whose waveforms are read
+# (charspot).  The minimum-frequency searches (floor) and the dual-rail summary always run.
+CHAR_TRACE = $(if $(CHAR_RECORD),$(PY) -m cedar.char.charrecord trace $@ --)
+
 # minimum input frequency of the dynamic cells (cedar.char.floor): one downward search per cell and
 # corner (tt, ss and the hot fast corner ff_hot), one run folder each.  CI narrows the set (.ci/run exports
 # FLOOR_CELLS and FLOOR_CORNERS: two cells at ss); `make report` gathers the full set into reports/floor.json
@@ -34,26 +43,26 @@ build/char/floor.ok: $(FLOOR_JSON) $(FLOOR_REF)
 # divide-by-two sweeps: TSPC, SABL and the kit dfrbp_1 reference, pre-layout and extracted like our
 # cells (build/sg13g2_dfrbp_1_pex, cedar.flow.kitref), one session per cell and corner
 build/char/div2.ok: build/cedar_tspc_div2/pex.ok build/cedar_sabl_div2/pex.ok build/sg13g2_dfrbp_1_pex/pex.ok | $(VENV_OK)
-	$(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 sg13g2_dfrbp_1_pex --jobs 4
+	$(CHAR_TRACE) $(PY) -m cedar.char.run --cells cedar_tspc_div2 cedar_sabl_div2 sg13g2_dfrbp_1 sg13g2_dfrbp_1_pex --jobs 4
 	@touch $@
 
 # divide-by-16 and the 2/3 prescaler (both moduli and switching): one search per cell and corner
 DIVN_JSON := $(foreach c,cedar_tspc_div16 cedar_presc23,$(foreach k,tt ss,build/char/$(c)/$(k).json))
 $(DIVN_JSON): build/char/%.json: build/$$(firstword $$(subst /, ,$$*))/pex.ok cedar/char/divn.py cedar/char/search.py | $(VENV_OK)
-	$(PY) -m cedar.char.divn --cells $(firstword $(subst /, ,$*)) --corners $(lastword $(subst /, ,$*))
+	$(CHAR_TRACE) $(PY) -m cedar.char.divn --cells $(firstword $(subst /, ,$*)) --corners $(lastword $(subst /, ,$*))
 
 build/char/divn.ok: $(DIVN_JSON)
 	@touch $@
 
 # supply charge per previous/next data pair: SABL flip-flop and the TSPC static baseline
 build/char/sabl_charge.ok: build/cedar_sabl_div2/pex.ok build/cedar_tspc_div2/pex.ok | $(VENV_OK)
-	$(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner tt
-	$(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner ss
+	$(CHAR_TRACE) $(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner tt
+	$(CHAR_TRACE) $(PY) cells/cedar_sabl_div2/sabl_charge.py --netlist extracted --corner ss
 	@touch $@
 
 build/char/sabl_leak.ok: build/cedar_sabl_div2/pex.ok cells/cedar_sabl_div2/sabl_char.py tests/cases/sabl_leak.cir | $(VENV_OK)
-	$(PY) cells/cedar_sabl_div2/sabl_char.py tt
-	$(PY) cells/cedar_sabl_div2/sabl_char.py ss
+	$(CHAR_TRACE) $(PY) cells/cedar_sabl_div2/sabl_char.py tt
+	$(CHAR_TRACE) $(PY) cells/cedar_sabl_div2/sabl_char.py ss
 	@touch $@
 
 # supply charge per data pair of the TDPL / CRTDPL inverters, balanced (5f/5f) and unbalanced (5f/10f):
@@ -66,14 +75,14 @@ dpa_load = $(patsubst %.json,%,$(lastword $(subst _, ,$(notdir $(1)))))
 $(DPA_JSON): build/char/dpa/%.json: build/cedar_tdpl_inv/pex.ok build/cedar_crtdpl_inv/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dpa.py | $(VENV_OK)
 	@mkdir -p $(@D)
 	@echo "[dpa] $(call dpa_cell,$@) corner $(call dpa_corner,$@) loads Y=5f Y_B=$(call dpa_load,$@)"
-	$(PY) -m cedar.char.dpa $(call dpa_cell,$@) --corner $(call dpa_corner,$@) --mode extracted --cy 5f \
+	$(CHAR_TRACE) $(PY) -m cedar.char.dpa $(call dpa_cell,$@) --corner $(call dpa_corner,$@) --mode extracted --cy 5f \
 	  --cyb $(call dpa_load,$@) --json $@ --keep --workdir $(@:.json=)
 build/char/dpa_inv.ok: $(DPA_JSON)
 	@touch $@
 
 # three-phase generator: phase widths and gaps vs frequency
 build/char/clkgen.ok: build/cedar_clkgen3/pex.ok | $(VENV_OK)
-	$(PY) cells/cedar_clkgen3/char.py --mode extracted
+	$(CHAR_TRACE) $(PY) cells/cedar_clkgen3/char.py --mode extracted
 	@touch $@
 
 # supply charge per previous/next data pair of the data flip-flops (TDPL, CRTDPL; TSPC baseline),
@@ -83,24 +92,41 @@ $(FF_CHARGE): build/char/%.json: build/cedar_tdpl_dff/pex.ok build/cedar_crtdpl_
 	@cell=$$(echo $* | cut -d/ -f1); \
 	  k=$$(echo $* | sed 's|.*/charge_||' | cut -d_ -f1); l=$$(echo $* | sed 's|.*_||'); \
 	  echo "[ff charge] $$cell corner $$k loads $$l"; \
-	  $(PY) -m cedar.char.dualrail_ff_charge $$cell --corner $$k --loads $$l --json $@ > /dev/null
+	  $(CHAR_TRACE) $(PY) -m cedar.char.dualrail_ff_charge $$cell --corner $$k --loads $$l --json $@ > /dev/null
 # leakage of the dual-rail divide-by-two slices (CLK stopped low in two states, and high)
 FF_LEAK := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/leak_$(k).json))
 $(FF_LEAK): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dualrail_ff_leak.py tests/cases/dualrail_ff_leak.cir cedar/views/libbench.py | $(VENV_OK)
 	@cell=$$(echo $* | cut -d/ -f1); k=$$(echo $* | sed 's|.*leak_||'); echo "[ff leak] $$cell corner $$k"; \
-	  $(PY) -m cedar.char.dualrail_ff_leak $$cell --corner $$k --json $@ > /dev/null
+	  $(CHAR_TRACE) $(PY) -m cedar.char.dualrail_ff_leak $$cell --corner $$k --json $@ > /dev/null
 
 # TDPL / CRTDPL divide-by-two slices clocked by the extracted generator (one stamp per cell and
 # corner), then their summary JSON
 FF_SWEEP := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/sweep_$(k).json))
 $(FF_SWEEP): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok build/cedar_clkgen3/pex.ok cedar/char/dualrail_ff.py | $(VENV_OK)
-	$(PY) -m cedar.char.dualrail_ff $(firstword $(subst /, ,$*)) --corner $(subst sweep_,,$(lastword $(subst /, ,$*))) --json $@
+	$(CHAR_TRACE) $(PY) -m cedar.char.dualrail_ff $(firstword $(subst /, ,$*)) --corner $(subst sweep_,,$(lastword $(subst /, ,$*))) --json $@
 
 # the same slices with ideal phases (the generator's proportions, scaled with the period): their own speed
 FF_IDEAL := $(foreach c,cedar_tdpl_div2 cedar_crtdpl_div2,$(foreach k,tt ss,build/char/$(c)/ideal_$(k).json))
 $(FF_IDEAL): build/char/%.json: build/cedar_tdpl_div2/pex.ok build/cedar_crtdpl_div2/pex.ok cedar/char/dualrail_ff_ideal.py cedar/char/dualrail_ff.py tests/cases/dualrail_ff_ideal.cir | $(VENV_OK)
-	$(PY) -m cedar.char.dualrail_ff_ideal $(firstword $(subst /, ,$*)) --corner $(subst ideal_,,$(lastword $(subst /, ,$*))) --json $@
+	$(CHAR_TRACE) $(PY) -m cedar.char.dualrail_ff_ideal $(firstword $(subst /, ,$*)) --corner $(subst ideal_,,$(lastword $(subst /, ,$*))) --json $@
 
 build/char/dualrail_ff.ok: build/char/clkgen.ok $(FF_SWEEP) $(FF_CHARGE) $(FF_LEAK) $(FF_IDEAL) | $(VENV_OK)
 	$(PY) -m cedar.char.dualrail_ff_summary
 	@touch $@
+
+# every run that is recorded (reports/record/), the fixed list CI re-simulates, and the divide-by-N
+# points simulated again (cedar/char/divn_spot.py)
+CHAR_RECORDED := build/char/div2.ok $(DIVN_JSON) build/char/sabl_charge.ok build/char/sabl_leak.ok $(DPA_JSON) \
+                 build/char/clkgen.ok $(FF_CHARGE) $(FF_LEAK) $(FF_SWEEP) $(FF_IDEAL)
+CHAR_RESIM ?= build/char/div2.ok build/char/dpa/cedar_tdpl_inv_tt_5f.json
+CHAR_SPOT := $(DIVN_JSON:%.json=%/spot.json)
+.PHONY: charrecord charrestore charspot
+charrecord: | $(VENV_OK)
+	rm -rf build/charrecord $(CHAR_RECORDED)
+	$(MAKE) CHAR_RECORD=1 $(CHAR_RECORDED)
+	$(PY) -m cedar.char.charrecord write $(CHAR_RECORDED)
+charrestore: | $(VENV_OK)
+	$(PY) -m cedar.char.charrecord restore $(filter-out $(CHAR_RESIM),$(CHAR_RECORDED))
+charspot: $(CHAR_SPOT)
+$(CHAR_SPOT): build/char/%/spot.json: build/char/%.json cedar/char/divn_spot.py cedar/char/failmode.py | $(VENV_OK)
+	$(PY) -m cedar.char.divn_spot $(firstword $(subst /, ,$*)) $(lastword $(subst /, ,$*))

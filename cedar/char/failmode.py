@@ -57,22 +57,28 @@ def classify(dat, f: float, vdd: float, wins) -> list[dict]:
     return out
 
 
+def picks(res: dict) -> list[tuple[str, dict]]:
+    """[(which, point)] of a search's result (its JSON): its first failing point above the highest pass
+    ('just above') and its first coarse-step failure ('well above', when not the same point)."""
+    fmax = res["fmax_hz"]
+    fails = sorted((p for p in res["points"] if not p["pass"] and p["f"] > fmax), key=lambda p: p["f"])
+    if not fails:
+        raise RuntimeError(f"{res['cell']} {res['corner']}: the search recorded no failing point above {fmax:.4g} Hz")
+    out = [("just above", fails[0])]
+    # the coarse step that failed: the highest-frequency failing point of the search (steps x1.4)
+    if fails[-1]["f"] > fails[0]["f"] * 1.05:
+        out.append(("well above", fails[-1]))
+    return out
+
+
 def failures(cell: str, corner: str, char_dir: Path | None = None) -> list[dict]:
     """[{f, check, which ('just above' / 'well above'), verdicts}] of the search's first failing point
     above the highest pass and of its first coarse-step failure (the same point when they coincide)."""
     char_dir = Path(char_dir or REPO / "build" / "char")
     res = json.loads((char_dir / cell / f"{corner}.json").read_text())
-    fmax = res["fmax_hz"]
-    fails = sorted((p for p in res["points"] if not p["pass"] and p["f"] > fmax), key=lambda p: p["f"])
-    if not fails:
-        raise RuntimeError(f"{cell} {corner}: the search recorded no failing point above {fmax:.4g} Hz")
-    picks = [("just above", fails[0])]
-    # the coarse step that failed: the highest-frequency failing point of the search (steps x1.4)
-    if fails[-1]["f"] > fails[0]["f"] * 1.05:
-        picks.append(("well above", fails[-1]))
     vdd = CORNER_VDD[corner]
     out = []
-    for which, p in picks:
+    for which, p in picks(res):
         check = p.get("check", "full")
         tok = str(int(round(p["f"])))
         dat = char_dir / cell / corner / f"{'short' if check == 'short' else 'sweep'}_{tok}.dat"
