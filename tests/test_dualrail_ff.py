@@ -2,8 +2,8 @@
 
 Damaged copy: the evaluate clocks of the two dual-rail inverters given the same polarity (the second
 inverter's evaluate foot and pre-charge / equaliser gate on EVAL instead of the local EVB = not EVAL).
-Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge; read from this
-run's `make char` sweep, build/char/<cell>/sweep_tt.json) and the damaged extracted copy does not
+Asserted: the intact slice divides by two for 64 consecutive cycles (edge by edge; read from the
+`make char` sweep, build/char/<cell>/sweep_tt.json, in CI restored from its record: tests/test_charrecord.py) and the damaged extracted copy does not
 (simulated here, DAMAGED_CHECK cycles: it fails at once).  In the layout, the same damage is the patch
 tests/patches/dualrail_ff_same_polarity.patch applied to a copy of cedar/dualrail_ff.py: the
 flip-flops it draws fail LVS; the router (cedar.rowgen) finds no track assignment for the two slices
@@ -61,7 +61,7 @@ def test_divides_intact_and_not_damaged(cell, tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("cell", sorted(I2_CLOCKED))
 def test_own_speed_with_ideal_phases(cell, corner):
-    """The slices' own toggle rate with ideal phases (this run's `make char`): a full-check pass at the
+    """The slices' own toggle rate with ideal phases (`make char`; in CI from its record): a full-check pass at the
     figure, a failure within the search resolution above it."""
     js = ff.BUILD / "char" / cell / f"ideal_{corner}.json"
     assert js.is_file(), f"{js} missing: make char"

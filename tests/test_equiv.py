@@ -1,8 +1,9 @@
 """Equivalence of each cell's Verilog model with its extracted netlist, cycle by cycle (issue 3).
 
-The same stimulus drives both: the extracted netlist's run is the characterisation's own (`make char`,
-this CI run: the lowest frequency of each toggle-rate search, always run with the full check and kept
-as build/char/<cell>/<corner>/sweep_<f>.dat; the clock through the kit driver chain; for the
+The same stimulus drives both: the extracted netlist's run is the characterisation's own (`make char`:
+the lowest frequency of each toggle-rate search, always run with the full check and kept
+as build/char/<cell>/<corner>/sweep_<f>.dat; in CI the divide-by-N point is that of the search's deck
+simulated again, `make charspot`, its verdict and energy compared with the record: tests/test_charrecord.py; the clock through the kit driver chain; for the
 prescaler, MC switched between the moduli); the clock (and MC) edges it produced are measured at the
 cell pins and replayed with the same times into the Verilog model in Icarus (`iverilog -gspecify`,
 model delays from the typical Liberty).  Q is sampled
@@ -29,7 +30,7 @@ MOD = {"cedar_tspc_div2": 2, "cedar_sabl_div2": 2, "cedar_tspc_div16": 16, "ceda
 
 
 def char_run(cell, corner, f):
-    """The characterisation's full-check run of `cell` at `f` (this CI run's `make char`)."""
+    """The characterisation's full-check run of `cell` at `f` (`make char`, or the divide-by-N point of `make charspot`)."""
     js = C.BUILD / "char" / cell / f"{corner}.json"
     assert js.is_file(), f"{js} missing: make char"
     pts = [p for p in json.loads(js.read_text())["points"] if p["f"] == f and p.get("check", "full") == "full"]

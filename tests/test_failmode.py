@@ -1,5 +1,6 @@
 """How a divider fails above its top frequency (cedar.char.failmode, stated in the datasheets): the
-classifier reads this CI run's search runs (make char).  On a passing run (1 GHz, every segment
+classifier reads the search runs' waveforms (make char; in CI the divide-by-N ones are the points
+simulated again by make charspot).  On a passing run (1 GHz, every segment
 checked) it finds the set modulus in every segment; planted copies of that run with Q stuck, and with Q
 following the clock (a divide-by-1), are called 'stops' and 'wrong ratio' for every segment."""
 from pathlib import Path

@@ -62,7 +62,7 @@ def test_output_without_arc_is_caught(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sabl_liberty_leakage_is_its_bench_figure(corner):
     """One leakage figure per cell: the Liberty's cell_leakage_power of cedar_sabl_div2 within 10 %
-    of this run's leakage bench (build/char/cedar_sabl_div2/leak_<corner>.json, make char)."""
+    of the leakage bench (build/char/cedar_sabl_div2/leak_<corner>.json, make char; in CI from its record)."""
     lib = (REPO / "views" / "lib" / f"cedar_sabl_div2_{corner}.lib").read_text()
     lib_nw = float(re.search(r"cell_leakage_power : ([\d.eE+-]+);", lib).group(1))
     f = REPO / "build" / "char" / "cedar_sabl_div2" / f"leak_{corner}.json"

@@ -1,6 +1,6 @@
 """The energy per input cycle that a power tool computes from a committed Liberty (cedar.views.libpower:
 internal power of the edges that occur, the load's C V^2 per rising output, leakage over the period)
-against the energy each cell's own bench measured in this CI run, at the frequency, load and slew its
+against the energy each cell's own bench measured (`make char`; in CI partly restored from the records: tests/test_charrecord.py), at the frequency, load and slew its
 datasheet states the energy at:
 - the dividers and the flip-flop: cedar.char's bench (build/char; clock slew at the cell pin read from
   that run, load = kit inv_1 input + 2 fF from the kit Liberty) at 1 GHz, the prescaler at 0.5 GHz

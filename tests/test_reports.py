@@ -2,7 +2,8 @@
 ones (issue 14).
 
 `make test` runs after `make char` (and the Liberty regeneration), so build/char holds the JSON of
-the runs made in this CI run.  The three report writers (cedar.report, cedar.study, cedar.datasheet)
+the characterisation's runs (in CI: the recorded ones restored, the others made in this run:
+tests/test_charrecord.py).  The three report writers (cedar.report, cedar.study, cedar.datasheet)
 write into a temporary directory from them, and every figure of every regenerated report must equal
 the committed figure within the one tolerance of cedar.reportcheck (1 %, or one unit of the last
 printed digit).  A committed report with one figure moved by 5 % must be caught."""

@@ -87,8 +87,8 @@ def _without(names):
 
 @pytest.fixture(scope="module")
 def charge(built, tmp_path_factory):
-    """The intact flip-flop's figures from this run's `make char` (build/sabl_charge/extracted_tt/
-    results.json: the same bench, netlist and corner, not simulated again); the damaged copies here."""
+    """The intact flip-flop's figures from `make char` (build/sabl_charge/extracted_tt/
+    results.json, in CI restored from its record: the same bench, netlist and corner, not simulated again); the damaged copies here."""
     res_file = REPO / "build" / "sabl_charge" / "extracted_tt" / "results.json"
     assert res_file.is_file(), f"{res_file.relative_to(REPO)} missing: make char"
     intact = json.loads(res_file.read_text())

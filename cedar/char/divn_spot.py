@@ -60,6 +60,37 @@ def run(cell, corner, log=print):
     return pts
 
 
+# the spot's energy against the search's at the same point: the same deck and check give the same run
+# (measured: equal to the last digit); a tolerance far under any figure's rounding
+REL_TOL = 1e-6
+
+
+def problems(res, spot):
+    """Where the spot (spot.json) does not repeat the search `res` (its JSON): each wanted point present,
+    with the search's verdict, reason and energy."""
+    tag = f"{res.get('cell')} {res.get('corner')}"
+    if (spot.get("cell"), spot.get("corner")) != (res.get("cell"), res.get("corner")):
+        return [f"{tag}: spot.json is of {spot.get('cell')} {spot.get('corner')}"]
+    got = {(p["f"], p["check"]): p for p in spot.get("points", [])}
+    rec = {(p["f"], p.get("check", "full")): p for p in res["points"]}
+    probs = []
+    for fc in spot_points(res["cell"], res):
+        f, check = fc
+        if fc not in rec:
+            probs.append(f"{tag}: the search ran no {check} point at {f / 1e9:.4f} GHz")
+        elif fc not in got:
+            probs.append(f"{tag}: {check} point at {f / 1e9:.4f} GHz not simulated again")
+        else:
+            a, b = rec[fc], got[fc]
+            if (a["pass"], a.get("reason", "")) != (b["pass"], b.get("reason", "")):
+                probs.append(f"{tag}: {check} point at {f / 1e9:.4f} GHz: {b['pass']} ({b.get('reason')}) "
+                             f"again, the search had {a['pass']} ({a.get('reason')})")
+            ea, eb = a.get("energy_fJ"), b.get("energy_fJ")
+            if (ea is None) != (eb is None) or ea is not None and abs(eb - ea) > REL_TOL * abs(ea):
+                probs.append(f"{tag}: {check} point at {f / 1e9:.4f} GHz: energy {eb} fJ again, the search had {ea} fJ")
+    return probs
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cell")
