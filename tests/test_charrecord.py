@@ -25,6 +25,7 @@ RECORDED = makevars.words("CHAR_RECORDED")
 RESIM = makevars.words("CHAR_RESIM")
 SPOT = makevars.words("CHAR_SPOT")
 RESTORED = [t for t in RECORDED if t not in RESIM]
+RECORDS = R.RECORD_DIR
 
 
 def test_lists_are_made():
@@ -277,3 +278,45 @@ def test_a_spot_that_differs_is_caught(fault):
         spot["cell"] = "cedar_tspc_div2"
     probs = S.problems(res, spot)
     assert len(probs) == 1, probs
+
+
+# ---- writing a record from a trace (make charrecord) ----
+
+@pytest.fixture
+def dirs(tmp_path, monkeypatch):
+    monkeypatch.setattr(R, "TRACE_DIR", tmp_path / "trace")
+    monkeypatch.setattr(R, "RECORD_DIR", tmp_path / "record")
+    (tmp_path / "trace").mkdir()
+    return tmp_path
+
+
+def _trace(dirs, target, outputs, name=None):
+    t = dirs / "trace" / f"{R.key(name or target)}.json"
+    t.write_text(json.dumps({"target": target, "runs": [{"command": ["x"], "inputs": {}, "outputs": outputs}]}))
+
+
+@pytest.mark.parametrize("fault", ["no trace", "another target's trace", "an output missing"])
+def test_write_refuses_a_bad_trace_and_writes_nothing(dirs, fault):
+    """No trace of the target, the trace of another target under its name, a traced output no longer
+    there: write stops naming it, and no record is written."""
+    target, out = TARGET, R.load(TARGET, RECORDS)["outputs"]
+    if fault == "another target's trace":
+        _trace(dirs, "build/char/dpa/cedar_tdpl_inv_ss_5f.json", list(out), name=target)
+    elif fault == "an output missing":
+        _trace(dirs, target, list(out) + ["build/char/dpa/no_such_output.json"])
+    with pytest.raises(R.RecordError) as e:
+        R.write(target)
+    assert {"no trace": "no trace", "another target's trace": "not this target's",
+            "an output missing": "no_such_output.json missing"}[fault] in str(e.value)
+    assert not (dirs / "record").exists() or not list((dirs / "record").iterdir())
+
+
+def test_write_adds_the_rules_and_makes_paths_portable(dirs):
+    """A record written from a trace names char.mk with its digest among each run's inputs, and holds the
+    outputs the trace names with the repository's path written as $REPO/."""
+    out = list(R.load(TARGET, RECORDS)["outputs"])
+    _trace(dirs, TARGET, out)
+    rec = json.loads(R.write(TARGET).read_text())
+    assert rec["runs"][0]["inputs"] == {R.RULES: R.digest(REPO / R.RULES)}
+    assert sorted(rec["outputs"]) == sorted(out)
+    assert not [s for s in json.dumps(rec["outputs"]).split('"') if s.startswith(str(REPO))]

@@ -34,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from cedar.views.librecord import SHA, RecordError, digest, key_of, parse_trace, path_of, rel
+from cedar.views.librecord import SHA, RecordError, digest, key_of, path_of, rel, traced_inputs
 from cedar.views import librecord
 
 REPO = Path(__file__).resolve().parents[2]
@@ -113,19 +113,7 @@ def trace(target: str, argv: list[str]) -> dict:
     rc = subprocess.run(cmd, cwd=REPO).returncode
     if rc != 0:
         raise RecordError(f"{target}: the run exited {rc}; nothing recorded")
-    reads, writes = parse_trace(log.read_text())
-    written = {os.path.normpath(p) for p in writes}
-    inputs = {}
-    for p in sorted(reads):
-        if os.path.normpath(p) in written or not Path(p).is_file():
-            continue
-        k = key_of(p)
-        if k is not None:
-            if path_of(k).stat().st_mtime >= start:
-                raise RecordError(f"{target}: input {k} was rewritten during the run; nothing recorded")
-            inputs[k] = digest(path_of(k))
-    if not any(k.endswith(".pex.spice") for k in inputs):
-        raise RecordError(f"{target}: the trace shows no extracted netlist read; nothing recorded")
+    inputs, written = traced_inputs(log, start, target)
     outputs = sorted({key_of(p) for p in written if p.endswith(".json") and Path(p).is_file()} - {None})
     outputs = [o for o in outputs if o.startswith("build/") and not o.startswith(rel(TRACE_DIR) + "/")]
     if not outputs:
@@ -150,7 +138,7 @@ def write(target: str) -> Path:
     if tr.get("target") != target or not tr.get("runs"):
         raise RecordError(f"{target}: trace {rel(t)} is not this target's")
     rules = REPO / RULES
-    rec = {"target": target, "date": datetime.date.today().isoformat(), "commit": librecord._git("rev-parse", "HEAD"),
+    rec = {"target": target, "date": datetime.date.today().isoformat(), "commit": librecord.git("rev-parse", "HEAD"),
            "tools": tools(), "runs": [], "outputs": {}}
     for r in tr["runs"]:
         rec["runs"].append({"command": r["command"], "inputs": {**r["inputs"], RULES: digest(rules)}})

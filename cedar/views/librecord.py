@@ -190,6 +190,27 @@ def parse_trace(text: str) -> tuple[set[str], set[str]]:
     return reads, writes
 
 
+def traced_inputs(log: Path, start: float, tag: str) -> tuple[dict, set[str]]:
+    """({key: sha256} of the files a traced run read, the normalised paths it wrote) from its strace log
+    (the run started at `start`); refused where an input was rewritten during the run or no extracted
+    netlist was read."""
+    reads, writes = parse_trace(log.read_text())
+    written = {os.path.normpath(p) for p in writes}
+    inputs = {}
+    for p in sorted(reads):
+        if os.path.normpath(p) in written or not Path(p).is_file():
+            continue
+        k = key_of(p)
+        if k is not None:
+            # the digest is taken after the run: an input rewritten meanwhile is not the one it read
+            if path_of(k).stat().st_mtime >= start:
+                raise RecordError(f"{tag}: input {k} was rewritten during the run; nothing recorded")
+            inputs[k] = digest(path_of(k))
+    if not any(k.endswith(".pex.spice") for k in inputs):
+        raise RecordError(f"{tag}: the trace shows no extracted netlist read; nothing recorded")
+    return inputs, written
+
+
 def trace(stem: str, run: str, argv: list[str]) -> dict:
     """Run `python ARGV` (the run's command) under strace; its inputs and tools, as the record keeps them."""
     out = TRACE_DIR / stem / f"{run}.json"
@@ -201,20 +222,7 @@ def trace(stem: str, run: str, argv: list[str]) -> dict:
     rc = subprocess.run(cmd, cwd=REPO).returncode
     if rc != 0:
         raise RecordError(f"{stem} {run}: the run exited {rc}; nothing recorded")
-    reads, writes = parse_trace(log.read_text())
-    written = {os.path.normpath(p) for p in writes}
-    inputs = {}
-    for p in sorted(reads):
-        if os.path.normpath(p) in written or not Path(p).is_file():
-            continue
-        k = key_of(p)
-        if k is not None:
-            # the digest is taken after the run: an input rewritten meanwhile is not the one it read
-            if path_of(k).stat().st_mtime >= start:
-                raise RecordError(f"{stem} {run}: input {k} was rewritten during the run; nothing recorded")
-            inputs[k] = digest(path_of(k))
-    if not any(k.endswith(".pex.spice") for k in inputs):
-        raise RecordError(f"{stem} {run}: the trace shows no extracted netlist read; nothing recorded")
+    inputs, _ = traced_inputs(log, start, f"{stem} {run}")
     rec = {"command": argv, "inputs": inputs, "tools": tools()}
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
@@ -225,7 +233,7 @@ def trace(stem: str, run: str, argv: list[str]) -> dict:
 
 # ---- the record ----
 
-def _git(*args) -> str:
+def git(*args) -> str:
     r = subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
     return r.stdout.strip() if r.returncode == 0 else ""
 
@@ -238,7 +246,7 @@ def write(stem: str, runs: list[str]) -> Path:
     """views/lib/record/STEM.json from build/lib/record/STEM/<run>.json and the runs' outputs; refused
     (nothing written) where a trace or output is missing or the regenerated Liberty file is not the
     committed one."""
-    rec = {"stem": stem, "date": datetime.date.today().isoformat(), "commit": _git("rev-parse", "HEAD"),
+    rec = {"stem": stem, "date": datetime.date.today().isoformat(), "commit": git("rev-parse", "HEAD"),
            "runs": {}}
     for run in runs:
         t = TRACE_DIR / stem / f"{run}.json"

@@ -9,8 +9,9 @@ klayout-pex and characterised in ngspice. The signed-off cells are the `CELLS` l
 
 ```sh
 make          # cells -> drc -> lvs -> pex -> char -> liberty -> report, on every core (-jN to choose)
-make test     # char + block + two Liberty files re-simulated (the others' runs read from their records), then
-              # pytest (parallel): sign-off, reports and views regenerated and compared, damaged copies must be caught
+make test     # char (its recorded runs written from their records, the rest simulated) + block + two Liberty
+              # files re-simulated (the others' runs read from their records), then pytest (parallel): sign-off,
+              # reports and views regenerated and compared, damaged copies must be caught
 ```
 
 `make` sets and exports `PDK_ROOT?=/opt/pdk`, `PDK=ihp-sg13g2` (the login shell says `sky130A`;
@@ -23,11 +24,16 @@ Other targets: `cells drc lvs pex char report venv clean`, `placement` (placemen
 library, `cedar/flow/placement.py`), `block` (OpenROAD block, `blocks/`), `libregen libxref` (every Liberty
 file regenerated into `build/lib/regen/` and every independent bench run, about 620 CPU-minutes),
 `librecord` (the same runs under strace, each file's record written to `views/lib/record/`: needs
-`strace`; to be run and committed after any change to what a Liberty run reads),
+`strace`; to be run and committed after any change to what a Liberty run reads), `charrecord` (char.mk's
+runs of `CHAR_RECORDED` under strace, their records written to `reports/record/`: to be run and committed
+after any change to what they read, char.mk included; about 15 min on 8 cores), `charrestore` (those
+records checked and their JSON written into `build/`), `charspot` (the divide-by-N points whose waveforms
+are read, simulated again),
 `release VERSION=x.y` (refused while `reports/unmet.md` holds a row). One step for one cell:
 `python -m cedar.flow.{netlist,drc,lvs,pex} <cell>` (with `PYTHONPATH=.`), which prints e.g.
 `[cedar_tspc_div2] drc: PASS (17.2 s)`, writes `build/<cell>/<step>.log` and exits non-zero on failure.
-CI: `.ci/run` (`make -j venv cells pex`, `make -j libresim char block`, then `make test`).
+CI: `.ci/run` (`make -j venv cells pex`, `make charrestore`, `make -j libresim char charspot block`, then
+`make test`).
 
 ## Tools found on this machine
 
@@ -368,8 +374,9 @@ swapped inside cedar_presc23's netlist (the deck matches that too); the order co
 `reports/mutants.md` is the ledger of damaged copies tried and caught, written by the last whole `make test` (its
 header names the run's date and commit).
 
-CI (`.ci/run`) builds the venvs, cells and extractions, then runs every characterisation behind the
-reports (`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
+CI (`.ci/run`) builds the venvs, cells and extractions, then writes the characterisation's recorded runs
+from their records (`make charrestore`, below), runs the rest of the characterisation behind the reports
+(`make char`, each run a make stamp, side by side) and the OpenROAD block (`make block`) once,
 and the Liberty files of views.mk's fixed list `LIB_RESIM` (cedar_sabl_div2 tt of the divide-by-two
 recipe, cedar_crtdpl_inv tt of the dual-rail family driven by the extracted generator) regenerated into
 `build/lib/regen/` with all their independent benches (`make libresim`), then `make test`: pytest in parallel (pytest-xdist, one worker per core, the tests of a file on one
@@ -377,6 +384,29 @@ worker).  No test repeats a run of `make char`: they read its JSON and waveforms
 frequency, the Verilog-vs-extracted equivalence on the search's own full-check run, min_period at the first CLK
 slew against the measured toggle rate, the intact SABL, TDPL/CRTDPL and generator benches); what they simulate is
 damaged copies, on the shortest run that shows the damage.
+
+Most of the characterisation is not simulated in CI either: its runs took about 77 CPU-minutes.  `make
+charrecord` runs each command of char.mk's list `CHAR_RECORDED` (40 runs: the divide-by-two and
+divide-by-N searches, the SABL charge and leakage benches, the dual-rail inverters' charge runs, the
+generator's phases, the dual-rail flip-flops' charge, leakage, sweeps and ideal-phase searches) once under
+strace (`cedar/char/charrecord.py`, the same tracing as the Liberty records) and commits per run
+`reports/record/<run>.json`: the sha256 of every file its commands opened for reading (modules and
+scripts, templates, `docs/spec.md`, the extracted netlists, the kit's models) and of `char.mk`, which holds
+the commands; the versions of ngspice, Python, KLayout and numpy; and every JSON file the run wrote under
+`build/` (a path in the repository written as `$REPO/`).  `make charrestore` checks every record against
+the tree and only then writes those files: one input changed or missing, another tool version or an
+unreadable record stops it, naming each problem, with nothing written.  CI then simulates the fixed list
+`CHAR_RESIM` (the divide-by-two searches of `cedar.char.run` and cedar_tdpl_inv tt at 5 fF, whose
+waveforms the tests read), the two floor searches and the dual-rail summary, and simulates again the
+points of the four divide-by-N searches whose waveforms are read (`make charspot`,
+`cedar/char/divn_spot.py`: the lowest search frequency, 1 GHz and the two failing points the datasheets
+describe, with the search's own deck).  `tests/test_charrecord.py` checks every record against the tree,
+that the JSON the tests read is the record's, that the `CHAR_RESIM` runs give the recorded figures (their
+durations aside) and that each spot point has the search's verdict, reason and energy (within 1e-6), and
+plants each fault in a copy, one item at a time.  What this does not show: that the 38 restored runs would
+give the same figures on this machine today (the records show they did at their commit, from the same
+inputs and tools; the re-simulated runs and spot points show that the runs repeat); the waveforms of the
+restored runs are not kept, and no test reads them.
 
 The other 22 Liberty files are not re-simulated in CI: the regeneration and the benches of all 24 take
 about 620 CPU-minutes.  `make librecord` runs them all once under strace (`cedar/views/librecord.py`) and
