@@ -179,7 +179,7 @@ geometry: a Cont that is the only contact of its GatPoly polygon, and a Metal1 c
 conductor-cluster count (diffusion split by gates, poly, Cont, Metal1, Via1..Metal3) shows to split
 a node in two.
 
-Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; the row of the landing CI of 1c3a5c7 is from that CI's own log):
+Measured here (clean clones, 16-23 Dec 2026; `/usr/bin/time -v bash .ci/run`; the row of the landing CI of 1c3a5c7 is from that CI's own log):
 
 | `.ci/run` | venv+cells+pex | char+block+libregen | pytest | total | CPU |
 |---|---|---|---|---|---|
@@ -192,19 +192,25 @@ Measured here (clean clones, 16-22 Dec 2026; `/usr/bin/time -v bash .ci/run`; th
 | the landing CI of 1c3a5c7 (same code as 6a8e77f) | | 5748 s | stopped at about 96 % of the tests | **over 120 min: timed out at 7200 s, did not land** | |
 | pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit a87fa3b (22 Dec 2026; Liberty runs read from their records, two files re-simulated), other jobs on the other six | 186 s | 3061 s | 1833 s (1409 passed) | **84.7 min** | 161 CPU-min |
 | 8 cores, empty HOME, commit 61be458 (same Liberty records; nothing else running) | 74 s | 749 s | 1089 s (1409 passed) | **31.9 min** | 150 CPU-min |
+| pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit 217d21c (22-23 Dec 2026; 38 characterisation runs restored from their records, the divide-by-N points simulated again), a 6-core run beside it for its first 31 min | 195 s (restore 1 s) | 1313 s | 1747 s (1571 passed) | **54.3 min** | 100 CPU-min |
+| pinned to 6 cores (`taskset -c 2-7`), empty HOME, commit 217d21c, the 2-core run beside it | 111 s (restore 1 s) | 515 s | 1249 s (1571 passed) | **31.3 min** | 105 CPU-min |
 
-**The 60-minute limit of `.ci/run` is not met on two cores** (issue 51, open; reports/unmet.md): 84.7 min
-pinned to two cores at a87fa3b, 161 CPU-min (user 9,479 s, system 196 s); 31.9 min and 150 CPU-min on 8 cores at
-61be458 (the test stage 1089 s of it: pytest gives each test file to one worker, and
-`tests/test_liberty_limits.py` alone re-runs limits for several minutes).  Before it, 688 CPU-min at
-6a8e77f, about 90 % of it the Liberty regeneration (`make libregen`, 24 files re-simulated, about 461
-job-minutes in a CI run of that code line on 8 loaded cores) and the independent benches (`make libxref`,
-about 159).  Since a87fa3b CI re-simulates two of the files with their benches (`make libresim`) and reads
-the other runs from their records (`make librecord`, 81 min on 8 cores on 22 Dec 2026 at e11f233; see
-the test section).  What is left on two cores: the characterisation, the two floor searches and the
-OpenROAD block (`make char block`, most of the 3061 s stage) and the tests (1833 s; the slowest:
-cedar_clkgen3's limits re-run at their limit, 202 s ss, 149 s tt; the kit DRC of the signed-off cells,
-163 s for cedar_tspc_div2; the CLK limits of cedar_presc23 at every slew, 129 s per corner).
+**The 60-minute limit of `.ci/run` on two cores is met since 217d21c** (issue 51): 54.3 min pinned to two
+cores, 100 CPU-min (user 5,836 s, system 164 s), 1571 tests passed; the margin is about 6 minutes, and
+that run had a 6-core run beside it for its first 31 minutes.  The test stage (1747 s) ended with one
+worker on `tests/test_liberty_limits.py` (at least 970 s of the limits re-run at their limit, pytest giving
+a whole file to one worker); the limits are now three files (test_liberty_limits.py,
+test_liberty_clkgen3_limits.py, test_liberty_clock_limits.py).  The cuts: at 6a8e77f CI took 688 CPU-min,
+about 90 % of it the 24 Liberty files re-simulated (`make libregen`, about 461 job-minutes in a CI run of
+that code line on 8 loaded cores) and their independent benches (`make libxref`, about 159); since
+a87fa3b CI re-simulates two of the files with their benches (`make libresim`) and reads the other runs
+from their records (`make librecord`, 81 min on 8 cores on 22 Dec 2026 at e11f233): 161 CPU-min and 84.7
+min on two cores.  Since 217d21c the characterisation's runs are read from records too (`make
+charrecord`, about 15 min on 8 cores at 776e1ec; below, in the test section) but for the fixed list
+`CHAR_RESIM`, the two floor searches and the divide-by-N points whose waveforms are read: the char+block
+stage went from 3061 s to 1313 s on two cores.  What is left there: the OpenROAD block (two variants,
+about 22 CPU-min on 8 cores), the two Liberty files re-simulated with their benches (about 18), and the
+tests' own simulations (the limits re-run at their limit, the kit DRC of every cell).
 
 `make` (the README's first command: cells, DRC, LVS, extraction, characterisation, the Liberty
 files, reports) from a clean clone on 8 cores, commit 6a8e77f (22 Dec 2026, `/usr/bin/time -v make`, empty
@@ -357,7 +363,7 @@ raised in 2 % steps until it passes at all of them: near its limit a dynamic cel
 boundary a bisection found (cedar_tspc_dff tt: min_pulse_width low 0.081 ns, the largest bisected value,
 failed at 0.0966 ns), the clock pulse then only partly reaching the rails.  cedar_presc23's 64-period check runs at the slew where its short
 check needs most; cedar_clkgen3's limits are bisected at the last slew and re-run at each slew of the axis in the regeneration.
-The header lists each limit per slew; `tests/test_liberty_limits.py` re-runs each committed
+The header lists each limit per slew; `tests/test_liberty_clock_limits.py` re-runs each committed
 limit at every slew of the axis (must pass) and the failing value the regeneration recorded just under it
 (within 10 %, at its slew: must fail), and
 `tests/test_min_period_slew.py` runs the case `tests/cases/c-min-period-slew`. `tests/test_lvs_crash.py` runs the case
@@ -425,7 +431,8 @@ files show that the runs repeat); numpy's version is not in the record.
 
 The Liberty must be the file its recorded regeneration wrote, and the two re-simulated files must be the
 committed ones byte for byte; every setup / hold and every CLK limit are re-run at the committed value
-(must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`); one arc per cell and corner as the regeneration measured it
+(must pass) and 10 % past it (must fail) (`tests/test_liberty_limits.py`, `test_liberty_clkgen3_limits.py`,
+`test_liberty_clock_limits.py`); one arc per cell and corner as the regeneration measured it
 (its `measured.json`, before the writer formats it) must lie within 10 %
 of the committed table value.  These two compare the recipe with itself: a fault in the recipe (a rising Q
 filed under the falling arc) is regenerated the same and passes them.  So every delay and transition table

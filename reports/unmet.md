@@ -10,7 +10,6 @@ is missing here.
 | cedar_tspc_div2 toggle rate vs sg13g2_dfrbp_1 extracted like ours (ss) | >= 2.5x | 1.83x (3.30 vs 1.80 GHz; 1.49x against the pre-layout 2.21 GHz) | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_tspc_div2 area vs sg13g2_dfrbp_1 | <= 0.25x | 0.448x | reports/comparison.md, reports/cedar_tspc_div2.md |
 | cedar_presc23_ctl with views of its own: a sequential Liberty (it evaluates once when CLK falls and holds: CLK->outputs arcs, setup and hold of A and MC to the CLK fall) and a Verilog model that agrees with the extracted netlist cycle by cycle at tt and ss | a library cell (LIB_CELLS), checked in CI | LEF only; its combinational Liberty recipe was set aside (cedar/views/liberty_tspc.py SPECS_PENDING: its extracted netlist does not follow A in the evaluate phase) | Makefile LIB_CELLS, cedar/views/liberty_tspc.py |
-| `.ci/run` wall time on two cores | <= 60 min | not met: 84.7 min pinned to two cores (`taskset -c 0,1`, clean clone of commit a87fa3b, 22 Dec 2026, empty HOME, 1409 tests passed), 161 CPU-min by /usr/bin/time (688 CPU-min at 6a8e77f, when every Liberty file and bench was re-run in CI; since a87fa3b two files are re-simulated and the others' runs read from their records, views/lib/record). Stages: venv+cells+pex 186 s, char+block 3061 s (the characterisation, two floor searches, the OpenROAD block, the two re-simulated files), tests 1833 s. Not mended yet (issue 51 open): the characterisation, the block and the tests' own simulations have to be made cheaper or read from records as the Liberty runs are | .ci/run stage table, README |
 | Liberty leakage settled: the last two windows of the specified hold agree within 5 % (docs/spec.md) | every state settled | NOT SETTLED in 15 of 24 files: cedar_crtdpl_dff_ss (2 of 2), cedar_crtdpl_dff_tt (2 of 2), cedar_crtdpl_div2_ss (2 of 2), cedar_crtdpl_div2_tt (2 of 2), cedar_crtdpl_inv_ss (1 of 2), cedar_crtdpl_inv_tt (1 of 2), cedar_presc23_tt (3 of 4), cedar_sabl_div2_ss (2 of 4), cedar_tdpl_dff_ss (1 of 2), cedar_tdpl_dff_tt (1 of 2), cedar_tdpl_div2_tt (1 of 2), cedar_tspc_dff_ss (3 of 4), cedar_tspc_dff_tt (4 of 4), cedar_tspc_div2_ss (3 of 4), cedar_tspc_div2_tt (3 of 4); the current of a held dynamic node still drifts at the end of the hold (half a period at the cell's minimum input frequency; the CRTDPL flip-flops' equalised rails float for about a microsecond after the clock stops, against a hold of 10 to 25 ns) | Liberty headers, tests/test_liberty_leak.py |
 | Liberty transitions against the independent bench (docs/spec.md `liberty_xref_tol`, cedar.views.libxref): the partial swings | every delay and transition entry of every file compared, within 5 % | not compared: cedar_crtdpl_inv (tt, ss) rise_transition and fall_transition of Y and Y_B at every load (12 entries per file): its rails fall from and rise to their equalised level (about 0.7 VDD), so an edge does not run from one rail to the other and has no 20-80 % time of its own; the recipe's figure scales the fast part of the edge to the 20-80 % swing (cedar.views.libbench._transition), which no other bench here measures. Its delays are compared (within 5 %) | tests/test_liberty_xref.py |
 | Liberty entry types against an independent bench (a bench sharing no code with the recipe, tight enough to catch a factor of 2, a swapped edge or sense, min taken for max) | every entry type of every file | compared: cell_rise, cell_fall, rise_transition, fall_transition of every arc and capacitance, rise_capacitance, fall_capacitance of every input pin of the 24 files (cedar.views.libxref, within 5 %; but the rows above and below); min_period of the dividers against the measured toggle rate (tests/test_liberty.py, at the first CLK slew) and of the dual-rail slices against the generator-driven toggle rate (tests/test_liberty_dualrail.py); the setup / hold of cedar_tspc_dff also on a bench in tests/test_constraint_criterion.py; the leakage of every file in the states that settle on its own leakage bench (cedar.views.xref_leak, within 25 %; the row below names the others), and of cedar_sabl_div2 and the dual-rail dividers also on their datasheet benches (tests/test_liberty_leak.py); internal power as the energy of a whole input cycle (tests/test_libpower.py, which a rise / fall exchange within a pin does not change) and, for every file, per clock or phase window, the CLK and D pins' power of cedar_tspc_dff per state (cedar.views.xref_power, within 10 %; a row below names the files beyond it and what it does not compare). min_period and min_pulse_width of the single-clock cells and of cedar_clkgen3 at every CLK slew (cedar.views.xref_limits, the headers' criterion; the row below names what it does not show), and cedar_presc23's min_period also on the full check its header states (64 output periods per segment, MC switched between divide-by-3 and divide-by-2; since 21 Dec 2026). The dual-rail flip-flops' and dividers' min_period has one phase slew, the generator's (their phase pins' max_transition is the largest transition those had on the bench), so no slower slew to be compared at. The setup / hold of the data pins (D of cedar_tspc_dff and the dual-rail flip-flops, MC of cedar_presc23, A / A_B of the dual-rail inverters) at every diagonal point of their tables (cedar.views.xref_constraint: the generator itself drives the dual-rail cells; pass 10 ps beyond the written value, fail 10 ps short of it). The setup / hold of the dual-rail flip-flops' and dividers' phase pins against EVAL (PRE_B and DIS of the TDPL cells, 16 entries; and the CRTDPL cells' DIS_B, for which their files write none: the cell must pass with each of its edges moved across the whole evaluation, and does) on the same bench, the generator's own waveforms replayed on every copy and one edge moved per copy (since 20 Dec 2026), each test on both of the output's edges (since 21 Dec 2026: each bench had judged a divider on one output edge, and two cedar_tdpl_div2 tt holds set by the falling Q disagreed). The dual-rail inverters' files state no setup / hold of their phase pins: their phase edges reach the outputs through the files' arcs, but a PRE_B rise (the pre-charge ending) moved into the evaluation would delay the evaluated output, which neither an arc nor a constraint of the files covers; whether a gate needs a phase-pin setup is not examined. | tests/test_liberty_xref.py and the tests named |
