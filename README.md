@@ -194,13 +194,15 @@ Measured here (clean clones, 16-23 Dec 2026; `/usr/bin/time -v bash .ci/run`; th
 | 8 cores, empty HOME, commit 61be458 (same Liberty records; nothing else running) | 74 s | 749 s | 1089 s (1409 passed) | **31.9 min** | 150 CPU-min |
 | pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit 217d21c (22-23 Dec 2026; 38 characterisation runs restored from their records, the divide-by-N points simulated again), a 6-core run beside it for its first 31 min | 195 s (restore 1 s) | 1313 s | 1747 s (1571 passed) | **54.3 min** | 100 CPU-min |
 | pinned to 6 cores (`taskset -c 2-7`), empty HOME, commit 217d21c, the 2-core run beside it | 111 s (restore 1 s) | 515 s | 1249 s (1571 passed) | **31.3 min** | 105 CPU-min |
+| pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit ebd49f5 (23 Dec 2026; the limits in three test files), nothing else running | 150 s (restore 1 s) | 1158 s | 1347 s (1575 passed; 474 of 474 damaged copies caught) | **44.3 min** | 86 CPU-min |
 
-**The 60-minute limit of `.ci/run` on two cores is met since 217d21c** (issue 51): 54.3 min pinned to two
-cores, 100 CPU-min (user 5,836 s, system 164 s), 1571 tests passed; the margin is about 6 minutes, and
-that run had a 6-core run beside it for its first 31 minutes.  The test stage (1747 s) ended with one
-worker on `tests/test_liberty_limits.py` (at least 970 s of the limits re-run at their limit, pytest giving
-a whole file to one worker); the limits are now three files (test_liberty_limits.py,
-test_liberty_clkgen3_limits.py, test_liberty_clock_limits.py).  The cuts: at 6a8e77f CI took 688 CPU-min,
+**The 60-minute limit of `.ci/run` on two cores is met since 217d21c** (issue 51): 44.3 min pinned to two
+cores at ebd49f5 with nothing else running, 86 CPU-min (user 5,028 s, system 136 s), 1575 tests passed;
+54.3 min and 100 CPU-min at 217d21c, with a 6-core run beside it for its first 31 minutes.  The test stage
+of 217d21c (1747 s) ended with one worker on `tests/test_liberty_limits.py` (at least 970 s of the limits
+re-run at their limit, pytest giving a whole file to one worker); since ebd49f5 the limits are three files
+(test_liberty_limits.py, test_liberty_clkgen3_limits.py, test_liberty_clock_limits.py), and the test
+stage took 1347 s.  The cuts: at 6a8e77f CI took 688 CPU-min,
 about 90 % of it the 24 Liberty files re-simulated (`make libregen`, about 461 job-minutes in a CI run of
 that code line on 8 loaded cores) and their independent benches (`make libxref`, about 159); since
 a87fa3b CI re-simulates two of the files with their benches (`make libresim`) and reads the other runs

@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-22, commit 152d373): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-23, commit ebd49f5): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
@@ -10,6 +10,39 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_block.py::test_unconstrained_pin_check_bites` | Planted copies of a real STA log (base, tt): one CEDAR input with an infinite slack, one output whose | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[ss]` |  | caught |
 | `tests/test_char.py::test_damaged_x_does_not_divide[tt]` |  | caught |
+| `tests/test_charrecord.py::test_a_digest_that_is_not_one_is_caught[None]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_charrecord.py::test_a_digest_that_is_not_one_is_caught[]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_charrecord.py::test_a_digest_that_is_not_one_is_caught[abc]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_charrecord.py::test_a_digest_that_is_not_one_is_caught[gggggggggggggggggggggggggggggggggggggggggggggggggggggggggggggggg]` | Planted in a copy of the record: an input's digest empty, short, not hex or null; named. | caught |
+| `tests/test_charrecord.py::test_a_fresh_output_off_by_a_thousandth_is_caught` | Planted in a copy of a re-simulated run's record: one figure 0.1 % off; compare names the file. | caught |
+| `tests/test_charrecord.py::test_a_missing_cut_or_foreign_record_is_caught` | No record, a record cut short, and another run's record under this name: each a problem. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[commit]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[date]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[outputs]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[runs]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[target]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_missing_a_field_is_caught[tools]` | Planted in a copy of the record: one field removed; the record is refused, named. | caught |
+| `tests/test_charrecord.py::test_a_record_without_netlist_or_rules_is_caught[.pex.spice]` | Planted in a copy of the record: the extracted netlists (or char.mk) dropped from the inputs; named. | caught |
+| `tests/test_charrecord.py::test_a_record_without_netlist_or_rules_is_caught[char.mk]` | Planted in a copy of the record: the extracted netlists (or char.mk) dropped from the inputs; named. | caught |
+| `tests/test_charrecord.py::test_a_spot_that_differs_is_caught[cell]` | Planted in a copy of a spot: a passing point's energy 0.1 % off, a verdict flipped, a failing | caught |
+| `tests/test_charrecord.py::test_a_spot_that_differs_is_caught[energy]` | Planted in a copy of a spot: a passing point's energy 0.1 % off, a verdict flipped, a failing | caught |
+| `tests/test_charrecord.py::test_a_spot_that_differs_is_caught[missing]` | Planted in a copy of a spot: a passing point's energy 0.1 % off, a verdict flipped, a failing | caught |
+| `tests/test_charrecord.py::test_a_spot_that_differs_is_caught[reason]` | Planted in a copy of a spot: a passing point's energy 0.1 % off, a verdict flipped, a failing | caught |
+| `tests/test_charrecord.py::test_a_spot_that_differs_is_caught[verdict]` | Planted in a copy of a spot: a passing point's energy 0.1 % off, a verdict flipped, a failing | caught |
+| `tests/test_charrecord.py::test_an_empty_output_is_caught` | Planted in a copy of the record: an output with no content; named. | caught |
+| `tests/test_charrecord.py::test_an_output_outside_build_is_caught[/etc/passwd]` | Planted in a copy of the record: an output path outside build/ (restore would write there); named. | caught |
+| `tests/test_charrecord.py::test_an_output_outside_build_is_caught[build/../cedar/char/dpa.py]` | Planted in a copy of the record: an output path outside build/ (restore would write there); named. | caught |
+| `tests/test_charrecord.py::test_an_output_outside_build_is_caught[reports/study.md]` | Planted in a copy of the record: an output path outside build/ (restore would write there); named. | caught |
+| `tests/test_charrecord.py::test_another_tool_version_is_caught[klayout]` | Planted in a copy of the record: one tool's version not today's; named. | caught |
+| `tests/test_charrecord.py::test_another_tool_version_is_caught[ngspice]` | Planted in a copy of the record: one tool's version not today's; named. | caught |
+| `tests/test_charrecord.py::test_another_tool_version_is_caught[numpy]` | Planted in a copy of the record: one tool's version not today's; named. | caught |
+| `tests/test_charrecord.py::test_another_tool_version_is_caught[python]` | Planted in a copy of the record: one tool's version not today's; named. | caught |
+| `tests/test_charrecord.py::test_missing_input_is_caught` | Planted in a copy of the record: an input that no longer exists; named as missing. | caught |
+| `tests/test_charrecord.py::test_one_changed_input_is_caught[$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib]` | Planted in a copy of the record: one input's digest changed (the module, an extracted netlist, | caught |
+| `tests/test_charrecord.py::test_one_changed_input_is_caught[build/cedar_clkgen3/pex/cedar_clkgen3.pex.spice]` | Planted in a copy of the record: one input's digest changed (the module, an extracted netlist, | caught |
+| `tests/test_charrecord.py::test_one_changed_input_is_caught[build/cedar_crtdpl_inv/pex/cedar_crtdpl_inv.pex.spice]` | Planted in a copy of the record: one input's digest changed (the module, an extracted netlist, | caught |
+| `tests/test_charrecord.py::test_one_changed_input_is_caught[cedar/char/dpa.py]` | Planted in a copy of the record: one input's digest changed (the module, an extracted netlist, | caught |
+| `tests/test_charrecord.py::test_one_changed_input_is_caught[char.mk]` | Planted in a copy of the record: one input's digest changed (the module, an extracted netlist, | caught |
 | `tests/test_clkgen.py::test_extracted_generator_swapped_is_caught` |  | caught |
 | `tests/test_clkgen.py::test_swapped_layout_fails_lvs` | Damaged copy: the generator's source patched (tests/patches/clkgen3_pre_dis_swapped.patch) to | caught |
 | `tests/test_damage_patches.py::test_a_patch_without_its_header_is_refused` | Damaged copy of a patch: its header line removed. | caught |
@@ -447,4 +480,4 @@ damaged copy (mutant) and asserts that a check catches it. *caught* = the test p
 | `tests/test_views.py::test_openroad_warning_check_bites` | The no-warning check above can fail: a LEF with an unknown layer gives openroad's undefined-layer warning. | caught |
 | `tests/test_views.py::test_verilog_generator_refuses_without_liberty` | No Liberty -> a loud error naming the file, never invented delays. | caught |
 
-441 of 441 damaged copies caught.
+474 of 474 damaged copies caught.
