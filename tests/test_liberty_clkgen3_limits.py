@@ -2,23 +2,17 @@
 (the extracted netlist, the same corner): min_period and min_pulse_width high / low valid at the committed
 value (the phase check of the valid range) at every CLK slew of the axis and not at 0.9 of it; and the
 min_period against the independent frequency grid of cells/cedar_clkgen3/char.py.
-The library's limits are re-run in three files, so that pytest's workers (one file each) share
-them: the data pins' setup / hold here, the generator's clock limits in
-test_liberty_clkgen3_limits.py, the single-clock cells' CLK limits in test_liberty_clock_limits.py."""
+One of the three files of limits (tests/limits.py)."""
 from __future__ import annotations
 
 import json
-from pathlib import Path
-
 import pytest
 
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
 from cedar.views import liberty_dualrail as D
 
-REPO = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss")
-PAST = 0.10          # the failing case lies 10 % of the value past it
+from limits import CORNERS, PAST, REPO  # noqa: E402 (tests/)
 
 
 def _clk_limits(corner):

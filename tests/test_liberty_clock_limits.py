@@ -4,29 +4,19 @@ axis, and the failing value the regeneration recorded just under it (within 10 %
 bench that measured it (the extracted netlist, the same corner).  The failing values come from the
 recorded regeneration (its measured.json in views/lib/record, `make librecord`; tests/test_librecord.py
 checks the record).
-The library's limits are re-run in three files, so that pytest's workers (one file each) share
-them: the data pins' setup / hold here, the generator's clock limits in
-test_liberty_clkgen3_limits.py, the single-clock cells' CLK limits in test_liberty_clock_limits.py."""
+One of the three files of limits (tests/limits.py)."""
 from __future__ import annotations
-
-from pathlib import Path
 
 import pytest
 
-from cedar.views import librecord
 from cedar.views import libbench as LB
 from cedar.views import libfile as LF
 from cedar.views import liberty_div2 as L2
 from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
+from cedar.views.librecord import measured
 
-REPO = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss")
-PAST = 0.10          # the failing case lies 10 % of the value past it
-
-
-def measured(cell, corner):
-    return librecord.measured(cell, corner)
+from limits import CORNERS, PAST, REPO  # noqa: E402 (tests/)
 
 CLOCKED = [c for c in all_cells() if c in {**L2.SPECS, **LT.SPECS}]
 

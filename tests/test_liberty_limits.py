@@ -12,12 +12,8 @@ edge) judged on its own.
 
 The reference run and the phase pattern come from the recorded regeneration
 (its measured.json in views/lib/record, `make librecord`; tests/test_librecord.py checks the record).
-The library's limits are re-run in three files, so that pytest's workers (one file each) share
-them: the data pins' setup / hold here, the generator's clock limits in
-test_liberty_clkgen3_limits.py, the single-clock cells' CLK limits in test_liberty_clock_limits.py."""
+One of the three files of limits (tests/limits.py)."""
 from __future__ import annotations
-
-from pathlib import Path
 
 import pytest
 
@@ -28,9 +24,7 @@ from cedar.views import liberty_dualrail as D
 from cedar.views import liberty_tspc as LT
 from cedar.views.lef import all_cells
 
-REPO = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss")
-PAST = 0.10          # the failing case lies 10 % of the value past it
+from limits import CORNERS, PAST, REPO  # noqa: E402 (tests/)
 
 
 def committed_constraints(cell, corner, pin, related, kinds):

@@ -34,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from cedar.views.librecord import SHA, RecordError, digest, key_of, path_of, rel, traced_inputs
+from cedar.views.librecord import RecordError, digest, input_problems, key_of, path_of, rel, traced_inputs
 from cedar.views import librecord
 
 REPO = Path(__file__).resolve().parents[2]
@@ -68,27 +68,27 @@ def tools() -> dict:
     return {**librecord.tools(), "numpy": numpy.__version__}
 
 
+def _strings(x, fn):
+    """A JSON value with fn applied to each of its strings."""
+    if isinstance(x, str):
+        return fn(x)
+    if isinstance(x, list):
+        return [_strings(v, fn) for v in x]
+    if isinstance(x, dict):
+        return {k: _strings(v, fn) for k, v in x.items()}
+    return x
+
+
 def _portable(x):
     """A JSON value with the repository's absolute path written as $REPO/ (records are read in other
     clones)."""
-    if isinstance(x, str):
-        return REPO_KEY + x[len(str(REPO)) + 1:] if x.startswith(str(REPO) + "/") else x
-    if isinstance(x, list):
-        return [_portable(v) for v in x]
-    if isinstance(x, dict):
-        return {k: _portable(v) for k, v in x.items()}
-    return x
+    root = str(REPO) + "/"
+    return _strings(x, lambda s: REPO_KEY + s[len(root):] if s.startswith(root) else s)
 
 
 def _local(x):
     """The inverse of _portable in this clone."""
-    if isinstance(x, str):
-        return str(REPO / x[len(REPO_KEY):]) if x.startswith(REPO_KEY) else x
-    if isinstance(x, list):
-        return [_local(v) for v in x]
-    if isinstance(x, dict):
-        return {k: _local(v) for k, v in x.items()}
-    return x
+    return _strings(x, lambda s: str(REPO / s[len(REPO_KEY):]) if s.startswith(REPO_KEY) else s)
 
 
 def figures(x):
@@ -193,19 +193,7 @@ def problems(target: str, record_dir: Path | None = None) -> list[str]:
         ins = r["inputs"]
         if not any(k.endswith(".pex.spice") for k in ins) or RULES not in ins:
             probs.append(f"{tag}: record names no extracted netlist or no {RULES} among its inputs")
-        for k, sha in sorted(ins.items()):
-            if not isinstance(sha, str) or not SHA.match(sha):
-                probs.append(f"{tag}: input {k}: {sha!r} is not a sha256")
-                continue
-            try:
-                p = path_of(k)
-            except RecordError as e:
-                probs.append(f"{tag}: {e}")
-                continue
-            if not p.is_file():
-                probs.append(f"{tag}: input {k} missing")
-            elif digest(p) != sha:
-                probs.append(f"{tag}: input {k} changed since the record ({at})")
+        probs += input_problems(tag, ins, at)
     for o, v in rec["outputs"].items():
         if not o.startswith("build/") or ".." in Path(o).parts:
             probs.append(f"{target}: output path {o!r} is not under build/")

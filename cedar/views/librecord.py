@@ -292,6 +292,25 @@ def load(stem: str, record_dir: Path | None = None) -> dict:
     return rec
 
 
+def input_problems(tag: str, inputs: dict, recorded_at: str) -> list[str]:
+    """Each recorded input {key: sha256} that is not a digest, is missing or is not today's file."""
+    probs = []
+    for k, sha in sorted(inputs.items()):
+        if not isinstance(sha, str) or not SHA.match(sha):
+            probs.append(f"{tag}: input {k}: {sha!r} is not a sha256")
+            continue
+        try:
+            p = path_of(k)
+        except RecordError as e:
+            probs.append(f"{tag}: {e}")
+            continue
+        if not p.is_file():
+            probs.append(f"{tag}: input {k} missing")
+        elif digest(p) != sha:
+            probs.append(f"{tag}: input {k} changed since the record ({recorded_at})")
+    return probs
+
+
 def _run_problems(stem: str, run: str, r, present_tools: dict, recorded_at: str) -> list[str]:
     tag = f"{stem} {run}"
     if not isinstance(r, dict):
@@ -310,19 +329,7 @@ def _run_problems(stem: str, run: str, r, present_tools: dict, recorded_at: str)
     if not isinstance(inputs, dict) or not any(k.endswith(".pex.spice") for k in inputs):
         probs.append(f"{tag}: record names no extracted netlist among its inputs")
         return probs
-    for k, sha in sorted(inputs.items()):
-        if not isinstance(sha, str) or not SHA.match(sha):
-            probs.append(f"{tag}: input {k}: {sha!r} is not a sha256")
-            continue
-        try:
-            p = path_of(k)
-        except RecordError as e:
-            probs.append(f"{tag}: {e}")
-            continue
-        if not p.is_file():
-            probs.append(f"{tag}: input {k} missing")
-        elif digest(p) != sha:
-            probs.append(f"{tag}: input {k} changed since the record ({recorded_at})")
+    probs += input_problems(tag, inputs, recorded_at)
     if run == "liberty":
         sha = r.get("lib_sha256")
         lib = committed_lib(stem)
