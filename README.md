@@ -196,6 +196,7 @@ Measured here (clean clones, 16-23 Dec 2026; `/usr/bin/time -v bash .ci/run`; th
 | pinned to 6 cores (`taskset -c 2-7`), empty HOME, commit 217d21c, the 2-core run beside it | 111 s (restore 1 s) | 515 s | 1249 s (1571 passed) | **31.3 min** | 105 CPU-min |
 | pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit ebd49f5 (23 Dec 2026; the limits in three test files), nothing else running | 150 s (restore 1 s) | 1158 s | 1347 s (1575 passed; 474 of 474 damaged copies caught) | **44.3 min** | 86 CPU-min |
 | 8 cores, empty HOME, commit 925c226 (23 Dec 2026; the ledger and this table after ebd49f5), nothing else running | 74 s (restore 1 s) | 473 s | 687 s (1575 passed) | **20.6 min** | 109 CPU-min |
+| pinned to 2 cores (`taskset -c 0,1`), empty HOME, commit a5657a6 (23 Dec 2026; the tidy after ec9eba3), nothing else running | 175 s (restore 1 s) | 1175 s | 1487 s (1575 passed; 474 of 474 damaged copies caught) | **47.3 min** | 92 CPU-min |
 
 **The 60-minute limit of `.ci/run` on two cores is met since 217d21c** (issue 51): 44.3 min pinned to two
 cores at ebd49f5 with nothing else running, 86 CPU-min (user 5,028 s, system 136 s), 1575 tests passed;

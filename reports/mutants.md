@@ -1,6 +1,6 @@
 # Damaged copies tried and caught
 
-Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-23, commit ebd49f5): every test that plants a
+Written by `tests/conftest.py` at the end of the last whole `make test` run (2026-12-23, commit a5657a6): every test that plants a
 damaged copy (mutant) and asserts that a check catches it. *caught* = the test passed.
 
 | test | what is damaged / which check | result |
